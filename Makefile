@@ -1,0 +1,30 @@
+# OSTIC: calibrated NLDM models of the sky130_fd_sc_hd lpflow cells
+
+CORNER ?= tt_025C_1v80
+OSTIC := bin/ostic
+
+.PHONY: lib validate validate-all report unit signoff test clean
+
+lib:
+	$(OSTIC) lib -corner $(CORNER)
+
+validate: lib
+	$(OSTIC) validate -corner $(CORNER)
+
+# release run over every grid point and interval midpoint; not part of CI
+validate-all: lib
+	$(OSTIC) validate -all -corner $(CORNER)
+
+report:
+	$(OSTIC) report -corner $(CORNER)
+
+unit:
+	tclsh tests/all.tcl
+
+signoff: lib
+	signoff run signoff/ostic.toml
+
+test: unit validate signoff
+
+clean:
+	rm -rf build

@@ -1,0 +1,105 @@
+Design review
+=============
+
+The plan was reviewed before design work by readers who had only the statement of work and the
+plan, and a second review of the plan added three cases (SR-1 to SR-3). Each row gives the
+failing case, its severity, the fix or the reason for none, and what covers it. A row whose
+part is not built yet names the release that builds it and its row in signoff/pending.
+
+.. list-table::
+   :header-rows: 1
+   :widths: 6 30 8 30 26
+
+   * - id
+     - failing case
+     - severity
+     - fix
+     - covered by
+   * - DR-1
+     - Exact ngspice values on the kit's 7 x 7 grid of clkinvkapwr_1 miss by 5.1% between grid
+       points (1075 ps, 48.7 fF), so model error and lookup error would each take the whole
+       bound.
+     - high
+     - Tables gain midpoints until the lookup is within 1% or 0.4 ps of the model at every
+       interval midpoint and cell centre. Validation scores the written table's lookup, read
+       back from the Liberty file, not the model.
+     - tests table-1 to table-8; ``bin/ostic validate`` and ``validate -all``
+   * - DR-2
+     - The published delay form cannot follow the delay's turnover at small loads and slow
+       inputs, nor a large-load ratio of 0.70 to 0.76.
+     - high
+     - The delay has its own normalised curve with a slow-range slope that may be negative
+       (doc/method.rst). Every drive's unseen list holds (650 ps, 0.5 fF) and (1.5 ns, 0.5 fF).
+     - test validate-12; ``bin/ostic validate``
+   * - DR-3
+     - clkinvkapwr_1 has a P/N ratio of 4.0 against 3.57, so one shared curve puts it 27% off.
+     - high
+     - Curves are keyed by configuration (family and P/N ratio) and edge. The report gives the
+       error that the other configuration's curves would have had.
+     - test cells-1; report section "One shared curve"
+   * - DR-4
+     - A non-kit corner with the kit's 1.8 V voltage_map under 1.62 V operating conditions.
+     - high
+     - Only units, thresholds and derate come from the kit; voltage_map, nominal values and
+       operating_conditions come from the corner.
+     - test liberty-1 (tt_085C_1v62)
+   * - DR-5
+     - The isolation latch cannot start from a DC operating point.
+     - high
+     - Not built yet (release 2). The rule is in doc/method.rst, cells not built yet.
+     - signoff/pending ``spec:cell:lpflow_inputisolatch_1``
+   * - DR-6
+     - Full-grid validation of every arc and corner takes CI past 60 minutes.
+     - high
+     - CI validates a fixed list of seven points per arc and edge; ``make validate-all`` runs
+       every grid point and midpoint as a release run.
+     - ``bin/ostic validate``; ``make validate-all``
+   * - DR-7
+     - The linear baseline is singular on the calibration points alone.
+     - medium
+     - The least-squares solver fails on a rank-deficient or badly conditioned system. The
+       baseline with its own points is not built yet (release 1b).
+     - tests numeric-2 to numeric-4; signoff/pending ``spec:method:linear_baseline``
+   * - DR-8
+     - One model load per corner dominates CI time.
+     - medium
+     - Not built yet: decks that span corners come with the supply and temperature steps
+       (release 2). Today one deck holds many points of one arc.
+     - signoff/pending ``spec:method:steps6_7_supply_temperature``
+   * - DR-9
+     - Setup and hold searches had no budget.
+     - medium
+     - Not built yet (release 2, with the latch).
+     - signoff/pending ``spec:cell:lpflow_inputisolatch_1``
+   * - DR-10
+     - A cache keyed by whole decks reruns everything when one point is added.
+     - medium
+     - Each result is cached under the hash of its own single-point deck; misses are batched.
+     - tests run-1 to run-4
+   * - DR-11
+     - The slew derate was multiplied instead of divided.
+     - low
+     - The measured threshold time is divided by the derate, and the input ramp is built from
+       the index slew through the derate.
+     - tests measure-3 and measure-6 (derate 0.6 in tests/cases)
+   * - SR-1
+     - A level shifter run with LOWLVPWR equal to VPWR passes every check without shifting any
+       level.
+     - high
+     - Not built yet (release 2). The rule, an explicit low supply carried through deck, model,
+       cache key and Liberty, is in doc/method.rst.
+     - signoff/pending ``spec:cell:lpflow_lsbuf_lh_isowell_tap_1``
+   * - SR-2
+     - Latch setup and hold bisected on the stored value alone settle on the metastable
+       boundary.
+     - high
+     - Not built yet (release 2). The pass criterion (right value and D to Q delay near its
+       relaxed value) is in doc/method.rst.
+     - signoff/pending ``spec:cell:lpflow_inputisolatch_1``
+   * - SR-3
+     - A voided validation point did not fail CI, so an arc could ship with its hardest point
+       unproved.
+     - high
+     - A void point fails its cell, and each cell must have exactly its listed count of
+       measured points; a void calibration point stops calibration.
+     - tests validate-7, validate-8, calibrate-6 and run-5

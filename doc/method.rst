@@ -1,0 +1,149 @@
+Method
+======
+
+We follow the continuous representation of Low-Power Electronics Design, chapter 6,
+section 6.4. Each cell's fast-input output transition, tOUTFast, is its internal time
+reference. Output slew and delay are divided by it, and so is the input slew, so that the
+drives of one configuration share one normalised curve per output edge. A cell then needs only
+its own tOUTFast line, and a configuration needs a handful of curve parameters.
+
+The excerpt in the reference documents gives the procedure of section 6.4.2 but none of its
+equations (6.6 to 6.22), so the forms below are our own derivation. Where we completed or
+changed the procedure, the section says so.
+
+Conventions
+-----------
+
+All figures follow the kit's Liberty header, read by ``lib/ostic/kit.tcl``: delay from the
+input's to the output's 50% point of each pin's own supply, and slew as the time between the
+slew thresholds (20% and 80% in the kit) divided by ``slew_derate_from_library``. An index slew
+``s`` becomes a straight input ramp from rail to rail of duration
+``s * derate / (upper - lower)``, which is ``s / 0.6`` in the kit. Every run starts from the DC
+operating point with the input at its starting rail, so the output starts at the other rail.
+
+Step 1 to 3: the tOUTFast line
+------------------------------
+
+With an input step, the output node (load CL plus the cell's own capacitance Cpar) is
+discharged by a transistor already in saturation, so the time between two fixed fractions of
+the swing is proportional to the charge to move::
+
+    tOUTFast = S (CL + Cpar)
+
+We measure it with a ramp of a tenth of the grid's smallest slew (1 ps), which we checked is a
+step for every load: at 1, 2 and 4 ps the output slew of clkinvkapwr_1 agrees to 0.01%. Each
+cell and output edge gets two such runs, at the smallest and the largest load of its kit grid,
+which give S and Cpar (step 3). A third load checks the line to 1% in the tests.
+
+The excerpt defines tST by the heavily loaded inverter (step 1). Writing the inverter's input
+capacitance as Cin = CN (1 + k), with k the P/N width ratio of the devices on the output, the
+fall slope is ``S_fall = tST (1 + k) / Cin``, so::
+
+    tST = S_fall Cin / (1 + k)        R = S_rise / S_fall       (step 2)
+
+Cin is the input charge over swing from the same runs, for a rising and a falling input. tST
+comes out the same for all five clkinvkapwr drives (the report gives it), although drive 1 has
+k = 4.0 and the others 3.57, which is the excerpt's claim that tST is a process constant.
+
+Step 4: the normalised curves
+-----------------------------
+
+We use two coordinates::
+
+    x = tIN / tOUTFast            c = Cpar / (Cpar + CL)
+
+x is the excerpt's normalised input slew. c is the share of the output node's capacitance that
+belongs to the cell. Drives that are scaled copies (clkinvkapwr 2 to 16 are exact copies with
+more fingers) have S proportional to 1/N and Cpar to N, so the same (x, c) means the same
+circuit state, and one curve per configuration and edge is exact for them. Curves are keyed by
+configuration, the family and the P/N ratio of the devices on the output (``cells.tcl``), so
+clkinvkapwr_1 at k = 4.0 gets curves of its own.
+
+**Output slew.** Below x of about 1 the input has finished before the output passes its upper
+slew threshold, and the output slew is exactly tOUTFast. For a slow ramp, the output current
+follows the rising gate drive. With the alpha-power law, ``I ~ (Vin(t) - Vt)^alpha``, the time to
+move a fixed charge grows as ``tIN^(alpha/(1+alpha)) tOUTFast^(1/(1+alpha))``, so the normalised
+slew tends to ``A x^n`` with ``n = alpha/(1 + alpha)``. We measured n from 0.55 to 0.6 at large
+loads, which fits alpha of about 1.3 for this process. We join the two ranges with a power
+mean::
+
+    F(x, c) = tOUT / tOUTFast = (1 + (A x^n)^p)^(1/p)
+    A = exp(a0 + a1 c)        n = n0 + n1 c        p = exp(q)
+
+The c terms carry the small-load behaviour. When CL is small against Cpar, the input-to-output
+coupling inside the cell holds the output back while the input moves, and the exponent rises
+(0.7 at c near 1).
+
+**Delay.** In the fast range the delay is a fixed share of tOUTFast plus a share of the input
+ramp, the time the input takes to reach the threshold of the device that switches. In the slow
+range the output switches near the moment the input crosses the inverter's switching voltage
+Vm. The delay then grows with tIN at a rate set by how far Vm lies from 50% of the supply, and
+this rate is negative for the edge whose input passes Vm first: at small loads the delay turns
+over and can go negative. We write::
+
+    G(x, c) = delay / tOUTFast
+            = rho0 + rho1 c + rho2 c^2            large-load ratio and coupling
+              + beta x                              input ramp share, fast range
+              - gamma x (1 - 1/F)                   slow range, the Vm term
+              + (kappa0 + kappa1 c) (F - 1)         share of the stretched output edge
+              + mu c x
+
+The weight ``1 - 1/F`` is 0 in the fast range and tends to 1 in the slow one, so the slope in x
+moves from beta to ``beta - gamma``, which may be below zero. rho0 is the large-load delay to
+slew ratio (0.77 fall and 0.71 rise on clkinvkapwr, not the 0.5 of the published form). The
+published form's coupling factor ``1 + 2 CM / (CM + CL)`` is a function of c alone when CM and
+Cpar both scale with the drive, and rho1 c + rho2 c^2 is its expansion to second order. From
+rho1 we report the equivalent coupling capacitance ``CM = rho1 Cpar / (2 rho0)``, which is how
+the excerpt's CM enters our model.
+
+**Calibration plan.** Each configuration is calibrated on its largest drive, which spans the
+widest range of c. Per output edge we sweep tIN at five load levels spread geometrically in c,
+from just above the family's largest c (0.8 times the smallest grid load of the reference) to
+just below its smallest (1.25 times the largest grid load, mapped to the reference by c), and at
+five slews spread geometrically over the grid's slew range. The outer levels lie just off the
+grid, so no calibration point is a grid point. That is 50 runs per configuration, besides the
+four fast-ramp runs of every cell.
+
+**Fits.** F is fitted by Levenberg-Marquardt on the log of the normalised slew, with each point
+weighted by ``min(1, slew / 40 ps)``, because below 40 ps the 2 ps absolute bound governs.
+G is linear in its eight coefficients once F is known, and is fitted by least squares with each
+point weighted by ``tOUTFast / max(|delay|, 40 ps)``. The solver fails on a rank-deficient or
+badly conditioned system (condition number above 1e8 after column scaling) rather than return
+an arbitrary answer.
+
+What the excerpt left to us
+---------------------------
+
+- The equations themselves, derived above.
+- A second coordinate, c. The excerpt's single curve in x holds only at large loads.
+- Curves per configuration and edge rather than per family.
+- A delay curve of its own (the published delay form is 34% low at 10 ps and 191 fF on
+  clkinvkapwr_1).
+- Steps 5 to 7 are not built yet (gate parameters, supply and temperature).
+
+Tables
+------
+
+The written tables start from the kit's index grid of the cell at that corner. A corner that
+the kit does not ship uses the grid of the nearest shipped corner of the same process, with
+0.1 V counted as much as 25 C (tt_100C_1v80 for tt_085C_1v62). Because bilinear lookup between
+grid points adds its own error to the model's, we add interval midpoints until the lookup is
+within 1% or 0.4 ps, whichever is larger, of the model at every interval midpoint in both axes
+and at every cell centre. The model is continuous, so added points cost no simulation. On
+clkinvkapwr this grows the 7 x 7 grid to between 20 x 24 and 33 x 29 points.
+
+Cells not built yet
+-------------------
+
+These rules hold for the parts of the specification that later releases build.
+
+- **lsbuf_lh_isowell_tap_1.** Every corner names a low supply (LOWLVPWR) below VPWR. Both
+  supplies are carried through the deck, the model, the cache key and the Liberty
+  voltage_map, the cell is calibrated over both, and it is validated at an unseen supply pair.
+  A run with LOWLVPWR equal to VPWR does not count as level shifting.
+- **inputisolatch_1.** The decks write the stored state before the measured edge (open
+  SLEEP_B with D at the opposite value, close it, set D, raise SLEEP_B), and a point is void
+  unless Q is within 10% of the other rail just before the edge. A setup or hold value passes
+  only if the stored value is right and the D to Q delay is within a stated share of its
+  relaxed value, so that bisection does not settle on the metastable boundary. Direct runs just
+  inside and just outside each written and interpolated constraint check it.

@@ -1,0 +1,207 @@
+# Deck writer: fills decks/*.sp.tpl for one arc and edge and many points
+
+package require sha256
+
+namespace eval ostic::deck {
+    variable digests [dict create]
+    variable netlists [dict create]
+}
+
+proc ostic::deck::template {name} {
+    set channel [open [file join $::ostic::home decks $name] r]
+    set text [read $channel]
+    close $channel
+    return $text
+}
+
+proc ostic::deck::fill {text values} {
+    set map {}
+    dict for {name value} $values {
+        lappend map "{{$name}}" $value
+    }
+    set filled [string map $map $text]
+    if {[regexp {\{\{([A-Z_]+)\}\}} $filled -> missing]} {
+        error "deck template: no value for $missing"
+    }
+    return $filled
+}
+
+proc ostic::deck::format_number {value} {
+    return [format %.6g $value]
+}
+
+# Digests for cache keys
+
+proc ostic::deck::models_digest {path} {
+    variable digests
+    if {![dict exists $digests $path]} {
+        # The whole model folder, since a section includes many of its files
+        set folder [file dirname $path]
+        set files [lsort [exec find $folder -type f]]
+        set sums [exec sha256sum {*}$files]
+        set relative [string map [list $folder/ {}] $sums]
+        dict set digests $path [sha2::sha256 -hex $relative]
+    }
+    return [dict get $digests $path]
+}
+
+proc ostic::deck::simulator_version {} {
+    variable digests
+    if {![dict exists $digests ngspice]} {
+        if {[catch {exec ngspice -v} output]} {
+            # ngspice -v exits non-zero on some builds; its text is still the answer
+        }
+        if {![regexp {ngspice-(\d+)} $output -> version]} {
+            error "cannot read the ngspice version from: $output"
+        }
+        dict set digests ngspice ngspice-$version
+    }
+    return [dict get $digests ngspice]
+}
+
+proc ostic::deck::netlist_file {cell} {
+    variable netlists
+    set name [dict get $cell name]
+    if {![dict exists $netlists $name]} {
+        set folder [file join $::ostic::build netlists]
+        file mkdir $folder
+        set path [file join $folder $name.sp]
+        set text "* $name from the kit's SPICE netlist\n[dict get $cell netlist]\n"
+        set channel [open $path.tmp w]
+        puts -nonewline $channel $text
+        close $channel
+        file rename -force $path.tmp $path
+        dict set netlists $name [dict create path $path digest [sha2::sha256 -hex $text]]
+    }
+    return [dict get $netlists $name]
+}
+
+# Edges and levels
+
+proc ostic::deck::input_edge {sense edge} {
+    switch -- $sense {
+        positive_unate { return $edge }
+        negative_unate { return [expr {$edge eq "rise" ? "fall" : "rise"}] }
+        default { error "unknown timing sense $sense" }
+    }
+}
+
+proc ostic::deck::pin_supply {cell pin vdd} {
+    foreach group {inputs outputs} {
+        if {[dict exists $cell $group $pin]} {
+            set power [dict get $cell $group $pin power]
+            return [ostic::cells::supply_level [dict get $cell pg $power level] $vdd]
+        }
+    }
+    error "[dict get $cell name]: no pin $pin"
+}
+
+proc ostic::deck::arc {cell from to} {
+    foreach arc [dict get $cell arcs] {
+        if {[dict get $arc from] eq $from && [dict get $arc to] eq $to} {
+            return $arc
+        }
+    }
+    error "[dict get $cell name]: no arc $from to $to"
+}
+
+# Header of a deck for one cell, arc, output edge and corner
+
+proc ostic::deck::header {context cell from to edge} {
+    set corner [dict get $context corner]
+    set vdd [dict get $corner vdd]
+    set arc [arc $cell $from $to]
+    set in_edge [input_edge [dict get $arc sense] $edge]
+    set vin [pin_supply $cell $from $vdd]
+
+    set sources {}
+    dict for {pin group} [dict get $cell pg] {
+        lappend sources "v[string tolower $pin] $pin 0 [format_number [ostic::cells::supply_level [dict get $group level] $vdd]]"
+    }
+    dict for {pin level} [dict get $arc side] {
+        lappend sources "vside[string tolower $pin] $pin 0 [format_number [ostic::cells::supply_level $level $vdd]]"
+    }
+
+    lassign [expr {$in_edge eq "rise" ? [list 0 $vin] : [list $vin 0]}] v0 v1
+    return [dict create \
+        CELL [dict get $cell name] FROM $from TO $to CORNER [dict get $corner name] \
+        SECTION [dict get $corner process] TEMP [format_number [dict get $corner temp]] \
+        SOURCES [join $sources \n] PORTS [dict get $cell ports] \
+        V0 [format_number $v0] V1 [format_number $v1]]
+}
+
+# One point's block
+
+proc ostic::deck::point_values {context cell point index} {
+    set header [dict get $context header]
+    set vdd [dict get $context corner vdd]
+    set from [dict get $point from]
+    set to [dict get $point to]
+    set edge [dict get $point edge]
+    set arc [arc $cell $from $to]
+    set in_edge [input_edge [dict get $arc sense] $edge]
+    set vin [pin_supply $cell $from $vdd]
+    set vout [pin_supply $cell $to $vdd]
+
+    # Index slew is the threshold-to-threshold time over the derate; the ramp runs rail to rail.
+    set span [expr {([dict get $header slew_upper_threshold_pct_$in_edge] - [dict get $header slew_lower_threshold_pct_$in_edge]) / 100.0}]
+    set tin [dict get $point tin]
+    set load [dict get $point load]
+    if {![string is double -strict $tin] || ![string is double -strict $load] || $tin < 0 || $load < 0} {
+        error "point of [dict get $cell name] has a negative or unreadable input slew '$tin' or load '$load'"
+    }
+    set ramp [expr {$tin * [dict get $header slew_derate_from_library] / $span}]
+
+    # Stop after a count of guessed output time constants. The step follows the guessed
+    # output edge, which a slow ramp stretches; the ramp's corners are breakpoints anyway.
+    set guess [expr {10e3 * ($load + 2e-15 * [dict get $cell drive]) / [dict get $cell drive]}]
+    set edge_time [expr {max($guess, sqrt($ramp * $guess))}]
+    set start 20e-12
+    set stop [expr {$start + $ramp + 20.0 * $guess + 200e-12}]
+    set step [expr {max(0.05e-12, $edge_time / 100.0)}]
+
+    lassign [expr {$in_edge eq "rise" ? [list 0 $vin] : [list $vin 0]}] v0 v1
+    set low [expr {$vout * [dict get $header slew_lower_threshold_pct_$edge] / 100.0}]
+    set high [expr {$vout * [dict get $header slew_upper_threshold_pct_$edge] / 100.0}]
+    return [dict create \
+        N $index TIN [format_number $tin] LOAD [format_number $load] \
+        V0 [format_number $v0] V1 [format_number $v1] START [format_number $start] \
+        RAMP [format_number $ramp] WIDTH [format_number [expr {4 * $stop}]] \
+        PERIOD [format_number [expr {10 * $stop}]] STEP [format_number $step] STOP [format_number $stop] \
+        FROM $from TO $to IN_EDGE $in_edge OUT_EDGE $edge \
+        VIN [format_number [expr {$vin * [dict get $header input_threshold_pct_$in_edge] / 100.0}]] \
+        VOUT [format_number [expr {$vout * [dict get $header output_threshold_pct_$edge] / 100.0}]] \
+        VLOW [format_number $low] VHIGH [format_number $high]]
+}
+
+proc ostic::deck::point_block {context cell point index} {
+    return [fill [template point.sp.tpl] [point_values $context $cell $point $index]]
+}
+
+# Whole decks
+
+proc ostic::deck::text {context cell points {for_key 0}} {
+    set first [lindex $points 0]
+    set values [header $context $cell [dict get $first from] [dict get $first to] [dict get $first edge]]
+    set netlist [netlist_file $cell]
+    set models [dict get $context models]
+    if {$for_key} {
+        dict set values MODELS "sha256:[models_digest $models] [simulator_version]"
+        dict set values NETLIST "sha256:[dict get $netlist digest]"
+    } else {
+        dict set values MODELS $models
+        dict set values NETLIST [dict get $netlist path]
+    }
+    set blocks {}
+    set index 0
+    foreach point $points {
+        lappend blocks [point_block $context $cell $point $index]
+        incr index
+    }
+    dict set values POINTS [join $blocks \n]
+    return [fill [template arc.sp.tpl] $values]
+}
+
+proc ostic::deck::key {context cell point} {
+    return [sha2::sha256 -hex [text $context $cell [list $point] 1]]
+}

@@ -1,0 +1,327 @@
+# Liberty writer, and a reader of the tables that it writes
+
+namespace eval ostic::liberty {
+    variable figures {cell_rise rise rise_transition rise cell_fall fall fall_transition fall}
+}
+
+proc ostic::liberty::number {value} {
+    return [format %.7g $value]
+}
+
+proc ostic::liberty::quoted_list {values scale} {
+    set items {}
+    foreach value $values {
+        lappend items [number [expr {$value / $scale}]]
+    }
+    return "\"[join $items {, }]\""
+}
+
+# Pending rows that leave a cell out at a corner: NAME:liberty:CELL/CORNER/present
+proc ostic::liberty::left_out {pending_file corner} {
+    set cells {}
+    if {![file exists $pending_file]} {
+        return $cells
+    }
+    set channel [open $pending_file r]
+    foreach line [split [read $channel] \n] {
+        if {[regexp {^\s*[^#\s:]+:liberty:([^/\s]+)/([^/\s]+)/present\s} "$line " -> cell row_corner]
+                && $row_corner eq $corner} {
+            lappend cells $cell
+        }
+    }
+    close $channel
+    return $cells
+}
+
+# Header: units, thresholds and derate from the kit; conditions and voltages from the corner
+proc ostic::liberty::header {context name supplies} {
+    set header [dict get $context header]
+    set corner [dict get $context corner]
+    set lines {}
+    lappend lines "library (\"$name\") \{"
+    lappend lines "    technology (\"cmos\");"
+    lappend lines "    delay_model : \"table_lookup\";"
+    foreach unit {time_unit voltage_unit current_unit leakage_power_unit pulling_resistance_unit} {
+        lappend lines "    $unit : \"[dict get $header $unit]\";"
+    }
+    lassign [dict get $header capacitive_load_unit] factor unit
+    lappend lines "    capacitive_load_unit ([number $factor], \"$unit\");"
+    foreach attribute {
+        input_threshold_pct_rise input_threshold_pct_fall output_threshold_pct_rise output_threshold_pct_fall
+        slew_lower_threshold_pct_rise slew_lower_threshold_pct_fall slew_upper_threshold_pct_rise
+        slew_upper_threshold_pct_fall slew_derate_from_library
+    } {
+        lappend lines "    $attribute : [number [dict get $header $attribute]];"
+    }
+    set process [dict get $header operating_conditions process]
+    lappend lines "    nom_process : [number $process];"
+    lappend lines "    nom_temperature : [number [dict get $corner temp]];"
+    lappend lines "    nom_voltage : [number [dict get $corner vdd]];"
+    lappend lines "    operating_conditions (\"[dict get $corner name]\") \{"
+    lappend lines "        process : [number $process];"
+    lappend lines "        temperature : [number [dict get $corner temp]];"
+    lappend lines "        voltage : [number [dict get $corner vdd]];"
+    lappend lines "        tree_type : \"balanced_tree\";"
+    lappend lines "    \}"
+    lappend lines "    default_operating_conditions : \"[dict get $corner name]\";"
+    dict for {pin level} $supplies {
+        lappend lines "    voltage_map (\"$pin\", [number $level]);"
+    }
+    return $lines
+}
+
+proc ostic::liberty::template_name {index1 index2 templates} {
+    set key [list $index1 $index2]
+    if {![dict exists $templates $key]} {
+        return ""
+    }
+    return [dict get $templates $key]
+}
+
+proc ostic::liberty::cell_lines {context cell parameters tables templates} {
+    set header [dict get $context header]
+    set time [dict get $header time_scale]
+    set farad [dict get $header capacitance_scale]
+    set name [dict get $cell name]
+    set lines {}
+    lappend lines "    cell (\"$name\") \{"
+    lassign [ostic::kit::size [dict get $context kit] $name] width height
+    lappend lines "        area : [number [expr {$width * $height}]];"
+    dict for {attribute value} [dict get $cell attributes] {
+        lappend lines "        $attribute : \"$value\";"
+    }
+    dict for {pin group} [dict get $cell pg] {
+        lappend lines "        pg_pin (\"$pin\") \{"
+        lappend lines "            pg_type : \"[dict get $group type]\";"
+        if {[dict exists $group bias]} {
+            lappend lines "            related_bias_pin : \"[dict get $group bias]\";"
+        }
+        lappend lines "            voltage_name : \"$pin\";"
+        lappend lines "        \}"
+    }
+
+    dict for {pin group} [dict get $cell inputs] {
+        set capacitance [dict get $parameters cells $name capacitance $pin]
+        set rise [dict get $capacitance rise]
+        set fall [dict get $capacitance fall]
+        set slews {}
+        foreach table [dict values $tables] {
+            lappend slews [lindex [dict get $table index_1] end]
+        }
+        lappend lines "        pin (\"$pin\") \{"
+        lappend lines "            direction : \"input\";"
+        lappend lines "            capacitance : [number [expr {($rise + $fall) / 2.0 / $farad}]];"
+        lappend lines "            rise_capacitance : [number [expr {$rise / $farad}]];"
+        lappend lines "            fall_capacitance : [number [expr {$fall / $farad}]];"
+        lappend lines "            max_transition : [number [expr {[tcl::mathfunc::max {*}$slews] / $time}]];"
+        lappend lines "            related_power_pin : \"[dict get $group power]\";"
+        lappend lines "            related_ground_pin : \"[dict get $group ground]\";"
+        lappend lines "        \}"
+    }
+
+    dict for {pin group} [dict get $cell outputs] {
+        lappend lines "        pin (\"$pin\") \{"
+        lappend lines "            direction : \"output\";"
+        lappend lines "            function : \"[dict get $group function]\";"
+        if {[dict exists $group power_down]} {
+            lappend lines "            power_down_function : \"[dict get $group power_down]\";"
+        }
+        lappend lines "            related_power_pin : \"[dict get $group power]\";"
+        lappend lines "            related_ground_pin : \"[dict get $group ground]\";"
+        set loads {}
+        foreach arc [dict get $cell arcs] {
+            if {[dict get $arc to] eq $pin} {
+                lappend loads [lindex [dict get $tables "[dict get $arc from] $pin" index_2] end]
+            }
+        }
+        lappend lines "            max_capacitance : [number [expr {[tcl::mathfunc::max {*}$loads] / $farad}]];"
+        foreach arc [dict get $cell arcs] {
+            if {[dict get $arc to] ne $pin} continue
+            set table [dict get $tables "[dict get $arc from] $pin"]
+            set index1 [dict get $table index_1]
+            set index2 [dict get $table index_2]
+            set template [template_name $index1 $index2 $templates]
+            lappend lines "            timing () \{"
+            lappend lines "                related_pin : \"[dict get $arc from]\";"
+            lappend lines "                timing_sense : \"[dict get $arc sense]\";"
+            lappend lines "                timing_type : \"[dict get $arc type]\";"
+            foreach figure {cell_rise rise_transition cell_fall fall_transition} {
+                lappend lines "                $figure (\"$template\") \{"
+                lappend lines "                    index_1 ([quoted_list $index1 $time]);"
+                lappend lines "                    index_2 ([quoted_list $index2 $farad]);"
+                set rows {}
+                foreach row [dict get $table tables $figure] {
+                    lappend rows [quoted_list $row $time]
+                }
+                lappend lines "                    values ([join $rows ", \\\n                        "]);"
+                lappend lines "                \}"
+            }
+            lappend lines "            \}"
+        }
+        lappend lines "        \}"
+    }
+    lappend lines "    \}"
+    return $lines
+}
+
+# Writes one library of the given cells at the context's corner.
+# tables: cell -> "FROM TO" -> {index_1 index_2 tables {cell_rise rows ...}}
+proc ostic::liberty::write {context cells parameters tables path} {
+    set header [dict get $context header]
+    set corner [dict get $context corner]
+    set supplies [dict create]
+    set templates [dict create]
+    set count 0
+    foreach cell $cells {
+        dict for {pin group} [dict get $cell pg] {
+            dict set supplies $pin [ostic::cells::supply_level [dict get $group level] [dict get $corner vdd]]
+        }
+        dict for {pins table} [dict get $tables [dict get $cell name]] {
+            set key [list [dict get $table index_1] [dict get $table index_2]]
+            if {![dict exists $templates $key]} {
+                incr count
+                dict set templates $key [format "ostic_%dx%d_%d" [llength [lindex $key 0]] [llength [lindex $key 1]] $count]
+            }
+        }
+    }
+
+    set name "ostic_[dict get [ostic::kit::describe [dict get $context kit]] library]__[dict get $corner name]"
+    set lines [list "/* Written by bin/ostic lib from our own ngspice runs through the calibrated model; do not edit. */"]
+    lappend lines {*}[header $context $name $supplies]
+    dict for {key template} $templates {
+        lassign $key index1 index2
+        lappend lines "    lu_table_template (\"$template\") \{"
+        lappend lines "        variable_1 : \"input_net_transition\";"
+        lappend lines "        variable_2 : \"total_output_net_capacitance\";"
+        lappend lines "        index_1 ([quoted_list $index1 [dict get $header time_scale]]);"
+        lappend lines "        index_2 ([quoted_list $index2 [dict get $header capacitance_scale]]);"
+        lappend lines "    \}"
+    }
+    foreach cell $cells {
+        lappend lines {*}[cell_lines $context $cell $parameters [dict get $tables [dict get $cell name]] $templates]
+    }
+    lappend lines "\}"
+
+    file mkdir [file dirname $path]
+    set channel [open $path.tmp w]
+    puts $channel [join $lines \n]
+    close $channel
+    file rename -force $path.tmp $path
+    return $path
+}
+
+# Reader of the tables that write produced, in SI units:
+# cell -> "FROM TO" -> {sense S index_1 L index_2 L cell_rise rows ...}
+proc ostic::liberty::read_tables {path} {
+    variable figures
+    if {![file readable $path]} {
+        error "cannot read Liberty file $path"
+    }
+    set channel [open $path r]
+    set text [read $channel]
+    close $channel
+    set first_cell [string first "\n    cell (" $text]
+    if {$first_cell < 0} {
+        error "[file tail $path]: no cell"
+    }
+    set header [ostic::kit::parse_header [string range $text 0 $first_cell] [file tail $path]]
+    set time [dict get $header time_scale]
+    set farad [dict get $header capacitance_scale]
+
+    # Groups are tracked on a stack of {kind name}; attributes land in the innermost.
+    set result [dict create]
+    set stack {}
+    set statement ""
+    set number 0
+    foreach line [split $text \n] {
+        incr number
+        set line [string trim $line]
+        if {$line eq "" || [string match "/\**" $line]} continue
+        if {[string index $line end] eq "\\"} {
+            append statement [string range $line 0 end-1]
+            continue
+        }
+        set line "$statement$line"
+        set statement ""
+        if {[regexp {^([A-Za-z_0-9]+)\s*\(\s*"?([^")]*)"?\s*\)\s*\{$} $line -> kind name]} {
+            lappend stack [list $kind $name]
+            switch -- $kind {
+                timing { set group [dict create] }
+                cell_rise - cell_fall - rise_transition - fall_transition { set table [dict create] }
+            }
+            continue
+        }
+        if {$line eq "\}"} {
+            if {![llength $stack]} {
+                error "[file tail $path]: unbalanced brace at line $number"
+            }
+            lassign [lindex $stack end] kind name
+            set stack [lrange $stack 0 end-1]
+            switch -- $kind {
+                cell_rise - cell_fall - rise_transition - fall_transition {
+                    foreach key {index_1 index_2 values} {
+                        if {![dict exists $table $key]} {
+                            error "[file tail $path]: $cell $kind table has no $key"
+                        }
+                    }
+                    # lookup checks the row and column counts
+                    ostic::table::lookup [dict get $table index_1] [dict get $table index_2] \
+                        [dict get $table values] [lindex [dict get $table index_1] 0] [lindex [dict get $table index_2] 0]
+                    dict set group $kind [dict get $table values]
+                    dict set group index_1 [dict get $table index_1]
+                    dict set group index_2 [dict get $table index_2]
+                }
+                timing {
+                    foreach key [list related_pin timing_sense {*}[dict keys $figures]] {
+                        if {![dict exists $group $key]} {
+                            error "[file tail $path]: $cell $pin has a timing group without $key"
+                        }
+                    }
+                    dict set group sense [dict get $group timing_sense]
+                    dict set result $cell "[dict get $group related_pin] $pin" \
+                        [dict remove $group related_pin timing_sense]
+                }
+            }
+            continue
+        }
+        set kind [lindex $stack end 0]
+        switch -- $kind {
+            cell { set cell [lindex $stack end 1] }
+            pin { set pin [lindex $stack end 1] }
+        }
+        if {$kind eq "timing" && [regexp {^(related_pin|timing_sense)\s*:\s*"([^"]*)";$} $line -> key value]} {
+            dict set group $key $value
+        } elseif {$kind in [dict keys $figures]} {
+            if {[regexp {^(index_1|index_2)\s*\(\s*"([^"]*)"\s*\);$} $line -> key values]} {
+                dict set table $key [scaled [split $values ,] [expr {$key eq "index_1" ? $time : $farad}] "$cell $kind $key"]
+            } elseif {[regexp {^values\s*\((.*)\);$} $line -> rows]} {
+                set list {}
+                foreach {-> row} [regexp -all -inline {"([^"]*)"} $rows] {
+                    lappend list [scaled [split $row ,] $time "$cell $kind values"]
+                }
+                dict set table values $list
+            } else {
+                error "[file tail $path]: unreadable line in a $kind table: $line"
+            }
+        }
+    }
+    if {[llength $stack]} {
+        error "[file tail $path]: [llength $stack] groups are not closed"
+    }
+    if {[dict size $result] == 0} {
+        error "[file tail $path]: no timing tables"
+    }
+    return $result
+}
+
+proc ostic::liberty::scaled {values scale what} {
+    set result {}
+    foreach value $values {
+        set value [string trim $value]
+        if {![string is double -strict $value]} {
+            error "$what: '$value' is not a number"
+        }
+        lappend result [expr {$value * $scale}]
+    }
+    return $result
+}

@@ -1,0 +1,63 @@
+# Measurement: reads the echo lines of a deck and turns crossings into delay, slew and charge
+
+namespace eval ostic::measure {}
+
+# Results by point index; a point without a whole, numeric line is void with its reason.
+proc ostic::measure::parse {output count} {
+    set results [dict create]
+    foreach line [split $output \n] {
+        if {![string match "ostic point *" $line]} continue
+        set fields [lrange [split [string trim $line]] 2 end]
+        set index [lindex $fields 0]
+        if {![string is integer -strict $index] || $index < 0 || $index >= $count} {
+            error "unreadable result line: $line"
+        }
+        set values [lrange $fields 1 end]
+        if {[llength $values] != 5} {
+            dict set results $index [dict create void "a measure failed: $line"]
+            continue
+        }
+        set numbers {}
+        foreach value $values {
+            if {![string is double -strict $value] || [string match -nocase *nan* $value]
+                    || [string match -nocase *inf* $value]} {
+                dict set results $index [dict create void "not a number in: $line"]
+                break
+            }
+            lappend numbers [expr {double($value)}]
+        }
+        if {[llength $numbers] == 5} {
+            lassign $numbers tin tout tlow thigh charge
+            dict set results $index [dict create tin $tin tout $tout tlow $tlow thigh $thigh charge $charge]
+        }
+    }
+    for {set index 0} {$index < $count} {incr index} {
+        if {![dict exists $results $index]} {
+            dict set results $index [dict create void "no result line"]
+        }
+    }
+    return $results
+}
+
+# Delay at the thresholds, slew between the slew thresholds divided by the derate,
+# and input capacitance as charge over swing.
+proc ostic::measure::figures {raw edge derate swing} {
+    if {[dict exists $raw void]} {
+        return $raw
+    }
+    set first [dict get $raw [expr {$edge eq "rise" ? "tlow" : "thigh"}]]
+    set second [dict get $raw [expr {$edge eq "rise" ? "thigh" : "tlow"}]]
+    if {$second <= $first} {
+        return [dict create void "slew thresholds crossed out of order for a $edge edge"]
+    }
+    if {$derate <= 0 || $derate > 1} {
+        error "slew derate $derate is outside (0, 1]"
+    }
+    if {$swing <= 0} {
+        error "input swing $swing is not positive"
+    }
+    return [dict create \
+        delay [expr {[dict get $raw tout] - [dict get $raw tin]}] \
+        slew [expr {($second - $first) / $derate}] \
+        capacitance [expr {abs([dict get $raw charge]) / $swing}]]
+}

@@ -1,0 +1,47 @@
+# Model: normalised slew and delay curves per configuration and edge, scaled by each cell's tOUTFast
+
+namespace eval ostic::model {}
+
+# tOUTFast = S (CL + Cpar); x = tIN / tOUTFast; c = Cpar / (Cpar + CL)
+proc ostic::model::coordinates {line tin load} {
+    set slope [dict get $line slope]
+    set parasitic [dict get $line parasitic]
+    set fast [expr {$slope * ($load + $parasitic)}]
+    if {$fast <= 0} {
+        error "tOUTFast is not positive at load $load"
+    }
+    return [list [expr {$tin / $fast}] [expr {$parasitic / ($parasitic + $load)}] $fast]
+}
+
+# F(x, c) = (1 + (A x^n)^p)^(1/p), A = exp(a0 + a1 c), n = n0 + n1 c, p = exp(q)
+proc ostic::model::slew_curve {theta x c} {
+    lassign $theta a0 a1 n0 n1 q
+    set p [expr {exp($q)}]
+    set slow [expr {exp($a0 + $a1 * $c) * $x ** ($n0 + $n1 * $c)}]
+    return [expr {(1.0 + $slow ** $p) ** (1.0 / $p)}]
+}
+
+# G(x, c) = rho0 + rho1 c + rho2 c^2 + beta x - gamma x (1 - 1/F) + (kappa0 + kappa1 c)(F - 1) + mu c x
+proc ostic::model::delay_basis {x c shape} {
+    return [list 1.0 $c [expr {$c * $c}] $x [expr {$x * (1.0 - 1.0 / $shape)}] [expr {$shape - 1.0}] \
+        [expr {$c * ($shape - 1.0)}] [expr {$c * $x}]]
+}
+
+proc ostic::model::delay_curve {coefficients x c shape} {
+    return [ostic::numeric::dot $coefficients [delay_basis $x $c $shape]]
+}
+
+# Delay and slew of one arc and output edge, in seconds
+proc ostic::model::predict {parameters cell from to edge tin load {configuration {}}} {
+    set entry [dict get $parameters cells $cell]
+    if {$configuration eq ""} {
+        set configuration [dict get $entry configuration]
+    }
+    set line [dict get $entry arcs "$from $to" $edge]
+    set curves [dict get $parameters configurations $configuration arcs "$from $to" $edge]
+    lassign [coordinates $line $tin $load] x c fast
+    set shape [slew_curve [dict get $curves slew] $x $c]
+    return [dict create \
+        slew [expr {$fast * $shape}] \
+        delay [expr {$fast * [delay_curve [dict get $curves delay] $x $c $shape]}]]
+}

@@ -1,0 +1,240 @@
+# Validation: written tables and the model against direct ngspice runs at points calibration never used
+
+namespace eval ostic::validate {
+    variable figures {delay slew}
+}
+
+# Limits of the specification, from the locked limits file
+proc ostic::validate::limits {path} {
+    if {![file readable $path]} {
+        error "cannot read the limits file $path"
+    }
+    set channel [open $path r]
+    set text [read $channel]
+    close $channel
+    if {![regexp {\[limits\]([^\[]*)} $text -> section]} {
+        error "$path: no \[limits\] table"
+    }
+    set limits [dict create]
+    foreach name {arc_error_pct arc_error_ps} {
+        if {![regexp -line "^\\s*$name\\s*=\\s*(\\S+)\\s*$" $section -> value] || ![string is double -strict $value]} {
+            error "$path: no numeric $name in \[limits\]"
+        }
+        dict set limits $name $value
+    }
+    return $limits
+}
+
+# Error of a value against ngspice as a share of its bound: at most 1 passes
+proc ostic::validate::bound_ratio {value reference limits} {
+    set bound [expr {max([dict get $limits arc_error_pct] / 100.0 * abs($reference), [dict get $limits arc_error_ps] * 1e-12)}]
+    return [expr {abs($value - $reference) / $bound}]
+}
+
+proc ostic::validate::middle {index i} {
+    if {$i eq "last"} {
+        set i [expr {[llength $index] - 2}]
+    }
+    return [expr {([lindex $index $i] + [lindex $index [expr {$i + 1}]]) / 2.0}]
+}
+
+# The fixed unseen list: per arc and edge, the last intervals' midpoints, an inner grid
+# point, a cell centre, and the slow-input, smallest-load points where the delay turns over.
+proc ostic::validate::listed_points {grid} {
+    set slews [dict get $grid slews]
+    set loads [dict get $grid loads]
+    set last_slew [middle $slews last]
+    set last_load [middle $loads last]
+    set inner [expr {[llength $slews] / 2}]
+    set inner_load [expr {[llength $loads] / 2}]
+    return [list \
+        [list $last_slew $last_load] \
+        [list $last_slew [lindex $loads 0]] \
+        [list [lindex $slews 0] $last_load] \
+        [list [lindex $slews $inner] [lindex $loads $inner_load]] \
+        [list [middle $slews 1] [middle $loads 1]] \
+        [list [lindex $slews end-1] [lindex $loads 0]] \
+        [list [lindex $slews end] [lindex $loads 0]]]
+}
+
+# Every grid point and every interval midpoint, for release runs
+proc ostic::validate::all_points {grid} {
+    set points {}
+    set slews [dict get $grid slews]
+    set loads [dict get $grid loads]
+    set all_slews [lsort -real [concat $slews [ostic::table::midpoints $slews]]]
+    set all_loads [lsort -real [concat $loads [ostic::table::midpoints $loads]]]
+    foreach tin $all_slews {
+        foreach load $all_loads {
+            lappend points [list $tin $load]
+        }
+    }
+    return $points
+}
+
+proc ostic::validate::point_key {point} {
+    return [list [dict get $point cell] [dict get $point from] [dict get $point to] [dict get $point edge] \
+        [format %.6g [dict get $point tin]] [format %.6g [dict get $point load]]]
+}
+
+# Points of every arc and edge of the cells, minus none: a listed point that calibration
+# used is an error, since the list is fixed.
+proc ostic::validate::plan {context cells calibration_points all} {
+    set used [dict create]
+    foreach point $calibration_points {
+        dict set used [point_key $point] 1
+    }
+    set points {}
+    foreach name $cells {
+        set cell [ostic::run::cell $context $name]
+        set grid [ostic::calibrate::grid $context $name]
+        set pairs [expr {$all ? [all_points $grid] : [listed_points $grid]}]
+        foreach arc [dict get $cell arcs] {
+            foreach edge {rise fall} {
+                foreach pair $pairs {
+                    lassign $pair tin load
+                    set point [ostic::calibrate::point $name $arc $edge $tin $load]
+                    if {[dict exists $used [point_key $point]]} {
+                        if {$all} continue
+                        error "listed unseen point $pair of $name $edge was used by calibration"
+                    }
+                    lappend points $point
+                }
+            }
+        }
+    }
+    return $points
+}
+
+# Compares each point's table lookup and model value with ngspice.
+# tables: cell -> "FROM TO" -> {index_1 index_2 cell_rise rows ...}
+proc ostic::validate::compare {parameters tables points results limits} {
+    set records {}
+    foreach point $points result $results {
+        dict with point {}
+        set record [dict create cell $cell from $from to $to edge $edge tin $tin load $load]
+        if {[dict exists $result void]} {
+            dict set record void [dict get $result void]
+            lappend records $record
+            continue
+        }
+        set model [ostic::model::predict $parameters $cell $from $to $edge $tin $load]
+        set table [dict get $tables $cell "$from $to"]
+        foreach figure {delay slew} name [list cell_$edge ${edge}_transition] {
+            set reference [dict get $result $figure]
+            set lookup [ostic::table::lookup [dict get $table index_1] [dict get $table index_2] \
+                [dict get $table $name] $tin $load]
+            dict set record $figure [dict create ngspice $reference table $lookup model [dict get $model $figure] \
+                table_ratio [bound_ratio $lookup $reference $limits] \
+                model_ratio [bound_ratio [dict get $model $figure] $reference $limits] \
+                table_pct [expr {100.0 * abs($lookup - $reference) / max(abs($reference), 1e-18)}]]
+        }
+        lappend records $record
+    }
+    return $records
+}
+
+proc ostic::validate::median {values} {
+    set sorted [lsort -real $values]
+    set count [llength $sorted]
+    if {$count == 0} {
+        error "median of no values"
+    }
+    if {$count % 2} {
+        return [lindex $sorted [expr {$count / 2}]]
+    }
+    return [expr {([lindex $sorted [expr {$count / 2 - 1}]] + [lindex $sorted [expr {$count / 2}]]) / 2.0}]
+}
+
+# Worst record by a figure's ratio; ties keep the first
+proc ostic::validate::worst {records figure key} {
+    set best ""
+    foreach record $records {
+        if {[dict exists $record void]} continue
+        set value [dict get $record $figure $key]
+        if {$best eq "" || $value > [dict get $best $figure $key]} {
+            set best $record
+        }
+    }
+    return $best
+}
+
+# Verdict per cell: passes when no point is void, every listed point was measured and
+# every written table value is within its bound.
+proc ostic::validate::verdicts {records expected} {
+    set verdicts [dict create]
+    foreach record $records {
+        set cell [dict get $record cell]
+        if {![dict exists $verdicts $cell]} {
+            dict set verdicts $cell [dict create measured 0 void 0 worst 0.0 passes 1 reasons {}]
+        }
+        if {[dict exists $record void]} {
+            dict set verdicts $cell void [expr {[dict get $verdicts $cell void] + 1}]
+            dict set verdicts $cell passes 0
+            dict set verdicts $cell reasons [linsert [dict get $verdicts $cell reasons] end \
+                "void point [format {%.4g s, %.4g F} [dict get $record tin] [dict get $record load]] [dict get $record edge]: [dict get $record void]"]
+            continue
+        }
+        dict set verdicts $cell measured [expr {[dict get $verdicts $cell measured] + 1}]
+        foreach figure {delay slew} {
+            set ratio [dict get $record $figure table_ratio]
+            if {$ratio > [dict get $verdicts $cell worst]} {
+                dict set verdicts $cell worst $ratio
+            }
+            if {$ratio > 1.0} {
+                dict set verdicts $cell passes 0
+            }
+        }
+    }
+    dict for {cell count} $expected {
+        if {![dict exists $verdicts $cell]} {
+            dict set verdicts $cell [dict create measured 0 void 0 worst 0.0 passes 0 reasons {}]
+        }
+        if {[dict get $verdicts $cell measured] != $count} {
+            dict set verdicts $cell passes 0
+            dict set verdicts $cell reasons [linsert [dict get $verdicts $cell reasons] end \
+                "[dict get $verdicts $cell measured] of $count listed points measured"]
+        }
+    }
+    return $verdicts
+}
+
+# CI gate: written cells must pass, missed cells must be listed, listed cells must still miss.
+proc ostic::validate::gate {verdicts written listed} {
+    set failures {}
+    dict for {cell verdict} $verdicts {
+        set passes [dict get $verdict passes]
+        if {$cell in $written && !$passes} {
+            lappend failures "$cell is written but misses: [format {worst %.2f of the bound} [dict get $verdict worst]] [join [dict get $verdict reasons] {; }]"
+        }
+        if {$cell ni $written && $cell ni $listed} {
+            lappend failures "$cell is neither written nor on signoff/pending"
+        }
+        if {$cell in $listed && $passes} {
+            lappend failures "$cell is on signoff/pending but now passes; remove its row"
+        }
+        if {$cell in $listed && $cell in $written} {
+            lappend failures "$cell is on signoff/pending but was written"
+        }
+    }
+    return $failures
+}
+
+# Rows of the pending list that stand for an accuracy check, which may never be pending
+proc ostic::validate::accuracy_rows {pending_file} {
+    if {![file exists $pending_file]} {
+        error "no pending list at $pending_file"
+    }
+    set rows {}
+    set channel [open $pending_file r]
+    foreach line [split [read $channel] \n] {
+        set key [lindex [split [string trim $line]] 0]
+        if {$key eq "" || [string index $key 0] eq "#"} continue
+        if {[regexp {^[^:]+:(arcs|reference)(:|$)} $key]
+                || [regexp {(^|:)(unseen|paths|timed_paths|kit_median|accuracy)(:|$)} $key]} {
+            lappend rows $key
+        }
+    }
+    close $channel
+    return $rows
+}

@@ -1,0 +1,4 @@
+# Test limits of our own: a bound that is not a number
+[limits]
+arc_error_pct = five
+arc_error_ps = 2

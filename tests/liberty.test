@@ -1,0 +1,77 @@
+# Liberty writer and reader
+source [file join [file dirname [info script]] common.tcl]
+
+proc small_library {corner path} {
+    set context [ostic::kit::context sky130hd $corner]
+    set cell [ostic::cells::cell sky130hd sky130_fd_sc_hd__lpflow_clkinvkapwr_1]
+    set parameters [dict create cells [dict create [dict get $cell name] \
+        [dict create capacitance {A {rise 2.4e-15 fall 2.6e-15}}]]]
+    set rows {{1e-11 2e-11} {3e-11 5e-11}}
+    set table [dict create index_1 {1e-11 1.5e-9} index_2 {5e-16 1e-13} tables \
+        [dict create cell_rise $rows rise_transition [lreverse $rows] cell_fall {{1e-11 1e-11} {1e-11 9e-11}} fall_transition $rows]]
+    set tables [dict create [dict get $cell name] [dict create {A Y} $table]]
+    ostic::liberty::write $context [list $cell] $parameters $tables $path
+}
+
+test liberty-1 "every voltage_map entry is the corner's supply, at a corner the kit does not ship" -body {
+    set path [file join [temporaryDirectory] liberty-1.lib]
+    small_library tt_085C_1v62 $path
+    set channel [open $path r]
+    set text [read $channel]
+    close $channel
+    set maps [regexp -all -inline {voltage_map \("([A-Z]+)", ([0-9.]+)\)} $text]
+    list [lmap {- pin level} $maps {list $pin $level}] \
+        [regexp {voltage : 1.62;} $text] [regexp {temperature : 85;} $text] [regexp {nom_voltage : 1.62;} $text]
+} -result {{{KAPWR 1.62} {VGND 0} {VNB 0} {VPB 1.62} {VPWR 1.62}} 1 1 1}
+
+test liberty-2 "tables read back as written, in SI units" -body {
+    set path [file join [temporaryDirectory] liberty-2.lib]
+    small_library tt_025C_1v80 $path
+    set tables [ostic::liberty::read_tables $path]
+    set entry [dict get $tables sky130_fd_sc_hd__lpflow_clkinvkapwr_1 {A Y}]
+    proc rounded {rows} {
+        lmap row $rows {lmap value $row {format %.6g $value}}
+    }
+    list [dict get $entry sense] [dict get $entry index_2] [rounded [dict get $entry cell_fall]] \
+        [rounded [dict get $entry rise_transition]]
+} -result {negative_unate {5e-16 1e-13} {{1e-11 1e-11} {1e-11 9e-11}} {{3e-11 5e-11} {1e-11 2e-11}}}
+
+test liberty-3 "pin capacitances in the kit's unit" -body {
+    set path [file join [temporaryDirectory] liberty-3.lib]
+    small_library tt_025C_1v80 $path
+    set channel [open $path r]
+    set text [read $channel]
+    close $channel
+    regexp {capacitance : ([0-9.e-]+);\s*rise_capacitance : ([0-9.e-]+);\s*fall_capacitance : ([0-9.e-]+);} $text -> both rise fall
+    list $both $rise $fall
+} -result {0.0025 0.0024 0.0026}
+
+test liberty-4 "a cut-short file fails to read" -body {
+    set path [file join [temporaryDirectory] liberty-4.lib]
+    small_library tt_025C_1v80 $path
+    set channel [open $path r]
+    set text [read $channel]
+    close $channel
+    set channel [open $path w]
+    puts -nonewline $channel [string range $text 0 [expr {[string first "cell_fall" $text] + 60}]]
+    close $channel
+    ostic::liberty::read_tables $path
+} -returnCodes error -match glob -result {*}
+
+test liberty-5 "a garbled value fails to read" -body {
+    set path [file join [temporaryDirectory] liberty-5.lib]
+    small_library tt_025C_1v80 $path
+    set channel [open $path r]
+    set text [read $channel]
+    close $channel
+    set channel [open $path w]
+    puts -nonewline $channel [string map {"0.05" "0.O5"} $text]
+    close $channel
+    ostic::liberty::read_tables $path
+} -returnCodes error -match glob -result {*'0.O5' is not a number}
+
+test liberty-6 "pending rows leave out cells at their own corner only" -body {
+    list [ostic::liberty::left_out [case pending_rows] tt_025C_1v80] [ostic::liberty::left_out [case pending_rows] tt_100C_1v80]
+} -result {sky130_fd_sc_hd__lpflow_clkinvkapwr_1 sky130_fd_sc_hd__lpflow_clkinvkapwr_2}
+
+cleanupTests

@@ -1,0 +1,48 @@
+# Measurement and deck values
+source [file join [file dirname [info script]] common.tcl]
+
+proc read_case {name} {
+    set channel [open [case $name] r]
+    set text [read $channel]
+    close $channel
+    return $text
+}
+
+test measure-1 "a whole line is read, a failed measure and a nan void their points" -body {
+    set results [ostic::measure::parse [read_case ngspice_output.txt] 4]
+    list [dict get $results 0 tout] [dict exists $results 1 void] [dict exists $results 2 void] \
+        [dict get $results 3 void]
+} -result {1.5e-10 1 1 {no result line}}
+
+test measure-2 "an index outside the deck fails" -body {
+    ostic::measure::parse "ostic point 7 1 2 3 4 5" 2
+} -returnCodes error -match glob -result {unreadable result line*}
+
+test measure-3 "the derate divides the threshold time" -body {
+    set raw [dict create tin 1e-10 tout 1.5e-10 tlow 1.9e-10 thigh 1.3e-10 charge -4.5e-15]
+    set figures [ostic::measure::figures $raw fall 0.6 1.8]
+    list [format %.4g [dict get $figures slew]] [format %.4g [dict get $figures delay]] \
+        [format %.4g [dict get $figures capacitance]]
+} -result {1e-10 5e-11 2.5e-15}
+
+test measure-4 "crossings out of order for the edge void the point" -body {
+    set raw [dict create tin 1e-10 tout 1.5e-10 tlow 1.9e-10 thigh 1.3e-10 charge 0]
+    dict get [ostic::measure::figures $raw rise 1.0 1.8] void
+} -result {slew thresholds crossed out of order for a rise edge}
+
+test measure-5 "a derate just past 1 fails" -body {
+    set raw [dict create tin 0 tout 1 tlow 3 thigh 2 charge 0]
+    ostic::measure::figures $raw fall 1.0001 1.8
+} -returnCodes error -match glob -result {slew derate 1.0001 is outside*}
+
+test measure-6 "the deck's ramp runs rail to rail for the index slew, through the derate" -body {
+    set context [dict create kit sky130hd corner {name tt_025C_1v80 process tt vdd 1.8 temp 25.0} \
+        header [ostic::kit::header [case header_derate.lib]]]
+    set cell [ostic::cells::cell sky130hd sky130_fd_sc_hd__lpflow_clkinvkapwr_1]
+    set point [dict create cell [dict get $cell name] from A to Y edge fall tin 100e-12 load 1e-15]
+    set values [ostic::deck::point_values $context $cell $point 0]
+    # 30 to 70% over 0.4 of the swing: 100 ps x 0.6 / 0.4 = 150 ps
+    list [dict get $values RAMP] [dict get $values VLOW] [dict get $values VHIGH] [dict get $values IN_EDGE]
+} -result {1.5e-10 0.54 1.26 rise}
+
+cleanupTests

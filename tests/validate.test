@@ -1,0 +1,82 @@
+# Validation verdicts and gates
+source [file join [file dirname [info script]] common.tcl]
+
+set limits {arc_error_pct 5 arc_error_ps 2}
+
+test validate-1 "bound: 5% or 2 ps, just inside and just past" -body {
+    list [expr {[ostic::validate::bound_ratio 105e-12 100e-12 $limits] <= 1}] \
+        [expr {[ostic::validate::bound_ratio 105.1e-12 100e-12 $limits] <= 1}] \
+        [expr {[ostic::validate::bound_ratio 11.99e-12 10e-12 $limits] <= 1}] \
+        [expr {[ostic::validate::bound_ratio 12.01e-12 10e-12 $limits] <= 1}] \
+        [expr {[ostic::validate::bound_ratio -7.9e-12 -10e-12 $limits] <= 1}]
+} -result {1 0 1 0 0}
+
+test validate-2 "limits from the locked file" -body {
+    ostic::validate::limits [file join $project_home signoff ostic.limits.toml]
+} -result {arc_error_pct 5 arc_error_ps 2}
+
+test validate-3 "a garbled limits file fails" -body {
+    ostic::validate::limits [case limits_garbled.toml]
+} -returnCodes error -match glob -result {*no numeric arc_error_pct*}
+
+test validate-4 "a missing limits file fails" -body {
+    ostic::validate::limits [case no_such.toml]
+} -returnCodes error -match glob -result {cannot read the limits file*}
+
+proc record {cell ratio} {
+    return [dict create cell $cell edge rise tin 1e-11 load 1e-15 \
+        delay [dict create table_ratio $ratio] slew [dict create table_ratio 0.1]]
+}
+
+test validate-5 "the worst record, unequal values in both orders" -body {
+    list [dict get [ostic::validate::worst [list [record a 0.3] [record b 0.7]] delay table_ratio] cell] \
+        [dict get [ostic::validate::worst [list [record b 0.7] [record a 0.3]] delay table_ratio] cell]
+} -result {b b}
+
+test validate-6 "a cell passes at the bound and misses just past it" -body {
+    set verdicts [ostic::validate::verdicts [list [record a 1.0] [record b 1.0001]] {a 1 b 1}]
+    list [dict get $verdicts a passes] [dict get $verdicts b passes]
+} -result {1 0}
+
+test validate-7 "a void point and a missing point both fail the cell" -body {
+    set void [dict create cell a edge fall tin 1e-11 load 1e-15 void "a measure failed"]
+    set verdicts [ostic::validate::verdicts [list [record a 0.2] $void [record b 0.2]] {a 2 b 2}]
+    list [dict get $verdicts a passes] [dict get $verdicts b passes] [lindex [dict get $verdicts b reasons] 0]
+} -result {0 0 {1 of 2 listed points measured}}
+
+test validate-8 "a listed cell with no point at all fails" -body {
+    dict get [ostic::validate::verdicts {} {a 6}] a passes
+} -result 0
+
+test validate-9 "gate: written misses, unlisted misses and listed passes all fail" -body {
+    set verdicts [dict create \
+        good {passes 1 worst 0.5 reasons {}} written_miss {passes 0 worst 1.2 reasons {}} \
+        unlisted_miss {passes 0 worst 1.3 reasons {}} listed_pass {passes 1 worst 0.4 reasons {}} \
+        listed_miss {passes 0 worst 2.0 reasons {}}]
+    set failures [ostic::validate::gate $verdicts {good written_miss} {listed_pass listed_miss}]
+    lmap failure $failures {lindex $failure 0}
+} -result {written_miss unlisted_miss listed_pass}
+
+test validate-10 "the median of an even and an odd count, in any order" -body {
+    list [ostic::validate::median {3 1 2}] [ostic::validate::median {4 1 3 2}]
+} -result {2 2.5}
+
+test validate-11 "accuracy checks on the pending list are found" -body {
+    list [ostic::validate::accuracy_rows [case pending_accuracy]] [ostic::validate::accuracy_rows [case pending_rows]]
+} -result {{ostic:arcs:sky130_fd_sc_hd__lpflow_clkinvkapwr_1/tt_025C_1v80/delay/A-Y/fall ostic:reference spec:flow:timed_paths} {}}
+
+test validate-12 "the listed points hold the last intervals' midpoints and the turnover corner" -body {
+    set grid {slews {1.0 2.0 4.0 8.0} loads {10.0 20.0 40.0}}
+    ostic::validate::listed_points $grid
+} -result {{6.0 30.0} {6.0 10.0} {1.0 30.0} {4.0 20.0} {3.0 30.0} {4.0 10.0} {8.0 10.0}}
+
+test validate-13 "a listed point that calibration used fails the plan" -body {
+    set context [ostic::kit::context sky130hd tt_025C_1v80]
+    set cell sky130_fd_sc_hd__lpflow_clkinvkapwr_1
+    set grid [ostic::calibrate::grid $context $cell]
+    lassign [lindex [ostic::validate::listed_points $grid] 6] tin load
+    set used [list [dict create cell $cell from A to Y edge rise tin $tin load $load]]
+    ostic::validate::plan $context [list $cell] $used 0
+} -returnCodes error -match glob -result {listed unseen point * was used by calibration}
+
+cleanupTests

@@ -1,0 +1,67 @@
+# OSTIC
+
+OSTIC writes NLDM Liberty for the sky130_fd_sc_hd lpflow cells at supplies and temperatures
+that the kit's own corners do not cover. Instead of a full table per arc, edge and corner, it
+calibrates a continuous model of each cell family on a small set of ngspice runs and evaluates
+the model on the kit's index grid. The method is the continuous representation of Low-Power
+Electronics Design, chapter 6, section 6.4. doc/method.rst gives the forms we fit and their
+derivation.
+
+Every number in a written library comes from our own ngspice runs through the model. Direct
+ngspice runs at points that calibration never used score the written tables, and the sign-off
+command `signoff` judges the libraries.
+
+## Use
+
+```
+make lib     # calibrate and write build/lib/tt_025C_1v80/ostic__tt_025C_1v80.lib
+make test    # unit tests, ngspice sample, unseen-point validation and signoff run
+```
+
+`make lib` covers lpflow_clkinvkapwr drives 1, 2, 4, 8 and 16 at tt_025C_1v80 by default.
+`make validate-all` is the release run over every kit grid point and interval midpoint, and
+`make report` writes reports/CORNER.md from the last runs. `CORNER=...` selects another corner
+for every target, and `OSTIC_WORKERS=N` sets the number of parallel ngspice processes (the core
+count by default).
+
+Only a last line of `SIGNOFF PASS` from `signoff run signoff/ostic.toml` is signed off. Today
+the run ends in `SIGNOFF OPEN`, because the release 2 corners have no library yet. Every open
+item stands in signoff/pending with its reason, and CI prints that list.
+
+## Tools
+
+| tool | use |
+|---|---|
+| tclsh 8.6 with tcllib (sha256, math::linearalgebra, tcltest) | the flow and its tests |
+| ngspice 45 | every simulation, one thread per process |
+| the sky130A PDK in `$PDK_ROOT` | models (libs.tech/combined), cell netlists, Liberty headers and grids, LEF sizes |
+| signoff | the project's sign-off (`signoff help`) |
+| OpenSTA and Yosys | read the written libraries, through signoff today |
+
+.ci/run installs the Debian packages it needs (tcl, tcllib, make), checks the rest and their
+versions, and runs `make test`. It fails with a message when a tool is missing.
+
+## Layout
+
+| path | contents |
+|---|---|
+| bin/ostic | command line: `calibrate`, `lib`, `validate`, `report` |
+| lib/ostic/ | the Tcl package, one file per stage |
+| decks/ | SPICE deck templates |
+| signoff/ | ostic.toml, the locked ostic.limits.toml, pending |
+| doc/ | method.rst, design_review.rst |
+| tests/ | tcltest files, cases/ for inputs we write, faults/ for deliberate-bug patches |
+| reports/ | short reports of runs, each naming the command and commit that made it |
+
+Everything generated goes to build/, which is not committed. Results are cached in build/cache
+under the SHA-256 of each point's own single-point deck, so a changed kit, netlist or simulator
+misses the cache and an added point costs one run.
+
+## State
+
+Release 1a is built: the clkinvkapwr family at tt_025C_1v80, calibration steps 1 to 4, tables,
+Liberty and validation. Gate parameters (step 5), the supply and temperature sensitivities
+(steps 6 and 7), the other cells, the linear baseline, mapping, timed paths, SPEF and SDF, the
+faults and release 3 are not built yet, and each has its row in signoff/pending. The timed-path
+accuracy check (10% over whole paths) is not built either. Being an accuracy gate it cannot stand
+on the pending list, so it is named here until release 1c builds it.

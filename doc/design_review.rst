@@ -1,10 +1,11 @@
 Design review
 =============
 
-The plan was reviewed before design work by readers who had only the statement of work and the
-plan, and a second review of the plan added three cases (SR-1 to SR-3). Each row gives the
-failing case, its severity, the fix or the reason for none, and what covers it. A row whose
-part is not built yet names the release that builds it and its row in signoff/pending.
+Before design work the plan went through three readings by people who had only the statement
+of work and the plan (DR-1 to DR-11). A later reading of the plan and the specification, in
+which nothing was simulated, added three cases (SR-1 to SR-3). Each row gives the failing case,
+its severity, the fix or the reason for none, and what covers it. A row whose part is not built
+yet names the release that builds it and its row in signoff/pending.
 
 .. list-table::
    :header-rows: 1

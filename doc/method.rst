@@ -30,8 +30,9 @@ the swing is proportional to the charge to move::
 
     tOUTFast = S (CL + Cpar)
 
-We measure it with a ramp of a tenth of the grid's smallest slew (1 ps), which we checked is a
-step for every load: at 1, 2 and 4 ps the output slew of clkinvkapwr_1 agrees to 0.01%. Each
+We measure it with a ramp of a tenth of the grid's smallest slew (1 ps), which acts as a step
+for every load of the grids: test calibrate-7 holds the slew at 1 ps and at 2 ps to 0.1% where
+tOUTFast is smallest, on clkinvkapwr_16 at 0.5 fF. Each
 cell and output edge gets two such runs, at the smallest and the largest load of its kit grid,
 which give S and Cpar (step 3). A third load checks the line to 1% in the tests.
 
@@ -41,9 +42,10 @@ fall slope is ``S_fall = tST (1 + k) / Cin``, so::
 
     tST = S_fall Cin / (1 + k)        R = S_rise / S_fall       (step 2)
 
-Cin is the input charge over swing from the same runs, for a rising and a falling input. tST
-comes out the same for all five clkinvkapwr drives (the report gives it), although drive 1 has
-k = 4.0 and the others 3.57, which is the excerpt's claim that tST is a process constant.
+Cin is the input charge over swing from the same runs, for a rising and a falling input. In
+reports/tt_025C_1v80.md tST comes out the same for all five clkinvkapwr drives to 0.2%,
+although drive 1 has k = 4.0 and the others 3.57, which bears out the excerpt's claim that tST
+is a constant of the process.
 
 Step 4: the normalised curves
 -----------------------------
@@ -63,16 +65,16 @@ clkinvkapwr_1 at k = 4.0 gets curves of its own.
 slew threshold, and the output slew is exactly tOUTFast. For a slow ramp, the output current
 follows the rising gate drive. With the alpha-power law, ``I ~ (Vin(t) - Vt)^alpha``, the time to
 move a fixed charge grows as ``tIN^(alpha/(1+alpha)) tOUTFast^(1/(1+alpha))``, so the normalised
-slew tends to ``A x^n`` with ``n = alpha/(1 + alpha)``. We measured n from 0.55 to 0.6 at large
-loads, which fits alpha of about 1.3 for this process. We join the two ranges with a power
-mean::
+slew tends to ``A x^n`` with ``n = alpha/(1 + alpha)``. The fitted n0 (the exponent at large
+loads, in reports/tt_025C_1v80.md) of about 0.6 fits alpha of about 1.5. We join the two ranges
+with a power mean::
 
     F(x, c) = tOUT / tOUTFast = (1 + (A x^n)^p)^(1/p)
     A = exp(a0 + a1 c)        n = n0 + n1 c        p = exp(q)
 
 The c terms carry the small-load behaviour. When CL is small against Cpar, the input-to-output
 coupling inside the cell holds the output back while the input moves, and the exponent rises
-(0.7 at c near 1).
+by n1 (0.06 to 0.15 in the report).
 
 **Delay.** In the fast range the delay is a fixed share of tOUTFast plus a share of the input
 ramp, the time the input takes to reach the threshold of the device that switches. In the slow
@@ -90,7 +92,8 @@ over and can go negative. We write::
 
 The weight ``1 - 1/F`` is 0 in the fast range and tends to 1 in the slow one, so the slope in x
 moves from beta to ``beta - gamma``, which may be below zero. rho0 is the large-load delay to
-slew ratio (0.77 fall and 0.71 rise on clkinvkapwr, not the 0.5 of the published form). The
+slew ratio, 0.76 fall and 0.70 rise on clkinvkapwr in the report, where the published form
+has 0.5. The
 published form's coupling factor ``1 + 2 CM / (CM + CL)`` is a function of c alone when CM and
 Cpar both scale with the drive, and rho1 c + rho2 c^2 is its expansion to second order. From
 rho1 we report the equivalent coupling capacitance ``CM = rho1 Cpar / (2 rho0)``, which is how
@@ -117,8 +120,8 @@ What the excerpt left to us
 - The equations themselves, derived above.
 - A second coordinate, c. The excerpt's single curve in x holds only at large loads.
 - Curves per configuration and edge rather than per family.
-- A delay curve of its own (the published delay form is 34% low at 10 ps and 191 fF on
-  clkinvkapwr_1).
+- A delay curve of its own, because the published delay form does not follow the tables
+  (design review, DR-2).
 - Steps 5 to 7 are not built yet (gate parameters, supply and temperature).
 
 Tables
@@ -129,8 +132,8 @@ the kit does not ship uses the grid of the nearest shipped corner of the same pr
 0.1 V counted as much as 25 C (tt_100C_1v80 for tt_085C_1v62). Because bilinear lookup between
 grid points adds its own error to the model's, we add interval midpoints until the lookup is
 within 1% or 0.4 ps, whichever is larger, of the model at every interval midpoint in both axes
-and at every cell centre. The model is continuous, so added points cost no simulation. On
-clkinvkapwr this grows the 7 x 7 grid to between 20 x 24 and 33 x 29 points.
+and at every cell centre. The model is continuous, so added points cost no simulation. The
+report gives the grown grid of every cell.
 
 Cells not built yet
 -------------------

@@ -82,4 +82,15 @@ test calibrate-6 "a void calibration point stops the calibration" -body {
     ostic::calibrate::check [list $point] [list {void "a measure failed" deck build/void/x.sp}] "fast-ramp calibration"
 } -returnCodes error -match glob -result {fast-ramp calibration: 1 void points, none filled in:*}
 
+test calibrate-7 "the fast ramp acts as a step where tOUTFast is smallest" -body {
+    set fast16 sky130_fd_sc_hd__lpflow_clkinvkapwr_16
+    set results [ostic::run::points $context [list \
+        [dict create cell $fast16 from A to Y edge fall tin 1e-12 load 0.5e-15] \
+        [dict create cell $fast16 from A to Y edge fall tin 2e-12 load 0.5e-15] \
+        [dict create cell $fast16 from A to Y edge rise tin 1e-12 load 0.5e-15] \
+        [dict create cell $fast16 from A to Y edge rise tin 2e-12 load 0.5e-15]]]
+    list [close_to [dict get [lindex $results 0] slew] [dict get [lindex $results 1] slew] 0.001] \
+        [close_to [dict get [lindex $results 2] slew] [dict get [lindex $results 3] slew] 0.001]
+} -result {1 1}
+
 cleanupTests

@@ -57,4 +57,17 @@ test kit-12 "area from the LEF size" -body {
     ostic::kit::size sky130hd sky130_fd_sc_hd__lpflow_clkinvkapwr_1
 } -result {1.38 2.72}
 
+test kit-13 "the nearest shipped corner, listed in both orders" -body {
+    set near {name tt_100C_1v80 process tt voltage 1.8 temperature 100.0}
+    set far {name tt_025C_1v80 process tt voltage 1.8 temperature 25.0}
+    set other {name ss_100C_1v60 process ss voltage 1.6 temperature 100.0}
+    list [ostic::kit::nearest_corner [dict create a $near b $far c $other] tt 1.62 85] \
+        [ostic::kit::nearest_corner [dict create c $other b $far a $near] tt 1.62 85]
+} -result {a a}
+
+test kit-14 "a slew threshold at 100% is past its range" -body {
+    set text [ostic::read_file [case header_derate.lib] "test case"]
+    ostic::kit::parse_header [string map {"slew_upper_threshold_pct_rise : 70" "slew_upper_threshold_pct_rise : 100"} $text]
+} -returnCodes error -match glob -result {*slew_upper_threshold_pct_rise is 100.0, outside 0 to 100}
+
 cleanupTests

@@ -38,6 +38,11 @@ test validate-6 "a cell passes at the bound and misses just past it" -body {
     list [dict get $verdicts a passes] [dict get $verdicts b passes]
 } -result {1 0}
 
+test validate-6b "a cell's worst is its greatest ratio, in both orders" -body {
+    list [dict get [ostic::validate::verdicts [list [record a 0.3] [record a 0.8]] {a 2}] a worst] \
+        [dict get [ostic::validate::verdicts [list [record a 0.8] [record a 0.3]] {a 2}] a worst]
+} -result {0.8 0.8}
+
 test validate-7 "a void point and a missing point both fail the cell" -body {
     set void [dict create cell a edge fall tin 1e-11 load 1e-15 void "a measure failed"]
     set verdicts [ostic::validate::verdicts [list [record a 0.2] $void [record b 0.2]] {a 2 b 2}]

@@ -67,10 +67,7 @@ proc ostic::deck::netlist_file {cell} {
         file mkdir $folder
         set path [file join $folder $name.sp]
         set text "* $name from the kit's SPICE netlist\n[dict get $cell netlist]\n"
-        set channel [open $path.tmp w]
-        puts -nonewline $channel $text
-        close $channel
-        file rename -force $path.tmp $path
+        ostic::write_file $path $text
         dict set netlists $name [dict create path $path digest [sha2::sha256 -hex $text]]
     }
     return [dict get $netlists $name]

@@ -44,10 +44,7 @@ proc ostic::kit::describe {kit} {
 proc ostic::kit::read_text {path} {
     variable text_cache
     if {![dict exists $text_cache $path]} {
-        set channel [open $path r]
-        set text [read $channel]
-        close $channel
-        dict set text_cache $path $text
+        dict set text_cache $path [ostic::read_file $path "kit file"]
     }
     return [dict get $text_cache $path]
 }
@@ -199,10 +196,10 @@ proc ostic::kit::corners {kit} {
     return $corners
 }
 
-proc ostic::kit::nearest_corner {kit process voltage temperature} {
+proc ostic::kit::nearest_corner {corners process voltage temperature} {
     set best ""
     set best_distance Inf
-    dict for {name corner} [corners $kit] {
+    dict for {name corner} $corners {
         if {[dict get $corner process] ne $process} continue
         # 0.1 V counts as much as 25 C
         set distance [expr {hypot(([dict get $corner voltage] - $voltage) / 0.1, ([dict get $corner temperature] - $temperature) / 25.0)}]
@@ -212,7 +209,7 @@ proc ostic::kit::nearest_corner {kit process voltage temperature} {
         }
     }
     if {$best eq ""} {
-        error "kit $kit ships no $process corner"
+        error "no shipped $process corner"
     }
     return $best
 }
@@ -309,7 +306,7 @@ proc ostic::kit::context {kit name} {
         }
         set grid_corner $name
     } else {
-        set grid_corner [nearest_corner $kit [dict get $corner process] [dict get $corner vdd] [dict get $corner temp]]
+        set grid_corner [nearest_corner $corners [dict get $corner process] [dict get $corner vdd] [dict get $corner temp]]
     }
     set grid_file [dict get $corners $grid_corner file]
     return [dict create kit $kit corner $corner header [header $grid_file] \

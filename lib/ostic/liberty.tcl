@@ -202,11 +202,7 @@ proc ostic::liberty::write {context cells parameters tables path} {
     }
     lappend lines "\}"
 
-    file mkdir [file dirname $path]
-    set channel [open $path.tmp w]
-    puts $channel [join $lines \n]
-    close $channel
-    file rename -force $path.tmp $path
+    ostic::write_file $path [join $lines \n]\n
     return $path
 }
 
@@ -214,12 +210,7 @@ proc ostic::liberty::write {context cells parameters tables path} {
 # cell -> "FROM TO" -> {sense S index_1 L index_2 L cell_rise rows ...}
 proc ostic::liberty::read_tables {path} {
     variable figures
-    if {![file readable $path]} {
-        error "cannot read Liberty file $path"
-    }
-    set channel [open $path r]
-    set text [read $channel]
-    close $channel
+    set text [ostic::read_file $path "Liberty file"]
     set first_cell [string first "\n    cell (" $text]
     if {$first_cell < 0} {
         error "[file tail $path]: no cell"

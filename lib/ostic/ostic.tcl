@@ -6,6 +6,29 @@ namespace eval ostic {
     variable build [expr {[info exists ::env(OSTIC_BUILD)] ? [file normalize $::env(OSTIC_BUILD)] : [file join $home build]}]
 }
 
+# Whole text of a file that a stage needs; a missing one fails with what it was for.
+proc ostic::read_file {path what} {
+    if {![file readable $path]} {
+        error "cannot read $what $path"
+    }
+    set channel [open $path r]
+    try {
+        return [read $channel]
+    } finally {
+        close $channel
+    }
+}
+
+# Writes a file under a temporary name and renames it, so a stopped run leaves no half file.
+proc ostic::write_file {path text} {
+    file mkdir [file dirname $path]
+    set temporary $path.[pid].tmp
+    set channel [open $temporary w]
+    puts -nonewline $channel $text
+    close $channel
+    file rename -force $temporary $path
+}
+
 foreach stage {numeric kit cells deck measure run model calibrate table liberty validate report} {
     source [file join [file dirname [info script]] $stage.tcl]
 }

@@ -6,13 +6,7 @@ namespace eval ostic::report {
 }
 
 proc ostic::report::load {path} {
-    if {![file readable $path]} {
-        error "no $path; run the stage that writes it first"
-    }
-    set channel [open $path r]
-    set value [read $channel]
-    close $channel
-    return $value
+    return [ostic::read_file $path "the output of an earlier stage,"]
 }
 
 proc ostic::report::commit {home} {
@@ -102,6 +96,7 @@ proc ostic::report::write {context cells paths home} {
     variable full_table
     set corner [dict get $context corner name]
     set parameters [load [dict get $paths model]]
+    set tables [load [dict get $paths tables]]
     set validation [load [dict get $paths validate]]
     set records [dict get $validation records]
     set all_path [dict get $paths validate_all]
@@ -117,9 +112,13 @@ proc ostic::report::write {context cells paths home} {
         set arcs [llength [dict get [ostic::run::cell $context $cell] arcs]]
         set calibration [expr {[dict exists $parameters runs $cell] ? [dict get $parameters runs $cell] : 0}]
         incr total $calibration
-        lappend run_rows [list $cell $calibration [dict get $validation_runs $cell] [expr {$arcs * $full_table}]]
+        set sizes {}
+        dict for {pins table} [dict get $tables $cell] {
+            lappend sizes "[llength [dict get $table index_1]] x [llength [dict get $table index_2]]"
+        }
+        lappend run_rows [list $cell $calibration [dict get $validation_runs $cell] [expr {$arcs * $full_table}] [join $sizes {, }]]
     }
-    lappend run_rows [list "all [llength $cells] cells" $total "" [expr {[llength $cells] * $full_table}]]
+    lappend run_rows [list "all [llength $cells] cells" $total "" [expr {[llength $cells] * $full_table}] ""]
 
     # calibrated figures
     set cell_rows {}
@@ -128,8 +127,8 @@ proc ostic::report::write {context cells paths home} {
         set line [dict get $entry arcs $pins]
         set input [lindex $pins 0]
         lappend cell_rows [list $cell [dict get $entry configuration] \
-            [format %.1f [expr {[dict get $line fall slope] * 1e-3}]] [format %.3f [expr {[dict get $line fall parasitic] * 1e15}]] \
-            [format %.1f [expr {[dict get $line rise slope] * 1e-3}]] [format %.3f [expr {[dict get $line rise parasitic] * 1e15}]] \
+            [format %.4g [expr {[dict get $line fall slope] * 1e-3}]] [format %.3f [expr {[dict get $line fall parasitic] * 1e15}]] \
+            [format %.4g [expr {[dict get $line rise slope] * 1e-3}]] [format %.3f [expr {[dict get $line rise parasitic] * 1e15}]] \
             [format %.3f [expr {[dict get $entry capacitance $input rise] * 1e15}]] \
             [format %.3f [expr {[dict get $entry capacitance $input fall] * 1e15}]] \
             [format %.3f [expr {[dict get $entry tST] * 1e12}]] [format %.3f [dict get $entry R]]]
@@ -151,14 +150,14 @@ proc ostic::report::write {context cells paths home} {
 
     set lines {}
     lappend lines "# OSTIC results at $corner" ""
-    lappend lines "Written by `bin/ostic report` from the runs of `bin/ostic lib` and `bin/ostic validate` at commit [commit $home], corner $corner. Every figure below comes from those runs."
+    lappend lines "Written by `bin/ostic report -corner $corner`. Every figure below comes from these runs: calibration and tables by `bin/ostic lib` at commit [dict get $parameters commit], and the unseen points by `bin/ostic validate` at commit [dict get $validation commit]."
     lappend lines "" "## Errors at the listed unseen points" ""
     lappend lines "The written table's lookup and the model alone, against direct ngspice runs at points that calibration did not use ([llength $records] points). A ratio is the error over its bound (5% or 2 ps, whichever is larger), so 1.00 is the limit."
     lappend lines "" [markdown_table {"arc class" points "model median %" "model worst ratio" "table median %" "table worst ratio"} [classes $records $parameters]]
     if {[file readable $all_path]} {
         set all [load $all_path]
         lappend lines "" "## Errors over every grid point and interval midpoint" ""
-        lappend lines "From `bin/ostic validate -all` ([dict get $all points] points, calibration points excluded). This release run is not part of CI."
+        lappend lines "From `bin/ostic validate -all` at commit [dict get $all commit] ([dict get $all points] points, calibration points excluded). This release run is not part of CI."
         lappend lines "" [markdown_table {"arc class" points "model median %" "model worst ratio" "table median %" "table worst ratio"} [classes [dict get $all records] $parameters]]
     } else {
         lappend lines "" "`bin/ostic validate -all` was not run for this report, so the full-grid errors are not given."
@@ -167,24 +166,24 @@ proc ostic::report::write {context cells paths home} {
     lappend lines "Each cell predicted with the curves of the other configuration of its family, at the same unseen points. The worst point per cell and figure is given."
     lappend lines "" [markdown_table {cell "curves of" figure "error %" "ratio to bound" "at"} [shared_curve $records $parameters [dict get $validation limits]]]
     lappend lines "" "## Runs" ""
-    lappend lines "Calibration runs and validation runs are counted apart. A full table is $full_table runs per arc (7 x 7 points, two edges)."
-    lappend lines "" [markdown_table {cell calibration validation "full table"} $run_rows]
+    lappend lines "Calibration runs and validation runs are counted apart. A full table is $full_table runs per arc (7 x 7 points, two edges). The written grid is the kit's, grown until the lookup is within 1% or 0.4 ps of the model."
+    lappend lines "" [markdown_table {cell calibration validation "full table" "written grid"} $run_rows]
     lappend lines "" "## Calibrated figures" ""
     lappend lines "tOUTFast = S (CL + Cpar) per output edge. Capacitance is charge over swing for a rising and a falling input."
     lappend lines "" [markdown_table {cell configuration "S fall (ps/fF)" "Cpar fall (fF)" "S rise (ps/fF)" "Cpar rise (fF)" "C rise (fF)" "C fall (fF)" "tST (ps)" R} $cell_rows]
     lappend lines "" [markdown_table {configuration reference edge n0 n1 rho0 "CM (fF)" "slew fit worst %" "delay fit worst %"} $curve_rows]
 
+    # the kit median is given only from a signoff run on this very library
     set signoff_report [file join $home build signoff ostic report.json]
-    if {[file readable $signoff_report] && [regexp "\"kit_median_error_${corner}_plain_pct\": (\[0-9.eE+-\]+)" [load $signoff_report] -> median]} {
-        lappend lines "" "The median error against the kit's own tables, from the last `signoff run` in this build, is [format %.1f $median]% (plain netlists)."
+    if {[file readable $signoff_report] && [file mtime $signoff_report] >= [file mtime [dict get $paths lib]]
+            && [regexp "\"kit_median_error_${corner}_plain_pct\": (\[0-9.eE+-\]+)" [load $signoff_report] -> median]} {
+        lappend lines "" "The median error against the kit's own tables is [format %.1f $median]% (plain netlists), from `signoff run signoff/ostic.toml` on this library."
     } else {
-        lappend lines "" "No `signoff run` report was found in this build, so the kit median is not given."
+        lappend lines "" "No `signoff run` on this library was found, so the kit median is not given."
     }
 
     set path [file join $home reports $corner.md]
     file mkdir [file dirname $path]
-    set channel [open $path w]
-    puts $channel [join $lines \n]
-    close $channel
+    ostic::write_file $path [join $lines \n]\n
     return $path
 }

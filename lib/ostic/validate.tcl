@@ -6,12 +6,7 @@ namespace eval ostic::validate {
 
 # Limits of the specification, from the locked limits file
 proc ostic::validate::limits {path} {
-    if {![file readable $path]} {
-        error "cannot read the limits file $path"
-    }
-    set channel [open $path r]
-    set text [read $channel]
-    close $channel
+    set text [ostic::read_file $path "the limits file"]
     if {![regexp {\[limits\]([^\[]*)} $text -> section]} {
         error "$path: no \[limits\] table"
     }

@@ -1,6 +1,6 @@
 # OSTIC results at tt_025C_1v80
 
-Written by `bin/ostic report` from the runs of `bin/ostic lib` and `bin/ostic validate` at commit d3015cf, corner tt_025C_1v80. Every figure below comes from those runs.
+Written by `bin/ostic report -corner tt_025C_1v80`. Every figure below comes from these runs: calibration and tables by `bin/ostic lib` at commit 25319ac, and the unseen points by `bin/ostic validate` at commit 25319ac.
 
 ## Errors at the listed unseen points
 
@@ -15,7 +15,7 @@ The written table's lookup and the model alone, against direct ngspice runs at p
 
 ## Errors over every grid point and interval midpoint
 
-From `bin/ostic validate -all` (1690 points, calibration points excluded). This release run is not part of CI.
+From `bin/ostic validate -all` at commit 25319ac (1690 points, calibration points excluded). This release run is not part of CI.
 
 | arc class | points | model median % | model worst ratio | table median % | table worst ratio |
 |---|---|---|---|---|---|
@@ -43,16 +43,16 @@ Each cell predicted with the curves of the other configuration of its family, at
 
 ## Runs
 
-Calibration runs and validation runs are counted apart. A full table is 98 runs per arc (7 x 7 points, two edges).
+Calibration runs and validation runs are counted apart. A full table is 98 runs per arc (7 x 7 points, two edges). The written grid is the kit's, grown until the lookup is within 1% or 0.4 ps of the model.
 
-| cell | calibration | validation | full table |
-|---|---|---|---|
-| sky130_fd_sc_hd__lpflow_clkinvkapwr_1 | 54 | 14 | 98 |
-| sky130_fd_sc_hd__lpflow_clkinvkapwr_2 | 4 | 14 | 98 |
-| sky130_fd_sc_hd__lpflow_clkinvkapwr_4 | 4 | 14 | 98 |
-| sky130_fd_sc_hd__lpflow_clkinvkapwr_8 | 4 | 14 | 98 |
-| sky130_fd_sc_hd__lpflow_clkinvkapwr_16 | 54 | 14 | 98 |
-| all 5 cells | 120 |  | 490 |
+| cell | calibration | validation | full table | written grid |
+|---|---|---|---|---|
+| sky130_fd_sc_hd__lpflow_clkinvkapwr_1 | 54 | 14 | 98 | 23 x 18 |
+| sky130_fd_sc_hd__lpflow_clkinvkapwr_2 | 4 | 14 | 98 | 25 x 18 |
+| sky130_fd_sc_hd__lpflow_clkinvkapwr_4 | 4 | 14 | 98 | 28 x 19 |
+| sky130_fd_sc_hd__lpflow_clkinvkapwr_8 | 4 | 14 | 98 | 35 x 20 |
+| sky130_fd_sc_hd__lpflow_clkinvkapwr_16 | 54 | 14 | 98 | 34 x 20 |
+| all 5 cells | 120 |  | 490 |  |
 
 ## Calibrated figures
 
@@ -60,11 +60,11 @@ tOUTFast = S (CL + Cpar) per output edge. Capacitance is charge over swing for a
 
 | cell | configuration | S fall (ps/fF) | Cpar fall (fF) | S rise (ps/fF) | Cpar rise (fF) | C rise (fF) | C fall (fF) | tST (ps) | R |
 |---|---|---|---|---|---|---|---|---|---|
-| sky130_fd_sc_hd__lpflow_clkinvkapwr_1 | lpflow_clkinvkapwr/pn4.00 | 6.8 | 0.620 | 6.2 | 0.713 | 2.454 | 2.457 | 3.322 | 0.918 |
-| sky130_fd_sc_hd__lpflow_clkinvkapwr_2 | lpflow_clkinvkapwr/pn3.57 | 3.4 | 1.151 | 3.5 | 1.295 | 4.491 | 4.498 | 3.326 | 1.033 |
-| sky130_fd_sc_hd__lpflow_clkinvkapwr_4 | lpflow_clkinvkapwr/pn3.57 | 1.7 | 2.304 | 1.7 | 2.590 | 9.001 | 8.966 | 3.324 | 1.033 |
-| sky130_fd_sc_hd__lpflow_clkinvkapwr_8 | lpflow_clkinvkapwr/pn3.57 | 0.8 | 4.612 | 0.9 | 5.180 | 18.005 | 17.930 | 3.324 | 1.033 |
-| sky130_fd_sc_hd__lpflow_clkinvkapwr_16 | lpflow_clkinvkapwr/pn3.57 | 0.4 | 9.228 | 0.4 | 10.359 | 36.011 | 35.860 | 3.324 | 1.033 |
+| sky130_fd_sc_hd__lpflow_clkinvkapwr_1 | lpflow_clkinvkapwr/pn4.00 | 6.766 | 0.620 | 6.212 | 0.713 | 2.454 | 2.457 | 3.322 | 0.918 |
+| sky130_fd_sc_hd__lpflow_clkinvkapwr_2 | lpflow_clkinvkapwr/pn3.57 | 3.383 | 1.151 | 3.496 | 1.295 | 4.491 | 4.498 | 3.326 | 1.033 |
+| sky130_fd_sc_hd__lpflow_clkinvkapwr_4 | lpflow_clkinvkapwr/pn3.57 | 1.691 | 2.304 | 1.748 | 2.590 | 9.001 | 8.966 | 3.324 | 1.033 |
+| sky130_fd_sc_hd__lpflow_clkinvkapwr_8 | lpflow_clkinvkapwr/pn3.57 | 0.8457 | 4.612 | 0.8739 | 5.180 | 18.005 | 17.930 | 3.324 | 1.033 |
+| sky130_fd_sc_hd__lpflow_clkinvkapwr_16 | lpflow_clkinvkapwr/pn3.57 | 0.4228 | 9.228 | 0.437 | 10.359 | 36.011 | 35.860 | 3.324 | 1.033 |
 
 | configuration | reference | edge | n0 | n1 | rho0 | CM (fF) | slew fit worst % | delay fit worst % |
 |---|---|---|---|---|---|---|---|---|
@@ -73,4 +73,4 @@ tOUTFast = S (CL + Cpar) per output edge. Capacitance is charge over swing for a
 | lpflow_clkinvkapwr/pn4.00 | sky130_fd_sc_hd__lpflow_clkinvkapwr_1 | fall | 0.576 | 0.148 | 0.763 | 0.722 | 1.65 | 1.59 |
 | lpflow_clkinvkapwr/pn4.00 | sky130_fd_sc_hd__lpflow_clkinvkapwr_1 | rise | 0.611 | 0.063 | 0.703 | 0.509 | 1.75 | 1.18 |
 
-The median error against the kit's own tables, from the last `signoff run` in this build, is 12.2% (plain netlists).
+The median error against the kit's own tables is 12.2% (plain netlists), from `signoff run signoff/ostic.toml` on this library.

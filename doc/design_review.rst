@@ -1,9 +1,9 @@
 Design review
 =============
 
-Before design work the plan went through three readings by people who had only the statement
-of work and the plan (DR-1 to DR-11). A later reading of the plan and the specification, in
-which nothing was simulated, added three cases (SR-1 to SR-3). Each row gives the failing case,
+Before design work the architecture went through three independent readings that had only the
+statement of work and the architecture (DR-1 to DR-11). A later reading of the architecture and
+the specification, in which nothing was simulated, added three cases (SR-1 to SR-3). Each row gives the failing case,
 its severity, the fix or the reason for none, and what covers it. A row whose part is not built
 yet names the release that builds it and its row in signoff/pending.
 

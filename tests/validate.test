@@ -75,7 +75,7 @@ test validate-12 "the listed points hold the last intervals' midpoints and the t
     ostic::validate::listed_points $grid
 } -result {{6.0 30.0} {6.0 10.0} {1.0 30.0} {4.0 20.0} {3.0 30.0} {4.0 10.0} {8.0 10.0}}
 
-test validate-13 "a listed point that calibration used fails the plan" -body {
+test validate-13 "a listed point that calibration used is an error" -body {
     set context [ostic::kit::context sky130hd tt_025C_1v80]
     set cell sky130_fd_sc_hd__lpflow_clkinvkapwr_1
     set grid [ostic::calibrate::grid $context $cell]

@@ -1,10 +1,11 @@
-# Calibration: steps 1 to 4 of the continuous representation, on our own ngspice runs
+# Calibration: steps 1 to 5 of the continuous representation and the linear baseline, on our own ngspice runs
 
 namespace eval ostic::calibrate {
     # Below 40 ps the 2 ps absolute bound governs, so fits weigh such points less.
     variable floor 40e-12
     variable levels 5
     variable sweep_slews 5
+    variable stage_slews 6
     variable start_slew {-0.356675 0.0 0.55 0.0 1.386294}
 }
 
@@ -19,8 +20,17 @@ proc ostic::calibrate::geometric {low high count} {
     return $values
 }
 
-proc ostic::calibrate::point {cell arc edge tin load} {
-    return [dict create cell $cell from [dict get $arc from] to [dict get $arc to] edge $edge tin $tin load $load]
+proc ostic::calibrate::pins {arc} {
+    return "[dict get $arc from] [dict get $arc to]"
+}
+
+# A point of an arc; the internal node of a two-stage arc is probed when asked
+proc ostic::calibrate::point {cell arc edge tin load {probe 0}} {
+    set point [dict create cell $cell from [dict get $arc from] to [dict get $arc to] edge $edge tin $tin load $load]
+    if {$probe && [dict exists $arc internal]} {
+        dict set point probe [dict get $arc internal]
+    }
+    return $point
 }
 
 proc ostic::calibrate::check {points results what} {
@@ -35,10 +45,10 @@ proc ostic::calibrate::check {points results what} {
     }
 }
 
-# Grid of a cell in SI units, from the kit file that the corner names
-proc ostic::calibrate::grid {context cell} {
+# Grid of one arc in SI units, from the kit file that the corner names
+proc ostic::calibrate::grid {context cell {from {}}} {
     set header [dict get $context header]
-    set grid [ostic::kit::grid [dict get $context grid_file] $cell]
+    set grid [ostic::kit::grid [dict get $context grid_file] $cell $from]
     set slews {}
     foreach value [dict get $grid index_1] {
         lappend slews [expr {$value * [dict get $header time_scale]}]
@@ -50,14 +60,20 @@ proc ostic::calibrate::grid {context cell} {
     return [dict create slews $slews loads $loads]
 }
 
-# Steps 1 to 3: fast ramp at the smallest and largest load of each cell's grid
+proc ostic::calibrate::key {point} {
+    return [join [list [dict get $point cell] [dict get $point from] [dict get $point to] [dict get $point edge]] |]
+}
+
+# Steps 1 to 3: a fast ramp at the smallest and largest load of each arc that owns its
+# output stage. A two-stage arc takes the line of the arc that drives its output stage directly.
 proc ostic::calibrate::fast_points {context cells} {
     set points {}
     foreach name $cells {
         set cell [ostic::run::cell $context $name]
-        set grid [grid $context $name]
-        set fast [expr {[lindex [dict get $grid slews] 0] / 10.0}]
         foreach arc [dict get $cell arcs] {
+            if {[dict exists $arc line]} continue
+            set grid [grid $context $name [dict get $arc from]]
+            set fast [expr {[lindex [dict get $grid slews] 0] / 10.0}]
             foreach edge {fall rise} {
                 foreach load [list [lindex [dict get $grid loads] 0] [lindex [dict get $grid loads] end]] {
                     lappend points [point $name $arc $edge $fast $load]
@@ -72,30 +88,70 @@ proc ostic::calibrate::lines {context cells points results} {
     set parameters [dict create]
     array set found {}
     foreach point $points result $results {
-        set key [join [list [dict get $point cell] [dict get $point from] [dict get $point to] [dict get $point edge]] |]
-        lappend found($key) [list [dict get $point load] [dict get $result slew] [dict get $result capacitance]]
+        lappend found([key $point]) [list [dict get $point load] [dict get $result slew]]
     }
     foreach name $cells {
         set cell [ostic::run::cell $context $name]
         foreach arc [dict get $cell arcs] {
-            set pins "[dict get $arc from] [dict get $arc to]"
+            if {[dict exists $arc line]} continue
             foreach edge {fall rise} {
-                set key [join [list $name {*}$pins $edge] |]
+                set key [join [list $name {*}[pins $arc] $edge] |]
                 lassign [lsort -real -index 0 $found($key)] small large
-                lassign $small load1 slew1 charge1
+                lassign $small load1 slew1
                 lassign $large load2 slew2
                 set slope [expr {($slew2 - $slew1) / ($load2 - $load1)}]
                 set parasitic [expr {$slew1 / $slope - $load1}]
                 if {$slope <= 0 || $parasitic <= 0} {
-                    error "$name $pins $edge: tOUTFast line has slope $slope and Cpar $parasitic"
+                    error "$name [pins $arc] $edge: tOUTFast line has slope $slope and Cpar $parasitic"
                 }
-                dict set parameters $name arcs $pins $edge [dict create slope $slope parasitic $parasitic]
-                set in_edge [ostic::deck::input_edge [dict get $arc sense] $edge]
-                dict set parameters $name capacitance [dict get $arc from] $in_edge $charge1
+                dict set parameters $name arcs [pins $arc] lines $edge [dict create slope $slope parasitic $parasitic]
             }
+        }
+        foreach arc [dict get $cell arcs] {
+            if {![dict exists $arc line]} continue
+            set owner "[dict get $arc line] [dict get $arc to]"
+            dict set parameters $name arcs [pins $arc] lines [dict get $parameters $name arcs $owner lines]
         }
     }
     return $parameters
+}
+
+# Input capacitance as charge over swing, from the first run of each pin and input edge.
+# The charge between two settled states does not depend on slew or load.
+proc ostic::calibrate::capacitances {context points results} {
+    set capacitance [dict create]
+    foreach point $points result $results {
+        set cell [ostic::run::cell $context [dict get $point cell]]
+        set arc [ostic::deck::arc $cell [dict get $point from] [dict get $point to]]
+        set in_edge [ostic::deck::input_edge [dict get $arc sense] [dict get $point edge]]
+        if {![dict exists $capacitance [dict get $point cell] [dict get $point from] $in_edge]} {
+            dict set capacitance [dict get $point cell] [dict get $point from] $in_edge [dict get $result capacitance]
+        }
+    }
+    return $capacitance
+}
+
+# First stage of two-stage arcs: its load is inside the cell, so a tIN sweep at one
+# output load, with the internal node probed, calibrates it for each cell.
+proc ostic::calibrate::stage_points {context cells} {
+    variable stage_slews
+    set points {}
+    foreach name $cells {
+        set cell [ostic::run::cell $context $name]
+        foreach arc [dict get $cell arcs] {
+            if {[dict get $arc stages] != 2} continue
+            set grid [grid $context $name [dict get $arc from]]
+            set slews [dict get $grid slews]
+            set load [lindex [dict get $grid loads] [expr {[llength [dict get $grid loads]] / 2}]]
+            set tins [concat [expr {[lindex $slews 0] / 10.0}] [geometric [lindex $slews 0] [lindex $slews end] $stage_slews]]
+            foreach edge {fall rise} {
+                foreach tin $tins {
+                    lappend points [point $name $arc $edge $tin $load 1]
+                }
+            }
+        }
+    }
+    return $points
 }
 
 # Step 4 plan: per configuration and edge, sweeps of tIN at loads spread in c over the family's range
@@ -106,29 +162,27 @@ proc ostic::calibrate::sweep_points {context configurations cell_parameters} {
     dict for {configuration members} $configurations {
         set reference [dict get $members reference]
         set cell [ostic::run::cell $context $reference]
-        foreach arc [dict get $cell arcs] {
-            set pins "[dict get $arc from] [dict get $arc to]"
-            foreach edge {fall rise} {
-                set reference_line [dict get $cell_parameters $reference arcs $pins $edge]
-                set reference_parasitic [dict get $reference_line parasitic]
-                set reference_grid [grid $context $reference]
-                # The outer levels sit just beyond the grid, so no sweep point lands on a grid load.
-                set high [expr {$reference_parasitic / ($reference_parasitic + 0.8 * [lindex [dict get $reference_grid loads] 0])}]
-                set low 1.0
-                set slow_low Inf
-                set slow_high 0
-                foreach name [dict get $members cells] {
-                    set parasitic [dict get $cell_parameters $name arcs $pins $edge parasitic]
-                    set cell_grid [grid $context $name]
-                    set low [expr {min($low, $parasitic / ($parasitic + 1.25 * [lindex [dict get $cell_grid loads] end]))}]
-                    set slow_low [expr {min($slow_low, [lindex [dict get $cell_grid slews] 0])}]
-                    set slow_high [expr {max($slow_high, [lindex [dict get $cell_grid slews] end])}]
-                }
-                foreach share [geometric $high $low $levels] {
-                    set load [expr {$reference_parasitic * (1.0 - $share) / $share}]
-                    foreach tin [geometric $slow_low $slow_high $sweep_slews] {
-                        lappend points [point $reference $arc $edge $tin $load]
-                    }
+        set arc [ostic::deck::arc $cell {*}[dict get $members pins]]
+        set from [dict get $arc from]
+        foreach edge {fall rise} {
+            set reference_parasitic [dict get $cell_parameters $reference arcs [pins $arc] lines $edge parasitic]
+            set reference_grid [grid $context $reference $from]
+            # The outer levels sit just beyond the grid, so no sweep point lands on a grid load.
+            set high [expr {$reference_parasitic / ($reference_parasitic + 0.8 * [lindex [dict get $reference_grid loads] 0])}]
+            set low 1.0
+            set slow_low Inf
+            set slow_high 0
+            foreach name [dict get $members cells] {
+                set parasitic [dict get $cell_parameters $name arcs [pins $arc] lines $edge parasitic]
+                set cell_grid [grid $context $name $from]
+                set low [expr {min($low, $parasitic / ($parasitic + 1.25 * [lindex [dict get $cell_grid loads] end]))}]
+                set slow_low [expr {min($slow_low, [lindex [dict get $cell_grid slews] 0])}]
+                set slow_high [expr {max($slow_high, [lindex [dict get $cell_grid slews] end])}]
+            }
+            foreach share [geometric $high $low $levels] {
+                set load [expr {$reference_parasitic * (1.0 - $share) / $share}]
+                foreach tin [geometric $slow_low $slow_high $sweep_slews] {
+                    lappend points [point $reference $arc $edge $tin $load 1]
                 }
             }
         }
@@ -138,17 +192,29 @@ proc ostic::calibrate::sweep_points {context configurations cell_parameters} {
 
 # Fits of the normalised curves
 
-proc ostic::calibrate::slew_residuals {samples theta} {
+proc ostic::calibrate::slew_residuals {samples expand theta} {
+    set full [{*}$expand $theta]
     set residuals {}
     foreach sample $samples {
         lassign $sample x c shape weight
-        set model [ostic::model::slew_curve $theta $x $c]
+        set model [ostic::model::slew_curve $full $x $c]
         lappend residuals [expr {$weight * (log($model) - log($shape))}]
     }
     return $residuals
 }
 
-proc ostic::calibrate::fit_curves {samples} {
+proc ostic::calibrate::whole {theta} {
+    return $theta
+}
+
+# A first stage has one load, so its curves drop the c terms.
+proc ostic::calibrate::fixed_load {theta} {
+    lassign $theta a0 n0 q
+    return [list $a0 0.0 $n0 0.0 $q]
+}
+
+# samples: dicts of x, c, fast, slew, delay. With fixed_load the c terms are left out.
+proc ostic::calibrate::fit_curves {samples {fixed_load 0}} {
     variable floor
     variable start_slew
 
@@ -158,7 +224,16 @@ proc ostic::calibrate::fit_curves {samples} {
         dict with sample {}
         lappend slew_samples [list $x $c [expr {$slew / $fast}] [expr {min(1.0, $slew / $floor)}]]
     }
-    lassign [ostic::numeric::levenberg [list ostic::calibrate::slew_residuals $slew_samples] $start_slew] theta
+    if {$fixed_load} {
+        lassign $start_slew a0 a1 n0 n1 q
+        lassign [ostic::numeric::levenberg [list ostic::calibrate::slew_residuals $slew_samples ostic::calibrate::fixed_load] [list $a0 $n0 $q]] reduced
+        set theta [fixed_load $reduced]
+        set columns {0 3 4 5}
+    } else {
+        lassign [ostic::numeric::levenberg [list ostic::calibrate::slew_residuals $slew_samples ostic::calibrate::whole] $start_slew] theta
+        set columns {0 1 2 3 4 5 6 7}
+    }
+
     # normalised delay, linear in its coefficients once F is known
     set rows {}
     set values {}
@@ -166,11 +241,16 @@ proc ostic::calibrate::fit_curves {samples} {
     foreach sample $samples {
         dict with sample {}
         set shape [ostic::model::slew_curve $theta $x $c]
-        lappend rows [ostic::model::delay_basis $x $c $shape]
+        set basis [ostic::model::delay_basis $x $c $shape]
+        lappend rows [lmap column $columns {lindex $basis $column}]
         lappend values [expr {$delay / $fast}]
         lappend weights [expr {$fast / max(abs($delay), $floor)}]
     }
-    set coefficients [ostic::numeric::lstsq $rows $values $weights]
+    set solved [ostic::numeric::lstsq $rows $values $weights]
+    set coefficients [lrepeat 8 0.0]
+    foreach column $columns value $solved {
+        lset coefficients $column $value
+    }
 
     # worst fit error on the calibration points themselves
     set worst_slew 0.0
@@ -186,13 +266,15 @@ proc ostic::calibrate::fit_curves {samples} {
     return [dict create slew $theta delay $coefficients fit_slew $worst_slew fit_delay $worst_delay]
 }
 
-# Configurations: cells grouped by configuration key, the largest drive as reference
+# Configurations: arcs grouped by the key of their output stage, the largest drive as reference
 proc ostic::calibrate::configurations {context cells} {
     set configurations [dict create]
     foreach name $cells {
         set cell [ostic::run::cell $context $name]
-        set key [dict get $cell configuration]
-        lappend groups($key) [list [dict get $cell drive] $name]
+        foreach arc [dict get $cell arcs] {
+            set key [dict get $arc configuration]
+            lappend groups($key) [list [dict get $cell drive] $name [pins $arc]]
+        }
     }
     foreach configuration [lsort [array names groups]] {
         set members [lsort -integer -index 0 $groups($configuration)]
@@ -200,7 +282,8 @@ proc ostic::calibrate::configurations {context cells} {
         foreach member $members {
             lappend names [lindex $member 1]
         }
-        dict set configurations $configuration [dict create reference [lindex $members end 1] cells $names]
+        dict set configurations $configuration [dict create reference [lindex $members end 1] \
+            pins [lindex $members end 2] cells $names]
     }
     return $configurations
 }
@@ -213,6 +296,62 @@ proc ostic::calibrate::process_time {fall_slope input_capacitance ratio} {
     return [expr {$fall_slope * $input_capacitance / (1.0 + $ratio)}]
 }
 
+# Step 2: tOUT_LH = R tST (1 + k) (CL + Cpar) / (k Cin), so R = k S_rise / S_fall
+proc ostic::calibrate::current_ratio {rise_slope fall_slope k} {
+    if {$rise_slope <= 0 || $fall_slope <= 0 || $k <= 0} {
+        error "R needs positive slopes and k"
+    }
+    return [expr {$k * $rise_slope / $fall_slope}]
+}
+
+# Step 5: DW is a gate's fast slope over that of an inverter with the same input pair,
+# tST (1 + k) / Cin for a falling output and R tST (1 + k) / (k Cin) for a rising one.
+proc ostic::calibrate::gate_factor {slope edge tst ratio input_capacitance k} {
+    if {$tst <= 0 || $ratio <= 0 || $input_capacitance <= 0 || $k <= 0} {
+        error "DW needs a positive tST, R, input capacitance and k"
+    }
+    set inverter [expr {$tst * (1.0 + $k) / $input_capacitance}]
+    if {$edge eq "rise"} {
+        set inverter [expr {$inverter * $ratio / $k}]
+    }
+    return [expr {$slope / $inverter}]
+}
+
+# Linear baseline f(tIN, CL) = A tIN + B CL + C tIN CL + D, on its own points: the four
+# corners of the arc's grid and its middle grid point.
+proc ostic::calibrate::baseline_points {context cells} {
+    set points {}
+    foreach name $cells {
+        set cell [ostic::run::cell $context $name]
+        foreach arc [dict get $cell arcs] {
+            set grid [grid $context $name [dict get $arc from]]
+            set slews [dict get $grid slews]
+            set loads [dict get $grid loads]
+            set middle [list [lindex $slews [expr {[llength $slews] / 2}]] [lindex $loads [expr {[llength $loads] / 2}]]]
+            foreach edge {fall rise} {
+                foreach pair [list [list [lindex $slews 0] [lindex $loads 0]] [list [lindex $slews 0] [lindex $loads end]] \
+                        [list [lindex $slews end] [lindex $loads 0]] [list [lindex $slews end] [lindex $loads end]] $middle] {
+                    lappend points [point $name $arc $edge {*}$pair]
+                }
+            }
+        }
+    }
+    return $points
+}
+
+proc ostic::calibrate::fit_baseline {samples} {
+    set rows {}
+    set delays {}
+    set slews {}
+    foreach sample $samples {
+        lassign $sample tin load delay slew
+        lappend rows [list $tin $load [expr {$tin * $load}] 1.0]
+        lappend delays $delay
+        lappend slews $slew
+    }
+    return [dict create delay [ostic::numeric::lstsq $rows $delays] slew [ostic::numeric::lstsq $rows $slews]]
+}
+
 # Runs per cell of a calibration plan
 proc ostic::calibrate::run_counts {points} {
     set counts [dict create]
@@ -222,62 +361,143 @@ proc ostic::calibrate::run_counts {points} {
     return $counts
 }
 
-proc ostic::calibrate::run {context cells} {
-    # steps 1 to 3
-    set fast_points [fast_points $context $cells]
-    set fast_results [ostic::run::points $context $fast_points]
-    check $fast_points $fast_results "fast-ramp calibration"
-    set cell_parameters [lines $context $cells $fast_points $fast_results]
+proc ostic::calibrate::simulate {context points what} {
+    set results [ostic::run::points $context $points]
+    check $points $results $what
+    return $results
+}
 
-    # per cell figures: configuration ratio, tST and R
+proc ostic::calibrate::run {context cells} {
+    # steps 1 to 3, and the first stages of two-stage arcs
+    set fast_points [fast_points $context $cells]
+    set stage_points [stage_points $context $cells]
+    set results [simulate $context [concat $fast_points $stage_points] "fast-ramp and first-stage calibration"]
+    set fast_results [lrange $results 0 [llength $fast_points]-1]
+    set stage_results [lrange $results [llength $fast_points] end]
+    set cell_parameters [lines $context $cells $fast_points $fast_results]
+    dict for {name pins} [capacitances $context [concat $fast_points $stage_points] $results] {
+        dict set cell_parameters $name capacitance $pins
+    }
+
+    array set stage_samples {}
+    foreach point $stage_points result $stage_results {
+        lappend stage_samples([key $point]) [list [dict get $point tin] $result]
+    }
+    foreach key [array names stage_samples] {
+        lassign [split $key |] name from to edge
+        set stage_list $stage_samples($key)
+        # the internal node's slew under the fastest ramp is the first stage's tOUTFast
+        set fast_slew [dict get [lindex [lsort -real -index 0 $stage_list] 0 1] stage_slew]
+        set fitted {}
+        foreach sample $stage_list {
+            lassign $sample tin result
+            lappend fitted [dict create x [expr {$tin / $fast_slew}] c 0.0 fast $fast_slew \
+                slew [dict get $result stage_slew] delay [dict get $result stage_delay]]
+        }
+        dict set cell_parameters $name arcs "$from $to" stage $edge [dict merge [fit_curves $fitted 1] [dict create fast $fast_slew]]
+    }
+
+    # per cell figures: tST and R of the reference inverters, k of every arc's output stage
     foreach name $cells {
         set cell [ostic::run::cell $context $name]
-        set output [lindex [dict get $cell ports] end]
-        set ratio [ostic::cells::pn_ratio [dict get $cell netlist] $output]
-        dict set cell_parameters $name configuration [dict get $cell configuration]
         dict set cell_parameters $name drive [dict get $cell drive]
-        dict set cell_parameters $name pn_ratio $ratio
+        foreach arc [dict get $cell arcs] {
+            set input [expr {[dict exists $arc internal] ? [dict get $arc internal] : [dict get $arc from]}]
+            dict set cell_parameters $name arcs [pins $arc] configuration [dict get $arc configuration]
+            dict set cell_parameters $name arcs [pins $arc] k [ostic::cells::pn_ratio [dict get $cell netlist] $input]
+        }
         set arc [lindex [dict get $cell arcs] 0]
-        set pins "[dict get $arc from] [dict get $arc to]"
-        set capacitance [dict get $cell_parameters $name capacitance [dict get $arc from]]
-        set input [expr {([dict get $capacitance rise] + [dict get $capacitance fall]) / 2.0}]
-        set fall_slope [dict get $cell_parameters $name arcs $pins fall slope]
-        set rise_slope [dict get $cell_parameters $name arcs $pins rise slope]
-        dict set cell_parameters $name tST [process_time $fall_slope $input $ratio]
-        dict set cell_parameters $name R [expr {$rise_slope / $fall_slope}]
+        if {[string match *clkinv* [dict get $cell family]]} {
+            set capacitance [dict get $cell_parameters $name capacitance [dict get $arc from]]
+            set input [expr {([dict get $capacitance rise] + [dict get $capacitance fall]) / 2.0}]
+            set line [dict get $cell_parameters $name arcs [pins $arc] lines]
+            dict set cell_parameters $name tST [process_time [dict get $line fall slope] $input \
+                [dict get $cell_parameters $name arcs [pins $arc] k]]
+            dict set cell_parameters $name R [current_ratio [dict get $line rise slope] [dict get $line fall slope] \
+                [dict get $cell_parameters $name arcs [pins $arc] k]]
+        }
+    }
+
+    # step 5: DW of each gate stage that is driven from a pin, against the reference inverters
+    set references {}
+    dict for {name entry} $cell_parameters {
+        if {[dict exists $entry tST]} {
+            lappend references [list [dict get $entry tST] [dict get $entry R]]
+        }
+    }
+    if {[llength $references]} {
+        set tst [expr {[tcl::mathop::+ {*}[lmap r $references {lindex $r 0}]] / [llength $references]}]
+        set ratio [expr {[tcl::mathop::+ {*}[lmap r $references {lindex $r 1}]] / [llength $references]}]
+        foreach name $cells {
+            set cell [ostic::run::cell $context $name]
+            if {[string match *clkinv* [dict get $cell family]]} continue
+            foreach arc [dict get $cell arcs] {
+                if {[dict exists $arc line]} continue
+                set capacitance [dict get $cell_parameters $name capacitance [dict get $arc from]]
+                set input [expr {([dict get $capacitance rise] + [dict get $capacitance fall]) / 2.0}]
+                set k [dict get $cell_parameters $name arcs [pins $arc] k]
+                foreach edge {fall rise} {
+                    set slope [dict get $cell_parameters $name arcs [pins $arc] lines $edge slope]
+                    dict set cell_parameters $name arcs [pins $arc] DW $edge [gate_factor $slope $edge $tst $ratio $input $k]
+                }
+            }
+        }
     }
 
     # step 4
     set configurations [configurations $context $cells]
     set sweep_points [sweep_points $context $configurations $cell_parameters]
-    set sweep_results [ostic::run::points $context $sweep_points]
-    check $sweep_points $sweep_results "slow-range calibration"
+    set sweep_results [simulate $context $sweep_points "slow-range calibration"]
+    array set samples {}
     foreach point $sweep_points result $sweep_results {
-        set line [dict get $cell_parameters [dict get $point cell] arcs "[dict get $point from] [dict get $point to]" [dict get $point edge]]
-        lassign [ostic::model::coordinates $line [dict get $point tin] [dict get $point load]] x c fast
-        set key [join [list [dict get $point cell] [dict get $point from] [dict get $point to] [dict get $point edge]] |]
-        lappend samples($key) [dict create x $x c $c fast $fast slew [dict get $result slew] delay [dict get $result delay]]
+        set arc [dict get $cell_parameters [dict get $point cell] arcs "[dict get $point from] [dict get $point to]"]
+        set line [dict get $arc lines [dict get $point edge]]
+        # a two-stage arc's output stage sees the internal node's slew
+        if {[dict exists $point probe]} {
+            set tin [dict get $result stage_slew]
+            set delay [dict get $result output_delay]
+        } else {
+            set tin [dict get $point tin]
+            set delay [dict get $result delay]
+        }
+        lassign [ostic::model::coordinates $line $tin [dict get $point load]] x c fast
+        lappend samples([key $point]) [dict create x $x c $c fast $fast slew [dict get $result slew] delay $delay]
     }
     dict for {configuration members} $configurations {
         set reference [dict get $members reference]
-        foreach arc [dict get [ostic::run::cell $context $reference] arcs] {
-            set pins "[dict get $arc from] [dict get $arc to]"
-            foreach edge {fall rise} {
-                set curves [fit_curves $samples([join [list $reference {*}$pins $edge] |])]
-                # equivalent coupling capacitance of the published delay form, rho1 c = 2 rho0 CM / (CL + Cpar)
-                lassign [dict get $curves delay] rho0 rho1
-                set parasitic [dict get $cell_parameters $reference arcs $pins $edge parasitic]
-                dict set curves coupling [expr {$rho1 * $parasitic / (2.0 * $rho0)}]
-                dict set configurations $configuration arcs $pins $edge $curves
-            }
+        set pins [dict get $members pins]
+        foreach edge {fall rise} {
+            set curves [fit_curves $samples([join [list $reference {*}$pins $edge] |])]
+            # equivalent coupling capacitance of the published delay form, rho1 c = 2 rho0 CM / (CL + Cpar)
+            lassign [dict get $curves delay] rho0 rho1
+            set parasitic [dict get $cell_parameters $reference arcs $pins lines $edge parasitic]
+            dict set curves coupling [expr {$rho1 * $parasitic / (2.0 * $rho0)}]
+            dict set configurations $configuration edges $edge $curves
         }
     }
 
-    set points [concat $fast_points $sweep_points]
+    # linear baseline
+    set baseline_points [baseline_points $context $cells]
+    set baseline_results [simulate $context $baseline_points "baseline"]
+    array set baseline_samples {}
+    foreach point $baseline_points result $baseline_results {
+        lappend baseline_samples([key $point]) [list [dict get $point tin] [dict get $point load] \
+            [dict get $result delay] [dict get $result slew]]
+    }
+    set baseline [dict create]
+    foreach key [array names baseline_samples] {
+        lassign [split $key |] name from to edge
+        dict set baseline $name "$from $to" $edge [fit_baseline $baseline_samples($key)]
+    }
+
+    set points [concat $fast_points $stage_points $sweep_points]
     return [dict create \
         corner [dict get $context corner] \
         cells $cell_parameters \
         configurations $configurations \
+        baseline $baseline \
         runs [run_counts $points] \
-        points $points]
+        baseline_runs [run_counts $baseline_points] \
+        points $points \
+        baseline_points $baseline_points]
 }

@@ -25,6 +25,28 @@ namespace eval ostic::cells {
             }
             attributes {always_on true}
         }
+        lpflow_isobufsrc {
+            drives {1 2 4 8 16}
+            ports {A SLEEP VGND VNB VPB VPWR X}
+            pg {
+                VGND {type primary_ground level 0 bias VNB}
+                VNB {type pwell level 0}
+                VPB {type nwell level vdd}
+                VPWR {type primary_power level vdd bias VPB}
+            }
+            inputs {
+                A {power VPWR ground VGND attributes {isolation_cell_data_pin true}}
+                SLEEP {power VPWR ground VGND attributes {isolation_cell_enable_pin true}}
+            }
+            outputs {
+                X {function "(A&!SLEEP)" power VPWR ground VGND power_down "(!VPWR+VGND)"}
+            }
+            arcs {
+                {from SLEEP to X sense negative_unate type combinational side {A vdd}}
+                {from A to X sense positive_unate type combinational side {SLEEP 0} stages 2 line SLEEP}
+            }
+            attributes {is_isolation_cell true}
+        }
     }
 }
 
@@ -55,11 +77,28 @@ proc ostic::cells::cell {kit cell} {
     dict set entry family $family
     dict set entry drive $drive
     dict set entry netlist $netlist
-    dict set entry configuration [configuration $family $netlist]
+    set output [lindex $ports end]
+    set arcs {}
+    foreach arc [dict get $entry arcs] {
+        if {![dict exists $arc stages]} {
+            dict set arc stages 1
+        }
+        switch -- [dict get $arc stages] {
+            1 { set input [dict get $arc from] }
+            2 {
+                set input [driven_node $netlist [dict get $arc from] $ports]
+                dict set arc internal $input
+            }
+            default { error "$full: arcs of [dict get $arc stages] stages are not modelled" }
+        }
+        dict set arc configuration [stage_key $family [dict get $arc from] $netlist $input $output $ports]
+        lappend arcs $arc
+    }
+    dict set entry arcs $arcs
     return $entry
 }
 
-# Configuration key: family and P/N width ratio of the devices on the output
+# Devices of a netlist with their terminals and widths
 
 proc ostic::cells::devices {netlist} {
     set devices {}
@@ -76,22 +115,64 @@ proc ostic::cells::devices {netlist} {
     return $devices
 }
 
-proc ostic::cells::pn_ratio {netlist output} {
+# The net that an input's devices drive, other than the ports
+proc ostic::cells::driven_node {netlist input ports} {
+    set nodes {}
+    foreach device [devices $netlist] {
+        if {[dict get $device gate] ne $input} continue
+        foreach terminal [list [dict get $device drain] [dict get $device source]] {
+            if {$terminal ni $ports && $terminal ni $nodes} {
+                lappend nodes $terminal
+            }
+        }
+    }
+    if {[llength $nodes] != 1} {
+        error "input $input drives [llength $nodes] internal nets ([join $nodes {, }]), not one"
+    }
+    return [lindex $nodes 0]
+}
+
+# P/N width ratio of the devices that a net gates on the output's path
+proc ostic::cells::pn_ratio {netlist gate} {
     set width [dict create p 0.0 n 0.0]
     foreach device [devices $netlist] {
-        if {$output in [list [dict get $device drain] [dict get $device source]]} {
+        if {[dict get $device gate] eq $gate} {
             dict set width [dict get $device kind] [expr {[dict get $width [dict get $device kind]] + [dict get $device width]}]
         }
     }
     if {[dict get $width n] <= 0 || [dict get $width p] <= 0} {
-        error "no complementary devices on $output"
+        error "net $gate gates no complementary pair"
     }
     return [expr {[dict get $width p] / [dict get $width n]}]
 }
 
-proc ostic::cells::configuration {family netlist} {
-    set output [lindex [split [lindex [split $netlist \n] 0]] end]
-    return [format "%s/pn%.2f" $family [pn_ratio $netlist $output]]
+# Where the P devices that a net gates sit in the pull-up: alone between rail and output,
+# next to the output, or next to the rail
+proc ostic::cells::stack_position {netlist gate output ports} {
+    set positions {}
+    foreach device [devices $netlist] {
+        if {[dict get $device gate] ne $gate || [dict get $device kind] ne "p"} continue
+        set terminals [list [dict get $device drain] [dict get $device source]]
+        set at_output [expr {$output in $terminals}]
+        set at_rail 0
+        foreach terminal $terminals {
+            if {$terminal in $ports && $terminal ne $output} {
+                set at_rail 1
+            }
+        }
+        lappend positions [expr {$at_output && $at_rail ? "single" : ($at_output ? "near" : "far")}]
+    }
+    set positions [lsort -unique $positions]
+    if {[llength $positions] != 1} {
+        error "net $gate gates P devices at mixed stack positions: $positions"
+    }
+    return [lindex $positions 0]
+}
+
+# Configuration key of an arc's output stage: family, input, P/N ratio and stack position
+proc ostic::cells::stage_key {family from netlist input output ports} {
+    return [format "%s/%s/pn%.2f/%s" $family $from [pn_ratio $netlist $input] \
+        [stack_position $netlist $input $output $ports]]
 }
 
 proc ostic::cells::supply_level {level vdd} {
@@ -107,7 +188,7 @@ proc ostic::cells::default_cells {kit} {
     variable families
     set prefix [dict get [ostic::kit::describe $kit] prefix]
     set cells {}
-    foreach family {lpflow_clkinvkapwr} {
+    foreach family {lpflow_clkinvkapwr lpflow_isobufsrc} {
         foreach drive [dict get $families $family drives] {
             lappend cells $prefix${family}_$drive
         }

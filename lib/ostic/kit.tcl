@@ -229,10 +229,19 @@ proc ostic::kit::cell_text {path cell} {
     return [string range $text $start $next]
 }
 
-proc ostic::kit::grid {path cell} {
+# The delay tables of the timing group of one related pin, or of the first group
+proc ostic::kit::grid {path cell {related {}}} {
     set text [cell_text $path $cell]
-    if {![regexp {cell_(?:rise|fall)\s*\([^)]*\)\s*\{\s*index_1\s*\(\s*"([^"]*)"\s*\)\s*;\s*index_2\s*\(\s*"([^"]*)"\s*\)} $text -> index1 index2]} {
-        error "[file tail $path]: cell $cell has no delay table with two indices"
+    set found 0
+    foreach group [lrange [split [string map [list "timing () \{" \x01] $text] \x01] 1 end] {
+        if {$related ne "" && ![regexp "related_pin\\s*:\\s*\"$related\"" $group]} continue
+        if {[regexp {cell_(?:rise|fall)\s*\([^)]*\)\s*\{\s*index_1\s*\(\s*"([^"]*)"\s*\)\s*;\s*index_2\s*\(\s*"([^"]*)"\s*\)} $group -> index1 index2]} {
+            set found 1
+            break
+        }
+    }
+    if {!$found} {
+        error "[file tail $path]: cell $cell has no delay table with two indices[expr {$related eq "" ? "" : " from $related"}]"
     }
     set grid [dict create]
     foreach name {index_1 index_2} values [list $index1 $index2] {

@@ -16,21 +16,35 @@ proc ostic::liberty::quoted_list {values scale} {
     return "\"[join $items {, }]\""
 }
 
-# Pending rows that leave a cell out at a corner: NAME:liberty:CELL/CORNER/present
+# Pending rows that leave out a cell or one arc at a corner:
+#   NAME:liberty:CELL/CORNER/present    the whole cell (signoff's own key)
+#   arc:CELL/CORNER/FROM-TO             one arc (the project's key)
 proc ostic::liberty::left_out {pending_file corner} {
-    set cells {}
-    if {![file exists $pending_file]} {
-        return $cells
-    }
-    set channel [open $pending_file r]
-    foreach line [split [read $channel] \n] {
+    set result [dict create cells {} arcs {}]
+    foreach line [split [ostic::read_file $pending_file "pending list"] \n] {
         if {[regexp {^\s*[^#\s:]+:liberty:([^/\s]+)/([^/\s]+)/present\s} "$line " -> cell row_corner]
                 && $row_corner eq $corner} {
-            lappend cells $cell
+            dict lappend result cells $cell
+        } elseif {[regexp {^\s*arc:([^/\s]+)/([^/\s]+)/([^-/\s]+)-([^/\s]+)\s} "$line " -> cell row_corner from to]
+                && $row_corner eq $corner} {
+            dict lappend result arcs [list $cell $from $to]
         }
     }
-    close $channel
-    return $cells
+    return $result
+}
+
+# Arcs of the given cells that the pending rows leave out, as {cell from to}
+proc ostic::liberty::left_out_units {left cells} {
+    set units {}
+    foreach cell $cells {
+        foreach arc [dict get $cell arcs] {
+            set unit [list [dict get $cell name] [dict get $arc from] [dict get $arc to]]
+            if {[dict get $cell name] in [dict get $left cells] || $unit in [dict get $left arcs]} {
+                lappend units $unit
+            }
+        }
+    }
+    return $units
 }
 
 # Header: units, thresholds and derate from the kit; conditions and voltages from the corner
@@ -116,6 +130,11 @@ proc ostic::liberty::cell_lines {context cell parameters tables templates} {
         lappend lines "            max_transition : [number [expr {[tcl::mathfunc::max {*}$slews] / $time}]];"
         lappend lines "            related_power_pin : \"[dict get $group power]\";"
         lappend lines "            related_ground_pin : \"[dict get $group ground]\";"
+        if {[dict exists $group attributes]} {
+            dict for {attribute value} [dict get $group attributes] {
+                lappend lines "            $attribute : \"$value\";"
+            }
+        }
         lappend lines "        \}"
     }
 
@@ -130,13 +149,14 @@ proc ostic::liberty::cell_lines {context cell parameters tables templates} {
         lappend lines "            related_ground_pin : \"[dict get $group ground]\";"
         set loads {}
         foreach arc [dict get $cell arcs] {
-            if {[dict get $arc to] eq $pin} {
+            if {[dict get $arc to] eq $pin && [dict exists $tables "[dict get $arc from] $pin"]} {
                 lappend loads [lindex [dict get $tables "[dict get $arc from] $pin" index_2] end]
             }
         }
         lappend lines "            max_capacitance : [number [expr {[tcl::mathfunc::max {*}$loads] / $farad}]];"
         foreach arc [dict get $cell arcs] {
-            if {[dict get $arc to] ne $pin} continue
+            # an arc left out by the pending list has no table here
+            if {[dict get $arc to] ne $pin || ![dict exists $tables "[dict get $arc from] $pin"]} continue
             set table [dict get $tables "[dict get $arc from] $pin"]
             set index1 [dict get $table index_1]
             set index2 [dict get $table index_2]

@@ -31,17 +31,39 @@ proc ostic::model::delay_curve {coefficients x c shape} {
     return [ostic::numeric::dot $coefficients [delay_basis $x $c $shape]]
 }
 
-# Delay and slew of one arc and output edge, in seconds
+# First stage of a two-stage arc: its own tOUTFast and curves at its fixed internal load
+proc ostic::model::first_stage {stage tin} {
+    set fast [dict get $stage fast]
+    set x [expr {$tin / $fast}]
+    set shape [slew_curve [dict get $stage slew] $x 0.0]
+    return [list [expr {$fast * $shape}] [expr {$fast * [delay_curve [dict get $stage delay] $x 0.0 $shape]}]]
+}
+
+# Delay and slew of one arc and output edge, in seconds. A two-stage arc feeds its first
+# stage's slew to the output stage and adds the two delays.
 proc ostic::model::predict {parameters cell from to edge tin load {configuration {}}} {
-    set entry [dict get $parameters cells $cell]
+    set arc [dict get $parameters cells $cell arcs "$from $to"]
     if {$configuration eq ""} {
-        set configuration [dict get $entry configuration]
+        set configuration [dict get $arc configuration]
     }
-    set line [dict get $entry arcs "$from $to" $edge]
-    set curves [dict get $parameters configurations $configuration arcs "$from $to" $edge]
-    lassign [coordinates $line $tin $load] x c fast
+    set curves [dict get $parameters configurations $configuration edges $edge]
+    set first_delay 0.0
+    if {[dict exists $arc stage]} {
+        lassign [first_stage [dict get $arc stage $edge] $tin] tin first_delay
+    }
+    lassign [coordinates [dict get $arc lines $edge] $tin $load] x c fast
     set shape [slew_curve [dict get $curves slew] $x $c]
     return [dict create \
         slew [expr {$fast * $shape}] \
-        delay [expr {$fast * [delay_curve [dict get $curves delay] $x $c $shape]}]]
+        delay [expr {$first_delay + $fast * [delay_curve [dict get $curves delay] $x $c $shape]}]]
+}
+
+# The linear baseline of one arc and edge
+proc ostic::model::baseline {parameters cell from to edge tin load} {
+    set result [dict create]
+    foreach figure {delay slew} {
+        lassign [dict get $parameters baseline $cell "$from $to" $edge $figure] a b c d
+        dict set result $figure [expr {$a * $tin + $b * $load + $c * $tin * $load + $d}]
+    }
+    return $result
 }

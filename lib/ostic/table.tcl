@@ -142,8 +142,8 @@ proc ostic::table::build {context parameters cells} {
     set tables [dict create]
     foreach name $cells {
         set cell [ostic::run::cell $context $name]
-        set grid [ostic::calibrate::grid $context $name]
         foreach arc [dict get $cell arcs] {
+            set grid [ostic::calibrate::grid $context $name [dict get $arc from]]
             set pins [list [dict get $arc from] [dict get $arc to]]
             set evaluate [list ostic::table::evaluate $parameters $name {*}$pins]
             dict set tables $name [join $pins] [refine $evaluate [dict get $grid slews] [dict get $grid loads]]

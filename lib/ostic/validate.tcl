@@ -82,9 +82,9 @@ proc ostic::validate::plan {context cells calibration_points all} {
     set points {}
     foreach name $cells {
         set cell [ostic::run::cell $context $name]
-        set grid [ostic::calibrate::grid $context $name]
-        set pairs [expr {$all ? [all_points $grid] : [listed_points $grid]}]
         foreach arc [dict get $cell arcs] {
+            set grid [ostic::calibrate::grid $context $name [dict get $arc from]]
+            set pairs [expr {$all ? [all_points $grid] : [listed_points $grid]}]
             foreach edge {rise fall} {
                 foreach pair $pairs {
                     lassign $pair tin load
@@ -103,7 +103,16 @@ proc ostic::validate::plan {context cells calibration_points all} {
 
 # Compares each point's table lookup and model value with ngspice.
 # tables: cell -> "FROM TO" -> {index_1 index_2 cell_rise rows ...}
+# The unit that validation passes or fails, and that the writer leaves out: one arc of a cell
+proc ostic::validate::unit {record} {
+    return [list [dict get $record cell] [dict get $record from] [dict get $record to]]
+}
+
 proc ostic::validate::compare {parameters tables points results limits} {
+    set own [dict create]
+    foreach point [dict get $parameters baseline_points] {
+        dict set own [point_key $point] 1
+    }
     set records {}
     foreach point $points result $results {
         dict with point {}
@@ -114,6 +123,9 @@ proc ostic::validate::compare {parameters tables points results limits} {
             continue
         }
         set model [ostic::model::predict $parameters $cell $from $to $edge $tin $load]
+        set baseline [ostic::model::baseline $parameters $cell $from $to $edge $tin $load]
+        # the baseline is not scored on the points it was fitted to
+        dict set record baseline_fit [dict exists $own [point_key $point]]
         set table [dict get $tables $cell "$from $to"]
         foreach figure {delay slew} name [list cell_$edge ${edge}_transition] {
             set reference [dict get $result $figure]
@@ -122,6 +134,8 @@ proc ostic::validate::compare {parameters tables points results limits} {
             dict set record $figure [dict create ngspice $reference table $lookup model [dict get $model $figure] \
                 table_ratio [bound_ratio $lookup $reference $limits] \
                 model_ratio [bound_ratio [dict get $model $figure] $reference $limits] \
+                baseline [dict get $baseline $figure] \
+                baseline_ratio [bound_ratio [dict get $baseline $figure] $reference $limits] \
                 table_pct [expr {100.0 * abs($lookup - $reference) / max(abs($reference), 1e-18)}]]
         }
         lappend records $record
@@ -154,12 +168,12 @@ proc ostic::validate::worst {records figure key} {
     return $best
 }
 
-# Verdict per cell: passes when no point is void, every listed point was measured and
-# every written table value is within its bound.
+# Verdict per arc of a cell: passes when no point is void, every listed point was measured
+# and every written table value is within its bound.
 proc ostic::validate::verdicts {records expected} {
     set verdicts [dict create]
     foreach record $records {
-        set cell [dict get $record cell]
+        set cell [unit $record]
         if {![dict exists $verdicts $cell]} {
             dict set verdicts $cell [dict create measured 0 void 0 worst 0.0 passes 1 reasons {}]
         }
@@ -194,7 +208,7 @@ proc ostic::validate::verdicts {records expected} {
     return $verdicts
 }
 
-# CI gate: written cells must pass, missed cells must be listed, listed cells must still miss.
+# CI gate: written arcs must pass, missed arcs must be listed, listed arcs must still miss.
 proc ostic::validate::gate {verdicts written listed} {
     set failures {}
     dict for {cell verdict} $verdicts {

@@ -23,29 +23,43 @@ proc ostic::report::ps {seconds} {
     return [format %.2f [expr {$seconds * 1e12}]]
 }
 
-# Worst and median of |error| as a percentage and as a share of the bound, per class
-proc ostic::report::classes {records parameters} {
+proc ostic::report::family {cell} {
+    return [lindex [ostic::cells::family_of $cell] 0]
+}
+
+# Worst and median of |error| as a percentage and as a share of the bound, per class.
+# The baseline is scored only on points it was not fitted to.
+proc ostic::report::classes {records} {
     set rows {}
     foreach record $records {
         if {[dict exists $record void]} continue
-        set family [dict get $parameters cells [dict get $record cell] configuration]
-        set family [lindex [split $family /] 0]
         foreach figure {delay slew} {
-            set class "$family $figure [dict get $record edge]"
+            set class "[family [dict get $record cell]] [dict get $record from]-[dict get $record to] $figure [dict get $record edge]"
             set entry [dict get $record $figure]
             set reference [dict get $entry ngspice]
             lappend table_pct($class) [expr {100.0 * abs([dict get $entry table] - $reference) / abs($reference)}]
             lappend model_pct($class) [expr {100.0 * abs([dict get $entry model] - $reference) / abs($reference)}]
             lappend table_ratio($class) [dict get $entry table_ratio]
             lappend model_ratio($class) [dict get $entry model_ratio]
+            if {![dict get $record baseline_fit]} {
+                lappend baseline_pct($class) [expr {100.0 * abs([dict get $entry baseline] - $reference) / abs($reference)}]
+                lappend baseline_ratio($class) [dict get $entry baseline_ratio]
+            }
         }
     }
     foreach class [lsort [array names table_pct]] {
-        lappend rows [list $class [llength $table_pct($class)] \
+        set row [list $class [llength $table_pct($class)] \
             [format %.2f [ostic::validate::median $model_pct($class)]] \
             [format %.2f [tcl::mathfunc::max {*}$model_ratio($class)]] \
             [format %.2f [ostic::validate::median $table_pct($class)]] \
             [format %.2f [tcl::mathfunc::max {*}$table_ratio($class)]]]
+        if {[info exists baseline_pct($class)]} {
+            lappend row [llength $baseline_pct($class)] [format %.2f [ostic::validate::median $baseline_pct($class)]] \
+                [format %.2f [tcl::mathfunc::max {*}$baseline_ratio($class)]]
+        } else {
+            lappend row 0 - -
+        }
+        lappend rows $row
     }
     return $rows
 }
@@ -58,19 +72,21 @@ proc ostic::report::markdown_table {header rows} {
     return [join $lines \n]
 }
 
-# Error that one shared curve would have had: each cell predicted with the curves of
-# every other configuration of its family
+# Error that one shared curve would have had: each arc predicted with the curves of every
+# other configuration of its family and input pin
 proc ostic::report::shared_curve {records parameters limits} {
     set rows {}
     set configurations [dict keys [dict get $parameters configurations]]
     foreach record $records {
         if {[dict exists $record void]} continue
         set cell [dict get $record cell]
-        set own [dict get $parameters cells $cell configuration]
-        set family [lindex [split $own /] 0]
+        set pins "[dict get $record from] [dict get $record to]"
+        set own [dict get $parameters cells $cell arcs $pins configuration]
+        lassign [split $own /] family input
         foreach other $configurations {
-            if {$other eq $own || [lindex [split $other /] 0] ne $family} continue
-            set model [ostic::model::predict $parameters $cell [dict get $record from] [dict get $record to] \
+            lassign [split $other /] other_family other_input
+            if {$other eq $own || $other_family ne $family || $other_input ne $input} continue
+            set model [ostic::model::predict $parameters $cell {*}$pins \
                 [dict get $record edge] [dict get $record tin] [dict get $record load] $other]
             foreach figure {delay slew} {
                 set reference [dict get $record $figure ngspice]
@@ -107,45 +123,57 @@ proc ostic::report::write {context cells paths home} {
         dict incr validation_runs [dict get $record cell]
     }
     set run_rows {}
-    set total 0
+    set totals {0 0 0 0}
     foreach cell $cells {
         set arcs [llength [dict get [ostic::run::cell $context $cell] arcs]]
-        set calibration [expr {[dict exists $parameters runs $cell] ? [dict get $parameters runs $cell] : 0}]
-        incr total $calibration
+        set counts [list [expr {[dict exists $parameters runs $cell] ? [dict get $parameters runs $cell] : 0}] \
+            [dict get $parameters baseline_runs $cell] [dict get $validation_runs $cell] [expr {$arcs * $full_table}]]
+        set totals [lmap total $totals count $counts {expr {$total + $count}}]
         set sizes {}
         dict for {pins table} [dict get $tables $cell] {
-            lappend sizes "[llength [dict get $table index_1]] x [llength [dict get $table index_2]]"
+            lappend sizes "[join $pins -] [llength [dict get $table index_1]] x [llength [dict get $table index_2]]"
         }
-        lappend run_rows [list $cell $calibration [dict get $validation_runs $cell] [expr {$arcs * $full_table}] [join $sizes {, }]]
+        lappend run_rows [list $cell {*}$counts [join $sizes {, }]]
     }
-    lappend run_rows [list "all [llength $cells] cells" $total "" [expr {[llength $cells] * $full_table}] ""]
+    lappend run_rows [list "all [llength $cells] cells" {*}$totals ""]
 
     # calibrated figures
     set cell_rows {}
+    set stage_rows {}
     dict for {cell entry} [dict get $parameters cells] {
-        set pins [lindex [dict keys [dict get $entry arcs]] 0]
-        set line [dict get $entry arcs $pins]
-        set input [lindex $pins 0]
-        lappend cell_rows [list $cell [dict get $entry configuration] \
-            [format %.4g [expr {[dict get $line fall slope] * 1e-3}]] [format %.3f [expr {[dict get $line fall parasitic] * 1e15}]] \
-            [format %.4g [expr {[dict get $line rise slope] * 1e-3}]] [format %.3f [expr {[dict get $line rise parasitic] * 1e15}]] \
-            [format %.3f [expr {[dict get $entry capacitance $input rise] * 1e15}]] \
-            [format %.3f [expr {[dict get $entry capacitance $input fall] * 1e15}]] \
-            [format %.3f [expr {[dict get $entry tST] * 1e12}]] [format %.3f [dict get $entry R]]]
+        dict for {pins arc} [dict get $entry arcs] {
+            set lines [dict get $arc lines]
+            set input [lindex $pins 0]
+            set row [list $cell [join $pins -] [format %.3f [dict get $arc k]] \
+                [format %.4g [expr {[dict get $lines fall slope] * 1e-3}]] [format %.3f [expr {[dict get $lines fall parasitic] * 1e15}]] \
+                [format %.4g [expr {[dict get $lines rise slope] * 1e-3}]] [format %.3f [expr {[dict get $lines rise parasitic] * 1e15}]] \
+                [format %.3f [expr {[dict get $entry capacitance $input rise] * 1e15}]] \
+                [format %.3f [expr {[dict get $entry capacitance $input fall] * 1e15}]]]
+            foreach name {tST R} scale {1e12 1.0} {
+                lappend row [expr {[dict exists $entry $name] ? [format %.3f [expr {[dict get $entry $name] * $scale}]] : "-"}]
+            }
+            foreach edge {fall rise} {
+                lappend row [expr {[dict exists $arc DW] ? [format %.3f [dict get $arc DW $edge]] : "-"}]
+            }
+            lappend cell_rows $row
+        }
     }
     set curve_rows {}
     dict for {configuration entry} [dict get $parameters configurations] {
-        dict for {pins edges} [dict get $entry arcs] {
-            dict for {edge curves} $edges {
-                lassign [dict get $curves slew] a0 a1 n0 n1 q
-                lassign [dict get $curves delay] rho0
-                lappend curve_rows [list $configuration [dict get $entry reference] $edge \
-                    [format %.3f $n0] [format %.3f $n1] [format %.3f $rho0] \
-                    [format %.3f [expr {[dict get $curves coupling] * 1e15}]] \
-                    [format %.2f [expr {100 * [dict get $curves fit_slew]}]] \
-                    [format %.2f [expr {100 * [dict get $curves fit_delay]}]]]
-            }
+        dict for {edge curves} [dict get $entry edges] {
+            lassign [dict get $curves slew] a0 a1 n0 n1 q
+            lassign [dict get $curves delay] rho0
+            lappend curve_rows [list $configuration [dict get $entry reference] $edge \
+                [format %.3f $n0] [format %.3f $n1] [format %.3f $rho0] \
+                [format %.3f [expr {[dict get $curves coupling] * 1e15}]] \
+                [format %.2f [expr {100 * [dict get $curves fit_slew]}]] \
+                [format %.2f [expr {100 * [dict get $curves fit_delay]}]]]
         }
+    }
+    set verdict_rows {}
+    dict for {unit verdict} [dict get $validation verdicts] {
+        lappend verdict_rows [list [lindex $unit 0] "[lindex $unit 1]-[lindex $unit 2]" [dict get $verdict measured] \
+            [format %.2f [dict get $verdict worst]] [expr {[dict get $verdict passes] ? "passes" : "misses"}]]
     }
 
     set lines {}
@@ -153,24 +181,29 @@ proc ostic::report::write {context cells paths home} {
     lappend lines "Written by `bin/ostic report -corner $corner`. Every figure below comes from these runs: calibration and tables by `bin/ostic lib` at commit [dict get $parameters commit], and the unseen points by `bin/ostic validate` at commit [dict get $validation commit]."
     lappend lines "" "## Errors at the listed unseen points" ""
     lappend lines "The written table's lookup and the model alone, against direct ngspice runs at points that calibration did not use ([llength $records] points). A ratio is the error over its bound (5% or 2 ps, whichever is larger), so 1.00 is the limit."
-    lappend lines "" [markdown_table {"arc class" points "model median %" "model worst ratio" "table median %" "table worst ratio"} [classes $records $parameters]]
+    lappend lines "The linear baseline is scored on the same points less the five it was fitted to."
+    lappend lines "" [markdown_table {"arc class" points "model median %" "model worst ratio" "table median %" "table worst ratio" "baseline points" "baseline median %" "baseline worst ratio"} [classes $records]]
+    lappend lines "" [markdown_table {cell arc points "worst ratio" verdict} $verdict_rows]
+    set all {}
     if {[file readable $all_path]} {
         set all [load $all_path]
+    }
+    if {[dict exists $all commit] && [dict get $all commit] eq [dict get $parameters commit]} {
         lappend lines "" "## Errors over every grid point and interval midpoint" ""
         lappend lines "From `bin/ostic validate -all` at commit [dict get $all commit] ([dict get $all points] points, calibration points excluded). This release run is not part of CI."
-        lappend lines "" [markdown_table {"arc class" points "model median %" "model worst ratio" "table median %" "table worst ratio"} [classes [dict get $all records] $parameters]]
+        lappend lines "" [markdown_table {"arc class" points "model median %" "model worst ratio" "table median %" "table worst ratio" "baseline points" "baseline median %" "baseline worst ratio"} [classes [dict get $all records]]]
     } else {
-        lappend lines "" "`bin/ostic validate -all` was not run for this report, so the full-grid errors are not given."
+        lappend lines "" "`bin/ostic validate -all` was not run at the commit of this library, so the full-grid errors are not given."
     }
     lappend lines "" "## One shared curve" ""
-    lappend lines "Each cell predicted with the curves of the other configuration of its family, at the same unseen points. The worst point per cell and figure is given."
+    lappend lines "Each arc predicted with the curves of every other configuration of its family and input pin, at the same unseen points. The worst point per cell and figure is given."
     lappend lines "" [markdown_table {cell "curves of" figure "error %" "ratio to bound" "at"} [shared_curve $records $parameters [dict get $validation limits]]]
     lappend lines "" "## Runs" ""
-    lappend lines "Calibration runs and validation runs are counted apart. A full table is $full_table runs per arc (7 x 7 points, two edges). The written grid is the kit's, grown until the lookup is within 1% or 0.4 ps of the model."
-    lappend lines "" [markdown_table {cell calibration validation "full table" "written grid"} $run_rows]
+    lappend lines "Model calibration, baseline and validation runs are counted apart. A full table is $full_table runs per arc (7 x 7 points, two edges). The written grid is the kit's, grown until the lookup is within 1% or 0.4 ps of the model."
+    lappend lines "" [markdown_table {cell "model calibration" baseline validation "full table" "written grid"} $run_rows]
     lappend lines "" "## Calibrated figures" ""
-    lappend lines "tOUTFast = S (CL + Cpar) per output edge. Capacitance is charge over swing for a rising and a falling input."
-    lappend lines "" [markdown_table {cell configuration "S fall (ps/fF)" "Cpar fall (fF)" "S rise (ps/fF)" "Cpar rise (fF)" "C rise (fF)" "C fall (fF)" "tST (ps)" R} $cell_rows]
+    lappend lines "tOUTFast = S (CL + Cpar) per output edge, k is the P/N width ratio of the output stage's input pair, and capacitance is charge over swing for a rising and a falling input. tST and R are those of the reference inverters; DW is a gate stage's fast slope over that of an inverter with the same input pair."
+    lappend lines "" [markdown_table {cell arc k "S fall (ps/fF)" "Cpar fall (fF)" "S rise (ps/fF)" "Cpar rise (fF)" "C rise (fF)" "C fall (fF)" "tST (ps)" R "DW fall" "DW rise"} $cell_rows]
     lappend lines "" [markdown_table {configuration reference edge n0 n1 rho0 "CM (fF)" "slew fit worst %" "delay fit worst %"} $curve_rows]
 
     # the kit median is given only from a signoff run on this very library

@@ -7,5 +7,5 @@ meas tran tout{{N}} when v({{TO}})={{VOUT}} {{OUT_EDGE}}=1
 meas tran tlow{{N}} when v({{TO}})={{VLOW}} {{OUT_EDGE}}=1
 meas tran thigh{{N}} when v({{TO}})={{VHIGH}} {{OUT_EDGE}}=1
 meas tran qin{{N}} integ i(vin) from=0 to={{STOP}}
-{{PROBE}}echo "ostic point {{N}} $&tin{{N}} $&tout{{N}} $&tlow{{N}} $&thigh{{N}} $&qin{{N}}{{PROBE_VALUES}}"
+echo "ostic point {{N}} $&tin{{N}} $&tout{{N}} $&tlow{{N}} $&thigh{{N}} $&qin{{N}}"
 destroy all

@@ -35,9 +35,10 @@ yet names the release that builds it and its row in signoff/pending.
    * - DR-3
      - clkinvkapwr_1 has a P/N ratio of 4.0 against 3.57, so one shared curve puts it 27% off.
      - high
-     - Curves are keyed by configuration (family and P/N ratio) and edge. The report gives the
-       error that the other configuration's curves would have had.
-     - test cells-1; report section "One shared curve"
+     - Curves are keyed by configuration and edge: family, input pin, P/N ratio of the output
+       stage's input pair, its place in the pull-up, and for isobufsrc the first stage's sizing.
+       The report gives the error that the other configurations' curves would have had.
+     - tests cells-1, cells-5 and cells-6; report section "One shared curve"
    * - DR-4
      - A non-kit corner with the kit's 1.8 V voltage_map under 1.62 V operating conditions.
      - high
@@ -58,9 +59,9 @@ yet names the release that builds it and its row in signoff/pending.
    * - DR-7
      - The linear baseline is singular on the calibration points alone.
      - medium
-     - The least-squares solver fails on a rank-deficient or badly conditioned system. The
-       baseline with its own points is not built yet (release 1b).
-     - tests numeric-2 to numeric-4; signoff/pending ``spec:method:linear_baseline``
+     - The baseline has its own five points per arc and edge (grid corners and middle point),
+       counted apart, and the solver fails on a rank-deficient or badly conditioned system.
+     - tests numeric-2 to numeric-4, calibrate-9 and calibrate-10; report tables
    * - DR-8
      - One model load per corner dominates CI time.
      - medium
@@ -104,3 +105,14 @@ yet names the release that builds it and its row in signoff/pending.
      - A void point fails its cell, and each cell must have exactly its listed count of
        measured points; a void calibration point stops calibration.
      - tests validate-7, validate-8, calibrate-6 and run-5
+   * - CH-1
+     - The chain of stages planned for two-stage arcs (first stage at its internal load, its
+       slew fed to the output stage) missed on every isobufsrc A arc, by up to 2.5 times the
+       bound, because the internal net's waveform depends on the output load through the
+       NOR2 input's Miller capacitance (reports/tt_025C_1v80.chain.md).
+     - high
+     - A two-stage arc is one stage measured through its input pin, with two first-stage delay
+       terms in the delay curve, and the first stage's sizing in every arc's configuration key.
+       Arcs that still miss are left out and listed with their point and error.
+     - ``bin/ostic validate``, ``validate -all``; tests model-5 and cells-5
+

@@ -42,10 +42,22 @@ fall slope is ``S_fall = tST (1 + k) / Cin``, so::
 
     tST = S_fall Cin / (1 + k)        R = S_rise / S_fall       (step 2)
 
-Cin is the input charge over swing from the same runs, for a rising and a falling input. In
-reports/tt_025C_1v80.md tST comes out the same for all five clkinvkapwr drives to 0.2%,
-although drive 1 has k = 4.0 and the others 3.57, which bears out the excerpt's claim that tST
-is a constant of the process.
+Cin is the input charge over swing from the same runs, for a rising and a falling input. The
+rising edge goes through the P device, k times wider, so ``S_rise = R tST (1 + k) / (k Cin)``
+and R is the P to N current ratio at equal width. In reports/tt_025C_1v80.md tST and R come
+out the same for all five clkinvkapwr drives to 0.2% and 0.6%, although drive 1 has k = 4.0 and
+the others 3.57, which bears out the excerpt's claim that both are constants of the process.
+
+Step 5: gates
+-------------
+
+A gate stage has the same line, with a factor DW for the devices in series on the switching
+path: its fast slope is DW times that of an inverter with the same input pair (width ratio k,
+input capacitance Cin), ``tST (1 + k) / Cin`` for a falling output and ``R tST (1 + k) / (k Cin)``
+for a rising one. tST and R are the reference inverters' of the same corner. For the NOR2 output
+stage of isobufsrc, driven from SLEEP, DW comes out near 1.0 for the falling edge (one N device)
+and near 2.1 for the rising edge (two P devices in series), in the report. The model itself uses
+each arc's measured line, so DW is a figure of the method and a check on it.
 
 Step 4: the normalised curves
 -----------------------------
@@ -58,8 +70,13 @@ x is the excerpt's normalised input slew. c is the share of the output node's ca
 belongs to the cell. Drives that are scaled copies (clkinvkapwr 2 to 16 are exact copies with
 more fingers) have S proportional to 1/N and Cpar to N, so the same (x, c) means the same
 circuit state, and one curve per configuration and edge is exact for them. Curves are keyed by
-configuration, the family and the P/N ratio of the devices on the output (``cells.tcl``), so
-clkinvkapwr_1 at k = 4.0 gets curves of its own.
+configuration (``cells.tcl``): the family, the input pin, the P/N ratio of the output stage's
+input pair and where its P device sits in the pull-up (alone, next to the output or next to the
+rail). A cell with a first stage inside it adds that stage's P/N ratio and its width against the
+output stage, because the first stage also holds its net while the other input switches. So
+clkinvkapwr_1 at k = 4.0 gets curves of its own, and isobufsrc falls into four groups per arc:
+drive 1, drive 2, drive 4, and drives 8 and 16, whose NOR2 pull-up has its inputs in the other
+order.
 
 **Output slew.** Below x of about 1 the input has finished before the output passes its upper
 slew threshold, and the output slew is exactly tOUTFast. For a slow ramp, the output current
@@ -90,6 +107,11 @@ over and can go negative. We write::
               + (kappa0 + kappa1 c) (F - 1)         share of the stretched output edge
               + mu c x
 
+**Two-stage arcs.** The A arc of isobufsrc is an inverter into the NOR2. Its line is measured
+through A like any arc, so the first stage's fixed delay and slew are inside tOUTFast. The first
+stage's delay is a function of tIN alone, which in units of tOUTFast is ``c h(u)`` with
+``u = tIN / (S Cpar) = x / c``. We add ``c u / (1 + u)`` and ``c ln(1 + u)`` to G for such arcs.
+
 The weight ``1 - 1/F`` is 0 in the fast range and tends to 1 in the slow one, so the slope in x
 moves from beta to ``beta - gamma``, which may be below zero. rho0 is the large-load delay to
 slew ratio, 0.76 fall and 0.70 rise on clkinvkapwr in the report, where the published form
@@ -103,9 +125,9 @@ the excerpt's CM enters our model.
 widest range of c. Per output edge we sweep tIN at five load levels spread geometrically in c,
 from just above the family's largest c (0.8 times the smallest grid load of the reference) to
 just below its smallest (1.25 times the largest grid load, mapped to the reference by c), and at
-five slews spread geometrically over the grid's slew range. The outer levels lie just off the
-grid, so no calibration point is a grid point. That is 50 runs per configuration, besides the
-four fast-ramp runs of every cell.
+seven slews spread geometrically over the grid's slew range. The outer levels lie just off the
+grid, so no calibration point is a grid point. That is 70 runs per configuration, besides the
+four fast-ramp runs of every arc.
 
 **Fits.** F is fitted by Levenberg-Marquardt on the log of the normalised slew, with each point
 weighted by ``min(1, slew / 40 ps)``, because below 40 ps the 2 ps absolute bound governs.
@@ -113,6 +135,16 @@ G is linear in its eight coefficients once F is known, and is fitted by least sq
 point weighted by ``tOUTFast / max(|delay|, 40 ps)``. The solver fails on a rank-deficient or
 badly conditioned system (condition number above 1e8 after column scaling) rather than return
 an arbitrary answer.
+
+Linear baseline
+---------------
+
+The excerpt's tabular method interpolates ``f(tIN, CL) = A tIN + B CL + C tIN CL + D``. We fit it
+per arc, edge and figure on five points of its own: the four corners of the arc's kit grid and
+its middle grid point, ten runs per arc, counted apart in the report. Calibration points alone
+cannot fix it, because they lie on two lines (a fast ramp over load, a slew sweep at one load)
+on which ``tIN CL`` is a combination of the other terms, and the solver fails there (test
+calibrate-10). The baseline is scored on the same unseen points as the model, less its own five.
 
 What the excerpt left to us
 ---------------------------
@@ -122,7 +154,12 @@ What the excerpt left to us
 - Curves per configuration and edge rather than per family.
 - A delay curve of its own, because the published delay form does not follow the tables
   (design review, DR-2).
-- Steps 5 to 7 are not built yet (gate parameters, supply and temperature).
+- DW as a figure computed from each gate's own measured line, rather than a predictor of it.
+- Two-stage arcs as one stage with a first-stage delay term. A chain of stages, with the
+  internal slew measured at the internal net and fed to the output stage's curve, missed by up
+  to 2.5 times the bound (reports/tt_025C_1v80.chain.md), because the first stage's waveform
+  depends on the output load through the NOR2 input's Miller capacitance.
+- Steps 6 and 7 are not built yet (supply and temperature).
 
 Tables
 ------
@@ -134,6 +171,16 @@ grid points adds its own error to the model's, we add interval midpoints until t
 within 1% or 0.4 ps, whichever is larger, of the model at every interval midpoint in both axes
 and at every cell centre. The model is continuous, so added points cost no simulation. The
 report gives the grown grid of every cell.
+
+Known misses
+------------
+
+The release run (``make validate-all``) finds the isobufsrc A arcs of drives 2, 4, 8 and 16 and
+the SLEEP arcs of drives 8 and 16 outside the bound at a few points, by 1.3 to 1.64 times the
+bound. They are left out of the library and stand in signoff/pending with the point and error.
+The SLEEP arc of drives 8 and 16 has a rising slew that is not smooth in tIN: at 0.5 fF it is
+25.3, 33.2 and 36.1 ps for 53, 88 and 122 ps inputs, also with a 0.02 ps time step, and neither
+a smooth model nor linear interpolation between the kit's grid points follows it.
 
 Cells not built yet
 -------------------

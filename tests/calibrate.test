@@ -4,20 +4,23 @@ source [file join [file dirname [info script]] common.tcl]
 set context [ostic::kit::context sky130hd tt_025C_1v80]
 set cell sky130_fd_sc_hd__lpflow_clkinvkapwr_1
 
-test calibrate-1 "run count of a plan by hand: 4 fast runs per cell and 50 sweep runs per reference" -body {
-    set cells {sky130_fd_sc_hd__lpflow_clkinvkapwr_2 sky130_fd_sc_hd__lpflow_clkinvkapwr_4}
+test calibrate-1 "run count of a plan by hand: 4 fast runs per arc, 70 sweep runs per reference arc, 10 baseline runs per arc" -body {
+    set cells {sky130_fd_sc_hd__lpflow_clkinvkapwr_2 sky130_fd_sc_hd__lpflow_clkinvkapwr_4 sky130_fd_sc_hd__lpflow_isobufsrc_8}
     set fast [ostic::calibrate::fast_points $context $cells]
     set configurations [ostic::calibrate::configurations $context $cells]
     set fake [dict create]
-    foreach name $cells {
-        foreach edge {rise fall} {
-            dict set fake $name arcs {A Y} $edge {slope 3000.0 parasitic 1e-15}
+    foreach name $cells pins {{A Y} {A Y} {A X}} {
+        foreach arc [list $pins {SLEEP X}] {
+            foreach edge {rise fall} {
+                dict set fake $name arcs $arc lines $edge {slope 3000.0 parasitic 1e-15}
+            }
         }
     }
     set sweep [ostic::calibrate::sweep_points $context $configurations $fake]
-    # fast: 2 edges x 2 loads; sweep: 2 edges x 5 load levels x 5 slews on the reference (drive 4)
-    ostic::calibrate::run_counts [concat $fast $sweep]
-} -result {sky130_fd_sc_hd__lpflow_clkinvkapwr_2 4 sky130_fd_sc_hd__lpflow_clkinvkapwr_4 54}
+    # clkinvkapwr: drive 4 is the reference of both; isobufsrc_8 is the only member of its two configurations
+    list [ostic::calibrate::run_counts [concat $fast $sweep]] \
+        [ostic::calibrate::run_counts [ostic::calibrate::baseline_points $context $cells]]
+} -result {{sky130_fd_sc_hd__lpflow_clkinvkapwr_2 4 sky130_fd_sc_hd__lpflow_clkinvkapwr_4 74 sky130_fd_sc_hd__lpflow_isobufsrc_8 148} {sky130_fd_sc_hd__lpflow_clkinvkapwr_2 10 sky130_fd_sc_hd__lpflow_clkinvkapwr_4 10 sky130_fd_sc_hd__lpflow_isobufsrc_8 20}}
 
 test calibrate-2 "the tOUTFast line by hand from two points, in either order" -body {
     set cells [list $cell]
@@ -29,11 +32,12 @@ test calibrate-2 "the tOUTFast line by hand from two points, in either order" -b
     set results [list {slew 66e-12 capacitance 2e-15} {slew 18e-12 capacitance 2e-15} \
         {slew 20e-12 capacitance 3e-15} {slew 60e-12 capacitance 3e-15}]
     set lines [ostic::calibrate::lines $context $cells $points $results]
+    set capacitance [ostic::calibrate::capacitances $context $points $results]
     # fall: S = 48 ps / 8 fF = 6 ps/fF, Cpar = 18 / 6 - 2 = 1 fF; rise: S = 5 ps/fF, Cpar = 2 fF
-    set fall [dict get $lines $cell arcs {A Y} fall]
-    set rise [dict get $lines $cell arcs {A Y} rise]
+    set fall [dict get $lines $cell arcs {A Y} lines fall]
+    set rise [dict get $lines $cell arcs {A Y} lines rise]
     lmap value [list [dict get $fall slope] [dict get $fall parasitic] [dict get $rise slope] [dict get $rise parasitic] \
-        [dict get $lines $cell capacitance A rise] [dict get $lines $cell capacitance A fall]] {format %.4g $value}
+        [dict get $capacitance $cell A rise] [dict get $capacitance $cell A fall]] {format %.4g $value}
 } -result {6000 1e-15 5000 2e-15 2e-15 3e-15}
 
 test calibrate-3 "a calibrated line predicts a second simulation at a third load within 1%" -body {
@@ -47,26 +51,26 @@ test calibrate-3 "a calibrated line predicts a second simulation at a third load
         [dict create cell $cell from A to Y edge rise tin 1e-12 load $load]]]
     set checks {}
     foreach edge {fall rise} second $seconds {
-        set line [dict get $lines $cell arcs {A Y} $edge]
+        set line [dict get $lines $cell arcs {A Y} lines $edge]
         set predicted [expr {[dict get $line slope] * ($load + [dict get $line parasitic])}]
         lappend checks [close_to $predicted [dict get $second slew] 0.01]
     }
     # the two edges differ by more than the check's tolerance, so a swap would fail it
-    set fall [dict get $lines $cell arcs {A Y} fall slope]
-    set rise [dict get $lines $cell arcs {A Y} rise slope]
+    set fall [dict get $lines $cell arcs {A Y} lines fall slope]
+    set rise [dict get $lines $cell arcs {A Y} lines rise slope]
     lappend checks [expr {abs($fall - $rise) / $fall > 0.02}]
 } -result {1 1 1}
 
 test calibrate-4 "pin capacitance equals a second simulation at another slew and load within 1%" -body {
     set cells [list $cell]
     set points [ostic::calibrate::fast_points $context $cells]
-    set lines [ostic::calibrate::lines $context $cells $points [ostic::run::points $context $points]]
+    set capacitance [ostic::calibrate::capacitances $context $points [ostic::run::points $context $points]]
     set seconds [ostic::run::points $context [list \
         [dict create cell $cell from A to Y edge fall tin 400e-12 load 30e-15] \
         [dict create cell $cell from A to Y edge rise tin 400e-12 load 30e-15]]]
     set checks {}
     foreach in_edge {rise fall} second $seconds {
-        lappend checks [close_to [dict get $lines $cell capacitance A $in_edge] [dict get $second capacitance] 0.01]
+        lappend checks [close_to [dict get $capacitance $cell A $in_edge] [dict get $second capacitance] 0.01]
     }
     set checks
 } -result {1 1}
@@ -76,6 +80,40 @@ test calibrate-5 "tST by hand from S, the input capacitance and the P/N ratio" -
     list [format %.4g [ostic::calibrate::process_time 6000.0 2.5e-15 4.0]] \
         [catch {ostic::calibrate::process_time 6000.0 0 4.0}]
 } -result {3e-12 1}
+
+test calibrate-8 "R and DW by hand" -body {
+    # R = k S_rise / S_fall = 3.57 x 3.5 / 3.4; the inverter of a pair with k = 1.54 and
+    # Cin = 2.4 fF has S_fall = 3.3 ps x 2.54 / 2.4 fF and S_rise = R times that over k
+    set ratio [ostic::calibrate::current_ratio 3500.0 3400.0 3.57]
+    set fall [ostic::calibrate::gate_factor 3600.0 fall 3.3e-12 $ratio 2.4e-15 1.54]
+    set rise [ostic::calibrate::gate_factor 12000.0 rise 3.3e-12 $ratio 2.4e-15 1.54]
+    set inverter_fall [expr {3.3e-12 * 2.54 / 2.4e-15}]
+    list [format %.4f $ratio] [format %.4f $fall] [format %.4f [expr {3600.0 / $inverter_fall}]] \
+        [format %.4f $rise] [format %.4f [expr {12000.0 / ($inverter_fall * 3.57 * 3500.0 / 3400.0 / 1.54)}]]
+} -result {3.6750 1.0308 1.0308 1.4398 1.4398}
+
+test calibrate-9 "the baseline recovers a plane by hand, and its coefficients keep their places" -body {
+    # f = 2e-10 + 0.3 tIN + 4000 CL + 5e12 tIN CL at the four corners and a middle point
+    set samples {}
+    foreach {tin load} {1e-11 5e-16 1e-11 2e-13 1.5e-9 5e-16 1.5e-9 2e-13 1.2e-10 1e-14} {
+        set value [expr {2e-10 + 0.3 * $tin + 4000.0 * $load + 5e12 * $tin * $load}]
+        lappend samples [list $tin $load $value [expr {2.0 * $value}]]
+    }
+    set fit [ostic::calibrate::fit_baseline $samples]
+    list [lmap value [dict get $fit delay] {format %.4g $value}] [lmap value [dict get $fit slew] {format %.4g $value}]
+} -result {{0.3 4000 5e+12 2e-10} {0.6 8000 1e+13 4e-10}}
+
+test calibrate-10 "the baseline on calibration points alone, two lines, is rank-deficient" -body {
+    # fast-ramp points at one slew over loads and a slew sweep at one load leave C undetermined
+    set samples {}
+    foreach load {5e-16 1e-14 1e-13 2e-13} {
+        lappend samples [list 1e-12 $load 1e-11 1e-11]
+    }
+    foreach tin {1e-11 1e-10 5e-10 1.5e-9} {
+        lappend samples [list $tin 1e-14 2e-11 2e-11]
+    }
+    ostic::calibrate::fit_baseline $samples
+} -returnCodes error -match glob -result {*rank-deficient or badly conditioned}
 
 test calibrate-6 "a void calibration point stops the calibration" -body {
     set point [dict create cell $cell from A to Y edge fall tin 1e-12 load 1e-15]

@@ -70,8 +70,35 @@ test liberty-5 "a garbled value fails to read" -body {
     ostic::liberty::read_tables $path
 } -returnCodes error -match glob -result {*'0.O5' is not a number}
 
-test liberty-6 "pending rows leave out cells at their own corner only" -body {
+test liberty-6 "pending rows leave out cells and arcs at their own corner only" -body {
     list [ostic::liberty::left_out [case pending_rows] tt_025C_1v80] [ostic::liberty::left_out [case pending_rows] tt_100C_1v80]
-} -result {sky130_fd_sc_hd__lpflow_clkinvkapwr_1 sky130_fd_sc_hd__lpflow_clkinvkapwr_2}
+} -result {{cells sky130_fd_sc_hd__lpflow_clkinvkapwr_1 arcs {{sky130_fd_sc_hd__lpflow_isobufsrc_2 A X}}} {cells sky130_fd_sc_hd__lpflow_clkinvkapwr_2 arcs {}}}
+
+test liberty-7 "left-out arcs of the written cells" -body {
+    set left [ostic::liberty::left_out [case pending_rows] tt_025C_1v80]
+    set cells [lmap name {sky130_fd_sc_hd__lpflow_clkinvkapwr_1 sky130_fd_sc_hd__lpflow_isobufsrc_2} {ostic::cells::cell sky130hd $name}]
+    ostic::liberty::left_out_units $left $cells
+} -result {{sky130_fd_sc_hd__lpflow_clkinvkapwr_1 A Y} {sky130_fd_sc_hd__lpflow_isobufsrc_2 A X}}
+
+test liberty-8 "isolation attributes and senses of isobufsrc" -body {
+    set path [file join [temporaryDirectory] liberty-8.lib]
+    set context [ostic::kit::context sky130hd tt_025C_1v80]
+    set cell [ostic::cells::cell sky130hd sky130_fd_sc_hd__lpflow_isobufsrc_1]
+    set parameters [dict create cells [dict create [dict get $cell name] \
+        [dict create capacitance {A {rise 1.4e-15 fall 1.5e-15} SLEEP {rise 2.4e-15 fall 2.5e-15}}]]]
+    set rows {{1e-11 2e-11} {3e-11 5e-11}}
+    set table [dict create index_1 {1e-11 1.5e-9} index_2 {5e-16 1e-13} tables \
+        [dict create cell_rise $rows rise_transition $rows cell_fall $rows fall_transition $rows]]
+    ostic::liberty::write $context [list $cell] $parameters \
+        [dict create [dict get $cell name] [dict create {A X} $table {SLEEP X} $table]] $path
+    set text [ostic::read_file $path "test library"]
+    set tables [ostic::liberty::read_tables $path]
+    list [regexp {is_isolation_cell : "true";} $text] \
+        [regexp {pin \("A"\) \{[^\}]*isolation_cell_data_pin : "true";} $text] \
+        [regexp {pin \("SLEEP"\) \{[^\}]*isolation_cell_enable_pin : "true";} $text] \
+        [regexp {function : "\(A&!SLEEP\)";} $text] \
+        [dict get $tables sky130_fd_sc_hd__lpflow_isobufsrc_1 {A X} sense] \
+        [dict get $tables sky130_fd_sc_hd__lpflow_isobufsrc_1 {SLEEP X} sense]
+} -result {1 1 1 1 positive_unate negative_unate}
 
 cleanupTests

@@ -24,7 +24,7 @@ test validate-4 "a missing limits file fails" -body {
 } -returnCodes error -match glob -result {cannot read the limits file*}
 
 proc record {cell ratio} {
-    return [dict create cell $cell edge rise tin 1e-11 load 1e-15 \
+    return [dict create cell $cell from A to Y edge rise tin 1e-11 load 1e-15 \
         delay [dict create table_ratio $ratio] slew [dict create table_ratio 0.1]]
 }
 
@@ -34,19 +34,19 @@ test validate-5 "the worst record, unequal values in both orders" -body {
 } -result {b b}
 
 test validate-6 "a cell passes at the bound and misses just past it" -body {
-    set verdicts [ostic::validate::verdicts [list [record a 1.0] [record b 1.0001]] {a 1 b 1}]
-    list [dict get $verdicts a passes] [dict get $verdicts b passes]
+    set verdicts [ostic::validate::verdicts [list [record a 1.0] [record b 1.0001]] {{a A Y} 1 {b A Y} 1}]
+    list [dict get $verdicts {a A Y} passes] [dict get $verdicts {b A Y} passes]
 } -result {1 0}
 
 test validate-6b "a cell's worst is its greatest ratio, in both orders" -body {
-    list [dict get [ostic::validate::verdicts [list [record a 0.3] [record a 0.8]] {a 2}] a worst] \
-        [dict get [ostic::validate::verdicts [list [record a 0.8] [record a 0.3]] {a 2}] a worst]
+    list [dict get [ostic::validate::verdicts [list [record a 0.3] [record a 0.8]] {{a A Y} 2}] {a A Y} worst] \
+        [dict get [ostic::validate::verdicts [list [record a 0.8] [record a 0.3]] {{a A Y} 2}] {a A Y} worst]
 } -result {0.8 0.8}
 
 test validate-7 "a void point and a missing point both fail the cell" -body {
-    set void [dict create cell a edge fall tin 1e-11 load 1e-15 void "a measure failed"]
-    set verdicts [ostic::validate::verdicts [list [record a 0.2] $void [record b 0.2]] {a 2 b 2}]
-    list [dict get $verdicts a passes] [dict get $verdicts b passes] [lindex [dict get $verdicts b reasons] 0]
+    set void [dict create cell a from A to Y edge fall tin 1e-11 load 1e-15 void "a measure failed"]
+    set verdicts [ostic::validate::verdicts [list [record a 0.2] $void [record b 0.2]] {{a A Y} 2 {b A Y} 2}]
+    list [dict get $verdicts {a A Y} passes] [dict get $verdicts {b A Y} passes] [lindex [dict get $verdicts {b A Y} reasons] 0]
 } -result {0 0 {1 of 2 listed points measured}}
 
 test validate-8 "a listed cell with no point at all fails" -body {

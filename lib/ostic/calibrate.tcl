@@ -4,8 +4,7 @@ namespace eval ostic::calibrate {
     # Below 40 ps the 2 ps absolute bound governs, so fits weigh such points less.
     variable floor 40e-12
     variable levels 5
-    variable sweep_slews 5
-    variable stage_slews 6
+    variable sweep_slews 7
     variable start_slew {-0.356675 0.0 0.55 0.0 1.386294}
 }
 
@@ -24,13 +23,8 @@ proc ostic::calibrate::pins {arc} {
     return "[dict get $arc from] [dict get $arc to]"
 }
 
-# A point of an arc; the internal node of a two-stage arc is probed when asked
-proc ostic::calibrate::point {cell arc edge tin load {probe 0}} {
-    set point [dict create cell $cell from [dict get $arc from] to [dict get $arc to] edge $edge tin $tin load $load]
-    if {$probe && [dict exists $arc internal]} {
-        dict set point probe [dict get $arc internal]
-    }
-    return $point
+proc ostic::calibrate::point {cell arc edge tin load} {
+    return [dict create cell $cell from [dict get $arc from] to [dict get $arc to] edge $edge tin $tin load $load]
 }
 
 proc ostic::calibrate::check {points results what} {
@@ -64,14 +58,12 @@ proc ostic::calibrate::key {point} {
     return [join [list [dict get $point cell] [dict get $point from] [dict get $point to] [dict get $point edge]] |]
 }
 
-# Steps 1 to 3: a fast ramp at the smallest and largest load of each arc that owns its
-# output stage. A two-stage arc takes the line of the arc that drives its output stage directly.
+# Steps 1 to 3: a fast ramp at the smallest and largest load of each arc's grid
 proc ostic::calibrate::fast_points {context cells} {
     set points {}
     foreach name $cells {
         set cell [ostic::run::cell $context $name]
         foreach arc [dict get $cell arcs] {
-            if {[dict exists $arc line]} continue
             set grid [grid $context $name [dict get $arc from]]
             set fast [expr {[lindex [dict get $grid slews] 0] / 10.0}]
             foreach edge {fall rise} {
@@ -93,7 +85,6 @@ proc ostic::calibrate::lines {context cells points results} {
     foreach name $cells {
         set cell [ostic::run::cell $context $name]
         foreach arc [dict get $cell arcs] {
-            if {[dict exists $arc line]} continue
             foreach edge {fall rise} {
                 set key [join [list $name {*}[pins $arc] $edge] |]
                 lassign [lsort -real -index 0 $found($key)] small large
@@ -106,11 +97,6 @@ proc ostic::calibrate::lines {context cells points results} {
                 }
                 dict set parameters $name arcs [pins $arc] lines $edge [dict create slope $slope parasitic $parasitic]
             }
-        }
-        foreach arc [dict get $cell arcs] {
-            if {![dict exists $arc line]} continue
-            set owner "[dict get $arc line] [dict get $arc to]"
-            dict set parameters $name arcs [pins $arc] lines [dict get $parameters $name arcs $owner lines]
         }
     }
     return $parameters
@@ -129,29 +115,6 @@ proc ostic::calibrate::capacitances {context points results} {
         }
     }
     return $capacitance
-}
-
-# First stage of two-stage arcs: its load is inside the cell, so a tIN sweep at one
-# output load, with the internal node probed, calibrates it for each cell.
-proc ostic::calibrate::stage_points {context cells} {
-    variable stage_slews
-    set points {}
-    foreach name $cells {
-        set cell [ostic::run::cell $context $name]
-        foreach arc [dict get $cell arcs] {
-            if {[dict get $arc stages] != 2} continue
-            set grid [grid $context $name [dict get $arc from]]
-            set slews [dict get $grid slews]
-            set load [lindex [dict get $grid loads] [expr {[llength [dict get $grid loads]] / 2}]]
-            set tins [concat [expr {[lindex $slews 0] / 10.0}] [geometric [lindex $slews 0] [lindex $slews end] $stage_slews]]
-            foreach edge {fall rise} {
-                foreach tin $tins {
-                    lappend points [point $name $arc $edge $tin $load 1]
-                }
-            }
-        }
-    }
-    return $points
 }
 
 # Step 4 plan: per configuration and edge, sweeps of tIN at loads spread in c over the family's range
@@ -182,7 +145,7 @@ proc ostic::calibrate::sweep_points {context configurations cell_parameters} {
             foreach share [geometric $high $low $levels] {
                 set load [expr {$reference_parasitic * (1.0 - $share) / $share}]
                 foreach tin [geometric $slow_low $slow_high $sweep_slews] {
-                    lappend points [point $reference $arc $edge $tin $load 1]
+                    lappend points [point $reference $arc $edge $tin $load]
                 }
             }
         }
@@ -192,29 +155,18 @@ proc ostic::calibrate::sweep_points {context configurations cell_parameters} {
 
 # Fits of the normalised curves
 
-proc ostic::calibrate::slew_residuals {samples expand theta} {
-    set full [{*}$expand $theta]
+proc ostic::calibrate::slew_residuals {samples theta} {
     set residuals {}
     foreach sample $samples {
         lassign $sample x c shape weight
-        set model [ostic::model::slew_curve $full $x $c]
+        set model [ostic::model::slew_curve $theta $x $c]
         lappend residuals [expr {$weight * (log($model) - log($shape))}]
     }
     return $residuals
 }
 
-proc ostic::calibrate::whole {theta} {
-    return $theta
-}
-
-# A first stage has one load, so its curves drop the c terms.
-proc ostic::calibrate::fixed_load {theta} {
-    lassign $theta a0 n0 q
-    return [list $a0 0.0 $n0 0.0 $q]
-}
-
-# samples: dicts of x, c, fast, slew, delay. With fixed_load the c terms are left out.
-proc ostic::calibrate::fit_curves {samples {fixed_load 0}} {
+# samples: dicts of x, c, fast, slew and delay
+proc ostic::calibrate::fit_curves {samples {stages 1}} {
     variable floor
     variable start_slew
 
@@ -224,15 +176,7 @@ proc ostic::calibrate::fit_curves {samples {fixed_load 0}} {
         dict with sample {}
         lappend slew_samples [list $x $c [expr {$slew / $fast}] [expr {min(1.0, $slew / $floor)}]]
     }
-    if {$fixed_load} {
-        lassign $start_slew a0 a1 n0 n1 q
-        lassign [ostic::numeric::levenberg [list ostic::calibrate::slew_residuals $slew_samples ostic::calibrate::fixed_load] [list $a0 $n0 $q]] reduced
-        set theta [fixed_load $reduced]
-        set columns {0 3 4 5}
-    } else {
-        lassign [ostic::numeric::levenberg [list ostic::calibrate::slew_residuals $slew_samples ostic::calibrate::whole] $start_slew] theta
-        set columns {0 1 2 3 4 5 6 7}
-    }
+    lassign [ostic::numeric::levenberg [list ostic::calibrate::slew_residuals $slew_samples] $start_slew] theta
 
     # normalised delay, linear in its coefficients once F is known
     set rows {}
@@ -241,16 +185,11 @@ proc ostic::calibrate::fit_curves {samples {fixed_load 0}} {
     foreach sample $samples {
         dict with sample {}
         set shape [ostic::model::slew_curve $theta $x $c]
-        set basis [ostic::model::delay_basis $x $c $shape]
-        lappend rows [lmap column $columns {lindex $basis $column}]
+        lappend rows [ostic::model::delay_basis $x $c $shape $stages]
         lappend values [expr {$delay / $fast}]
         lappend weights [expr {$fast / max(abs($delay), $floor)}]
     }
-    set solved [ostic::numeric::lstsq $rows $values $weights]
-    set coefficients [lrepeat 8 0.0]
-    foreach column $columns value $solved {
-        lset coefficients $column $value
-    }
+    set coefficients [ostic::numeric::lstsq $rows $values $weights]
 
     # worst fit error on the calibration points themselves
     set worst_slew 0.0
@@ -368,33 +307,12 @@ proc ostic::calibrate::simulate {context points what} {
 }
 
 proc ostic::calibrate::run {context cells} {
-    # steps 1 to 3, and the first stages of two-stage arcs
+    # steps 1 to 3
     set fast_points [fast_points $context $cells]
-    set stage_points [stage_points $context $cells]
-    set results [simulate $context [concat $fast_points $stage_points] "fast-ramp and first-stage calibration"]
-    set fast_results [lrange $results 0 [llength $fast_points]-1]
-    set stage_results [lrange $results [llength $fast_points] end]
+    set fast_results [simulate $context $fast_points "fast-ramp calibration"]
     set cell_parameters [lines $context $cells $fast_points $fast_results]
-    dict for {name pins} [capacitances $context [concat $fast_points $stage_points] $results] {
+    dict for {name pins} [capacitances $context $fast_points $fast_results] {
         dict set cell_parameters $name capacitance $pins
-    }
-
-    array set stage_samples {}
-    foreach point $stage_points result $stage_results {
-        lappend stage_samples([key $point]) [list [dict get $point tin] $result]
-    }
-    foreach key [array names stage_samples] {
-        lassign [split $key |] name from to edge
-        set stage_list $stage_samples($key)
-        # the internal node's slew under the fastest ramp is the first stage's tOUTFast
-        set fast_slew [dict get [lindex [lsort -real -index 0 $stage_list] 0 1] stage_slew]
-        set fitted {}
-        foreach sample $stage_list {
-            lassign $sample tin result
-            lappend fitted [dict create x [expr {$tin / $fast_slew}] c 0.0 fast $fast_slew \
-                slew [dict get $result stage_slew] delay [dict get $result stage_delay]]
-        }
-        dict set cell_parameters $name arcs "$from $to" stage $edge [dict merge [fit_curves $fitted 1] [dict create fast $fast_slew]]
     }
 
     # per cell figures: tST and R of the reference inverters, k of every arc's output stage
@@ -402,8 +320,12 @@ proc ostic::calibrate::run {context cells} {
         set cell [ostic::run::cell $context $name]
         dict set cell_parameters $name drive [dict get $cell drive]
         foreach arc [dict get $cell arcs] {
-            set input [expr {[dict exists $arc internal] ? [dict get $arc internal] : [dict get $arc from]}]
+            set input [dict get $arc from]
+            if {[dict exists $arc stages] && [dict get $arc stages] == 2} {
+                set input [ostic::cells::driven_node [dict get $cell netlist] $input [dict get $cell ports]]
+            }
             dict set cell_parameters $name arcs [pins $arc] configuration [dict get $arc configuration]
+            dict set cell_parameters $name arcs [pins $arc] sense [dict get $arc sense]
             dict set cell_parameters $name arcs [pins $arc] k [ostic::cells::pn_ratio [dict get $cell netlist] $input]
         }
         set arc [lindex [dict get $cell arcs] 0]
@@ -418,7 +340,7 @@ proc ostic::calibrate::run {context cells} {
         }
     }
 
-    # step 5: DW of each gate stage that is driven from a pin, against the reference inverters
+    # step 5: DW of each single-stage gate, against the reference inverters
     set references {}
     dict for {name entry} $cell_parameters {
         if {[dict exists $entry tST]} {
@@ -432,7 +354,7 @@ proc ostic::calibrate::run {context cells} {
             set cell [ostic::run::cell $context $name]
             if {[string match *clkinv* [dict get $cell family]]} continue
             foreach arc [dict get $cell arcs] {
-                if {[dict exists $arc line]} continue
+                if {[dict exists $arc stages] && [dict get $arc stages] != 1} continue
                 set capacitance [dict get $cell_parameters $name capacitance [dict get $arc from]]
                 set input [expr {([dict get $capacitance rise] + [dict get $capacitance fall]) / 2.0}]
                 set k [dict get $cell_parameters $name arcs [pins $arc] k]
@@ -451,23 +373,16 @@ proc ostic::calibrate::run {context cells} {
     array set samples {}
     foreach point $sweep_points result $sweep_results {
         set arc [dict get $cell_parameters [dict get $point cell] arcs "[dict get $point from] [dict get $point to]"]
-        set line [dict get $arc lines [dict get $point edge]]
-        # a two-stage arc's output stage sees the internal node's slew
-        if {[dict exists $point probe]} {
-            set tin [dict get $result stage_slew]
-            set delay [dict get $result output_delay]
-        } else {
-            set tin [dict get $point tin]
-            set delay [dict get $result delay]
-        }
-        lassign [ostic::model::coordinates $line $tin [dict get $point load]] x c fast
-        lappend samples([key $point]) [dict create x $x c $c fast $fast slew [dict get $result slew] delay $delay]
+        lassign [ostic::model::coordinates [dict get $arc lines [dict get $point edge]] [dict get $point tin] [dict get $point load]] x c fast
+        lappend samples([key $point]) [dict create x $x c $c fast $fast slew [dict get $result slew] delay [dict get $result delay]]
     }
     dict for {configuration members} $configurations {
         set reference [dict get $members reference]
         set pins [dict get $members pins]
+        set arc [ostic::deck::arc [ostic::run::cell $context $reference] {*}$pins]
+        set stages [expr {[dict exists $arc stages] ? [dict get $arc stages] : 1}]
         foreach edge {fall rise} {
-            set curves [fit_curves $samples([join [list $reference {*}$pins $edge] |])]
+            set curves [fit_curves $samples([join [list $reference {*}$pins $edge] |]) $stages]
             # equivalent coupling capacitance of the published delay form, rho1 c = 2 rho0 CM / (CL + Cpar)
             lassign [dict get $curves delay] rho0 rho1
             set parasitic [dict get $cell_parameters $reference arcs $pins lines $edge parasitic]
@@ -490,7 +405,7 @@ proc ostic::calibrate::run {context cells} {
         dict set baseline $name "$from $to" $edge [fit_baseline $baseline_samples($key)]
     }
 
-    set points [concat $fast_points $stage_points $sweep_points]
+    set points [concat $fast_points $sweep_points]
     return [dict create \
         corner [dict get $context corner] \
         cells $cell_parameters \

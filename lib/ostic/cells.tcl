@@ -43,7 +43,7 @@ namespace eval ostic::cells {
             }
             arcs {
                 {from SLEEP to X sense negative_unate type combinational side {A vdd}}
-                {from A to X sense positive_unate type combinational side {SLEEP 0} stages 2 line SLEEP}
+                {from A to X sense positive_unate type combinational side {SLEEP 0} stages 2}
             }
             attributes {is_isolation_cell true}
         }
@@ -77,21 +77,25 @@ proc ostic::cells::cell {kit cell} {
     dict set entry family $family
     dict set entry drive $drive
     dict set entry netlist $netlist
+    # The first stage of a two-stage arc drives a net inside the cell. Its sizing against
+    # the output stage changes every arc of the cell (it also holds that net for the
+    # other arcs), so it is part of every arc's configuration key.
     set output [lindex $ports end]
+    set inner ""
+    foreach arc [dict get $entry arcs] {
+        if {[dict exists $arc stages] && [dict get $arc stages] == 2} {
+            set internal [driven_node $netlist [dict get $arc from] $ports]
+            set inner [format "/inv%.2f/w%.2f" [pn_ratio $netlist [dict get $arc from]] \
+                [expr {[gate_width $netlist [dict get $arc from]] / [gate_width $netlist $internal]}]]
+        }
+    }
     set arcs {}
     foreach arc [dict get $entry arcs] {
-        if {![dict exists $arc stages]} {
-            dict set arc stages 1
+        set input [dict get $arc from]
+        if {[dict exists $arc stages] && [dict get $arc stages] == 2} {
+            set input [driven_node $netlist $input $ports]
         }
-        switch -- [dict get $arc stages] {
-            1 { set input [dict get $arc from] }
-            2 {
-                set input [driven_node $netlist [dict get $arc from] $ports]
-                dict set arc internal $input
-            }
-            default { error "$full: arcs of [dict get $arc stages] stages are not modelled" }
-        }
-        dict set arc configuration [stage_key $family [dict get $arc from] $netlist $input $output $ports]
+        dict set arc configuration [stage_key $family [dict get $arc from] $netlist $input $output $ports]$inner
         lappend arcs $arc
     }
     dict set entry arcs $arcs
@@ -130,6 +134,17 @@ proc ostic::cells::driven_node {netlist input ports} {
         error "input $input drives [llength $nodes] internal nets ([join $nodes {, }]), not one"
     }
     return [lindex $nodes 0]
+}
+
+# Total width of the devices that a net gates
+proc ostic::cells::gate_width {netlist gate} {
+    set width 0.0
+    foreach device [devices $netlist] {
+        if {[dict get $device gate] eq $gate} {
+            set width [expr {$width + [dict get $device width]}]
+        }
+    }
+    return $width
 }
 
 # P/N width ratio of the devices that a net gates on the output's path

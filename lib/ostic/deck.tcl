@@ -127,13 +127,6 @@ proc ostic::deck::header {context cell from to edge} {
         V0 [format_number $v0] V1 [format_number $v1]]
 }
 
-# Edge of a probed internal node, after the inverting first stage
-proc ostic::deck::probe_edge {cell point} {
-    set arc [arc $cell [dict get $point from] [dict get $point to]]
-    set in_edge [input_edge [dict get $arc sense] [dict get $point edge]]
-    return [expr {$in_edge eq "rise" ? "fall" : "rise"}]
-}
-
 # One point's block
 
 proc ostic::deck::point_values {context cell point index} {
@@ -167,20 +160,6 @@ proc ostic::deck::point_values {context cell point index} {
     lassign [expr {$in_edge eq "rise" ? [list 0 $vin] : [list $vin 0]}] v0 v1
     set low [expr {$vout * [dict get $header slew_lower_threshold_pct_$edge] / 100.0}]
     set high [expr {$vout * [dict get $header slew_upper_threshold_pct_$edge] / 100.0}]
-
-    # The internal node of a two-stage arc, driven by an inverting first stage, swings on
-    # the output's supply.
-    set probe ""
-    set probe_values ""
-    if {[dict exists $point probe]} {
-        set node_edge [probe_edge $cell $point]
-        set probe [fill [template probe.sp.tpl] [dict create N $index \
-            NODE "xcell.[dict get $point probe]" NODE_EDGE $node_edge \
-            VMID [format_number [expr {$vout * [dict get $header output_threshold_pct_$node_edge] / 100.0}]] \
-            VMIDLOW [format_number [expr {$vout * [dict get $header slew_lower_threshold_pct_$node_edge] / 100.0}]] \
-            VMIDHIGH [format_number [expr {$vout * [dict get $header slew_upper_threshold_pct_$node_edge] / 100.0}]]]]
-        set probe_values " \$&tmid$index \$&tmidlow$index \$&tmidhigh$index"
-    }
     return [dict create \
         N $index TIN [format_number $tin] LOAD [format_number $load] \
         V0 [format_number $v0] V1 [format_number $v1] START [format_number $start] \
@@ -189,7 +168,7 @@ proc ostic::deck::point_values {context cell point index} {
         FROM $from TO $to IN_EDGE $in_edge OUT_EDGE $edge \
         VIN [format_number [expr {$vin * [dict get $header input_threshold_pct_$in_edge] / 100.0}]] \
         VOUT [format_number [expr {$vout * [dict get $header output_threshold_pct_$edge] / 100.0}]] \
-        VLOW [format_number $low] VHIGH [format_number $high] PROBE $probe PROBE_VALUES $probe_values]
+        VLOW [format_number $low] VHIGH [format_number $high]]
 }
 
 proc ostic::deck::point_block {context cell point index} {

@@ -13,7 +13,7 @@ proc ostic::measure::parse {output count} {
             error "unreadable result line: $line"
         }
         set values [lrange $fields 1 end]
-        if {[llength $values] != 5 && [llength $values] != 8} {
+        if {[llength $values] != 5} {
             dict set results $index [dict create void "a measure failed: $line"]
             continue
         }
@@ -26,13 +26,9 @@ proc ostic::measure::parse {output count} {
             }
             lappend numbers [expr {double($value)}]
         }
-        if {[llength $numbers] == [llength $values]} {
-            lassign $numbers tin tout tlow thigh charge mid midlow midhigh
-            set result [dict create tin $tin tout $tout tlow $tlow thigh $thigh charge $charge]
-            if {[llength $numbers] == 8} {
-                dict set result probe [dict create mid $mid low $midlow high $midhigh]
-            }
-            dict set results $index $result
+        if {[llength $numbers] == 5} {
+            lassign $numbers tin tout tlow thigh charge
+            dict set results $index [dict create tin $tin tout $tout tlow $tlow thigh $thigh charge $charge]
         }
     }
     for {set index 0} {$index < $count} {incr index} {
@@ -45,7 +41,7 @@ proc ostic::measure::parse {output count} {
 
 # Delay at the thresholds, slew between the slew thresholds divided by the derate,
 # and input capacitance as charge over swing.
-proc ostic::measure::figures {raw edge derate swing {node_edge {}}} {
+proc ostic::measure::figures {raw edge derate swing} {
     if {[dict exists $raw void]} {
         return $raw
     }
@@ -60,25 +56,8 @@ proc ostic::measure::figures {raw edge derate swing {node_edge {}}} {
     if {$swing <= 0} {
         error "input swing $swing is not positive"
     }
-    set figures [dict create \
+    return [dict create \
         delay [expr {[dict get $raw tout] - [dict get $raw tin]}] \
         slew [expr {($second - $first) / $derate}] \
         capacitance [expr {abs([dict get $raw charge]) / $swing}]]
-
-    # internal node of a two-stage arc: first-stage delay and slew, second-stage delay
-    if {[dict exists $raw probe]} {
-        if {$node_edge ni {rise fall}} {
-            error "a probed point needs the edge of its internal node"
-        }
-        set probe [dict get $raw probe]
-        set first [dict get $probe [expr {$node_edge eq "rise" ? "low" : "high"}]]
-        set second [dict get $probe [expr {$node_edge eq "rise" ? "high" : "low"}]]
-        if {$second <= $first} {
-            return [dict create void "internal slew thresholds crossed out of order for a $node_edge edge"]
-        }
-        dict set figures stage_delay [expr {[dict get $probe mid] - [dict get $raw tin]}]
-        dict set figures stage_slew [expr {($second - $first) / $derate}]
-        dict set figures output_delay [expr {[dict get $raw tout] - [dict get $probe mid]}]
-    }
-    return $figures
 }

@@ -22,40 +22,36 @@ proc ostic::model::slew_curve {theta x c} {
 }
 
 # G(x, c) = rho0 + rho1 c + rho2 c^2 + beta x - gamma x (1 - 1/F) + (kappa0 + kappa1 c)(F - 1) + mu c x
-proc ostic::model::delay_basis {x c shape} {
-    return [list 1.0 $c [expr {$c * $c}] $x [expr {$x * (1.0 - 1.0 / $shape)}] [expr {$shape - 1.0}] \
+# A two-stage arc adds its first stage's delay, a function of tIN alone. In units of
+# tOUTFast that is c h(u), with u = tIN / (S Cpar) = x / c, and h is taken as
+# h1 u / (1 + u) + h2 ln(1 + u).
+proc ostic::model::delay_basis {x c shape {stages 1}} {
+    set basis [list 1.0 $c [expr {$c * $c}] $x [expr {$x * (1.0 - 1.0 / $shape)}] [expr {$shape - 1.0}] \
         [expr {$c * ($shape - 1.0)}] [expr {$c * $x}]]
+    if {$stages == 2} {
+        set u [expr {$x / $c}]
+        lappend basis [expr {$c * $u / (1.0 + $u)}] [expr {$c * log(1.0 + $u)}]
+    }
+    return $basis
 }
 
 proc ostic::model::delay_curve {coefficients x c shape} {
-    return [ostic::numeric::dot $coefficients [delay_basis $x $c $shape]]
+    set stages [expr {[llength $coefficients] == 10 ? 2 : 1}]
+    return [ostic::numeric::dot $coefficients [delay_basis $x $c $shape $stages]]
 }
 
-# First stage of a two-stage arc: its own tOUTFast and curves at its fixed internal load
-proc ostic::model::first_stage {stage tin} {
-    set fast [dict get $stage fast]
-    set x [expr {$tin / $fast}]
-    set shape [slew_curve [dict get $stage slew] $x 0.0]
-    return [list [expr {$fast * $shape}] [expr {$fast * [delay_curve [dict get $stage delay] $x 0.0 $shape]}]]
-}
-
-# Delay and slew of one arc and output edge, in seconds. A two-stage arc feeds its first
-# stage's slew to the output stage and adds the two delays.
+# Delay and slew of one arc and output edge, in seconds
 proc ostic::model::predict {parameters cell from to edge tin load {configuration {}}} {
     set arc [dict get $parameters cells $cell arcs "$from $to"]
     if {$configuration eq ""} {
         set configuration [dict get $arc configuration]
     }
     set curves [dict get $parameters configurations $configuration edges $edge]
-    set first_delay 0.0
-    if {[dict exists $arc stage]} {
-        lassign [first_stage [dict get $arc stage $edge] $tin] tin first_delay
-    }
     lassign [coordinates [dict get $arc lines $edge] $tin $load] x c fast
     set shape [slew_curve [dict get $curves slew] $x $c]
     return [dict create \
         slew [expr {$fast * $shape}] \
-        delay [expr {$first_delay + $fast * [delay_curve [dict get $curves delay] $x $c $shape]}]]
+        delay [expr {$fast * [delay_curve [dict get $curves delay] $x $c $shape]}]]
 }
 
 # The linear baseline of one arc and edge

@@ -164,9 +164,8 @@ proc ostic::run::finish {worker context failed message} {
         set point [dict get $miss point]
         set cell [cell $context [dict get $point cell]]
         set swing [ostic::deck::pin_supply $cell [dict get $point from] [dict get $context corner vdd]]
-        set node_edge [expr {[dict exists $point probe] ? [ostic::deck::probe_edge $cell $point] : ""}]
         set figures [ostic::measure::figures [dict get $results $index] [dict get $point edge] \
-            [dict get $header slew_derate_from_library] $swing $node_edge]
+            [dict get $header slew_derate_from_library] $swing]
         if {[dict exists $figures void]} {
             incr voids
             set kept [file join $::ostic::build void [dict get $miss key].sp]

@@ -72,9 +72,24 @@ proc ostic::validate::point_key {point} {
         [format %.6g [dict get $point tin]] [format %.6g [dict get $point load]]]
 }
 
-# Points of every arc and edge of the cells, minus none: a listed point that calibration
-# used is an error, since the list is fixed.
-proc ostic::validate::plan {context cells calibration_points all} {
+# Points where a pending row says an arc misses, written in its reason as
+# [FROM-TO EDGE at TIN ps, LOAD fF]. They join the fixed list, so that CI sees the
+# miss again and a row whose arc now passes is found.
+proc ostic::validate::pending_points {pending_file corner} {
+    set points {}
+    foreach line [split [ostic::read_file $pending_file "pending list"] \n] {
+        if {![regexp {^\s*(?:[^#\s:]+:liberty:|arc:)([^/\s]+)/([^/\s]+)/} $line -> cell row_corner]
+                || $row_corner ne $corner} continue
+        foreach {-> from to edge tin load} [regexp -all -inline {\[([^-\s\]]+)-(\S+) (rise|fall) at ([0-9.eE+-]+) ps, ([0-9.eE+-]+) fF\]} $line] {
+            lappend points [dict create cell $cell from $from to $to edge $edge tin [expr {$tin * 1e-12}] load [expr {$load * 1e-15}]]
+        }
+    }
+    return $points
+}
+
+# Points of every arc and edge of the cells, with the pending rows' points. A point that
+# calibration used is an error, since the list is fixed.
+proc ostic::validate::plan {context cells calibration_points all {extra {}}} {
     set used [dict create]
     foreach point $calibration_points {
         dict set used [point_key $point] 1
@@ -98,6 +113,13 @@ proc ostic::validate::plan {context cells calibration_points all} {
             }
         }
     }
+    foreach point $extra {
+        if {[dict get $point cell] ni $cells} continue
+        if {[dict exists $used [point_key $point]]} {
+            error "pending point [point_key $point] was used by calibration"
+        }
+        lappend points $point
+    }
     return $points
 }
 
@@ -116,7 +138,8 @@ proc ostic::validate::compare {parameters tables points results limits} {
     set records {}
     foreach point $points result $results {
         dict with point {}
-        set record [dict create cell $cell from $from to $to edge $edge tin $tin load $load]
+        set record [dict create cell $cell from $from to $to edge $edge tin $tin load $load \
+            sense [dict get $parameters cells $cell arcs "$from $to" sense]]
         if {[dict exists $result void]} {
             dict set record void [dict get $result void]
             lappend records $record
@@ -126,8 +149,12 @@ proc ostic::validate::compare {parameters tables points results limits} {
         set baseline [ostic::model::baseline $parameters $cell $from $to $edge $tin $load]
         # the baseline is not scored on the points it was fitted to
         dict set record baseline_fit [dict exists $own [point_key $point]]
+        # The table is looked up as STA reads it: the written sense maps the input edge
+        # that ngspice drove to the output edge whose tables are used.
         set table [dict get $tables $cell "$from $to"]
-        foreach figure {delay slew} name [list cell_$edge ${edge}_transition] {
+        set in_edge [ostic::deck::input_edge [dict get $record sense] $edge]
+        set written_edge [ostic::deck::input_edge [dict get $table sense] $in_edge]
+        foreach figure {delay slew} name [list cell_$written_edge ${written_edge}_transition] {
             set reference [dict get $result $figure]
             set lookup [ostic::table::lookup [dict get $table index_1] [dict get $table index_2] \
                 [dict get $table $name] $tin $load]

@@ -18,7 +18,9 @@ make lib     # calibrate and write build/lib/tt_025C_1v80/ostic__tt_025C_1v80.li
 make test    # unit tests, ngspice sample, unseen-point validation and signoff run
 ```
 
-`make lib` covers lpflow_clkinvkapwr drives 1, 2, 4, 8 and 16 at tt_025C_1v80 by default.
+`make lib` covers lpflow_clkinvkapwr and lpflow_isobufsrc, drives 1, 2, 4, 8 and 16, at
+tt_025C_1v80 by default. Arcs and cells whose model misses are left out of the library and stand
+in signoff/pending with their measured error.
 `make validate-all` is the release run over every kit grid point and interval midpoint, and
 `make report` writes reports/CORNER.md from the last runs. `CORNER=...` selects another corner
 for every target, and `OSTIC_WORKERS=N` sets the number of parallel ngspice processes (the core
@@ -59,9 +61,11 @@ misses the cache and an added point costs one run.
 
 ## State
 
-Release 1a is built: the clkinvkapwr family at tt_025C_1v80, calibration steps 1 to 4, tables,
-Liberty and validation. Gate parameters (step 5), the supply and temperature sensitivities
-(steps 6 and 7), the other cells, the linear baseline, mapping, timed paths, SPEF and SDF, the
-faults and release 3 are not built yet, and each has its row in signoff/pending. The timed-path
-accuracy check (10% over whole paths) is not built either. Being an accuracy gate it cannot stand
-on the pending list, so it is named here until release 1c builds it.
+Releases 1a and 1b are built at tt_025C_1v80: calibration steps 1 to 5, tables, Liberty and
+validation for clkinvkapwr and isobufsrc, the linear baseline beside the model, and the
+inverted-sense fault. Of isobufsrc, drives 8 and 16 and the A arcs of drives 2 and 4 miss and
+are left out. The supply and temperature sensitivities (steps 6 and 7), the other cells,
+mapping, SPEF and SDF, the fall-slew fault and release 3 are not built yet, and each has its row
+in signoff/pending. The timed-path accuracy check (10% over whole paths) is not built either.
+Being an accuracy gate it cannot stand on the pending list, so it is named here until release 1c
+builds it.

@@ -1,76 +1,202 @@
 # OSTIC results at tt_025C_1v80
 
-Written by `bin/ostic report -corner tt_025C_1v80`. Every figure below comes from these runs: calibration and tables by `bin/ostic lib` at commit 25319ac, and the unseen points by `bin/ostic validate` at commit 25319ac.
+Written by `bin/ostic report -corner tt_025C_1v80`. Every figure below comes from these runs: calibration and tables by `bin/ostic lib` at commit 9b6915c with uncommitted changes, and the unseen points by `bin/ostic validate` at commit 9b6915c with uncommitted changes.
 
 ## Errors at the listed unseen points
 
-The written table's lookup and the model alone, against direct ngspice runs at points that calibration did not use (70 points). A ratio is the error over its bound (5% or 2 ps, whichever is larger), so 1.00 is the limit.
+The written table's lookup and the model alone, against direct ngspice runs at points that calibration did not use (216 points). A ratio is the error over its bound (5% or 2 ps, whichever is larger), so 1.00 is the limit.
+The linear baseline is scored on the same points less the five it was fitted to.
 
-| arc class | points | model median % | model worst ratio | table median % | table worst ratio |
-|---|---|---|---|---|---|
-| lpflow_clkinvkapwr delay fall | 35 | 1.82 | 0.62 | 1.82 | 0.62 |
-| lpflow_clkinvkapwr delay rise | 35 | 0.45 | 0.37 | 0.45 | 0.37 |
-| lpflow_clkinvkapwr slew fall | 35 | 0.78 | 0.54 | 0.78 | 0.54 |
-| lpflow_clkinvkapwr slew rise | 35 | 0.77 | 0.46 | 0.77 | 0.46 |
+| arc class | points | model median % | model worst ratio | table median % | table worst ratio | baseline points | baseline median % | baseline worst ratio |
+|---|---|---|---|---|---|---|---|---|
+| lpflow_clkinvkapwr A-Y delay fall | 35 | 1.88 | 0.65 | 1.88 | 0.65 | 25 | 29.64 | 5.93 |
+| lpflow_clkinvkapwr A-Y delay rise | 35 | 0.40 | 0.31 | 0.40 | 0.31 | 25 | 8.67 | 4.49 |
+| lpflow_clkinvkapwr A-Y slew fall | 35 | 0.50 | 0.61 | 0.50 | 0.61 | 25 | 3.78 | 3.61 |
+| lpflow_clkinvkapwr A-Y slew rise | 35 | 0.48 | 0.39 | 0.48 | 0.39 | 25 | 4.86 | 3.97 |
+| lpflow_isobufsrc A-X delay fall | 39 | 0.69 | 0.59 | 0.78 | 0.59 | 29 | 6.89 | 3.32 |
+| lpflow_isobufsrc A-X delay rise | 35 | 0.34 | 0.20 | 0.33 | 0.20 | 25 | 7.19 | 5.64 |
+| lpflow_isobufsrc A-X slew fall | 39 | 0.89 | 1.64 | 0.98 | 1.64 | 29 | 1.95 | 1.72 |
+| lpflow_isobufsrc A-X slew rise | 35 | 0.19 | 0.31 | 0.19 | 0.31 | 25 | 0.61 | 0.65 |
+| lpflow_isobufsrc SLEEP-X delay fall | 35 | 0.28 | 0.25 | 0.29 | 0.25 | 25 | 23.31 | 11.59 |
+| lpflow_isobufsrc SLEEP-X delay rise | 37 | 0.27 | 0.63 | 0.27 | 0.63 | 27 | 5.73 | 3.47 |
+| lpflow_isobufsrc SLEEP-X slew fall | 35 | 0.62 | 0.33 | 0.62 | 0.33 | 25 | 9.40 | 2.98 |
+| lpflow_isobufsrc SLEEP-X slew rise | 37 | 0.83 | 1.63 | 0.83 | 1.63 | 27 | 5.19 | 2.94 |
+
+| cell | arc | points | worst ratio | verdict |
+|---|---|---|---|---|
+| sky130_fd_sc_hd__lpflow_clkinvkapwr_1 | A-Y | 14 | 0.44 | passes |
+| sky130_fd_sc_hd__lpflow_clkinvkapwr_2 | A-Y | 14 | 0.65 | passes |
+| sky130_fd_sc_hd__lpflow_clkinvkapwr_4 | A-Y | 14 | 0.53 | passes |
+| sky130_fd_sc_hd__lpflow_clkinvkapwr_8 | A-Y | 14 | 0.44 | passes |
+| sky130_fd_sc_hd__lpflow_clkinvkapwr_16 | A-Y | 14 | 0.49 | passes |
+| sky130_fd_sc_hd__lpflow_isobufsrc_1 | SLEEP-X | 14 | 0.25 | passes |
+| sky130_fd_sc_hd__lpflow_isobufsrc_1 | A-X | 14 | 0.40 | passes |
+| sky130_fd_sc_hd__lpflow_isobufsrc_2 | SLEEP-X | 14 | 0.34 | passes |
+| sky130_fd_sc_hd__lpflow_isobufsrc_2 | A-X | 15 | 1.37 | misses |
+| sky130_fd_sc_hd__lpflow_isobufsrc_4 | SLEEP-X | 14 | 0.39 | passes |
+| sky130_fd_sc_hd__lpflow_isobufsrc_4 | A-X | 15 | 1.30 | misses |
+| sky130_fd_sc_hd__lpflow_isobufsrc_8 | SLEEP-X | 15 | 1.62 | misses |
+| sky130_fd_sc_hd__lpflow_isobufsrc_8 | A-X | 15 | 1.62 | misses |
+| sky130_fd_sc_hd__lpflow_isobufsrc_16 | SLEEP-X | 15 | 1.63 | misses |
+| sky130_fd_sc_hd__lpflow_isobufsrc_16 | A-X | 15 | 1.64 | misses |
 
 ## Errors over every grid point and interval midpoint
 
-From `bin/ostic validate -all` at commit 25319ac (1690 points, calibration points excluded). This release run is not part of CI.
+From `bin/ostic validate -all` at commit 9b6915c with uncommitted changes (5076 points, calibration points excluded). This release run is not part of CI.
 
-| arc class | points | model median % | model worst ratio | table median % | table worst ratio |
-|---|---|---|---|---|---|
-| lpflow_clkinvkapwr delay fall | 845 | 0.46 | 0.66 | 0.46 | 0.74 |
-| lpflow_clkinvkapwr delay rise | 845 | 0.28 | 0.37 | 0.27 | 0.37 |
-| lpflow_clkinvkapwr slew fall | 845 | 0.41 | 0.57 | 0.41 | 0.57 |
-| lpflow_clkinvkapwr slew rise | 845 | 0.25 | 0.46 | 0.26 | 0.46 |
+| arc class | points | model median % | model worst ratio | table median % | table worst ratio | baseline points | baseline median % | baseline worst ratio |
+|---|---|---|---|---|---|---|---|---|
+| lpflow_clkinvkapwr A-Y delay fall | 845 | 0.42 | 0.68 | 0.41 | 0.78 | 820 | 27.94 | 25.14 |
+| lpflow_clkinvkapwr A-Y delay rise | 845 | 0.28 | 0.31 | 0.27 | 0.31 | 820 | 17.85 | 10.06 |
+| lpflow_clkinvkapwr A-Y slew fall | 845 | 0.40 | 0.63 | 0.40 | 0.63 | 820 | 10.61 | 8.74 |
+| lpflow_clkinvkapwr A-Y slew rise | 845 | 0.22 | 0.40 | 0.22 | 0.40 | 820 | 9.39 | 8.26 |
+| lpflow_isobufsrc A-X delay fall | 849 | 0.95 | 0.68 | 0.86 | 0.68 | 824 | 7.12 | 4.04 |
+| lpflow_isobufsrc A-X delay rise | 845 | 0.43 | 0.37 | 0.39 | 0.37 | 820 | 7.94 | 5.85 |
+| lpflow_isobufsrc A-X slew fall | 849 | 1.93 | 1.64 | 1.96 | 1.64 | 824 | 2.95 | 3.48 |
+| lpflow_isobufsrc A-X slew rise | 845 | 0.34 | 0.90 | 0.34 | 0.90 | 820 | 0.97 | 2.28 |
+| lpflow_isobufsrc SLEEP-X delay fall | 845 | 0.24 | 0.28 | 0.24 | 0.28 | 820 | 35.99 | 32.10 |
+| lpflow_isobufsrc SLEEP-X delay rise | 847 | 0.30 | 0.66 | 0.30 | 0.66 | 822 | 10.04 | 6.87 |
+| lpflow_isobufsrc SLEEP-X slew fall | 845 | 0.77 | 0.71 | 0.77 | 0.71 | 820 | 15.46 | 6.62 |
+| lpflow_isobufsrc SLEEP-X slew rise | 847 | 0.56 | 1.63 | 0.55 | 1.63 | 822 | 3.58 | 5.90 |
 
 ## One shared curve
 
-Each cell predicted with the curves of the other configuration of its family, at the same unseen points. The worst point per cell and figure is given.
+Each arc predicted with the curves of every other configuration of its family and input pin, at the same unseen points. The worst point per cell and figure is given.
 
 | cell | curves of | figure | error % | ratio to bound | at |
 |---|---|---|---|---|---|
-| sky130_fd_sc_hd__lpflow_clkinvkapwr_1 | lpflow_clkinvkapwr/pn3.57 | delay | 56.37 | 4.88 | 1500.00 ps, 0.500 fF, fall |
-| sky130_fd_sc_hd__lpflow_clkinvkapwr_1 | lpflow_clkinvkapwr/pn3.57 | slew | 1.62 | 0.32 | 650.74 ps, 0.500 fF, fall |
-| sky130_fd_sc_hd__lpflow_clkinvkapwr_16 | lpflow_clkinvkapwr/pn4.00 | delay | 54.11 | 6.92 | 1500.00 ps, 0.500 fF, fall |
-| sky130_fd_sc_hd__lpflow_clkinvkapwr_16 | lpflow_clkinvkapwr/pn4.00 | slew | 4.19 | 0.84 | 650.74 ps, 0.500 fF, fall |
-| sky130_fd_sc_hd__lpflow_clkinvkapwr_2 | lpflow_clkinvkapwr/pn4.00 | delay | 97.31 | 4.94 | 1500.00 ps, 0.500 fF, fall |
-| sky130_fd_sc_hd__lpflow_clkinvkapwr_2 | lpflow_clkinvkapwr/pn4.00 | slew | 2.71 | 0.54 | 1500.00 ps, 0.500 fF, fall |
-| sky130_fd_sc_hd__lpflow_clkinvkapwr_4 | lpflow_clkinvkapwr/pn4.00 | delay | 62.34 | 5.83 | 1500.00 ps, 0.500 fF, fall |
-| sky130_fd_sc_hd__lpflow_clkinvkapwr_4 | lpflow_clkinvkapwr/pn4.00 | slew | 2.35 | 0.47 | 650.74 ps, 0.500 fF, fall |
-| sky130_fd_sc_hd__lpflow_clkinvkapwr_8 | lpflow_clkinvkapwr/pn4.00 | delay | 55.98 | 6.51 | 1500.00 ps, 0.500 fF, fall |
-| sky130_fd_sc_hd__lpflow_clkinvkapwr_8 | lpflow_clkinvkapwr/pn4.00 | slew | 3.48 | 0.70 | 650.74 ps, 0.500 fF, fall |
+| sky130_fd_sc_hd__lpflow_clkinvkapwr_1 | lpflow_clkinvkapwr/A/pn3.57/single | delay | 56.90 | 4.93 | 1500.00 ps, 0.500 fF, fall |
+| sky130_fd_sc_hd__lpflow_clkinvkapwr_1 | lpflow_clkinvkapwr/A/pn3.57/single | slew | 1.57 | 0.31 | 650.74 ps, 0.500 fF, fall |
+| sky130_fd_sc_hd__lpflow_clkinvkapwr_16 | lpflow_clkinvkapwr/A/pn4.00/single | delay | 53.04 | 6.79 | 1500.00 ps, 0.500 fF, fall |
+| sky130_fd_sc_hd__lpflow_clkinvkapwr_16 | lpflow_clkinvkapwr/A/pn4.00/single | slew | 3.62 | 0.72 | 650.74 ps, 0.500 fF, fall |
+| sky130_fd_sc_hd__lpflow_clkinvkapwr_2 | lpflow_clkinvkapwr/A/pn4.00/single | delay | 95.94 | 4.87 | 1500.00 ps, 0.500 fF, fall |
+| sky130_fd_sc_hd__lpflow_clkinvkapwr_2 | lpflow_clkinvkapwr/A/pn4.00/single | slew | 3.08 | 0.62 | 1500.00 ps, 0.500 fF, fall |
+| sky130_fd_sc_hd__lpflow_clkinvkapwr_4 | lpflow_clkinvkapwr/A/pn4.00/single | delay | 61.30 | 5.73 | 1500.00 ps, 0.500 fF, fall |
+| sky130_fd_sc_hd__lpflow_clkinvkapwr_4 | lpflow_clkinvkapwr/A/pn4.00/single | slew | 1.90 | 0.38 | 650.74 ps, 0.500 fF, fall |
+| sky130_fd_sc_hd__lpflow_clkinvkapwr_8 | lpflow_clkinvkapwr/A/pn4.00/single | delay | 54.94 | 6.39 | 1500.00 ps, 0.500 fF, fall |
+| sky130_fd_sc_hd__lpflow_clkinvkapwr_8 | lpflow_clkinvkapwr/A/pn4.00/single | slew | 2.96 | 0.59 | 650.74 ps, 0.500 fF, fall |
+| sky130_fd_sc_hd__lpflow_isobufsrc_1 | lpflow_isobufsrc/A/pn1.54/far/inv1.54/w0.25 | delay | 114.93 | 22.99 | 1500.00 ps, 0.500 fF, rise |
+| sky130_fd_sc_hd__lpflow_isobufsrc_1 | lpflow_isobufsrc/A/pn1.54/far/inv1.54/w0.25 | slew | 8.66 | 1.73 | 1500.00 ps, 0.500 fF, fall |
+| sky130_fd_sc_hd__lpflow_isobufsrc_1 | lpflow_isobufsrc/A/pn1.54/near/inv1.00/w0.25 | delay | 73.72 | 14.74 | 1500.00 ps, 0.500 fF, rise |
+| sky130_fd_sc_hd__lpflow_isobufsrc_1 | lpflow_isobufsrc/A/pn1.54/near/inv1.00/w0.25 | slew | 9.13 | 1.83 | 1500.00 ps, 0.500 fF, rise |
+| sky130_fd_sc_hd__lpflow_isobufsrc_1 | lpflow_isobufsrc/A/pn1.54/near/inv1.54/w0.25 | delay | 103.72 | 20.74 | 1500.00 ps, 0.500 fF, rise |
+| sky130_fd_sc_hd__lpflow_isobufsrc_1 | lpflow_isobufsrc/A/pn1.54/near/inv1.54/w0.25 | slew | 13.24 | 2.65 | 1500.00 ps, 0.500 fF, rise |
+| sky130_fd_sc_hd__lpflow_isobufsrc_1 | lpflow_isobufsrc/SLEEP/pn1.54/far/inv1.00/w0.25 | delay | 42.16 | 1.33 | 1500.00 ps, 0.500 fF, fall |
+| sky130_fd_sc_hd__lpflow_isobufsrc_1 | lpflow_isobufsrc/SLEEP/pn1.54/far/inv1.00/w0.25 | slew | 2.80 | 0.56 | 650.74 ps, 0.500 fF, fall |
+| sky130_fd_sc_hd__lpflow_isobufsrc_1 | lpflow_isobufsrc/SLEEP/pn1.54/far/inv1.54/w0.25 | delay | 68.60 | 2.17 | 1500.00 ps, 0.500 fF, fall |
+| sky130_fd_sc_hd__lpflow_isobufsrc_1 | lpflow_isobufsrc/SLEEP/pn1.54/far/inv1.54/w0.25 | slew | 3.87 | 0.77 | 650.74 ps, 0.500 fF, fall |
+| sky130_fd_sc_hd__lpflow_isobufsrc_1 | lpflow_isobufsrc/SLEEP/pn1.54/near/inv1.54/w0.25 | delay | 190.96 | 6.03 | 1500.00 ps, 0.500 fF, fall |
+| sky130_fd_sc_hd__lpflow_isobufsrc_1 | lpflow_isobufsrc/SLEEP/pn1.54/near/inv1.54/w0.25 | slew | 14.64 | 2.93 | 1500.00 ps, 0.500 fF, fall |
+| sky130_fd_sc_hd__lpflow_isobufsrc_16 | lpflow_isobufsrc/A/pn1.54/near/inv1.00/w0.25 | delay | 21.39 | 4.28 | 38.09 ps, 3.432 fF, rise |
+| sky130_fd_sc_hd__lpflow_isobufsrc_16 | lpflow_isobufsrc/A/pn1.54/near/inv1.00/w0.25 | slew | 12.54 | 2.51 | 1075.37 ps, 0.500 fF, rise |
+| sky130_fd_sc_hd__lpflow_isobufsrc_16 | lpflow_isobufsrc/A/pn1.54/near/inv1.00/w0.51 | delay | 51.52 | 10.30 | 1500.00 ps, 0.500 fF, rise |
+| sky130_fd_sc_hd__lpflow_isobufsrc_16 | lpflow_isobufsrc/A/pn1.54/near/inv1.00/w0.51 | slew | 9.79 | 1.87 | 1075.37 ps, 0.500 fF, fall |
+| sky130_fd_sc_hd__lpflow_isobufsrc_16 | lpflow_isobufsrc/A/pn1.54/near/inv1.54/w0.25 | delay | 14.80 | 2.96 | 38.09 ps, 3.432 fF, rise |
+| sky130_fd_sc_hd__lpflow_isobufsrc_16 | lpflow_isobufsrc/A/pn1.54/near/inv1.54/w0.25 | slew | 14.98 | 3.00 | 1075.37 ps, 0.500 fF, rise |
+| sky130_fd_sc_hd__lpflow_isobufsrc_16 | lpflow_isobufsrc/SLEEP/pn1.54/far/inv1.00/w0.25 | delay | 39.73 | 7.71 | 38.09 ps, 3.432 fF, rise |
+| sky130_fd_sc_hd__lpflow_isobufsrc_16 | lpflow_isobufsrc/SLEEP/pn1.54/far/inv1.00/w0.25 | slew | 22.96 | 4.59 | 1500.00 ps, 0.500 fF, fall |
+| sky130_fd_sc_hd__lpflow_isobufsrc_16 | lpflow_isobufsrc/SLEEP/pn1.54/far/inv1.00/w0.51 | delay | 37.08 | 7.20 | 38.09 ps, 3.432 fF, rise |
+| sky130_fd_sc_hd__lpflow_isobufsrc_16 | lpflow_isobufsrc/SLEEP/pn1.54/far/inv1.00/w0.51 | slew | 23.17 | 4.63 | 1500.00 ps, 0.500 fF, fall |
+| sky130_fd_sc_hd__lpflow_isobufsrc_16 | lpflow_isobufsrc/SLEEP/pn1.54/far/inv1.54/w0.25 | delay | 40.61 | 7.89 | 38.09 ps, 3.432 fF, rise |
+| sky130_fd_sc_hd__lpflow_isobufsrc_16 | lpflow_isobufsrc/SLEEP/pn1.54/far/inv1.54/w0.25 | slew | 22.54 | 4.51 | 1500.00 ps, 0.500 fF, fall |
+| sky130_fd_sc_hd__lpflow_isobufsrc_2 | lpflow_isobufsrc/A/pn1.54/far/inv1.54/w0.25 | delay | 24.41 | 4.88 | 1500.00 ps, 0.500 fF, rise |
+| sky130_fd_sc_hd__lpflow_isobufsrc_2 | lpflow_isobufsrc/A/pn1.54/far/inv1.54/w0.25 | slew | 9.78 | 1.96 | 1075.37 ps, 0.500 fF, fall |
+| sky130_fd_sc_hd__lpflow_isobufsrc_2 | lpflow_isobufsrc/A/pn1.54/near/inv1.00/w0.51 | delay | 42.04 | 8.41 | 1500.00 ps, 0.500 fF, rise |
+| sky130_fd_sc_hd__lpflow_isobufsrc_2 | lpflow_isobufsrc/A/pn1.54/near/inv1.00/w0.51 | slew | 7.83 | 1.57 | 1500.00 ps, 0.500 fF, rise |
+| sky130_fd_sc_hd__lpflow_isobufsrc_2 | lpflow_isobufsrc/A/pn1.54/near/inv1.54/w0.25 | delay | 17.21 | 3.44 | 1500.00 ps, 0.500 fF, rise |
+| sky130_fd_sc_hd__lpflow_isobufsrc_2 | lpflow_isobufsrc/A/pn1.54/near/inv1.54/w0.25 | slew | 5.11 | 1.02 | 122.47 ps, 8.451 fF, fall |
+| sky130_fd_sc_hd__lpflow_isobufsrc_2 | lpflow_isobufsrc/SLEEP/pn1.54/far/inv1.00/w0.51 | delay | 105.03 | 1.37 | 1500.00 ps, 0.500 fF, fall |
+| sky130_fd_sc_hd__lpflow_isobufsrc_2 | lpflow_isobufsrc/SLEEP/pn1.54/far/inv1.00/w0.51 | slew | 2.28 | 0.46 | 1500.00 ps, 0.500 fF, fall |
+| sky130_fd_sc_hd__lpflow_isobufsrc_2 | lpflow_isobufsrc/SLEEP/pn1.54/far/inv1.54/w0.25 | delay | 71.35 | 0.93 | 1500.00 ps, 0.500 fF, fall |
+| sky130_fd_sc_hd__lpflow_isobufsrc_2 | lpflow_isobufsrc/SLEEP/pn1.54/far/inv1.54/w0.25 | slew | 2.00 | 0.40 | 650.74 ps, 0.500 fF, fall |
+| sky130_fd_sc_hd__lpflow_isobufsrc_2 | lpflow_isobufsrc/SLEEP/pn1.54/near/inv1.54/w0.25 | delay | 584.87 | 7.60 | 1500.00 ps, 0.500 fF, fall |
+| sky130_fd_sc_hd__lpflow_isobufsrc_2 | lpflow_isobufsrc/SLEEP/pn1.54/near/inv1.54/w0.25 | slew | 15.92 | 3.18 | 1500.00 ps, 0.500 fF, fall |
+| sky130_fd_sc_hd__lpflow_isobufsrc_4 | lpflow_isobufsrc/A/pn1.54/far/inv1.54/w0.25 | delay | 14.59 | 2.92 | 38.09 ps, 2.703 fF, rise |
+| sky130_fd_sc_hd__lpflow_isobufsrc_4 | lpflow_isobufsrc/A/pn1.54/far/inv1.54/w0.25 | slew | 12.83 | 2.57 | 1075.37 ps, 0.500 fF, fall |
+| sky130_fd_sc_hd__lpflow_isobufsrc_4 | lpflow_isobufsrc/A/pn1.54/near/inv1.00/w0.25 | delay | 14.55 | 2.91 | 1500.00 ps, 0.500 fF, rise |
+| sky130_fd_sc_hd__lpflow_isobufsrc_4 | lpflow_isobufsrc/A/pn1.54/near/inv1.00/w0.25 | slew | 8.33 | 1.67 | 650.74 ps, 7.637 fF, fall |
+| sky130_fd_sc_hd__lpflow_isobufsrc_4 | lpflow_isobufsrc/A/pn1.54/near/inv1.00/w0.51 | delay | 49.47 | 9.89 | 1500.00 ps, 0.500 fF, rise |
+| sky130_fd_sc_hd__lpflow_isobufsrc_4 | lpflow_isobufsrc/A/pn1.54/near/inv1.00/w0.51 | slew | 9.04 | 1.81 | 650.74 ps, 7.637 fF, fall |
+| sky130_fd_sc_hd__lpflow_isobufsrc_4 | lpflow_isobufsrc/SLEEP/pn1.54/far/inv1.00/w0.25 | delay | 25.88 | 0.95 | 1500.00 ps, 0.500 fF, fall |
+| sky130_fd_sc_hd__lpflow_isobufsrc_4 | lpflow_isobufsrc/SLEEP/pn1.54/far/inv1.00/w0.25 | slew | 6.16 | 0.43 | 38.09 ps, 2.703 fF, fall |
+| sky130_fd_sc_hd__lpflow_isobufsrc_4 | lpflow_isobufsrc/SLEEP/pn1.54/far/inv1.00/w0.51 | delay | 65.65 | 2.40 | 1500.00 ps, 0.500 fF, fall |
+| sky130_fd_sc_hd__lpflow_isobufsrc_4 | lpflow_isobufsrc/SLEEP/pn1.54/far/inv1.00/w0.51 | slew | 9.51 | 0.67 | 38.09 ps, 2.703 fF, fall |
+| sky130_fd_sc_hd__lpflow_isobufsrc_4 | lpflow_isobufsrc/SLEEP/pn1.54/near/inv1.54/w0.25 | delay | 236.88 | 8.66 | 1500.00 ps, 0.500 fF, fall |
+| sky130_fd_sc_hd__lpflow_isobufsrc_4 | lpflow_isobufsrc/SLEEP/pn1.54/near/inv1.54/w0.25 | slew | 16.76 | 3.35 | 1500.00 ps, 0.500 fF, fall |
+| sky130_fd_sc_hd__lpflow_isobufsrc_8 | lpflow_isobufsrc/A/pn1.54/near/inv1.00/w0.25 | delay | 20.52 | 4.10 | 38.09 ps, 3.127 fF, rise |
+| sky130_fd_sc_hd__lpflow_isobufsrc_8 | lpflow_isobufsrc/A/pn1.54/near/inv1.00/w0.25 | slew | 12.11 | 2.42 | 1075.37 ps, 0.500 fF, rise |
+| sky130_fd_sc_hd__lpflow_isobufsrc_8 | lpflow_isobufsrc/A/pn1.54/near/inv1.00/w0.51 | delay | 51.76 | 10.35 | 1500.00 ps, 0.500 fF, rise |
+| sky130_fd_sc_hd__lpflow_isobufsrc_8 | lpflow_isobufsrc/A/pn1.54/near/inv1.00/w0.51 | slew | 9.44 | 1.82 | 1075.37 ps, 0.500 fF, fall |
+| sky130_fd_sc_hd__lpflow_isobufsrc_8 | lpflow_isobufsrc/A/pn1.54/near/inv1.54/w0.25 | delay | 14.18 | 2.84 | 38.09 ps, 3.127 fF, rise |
+| sky130_fd_sc_hd__lpflow_isobufsrc_8 | lpflow_isobufsrc/A/pn1.54/near/inv1.54/w0.25 | slew | 14.69 | 2.94 | 1075.37 ps, 0.500 fF, rise |
+| sky130_fd_sc_hd__lpflow_isobufsrc_8 | lpflow_isobufsrc/SLEEP/pn1.54/far/inv1.00/w0.25 | delay | 37.85 | 7.57 | 38.09 ps, 3.127 fF, rise |
+| sky130_fd_sc_hd__lpflow_isobufsrc_8 | lpflow_isobufsrc/SLEEP/pn1.54/far/inv1.00/w0.25 | slew | 22.49 | 4.50 | 1500.00 ps, 0.500 fF, fall |
+| sky130_fd_sc_hd__lpflow_isobufsrc_8 | lpflow_isobufsrc/SLEEP/pn1.54/far/inv1.00/w0.51 | delay | 35.38 | 7.08 | 38.09 ps, 3.127 fF, rise |
+| sky130_fd_sc_hd__lpflow_isobufsrc_8 | lpflow_isobufsrc/SLEEP/pn1.54/far/inv1.00/w0.51 | slew | 22.73 | 4.55 | 1500.00 ps, 0.500 fF, fall |
+| sky130_fd_sc_hd__lpflow_isobufsrc_8 | lpflow_isobufsrc/SLEEP/pn1.54/far/inv1.54/w0.25 | delay | 38.69 | 7.74 | 38.09 ps, 3.127 fF, rise |
+| sky130_fd_sc_hd__lpflow_isobufsrc_8 | lpflow_isobufsrc/SLEEP/pn1.54/far/inv1.54/w0.25 | slew | 22.07 | 4.41 | 1500.00 ps, 0.500 fF, fall |
 
 ## Runs
 
-Calibration runs and validation runs are counted apart. A full table is 98 runs per arc (7 x 7 points, two edges). The written grid is the kit's, grown until the lookup is within 1% or 0.4 ps of the model.
+Model calibration, baseline and validation runs are counted apart. A full table is 98 runs per arc (7 x 7 points, two edges). The written grid is the kit's, grown until the lookup is within 1% or 0.4 ps of the model.
 
-| cell | calibration | validation | full table | written grid |
-|---|---|---|---|---|
-| sky130_fd_sc_hd__lpflow_clkinvkapwr_1 | 54 | 14 | 98 | 23 x 18 |
-| sky130_fd_sc_hd__lpflow_clkinvkapwr_2 | 4 | 14 | 98 | 25 x 18 |
-| sky130_fd_sc_hd__lpflow_clkinvkapwr_4 | 4 | 14 | 98 | 28 x 19 |
-| sky130_fd_sc_hd__lpflow_clkinvkapwr_8 | 4 | 14 | 98 | 35 x 20 |
-| sky130_fd_sc_hd__lpflow_clkinvkapwr_16 | 54 | 14 | 98 | 34 x 20 |
-| all 5 cells | 120 |  | 490 |  |
+| cell | model calibration | baseline | validation | full table | written grid |
+|---|---|---|---|---|---|
+| sky130_fd_sc_hd__lpflow_clkinvkapwr_1 | 74 | 10 | 14 | 98 | A-Y 23 x 18 |
+| sky130_fd_sc_hd__lpflow_clkinvkapwr_2 | 4 | 10 | 14 | 98 | A-Y 23 x 18 |
+| sky130_fd_sc_hd__lpflow_clkinvkapwr_4 | 4 | 10 | 14 | 98 | A-Y 26 x 19 |
+| sky130_fd_sc_hd__lpflow_clkinvkapwr_8 | 4 | 10 | 14 | 98 | A-Y 32 x 20 |
+| sky130_fd_sc_hd__lpflow_clkinvkapwr_16 | 74 | 10 | 14 | 98 | A-Y 34 x 20 |
+| sky130_fd_sc_hd__lpflow_isobufsrc_1 | 148 | 20 | 28 | 196 | SLEEP-X 26 x 15, A-X 13 x 7 |
+| sky130_fd_sc_hd__lpflow_isobufsrc_2 | 148 | 20 | 29 | 196 | SLEEP-X 23 x 16, A-X 12 x 7 |
+| sky130_fd_sc_hd__lpflow_isobufsrc_4 | 148 | 20 | 29 | 196 | SLEEP-X 21 x 16, A-X 12 x 9 |
+| sky130_fd_sc_hd__lpflow_isobufsrc_8 | 8 | 20 | 30 | 196 | SLEEP-X 30 x 20, A-X 12 x 8 |
+| sky130_fd_sc_hd__lpflow_isobufsrc_16 | 148 | 20 | 30 | 196 | SLEEP-X 26 x 18, A-X 11 x 9 |
+| all 10 cells | 760 | 150 | 216 | 1470 |  |
 
 ## Calibrated figures
 
-tOUTFast = S (CL + Cpar) per output edge. Capacitance is charge over swing for a rising and a falling input.
+tOUTFast = S (CL + Cpar) per output edge, k is the P/N width ratio of the output stage's input pair, and capacitance is charge over swing for a rising and a falling input. tST and R are those of the reference inverters; DW is a gate stage's fast slope over that of an inverter with the same input pair.
 
-| cell | configuration | S fall (ps/fF) | Cpar fall (fF) | S rise (ps/fF) | Cpar rise (fF) | C rise (fF) | C fall (fF) | tST (ps) | R |
-|---|---|---|---|---|---|---|---|---|---|
-| sky130_fd_sc_hd__lpflow_clkinvkapwr_1 | lpflow_clkinvkapwr/pn4.00 | 6.766 | 0.620 | 6.212 | 0.713 | 2.454 | 2.457 | 3.322 | 0.918 |
-| sky130_fd_sc_hd__lpflow_clkinvkapwr_2 | lpflow_clkinvkapwr/pn3.57 | 3.383 | 1.151 | 3.496 | 1.295 | 4.491 | 4.498 | 3.326 | 1.033 |
-| sky130_fd_sc_hd__lpflow_clkinvkapwr_4 | lpflow_clkinvkapwr/pn3.57 | 1.691 | 2.304 | 1.748 | 2.590 | 9.001 | 8.966 | 3.324 | 1.033 |
-| sky130_fd_sc_hd__lpflow_clkinvkapwr_8 | lpflow_clkinvkapwr/pn3.57 | 0.8457 | 4.612 | 0.8739 | 5.180 | 18.005 | 17.930 | 3.324 | 1.033 |
-| sky130_fd_sc_hd__lpflow_clkinvkapwr_16 | lpflow_clkinvkapwr/pn3.57 | 0.4228 | 9.228 | 0.437 | 10.359 | 36.011 | 35.860 | 3.324 | 1.033 |
+| cell | arc | k | S fall (ps/fF) | Cpar fall (fF) | S rise (ps/fF) | Cpar rise (fF) | C rise (fF) | C fall (fF) | tST (ps) | R | DW fall | DW rise |
+|---|---|---|---|---|---|---|---|---|---|---|---|---|
+| sky130_fd_sc_hd__lpflow_clkinvkapwr_1 | A-Y | 4.000 | 6.766 | 0.620 | 6.212 | 0.713 | 2.454 | 2.457 | 3.322 | 3.673 | - | - |
+| sky130_fd_sc_hd__lpflow_clkinvkapwr_2 | A-Y | 3.571 | 3.383 | 1.151 | 3.496 | 1.295 | 4.491 | 4.498 | 3.326 | 3.691 | - | - |
+| sky130_fd_sc_hd__lpflow_clkinvkapwr_4 | A-Y | 3.571 | 1.691 | 2.304 | 1.748 | 2.590 | 9.001 | 8.966 | 3.324 | 3.691 | - | - |
+| sky130_fd_sc_hd__lpflow_clkinvkapwr_8 | A-Y | 3.571 | 0.8457 | 4.612 | 0.8739 | 5.180 | 18.005 | 17.930 | 3.324 | 3.691 | - | - |
+| sky130_fd_sc_hd__lpflow_clkinvkapwr_16 | A-Y | 3.571 | 0.4228 | 9.228 | 0.437 | 10.359 | 36.011 | 35.860 | 3.324 | 3.691 | - | - |
+| sky130_fd_sc_hd__lpflow_isobufsrc_1 | SLEEP-X | 1.538 | 4.22 | 1.762 | 20.78 | 1.080 | 2.032 | 2.042 | - | - | 1.019 | 2.093 |
+| sky130_fd_sc_hd__lpflow_isobufsrc_1 | A-X | 1.538 | 4.145 | 3.199 | 20.78 | 1.075 | 1.095 | 1.094 | - | - | - | - |
+| sky130_fd_sc_hd__lpflow_isobufsrc_2 | SLEEP-X | 1.538 | 2.111 | 3.429 | 10.39 | 2.190 | 4.060 | 4.079 | - | - | 1.018 | 2.092 |
+| sky130_fd_sc_hd__lpflow_isobufsrc_2 | A-X | 1.538 | 2.039 | 10.614 | 10.39 | 2.219 | 1.096 | 1.093 | - | - | - | - |
+| sky130_fd_sc_hd__lpflow_isobufsrc_4 | SLEEP-X | 1.538 | 1.056 | 6.724 | 5.198 | 4.415 | 8.097 | 8.145 | - | - | 1.017 | 2.088 |
+| sky130_fd_sc_hd__lpflow_isobufsrc_4 | A-X | 1.538 | 1.02 | 18.310 | 5.196 | 4.561 | 2.059 | 2.055 | - | - | - | - |
+| sky130_fd_sc_hd__lpflow_isobufsrc_8 | SLEEP-X | 1.538 | 0.5282 | 6.386 | 2.598 | 8.472 | 16.420 | 16.451 | - | - | 1.029 | 2.112 |
+| sky130_fd_sc_hd__lpflow_isobufsrc_8 | A-X | 1.538 | 0.5142 | 36.283 | 2.593 | 9.373 | 4.119 | 4.110 | - | - | - | - |
+| sky130_fd_sc_hd__lpflow_isobufsrc_16 | SLEEP-X | 1.538 | 0.2641 | 12.765 | 1.3 | 16.909 | 32.836 | 32.900 | - | - | 1.029 | 2.113 |
+| sky130_fd_sc_hd__lpflow_isobufsrc_16 | A-X | 1.538 | 0.2566 | 72.328 | 1.296 | 18.776 | 8.238 | 8.220 | - | - | - | - |
 
 | configuration | reference | edge | n0 | n1 | rho0 | CM (fF) | slew fit worst % | delay fit worst % |
 |---|---|---|---|---|---|---|---|---|
-| lpflow_clkinvkapwr/pn3.57 | sky130_fd_sc_hd__lpflow_clkinvkapwr_16 | fall | 0.589 | 0.137 | 0.763 | 10.065 | 2.27 | 1.96 |
-| lpflow_clkinvkapwr/pn3.57 | sky130_fd_sc_hd__lpflow_clkinvkapwr_16 | rise | 0.612 | 0.070 | 0.704 | 7.248 | 2.04 | 1.64 |
-| lpflow_clkinvkapwr/pn4.00 | sky130_fd_sc_hd__lpflow_clkinvkapwr_1 | fall | 0.576 | 0.148 | 0.763 | 0.722 | 1.65 | 1.59 |
-| lpflow_clkinvkapwr/pn4.00 | sky130_fd_sc_hd__lpflow_clkinvkapwr_1 | rise | 0.611 | 0.063 | 0.703 | 0.509 | 1.75 | 1.18 |
+| lpflow_clkinvkapwr/A/pn3.57/single | sky130_fd_sc_hd__lpflow_clkinvkapwr_16 | fall | 0.589 | 0.132 | 0.763 | 9.955 | 2.21 | 2.17 |
+| lpflow_clkinvkapwr/A/pn3.57/single | sky130_fd_sc_hd__lpflow_clkinvkapwr_16 | rise | 0.615 | 0.064 | 0.704 | 7.282 | 1.96 | 1.59 |
+| lpflow_clkinvkapwr/A/pn4.00/single | sky130_fd_sc_hd__lpflow_clkinvkapwr_1 | fall | 0.577 | 0.146 | 0.763 | 0.717 | 1.49 | 1.79 |
+| lpflow_clkinvkapwr/A/pn4.00/single | sky130_fd_sc_hd__lpflow_clkinvkapwr_1 | rise | 0.613 | 0.063 | 0.703 | 0.509 | 1.11 | 1.26 |
+| lpflow_isobufsrc/A/pn1.54/far/inv1.54/w0.25 | sky130_fd_sc_hd__lpflow_isobufsrc_16 | fall | 3.120 | -1.167 | 0.773 | 319.796 | 8.42 | 3.08 |
+| lpflow_isobufsrc/A/pn1.54/far/inv1.54/w0.25 | sky130_fd_sc_hd__lpflow_isobufsrc_16 | rise | 0.600 | -0.092 | 0.733 | 37.882 | 1.22 | 1.44 |
+| lpflow_isobufsrc/A/pn1.54/near/inv1.00/w0.25 | sky130_fd_sc_hd__lpflow_isobufsrc_2 | fall | 0.683 | -0.086 | 0.769 | 45.073 | 5.57 | 2.33 |
+| lpflow_isobufsrc/A/pn1.54/near/inv1.00/w0.25 | sky130_fd_sc_hd__lpflow_isobufsrc_2 | rise | 0.432 | -0.003 | 0.731 | 3.218 | 1.04 | 1.29 |
+| lpflow_isobufsrc/A/pn1.54/near/inv1.00/w0.51 | sky130_fd_sc_hd__lpflow_isobufsrc_1 | fall | 0.506 | -0.029 | 0.766 | 14.985 | 4.16 | 2.72 |
+| lpflow_isobufsrc/A/pn1.54/near/inv1.00/w0.51 | sky130_fd_sc_hd__lpflow_isobufsrc_1 | rise | 0.310 | 0.164 | 0.731 | 1.111 | 0.73 | 1.06 |
+| lpflow_isobufsrc/A/pn1.54/near/inv1.54/w0.25 | sky130_fd_sc_hd__lpflow_isobufsrc_4 | fall | 0.666 | -0.100 | 0.767 | 77.875 | 5.50 | 2.52 |
+| lpflow_isobufsrc/A/pn1.54/near/inv1.54/w0.25 | sky130_fd_sc_hd__lpflow_isobufsrc_4 | rise | 0.425 | -0.003 | 0.732 | 7.567 | 1.35 | 1.58 |
+| lpflow_isobufsrc/SLEEP/pn1.54/far/inv1.00/w0.25 | sky130_fd_sc_hd__lpflow_isobufsrc_2 | fall | 0.602 | 0.045 | 0.764 | 1.653 | 1.83 | 0.57 |
+| lpflow_isobufsrc/SLEEP/pn1.54/far/inv1.00/w0.25 | sky130_fd_sc_hd__lpflow_isobufsrc_2 | rise | 0.580 | 0.115 | 0.732 | 1.665 | 2.49 | 0.95 |
+| lpflow_isobufsrc/SLEEP/pn1.54/far/inv1.00/w0.51 | sky130_fd_sc_hd__lpflow_isobufsrc_1 | fall | 0.601 | 0.059 | 0.764 | 0.836 | 1.89 | 0.66 |
+| lpflow_isobufsrc/SLEEP/pn1.54/far/inv1.00/w0.51 | sky130_fd_sc_hd__lpflow_isobufsrc_1 | rise | 0.563 | 0.123 | 0.732 | 0.783 | 1.96 | 1.05 |
+| lpflow_isobufsrc/SLEEP/pn1.54/far/inv1.54/w0.25 | sky130_fd_sc_hd__lpflow_isobufsrc_4 | fall | 0.604 | 0.039 | 0.765 | 3.285 | 1.81 | 0.69 |
+| lpflow_isobufsrc/SLEEP/pn1.54/far/inv1.54/w0.25 | sky130_fd_sc_hd__lpflow_isobufsrc_4 | rise | 0.587 | 0.114 | 0.732 | 3.421 | 2.91 | 1.01 |
+| lpflow_isobufsrc/SLEEP/pn1.54/near/inv1.54/w0.25 | sky130_fd_sc_hd__lpflow_isobufsrc_16 | fall | 0.624 | 0.125 | 0.763 | 10.937 | 2.89 | 1.34 |
+| lpflow_isobufsrc/SLEEP/pn1.54/near/inv1.54/w0.25 | sky130_fd_sc_hd__lpflow_isobufsrc_16 | rise | 0.519 | 0.010 | 0.735 | 4.313 | 2.54 | 2.37 |
 
-The median error against the kit's own tables is 12.2% (plain netlists), from `signoff run signoff/ostic.toml` on this library.
+The median error against the kit's own tables is 10.8% (plain netlists), from `signoff run signoff/ostic.toml` on this library.

@@ -1,6 +1,6 @@
 # OSTIC results at tt_025C_1v80
 
-Written by `bin/ostic report -corner tt_025C_1v80`. Every figure below comes from these runs: calibration and tables by `bin/ostic lib` at commit 9b6915c with uncommitted changes, and the unseen points by `bin/ostic validate` at commit 9b6915c with uncommitted changes.
+Written by `bin/ostic report -corner tt_025C_1v80`. Every figure below comes from these runs: calibration and tables by `bin/ostic lib` at commit 7cdd2e2, and the unseen points by `bin/ostic validate` at commit 7cdd2e2.
 
 ## Errors at the listed unseen points
 
@@ -42,7 +42,7 @@ The linear baseline is scored on the same points less the five it was fitted to.
 
 ## Errors over every grid point and interval midpoint
 
-From `bin/ostic validate -all` at commit 9b6915c with uncommitted changes (5076 points, calibration points excluded). This release run is not part of CI.
+From `bin/ostic validate -all` at commit 7cdd2e2 (5076 points, calibration points excluded). This release run is not part of CI.
 
 | arc class | points | model median % | model worst ratio | table median % | table worst ratio | baseline points | baseline median % | baseline worst ratio |
 |---|---|---|---|---|---|---|---|---|

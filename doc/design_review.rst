@@ -3,7 +3,10 @@ Design review
 
 Before design work the architecture went through three independent readings that had only the
 statement of work and the architecture (DR-1 to DR-11). A later reading of the architecture and
-the specification, in which nothing was simulated, added three cases (SR-1 to SR-3). Each row gives the failing case,
+the specification, in which nothing was simulated, added three cases (SR-1 to SR-3). The change for two-stage arcs (CH-1) went through one more
+independent reading, which had the statement of work, the method and the code, and worked three
+cases through it with one ngspice run of its own (R-1 to R-3). Each row
+gives the failing case,
 its severity, the fix or the reason for none, and what covers it. A row whose part is not built
 yet names the release that builds it and its row in signoff/pending.
 
@@ -115,4 +118,29 @@ yet names the release that builds it and its row in signoff/pending.
        terms in the delay curve, and the first stage's sizing in every arc's configuration key.
        Arcs that still miss are left out and listed with their point and error.
      - ``bin/ostic validate``, ``validate -all``; tests model-5 and cells-5
+   * - R-1
+     - The tOUTFast line of a two-stage arc, fitted through A at the smallest and largest load,
+       is not straight in CL. For isobufsrc_16 A-X fall it runs low by 4% at 5.2 fF, 9.7% at
+       36 fF and 3.9% at 178 fF, and with x that small F is 1, so no curve coefficient can
+       correct it. It accounts for the fast-input misses of drives 2, 8 and 16.
+     - high
+     - Still open and listed. The fix is to measure that line at every grid load, or to build
+       it from the output stage's own line.
+     - test calibrate-11 (a listed miss); signoff/pending ``spec:method:two_stage_fast_line``
+   * - R-2
+     - One bracketed point per pending row cannot show that an arc passes: isobufsrc_16 A-X
+       misses in three separate regions, and clearing one would let CI ask for the row's
+       removal while the others still miss.
+     - high
+     - Each row now carries the worst point of every region that misses, and a row may be
+       removed only after a release run finds no miss. The method gives the miss counts.
+     - ``bin/ostic validate`` (the brackets); signoff/pending ``spec:method:pending_row_removal``
+   * - R-3
+     - With the first stage in every key, drives 1, 2, 4 and 16 of isobufsrc are each a
+       configuration of their own, so each costs 148 calibration and 20 baseline runs,
+       against 196 for a direct 7 x 7 table of both arcs. Only drive 8 is cheap.
+     - medium
+     - Not fixed in this release. Swapping the SLEEP curves of drives 2 and 4 gives 0.99 and
+       0.95 of the bound, too close to merge them. The report states the run counts per cell.
+     - report section "Runs"
 

@@ -115,6 +115,18 @@ test calibrate-10 "the baseline on calibration points alone, two lines, is rank-
     ostic::calibrate::fit_baseline $samples
 } -returnCodes error -match glob -result {*rank-deficient or badly conditioned}
 
+test calibrate-11 "a two-stage arc's fast line predicts a third load within 1% (listed miss)" -match listedMiss -body {
+    # signoff/pending spec:method:two_stage_fast_line: the line through A is not straight in CL
+    set iso sky130_fd_sc_hd__lpflow_isobufsrc_16
+    set cells [list $iso]
+    set points [ostic::calibrate::fast_points $context $cells]
+    set results [ostic::run::points $context [concat $points [list [dict create cell $iso from A to X edge fall tin 1e-12 load 36e-15]]]]
+    set lines [ostic::calibrate::lines $context $cells $points [lrange $results 0 end-1]]
+    set line [dict get $lines $iso arcs {A X} lines fall]
+    set predicted [expr {[dict get $line slope] * (36e-15 + [dict get $line parasitic])}]
+    close_to $predicted [dict get [lindex $results end] slew] 0.01
+} -result 1
+
 test calibrate-6 "a void calibration point stops the calibration" -body {
     set point [dict create cell $cell from A to Y edge fall tin 1e-12 load 1e-15]
     ostic::calibrate::check [list $point] [list {void "a measure failed" deck build/void/x.sp}] "fast-ramp calibration"

@@ -18,3 +18,15 @@ proc close_to {a b tolerance} {
     return [expr {abs($a - $b) <= $tolerance * max(abs($a), abs($b))}]
 }
 
+
+# A listed miss is a check that fails today and stands in signoff/pending. Its test passes
+# while the check still fails and fails once the check passes, so that the row is removed.
+proc listed_miss {expected actual} {
+    if {$expected eq $actual} {
+        puts "listed miss now passes: remove its test marking and its signoff/pending row"
+        return 0
+    }
+    puts "listed miss, still failing: expected $expected, got $actual"
+    return 1
+}
+customMatch listedMiss listed_miss

@@ -329,7 +329,7 @@ proc ostic::calibrate::run {context cells} {
             dict set cell_parameters $name arcs [pins $arc] k [ostic::cells::pn_ratio [dict get $cell netlist] $input]
         }
         set arc [lindex [dict get $cell arcs] 0]
-        if {[string match *clkinv* [dict get $cell family]]} {
+        if {[dict exists $cell reference]} {
             set capacitance [dict get $cell_parameters $name capacitance [dict get $arc from]]
             set input [expr {([dict get $capacitance rise] + [dict get $capacitance fall]) / 2.0}]
             set line [dict get $cell_parameters $name arcs [pins $arc] lines]
@@ -352,7 +352,7 @@ proc ostic::calibrate::run {context cells} {
         set ratio [expr {[tcl::mathop::+ {*}[lmap r $references {lindex $r 1}]] / [llength $references]}]
         foreach name $cells {
             set cell [ostic::run::cell $context $name]
-            if {[string match *clkinv* [dict get $cell family]]} continue
+            if {[dict exists $cell reference]} continue
             foreach arc [dict get $cell arcs] {
                 if {[dict exists $arc stages] && [dict get $arc stages] != 1} continue
                 set capacitance [dict get $cell_parameters $name capacitance [dict get $arc from]]

@@ -2,7 +2,8 @@
 
 namespace eval ostic::cells {
     # Supplies give each pg pin its level: vdd (the corner's supply) or 0.
-    # KAPWR powers clkinvkapwr; VPWR is only a port of it.
+    # KAPWR powers clkinvkapwr; VPWR is only a port of it. A reference family's
+    # inverters give tST and R for the gate factors of the others.
     variable families {
         lpflow_clkinvkapwr {
             drives {1 2 4 8 16}
@@ -24,6 +25,7 @@ namespace eval ostic::cells {
                 {from A to Y sense negative_unate type combinational side {}}
             }
             attributes {always_on true}
+            reference 1
         }
         lpflow_isobufsrc {
             drives {1 2 4 8 16}

@@ -1,10 +1,10 @@
 # OSTIC results at tt_025C_1v80
 
-Written by `bin/ostic report -corner tt_025C_1v80`. Every figure below comes from these runs: calibration and tables by `bin/ostic lib` at commit 7cdd2e2, and the unseen points by `bin/ostic validate` at commit 7cdd2e2.
+Written by `bin/ostic report -corner tt_025C_1v80`. Every figure below comes from these runs: calibration and tables by `bin/ostic lib` at commit e52f1ab, and the unseen points by `bin/ostic validate` at commit e52f1ab.
 
 ## Errors at the listed unseen points
 
-The written table's lookup and the model alone, against direct ngspice runs at points that calibration did not use (216 points). A ratio is the error over its bound (5% or 2 ps, whichever is larger), so 1.00 is the limit.
+The written table's lookup and the model alone, against direct ngspice runs at points that calibration did not use (223 points). A ratio is the error over its bound (5% or 2 ps, whichever is larger), so 1.00 is the limit.
 The linear baseline is scored on the same points less the five it was fitted to.
 
 | arc class | points | model median % | model worst ratio | table median % | table worst ratio | baseline points | baseline median % | baseline worst ratio |
@@ -13,9 +13,9 @@ The linear baseline is scored on the same points less the five it was fitted to.
 | lpflow_clkinvkapwr A-Y delay rise | 35 | 0.40 | 0.31 | 0.40 | 0.31 | 25 | 8.67 | 4.49 |
 | lpflow_clkinvkapwr A-Y slew fall | 35 | 0.50 | 0.61 | 0.50 | 0.61 | 25 | 3.78 | 3.61 |
 | lpflow_clkinvkapwr A-Y slew rise | 35 | 0.48 | 0.39 | 0.48 | 0.39 | 25 | 4.86 | 3.97 |
-| lpflow_isobufsrc A-X delay fall | 39 | 0.69 | 0.59 | 0.78 | 0.59 | 29 | 6.89 | 3.32 |
+| lpflow_isobufsrc A-X delay fall | 46 | 0.77 | 0.59 | 0.81 | 0.59 | 36 | 6.93 | 3.32 |
 | lpflow_isobufsrc A-X delay rise | 35 | 0.34 | 0.20 | 0.33 | 0.20 | 25 | 7.19 | 5.64 |
-| lpflow_isobufsrc A-X slew fall | 39 | 0.89 | 1.64 | 0.98 | 1.64 | 29 | 1.95 | 1.72 |
+| lpflow_isobufsrc A-X slew fall | 46 | 1.25 | 1.64 | 1.31 | 1.64 | 36 | 2.15 | 2.35 |
 | lpflow_isobufsrc A-X slew rise | 35 | 0.19 | 0.31 | 0.19 | 0.31 | 25 | 0.61 | 0.65 |
 | lpflow_isobufsrc SLEEP-X delay fall | 35 | 0.28 | 0.25 | 0.29 | 0.25 | 25 | 23.31 | 11.59 |
 | lpflow_isobufsrc SLEEP-X delay rise | 37 | 0.27 | 0.63 | 0.27 | 0.63 | 27 | 5.73 | 3.47 |
@@ -32,17 +32,17 @@ The linear baseline is scored on the same points less the five it was fitted to.
 | sky130_fd_sc_hd__lpflow_isobufsrc_1 | SLEEP-X | 14 | 0.25 | passes |
 | sky130_fd_sc_hd__lpflow_isobufsrc_1 | A-X | 14 | 0.40 | passes |
 | sky130_fd_sc_hd__lpflow_isobufsrc_2 | SLEEP-X | 14 | 0.34 | passes |
-| sky130_fd_sc_hd__lpflow_isobufsrc_2 | A-X | 15 | 1.37 | misses |
+| sky130_fd_sc_hd__lpflow_isobufsrc_2 | A-X | 17 | 1.37 | misses |
 | sky130_fd_sc_hd__lpflow_isobufsrc_4 | SLEEP-X | 14 | 0.39 | passes |
-| sky130_fd_sc_hd__lpflow_isobufsrc_4 | A-X | 15 | 1.30 | misses |
+| sky130_fd_sc_hd__lpflow_isobufsrc_4 | A-X | 16 | 1.30 | misses |
 | sky130_fd_sc_hd__lpflow_isobufsrc_8 | SLEEP-X | 15 | 1.62 | misses |
-| sky130_fd_sc_hd__lpflow_isobufsrc_8 | A-X | 15 | 1.62 | misses |
+| sky130_fd_sc_hd__lpflow_isobufsrc_8 | A-X | 17 | 1.62 | misses |
 | sky130_fd_sc_hd__lpflow_isobufsrc_16 | SLEEP-X | 15 | 1.63 | misses |
-| sky130_fd_sc_hd__lpflow_isobufsrc_16 | A-X | 15 | 1.64 | misses |
+| sky130_fd_sc_hd__lpflow_isobufsrc_16 | A-X | 17 | 1.64 | misses |
 
 ## Errors over every grid point and interval midpoint
 
-From `bin/ostic validate -all` at commit 7cdd2e2 (5076 points, calibration points excluded). This release run is not part of CI.
+From `bin/ostic validate -all` at commit e52f1ab (5083 points, calibration points excluded). This release run is not part of CI.
 
 | arc class | points | model median % | model worst ratio | table median % | table worst ratio | baseline points | baseline median % | baseline worst ratio |
 |---|---|---|---|---|---|---|---|---|
@@ -50,9 +50,9 @@ From `bin/ostic validate -all` at commit 7cdd2e2 (5076 points, calibration point
 | lpflow_clkinvkapwr A-Y delay rise | 845 | 0.28 | 0.31 | 0.27 | 0.31 | 820 | 17.85 | 10.06 |
 | lpflow_clkinvkapwr A-Y slew fall | 845 | 0.40 | 0.63 | 0.40 | 0.63 | 820 | 10.61 | 8.74 |
 | lpflow_clkinvkapwr A-Y slew rise | 845 | 0.22 | 0.40 | 0.22 | 0.40 | 820 | 9.39 | 8.26 |
-| lpflow_isobufsrc A-X delay fall | 849 | 0.95 | 0.68 | 0.86 | 0.68 | 824 | 7.12 | 4.04 |
+| lpflow_isobufsrc A-X delay fall | 856 | 0.96 | 0.68 | 0.87 | 0.68 | 831 | 7.13 | 4.04 |
 | lpflow_isobufsrc A-X delay rise | 845 | 0.43 | 0.37 | 0.39 | 0.37 | 820 | 7.94 | 5.85 |
-| lpflow_isobufsrc A-X slew fall | 849 | 1.93 | 1.64 | 1.96 | 1.64 | 824 | 2.95 | 3.48 |
+| lpflow_isobufsrc A-X slew fall | 856 | 1.95 | 1.64 | 1.97 | 1.64 | 831 | 3.00 | 3.48 |
 | lpflow_isobufsrc A-X slew rise | 845 | 0.34 | 0.90 | 0.34 | 0.90 | 820 | 0.97 | 2.28 |
 | lpflow_isobufsrc SLEEP-X delay fall | 845 | 0.24 | 0.28 | 0.24 | 0.28 | 820 | 35.99 | 32.10 |
 | lpflow_isobufsrc SLEEP-X delay rise | 847 | 0.30 | 0.66 | 0.30 | 0.66 | 822 | 10.04 | 6.87 |
@@ -104,7 +104,7 @@ Each arc predicted with the curves of every other configuration of its family an
 | sky130_fd_sc_hd__lpflow_isobufsrc_2 | lpflow_isobufsrc/A/pn1.54/near/inv1.00/w0.51 | delay | 42.04 | 8.41 | 1500.00 ps, 0.500 fF, rise |
 | sky130_fd_sc_hd__lpflow_isobufsrc_2 | lpflow_isobufsrc/A/pn1.54/near/inv1.00/w0.51 | slew | 7.83 | 1.57 | 1500.00 ps, 0.500 fF, rise |
 | sky130_fd_sc_hd__lpflow_isobufsrc_2 | lpflow_isobufsrc/A/pn1.54/near/inv1.54/w0.25 | delay | 17.21 | 3.44 | 1500.00 ps, 0.500 fF, rise |
-| sky130_fd_sc_hd__lpflow_isobufsrc_2 | lpflow_isobufsrc/A/pn1.54/near/inv1.54/w0.25 | slew | 5.11 | 1.02 | 122.47 ps, 8.451 fF, fall |
+| sky130_fd_sc_hd__lpflow_isobufsrc_2 | lpflow_isobufsrc/A/pn1.54/near/inv1.54/w0.25 | slew | 6.32 | 1.26 | 10.00 ps, 8.451 fF, fall |
 | sky130_fd_sc_hd__lpflow_isobufsrc_2 | lpflow_isobufsrc/SLEEP/pn1.54/far/inv1.00/w0.51 | delay | 105.03 | 1.37 | 1500.00 ps, 0.500 fF, fall |
 | sky130_fd_sc_hd__lpflow_isobufsrc_2 | lpflow_isobufsrc/SLEEP/pn1.54/far/inv1.00/w0.51 | slew | 2.28 | 0.46 | 1500.00 ps, 0.500 fF, fall |
 | sky130_fd_sc_hd__lpflow_isobufsrc_2 | lpflow_isobufsrc/SLEEP/pn1.54/far/inv1.54/w0.25 | delay | 71.35 | 0.93 | 1500.00 ps, 0.500 fF, fall |
@@ -148,11 +148,11 @@ Model calibration, baseline and validation runs are counted apart. A full table 
 | sky130_fd_sc_hd__lpflow_clkinvkapwr_8 | 4 | 10 | 14 | 98 | A-Y 32 x 20 |
 | sky130_fd_sc_hd__lpflow_clkinvkapwr_16 | 74 | 10 | 14 | 98 | A-Y 34 x 20 |
 | sky130_fd_sc_hd__lpflow_isobufsrc_1 | 148 | 20 | 28 | 196 | SLEEP-X 26 x 15, A-X 13 x 7 |
-| sky130_fd_sc_hd__lpflow_isobufsrc_2 | 148 | 20 | 29 | 196 | SLEEP-X 23 x 16, A-X 12 x 7 |
-| sky130_fd_sc_hd__lpflow_isobufsrc_4 | 148 | 20 | 29 | 196 | SLEEP-X 21 x 16, A-X 12 x 9 |
-| sky130_fd_sc_hd__lpflow_isobufsrc_8 | 8 | 20 | 30 | 196 | SLEEP-X 30 x 20, A-X 12 x 8 |
-| sky130_fd_sc_hd__lpflow_isobufsrc_16 | 148 | 20 | 30 | 196 | SLEEP-X 26 x 18, A-X 11 x 9 |
-| all 10 cells | 760 | 150 | 216 | 1470 |  |
+| sky130_fd_sc_hd__lpflow_isobufsrc_2 | 148 | 20 | 31 | 196 | SLEEP-X 23 x 16, A-X 12 x 7 |
+| sky130_fd_sc_hd__lpflow_isobufsrc_4 | 148 | 20 | 30 | 196 | SLEEP-X 21 x 16, A-X 12 x 9 |
+| sky130_fd_sc_hd__lpflow_isobufsrc_8 | 8 | 20 | 32 | 196 | SLEEP-X 30 x 20, A-X 12 x 8 |
+| sky130_fd_sc_hd__lpflow_isobufsrc_16 | 148 | 20 | 32 | 196 | SLEEP-X 26 x 18, A-X 11 x 9 |
+| all 10 cells | 760 | 150 | 223 | 1470 |  |
 
 ## Calibrated figures
 

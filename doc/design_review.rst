@@ -121,7 +121,8 @@ yet names the release that builds it and its row in signoff/pending.
    * - R-1
      - The tOUTFast line of a two-stage arc, fitted through A at the smallest and largest load,
        is not straight in CL. For isobufsrc_16 A-X fall it runs low by 4% at 5.2 fF, 9.7% at
-       36 fF and 3.9% at 178 fF, and with x that small F is 1, so no curve coefficient can
+       36 fF and 3.9% at 178 fF (the reading's own ngspice run with a 1 ps ramp), and with x
+       that small F is 1, so no curve coefficient can
        correct it. It accounts for the fast-input misses of drives 2, 8 and 16.
      - high
      - Still open and listed. The fix is to measure that line at every grid load, or to build

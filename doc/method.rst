@@ -185,9 +185,10 @@ is not straight in CL (design review, R-1).
 For isobufsrc the configurations are nearly one per drive, so the surrogate saves few runs
 there: drives 1, 2, 4 and 16 cost 148 calibration runs each, against 196 for direct tables of
 both arcs. The report gives the counts.
-The SLEEP arc of drives 8 and 16 has a rising slew that is not smooth in tIN: at 0.5 fF it is
-25.3, 33.2 and 36.1 ps for 53, 88 and 122 ps inputs, also with a 0.02 ps time step, and neither
-a smooth model nor linear interpolation between the kit's grid points follows it.
+The SLEEP arc of drives 8 and 16 has a rising slew that is not smooth in tIN: at 0.5 fF on
+drive 16 it is 25.3, 33.2 and 36.1 ps for 53, 88 and 122 ps inputs in the release run at
+7cdd2e2, and neither a smooth model nor linear interpolation between the kit's grid points
+follows it.
 
 Cells not built yet
 -------------------

@@ -13,7 +13,7 @@ test model-2 "the slew curve is 1 at a step input and a power law for slow ones"
 } -result {1.0 1.0000}
 
 test model-3 "predict scales the curves by each cell's own line" -body {
-    set curves [dict create slew [list 0.0 0.0 0.5 0.0 [expr {log(4.0)}]] delay {0.7 0 0 0 0 0 0 0}]
+    set curves [dict create slew [list 0.0 0.0 0.5 0.0 [expr {log(4.0)}]] delay {0.7 0 0 0 0 0 0 0} stages 1]
     set parameters [dict create \
         cells {a {arcs {{A Y} {configuration k lines {rise {slope 1000.0 parasitic 1e-15}}}}} b {arcs {{A Y} {configuration k lines {rise {slope 2000.0 parasitic 1e-15}}}}}} \
         configurations [dict create k [dict create edges [dict create rise $curves]]]]

@@ -198,11 +198,11 @@ proc ostic::calibrate::fit_curves {samples {stages 1}} {
         dict with sample {}
         set shape [ostic::model::slew_curve $theta $x $c]
         set model_slew [expr {$fast * $shape}]
-        set model_delay [expr {$fast * [ostic::model::delay_curve $coefficients $x $c $shape]}]
+        set model_delay [expr {$fast * [ostic::model::delay_curve $coefficients $x $c $shape $stages]}]
         set worst_slew [expr {max($worst_slew, abs($model_slew - $slew) / max($slew, $floor))}]
         set worst_delay [expr {max($worst_delay, abs($model_delay - $delay) / max(abs($delay), $floor))}]
     }
-    return [dict create slew $theta delay $coefficients fit_slew $worst_slew fit_delay $worst_delay]
+    return [dict create slew $theta delay $coefficients stages $stages fit_slew $worst_slew fit_delay $worst_delay]
 }
 
 # Configurations: arcs grouped by the key of their output stage, the largest drive as reference
@@ -320,13 +320,9 @@ proc ostic::calibrate::run {context cells} {
         set cell [ostic::run::cell $context $name]
         dict set cell_parameters $name drive [dict get $cell drive]
         foreach arc [dict get $cell arcs] {
-            set input [dict get $arc from]
-            if {[dict exists $arc stages] && [dict get $arc stages] == 2} {
-                set input [ostic::cells::driven_node [dict get $cell netlist] $input [dict get $cell ports]]
-            }
             dict set cell_parameters $name arcs [pins $arc] configuration [dict get $arc configuration]
             dict set cell_parameters $name arcs [pins $arc] sense [dict get $arc sense]
-            dict set cell_parameters $name arcs [pins $arc] k [ostic::cells::pn_ratio [dict get $cell netlist] $input]
+            dict set cell_parameters $name arcs [pins $arc] k [ostic::cells::pn_ratio [dict get $cell netlist] [dict get $arc input]]
         }
         set arc [lindex [dict get $cell arcs] 0]
         if {[dict exists $cell reference]} {
@@ -354,7 +350,7 @@ proc ostic::calibrate::run {context cells} {
             set cell [ostic::run::cell $context $name]
             if {[dict exists $cell reference]} continue
             foreach arc [dict get $cell arcs] {
-                if {[dict exists $arc stages] && [dict get $arc stages] != 1} continue
+                if {[dict get $arc stages] != 1} continue
                 set capacitance [dict get $cell_parameters $name capacitance [dict get $arc from]]
                 set input [expr {([dict get $capacitance rise] + [dict get $capacitance fall]) / 2.0}]
                 set k [dict get $cell_parameters $name arcs [pins $arc] k]
@@ -379,8 +375,7 @@ proc ostic::calibrate::run {context cells} {
     dict for {configuration members} $configurations {
         set reference [dict get $members reference]
         set pins [dict get $members pins]
-        set arc [ostic::deck::arc [ostic::run::cell $context $reference] {*}$pins]
-        set stages [expr {[dict exists $arc stages] ? [dict get $arc stages] : 1}]
+        set stages [dict get [ostic::deck::arc [ostic::run::cell $context $reference] {*}$pins] stages]
         foreach edge {fall rise} {
             set curves [fit_curves $samples([join [list $reference {*}$pins $edge] |]) $stages]
             # equivalent coupling capacitance of the published delay form, rho1 c = 2 rho0 CM / (CL + Cpar)

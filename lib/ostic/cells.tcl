@@ -82,25 +82,31 @@ proc ostic::cells::cell {kit cell} {
     # The first stage of a two-stage arc drives a net inside the cell. Its sizing against
     # the output stage changes every arc of the cell (it also holds that net for the
     # other arcs), so it is part of every arc's configuration key.
+    # Every arc gets its stage count and the net that gates its output stage.
     set output [lindex $ports end]
     set inner ""
-    foreach arc [dict get $entry arcs] {
-        if {[dict exists $arc stages] && [dict get $arc stages] == 2} {
-            set internal [driven_node $netlist [dict get $arc from] $ports]
-            set inner [format "/inv%.2f/w%.2f" [pn_ratio $netlist [dict get $arc from]] \
-                [expr {[gate_width $netlist [dict get $arc from]] / [gate_width $netlist $internal]}]]
-        }
-    }
     set arcs {}
     foreach arc [dict get $entry arcs] {
-        set input [dict get $arc from]
-        if {[dict exists $arc stages] && [dict get $arc stages] == 2} {
-            set input [driven_node $netlist $input $ports]
+        if {![dict exists $arc stages]} {
+            dict set arc stages 1
         }
-        dict set arc configuration [stage_key $family [dict get $arc from] $netlist $input $output $ports]$inner
+        switch -- [dict get $arc stages] {
+            1 { dict set arc input [dict get $arc from] }
+            2 {
+                dict set arc input [driven_node $netlist [dict get $arc from] $ports]
+                set inner [format "/inv%.2f/w%.2f" [pn_ratio $netlist [dict get $arc from]] \
+                    [expr {[gate_width $netlist [dict get $arc from]] / [gate_width $netlist [dict get $arc input]]}]]
+            }
+            default { error "$full: arcs of [dict get $arc stages] stages are not modelled" }
+        }
         lappend arcs $arc
     }
-    dict set entry arcs $arcs
+    set entry_arcs {}
+    foreach arc $arcs {
+        dict set arc configuration [stage_key $family [dict get $arc from] $netlist [dict get $arc input] $output $ports]$inner
+        lappend entry_arcs $arc
+    }
+    dict set entry arcs $entry_arcs
     return $entry
 }
 

@@ -21,12 +21,11 @@ proc ostic::liberty::quoted_list {values scale} {
 #   arc:CELL/CORNER/FROM-TO             one arc (the project's key)
 proc ostic::liberty::left_out {pending_file corner} {
     set result [dict create cells {} arcs {}]
-    foreach line [split [ostic::read_file $pending_file "pending list"] \n] {
-        if {[regexp {^\s*[^#\s:]+:liberty:([^/\s]+)/([^/\s]+)/present\s} "$line " -> cell row_corner]
-                && $row_corner eq $corner} {
+    foreach row [ostic::pending_rows $pending_file] {
+        set key [lindex $row 0]
+        if {[regexp {^[^:]+:liberty:([^/]+)/([^/]+)/present$} $key -> cell row_corner] && $row_corner eq $corner} {
             dict lappend result cells $cell
-        } elseif {[regexp {^\s*arc:([^/\s]+)/([^/\s]+)/([^-/\s]+)-([^/\s]+)\s} "$line " -> cell row_corner from to]
-                && $row_corner eq $corner} {
+        } elseif {[regexp {^arc:([^/]+)/([^/]+)/([^-/]+)-([^/]+)$} $key -> cell row_corner from to] && $row_corner eq $corner} {
             dict lappend result arcs [list $cell $from $to]
         }
     }

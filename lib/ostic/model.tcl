@@ -35,8 +35,7 @@ proc ostic::model::delay_basis {x c shape {stages 1}} {
     return $basis
 }
 
-proc ostic::model::delay_curve {coefficients x c shape} {
-    set stages [expr {[llength $coefficients] == 10 ? 2 : 1}]
+proc ostic::model::delay_curve {coefficients x c shape {stages 1}} {
     return [ostic::numeric::dot $coefficients [delay_basis $x $c $shape $stages]]
 }
 
@@ -51,7 +50,7 @@ proc ostic::model::predict {parameters cell from to edge tin load {configuration
     set shape [slew_curve [dict get $curves slew] $x $c]
     return [dict create \
         slew [expr {$fast * $shape}] \
-        delay [expr {$fast * [delay_curve [dict get $curves delay] $x $c $shape]}]]
+        delay [expr {$fast * [delay_curve [dict get $curves delay] $x $c $shape [dict get $curves stages]]}]]
 }
 
 # The linear baseline of one arc and edge

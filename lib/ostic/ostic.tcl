@@ -29,6 +29,18 @@ proc ostic::write_file {path text} {
     file rename -force $temporary $path
 }
 
+# Rows of the pending list as {key reason}; comments and blank lines are skipped.
+proc ostic::pending_rows {path} {
+    set rows {}
+    foreach line [split [read_file $path "pending list"] \n] {
+        set line [string trim $line]
+        if {$line eq "" || [string index $line 0] eq "#"} continue
+        regexp {^(\S+)\s*(.*)$} $line -> key reason
+        lappend rows [list $key $reason]
+    }
+    return $rows
+}
+
 foreach stage {numeric kit cells deck measure run model calibrate table liberty validate report} {
     source [file join [file dirname [info script]] $stage.tcl]
 }

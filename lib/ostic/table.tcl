@@ -146,7 +146,8 @@ proc ostic::table::build {context parameters cells} {
             set grid [ostic::calibrate::grid $context $name [dict get $arc from]]
             set pins [list [dict get $arc from] [dict get $arc to]]
             set evaluate [list ostic::table::evaluate $parameters $name {*}$pins]
-            dict set tables $name [join $pins] [refine $evaluate [dict get $grid slews] [dict get $grid loads]]
+            dict set tables $name [join $pins] [dict merge [refine $evaluate [dict get $grid slews] [dict get $grid loads]] \
+                [dict create sense [dict get $arc sense]]]
         }
     }
     return $tables

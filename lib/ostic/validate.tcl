@@ -77,10 +77,10 @@ proc ostic::validate::point_key {point} {
 # miss again and a row whose arc now passes is found.
 proc ostic::validate::pending_points {pending_file corner} {
     set points {}
-    foreach line [split [ostic::read_file $pending_file "pending list"] \n] {
-        if {![regexp {^\s*(?:[^#\s:]+:liberty:|arc:)([^/\s]+)/([^/\s]+)/} $line -> cell row_corner]
-                || $row_corner ne $corner} continue
-        foreach {-> from to edge tin load} [regexp -all -inline {\[([^-\s\]]+)-(\S+) (rise|fall) at ([0-9.eE+-]+) ps, ([0-9.eE+-]+) fF\]} $line] {
+    foreach row [ostic::pending_rows $pending_file] {
+        lassign $row key reason
+        if {![regexp {^(?:[^:]+:liberty:|arc:)([^/]+)/([^/]+)/} $key -> cell row_corner] || $row_corner ne $corner} continue
+        foreach {-> from to edge tin load} [regexp -all -inline {\[([^-\s\]]+)-(\S+) (rise|fall) at ([0-9.eE+-]+) ps, ([0-9.eE+-]+) fF\]} $reason] {
             lappend points [dict create cell $cell from $from to $to edge $edge tin [expr {$tin * 1e-12}] load [expr {$load * 1e-15}]]
         }
     }
@@ -123,12 +123,13 @@ proc ostic::validate::plan {context cells calibration_points all {extra {}}} {
     return $points
 }
 
-# Compares each point's table lookup and model value with ngspice.
-# tables: cell -> "FROM TO" -> {index_1 index_2 cell_rise rows ...}
 # The unit that validation passes or fails, and that the writer leaves out: one arc of a cell
 proc ostic::validate::unit {record} {
     return [list [dict get $record cell] [dict get $record from] [dict get $record to]]
 }
+
+# Compares each point's table lookup, model value and baseline with ngspice.
+# tables: cell -> "FROM TO" -> {sense index_1 index_2 cell_rise rows ...}
 
 proc ostic::validate::compare {parameters tables points results limits} {
     set own [dict create]
@@ -200,36 +201,36 @@ proc ostic::validate::worst {records figure key} {
 proc ostic::validate::verdicts {records expected} {
     set verdicts [dict create]
     foreach record $records {
-        set cell [unit $record]
-        if {![dict exists $verdicts $cell]} {
-            dict set verdicts $cell [dict create measured 0 void 0 worst 0.0 passes 1 reasons {}]
+        set unit [unit $record]
+        if {![dict exists $verdicts $unit]} {
+            dict set verdicts $unit [dict create measured 0 void 0 worst 0.0 passes 1 reasons {}]
         }
         if {[dict exists $record void]} {
-            dict set verdicts $cell void [expr {[dict get $verdicts $cell void] + 1}]
-            dict set verdicts $cell passes 0
-            dict set verdicts $cell reasons [linsert [dict get $verdicts $cell reasons] end \
+            dict set verdicts $unit void [expr {[dict get $verdicts $unit void] + 1}]
+            dict set verdicts $unit passes 0
+            dict set verdicts $unit reasons [linsert [dict get $verdicts $unit reasons] end \
                 "void point [format {%.4g s, %.4g F} [dict get $record tin] [dict get $record load]] [dict get $record edge]: [dict get $record void]"]
             continue
         }
-        dict set verdicts $cell measured [expr {[dict get $verdicts $cell measured] + 1}]
+        dict set verdicts $unit measured [expr {[dict get $verdicts $unit measured] + 1}]
         foreach figure {delay slew} {
             set ratio [dict get $record $figure table_ratio]
-            if {$ratio > [dict get $verdicts $cell worst]} {
-                dict set verdicts $cell worst $ratio
+            if {$ratio > [dict get $verdicts $unit worst]} {
+                dict set verdicts $unit worst $ratio
             }
             if {$ratio > 1.0} {
-                dict set verdicts $cell passes 0
+                dict set verdicts $unit passes 0
             }
         }
     }
-    dict for {cell count} $expected {
-        if {![dict exists $verdicts $cell]} {
-            dict set verdicts $cell [dict create measured 0 void 0 worst 0.0 passes 0 reasons {}]
+    dict for {unit count} $expected {
+        if {![dict exists $verdicts $unit]} {
+            dict set verdicts $unit [dict create measured 0 void 0 worst 0.0 passes 0 reasons {}]
         }
-        if {[dict get $verdicts $cell measured] != $count} {
-            dict set verdicts $cell passes 0
-            dict set verdicts $cell reasons [linsert [dict get $verdicts $cell reasons] end \
-                "[dict get $verdicts $cell measured] of $count listed points measured"]
+        if {[dict get $verdicts $unit measured] != $count} {
+            dict set verdicts $unit passes 0
+            dict set verdicts $unit reasons [linsert [dict get $verdicts $unit reasons] end \
+                "[dict get $verdicts $unit measured] of $count listed points measured"]
         }
     }
     return $verdicts
@@ -238,19 +239,19 @@ proc ostic::validate::verdicts {records expected} {
 # CI gate: written arcs must pass, missed arcs must be listed, listed arcs must still miss.
 proc ostic::validate::gate {verdicts written listed} {
     set failures {}
-    dict for {cell verdict} $verdicts {
+    dict for {unit verdict} $verdicts {
         set passes [dict get $verdict passes]
-        if {$cell in $written && !$passes} {
-            lappend failures "$cell is written but misses: [format {worst %.2f of the bound} [dict get $verdict worst]] [join [dict get $verdict reasons] {; }]"
+        if {$unit in $written && !$passes} {
+            lappend failures "$unit is written but misses: [format {worst %.2f of the bound} [dict get $verdict worst]] [join [dict get $verdict reasons] {; }]"
         }
-        if {$cell ni $written && $cell ni $listed} {
-            lappend failures "$cell is neither written nor on signoff/pending"
+        if {$unit ni $written && $unit ni $listed} {
+            lappend failures "$unit is neither written nor on signoff/pending"
         }
-        if {$cell in $listed && $passes} {
-            lappend failures "$cell is on signoff/pending but now passes; remove its row"
+        if {$unit in $listed && $passes} {
+            lappend failures "$unit is on signoff/pending but now passes; remove its row"
         }
-        if {$cell in $listed && $cell in $written} {
-            lappend failures "$cell is on signoff/pending but was written"
+        if {$unit in $listed && $unit in $written} {
+            lappend failures "$unit is on signoff/pending but was written"
         }
     }
     return $failures
@@ -258,19 +259,13 @@ proc ostic::validate::gate {verdicts written listed} {
 
 # Rows of the pending list that stand for an accuracy check, which may never be pending
 proc ostic::validate::accuracy_rows {pending_file} {
-    if {![file exists $pending_file]} {
-        error "no pending list at $pending_file"
-    }
     set rows {}
-    set channel [open $pending_file r]
-    foreach line [split [read $channel] \n] {
-        set key [lindex [split [string trim $line]] 0]
-        if {$key eq "" || [string index $key 0] eq "#"} continue
+    foreach row [ostic::pending_rows $pending_file] {
+        set key [lindex $row 0]
         if {[regexp {^[^:]+:(arcs|reference)(:|$)} $key]
                 || [regexp {(^|:)(unseen|paths|timed_paths|kit_median|accuracy)(:|$)} $key]} {
             lappend rows $key
         }
     }
-    close $channel
     return $rows
 }

@@ -139,9 +139,11 @@ yet names the release that builds it and its row in signoff/pending.
    * - R-3
      - With the first stage in every key, drives 1, 2, 4 and 16 of isobufsrc are each a
        configuration of their own, so each costs 148 calibration and 20 baseline runs,
-       against 196 for a direct 7 x 7 table of both arcs. Only drive 8 is cheap.
+       against 196 for a direct 7 x 7 table of both arcs (reports/tt_025C_1v80.md). Only
+       drive 8 is cheap.
      - medium
      - Not fixed in this release. Swapping the SLEEP curves of drives 2 and 4 gives 0.99 and
-       0.95 of the bound, too close to merge them. The report states the run counts per cell.
+       0.95 of the bound (the reading's own scoring of the release run), too close to merge
+       them. The report states the run counts per cell.
      - report section "Runs"
 

@@ -175,7 +175,7 @@ report gives the grown grid of every cell.
 Known misses
 ------------
 
-The release run (``make validate-all``) finds the isobufsrc A arcs of drives 2, 4, 8 and 16
+The release run (``make validate-all`` at 7cdd2e2) finds the isobufsrc A arcs of drives 2, 4, 8 and 16
 outside the bound at 22, 8, 34 and 36 of their 338 points, and the SLEEP arcs of drives 8 and
 16 at 6 points each, by up to 1.64 times the bound. They are left out of the library and stand
 in signoff/pending with the worst point of each region of misses. Most A-arc misses are fall
@@ -184,7 +184,7 @@ is not straight in CL (design review, R-1).
 
 For isobufsrc the configurations are nearly one per drive, so the surrogate saves few runs
 there: drives 1, 2, 4 and 16 cost 148 calibration runs each, against 196 for direct tables of
-both arcs. The report gives the counts.
+both arcs, in the runs section of reports/tt_025C_1v80.md.
 The SLEEP arc of drives 8 and 16 has a rising slew that is not smooth in tIN: at 0.5 fF on
 drive 16 it is 25.3, 33.2 and 36.1 ps for 53, 88 and 122 ps inputs in the release run at
 7cdd2e2, and neither a smooth model nor linear interpolation between the kit's grid points

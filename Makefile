@@ -3,7 +3,7 @@
 CORNER ?= tt_025C_1v80
 OSTIC := bin/ostic
 
-.PHONY: lib validate validate-all report unit signoff test clean
+.PHONY: lib validate validate-all paths report unit signoff test bench clean
 
 lib:
 	$(OSTIC) lib -corner $(CORNER)
@@ -15,6 +15,10 @@ validate: lib
 validate-all: lib
 	$(OSTIC) validate -all -corner $(CORNER)
 
+# the design of tests/cases mapped, timed in OpenSTA and played back in ngspice
+paths: lib
+	$(OSTIC) paths -corner $(CORNER)
+
 report:
 	$(OSTIC) report -corner $(CORNER)
 
@@ -24,7 +28,11 @@ unit:
 signoff: lib
 	signoff run signoff/ostic.toml
 
-test: unit validate signoff
+test: unit validate paths signoff
+
+# calibration against direct full tables, both from cold caches of their own; not part of test
+bench:
+	$(OSTIC) bench -corner $(CORNER)
 
 clean:
 	rm -rf build

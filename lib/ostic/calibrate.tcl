@@ -307,6 +307,11 @@ proc ostic::calibrate::simulate {context points what} {
 }
 
 proc ostic::calibrate::run {context cells} {
+    return [dict merge [model $context $cells] [baseline $context $cells]]
+}
+
+# Steps 1 to 5 and the normalised curves
+proc ostic::calibrate::model {context cells} {
     # steps 1 to 3
     set fast_points [fast_points $context $cells]
     set fast_results [simulate $context $fast_points "fast-ramp calibration"]
@@ -386,7 +391,17 @@ proc ostic::calibrate::run {context cells} {
         }
     }
 
-    # linear baseline
+    set points [concat $fast_points $sweep_points]
+    return [dict create \
+        corner [dict get $context corner] \
+        cells $cell_parameters \
+        configurations $configurations \
+        runs [run_counts $points] \
+        points $points]
+}
+
+# The linear baseline on its own points
+proc ostic::calibrate::baseline {context cells} {
     set baseline_points [baseline_points $context $cells]
     set baseline_results [simulate $context $baseline_points "baseline"]
     array set baseline_samples {}
@@ -400,14 +415,5 @@ proc ostic::calibrate::run {context cells} {
         dict set baseline $name "$from $to" $edge [fit_baseline $baseline_samples($key)]
     }
 
-    set points [concat $fast_points $sweep_points]
-    return [dict create \
-        corner [dict get $context corner] \
-        cells $cell_parameters \
-        configurations $configurations \
-        baseline $baseline \
-        runs [run_counts $points] \
-        baseline_runs [run_counts $baseline_points] \
-        points $points \
-        baseline_points $baseline_points]
+    return [dict create baseline $baseline baseline_runs [run_counts $baseline_points] baseline_points $baseline_points]
 }

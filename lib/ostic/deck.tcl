@@ -127,6 +127,12 @@ proc ostic::deck::header {context cell from to edge} {
         V0 [format_number $v0] V1 [format_number $v1]]
 }
 
+# Index slew is the threshold-to-threshold time over the derate; the ramp runs rail to rail.
+proc ostic::deck::ramp {header slew in_edge} {
+    set span [expr {([dict get $header slew_upper_threshold_pct_$in_edge] - [dict get $header slew_lower_threshold_pct_$in_edge]) / 100.0}]
+    return [expr {$slew * [dict get $header slew_derate_from_library] / $span}]
+}
+
 # One point's block
 
 proc ostic::deck::point_values {context cell point index} {
@@ -140,14 +146,12 @@ proc ostic::deck::point_values {context cell point index} {
     set vin [pin_supply $cell $from $vdd]
     set vout [pin_supply $cell $to $vdd]
 
-    # Index slew is the threshold-to-threshold time over the derate; the ramp runs rail to rail.
-    set span [expr {([dict get $header slew_upper_threshold_pct_$in_edge] - [dict get $header slew_lower_threshold_pct_$in_edge]) / 100.0}]
     set tin [dict get $point tin]
     set load [dict get $point load]
     if {![string is double -strict $tin] || ![string is double -strict $load] || $tin < 0 || $load < 0} {
         error "point of [dict get $cell name] has a negative or unreadable input slew '$tin' or load '$load'"
     }
-    set ramp [expr {$tin * [dict get $header slew_derate_from_library] / $span}]
+    set ramp [ramp $header $tin $in_edge]
 
     # Stop after a count of guessed output time constants. The step follows the guessed
     # output edge, which a slow ramp stretches; the ramp's corners are breakpoints anyway.

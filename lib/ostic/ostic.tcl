@@ -41,7 +41,7 @@ proc ostic::pending_rows {path} {
     return $rows
 }
 
-foreach stage {numeric kit cells deck measure run model calibrate table liberty validate report} {
+foreach stage {numeric kit cells deck measure run model calibrate table liberty validate paths report bench} {
     source [file join [file dirname [info script]] $stage.tcl]
 }
 

@@ -1,8 +1,11 @@
 # Report: errors per arc class, calibrated figures and run counts of one corner
 
 namespace eval ostic::report {
-    # one arc, both edges, on the kit's 7 x 7 grid
-    variable full_table 98
+    variable predictors {table "Written table's lookup" model "Model alone" baseline "Linear baseline"}
+    # histogram bins of the signed error over its bound, with one more bin at each end
+    variable bin_low -2.0
+    variable bin_width 0.25
+    variable bin_count 16
 }
 
 proc ostic::report::load {path} {
@@ -13,7 +16,7 @@ proc ostic::report::commit {home} {
     if {[catch {exec git -C $home rev-parse --short HEAD} hash]} {
         return "no commit"
     }
-    if {![catch {exec git -C $home status --porcelain --untracked-files=no} changes] && $changes ne ""} {
+    if {![catch {exec git -C $home status --porcelain} changes] && $changes ne ""} {
         append hash " with uncommitted changes"
     }
     return $hash
@@ -72,6 +75,247 @@ proc ostic::report::markdown_table {header rows} {
     return [join $lines \n]
 }
 
+# A validation record for messages, from whichever of its fields it has
+proc ostic::report::label {record} {
+    set words {}
+    foreach name {cell from to edge} {
+        if {[dict exists $record $name]} {
+            lappend words [dict get $record $name]
+        }
+    }
+    if {[dict exists $record tin] && [dict exists $record load]} {
+        lappend words [format "at %.2f ps, %.3f fF" [expr {[dict get $record tin] * 1e12}] [expr {[dict get $record load] * 1e15}]]
+    }
+    return [join $words]
+}
+
+proc ostic::report::field {record args} {
+    for {set depth 1} {$depth <= [llength $args]} {incr depth} {
+        if {![dict exists $record {*}[lrange $args 0 $depth-1]]} {
+            error "validation record [label $record] has no [join [lrange $args 0 $depth-1]]"
+        }
+    }
+    return [dict get $record {*}$args]
+}
+
+# Error over the bound that the gate uses, signed: positive is a late or slow prediction
+proc ostic::report::signed_ratio {value reference limits} {
+    set ratio [ostic::validate::bound_ratio $value $reference $limits]
+    return [expr {$value < $reference ? -$ratio : $ratio}]
+}
+
+proc ostic::report::bin_labels {} {
+    variable bin_low
+    variable bin_width
+    variable bin_count
+    set labels [list "< [format %g $bin_low]"]
+    for {set bin 0} {$bin < $bin_count} {incr bin} {
+        lappend labels [format %g [expr {$bin_low + $bin * $bin_width}]]
+    }
+    lappend labels ">= [format %g [expr {$bin_low + $bin_count * $bin_width}]]"
+    return $labels
+}
+
+# Counts per arc class and bin of one predictor's signed error over its bound: the bin below
+# the range, the bins [low, high) in order and the bin at or above the range. Void points have
+# no figures and are left out; the baseline is scored only on points it was not fitted to.
+proc ostic::report::histogram {records predictor limits} {
+    variable predictors
+    variable bin_low
+    variable bin_width
+    variable bin_count
+    if {![dict exists $predictors $predictor]} {
+        error "no predictor $predictor, only [join [dict keys $predictors] {, }]"
+    }
+    set empty [lrepeat [expr {$bin_count + 2}] 0]
+    array set counts {}
+    foreach record $records {
+        if {[dict exists $record void]} continue
+        if {$predictor eq "baseline" && [field $record baseline_fit]} continue
+        set arc "[family [field $record cell]] [field $record from]-[field $record to]"
+        set edge [field $record edge]
+        foreach figure {delay slew} {
+            set ratio [signed_ratio [field $record $figure $predictor] [field $record $figure ngspice] $limits]
+            # A ratio within 1e-9 of a bin edge counts as on it, so that the rounding of
+            # values held in seconds does not move a point into the bin below.
+            set position [expr {($ratio - $bin_low) / $bin_width + 1e-9}]
+            if {$position < 0} {
+                set bin 0
+            } elseif {$position >= $bin_count} {
+                set bin [expr {$bin_count + 1}]
+            } else {
+                set bin [expr {1 + int(floor($position))}]
+            }
+            set class "$arc $figure $edge"
+            if {![info exists counts($class)]} {
+                set counts($class) $empty
+            }
+            lset counts($class) $bin [expr {[lindex $counts($class) $bin] + 1}]
+        }
+    }
+    set result [dict create]
+    foreach class [lsort [array names counts]] {
+        dict set result $class $counts($class)
+    }
+    return $result
+}
+
+proc ostic::report::histogram_rows {histogram} {
+    set rows {}
+    dict for {class counts} $histogram {
+        lappend rows [list $class [tcl::mathop::+ {*}$counts] {*}$counts]
+    }
+    return $rows
+}
+
+# One PNG of a predictor's histograms, a panel per arc class. The data file and script stay
+# in build/report; gnuplot writes the PNG there too, and the caller moves it.
+proc ostic::report::plot {folder name title histogram} {
+    variable bin_low
+    variable bin_width
+    variable bin_count
+    if {[auto_execok gnuplot] eq ""} {
+        error "gnuplot is not on PATH, and the report needs it for the error histograms"
+    }
+    set high [expr {$bin_low + $bin_count * $bin_width}]
+    set data [file join $folder $name.dat]
+    set script [file join $folder $name.gp]
+    set png [file join $folder $name.png]
+    file mkdir $folder
+    file delete $png
+
+    # data: one block per class of bin centre, count and overflow flag
+    set blocks {}
+    dict for {class counts} $histogram {
+        set lines [list "# $class"]
+        set bin 0
+        foreach count $counts {
+            if {$bin == 0} {
+                set centre [expr {$bin_low - 2 * $bin_width}]
+            } elseif {$bin > $bin_count} {
+                set centre [expr {$high + 2 * $bin_width}]
+            } else {
+                set centre [expr {$bin_low + ($bin - 0.5) * $bin_width}]
+            }
+            lappend lines "$centre $count [expr {$bin == 0 || $bin > $bin_count}]"
+            incr bin
+        }
+        lappend blocks [join $lines \n]
+    }
+    ostic::write_file $data [join $blocks \n\n\n]\n
+
+    # The overflow bins stand one bin width apart from the range, in red.
+    set columns 4
+    set rows [expr {([dict size $histogram] + $columns - 1) / $columns}]
+    set below [expr {$bin_low - 2 * $bin_width}]
+    set above [expr {$high + 2 * $bin_width}]
+    set lines [list \
+        "set terminal png size 900,600 font 'DejaVu Sans,8' noenhanced" \
+        "set output '$png'" \
+        "set multiplot layout $rows,$columns title \"$title\" font ',10'" \
+        "set style fill solid 0.85 noborder" \
+        "set key off" \
+        "set xrange \[[expr {$below - $bin_width}]:[expr {$above + $bin_width}]\]" \
+        "set xtics ('<[format %g $bin_low]' $below, '' $bin_low, '-1' -1, '0' 0, '1' 1, '' $high, '>=[format %g $high]' $above) scale 0.5" \
+        "set ytics scale 0.5" \
+        "set arrow 1 from first -1, graph 0 to first -1, graph 1 nohead dashtype 2 linecolor rgb 'gray50'" \
+        "set arrow 2 from first 1, graph 0 to first 1, graph 1 nohead dashtype 2 linecolor rgb 'gray50'" \
+        "set tmargin 2" \
+        "set bmargin 1.5"]
+    set index 0
+    dict for {class counts} $histogram {
+        set most [tcl::mathfunc::max 1 {*}$counts]
+        # the family's lpflow_ prefix is dropped to fit the panel
+        lappend lines "set title '[regsub {^lpflow_} $class {}], [tcl::mathop::+ {*}$counts] points' offset 0,-0.6" \
+            "set yrange \[0:[expr {$most * 1.15}]\]" \
+            "plot '$data' index $index using 1:2:([expr {0.9 * $bin_width}]):(\$3 > 0 ? 0xc0392b : 0x2e6da4) with boxes linecolor rgb variable"
+        incr index
+    }
+    lappend lines "unset multiplot"
+    ostic::write_file $script [join $lines \n]\n
+
+    if {[catch {exec gnuplot $script 2>@1} output]} {
+        error "gnuplot failed on $script: $output"
+    }
+    if {![file exists $png] || [file size $png] == 0} {
+        error "gnuplot wrote no plot $png from $script"
+    }
+    return $png
+}
+
+# Every validation record must be a point that model calibration did not use.
+proc ostic::report::apart {parameters records run} {
+    set used [dict create]
+    foreach point [dict get $parameters points] {
+        dict set used [ostic::validate::point_key $point] 1
+    }
+    foreach record $records {
+        if {[dict exists $used [ostic::validate::point_key $record]]} {
+            error "$run holds [label $record], a point that model calibration used"
+        }
+    }
+}
+
+# Kit grid size of each arc of a cell, as {slews loads}
+proc ostic::report::kit_grids {context cell} {
+    set sizes {}
+    foreach arc [dict get [ostic::run::cell $context $cell] arcs] {
+        set grid [ostic::calibrate::grid $context $cell [dict get $arc from]]
+        lappend sizes [list [llength [dict get $grid slews]] [llength [dict get $grid loads]]]
+    }
+    return $sizes
+}
+
+# Runs per cell: model calibration, baseline, each validation run, and the full table of its
+# arcs, two edges over each arc's kit grid
+proc ostic::report::run_counts {context cells parameters runs} {
+    set rows {}
+    foreach cell $cells {
+        set full 0
+        foreach size [kit_grids $context $cell] {
+            incr full [expr {2 * [lindex $size 0] * [lindex $size 1]}]
+        }
+        set calibration [expr {[dict exists $parameters runs $cell] ? [dict get $parameters runs $cell] : 0}]
+        set row [list $cell $calibration [dict get $parameters baseline_runs $cell]]
+        foreach records $runs {
+            set count 0
+            foreach record $records {
+                if {[dict get $record cell] eq $cell} {
+                    incr count
+                }
+            }
+            lappend row $count
+        }
+        lappend rows [list {*}$row $full [format %.3f [expr {double($calibration) / $full}]]]
+    }
+    return $rows
+}
+
+# The path run of this library, as report lines
+proc ostic::report::timed_paths {path commit} {
+    if {![file readable $path]} {
+        return [list "`bin/ostic paths` was not run on this library, so no timed path is given."]
+    }
+    set result [load $path]
+    if {[dict get $result commit] ne $commit} {
+        return [list "The last `bin/ostic paths` is of commit [dict get $result commit], not of this library's $commit, so no timed path is given."]
+    }
+    set rows {}
+    foreach record [dict get $result records] {
+        set row [list "[dict get $record from] [dict get $record from_edge]" "[dict get $record to] [dict get $record to_edge]" \
+            [dict get $record depth] [format %.2f [expr {[dict get $record sta] * 1e12}]]]
+        if {[dict exists $record void]} {
+            lappend row - void
+        } else {
+            lappend row [format %.2f [expr {[dict get $record spice] * 1e12}]] [format %+.2f [dict get $record error_pct]]
+        }
+        lappend rows $row
+    }
+    set lines [list "From `bin/ostic paths` at commit [dict get $result commit]. Yosys maps tests/cases/iso_boundary.v onto the library, OpenSTA times it with the lumped wires of our SPEF and reads its own SDF back, and ngspice plays each path back on the cells' transistor netlists with the same wires, loads and input ramp. The error is the STA path delay against ngspice, and the bound is [set ostic::paths::error_pct]%. The cells of the mapped design are [join [dict get $result cells] {, }]."]
+    lappend lines "" [markdown_table {start end stages "STA (ps)" "ngspice (ps)" "error %"} $rows]
+    return $lines
+}
+
 # Error that one shared curve would have had: each arc predicted with the curves of every
 # other configuration of its family and input pin
 proc ostic::report::shared_curve {records parameters limits} {
@@ -109,33 +353,99 @@ proc ostic::report::shared_curve {records parameters limits} {
 }
 
 proc ostic::report::write {context cells paths home} {
-    variable full_table
+    variable predictors
     set corner [dict get $context corner name]
     set parameters [load [dict get $paths model]]
     set tables [load [dict get $paths tables]]
     set validation [load [dict get $paths validate]]
     set records [dict get $validation records]
     set all_path [dict get $paths validate_all]
+    set all {}
+    if {[file readable $all_path]} {
+        set all [load $all_path]
+    }
+    set release [expr {[dict exists $all commit] && [dict get $all commit] eq [dict get $parameters commit]}]
 
     # runs per cell
-    set validation_runs [dict create]
-    foreach record $records {
-        dict incr validation_runs [dict get $record cell]
+    apart $parameters $records "the CI validation run"
+    set runs [list $records]
+    set run_header {cell "model calibration" baseline "validation (CI)"}
+    if {$release} {
+        apart $parameters [dict get $all records] "the release validation run"
+        lappend runs [dict get $all records]
+        lappend run_header "validation (release)"
     }
+    lappend run_header "full table" "calibration / full table" "written grid"
     set run_rows {}
-    set totals {0 0 0 0}
-    foreach cell $cells {
-        set arcs [llength [dict get [ostic::run::cell $context $cell] arcs]]
-        set counts [list [expr {[dict exists $parameters runs $cell] ? [dict get $parameters runs $cell] : 0}] \
-            [dict get $parameters baseline_runs $cell] [dict get $validation_runs $cell] [expr {$arcs * $full_table}]]
-        set totals [lmap total $totals count $counts {expr {$total + $count}}]
+    set totals {}
+    foreach row [run_counts $context $cells $parameters $runs] {
+        set cell [lindex $row 0]
+        set counts [lrange $row 1 end-1]
+        if {[llength $totals]} {
+            set totals [lmap total $totals count $counts {expr {$total + $count}}]
+        } else {
+            set totals $counts
+        }
         set sizes {}
         dict for {pins table} [dict get $tables $cell] {
             lappend sizes "[join $pins -] [llength [dict get $table index_1]] x [llength [dict get $table index_2]]"
         }
-        lappend run_rows [list $cell {*}$counts [join $sizes {, }]]
+        lappend run_rows [list {*}$row [join $sizes {, }]]
     }
-    lappend run_rows [list "all [llength $cells] cells" {*}$totals ""]
+    lappend run_rows [list "all [llength $cells] cells" {*}$totals \
+        [format %.3f [expr {double([lindex $totals 0]) / [lindex $totals end]}]] ""]
+    set grids [lsort -unique [concat {*}[lmap cell $cells {kit_grids $context $cell}]]]
+    set full_text [join [lmap size $grids {
+        lassign $size slews loads
+        format "%d runs per arc on a %d x %d grid" [expr {2 * $slews * $loads}] $slews $loads
+    }] {, }]
+    set shared 0
+    foreach record $records {
+        if {![dict exists $record void] && [field $record baseline_fit]} {
+            incr shared
+        }
+    }
+
+    # error histograms, from the release run when it is of this library's commit
+    if {$release} {
+        set source $all
+        set source_command "bin/ostic validate -all"
+        set source_reason ""
+    } else {
+        set source $validation
+        set source_command "bin/ostic validate"
+        set source_reason " The release run is not of this library's commit, so the histograms are of the listed points."
+    }
+    foreach name {limits records commit} {
+        if {![dict exists $source $name]} {
+            error "the run of `$source_command` has no $name"
+        }
+    }
+    set limits [dict get $source limits]
+    foreach name {arc_error_pct arc_error_ps} {
+        if {![dict exists $limits $name]} {
+            error "the limits of the `$source_command` run have no $name"
+        }
+    }
+    set source_records [dict get $source records]
+    set measured 0
+    set baseline_points 0
+    foreach record $source_records {
+        if {![dict exists $record void]} {
+            incr measured
+            if {![field $record baseline_fit]} {
+                incr baseline_points
+            }
+        }
+    }
+    set histograms [dict create]
+    set plots [dict create]
+    dict for {predictor description} $predictors {
+        set histogram [histogram $source_records $predictor $limits]
+        dict set histograms $predictor $histogram
+        set title "bin/ostic report -corner $corner: [string tolower $description] against ngspice\\n(predicted - ngspice) / bound, from $source_command at commit [dict get $source commit]"
+        dict set plots $predictor [plot [file join $::ostic::build report] $corner.histogram.$predictor $title $histogram]
+    }
 
     # calibrated figures
     set cell_rows {}
@@ -184,23 +494,32 @@ proc ostic::report::write {context cells paths home} {
     lappend lines "The linear baseline is scored on the same points less the five it was fitted to."
     lappend lines "" [markdown_table {"arc class" points "model median %" "model worst ratio" "table median %" "table worst ratio" "baseline points" "baseline median %" "baseline worst ratio"} [classes $records]]
     lappend lines "" [markdown_table {cell arc points "worst ratio" verdict} $verdict_rows]
-    set all {}
-    if {[file readable $all_path]} {
-        set all [load $all_path]
-    }
-    if {[dict exists $all commit] && [dict get $all commit] eq [dict get $parameters commit]} {
+    if {$release} {
         lappend lines "" "## Errors over every grid point and interval midpoint" ""
         lappend lines "From `bin/ostic validate -all` at commit [dict get $all commit] ([dict get $all points] points, calibration points excluded). This release run is not part of CI."
         lappend lines "" [markdown_table {"arc class" points "model median %" "model worst ratio" "table median %" "table worst ratio" "baseline points" "baseline median %" "baseline worst ratio"} [classes [dict get $all records]]]
+    } elseif {[dict exists $all commit]} {
+        lappend lines "" "The last `bin/ostic validate -all` is of commit [dict get $all commit], not of this library's [dict get $parameters commit], so the full-grid errors are not given."
     } else {
         lappend lines "" "`bin/ostic validate -all` was not run at the commit of this library, so the full-grid errors are not given."
+    }
+    lappend lines "" "## Error histograms" ""
+    lappend lines "From `$source_command` at commit [dict get $source commit], $measured points[expr {[llength $source_records] > $measured ? " less [expr {[llength $source_records] - $measured}] void ones" : ""}], each with a delay and a slew. The baseline is scored on $baseline_points of them, the points it was not fitted to.$source_reason"
+    lappend lines "The error is taken over the bound that validation gates, (predicted - ngspice) / max([dict get $limits arc_error_pct]% of |ngspice|, [dict get $limits arc_error_ps] ps), so a point within -1 to 1 passes. A positive error is a late or slow prediction. Each column is headed by the lower edge of its bin, which holds its lower edge but not its upper one."
+    dict for {predictor description} $predictors {
+        set png $corner.histogram.$predictor.png
+        lappend lines "" "### $description" ""
+        lappend lines "!\[$description\]($png)" ""
+        lappend lines [markdown_table [list "arc class" points {*}[bin_labels]] [histogram_rows [dict get $histograms $predictor]]]
     }
     lappend lines "" "## One shared curve" ""
     lappend lines "Each arc predicted with the curves of every other configuration of its family and input pin, at the same unseen points. The worst point per cell and figure is given."
     lappend lines "" [markdown_table {cell "curves of" figure "error %" "ratio to bound" "at"} [shared_curve $records $parameters [dict get $validation limits]]]
+    lappend lines "" "## Timed paths" ""
+    lappend lines {*}[timed_paths [dict get $paths timed_result] [dict get $parameters commit]]
     lappend lines "" "## Runs" ""
-    lappend lines "Model calibration, baseline and validation runs are counted apart. A full table is $full_table runs per arc (7 x 7 points, two edges). The written grid is the kit's, grown until the lookup is within 1% or 0.4 ps of the model."
-    lappend lines "" [markdown_table {cell "model calibration" baseline validation "full table" "written grid"} $run_rows]
+    lappend lines "Model calibration, baseline and validation runs are counted apart, and no validation point is one that model calibration used. [expr {$shared ? "$shared of the CI validation points are also baseline points. The baseline is not scored on them, and their ngspice runs are the baseline's, taken from the cache. " : ""}]A full table is two edges over every point of the arc's kit grid ($full_text), and the ratio is model calibration runs over the full-table runs of the cell's arcs. The slow-range sweep of each configuration is run on its reference cell alone, so a cell that shares another's curves has few calibration runs of its own. The written grid is the kit's, grown until the lookup is within 1% or 0.4 ps of the model."
+    lappend lines "" [markdown_table $run_header $run_rows]
     lappend lines "" "## Calibrated figures" ""
     lappend lines "tOUTFast = S (CL + Cpar) per output edge, k is the P/N width ratio of the output stage's input pair, and capacitance is charge over swing for a rising and a falling input. tST and R are those of the reference inverters; DW is a gate stage's fast slope over that of an inverter with the same input pair."
     lappend lines "" [markdown_table {cell arc k "S fall (ps/fF)" "Cpar fall (fF)" "S rise (ps/fF)" "Cpar rise (fF)" "C rise (fF)" "C fall (fF)" "tST (ps)" R "DW fall" "DW rise"} $cell_rows]
@@ -217,6 +536,9 @@ proc ostic::report::write {context cells paths home} {
 
     set path [file join $home reports $corner.md]
     file mkdir [file dirname $path]
+    dict for {predictor png} $plots {
+        file copy -force $png [file join [file dirname $path] [file tail $png]]
+    }
     ostic::write_file $path [join $lines \n]\n
     return $path
 }

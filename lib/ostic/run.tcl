@@ -14,6 +14,10 @@ proc ostic::run::workers {} {
         }
         return $count
     }
+    return [cores]
+}
+
+proc ostic::run::cores {} {
     if {[catch {exec nproc} count] || ![string is integer -strict $count]} {
         error "cannot read the core count with nproc"
     }
@@ -95,91 +99,95 @@ proc ostic::run::batches {misses count} {
     return [lsort -command {apply {{a b} {expr {[llength $b] - [llength $a]}}}} $batches]
 }
 
-# Worker pool
+# Worker pool: every deck text runs in ngspice in a worker's own folder, as many at once as
+# there are workers. on_done is called with the job's index, deck path, output and failure.
 
-proc ostic::run::start {worker batch context} {
-    variable state
-    set folder [file join $::ostic::build run w$worker]
-    file mkdir $folder
-    set first [dict get [lindex $batch 0] point]
-    set cell [cell $context [dict get $first cell]]
-    set points {}
-    foreach miss $batch {
-        lappend points [dict get $miss point]
+proc ostic::run::decks {texts on_done} {
+    variable pool
+    set pool [dict create queue {} running {} on_done $on_done]
+    set index 0
+    foreach text $texts {
+        dict lappend pool queue [list $index $text]
+        incr index
     }
-    set deck [file join $folder deck.sp]
-    set channel [open $deck w]
-    puts -nonewline $channel [ostic::deck::text $context $cell $points]
-    close $channel
-    set pipe [open |[list ngspice -b deck.sp 2>@1] r]
-    # ngspice is started in the worker's folder so that its side files stay there
-    fconfigure $pipe -blocking 0
-    dict set state running $worker [dict create pipe $pipe batch $batch output "" deck $deck]
-    fileevent $pipe readable [list ostic::run::collect $worker $context]
+    set count [expr {min([workers], [llength $texts])}]
+    for {set worker 0} {$worker < $count} {incr worker} {
+        launch $worker
+    }
+    if {$count} {
+        set ::ostic::run::idle 0
+        vwait ::ostic::run::idle
+    }
 }
 
-proc ostic::run::collect {worker context} {
-    variable state
-    set pipe [dict get $state running $worker pipe]
-    set output [dict get $state running $worker output][read $pipe]
-    dict set state running $worker output $output
+proc ostic::run::launch {worker} {
+    variable pool
+    lassign [lindex [dict get $pool queue] 0] index text
+    dict set pool queue [lrange [dict get $pool queue] 1 end]
+    set folder [file join $::ostic::build run w$worker]
+    file mkdir $folder
+    set deck [file join $folder deck.sp]
+    ostic::write_file $deck $text
+
+    # ngspice is started in the worker's folder so that its side files stay there
+    set here [pwd]
+    cd $folder
+    try {
+        set pipe [open |[list ngspice -b deck.sp 2>@1] r]
+    } finally {
+        cd $here
+    }
+    fconfigure $pipe -blocking 0
+    dict set pool running $worker [dict create pipe $pipe index $index deck $deck output ""]
+    fileevent $pipe readable [list ostic::run::collect $worker]
+}
+
+proc ostic::run::collect {worker} {
+    variable pool
+    set pipe [dict get $pool running $worker pipe]
+    dict set pool running $worker output [dict get $pool running $worker output][read $pipe]
     if {![eof $pipe]} {
         return
     }
     fconfigure $pipe -blocking 1
     set failed [catch {close $pipe} message]
-    finish $worker $context $failed $message
-    dict unset state running $worker
-    if {[llength [dict get $state queue]]} {
-        set batch [lindex [dict get $state queue] 0]
-        dict set state queue [lrange [dict get $state queue] 1 end]
-        start_in $worker $batch $context
-    } elseif {[dict size [dict get $state running]] == 0} {
-        set ::ostic::run::done 1
+    set job [dict get $pool running $worker]
+    dict unset pool running $worker
+    {*}[dict get $pool on_done] [dict get $job index] [dict get $job deck] [dict get $job output] $failed $message
+    if {[llength [dict get $pool queue]]} {
+        launch $worker
+    } elseif {[dict size [dict get $pool running]] == 0} {
+        set ::ostic::run::idle 1
     }
 }
 
-proc ostic::run::start_in {worker batch context} {
-    set here [pwd]
-    file mkdir [file join $::ostic::build run w$worker]
-    cd [file join $::ostic::build run w$worker]
-    try {
-        start $worker $batch $context
-    } finally {
-        cd $here
-    }
-}
-
-proc ostic::run::finish {worker context failed message} {
+# Results of one batch of points: cached when measured, kept with their deck when void
+proc ostic::run::finish {context batches index deck output failed message} {
     variable state
     variable counters
-    set job [dict get $state running $worker]
-    set batch [dict get $job batch]
-    set output [dict get $job output]
+    set batch [lindex $batches $index]
     set header [dict get $context header]
     set results [ostic::measure::parse $output [llength $batch]]
     set voids 0
-    set index 0
+    set position 0
     foreach miss $batch {
         set point [dict get $miss point]
         set cell [cell $context [dict get $point cell]]
         set swing [ostic::deck::pin_supply $cell [dict get $point from] [dict get $context corner vdd]]
-        set figures [ostic::measure::figures [dict get $results $index] [dict get $point edge] \
+        set figures [ostic::measure::figures [dict get $results $position] [dict get $point edge] \
             [dict get $header slew_derate_from_library] $swing]
         if {[dict exists $figures void]} {
             incr voids
             set kept [file join $::ostic::build void [dict get $miss key].sp]
             file mkdir [file dirname $kept]
-            file copy -force [dict get $job deck] $kept
-            set log [open [file rootname $kept].log w]
-            puts -nonewline $log $output
-            close $log
+            file copy -force $deck $kept
+            ostic::write_file [file rootname $kept].log $output
             dict set state results [dict get $miss key] [dict create void [dict get $figures void] deck $kept]
         } else {
             cache_write [dict get $miss key] $figures
             dict set state results [dict get $miss key] $figures
         }
-        incr index
+        incr position
     }
     dict incr counters simulated [llength $batch]
     dict incr counters void $voids
@@ -217,16 +225,14 @@ proc ostic::run::points {context points} {
     if {[llength $misses]} {
         set count [workers]
         set batches [batches $misses $count]
-        set state [dict create running {} queue [lrange $batches $count end] results {} \
-            finished 0 decks [llength $batches] points 0 misses [llength $misses]]
+        set state [dict create results {} finished 0 decks [llength $batches] points 0 misses [llength $misses]]
         puts stderr "run: [llength $misses] points to simulate in [llength $batches] decks on $count workers"
-        set worker 0
-        foreach batch [lrange $batches 0 [expr {$count - 1}]] {
-            start_in $worker $batch $context
-            incr worker
+        set texts {}
+        foreach batch $batches {
+            set cell [cell $context [dict get [lindex $batch 0] point cell]]
+            lappend texts [ostic::deck::text $context $cell [lmap miss $batch {dict get $miss point}]]
         }
-        set ::ostic::run::done 0
-        vwait ::ostic::run::done
+        decks $texts [list ostic::run::finish $context $batches]
         dict for {key result} [dict get $state results] {
             dict set known $key $result
         }

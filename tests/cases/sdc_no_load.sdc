@@ -1,0 +1,2 @@
+set_input_delay 0 -clock virtual_clock [all_inputs]
+set_input_transition 0.05 [all_inputs]

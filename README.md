@@ -15,16 +15,23 @@ command `signoff` judges the libraries.
 
 ```
 make lib     # calibrate and write build/lib/tt_025C_1v80/ostic__tt_025C_1v80.lib
-make test    # unit tests, ngspice sample, unseen-point validation and signoff run
+make test    # unit tests, unseen-point validation, timed paths and signoff run
 ```
 
 `make lib` covers lpflow_clkinvkapwr and lpflow_isobufsrc, drives 1, 2, 4, 8 and 16, at
 tt_025C_1v80 by default. Arcs and cells whose model misses are left out of the library and stand
 in signoff/pending with their measured error.
+`make paths` maps a small isolation boundary (tests/cases/iso_boundary.v) onto the library with
+Yosys, times it in OpenSTA with lumped wires written as SPEF, writes SDF and reads it back, and
+plays the worst path from every input at each edge back in ngspice on the cells' transistor
+netlists. A path must agree with ngspice within 10%. Paths that miss would stand in
+sta/listed_misses with their error, and today none does.
 `make validate-all` is the release run over every kit grid point and interval midpoint, and
-`make report` writes reports/CORNER.md from the last runs. `CORNER=...` selects another corner
-for every target, and `OSTIC_WORKERS=N` sets the number of parallel ngspice processes (the core
-count by default).
+`make report` writes reports/CORNER.md, with error histograms and run counts, from the last runs.
+`make bench` runs the calibration and a direct full-table characterisation of the same cells,
+each from a cold cache of its own, and writes reports/CORNER.bench.md. `CORNER=...` selects
+another corner for every target, and `OSTIC_WORKERS=N` sets the number of parallel ngspice
+processes (the core count by default).
 
 Only a last line of `SIGNOFF PASS` from `signoff run signoff/ostic.toml` is signed off. Today
 the run ends in `SIGNOFF OPEN`, because the release 2 corners have no library yet. Every open
@@ -38,18 +45,22 @@ item stands in signoff/pending with its reason, and CI prints that list.
 | ngspice 45 | every simulation, one thread per process |
 | the sky130A PDK in `$PDK_ROOT` | models (libs.tech/combined), cell netlists, Liberty headers and grids, LEF sizes |
 | signoff | the project's sign-off (`signoff help`) |
-| OpenSTA and Yosys | read the written libraries, through signoff today |
+| Yosys | maps the test design onto each written library (synth/map.ys) |
+| OpenSTA (`sta`) | times the mapped design, reads our SPEF and its own SDF (sta/paths.tcl) |
+| gnuplot | the error histograms of the report |
 
-.ci/run installs the Debian packages it needs (tcl, tcllib, make), checks the rest and their
-versions, and runs `make test`. It fails with a message when a tool is missing.
+.ci/run installs the Debian packages it needs (tcl, tcllib, make, gnuplot-nox), checks the rest
+and their versions, and runs `make test`. It fails with a message when a tool is missing.
 
 ## Layout
 
 | path | contents |
 |---|---|
-| bin/ostic | command line: `calibrate`, `lib`, `validate`, `report` |
+| bin/ostic | command line: `calibrate`, `lib`, `validate`, `paths`, `report`, `bench` |
 | lib/ostic/ | the Tcl package, one file per stage |
 | decks/ | SPICE deck templates |
+| synth/ | the Yosys mapping script and its cell map |
+| sta/ | the OpenSTA path script and the list of path misses |
 | signoff/ | ostic.toml, the locked ostic.limits.toml, pending |
 | doc/ | method.rst, design_review.rst |
 | tests/ | tcltest files, cases/ for inputs we write, faults/ for deliberate-bug patches |
@@ -61,11 +72,10 @@ misses the cache and an added point costs one run.
 
 ## State
 
-Releases 1a and 1b are built at tt_025C_1v80: calibration steps 1 to 5, tables, Liberty and
-validation for clkinvkapwr and isobufsrc, the linear baseline beside the model, and the
-inverted-sense fault. Of isobufsrc, drives 8 and 16 and the A arcs of drives 2 and 4 miss and
-are left out. The supply and temperature sensitivities (steps 6 and 7), the other cells,
-mapping, SPEF and SDF, the fall-slew fault and release 3 are not built yet, and each has its row
-in signoff/pending. The timed-path accuracy check (10% over whole paths) is not built either.
-Being an accuracy gate it cannot stand on the pending list, so it is named here until release 1c
-builds it.
+Release 1 is built at tt_025C_1v80: calibration steps 1 to 5, tables, Liberty and validation for
+clkinvkapwr and isobufsrc, the linear baseline beside the model, the inverted-sense fault, the
+mapped design with its timed paths, SPEF and SDF, error histograms, run counts and the benchmark.
+doc/results.rst gives the release 1 figures with the runs that made them. Of isobufsrc, drives 8
+and 16 and the A arcs of drives 2 and 4 miss and are left out. The supply and temperature
+sensitivities (steps 6 and 7), the other cells, the fall-slew fault and release 3 are not built
+yet, and each has its row in signoff/pending.

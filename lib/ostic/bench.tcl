@@ -83,11 +83,14 @@ proc ostic::bench::measure {kit corner cells} {
         set build [file join $folder $side]
         file mkdir $build
         set result [file join $build result.tcl]
-        set script [join [list \
-            [list lappend ::auto_path [file join $::ostic::home lib]] \
-            [list package require ostic] \
-            [list ostic::write_file $result "\[ostic::bench::side [list $kit] [list $corner] [list $cells] $side\]\n"]] \n]
-        if {[catch {exec env OSTIC_BUILD=$build [info nameofexecutable] << $script 2>@ stderr} message]} {
+        set script [list lappend ::auto_path [file join $::ostic::home lib]]\n
+        append script {package require ostic
+lassign $argv result kit corner cells side
+ostic::write_file $result [ostic::bench::side $kit $corner $cells $side]\n
+}
+        ostic::write_file [file join $build side.tcl] $script
+        if {[catch {exec env OSTIC_BUILD=$build [info nameofexecutable] [file join $build side.tcl] \
+                $result $kit $corner $cells $side 2>@ stderr} message]} {
             error "bench $side side failed: $message"
         }
         dict set measured $side [read_side [ostic::read_file $result "bench result"] $side]

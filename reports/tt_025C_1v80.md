@@ -1,6 +1,6 @@
 # OSTIC results at tt_025C_1v80
 
-Written by `bin/ostic report -corner tt_025C_1v80`. Every figure below comes from these runs: calibration and tables by `bin/ostic lib` at commit e52f1ab, and the unseen points by `bin/ostic validate` at commit e52f1ab.
+Written by `bin/ostic report -corner tt_025C_1v80`. Every figure below comes from these runs: calibration and tables by `bin/ostic lib` at commit 5a41219, and the unseen points by `bin/ostic validate` at commit 5a41219.
 
 ## Errors at the listed unseen points
 
@@ -42,7 +42,7 @@ The linear baseline is scored on the same points less the five it was fitted to.
 
 ## Errors over every grid point and interval midpoint
 
-From `bin/ostic validate -all` at commit e52f1ab (5083 points, calibration points excluded). This release run is not part of CI.
+From `bin/ostic validate -all` at commit 5a41219 (5083 points, calibration points excluded). This release run is not part of CI.
 
 | arc class | points | model median % | model worst ratio | table median % | table worst ratio | baseline points | baseline median % | baseline worst ratio |
 |---|---|---|---|---|---|---|---|---|
@@ -58,6 +58,68 @@ From `bin/ostic validate -all` at commit e52f1ab (5083 points, calibration point
 | lpflow_isobufsrc SLEEP-X delay rise | 847 | 0.30 | 0.66 | 0.30 | 0.66 | 822 | 10.04 | 6.87 |
 | lpflow_isobufsrc SLEEP-X slew fall | 845 | 0.77 | 0.71 | 0.77 | 0.71 | 820 | 15.46 | 6.62 |
 | lpflow_isobufsrc SLEEP-X slew rise | 847 | 0.56 | 1.63 | 0.55 | 1.63 | 822 | 3.58 | 5.90 |
+
+## Error histograms
+
+From `bin/ostic validate -all` at commit 5a41219, 5083 points, each with a delay and a slew. The baseline is scored on 4933 of them, the points it was not fitted to.
+The error is taken over the bound that validation gates, (predicted - ngspice) / max(5% of |ngspice|, 2 ps), so a point within -1 to 1 passes. A positive error is a late or slow prediction. Each column is headed by the lower edge of its bin, which holds its lower edge but not its upper one.
+
+### Written table's lookup
+
+![Written table's lookup](tt_025C_1v80.histogram.table.png)
+
+| arc class | points | < -2 | -2 | -1.75 | -1.5 | -1.25 | -1 | -0.75 | -0.5 | -0.25 | 0 | 0.25 | 0.5 | 0.75 | 1 | 1.25 | 1.5 | 1.75 | >= 2 |
+|---|---|---|---|---|---|---|---|---|---|---|---|---|---|---|---|---|---|---|---|
+| lpflow_clkinvkapwr A-Y delay fall | 845 | 0 | 0 | 0 | 0 | 0 | 1 | 11 | 45 | 342 | 378 | 68 | 0 | 0 | 0 | 0 | 0 | 0 | 0 |
+| lpflow_clkinvkapwr A-Y delay rise | 845 | 0 | 0 | 0 | 0 | 0 | 0 | 0 | 14 | 395 | 421 | 15 | 0 | 0 | 0 | 0 | 0 | 0 | 0 |
+| lpflow_clkinvkapwr A-Y slew fall | 845 | 0 | 0 | 0 | 0 | 0 | 0 | 14 | 54 | 236 | 526 | 15 | 0 | 0 | 0 | 0 | 0 | 0 | 0 |
+| lpflow_clkinvkapwr A-Y slew rise | 845 | 0 | 0 | 0 | 0 | 0 | 0 | 0 | 32 | 453 | 342 | 18 | 0 | 0 | 0 | 0 | 0 | 0 | 0 |
+| lpflow_isobufsrc A-X delay fall | 856 | 0 | 0 | 0 | 0 | 0 | 0 | 10 | 155 | 299 | 272 | 103 | 17 | 0 | 0 | 0 | 0 | 0 | 0 |
+| lpflow_isobufsrc A-X delay rise | 845 | 0 | 0 | 0 | 0 | 0 | 0 | 0 | 29 | 425 | 389 | 2 | 0 | 0 | 0 | 0 | 0 | 0 | 0 |
+| lpflow_isobufsrc A-X slew fall | 856 | 0 | 0 | 10 | 31 | 38 | 78 | 72 | 87 | 150 | 221 | 94 | 28 | 19 | 16 | 5 | 7 | 0 | 0 |
+| lpflow_isobufsrc A-X slew rise | 845 | 0 | 0 | 0 | 0 | 0 | 1 | 4 | 33 | 409 | 389 | 9 | 0 | 0 | 0 | 0 | 0 | 0 | 0 |
+| lpflow_isobufsrc SLEEP-X delay fall | 845 | 0 | 0 | 0 | 0 | 0 | 0 | 0 | 2 | 387 | 450 | 6 | 0 | 0 | 0 | 0 | 0 | 0 | 0 |
+| lpflow_isobufsrc SLEEP-X delay rise | 847 | 0 | 0 | 0 | 0 | 0 | 0 | 0 | 13 | 398 | 390 | 34 | 12 | 0 | 0 | 0 | 0 | 0 | 0 |
+| lpflow_isobufsrc SLEEP-X slew fall | 845 | 0 | 0 | 0 | 0 | 0 | 0 | 7 | 88 | 296 | 419 | 35 | 0 | 0 | 0 | 0 | 0 | 0 | 0 |
+| lpflow_isobufsrc SLEEP-X slew rise | 847 | 0 | 0 | 6 | 2 | 4 | 5 | 6 | 43 | 375 | 311 | 93 | 2 | 0 | 0 | 0 | 0 | 0 | 0 |
+
+### Model alone
+
+![Model alone](tt_025C_1v80.histogram.model.png)
+
+| arc class | points | < -2 | -2 | -1.75 | -1.5 | -1.25 | -1 | -0.75 | -0.5 | -0.25 | 0 | 0.25 | 0.5 | 0.75 | 1 | 1.25 | 1.5 | 1.75 | >= 2 |
+|---|---|---|---|---|---|---|---|---|---|---|---|---|---|---|---|---|---|---|---|
+| lpflow_clkinvkapwr A-Y delay fall | 845 | 0 | 0 | 0 | 0 | 0 | 0 | 11 | 44 | 343 | 368 | 79 | 0 | 0 | 0 | 0 | 0 | 0 | 0 |
+| lpflow_clkinvkapwr A-Y delay rise | 845 | 0 | 0 | 0 | 0 | 0 | 0 | 0 | 12 | 392 | 422 | 19 | 0 | 0 | 0 | 0 | 0 | 0 | 0 |
+| lpflow_clkinvkapwr A-Y slew fall | 845 | 0 | 0 | 0 | 0 | 0 | 0 | 14 | 51 | 246 | 519 | 15 | 0 | 0 | 0 | 0 | 0 | 0 | 0 |
+| lpflow_clkinvkapwr A-Y slew rise | 845 | 0 | 0 | 0 | 0 | 0 | 0 | 0 | 30 | 456 | 347 | 12 | 0 | 0 | 0 | 0 | 0 | 0 | 0 |
+| lpflow_isobufsrc A-X delay fall | 856 | 0 | 0 | 0 | 0 | 0 | 0 | 5 | 181 | 267 | 272 | 114 | 17 | 0 | 0 | 0 | 0 | 0 | 0 |
+| lpflow_isobufsrc A-X delay rise | 845 | 0 | 0 | 0 | 0 | 0 | 0 | 0 | 24 | 430 | 386 | 5 | 0 | 0 | 0 | 0 | 0 | 0 | 0 |
+| lpflow_isobufsrc A-X slew fall | 856 | 0 | 0 | 10 | 28 | 41 | 77 | 75 | 83 | 158 | 220 | 90 | 29 | 18 | 15 | 5 | 7 | 0 | 0 |
+| lpflow_isobufsrc A-X slew rise | 845 | 0 | 0 | 0 | 0 | 0 | 2 | 5 | 40 | 408 | 381 | 9 | 0 | 0 | 0 | 0 | 0 | 0 | 0 |
+| lpflow_isobufsrc SLEEP-X delay fall | 845 | 0 | 0 | 0 | 0 | 0 | 0 | 0 | 1 | 384 | 454 | 6 | 0 | 0 | 0 | 0 | 0 | 0 | 0 |
+| lpflow_isobufsrc SLEEP-X delay rise | 847 | 0 | 0 | 0 | 0 | 0 | 0 | 0 | 13 | 395 | 393 | 33 | 13 | 0 | 0 | 0 | 0 | 0 | 0 |
+| lpflow_isobufsrc SLEEP-X slew fall | 845 | 0 | 0 | 0 | 0 | 0 | 0 | 7 | 87 | 304 | 415 | 32 | 0 | 0 | 0 | 0 | 0 | 0 | 0 |
+| lpflow_isobufsrc SLEEP-X slew rise | 847 | 0 | 0 | 6 | 2 | 4 | 5 | 6 | 43 | 376 | 310 | 93 | 2 | 0 | 0 | 0 | 0 | 0 | 0 |
+
+### Linear baseline
+
+![Linear baseline](tt_025C_1v80.histogram.baseline.png)
+
+| arc class | points | < -2 | -2 | -1.75 | -1.5 | -1.25 | -1 | -0.75 | -0.5 | -0.25 | 0 | 0.25 | 0.5 | 0.75 | 1 | 1.25 | 1.5 | 1.75 | >= 2 |
+|---|---|---|---|---|---|---|---|---|---|---|---|---|---|---|---|---|---|---|---|
+| lpflow_clkinvkapwr A-Y delay fall | 820 | 377 | 10 | 6 | 10 | 8 | 12 | 10 | 14 | 16 | 95 | 10 | 16 | 16 | 10 | 12 | 5 | 7 | 186 |
+| lpflow_clkinvkapwr A-Y delay rise | 820 | 344 | 18 | 17 | 10 | 13 | 13 | 15 | 13 | 15 | 93 | 14 | 16 | 13 | 19 | 5 | 11 | 6 | 185 |
+| lpflow_clkinvkapwr A-Y slew fall | 820 | 281 | 14 | 7 | 8 | 15 | 14 | 14 | 16 | 27 | 127 | 64 | 48 | 43 | 26 | 13 | 19 | 19 | 65 |
+| lpflow_clkinvkapwr A-Y slew rise | 820 | 290 | 8 | 13 | 11 | 12 | 17 | 11 | 20 | 33 | 141 | 74 | 35 | 35 | 31 | 21 | 9 | 11 | 48 |
+| lpflow_isobufsrc A-X delay fall | 831 | 269 | 35 | 29 | 55 | 47 | 53 | 46 | 61 | 48 | 39 | 14 | 18 | 19 | 20 | 15 | 23 | 14 | 26 |
+| lpflow_isobufsrc A-X delay rise | 820 | 278 | 17 | 24 | 35 | 36 | 38 | 37 | 43 | 70 | 44 | 26 | 24 | 16 | 10 | 14 | 16 | 11 | 81 |
+| lpflow_isobufsrc A-X slew fall | 831 | 36 | 11 | 19 | 29 | 40 | 46 | 71 | 71 | 89 | 165 | 107 | 51 | 43 | 22 | 13 | 11 | 5 | 2 |
+| lpflow_isobufsrc A-X slew rise | 820 | 0 | 0 | 0 | 0 | 0 | 0 | 2 | 61 | 225 | 252 | 113 | 58 | 35 | 33 | 16 | 11 | 9 | 5 |
+| lpflow_isobufsrc SLEEP-X delay fall | 820 | 453 | 7 | 12 | 9 | 15 | 12 | 15 | 17 | 21 | 13 | 14 | 12 | 4 | 14 | 6 | 9 | 11 | 176 |
+| lpflow_isobufsrc SLEEP-X delay rise | 822 | 313 | 12 | 15 | 29 | 28 | 24 | 18 | 18 | 73 | 79 | 30 | 21 | 14 | 12 | 15 | 9 | 13 | 99 |
+| lpflow_isobufsrc SLEEP-X slew fall | 820 | 305 | 14 | 9 | 14 | 20 | 16 | 11 | 10 | 7 | 23 | 34 | 35 | 28 | 34 | 33 | 34 | 39 | 154 |
+| lpflow_isobufsrc SLEEP-X slew rise | 822 | 133 | 24 | 45 | 26 | 34 | 33 | 30 | 47 | 113 | 125 | 65 | 46 | 50 | 32 | 10 | 4 | 5 | 0 |
 
 ## One shared curve
 
@@ -136,23 +198,50 @@ Each arc predicted with the curves of every other configuration of its family an
 | sky130_fd_sc_hd__lpflow_isobufsrc_8 | lpflow_isobufsrc/SLEEP/pn1.54/far/inv1.54/w0.25 | delay | 38.69 | 7.74 | 38.09 ps, 3.127 fF, rise |
 | sky130_fd_sc_hd__lpflow_isobufsrc_8 | lpflow_isobufsrc/SLEEP/pn1.54/far/inv1.54/w0.25 | slew | 22.07 | 4.41 | 1500.00 ps, 0.500 fF, fall |
 
+## Timed paths
+
+From `bin/ostic paths` at commit 5a41219. Yosys maps tests/cases/iso_boundary.v onto the library, OpenSTA times it with the lumped wires of our SPEF and reads its own SDF back, and ngspice plays each path back on the cells' transistor netlists with the same wires, loads and input ramp. The error is the STA path delay against ngspice, and the bound is 10.0%. The cells of the mapped design are sky130_fd_sc_hd__lpflow_clkinvkapwr_1, sky130_fd_sc_hd__lpflow_clkinvkapwr_16, sky130_fd_sc_hd__lpflow_clkinvkapwr_2, sky130_fd_sc_hd__lpflow_clkinvkapwr_4, sky130_fd_sc_hd__lpflow_clkinvkapwr_8, sky130_fd_sc_hd__lpflow_isobufsrc_1.
+
+| start | end | stages | STA (ps) | ngspice (ps) | error % |
+|---|---|---|---|---|---|
+| clk rise | clk_iso rise | 5 | 424.57 | 424.68 | -0.03 |
+| clk fall | clk_iso fall | 5 | 346.71 | 348.23 | -0.44 |
+| data_in[0] rise | active rise | 5 | 572.96 | 554.70 | +3.29 |
+| data_in[0] fall | active fall | 5 | 604.22 | 604.26 | -0.01 |
+| data_in[1] rise | active rise | 4 | 463.64 | 458.17 | +1.20 |
+| data_in[1] fall | active fall | 4 | 485.39 | 487.24 | -0.38 |
+| data_in[2] rise | active rise | 7 | 811.22 | 772.48 | +5.01 |
+| data_in[2] fall | active fall | 7 | 766.45 | 764.18 | +0.30 |
+| data_in[3] rise | active rise | 6 | 682.27 | 651.22 | +4.77 |
+| data_in[3] fall | active fall | 6 | 723.04 | 721.28 | +0.24 |
+| data_in[4] rise | active rise | 7 | 668.16 | 655.51 | +1.93 |
+| data_in[4] fall | active fall | 7 | 722.27 | 725.32 | -0.42 |
+| data_in[5] rise | active rise | 6 | 539.21 | 534.25 | +0.93 |
+| data_in[5] fall | active fall | 6 | 678.86 | 682.41 | -0.52 |
+| data_in[6] rise | active rise | 8 | 650.05 | 635.10 | +2.35 |
+| data_in[6] fall | active fall | 8 | 796.94 | 803.52 | -0.82 |
+| data_in[7] rise | active rise | 7 | 525.89 | 518.32 | +1.46 |
+| data_in[7] fall | active fall | 7 | 753.37 | 760.28 | -0.91 |
+| sleep rise | active fall | 8 | 720.18 | 727.35 | -0.98 |
+| sleep fall | active rise | 7 | 809.74 | 771.41 | +4.97 |
+
 ## Runs
 
-Model calibration, baseline and validation runs are counted apart. A full table is 98 runs per arc (7 x 7 points, two edges). The written grid is the kit's, grown until the lookup is within 1% or 0.4 ps of the model.
+Model calibration, baseline and validation runs are counted apart, and no validation point is one that model calibration used. 60 of the CI validation points are also baseline points. The baseline is not scored on them, and their ngspice runs are the baseline's, taken from the cache. A full table is two edges over every point of the arc's kit grid (98 runs per arc on a 7 x 7 grid), and the ratio is model calibration runs over the full-table runs of the cell's arcs. The slow-range sweep of each configuration is run on its reference cell alone, so a cell that shares another's curves has few calibration runs of its own. The written grid is the kit's, grown until the lookup is within 1% or 0.4 ps of the model.
 
-| cell | model calibration | baseline | validation | full table | written grid |
-|---|---|---|---|---|---|
-| sky130_fd_sc_hd__lpflow_clkinvkapwr_1 | 74 | 10 | 14 | 98 | A-Y 23 x 18 |
-| sky130_fd_sc_hd__lpflow_clkinvkapwr_2 | 4 | 10 | 14 | 98 | A-Y 23 x 18 |
-| sky130_fd_sc_hd__lpflow_clkinvkapwr_4 | 4 | 10 | 14 | 98 | A-Y 26 x 19 |
-| sky130_fd_sc_hd__lpflow_clkinvkapwr_8 | 4 | 10 | 14 | 98 | A-Y 32 x 20 |
-| sky130_fd_sc_hd__lpflow_clkinvkapwr_16 | 74 | 10 | 14 | 98 | A-Y 34 x 20 |
-| sky130_fd_sc_hd__lpflow_isobufsrc_1 | 148 | 20 | 28 | 196 | SLEEP-X 26 x 15, A-X 13 x 7 |
-| sky130_fd_sc_hd__lpflow_isobufsrc_2 | 148 | 20 | 31 | 196 | SLEEP-X 23 x 16, A-X 12 x 7 |
-| sky130_fd_sc_hd__lpflow_isobufsrc_4 | 148 | 20 | 30 | 196 | SLEEP-X 21 x 16, A-X 12 x 9 |
-| sky130_fd_sc_hd__lpflow_isobufsrc_8 | 8 | 20 | 32 | 196 | SLEEP-X 30 x 20, A-X 12 x 8 |
-| sky130_fd_sc_hd__lpflow_isobufsrc_16 | 148 | 20 | 32 | 196 | SLEEP-X 26 x 18, A-X 11 x 9 |
-| all 10 cells | 760 | 150 | 223 | 1470 |  |
+| cell | model calibration | baseline | validation (CI) | validation (release) | full table | calibration / full table | written grid |
+|---|---|---|---|---|---|---|---|
+| sky130_fd_sc_hd__lpflow_clkinvkapwr_1 | 74 | 10 | 14 | 338 | 98 | 0.755 | A-Y 23 x 18 |
+| sky130_fd_sc_hd__lpflow_clkinvkapwr_2 | 4 | 10 | 14 | 338 | 98 | 0.041 | A-Y 23 x 18 |
+| sky130_fd_sc_hd__lpflow_clkinvkapwr_4 | 4 | 10 | 14 | 338 | 98 | 0.041 | A-Y 26 x 19 |
+| sky130_fd_sc_hd__lpflow_clkinvkapwr_8 | 4 | 10 | 14 | 338 | 98 | 0.041 | A-Y 32 x 20 |
+| sky130_fd_sc_hd__lpflow_clkinvkapwr_16 | 74 | 10 | 14 | 338 | 98 | 0.755 | A-Y 34 x 20 |
+| sky130_fd_sc_hd__lpflow_isobufsrc_1 | 148 | 20 | 28 | 676 | 196 | 0.755 | SLEEP-X 26 x 15, A-X 13 x 7 |
+| sky130_fd_sc_hd__lpflow_isobufsrc_2 | 148 | 20 | 31 | 679 | 196 | 0.755 | SLEEP-X 23 x 16, A-X 12 x 7 |
+| sky130_fd_sc_hd__lpflow_isobufsrc_4 | 148 | 20 | 30 | 678 | 196 | 0.755 | SLEEP-X 21 x 16, A-X 12 x 9 |
+| sky130_fd_sc_hd__lpflow_isobufsrc_8 | 8 | 20 | 32 | 680 | 196 | 0.041 | SLEEP-X 30 x 20, A-X 12 x 8 |
+| sky130_fd_sc_hd__lpflow_isobufsrc_16 | 148 | 20 | 32 | 680 | 196 | 0.755 | SLEEP-X 26 x 18, A-X 11 x 9 |
+| all 10 cells | 760 | 150 | 223 | 5083 | 1470 | 0.517 |  |
 
 ## Calibrated figures
 

@@ -12,11 +12,13 @@ proc ostic::report::load {path} {
     return [ostic::read_file $path "the output of an earlier stage,"]
 }
 
+# The commit that a run's figures come from. Changes in reports/ and doc/ are outputs of runs
+# and move no figure, so they do not mark the tree as changed.
 proc ostic::report::commit {home} {
     if {[catch {exec git -C $home rev-parse --short HEAD} hash]} {
         return "no commit"
     }
-    if {![catch {exec git -C $home status --porcelain} changes] && $changes ne ""} {
+    if {![catch {exec git -C $home status --porcelain -- . :(exclude)reports :(exclude)doc} changes] && $changes ne ""} {
         append hash " with uncommitted changes"
     }
     return $hash

@@ -1,0 +1,116 @@
+Results of release 1
+====================
+
+Release 1 writes NLDM Liberty for lpflow_clkinvkapwr and lpflow_isobufsrc, drives 1 to 16, at
+tt_025C_1v80. Every figure on this page comes from runs at commit 6089b87, made in this order:
+``make lib``, ``bin/ostic validate``, ``bin/ostic validate -all``, ``bin/ostic paths``,
+``signoff run signoff/ostic.toml``, ``bin/ostic report`` and ``make bench``, on a machine with 8
+cores. reports/tt_025C_1v80.md and reports/tt_025C_1v80.bench.md hold the full tables of those
+runs, and this page gives the figures that a user of the library needs first.
+
+The library
+-----------
+
+The library holds eight cells: clkinvkapwr 1, 2, 4, 8 and 16 and isobufsrc 1 with all their
+arcs, and isobufsrc 2 and 4 with their SLEEP arc alone. isobufsrc 8 and 16 are left out whole.
+The A arcs of isobufsrc 2 and 4 miss the bound and are left out, but the cells are still written
+with function ``(A&!SLEEP)``, so STA finds no path through their A pins. That is a fault of the
+library as it stands, not an accepted state, and it stays open until a cell with a missing arc
+is left out whole.
+
+Accuracy against direct ngspice runs
+------------------------------------
+
+The error of a written table is its lookup, as STA does it, against a direct ngspice run at a
+point that calibration did not use, over the bound of 5% or 2 ps, whichever is larger.
+
+.. list-table::
+   :header-rows: 1
+
+   * - run
+     - points
+     - written arcs
+     - worst written arc (ratio to the bound)
+   * - ``bin/ostic validate`` (the fixed list that CI runs)
+     - 223
+     - all pass
+     - clkinvkapwr_2 A-Y, 0.65
+   * - ``bin/ostic validate -all`` (every kit grid point and interval midpoint)
+     - 5083
+     - all within the bound (not a gate)
+     - isobufsrc_1 A-X, 0.94
+
+Over the release run the median table error is below 2% in every arc class. The misses, all
+left out of the library, are the isobufsrc A-X fall slews of drives 2 to 16 (up to 1.64 times
+the bound) and the SLEEP-X rise slews of drives 8 and 16 (up to 1.63 times). The error
+histograms per arc class, for the written table, the model alone and the linear baseline, are
+in reports/tt_025C_1v80.md and its three PNG plots. The linear baseline's median error is 1 to
+36% by class where the table's is 0.2 to 2%.
+
+Against the kit's own tables the median error of delays and slews is 10.8%, from signoff's
+reference check, within the 25% bound for plain netlists.
+
+Timed paths
+-----------
+
+Yosys maps tests/cases/iso_boundary.v onto the library: eight isolation cells on an 8-bit bus,
+an OR of the isolated bits (``active``) built from isobufsrc and inverters, and a gated clock
+through hand-placed clkinvkapwr 2, 4, 8 and 16. OpenSTA times it with a lumped wire on every net
+(1 fF and 1 fF per sink pin, written as SPEF), an 80 ps input slew and 5 fF on every output
+(100 fF on ``clk_iso``). It reads the SPEF and its own SDF with no error or warning, and the
+arrivals with SDF read back equal those without it to 1 fs a stage. The worst path from every
+input at each edge (20 paths, 4 to 8 cells deep) is played back in ngspice on the cells'
+transistor netlists with the same wires, loads and input ramp.
+
+Every path agrees with ngspice within 10%. The largest errors are +5.01% (``data_in[2]`` rise to
+``active``, 811.2 ps in STA against 772.5 ps) and +4.97% (``sleep`` fall to ``active``). Both
+are STA pessimism rather than table error. OpenSTA carries at each pin the worst slew of all
+arcs into it, so the falling output of an isobufsrc in the OR chain takes 55.7 ps from its SLEEP
+arc (driven by a slow 231 ps edge) while its own A arc gives 26.2 ps, and the next stage is
+timed at that slower slew. The table at the stage's own slew and load gives 98.4 ps, against
+99.5 ps from a direct run of the arc.
+
+Runs
+----
+
+.. list-table::
+   :header-rows: 1
+
+   * - part
+     - runs
+     - wall time on 8 workers (s)
+     - runs over direct
+     - wall time over direct
+   * - model calibration
+     - 760
+     - 124.1
+     - 0.517
+     - 0.856
+   * - linear baseline
+     - 150
+     - 27.0
+     - 0.102
+     - 0.186
+   * - direct full tables of the same ten cells
+     - 1470
+     - 145.0
+     - 1
+     - 1
+
+The calibration takes half the runs of direct tables but almost all of their time, because its
+fast-ramp points come in small decks that each pay a model load of about 9 s, and its stages
+run one after another. Per cell, a configuration's reference cell costs 0.755 of its direct
+tables (74 runs against 98 for an inverter) and a cell that shares another's curves costs 0.041
+(its four fast-ramp runs). An earlier bench run of the same code, at cabcbf2, gave 0.915 for
+the model's wall time. Wall times vary with the machine's load and are a score, not a gate.
+
+What was not run
+----------------
+
+- Nothing at another corner: steps 6 and 7 are not built, so no library is written for
+  tt_100C_1v80, tt_085C_1v62 or tt_000C_1v71.
+- The benchmark and the release run on two cores, the size of a CI machine.
+- OpenSTA path-based analysis, which would time each path at its own slews. The 20 paths carry
+  the graph-based pessimism described above.
+- Paths through the A pins of isobufsrc 2 and 4, which the design does not map to and STA
+  could not time.

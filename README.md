@@ -62,7 +62,7 @@ and their versions, and runs `make test`. It fails with a message when a tool is
 | synth/ | the Yosys mapping script and its cell map |
 | sta/ | the OpenSTA path script and the list of path misses |
 | signoff/ | ostic.toml, the locked ostic.limits.toml, pending |
-| doc/ | method.rst, design_review.rst |
+| doc/ | method.rst, design_review.rst, results.rst |
 | tests/ | tcltest files, cases/ for inputs we write, faults/ for deliberate-bug patches |
 | reports/ | short reports of runs, each naming the command and commit that made it |
 

@@ -1,6 +1,6 @@
 # OSTIC results at tt_025C_1v80
 
-Written by `bin/ostic report -corner tt_025C_1v80`. Every figure below comes from these runs: calibration and tables by `bin/ostic lib` at commit 5a41219, and the unseen points by `bin/ostic validate` at commit 5a41219.
+Written by `bin/ostic report -corner tt_025C_1v80`. Every figure below comes from these runs: calibration and tables by `bin/ostic lib` at commit 6089b87, and the unseen points by `bin/ostic validate` at commit 6089b87.
 
 ## Errors at the listed unseen points
 
@@ -42,7 +42,7 @@ The linear baseline is scored on the same points less the five it was fitted to.
 
 ## Errors over every grid point and interval midpoint
 
-From `bin/ostic validate -all` at commit 5a41219 (5083 points, calibration points excluded). This release run is not part of CI.
+From `bin/ostic validate -all` at commit 6089b87 (5083 points, calibration points excluded). This release run is not part of CI.
 
 | arc class | points | model median % | model worst ratio | table median % | table worst ratio | baseline points | baseline median % | baseline worst ratio |
 |---|---|---|---|---|---|---|---|---|
@@ -61,7 +61,7 @@ From `bin/ostic validate -all` at commit 5a41219 (5083 points, calibration point
 
 ## Error histograms
 
-From `bin/ostic validate -all` at commit 5a41219, 5083 points, each with a delay and a slew. The baseline is scored on 4933 of them, the points it was not fitted to.
+From `bin/ostic validate -all` at commit 6089b87, 5083 points, each with a delay and a slew. The baseline is scored on 4933 of them, the points it was not fitted to.
 The error is taken over the bound that validation gates, (predicted - ngspice) / max(5% of |ngspice|, 2 ps), so a point within -1 to 1 passes. A positive error is a late or slow prediction. Each column is headed by the lower edge of its bin, which holds its lower edge but not its upper one.
 
 ### Written table's lookup
@@ -200,7 +200,7 @@ Each arc predicted with the curves of every other configuration of its family an
 
 ## Timed paths
 
-From `bin/ostic paths` at commit 5a41219. Yosys maps tests/cases/iso_boundary.v onto the library, OpenSTA times it with the lumped wires of our SPEF and reads its own SDF back, and ngspice plays each path back on the cells' transistor netlists with the same wires, loads and input ramp. The error is the STA path delay against ngspice, and the bound is 10.0%. The cells of the mapped design are sky130_fd_sc_hd__lpflow_clkinvkapwr_1, sky130_fd_sc_hd__lpflow_clkinvkapwr_16, sky130_fd_sc_hd__lpflow_clkinvkapwr_2, sky130_fd_sc_hd__lpflow_clkinvkapwr_4, sky130_fd_sc_hd__lpflow_clkinvkapwr_8, sky130_fd_sc_hd__lpflow_isobufsrc_1.
+From `bin/ostic paths` at commit 6089b87. Yosys maps tests/cases/iso_boundary.v onto the library, OpenSTA times it with the lumped wires of our SPEF and reads its own SDF back, and ngspice plays each path back on the cells' transistor netlists with the same wires, loads and input ramp. The error is the STA path delay against ngspice, and the bound is 10.0%. The cells of the mapped design are sky130_fd_sc_hd__lpflow_clkinvkapwr_1, sky130_fd_sc_hd__lpflow_clkinvkapwr_16, sky130_fd_sc_hd__lpflow_clkinvkapwr_2, sky130_fd_sc_hd__lpflow_clkinvkapwr_4, sky130_fd_sc_hd__lpflow_clkinvkapwr_8, sky130_fd_sc_hd__lpflow_isobufsrc_1.
 
 | start | end | stages | STA (ps) | ngspice (ps) | error % |
 |---|---|---|---|---|---|

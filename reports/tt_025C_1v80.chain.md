@@ -1,4 +1,6 @@
-# OSTIC results at tt_025C_1v80
+# OSTIC results at tt_025C_1v80, chain of stages
+
+Superseded: this is the record of the chain-of-stages model of the A arc at 55f4d05, which design review row CH-1 replaced. Its figures are not those of the library that ships.
 
 Written by `bin/ostic report -corner tt_025C_1v80`. Every figure below comes from these runs: calibration and tables by `bin/ostic lib` at commit 55f4d05, and the unseen points by `bin/ostic validate` at commit 55f4d05.
 

@@ -5,7 +5,8 @@ Before design work the architecture went through three independent readings that
 statement of work and the architecture (DR-1 to DR-11). A later reading of the architecture and
 the specification, in which nothing was simulated, added three cases (SR-1 to SR-3). The change for two-stage arcs (CH-1) went through one more
 independent reading, which had the statement of work, the method and the code, and worked three
-cases through it with one ngspice run of its own (R-1 to R-3). Each row
+cases through it with one ngspice run of its own (R-1 to R-3). A review of releases 1a and 1b
+that used the library as a new user would added RV-1 to RV-7. Each row
 gives the failing case,
 its severity, the fix or the reason for none, and what covers it. A row whose part is not built
 yet names the release that builds it and its row in signoff/pending.
@@ -146,4 +147,55 @@ yet names the release that builds it and its row in signoff/pending.
        0.95 of the bound (the reading's own scoring of the release run), too close to merge
        them. The report states the run counts per cell.
      - report section "Runs"
-
+   * - RV-1
+     - isobufsrc_2 and isobufsrc_4 were written with function ``(A&!SLEEP)`` but without their
+       A-X arc, so OpenSTA found no path from a driver through their A pins to the output and
+       said nothing.
+     - high
+     - A cell with any arc that misses is left out whole. The writer needs the table of every
+       arc of a cell it writes, and a pending row that leaves out one arc fails. ``bin/ostic
+       paths`` asks OpenSTA for a path through every input of every written cell.
+     - tests liberty-7, liberty-7b and paths-23; ``bin/ostic paths``
+   * - RV-2
+     - Left-out cells were a hand-kept list for tt_025C_1v80 alone: ``make lib
+       CORNER=tt_100C_1v80`` wrote all ten cells, and validation at that corner then failed on
+       four arcs.
+     - high
+     - ``bin/ostic lib`` runs the fixed unseen sample of the corner it writes, leaves out every
+       cell with an arc that misses, and writes the left-out cells with their errors beside the
+       library. ``bin/ostic validate`` fails unless signoff/pending lists exactly those cells.
+     - tests liberty-7b, validate-9 and validate-9b; ``make lib CORNER=tt_100C_1v80``
+   * - RV-3
+     - ``-corner tt_25C_1v80`` ran 910 new points and wrote a library named for a corner that
+       does not exist.
+     - medium
+     - A corner name must have the kit's form (three digits of temperature or n and two, two
+       decimals of supply); any other fails before a run, naming the form.
+     - tests kit-11 and kit-11b
+   * - RV-4
+     - doc/method.rst gave R = S_rise / S_fall where the code computes k S_rise / S_fall, and
+       the report gave a CM of 320 fF and a Cpar of 72 fF for isobufsrc_16 A-X, whose pin
+       capacitance is 8.2 fF.
+     - medium
+     - The document now gives R = k S_rise / S_fall. The intercept of a two-stage arc's line
+       includes the first stage's edge, so the report calls its Cpar apparent and gives no CM
+       for two-stage configurations.
+     - test calibrate-8b; report section "Calibrated figures"
+   * - RV-5
+     - lib/ostic/liberty.tcl.orig, a byte-identical copy of liberty.tcl, was committed.
+     - low
+     - Removed.
+     - none needed
+   * - RV-6
+     - The well pins VPB and VNB had no ``physical_connection``.
+     - low
+     - pg pins of type nwell and pwell carry ``physical_connection : "device_layer"``, as in the
+       kit's Liberty.
+     - test liberty-5b
+   * - RV-7
+     - Yosys ``abc -liberty`` stops on the written library alone with "Library with only 2 cell
+       classes cannot be used".
+     - medium
+     - synth/map.ys maps the logic to Yosys's NOT and ANDNOT gates and synth/cells_map.v puts
+       clkinvkapwr_1 and isobufsrc_1 in their place. Only the written library is read.
+     - test paths-21; ``bin/ostic paths``

@@ -40,11 +40,13 @@ The excerpt defines tST by the heavily loaded inverter (step 1). Writing the inv
 capacitance as Cin = CN (1 + k), with k the P/N width ratio of the devices on the output, the
 fall slope is ``S_fall = tST (1 + k) / Cin``, so::
 
-    tST = S_fall Cin / (1 + k)        R = S_rise / S_fall       (step 2)
+    tST = S_fall Cin / (1 + k)        R = k S_rise / S_fall       (step 2)
 
 Cin is the input charge over swing from the same runs, for a rising and a falling input. The
 rising edge goes through the P device, k times wider, so ``S_rise = R tST (1 + k) / (k Cin)``
-and R is the P to N current ratio at equal width. In reports/tt_025C_1v80.md tST and R come
+and R is the N device's current over the P device's at equal width. For clkinvkapwr_1
+(k = 4.0, S_rise = 6.212 ps/fF, S_fall = 6.766 ps/fF in reports/tt_025C_1v80.md) that is
+R = 4.0 x 6.212 / 6.766 = 3.673. In reports/tt_025C_1v80.md tST and R come
 out the same for all five clkinvkapwr drives to 0.2% and 0.6%, although drive 1 has k = 4.0 and
 the others 3.57, which bears out the excerpt's claim that both are constants of the process.
 
@@ -108,7 +110,11 @@ over and can go negative. We write::
               + mu c x
 
 **Two-stage arcs.** The A arc of isobufsrc is an inverter into the NOR2. Its line is measured
-through A like any arc, so the first stage's fixed delay and slew are inside tOUTFast. The first
+through A like any arc, so the first stage's fixed delay and slew are inside tOUTFast. The
+line's intercept is then not the output node's capacitance: at zero load the output stage is
+still driven by the slow edge of the inner net, and Cpar of the A arc comes out at 72 fF on
+isobufsrc_16 against 12.8 fF for its SLEEP arc on the same node. We keep it as the coordinate
+that scales the curves, call it the apparent Cpar in the report, and derive no CM from it. The first
 stage's delay is a function of tIN alone, which in units of tOUTFast is ``c h(u)`` with
 ``u = tIN / (S Cpar) = x / c``. We add ``c u / (1 + u)`` and ``c ln(1 + u)`` to G for such arcs.
 
@@ -119,7 +125,9 @@ has 0.5. The
 published form's coupling factor ``1 + 2 CM / (CM + CL)`` is a function of c alone when CM and
 Cpar both scale with the drive, and rho1 c + rho2 c^2 is its expansion to second order. From
 rho1 we report the equivalent coupling capacitance ``CM = rho1 Cpar / (2 rho0)``, which is how
-the excerpt's CM enters our model.
+the excerpt's CM enters our model. On clkinvkapwr it comes out at 0.2 to 0.3 times the input
+capacitance in reports/tt_025C_1v80.md (0.72 fF against 2.45 fF on clkinvkapwr_1 fall), about
+the gate-drain share of an inverter's input.
 
 **Calibration plan.** Each configuration is calibrated on its largest drive, which spans the
 widest range of c. Per output edge we sweep tIN at five load levels spread geometrically in c,
@@ -177,8 +185,8 @@ Known misses
 
 The release run (``make validate-all`` at 7cdd2e2) finds the isobufsrc A arcs of drives 2, 4, 8 and 16
 outside the bound at 22, 8, 34 and 36 of their 338 points, and the SLEEP arcs of drives 8 and
-16 at 6 points each, by up to 1.64 times the bound. They are left out of the library and stand
-in signoff/pending with the worst point of each region of misses. Most A-arc misses are fall
+16 at 6 points each, by up to 1.64 times the bound. Those four cells are left out of the
+library whole and stand in signoff/pending with the worst point of each region of misses. Most A-arc misses are fall
 slews at fast inputs and middle loads, where the tOUTFast line through A, fitted at two loads,
 is not straight in CL (design review, R-1).
 

@@ -92,6 +92,13 @@ test calibrate-8 "R and DW by hand" -body {
         [format %.4f $rise] [format %.4f [expr {12000.0 / ($inverter_fall * 3.57 * 3500.0 / 3400.0 / 1.54)}]]
 } -result {3.6750 1.0308 1.0308 1.4398 1.4398}
 
+test calibrate-8b "R from the report's figures of clkinvkapwr_1, and CM by hand" -body {
+    # R = 4.0 x 6.212 / 6.766 = 3.6725; CM = rho1 Cpar / (2 rho0) = 0.14 x 1 fF / 1.4 = 0.1 fF
+    list [format %.4f [ostic::calibrate::current_ratio 6212.0 6766.0 4.0]] \
+        [format %.4g [ostic::calibrate::coupling 0.7 0.14 1e-15]] \
+        [catch {ostic::calibrate::coupling 0.0 0.14 1e-15}]
+} -result {3.6725 1e-16 1}
+
 test calibrate-9 "the baseline recovers a plane by hand, and its coefficients keep their places" -body {
     # f = 2e-10 + 0.3 tIN + 4000 CL + 5e12 tIN CL at the four corners and a middle point
     set samples {}

@@ -51,7 +51,16 @@ test kit-10 "a corner the kit does not ship takes the nearest shipped grid" -bod
 
 test kit-11 "a garbled corner name fails" -body {
     ostic::kit::corner_from_name typical
-} -returnCodes error -match glob -result {*not of the form*}
+} -returnCodes error -match glob -result {*not in the kit's form*}
+
+test kit-11b "a corner name off the kit's form fails before any run, and so does nokit" -body {
+    set results {}
+    foreach name {tt_25C_1v80 tt_025C_1v8 tt_025c_1v80 tt_n040C_1v80 xx_025C_1v80} {
+        lappend results [catch {ostic::kit::context sky130hd $name}]
+    }
+    list $results [catch {ostic::kit::context sky130hd tt_25C_1v80} message] $message \
+        [catch {ostic::kit::context nokit tt_025C_1v80} kit_message] $kit_message
+} -result {{1 1 1 1 1} 1 {corner name tt_25C_1v80 is not in the kit's form, such as tt_025C_1v80, tt_100C_1v80 or ss_n40C_1v44} 1 {unknown kit nokit (known: sky130hd)}}
 
 test kit-12 "area from the LEF size" -body {
     ostic::kit::size sky130hd sky130_fd_sc_hd__lpflow_clkinvkapwr_1

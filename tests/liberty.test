@@ -70,15 +70,48 @@ test liberty-5 "a garbled value fails to read" -body {
     ostic::liberty::read_tables $path
 } -returnCodes error -match glob -result {*'0.O5' is not a number}
 
-test liberty-6 "pending rows leave out cells and arcs at their own corner only" -body {
-    list [ostic::liberty::left_out [case pending_rows] tt_025C_1v80] [ostic::liberty::left_out [case pending_rows] tt_100C_1v80]
-} -result {{cells sky130_fd_sc_hd__lpflow_clkinvkapwr_1 arcs {{sky130_fd_sc_hd__lpflow_isobufsrc_2 A X}}} {cells sky130_fd_sc_hd__lpflow_clkinvkapwr_2 arcs {}}}
+test liberty-5b "the well pins, and only they, connect through the device layer" -body {
+    set path [file join [temporaryDirectory] liberty-5b.lib]
+    small_library tt_025C_1v80 $path
+    set text [ostic::read_file $path "test library"]
+    lmap {- pin body} [regexp -all -inline {pg_pin \("([A-Z]+)"\) \{([^\}]*)\}} $text] {
+        list $pin [regexp {physical_connection : "device_layer";} $body]
+    }
+} -result {{KAPWR 0} {VGND 0} {VNB 1} {VPB 1} {VPWR 0}}
 
-test liberty-7 "left-out arcs of the written cells" -body {
-    set left [ostic::liberty::left_out [case pending_rows] tt_025C_1v80]
-    set cells [lmap name {sky130_fd_sc_hd__lpflow_clkinvkapwr_1 sky130_fd_sc_hd__lpflow_isobufsrc_2} {ostic::cells::cell sky130hd $name}]
-    ostic::liberty::left_out_units $left $cells
-} -result {{sky130_fd_sc_hd__lpflow_clkinvkapwr_1 A Y} {sky130_fd_sc_hd__lpflow_isobufsrc_2 A X}}
+test liberty-6 "pending rows leave out cells at their own corner only" -body {
+    list [ostic::liberty::left_out [case pending_rows] tt_025C_1v80] [ostic::liberty::left_out [case pending_rows] tt_100C_1v80]
+} -result {sky130_fd_sc_hd__lpflow_clkinvkapwr_1 sky130_fd_sc_hd__lpflow_clkinvkapwr_2}
+
+test liberty-7 "a pending row that leaves out one arc fails" -body {
+    ostic::liberty::left_out [case pending_arc_row] tt_025C_1v80
+} -returnCodes error -result {signoff/pending: arc:sky130_fd_sc_hd__lpflow_isobufsrc_2/tt_025C_1v80/A-X leaves out one arc; a cell is left out whole}
+
+proc sample_record {cell from to ratio} {
+    return [dict create cell $cell from $from to $to edge fall tin 1e-11 load 5e-16 \
+        delay [dict create table 1e-11 ngspice 1e-11 table_ratio 0.1] \
+        slew [dict create table [expr {2e-11 * (1 + 0.05 * $ratio)}] ngspice 2e-11 table_ratio $ratio]]
+}
+
+test liberty-7b "a corner whose sample misses on one arc of a cell writes the library without that cell" -body {
+    set context [ostic::kit::context sky130hd tt_025C_1v80]
+    set inverter sky130_fd_sc_hd__lpflow_clkinvkapwr_1
+    set isolation sky130_fd_sc_hd__lpflow_isobufsrc_1
+    set records [list [sample_record $inverter A Y 0.5] [sample_record $isolation SLEEP X 0.4] [sample_record $isolation A X 1.2]]
+    set sample [dict create records $records verdicts [ostic::validate::verdicts $records \
+        [dict create [list $inverter A Y] 1 [list $isolation SLEEP X] 1 [list $isolation A X] 1]]]
+    set rows {{1e-11 2e-11} {3e-11 5e-11}}
+    set table [dict create index_1 {1e-11 1.5e-9} index_2 {5e-16 1e-13} sense negative_unate tables \
+        [dict create cell_rise $rows rise_transition $rows cell_fall $rows fall_transition $rows]]
+    set tables [dict create $inverter [dict create {A Y} $table] $isolation [dict create {SLEEP X} $table {A X} $table]]
+    set parameters [dict create cells [dict create $inverter [dict create capacitance {A {rise 2.4e-15 fall 2.6e-15}}] \
+        $isolation [dict create capacitance {A {rise 1.4e-15 fall 1.5e-15} SLEEP {rise 2.4e-15 fall 2.5e-15}}]]]
+    set path [file join [temporaryDirectory] liberty-7b.lib]
+    set left [ostic::liberty::write_passing $context [list $inverter $isolation] $parameters $tables $sample \
+        $path [file rootname $path].left_out "test liberty-7b"]
+    list [ostic::liberty::cell_names $path] [dict keys $left] \
+        [lindex [split [ostic::read_file [file rootname $path].left_out "left-out list"] \n] 1]
+} -result {sky130_fd_sc_hd__lpflow_clkinvkapwr_1 sky130_fd_sc_hd__lpflow_isobufsrc_1 {sky130_fd_sc_hd__lpflow_isobufsrc_1 A-X misses at 1 of 1 measured points: [A-X fall at 10 ps, 0.5 fF] fall slew 21.20 ps in the table against 20.00 ps, 1.20 of the bound}}
 
 test liberty-8 "isolation attributes and senses of isobufsrc" -body {
     set path [file join [temporaryDirectory] liberty-8.lib]

@@ -173,6 +173,11 @@ test paths-21 "a library without the design's cells, and a design with a registe
         [string match "Yosys failed to map the design*" $second]
 } -result {1 1 1 1}
 
+test paths-23 "STA finds a path through every input of every cell, and not through an input whose arc is missing" -body {
+    list [ostic::paths::coverage $context [case hand_sum.lib] [file join [temporaryDirectory] coverage_full]] \
+        [ostic::paths::coverage $context [case missing_arc.lib] [file join [temporaryDirectory] coverage_missing]]
+} -result {{} {{sky130_fd_sc_hd__lpflow_isobufsrc_1 A}}}
+
 # ngspice
 
 test paths-22 "playback of one inverter against the arc deck at the same slew and load, both edges" -body {

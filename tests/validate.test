@@ -53,14 +53,27 @@ test validate-8 "a listed cell with no point at all fails" -body {
     dict get [ostic::validate::verdicts {} {a 6}] a passes
 } -result 0
 
-test validate-9 "gate: written misses, unlisted misses and listed passes all fail" -body {
+test validate-9 "gate on cells: a written miss, an unlisted leave-out, a listed cell that was written, and lists that differ" -body {
     set verdicts [dict create \
-        good {passes 1 worst 0.5 reasons {}} written_miss {passes 0 worst 1.2 reasons {}} \
-        unlisted_miss {passes 0 worst 1.3 reasons {}} listed_pass {passes 1 worst 0.4 reasons {}} \
-        listed_miss {passes 0 worst 2.0 reasons {}}]
-    set failures [ostic::validate::gate $verdicts {good written_miss} {listed_pass listed_miss}]
-    lmap failure $failures {lindex $failure 0}
-} -result {written_miss unlisted_miss listed_pass}
+        {good A Y} {passes 1 worst 0.5 reasons {}} {good B Y} {passes 1 worst 0.2 reasons {}} \
+        {written_miss A Y} {passes 0 worst 1.2 reasons {}} {written_miss B Y} {passes 1 worst 0.3 reasons {}} \
+        {unlisted A Y} {passes 0 worst 1.3 reasons {}} {listed_written A Y} {passes 1 worst 0.4 reasons {}} \
+        {listed A Y} {passes 0 worst 2.0 reasons {}} {listed B Y} {passes 1 worst 0.1 reasons {}} \
+        {listed_kept A Y} {passes 1 worst 0.1 reasons {}}]
+    set cells {good written_miss unlisted listed_written listed listed_kept}
+    ostic::validate::gate $verdicts $cells {good written_miss listed_written} {listed_written listed listed_kept} {unlisted listed}
+} -result {{written_miss A Y is written but misses: worst 1.20 of the bound } {unlisted is neither written nor on signoff/pending} {unlisted was left out of the library but is not on signoff/pending} {listed_written is on signoff/pending but was written, because it passes; remove its row} {listed_kept is on signoff/pending but the library run did not leave it out}}
+
+test validate-9b "a cell with one missed arc is left out with that arc, in both orders of its arcs" -body {
+    proc miss {cell from ratio} {
+        return [dict create cell $cell from $from to X edge rise tin 2e-11 load 1e-15 \
+            delay [dict create table 1.05e-10 ngspice 1e-10 table_ratio $ratio] slew [dict create table 2e-11 ngspice 2e-11 table_ratio 0.0]]
+    }
+    set first [list [miss c A 1.4] [miss c SLEEP 0.2]]
+    set expected {{c A X} 1 {c SLEEP X} 1}
+    list [dict keys [ostic::validate::left_out [ostic::validate::verdicts $first $expected] $first]] \
+        [dict get [ostic::validate::left_out [ostic::validate::verdicts [lreverse $first] $expected] [lreverse $first]] c]
+} -result {c {{A-X misses at 1 of 1 measured points: [A-X rise at 20 ps, 1 fF] rise delay 105.00 ps in the table against 100.00 ps, 1.40 of the bound}}}
 
 test validate-10 "the median of an even and an odd count, in any order" -body {
     list [ostic::validate::median {3 1 2}] [ostic::validate::median {4 1 3 2}]

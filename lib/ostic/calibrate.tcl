@@ -256,6 +256,15 @@ proc ostic::calibrate::gate_factor {slope edge tst ratio input_capacitance k} {
     return [expr {$slope / $inverter}]
 }
 
+# Equivalent coupling capacitance of the published delay form: rho1 c = 2 rho0 CM / (CL + Cpar),
+# with c = Cpar / (Cpar + CL), so CM = rho1 Cpar / (2 rho0)
+proc ostic::calibrate::coupling {rho0 rho1 parasitic} {
+    if {$rho0 <= 0 || $parasitic <= 0} {
+        error "CM needs a positive large-load ratio and Cpar"
+    }
+    return [expr {$rho1 * $parasitic / (2.0 * $rho0)}]
+}
+
 # Linear baseline f(tIN, CL) = A tIN + B CL + C tIN CL + D, on its own points: the four
 # corners of the arc's grid and its middle grid point.
 proc ostic::calibrate::baseline_points {context cells} {
@@ -383,10 +392,11 @@ proc ostic::calibrate::model {context cells} {
         set stages [dict get [ostic::deck::arc [ostic::run::cell $context $reference] {*}$pins] stages]
         foreach edge {fall rise} {
             set curves [fit_curves $samples([join [list $reference {*}$pins $edge] |]) $stages]
-            # equivalent coupling capacitance of the published delay form, rho1 c = 2 rho0 CM / (CL + Cpar)
-            lassign [dict get $curves delay] rho0 rho1
-            set parasitic [dict get $cell_parameters $reference arcs $pins lines $edge parasitic]
-            dict set curves coupling [expr {$rho1 * $parasitic / (2.0 * $rho0)}]
+            # The intercept of a two-stage arc's line is no capacitance, so no CM follows from it.
+            if {$stages == 1} {
+                lassign [dict get $curves delay] rho0 rho1
+                dict set curves coupling [coupling $rho0 $rho1 [dict get $cell_parameters $reference arcs $pins lines $edge parasitic]]
+            }
             dict set configurations $configuration edges $edge $curves
         }
     }

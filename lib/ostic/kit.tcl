@@ -290,14 +290,17 @@ proc ostic::kit::size {kit cell} {
     return [list [number $width "$cell width"] [number $height "$cell height"]]
 }
 
-# Corner by name, in the kit's own naming (tt_085C_1v62, ss_n40C_1v44)
+# Corner by name, in the kit's own naming: three digits of temperature, or n and two digits
+# below zero, and the supply in volts with two decimals (tt_085C_1v62, ss_n40C_1v44)
 proc ostic::kit::corner_from_name {name} {
-    if {![regexp {^([a-z]{2})_(n?)(\d+)C_(\d)v(\d+)$} $name -> process negative temperature volts fraction]} {
-        error "corner name $name is not of the form tt_025C_1v80"
+    if {![regexp {^(tt|ss|ff|sf|fs)_(?:(n)(\d{2})|(\d{3}))C_(\d)v(\d{2})$} $name -> process negative below above volts fraction]} {
+        error "corner name $name is not in the kit's form, such as tt_025C_1v80, tt_100C_1v80 or ss_n40C_1v44"
     }
-    set temperature [scan $temperature %d]
+    # scan reads 085 as decimal, where expr would take it for octal
     if {$negative eq "n"} {
-        set temperature [expr {-$temperature}]
+        set temperature [expr {-[scan $below %d]}]
+    } else {
+        set temperature [scan $above %d]
     }
     return [dict create name $name process $process vdd [expr {double("$volts.$fraction")}] temp [expr {double($temperature)}]]
 }

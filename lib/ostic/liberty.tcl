@@ -16,34 +16,29 @@ proc ostic::liberty::quoted_list {values scale} {
     return "\"[join $items {, }]\""
 }
 
-# Pending rows that leave out a cell or one arc at a corner:
-#   NAME:liberty:CELL/CORNER/present    the whole cell (signoff's own key)
-#   arc:CELL/CORNER/FROM-TO             one arc (the project's key)
+# Cells that the pending rows list as left out at a corner, by signoff's own key
+# NAME:liberty:CELL/CORNER/present. Arcs are never left out alone, because STA would find no
+# path through the pin of a missing arc and say nothing, so a row for one arc fails.
 proc ostic::liberty::left_out {pending_file corner} {
-    set result [dict create cells {} arcs {}]
+    set cells {}
     foreach row [ostic::pending_rows $pending_file] {
         set key [lindex $row 0]
         if {[regexp {^[^:]+:liberty:([^/]+)/([^/]+)/present$} $key -> cell row_corner] && $row_corner eq $corner} {
-            dict lappend result cells $cell
-        } elseif {[regexp {^arc:([^/]+)/([^/]+)/([^-/]+)-([^/]+)$} $key -> cell row_corner from to] && $row_corner eq $corner} {
-            dict lappend result arcs [list $cell $from $to]
+            lappend cells $cell
+        } elseif {[string match arc:* $key]} {
+            error "signoff/pending: $key leaves out one arc; a cell is left out whole"
         }
     }
-    return $result
+    return $cells
 }
 
-# Arcs of the given cells that the pending rows leave out, as {cell from to}
-proc ostic::liberty::left_out_units {left cells} {
-    set units {}
-    foreach cell $cells {
-        foreach arc [dict get $cell arcs] {
-            set unit [list [dict get $cell name] [dict get $arc from] [dict get $arc to]]
-            if {[dict get $cell name] in [dict get $left cells] || $unit in [dict get $left arcs]} {
-                lappend units $unit
-            }
-        }
+# The names of the cells in a written library
+proc ostic::liberty::cell_names {path} {
+    set names {}
+    foreach {-> name} [regexp -all -inline -line {^\s*cell\s*\(\s*"([^"]+)"\s*\)\s*\{} [ostic::read_file $path "Liberty file"]] {
+        lappend names $name
     }
-    return $units
+    return $names
 }
 
 # Header: units, thresholds and derate from the kit; conditions and voltages from the corner
@@ -106,6 +101,9 @@ proc ostic::liberty::cell_lines {context cell parameters tables templates} {
     dict for {pin group} [dict get $cell pg] {
         lappend lines "        pg_pin (\"$pin\") \{"
         lappend lines "            pg_type : \"[dict get $group type]\";"
+        if {[dict get $group type] in {nwell pwell deepnwell deeppwell}} {
+            lappend lines "            physical_connection : \"device_layer\";"
+        }
         if {[dict exists $group bias]} {
             lappend lines "            related_bias_pin : \"[dict get $group bias]\";"
         }
@@ -148,14 +146,13 @@ proc ostic::liberty::cell_lines {context cell parameters tables templates} {
         lappend lines "            related_ground_pin : \"[dict get $group ground]\";"
         set loads {}
         foreach arc [dict get $cell arcs] {
-            if {[dict get $arc to] eq $pin && [dict exists $tables "[dict get $arc from] $pin"]} {
+            if {[dict get $arc to] eq $pin} {
                 lappend loads [lindex [dict get $tables "[dict get $arc from] $pin" index_2] end]
             }
         }
         lappend lines "            max_capacitance : [number [expr {[tcl::mathfunc::max {*}$loads] / $farad}]];"
         foreach arc [dict get $cell arcs] {
-            # an arc left out by the pending list has no table here
-            if {[dict get $arc to] ne $pin || ![dict exists $tables "[dict get $arc from] $pin"]} continue
+            if {[dict get $arc to] ne $pin} continue
             set table [dict get $tables "[dict get $arc from] $pin"]
             set index1 [dict get $table index_1]
             set index2 [dict get $table index_2]
@@ -181,6 +178,30 @@ proc ostic::liberty::cell_lines {context cell parameters tables templates} {
     }
     lappend lines "    \}"
     return $lines
+}
+
+# Writes the cells whose every arc passes the sample, and beside the library the left-out
+# cells with their missed arcs, one line each. Returns the left-out cells.
+proc ostic::liberty::write_passing {context cells parameters tables sample path left_path origin} {
+    set left [ostic::validate::left_out [dict get $sample verdicts] [dict get $sample records]]
+    set written {}
+    foreach name $cells {
+        if {![dict exists $left $name]} {
+            lappend written [ostic::run::cell $context $name]
+        }
+    }
+    if {![llength $written]} {
+        error "every cell misses at [dict get $context corner name], so no library is written"
+    }
+    write $context $written $parameters $tables $path
+    set lines [list "# Cells left out of [file tail $path], from $origin"]
+    dict for {name arcs} $left {
+        foreach arc $arcs {
+            lappend lines "$name $arc"
+        }
+    }
+    ostic::write_file $left_path [join $lines \n]\n
+    return $left
 }
 
 # Writes one library of the given cells at the context's corner.

@@ -880,3 +880,67 @@ proc ostic::paths::listed_misses {path} {
     }
     return $listed
 }
+
+# Coverage: STA must find a path through every input of every written cell
+
+# One instance of each cell, every input from a port of its own and the output to a port
+proc ostic::paths::coverage_netlist {context names} {
+    set ports {}
+    set lines {}
+    set index 0
+    foreach name $names {
+        set cell [ostic::run::cell $context $name]
+        set connections {}
+        foreach pin [concat [dict keys [dict get $cell inputs]] [dict keys [dict get $cell outputs]]] {
+            set port "u${index}_[string tolower $pin]"
+            lappend ports [list [expr {[dict exists $cell inputs $pin] ? "input" : "output"}] $port]
+            lappend connections ".$pin\($port\)"
+        }
+        lappend lines "  $name u$index ([join $connections {, }]);"
+        incr index
+    }
+    set text "module coverage([join [lmap port $ports {lindex $port 1}] {, }]);\n"
+    foreach port $ports {
+        append text "  [lindex $port 0] [lindex $port 1];\n"
+    }
+    append text [join $lines \n] \n endmodule \n
+    return $text
+}
+
+# Input pins of the library's cells through which STA finds no path
+proc ostic::paths::coverage {context library folder} {
+    file mkdir $folder
+    set netlist [file join $folder coverage.v]
+    ostic::write_file $netlist [coverage_netlist $context [ostic::liberty::cell_names $library]]
+    set pins [file join $folder coverage.txt]
+    set failed [catch {exec env OSTIC_LIBERTY=$library OSTIC_NETLIST=$netlist OSTIC_TOP=coverage OSTIC_PINS=$pins \
+        sta -exit -no_init -no_splash [file join $::ostic::home sta coverage.tcl] 2>@1} output]
+    ostic::write_file [file join $folder coverage.log] $output\n
+    if {$failed} {
+        error "OpenSTA failed on the coverage netlist: [join [lrange [split $output \n] end-5 end] \n]"
+    }
+    set complaints [complaints $output]
+    if {[llength $complaints]} {
+        error "OpenSTA warns on the coverage netlist:\n[join $complaints \n]"
+    }
+    set untimed {}
+    set count 0
+    foreach line [split [string trim [ostic::read_file $pins "coverage pin list"]] \n] {
+        if {![regexp {^pin (\S+) paths (\d+)$} $line -> pin paths]} {
+            error "[file tail $pins]: unreadable line: $line"
+        }
+        incr count
+        if {$paths == 0} {
+            regexp {^u(\d+)/(\w+)$} $pin -> index name
+            lappend untimed "[lindex [ostic::liberty::cell_names $library] $index] $name"
+        }
+    }
+    set inputs 0
+    foreach name [ostic::liberty::cell_names $library] {
+        incr inputs [dict size [dict get [ostic::run::cell $context $name] inputs]]
+    }
+    if {$count != $inputs} {
+        error "OpenSTA listed $count input pins of the coverage netlist, which has $inputs"
+    }
+    return $untimed
+}

@@ -477,7 +477,7 @@ proc ostic::report::write {context cells paths home} {
             lassign [dict get $curves delay] rho0
             lappend curve_rows [list $configuration [dict get $entry reference] $edge \
                 [format %.3f $n0] [format %.3f $n1] [format %.3f $rho0] \
-                [format %.3f [expr {[dict get $curves coupling] * 1e15}]] \
+                [expr {[dict exists $curves coupling] ? [format %.3f [expr {[dict get $curves coupling] * 1e15}]] : "-"}] \
                 [format %.2f [expr {100 * [dict get $curves fit_slew]}]] \
                 [format %.2f [expr {100 * [dict get $curves fit_delay]}]]]
         }
@@ -523,8 +523,9 @@ proc ostic::report::write {context cells paths home} {
     lappend lines "Model calibration, baseline and validation runs are counted apart, and no validation point is one that model calibration used. [expr {$shared ? "$shared of the CI validation points are also baseline points. The baseline is not scored on them, and their ngspice runs are the baseline's, taken from the cache. " : ""}]A full table is two edges over every point of the arc's kit grid ($full_text), and the ratio is model calibration runs over the full-table runs of the cell's arcs. The slow-range sweep of each configuration is run on its reference cell alone, so a cell that shares another's curves has few calibration runs of its own. The written grid is the kit's, grown until the lookup is within 1% or 0.4 ps of the model."
     lappend lines "" [markdown_table $run_header $run_rows]
     lappend lines "" "## Calibrated figures" ""
-    lappend lines "tOUTFast = S (CL + Cpar) per output edge, k is the P/N width ratio of the output stage's input pair, and capacitance is charge over swing for a rising and a falling input. tST and R are those of the reference inverters; DW is a gate stage's fast slope over that of an inverter with the same input pair."
+    lappend lines "tOUTFast = S (CL + Cpar) per output edge, k is the P/N width ratio of the output stage's input pair, and capacitance is charge over swing for a rising and a falling input. tST and R = k S_rise / S_fall are those of the reference inverters; DW is a gate stage's fast slope over that of an inverter with the same input pair. The line of a two-stage arc (isobufsrc A-X) is measured through its first stage, so its Cpar is an apparent one, the intercept of that line over its slope, and not the output node's capacitance."
     lappend lines "" [markdown_table {cell arc k "S fall (ps/fF)" "Cpar fall (fF)" "S rise (ps/fF)" "Cpar rise (fF)" "C rise (fF)" "C fall (fF)" "tST (ps)" R "DW fall" "DW rise"} $cell_rows]
+    lappend lines "" "CM = rho1 Cpar / (2 rho0) is the coupling capacitance that the published delay form would need for our rho1. A two-stage configuration has none, because its Cpar is apparent."
     lappend lines "" [markdown_table {configuration reference edge n0 n1 rho0 "CM (fF)" "slew fit worst %" "delay fit worst %"} $curve_rows]
 
     # the kit median is given only from a signoff run on this very library

@@ -153,6 +153,11 @@ proc ostic::table::build {context parameters cells} {
     return $tables
 }
 
+# A built table in the form that the Liberty reader gives: figures beside the indices
+proc ostic::table::flat {table} {
+    return [dict merge [dict get $table tables] [dict remove $table tables]]
+}
+
 proc ostic::table::evaluate {parameters cell from to tin load} {
     set rise [ostic::model::predict $parameters $cell $from $to rise $tin $load]
     set fall [ostic::model::predict $parameters $cell $from $to fall $tin $load]

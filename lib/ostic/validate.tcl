@@ -236,22 +236,78 @@ proc ostic::validate::verdicts {records expected} {
     return $verdicts
 }
 
-# CI gate: written arcs must pass, missed arcs must be listed, listed arcs must still miss.
-proc ostic::validate::gate {verdicts written listed} {
+# The fixed sample of a corner, with the pending rows' points, against the given tables
+proc ostic::validate::sample {context cells parameters tables pending_file limits all} {
+    set corner [dict get $context corner name]
+    set points [plan $context $cells [dict get $parameters points] $all [pending_points $pending_file $corner]]
+    set results [ostic::run::points $context $points]
+    set records [compare $parameters $tables $points $results $limits]
+    set expected [dict create]
+    foreach point $points {
+        dict incr expected [unit $point]
+    }
+    return [dict create points $points records $records verdicts [verdicts $records $expected]]
+}
+
+# Cells with an arc that misses, each with a line per missed arc: the count of points past the
+# bound and the worst point, in the bracket form of the pending rows
+proc ostic::validate::left_out {verdicts records} {
+    set cells [dict create]
+    dict for {unit verdict} $verdicts {
+        if {[dict get $verdict passes]} continue
+        lassign $unit cell from to
+        set own {}
+        set past 0
+        foreach record $records {
+            if {[unit $record] ne $unit || [dict exists $record void]} continue
+            lappend own $record
+            if {max([dict get $record delay table_ratio], [dict get $record slew table_ratio]) > 1.0} {
+                incr past
+            }
+        }
+        set line "$from-$to misses at $past of [dict get $verdict measured] measured points"
+        set delay [worst $own delay table_ratio]
+        set slew [worst $own slew table_ratio]
+        if {$delay ne "" && $slew ne ""} {
+            set figure [expr {[dict get $delay delay table_ratio] >= [dict get $slew slew table_ratio] ? "delay" : "slew"}]
+            set record [expr {$figure eq "delay" ? $delay : $slew}]
+            set entry [dict get $record $figure]
+            append line [format ": \[%s-%s %s at %.6g ps, %.6g fF\] %s %s %.2f ps in the table against %.2f ps, %.2f of the bound" \
+                $from $to [dict get $record edge] [expr {[dict get $record tin] * 1e12}] [expr {[dict get $record load] * 1e15}] \
+                [dict get $record edge] $figure [expr {[dict get $entry table] * 1e12}] [expr {[dict get $entry ngspice] * 1e12}] \
+                [dict get $entry table_ratio]]
+        }
+        foreach reason [dict get $verdict reasons] {
+            append line "; $reason"
+        }
+        dict lappend cells $cell $line
+    }
+    return $cells
+}
+
+# CI gate on cells: every arc of a written cell passes, and the cells that the library run left
+# out are exactly those that signoff/pending lists at the corner.
+proc ostic::validate::gate {verdicts cells written listed left} {
     set failures {}
     dict for {unit verdict} $verdicts {
-        set passes [dict get $verdict passes]
-        if {$unit in $written && !$passes} {
+        if {[lindex $unit 0] in $written && ![dict get $verdict passes]} {
             lappend failures "$unit is written but misses: [format {worst %.2f of the bound} [dict get $verdict worst]] [join [dict get $verdict reasons] {; }]"
         }
-        if {$unit ni $written && $unit ni $listed} {
-            lappend failures "$unit is neither written nor on signoff/pending"
+    }
+    foreach cell $cells {
+        if {$cell ni $written && $cell ni $listed} {
+            lappend failures "$cell is neither written nor on signoff/pending"
         }
-        if {$unit in $listed && $passes} {
-            lappend failures "$unit is on signoff/pending but now passes; remove its row"
+        if {$cell in $listed && $cell in $written} {
+            lappend failures "$cell is on signoff/pending but was written, because it passes; remove its row"
         }
-        if {$unit in $listed && $unit in $written} {
-            lappend failures "$unit is on signoff/pending but was written"
+        if {$cell in $left && $cell ni $listed} {
+            lappend failures "$cell was left out of the library but is not on signoff/pending"
+        }
+    }
+    foreach cell $listed {
+        if {$cell in $cells && $cell ni $left && $cell ni $written} {
+            lappend failures "$cell is on signoff/pending but the library run did not leave it out"
         }
     }
     return $failures

@@ -19,13 +19,20 @@ make test    # unit tests, unseen-point validation, timed paths and signoff run
 ```
 
 `make lib` covers lpflow_clkinvkapwr and lpflow_isobufsrc, drives 1, 2, 4, 8 and 16, at
-tt_025C_1v80 by default. Arcs and cells whose model misses are left out of the library and stand
-in signoff/pending with their measured error.
+tt_025C_1v80 by default. It runs the fixed unseen sample of the corner it writes, and a cell with
+any arc that misses there is left out whole, because STA would find no path through the pin of a
+missing arc and say nothing. The left-out cells and their errors are written beside the library
+(ostic__CORNER.left_out) and printed. `bin/ostic validate` fails unless signoff/pending lists
+exactly those cells, each with its measured error.
 `make paths` maps a small isolation boundary (tests/cases/iso_boundary.v) onto the library with
-Yosys, times it in OpenSTA with lumped wires written as SPEF, writes SDF and reads it back, and
+Yosys, reading the written library alone. ABC cannot map onto a library of two cell classes (an
+inverter and an AND-NOT), so synth/map.ys maps the logic to Yosys's NOT and ANDNOT gates
+(`abc -g ANDNOT`) and synth/cells_map.v puts clkinvkapwr_1 and isobufsrc_1 in their place. The
+run then times it in OpenSTA with lumped wires written as SPEF, writes SDF and reads it back, and
 plays the worst path from every input at each edge back in ngspice on the cells' transistor
-netlists. A path must agree with ngspice within 10%. Paths that miss would stand in
-sta/listed_misses with their error, and today none does.
+netlists. It also asks OpenSTA for a path through every input of every written cell. A path must
+agree with ngspice within 10%. Paths that miss would stand in sta/listed_misses with their
+error, and today none does.
 `make validate-all` is the release run over every kit grid point and interval midpoint, and
 `make report` writes reports/CORNER.md, with error histograms and run counts, from the last runs.
 `make bench` runs the calibration and a direct full-table characterisation of the same cells,
@@ -75,7 +82,7 @@ misses the cache and an added point costs one run.
 Release 1 is built at tt_025C_1v80: calibration steps 1 to 5, tables, Liberty and validation for
 clkinvkapwr and isobufsrc, the linear baseline beside the model, the inverted-sense fault, the
 mapped design with its timed paths, SPEF and SDF, error histograms, run counts and the benchmark.
-doc/results.rst gives the release 1 figures with the runs that made them. Of isobufsrc, drives 8
-and 16 and the A arcs of drives 2 and 4 miss and are left out. The supply and temperature
+doc/results.rst gives the release 1 figures with the runs that made them. Of isobufsrc, drives 2,
+4, 8 and 16 miss on their A arc (8 and 16 on SLEEP too) and are left out whole. The supply and temperature
 sensitivities (steps 6 and 7), the other cells, the fall-slew fault and release 3 are not built
 yet, and each has its row in signoff/pending.

@@ -2,7 +2,7 @@ Results of release 1
 ====================
 
 Release 1 writes NLDM Liberty for lpflow_clkinvkapwr and lpflow_isobufsrc, drives 1 to 16, at
-tt_025C_1v80. Every figure on this page comes from runs at commit 6089b87, made in this order:
+tt_025C_1v80. Every figure on this page comes from runs at commit 5ab6be6, made in this order:
 ``make lib``, ``bin/ostic validate``, ``bin/ostic validate -all``, ``bin/ostic paths``,
 ``signoff run signoff/ostic.toml``, ``bin/ostic report`` and ``make bench``, on a machine with 8
 cores. reports/tt_025C_1v80.md and reports/tt_025C_1v80.bench.md hold the full tables of those
@@ -11,12 +11,10 @@ runs, and this page gives the figures that a user of the library needs first.
 The library
 -----------
 
-The library holds eight cells: clkinvkapwr 1, 2, 4, 8 and 16 and isobufsrc 1 with all their
-arcs, and isobufsrc 2 and 4 with their SLEEP arc alone. isobufsrc 8 and 16 are left out whole.
-The A arcs of isobufsrc 2 and 4 miss the bound and are left out, but the cells are still written
-with function ``(A&!SLEEP)``, so STA finds no path through their A pins. That is a fault of the
-library as it stands, not an accepted state, and it stays open until a cell with a missing arc
-is left out whole.
+The library holds six cells: clkinvkapwr 1, 2, 4, 8 and 16 and isobufsrc 1, each with all its
+arcs. ``bin/ostic lib`` runs the fixed unseen sample of the corner and leaves out every cell with
+an arc that misses there, so isobufsrc 2, 4, 8 and 16 are left out whole. Their errors are in
+build/lib/tt_025C_1v80/ostic__tt_025C_1v80.left_out after a run and in signoff/pending.
 
 Accuracy against direct ngspice runs
 ------------------------------------
@@ -47,8 +45,8 @@ histograms per arc class, for the written table, the model alone and the linear 
 in reports/tt_025C_1v80.md and its three PNG plots. The linear baseline's median error is 1 to
 36% by class where the table's is 0.2 to 2%.
 
-Against the kit's own tables the median error of delays and slews is 10.8%, from signoff's
-reference check, within the 25% bound for plain netlists.
+Against the kit's own tables the median error of delays and slews of the six written cells is
+11.6%, from signoff's reference check, within the 25% bound for plain netlists.
 
 Timed paths
 -----------
@@ -83,26 +81,27 @@ Runs
      - wall time over direct
    * - model calibration
      - 760
-     - 124.1
+     - 115.6
      - 0.517
-     - 0.856
+     - 0.821
    * - linear baseline
      - 150
-     - 27.0
+     - 37.1
      - 0.102
-     - 0.186
+     - 0.264
    * - direct full tables of the same ten cells
      - 1470
-     - 145.0
+     - 140.7
      - 1
      - 1
 
-The calibration takes half the runs of direct tables but almost all of their time, because its
+The calibration takes half the runs of direct tables but most of their time, because its
 fast-ramp points come in small decks that each pay a model load of about 9 s, and its stages
 run one after another. Per cell, a configuration's reference cell costs 0.755 of its direct
 tables (74 runs against 98 for an inverter) and a cell that shares another's curves costs 0.041
-(its four fast-ramp runs). An earlier bench run of the same code, at cabcbf2, gave 0.915 for
-the model's wall time. Wall times vary with the machine's load and are a score, not a gate.
+(its four fast-ramp runs). Two earlier bench runs of the same bench code, at cabcbf2 and
+6089b87, gave 0.915 and 0.856 for the model's wall time. Wall times vary with the machine's load
+and are a score, not a gate.
 
 What was not run
 ----------------
@@ -112,5 +111,6 @@ What was not run
 - The benchmark and the release run on two cores, the size of a CI machine.
 - OpenSTA path-based analysis, which would time each path at its own slews. The 20 paths carry
   the graph-based pessimism described above.
-- Paths through the A pins of isobufsrc 2 and 4, which the design does not map to and STA
-  could not time.
+- Paths through cells of other drives than those the design maps to. ``bin/ostic paths`` asks
+  OpenSTA for a path through every input of every written cell, but plays back in ngspice only
+  the paths of the mapped design.

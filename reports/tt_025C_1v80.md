@@ -1,6 +1,6 @@
 # OSTIC results at tt_025C_1v80
 
-Written by `bin/ostic report -corner tt_025C_1v80`. Every figure below comes from these runs: calibration and tables by `bin/ostic lib` at commit 6089b87, and the unseen points by `bin/ostic validate` at commit 6089b87.
+Written by `bin/ostic report -corner tt_025C_1v80`. Every figure below comes from these runs: calibration and tables by `bin/ostic lib` at commit 5ab6be6, and the unseen points by `bin/ostic validate` at commit 5ab6be6.
 
 ## Errors at the listed unseen points
 
@@ -42,7 +42,7 @@ The linear baseline is scored on the same points less the five it was fitted to.
 
 ## Errors over every grid point and interval midpoint
 
-From `bin/ostic validate -all` at commit 6089b87 (5083 points, calibration points excluded). This release run is not part of CI.
+From `bin/ostic validate -all` at commit 5ab6be6 (5083 points, calibration points excluded). This release run is not part of CI.
 
 | arc class | points | model median % | model worst ratio | table median % | table worst ratio | baseline points | baseline median % | baseline worst ratio |
 |---|---|---|---|---|---|---|---|---|
@@ -61,7 +61,7 @@ From `bin/ostic validate -all` at commit 6089b87 (5083 points, calibration point
 
 ## Error histograms
 
-From `bin/ostic validate -all` at commit 6089b87, 5083 points, each with a delay and a slew. The baseline is scored on 4933 of them, the points it was not fitted to.
+From `bin/ostic validate -all` at commit 5ab6be6, 5083 points, each with a delay and a slew. The baseline is scored on 4933 of them, the points it was not fitted to.
 The error is taken over the bound that validation gates, (predicted - ngspice) / max(5% of |ngspice|, 2 ps), so a point within -1 to 1 passes. A positive error is a late or slow prediction. Each column is headed by the lower edge of its bin, which holds its lower edge but not its upper one.
 
 ### Written table's lookup
@@ -200,7 +200,7 @@ Each arc predicted with the curves of every other configuration of its family an
 
 ## Timed paths
 
-From `bin/ostic paths` at commit 6089b87. Yosys maps tests/cases/iso_boundary.v onto the library, OpenSTA times it with the lumped wires of our SPEF and reads its own SDF back, and ngspice plays each path back on the cells' transistor netlists with the same wires, loads and input ramp. The error is the STA path delay against ngspice, and the bound is 10.0%. The cells of the mapped design are sky130_fd_sc_hd__lpflow_clkinvkapwr_1, sky130_fd_sc_hd__lpflow_clkinvkapwr_16, sky130_fd_sc_hd__lpflow_clkinvkapwr_2, sky130_fd_sc_hd__lpflow_clkinvkapwr_4, sky130_fd_sc_hd__lpflow_clkinvkapwr_8, sky130_fd_sc_hd__lpflow_isobufsrc_1.
+From `bin/ostic paths` at commit 5ab6be6. Yosys maps tests/cases/iso_boundary.v onto the library, OpenSTA times it with the lumped wires of our SPEF and reads its own SDF back, and ngspice plays each path back on the cells' transistor netlists with the same wires, loads and input ramp. The error is the STA path delay against ngspice, and the bound is 10.0%. The cells of the mapped design are sky130_fd_sc_hd__lpflow_clkinvkapwr_1, sky130_fd_sc_hd__lpflow_clkinvkapwr_16, sky130_fd_sc_hd__lpflow_clkinvkapwr_2, sky130_fd_sc_hd__lpflow_clkinvkapwr_4, sky130_fd_sc_hd__lpflow_clkinvkapwr_8, sky130_fd_sc_hd__lpflow_isobufsrc_1.
 
 | start | end | stages | STA (ps) | ngspice (ps) | error % |
 |---|---|---|---|---|---|
@@ -245,7 +245,7 @@ Model calibration, baseline and validation runs are counted apart, and no valida
 
 ## Calibrated figures
 
-tOUTFast = S (CL + Cpar) per output edge, k is the P/N width ratio of the output stage's input pair, and capacitance is charge over swing for a rising and a falling input. tST and R are those of the reference inverters; DW is a gate stage's fast slope over that of an inverter with the same input pair.
+tOUTFast = S (CL + Cpar) per output edge, k is the P/N width ratio of the output stage's input pair, and capacitance is charge over swing for a rising and a falling input. tST and R = k S_rise / S_fall are those of the reference inverters; DW is a gate stage's fast slope over that of an inverter with the same input pair. The line of a two-stage arc (isobufsrc A-X) is measured through its first stage, so its Cpar is an apparent one, the intercept of that line over its slope, and not the output node's capacitance.
 
 | cell | arc | k | S fall (ps/fF) | Cpar fall (fF) | S rise (ps/fF) | Cpar rise (fF) | C rise (fF) | C fall (fF) | tST (ps) | R | DW fall | DW rise |
 |---|---|---|---|---|---|---|---|---|---|---|---|---|
@@ -265,20 +265,22 @@ tOUTFast = S (CL + Cpar) per output edge, k is the P/N width ratio of the output
 | sky130_fd_sc_hd__lpflow_isobufsrc_16 | SLEEP-X | 1.538 | 0.2641 | 12.765 | 1.3 | 16.909 | 32.836 | 32.900 | - | - | 1.029 | 2.113 |
 | sky130_fd_sc_hd__lpflow_isobufsrc_16 | A-X | 1.538 | 0.2566 | 72.328 | 1.296 | 18.776 | 8.238 | 8.220 | - | - | - | - |
 
+CM = rho1 Cpar / (2 rho0) is the coupling capacitance that the published delay form would need for our rho1. A two-stage configuration has none, because its Cpar is apparent.
+
 | configuration | reference | edge | n0 | n1 | rho0 | CM (fF) | slew fit worst % | delay fit worst % |
 |---|---|---|---|---|---|---|---|---|
 | lpflow_clkinvkapwr/A/pn3.57/single | sky130_fd_sc_hd__lpflow_clkinvkapwr_16 | fall | 0.589 | 0.132 | 0.763 | 9.955 | 2.21 | 2.17 |
 | lpflow_clkinvkapwr/A/pn3.57/single | sky130_fd_sc_hd__lpflow_clkinvkapwr_16 | rise | 0.615 | 0.064 | 0.704 | 7.282 | 1.96 | 1.59 |
 | lpflow_clkinvkapwr/A/pn4.00/single | sky130_fd_sc_hd__lpflow_clkinvkapwr_1 | fall | 0.577 | 0.146 | 0.763 | 0.717 | 1.49 | 1.79 |
 | lpflow_clkinvkapwr/A/pn4.00/single | sky130_fd_sc_hd__lpflow_clkinvkapwr_1 | rise | 0.613 | 0.063 | 0.703 | 0.509 | 1.11 | 1.26 |
-| lpflow_isobufsrc/A/pn1.54/far/inv1.54/w0.25 | sky130_fd_sc_hd__lpflow_isobufsrc_16 | fall | 3.120 | -1.167 | 0.773 | 319.796 | 8.42 | 3.08 |
-| lpflow_isobufsrc/A/pn1.54/far/inv1.54/w0.25 | sky130_fd_sc_hd__lpflow_isobufsrc_16 | rise | 0.600 | -0.092 | 0.733 | 37.882 | 1.22 | 1.44 |
-| lpflow_isobufsrc/A/pn1.54/near/inv1.00/w0.25 | sky130_fd_sc_hd__lpflow_isobufsrc_2 | fall | 0.683 | -0.086 | 0.769 | 45.073 | 5.57 | 2.33 |
-| lpflow_isobufsrc/A/pn1.54/near/inv1.00/w0.25 | sky130_fd_sc_hd__lpflow_isobufsrc_2 | rise | 0.432 | -0.003 | 0.731 | 3.218 | 1.04 | 1.29 |
-| lpflow_isobufsrc/A/pn1.54/near/inv1.00/w0.51 | sky130_fd_sc_hd__lpflow_isobufsrc_1 | fall | 0.506 | -0.029 | 0.766 | 14.985 | 4.16 | 2.72 |
-| lpflow_isobufsrc/A/pn1.54/near/inv1.00/w0.51 | sky130_fd_sc_hd__lpflow_isobufsrc_1 | rise | 0.310 | 0.164 | 0.731 | 1.111 | 0.73 | 1.06 |
-| lpflow_isobufsrc/A/pn1.54/near/inv1.54/w0.25 | sky130_fd_sc_hd__lpflow_isobufsrc_4 | fall | 0.666 | -0.100 | 0.767 | 77.875 | 5.50 | 2.52 |
-| lpflow_isobufsrc/A/pn1.54/near/inv1.54/w0.25 | sky130_fd_sc_hd__lpflow_isobufsrc_4 | rise | 0.425 | -0.003 | 0.732 | 7.567 | 1.35 | 1.58 |
+| lpflow_isobufsrc/A/pn1.54/far/inv1.54/w0.25 | sky130_fd_sc_hd__lpflow_isobufsrc_16 | fall | 3.120 | -1.167 | 0.773 | - | 8.42 | 3.08 |
+| lpflow_isobufsrc/A/pn1.54/far/inv1.54/w0.25 | sky130_fd_sc_hd__lpflow_isobufsrc_16 | rise | 0.600 | -0.092 | 0.733 | - | 1.22 | 1.44 |
+| lpflow_isobufsrc/A/pn1.54/near/inv1.00/w0.25 | sky130_fd_sc_hd__lpflow_isobufsrc_2 | fall | 0.683 | -0.086 | 0.769 | - | 5.57 | 2.33 |
+| lpflow_isobufsrc/A/pn1.54/near/inv1.00/w0.25 | sky130_fd_sc_hd__lpflow_isobufsrc_2 | rise | 0.432 | -0.003 | 0.731 | - | 1.04 | 1.29 |
+| lpflow_isobufsrc/A/pn1.54/near/inv1.00/w0.51 | sky130_fd_sc_hd__lpflow_isobufsrc_1 | fall | 0.506 | -0.029 | 0.766 | - | 4.16 | 2.72 |
+| lpflow_isobufsrc/A/pn1.54/near/inv1.00/w0.51 | sky130_fd_sc_hd__lpflow_isobufsrc_1 | rise | 0.310 | 0.164 | 0.731 | - | 0.73 | 1.06 |
+| lpflow_isobufsrc/A/pn1.54/near/inv1.54/w0.25 | sky130_fd_sc_hd__lpflow_isobufsrc_4 | fall | 0.666 | -0.100 | 0.767 | - | 5.50 | 2.52 |
+| lpflow_isobufsrc/A/pn1.54/near/inv1.54/w0.25 | sky130_fd_sc_hd__lpflow_isobufsrc_4 | rise | 0.425 | -0.003 | 0.732 | - | 1.35 | 1.58 |
 | lpflow_isobufsrc/SLEEP/pn1.54/far/inv1.00/w0.25 | sky130_fd_sc_hd__lpflow_isobufsrc_2 | fall | 0.602 | 0.045 | 0.764 | 1.653 | 1.83 | 0.57 |
 | lpflow_isobufsrc/SLEEP/pn1.54/far/inv1.00/w0.25 | sky130_fd_sc_hd__lpflow_isobufsrc_2 | rise | 0.580 | 0.115 | 0.732 | 1.665 | 2.49 | 0.95 |
 | lpflow_isobufsrc/SLEEP/pn1.54/far/inv1.00/w0.51 | sky130_fd_sc_hd__lpflow_isobufsrc_1 | fall | 0.601 | 0.059 | 0.764 | 0.836 | 1.89 | 0.66 |
@@ -288,4 +290,4 @@ tOUTFast = S (CL + Cpar) per output edge, k is the P/N width ratio of the output
 | lpflow_isobufsrc/SLEEP/pn1.54/near/inv1.54/w0.25 | sky130_fd_sc_hd__lpflow_isobufsrc_16 | fall | 0.624 | 0.125 | 0.763 | 10.937 | 2.89 | 1.34 |
 | lpflow_isobufsrc/SLEEP/pn1.54/near/inv1.54/w0.25 | sky130_fd_sc_hd__lpflow_isobufsrc_16 | rise | 0.519 | 0.010 | 0.735 | 4.313 | 2.54 | 2.37 |
 
-The median error against the kit's own tables is 10.8% (plain netlists), from `signoff run signoff/ostic.toml` on this library.
+The median error against the kit's own tables is 11.6% (plain netlists), from `signoff run signoff/ostic.toml` on this library.

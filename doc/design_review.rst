@@ -6,7 +6,7 @@ statement of work and the architecture (DR-1 to DR-11). A later reading of the a
 the specification, in which nothing was simulated, added three cases (SR-1 to SR-3). The change for two-stage arcs (CH-1) went through one more
 independent reading, which had the statement of work, the method and the code, and worked three
 cases through it with one ngspice run of its own (R-1 to R-3). A review of releases 1a and 1b
-that used the library as a new user would added RV-1 to RV-7. Each row
+that used the library as a new user would added RV-1 to RV-15. Each row
 gives the failing case,
 its severity, the fix or the reason for none, and what covers it. A row whose part is not built
 yet names the release that builds it and its row in signoff/pending.
@@ -136,7 +136,8 @@ yet names the release that builds it and its row in signoff/pending.
      - high
      - Each row now carries the worst point of every region that misses, and a row may be
        removed only after a release run finds no miss. The method gives the miss counts.
-     - ``bin/ostic validate`` (the brackets); signoff/pending ``spec:method:pending_row_removal``
+     - ``bin/ostic validate`` (the brackets, each held to its recorded ratio); the rule for
+       removing a row is in doc/method.rst, known misses
    * - R-3
      - With the first stage in every key, drives 1, 2, 4 and 16 of isobufsrc are each a
        configuration of their own, so each costs 148 calibration and 20 baseline runs,
@@ -199,3 +200,69 @@ yet names the release that builds it and its row in signoff/pending.
      - synth/map.ys maps the logic to Yosys's NOT and ANDNOT gates and synth/cells_map.v puts
        clkinvkapwr_1 and isobufsrc_1 in their place. Only the written library is read.
      - test paths-21; ``bin/ostic paths``
+   * - RV-8
+     - The cache held delay and slew, not the raw measures: with the slew doubled in
+       measure.tcl a warm build simulated nothing and wrote a byte-identical library. The key
+       left out the sky130_fd_pr files that the corner's section includes, and held only the
+       major version of ngspice.
+     - high
+     - An entry holds the crossing times and the input charge, and every figure is derived on
+       reading. The key covers every file that the model section reads, followed through each
+       ``.include`` and ``.lib`` (119 files for tt), and the whole version text of ngspice.
+     - tests run-8 and run-9
+   * - RV-9
+     - A cache entry edited to a plausible wrong value was used, and a run that then failed had
+       already replaced build/model.
+     - high
+     - Each entry carries a digest of its contents and is run again when the digest fails.
+       ``bin/ostic lib`` saves the model and tables only after it has written the library.
+     - test run-7
+   * - RV-10
+     - A listed miss held no figure: calibrate-11 and the pending rows stayed green however far
+       their miss grew, or with every point void.
+     - high
+     - A listed miss returns its figure and is held to its record (calibrate-11 at 9.72%
+       against 1%). Each bracket of a pending row carries its ratio to the bound, and
+       ``bin/ostic validate`` fails when one grows past it or goes void.
+     - tests calibrate-11, validate-9d and paths-15; ``bin/ostic validate``
+   * - RV-11
+     - A pending row with a misspelt bracket lost that point, and a row keyed ``A_X`` was
+       ignored.
+     - medium
+     - The pending reader fails with the line on any row that is not signoff's or ours, has no
+       reason, is a liberty row of another form, or holds a bracket that does not read.
+     - tests validate-9c and liberty-7
+   * - RV-12
+     - The lookup tests used a bilinear function, so a lookup that always took the last
+       interval passed them.
+     - medium
+     - The lookups run on a 4 x 4 table that is not bilinear and whose values all differ,
+       inside, in the last interval and beyond the grid, with values worked out by hand. Both
+       "always the last interval" and "always the first" now fail them.
+     - tests table-1 to table-5
+   * - RV-13
+     - Four tests could not catch what they named: swapped capacitance edges, a non-positive
+       slope or Cpar, a derate just past 1 (tested at 1.2), and the largest-drive reference
+       picked in one order only.
+     - medium
+     - Each edge's capacitance is held exactly to its own first run, the slope and Cpar errors
+       have hand-made cases on both sides, the derate is tested at 1.0001 and at 1.0, and the
+       reference pick is tested with the largest drive in the middle of the list in two orders.
+     - tests calibrate-1b, calibrate-2b, calibrate-2c, calibrate-4, kit-6 and kit-6b
+   * - RV-14
+     - The pending row ``spec:fault:inverted_sleep_sense_arcs`` blamed signoff for what its
+       help page gives to the project (whatever a note lists as not simulated).
+     - low
+     - The row is removed. The fault stands as caught by signoff's liberty check and by
+       ``bin/ostic validate`` on value.
+     - faults inverted_sleep_sense and inverted_sleep_sense_value
+   * - RV-15
+     - The reports named runs of older code, their arc classes mixed written and left-out
+       cells, they never listed the left-out cells, and ``make report`` dropped the full-grid
+       section when the release run was of another commit.
+     - medium
+     - The report gives the written library's classes apart from the left-out cells', lists
+       the left-out cells with their errors, and keeps the last full-grid section with its
+       commit. The reports are made again on the code that lands, and the chain-of-stages
+       report is marked as the superseded two-stage design.
+     - tests report-17 to report-30; reports/tt_025C_1v80.md

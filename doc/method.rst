@@ -183,12 +183,15 @@ report gives the grown grid of every cell.
 Known misses
 ------------
 
-The release run (``make validate-all`` at 7cdd2e2) finds the isobufsrc A arcs of drives 2, 4, 8 and 16
-outside the bound at 22, 8, 34 and 36 of their 338 points, and the SLEEP arcs of drives 8 and
-16 at 6 points each, by up to 1.64 times the bound. Those four cells are left out of the
-library whole and stand in signoff/pending with the worst point of each region of misses. Most A-arc misses are fall
-slews at fast inputs and middle loads, where the tOUTFast line through A, fitted at two loads,
-is not straight in CL (design review, R-1).
+The release run (``make validate-all`` at 7cdd2e2) finds the isobufsrc A arcs of drives 2, 4,
+8 and 16 outside the bound at 22, 8, 34 and 36 of their 338 points, and the SLEEP arcs of
+drives 8 and 16 at 6 points each, by up to 1.64 times the bound. Those four cells are left out
+of the library whole and stand in signoff/pending with the worst point of each region of
+misses and its ratio to the bound. Every run measures those points again and fails when one
+grows past its record or goes void. Because CI sees only those points, a row is removed only
+after a release run finds no miss in the cell. Most A-arc misses are fall slews at fast inputs
+and middle loads, where the tOUTFast line through A, fitted at two loads, is not straight in CL
+(design review, R-1).
 
 For isobufsrc the configurations are nearly one per drive, so the surrogate saves few runs
 there: drives 1, 2, 4 and 16 cost 148 calibration runs each, against 196 for direct tables of

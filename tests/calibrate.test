@@ -22,6 +22,18 @@ test calibrate-1 "run count of a plan by hand: 4 fast runs per arc, 70 sweep run
         [ostic::calibrate::run_counts [ostic::calibrate::baseline_points $context $cells]]
 } -result {{sky130_fd_sc_hd__lpflow_clkinvkapwr_2 4 sky130_fd_sc_hd__lpflow_clkinvkapwr_4 74 sky130_fd_sc_hd__lpflow_isobufsrc_8 148} {sky130_fd_sc_hd__lpflow_clkinvkapwr_2 10 sky130_fd_sc_hd__lpflow_clkinvkapwr_4 10 sky130_fd_sc_hd__lpflow_isobufsrc_8 20}}
 
+test calibrate-1b "the largest drive is a configuration's reference, with the cells in either order" -body {
+    # 16 is neither first nor last, and it sorts below 2 and 4 as a string
+    set results {}
+    foreach drives {{4 16 2} {2 16 4}} {
+        set cells [lmap drive $drives {format sky130_fd_sc_hd__lpflow_clkinvkapwr_%d $drive}]
+        dict for {configuration members} [ostic::calibrate::configurations $context $cells] {
+            lappend results [dict get $members reference] [lmap name [dict get $members cells] {string range $name end-1 end}]
+        }
+    }
+    set results
+} -result {sky130_fd_sc_hd__lpflow_clkinvkapwr_16 {_2 _4 16} sky130_fd_sc_hd__lpflow_clkinvkapwr_16 {_2 _4 16}}
+
 test calibrate-2 "the tOUTFast line by hand from two points, in either order" -body {
     set cells [list $cell]
     set points [list \
@@ -39,6 +51,41 @@ test calibrate-2 "the tOUTFast line by hand from two points, in either order" -b
     lmap value [list [dict get $fall slope] [dict get $fall parasitic] [dict get $rise slope] [dict get $rise parasitic] \
         [dict get $capacitance $cell A rise] [dict get $capacitance $cell A fall]] {format %.4g $value}
 } -result {6000 1e-15 5000 2e-15 2e-15 3e-15}
+
+test calibrate-2b "a falling or flat tOUTFast line fails" -body {
+    # rise at 2 and 10 fF: 20 to 12 ps gives S = -1 ps/fF, 20 to 20 ps gives S = 0 and Cpar = Inf
+    set cells [list $cell]
+    set points [list \
+        [dict create cell $cell from A to Y edge fall tin 1e-12 load 2e-15] \
+        [dict create cell $cell from A to Y edge fall tin 1e-12 load 10e-15] \
+        [dict create cell $cell from A to Y edge rise tin 1e-12 load 2e-15] \
+        [dict create cell $cell from A to Y edge rise tin 1e-12 load 10e-15]]
+    set outcomes {}
+    foreach {small large} {20e-12 12e-12 20e-12 20e-12} {
+        set results [list {slew 18e-12 capacitance 2e-15} {slew 66e-12 capacitance 2e-15} \
+            [list slew $small capacitance 3e-15] [list slew $large capacitance 3e-15]]
+        lappend outcomes [catch {ostic::calibrate::lines $context $cells $points $results} message] $message
+    }
+    set outcomes
+} -match glob -result {1 {* A Y rise: tOUTFast line has slope -99* and Cpar -*} 1 {* A Y rise: tOUTFast line has slope 0.0 and Cpar Inf}}
+
+test calibrate-2c "a tOUTFast line with Cpar at or below zero fails" -body {
+    # rise: 6 ps at 2 fF and 46 ps at 10 fF give S = 5 ps/fF and Cpar = 6 / 5 - 2 = -0.8 fF,
+    # 3 ps at 1 fF and 6 ps at 2 fF give S = 3 ps/fF and Cpar = 3 / 3 - 1 = 0
+    set cells [list $cell]
+    set outcomes {}
+    foreach {small large small_load large_load} {6e-12 46e-12 2e-15 10e-15 3e-12 6e-12 1e-15 2e-15} {
+        set points [list \
+            [dict create cell $cell from A to Y edge fall tin 1e-12 load 2e-15] \
+            [dict create cell $cell from A to Y edge fall tin 1e-12 load 10e-15] \
+            [dict create cell $cell from A to Y edge rise tin 1e-12 load $small_load] \
+            [dict create cell $cell from A to Y edge rise tin 1e-12 load $large_load]]
+        set results [list {slew 18e-12 capacitance 2e-15} {slew 66e-12 capacitance 2e-15} \
+            [list slew $small capacitance 3e-15] [list slew $large capacitance 3e-15]]
+        lappend outcomes [catch {ostic::calibrate::lines $context $cells $points $results} message] $message
+    }
+    set outcomes
+} -match glob -result {1 {* A Y rise: tOUTFast line has slope 5000* and Cpar -8*e-16} 1 {* A Y rise: tOUTFast line has slope 3000.0 and Cpar 0.0}}
 
 test calibrate-3 "a calibrated line predicts a second simulation at a third load within 1%" -body {
     set cells [list $cell]
@@ -61,19 +108,34 @@ test calibrate-3 "a calibrated line predicts a second simulation at a third load
     lappend checks [expr {abs($fall - $rise) / $fall > 0.02}]
 } -result {1 1 1}
 
-test calibrate-4 "pin capacitance equals a second simulation at another slew and load within 1%" -body {
+test calibrate-4 "pin capacitance of each input edge is its own run's, and a second simulation's within 0.5%" -body {
     set cells [list $cell]
     set points [ostic::calibrate::fast_points $context $cells]
-    set capacitance [ostic::calibrate::capacitances $context $points [ostic::run::points $context $points]]
+    set results [ostic::run::points $context $points]
+    set capacitance [ostic::calibrate::capacitances $context $points $results]
     set seconds [ostic::run::points $context [list \
         [dict create cell $cell from A to Y edge fall tin 400e-12 load 30e-15] \
         [dict create cell $cell from A to Y edge rise tin 400e-12 load 30e-15]]]
-    set checks {}
-    foreach in_edge {rise fall} second $seconds {
-        lappend checks [close_to [dict get $capacitance $cell A $in_edge] [dict get $second capacitance] 0.01]
+
+    # Both input edges settle to the same charge. At 400 ps and 30 fF they give 2.4521 fF rising
+    # and 2.4525 fF falling, while the fast runs give 2.4536 and 2.4570 fF. The fast runs sit up to
+    # 0.19% from the slow ones and only 0.14% apart, so no tolerance against the second simulation
+    # separates a swap. That comparison catches a charge that moves with slew or load, and a swap
+    # is caught by matching each edge to the first fast run whose input moved that way (A rises
+    # when Y falls).
+    set own [dict create]
+    foreach point $points result $results {
+        if {![dict exists $own [dict get $point edge]]} {
+            dict set own [dict get $point edge] [dict get $result capacitance]
+        }
     }
-    set checks
-} -result {1 1}
+    set checks {}
+    foreach in_edge {rise fall} out_edge {fall rise} second $seconds {
+        lappend checks [expr {[dict get $capacitance $cell A $in_edge] == [dict get $own $out_edge]}] \
+            [close_to [dict get $capacitance $cell A $in_edge] [dict get $second capacitance] 0.005]
+    }
+    lappend checks [expr {[dict get $own fall] != [dict get $own rise]}]
+} -result {1 1 1 1 1}
 
 test calibrate-5 "tST by hand from S, the input capacitance and the P/N ratio" -body {
     # tST = S_fall Cin / (1 + k): 6 ps/fF x 2.5 fF / (1 + 4) = 3 ps
@@ -122,7 +184,7 @@ test calibrate-10 "the baseline on calibration points alone, two lines, is rank-
     ostic::calibrate::fit_baseline $samples
 } -returnCodes error -match glob -result {*rank-deficient or badly conditioned}
 
-test calibrate-11 "a two-stage arc's fast line predicts a third load within 1% (listed miss)" -match listedMiss -body {
+test calibrate-11 "a two-stage arc's fast line predicts a third load within 1% (listed miss, error in %)" -match listedMiss -body {
     # signoff/pending spec:method:two_stage_fast_line: the line through A is not straight in CL
     set iso sky130_fd_sc_hd__lpflow_isobufsrc_16
     set cells [list $iso]
@@ -131,8 +193,9 @@ test calibrate-11 "a two-stage arc's fast line predicts a third load within 1% (
     set lines [ostic::calibrate::lines $context $cells $points [lrange $results 0 end-1]]
     set line [dict get $lines $iso arcs {A X} lines fall]
     set predicted [expr {[dict get $line slope] * (36e-15 + [dict get $line parasitic])}]
-    close_to $predicted [dict get [lindex $results end] slew] 0.01
-} -result 1
+    set measured [dict get [lindex $results end] slew]
+    expr {100.0 * abs($predicted - $measured) / $measured}
+} -result {9.72 1.0}
 
 test calibrate-6 "a void calibration point stops the calibration" -body {
     set point [dict create cell $cell from A to Y edge fall tin 1e-12 load 1e-15]

@@ -19,14 +19,26 @@ proc close_to {a b tolerance} {
 }
 
 
-# A listed miss is a check that fails today and stands in signoff/pending. Its test passes
-# while the check still fails and fails once the check passes, so that the row is removed.
+# A listed miss is a check that fails today and stands in signoff/pending with its figure. Its
+# test returns the figure that it measures, and its expected result is {RECORDED BOUND}: the
+# figure on record, with two decimals, and the check's own bound. It passes while the figure
+# stays past the bound and within its record, and fails when the figure grows past the record
+# or is back within the bound, so that the row is then removed.
 proc listed_miss {expected actual} {
-    if {$expected eq $actual} {
-        puts "listed miss now passes: remove its test marking and its signoff/pending row"
+    lassign $expected recorded bound
+    if {![string is double -strict $actual]} {
+        puts "listed miss gave no figure: '$actual'"
         return 0
     }
-    puts "listed miss, still failing: expected $expected, got $actual"
+    if {$actual <= $bound} {
+        puts [format "listed miss now passes at %.2f, within its bound of %s: remove its marking and its signoff/pending row" $actual $bound]
+        return 0
+    }
+    if {$actual >= $recorded + 0.005} {
+        puts [format "listed miss grew to %.2f, past its recorded %s" $actual $recorded]
+        return 0
+    }
+    puts [format "listed miss, still failing at %.2f against a bound of %s, recorded %s" $actual $bound $recorded]
     return 1
 }
 customMatch listedMiss listed_miss

@@ -28,7 +28,11 @@ test kit-5 "a missing threshold fails" -body {
 
 test kit-6 "a derate just past 1 fails" -body {
     ostic::kit::header [case header_derate_high.lib]
-} -returnCodes error -match glob -result {*outside (0, 1]}
+} -returnCodes error -match glob -result {*slew_derate_from_library is 1.0001, outside (0, 1]}
+
+test kit-6b "a derate of exactly 1 is read" -body {
+    dict get [ostic::kit::header [case header_derate_one.lib]] slew_derate_from_library
+} -result 1.0
 
 test kit-7 "a missing file fails" -body {
     ostic::kit::header [case no_such_file.lib]

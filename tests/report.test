@@ -107,4 +107,93 @@ test report-16 "without gnuplot the plot fails with a message" -setup {
     array unset ::auto_execs
 } -returnCodes error -result {gnuplot is not on PATH, and the report needs it for the error histograms}
 
+# The ratios that validation stores with a record, from the same limits
+proc scored {record} {
+    foreach figure {delay slew} {
+        set reference [dict get $record $figure ngspice]
+        foreach predictor {table model baseline} {
+            dict set record $figure ${predictor}_ratio \
+                [ostic::validate::bound_ratio [dict get $record $figure $predictor] $reference $::limits]
+        }
+    }
+    return $record
+}
+
+# one class, isobufsrc A-X fall: a written cell 1 ps off in delay and slew, a left-out one 8 ps and 4 ps
+set kept_cell sky130_fd_sc_hd__lpflow_isobufsrc_1
+set left_cell sky130_fd_sc_hd__lpflow_isobufsrc_2
+set kept [scored [record $kept_cell fall 100 101 40 41]]
+set dropped [scored [record $left_cell fall 100 108 40 44]]
+
+# 1 of 100 ps over 5 ps is 0.20 and 1 of 40 ps over 2 ps is 0.50; 8 ps gives 1.60 and 4 ps 2.00
+set kept_rows {{{lpflow_isobufsrc A-X delay fall} 1 1.00 0.20 1.00 0.20 1 1.00 0.20} {{lpflow_isobufsrc A-X slew fall} 1 2.50 0.50 2.50 0.50 1 2.50 0.50}}
+set dropped_rows {{{lpflow_isobufsrc A-X delay fall} 1 8.00 1.60 8.00 1.60 1 8.00 1.60} {{lpflow_isobufsrc A-X slew fall} 1 10.00 2.00 10.00 2.00 1 10.00 2.00}}
+
+test report-17 "a written and a left-out cell of one class, the written record first" -body {
+    set parts [ostic::report::by_library [list $kept $dropped] [list $inverter $kept_cell] [list $left_cell]]
+    expr {[ostic::report::classes [dict get $parts written]] eq $kept_rows
+        && [ostic::report::classes [dict get $parts left]] eq $dropped_rows}
+} -result 1
+
+test report-18 "a written and a left-out cell of one class, the left-out record first" -body {
+    set parts [ostic::report::by_library [list $dropped $kept] [list $inverter $kept_cell] [list $left_cell]]
+    expr {[ostic::report::classes [dict get $parts written]] eq $kept_rows
+        && [ostic::report::classes [dict get $parts left]] eq $dropped_rows}
+} -result 1
+
+test report-19 "the class tables give the library's rows first and the left-out rows after" -body {
+    lassign [ostic::report::class_tables [list $dropped $kept] [list $kept_cell] [list $left_cell]] library_lines left_lines
+    list [lindex [split [lindex $library_lines 0] \n] 2] [lindex $left_lines 0] [lindex [split [lindex $left_lines 2] \n] 2]
+} -result {{| lpflow_isobufsrc A-X delay fall | 1 | 1.00 | 0.20 | 1.00 | 0.20 | 1 | 1.00 | 0.20 |} {The cells left out of the library (1 cell, 1 point of this run) are scored on the tables that would have been written for them.} {| lpflow_isobufsrc A-X delay fall | 1 | 8.00 | 1.60 | 8.00 | 1.60 | 1 | 8.00 | 1.60 |}}
+
+test report-20 "a record of a cell in neither list fails" -body {
+    ostic::report::by_library [list $kept $dropped] [list $kept_cell] {}
+} -returnCodes error -result {validation record sky130_fd_sc_hd__lpflow_isobufsrc_2 A X fall at 100.00 ps, 1.000 fF is of a cell that is neither in the library nor in its left-out file}
+
+test report-21 "a cell both written and left out fails" -body {
+    ostic::report::by_library [list $kept] [list $kept_cell $left_cell] [list $left_cell]
+} -returnCodes error -result {sky130_fd_sc_hd__lpflow_isobufsrc_2 is both in the library and in its left-out file}
+
+test report-22 "the left-out file: its library, its run and each missed arc by cell" -body {
+    set file [ostic::report::left_out [case left_out_three.left_out]]
+    set cells [dict get $file cells]
+    list [dict get $file library] [dict get $file origin] [dict keys $cells] [llength [dict get $cells sky130_fd_sc_hd__lpflow_isobufsrc_8]] \
+        [lindex [dict get $cells sky130_fd_sc_hd__lpflow_isobufsrc_8] 1]
+} -result {ostic__tt_025C_1v80.lib {bin/ostic lib at commit 5ab6be6 (three of its lines, kept for the reader tests)} {sky130_fd_sc_hd__lpflow_isobufsrc_2 sky130_fd_sc_hd__lpflow_isobufsrc_8} 2 {A-X misses at 3 of 17 measured points: [A-X fall at 202.392 ps, 0.5 fF] fall slew 22.48 ps in the table against 19.24 ps, 1.62 of the bound}}
+
+test report-23 "a left-out line cut short fails and is named" -body {
+    ostic::report::left_out [case left_out_garbled.left_out]
+} -returnCodes error -result {left_out_garbled.left_out line 3 is not a cell and a missed arc: sky130_fd_sc_hd__lpflow_isobufsrc_4 A-X misses at 2 of}
+
+test report-24 "a left-out file without its first comment fails" -body {
+    ostic::report::left_out [case left_out_unnamed.left_out]
+} -returnCodes error -result {left_out_unnamed.left_out: the first line does not name the library and the run that wrote it}
+
+test report-25 "a missing left-out file fails" -body {
+    ostic::report::left_out [case no_such.left_out]
+} -returnCodes error -match glob -result {cannot read list of left-out cells *no_such.left_out}
+
+test report-26 "a release run of another commit keeps its section, with both commits named" -body {
+    set all [dict create commit 1111111 points 2 records [list $kept $dropped]]
+    set lines [ostic::report::full_grid $all 2222222 [list $kept_cell] [list $left_cell]]
+    list [lrange $lines 0 1] [lindex [split [lindex $lines 3] \n] 2]
+} -result {{{From `bin/ostic validate -all` at commit 1111111 (2 points, calibration points excluded). This release run is not part of CI.} {Note that this release run is of commit 1111111, while the library was written at commit 2222222, so its figures are those of the model and tables of 1111111. Its cells are split into written and left-out ones by the library of 2222222.}} {| lpflow_isobufsrc A-X delay fall | 1 | 1.00 | 0.20 | 1.00 | 0.20 | 1 | 1.00 | 0.20 |}}
+
+test report-27 "a release run of the library's commit has no note" -body {
+    set all [dict create commit 2222222 points 2 records [list $kept $dropped]]
+    lrange [ostic::report::full_grid $all 2222222 [list $kept_cell] [list $left_cell]] 0 1
+} -result {{From `bin/ostic validate -all` at commit 2222222 (2 points, calibration points excluded). This release run is not part of CI.} {}}
+
+test report-28 "without a release run the section says so" -body {
+    ostic::report::full_grid {} 2222222 [list $kept_cell] [list $left_cell]
+} -result {{No release run (`bin/ostic validate -all`) has been made in this build folder, so no full-grid errors are given.}}
+
+test report-29 "without left-out cells the second table says so" -body {
+    lindex [ostic::report::class_tables [list $kept] [list $kept_cell] {}] 1
+} -result {{No cell is left out of the library.}}
+
+test report-30 "a release run without its records fails" -body {
+    ostic::report::full_grid [dict create commit 1111111 points 2] 2222222 [list $kept_cell] [list $left_cell]
+} -returnCodes error -result {the run of `bin/ostic validate -all` has no records}
+
 cleanupTests

@@ -63,4 +63,50 @@ test run-6 "a garbled point fails before any run" -body {
     ostic::run::points $context [list [inverter_point fall 47e-12 -2e-15]]
 } -returnCodes error -match glob -result {*negative*}
 
+test run-7 "an entry edited to a plausible wrong value is run again, and the result is the first one" -body {
+    set cell [ostic::run::cell $context sky130_fd_sc_hd__lpflow_clkinvkapwr_2]
+    set point [lindex $first 0]
+    set before [lindex [ostic::run::points $context [list $point]] 0]
+    set path [ostic::run::cache_path [ostic::deck::key $context $cell $point]]
+    set text [ostic::read_file $path "cache entry"]
+    regexp -line {^thigh (\S+)$} $text -> thigh
+    ostic::write_file $path [regsub -line {^thigh \S+$} $text "thigh [expr {$thigh * 1.05}]"]
+    set simulated [dict get [ostic::run::counters] simulated]
+    set after [lindex [ostic::run::points $context [list $point]] 0]
+    list [expr {[dict get [ostic::run::counters] simulated] - $simulated}] [expr {$before eq $after}]
+} -result {1 1}
+
+test run-8 "an entry holds the raw measures, and figures are derived from them on every reading" -body {
+    set cell [ostic::run::cell $context sky130_fd_sc_hd__lpflow_clkinvkapwr_2]
+    set point [lindex $first 1]
+    set before [lindex [ostic::run::points $context [list $point]] 0]
+    set names [lmap line [split [ostic::read_file [ostic::run::cache_path [ostic::deck::key $context $cell $point]] "entry"] \n] {
+        lindex $line 0}]
+    # a slew doubled in measurement shows at once on a warm cache
+    rename ostic::measure::figures real_figures
+    proc ostic::measure::figures {args} {
+        set figures [real_figures {*}$args]
+        dict set figures slew [expr {2.0 * [dict get $figures slew]}]
+        return $figures
+    }
+    try {
+        set simulated [dict get [ostic::run::counters] simulated]
+        set doubled [lindex [ostic::run::points $context [list $point]] 0]
+    } finally {
+        rename ostic::measure::figures {}
+        rename real_figures ostic::measure::figures
+    }
+    list $names [expr {[dict get [ostic::run::counters] simulated] - $simulated}] \
+        [format %.6f [expr {[dict get $doubled slew] / [dict get $before slew]}]]
+} -result {{key tin tout tlow thigh charge digest end {}} 0 2.000000}
+
+test run-9 "the key covers every model file that the section reads, and the whole simulator version" -body {
+    set models [dict get $context models]
+    set files [ostic::deck::model_files $models tt]
+    list [expr {[llength [lsearch -all $files *libs.ref/sky130_fd_pr/spice/*]] > 10}] \
+        [expr {[lsearch $files */combined/corners/tt.spice] >= 0}] [expr {[lsearch $files */corners/ss.spice] >= 0}] \
+        [expr {[ostic::deck::models_digest $models tt] ne [ostic::deck::models_digest $models ss]}] \
+        [string match "ngspice-45 : *|*" [ostic::deck::simulator_version]]
+} -result {1 1 0 1 1}
+
 cleanupTests

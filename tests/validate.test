@@ -75,6 +75,26 @@ test validate-9b "a cell with one missed arc is left out with that arc, in both 
         [dict get [ostic::validate::left_out [ostic::validate::verdicts [lreverse $first] $expected] [lreverse $first]] c]
 } -result {c {{A-X misses at 1 of 1 measured points: [A-X rise at 20 ps, 1 fF] rise delay 105.00 ps in the table against 100.00 ps, 1.40 of the bound}}}
 
+test validate-9c "pending brackets read with their recorded ratios; a misspelt bracket and a garbled key fail with their line" -body {
+    set points [ostic::validate::pending_points [case pending_brackets] tt_025C_1v80]
+    list [lmap point $points {list [dict get $point from] [dict get $point edge] [format %.6g [dict get $point tin]] \
+            [format %.6g [dict get $point load]] [dict get $point figure] [dict get $point recorded]}] \
+        [catch {ostic::validate::pending_points [case pending_garbled_bracket] tt_025C_1v80} first] [string range $first 0 63] \
+        [catch {ostic::liberty::left_out [case pending_bad_key] tt_025C_1v80} second] $second
+} -result {{{A fall 1e-11 8.45081e-15 slew 1.26} {SLEEP rise 8.78034e-11 5e-16 delay 1.62}} 1 {pending_garbled_bracket: line 2 has a bracket that does not read} 1 {pending_bad_key: unreadable row at line 3: ostic:liberty:sky130_fd_sc_hd__lpflow_isobufsrc_4/tt_025C_1v80/A_X    one arc}}
+
+test validate-9d "a listed point holds its recorded ratio: at the record it passes, just past it, void or missing it fails" -body {
+    set point [dict create cell c from A to X edge fall tin 1e-11 load 8e-15 figure slew recorded 1.26]
+    proc listed_record {ratio} {
+        return [dict create cell c from A to X edge fall tin 1e-11 load 8e-15 \
+            delay [dict create table_ratio 0.1] slew [dict create table_ratio $ratio]]
+    }
+    list [ostic::validate::listed_figures [list [listed_record 1.264]] [list $point]] \
+        [ostic::validate::listed_figures [list [listed_record 1.27]] [list $point]] \
+        [ostic::validate::listed_figures [list [dict create cell c from A to X edge fall tin 1e-11 load 8e-15 void "no result line"]] [list $point]] \
+        [ostic::validate::listed_figures {} [list $point]]
+} -result {{} {{listed point c A-X fall at 10 ps, 8 fF misses by 1.27 of the bound on slew, past its recorded 1.26}} {{listed point c A-X fall at 10 ps, 8 fF is void: no result line}} {{listed point c A-X fall at 10 ps, 8 fF was not measured}}}
+
 test validate-10 "the median of an even and an odd count, in any order" -body {
     list [ostic::validate::median {3 1 2}] [ostic::validate::median {4 1 3 2}]
 } -result {2 2.5}

@@ -32,29 +32,74 @@ proc ostic::deck::format_number {value} {
 
 # Digests for cache keys
 
-proc ostic::deck::models_digest {path} {
-    variable digests
-    if {![dict exists $digests $path]} {
-        # The whole model folder, since a section includes many of its files
-        set folder [file dirname $path]
-        set files [lsort [exec find $folder -type f]]
-        set sums [exec sha256sum {*}$files]
-        set relative [string map [list $folder/ {}] $sums]
-        dict set digests $path [sha2::sha256 -hex $relative]
+# Every file that a model section reads, followed through each .include and .lib
+proc ostic::deck::model_files {path section} {
+    set path [file normalize $path]
+    set files [list $path]
+    set queue [list [list $path $section]]
+    while {[llength $queue]} {
+        set queue [lassign $queue entry]
+        lassign $entry file part
+        set lines [split [ostic::kit::read_text $file] \n]
+        if {$part ne ""} {
+            set first [lsearch -regexp $lines "(?i)^\\s*\\.lib\\s+$part\\s*\$"]
+            set last [lsearch -regexp $lines "(?i)^\\s*\\.endl\\s+$part\\s*\$"]
+            if {$first < 0 || $last < $first} {
+                error "[file tail $file] has no section $part"
+            }
+            set lines [lrange $lines $first+1 $last-1]
+        }
+        foreach line $lines {
+            if {![regexp -nocase {^\s*\.(include|inc|lib)\s+"?([^"\s]+)"?(?:\s+(\S+))?} $line -> kind target inner]} continue
+            set target [file normalize [file join [file dirname $file] $target]]
+            if {![file readable $target]} {
+                error "[file tail $file] includes [file tail $target], which cannot be read"
+            }
+            set next [list $target [expr {[string equal -nocase $kind lib] ? $inner : ""}]]
+            if {$next in $queue || ($target in $files && [lindex $next 1] eq "")} continue
+            if {$target ni $files} {
+                lappend files $target
+            }
+            lappend queue $next
+        }
     }
-    return [dict get $digests $path]
+    return $files
 }
 
+# Digest of every model file that a deck of the corner's section reads
+proc ostic::deck::models_digest {path section} {
+    variable digests
+    if {![dict exists $digests $path $section]} {
+        set files [model_files $path $section]
+        set root [file dirname [file dirname [file dirname [file normalize $path]]]]
+        set sums {}
+        foreach line [split [exec sha256sum {*}$files] \n] {
+            lassign $line sum file
+            lappend sums "$sum [string map [list $root/ {}] $file]"
+        }
+        dict set digests $path $section [sha2::sha256 -hex [join [lsort $sums] \n]]
+    }
+    return [dict get $digests $path $section]
+}
+
+# The whole version text of ngspice, so that any rebuild of it misses the cache
 proc ostic::deck::simulator_version {} {
     variable digests
     if {![dict exists $digests ngspice]} {
         if {[catch {exec ngspice -v} output]} {
             # ngspice -v exits non-zero on some builds; its text is still the answer
         }
-        if {![regexp {ngspice-(\d+)} $output -> version]} {
+        if {![regexp {ngspice-\d+} $output]} {
             error "cannot read the ngspice version from: $output"
         }
-        dict set digests ngspice ngspice-$version
+        set lines {}
+        foreach line [split $output \n] {
+            set line [string trim $line "* \t"]
+            if {$line ne ""} {
+                lappend lines $line
+            }
+        }
+        dict set digests ngspice [join $lines " | "]
     }
     return [dict get $digests ngspice]
 }
@@ -187,7 +232,7 @@ proc ostic::deck::text {context cell points {for_key 0}} {
     set netlist [netlist_file $cell]
     set models [dict get $context models]
     if {$for_key} {
-        dict set values MODELS "sha256:[models_digest $models] [simulator_version]"
+        dict set values MODELS "sha256:[models_digest $models [dict get $context corner process]] [simulator_version]"
         dict set values NETLIST "sha256:[dict get $netlist digest]"
     } else {
         dict set values MODELS $models

@@ -18,15 +18,12 @@ proc ostic::liberty::quoted_list {values scale} {
 
 # Cells that the pending rows list as left out at a corner, by signoff's own key
 # NAME:liberty:CELL/CORNER/present. Arcs are never left out alone, because STA would find no
-# path through the pin of a missing arc and say nothing, so a row for one arc fails.
+# path through the pin of a missing arc and say nothing, so the reader fails on such a row.
 proc ostic::liberty::left_out {pending_file corner} {
     set cells {}
     foreach row [ostic::pending_rows $pending_file] {
-        set key [lindex $row 0]
-        if {[regexp {^[^:]+:liberty:([^/]+)/([^/]+)/present$} $key -> cell row_corner] && $row_corner eq $corner} {
+        if {[regexp {^[^:]+:liberty:([^/]+)/([^/]+)/present$} [lindex $row 0] -> cell row_corner] && $row_corner eq $corner} {
             lappend cells $cell
-        } elseif {[string match arc:* $key]} {
-            error "signoff/pending: $key leaves out one arc; a cell is left out whole"
         }
     }
     return $cells

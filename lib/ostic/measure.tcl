@@ -1,6 +1,9 @@
 # Measurement: reads the echo lines of a deck and turns crossings into delay, slew and charge
 
-namespace eval ostic::measure {}
+namespace eval ostic::measure {
+    # the raw measures of a point, in the order of its echo line
+    variable raw_names {tin tout tlow thigh charge}
+}
 
 # Results by point index; a point without a whole, numeric line is void with its reason.
 proc ostic::measure::parse {output count} {

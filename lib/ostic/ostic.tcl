@@ -29,14 +29,21 @@ proc ostic::write_file {path text} {
     file rename -force $temporary $path
 }
 
-# Rows of the pending list as {key reason}; comments and blank lines are skipped.
+# Rows of the pending list as {key reason}; comments and blank lines are skipped. A row is
+# signoff's (ostic:CHECK...) or our own (spec:...), and every row gives its reason. A row of
+# signoff's liberty check leaves out a corner or a cell at a corner, and nothing else.
 proc ostic::pending_rows {path} {
     set rows {}
+    set number 0
     foreach line [split [read_file $path "pending list"] \n] {
+        incr number
         set line [string trim $line]
         if {$line eq "" || [string index $line 0] eq "#"} continue
-        regexp {^(\S+)\s*(.*)$} $line -> key reason
-        lappend rows [list $key $reason]
+        if {![regexp {^((?:ostic|spec):\S+)\s+(\S.*)$} $line -> key reason]
+                || ([string match ostic:liberty:* $key] && ![regexp {^ostic:liberty:(?:[^/]+/)?[a-z]{2}_n?\d+C_\dv\d+/present$} $key])} {
+            error "[file tail $path]: unreadable row at line $number: $line"
+        }
+        lappend rows [list $key $reason $number]
     }
     return $rows
 }

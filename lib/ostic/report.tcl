@@ -6,6 +6,7 @@ namespace eval ostic::report {
     variable bin_low -2.0
     variable bin_width 0.25
     variable bin_count 16
+    variable class_header {"arc class" points "model median %" "model worst ratio" "table median %" "table worst ratio" "baseline points" "baseline median %" "baseline worst ratio"}
 }
 
 proc ostic::report::load {path} {
@@ -67,6 +68,127 @@ proc ostic::report::classes {records} {
         lappend rows $row
     }
     return $rows
+}
+
+# Validation records of the cells in the library and of the cells left out of it. A record of a
+# cell in neither list, or a cell in both, fails rather than landing in the wrong table.
+proc ostic::report::by_library {records written left} {
+    foreach cell $left {
+        if {$cell in $written} {
+            error "$cell is both in the library and in its left-out file"
+        }
+    }
+    set parts [dict create written {} left {}]
+    foreach record $records {
+        set cell [field $record cell]
+        if {$cell in $written} {
+            dict lappend parts written $record
+        } elseif {$cell in $left} {
+            dict lappend parts left $record
+        } else {
+            error "validation record [label $record] is of a cell that is neither in the library nor in its left-out file"
+        }
+    }
+    return $parts
+}
+
+proc ostic::report::cells_of {records} {
+    return [lsort -unique [lmap record $records {dict get $record cell}]]
+}
+
+proc ostic::report::counted {count noun} {
+    return "$count $noun[expr {$count == 1 ? "" : "s"}]"
+}
+
+proc ostic::report::point_count {records} {
+    set void 0
+    foreach record $records {
+        if {[dict exists $record void]} {
+            incr void
+        }
+    }
+    set text [counted [llength $records] point]
+    if {$void} {
+        append text ", $void of them void"
+    }
+    return $text
+}
+
+# Class tables of one run: the library's cells first, then the left-out cells in a table of
+# their own, so that no row of the first mixes in a cell that is not written.
+proc ostic::report::class_tables {records written left} {
+    variable class_header
+    set parts [by_library $records $written $left]
+    if {[llength [dict get $parts written]]} {
+        set library_lines [list [markdown_table $class_header [classes [dict get $parts written]]]]
+    } else {
+        set library_lines [list "No point of a cell in the library is in this run."]
+    }
+    set left_records [dict get $parts left]
+    if {[llength $left_records]} {
+        set left_lines [list "The cells left out of the library ([counted [llength [cells_of $left_records]] cell], [point_count $left_records] of this run) are scored on the tables that would have been written for them." \
+            "" [markdown_table $class_header [classes $left_records]]]
+    } elseif {[llength $left]} {
+        set left_lines [list "No point of a left-out cell is in this run."]
+    } else {
+        set left_lines [list "No cell is left out of the library."]
+    }
+    return [list $library_lines $left_lines]
+}
+
+# The file that bin/ostic lib writes beside the library: a comment naming the library and the
+# run, then a line per missed arc, the cell name followed by the arc's text
+proc ostic::report::left_out {path} {
+    set name [file tail $path]
+    set lines [split [ostic::read_file $path "list of left-out cells"] \n]
+    if {[lindex $lines end] eq ""} {
+        set lines [lrange $lines 0 end-1]
+    }
+    if {![regexp {^# Cells left out of (\S+), from (.+)$} [lindex $lines 0] -> library origin]} {
+        error "$name: the first line does not name the library and the run that wrote it"
+    }
+    set cells [dict create]
+    set number 1
+    foreach line [lrange $lines 1 end] {
+        incr number
+        if {![regexp {^(\S+) (\S+-\S+ misses at [0-9]+ of [0-9]+ measured points.*)$} $line -> cell text]} {
+            error "$name line $number is not a cell and a missed arc: $line"
+        }
+        dict lappend cells $cell $text
+    }
+    return [dict create library $library origin $origin cells $cells]
+}
+
+# Verdicts of a run's arcs as table rows, for the given cells only
+proc ostic::report::verdict_rows {verdicts cells} {
+    set rows {}
+    dict for {unit verdict} $verdicts {
+        if {[lindex $unit 0] ni $cells} continue
+        lappend rows [list [lindex $unit 0] "[lindex $unit 1]-[lindex $unit 2]" [dict get $verdict measured] \
+            [format %.2f [dict get $verdict worst]] [expr {[dict get $verdict passes] ? "passes" : "misses"}]]
+    }
+    return $rows
+}
+
+# The full-grid section from the last release run. A run of another commit is still given,
+# with both commits named, because the release run is not repeated for every library.
+proc ostic::report::full_grid {all commit written left} {
+    if {![dict size $all]} {
+        return [list "No release run (`bin/ostic validate -all`) has been made in this build folder, so no full-grid errors are given."]
+    }
+    foreach name {commit points records} {
+        if {![dict exists $all $name]} {
+            error "the run of `bin/ostic validate -all` has no $name"
+        }
+    }
+    set run_commit [dict get $all commit]
+    set lines [list "From `bin/ostic validate -all` at commit $run_commit ([dict get $all points] points, calibration points excluded). This release run is not part of CI."]
+    if {$run_commit ne $commit} {
+        lappend lines "Note that this release run is of commit $run_commit, while the library was written at commit $commit, so its figures are those of the model and tables of $run_commit. Its cells are split into written and left-out ones by the library of $commit."
+    }
+    lassign [class_tables [dict get $all records] $written $left] library_lines left_lines
+    lappend lines "" {*}$library_lines "" {*}$left_lines
+    return $lines
 }
 
 proc ostic::report::markdown_table {header rows} {
@@ -366,7 +488,20 @@ proc ostic::report::write {context cells paths home} {
     if {[file readable $all_path]} {
         set all [load $all_path]
     }
-    set release [expr {[dict exists $all commit] && [dict get $all commit] eq [dict get $parameters commit]}]
+    set commit [dict get $parameters commit]
+    set release [expr {[dict exists $all commit] && [dict get $all commit] eq $commit}]
+
+    # cells in the library and cells left out of it
+    set library [dict get $paths lib]
+    set written [ostic::liberty::cell_names $library]
+    set left_path [dict get $paths left_out]
+    set left_file [left_out $left_path]
+    if {[dict get $left_file library] ne [file tail $library]} {
+        error "[file tail $left_path] lists the cells left out of [dict get $left_file library], not of [file tail $library]"
+    }
+    set left [dict keys [dict get $left_file cells]]
+    set origin [dict get $left_file origin]
+    set ci [by_library $records $written $left]
 
     # runs per cell
     apart $parameters $records "the CI validation run"
@@ -392,7 +527,11 @@ proc ostic::report::write {context cells paths home} {
         dict for {pins table} [dict get $tables $cell] {
             lappend sizes "[join $pins -] [llength [dict get $table index_1]] x [llength [dict get $table index_2]]"
         }
-        lappend run_rows [list {*}$row [join $sizes {, }]]
+        set grid [join $sizes {, }]
+        if {$cell in $left} {
+            set grid "left out ($grid)"
+        }
+        lappend run_rows [list {*}$row $grid]
     }
     lappend run_rows [list "all [llength $cells] cells" {*}$totals \
         [format %.3f [expr {double([lindex $totals 0]) / [lindex $totals end]}]] ""]
@@ -416,7 +555,11 @@ proc ostic::report::write {context cells paths home} {
     } else {
         set source $validation
         set source_command "bin/ostic validate"
-        set source_reason " The release run is not of this library's commit, so the histograms are of the listed points."
+        if {[dict exists $all commit]} {
+            set source_reason " The release run is of commit [dict get $all commit], not of this library's $commit, so the histograms are of the listed points of the CI run."
+        } else {
+            set source_reason " No release run has been made in this build folder, so the histograms are of the listed points of the CI run."
+        }
     }
     foreach name {limits records commit} {
         if {![dict exists $source $name]} {
@@ -429,7 +572,9 @@ proc ostic::report::write {context cells paths home} {
             error "the limits of the `$source_command` run have no $name"
         }
     }
-    set source_records [dict get $source records]
+    set source_parts [by_library [dict get $source records] $written $left]
+    set source_records [dict get $source_parts written]
+    set source_left [dict get $source_parts left]
     set measured 0
     set baseline_points 0
     foreach record $source_records {
@@ -440,12 +585,15 @@ proc ostic::report::write {context cells paths home} {
             }
         }
     }
+    if {!$measured} {
+        error "the run of `$source_command` has no measured point of a cell in the library"
+    }
     set histograms [dict create]
     set plots [dict create]
     dict for {predictor description} $predictors {
         set histogram [histogram $source_records $predictor $limits]
         dict set histograms $predictor $histogram
-        set title "bin/ostic report -corner $corner: [string tolower $description] against ngspice\\n(predicted - ngspice) / bound, from $source_command at commit [dict get $source commit]"
+        set title "bin/ostic report -corner $corner: [string tolower $description] against ngspice, library cells only\\n(predicted - ngspice) / bound, from $source_command at commit [dict get $source commit]"
         dict set plots $predictor [plot [file join $::ostic::build report] $corner.histogram.$predictor $title $histogram]
     }
 
@@ -482,37 +630,78 @@ proc ostic::report::write {context cells paths home} {
                 [format %.2f [expr {100 * [dict get $curves fit_delay]}]]]
         }
     }
-    set verdict_rows {}
-    dict for {unit verdict} [dict get $validation verdicts] {
-        lappend verdict_rows [list [lindex $unit 0] "[lindex $unit 1]-[lindex $unit 2]" [dict get $verdict measured] \
-            [format %.2f [dict get $verdict worst]] [expr {[dict get $verdict passes] ? "passes" : "misses"}]]
+    set verdicts [dict get $validation verdicts]
+    set verdict_rows [verdict_rows $verdicts $written]
+
+    # left-out cells: the lib run's own lines, then every arc's worst ratio in the validation runs
+    set missed_rows {}
+    dict for {cell arcs} [dict get $left_file cells] {
+        foreach arc $arcs {
+            lappend missed_rows [list $cell [string map {| \\|} $arc]]
+        }
+    }
+    set left_header {cell arc "CI points" "CI worst ratio" "CI verdict"}
+    if {$release} {
+        if {![dict exists $all verdicts]} {
+            error "the run of `bin/ostic validate -all` has no verdicts"
+        }
+        lappend left_header "release points" "release worst ratio"
+    }
+    set left_rows {}
+    foreach row [verdict_rows $verdicts $left] {
+        if {$release} {
+            set unit [list [lindex $row 0] {*}[split [lindex $row 1] -]]
+            if {[dict exists $all verdicts $unit]} {
+                lappend row [dict get $all verdicts $unit measured] [format %.2f [dict get $all verdicts $unit worst]]
+            } else {
+                lappend row 0 -
+            }
+        }
+        lappend left_rows $row
+    }
+    foreach cell $left {
+        if {$cell ni [cells_of [dict get $ci left]]} {
+            lappend left_rows [list $cell - 0 - "not in the run" {*}[expr {$release ? {- -} : {}}]]
+        }
     }
 
     set lines {}
     lappend lines "# OSTIC results at $corner" ""
-    lappend lines "Written by `bin/ostic report -corner $corner`. Every figure below comes from these runs: calibration and tables by `bin/ostic lib` at commit [dict get $parameters commit], and the unseen points by `bin/ostic validate` at commit [dict get $validation commit]."
-    lappend lines "" "## Errors at the listed unseen points" ""
-    lappend lines "The written table's lookup and the model alone, against direct ngspice runs at points that calibration did not use ([llength $records] points). A ratio is the error over its bound (5% or 2 ps, whichever is larger), so 1.00 is the limit."
-    lappend lines "The linear baseline is scored on the same points less the five it was fitted to."
-    lappend lines "" [markdown_table {"arc class" points "model median %" "model worst ratio" "table median %" "table worst ratio" "baseline points" "baseline median %" "baseline worst ratio"} [classes $records]]
-    lappend lines "" [markdown_table {cell arc points "worst ratio" verdict} $verdict_rows]
-    if {$release} {
-        lappend lines "" "## Errors over every grid point and interval midpoint" ""
-        lappend lines "From `bin/ostic validate -all` at commit [dict get $all commit] ([dict get $all points] points, calibration points excluded). This release run is not part of CI."
-        lappend lines "" [markdown_table {"arc class" points "model median %" "model worst ratio" "table median %" "table worst ratio" "baseline points" "baseline median %" "baseline worst ratio"} [classes [dict get $all records]]]
-    } elseif {[dict exists $all commit]} {
-        lappend lines "" "The last `bin/ostic validate -all` is of commit [dict get $all commit], not of this library's [dict get $parameters commit], so the full-grid errors are not given."
+    lappend lines "Written by `bin/ostic report -corner $corner`. Every figure below comes from these runs: calibration and tables by `bin/ostic lib` at commit $commit, and the unseen points by `bin/ostic validate` at commit [dict get $validation commit]."
+    if {[llength $left]} {
+        lappend lines "The library [file tail $library] holds [counted [llength $written] cell]. The [counted [llength $left] cell] that `bin/ostic lib` left out of it are kept apart in every table below, after those of the library, and are listed with their errors under Left-out cells."
     } else {
-        lappend lines "" "`bin/ostic validate -all` was not run at the commit of this library, so the full-grid errors are not given."
+        lappend lines "The library [file tail $library] holds [counted [llength $written] cell], and `bin/ostic lib` left no cell out of it."
     }
+    lassign [class_tables $records $written $left] library_lines left_lines
+    lappend lines "" "## Errors at the listed unseen points" ""
+    lappend lines "The written table's lookup and the model alone, against direct ngspice runs on the cells of the library at points that calibration did not use ([point_count [dict get $ci written]]). A ratio is the error over its bound (5% or 2 ps, whichever is larger), so 1.00 is the limit."
+    lappend lines "The linear baseline is scored on the same points less the five it was fitted to."
+    lappend lines "" {*}$library_lines
+    lappend lines "" [markdown_table {cell arc points "worst ratio" verdict} $verdict_rows]
+    lappend lines "" {*}$left_lines
+    lappend lines "" "## Errors over every grid point and interval midpoint" ""
+    lappend lines {*}[full_grid $all $commit $written $left]
     lappend lines "" "## Error histograms" ""
-    lappend lines "From `$source_command` at commit [dict get $source commit], $measured points[expr {[llength $source_records] > $measured ? " less [expr {[llength $source_records] - $measured}] void ones" : ""}], each with a delay and a slew. The baseline is scored on $baseline_points of them, the points it was not fitted to.$source_reason"
+    lappend lines "From `$source_command` at commit [dict get $source commit], $measured points of the cells in the library[expr {[llength $source_records] > $measured ? " less [expr {[llength $source_records] - $measured}] void ones" : ""}], each with a delay and a slew. The baseline is scored on $baseline_points of them, the points it was not fitted to.$source_reason"
+    if {[llength $left]} {
+        lappend lines "The histograms hold the cells of the library only. The [point_count $source_left] of the [counted [llength [cells_of $source_left]] "left-out cell"] in this run are not counted, and their classes are given in the tables above."
+    }
     lappend lines "The error is taken over the bound that validation gates, (predicted - ngspice) / max([dict get $limits arc_error_pct]% of |ngspice|, [dict get $limits arc_error_ps] ps), so a point within -1 to 1 passes. A positive error is a late or slow prediction. Each column is headed by the lower edge of its bin, which holds its lower edge but not its upper one."
     dict for {predictor description} $predictors {
         set png $corner.histogram.$predictor.png
         lappend lines "" "### $description" ""
         lappend lines "!\[$description\]($png)" ""
         lappend lines [markdown_table [list "arc class" points {*}[bin_labels]] [histogram_rows [dict get $histograms $predictor]]]
+    }
+    lappend lines "" "## Left-out cells" ""
+    if {[llength $left]} {
+        lappend lines "`bin/ostic lib` leaves out whole every cell with an arc that misses at the listed unseen points of the corner, because STA would find no path through the pin of a missing arc and say nothing. The missed arcs below are read from [file tail $left_path], which $origin wrote beside the library. Each gives the count of points past the bound and the worst point."
+        lappend lines "" [markdown_table {cell "missed arc"} $missed_rows]
+        lappend lines "" "Every arc of the left-out cells, with its worst error over the bound in the CI run (`bin/ostic validate` at commit [dict get $validation commit])[expr {$release ? " and in the release run" : ""}]. The tables scored are those that would have been written."
+        lappend lines "" [markdown_table $left_header $left_rows]
+    } else {
+        lappend lines "[file tail $left_path], which $origin wrote beside the library, lists no cell."
     }
     lappend lines "" "## One shared curve" ""
     lappend lines "Each arc predicted with the curves of every other configuration of its family and input pin, at the same unseen points. The worst point per cell and figure is given."

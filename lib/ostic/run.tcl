@@ -39,42 +39,50 @@ proc ostic::run::cache_path {key} {
     return [file join $::ostic::build cache [string range $key 0 1] $key]
 }
 
+# An entry holds a point's raw measures (crossing times and input charge), a digest of them and
+# an end marker. An entry cut short, edited or of another form is dropped and simulated again.
 proc ostic::run::cache_read {key} {
     set path [cache_path $key]
     if {![file exists $path]} {
         return {}
     }
-    set channel [open $path r]
-    set lines [split [string trimright [read $channel] \n] \n]
-    close $channel
-    if {[lindex $lines end] ne "end" || [lindex $lines 0] ne "key $key"} {
-        # An entry cut short by a stopped run is dropped and simulated again.
+    set lines [split [string trimright [ostic::read_file $path "cache entry"] \n] \n]
+    set body [lrange $lines 0 end-2]
+    set raw [dict create]
+    foreach line [lrange $body 1 end] {
+        lassign $line name value
+        dict set raw $name $value
+    }
+    if {[lindex $lines end] ne "end" || [lindex $lines 0] ne "key $key"
+            || [lindex $lines end-1] ne "digest [sha2::sha256 -hex [join $body \n]]"
+            || [lsort [dict keys $raw]] ne [lsort $ostic::measure::raw_names]} {
         file delete $path
         return {}
     }
-    set result [dict create]
-    foreach line [lrange $lines 1 end-1] {
-        lassign $line name value
+    dict for {name value} $raw {
         if {![string is double -strict $value]} {
             file delete $path
             return {}
         }
-        dict set result $name $value
     }
-    return $result
+    return $raw
 }
 
-proc ostic::run::cache_write {key result} {
-    set path [cache_path $key]
-    file mkdir [file dirname $path]
-    set channel [open $path.[pid] w]
-    puts $channel "key $key"
-    dict for {name value} $result {
-        puts $channel "$name $value"
+proc ostic::run::cache_write {key raw} {
+    set lines [list "key $key"]
+    foreach name $ostic::measure::raw_names {
+        lappend lines "$name [dict get $raw $name]"
     }
-    puts $channel end
-    close $channel
-    file rename -force $path.[pid] $path
+    lappend lines "digest [sha2::sha256 -hex [join $lines \n]]" end
+    ostic::write_file [cache_path $key] [join $lines \n]\n
+}
+
+# Delay, slew and capacitance of one point from its raw measures, or its void reason
+proc ostic::run::figures {context point raw} {
+    set cell [cell $context [dict get $point cell]]
+    set swing [ostic::deck::pin_supply $cell [dict get $point from] [dict get $context corner vdd]]
+    return [ostic::measure::figures $raw [dict get $point edge] \
+        [dict get $context header slew_derate_from_library] $swing]
 }
 
 # Batching of the misses
@@ -166,16 +174,12 @@ proc ostic::run::finish {context batches index deck output failed message} {
     variable state
     variable counters
     set batch [lindex $batches $index]
-    set header [dict get $context header]
     set results [ostic::measure::parse $output [llength $batch]]
     set voids 0
     set position 0
     foreach miss $batch {
-        set point [dict get $miss point]
-        set cell [cell $context [dict get $point cell]]
-        set swing [ostic::deck::pin_supply $cell [dict get $point from] [dict get $context corner vdd]]
-        set figures [ostic::measure::figures [dict get $results $position] [dict get $point edge] \
-            [dict get $header slew_derate_from_library] $swing]
+        set raw [dict get $results $position]
+        set figures [figures $context [dict get $miss point] $raw]
         if {[dict exists $figures void]} {
             incr voids
             set kept [file join $::ostic::build void [dict get $miss key].sp]
@@ -184,7 +188,7 @@ proc ostic::run::finish {context batches index deck output failed message} {
             ostic::write_file [file rootname $kept].log $output
             dict set state results [dict get $miss key] [dict create void [dict get $figures void] deck $kept]
         } else {
-            cache_write [dict get $miss key] $figures
+            cache_write [dict get $miss key] $raw
             dict set state results [dict get $miss key] $figures
         }
         incr position
@@ -212,9 +216,11 @@ proc ostic::run::points {context points} {
         set key [ostic::deck::key $context $cell $point]
         lappend keys $key
         if {[dict exists $known $key]} continue
+        # Figures are derived on every reading, so that a change in measure.tcl is never
+        # masked. An entry whose figures are void is run again, to keep its deck.
         set cached [cache_read $key]
-        if {[dict size $cached]} {
-            dict set known $key $cached
+        if {[dict size $cached] && ![dict exists [figures $context $point $cached] void]} {
+            dict set known $key [figures $context $point $cached]
             dict incr counters cached
         } else {
             dict set known $key {}

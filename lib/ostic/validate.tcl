@@ -72,19 +72,55 @@ proc ostic::validate::point_key {point} {
         [format %.6g [dict get $point tin]] [format %.6g [dict get $point load]]]
 }
 
-# Points where a pending row says an arc misses, written in its reason as
-# [FROM-TO EDGE at TIN ps, LOAD fF]. They join the fixed list, so that CI sees the
-# miss again and a row whose arc now passes is found.
+# Points where a pending row says a cell misses, each written in its reason as
+# [FROM-TO EDGE at TIN ps, LOAD fF] EDGE FIGURE T ps in the table against N ps, R of the bound.
+# They join the fixed list, so that CI measures each again and holds it to its recorded ratio R.
+# A bracket that does not read in full fails with its line.
 proc ostic::validate::pending_points {pending_file corner} {
+    set pattern [string map [list NUMBER {[0-9.eE+-]+}] {\[([^-\s\]]+)-(\S+) (rise|fall) at (NUMBER) ps, (NUMBER) fF\] (rise|fall) (delay|slew) (NUMBER) ps in the table against (NUMBER) ps, ([0-9.]+) of the bound}]
     set points {}
     foreach row [ostic::pending_rows $pending_file] {
-        lassign $row key reason
-        if {![regexp {^(?:[^:]+:liberty:|arc:)([^/]+)/([^/]+)/} $key -> cell row_corner] || $row_corner ne $corner} continue
-        foreach {-> from to edge tin load} [regexp -all -inline {\[([^-\s\]]+)-(\S+) (rise|fall) at ([0-9.eE+-]+) ps, ([0-9.eE+-]+) fF\]} $reason] {
-            lappend points [dict create cell $cell from $from to $to edge $edge tin [expr {$tin * 1e-12}] load [expr {$load * 1e-15}]]
+        lassign $row key reason line
+        if {![regexp {^[^:]+:liberty:([^/]+)/([^/]+)/present$} $key -> cell row_corner] || $row_corner ne $corner} continue
+        set found [regexp -all -inline $pattern $reason]
+        if {[llength $found] / 11 != [regexp -all {\[} $reason]} {
+            error "[file tail $pending_file]: line $line has a bracket that does not read: $reason"
+        }
+        foreach {-> from to edge tin load figure_edge figure table ngspice ratio} $found {
+            if {$figure_edge ne $edge || ![string is double -strict $tin] || ![string is double -strict $load]} {
+                error "[file tail $pending_file]: line $line has a garbled bracket at $tin ps, $load fF"
+            }
+            lappend points [dict create cell $cell from $from to $to edge $edge tin [expr {$tin * 1e-12}] \
+                load [expr {$load * 1e-15}] figure $figure recorded $ratio]
         }
     }
     return $points
+}
+
+# Each pending point holds its recorded ratio: it fails when it grows past it or goes void.
+# The record has two decimals, so it stands for anything below its next half hundredth.
+proc ostic::validate::listed_figures {records points} {
+    set found [dict create]
+    foreach record $records {
+        dict set found [point_key $record] $record
+    }
+    set failures {}
+    foreach point $points {
+        set key [point_key $point]
+        set name "[dict get $point cell] [dict get $point from]-[dict get $point to] [dict get $point edge] at [format {%.6g ps, %.6g fF} [expr {[dict get $point tin] * 1e12}] [expr {[dict get $point load] * 1e15}]]"
+        if {![dict exists $found $key]} {
+            lappend failures "listed point $name was not measured"
+        } elseif {[dict exists [dict get $found $key] void]} {
+            lappend failures "listed point $name is void: [dict get $found $key void]"
+        } else {
+            set ratio [dict get $found $key [dict get $point figure] table_ratio]
+            if {$ratio >= [dict get $point recorded] + 0.005} {
+                lappend failures [format "listed point %s misses by %.2f of the bound on %s, past its recorded %s" \
+                    $name $ratio [dict get $point figure] [dict get $point recorded]]
+            }
+        }
+    }
+    return $failures
 }
 
 # Points of every arc and edge of the cells, with the pending rows' points. A point that

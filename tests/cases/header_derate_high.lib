@@ -1,4 +1,4 @@
-/* Test header of our own: a slew derate above 1. */
+/* Test header of our own: a slew derate just above 1. */
 library ("derate_case") {
     delay_model : "table_lookup";
     time_unit : "1ps";
@@ -15,7 +15,7 @@ library ("derate_case") {
     slew_lower_threshold_pct_fall : 30;
     slew_upper_threshold_pct_rise : 70;
     slew_upper_threshold_pct_fall : 70;
-    slew_derate_from_library : 1.2;
+    slew_derate_from_library : 1.0001;
     nom_process : 1;
     nom_temperature : 25;
     nom_voltage : 1.8;

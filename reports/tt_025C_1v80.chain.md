@@ -1,4 +1,4 @@
-# OSTIC results at tt_025C_1v80, chain of stages
+# Superseded two-stage design: the chain of stages at tt_025C_1v80
 
 Superseded: this is the record of the chain-of-stages model of the A arc at 55f4d05, which design review row CH-1 replaced. Its figures are not those of the library that ships.
 

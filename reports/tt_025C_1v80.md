@@ -1,10 +1,11 @@
 # OSTIC results at tt_025C_1v80
 
 Written by `bin/ostic report -corner tt_025C_1v80`. Every figure below comes from these runs: calibration and tables by `bin/ostic lib` at commit 5ab6be6, and the unseen points by `bin/ostic validate` at commit 5ab6be6.
+The library ostic__tt_025C_1v80.lib holds 6 cells. The 4 cells that `bin/ostic lib` left out of it are kept apart in every table below, after those of the library, and are listed with their errors under Left-out cells.
 
 ## Errors at the listed unseen points
 
-The written table's lookup and the model alone, against direct ngspice runs at points that calibration did not use (223 points). A ratio is the error over its bound (5% or 2 ps, whichever is larger), so 1.00 is the limit.
+The written table's lookup and the model alone, against direct ngspice runs on the cells of the library at points that calibration did not use (98 points). A ratio is the error over its bound (5% or 2 ps, whichever is larger), so 1.00 is the limit.
 The linear baseline is scored on the same points less the five it was fitted to.
 
 | arc class | points | model median % | model worst ratio | table median % | table worst ratio | baseline points | baseline median % | baseline worst ratio |
@@ -13,14 +14,14 @@ The linear baseline is scored on the same points less the five it was fitted to.
 | lpflow_clkinvkapwr A-Y delay rise | 35 | 0.40 | 0.31 | 0.40 | 0.31 | 25 | 8.67 | 4.49 |
 | lpflow_clkinvkapwr A-Y slew fall | 35 | 0.50 | 0.61 | 0.50 | 0.61 | 25 | 3.78 | 3.61 |
 | lpflow_clkinvkapwr A-Y slew rise | 35 | 0.48 | 0.39 | 0.48 | 0.39 | 25 | 4.86 | 3.97 |
-| lpflow_isobufsrc A-X delay fall | 46 | 0.77 | 0.59 | 0.81 | 0.59 | 36 | 6.93 | 3.32 |
-| lpflow_isobufsrc A-X delay rise | 35 | 0.34 | 0.20 | 0.33 | 0.20 | 25 | 7.19 | 5.64 |
-| lpflow_isobufsrc A-X slew fall | 46 | 1.25 | 1.64 | 1.31 | 1.64 | 36 | 2.15 | 2.35 |
-| lpflow_isobufsrc A-X slew rise | 35 | 0.19 | 0.31 | 0.19 | 0.31 | 25 | 0.61 | 0.65 |
-| lpflow_isobufsrc SLEEP-X delay fall | 35 | 0.28 | 0.25 | 0.29 | 0.25 | 25 | 23.31 | 11.59 |
-| lpflow_isobufsrc SLEEP-X delay rise | 37 | 0.27 | 0.63 | 0.27 | 0.63 | 27 | 5.73 | 3.47 |
-| lpflow_isobufsrc SLEEP-X slew fall | 35 | 0.62 | 0.33 | 0.62 | 0.33 | 25 | 9.40 | 2.98 |
-| lpflow_isobufsrc SLEEP-X slew rise | 37 | 0.83 | 1.63 | 0.83 | 1.63 | 27 | 5.19 | 2.94 |
+| lpflow_isobufsrc A-X delay fall | 7 | 0.26 | 0.40 | 0.26 | 0.40 | 5 | 6.85 | 2.82 |
+| lpflow_isobufsrc A-X delay rise | 7 | 0.46 | 0.13 | 0.42 | 0.13 | 5 | 3.52 | 5.64 |
+| lpflow_isobufsrc A-X slew fall | 7 | 0.65 | 0.18 | 0.65 | 0.17 | 5 | 3.87 | 1.30 |
+| lpflow_isobufsrc A-X slew rise | 7 | 0.54 | 0.31 | 0.54 | 0.31 | 5 | 0.53 | 0.65 |
+| lpflow_isobufsrc SLEEP-X delay fall | 7 | 0.18 | 0.13 | 0.18 | 0.13 | 5 | 22.71 | 10.35 |
+| lpflow_isobufsrc SLEEP-X delay rise | 7 | 0.17 | 0.14 | 0.17 | 0.14 | 5 | 5.10 | 2.73 |
+| lpflow_isobufsrc SLEEP-X slew fall | 7 | 0.49 | 0.25 | 0.49 | 0.25 | 5 | 6.82 | 2.98 |
+| lpflow_isobufsrc SLEEP-X slew rise | 7 | 0.65 | 0.25 | 0.65 | 0.25 | 5 | 3.17 | 1.73 |
 
 | cell | arc | points | worst ratio | verdict |
 |---|---|---|---|---|
@@ -31,14 +32,19 @@ The linear baseline is scored on the same points less the five it was fitted to.
 | sky130_fd_sc_hd__lpflow_clkinvkapwr_16 | A-Y | 14 | 0.49 | passes |
 | sky130_fd_sc_hd__lpflow_isobufsrc_1 | SLEEP-X | 14 | 0.25 | passes |
 | sky130_fd_sc_hd__lpflow_isobufsrc_1 | A-X | 14 | 0.40 | passes |
-| sky130_fd_sc_hd__lpflow_isobufsrc_2 | SLEEP-X | 14 | 0.34 | passes |
-| sky130_fd_sc_hd__lpflow_isobufsrc_2 | A-X | 17 | 1.37 | misses |
-| sky130_fd_sc_hd__lpflow_isobufsrc_4 | SLEEP-X | 14 | 0.39 | passes |
-| sky130_fd_sc_hd__lpflow_isobufsrc_4 | A-X | 16 | 1.30 | misses |
-| sky130_fd_sc_hd__lpflow_isobufsrc_8 | SLEEP-X | 15 | 1.62 | misses |
-| sky130_fd_sc_hd__lpflow_isobufsrc_8 | A-X | 17 | 1.62 | misses |
-| sky130_fd_sc_hd__lpflow_isobufsrc_16 | SLEEP-X | 15 | 1.63 | misses |
-| sky130_fd_sc_hd__lpflow_isobufsrc_16 | A-X | 17 | 1.64 | misses |
+
+The cells left out of the library (4 cells, 125 points of this run) are scored on the tables that would have been written for them.
+
+| arc class | points | model median % | model worst ratio | table median % | table worst ratio | baseline points | baseline median % | baseline worst ratio |
+|---|---|---|---|---|---|---|---|---|
+| lpflow_isobufsrc A-X delay fall | 39 | 0.90 | 0.59 | 0.84 | 0.59 | 31 | 6.96 | 3.32 |
+| lpflow_isobufsrc A-X delay rise | 28 | 0.30 | 0.20 | 0.30 | 0.20 | 20 | 7.33 | 5.15 |
+| lpflow_isobufsrc A-X slew fall | 39 | 1.76 | 1.64 | 2.19 | 1.64 | 31 | 2.14 | 2.35 |
+| lpflow_isobufsrc A-X slew rise | 28 | 0.16 | 0.24 | 0.17 | 0.24 | 20 | 0.79 | 0.57 |
+| lpflow_isobufsrc SLEEP-X delay fall | 28 | 0.29 | 0.25 | 0.30 | 0.25 | 20 | 23.64 | 11.59 |
+| lpflow_isobufsrc SLEEP-X delay rise | 30 | 0.35 | 0.63 | 0.35 | 0.63 | 22 | 6.28 | 3.47 |
+| lpflow_isobufsrc SLEEP-X slew fall | 28 | 0.69 | 0.33 | 0.69 | 0.33 | 20 | 9.76 | 2.90 |
+| lpflow_isobufsrc SLEEP-X slew rise | 30 | 1.04 | 1.63 | 1.04 | 1.63 | 22 | 5.31 | 2.94 |
 
 ## Errors over every grid point and interval midpoint
 
@@ -50,18 +56,32 @@ From `bin/ostic validate -all` at commit 5ab6be6 (5083 points, calibration point
 | lpflow_clkinvkapwr A-Y delay rise | 845 | 0.28 | 0.31 | 0.27 | 0.31 | 820 | 17.85 | 10.06 |
 | lpflow_clkinvkapwr A-Y slew fall | 845 | 0.40 | 0.63 | 0.40 | 0.63 | 820 | 10.61 | 8.74 |
 | lpflow_clkinvkapwr A-Y slew rise | 845 | 0.22 | 0.40 | 0.22 | 0.40 | 820 | 9.39 | 8.26 |
-| lpflow_isobufsrc A-X delay fall | 856 | 0.96 | 0.68 | 0.87 | 0.68 | 831 | 7.13 | 4.04 |
-| lpflow_isobufsrc A-X delay rise | 845 | 0.43 | 0.37 | 0.39 | 0.37 | 820 | 7.94 | 5.85 |
-| lpflow_isobufsrc A-X slew fall | 856 | 1.95 | 1.64 | 1.97 | 1.64 | 831 | 3.00 | 3.48 |
-| lpflow_isobufsrc A-X slew rise | 845 | 0.34 | 0.90 | 0.34 | 0.90 | 820 | 0.97 | 2.28 |
-| lpflow_isobufsrc SLEEP-X delay fall | 845 | 0.24 | 0.28 | 0.24 | 0.28 | 820 | 35.99 | 32.10 |
-| lpflow_isobufsrc SLEEP-X delay rise | 847 | 0.30 | 0.66 | 0.30 | 0.66 | 822 | 10.04 | 6.87 |
-| lpflow_isobufsrc SLEEP-X slew fall | 845 | 0.77 | 0.71 | 0.77 | 0.71 | 820 | 15.46 | 6.62 |
-| lpflow_isobufsrc SLEEP-X slew rise | 847 | 0.56 | 1.63 | 0.55 | 1.63 | 822 | 3.58 | 5.90 |
+| lpflow_isobufsrc A-X delay fall | 169 | 0.98 | 0.54 | 0.96 | 0.55 | 164 | 8.24 | 4.04 |
+| lpflow_isobufsrc A-X delay rise | 169 | 0.31 | 0.37 | 0.33 | 0.37 | 164 | 6.11 | 5.85 |
+| lpflow_isobufsrc A-X slew fall | 169 | 1.46 | 0.94 | 1.54 | 0.94 | 164 | 2.66 | 2.02 |
+| lpflow_isobufsrc A-X slew rise | 169 | 0.29 | 0.90 | 0.28 | 0.90 | 164 | 0.55 | 2.03 |
+| lpflow_isobufsrc SLEEP-X delay fall | 169 | 0.18 | 0.28 | 0.18 | 0.28 | 164 | 30.93 | 12.46 |
+| lpflow_isobufsrc SLEEP-X delay rise | 169 | 0.24 | 0.25 | 0.24 | 0.25 | 164 | 6.87 | 5.19 |
+| lpflow_isobufsrc SLEEP-X slew fall | 169 | 0.67 | 0.47 | 0.67 | 0.47 | 164 | 12.67 | 6.44 |
+| lpflow_isobufsrc SLEEP-X slew rise | 169 | 0.37 | 0.41 | 0.37 | 0.41 | 164 | 2.53 | 2.25 |
+
+The cells left out of the library (4 cells, 2717 points of this run) are scored on the tables that would have been written for them.
+
+| arc class | points | model median % | model worst ratio | table median % | table worst ratio | baseline points | baseline median % | baseline worst ratio |
+|---|---|---|---|---|---|---|---|---|
+| lpflow_isobufsrc A-X delay fall | 687 | 0.95 | 0.68 | 0.85 | 0.68 | 667 | 7.03 | 3.98 |
+| lpflow_isobufsrc A-X delay rise | 676 | 0.46 | 0.30 | 0.41 | 0.31 | 656 | 8.49 | 5.56 |
+| lpflow_isobufsrc A-X slew fall | 687 | 2.32 | 1.64 | 2.38 | 1.64 | 667 | 3.11 | 3.48 |
+| lpflow_isobufsrc A-X slew rise | 676 | 0.35 | 0.59 | 0.36 | 0.55 | 656 | 1.17 | 2.28 |
+| lpflow_isobufsrc SLEEP-X delay fall | 676 | 0.27 | 0.28 | 0.26 | 0.28 | 656 | 37.67 | 32.10 |
+| lpflow_isobufsrc SLEEP-X delay rise | 678 | 0.32 | 0.66 | 0.32 | 0.66 | 658 | 10.80 | 6.87 |
+| lpflow_isobufsrc SLEEP-X slew fall | 676 | 0.79 | 0.71 | 0.79 | 0.71 | 656 | 16.11 | 6.62 |
+| lpflow_isobufsrc SLEEP-X slew rise | 678 | 0.61 | 1.63 | 0.61 | 1.63 | 658 | 4.00 | 5.90 |
 
 ## Error histograms
 
-From `bin/ostic validate -all` at commit 5ab6be6, 5083 points, each with a delay and a slew. The baseline is scored on 4933 of them, the points it was not fitted to.
+From `bin/ostic validate -all` at commit 5ab6be6, 2366 points of the cells in the library, each with a delay and a slew. The baseline is scored on 2296 of them, the points it was not fitted to.
+The histograms hold the cells of the library only. The 2717 points of the 4 left-out cells in this run are not counted, and their classes are given in the tables above.
 The error is taken over the bound that validation gates, (predicted - ngspice) / max(5% of |ngspice|, 2 ps), so a point within -1 to 1 passes. A positive error is a late or slow prediction. Each column is headed by the lower edge of its bin, which holds its lower edge but not its upper one.
 
 ### Written table's lookup
@@ -74,14 +94,14 @@ The error is taken over the bound that validation gates, (predicted - ngspice) /
 | lpflow_clkinvkapwr A-Y delay rise | 845 | 0 | 0 | 0 | 0 | 0 | 0 | 0 | 14 | 395 | 421 | 15 | 0 | 0 | 0 | 0 | 0 | 0 | 0 |
 | lpflow_clkinvkapwr A-Y slew fall | 845 | 0 | 0 | 0 | 0 | 0 | 0 | 14 | 54 | 236 | 526 | 15 | 0 | 0 | 0 | 0 | 0 | 0 | 0 |
 | lpflow_clkinvkapwr A-Y slew rise | 845 | 0 | 0 | 0 | 0 | 0 | 0 | 0 | 32 | 453 | 342 | 18 | 0 | 0 | 0 | 0 | 0 | 0 | 0 |
-| lpflow_isobufsrc A-X delay fall | 856 | 0 | 0 | 0 | 0 | 0 | 0 | 10 | 155 | 299 | 272 | 103 | 17 | 0 | 0 | 0 | 0 | 0 | 0 |
-| lpflow_isobufsrc A-X delay rise | 845 | 0 | 0 | 0 | 0 | 0 | 0 | 0 | 29 | 425 | 389 | 2 | 0 | 0 | 0 | 0 | 0 | 0 | 0 |
-| lpflow_isobufsrc A-X slew fall | 856 | 0 | 0 | 10 | 31 | 38 | 78 | 72 | 87 | 150 | 221 | 94 | 28 | 19 | 16 | 5 | 7 | 0 | 0 |
-| lpflow_isobufsrc A-X slew rise | 845 | 0 | 0 | 0 | 0 | 0 | 1 | 4 | 33 | 409 | 389 | 9 | 0 | 0 | 0 | 0 | 0 | 0 | 0 |
-| lpflow_isobufsrc SLEEP-X delay fall | 845 | 0 | 0 | 0 | 0 | 0 | 0 | 0 | 2 | 387 | 450 | 6 | 0 | 0 | 0 | 0 | 0 | 0 | 0 |
-| lpflow_isobufsrc SLEEP-X delay rise | 847 | 0 | 0 | 0 | 0 | 0 | 0 | 0 | 13 | 398 | 390 | 34 | 12 | 0 | 0 | 0 | 0 | 0 | 0 |
-| lpflow_isobufsrc SLEEP-X slew fall | 845 | 0 | 0 | 0 | 0 | 0 | 0 | 7 | 88 | 296 | 419 | 35 | 0 | 0 | 0 | 0 | 0 | 0 | 0 |
-| lpflow_isobufsrc SLEEP-X slew rise | 847 | 0 | 0 | 6 | 2 | 4 | 5 | 6 | 43 | 375 | 311 | 93 | 2 | 0 | 0 | 0 | 0 | 0 | 0 |
+| lpflow_isobufsrc A-X delay fall | 169 | 0 | 0 | 0 | 0 | 0 | 0 | 6 | 36 | 57 | 45 | 25 | 0 | 0 | 0 | 0 | 0 | 0 | 0 |
+| lpflow_isobufsrc A-X delay rise | 169 | 0 | 0 | 0 | 0 | 0 | 0 | 0 | 9 | 89 | 71 | 0 | 0 | 0 | 0 | 0 | 0 | 0 | 0 |
+| lpflow_isobufsrc A-X slew fall | 169 | 0 | 0 | 0 | 0 | 0 | 8 | 6 | 15 | 45 | 48 | 42 | 3 | 2 | 0 | 0 | 0 | 0 | 0 |
+| lpflow_isobufsrc A-X slew rise | 169 | 0 | 0 | 0 | 0 | 0 | 1 | 2 | 4 | 127 | 34 | 1 | 0 | 0 | 0 | 0 | 0 | 0 | 0 |
+| lpflow_isobufsrc SLEEP-X delay fall | 169 | 0 | 0 | 0 | 0 | 0 | 0 | 0 | 0 | 70 | 98 | 1 | 0 | 0 | 0 | 0 | 0 | 0 | 0 |
+| lpflow_isobufsrc SLEEP-X delay rise | 169 | 0 | 0 | 0 | 0 | 0 | 0 | 0 | 0 | 90 | 79 | 0 | 0 | 0 | 0 | 0 | 0 | 0 | 0 |
+| lpflow_isobufsrc SLEEP-X slew fall | 169 | 0 | 0 | 0 | 0 | 0 | 0 | 0 | 15 | 42 | 107 | 5 | 0 | 0 | 0 | 0 | 0 | 0 | 0 |
+| lpflow_isobufsrc SLEEP-X slew rise | 169 | 0 | 0 | 0 | 0 | 0 | 0 | 0 | 7 | 89 | 66 | 7 | 0 | 0 | 0 | 0 | 0 | 0 | 0 |
 
 ### Model alone
 
@@ -93,14 +113,14 @@ The error is taken over the bound that validation gates, (predicted - ngspice) /
 | lpflow_clkinvkapwr A-Y delay rise | 845 | 0 | 0 | 0 | 0 | 0 | 0 | 0 | 12 | 392 | 422 | 19 | 0 | 0 | 0 | 0 | 0 | 0 | 0 |
 | lpflow_clkinvkapwr A-Y slew fall | 845 | 0 | 0 | 0 | 0 | 0 | 0 | 14 | 51 | 246 | 519 | 15 | 0 | 0 | 0 | 0 | 0 | 0 | 0 |
 | lpflow_clkinvkapwr A-Y slew rise | 845 | 0 | 0 | 0 | 0 | 0 | 0 | 0 | 30 | 456 | 347 | 12 | 0 | 0 | 0 | 0 | 0 | 0 | 0 |
-| lpflow_isobufsrc A-X delay fall | 856 | 0 | 0 | 0 | 0 | 0 | 0 | 5 | 181 | 267 | 272 | 114 | 17 | 0 | 0 | 0 | 0 | 0 | 0 |
-| lpflow_isobufsrc A-X delay rise | 845 | 0 | 0 | 0 | 0 | 0 | 0 | 0 | 24 | 430 | 386 | 5 | 0 | 0 | 0 | 0 | 0 | 0 | 0 |
-| lpflow_isobufsrc A-X slew fall | 856 | 0 | 0 | 10 | 28 | 41 | 77 | 75 | 83 | 158 | 220 | 90 | 29 | 18 | 15 | 5 | 7 | 0 | 0 |
-| lpflow_isobufsrc A-X slew rise | 845 | 0 | 0 | 0 | 0 | 0 | 2 | 5 | 40 | 408 | 381 | 9 | 0 | 0 | 0 | 0 | 0 | 0 | 0 |
-| lpflow_isobufsrc SLEEP-X delay fall | 845 | 0 | 0 | 0 | 0 | 0 | 0 | 0 | 1 | 384 | 454 | 6 | 0 | 0 | 0 | 0 | 0 | 0 | 0 |
-| lpflow_isobufsrc SLEEP-X delay rise | 847 | 0 | 0 | 0 | 0 | 0 | 0 | 0 | 13 | 395 | 393 | 33 | 13 | 0 | 0 | 0 | 0 | 0 | 0 |
-| lpflow_isobufsrc SLEEP-X slew fall | 845 | 0 | 0 | 0 | 0 | 0 | 0 | 7 | 87 | 304 | 415 | 32 | 0 | 0 | 0 | 0 | 0 | 0 | 0 |
-| lpflow_isobufsrc SLEEP-X slew rise | 847 | 0 | 0 | 6 | 2 | 4 | 5 | 6 | 43 | 376 | 310 | 93 | 2 | 0 | 0 | 0 | 0 | 0 | 0 |
+| lpflow_isobufsrc A-X delay fall | 169 | 0 | 0 | 0 | 0 | 0 | 0 | 4 | 39 | 53 | 47 | 26 | 0 | 0 | 0 | 0 | 0 | 0 | 0 |
+| lpflow_isobufsrc A-X delay rise | 169 | 0 | 0 | 0 | 0 | 0 | 0 | 0 | 8 | 84 | 77 | 0 | 0 | 0 | 0 | 0 | 0 | 0 | 0 |
+| lpflow_isobufsrc A-X slew fall | 169 | 0 | 0 | 0 | 0 | 0 | 7 | 9 | 12 | 49 | 47 | 40 | 4 | 1 | 0 | 0 | 0 | 0 | 0 |
+| lpflow_isobufsrc A-X slew rise | 169 | 0 | 0 | 0 | 0 | 0 | 2 | 3 | 2 | 130 | 32 | 0 | 0 | 0 | 0 | 0 | 0 | 0 | 0 |
+| lpflow_isobufsrc SLEEP-X delay fall | 169 | 0 | 0 | 0 | 0 | 0 | 0 | 0 | 0 | 71 | 97 | 1 | 0 | 0 | 0 | 0 | 0 | 0 | 0 |
+| lpflow_isobufsrc SLEEP-X delay rise | 169 | 0 | 0 | 0 | 0 | 0 | 0 | 0 | 0 | 90 | 79 | 0 | 0 | 0 | 0 | 0 | 0 | 0 | 0 |
+| lpflow_isobufsrc SLEEP-X slew fall | 169 | 0 | 0 | 0 | 0 | 0 | 0 | 0 | 15 | 42 | 110 | 2 | 0 | 0 | 0 | 0 | 0 | 0 | 0 |
+| lpflow_isobufsrc SLEEP-X slew rise | 169 | 0 | 0 | 0 | 0 | 0 | 0 | 0 | 7 | 90 | 65 | 7 | 0 | 0 | 0 | 0 | 0 | 0 | 0 |
 
 ### Linear baseline
 
@@ -112,14 +132,40 @@ The error is taken over the bound that validation gates, (predicted - ngspice) /
 | lpflow_clkinvkapwr A-Y delay rise | 820 | 344 | 18 | 17 | 10 | 13 | 13 | 15 | 13 | 15 | 93 | 14 | 16 | 13 | 19 | 5 | 11 | 6 | 185 |
 | lpflow_clkinvkapwr A-Y slew fall | 820 | 281 | 14 | 7 | 8 | 15 | 14 | 14 | 16 | 27 | 127 | 64 | 48 | 43 | 26 | 13 | 19 | 19 | 65 |
 | lpflow_clkinvkapwr A-Y slew rise | 820 | 290 | 8 | 13 | 11 | 12 | 17 | 11 | 20 | 33 | 141 | 74 | 35 | 35 | 31 | 21 | 9 | 11 | 48 |
-| lpflow_isobufsrc A-X delay fall | 831 | 269 | 35 | 29 | 55 | 47 | 53 | 46 | 61 | 48 | 39 | 14 | 18 | 19 | 20 | 15 | 23 | 14 | 26 |
-| lpflow_isobufsrc A-X delay rise | 820 | 278 | 17 | 24 | 35 | 36 | 38 | 37 | 43 | 70 | 44 | 26 | 24 | 16 | 10 | 14 | 16 | 11 | 81 |
-| lpflow_isobufsrc A-X slew fall | 831 | 36 | 11 | 19 | 29 | 40 | 46 | 71 | 71 | 89 | 165 | 107 | 51 | 43 | 22 | 13 | 11 | 5 | 2 |
-| lpflow_isobufsrc A-X slew rise | 820 | 0 | 0 | 0 | 0 | 0 | 0 | 2 | 61 | 225 | 252 | 113 | 58 | 35 | 33 | 16 | 11 | 9 | 5 |
-| lpflow_isobufsrc SLEEP-X delay fall | 820 | 453 | 7 | 12 | 9 | 15 | 12 | 15 | 17 | 21 | 13 | 14 | 12 | 4 | 14 | 6 | 9 | 11 | 176 |
-| lpflow_isobufsrc SLEEP-X delay rise | 822 | 313 | 12 | 15 | 29 | 28 | 24 | 18 | 18 | 73 | 79 | 30 | 21 | 14 | 12 | 15 | 9 | 13 | 99 |
-| lpflow_isobufsrc SLEEP-X slew fall | 820 | 305 | 14 | 9 | 14 | 20 | 16 | 11 | 10 | 7 | 23 | 34 | 35 | 28 | 34 | 33 | 34 | 39 | 154 |
-| lpflow_isobufsrc SLEEP-X slew rise | 822 | 133 | 24 | 45 | 26 | 34 | 33 | 30 | 47 | 113 | 125 | 65 | 46 | 50 | 32 | 10 | 4 | 5 | 0 |
+| lpflow_isobufsrc A-X delay fall | 164 | 56 | 6 | 8 | 10 | 5 | 7 | 7 | 10 | 13 | 12 | 2 | 3 | 3 | 3 | 2 | 3 | 2 | 12 |
+| lpflow_isobufsrc A-X delay rise | 164 | 48 | 3 | 7 | 5 | 6 | 7 | 13 | 15 | 18 | 10 | 7 | 3 | 2 | 3 | 2 | 2 | 2 | 11 |
+| lpflow_isobufsrc A-X slew fall | 164 | 2 | 4 | 4 | 3 | 8 | 2 | 16 | 17 | 15 | 30 | 34 | 14 | 11 | 4 | 0 | 0 | 0 | 0 |
+| lpflow_isobufsrc A-X slew rise | 164 | 0 | 0 | 0 | 0 | 0 | 0 | 0 | 0 | 65 | 51 | 13 | 9 | 9 | 6 | 4 | 4 | 1 | 2 |
+| lpflow_isobufsrc SLEEP-X delay fall | 164 | 87 | 2 | 1 | 1 | 4 | 1 | 3 | 1 | 8 | 5 | 3 | 3 | 1 | 2 | 1 | 4 | 1 | 36 |
+| lpflow_isobufsrc SLEEP-X delay rise | 164 | 59 | 3 | 2 | 6 | 4 | 7 | 5 | 4 | 24 | 14 | 8 | 4 | 2 | 3 | 3 | 2 | 3 | 11 |
+| lpflow_isobufsrc SLEEP-X slew fall | 164 | 63 | 1 | 0 | 5 | 3 | 0 | 2 | 1 | 0 | 10 | 7 | 8 | 8 | 7 | 12 | 13 | 11 | 13 |
+| lpflow_isobufsrc SLEEP-X slew rise | 164 | 6 | 8 | 11 | 5 | 9 | 9 | 9 | 13 | 33 | 21 | 14 | 10 | 9 | 7 | 0 | 0 | 0 | 0 |
+
+## Left-out cells
+
+`bin/ostic lib` leaves out whole every cell with an arc that misses at the listed unseen points of the corner, because STA would find no path through the pin of a missing arc and say nothing. The missed arcs below are read from ostic__tt_025C_1v80.left_out, which bin/ostic lib at commit 5ab6be6 wrote beside the library. Each gives the count of points past the bound and the worst point.
+
+| cell | missed arc |
+|---|---|
+| sky130_fd_sc_hd__lpflow_isobufsrc_2 | A-X misses at 4 of 17 measured points: [A-X fall at 650.743 ps, 5.87189 fF] fall slew 46.36 ps in the table against 49.77 ps, 1.37 of the bound |
+| sky130_fd_sc_hd__lpflow_isobufsrc_4 | A-X misses at 2 of 16 measured points: [A-X fall at 650.743 ps, 7.6367 fF] fall slew 41.01 ps in the table against 43.86 ps, 1.30 of the bound |
+| sky130_fd_sc_hd__lpflow_isobufsrc_8 | SLEEP-X misses at 1 of 15 measured points: [SLEEP-X rise at 87.8034 ps, 0.5 fF] rise slew 30.72 ps in the table against 33.96 ps, 1.62 of the bound |
+| sky130_fd_sc_hd__lpflow_isobufsrc_8 | A-X misses at 3 of 17 measured points: [A-X fall at 202.392 ps, 0.5 fF] fall slew 22.48 ps in the table against 19.24 ps, 1.62 of the bound |
+| sky130_fd_sc_hd__lpflow_isobufsrc_16 | SLEEP-X misses at 1 of 15 measured points: [SLEEP-X rise at 87.8034 ps, 1.05962 fF] rise slew 30.77 ps in the table against 34.04 ps, 1.63 of the bound |
+| sky130_fd_sc_hd__lpflow_isobufsrc_16 | A-X misses at 3 of 17 measured points: [A-X fall at 10 ps, 54.9966 fF] fall slew 32.78 ps in the table against 36.05 ps, 1.64 of the bound |
+
+Every arc of the left-out cells, with its worst error over the bound in the CI run (`bin/ostic validate` at commit 5ab6be6) and in the release run. The tables scored are those that would have been written.
+
+| cell | arc | CI points | CI worst ratio | CI verdict | release points | release worst ratio |
+|---|---|---|---|---|---|---|
+| sky130_fd_sc_hd__lpflow_isobufsrc_2 | SLEEP-X | 14 | 0.34 | passes | 338 | 0.46 |
+| sky130_fd_sc_hd__lpflow_isobufsrc_2 | A-X | 17 | 1.37 | misses | 341 | 1.37 |
+| sky130_fd_sc_hd__lpflow_isobufsrc_4 | SLEEP-X | 14 | 0.39 | passes | 338 | 0.58 |
+| sky130_fd_sc_hd__lpflow_isobufsrc_4 | A-X | 16 | 1.30 | misses | 340 | 1.30 |
+| sky130_fd_sc_hd__lpflow_isobufsrc_8 | SLEEP-X | 15 | 1.62 | misses | 339 | 1.62 |
+| sky130_fd_sc_hd__lpflow_isobufsrc_8 | A-X | 17 | 1.62 | misses | 341 | 1.62 |
+| sky130_fd_sc_hd__lpflow_isobufsrc_16 | SLEEP-X | 15 | 1.63 | misses | 339 | 1.63 |
+| sky130_fd_sc_hd__lpflow_isobufsrc_16 | A-X | 17 | 1.64 | misses | 341 | 1.64 |
 
 ## One shared curve
 
@@ -237,10 +283,10 @@ Model calibration, baseline and validation runs are counted apart, and no valida
 | sky130_fd_sc_hd__lpflow_clkinvkapwr_8 | 4 | 10 | 14 | 338 | 98 | 0.041 | A-Y 32 x 20 |
 | sky130_fd_sc_hd__lpflow_clkinvkapwr_16 | 74 | 10 | 14 | 338 | 98 | 0.755 | A-Y 34 x 20 |
 | sky130_fd_sc_hd__lpflow_isobufsrc_1 | 148 | 20 | 28 | 676 | 196 | 0.755 | SLEEP-X 26 x 15, A-X 13 x 7 |
-| sky130_fd_sc_hd__lpflow_isobufsrc_2 | 148 | 20 | 31 | 679 | 196 | 0.755 | SLEEP-X 23 x 16, A-X 12 x 7 |
-| sky130_fd_sc_hd__lpflow_isobufsrc_4 | 148 | 20 | 30 | 678 | 196 | 0.755 | SLEEP-X 21 x 16, A-X 12 x 9 |
-| sky130_fd_sc_hd__lpflow_isobufsrc_8 | 8 | 20 | 32 | 680 | 196 | 0.041 | SLEEP-X 30 x 20, A-X 12 x 8 |
-| sky130_fd_sc_hd__lpflow_isobufsrc_16 | 148 | 20 | 32 | 680 | 196 | 0.755 | SLEEP-X 26 x 18, A-X 11 x 9 |
+| sky130_fd_sc_hd__lpflow_isobufsrc_2 | 148 | 20 | 31 | 679 | 196 | 0.755 | left out (SLEEP-X 23 x 16, A-X 12 x 7) |
+| sky130_fd_sc_hd__lpflow_isobufsrc_4 | 148 | 20 | 30 | 678 | 196 | 0.755 | left out (SLEEP-X 21 x 16, A-X 12 x 9) |
+| sky130_fd_sc_hd__lpflow_isobufsrc_8 | 8 | 20 | 32 | 680 | 196 | 0.041 | left out (SLEEP-X 30 x 20, A-X 12 x 8) |
+| sky130_fd_sc_hd__lpflow_isobufsrc_16 | 148 | 20 | 32 | 680 | 196 | 0.755 | left out (SLEEP-X 26 x 18, A-X 11 x 9) |
 | all 10 cells | 760 | 150 | 223 | 5083 | 1470 | 0.517 |  |
 
 ## Calibrated figures

@@ -2,7 +2,7 @@ Results of release 1
 ====================
 
 Release 1 writes NLDM Liberty for lpflow_clkinvkapwr and lpflow_isobufsrc, drives 1 to 16, at
-tt_025C_1v80. Every figure on this page comes from runs at commit 5ab6be6, made in this order:
+tt_025C_1v80. Every figure on this page comes from runs at commit ec1c99d, made in this order:
 ``make lib``, ``bin/ostic validate``, ``bin/ostic validate -all``, ``bin/ostic paths``,
 ``signoff run signoff/ostic.toml``, ``bin/ostic report`` and ``make bench``, on a machine with 8
 cores. reports/tt_025C_1v80.md and reports/tt_025C_1v80.bench.md hold the full tables of those
@@ -38,12 +38,13 @@ point that calibration did not use, over the bound of 5% or 2 ps, whichever is l
      - all within the bound (not a gate)
      - isobufsrc_1 A-X, 0.94
 
-Over the release run the median table error is below 2% in every arc class. The misses, all
-left out of the library, are the isobufsrc A-X fall slews of drives 2 to 16 (up to 1.64 times
-the bound) and the SLEEP-X rise slews of drives 8 and 16 (up to 1.63 times). The error
-histograms per arc class, for the written table, the model alone and the linear baseline, are
-in reports/tt_025C_1v80.md and its three PNG plots. The linear baseline's median error is 1 to
-36% by class where the table's is 0.2 to 2%.
+Over the release run the median table error of the six written cells is 0.2 to 1.5% by arc
+class, and their worst point is 0.94 of the bound (isobufsrc_1 A-X fall slew). The misses, all
+in the four left-out cells, are isobufsrc A-X fall slews (up to 1.64 times the bound) and the
+SLEEP-X rise slews of drives 8 and 16 (up to 1.63 times). The error histograms per arc class of
+the written cells, for the written table, the model alone and the linear baseline, are in
+reports/tt_025C_1v80.md and its three PNG plots. Over the written cells the linear baseline's
+median error is 0.6 to 31% by class.
 
 Against the kit's own tables the median error of delays and slews of the six written cells is
 11.6%, from signoff's reference check, within the 25% bound for plain netlists.
@@ -81,17 +82,17 @@ Runs
      - wall time over direct
    * - model calibration
      - 760
-     - 115.6
+     - 113.6
      - 0.517
-     - 0.821
+     - 0.823
    * - linear baseline
      - 150
-     - 37.1
+     - 27.5
      - 0.102
-     - 0.264
+     - 0.199
    * - direct full tables of the same ten cells
      - 1470
-     - 140.7
+     - 138.0
      - 1
      - 1
 
@@ -99,8 +100,8 @@ The calibration takes half the runs of direct tables but most of their time, bec
 fast-ramp points come in small decks that each pay a model load of about 9 s, and its stages
 run one after another. Per cell, a configuration's reference cell costs 0.755 of its direct
 tables (74 runs against 98 for an inverter) and a cell that shares another's curves costs 0.041
-(its four fast-ramp runs). Two earlier bench runs of the same bench code, at cabcbf2 and
-6089b87, gave 0.915 and 0.856 for the model's wall time. Wall times vary with the machine's load
+(its four fast-ramp runs). Earlier bench runs of the same bench code, at cabcbf2, 6089b87 and
+5ab6be6, gave 0.915, 0.856 and 0.821 for the model's wall time. Wall times vary with the machine's load
 and are a score, not a gate.
 
 What was not run

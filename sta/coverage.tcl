@@ -2,16 +2,8 @@
 # once. Run as: sta -exit -no_init -no_splash sta/coverage.tcl, with OSTIC_LIBERTY,
 # OSTIC_NETLIST, OSTIC_TOP and OSTIC_PINS (the output file) set.
 
-foreach name {OSTIC_LIBERTY OSTIC_NETLIST OSTIC_TOP OSTIC_PINS} {
-    if {![info exists ::env($name)]} {
-        puts "Error: $name is not set"
-        exit 1
-    }
-}
-
-read_liberty $::env(OSTIC_LIBERTY)
-read_verilog $::env(OSTIC_NETLIST)
-link_design $::env(OSTIC_TOP)
+source [file join [file dirname [info script]] link.tcl]
+ostic_link {OSTIC_PINS}
 create_clock -name virtual_clock -period 10
 set_input_delay 0 -clock virtual_clock [all_inputs]
 set_output_delay 0 -clock virtual_clock [all_outputs]

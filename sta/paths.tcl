@@ -4,16 +4,8 @@
 # Run as: sta -exit -no_init -no_splash sta/paths.tcl, with OSTIC_LIBERTY, OSTIC_NETLIST,
 # OSTIC_TOP, OSTIC_SPEF, OSTIC_SDC, OSTIC_SDF, OSTIC_SDF_MODE (write or read) and OSTIC_PATHS set.
 
-foreach name {OSTIC_LIBERTY OSTIC_NETLIST OSTIC_TOP OSTIC_SPEF OSTIC_SDC OSTIC_SDF OSTIC_SDF_MODE OSTIC_PATHS} {
-    if {![info exists ::env($name)]} {
-        puts "Error: $name is not set"
-        exit 1
-    }
-}
-
-read_liberty $::env(OSTIC_LIBERTY)
-read_verilog $::env(OSTIC_NETLIST)
-link_design $::env(OSTIC_TOP)
+source [file join [file dirname [info script]] link.tcl]
+ostic_link {OSTIC_SPEF OSTIC_SDC OSTIC_SDF OSTIC_SDF_MODE OSTIC_PATHS}
 read_spef $::env(OSTIC_SPEF)
 read_sdc $::env(OSTIC_SDC)
 report_parasitic_annotation

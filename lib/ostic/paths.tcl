@@ -556,9 +556,9 @@ proc ostic::paths::run_block {context path side sources nodes conditions netlist
     set slew [dict get $conditions slews $start]
     set ramp [ostic::deck::ramp $header $slew $in_edge]
     set begin 50e-12
-    # The window follows STA's arrival but stops at 10 ns, far past any path of the design, so
-    # that a library gone wrong voids the path instead of stalling the run.
-    set stop [expr {$begin + $ramp + min(1.5 * [dict get $path arrival] + 300e-12, 10e-9)}]
+    # The window follows STA's arrival but stops at 3 ns, twice the longest window of the
+    # design, so that a library gone wrong fails the path instead of stalling the run.
+    set stop [expr {$begin + $ramp + min(1.5 * [dict get $path arrival] + 300e-12, 3e-9)}]
     # The step bounds ngspice's largest time step; 2 ps moves a crossing by under 0.1 ps here.
     set step [expr {min(2e-12, $ramp / 50.0)}]
     set fmt ostic::deck::format_number

@@ -155,22 +155,22 @@ test report-21 "a cell both written and left out fails" -body {
 } -returnCodes error -result {sky130_fd_sc_hd__lpflow_isobufsrc_2 is both in the library and in its left-out file}
 
 test report-22 "the left-out file: its library, its run and each missed arc by cell" -body {
-    set file [ostic::report::left_out [case left_out_three.left_out]]
+    set file [ostic::liberty::read_left_out [case left_out_three.left_out]]
     set cells [dict get $file cells]
     list [dict get $file library] [dict get $file origin] [dict keys $cells] [llength [dict get $cells sky130_fd_sc_hd__lpflow_isobufsrc_8]] \
         [lindex [dict get $cells sky130_fd_sc_hd__lpflow_isobufsrc_8] 1]
 } -result {ostic__tt_025C_1v80.lib {bin/ostic lib at commit 5ab6be6 (three of its lines, kept for the reader tests)} {sky130_fd_sc_hd__lpflow_isobufsrc_2 sky130_fd_sc_hd__lpflow_isobufsrc_8} 2 {A-X misses at 3 of 17 measured points: [A-X fall at 202.392 ps, 0.5 fF] fall slew 22.48 ps in the table against 19.24 ps, 1.62 of the bound}}
 
 test report-23 "a left-out line cut short fails and is named" -body {
-    ostic::report::left_out [case left_out_garbled.left_out]
+    ostic::liberty::read_left_out [case left_out_garbled.left_out]
 } -returnCodes error -result {left_out_garbled.left_out line 3 is not a cell and a missed arc: sky130_fd_sc_hd__lpflow_isobufsrc_4 A-X misses at 2 of}
 
 test report-24 "a left-out file without its first comment fails" -body {
-    ostic::report::left_out [case left_out_unnamed.left_out]
+    ostic::liberty::read_left_out [case left_out_unnamed.left_out]
 } -returnCodes error -result {left_out_unnamed.left_out: the first line does not name the library and the run that wrote it}
 
 test report-25 "a missing left-out file fails" -body {
-    ostic::report::left_out [case no_such.left_out]
+    ostic::liberty::read_left_out [case no_such.left_out]
 } -returnCodes error -match glob -result {cannot read list of left-out cells *no_such.left_out}
 
 test report-26 "a release run of another commit keeps its section, with both commits named" -body {

@@ -201,6 +201,29 @@ proc ostic::liberty::write_passing {context cells parameters tables sample path 
     return $left
 }
 
+# The file that bin/ostic lib writes beside the library: a comment naming the library and the
+# run, then a line per missed arc, the cell name followed by the arc's text
+proc ostic::liberty::read_left_out {path} {
+    set name [file tail $path]
+    set lines [split [ostic::read_file $path "list of left-out cells"] \n]
+    if {[lindex $lines end] eq ""} {
+        set lines [lrange $lines 0 end-1]
+    }
+    if {![regexp {^# Cells left out of (\S+), from (.+)$} [lindex $lines 0] -> library origin]} {
+        error "$name: the first line does not name the library and the run that wrote it"
+    }
+    set cells [dict create]
+    set number 1
+    foreach line [lrange $lines 1 end] {
+        incr number
+        if {![regexp {^(\S+) (\S+-\S+ misses at [0-9]+ of [0-9]+ measured points.*)$} $line -> cell text]} {
+            error "$name line $number is not a cell and a missed arc: $line"
+        }
+        dict lappend cells $cell $text
+    }
+    return [dict create library $library origin $origin cells $cells]
+}
+
 # Writes one library of the given cells at the context's corner.
 # tables: cell -> "FROM TO" -> {index_1 index_2 tables {cell_rise rows ...}}
 proc ostic::liberty::write {context cells parameters tables path} {

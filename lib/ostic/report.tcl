@@ -136,28 +136,6 @@ proc ostic::report::class_tables {records written left} {
     return [list $library_lines $left_lines]
 }
 
-# The file that bin/ostic lib writes beside the library: a comment naming the library and the
-# run, then a line per missed arc, the cell name followed by the arc's text
-proc ostic::report::left_out {path} {
-    set name [file tail $path]
-    set lines [split [ostic::read_file $path "list of left-out cells"] \n]
-    if {[lindex $lines end] eq ""} {
-        set lines [lrange $lines 0 end-1]
-    }
-    if {![regexp {^# Cells left out of (\S+), from (.+)$} [lindex $lines 0] -> library origin]} {
-        error "$name: the first line does not name the library and the run that wrote it"
-    }
-    set cells [dict create]
-    set number 1
-    foreach line [lrange $lines 1 end] {
-        incr number
-        if {![regexp {^(\S+) (\S+-\S+ misses at [0-9]+ of [0-9]+ measured points.*)$} $line -> cell text]} {
-            error "$name line $number is not a cell and a missed arc: $line"
-        }
-        dict lappend cells $cell $text
-    }
-    return [dict create library $library origin $origin cells $cells]
-}
 
 # Verdicts of a run's arcs as table rows, for the given cells only
 proc ostic::report::verdict_rows {verdicts cells} {
@@ -495,7 +473,7 @@ proc ostic::report::write {context cells paths home} {
     set library [dict get $paths lib]
     set written [ostic::liberty::cell_names $library]
     set left_path [dict get $paths left_out]
-    set left_file [left_out $left_path]
+    set left_file [ostic::liberty::read_left_out $left_path]
     if {[dict get $left_file library] ne [file tail $library]} {
         error "[file tail $left_path] lists the cells left out of [dict get $left_file library], not of [file tail $library]"
     }

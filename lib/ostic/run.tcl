@@ -219,8 +219,11 @@ proc ostic::run::points {context points} {
         # Figures are derived on every reading, so that a change in measure.tcl is never
         # masked. An entry whose figures are void is run again, to keep its deck.
         set cached [cache_read $key]
-        if {[dict size $cached] && ![dict exists [figures $context $point $cached] void]} {
-            dict set known $key [figures $context $point $cached]
+        if {[dict size $cached]} {
+            set cached [figures $context $point $cached]
+        }
+        if {[dict size $cached] && ![dict exists $cached void]} {
+            dict set known $key $cached
             dict incr counters cached
         } else {
             dict set known $key {}

@@ -2,7 +2,7 @@ Results of release 1
 ====================
 
 Release 1 writes NLDM Liberty for lpflow_clkinvkapwr and lpflow_isobufsrc, drives 1 to 16, at
-tt_025C_1v80. Every figure on this page comes from runs at commit a8c270c, made in this order:
+tt_025C_1v80. Every figure on this page comes from runs at commit 50c5ab7, made in this order:
 ``make lib``, ``bin/ostic validate``, ``bin/ostic validate -all``, ``bin/ostic paths``,
 ``signoff run signoff/ostic.toml``, ``bin/ostic report`` and ``make bench``, on a machine with 8
 cores. reports/tt_025C_1v80.md and reports/tt_025C_1v80.bench.md hold the full tables of those
@@ -82,17 +82,17 @@ Runs
      - wall time over direct
    * - model calibration
      - 760
-     - 145.0
+     - 165.8
      - 0.517
-     - 0.777
+     - 0.797
    * - linear baseline
      - 150
-     - 42.8
+     - 46.1
      - 0.102
-     - 0.229
+     - 0.221
    * - direct full tables of the same ten cells
      - 1470
-     - 186.6
+     - 208.2
      - 1
      - 1
 
@@ -101,7 +101,8 @@ fast-ramp points come in small decks that each pay a model load of about 9 s, an
 run one after another. Per cell, a configuration's reference cell costs 0.755 of its direct
 tables (74 runs against 98 for an inverter) and a cell that shares another's curves costs 0.041
 (its four fast-ramp runs). Earlier bench runs of the same bench code, at cabcbf2, 6089b87,
-5ab6be6 and ec1c99d, gave 0.915, 0.856, 0.821 and 0.823 for the model's wall time. Wall times vary with the machine's load
+5ab6be6, ec1c99d and a8c270c, gave 0.915, 0.856, 0.821, 0.823 and 0.777 for the model's wall
+time. Wall times vary with the machine's load
 and are a score, not a gate.
 
 What was not run

@@ -63,11 +63,14 @@ transistor netlists with the same wires, loads and input ramp.
 
 Every path agrees with ngspice within 10%. The largest errors are +5.01% (``data_in[2]`` rise to
 ``active``, 811.2 ps in STA against 772.5 ps) and +4.97% (``sleep`` fall to ``active``). Both
-are STA pessimism rather than table error. OpenSTA carries at each pin the worst slew of all
+come from STA pessimism rather than table error. OpenSTA carries at each pin the worst slew of all
 arcs into it, so the falling output of an isobufsrc in the OR chain takes 55.7 ps from its SLEEP
 arc (driven by a slow 231 ps edge) while its own A arc gives 26.2 ps, and the next stage is
-timed at that slower slew. The table at the stage's own slew and load gives 98.4 ps, against
-99.5 ps from a direct run of the arc.
+timed at that slower slew: 109.3 ps in the table, where ngspice plays the stage back in
+96.6 ps. At the path's own 26.2 ps and the stage's 3.09 fF the table gives 93.9 ps against
+95.7 ps from a direct run of the arc. These stage figures come from OpenSTA's ``report_dcalc``
+on the design and SPEF of the ``bin/ostic paths`` run at 50c5ab7, the stage arrivals of that
+run, and two direct arc runs through the project's runner at the same commit.
 
 Runs
 ----

@@ -3,7 +3,7 @@
 CORNER ?= tt_025C_1v80
 OSTIC := bin/ostic
 
-.PHONY: lib validate validate-all paths report unit signoff test bench clean
+.PHONY: lib validate validate-all paths report unit signoff test bench study clean
 
 lib:
 	$(OSTIC) lib -corner $(CORNER)
@@ -33,6 +33,10 @@ test: unit validate paths signoff
 # calibration against direct full tables, both from cold caches of their own; not part of test
 bench:
 	$(OSTIC) bench -corner $(CORNER)
+
+# calibration designs scored against the last validate and validate-all runs; not part of test
+study:
+	$(OSTIC) study -corner $(CORNER)
 
 clean:
 	rm -rf build

@@ -4,23 +4,45 @@ source [file join [file dirname [info script]] common.tcl]
 set context [ostic::kit::context sky130hd tt_025C_1v80]
 set cell sky130_fd_sc_hd__lpflow_clkinvkapwr_1
 
-test calibrate-1 "run count of a plan by hand: 4 fast runs per arc, 70 sweep runs per reference arc, 10 baseline runs per arc" -body {
-    set cells {sky130_fd_sc_hd__lpflow_clkinvkapwr_2 sky130_fd_sc_hd__lpflow_clkinvkapwr_4 sky130_fd_sc_hd__lpflow_isobufsrc_8}
+# Sweep design of a test, so that it holds whichever design the sweep study picks. The cleanup
+# puts the calibration's own design back.
+proc pin_design {designs levels slews} {
+    set saved [list $::ostic::calibrate::designs $::ostic::calibrate::levels $::ostic::calibrate::sweep_slews]
+    set ::ostic::calibrate::designs $designs
+    set ::ostic::calibrate::levels $levels
+    set ::ostic::calibrate::sweep_slews $slews
+    return $saved
+}
+
+proc restore_design {saved} {
+    lassign $saved ::ostic::calibrate::designs ::ostic::calibrate::levels ::ostic::calibrate::sweep_slews
+}
+
+test calibrate-1 "run count of a plan by hand: 4 fast runs per single-stage arc and 10 per two-stage arc, levels x slews x 2 edges per family, 10 baseline runs per arc" -setup {
+    # clkinvkapwr is not listed and takes 4 x 4. isobufsrc A takes its cell family's 5 x 5, and
+    # SLEEP/near its own 5 x 7 ahead of the cell family's.
+    set saved [pin_design {lpflow_isobufsrc {5 5} lpflow_isobufsrc/SLEEP/near {5 7}} 4 4]
+} -body {
+    set cells {sky130_fd_sc_hd__lpflow_clkinvkapwr_1 sky130_fd_sc_hd__lpflow_clkinvkapwr_2 sky130_fd_sc_hd__lpflow_clkinvkapwr_4 sky130_fd_sc_hd__lpflow_isobufsrc_8}
     set fast [ostic::calibrate::fast_points $context $cells]
     set configurations [ostic::calibrate::configurations $context $cells]
     set fake [dict create]
-    foreach name $cells pins {{A Y} {A Y} {A X}} {
+    foreach name $cells pins {{A Y} {A Y} {A Y} {A X}} {
         foreach arc [list $pins {SLEEP X}] {
             foreach edge {rise fall} {
                 dict set fake $name arcs $arc lines $edge {slope 3000.0 parasitic 1e-15}
             }
         }
     }
-    set sweep [ostic::calibrate::sweep_points $context $configurations $fake]
-    # clkinvkapwr: drive 4 is the reference of both; isobufsrc_8 is the only member of its two configurations
+    set sweep [ostic::calibrate::sweep_points $context [ostic::calibrate::families $configurations] $configurations $fake]
+    # clkinvkapwr: drive 1 (k = 4.0) and drives 2 and 4 are two configurations of one family, swept
+    # once on drive 4, so 4 + 4 x 4 x 2 = 36 runs there. isobufsrc_8 is the only member of its two
+    # families: 10 + 4 fast runs, 5 x 5 x 2 = 50 on A (far) and 5 x 7 x 2 = 70 on SLEEP (near), 134.
     list [ostic::calibrate::run_counts [concat $fast $sweep]] \
         [ostic::calibrate::run_counts [ostic::calibrate::baseline_points $context $cells]]
-} -result {{sky130_fd_sc_hd__lpflow_clkinvkapwr_2 4 sky130_fd_sc_hd__lpflow_clkinvkapwr_4 74 sky130_fd_sc_hd__lpflow_isobufsrc_8 148} {sky130_fd_sc_hd__lpflow_clkinvkapwr_2 10 sky130_fd_sc_hd__lpflow_clkinvkapwr_4 10 sky130_fd_sc_hd__lpflow_isobufsrc_8 20}}
+} -cleanup {
+    restore_design $saved
+} -result {{sky130_fd_sc_hd__lpflow_clkinvkapwr_1 4 sky130_fd_sc_hd__lpflow_clkinvkapwr_2 4 sky130_fd_sc_hd__lpflow_clkinvkapwr_4 36 sky130_fd_sc_hd__lpflow_isobufsrc_8 134} {sky130_fd_sc_hd__lpflow_clkinvkapwr_1 10 sky130_fd_sc_hd__lpflow_clkinvkapwr_2 10 sky130_fd_sc_hd__lpflow_clkinvkapwr_4 10 sky130_fd_sc_hd__lpflow_isobufsrc_8 20}}
 
 test calibrate-1b "the largest drive is a configuration's reference, with the cells in either order" -body {
     # 16 is neither first nor last, and it sorts below 2 and 4 as a string
@@ -184,18 +206,26 @@ test calibrate-10 "the baseline on calibration points alone, two lines, is rank-
     ostic::calibrate::fit_baseline $samples
 } -returnCodes error -match glob -result {*rank-deficient or badly conditioned}
 
-test calibrate-11 "a two-stage arc's fast line predicts a third load within 1% (listed miss, error in %)" -match listedMiss -body {
-    # signoff/pending spec:method:two_stage_fast_line: the line through A is not straight in CL
+test calibrate-11 "a two-stage arc's fast curve predicts a third load within 1% on both edges, and its Cpar is the output node's" -body {
+    # 36 fF lies between the fast loads of 17 and 178 fF. A straight line through the outer two
+    # loads gives isobufsrc_16 A-X fall a Cpar of 72 fF, over five times that of SLEEP-X on the same node.
     set iso sky130_fd_sc_hd__lpflow_isobufsrc_16
-    set cells [list $iso]
-    set points [ostic::calibrate::fast_points $context $cells]
-    set results [ostic::run::points $context [concat $points [list [dict create cell $iso from A to X edge fall tin 1e-12 load 36e-15]]]]
-    set lines [ostic::calibrate::lines $context $cells $points [lrange $results 0 end-1]]
-    set line [dict get $lines $iso arcs {A X} lines fall]
-    set predicted [expr {[dict get $line slope] * (36e-15 + [dict get $line parasitic])}]
-    set measured [dict get [lindex $results end] slew]
-    expr {100.0 * abs($predicted - $measured) / $measured}
-} -result {9.72 1.0}
+    set points [ostic::calibrate::fast_points $context [list $iso]]
+    set thirds [list [dict create cell $iso from A to X edge fall tin 1e-12 load 36e-15] \
+        [dict create cell $iso from A to X edge rise tin 1e-12 load 36e-15]]
+    set results [ostic::run::points $context [concat $points $thirds]]
+    set lines [ostic::calibrate::lines $context [list $iso] $points [lrange $results 0 end-2]]
+    set checks {}
+    foreach edge {fall rise} third [lrange $results end-1 end] {
+        lappend checks [close_to [ostic::model::fast [dict get $lines $iso arcs {A X} lines $edge] 36e-15] [dict get $third slew] 0.01]
+    }
+    # the two edges differ by more than the check's tolerance, so a swap would fail it
+    lassign [lrange $results end-1 end] fall rise
+    lappend checks [expr {abs([dict get $fall slew] - [dict get $rise slew]) / [dict get $fall slew] > 0.02}]
+    set output [dict get $lines $iso arcs {A X} lines fall parasitic]
+    set sleep [dict get $lines $iso arcs {SLEEP X} lines fall parasitic]
+    lappend checks [expr {$output < 1.5 * $sleep && $sleep < 1.5 * $output}]
+} -result {1 1 1 1}
 
 test calibrate-6 "a void calibration point stops the calibration" -body {
     set point [dict create cell $cell from A to Y edge fall tin 1e-12 load 1e-15]
@@ -212,5 +242,277 @@ test calibrate-7 "the fast ramp acts as a step where tOUTFast is smallest" -body
     list [close_to [dict get [lindex $results 0] slew] [dict get [lindex $results 1] slew] 0.001] \
         [close_to [dict get [lindex $results 2] slew] [dict get [lindex $results 3] slew] 0.001]
 } -result {1 1}
+
+test calibrate-12 "fast-ramp loads: the outer two for a single-stage arc, five spread in index for a two-stage arc" -body {
+    # Seven loads: indices 0, 1.5, 3, 4.5 and 6 round to 0 2 3 5 6, halves away from zero.
+    # Six loads: 0, 1.25, 2.5, 3.75 and 5 round to 0 1 3 4 5. Four are one short of five.
+    set plan {}
+    foreach point [ostic::calibrate::fast_points $context sky130_fd_sc_hd__lpflow_isobufsrc_16] {
+        if {[dict get $point edge] ne "fall"} continue
+        dict lappend plan [dict get $point from] [format %.4g [dict get $point load]]
+        dict lappend plan tin [format %.4g [dict get $point tin]]
+    }
+    list [ostic::calibrate::fast_loads {1 2 3 4 5 6 7} 1] [ostic::calibrate::fast_loads {1 2 3 4 5 6 7} 2] \
+        [ostic::calibrate::fast_loads {1 2 3 4 5 6} 2] [ostic::calibrate::fast_loads {1 2 3 4 5} 2] \
+        [catch {ostic::calibrate::fast_loads {1 2 3 4} 2} message] $message \
+        [dict get $plan SLEEP] [dict get $plan A] [lsort -unique [dict get $plan tin]]
+} -result {{1 7} {1 3 4 6 7} {1 2 4 5 6} {1 2 3 4 5} 1 {a two-stage arc needs a grid of at least 5 loads, not 4} {5e-16 5.768e-13} {5e-16 5.244e-15 1.698e-14 1.781e-13 5.768e-13} 1e-12}
+
+# Fast-ramp points of isobufsrc_16 and their slews from the lines and curves given, in reverse order
+proc iso_fast_runs {context lines} {
+    set points [ostic::calibrate::fast_points $context sky130_fd_sc_hd__lpflow_isobufsrc_16]
+    set results [lmap point $points {
+        dict create slew [ostic::model::fast [dict get $lines [dict get $point from] [dict get $point edge]] [dict get $point load]] \
+            capacitance 2e-15
+    }]
+    return [list [lreverse $points] [lreverse $results]]
+}
+
+set iso_lines {
+    A {fall {slope 250.0 parasitic 15e-15 floor 40e-12 exponent 0.65} rise {slope 1300.0 parasitic 17e-15 floor 30e-12 exponent 0.8}}
+    SLEEP {fall {slope 260.0 parasitic 13e-15} rise {slope 1300.0 parasitic 17e-15}}
+}
+
+test calibrate-13 "lines fits a curve to a two-stage arc's five points and a line to a single-stage arc's two, in any order" -body {
+    set iso sky130_fd_sc_hd__lpflow_isobufsrc_16
+    lassign [iso_fast_runs $context $iso_lines] points results
+    set lines [ostic::calibrate::lines $context [list $iso] $points $results]
+    set found {}
+    foreach pins {{A X} {SLEEP X}} {
+        foreach edge {fall rise} {
+            set line [dict get $lines $iso arcs $pins lines $edge]
+            lappend found [dict map {name value} $line {format %.4g $value}]
+        }
+    }
+    set found
+} -result {{slope 250 parasitic 1.5e-14 floor 4e-11 exponent 0.65} {slope 1300 parasitic 1.7e-14 floor 3e-11 exponent 0.8} {slope 260 parasitic 1.3e-14} {slope 1300 parasitic 1.7e-14}}
+
+test calibrate-13b "lines fails on an arc with a fast-ramp point too few or too many, or none" -body {
+    set iso sky130_fd_sc_hd__lpflow_isobufsrc_16
+    lassign [iso_fast_runs $context $iso_lines] points results
+    set outcomes {}
+    # in this order A fall at 0.5 fF is the 10th point, and SLEEP rise the 11th and 12th
+    lappend outcomes [catch {ostic::calibrate::lines $context [list $iso] [lreplace $points 9 9] [lreplace $results 9 9]} message] $message
+    lappend outcomes [catch {ostic::calibrate::lines $context [list $iso] [lreplace $points 10 11] [lreplace $results 10 11]} message] $message
+    set extra [list [dict create cell $cell from A to Y edge fall tin 1e-12 load 5e-15] {slew 40e-12 capacitance 2e-15}]
+    set points [ostic::calibrate::fast_points $context [list $cell]]
+    set results [lmap point $points {dict create slew [expr {5000.0 * ([dict get $point load] + 2e-15)}] capacitance 2e-15}]
+    lappend outcomes [catch {ostic::calibrate::lines $context [list $cell] [concat $points [lrange $extra 0 0]] [concat $results [lrange $extra 1 1]]} message] $message
+} -result {1 {sky130_fd_sc_hd__lpflow_isobufsrc_16 A X fall: 4 fast-ramp points, not 5} 1 {sky130_fd_sc_hd__lpflow_isobufsrc_16 SLEEP X rise: no fast-ramp points} 1 {sky130_fd_sc_hd__lpflow_clkinvkapwr_1 A Y fall: 3 fast-ramp points, not 2}}
+
+test calibrate-14 "family keys by hand, and a family's reference is its largest drive with the configurations in either order" -body {
+    # 16 is neither first nor last, and it sorts below 2 and 4 as a string
+    set forward {one {family f drive 2} two {family f drive 16} three {family f drive 4} four {family g drive 1}}
+    set backward {four {family g drive 1} three {family f drive 4} two {family f drive 16} one {family f drive 2}}
+    set results [list [ostic::calibrate::family_key lpflow_isobufsrc/SLEEP/pn1.54/far/inv1.00/w0.51] \
+        [ostic::calibrate::family_key lpflow_clkinvkapwr/A/pn4.00/single] \
+        [catch {ostic::calibrate::family_key lpflow_clkinvkapwr/A/pn4.00} message] $message]
+    foreach configurations [list $forward $backward] {
+        set families [ostic::calibrate::families $configurations]
+        lappend results [dict get $families f] [dict get $families g]
+    }
+    set results
+} -result {lpflow_isobufsrc/SLEEP/far lpflow_clkinvkapwr/A/single 1 {configuration key 'lpflow_clkinvkapwr/A/pn4.00' has no stack position} {reference two configurations {one three two}} {reference four configurations four} {reference two configurations {one three two}} {reference four configurations four}}
+
+test calibrate-15 "one sweep on the family's largest drive spans the c of every cell in the family" -setup {
+    # the design listed for the cell family, ahead of 5 x 7 for the rest
+    set saved [pin_design {lpflow_clkinvkapwr {4 4}} 5 7]
+} -body {
+    # clkinvkapwr_16 (Cpar 10 fF) is the reference, and clkinvkapwr_1 (Cpar 0.1 fF, largest grid
+    # load 191.355 fF) is in another configuration of its family. Top level: c = 10 / 10.4
+    # = 0.961538 at 0.8 x 0.5 fF = 0.4 fF. Bottom level: c = 0.1 / (0.1 + 1.25 x 191.355)
+    # = 4.17896e-4, mapped to Cpar 10 fF, 10 x 1.25 x 191.355 / 0.1 = 23919.4 fF. The two inner
+    # levels: c = (0.961538^2 x 4.17896e-4)^(1/3) = 0.072834 gives 10 x (1 / 0.072834 - 1)
+    # = 127.30 fF, and c = (0.961538 x 4.17896e-4^2)^(1/3) = 5.5170e-3 gives 1802.6 fF.
+    # Slews: 10 ps x 150^(i/3) = 10, 53.13, 282.3 and 1500 ps.
+    set cells {sky130_fd_sc_hd__lpflow_clkinvkapwr_1 sky130_fd_sc_hd__lpflow_clkinvkapwr_16}
+    set configurations [ostic::calibrate::configurations $context $cells]
+    set fake [dict create]
+    foreach name $cells parasitic {0.1e-15 10e-15} {
+        foreach edge {fall rise} {
+            dict set fake $name arcs {A Y} lines $edge [dict create slope 3000.0 parasitic $parasitic]
+        }
+    }
+    set points [ostic::calibrate::sweep_points $context [ostic::calibrate::families $configurations] $configurations $fake]
+    set loads [lsort -unique -real [lmap point $points {dict get $point load}]]
+    list [llength $points] [lsort -unique [lmap point $points {dict get $point cell}]] \
+        [lmap load [lrange $loads 0 end-1] {format %.5g $load}] [format %.6g [lindex $loads end]] \
+        [lmap tin [lsort -unique -real [lmap point $points {dict get $point tin}]] {format %.4g $tin}]
+} -cleanup {
+    restore_design $saved
+} -result {32 sky130_fd_sc_hd__lpflow_clkinvkapwr_16 {4e-16 1.273e-13 1.8026e-12} 2.39194e-11 {1e-11 5.313e-11 2.823e-10 1.5e-09}}
+
+test calibrate-16 "a configuration's column: its family's sweep slews at 0.8 times its largest drive's smallest grid load" -setup {
+    # The family's 4 slews set the column, not its 6 levels nor the 7 slews of an unlisted family.
+    # They are 10 ps x 150^(i/3): 10, 53.13, 282.3 and 1500 ps.
+    set saved [pin_design {lpflow_clkinvkapwr/A/single {6 4}} 5 7]
+} -body {
+    set cells {sky130_fd_sc_hd__lpflow_clkinvkapwr_1 sky130_fd_sc_hd__lpflow_clkinvkapwr_16}
+    set configurations [ostic::calibrate::configurations $context $cells]
+    set points [ostic::calibrate::column_points $context $cells [dict get $configurations lpflow_clkinvkapwr/A/pn4.00/single]]
+    set edges {}
+    foreach point $points {
+        dict lappend edges [dict get $point edge] [format %.4g [dict get $point tin]]
+    }
+    list [llength $points] [lsort -unique [lmap point $points {dict get $point cell}]] \
+        [lsort -unique [lmap point $points {format %.4g [dict get $point load]}]] [dict get $edges fall] \
+        [expr {[dict get $edges rise] eq [dict get $edges fall]}]
+} -cleanup {
+    restore_design $saved
+} -result {8 sky130_fd_sc_hd__lpflow_clkinvkapwr_1 4e-16 {1e-11 5.313e-11 2.823e-10 1.5e-09} 1}
+
+test calibrate-17 "screening points by hand, none of them on the fixed unseen list" -body {
+    # clkinvkapwr_1: 1.5 ns at (0.5 + 1.347) / 2 fF and at 71.02 fF, (282.3 + 650.7) / 2 ps at
+    # 0.5 fF, and 23.05 ps and (53.13 + 122.5) / 2 ps at (3.630 + 9.781) / 2 fF
+    set cells [ostic::cells::default_cells sky130hd]
+    set configurations [ostic::calibrate::configurations $context $cells]
+    set pairs {}
+    foreach point [ostic::calibrate::screen_points $context [dict get $configurations lpflow_clkinvkapwr/A/pn4.00/single]] {
+        if {[dict get $point edge] eq "fall"} {
+            lappend pairs [list [format %.4g [dict get $point tin]] [format %.4g [dict get $point load]]]
+        }
+    }
+    set screen {}
+    dict for {configuration members} $configurations {
+        lappend screen {*}[ostic::calibrate::screen_points $context $members]
+    }
+    # the plan fails when a listed point is among the calibration points, here the last slew
+    # interval's midpoint at the smallest load
+    set listed [dict create cell $cell from A to Y edge fall tin [expr {(0.650743e-9 + 1.5e-9) / 2}] load 0.5e-15]
+    list $pairs [llength $screen] [llength [ostic::validate::plan $context $cells $screen 0]] \
+        [catch {ostic::validate::plan $context $cells [concat $screen [list $listed]] 0} message] \
+        [string match "listed unseen point * 5e-16 of $cell fall was used by calibration" $message]
+} -result {{{1.5e-09 9.236e-16} {1.5e-09 7.102e-14} {4.665e-10 5e-16} {2.305e-11 6.706e-15} {8.78e-11 6.706e-15}} 100 210 1 1}
+
+test calibrate-18 "screening takes each configuration's worst error over the bound, with the points in either order" -body {
+    # a and b: tOUTFast = 2 ps/fF x (40 + 10) fF = 100 ps, F = 1, G = 0.7, so 100 ps slew and 70 ps delay.
+    # a at 1 ps: slew 103 ps is 3 / 5.15 = 0.5825 of the bound. a at 2 ps: delay 66 ps is
+    # 4 / 3.3 = 1.2121 of it. b is exact.
+    set line {slope 2000.0 parasitic 10e-15}
+    set curves [dict create stages 1 slew {-50.0 0.0 1.0 0.0 0.0} delay {0.7 0 0 0 0 0 0 0}]
+    set model [dict create \
+        cells [dict create a [dict create arcs [dict create {A Y} [dict create configuration k lines [dict create fall $line]]]] \
+            b [dict create arcs [dict create {A Y} [dict create configuration m lines [dict create fall $line]]]]] \
+        configurations [dict create k [dict create edges [dict create fall $curves]] m [dict create edges [dict create fall $curves]]]]
+    set points [list \
+        {cell a from A to Y edge fall tin 1e-12 load 40e-15} \
+        {cell a from A to Y edge fall tin 2e-12 load 40e-15} \
+        {cell b from A to Y edge fall tin 1e-12 load 40e-15}]
+    set results {{delay 70e-12 slew 103e-12} {delay 66e-12 slew 100e-12} {delay 70e-12 slew 100e-12}}
+    set limits {arc_error_pct 5 arc_error_ps 2}
+    set outcomes {}
+    foreach order {{0 1 2} {2 1 0} {0 2}} {
+        set screens [ostic::calibrate::screen $model [lmap i $order {lindex $points $i}] [lmap i $order {lindex $results $i}] $limits]
+        lappend outcomes [dict map {configuration screen} $screens {
+            dict set screen worst [format %.4f [dict get $screen worst]]
+        }]
+    }
+    lappend outcomes [catch {ostic::calibrate::screen $model [lrange $points 0 0] {{delay 70e-12}} $limits}]
+} -result {{k {worst 1.2121 points 2 at {delay fall 2e-12 40e-15}} m {worst 0.0000 points 1}} {m {worst 0.0000 points 1} k {worst 1.2121 points 2 at {delay fall 2e-12 40e-15}}} {k {worst 0.5825 points 1 at {slew fall 1e-12 40e-15}} m {worst 0.0000 points 1}} 1}
+
+test calibrate-19 "a configuration's first stage time is S Cpar of its reference cell's line, per edge" -body {
+    # fall: 0.25 ps/fF x 15 fF = 3.75 ps, rise: 1.3 ps/fF x 17 fF = 22.1 ps
+    set parameters [dict create c [dict create arcs [dict create {A X} [dict create lines [dict get $iso_lines A]]]]]
+    list [format %.4g [ostic::calibrate::first_time $parameters c {A X} fall]] [format %.4g [ostic::calibrate::first_time $parameters c {A X} rise]]
+} -result {3.75e-12 2.21e-11}
+
+# clkinvkapwr_1 (k = 4.0) and clkinvkapwr_2 (3.57): one family, swept on drive 2, with drive 1 on a column
+set pair {sky130_fd_sc_hd__lpflow_clkinvkapwr_1 sky130_fd_sc_hd__lpflow_clkinvkapwr_2}
+
+# Where a column's curves part from its reference's, other than by its own shifts of the terms given
+proc curve_changes {edge own base slew_terms delay_terms} {
+    set changes {}
+    foreach curve {slew delay} terms [list $slew_terms $delay_terms] {
+        set moved {}
+        foreach value [dict get $own $curve] was [dict get $base $curve] term [lsearch -all [dict get $own $curve] *] {
+            if {$term in $terms} {
+                lappend moved [expr {$value - $was}]
+            } elseif {$value != $was} {
+                lappend changes "$edge $curve $term"
+            }
+        }
+        if {[llength [dict get $own shifts $curve]] != [llength $moved]} {
+            lappend changes "$edge $curve shifts [dict get $own shifts $curve]"
+        }
+        foreach shift [dict get $own shifts $curve] difference $moved {
+            if {abs($shift - $difference) > 1e-12} {
+                lappend changes "$edge $curve shift $shift against $difference"
+            }
+        }
+        if {[dict get $own shifted $curve] ne $terms} {
+            lappend changes "$edge $curve shifted [dict get $own shifted $curve]"
+        }
+    }
+    if {[dict exists $own coupling]} {
+        lappend changes "$edge coupling"
+    }
+    return $changes
+}
+
+test calibrate-20 "a calibration of two configurations of one family: its stages, runs and shared curves" -body {
+    # runs by hand with the design of clkinvkapwr, 4 levels x 4 slews: 4 fast each, the sweep of
+    # 4 x 4 x 2 edges = 32 on drive 2, and on drive 1 a column of 4 slews x 2 edges = 8 and
+    # 5 screening points x 2 edges = 10, so 36 and 22 runs
+    set model [ostic::calibrate::model $context $pair]
+    set configurations [dict get $model configurations]
+    set reference [dict get $configurations lpflow_clkinvkapwr/A/pn3.57/single]
+    set column [dict get $configurations lpflow_clkinvkapwr/A/pn4.00/single]
+    set kept {}
+    foreach edge {fall rise} {
+        lappend kept {*}[curve_changes $edge [dict get $column edges $edge] [dict get $reference edges $edge] {0} {4 5}]
+    }
+    list [dict get $model families] [dict get $reference source] [dict get $column source] [dict exists $reference screen] \
+        [dict get $column screen points] [dict get $column cells] [dict get $model run_stages] [dict get $model runs] \
+        [llength [dict get $model points]] $kept
+} -result {{lpflow_clkinvkapwr/A/single {reference lpflow_clkinvkapwr/A/pn3.57/single configurations {lpflow_clkinvkapwr/A/pn4.00/single lpflow_clkinvkapwr/A/pn3.57/single}}} reference column 0 10 sky130_fd_sc_hd__lpflow_clkinvkapwr_1 {sky130_fd_sc_hd__lpflow_clkinvkapwr_1 {fast 4 column 8 screen 10} sky130_fd_sc_hd__lpflow_clkinvkapwr_2 {fast 4 sweep 32}} {sky130_fd_sc_hd__lpflow_clkinvkapwr_1 22 sky130_fd_sc_hd__lpflow_clkinvkapwr_2 36} 58 {}}
+
+test calibrate-20b "a two-stage column on our runs differs from its reference's curves only in a0, beta and h1 to h3, on its own t1" -body {
+    # isobufsrc_4 holds the reference of the A/near family and isobufsrc_2 a column on it. The
+    # steps are those of the calibration, without screening, so the column's curves are kept.
+    set cells {sky130_fd_sc_hd__lpflow_isobufsrc_2 sky130_fd_sc_hd__lpflow_isobufsrc_4}
+    set fast [ostic::calibrate::fast_points $context $cells]
+    set parameters [ostic::calibrate::lines $context $cells $fast [ostic::calibrate::simulate $context $fast "fast-ramp calibration"]]
+    set configurations [ostic::calibrate::configurations $context $cells]
+    set reference [dict get $configurations lpflow_isobufsrc/A/pn1.54/near/inv1.54/w0.25]
+    set column [dict get $configurations lpflow_isobufsrc/A/pn1.54/near/inv1.00/w0.25]
+    set points [concat [ostic::calibrate::sweep sky130_fd_sc_hd__lpflow_isobufsrc_4 {A X} $cells $context $parameters] \
+        [ostic::calibrate::column_points $context $cells $column]]
+    set samples [ostic::calibrate::samples $parameters $points [ostic::calibrate::simulate $context $points "two-stage column"]]
+    set curves [ostic::calibrate::own_curves $parameters $reference $samples $context]
+    set changes {}
+    foreach edge {fall rise} {
+        set first [ostic::calibrate::first_time $parameters sky130_fd_sc_hd__lpflow_isobufsrc_2 {A X} $edge]
+        set own [ostic::calibrate::fit_column [dict get $curves $edge] \
+            [dict get $samples sky130_fd_sc_hd__lpflow_isobufsrc_2|A|X|$edge] $first]
+        lappend changes {*}[curve_changes $edge $own [dict get $curves $edge] {0} {3 8 9 10}]
+        if {[dict get $own first_stage_time] != $first || $first == [dict get $curves $edge first_stage_time]} {
+            lappend changes "$edge t1 [dict get $own first_stage_time]"
+        }
+    }
+    list [dict get $reference reference] [dict get $column reference] $changes
+} -result {sky130_fd_sc_hd__lpflow_isobufsrc_4 sky130_fd_sc_hd__lpflow_isobufsrc_2 {}}
+
+test calibrate-21 "a shared configuration gets its own sweep when its screening points or its column pass the limit" -body {
+    # 0.8 itself stays shared, and 0.81 on either figure, in either order, does not
+    set cases {{worst 0.79 column 0.2} {worst 0.8 column 0.8} {worst 0.81 column 0.2} {worst 0.2 column 0.81}}
+    list {*}[lmap screen $cases {ostic::calibrate::own_sweep $screen}] [catch {ostic::calibrate::own_sweep {worst 0.2}}]
+} -result {0 0 1 1 1}
+
+test calibrate-21b "in a calibration, a column whose larger figure is 0.79 of the bound is kept, one at 0.81 gets its own sweep" -body {
+    # Scaling both bounds of the limits by one factor scales every screening figure by its inverse.
+    set limits [ostic::validate::limits [file join $project_home signoff ostic.limits.toml]]
+    set screen [dict get [ostic::calibrate::model $context $pair $limits] configurations lpflow_clkinvkapwr/A/pn4.00/single screen]
+    set larger [expr {max([dict get $screen worst], [dict get $screen column])}]
+    set outcomes {}
+    foreach target {0.79 0.81} {
+        set scaled [dict map {name value} $limits {expr {$value * $larger / $target}}]
+        set model [ostic::calibrate::model $context $pair $scaled]
+        set column [dict get $model configurations lpflow_clkinvkapwr/A/pn4.00/single]
+        set screen [dict get $column screen]
+        lappend outcomes [format %.3f [expr {max([dict get $screen worst], [dict get $screen column])}]] [dict get $column source] \
+            [dict exists $column edges fall shifts] [dict get $model run_stages sky130_fd_sc_hd__lpflow_clkinvkapwr_1]
+    }
+    set outcomes
+} -result {0.790 column 1 {fast 4 column 8 screen 10} 0.810 own 0 {fast 4 column 8 screen 10 own 32}}
 
 cleanupTests

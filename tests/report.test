@@ -71,14 +71,75 @@ test report-12 "a void record is left out" -body {
     ostic::report::histogram [list [dict create cell $inverter from A to Y edge rise tin 1e-10 load 1e-15 void "no crossing"]] table $limits
 } -result {}
 
-test report-13 "runs per cell and the ratio of calibration to the full table" -body {
+test report-13 "runs per cell by stage and the ratio of calibration to the direct tables" -body {
+    # 14 + 28 + 16 + 70 = 128 calibration runs, 2 arcs x 2 edges x 7 x 7 = 196 direct, 128 / 196 = 0.653
     set context [ostic::kit::context sky130hd tt_025C_1v80]
     set cell sky130_fd_sc_hd__lpflow_isobufsrc_1
-    set parameters [dict create runs [dict create $cell 148] baseline_runs [dict create $cell 20]]
+    set parameters [dict create runs [dict create $cell 128] run_stages [dict create $cell {fast 14 column 28 screen 16 own 70}] \
+        baseline_runs [dict create $cell 20]]
     set ci [list [record $cell rise 100 100 100 100] [record $cell fall 100 100 100 100] [record $inverter rise 100 100 100 100]]
     set release [lrepeat 5 [record $cell rise 100 100 100 100]]
     ostic::report::run_counts $context [list $cell] $parameters [list $ci $release]
-} -result {{sky130_fd_sc_hd__lpflow_isobufsrc_1 148 20 2 5 196 0.755}}
+} -result {{sky130_fd_sc_hd__lpflow_isobufsrc_1 14 0 28 16 70 128 20 2 5 196 0.653}}
+
+test report-13a "a model without run_stages fails the run counts" -body {
+    set cell sky130_fd_sc_hd__lpflow_isobufsrc_1
+    ostic::report::run_counts [ostic::kit::context sky130hd tt_025C_1v80] [list $cell] \
+        [dict create runs [dict create $cell 128] baseline_runs [dict create $cell 20]] {}
+} -returnCodes error -result {the model has no run_stages, so its calibration runs cannot be counted by stage}
+
+test report-13b "a cell missing from run_stages fails and is named" -body {
+    set cell sky130_fd_sc_hd__lpflow_isobufsrc_1
+    ostic::report::run_counts [ostic::kit::context sky130hd tt_025C_1v80] [list $cell] \
+        [dict create runs [dict create $cell 128] run_stages {} baseline_runs [dict create $cell 20]] {}
+} -returnCodes error -result {the model's run_stages has no sky130_fd_sc_hd__lpflow_isobufsrc_1}
+
+test report-13c "stages that do not add up to the total, or are garbled, fail" -body {
+    set failures {}
+    foreach {stages total} {{fast 14 own 70} 85 {fast 14 own 70} 83 {fast 14 sweeps 70} 84 {fast 14 own 7x} 84
+            {fast 14 own -70} -56 {fast 014 own 70} 84 {fast 14 own} 84 {fast 14 own 70} 84x} {
+        lappend failures [catch {ostic::report::split_stages $stages $total "calibration runs of a"}]
+    }
+    list $failures [ostic::report::split_stages {own 70 fast 14} 84 "calibration runs of a"]
+} -result {{1 1 1 1 1 1 1 1} {14 0 0 0 70}}
+
+test report-13d "a sum that misses the total names both" -body {
+    ostic::report::split_stages {fast 4 sweep 70} 26 "calibration runs of sky130_fd_sc_hd__lpflow_clkinvkapwr_1"
+} -returnCodes error -result {calibration runs of sky130_fd_sc_hd__lpflow_clkinvkapwr_1: the stages add up to 74 runs, not to the total of 26}
+
+# Rows of run_counts in the form of a tt_025C_1v80 model with sweeps of 5 x 7: stages,
+# calibration, baseline, CI validation, direct tables, ratio
+set count_rows {
+    {sky130_fd_sc_hd__lpflow_isobufsrc_4 14 140 0 0 0 154 20 30 196 0.786}
+    {sky130_fd_sc_hd__lpflow_clkinvkapwr_1 4 0 14 8 0 26 10 14 98 0.265}
+    {sky130_fd_sc_hd__lpflow_clkinvkapwr_2 4 0 0 0 0 4 10 14 98 0.041}
+    {sky130_fd_sc_hd__lpflow_isobufsrc_1 14 0 28 16 70 128 20 28 196 0.653}
+    {sky130_fd_sc_hd__lpflow_clkinvkapwr_4 4 0 0 0 0 4 10 14 98 0.041}
+    {sky130_fd_sc_hd__lpflow_clkinvkapwr_8 4 0 0 0 0 4 10 14 98 0.041}
+    {sky130_fd_sc_hd__lpflow_clkinvkapwr_16 4 70 0 0 0 74 10 14 98 0.755}
+}
+
+test report-13e "family sums by hand, the families apart in the input, and a total row" -body {
+    # clkinvkapwr: fast 5 x 4 = 20, sweep 70, column 14, screening 8, calibration 26 + 3 x 4 + 74 = 112,
+    # baseline 50, CI 70, direct 5 x 98 = 490, 112 / 490 = 0.229, and 3 x 112 = 336 <= 490
+    # isobufsrc: fast 28, sweep 140, column 28, screening 16, own 70, calibration 282, baseline 40, CI 58,
+    # direct 392, 282 / 392 = 0.719, and 3 x 282 = 846 > 392
+    # all: 394 of 882 = 0.447
+    ostic::report::family_runs $count_rows
+} -result {{lpflow_clkinvkapwr 20 70 14 8 0 112 50 70 490 0.229 met} {lpflow_isobufsrc 28 140 28 16 70 282 40 58 392 0.719 missed} {{all 2 families} 48 210 42 24 70 394 90 128 882 0.447 -}}
+
+test report-13f "the target at exactly a third of the direct runs and one run past it" -body {
+    list [ostic::report::meets_target 33 99] [ostic::report::meets_target 34 99] \
+        [ostic::report::meets_target 32 98] [ostic::report::meets_target 33 98]
+} -result {1 0 1 0}
+
+test report-13g "each family's verdict on the target in words" -body {
+    ostic::report::target_text [ostic::report::family_runs $count_rows]
+} -result {lpflow_clkinvkapwr meets it, with 112 calibration runs against 490 direct ones (0.229). lpflow_isobufsrc misses it, with 282 calibration runs against 392 direct ones (0.719).}
+
+test report-13h "no ratio over zero direct runs" -body {
+    ostic::report::family_runs {{sky130_fd_sc_hd__lpflow_clkinvkapwr_1 4 0 0 0 0 4 10 14 0 -}}
+} -returnCodes error -result {no ratio over 0 direct runs}
 
 test report-14 "a validation point that calibration used is an error" -body {
     set point [dict create cell $inverter from A to Y edge rise tin 1e-10 load 1e-15]
@@ -195,5 +256,168 @@ test report-29 "without left-out cells the second table says so" -body {
 test report-30 "a release run without its records fails" -body {
     ostic::report::full_grid [dict create commit 1111111 points 2] 2222222 [list $kept_cell] [list $left_cell]
 } -returnCodes error -result {the run of `bin/ostic validate -all` has no records}
+
+# A family of three A-X configurations by hand: the reference on drive 4, a column on drive 2 and
+# an own sweep on drive 1
+set near_reference lpflow_isobufsrc/A/pn1.54/near/inv1.54/w0.25
+set near_column lpflow_isobufsrc/A/pn1.54/near/inv1.00/w0.25
+set near_own lpflow_isobufsrc/A/pn1.54/near/inv1.00/w0.51
+proc hand_model {args} {
+    set reference $::near_reference
+    set column $::near_column
+    set own $::near_own
+    set family lpflow_isobufsrc/A/near
+    set model [dict create \
+        families [dict create $family [dict create reference $reference configurations [list $own $column $reference]]] \
+        configurations [dict create \
+            $own [dict create reference sky130_fd_sc_hd__lpflow_isobufsrc_1 pins {A X} cells sky130_fd_sc_hd__lpflow_isobufsrc_1 \
+                family $family drive 1 source own edges {fall {stages 2} rise {stages 2}} \
+                screen {worst 5.359 column 0.70 points 10 at {delay rise 1.5e-9 8.3538e-16}}] \
+            $column [dict create reference sky130_fd_sc_hd__lpflow_isobufsrc_2 pins {A X} cells sky130_fd_sc_hd__lpflow_isobufsrc_2 \
+                family $family drive 2 source column \
+                edges {fall {stages 2 shifts {slew 0.012 delay {0.02 0.001 0.002 -0.003}} shifted {slew 0 delay {3 8 9 10}}}
+                    rise {stages 2 shifts {slew -0.004 delay {-0.01 0.0 0.0001 0.0004}} shifted {slew 0 delay {3 8 9 10}}}} \
+                screen {worst 0.61 column 0.29 points 10 at {slew fall 1.5e-9 8.9158e-16}}] \
+            $reference [dict create reference sky130_fd_sc_hd__lpflow_isobufsrc_4 pins {A X} \
+                cells {sky130_fd_sc_hd__lpflow_isobufsrc_4 sky130_fd_sc_hd__lpflow_isobufsrc_8} \
+                family $family drive 8 source reference edges {fall {stages 2} rise {stages 2}}]] \
+        cells [dict create \
+            sky130_fd_sc_hd__lpflow_isobufsrc_1 [dict create arcs [dict create {A X} [dict create configuration $own]]] \
+            sky130_fd_sc_hd__lpflow_isobufsrc_2 [dict create arcs [dict create {A X} [dict create configuration $column]]] \
+            sky130_fd_sc_hd__lpflow_isobufsrc_4 [dict create arcs [dict create {A X} [dict create configuration $reference]]]]]
+    foreach {path value} $args {
+        if {$value eq "-remove"} {
+            dict unset model {*}$path
+        } else {
+            dict set model {*}$path $value
+        }
+    }
+    return $model
+}
+
+test report-31 "shared curves: the reference first, an own sweep and a column with its shifts by term" -body {
+    # A two-stage column shifts delay terms 3, 8, 9 and 10 (beta, h1, h2, h3), none of them
+    # negated. Each shared row gives its screening worst, where it was, and its column fit worst.
+    join [ostic::report::shared_rows [hand_model]] \n
+} -result {lpflow_isobufsrc/A/pn1.54/near/inv1.54/w0.25 lpflow_isobufsrc/A/near lpflow_isobufsrc/A/pn1.54/near/inv1.54/w0.25 {4, 8} {family reference sweep} - - - - -
+lpflow_isobufsrc/A/pn1.54/near/inv1.00/w0.51 lpflow_isobufsrc/A/near lpflow_isobufsrc/A/pn1.54/near/inv1.54/w0.25 1 {own sweep} 5.36 {delay rise, 1500.00 ps, 0.835 fF, of 10 points} 0.70 - -
+lpflow_isobufsrc/A/pn1.54/near/inv1.00/w0.25 lpflow_isobufsrc/A/near lpflow_isobufsrc/A/pn1.54/near/inv1.54/w0.25 2 {column on the family's curves} 0.61 {slew fall, 1500.00 ps, 0.892 fF, of 10 points} 0.29 {a0 +0.0120, beta +0.0200, h1 +0.0010, h2 +0.0020, h3 -0.0030} {a0 -0.0040, beta -0.0100, h1 +0.0000, h2 +0.0001, h3 +0.0004}}
+
+test report-32 "a single-stage column shifts a0, gamma and kappa0, with gamma negated" -body {
+    # The x (1 - 1/F) coefficient is -gamma, so its shift of 0.25 reads as gamma -0.25.
+    ostic::report::shift_text {stages 1 shifts {slew 0.5 delay {0.25 -0.125}} shifted {slew 0 delay {4 5}}} "a fall"
+} -result {a0 +0.5000, gamma -0.2500, kappa0 -0.1250}
+
+test report-32b "the shifts are named by the curves' own shifted terms, and curves without them fail" -body {
+    list [ostic::report::shift_text {stages 1 shifts {slew 0.5 delay {0.25 -0.125}} shifted {slew 0 delay {3 8}}} "a fall"] \
+        [catch {ostic::report::shift_text {stages 1 shifts {slew 0.5 delay {0.25 -0.125}}} "a fall"} message] $message
+} -result {{a0 +0.5000, beta +0.2500, h1 -0.1250} 1 {a fall has no shifted}}
+
+test report-33 "a column at exactly the screening limit keeps the family's curves, and just past it fails" -body {
+    ostic::report::shared_rows [hand_model [list configurations $near_column screen worst] 0.8]
+    ostic::report::shared_rows [hand_model [list configurations $near_column screen worst] 0.81]
+} -returnCodes error -result {lpflow_isobufsrc/A/pn1.54/near/inv1.00/w0.25 keeps its family's curves, but its screening or column worst 0.81 is above the limit of 0.8}
+
+test report-34 "an own sweep at exactly the screening limit fails" -body {
+    ostic::report::shared_rows [hand_model [list configurations $near_own screen worst] 0.8]
+} -returnCodes error -result {lpflow_isobufsrc/A/pn1.54/near/inv1.00/w0.51 has an own sweep, but its screening and column worst 0.80 is within the limit of 0.8}
+
+test report-34b "the larger of the screening and column figures decides, whichever of the two it is" -body {
+    # At 0.8 of the bound a configuration keeps the family's curves and at 0.81 it gets its own
+    # sweep, so a column past 0.8 fails, and so does an own sweep at 0.8. A passing row shows
+    # its screening worst and its column fit worst.
+    set outcomes {}
+    foreach {configuration worst column} [list \
+            $near_column 0.29 0.8 $near_column 0.8 0.29 $near_column 0.29 0.81 $near_column 0.81 0.29 \
+            $near_own 0.61 0.81 $near_own 0.81 0.61 $near_own 0.61 0.8 $near_own 0.8 0.61] {
+        set model [hand_model [list configurations $configuration screen worst] $worst \
+            [list configurations $configuration screen column] $column]
+        if {[catch {ostic::report::shared_rows $model} rows]} {
+            lappend outcomes $rows
+        } else {
+            set row [lsearch -inline -index 0 $rows $configuration]
+            lappend outcomes [list [lindex $row 5] [lindex $row 7]]
+        }
+    }
+    join $outcomes \n
+} -result {0.29 0.80
+0.80 0.29
+lpflow_isobufsrc/A/pn1.54/near/inv1.00/w0.25 keeps its family's curves, but its screening or column worst 0.81 is above the limit of 0.8
+lpflow_isobufsrc/A/pn1.54/near/inv1.00/w0.25 keeps its family's curves, but its screening or column worst 0.81 is above the limit of 0.8
+0.61 0.81
+0.81 0.61
+lpflow_isobufsrc/A/pn1.54/near/inv1.00/w0.51 has an own sweep, but its screening and column worst 0.80 is within the limit of 0.8
+lpflow_isobufsrc/A/pn1.54/near/inv1.00/w0.51 has an own sweep, but its screening and column worst 0.80 is within the limit of 0.8}
+
+test report-35 "garbled shared curves fail" -body {
+    set failures {}
+    foreach change [list \
+            [list [list configurations $near_column source] borrowed] \
+            [list [list configurations $near_column source] reference] \
+            [list [list configurations $near_reference source] column] \
+            [list [list configurations $near_column screen] -remove] \
+            [list [list configurations $near_column screen at] {slew fall}] \
+            [list [list configurations $near_column screen column] -remove] \
+            [list [list configurations $near_column screen column] 0.29x] \
+            [list [list configurations $near_column edges fall shifted] -remove] \
+            [list [list configurations $near_column edges rise shifts] -remove] \
+            [list [list configurations $near_column edges fall shifts delay] {0.02 -0.03}] \
+            [list [list configurations $near_column edges fall shifts slew] 1e-3x] \
+            [list [list families lpflow_isobufsrc/A/near configurations] [list $near_own $near_reference]] \
+            [list [list families lpflow_isobufsrc/A/near reference] $near_own] \
+            [list [list configurations $near_own family] lpflow_isobufsrc/A/far]] {
+        lappend failures [catch {ostic::report::shared_rows [hand_model {*}$change]}]
+    }
+    set failures
+} -result {1 1 1 1 1 1 1 1 1 1 1 1 1 1}
+
+test report-36 "a column without its shifts is named" -body {
+    ostic::report::shared_rows [hand_model [list configurations $near_column edges rise shifts] -remove]
+} -returnCodes error -result {lpflow_isobufsrc/A/pn1.54/near/inv1.00/w0.25 rise has no shifts}
+
+# CI records of the column on drive 2 as validation scores them: 1 of 100 ps is 0.20 of the
+# bound and 1 of 40 ps 0.50 at the fall, 4 of 100 ps 0.80 at the rise
+set column_fall [scored [record sky130_fd_sc_hd__lpflow_isobufsrc_2 fall 100 101 40 41]]
+set column_rise [scored [record sky130_fd_sc_hd__lpflow_isobufsrc_2 rise 100 104 40 40]]
+set unseen_expected {{lpflow_isobufsrc/A/pn1.54/near/inv1.00/w0.51 {own sweep} 5.36 0 - {no measured point}} {lpflow_isobufsrc/A/pn1.54/near/inv1.00/w0.25 {column on the family's curves} 0.61 2 0.80 {sky130_fd_sc_hd__lpflow_isobufsrc_2 delay rise, 100.00 ps, 1.000 fF}} {lpflow_isobufsrc/A/pn1.54/near/inv1.54/w0.25 {family reference sweep} - 1 0.50 {sky130_fd_sc_hd__lpflow_isobufsrc_4 slew fall, 100.00 ps, 1.000 fF}}}
+
+test report-37 "worst unseen point per configuration beside its screening worst, records in one order" -body {
+    ostic::report::unseen_rows [list $column_fall $column_rise [scored [record sky130_fd_sc_hd__lpflow_isobufsrc_4 fall 100 101 40 41]]] [hand_model]
+} -result $unseen_expected
+
+test report-38 "worst unseen point per configuration, records in the other order" -body {
+    ostic::report::unseen_rows [list [scored [record sky130_fd_sc_hd__lpflow_isobufsrc_4 fall 100 101 40 41]] $column_rise $column_fall] [hand_model]
+} -result $unseen_expected
+
+test report-39 "an unseen record of an arc that the model does not hold fails" -body {
+    ostic::report::unseen_rows [list [scored [record $inverter fall 100 101 40 41]]] [hand_model]
+} -returnCodes error -result {validation record sky130_fd_sc_hd__lpflow_clkinvkapwr_1 A Y fall at 100.00 ps, 1.000 fF is of an arc that the model does not hold}
+
+test report-40 "an unseen record without its model ratio fails" -body {
+    set record $column_rise
+    dict unset record delay model_ratio
+    ostic::report::unseen_rows [list $record] [hand_model]
+} -returnCodes error -result {validation record sky130_fd_sc_hd__lpflow_isobufsrc_2 A X rise at 100.00 ps, 1.000 fF has no delay model_ratio}
+
+test report-40a "an unseen record with a garbled model ratio fails" -body {
+    set record $column_rise
+    dict set record slew model_ratio 0.5x
+    ostic::report::unseen_rows [list $record] [hand_model]
+} -returnCodes error -result {validation record sky130_fd_sc_hd__lpflow_isobufsrc_2 A X rise at 100.00 ps, 1.000 fF has a slew model_ratio '0.5x' that is not a number}
+
+test report-41 "calibrated figures: B and n of a curved line, dashes for a straight one" -body {
+    # S = 4000 s/F is 4 ps/fF, Cpar 15 fF, B = 24e-12 s is 24 ps; the rise line is straight at 20 ps/fF and 2 fF
+    set arc [dict create k 1.5384615 configuration $near_reference \
+        lines {fall {slope 4000.0 parasitic 15e-15 floor 24e-12 exponent 0.6} rise {slope 20000.0 parasitic 2e-15}}]
+    set entry [dict create arcs [dict create {A X} $arc] capacitance {A {rise 8.2e-15 fall 8.1e-15}}]
+    ostic::report::figure_rows [dict create cells [dict create sky130_fd_sc_hd__lpflow_isobufsrc_16 $entry]]
+} -result {{sky130_fd_sc_hd__lpflow_isobufsrc_16 A-X 1.538 4 15.000 24 0.600 20 2.000 - - 8.200 8.100 - - - -}}
+
+test report-42 "calibrated figures keep their trailing zeros: tST 3.3 ps, R 3.69, DW 1.02 and 2.1" -body {
+    set arc [dict create k 3.5714286 configuration lpflow_clkinvkapwr/A/pn3.57/single DW {fall 1.02 rise 2.1} \
+        lines {fall {slope 1000.0 parasitic 2e-15} rise {slope 1100.0 parasitic 2.5e-15}}]
+    set entry [dict create arcs [dict create {A Y} $arc] capacitance {A {rise 9e-15 fall 9e-15}} tST 3.3e-12 R 3.69]
+    ostic::report::figure_rows [dict create cells [dict create sky130_fd_sc_hd__lpflow_clkinvkapwr_4 $entry]]
+} -result {{sky130_fd_sc_hd__lpflow_clkinvkapwr_4 A-Y 3.571 1 2.000 - - 1.1 2.500 - - 9.000 9.000 3.300 3.690 1.020 2.100}}
 
 cleanupTests

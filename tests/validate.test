@@ -117,4 +117,21 @@ test validate-13 "a listed point that calibration used is an error" -body {
     ostic::validate::plan $context [list $cell] $used 0
 } -returnCodes error -match glob -result {listed unseen point * was used by calibration}
 
+# The listed misses of isobufsrc_8 and _16 sit on a bend, not on a faulty measure: the rising
+# slew of SLEEP-X at 0.5 fF grows 2.5 ps from 70 to 80 ps inputs and 0.9 ps from 100 to 110 ps
+# on drive 16, and the delay grows about evenly (3.3 and 2.7 ps).
+test validate-14 "isobufsrc_16 SLEEP-X rising slew at 0.5 fF bends between 80 and 100 ps inputs, its delay does not" -body {
+    set context [ostic::kit::context sky130hd tt_025C_1v80]
+    set cell sky130_fd_sc_hd__lpflow_isobufsrc_16
+    set points [lmap tin {70e-12 80e-12 100e-12 110e-12} {
+        dict create cell $cell from SLEEP to X edge rise tin $tin load 0.5e-15
+    }]
+    lassign [ostic::run::points $context $points] first second third fourth
+    set slew_below [expr {[dict get $second slew] - [dict get $first slew]}]
+    set slew_above [expr {[dict get $fourth slew] - [dict get $third slew]}]
+    set delay_below [expr {[dict get $second delay] - [dict get $first delay]}]
+    set delay_above [expr {[dict get $fourth delay] - [dict get $third delay]}]
+    list [expr {$slew_below > 2.0 * $slew_above}] [expr {$delay_below < 1.5 * $delay_above}]
+} -result {1 1}
+
 cleanupTests

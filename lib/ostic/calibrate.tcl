@@ -3,9 +3,33 @@
 namespace eval ostic::calibrate {
     # Below 40 ps the 2 ps absolute bound governs, so fits weigh such points less.
     variable floor 40e-12
+    # Sweep design as load levels and input slews per edge, by family of curves or by cell
+    # family, from the sweep study (reports/tt_025C_1v80.study.md). Anything not listed takes
+    # levels x sweep_slews. SLEEP/near keeps 7 slews, because its rising slew at the smallest
+    # loads turns sharply near 90 ps, and with 5 slews its listed misses grow.
+    variable designs {lpflow_clkinvkapwr {4 4} lpflow_isobufsrc {5 5} lpflow_isobufsrc/SLEEP/near {5 7}}
     variable levels 5
-    variable sweep_slews 7
+    variable sweep_slews 5
     variable start_slew {-0.356675 0.0 0.55 0.0 1.386294}
+
+    # Fast-ramp loads of a two-stage arc, whose line is curved in CL, and how close its fitted
+    # curve must come to each of them
+    variable curve_loads 5
+    variable curve_fit 0.01
+
+    # Terms that a configuration's own column shifts on its family's reference curves: the
+    # slew level a0, and the delay's slow-range term (the switching voltage) and its share of
+    # the stretched output edge
+    variable column_slew_terms {0}
+    variable column_delay_terms {4 5}
+    # A two-stage arc's slow-range slope is set by its first stage's switching voltage, at
+    # every load, so its column shifts the input ramp share beta and the first stage's terms
+    # instead.
+    variable column_two_stage_terms {3 8 9 10}
+
+    # A configuration whose screening points or own column miss by more than this share of the
+    # bound gets a sweep of its own. The screening set is small, so it keeps a margin.
+    variable screen_limit 0.8
 }
 
 proc ostic::calibrate::geometric {low high count} {
@@ -58,7 +82,24 @@ proc ostic::calibrate::key {point} {
     return [join [list [dict get $point cell] [dict get $point from] [dict get $point to] [dict get $point edge]] |]
 }
 
-# Steps 1 to 3: a fast ramp at the smallest and largest load of each arc's grid
+# Loads of the fast-ramp runs: the smallest and largest of the grid, and for a two-stage arc
+# three more grid loads spread evenly in index between them
+proc ostic::calibrate::fast_loads {loads stages} {
+    variable curve_loads
+    if {$stages == 1} {
+        return [list [lindex $loads 0] [lindex $loads end]]
+    }
+    if {[llength $loads] < $curve_loads} {
+        error "a two-stage arc needs a grid of at least $curve_loads loads, not [llength $loads]"
+    }
+    set indices {}
+    for {set i 0} {$i < $curve_loads} {incr i} {
+        lappend indices [expr {round($i * ([llength $loads] - 1) / double($curve_loads - 1))}]
+    }
+    return [lmap index [lsort -unique -integer $indices] {lindex $loads $index}]
+}
+
+# Steps 1 to 3: a fast ramp at the loads above, on each arc and edge
 proc ostic::calibrate::fast_points {context cells} {
     set points {}
     foreach name $cells {
@@ -67,7 +108,7 @@ proc ostic::calibrate::fast_points {context cells} {
             set grid [grid $context $name [dict get $arc from]]
             set fast [expr {[lindex [dict get $grid slews] 0] / 10.0}]
             foreach edge {fall rise} {
-                foreach load [list [lindex [dict get $grid loads] 0] [lindex [dict get $grid loads] end]] {
+                foreach load [fast_loads [dict get $grid loads] [dict get $arc stages]] {
                     lappend points [point $name $arc $edge $fast $load]
                 }
             }
@@ -87,19 +128,76 @@ proc ostic::calibrate::lines {context cells points results} {
         foreach arc [dict get $cell arcs] {
             foreach edge {fall rise} {
                 set key [join [list $name {*}[pins $arc] $edge] |]
-                lassign [lsort -real -index 0 $found($key)] small large
-                lassign $small load1 slew1
-                lassign $large load2 slew2
-                set slope [expr {($slew2 - $slew1) / ($load2 - $load1)}]
-                set parasitic [expr {$slew1 / $slope - $load1}]
-                if {$slope <= 0 || $parasitic <= 0} {
-                    error "$name [pins $arc] $edge: tOUTFast line has slope $slope and Cpar $parasitic"
+                set what "$name [pins $arc] $edge"
+                if {![info exists found($key)]} {
+                    error "$what: no fast-ramp points"
                 }
-                dict set parameters $name arcs [pins $arc] lines $edge [dict create slope $slope parasitic $parasitic]
+                set measured [lsort -real -index 0 $found($key)]
+                set expected [llength [fast_loads [dict get [grid $context $name [dict get $arc from]] loads] [dict get $arc stages]]]
+                if {[llength $measured] != $expected} {
+                    error "$what: [llength $measured] fast-ramp points, not $expected"
+                }
+                if {$expected == 2} {
+                    lassign $measured small large
+                    lassign $small load1 slew1
+                    lassign $large load2 slew2
+                    set slope [expr {($slew2 - $slew1) / ($load2 - $load1)}]
+                    set parasitic [expr {$slew1 / $slope - $load1}]
+                    if {$slope <= 0 || $parasitic <= 0} {
+                        error "$what: tOUTFast line has slope $slope and Cpar $parasitic"
+                    }
+                    set line [dict create slope $slope parasitic $parasitic]
+                } else {
+                    set line [fit_fast_curve $measured $what]
+                }
+                dict set parameters $name arcs [pins $arc] lines $edge $line
             }
         }
     }
     return $parameters
+}
+
+# A two-stage arc's tOUTFast is its output stage's line L = S (CL + Cpar), stretched at small
+# loads where the inner net's own edge limits the output: tOUTFast = L (1 + (B / L)^(2 n))^(1/2),
+# the power mean of the line and the output stage's slow-input response B^n L^(1 - n).
+# n is held between 0.2 and 1, so that a straight line is fitted by a small B and not by n near 0.
+proc ostic::calibrate::fast_curve {theta} {
+    lassign $theta log_slope log_parasitic log_floor shape
+    return [dict create slope [expr {exp($log_slope)}] parasitic [expr {exp($log_parasitic)}] \
+        floor [expr {exp($log_floor)}] exponent [expr {0.2 + 0.8 / (1.0 + exp(-$shape))}]]
+}
+
+proc ostic::calibrate::fast_curve_residuals {measured theta} {
+    set line [fast_curve $theta]
+    set residuals {}
+    foreach pair $measured {
+        lassign $pair load slew
+        lappend residuals [expr {log([ostic::model::fast $line $load]) - log($slew)}]
+    }
+    return $residuals
+}
+
+proc ostic::calibrate::fit_fast_curve {measured what} {
+    variable curve_fit
+    lassign [lindex $measured end-1] load1 slew1
+    lassign [lindex $measured end] load2 slew2
+    set slope [expr {($slew2 - $slew1) / ($load2 - $load1)}]
+    if {$slope <= 0} {
+        error "$what: tOUTFast falls with load at the largest loads"
+    }
+    set parasitic [expr {max($slew2 / $slope - $load2, 0.1 * [lindex $measured 0 0])}]
+    # n = 0.6 at the start
+    set start [list [expr {log($slope)}] [expr {log($parasitic)}] [expr {log([lindex $measured 0 1])}] -0.405465]
+    lassign [ostic::numeric::levenberg [list ostic::calibrate::fast_curve_residuals $measured] $start 400] theta
+    set line [fast_curve $theta]
+    foreach pair $measured {
+        lassign $pair load slew
+        set error [expr {abs([ostic::model::fast $line $load] / $slew - 1.0)}]
+        if {$error > $curve_fit} {
+            error [format "%s: the tOUTFast curve is %.2f%% off its own point at %.4g fF" $what [expr {100.0 * $error}] [expr {$load * 1e15}]]
+        }
+    }
+    return $line
 }
 
 # Input capacitance as charge over swing, from the first run of each pin and input edge.
@@ -117,43 +215,134 @@ proc ostic::calibrate::capacitances {context points results} {
     return $capacitance
 }
 
-# Step 4 plan: per configuration and edge, sweeps of tIN at loads spread in c over the family's range
-proc ostic::calibrate::sweep_points {context configurations cell_parameters} {
+# Levels and slews of the sweeps and columns of an arc's family of curves, or of its cell family
+proc ostic::calibrate::design {context cell pins} {
+    variable designs
     variable levels
     variable sweep_slews
+    set arc [ostic::deck::arc [ostic::run::cell $context $cell] {*}$pins]
+    foreach key [list [family_key [dict get $arc configuration]] [lindex [ostic::cells::family_of $cell] 0]] {
+        if {[dict exists $designs $key]} {
+            return [dict get $designs $key]
+        }
+    }
+    return [list $levels $sweep_slews]
+}
+
+proc ostic::calibrate::sweep_inputs {context cells from count} {
+    set low Inf
+    set high 0
+    foreach name $cells {
+        set slews [dict get [grid $context $name $from] slews]
+        set low [expr {min($low, [lindex $slews 0])}]
+        set high [expr {max($high, [lindex $slews end])}]
+    }
+    return [geometric $low $high $count]
+}
+
+# Step 4 plan: per family and edge, sweeps of tIN on the reference configuration's largest drive,
+# at loads spread in c over the whole family's range
+proc ostic::calibrate::sweep_points {context families configurations cell_parameters} {
     set points {}
-    dict for {configuration members} $configurations {
-        set reference [dict get $members reference]
-        set cell [ostic::run::cell $context $reference]
-        set arc [ostic::deck::arc $cell {*}[dict get $members pins]]
-        set from [dict get $arc from]
-        foreach edge {fall rise} {
-            set reference_parasitic [dict get $cell_parameters $reference arcs [pins $arc] lines $edge parasitic]
-            set reference_grid [grid $context $reference $from]
-            # The outer levels sit just beyond the grid, so no sweep point lands on a grid load.
-            set high [expr {$reference_parasitic / ($reference_parasitic + 0.8 * [lindex [dict get $reference_grid loads] 0])}]
-            set low 1.0
-            set slow_low Inf
-            set slow_high 0
-            foreach name [dict get $members cells] {
-                set parasitic [dict get $cell_parameters $name arcs [pins $arc] lines $edge parasitic]
-                set cell_grid [grid $context $name $from]
-                set low [expr {min($low, $parasitic / ($parasitic + 1.25 * [lindex [dict get $cell_grid loads] end]))}]
-                set slow_low [expr {min($slow_low, [lindex [dict get $cell_grid slews] 0])}]
-                set slow_high [expr {max($slow_high, [lindex [dict get $cell_grid slews] end])}]
-            }
-            foreach share [geometric $high $low $levels] {
-                set load [expr {$reference_parasitic * (1.0 - $share) / $share}]
-                foreach tin [geometric $slow_low $slow_high $sweep_slews] {
-                    lappend points [point $reference $arc $edge $tin $load]
-                }
+    dict for {family entry} $families {
+        set members [dict get $configurations [dict get $entry reference]]
+        lappend points {*}[sweep [dict get $members reference] [dict get $members pins] \
+            [family_cells $entry $configurations] $context $cell_parameters]
+    }
+    return $points
+}
+
+proc ostic::calibrate::family_cells {entry configurations} {
+    set cells {}
+    foreach configuration [dict get $entry configurations] {
+        lappend cells {*}[dict get $configurations $configuration cells]
+    }
+    return $cells
+}
+
+# One sweep on a reference cell: levels of c from just above the largest c of the cells
+# (0.8 times the reference's smallest grid load) to just below their smallest (1.25 times the
+# largest grid load, mapped to the reference by c). The outer levels sit just beyond the grid,
+# so no sweep point lands on a grid load.
+proc ostic::calibrate::sweep {reference pins cells context cell_parameters} {
+    lassign [design $context $reference $pins] levels slews
+    set cell [ostic::run::cell $context $reference]
+    set arc [ostic::deck::arc $cell {*}$pins]
+    set from [dict get $arc from]
+    set points {}
+    foreach edge {fall rise} {
+        set reference_parasitic [dict get $cell_parameters $reference arcs $pins lines $edge parasitic]
+        set reference_grid [grid $context $reference $from]
+        set high [expr {$reference_parasitic / ($reference_parasitic + 0.8 * [lindex [dict get $reference_grid loads] 0])}]
+        set low 1.0
+        foreach name $cells {
+            set parasitic [dict get $cell_parameters $name arcs $pins lines $edge parasitic]
+            set cell_grid [grid $context $name $from]
+            set low [expr {min($low, $parasitic / ($parasitic + 1.25 * [lindex [dict get $cell_grid loads] end]))}]
+        }
+        foreach share [geometric $high $low $levels] {
+            set load [expr {$reference_parasitic * (1.0 - $share) / $share}]
+            foreach tin [sweep_inputs $context $cells $from $slews] {
+                lappend points [point $reference $arc $edge $tin $load]
             }
         }
     }
     return $points
 }
 
+# A configuration's own column: the sweep's slews at the smallest-load level of its largest drive
+proc ostic::calibrate::column_points {context family_cells members} {
+    set reference [dict get $members reference]
+    set cell [ostic::run::cell $context $reference]
+    set arc [ostic::deck::arc $cell {*}[dict get $members pins]]
+    set load [expr {0.8 * [lindex [dict get [grid $context $reference [dict get $arc from]] loads] 0]}]
+    set points {}
+    foreach edge {fall rise} {
+        foreach tin [sweep_inputs $context $family_cells [dict get $arc from] \
+                [lindex [design $context $reference [dict get $members pins]] 1]] {
+            lappend points [point $reference $arc $edge $tin $load]
+        }
+    }
+    return $points
+}
+
+# Screening points of a shared configuration, on its largest drive: the slowest input between
+# the two smallest loads and into the second largest load, a slow input at the smallest load,
+# a fast input and a middle one at middle loads. None is a point of the fixed unseen list.
+proc ostic::calibrate::screen_points {context members} {
+    set reference [dict get $members reference]
+    set cell [ostic::run::cell $context $reference]
+    set arc [ostic::deck::arc $cell {*}[dict get $members pins]]
+    set grid [grid $context $reference [dict get $arc from]]
+    set slews [dict get $grid slews]
+    set loads [dict get $grid loads]
+    set pairs [list \
+        [list [lindex $slews end] [ostic::validate::middle $loads 0]] \
+        [list [lindex $slews end] [lindex $loads end-1]] \
+        [list [ostic::validate::middle $slews [expr {[llength $slews] - 3}]] [lindex $loads 0]] \
+        [list [lindex $slews 1] [ostic::validate::middle $loads 2]] \
+        [list [ostic::validate::middle $slews 2] [ostic::validate::middle $loads 2]]]
+    set points {}
+    foreach edge {fall rise} {
+        foreach pair $pairs {
+            lappend points [point $reference $arc $edge {*}$pair]
+        }
+    }
+    return $points
+}
+
 # Fits of the normalised curves
+
+# Normalised slews with their weights, as {x c shape weight}
+proc ostic::calibrate::slew_samples {samples} {
+    variable floor
+    set slew_samples {}
+    foreach sample $samples {
+        dict with sample {}
+        lappend slew_samples [list $x $c [expr {$slew / $fast}] [expr {min(1.0, $slew / $floor)}]]
+    }
+    return $slew_samples
+}
 
 proc ostic::calibrate::slew_residuals {samples theta} {
     set residuals {}
@@ -165,44 +354,106 @@ proc ostic::calibrate::slew_residuals {samples theta} {
     return $residuals
 }
 
-# samples: dicts of x, c, fast, slew and delay
-proc ostic::calibrate::fit_curves {samples {stages 1}} {
-    variable floor
+# samples: dicts of x, c, fast, slew and delay. A two-stage arc's curves carry the time of
+# its first stage, t1.
+proc ostic::calibrate::fit_curves {samples {stages 1} {first_time {}}} {
     variable start_slew
+    set curves [dict create stages $stages]
+    if {$stages == 2} {
+        dict set curves first_stage_time $first_time
+    }
 
     # normalised slew, on log error
-    set slew_samples {}
-    foreach sample $samples {
-        dict with sample {}
-        lappend slew_samples [list $x $c [expr {$slew / $fast}] [expr {min(1.0, $slew / $floor)}]]
-    }
+    set slew_samples [slew_samples $samples]
     lassign [ostic::numeric::levenberg [list ostic::calibrate::slew_residuals $slew_samples] $start_slew] theta
 
     # normalised delay, linear in its coefficients once F is known
+    set coefficients [ostic::numeric::lstsq {*}[delay_system $curves $theta $samples]]
+
+    return [fitted $curves $theta $coefficients $samples]
+}
+
+# Weighted least-squares rows of G for a slew curve theta: every term, or only the terms given
+# with what the coefficients given leave of G
+proc ostic::calibrate::delay_system {curves theta samples {terms {}} {base {}}} {
+    variable floor
+    set stages [dict get $curves stages]
     set rows {}
     set values {}
     set weights {}
     foreach sample $samples {
         dict with sample {}
+        set r [ostic::model::first_stage_ratio $curves $fast]
         set shape [ostic::model::slew_curve $theta $x $c]
-        lappend rows [ostic::model::delay_basis $x $c $shape $stages]
-        lappend values [expr {$delay / $fast}]
+        set basis [ostic::model::delay_basis $x $c $shape $stages $r]
+        set value [expr {$delay / $fast}]
+        if {[llength $terms]} {
+            set basis [lmap term $terms {lindex $basis $term}]
+            set value [expr {$value - [ostic::model::delay_curve $base $x $c $shape $stages $r]}]
+        }
+        lappend rows $basis
+        lappend values $value
         lappend weights [expr {$fast / max(abs($delay), $floor)}]
     }
-    set coefficients [ostic::numeric::lstsq $rows $values $weights]
+    return [list $rows $values $weights]
+}
 
-    # worst fit error on the calibration points themselves
+# The fitted curves with their worst error on the calibration points themselves
+proc ostic::calibrate::fitted {curves theta coefficients samples} {
+    variable floor
+    set stages [dict get $curves stages]
     set worst_slew 0.0
     set worst_delay 0.0
     foreach sample $samples {
         dict with sample {}
+        set r [ostic::model::first_stage_ratio $curves $fast]
         set shape [ostic::model::slew_curve $theta $x $c]
         set model_slew [expr {$fast * $shape}]
-        set model_delay [expr {$fast * [ostic::model::delay_curve $coefficients $x $c $shape $stages]}]
+        set model_delay [expr {$fast * [ostic::model::delay_curve $coefficients $x $c $shape $stages $r]}]
         set worst_slew [expr {max($worst_slew, abs($model_slew - $slew) / max($slew, $floor))}]
         set worst_delay [expr {max($worst_delay, abs($model_delay - $delay) / max(abs($delay), $floor))}]
     }
-    return [dict create slew $theta delay $coefficients stages $stages fit_slew $worst_slew fit_delay $worst_delay]
+    return [dict merge $curves [dict create slew $theta delay $coefficients fit_slew $worst_slew fit_delay $worst_delay]]
+}
+
+# A shared configuration: its family's reference curves with a few terms shifted to fit its
+# own column. The slew shifts are fitted on the log error, the delay shifts by least squares on
+# what the reference's delay curve leaves, with the weights of fit_curves.
+proc ostic::calibrate::shift {values terms shifts} {
+    foreach term $terms value $shifts {
+        lset values $term [expr {[lindex $values $term] + $value}]
+    }
+    return $values
+}
+
+proc ostic::calibrate::column_residuals {samples theta terms shifts} {
+    return [slew_residuals $samples [shift $theta $terms $shifts]]
+}
+
+proc ostic::calibrate::fit_column {curves samples {first_time {}}} {
+    variable column_slew_terms
+    variable column_delay_terms
+    variable column_two_stage_terms
+    set stages [dict get $curves stages]
+    set delay_terms $column_delay_terms
+    if {$stages == 2} {
+        set delay_terms $column_two_stage_terms
+        dict set curves first_stage_time $first_time
+    }
+
+    set slew_samples [slew_samples $samples]
+    lassign [ostic::numeric::levenberg [list ostic::calibrate::column_residuals $slew_samples \
+        [dict get $curves slew] $column_slew_terms] [lmap term $column_slew_terms {expr 0.0}]] slew_shifts
+    set theta [shift [dict get $curves slew] $column_slew_terms $slew_shifts]
+
+    set delay_shifts [ostic::numeric::lstsq {*}[delay_system $curves $theta $samples $delay_terms [dict get $curves delay]]]
+    set coefficients [shift [dict get $curves delay] $delay_terms $delay_shifts]
+
+    # CM was worked out on the reference cell's Cpar, so it is not this configuration's
+    dict unset curves coupling
+    return [dict merge [fitted $curves $theta $coefficients $samples] [dict create \
+        shifts [dict create slew $slew_shifts delay $delay_shifts] \
+        shifted [dict create slew $column_slew_terms delay $delay_terms]]]
 }
 
 # Configurations: arcs grouped by the key of their output stage, the largest drive as reference
@@ -222,9 +473,33 @@ proc ostic::calibrate::configurations {context cells} {
             lappend names [lindex $member 1]
         }
         dict set configurations $configuration [dict create reference [lindex $members end 1] \
-            pins [lindex $members end 2] cells $names]
+            pins [lindex $members end 2] cells $names family [family_key $configuration] \
+            drive [lindex $members end 0]]
     }
     return $configurations
+}
+
+# A family of curves is one cell family's arcs from one input with the switching device at one
+# place in the stack: family/pin/position of the configuration key family/pin/pnK/position/...
+proc ostic::calibrate::family_key {configuration} {
+    set parts [split $configuration /]
+    if {[llength $parts] < 4} {
+        error "configuration key '$configuration' has no stack position"
+    }
+    lassign $parts family pin ratio position
+    return $family/$pin/$position
+}
+
+# Families of curves, each with the configuration of its largest drive as reference
+proc ostic::calibrate::families {configurations} {
+    set families [dict create]
+    dict for {configuration members} $configurations {
+        dict lappend families [dict get $members family] [list [dict get $members drive] $configuration]
+    }
+    dict map {family entries} $families {
+        set entries [lsort -integer -index 0 $entries]
+        dict create reference [lindex $entries end 1] configurations [lmap entry $entries {lindex $entry 1}]
+    }
 }
 
 # Step 1: tOUT_HL = tST (1 + k) (CL + Cpar) / Cin, so tST = S_fall Cin / (1 + k)
@@ -320,7 +595,11 @@ proc ostic::calibrate::run {context cells} {
 }
 
 # Steps 1 to 5 and the normalised curves
-proc ostic::calibrate::model {context cells} {
+proc ostic::calibrate::model {context cells {limits {}}} {
+    if {$limits eq ""} {
+        set limits [ostic::validate::limits [file join $::ostic::home signoff ostic.limits.toml]]
+    }
+
     # steps 1 to 3
     set fast_points [fast_points $context $cells]
     set fast_results [simulate $context $fast_points "fast-ramp calibration"]
@@ -376,38 +655,151 @@ proc ostic::calibrate::model {context cells} {
         }
     }
 
-    # step 4
+    # step 4: one sweep per family, on its reference configuration
     set configurations [configurations $context $cells]
-    set sweep_points [sweep_points $context $configurations $cell_parameters]
-    set sweep_results [simulate $context $sweep_points "slow-range calibration"]
-    array set samples {}
-    foreach point $sweep_points result $sweep_results {
-        set arc [dict get $cell_parameters [dict get $point cell] arcs "[dict get $point from] [dict get $point to]"]
-        lassign [ostic::model::coordinates [dict get $arc lines [dict get $point edge]] [dict get $point tin] [dict get $point load]] x c fast
-        lappend samples([key $point]) [dict create x $x c $c fast $fast slew [dict get $result slew] delay [dict get $result delay]]
+    set families [families $configurations]
+    set sweep_points [sweep_points $context $families $configurations $cell_parameters]
+    set samples [samples $cell_parameters $sweep_points [simulate $context $sweep_points "slow-range calibration"]]
+    dict for {family entry} $families {
+        set configuration [dict get $entry reference]
+        dict set configurations $configuration edges [own_curves $cell_parameters \
+            [dict get $configurations $configuration] $samples $context]
+        dict set configurations $configuration source reference
     }
-    dict for {configuration members} $configurations {
-        set reference [dict get $members reference]
-        set pins [dict get $members pins]
-        set stages [dict get [ostic::deck::arc [ostic::run::cell $context $reference] {*}$pins] stages]
+
+    # every other configuration: a column of its own on its family's reference curves
+    set column_points {}
+    set shared {}
+    dict for {family entry} $families {
+        foreach configuration [dict get $entry configurations] {
+            if {$configuration eq [dict get $entry reference]} continue
+            lappend shared $configuration
+            lappend column_points {*}[column_points $context [family_cells $entry $configurations] \
+                [dict get $configurations $configuration]]
+        }
+    }
+    set column_results [simulate $context $column_points "column calibration"]
+    set samples [samples $cell_parameters $column_points $column_results]
+    foreach configuration $shared {
+        set members [dict get $configurations $configuration]
+        set reference_curves [dict get $configurations [dict get $families [dict get $members family] reference] edges]
         foreach edge {fall rise} {
-            set curves [fit_curves $samples([join [list $reference {*}$pins $edge] |]) $stages]
-            # The intercept of a two-stage arc's line is no capacitance, so no CM follows from it.
-            if {$stages == 1} {
-                lassign [dict get $curves delay] rho0 rho1
-                dict set curves coupling [coupling $rho0 $rho1 [dict get $cell_parameters $reference arcs $pins lines $edge parasitic]]
-            }
-            dict set configurations $configuration edges $edge $curves
+            dict set configurations $configuration edges $edge [fit_column [dict get $reference_curves $edge] \
+                [dict get $samples [join [list [dict get $members reference] {*}[dict get $members pins] $edge] |]] \
+                [first_time $cell_parameters [dict get $members reference] [dict get $members pins] $edge]]
+        }
+        dict set configurations $configuration source column
+    }
+
+    # screening: a shared configuration that misses its screening points gets a sweep of its own
+    set screen_points {}
+    foreach configuration $shared {
+        lappend screen_points {*}[screen_points $context [dict get $configurations $configuration]]
+    }
+    set screen_results [simulate $context $screen_points "screening"]
+    set model [dict create cells $cell_parameters configurations $configurations]
+    set screens [screen $model $screen_points $screen_results $limits]
+    set columns [screen $model $column_points $column_results $limits]
+    set own_points {}
+    foreach configuration $shared {
+        dict set screens $configuration column [dict get $columns $configuration worst]
+        dict set configurations $configuration screen [dict get $screens $configuration]
+        if {[own_sweep [dict get $screens $configuration]]} {
+            set members [dict get $configurations $configuration]
+            lappend own_points {*}[sweep [dict get $members reference] [dict get $members pins] \
+                [dict get $members cells] $context $cell_parameters]
+        }
+    }
+    set samples [samples $cell_parameters $own_points [simulate $context $own_points "own sweeps"]]
+    foreach configuration $shared {
+        if {[own_sweep [dict get $screens $configuration]]} {
+            dict set configurations $configuration edges [own_curves $cell_parameters \
+                [dict get $configurations $configuration] $samples $context]
+            dict set configurations $configuration source own
         }
     }
 
-    set points [concat $fast_points $sweep_points]
+    set stages [dict create fast $fast_points sweep $sweep_points column $column_points screen $screen_points own $own_points]
+    set runs [dict create]
+    dict for {stage points} $stages {
+        dict for {name count} [run_counts $points] {
+            dict set runs $name $stage $count
+        }
+    }
     return [dict create \
         corner [dict get $context corner] \
         cells $cell_parameters \
         configurations $configurations \
-        runs [run_counts $points] \
-        points $points]
+        families $families \
+        runs [dict map {name counts} $runs {tcl::mathop::+ {*}[dict values $counts]}] \
+        run_stages $runs \
+        points [concat {*}[dict values $stages]]]
+}
+
+# Sweep or column samples in the normalised coordinates, keyed by cell|from|to|edge
+proc ostic::calibrate::samples {cell_parameters points results} {
+    set samples [dict create]
+    foreach point $points result $results {
+        set arc [dict get $cell_parameters [dict get $point cell] arcs "[dict get $point from] [dict get $point to]"]
+        lassign [ostic::model::coordinates [dict get $arc lines [dict get $point edge]] [dict get $point tin] [dict get $point load]] x c fast
+        dict lappend samples [key $point] [dict create x $x c $c fast $fast slew [dict get $result slew] delay [dict get $result delay]]
+    }
+    return $samples
+}
+
+# The first stage's time of a configuration: S Cpar of its reference cell's line
+proc ostic::calibrate::first_time {cell_parameters reference pins edge} {
+    set line [dict get $cell_parameters $reference arcs $pins lines $edge]
+    return [expr {[dict get $line slope] * [dict get $line parasitic]}]
+}
+
+# Curves of a configuration from a sweep of its own reference cell
+proc ostic::calibrate::own_curves {cell_parameters members samples context} {
+    set reference [dict get $members reference]
+    set pins [dict get $members pins]
+    set stages [dict get [ostic::deck::arc [ostic::run::cell $context $reference] {*}$pins] stages]
+    set edges [dict create]
+    foreach edge {fall rise} {
+        set curves [fit_curves [dict get $samples [join [list $reference {*}$pins $edge] |]] $stages \
+            [first_time $cell_parameters $reference $pins $edge]]
+        # The intercept of a two-stage arc's curve is not its output node alone, so no CM follows from it.
+        if {$stages == 1} {
+            lassign [dict get $curves delay] rho0 rho1
+            dict set curves coupling [coupling $rho0 $rho1 [dict get $cell_parameters $reference arcs $pins lines $edge parasitic]]
+        }
+        dict set edges $edge $curves
+    }
+    return $edges
+}
+
+# A shared configuration gets a sweep of its own when its screening points or its own column
+# miss by more than the screening limit
+proc ostic::calibrate::own_sweep {screen} {
+    variable screen_limit
+    return [expr {max([dict get $screen worst], [dict get $screen column]) > $screen_limit}]
+}
+
+# Worst error over the bound of each shared configuration at its screening points
+proc ostic::calibrate::screen {model points results limits} {
+    set screens [dict create]
+    foreach point $points result $results {
+        set cell [dict get $point cell]
+        set pins "[dict get $point from] [dict get $point to]"
+        set configuration [dict get $model cells $cell arcs $pins configuration]
+        set predicted [ostic::model::predict $model $cell {*}$pins [dict get $point edge] [dict get $point tin] [dict get $point load]]
+        if {![dict exists $screens $configuration]} {
+            dict set screens $configuration [dict create worst 0.0 points 0]
+        }
+        dict set screens $configuration points [expr {[dict get $screens $configuration points] + 1}]
+        foreach figure {delay slew} {
+            set ratio [ostic::validate::bound_ratio [dict get $predicted $figure] [dict get $result $figure] $limits]
+            if {$ratio > [dict get $screens $configuration worst]} {
+                dict set screens $configuration worst $ratio
+                dict set screens $configuration at [list $figure [dict get $point edge] [dict get $point tin] [dict get $point load]]
+            }
+        }
+    }
+    return $screens
 }
 
 # The linear baseline on its own points

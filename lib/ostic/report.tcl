@@ -7,6 +7,17 @@ namespace eval ostic::report {
     variable bin_width 0.25
     variable bin_count 16
     variable class_header {"arc class" points "model median %" "model worst ratio" "table median %" "table worst ratio" "baseline points" "baseline median %" "baseline worst ratio"}
+
+    # calibration stages as the model counts them, and their column headings
+    variable stages {fast sweep column screen own}
+    variable stage_header {fast-ramp sweep column screening "own sweep"}
+
+    # where a configuration's curves come from
+    variable sources {reference "family reference sweep" column "column on the family's curves" own "own sweep"}
+
+    # coefficient names of the slew and delay curves, by index
+    variable slew_terms {a0 a1 n0 n1 q}
+    variable delay_terms {rho0 rho1 rho2 beta gamma kappa0 kappa1 mu h1 h2 h3}
 }
 
 proc ostic::report::load {path} {
@@ -368,29 +379,132 @@ proc ostic::report::kit_grids {context cell} {
     return $sizes
 }
 
-# Runs per cell: model calibration, baseline, each validation run, and the full table of its
-# arcs, two edges over each arc's kit grid
+# Calibration runs of one cell split by stage, in the order of the stages variable. The split
+# must add up to the cell's total, or the model file is not one that calibration wrote.
+proc ostic::report::split_stages {counts total what} {
+    variable stages
+    if {![regexp {^(0|[1-9][0-9]*)$} $total]} {
+        error "$what: total '$total' is not a count"
+    }
+    if {[catch {dict size $counts}]} {
+        error "$what: garbled stages '$counts'"
+    }
+    dict for {stage count} $counts {
+        if {$stage ni $stages} {
+            error "$what: no calibration stage $stage, only [join $stages {, }]"
+        }
+        if {![regexp {^(0|[1-9][0-9]*)$} $count]} {
+            error "$what: $stage count '$count' is not a count"
+        }
+    }
+    set split [lmap stage $stages {expr {[dict exists $counts $stage] ? [dict get $counts $stage] : 0}}]
+    if {[tcl::mathop::+ {*}$split] != $total} {
+        error "$what: the stages add up to [tcl::mathop::+ {*}$split] runs, not to the total of $total"
+    }
+    return $split
+}
+
+proc ostic::report::run_ratio {calibration direct} {
+    if {$direct == 0} {
+        error "no ratio over 0 direct runs"
+    }
+    return [format %.3f [expr {double($calibration) / $direct}]]
+}
+
+# Runs per cell: calibration by stage and in total, baseline, each validation run, and the
+# direct tables of its arcs, two edges over each arc's kit grid
 proc ostic::report::run_counts {context cells parameters runs} {
+    foreach name {runs run_stages baseline_runs} {
+        if {![dict exists $parameters $name]} {
+            error "the model has no $name, so its calibration runs cannot be counted by stage"
+        }
+    }
     set rows {}
     foreach cell $cells {
-        set full 0
-        foreach size [kit_grids $context $cell] {
-            incr full [expr {2 * [lindex $size 0] * [lindex $size 1]}]
+        foreach name {runs run_stages baseline_runs} {
+            if {![dict exists $parameters $name $cell]} {
+                error "the model's $name has no $cell"
+            }
         }
-        set calibration [expr {[dict exists $parameters runs $cell] ? [dict get $parameters runs $cell] : 0}]
-        set row [list $cell $calibration [dict get $parameters baseline_runs $cell]]
+        set calibration [dict get $parameters runs $cell]
+        set split [split_stages [dict get $parameters run_stages $cell] $calibration "calibration runs of $cell"]
+        set direct 0
+        foreach size [kit_grids $context $cell] {
+            incr direct [expr {2 * [lindex $size 0] * [lindex $size 1]}]
+        }
+        set row [list $cell {*}$split $calibration [dict get $parameters baseline_runs $cell]]
         foreach records $runs {
             set count 0
             foreach record $records {
-                if {[dict get $record cell] eq $cell} {
+                if {[field $record cell] eq $cell} {
                     incr count
                 }
             }
             lappend row $count
         }
-        lappend rows [list {*}$row $full [format %.3f [expr {double($calibration) / $full}]]]
+        lappend rows [list {*}$row $direct [run_ratio $calibration $direct]]
     }
     return $rows
+}
+
+# The calibration target of a family: at most a third of the direct runs
+proc ostic::report::meets_target {calibration direct} {
+    return [expr {3 * $calibration <= $direct}]
+}
+
+# Rows of run_counts summed per cell family, with the ratio and the target, and a total row.
+# Model calibration is the count after the stages, and the direct runs are the last.
+proc ostic::report::family_runs {rows} {
+    variable stages
+    set calibration_index [llength $stages]
+    set sums [dict create]
+    foreach row $rows {
+        set family [family [lindex $row 0]]
+        set counts [lrange $row 1 end-1]
+        if {[dict exists $sums $family]} {
+            dict set sums $family [lmap total [dict get $sums $family] count $counts {expr {$total + $count}}]
+        } else {
+            dict set sums $family $counts
+        }
+    }
+    set family_rows {}
+    set totals {}
+    foreach family [lsort [dict keys $sums]] {
+        set counts [dict get $sums $family]
+        set calibration [lindex $counts $calibration_index]
+        set direct [lindex $counts end]
+        lappend family_rows [list $family {*}$counts [run_ratio $calibration $direct] \
+            [expr {[meets_target $calibration $direct] ? "met" : "missed"}]]
+        if {[llength $totals]} {
+            set totals [lmap total $totals count $counts {expr {$total + $count}}]
+        } else {
+            set totals $counts
+        }
+    }
+    if {[llength $totals]} {
+        lappend family_rows [list "all [llength $family_rows] families" {*}$totals \
+            [run_ratio [lindex $totals $calibration_index] [lindex $totals end]] -]
+    }
+    return $family_rows
+}
+
+# One plain sentence per family on the target
+proc ostic::report::target_text {family_rows} {
+    variable stages
+    set calibration_index [expr {[llength $stages] + 1}]
+    set sentences {}
+    foreach row [lrange $family_rows 0 end-1] {
+        set family [lindex $row 0]
+        set calibration [lindex $row $calibration_index]
+        set direct [lindex $row end-2]
+        set ratio [lindex $row end-1]
+        if {[lindex $row end] eq "met"} {
+            lappend sentences "$family meets it, with $calibration calibration runs against $direct direct ones ($ratio)."
+        } else {
+            lappend sentences "$family misses it, with $calibration calibration runs against $direct direct ones ($ratio)."
+        }
+    }
+    return [join $sentences " "]
 }
 
 # The path run of this library, as report lines
@@ -418,44 +532,222 @@ proc ostic::report::timed_paths {path commit} {
     return $lines
 }
 
-# Error that one shared curve would have had: each arc predicted with the curves of every
-# other configuration of its family and input pin
-proc ostic::report::shared_curve {records parameters limits} {
+proc ostic::report::require {dictionary what args} {
+    foreach name $args {
+        if {![dict exists $dictionary $name]} {
+            error "$what has no $name"
+        }
+    }
+}
+
+# Column shifts of one edge's curves, named by the terms of the forms in doc/method.rst. The
+# delay basis holds x (1 - 1/F) with the coefficient -gamma, so a shift of that coefficient is
+# shown negated, as a shift of gamma.
+proc ostic::report::shift_text {curves what} {
+    variable slew_terms
+    variable delay_terms
+    require $curves $what stages shifts
+    require [dict get $curves shifts] "the shifts of $what" slew delay
+    require $curves $what shifted
+    set terms [dict get $curves shifted]
+    require $terms "the shifted terms of $what" slew delay
+    set words {}
+    foreach curve {slew delay} names [list $slew_terms $delay_terms] {
+        set shifts [dict get $curves shifts $curve]
+        if {[llength $shifts] != [llength [dict get $terms $curve]]} {
+            error "$what has [llength $shifts] $curve shifts, not [llength [dict get $terms $curve]]"
+        }
+        foreach term [dict get $terms $curve] shift $shifts {
+            if {![string is double -strict $shift]} {
+                error "$what has a $curve shift '$shift' that is not a number"
+            }
+            set name [lindex $names $term]
+            if {$name eq "gamma"} {
+                set shift [expr {-$shift}]
+            }
+            lappend words [format "%s %+.4f" $name $shift]
+        }
+    }
+    return [join $words {, }]
+}
+
+# Screening worst over the bound of a shared configuration and where it was, as report cells
+proc ostic::report::screen_cells {members what} {
+    require $members $what screen
+    set screen [dict get $members screen]
+    require $screen "the screening of $what" worst points at column
+    set worst [dict get $screen worst]
+    foreach name {worst column} {
+        if {![string is double -strict [dict get $screen $name]]} {
+            error "the screening of $what has a $name '[dict get $screen $name]' that is not a number"
+        }
+    }
+    if {[llength [dict get $screen at]] != 4} {
+        error "the screening of $what gives its worst point as '[dict get $screen at]', not as figure, edge, tIN and load"
+    }
+    lassign [dict get $screen at] figure edge tin load
+    return [list [format %.2f $worst] "$figure $edge, [ps $tin] ps, [format %.3f [expr {$load * 1e15}]] fF, of [dict get $screen points] points" \
+        [format %.2f [dict get $screen column]]]
+}
+
+# One row per configuration, family by family with the family's reference first: its family,
+# the family reference, its drives, where its curves came from, its screening worst and the
+# column shifts of each edge
+proc ostic::report::shared_rows {parameters} {
+    variable sources
+    set limit $ostic::calibrate::screen_limit
+    require $parameters "the model" configurations families
+    set configurations [dict get $parameters configurations]
     set rows {}
-    set configurations [dict keys [dict get $parameters configurations]]
+    set placed {}
+    dict for {family entry} [dict get $parameters families] {
+        require $entry "family $family" reference configurations
+        set reference [dict get $entry reference]
+        if {$reference ni [dict get $entry configurations]} {
+            error "family $family has the reference $reference, which is not among its configurations"
+        }
+        foreach configuration [list $reference {*}[lsearch -all -inline -not -exact [dict get $entry configurations] $reference]] {
+            if {![dict exists $configurations $configuration]} {
+                error "family $family holds $configuration, which the model does not"
+            }
+            if {$configuration in $placed} {
+                error "$configuration is in more than one family"
+            }
+            lappend placed $configuration
+            set members [dict get $configurations $configuration]
+            require $members $configuration family cells source edges
+            if {[dict get $members family] ne $family} {
+                error "$configuration is of family [dict get $members family] but listed under $family"
+            }
+            set source [dict get $members source]
+            if {![dict exists $sources $source]} {
+                error "$configuration has the source '$source', not one of [join [dict keys $sources] {, }]"
+            }
+            if {($source eq "reference") != ($configuration eq $reference)} {
+                error "$configuration has the source $source, but $reference is the reference of $family"
+            }
+            set shifts {- -}
+            if {$source eq "reference"} {
+                set screen {- - -}
+            } else {
+                set screen [screen_cells $members $configuration]
+                set worst [expr {max([dict get $members screen worst], [dict get $members screen column])}]
+                set own [ostic::calibrate::own_sweep [dict get $members screen]]
+                if {$source eq "column" && $own} {
+                    error "$configuration keeps its family's curves, but its screening or column worst [format %.2f $worst] is above the limit of $limit"
+                }
+                if {$source eq "own" && !$own} {
+                    error "$configuration has an own sweep, but its screening and column worst [format %.2f $worst] is within the limit of $limit"
+                }
+                if {$source eq "column"} {
+                    set shifts [lmap edge {fall rise} {
+                        require [dict get $members edges] "$configuration" $edge
+                        shift_text [dict get $members edges $edge] "$configuration $edge"
+                    }]
+                }
+            }
+            set drives [join [lmap cell [dict get $members cells] {lindex [ostic::cells::family_of $cell] 1}] {, }]
+            lappend rows [list $configuration $family $reference $drives [dict get $sources $source] {*}$screen {*}$shifts]
+        }
+    }
+    foreach configuration [dict keys $configurations] {
+        if {$configuration ni $placed} {
+            error "$configuration is in no family"
+        }
+    }
+    return $rows
+}
+
+# Worst model-alone error over the bound per configuration at the CI unseen points, beside its
+# screening worst. Ties keep the first record.
+proc ostic::report::unseen_rows {records parameters} {
+    variable sources
+    require $parameters "the model" configurations cells
     foreach record $records {
         if {[dict exists $record void]} continue
-        set cell [dict get $record cell]
-        set pins "[dict get $record from] [dict get $record to]"
-        set own [dict get $parameters cells $cell arcs $pins configuration]
-        lassign [split $own /] family input
-        foreach other $configurations {
-            lassign [split $other /] other_family other_input
-            if {$other eq $own || $other_family ne $family || $other_input ne $input} continue
-            set model [ostic::model::predict $parameters $cell {*}$pins \
-                [dict get $record edge] [dict get $record tin] [dict get $record load] $other]
-            foreach figure {delay slew} {
-                set reference [dict get $record $figure ngspice]
-                set key [list $cell $other $figure]
-                set error [expr {100.0 * abs([dict get $model $figure] - $reference) / abs($reference)}]
-                set ratio [ostic::validate::bound_ratio [dict get $model $figure] $reference $limits]
-                if {![info exists worst($key)] || $ratio > [lindex $worst($key) 1]} {
-                    set worst($key) [list $error $ratio [dict get $record tin] [dict get $record load] [dict get $record edge]]
-                }
+        set cell [field $record cell]
+        set pins "[field $record from] [field $record to]"
+        if {![dict exists $parameters cells $cell arcs $pins configuration]} {
+            error "validation record [label $record] is of an arc that the model does not hold"
+        }
+        set configuration [dict get $parameters cells $cell arcs $pins configuration]
+        incr count($configuration)
+        foreach figure {delay slew} {
+            set ratio [field $record $figure model_ratio]
+            if {![string is double -strict $ratio]} {
+                error "validation record [label $record] has a $figure model_ratio '$ratio' that is not a number"
+            }
+            if {![info exists worst($configuration)] || $ratio > [lindex $worst($configuration) 0]} {
+                set worst($configuration) [list $ratio $cell $figure [field $record edge] [field $record tin] [field $record load]]
             }
         }
     }
-    foreach key [lsort [array names worst]] {
-        lassign $key cell other figure
-        lassign $worst($key) error ratio tin load edge
-        lappend rows [list $cell $other $figure [format %.2f $error] [format %.2f $ratio] \
-            "[ps $tin] ps, [format %.3f [expr {$load * 1e15}]] fF, $edge"]
+    set rows {}
+    dict for {configuration members} [dict get $parameters configurations] {
+        require $members $configuration source
+        set source [dict get $members source]
+        if {![dict exists $sources $source]} {
+            error "$configuration has the source '$source', not one of [join [dict keys $sources] {, }]"
+        }
+        set screen -
+        if {$source ne "reference"} {
+            set screen [lindex [screen_cells $members $configuration] 0]
+        }
+        if {[info exists worst($configuration)]} {
+            lassign $worst($configuration) ratio cell figure edge tin load
+            lappend rows [list $configuration [dict get $sources $source] $screen $count($configuration) [format %.2f $ratio] \
+                "$cell $figure $edge, [ps $tin] ps, [format %.3f [expr {$load * 1e15}]] fF"]
+        } else {
+            lappend rows [list $configuration [dict get $sources $source] $screen 0 - "no measured point"]
+        }
+    }
+    return $rows
+}
+
+# A figure of a dict in the given format, or "-" where the dict has none. An expr ternary
+# would turn the formatted string back into a number and drop its trailing zeros.
+proc ostic::report::optional {dictionary path pattern {scale 1.0}} {
+    if {![dict exists $dictionary {*}$path]} {
+        return -
+    }
+    return [format $pattern [expr {[dict get $dictionary {*}$path] * $scale}]]
+}
+
+# Calibrated figures of every arc. B and n belong to a two-stage arc's curved tOUTFast.
+proc ostic::report::figure_rows {parameters} {
+    set rows {}
+    dict for {cell entry} [dict get $parameters cells] {
+        dict for {pins arc} [dict get $entry arcs] {
+            set lines [dict get $arc lines]
+            set input [lindex $pins 0]
+            set row [list $cell [join $pins -] [format %.3f [dict get $arc k]]]
+            foreach edge {fall rise} {
+                set line [dict get $lines $edge]
+                lappend row [format %.4g [expr {[dict get $line slope] * 1e-3}]] [format %.3f [expr {[dict get $line parasitic] * 1e15}]]
+                if {[dict exists $line floor]} {
+                    lappend row [format %.4g [expr {[dict get $line floor] * 1e12}]] [format %.3f [dict get $line exponent]]
+                } else {
+                    lappend row - -
+                }
+            }
+            lappend row [format %.3f [expr {[dict get $entry capacitance $input rise] * 1e15}]] \
+                [format %.3f [expr {[dict get $entry capacitance $input fall] * 1e15}]]
+            foreach name {tST R} scale {1e12 1.0} {
+                lappend row [optional $entry $name %.3f $scale]
+            }
+            foreach edge {fall rise} {
+                lappend row [optional $arc [list DW $edge] %.3f]
+            }
+            lappend rows $row
+        }
     }
     return $rows
 }
 
 proc ostic::report::write {context cells paths home} {
     variable predictors
+    variable stage_header
+    variable sources
     set corner [dict get $context corner name]
     set parameters [load [dict get $paths model]]
     set tables [load [dict get $paths tables]]
@@ -481,26 +773,20 @@ proc ostic::report::write {context cells paths home} {
     set origin [dict get $left_file origin]
     set ci [by_library $records $written $left]
 
-    # runs per cell
+    # runs per cell and per family
     apart $parameters $records "the CI validation run"
     set runs [list $records]
-    set run_header {cell "model calibration" baseline "validation (CI)"}
+    set count_header [list {*}$stage_header "model calibration" baseline "validation (CI)"]
     if {$release} {
         apart $parameters [dict get $all records] "the release validation run"
         lappend runs [dict get $all records]
-        lappend run_header "validation (release)"
+        lappend count_header "validation (release)"
     }
-    lappend run_header "full table" "calibration / full table" "written grid"
+    lappend count_header "direct tables" "calibration / direct"
+    set cell_counts [run_counts $context $cells $parameters $runs]
     set run_rows {}
-    set totals {}
-    foreach row [run_counts $context $cells $parameters $runs] {
+    foreach row $cell_counts {
         set cell [lindex $row 0]
-        set counts [lrange $row 1 end-1]
-        if {[llength $totals]} {
-            set totals [lmap total $totals count $counts {expr {$total + $count}}]
-        } else {
-            set totals $counts
-        }
         set sizes {}
         dict for {pins table} [dict get $tables $cell] {
             lappend sizes "[join $pins -] [llength [dict get $table index_1]] x [llength [dict get $table index_2]]"
@@ -511,8 +797,7 @@ proc ostic::report::write {context cells paths home} {
         }
         lappend run_rows [list {*}$row $grid]
     }
-    lappend run_rows [list "all [llength $cells] cells" {*}$totals \
-        [format %.3f [expr {double([lindex $totals 0]) / [lindex $totals end]}]] ""]
+    set family_rows [family_runs $cell_counts]
     set grids [lsort -unique [concat {*}[lmap cell $cells {kit_grids $context $cell}]]]
     set full_text [join [lmap size $grids {
         lassign $size slews loads
@@ -575,39 +860,31 @@ proc ostic::report::write {context cells paths home} {
         dict set plots $predictor [plot [file join $::ostic::build report] $corner.histogram.$predictor $title $histogram]
     }
 
-    # calibrated figures
-    set cell_rows {}
-    set stage_rows {}
-    dict for {cell entry} [dict get $parameters cells] {
-        dict for {pins arc} [dict get $entry arcs] {
-            set lines [dict get $arc lines]
-            set input [lindex $pins 0]
-            set row [list $cell [join $pins -] [format %.3f [dict get $arc k]] \
-                [format %.4g [expr {[dict get $lines fall slope] * 1e-3}]] [format %.3f [expr {[dict get $lines fall parasitic] * 1e15}]] \
-                [format %.4g [expr {[dict get $lines rise slope] * 1e-3}]] [format %.3f [expr {[dict get $lines rise parasitic] * 1e15}]] \
-                [format %.3f [expr {[dict get $entry capacitance $input rise] * 1e15}]] \
-                [format %.3f [expr {[dict get $entry capacitance $input fall] * 1e15}]]]
-            foreach name {tST R} scale {1e12 1.0} {
-                lappend row [expr {[dict exists $entry $name] ? [format %.3f [expr {[dict get $entry $name] * $scale}]] : "-"}]
-            }
-            foreach edge {fall rise} {
-                lappend row [expr {[dict exists $arc DW] ? [format %.3f [dict get $arc DW $edge]] : "-"}]
-            }
-            lappend cell_rows $row
+    # shared curves, and the configurations that sharing failed at screening
+    set shared_rows [shared_rows $parameters]
+    set own_rows {}
+    foreach row $shared_rows {
+        if {[lindex $row 4] eq [dict get $sources own]} {
+            lappend own_rows [list [lindex $row 0] [lindex $row 2] [lindex $row 5] [lindex $row 6] [lindex $row 7]]
         }
     }
+    set unseen_rows [unseen_rows $records $parameters]
+
+    # calibrated figures
+    set cell_rows [figure_rows $parameters]
     set curve_rows {}
     dict for {configuration entry} [dict get $parameters configurations] {
         dict for {edge curves} [dict get $entry edges] {
             lassign [dict get $curves slew] a0 a1 n0 n1 q
             lassign [dict get $curves delay] rho0
-            lappend curve_rows [list $configuration [dict get $entry reference] $edge \
+            lappend curve_rows [list $configuration [dict get $entry reference] [dict get $sources [dict get $entry source]] $edge \
                 [format %.3f $n0] [format %.3f $n1] [format %.3f $rho0] \
-                [expr {[dict exists $curves coupling] ? [format %.3f [expr {[dict get $curves coupling] * 1e15}]] : "-"}] \
+                [optional $curves coupling %.3f 1e15] \
                 [format %.2f [expr {100 * [dict get $curves fit_slew]}]] \
                 [format %.2f [expr {100 * [dict get $curves fit_delay]}]]]
         }
     }
+
     set verdicts [dict get $validation verdicts]
     set verdict_rows [verdict_rows $verdicts $written]
 
@@ -681,19 +958,33 @@ proc ostic::report::write {context cells paths home} {
     } else {
         lappend lines "[file tail $left_path], which $origin wrote beside the library, lists no cell."
     }
-    lappend lines "" "## One shared curve" ""
-    lappend lines "Each arc predicted with the curves of every other configuration of its family and input pin, at the same unseen points. The worst point per cell and figure is given."
-    lappend lines "" [markdown_table {cell "curves of" figure "error %" "ratio to bound" "at"} [shared_curve $records $parameters [dict get $validation limits]]]
+    lappend lines "" "## Shared curves" ""
+    lappend lines "A family of curves is one cell family's arcs from one input pin with the switching device at one place in the stack. Its reference configuration, the one holding the family's largest drive, is swept in full. Every other configuration gets a short column at the smallest load on its largest drive, and its curves are the reference's with a few terms shifted to fit that column. It is then screened on its largest drive at points kept apart from the fixed unseen sample, and if its worst error there or on its own column is above [set ostic::calibrate::screen_limit] of the bound, it gets a sweep and curves of its own."
+    lappend lines "The shifts are in the coefficients of the forms in doc/method.rst: a0 of the slew curve, gamma and kappa0 of the delay, and for a two-stage arc beta and h1 to h3 in place of gamma and kappa0. The screening worst is the larger of the delay and slew errors over the bound, at the point given."
+    lappend lines "" [markdown_table {configuration family "family reference" drives curves "screening worst ratio" "screening worst at" "column fit worst ratio" "fall shifts" "rise shifts"} $shared_rows]
+    if {[llength $own_rows]} {
+        lappend lines "" "These configurations missed their screening or their own column on the family's curves, so they got sweeps of their own. The error that sharing had is the larger of the two figures."
+        lappend lines "" [markdown_table {configuration "family reference" "screening worst ratio on the family's curves" at "column fit worst ratio"} $own_rows]
+    } else {
+        lappend lines "" "Every shared configuration passed its screening on the family's curves, so none has a sweep of its own."
+    }
+    lappend lines "" "The model alone at the listed unseen points of `bin/ostic validate` at commit [dict get $validation commit], per configuration, with the cells in the library and those left out alike. For a configuration on its family's curves, the fixed sample's worst stands beside its screening worst."
+    lappend lines "" [markdown_table {configuration curves "screening worst ratio" "CI points" "CI worst ratio" "CI worst at"} $unseen_rows]
     lappend lines "" "## Timed paths" ""
     lappend lines {*}[timed_paths [dict get $paths timed_result] [dict get $parameters commit]]
     lappend lines "" "## Runs" ""
-    lappend lines "Model calibration, baseline and validation runs are counted apart, and no validation point is one that model calibration used. [expr {$shared ? "$shared of the CI validation points are also baseline points. The baseline is not scored on them, and their ngspice runs are the baseline's, taken from the cache. " : ""}]A full table is two edges over every point of the arc's kit grid ($full_text), and the ratio is model calibration runs over the full-table runs of the cell's arcs. The slow-range sweep of each configuration is run on its reference cell alone, so a cell that shares another's curves has few calibration runs of its own. The written grid is the kit's, grown until the lookup is within 1% or 0.4 ps of the model."
-    lappend lines "" [markdown_table $run_header $run_rows]
+    lappend lines "Model calibration, baseline and validation runs are counted apart, and no validation point is one that model calibration used. The linear baseline keeps its own points and is counted apart from model calibration, which does not need it.[expr {$shared ? " $shared of the CI validation points are also baseline points. The baseline is not scored on them, and their ngspice runs are the baseline's, taken from the cache." : ""}]"
+    lappend lines "Model calibration is split by stage: the fast-ramp runs of every arc, the family sweep on the largest drive of its reference configuration, the column and screening points of every other configuration, and the sweeps of configurations that missed their screening. Screening runs count as calibration, because they decide which curves a configuration gets. Every stage but the fast ramp runs on one cell and is counted there, so most drives show their fast-ramp runs alone."
+    lappend lines "A direct table is two edges over every point of the arc's kit grid ($full_text), and the ratio is model calibration runs over the direct-table runs of the same arcs. The written grid is the kit's, grown until the lookup is within 1% or 0.4 ps of the model."
+    lappend lines "" [markdown_table [list cell {*}$count_header "written grid"] $run_rows]
+    lappend lines "" "The same counts per cell family. The target is at most a third of the direct runs per family, model calibration alone. [target_text $family_rows]"
+    lappend lines "" [markdown_table [list family {*}$count_header target] $family_rows]
     lappend lines "" "## Calibrated figures" ""
-    lappend lines "tOUTFast = S (CL + Cpar) per output edge, k is the P/N width ratio of the output stage's input pair, and capacitance is charge over swing for a rising and a falling input. tST and R = k S_rise / S_fall are those of the reference inverters; DW is a gate stage's fast slope over that of an inverter with the same input pair. The line of a two-stage arc (isobufsrc A-X) is measured through its first stage, so its Cpar is an apparent one, the intercept of that line over its slope, and not the output node's capacitance."
-    lappend lines "" [markdown_table {cell arc k "S fall (ps/fF)" "Cpar fall (fF)" "S rise (ps/fF)" "Cpar rise (fF)" "C rise (fF)" "C fall (fF)" "tST (ps)" R "DW fall" "DW rise"} $cell_rows]
-    lappend lines "" "CM = rho1 Cpar / (2 rho0) is the coupling capacitance that the published delay form would need for our rho1. A two-stage configuration has none, because its Cpar is apparent."
-    lappend lines "" [markdown_table {configuration reference edge n0 n1 rho0 "CM (fF)" "slew fit worst %" "delay fit worst %"} $curve_rows]
+    lappend lines "tOUTFast = S (CL + Cpar) per output edge for a single-stage arc. k is the P/N width ratio of the output stage's input pair, and capacitance is charge over swing for a rising and a falling input. tST and R = k S_rise / S_fall are those of the reference inverters, and DW is a gate stage's fast slope over that of an inverter with the same input pair."
+    lappend lines "A two-stage arc (isobufsrc A-X) has tOUTFast = L (1 + (B / L)^(2 n))^(1/2) with L = S (CL + Cpar), the line of its output stage, which the edge of the inner net stretches at small loads. Its S and Cpar are the slope and intercept of that line. A straight line has no B or n."
+    lappend lines "" [markdown_table {cell arc k "S fall (ps/fF)" "Cpar fall (fF)" "B fall (ps)" "n fall" "S rise (ps/fF)" "Cpar rise (fF)" "B rise (ps)" "n rise" "C rise (fF)" "C fall (fF)" "tST (ps)" R "DW fall" "DW rise"} $cell_rows]
+    lappend lines "" "CM = rho1 Cpar / (2 rho0) is the coupling capacitance that the published delay form would need for our rho1. It is given for single-stage configurations with curves of their own. A two-stage configuration has none, because the intercept of its output stage's line holds no coupling term that we can read. A configuration on its family's curves keeps the reference's n0, n1, rho0 and rho1, so it has no CM of its own, and its fit worst is over its column points."
+    lappend lines "" [markdown_table {configuration reference curves edge n0 n1 rho0 "CM (fF)" "slew fit worst %" "delay fit worst %"} $curve_rows]
 
     # the kit median is given only from a signoff run on this very library
     set signoff_report [file join $home build signoff ostic report.json]

@@ -36,7 +36,10 @@ error, and today none does.
 `make validate-all` is the release run over every kit grid point and interval midpoint, and
 `make report` writes reports/CORNER.md, with error histograms and run counts, from the last runs.
 `make bench` runs the calibration and a direct full-table characterisation of the same cells,
-each from a cold cache of its own, and writes reports/CORNER.bench.md. `CORNER=...` selects
+each from a cold cache of its own, and writes reports/CORNER.bench.md. `make study` calibrates
+with sweeps of 3 to 5 load levels and 4 to 7 input slews, with and without sharing between
+configurations, scores each design against the last validate and validate-all runs, and writes
+reports/CORNER.study.md with a plot. `CORNER=...` selects
 another corner for every target, and `OSTIC_WORKERS=N` sets the number of parallel ngspice
 processes (the core count by default).
 
@@ -63,7 +66,7 @@ and their versions, and runs `make test`. It fails with a message when a tool is
 
 | path | contents |
 |---|---|
-| bin/ostic | command line: `calibrate`, `lib`, `validate`, `paths`, `report`, `bench` |
+| bin/ostic | command line: `calibrate`, `lib`, `validate`, `paths`, `report`, `bench`, `study` |
 | lib/ostic/ | the Tcl package, one file per stage |
 | decks/ | SPICE deck templates |
 | synth/ | the Yosys mapping script and its cell map |
@@ -82,7 +85,7 @@ misses the cache and an added point costs one run.
 Release 1 is built at tt_025C_1v80: calibration steps 1 to 5, tables, Liberty and validation for
 clkinvkapwr and isobufsrc, the linear baseline beside the model, the inverted-sense fault, the
 mapped design with its timed paths, SPEF and SDF, error histograms, run counts and the benchmark.
-doc/results.rst gives the release 1 figures with the runs that made them. Of isobufsrc, drives 2,
-4, 8 and 16 miss on their A arc (8 and 16 on SLEEP too) and are left out whole. The supply and temperature
+doc/results.rst gives the release 1 figures with the runs that made them. Of isobufsrc, drives 8
+and 16 miss on the rising slew of their SLEEP arc and are left out whole. The supply and temperature
 sensitivities (steps 6 and 7), the other cells, the fall-slew fault and release 3 are not built
 yet, and each has its row in signoff/pending.

@@ -600,9 +600,28 @@ proc ostic::calibrate::model {context cells {limits {}}} {
         set limits [ostic::validate::limits [file join $::ostic::home signoff ostic.limits.toml]]
     }
 
+    # Configurations and screening points need only the cells and their grids, so the screening
+    # runs go with the fast ramps, and the sweeps with the columns, to keep the stages few.
+    set configurations [configurations $context $cells]
+    set families [families $configurations]
+    set shared {}
+    dict for {family entry} $families {
+        foreach configuration [dict get $entry configurations] {
+            if {$configuration ne [dict get $entry reference]} {
+                lappend shared $configuration
+            }
+        }
+    }
+    set screen_points {}
+    foreach configuration $shared {
+        lappend screen_points {*}[screen_points $context [dict get $configurations $configuration]]
+    }
+
     # steps 1 to 3
     set fast_points [fast_points $context $cells]
-    set fast_results [simulate $context $fast_points "fast-ramp calibration"]
+    set results [simulate $context [concat $fast_points $screen_points] "fast-ramp calibration and screening"]
+    set fast_results [lrange $results 0 [llength $fast_points]-1]
+    set screen_results [lrange $results [llength $fast_points] end]
     set cell_parameters [lines $context $cells $fast_points $fast_results]
     dict for {name pins} [capacitances $context $fast_points $fast_results] {
         dict set cell_parameters $name capacitance $pins
@@ -655,30 +674,26 @@ proc ostic::calibrate::model {context cells {limits {}}} {
         }
     }
 
-    # step 4: one sweep per family, on its reference configuration
-    set configurations [configurations $context $cells]
-    set families [families $configurations]
+    # step 4: one sweep per family on its reference configuration, and a column of its own for
+    # every other configuration
     set sweep_points [sweep_points $context $families $configurations $cell_parameters]
-    set samples [samples $cell_parameters $sweep_points [simulate $context $sweep_points "slow-range calibration"]]
+    set column_points {}
+    foreach configuration $shared {
+        set members [dict get $configurations $configuration]
+        lappend column_points {*}[column_points $context \
+            [family_cells [dict get $families [dict get $members family]] $configurations] $members]
+    }
+    set results [simulate $context [concat $sweep_points $column_points] "slow-range and column calibration"]
+    set sweep_results [lrange $results 0 [llength $sweep_points]-1]
+    set column_results [lrange $results [llength $sweep_points] end]
+
+    set samples [samples $cell_parameters $sweep_points $sweep_results]
     dict for {family entry} $families {
         set configuration [dict get $entry reference]
         dict set configurations $configuration edges [own_curves $cell_parameters \
             [dict get $configurations $configuration] $samples $context]
         dict set configurations $configuration source reference
     }
-
-    # every other configuration: a column of its own on its family's reference curves
-    set column_points {}
-    set shared {}
-    dict for {family entry} $families {
-        foreach configuration [dict get $entry configurations] {
-            if {$configuration eq [dict get $entry reference]} continue
-            lappend shared $configuration
-            lappend column_points {*}[column_points $context [family_cells $entry $configurations] \
-                [dict get $configurations $configuration]]
-        }
-    }
-    set column_results [simulate $context $column_points "column calibration"]
     set samples [samples $cell_parameters $column_points $column_results]
     foreach configuration $shared {
         set members [dict get $configurations $configuration]
@@ -691,12 +706,8 @@ proc ostic::calibrate::model {context cells {limits {}}} {
         dict set configurations $configuration source column
     }
 
-    # screening: a shared configuration that misses its screening points gets a sweep of its own
-    set screen_points {}
-    foreach configuration $shared {
-        lappend screen_points {*}[screen_points $context [dict get $configurations $configuration]]
-    }
-    set screen_results [simulate $context $screen_points "screening"]
+    # screening: a shared configuration that misses its screening points or its own column gets
+    # a sweep of its own
     set model [dict create cells $cell_parameters configurations $configurations]
     set screens [screen $model $screen_points $screen_results $limits]
     set columns [screen $model $column_points $column_results $limits]

@@ -168,17 +168,18 @@ proc ostic::study::plot {folder name title rows} {
     set plots {}
     set index 0
     foreach family $families {
-        lappend plots "'$data' index $index using 1:2 with points pointtype [expr {$index + 5}] title '$family', '' index $index using 1:2:3 with labels offset 0,1 notitle"
+        lappend plots "'$data' index $index using 1:2 with points pointtype [expr {$index + 5}] pointsize 1.5 title '$family', '' index $index using 1:2:3 with labels font ',8' offset 0,[expr {$index ? -1 : 1}] notitle"
         incr index
     }
     ostic::write_file $script [join [list \
-        "set terminal png size 900,540" \
+        "set terminal png size 1000,600 noenhanced" \
         "set output '$png'" \
-        "set title \"$title\" noenhanced" \
+        "set title \"$title\"" \
         "set xlabel 'model calibration runs of the family'" \
-        "set ylabel 'worst release error over the bound, cells that pass the fixed sample'" \
+        "set ylabel 'worst release error / bound (cells passing the sample)'" \
         "set grid" \
         "set key top right" \
+        "set arrow from graph 0, first 1 to graph 1, first 1 nohead dashtype 2" \
         "plot [join $plots {, }]"] \n]\n
     if {[catch {exec gnuplot $script 2>@1} output]} {
         error "gnuplot failed on $script: $output"

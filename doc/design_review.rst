@@ -6,7 +6,10 @@ statement of work and the architecture (DR-1 to DR-11). A later reading of the a
 the specification, in which nothing was simulated, added three cases (SR-1 to SR-3). The change for two-stage arcs (CH-1) went through one more
 independent reading, which had the statement of work, the method and the code, and worked three
 cases through it with one ngspice run of its own (R-1 to R-3). A review of releases 1a and 1b
-that used the library as a new user would added RV-1 to RV-15. Each row
+that used the library as a new user would added RV-1 to RV-15. The change to one sweep per
+family of curves, with columns, screening and a curved tOUTFast for two-stage arcs, went
+through one more independent reading that had only the statement of work and the new method,
+and ran nothing (MR-1 to MR-12). Its cases were then worked with our own runs. Each row
 gives the failing case,
 its severity, the fix or the reason for none, and what covers it. A row whose part is not built
 yet names the release that builds it and its row in signoff/pending.
@@ -42,7 +45,7 @@ yet names the release that builds it and its row in signoff/pending.
      - Curves are keyed by configuration and edge: family, input pin, P/N ratio of the output
        stage's input pair, its place in the pull-up, and for isobufsrc the first stage's sizing.
        The report gives the error that the other configurations' curves would have had.
-     - tests cells-1, cells-5 and cells-6; report section "One shared curve"
+     - tests cells-1, cells-5 and cells-6; report section "Shared curves"
    * - DR-4
      - A non-kit corner with the kit's 1.8 V voltage_map under 1.62 V operating conditions.
      - high
@@ -126,9 +129,10 @@ yet names the release that builds it and its row in signoff/pending.
        that small F is 1, so no curve coefficient can
        correct it. It accounts for the fast-input misses of drives 2, 8 and 16.
      - high
-     - Still open and listed. The fix is to measure that line at every grid load, or to build
-       it from the output stage's own line.
-     - test calibrate-11 (a listed miss); signoff/pending ``spec:method:two_stage_fast_line``
+     - A two-stage arc gets fast-ramp runs at five grid loads, and its tOUTFast is the output
+       stage's line joined to a slow-input term by a power mean (doc/method.rst). At 36 fF,
+       which is not one of the five loads, the curve is within 0.13% (fall) and 0.09% (rise).
+     - test calibrate-11; ``bin/ostic validate -all``
    * - R-2
      - One bracketed point per pending row cannot show that an arc passes: isobufsrc_16 A-X
        misses in three separate regions, and clearing one would let CI ask for the row's
@@ -221,8 +225,8 @@ yet names the release that builds it and its row in signoff/pending.
      - A listed miss held no figure: calibrate-11 and the pending rows stayed green however far
        their miss grew, or with every point void.
      - high
-     - A listed miss returns its figure and is held to its record (calibrate-11 at 9.72%
-       against 1%). Each bracket of a pending row carries its ratio to the bound, and
+     - A listed miss returns its figure and is held to its record (calibrate-11 held 9.72%
+       against 1% until MR-1 and R-1 were fixed). Each bracket of a pending row carries its ratio to the bound, and
        ``bin/ostic validate`` fails when one grows past it or goes void.
      - tests calibrate-11, validate-9d and paths-15; ``bin/ostic validate``
    * - RV-11
@@ -266,3 +270,101 @@ yet names the release that builds it and its row in signoff/pending.
        commit. The reports are made again on the code that lands, and the chain-of-stages
        report is marked as the superseded two-stage design.
      - tests report-17 to report-30; reports/tt_025C_1v80.md
+
+   * - MR-1
+     - The method had no accuracy result of its own, and the known misses it named were those of
+       the straight two-stage line it replaces.
+     - high
+     - The release run was made again on the new method: every written cell is within the
+       bound at all its grid points and midpoints, and isobufsrc_8 and _16 miss only on the
+       SLEEP-X rising slew (MR-12). The figures are in doc/results.rst with their run.
+     - ``bin/ostic validate -all``; reports/tt_025C_1v80.md
+   * - MR-2
+     - The screening set may not be apart from the unseen points, and a sample point on one
+       drive could sit at the same (x, c) as a sweep point on a scaled copy.
+     - medium
+     - The fixed sample is seven points per arc and edge, and the screening points are chosen
+       off it. The validator fails when a sample point is a calibration point of its arc. The
+       screening points are in the release set, which skips them as calibration points. No
+       check in (x, c) across drives is made. The sweep levels sit off the grid loads, so for
+       today's grids no sample point lands on a sweep point in (x, c), but nothing enforces it.
+     - tests calibrate-17 and validate-13
+   * - MR-3
+     - A two-stage arc's slow-range slope is set by its first stage's Vm at every load, which
+       sits in beta, while the column shifted gamma, which fades at large loads.
+     - high
+     - A two-stage column shifts beta and h1 to h3 instead of gamma and kappa0. With the old
+       terms, isobufsrc_2 A-X on the A/near curves missed by 10.0 times the bound at
+       1.5 ns and 15 fF. With the new terms it misses by 1.06 at its worst release point, which
+       screening catches. Both are model-alone figures from calibrations with every
+       configuration shared.
+     - tests model-13 and calibrate-20; reports/tt_025C_1v80.md, Shared curves
+   * - MR-4
+     - At one load the column cannot separate the terms it shifts, and its own residual had no
+       limit.
+     - medium
+     - A configuration whose column points miss by more than 0.8 of the bound gets a sweep of
+       its own, as for screening. The correlation of the shifts is not reported.
+     - tests calibrate-21 and calibrate-21b; report "column fit worst ratio"
+   * - MR-5
+     - Three of four screening points sat next to the column, with none at a slow input into a
+       large load.
+     - high
+     - Five points per edge now include the slowest input into the second largest load and a
+       fast input at a middle load. With every configuration forced onto its family's curves,
+       screening sent both configurations that would miss at release (isobufsrc_1 and _2 A-X,
+       1.64 and 1.06 of the bound) to sweeps of their own, and kept the two that pass
+       (clkinvkapwr_1 at 0.59, isobufsrc_2 SLEEP-X at 0.52). It also sent isobufsrc_1 SLEEP-X
+       to its own sweep on its column figure of 0.85, where sharing would have held (0.85 at
+       release).
+     - tests calibrate-17 and calibrate-18; the runs named in doc/results.rst
+   * - MR-6
+     - Cpar of the curved tOUTFast may be weakly identified, a straight edge may leave n
+       arbitrary, and which five loads are used was not stated.
+     - medium
+     - n is held between 0.2 and 1, so a straight edge is fitted by a small B. The loads are
+       indices 0, 2, 3, 5 and 6 of a 7-point grid. Cpar of A-X is 6.98 and 15.33 fF (fall),
+       8.40 and 17.15 fF (rise) on drives 8 and 16, nearly double, and 15.33 fF against
+       12.77 fF for SLEEP-X on the same node. tOUTFast at the sweep's outer loads is not
+       measured directly.
+     - tests calibrate-11, calibrate-12, model-11 and model-12
+   * - MR-7
+     - Table points of other drives could fall outside the (x, c) box that the sweep spans.
+     - medium
+     - Not checked by code. The sweep spans the c of every cell in its family (test
+       calibrate-15) and the slews of every cell, and the release run scores every grid point
+       and midpoint of every drive.
+     - ``bin/ostic validate -all``
+   * - MR-8
+     - The bound was never given in the method, nor how the errors stack.
+     - low
+     - The method states the bound once, with the parts that add up inside it.
+     - doc/method.rst, Conventions
+   * - MR-9
+     - The run budget and the required run tables were missing.
+     - medium
+     - The report gives runs per cell and per family by stage against direct 7 x 7 tables.
+       clkinvkapwr meets a third of direct tables, isobufsrc does not (doc/results.rst).
+     - tests report-26 and bench-3; reports/tt_025C_1v80.md, Runs
+   * - MR-10
+     - The conditioning limit was not defined against a matrix or solver.
+     - low
+     - The method now says that the solver is an SVD of the column-scaled weighted system and
+       the limit is on the ratio of its singular values. Coefficient spreads are not reported.
+     - tests numeric-2 to numeric-4
+   * - MR-11
+     - Several sentences overclaimed: an exact tOUTFast below x of 1, exact copies, a
+       second-order expansion near c of 1, CM as the excerpt's CM, and every output starting
+       at the other rail.
+     - low
+     - Reworded in doc/method.rst.
+     - doc/method.rst
+   * - MR-12
+     - The SLEEP-X rising slew of drives 8 and 16 was called not smooth on three points.
+     - medium
+     - A finer run at 0.5 fF (40 to 140 ps in 10 ps steps, the arc deck of both drives) shows a
+       sharp bend near 90 ps: the slew grows by 1.6 to 2.5 ps per 10 ps below it and by 0.7 to
+       1.1 ps above it, on both drives, with the delay smooth throughout. It is a change of regime, not a
+       measurement fault. A slew exponent that depends on c was tried and made it worse. The
+       two cells stay out, listed with their points.
+     - test validate-14; signoff/pending rows of isobufsrc_8 and _16

@@ -19,14 +19,24 @@ input's to the output's 50% point of each pin's own supply, and slew as the time
 slew thresholds (20% and 80% in the kit) divided by ``slew_derate_from_library``. An index slew
 ``s`` becomes a straight input ramp from rail to rail of duration
 ``s * derate / (upper - lower)``, which is ``s / 0.6`` in the kit. Every run starts from the DC
-operating point with the input at its starting rail, so the output starts at the other rail.
+operating point with the input at its starting rail, so the output starts settled at the rail
+that the arc's sense gives (the other rail for clkinvkapwr and for SLEEP to X, the same rail
+for A to X).
+
+The bound on every written figure is the specification's: 5% or 2 ps, whichever is larger,
+taken from the locked limits file. A ratio to the bound of 1 is the limit. The model's own
+error, the bilinear lookup between written points (held within 1% or 0.4 ps of the model) and,
+for a two-stage arc, the fit of its tOUTFast curve (1%) all add up inside it, and only their
+sum is checked, at unseen points. The fits minimise a weighted sum of squares, while the gate
+is a worst case, so a fit's own worst point is reported beside it.
 
 Step 1 to 3: the tOUTFast line
 ------------------------------
 
 With an input step, the output node (load CL plus the cell's own capacitance Cpar) is
-discharged by a transistor already in saturation, so the time between two fixed fractions of
-the swing is proportional to the charge to move::
+discharged by a fixed device characteristic, so the time between two fixed fractions of the
+swing is proportional to the charge to move. The junction part of Cpar is not linear, so Cpar
+is an effective value over the swing::
 
     tOUTFast = S (CL + Cpar)
 
@@ -35,6 +45,23 @@ for every load of the grids: test calibrate-7 holds the slew at 1 ps and at 2 ps
 tOUTFast is smallest, on clkinvkapwr_16 at 0.5 fF. Each
 cell and output edge gets two such runs, at the smallest and the largest load of its kit grid,
 which give S and Cpar (step 3). A third load checks the line to 1% in the tests.
+
+A two-stage arc (isobufsrc A to X) is driven through its first stage, so even a step at A
+reaches the output stage as the finite edge of the inner net. At large loads the output
+stage's own line holds, and at small loads the output follows that inner edge, as a stage
+with a slow input does (step 4 below): its slew tends to ``B^n L^(1-n)``, with L the line and
+B a time set by the inner edge. We join the two with a power mean of order 2::
+
+    tOUTFast = L (1 + (B / L)^(2 n))^(1/2)        L = S (CL + Cpar)
+
+and fit S, Cpar, B and n on the log error at five grid loads, the two outer ones and three
+spread evenly in index between them, rounded (indices 0, 2, 3, 5 and 6 of a 7-point grid). n is held between 0.2 and 1, so that an edge whose line
+is straight is fitted by a small B. The fit fails when it misses one of its own five points by
+more than 1%. On isobufsrc_16 A to X fall the straight line through the outer loads ran 9.7%
+low at 36 fF, which is not one of the five loads, and the curve is within 1% there
+(test calibrate-11). Cpar is now the output node's
+capacitance as the output stage sees it, close to the Cpar of the SLEEP arc on the same node
+(reports/tt_025C_1v80.md), and no longer the intercept of a chord.
 
 The excerpt defines tST by the heavily loaded inverter (step 1). Writing the inverter's input
 capacitance as Cin = CN (1 + k), with k the P/N width ratio of the devices on the output, the
@@ -47,8 +74,9 @@ rising edge goes through the P device, k times wider, so ``S_rise = R tST (1 + k
 and R is the N device's current over the P device's at equal width. For clkinvkapwr_1
 (k = 4.0, S_rise = 6.212 ps/fF, S_fall = 6.766 ps/fF in reports/tt_025C_1v80.md) that is
 R = 4.0 x 6.212 / 6.766 = 3.673. In reports/tt_025C_1v80.md tST and R come
-out the same for all five clkinvkapwr drives to 0.2% and 0.6%, although drive 1 has k = 4.0 and
-the others 3.57, which bears out the excerpt's claim that both are constants of the process.
+out the same for all five clkinvkapwr drives to 0.2% and 0.6%. Drives 2 to 16 are scaled
+copies, so this is one independent comparison, drive 1 at k = 4.0 against the others at 3.57,
+and it agrees with the excerpt's claim that both are constants of the process.
 
 Step 5: gates
 -------------
@@ -69,19 +97,20 @@ We use two coordinates::
     x = tIN / tOUTFast            c = Cpar / (Cpar + CL)
 
 x is the excerpt's normalised input slew. c is the share of the output node's capacitance that
-belongs to the cell. Drives that are scaled copies (clkinvkapwr 2 to 16 are exact copies with
-more fingers) have S proportional to 1/N and Cpar to N, so the same (x, c) means the same
-circuit state, and one curve per configuration and edge is exact for them. Curves are keyed by
+belongs to the cell. Drives that are scaled copies (clkinvkapwr 2 to 16 are the same devices
+with more fingers) have S proportional to 1/N and Cpar to N, so the same (x, c) means nearly
+the same circuit state, and one curve per configuration and edge serves them. Fingers share
+diffusion, so the copies are not exact, and only validation shows how close they are. Curves are keyed by
 configuration (``cells.tcl``): the family, the input pin, the P/N ratio of the output stage's
 input pair and where its P device sits in the pull-up (alone, next to the output or next to the
 rail). A cell with a first stage inside it adds that stage's P/N ratio and its width against the
 output stage, because the first stage also holds its net while the other input switches. So
-clkinvkapwr_1 at k = 4.0 gets curves of its own, and isobufsrc falls into four groups per arc:
+clkinvkapwr_1 at k = 4.0 is a configuration of its own, and isobufsrc falls into four per arc:
 drive 1, drive 2, drive 4, and drives 8 and 16, whose NOR2 pull-up has its inputs in the other
-order.
+order. How configurations share curves is set out under families below.
 
 **Output slew.** Below x of about 1 the input has finished before the output passes its upper
-slew threshold, and the output slew is exactly tOUTFast. For a slow ramp, the output current
+slew threshold, and the output slew stays within a few percent of tOUTFast. For a slow ramp, the output current
 follows the rising gate drive. With the alpha-power law, ``I ~ (Vin(t) - Vt)^alpha``, the time to
 move a fixed charge grows as ``tIN^(alpha/(1+alpha)) tOUTFast^(1/(1+alpha))``, so the normalised
 slew tends to ``A x^n`` with ``n = alpha/(1 + alpha)``. The fitted n0 (the exponent at large
@@ -109,40 +138,108 @@ over and can go negative. We write::
               + (kappa0 + kappa1 c) (F - 1)         share of the stretched output edge
               + mu c x
 
-**Two-stage arcs.** The A arc of isobufsrc is an inverter into the NOR2. Its line is measured
-through A like any arc, so the first stage's fixed delay and slew are inside tOUTFast. The
-line's intercept is then not the output node's capacitance: at zero load the output stage is
-still driven by the slow edge of the inner net, and Cpar of the A arc comes out at 72 fF on
-isobufsrc_16 against 12.8 fF for its SLEEP arc on the same node. We keep it as the coordinate
-that scales the curves, call it the apparent Cpar in the report, and derive no CM from it. The first
-stage's delay is a function of tIN alone, which in units of tOUTFast is ``c h(u)`` with
-``u = tIN / (S Cpar) = x / c``. We add ``c u / (1 + u)`` and ``c ln(1 + u)`` to G for such arcs.
+**Two-stage arcs.** The A arc of isobufsrc is an inverter into the NOR2. Its delay is close to
+the sum of a first-stage part that depends on tIN alone and an output-stage part that depends
+on the load: on isobufsrc_16 A to X fall, the delay grows by 452.7 ps from a 10 ps to a
+1.5 ns input at 0.4 fF and by 495.9 ps at 1153 fF, in the sweep of the calibration run. We
+write the first stage's delay as ``t1 h(tIN / t1)``, with a time t1 of the configuration, so
+that drives whose first stage is scaled with their output stage share it. In units of
+tOUTFast that is ``r h(u)`` with ``r = t1 / tOUTFast`` and ``u = x / r``, and::
+
+    h(u) = h1 u / (1 + u) + h2 ln(1 + u) + h3 ((1 + u)^0.6 - 1)
+
+The last term is the first stage's lag behind a slow input, which grows as
+``tIN^(alpha/(1+alpha))``, the same law as the slew above with alpha near 1.5. We take t1 as
+S Cpar of the configuration's largest drive. It is a fixed time of the configuration, because
+S falls and Cpar grows with the drive. CM is not derived for two-stage arcs, because their
+delay at large loads also holds the first stage's share. The first stage's part is not quite
+a function of tIN alone, because the inner net also sees the output through the NOR2 input's
+Miller capacitance. What is left of that goes to the output-stage terms.
 
 The weight ``1 - 1/F`` is 0 in the fast range and tends to 1 in the slow one, so the slope in x
 moves from beta to ``beta - gamma``, which may be below zero. rho0 is the large-load delay to
 slew ratio, 0.76 fall and 0.70 rise on clkinvkapwr in the report, where the published form
 has 0.5. The
 published form's coupling factor ``1 + 2 CM / (CM + CL)`` is a function of c alone when CM and
-Cpar both scale with the drive, and rho1 c + rho2 c^2 is its expansion to second order. From
-rho1 we report the equivalent coupling capacitance ``CM = rho1 Cpar / (2 rho0)``, which is how
-the excerpt's CM enters our model. On clkinvkapwr it comes out at 0.2 to 0.3 times the input
+Cpar both scale with the drive, and rho1 c + rho2 c^2 is a second-order fit to it (not an
+expansion, since c comes close to 1 at the smallest loads). From rho1 we report the equivalent
+coupling capacitance ``CM = rho1 Cpar / (2 rho0)``. It is a figure for comparison with the
+excerpt's CM, not that CM itself, because kappa1 and mu also carry terms in c. On clkinvkapwr it comes out at 0.2 to 0.3 times the input
 capacitance in reports/tt_025C_1v80.md (0.72 fF against 2.45 fF on clkinvkapwr_1 fall), about
 the gate-drain share of an inverter's input.
 
-**Calibration plan.** Each configuration is calibrated on its largest drive, which spans the
-widest range of c. Per output edge we sweep tIN at five load levels spread geometrically in c,
-from just above the family's largest c (0.8 times the smallest grid load of the reference) to
-just below its smallest (1.25 times the largest grid load, mapped to the reference by c), and at
-seven slews spread geometrically over the grid's slew range. The outer levels lie just off the
-grid, so no calibration point is a grid point. That is 70 runs per configuration, besides the
-four fast-ramp runs of every arc.
+**Families and configurations.** The curves of scaled copies are exactly shared, so we fit
+them once per configuration. Configurations that differ in sizing but not in topology form a
+family of curves: the cell family, the input pin and the place of the switching P device in the
+stack (alone, next to the output or next to the rail). clkinvkapwr has one family, A/single,
+with two configurations (k = 3.57 for drives 2 to 16, k = 4.0 for drive 1). isobufsrc has four:
+SLEEP/far, SLEEP/near, A/near and A/far, since the NOR2 of drives 8 and 16 has its inputs in
+the other order.
+
+Within a family the curves differ where the stage's switching voltage Vm enters, at slow
+inputs and small loads. With the alpha-power law, the pull-down current of a stage is
+``W_N (Vin - Vtn)^alpha`` and the pull-up current ``(W_P / R) (V - Vin - Vtp)^alpha`` in the same
+units. A gate's series devices weaken each side by its DW, so the two are equal at::
+
+    Vm = (Vtn + m (V - Vtp)) / (1 + m)        m = (k DW_fall / (R DW_rise))^(1/alpha)
+
+In the slow range the output switches when the input passes Vm. The input ramp runs from rail
+to rail in ``T = tIN d / w`` (d the slew derate and w the span of the slew thresholds, so
+``tIN / 0.6`` in the kit), so the delay moves by ``T dVm / V`` when Vm moves by dVm. In units of
+tOUTFast, a configuration whose Vm lies dVm above its family reference's has::
+
+    gamma_fall = gamma_ref,fall - (d / w) dVm / V
+    gamma_rise = gamma_ref,rise + (d / w) dVm / V
+
+since the slow-range term of G is ``-gamma x (1 - 1/F)``, with gamma fitted per edge. The law
+gives the size of the shift, ``dVm / d ln k = m (V - Vtn - Vtp) / (alpha (1 + m)^2)``, about
+``(V - Vtn - Vtp) / (4 alpha)`` near ``m = 1``. The step from k = 3.57 to 4.0 is 0.11 in ln k.
+But 2 ps at a 1.5 ns input needs Vm to 1.4 mV, which the law's thresholds and alpha do not
+give. So each configuration measures its own shift.
+
+A two-stage arc is switched by its first stage, so the first inverter's own Vm sets its
+slow-range slope, at every load and not only where the output's F is large. That slope sits in
+beta, and a column of a two-stage configuration shifts beta and h1 to h3 rather than gamma and
+kappa0. A to X is positive unate: X falls when the inner net rises, so a shift of the first
+stage's Vm enters X fall with the sign of gamma_rise above.
+
+**Calibration plan.** Each family is swept once, on the largest drive of its reference
+configuration (the configuration that holds the family's largest drive). Per output edge we
+sweep tIN at load levels spread geometrically in c, from just above the family's largest c
+(0.8 times the smallest grid load of the reference) to just below its smallest (1.25 times the
+largest grid load, mapped to the reference by c), and at slews spread geometrically over the
+family's slew range. The outer levels lie just off the grid, so no calibration point is a grid
+point. Levels and slews are set by the sweep study (reports/tt_025C_1v80.study.md).
+
+Every other configuration of the family gets a column of its own on its largest drive: the
+sweep's slews at 0.8 times that cell's smallest grid load, for both edges. Its curves are the
+reference's with a few terms shifted to fit the column: a0 of the slew, and gamma and kappa0
+of the delay (beta and h1 to h3 for a two-stage arc). gamma carries the Vm shift above, and
+the column is where it is largest, at the slowest inputs into the smallest load. At one load
+c is fixed, so a column cannot tell a0 from a1, nor the delay terms' behaviour in c. The
+screening below looks for that.
+
+A shared configuration is then screened at ten points of its largest drive, five per edge:
+the slowest input between the two smallest loads and into the second largest load, a slow
+input at the smallest load, a fast input at a middle load and a cell centre. None of them is a
+point of the fixed unseen sample, which only checks the result. When the model misses a
+screening point or a point of its own column by more than 0.8 of the bound, the
+configuration gets a full sweep of its own and its own curves. The screening runs count as
+calibration, because they pick the design. The validator fails when a point of the fixed
+sample is among the calibration points of its arc. The screening points are grid points and
+midpoints, so they are also in the release run's set, which then skips them as calibration
+points.
 
 **Fits.** F is fitted by Levenberg-Marquardt on the log of the normalised slew, with each point
 weighted by ``min(1, slew / 40 ps)``, because below 40 ps the 2 ps absolute bound governs.
-G is linear in its eight coefficients once F is known, and is fitted by least squares with each
-point weighted by ``tOUTFast / max(|delay|, 40 ps)``. The solver fails on a rank-deficient or
-badly conditioned system (condition number above 1e8 after column scaling) rather than return
-an arbitrary answer.
+G is linear in its eight coefficients (eleven for a two-stage arc) once F is known, and is
+fitted by least squares with each point weighted by ``tOUTFast / max(|delay|, 40 ps)``. A
+column fits its shifts the same way, the slew shift on the log error and the delay shifts by
+least squares on what the reference's G leaves. The solver takes the
+singular value decomposition of the weighted system with its columns scaled to unit length,
+not the normal equations, and fails on a rank-deficient or badly conditioned system (ratio of
+largest to smallest singular value above 1e8) rather than return an arbitrary answer. So a
+sweep needs more points per edge than G has terms.
 
 Linear baseline
 ---------------
@@ -159,14 +256,16 @@ What the excerpt left to us
 
 - The equations themselves, derived above.
 - A second coordinate, c. The excerpt's single curve in x holds only at large loads.
-- Curves per configuration and edge rather than per family.
+- Families of curves by topology, calibrated on one configuration, with a column and a
+  screening set for every other configuration and a sweep of its own where screening misses.
 - A delay curve of its own, because the published delay form does not follow the tables
   (design review, DR-2).
 - DW as a figure computed from each gate's own measured line, rather than a predictor of it.
-- Two-stage arcs as one stage with a first-stage delay term. A chain of stages, with the
-  internal slew measured at the internal net and fed to the output stage's curve, missed by up
-  to 2.5 times the bound (reports/tt_025C_1v80.chain.md), because the first stage's waveform
-  depends on the output load through the NOR2 input's Miller capacitance.
+  It enters the switching voltage above, but the column measures the shift itself.
+- Two-stage arcs as one stage with a curved tOUTFast and a first-stage delay term. A chain of
+  stages, with the internal slew measured at the internal net and fed to the output stage's
+  curve, missed by up to 2.5 times the bound (reports/tt_025C_1v80.chain.md), because the first
+  stage's waveform depends on the output load through the NOR2 input's Miller capacitance.
 - Steps 6 and 7 are not built yet (supply and temperature).
 
 Tables
@@ -183,23 +282,25 @@ report gives the grown grid of every cell.
 Known misses
 ------------
 
-The release run (``make validate-all`` at 7cdd2e2) finds the isobufsrc A arcs of drives 2, 4,
-8 and 16 outside the bound at 22, 8, 34 and 36 of their 338 points, and the SLEEP arcs of
-drives 8 and 16 at 6 points each, by up to 1.64 times the bound. Those four cells are left out
-of the library whole and stand in signoff/pending with the worst point of each region of
-misses and its ratio to the bound. Every run measures those points again and fails when one
-grows past its record or goes void. Because CI sees only those points, a row is removed only
-after a release run finds no miss in the cell. Most A-arc misses are fall slews at fast inputs
-and middle loads, where the tOUTFast line through A, fitted at two loads, is not straight in CL
-(design review, R-1).
+The release run (``make validate-all`` at 5016e67) finds every written cell within the bound at
+all its grid points and interval midpoints, and isobufsrc_8 and _16 outside it on the SLEEP to
+X rising slew only, at 5 of their 339 points each, by up to 1.63 times the bound. Those two
+cells are left out of the library whole and stand in signoff/pending with the worst point of
+their region of misses and its ratio to the bound. Every run measures those points again and
+fails when one grows past its record or goes void. Because CI sees only those points, a row is
+removed only after a release run finds no miss in the cell.
 
-For isobufsrc the configurations are nearly one per drive, so the surrogate saves few runs
-there: drives 1, 2, 4 and 16 cost 148 calibration runs each, against 196 for direct tables of
-both arcs, in the runs section of reports/tt_025C_1v80.md.
-The SLEEP arc of drives 8 and 16 has a rising slew that is not smooth in tIN: at 0.5 fF on
-drive 16 it is 25.3, 33.2 and 36.1 ps for 53, 88 and 122 ps inputs in the release run at
-7cdd2e2, and neither a smooth model nor linear interpolation between the kit's grid points
-follows it.
+All ten misses lie at 87.8 and 122.5 ps inputs into the smallest loads. There the rising slew
+bends sharply near 90 ps: at 0.5 fF on drive 16 it grows by 2.5 ps from a 70 to an 80 ps input
+and by 0.9 ps from 100 to 110 ps (test validate-14). Neither a smooth model nor linear
+interpolation between the kit's grid points follows the bend. SLEEP/near keeps a sweep of
+seven slews for this reason (reports/tt_025C_1v80.study.md).
+
+The surrogate's savings depend on how much the configurations of a family share. clkinvkapwr
+costs 70 model-calibration runs against 490 for direct tables, and isobufsrc 520 against 980,
+because its four families have few configurations each and three configurations miss their
+screening (runs section of reports/tt_025C_1v80.md, from ``bin/ostic lib`` at 5016e67).
+isobufsrc does not meet a third of the direct tables.
 
 Cells not built yet
 -------------------

@@ -2,19 +2,22 @@ Results of release 1
 ====================
 
 Release 1 writes NLDM Liberty for lpflow_clkinvkapwr and lpflow_isobufsrc, drives 1 to 16, at
-tt_025C_1v80. Every figure on this page comes from runs at commit 50c5ab7, made in this order:
+tt_025C_1v80. Every figure on this page comes from runs at commit 5016e67, except where another
+commit is named, made in this order:
 ``make lib``, ``bin/ostic validate``, ``bin/ostic validate -all``, ``bin/ostic paths``,
-``signoff run signoff/ostic.toml``, ``bin/ostic report`` and ``make bench``, on a machine with 8
-cores. reports/tt_025C_1v80.md and reports/tt_025C_1v80.bench.md hold the full tables of those
-runs, and this page gives the figures that a user of the library needs first.
+``signoff run signoff/ostic.toml``, ``bin/ostic report``, ``make bench`` and ``make study``, on a
+machine with 8 cores. reports/tt_025C_1v80.md, reports/tt_025C_1v80.bench.md and
+reports/tt_025C_1v80.study.md hold the full tables of those runs, and this page gives the
+figures that a user of the library needs first.
 
 The library
 -----------
 
-The library holds six cells: clkinvkapwr 1, 2, 4, 8 and 16 and isobufsrc 1, each with all its
-arcs. ``bin/ostic lib`` runs the fixed unseen sample of the corner and leaves out every cell with
-an arc that misses there, so isobufsrc 2, 4, 8 and 16 are left out whole. Their errors are in
-build/lib/tt_025C_1v80/ostic__tt_025C_1v80.left_out after a run and in signoff/pending.
+The library holds eight cells: clkinvkapwr 1, 2, 4, 8 and 16 and isobufsrc 1, 2 and 4, each
+with all its arcs. ``bin/ostic lib`` runs the fixed unseen sample of the corner and leaves out
+every cell with an arc that misses there, so isobufsrc 8 and 16 are left out whole. Their
+errors are in build/lib/tt_025C_1v80/ostic__tt_025C_1v80.left_out after a run and in
+signoff/pending.
 
 Accuracy against direct ngspice runs
 ------------------------------------
@@ -30,24 +33,83 @@ point that calibration did not use, over the bound of 5% or 2 ps, whichever is l
      - written arcs
      - worst written arc (ratio to the bound)
    * - ``bin/ostic validate`` (the fixed list that CI runs)
-     - 223
+     - 212
      - all pass
-     - clkinvkapwr_2 A-Y, 0.65
+     - clkinvkapwr_16 A-Y, 0.81
    * - ``bin/ostic validate -all`` (every kit grid point and interval midpoint)
-     - 5083
+     - 5022
      - all within the bound (not a gate)
-     - isobufsrc_1 A-X, 0.94
+     - isobufsrc A-X fall slew, 0.92
 
-Over the release run the median table error of the six written cells is 0.2 to 1.5% by arc
-class, and their worst point is 0.94 of the bound (isobufsrc_1 A-X fall slew). The misses, all
-in the four left-out cells, are isobufsrc A-X fall slews (up to 1.64 times the bound) and the
-SLEEP-X rise slews of drives 8 and 16 (up to 1.63 times). The error histograms per arc class of
-the written cells, for the written table, the model alone and the linear baseline, are in
-reports/tt_025C_1v80.md and its three PNG plots. Over the written cells the linear baseline's
-median error is 0.6 to 31% by class.
+Over the release run the median table error of the eight written cells is 0.06 to 0.89% by arc
+class, and their worst point is 0.92 of the bound. The only misses, in the two left-out cells,
+are the SLEEP-X rising slews of isobufsrc 8 and 16 at 87.8 and 122.5 ps inputs into the
+smallest loads, 5 of 339 points each and up to 1.63 times the bound. The slew bends sharply
+there, and neither our model nor bilinear lookup between the kit's grid points follows the bend
+(doc/method.rst, Known misses). The error histograms per arc class of the written cells, for
+the written table, the model alone and the linear baseline, are in reports/tt_025C_1v80.md and
+its three PNG plots. Over the written cells the linear baseline's median error is 0.8 to 34% by
+class.
 
-Against the kit's own tables the median error of delays and slews of the six written cells is
-11.6%, from signoff's reference check, within the 25% bound for plain netlists.
+Against the kit's own tables the median error of delays and slews of the eight written cells is
+10.7%, from signoff's reference check, within the 25% bound for plain netlists.
+
+Calibration runs
+----------------
+
+Each family of curves is swept once, on the largest drive of its reference configuration.
+Every other configuration gets a short column of its own and ten screening points, and a
+sweep of its own only when those miss by more than 0.8 of the bound (doc/method.rst). Screening
+kept clkinvkapwr_1 and the SLEEP arc of isobufsrc_2 on their family's curves, and gave sweeps of
+their own to the A arcs of isobufsrc 1 and 2 (screening at 1.53 and 0.90 of the bound) and to
+the SLEEP arc of isobufsrc_1 (its column at 0.85).
+
+.. list-table::
+   :header-rows: 1
+
+   * - family
+     - fast-ramp
+     - sweeps
+     - columns and screening
+     - own sweeps
+     - model calibration
+     - direct 7 x 7 tables
+     - ratio
+   * - clkinvkapwr
+     - 20
+     - 32
+     - 18
+     - 0
+     - 70
+     - 490
+     - 0.143
+   * - isobufsrc
+     - 70
+     - 220
+     - 80
+     - 150
+     - 520
+     - 980
+     - 0.531
+
+clkinvkapwr meets the target of a third of its direct tables, and isobufsrc does not. Its five
+drives fall into four families of curves, and three of its five shared configurations miss
+their screening. The linear baseline keeps its own 150 runs, counted apart.
+
+The sweep sizes come from the study in reports/tt_025C_1v80.study.md, which calibrates with 3
+to 5 load levels and 4 to 7 slews and scores the model alone at the fixed sample and the release
+points. The smallest sweep that held the bound on both was 4 x 4 for clkinvkapwr (70 runs,
+release worst 0.89 of the bound) and 5 x 5 for isobufsrc. The isobufsrc family SLEEP/near keeps
+7 slews, because with 5 the listed misses of drives 8 and 16 grow: the study's 5 x 5 row has a
+sample worst of 1.68 for isobufsrc, against 1.63 in its chosen row. Sweeps of 3 levels miss the
+sample, and sweeps of 4 slews cannot fit a two-stage arc's column (isobufsrc worst 333 and 354
+times the bound at 4 x 4 and 5 x 4).
+
+In wall time the calibration takes 0.799 of the direct tables (119.9 s against 150.1 s on 8
+workers, from ``make bench``), because it runs in three stages of small decks, each of which
+pays the model load of ngspice. Two earlier bench runs of the same calibration, at bd2ee32 (in
+five stages) and 4c1efcd, gave 1.002 and 0.938. Wall times vary with the machine's load and are a score, not a
+gate.
 
 Timed paths
 -----------
@@ -61,61 +123,25 @@ arrivals with SDF read back equal those without it to 1 fs a stage. The worst pa
 input at each edge (20 paths, 4 to 8 cells deep) is played back in ngspice on the cells'
 transistor netlists with the same wires, loads and input ramp.
 
-Every path agrees with ngspice within 10%. The largest errors are +5.01% (``data_in[2]`` rise to
-``active``, 811.2 ps in STA against 772.5 ps) and +4.97% (``sleep`` fall to ``active``). Both
-come from STA pessimism rather than table error. OpenSTA carries at each pin the worst slew of all
-arcs into it, so the falling output of an isobufsrc in the OR chain takes 55.7 ps from its SLEEP
-arc (driven by a slow 231 ps edge) while its own A arc gives 26.2 ps, and the next stage is
-timed at that slower slew: 109.3 ps in the table, where ngspice plays the stage back in
-96.6 ps. At the path's own 26.2 ps and the stage's 3.09 fF the table gives 93.9 ps against
-95.7 ps from a direct run of the arc. These stage figures come from OpenSTA's ``report_dcalc``
-on the design and SPEF of the ``bin/ostic paths`` run at 50c5ab7, the stage arrivals of that
-run, and two direct arc runs through the project's runner at the same commit.
-
-Runs
-----
-
-.. list-table::
-   :header-rows: 1
-
-   * - part
-     - runs
-     - wall time on 8 workers (s)
-     - runs over direct
-     - wall time over direct
-   * - model calibration
-     - 760
-     - 165.8
-     - 0.517
-     - 0.797
-   * - linear baseline
-     - 150
-     - 46.1
-     - 0.102
-     - 0.221
-   * - direct full tables of the same ten cells
-     - 1470
-     - 208.2
-     - 1
-     - 1
-
-The calibration takes half the runs of direct tables but most of their time, because its
-fast-ramp points come in small decks that each pay a model load of about 9 s, and its stages
-run one after another. Per cell, a configuration's reference cell costs 0.755 of its direct
-tables (74 runs against 98 for an inverter) and a cell that shares another's curves costs 0.041
-(its four fast-ramp runs). Earlier bench runs of the same bench code, at cabcbf2, 6089b87,
-5ab6be6, ec1c99d and a8c270c, gave 0.915, 0.856, 0.821, 0.823 and 0.777 for the model's wall
-time. Wall times vary with the machine's load
-and are a score, not a gate.
+Every path agrees with ngspice within 10%. The largest errors are +4.34% (``sleep`` fall to
+``active``, 804.9 ps in STA against 771.4 ps), +4.33% (``data_in[3]`` rise) and +4.29%
+(``data_in[2]`` rise). They come from STA pessimism rather than table error. OpenSTA carries at
+each pin the worst slew of all arcs into it, so an isobufsrc output in the OR chain takes the
+slow slew of its SLEEP arc while its own A arc is much faster, and the next stage is timed at
+that slower slew. The stage figures that show this were taken at 50c5ab7, on the tables of that
+commit: 55.7 ps from the SLEEP arc against 26.2 ps from the A arc, and the next stage 109.3 ps
+in the table where ngspice plays it back in 96.6 ps. They come from OpenSTA's ``report_dcalc``
+on the design and SPEF of the ``bin/ostic paths`` run at 50c5ab7 and two direct arc runs at the
+same commit, and were not taken again at 5016e67.
 
 What was not run
 ----------------
 
 - Nothing at another corner: steps 6 and 7 are not built, so no library is written for
   tt_100C_1v80, tt_085C_1v62 or tt_000C_1v71.
-- The benchmark and the release run on two cores, the size of a CI machine.
+- The benchmark, the study and the release run on two cores, the size of a CI machine.
 - OpenSTA path-based analysis, which would time each path at its own slews. The 20 paths carry
   the graph-based pessimism described above.
 - Paths through cells of other drives than those the design maps to. ``bin/ostic paths`` asks
   OpenSTA for a path through every input of every written cell, but plays back in ngspice only
-  the paths of the mapped design.
+  the paths of the mapped design, which uses isobufsrc_1 and no other isobufsrc drive.

@@ -1,87 +1,91 @@
 # OSTIC results at tt_025C_1v80
 
-Written by `bin/ostic report -corner tt_025C_1v80`. Every figure below comes from these runs: calibration and tables by `bin/ostic lib` at commit 50c5ab7, and the unseen points by `bin/ostic validate` at commit 50c5ab7.
-The library ostic__tt_025C_1v80.lib holds 6 cells. The 4 cells that `bin/ostic lib` left out of it are kept apart in every table below, after those of the library, and are listed with their errors under Left-out cells.
+Written by `bin/ostic report -corner tt_025C_1v80`. Every figure below comes from these runs: calibration and tables by `bin/ostic lib` at commit 5016e67, and the unseen points by `bin/ostic validate` at commit 5016e67.
+The library ostic__tt_025C_1v80.lib holds 8 cells. The 2 cells that `bin/ostic lib` left out of it are kept apart in every table below, after those of the library, and are listed with their errors under Left-out cells.
 
 ## Errors at the listed unseen points
 
-The written table's lookup and the model alone, against direct ngspice runs on the cells of the library at points that calibration did not use (98 points). A ratio is the error over its bound (5% or 2 ps, whichever is larger), so 1.00 is the limit.
+The written table's lookup and the model alone, against direct ngspice runs on the cells of the library at points that calibration did not use (154 points). A ratio is the error over its bound (5% or 2 ps, whichever is larger), so 1.00 is the limit.
 The linear baseline is scored on the same points less the five it was fitted to.
 
 | arc class | points | model median % | model worst ratio | table median % | table worst ratio | baseline points | baseline median % | baseline worst ratio |
 |---|---|---|---|---|---|---|---|---|
-| lpflow_clkinvkapwr A-Y delay fall | 35 | 1.88 | 0.65 | 1.88 | 0.65 | 25 | 29.64 | 5.93 |
-| lpflow_clkinvkapwr A-Y delay rise | 35 | 0.40 | 0.31 | 0.40 | 0.31 | 25 | 8.67 | 4.49 |
-| lpflow_clkinvkapwr A-Y slew fall | 35 | 0.50 | 0.61 | 0.50 | 0.61 | 25 | 3.78 | 3.61 |
-| lpflow_clkinvkapwr A-Y slew rise | 35 | 0.48 | 0.39 | 0.48 | 0.39 | 25 | 4.86 | 3.97 |
-| lpflow_isobufsrc A-X delay fall | 7 | 0.26 | 0.40 | 0.26 | 0.40 | 5 | 6.85 | 2.82 |
-| lpflow_isobufsrc A-X delay rise | 7 | 0.46 | 0.13 | 0.42 | 0.13 | 5 | 3.52 | 5.64 |
-| lpflow_isobufsrc A-X slew fall | 7 | 0.65 | 0.18 | 0.65 | 0.17 | 5 | 3.87 | 1.30 |
-| lpflow_isobufsrc A-X slew rise | 7 | 0.54 | 0.31 | 0.54 | 0.31 | 5 | 0.53 | 0.65 |
-| lpflow_isobufsrc SLEEP-X delay fall | 7 | 0.18 | 0.13 | 0.18 | 0.13 | 5 | 22.71 | 10.35 |
-| lpflow_isobufsrc SLEEP-X delay rise | 7 | 0.17 | 0.14 | 0.17 | 0.14 | 5 | 5.10 | 2.73 |
-| lpflow_isobufsrc SLEEP-X slew fall | 7 | 0.49 | 0.25 | 0.49 | 0.25 | 5 | 6.82 | 2.98 |
-| lpflow_isobufsrc SLEEP-X slew rise | 7 | 0.65 | 0.25 | 0.65 | 0.25 | 5 | 3.17 | 1.73 |
+| lpflow_clkinvkapwr A-Y delay fall | 35 | 1.97 | 0.81 | 1.97 | 0.81 | 25 | 29.64 | 5.93 |
+| lpflow_clkinvkapwr A-Y delay rise | 35 | 0.35 | 0.39 | 0.35 | 0.39 | 25 | 8.67 | 4.49 |
+| lpflow_clkinvkapwr A-Y slew fall | 35 | 0.91 | 0.59 | 0.91 | 0.59 | 25 | 3.78 | 3.61 |
+| lpflow_clkinvkapwr A-Y slew rise | 35 | 0.97 | 0.54 | 0.97 | 0.54 | 25 | 4.86 | 3.97 |
+| lpflow_isobufsrc A-X delay fall | 21 | 0.71 | 0.51 | 0.69 | 0.37 | 15 | 6.76 | 2.82 |
+| lpflow_isobufsrc A-X delay rise | 21 | 0.13 | 0.18 | 0.13 | 0.10 | 15 | 6.38 | 5.64 |
+| lpflow_isobufsrc A-X slew fall | 21 | 0.30 | 0.27 | 0.32 | 0.27 | 15 | 2.15 | 1.30 |
+| lpflow_isobufsrc A-X slew rise | 21 | 0.08 | 0.32 | 0.08 | 0.32 | 15 | 0.58 | 0.65 |
+| lpflow_isobufsrc SLEEP-X delay fall | 21 | 0.23 | 0.15 | 0.23 | 0.15 | 15 | 22.71 | 11.59 |
+| lpflow_isobufsrc SLEEP-X delay rise | 21 | 0.33 | 0.28 | 0.33 | 0.28 | 15 | 5.70 | 2.73 |
+| lpflow_isobufsrc SLEEP-X slew fall | 21 | 0.74 | 0.38 | 0.74 | 0.38 | 15 | 7.87 | 2.98 |
+| lpflow_isobufsrc SLEEP-X slew rise | 21 | 0.74 | 0.38 | 0.74 | 0.38 | 15 | 3.17 | 1.73 |
 
 | cell | arc | points | worst ratio | verdict |
 |---|---|---|---|---|
-| sky130_fd_sc_hd__lpflow_clkinvkapwr_1 | A-Y | 14 | 0.44 | passes |
-| sky130_fd_sc_hd__lpflow_clkinvkapwr_2 | A-Y | 14 | 0.65 | passes |
-| sky130_fd_sc_hd__lpflow_clkinvkapwr_4 | A-Y | 14 | 0.53 | passes |
-| sky130_fd_sc_hd__lpflow_clkinvkapwr_8 | A-Y | 14 | 0.44 | passes |
-| sky130_fd_sc_hd__lpflow_clkinvkapwr_16 | A-Y | 14 | 0.49 | passes |
-| sky130_fd_sc_hd__lpflow_isobufsrc_1 | SLEEP-X | 14 | 0.25 | passes |
-| sky130_fd_sc_hd__lpflow_isobufsrc_1 | A-X | 14 | 0.40 | passes |
+| sky130_fd_sc_hd__lpflow_clkinvkapwr_1 | A-Y | 14 | 0.51 | passes |
+| sky130_fd_sc_hd__lpflow_clkinvkapwr_2 | A-Y | 14 | 0.78 | passes |
+| sky130_fd_sc_hd__lpflow_clkinvkapwr_4 | A-Y | 14 | 0.68 | passes |
+| sky130_fd_sc_hd__lpflow_clkinvkapwr_8 | A-Y | 14 | 0.76 | passes |
+| sky130_fd_sc_hd__lpflow_clkinvkapwr_16 | A-Y | 14 | 0.81 | passes |
+| sky130_fd_sc_hd__lpflow_isobufsrc_1 | SLEEP-X | 14 | 0.26 | passes |
+| sky130_fd_sc_hd__lpflow_isobufsrc_1 | A-X | 14 | 0.32 | passes |
+| sky130_fd_sc_hd__lpflow_isobufsrc_2 | SLEEP-X | 14 | 0.38 | passes |
+| sky130_fd_sc_hd__lpflow_isobufsrc_2 | A-X | 14 | 0.27 | passes |
+| sky130_fd_sc_hd__lpflow_isobufsrc_4 | SLEEP-X | 14 | 0.38 | passes |
+| sky130_fd_sc_hd__lpflow_isobufsrc_4 | A-X | 14 | 0.37 | passes |
 
-The cells left out of the library (4 cells, 125 points of this run) are scored on the tables that would have been written for them.
+The cells left out of the library (2 cells, 58 points of this run) are scored on the tables that would have been written for them.
 
 | arc class | points | model median % | model worst ratio | table median % | table worst ratio | baseline points | baseline median % | baseline worst ratio |
 |---|---|---|---|---|---|---|---|---|
-| lpflow_isobufsrc A-X delay fall | 39 | 0.90 | 0.59 | 0.84 | 0.59 | 31 | 6.96 | 3.32 |
-| lpflow_isobufsrc A-X delay rise | 28 | 0.30 | 0.20 | 0.30 | 0.20 | 20 | 7.33 | 5.15 |
-| lpflow_isobufsrc A-X slew fall | 39 | 1.76 | 1.64 | 2.19 | 1.64 | 31 | 2.14 | 2.35 |
-| lpflow_isobufsrc A-X slew rise | 28 | 0.16 | 0.24 | 0.17 | 0.24 | 20 | 0.79 | 0.57 |
-| lpflow_isobufsrc SLEEP-X delay fall | 28 | 0.29 | 0.25 | 0.30 | 0.25 | 20 | 23.64 | 11.59 |
-| lpflow_isobufsrc SLEEP-X delay rise | 30 | 0.35 | 0.63 | 0.35 | 0.63 | 22 | 6.28 | 3.47 |
-| lpflow_isobufsrc SLEEP-X slew fall | 28 | 0.69 | 0.33 | 0.69 | 0.33 | 20 | 9.76 | 2.90 |
-| lpflow_isobufsrc SLEEP-X slew rise | 30 | 1.04 | 1.63 | 1.04 | 1.63 | 22 | 5.31 | 2.94 |
+| lpflow_isobufsrc A-X delay fall | 14 | 0.32 | 0.35 | 0.36 | 0.35 | 10 | 6.93 | 2.73 |
+| lpflow_isobufsrc A-X delay rise | 14 | 0.06 | 0.07 | 0.05 | 0.07 | 10 | 7.36 | 4.61 |
+| lpflow_isobufsrc A-X slew fall | 14 | 0.55 | 0.25 | 0.55 | 0.25 | 10 | 0.49 | 0.38 |
+| lpflow_isobufsrc A-X slew rise | 14 | 0.08 | 0.14 | 0.09 | 0.14 | 10 | 0.88 | 0.29 |
+| lpflow_isobufsrc SLEEP-X delay fall | 14 | 0.34 | 0.25 | 0.41 | 0.25 | 10 | 25.51 | 6.94 |
+| lpflow_isobufsrc SLEEP-X delay rise | 16 | 0.70 | 0.63 | 0.70 | 0.63 | 12 | 7.72 | 3.47 |
+| lpflow_isobufsrc SLEEP-X slew fall | 14 | 0.63 | 0.25 | 0.63 | 0.25 | 10 | 10.25 | 2.53 |
+| lpflow_isobufsrc SLEEP-X slew rise | 16 | 2.27 | 1.63 | 2.27 | 1.63 | 12 | 6.68 | 2.94 |
 
 ## Errors over every grid point and interval midpoint
 
-From `bin/ostic validate -all` at commit 50c5ab7 (5083 points, calibration points excluded). This release run is not part of CI.
+From `bin/ostic validate -all` at commit 5016e67 (5022 points, calibration points excluded). This release run is not part of CI.
 
 | arc class | points | model median % | model worst ratio | table median % | table worst ratio | baseline points | baseline median % | baseline worst ratio |
 |---|---|---|---|---|---|---|---|---|
-| lpflow_clkinvkapwr A-Y delay fall | 845 | 0.42 | 0.68 | 0.41 | 0.78 | 820 | 27.94 | 25.14 |
-| lpflow_clkinvkapwr A-Y delay rise | 845 | 0.28 | 0.31 | 0.27 | 0.31 | 820 | 17.85 | 10.06 |
-| lpflow_clkinvkapwr A-Y slew fall | 845 | 0.40 | 0.63 | 0.40 | 0.63 | 820 | 10.61 | 8.74 |
-| lpflow_clkinvkapwr A-Y slew rise | 845 | 0.22 | 0.40 | 0.22 | 0.40 | 820 | 9.39 | 8.26 |
-| lpflow_isobufsrc A-X delay fall | 169 | 0.98 | 0.54 | 0.96 | 0.55 | 164 | 8.24 | 4.04 |
-| lpflow_isobufsrc A-X delay rise | 169 | 0.31 | 0.37 | 0.33 | 0.37 | 164 | 6.11 | 5.85 |
-| lpflow_isobufsrc A-X slew fall | 169 | 1.46 | 0.94 | 1.54 | 0.94 | 164 | 2.66 | 2.02 |
-| lpflow_isobufsrc A-X slew rise | 169 | 0.29 | 0.90 | 0.28 | 0.90 | 164 | 0.55 | 2.03 |
-| lpflow_isobufsrc SLEEP-X delay fall | 169 | 0.18 | 0.28 | 0.18 | 0.28 | 164 | 30.93 | 12.46 |
-| lpflow_isobufsrc SLEEP-X delay rise | 169 | 0.24 | 0.25 | 0.24 | 0.25 | 164 | 6.87 | 5.19 |
-| lpflow_isobufsrc SLEEP-X slew fall | 169 | 0.67 | 0.47 | 0.67 | 0.47 | 164 | 12.67 | 6.44 |
-| lpflow_isobufsrc SLEEP-X slew rise | 169 | 0.37 | 0.41 | 0.37 | 0.41 | 164 | 2.53 | 2.25 |
+| lpflow_clkinvkapwr A-Y delay fall | 840 | 0.62 | 0.89 | 0.61 | 0.90 | 815 | 28.02 | 25.14 |
+| lpflow_clkinvkapwr A-Y delay rise | 840 | 0.27 | 0.39 | 0.27 | 0.39 | 815 | 17.95 | 10.06 |
+| lpflow_clkinvkapwr A-Y slew fall | 840 | 0.45 | 0.59 | 0.47 | 0.59 | 815 | 10.63 | 8.74 |
+| lpflow_clkinvkapwr A-Y slew rise | 840 | 0.29 | 0.54 | 0.30 | 0.54 | 815 | 9.45 | 8.26 |
+| lpflow_isobufsrc A-X delay fall | 497 | 0.89 | 0.83 | 0.89 | 0.81 | 482 | 7.41 | 4.04 |
+| lpflow_isobufsrc A-X delay rise | 497 | 0.20 | 0.25 | 0.19 | 0.24 | 482 | 7.41 | 5.66 |
+| lpflow_isobufsrc A-X slew fall | 497 | 0.48 | 0.92 | 0.49 | 0.92 | 482 | 2.66 | 2.39 |
+| lpflow_isobufsrc A-X slew rise | 497 | 0.07 | 0.70 | 0.06 | 0.70 | 482 | 0.78 | 2.28 |
+| lpflow_isobufsrc SLEEP-X delay fall | 497 | 0.22 | 0.33 | 0.21 | 0.33 | 482 | 33.52 | 14.87 |
+| lpflow_isobufsrc SLEEP-X delay rise | 497 | 0.27 | 0.35 | 0.27 | 0.35 | 482 | 8.27 | 5.48 |
+| lpflow_isobufsrc SLEEP-X slew fall | 497 | 0.73 | 0.52 | 0.73 | 0.52 | 482 | 14.87 | 6.58 |
+| lpflow_isobufsrc SLEEP-X slew rise | 497 | 0.53 | 0.49 | 0.53 | 0.49 | 482 | 2.67 | 2.75 |
 
-The cells left out of the library (4 cells, 2717 points of this run) are scored on the tables that would have been written for them.
+The cells left out of the library (2 cells, 1354 points of this run) are scored on the tables that would have been written for them.
 
 | arc class | points | model median % | model worst ratio | table median % | table worst ratio | baseline points | baseline median % | baseline worst ratio |
 |---|---|---|---|---|---|---|---|---|
-| lpflow_isobufsrc A-X delay fall | 687 | 0.95 | 0.68 | 0.85 | 0.68 | 667 | 7.03 | 3.98 |
-| lpflow_isobufsrc A-X delay rise | 676 | 0.46 | 0.30 | 0.41 | 0.31 | 656 | 8.49 | 5.56 |
-| lpflow_isobufsrc A-X slew fall | 687 | 2.32 | 1.64 | 2.38 | 1.64 | 667 | 3.11 | 3.48 |
-| lpflow_isobufsrc A-X slew rise | 676 | 0.35 | 0.59 | 0.36 | 0.55 | 656 | 1.17 | 2.28 |
-| lpflow_isobufsrc SLEEP-X delay fall | 676 | 0.27 | 0.28 | 0.26 | 0.28 | 656 | 37.67 | 32.10 |
-| lpflow_isobufsrc SLEEP-X delay rise | 678 | 0.32 | 0.66 | 0.32 | 0.66 | 658 | 10.80 | 6.87 |
-| lpflow_isobufsrc SLEEP-X slew fall | 676 | 0.79 | 0.71 | 0.79 | 0.71 | 656 | 16.11 | 6.62 |
-| lpflow_isobufsrc SLEEP-X slew rise | 678 | 0.61 | 1.63 | 0.61 | 1.63 | 658 | 4.00 | 5.90 |
+| lpflow_isobufsrc A-X delay fall | 338 | 0.85 | 0.92 | 0.82 | 0.92 | 328 | 6.94 | 3.60 |
+| lpflow_isobufsrc A-X delay rise | 338 | 0.20 | 0.23 | 0.20 | 0.23 | 328 | 9.29 | 5.02 |
+| lpflow_isobufsrc A-X slew fall | 338 | 0.41 | 0.70 | 0.44 | 0.70 | 328 | 3.37 | 3.48 |
+| lpflow_isobufsrc A-X slew rise | 338 | 0.08 | 0.41 | 0.10 | 0.40 | 328 | 1.44 | 1.92 |
+| lpflow_isobufsrc SLEEP-X delay fall | 338 | 0.36 | 0.26 | 0.34 | 0.26 | 328 | 40.12 | 32.10 |
+| lpflow_isobufsrc SLEEP-X delay rise | 340 | 0.48 | 0.66 | 0.48 | 0.66 | 330 | 12.25 | 6.87 |
+| lpflow_isobufsrc SLEEP-X slew fall | 338 | 0.97 | 0.71 | 0.99 | 0.71 | 328 | 16.11 | 6.62 |
+| lpflow_isobufsrc SLEEP-X slew rise | 340 | 0.62 | 1.63 | 0.62 | 1.63 | 330 | 5.91 | 5.90 |
 
 ## Error histograms
 
-From `bin/ostic validate -all` at commit 50c5ab7, 2366 points of the cells in the library, each with a delay and a slew. The baseline is scored on 2296 of them, the points it was not fitted to.
-The histograms hold the cells of the library only. The 2717 points of the 4 left-out cells in this run are not counted, and their classes are given in the tables above.
+From `bin/ostic validate -all` at commit 5016e67, 3668 points of the cells in the library, each with a delay and a slew. The baseline is scored on 3558 of them, the points it was not fitted to.
+The histograms hold the cells of the library only. The 1354 points of the 2 left-out cells in this run are not counted, and their classes are given in the tables above.
 The error is taken over the bound that validation gates, (predicted - ngspice) / max(5% of |ngspice|, 2 ps), so a point within -1 to 1 passes. A positive error is a late or slow prediction. Each column is headed by the lower edge of its bin, which holds its lower edge but not its upper one.
 
 ### Written table's lookup
@@ -90,18 +94,18 @@ The error is taken over the bound that validation gates, (predicted - ngspice) /
 
 | arc class | points | < -2 | -2 | -1.75 | -1.5 | -1.25 | -1 | -0.75 | -0.5 | -0.25 | 0 | 0.25 | 0.5 | 0.75 | 1 | 1.25 | 1.5 | 1.75 | >= 2 |
 |---|---|---|---|---|---|---|---|---|---|---|---|---|---|---|---|---|---|---|---|
-| lpflow_clkinvkapwr A-Y delay fall | 845 | 0 | 0 | 0 | 0 | 0 | 1 | 11 | 45 | 342 | 378 | 68 | 0 | 0 | 0 | 0 | 0 | 0 | 0 |
-| lpflow_clkinvkapwr A-Y delay rise | 845 | 0 | 0 | 0 | 0 | 0 | 0 | 0 | 14 | 395 | 421 | 15 | 0 | 0 | 0 | 0 | 0 | 0 | 0 |
-| lpflow_clkinvkapwr A-Y slew fall | 845 | 0 | 0 | 0 | 0 | 0 | 0 | 14 | 54 | 236 | 526 | 15 | 0 | 0 | 0 | 0 | 0 | 0 | 0 |
-| lpflow_clkinvkapwr A-Y slew rise | 845 | 0 | 0 | 0 | 0 | 0 | 0 | 0 | 32 | 453 | 342 | 18 | 0 | 0 | 0 | 0 | 0 | 0 | 0 |
-| lpflow_isobufsrc A-X delay fall | 169 | 0 | 0 | 0 | 0 | 0 | 0 | 6 | 36 | 57 | 45 | 25 | 0 | 0 | 0 | 0 | 0 | 0 | 0 |
-| lpflow_isobufsrc A-X delay rise | 169 | 0 | 0 | 0 | 0 | 0 | 0 | 0 | 9 | 89 | 71 | 0 | 0 | 0 | 0 | 0 | 0 | 0 | 0 |
-| lpflow_isobufsrc A-X slew fall | 169 | 0 | 0 | 0 | 0 | 0 | 8 | 6 | 15 | 45 | 48 | 42 | 3 | 2 | 0 | 0 | 0 | 0 | 0 |
-| lpflow_isobufsrc A-X slew rise | 169 | 0 | 0 | 0 | 0 | 0 | 1 | 2 | 4 | 127 | 34 | 1 | 0 | 0 | 0 | 0 | 0 | 0 | 0 |
-| lpflow_isobufsrc SLEEP-X delay fall | 169 | 0 | 0 | 0 | 0 | 0 | 0 | 0 | 0 | 70 | 98 | 1 | 0 | 0 | 0 | 0 | 0 | 0 | 0 |
-| lpflow_isobufsrc SLEEP-X delay rise | 169 | 0 | 0 | 0 | 0 | 0 | 0 | 0 | 0 | 90 | 79 | 0 | 0 | 0 | 0 | 0 | 0 | 0 | 0 |
-| lpflow_isobufsrc SLEEP-X slew fall | 169 | 0 | 0 | 0 | 0 | 0 | 0 | 0 | 15 | 42 | 107 | 5 | 0 | 0 | 0 | 0 | 0 | 0 | 0 |
-| lpflow_isobufsrc SLEEP-X slew rise | 169 | 0 | 0 | 0 | 0 | 0 | 0 | 0 | 7 | 89 | 66 | 7 | 0 | 0 | 0 | 0 | 0 | 0 | 0 |
+| lpflow_clkinvkapwr A-Y delay fall | 840 | 0 | 0 | 0 | 0 | 0 | 9 | 13 | 43 | 332 | 316 | 108 | 16 | 3 | 0 | 0 | 0 | 0 | 0 |
+| lpflow_clkinvkapwr A-Y delay rise | 840 | 0 | 0 | 0 | 0 | 0 | 0 | 0 | 20 | 418 | 388 | 14 | 0 | 0 | 0 | 0 | 0 | 0 | 0 |
+| lpflow_clkinvkapwr A-Y slew fall | 840 | 0 | 0 | 0 | 0 | 0 | 0 | 0 | 115 | 236 | 467 | 20 | 2 | 0 | 0 | 0 | 0 | 0 | 0 |
+| lpflow_clkinvkapwr A-Y slew rise | 840 | 0 | 0 | 0 | 0 | 0 | 0 | 0 | 51 | 508 | 257 | 23 | 1 | 0 | 0 | 0 | 0 | 0 | 0 |
+| lpflow_isobufsrc A-X delay fall | 497 | 0 | 0 | 0 | 0 | 0 | 2 | 21 | 73 | 163 | 163 | 58 | 14 | 3 | 0 | 0 | 0 | 0 | 0 |
+| lpflow_isobufsrc A-X delay rise | 497 | 0 | 0 | 0 | 0 | 0 | 0 | 0 | 0 | 258 | 239 | 0 | 0 | 0 | 0 | 0 | 0 | 0 | 0 |
+| lpflow_isobufsrc A-X slew fall | 497 | 0 | 0 | 0 | 0 | 0 | 6 | 12 | 37 | 181 | 209 | 29 | 16 | 7 | 0 | 0 | 0 | 0 | 0 |
+| lpflow_isobufsrc A-X slew rise | 497 | 0 | 0 | 0 | 0 | 0 | 0 | 6 | 27 | 246 | 214 | 4 | 0 | 0 | 0 | 0 | 0 | 0 | 0 |
+| lpflow_isobufsrc SLEEP-X delay fall | 497 | 0 | 0 | 0 | 0 | 0 | 0 | 0 | 5 | 240 | 250 | 2 | 0 | 0 | 0 | 0 | 0 | 0 | 0 |
+| lpflow_isobufsrc SLEEP-X delay rise | 497 | 0 | 0 | 0 | 0 | 0 | 0 | 0 | 0 | 201 | 274 | 22 | 0 | 0 | 0 | 0 | 0 | 0 | 0 |
+| lpflow_isobufsrc SLEEP-X slew fall | 497 | 0 | 0 | 0 | 0 | 0 | 0 | 1 | 59 | 171 | 251 | 15 | 0 | 0 | 0 | 0 | 0 | 0 | 0 |
+| lpflow_isobufsrc SLEEP-X slew rise | 497 | 0 | 0 | 0 | 0 | 0 | 0 | 0 | 25 | 245 | 170 | 57 | 0 | 0 | 0 | 0 | 0 | 0 | 0 |
 
 ### Model alone
 
@@ -109,18 +113,18 @@ The error is taken over the bound that validation gates, (predicted - ngspice) /
 
 | arc class | points | < -2 | -2 | -1.75 | -1.5 | -1.25 | -1 | -0.75 | -0.5 | -0.25 | 0 | 0.25 | 0.5 | 0.75 | 1 | 1.25 | 1.5 | 1.75 | >= 2 |
 |---|---|---|---|---|---|---|---|---|---|---|---|---|---|---|---|---|---|---|---|
-| lpflow_clkinvkapwr A-Y delay fall | 845 | 0 | 0 | 0 | 0 | 0 | 0 | 11 | 44 | 343 | 368 | 79 | 0 | 0 | 0 | 0 | 0 | 0 | 0 |
-| lpflow_clkinvkapwr A-Y delay rise | 845 | 0 | 0 | 0 | 0 | 0 | 0 | 0 | 12 | 392 | 422 | 19 | 0 | 0 | 0 | 0 | 0 | 0 | 0 |
-| lpflow_clkinvkapwr A-Y slew fall | 845 | 0 | 0 | 0 | 0 | 0 | 0 | 14 | 51 | 246 | 519 | 15 | 0 | 0 | 0 | 0 | 0 | 0 | 0 |
-| lpflow_clkinvkapwr A-Y slew rise | 845 | 0 | 0 | 0 | 0 | 0 | 0 | 0 | 30 | 456 | 347 | 12 | 0 | 0 | 0 | 0 | 0 | 0 | 0 |
-| lpflow_isobufsrc A-X delay fall | 169 | 0 | 0 | 0 | 0 | 0 | 0 | 4 | 39 | 53 | 47 | 26 | 0 | 0 | 0 | 0 | 0 | 0 | 0 |
-| lpflow_isobufsrc A-X delay rise | 169 | 0 | 0 | 0 | 0 | 0 | 0 | 0 | 8 | 84 | 77 | 0 | 0 | 0 | 0 | 0 | 0 | 0 | 0 |
-| lpflow_isobufsrc A-X slew fall | 169 | 0 | 0 | 0 | 0 | 0 | 7 | 9 | 12 | 49 | 47 | 40 | 4 | 1 | 0 | 0 | 0 | 0 | 0 |
-| lpflow_isobufsrc A-X slew rise | 169 | 0 | 0 | 0 | 0 | 0 | 2 | 3 | 2 | 130 | 32 | 0 | 0 | 0 | 0 | 0 | 0 | 0 | 0 |
-| lpflow_isobufsrc SLEEP-X delay fall | 169 | 0 | 0 | 0 | 0 | 0 | 0 | 0 | 0 | 71 | 97 | 1 | 0 | 0 | 0 | 0 | 0 | 0 | 0 |
-| lpflow_isobufsrc SLEEP-X delay rise | 169 | 0 | 0 | 0 | 0 | 0 | 0 | 0 | 0 | 90 | 79 | 0 | 0 | 0 | 0 | 0 | 0 | 0 | 0 |
-| lpflow_isobufsrc SLEEP-X slew fall | 169 | 0 | 0 | 0 | 0 | 0 | 0 | 0 | 15 | 42 | 110 | 2 | 0 | 0 | 0 | 0 | 0 | 0 | 0 |
-| lpflow_isobufsrc SLEEP-X slew rise | 169 | 0 | 0 | 0 | 0 | 0 | 0 | 0 | 7 | 90 | 65 | 7 | 0 | 0 | 0 | 0 | 0 | 0 | 0 |
+| lpflow_clkinvkapwr A-Y delay fall | 840 | 0 | 0 | 0 | 0 | 0 | 9 | 13 | 43 | 329 | 313 | 113 | 17 | 3 | 0 | 0 | 0 | 0 | 0 |
+| lpflow_clkinvkapwr A-Y delay rise | 840 | 0 | 0 | 0 | 0 | 0 | 0 | 0 | 20 | 411 | 395 | 14 | 0 | 0 | 0 | 0 | 0 | 0 | 0 |
+| lpflow_clkinvkapwr A-Y slew fall | 840 | 0 | 0 | 0 | 0 | 0 | 0 | 0 | 115 | 243 | 460 | 20 | 2 | 0 | 0 | 0 | 0 | 0 | 0 |
+| lpflow_clkinvkapwr A-Y slew rise | 840 | 0 | 0 | 0 | 0 | 0 | 0 | 0 | 51 | 516 | 249 | 23 | 1 | 0 | 0 | 0 | 0 | 0 | 0 |
+| lpflow_isobufsrc A-X delay fall | 497 | 0 | 0 | 0 | 0 | 0 | 3 | 23 | 65 | 170 | 155 | 61 | 17 | 3 | 0 | 0 | 0 | 0 | 0 |
+| lpflow_isobufsrc A-X delay rise | 497 | 0 | 0 | 0 | 0 | 0 | 0 | 0 | 0 | 236 | 261 | 0 | 0 | 0 | 0 | 0 | 0 | 0 | 0 |
+| lpflow_isobufsrc A-X slew fall | 497 | 0 | 0 | 0 | 0 | 0 | 6 | 13 | 35 | 174 | 217 | 29 | 16 | 7 | 0 | 0 | 0 | 0 | 0 |
+| lpflow_isobufsrc A-X slew rise | 497 | 0 | 0 | 0 | 0 | 0 | 0 | 8 | 31 | 237 | 219 | 2 | 0 | 0 | 0 | 0 | 0 | 0 | 0 |
+| lpflow_isobufsrc SLEEP-X delay fall | 497 | 0 | 0 | 0 | 0 | 0 | 0 | 0 | 5 | 233 | 257 | 2 | 0 | 0 | 0 | 0 | 0 | 0 | 0 |
+| lpflow_isobufsrc SLEEP-X delay rise | 497 | 0 | 0 | 0 | 0 | 0 | 0 | 0 | 0 | 201 | 273 | 23 | 0 | 0 | 0 | 0 | 0 | 0 | 0 |
+| lpflow_isobufsrc SLEEP-X slew fall | 497 | 0 | 0 | 0 | 0 | 0 | 0 | 1 | 59 | 172 | 254 | 11 | 0 | 0 | 0 | 0 | 0 | 0 | 0 |
+| lpflow_isobufsrc SLEEP-X slew rise | 497 | 0 | 0 | 0 | 0 | 0 | 0 | 0 | 25 | 245 | 169 | 58 | 0 | 0 | 0 | 0 | 0 | 0 | 0 |
 
 ### Linear baseline
 
@@ -128,212 +132,178 @@ The error is taken over the bound that validation gates, (predicted - ngspice) /
 
 | arc class | points | < -2 | -2 | -1.75 | -1.5 | -1.25 | -1 | -0.75 | -0.5 | -0.25 | 0 | 0.25 | 0.5 | 0.75 | 1 | 1.25 | 1.5 | 1.75 | >= 2 |
 |---|---|---|---|---|---|---|---|---|---|---|---|---|---|---|---|---|---|---|---|
-| lpflow_clkinvkapwr A-Y delay fall | 820 | 377 | 10 | 6 | 10 | 8 | 12 | 10 | 14 | 16 | 95 | 10 | 16 | 16 | 10 | 12 | 5 | 7 | 186 |
-| lpflow_clkinvkapwr A-Y delay rise | 820 | 344 | 18 | 17 | 10 | 13 | 13 | 15 | 13 | 15 | 93 | 14 | 16 | 13 | 19 | 5 | 11 | 6 | 185 |
-| lpflow_clkinvkapwr A-Y slew fall | 820 | 281 | 14 | 7 | 8 | 15 | 14 | 14 | 16 | 27 | 127 | 64 | 48 | 43 | 26 | 13 | 19 | 19 | 65 |
-| lpflow_clkinvkapwr A-Y slew rise | 820 | 290 | 8 | 13 | 11 | 12 | 17 | 11 | 20 | 33 | 141 | 74 | 35 | 35 | 31 | 21 | 9 | 11 | 48 |
-| lpflow_isobufsrc A-X delay fall | 164 | 56 | 6 | 8 | 10 | 5 | 7 | 7 | 10 | 13 | 12 | 2 | 3 | 3 | 3 | 2 | 3 | 2 | 12 |
-| lpflow_isobufsrc A-X delay rise | 164 | 48 | 3 | 7 | 5 | 6 | 7 | 13 | 15 | 18 | 10 | 7 | 3 | 2 | 3 | 2 | 2 | 2 | 11 |
-| lpflow_isobufsrc A-X slew fall | 164 | 2 | 4 | 4 | 3 | 8 | 2 | 16 | 17 | 15 | 30 | 34 | 14 | 11 | 4 | 0 | 0 | 0 | 0 |
-| lpflow_isobufsrc A-X slew rise | 164 | 0 | 0 | 0 | 0 | 0 | 0 | 0 | 0 | 65 | 51 | 13 | 9 | 9 | 6 | 4 | 4 | 1 | 2 |
-| lpflow_isobufsrc SLEEP-X delay fall | 164 | 87 | 2 | 1 | 1 | 4 | 1 | 3 | 1 | 8 | 5 | 3 | 3 | 1 | 2 | 1 | 4 | 1 | 36 |
-| lpflow_isobufsrc SLEEP-X delay rise | 164 | 59 | 3 | 2 | 6 | 4 | 7 | 5 | 4 | 24 | 14 | 8 | 4 | 2 | 3 | 3 | 2 | 3 | 11 |
-| lpflow_isobufsrc SLEEP-X slew fall | 164 | 63 | 1 | 0 | 5 | 3 | 0 | 2 | 1 | 0 | 10 | 7 | 8 | 8 | 7 | 12 | 13 | 11 | 13 |
-| lpflow_isobufsrc SLEEP-X slew rise | 164 | 6 | 8 | 11 | 5 | 9 | 9 | 9 | 13 | 33 | 21 | 14 | 10 | 9 | 7 | 0 | 0 | 0 | 0 |
+| lpflow_clkinvkapwr A-Y delay fall | 815 | 373 | 10 | 6 | 10 | 8 | 12 | 10 | 14 | 16 | 95 | 10 | 16 | 16 | 10 | 12 | 5 | 7 | 185 |
+| lpflow_clkinvkapwr A-Y delay rise | 815 | 341 | 17 | 17 | 10 | 13 | 13 | 15 | 13 | 15 | 93 | 14 | 16 | 13 | 19 | 5 | 11 | 6 | 184 |
+| lpflow_clkinvkapwr A-Y slew fall | 815 | 279 | 13 | 7 | 8 | 15 | 14 | 14 | 16 | 27 | 126 | 63 | 48 | 43 | 26 | 13 | 19 | 19 | 65 |
+| lpflow_clkinvkapwr A-Y slew rise | 815 | 288 | 8 | 12 | 11 | 12 | 17 | 11 | 20 | 32 | 140 | 74 | 35 | 35 | 31 | 21 | 9 | 11 | 48 |
+| lpflow_isobufsrc A-X delay fall | 482 | 159 | 19 | 18 | 38 | 29 | 32 | 22 | 35 | 23 | 24 | 8 | 8 | 7 | 10 | 7 | 10 | 8 | 25 |
+| lpflow_isobufsrc A-X delay rise | 482 | 154 | 10 | 19 | 18 | 19 | 24 | 28 | 32 | 42 | 29 | 16 | 12 | 7 | 7 | 8 | 6 | 6 | 45 |
+| lpflow_isobufsrc A-X slew fall | 482 | 11 | 7 | 10 | 9 | 18 | 25 | 41 | 46 | 43 | 101 | 72 | 37 | 34 | 13 | 5 | 4 | 4 | 2 |
+| lpflow_isobufsrc A-X slew rise | 482 | 0 | 0 | 0 | 0 | 0 | 0 | 1 | 28 | 180 | 124 | 54 | 32 | 17 | 18 | 11 | 6 | 6 | 5 |
+| lpflow_isobufsrc SLEEP-X delay fall | 482 | 258 | 5 | 6 | 4 | 11 | 6 | 8 | 10 | 14 | 10 | 11 | 7 | 2 | 7 | 5 | 8 | 5 | 105 |
+| lpflow_isobufsrc SLEEP-X delay rise | 482 | 179 | 5 | 7 | 23 | 13 | 14 | 12 | 13 | 62 | 41 | 20 | 15 | 8 | 5 | 7 | 6 | 9 | 43 |
+| lpflow_isobufsrc SLEEP-X slew fall | 482 | 182 | 8 | 4 | 8 | 9 | 6 | 4 | 4 | 2 | 17 | 22 | 22 | 20 | 18 | 28 | 20 | 22 | 86 |
+| lpflow_isobufsrc SLEEP-X slew rise | 482 | 26 | 19 | 34 | 22 | 28 | 28 | 26 | 39 | 89 | 72 | 32 | 30 | 23 | 14 | 0 | 0 | 0 | 0 |
 
 ## Left-out cells
 
-`bin/ostic lib` leaves out whole every cell with an arc that misses at the listed unseen points of the corner, because STA would find no path through the pin of a missing arc and say nothing. The missed arcs below are read from ostic__tt_025C_1v80.left_out, which bin/ostic lib at commit 50c5ab7 wrote beside the library. Each gives the count of points past the bound and the worst point.
+`bin/ostic lib` leaves out whole every cell with an arc that misses at the listed unseen points of the corner, because STA would find no path through the pin of a missing arc and say nothing. The missed arcs below are read from ostic__tt_025C_1v80.left_out, which bin/ostic lib at commit 5016e67 wrote beside the library. Each gives the count of points past the bound and the worst point.
 
 | cell | missed arc |
 |---|---|
-| sky130_fd_sc_hd__lpflow_isobufsrc_2 | A-X misses at 4 of 17 measured points: [A-X fall at 650.743 ps, 5.87189 fF] fall slew 46.36 ps in the table against 49.77 ps, 1.37 of the bound |
-| sky130_fd_sc_hd__lpflow_isobufsrc_4 | A-X misses at 2 of 16 measured points: [A-X fall at 650.743 ps, 7.6367 fF] fall slew 41.01 ps in the table against 43.86 ps, 1.30 of the bound |
 | sky130_fd_sc_hd__lpflow_isobufsrc_8 | SLEEP-X misses at 1 of 15 measured points: [SLEEP-X rise at 87.8034 ps, 0.5 fF] rise slew 30.72 ps in the table against 33.96 ps, 1.62 of the bound |
-| sky130_fd_sc_hd__lpflow_isobufsrc_8 | A-X misses at 3 of 17 measured points: [A-X fall at 202.392 ps, 0.5 fF] fall slew 22.48 ps in the table against 19.24 ps, 1.62 of the bound |
 | sky130_fd_sc_hd__lpflow_isobufsrc_16 | SLEEP-X misses at 1 of 15 measured points: [SLEEP-X rise at 87.8034 ps, 1.05962 fF] rise slew 30.77 ps in the table against 34.04 ps, 1.63 of the bound |
-| sky130_fd_sc_hd__lpflow_isobufsrc_16 | A-X misses at 3 of 17 measured points: [A-X fall at 10 ps, 54.9966 fF] fall slew 32.78 ps in the table against 36.05 ps, 1.64 of the bound |
 
-Every arc of the left-out cells, with its worst error over the bound in the CI run (`bin/ostic validate` at commit 50c5ab7) and in the release run. The tables scored are those that would have been written.
+Every arc of the left-out cells, with its worst error over the bound in the CI run (`bin/ostic validate` at commit 5016e67) and in the release run. The tables scored are those that would have been written.
 
 | cell | arc | CI points | CI worst ratio | CI verdict | release points | release worst ratio |
 |---|---|---|---|---|---|---|
-| sky130_fd_sc_hd__lpflow_isobufsrc_2 | SLEEP-X | 14 | 0.34 | passes | 338 | 0.46 |
-| sky130_fd_sc_hd__lpflow_isobufsrc_2 | A-X | 17 | 1.37 | misses | 341 | 1.37 |
-| sky130_fd_sc_hd__lpflow_isobufsrc_4 | SLEEP-X | 14 | 0.39 | passes | 338 | 0.58 |
-| sky130_fd_sc_hd__lpflow_isobufsrc_4 | A-X | 16 | 1.30 | misses | 340 | 1.30 |
 | sky130_fd_sc_hd__lpflow_isobufsrc_8 | SLEEP-X | 15 | 1.62 | misses | 339 | 1.62 |
-| sky130_fd_sc_hd__lpflow_isobufsrc_8 | A-X | 17 | 1.62 | misses | 341 | 1.62 |
+| sky130_fd_sc_hd__lpflow_isobufsrc_8 | A-X | 14 | 0.22 | passes | 338 | 0.92 |
 | sky130_fd_sc_hd__lpflow_isobufsrc_16 | SLEEP-X | 15 | 1.63 | misses | 339 | 1.63 |
-| sky130_fd_sc_hd__lpflow_isobufsrc_16 | A-X | 17 | 1.64 | misses | 341 | 1.64 |
+| sky130_fd_sc_hd__lpflow_isobufsrc_16 | A-X | 14 | 0.35 | passes | 338 | 0.72 |
 
-## One shared curve
+## Shared curves
 
-Each arc predicted with the curves of every other configuration of its family and input pin, at the same unseen points. The worst point per cell and figure is given.
+A family of curves is one cell family's arcs from one input pin with the switching device at one place in the stack. Its reference configuration, the one holding the family's largest drive, is swept in full. Every other configuration gets a short column at the smallest load on its largest drive, and its curves are the reference's with a few terms shifted to fit that column. It is then screened on its largest drive at points kept apart from the fixed unseen sample, and if its worst error there or on its own column is above 0.8 of the bound, it gets a sweep and curves of its own.
+The shifts are in the coefficients of the forms in doc/method.rst: a0 of the slew curve, gamma and kappa0 of the delay, and for a two-stage arc beta and h1 to h3 in place of gamma and kappa0. The screening worst is the larger of the delay and slew errors over the bound, at the point given.
 
-| cell | curves of | figure | error % | ratio to bound | at |
+| configuration | family | family reference | drives | curves | screening worst ratio | screening worst at | column fit worst ratio | fall shifts | rise shifts |
+|---|---|---|---|---|---|---|---|---|---|
+| lpflow_clkinvkapwr/A/pn3.57/single | lpflow_clkinvkapwr/A/single | lpflow_clkinvkapwr/A/pn3.57/single | 2, 4, 8, 16 | family reference sweep | - | - | - | - | - |
+| lpflow_clkinvkapwr/A/pn4.00/single | lpflow_clkinvkapwr/A/single | lpflow_clkinvkapwr/A/pn3.57/single | 1 | column on the family's curves | 0.46 | delay fall, 1500.00 ps, 71.017 fF, of 10 points | 0.34 | a0 -0.0000, gamma -0.0147, kappa0 -0.0939 | a0 +0.0030, gamma +0.0067, kappa0 -0.0010 |
+| lpflow_isobufsrc/A/pn1.54/far/inv1.54/w0.25 | lpflow_isobufsrc/A/far | lpflow_isobufsrc/A/pn1.54/far/inv1.54/w0.25 | 8, 16 | family reference sweep | - | - | - | - | - |
+| lpflow_isobufsrc/A/pn1.54/near/inv1.54/w0.25 | lpflow_isobufsrc/A/near | lpflow_isobufsrc/A/pn1.54/near/inv1.54/w0.25 | 4 | family reference sweep | - | - | - | - | - |
+| lpflow_isobufsrc/A/pn1.54/near/inv1.00/w0.51 | lpflow_isobufsrc/A/near | lpflow_isobufsrc/A/pn1.54/near/inv1.54/w0.25 | 1 | own sweep | 1.53 | delay rise, 23.05 ps, 4.580 fF, of 10 points | 0.70 | - | - |
+| lpflow_isobufsrc/A/pn1.54/near/inv1.00/w0.25 | lpflow_isobufsrc/A/near | lpflow_isobufsrc/A/pn1.54/near/inv1.54/w0.25 | 2 | own sweep | 0.90 | delay fall, 23.05 ps, 5.872 fF, of 10 points | 0.29 | - | - |
+| lpflow_isobufsrc/SLEEP/pn1.54/far/inv1.54/w0.25 | lpflow_isobufsrc/SLEEP/far | lpflow_isobufsrc/SLEEP/pn1.54/far/inv1.54/w0.25 | 4 | family reference sweep | - | - | - | - | - |
+| lpflow_isobufsrc/SLEEP/pn1.54/far/inv1.00/w0.51 | lpflow_isobufsrc/SLEEP/far | lpflow_isobufsrc/SLEEP/pn1.54/far/inv1.54/w0.25 | 1 | own sweep | 0.61 | slew fall, 1500.00 ps, 0.835 fF, of 10 points | 0.85 | - | - |
+| lpflow_isobufsrc/SLEEP/pn1.54/far/inv1.00/w0.25 | lpflow_isobufsrc/SLEEP/far | lpflow_isobufsrc/SLEEP/pn1.54/far/inv1.54/w0.25 | 2 | column on the family's curves | 0.35 | slew fall, 1500.00 ps, 0.892 fF, of 10 points | 0.38 | a0 -0.0120, gamma -0.0004, kappa0 -0.0089 | a0 +0.0047, gamma +0.0054, kappa0 +0.0553 |
+| lpflow_isobufsrc/SLEEP/pn1.54/near/inv1.54/w0.25 | lpflow_isobufsrc/SLEEP/near | lpflow_isobufsrc/SLEEP/pn1.54/near/inv1.54/w0.25 | 8, 16 | family reference sweep | - | - | - | - | - |
+
+These configurations missed their screening or their own column on the family's curves, so they got sweeps of their own. The error that sharing had is the larger of the two figures.
+
+| configuration | family reference | screening worst ratio on the family's curves | at | column fit worst ratio |
+|---|---|---|---|---|
+| lpflow_isobufsrc/A/pn1.54/near/inv1.00/w0.51 | lpflow_isobufsrc/A/pn1.54/near/inv1.54/w0.25 | 1.53 | delay rise, 23.05 ps, 4.580 fF, of 10 points | 0.70 |
+| lpflow_isobufsrc/A/pn1.54/near/inv1.00/w0.25 | lpflow_isobufsrc/A/pn1.54/near/inv1.54/w0.25 | 0.90 | delay fall, 23.05 ps, 5.872 fF, of 10 points | 0.29 |
+| lpflow_isobufsrc/SLEEP/pn1.54/far/inv1.00/w0.51 | lpflow_isobufsrc/SLEEP/pn1.54/far/inv1.54/w0.25 | 0.61 | slew fall, 1500.00 ps, 0.835 fF, of 10 points | 0.85 |
+
+The model alone at the listed unseen points of `bin/ostic validate` at commit 5016e67, per configuration, with the cells in the library and those left out alike. For a configuration on its family's curves, the fixed sample's worst stands beside its screening worst.
+
+| configuration | curves | screening worst ratio | CI points | CI worst ratio | CI worst at |
 |---|---|---|---|---|---|
-| sky130_fd_sc_hd__lpflow_clkinvkapwr_1 | lpflow_clkinvkapwr/A/pn3.57/single | delay | 56.90 | 4.93 | 1500.00 ps, 0.500 fF, fall |
-| sky130_fd_sc_hd__lpflow_clkinvkapwr_1 | lpflow_clkinvkapwr/A/pn3.57/single | slew | 1.57 | 0.31 | 650.74 ps, 0.500 fF, fall |
-| sky130_fd_sc_hd__lpflow_clkinvkapwr_16 | lpflow_clkinvkapwr/A/pn4.00/single | delay | 53.04 | 6.79 | 1500.00 ps, 0.500 fF, fall |
-| sky130_fd_sc_hd__lpflow_clkinvkapwr_16 | lpflow_clkinvkapwr/A/pn4.00/single | slew | 3.62 | 0.72 | 650.74 ps, 0.500 fF, fall |
-| sky130_fd_sc_hd__lpflow_clkinvkapwr_2 | lpflow_clkinvkapwr/A/pn4.00/single | delay | 95.94 | 4.87 | 1500.00 ps, 0.500 fF, fall |
-| sky130_fd_sc_hd__lpflow_clkinvkapwr_2 | lpflow_clkinvkapwr/A/pn4.00/single | slew | 3.08 | 0.62 | 1500.00 ps, 0.500 fF, fall |
-| sky130_fd_sc_hd__lpflow_clkinvkapwr_4 | lpflow_clkinvkapwr/A/pn4.00/single | delay | 61.30 | 5.73 | 1500.00 ps, 0.500 fF, fall |
-| sky130_fd_sc_hd__lpflow_clkinvkapwr_4 | lpflow_clkinvkapwr/A/pn4.00/single | slew | 1.90 | 0.38 | 650.74 ps, 0.500 fF, fall |
-| sky130_fd_sc_hd__lpflow_clkinvkapwr_8 | lpflow_clkinvkapwr/A/pn4.00/single | delay | 54.94 | 6.39 | 1500.00 ps, 0.500 fF, fall |
-| sky130_fd_sc_hd__lpflow_clkinvkapwr_8 | lpflow_clkinvkapwr/A/pn4.00/single | slew | 2.96 | 0.59 | 650.74 ps, 0.500 fF, fall |
-| sky130_fd_sc_hd__lpflow_isobufsrc_1 | lpflow_isobufsrc/A/pn1.54/far/inv1.54/w0.25 | delay | 114.93 | 22.99 | 1500.00 ps, 0.500 fF, rise |
-| sky130_fd_sc_hd__lpflow_isobufsrc_1 | lpflow_isobufsrc/A/pn1.54/far/inv1.54/w0.25 | slew | 8.66 | 1.73 | 1500.00 ps, 0.500 fF, fall |
-| sky130_fd_sc_hd__lpflow_isobufsrc_1 | lpflow_isobufsrc/A/pn1.54/near/inv1.00/w0.25 | delay | 73.72 | 14.74 | 1500.00 ps, 0.500 fF, rise |
-| sky130_fd_sc_hd__lpflow_isobufsrc_1 | lpflow_isobufsrc/A/pn1.54/near/inv1.00/w0.25 | slew | 9.13 | 1.83 | 1500.00 ps, 0.500 fF, rise |
-| sky130_fd_sc_hd__lpflow_isobufsrc_1 | lpflow_isobufsrc/A/pn1.54/near/inv1.54/w0.25 | delay | 103.72 | 20.74 | 1500.00 ps, 0.500 fF, rise |
-| sky130_fd_sc_hd__lpflow_isobufsrc_1 | lpflow_isobufsrc/A/pn1.54/near/inv1.54/w0.25 | slew | 13.24 | 2.65 | 1500.00 ps, 0.500 fF, rise |
-| sky130_fd_sc_hd__lpflow_isobufsrc_1 | lpflow_isobufsrc/SLEEP/pn1.54/far/inv1.00/w0.25 | delay | 42.16 | 1.33 | 1500.00 ps, 0.500 fF, fall |
-| sky130_fd_sc_hd__lpflow_isobufsrc_1 | lpflow_isobufsrc/SLEEP/pn1.54/far/inv1.00/w0.25 | slew | 2.80 | 0.56 | 650.74 ps, 0.500 fF, fall |
-| sky130_fd_sc_hd__lpflow_isobufsrc_1 | lpflow_isobufsrc/SLEEP/pn1.54/far/inv1.54/w0.25 | delay | 68.60 | 2.17 | 1500.00 ps, 0.500 fF, fall |
-| sky130_fd_sc_hd__lpflow_isobufsrc_1 | lpflow_isobufsrc/SLEEP/pn1.54/far/inv1.54/w0.25 | slew | 3.87 | 0.77 | 650.74 ps, 0.500 fF, fall |
-| sky130_fd_sc_hd__lpflow_isobufsrc_1 | lpflow_isobufsrc/SLEEP/pn1.54/near/inv1.54/w0.25 | delay | 190.96 | 6.03 | 1500.00 ps, 0.500 fF, fall |
-| sky130_fd_sc_hd__lpflow_isobufsrc_1 | lpflow_isobufsrc/SLEEP/pn1.54/near/inv1.54/w0.25 | slew | 14.64 | 2.93 | 1500.00 ps, 0.500 fF, fall |
-| sky130_fd_sc_hd__lpflow_isobufsrc_16 | lpflow_isobufsrc/A/pn1.54/near/inv1.00/w0.25 | delay | 21.39 | 4.28 | 38.09 ps, 3.432 fF, rise |
-| sky130_fd_sc_hd__lpflow_isobufsrc_16 | lpflow_isobufsrc/A/pn1.54/near/inv1.00/w0.25 | slew | 12.54 | 2.51 | 1075.37 ps, 0.500 fF, rise |
-| sky130_fd_sc_hd__lpflow_isobufsrc_16 | lpflow_isobufsrc/A/pn1.54/near/inv1.00/w0.51 | delay | 51.52 | 10.30 | 1500.00 ps, 0.500 fF, rise |
-| sky130_fd_sc_hd__lpflow_isobufsrc_16 | lpflow_isobufsrc/A/pn1.54/near/inv1.00/w0.51 | slew | 9.79 | 1.87 | 1075.37 ps, 0.500 fF, fall |
-| sky130_fd_sc_hd__lpflow_isobufsrc_16 | lpflow_isobufsrc/A/pn1.54/near/inv1.54/w0.25 | delay | 14.80 | 2.96 | 38.09 ps, 3.432 fF, rise |
-| sky130_fd_sc_hd__lpflow_isobufsrc_16 | lpflow_isobufsrc/A/pn1.54/near/inv1.54/w0.25 | slew | 14.98 | 3.00 | 1075.37 ps, 0.500 fF, rise |
-| sky130_fd_sc_hd__lpflow_isobufsrc_16 | lpflow_isobufsrc/SLEEP/pn1.54/far/inv1.00/w0.25 | delay | 39.73 | 7.71 | 38.09 ps, 3.432 fF, rise |
-| sky130_fd_sc_hd__lpflow_isobufsrc_16 | lpflow_isobufsrc/SLEEP/pn1.54/far/inv1.00/w0.25 | slew | 22.96 | 4.59 | 1500.00 ps, 0.500 fF, fall |
-| sky130_fd_sc_hd__lpflow_isobufsrc_16 | lpflow_isobufsrc/SLEEP/pn1.54/far/inv1.00/w0.51 | delay | 37.08 | 7.20 | 38.09 ps, 3.432 fF, rise |
-| sky130_fd_sc_hd__lpflow_isobufsrc_16 | lpflow_isobufsrc/SLEEP/pn1.54/far/inv1.00/w0.51 | slew | 23.17 | 4.63 | 1500.00 ps, 0.500 fF, fall |
-| sky130_fd_sc_hd__lpflow_isobufsrc_16 | lpflow_isobufsrc/SLEEP/pn1.54/far/inv1.54/w0.25 | delay | 40.61 | 7.89 | 38.09 ps, 3.432 fF, rise |
-| sky130_fd_sc_hd__lpflow_isobufsrc_16 | lpflow_isobufsrc/SLEEP/pn1.54/far/inv1.54/w0.25 | slew | 22.54 | 4.51 | 1500.00 ps, 0.500 fF, fall |
-| sky130_fd_sc_hd__lpflow_isobufsrc_2 | lpflow_isobufsrc/A/pn1.54/far/inv1.54/w0.25 | delay | 24.41 | 4.88 | 1500.00 ps, 0.500 fF, rise |
-| sky130_fd_sc_hd__lpflow_isobufsrc_2 | lpflow_isobufsrc/A/pn1.54/far/inv1.54/w0.25 | slew | 9.78 | 1.96 | 1075.37 ps, 0.500 fF, fall |
-| sky130_fd_sc_hd__lpflow_isobufsrc_2 | lpflow_isobufsrc/A/pn1.54/near/inv1.00/w0.51 | delay | 42.04 | 8.41 | 1500.00 ps, 0.500 fF, rise |
-| sky130_fd_sc_hd__lpflow_isobufsrc_2 | lpflow_isobufsrc/A/pn1.54/near/inv1.00/w0.51 | slew | 7.83 | 1.57 | 1500.00 ps, 0.500 fF, rise |
-| sky130_fd_sc_hd__lpflow_isobufsrc_2 | lpflow_isobufsrc/A/pn1.54/near/inv1.54/w0.25 | delay | 17.21 | 3.44 | 1500.00 ps, 0.500 fF, rise |
-| sky130_fd_sc_hd__lpflow_isobufsrc_2 | lpflow_isobufsrc/A/pn1.54/near/inv1.54/w0.25 | slew | 6.32 | 1.26 | 10.00 ps, 8.451 fF, fall |
-| sky130_fd_sc_hd__lpflow_isobufsrc_2 | lpflow_isobufsrc/SLEEP/pn1.54/far/inv1.00/w0.51 | delay | 105.03 | 1.37 | 1500.00 ps, 0.500 fF, fall |
-| sky130_fd_sc_hd__lpflow_isobufsrc_2 | lpflow_isobufsrc/SLEEP/pn1.54/far/inv1.00/w0.51 | slew | 2.28 | 0.46 | 1500.00 ps, 0.500 fF, fall |
-| sky130_fd_sc_hd__lpflow_isobufsrc_2 | lpflow_isobufsrc/SLEEP/pn1.54/far/inv1.54/w0.25 | delay | 71.35 | 0.93 | 1500.00 ps, 0.500 fF, fall |
-| sky130_fd_sc_hd__lpflow_isobufsrc_2 | lpflow_isobufsrc/SLEEP/pn1.54/far/inv1.54/w0.25 | slew | 2.00 | 0.40 | 650.74 ps, 0.500 fF, fall |
-| sky130_fd_sc_hd__lpflow_isobufsrc_2 | lpflow_isobufsrc/SLEEP/pn1.54/near/inv1.54/w0.25 | delay | 584.87 | 7.60 | 1500.00 ps, 0.500 fF, fall |
-| sky130_fd_sc_hd__lpflow_isobufsrc_2 | lpflow_isobufsrc/SLEEP/pn1.54/near/inv1.54/w0.25 | slew | 15.92 | 3.18 | 1500.00 ps, 0.500 fF, fall |
-| sky130_fd_sc_hd__lpflow_isobufsrc_4 | lpflow_isobufsrc/A/pn1.54/far/inv1.54/w0.25 | delay | 14.59 | 2.92 | 38.09 ps, 2.703 fF, rise |
-| sky130_fd_sc_hd__lpflow_isobufsrc_4 | lpflow_isobufsrc/A/pn1.54/far/inv1.54/w0.25 | slew | 12.83 | 2.57 | 1075.37 ps, 0.500 fF, fall |
-| sky130_fd_sc_hd__lpflow_isobufsrc_4 | lpflow_isobufsrc/A/pn1.54/near/inv1.00/w0.25 | delay | 14.55 | 2.91 | 1500.00 ps, 0.500 fF, rise |
-| sky130_fd_sc_hd__lpflow_isobufsrc_4 | lpflow_isobufsrc/A/pn1.54/near/inv1.00/w0.25 | slew | 8.33 | 1.67 | 650.74 ps, 7.637 fF, fall |
-| sky130_fd_sc_hd__lpflow_isobufsrc_4 | lpflow_isobufsrc/A/pn1.54/near/inv1.00/w0.51 | delay | 49.47 | 9.89 | 1500.00 ps, 0.500 fF, rise |
-| sky130_fd_sc_hd__lpflow_isobufsrc_4 | lpflow_isobufsrc/A/pn1.54/near/inv1.00/w0.51 | slew | 9.04 | 1.81 | 650.74 ps, 7.637 fF, fall |
-| sky130_fd_sc_hd__lpflow_isobufsrc_4 | lpflow_isobufsrc/SLEEP/pn1.54/far/inv1.00/w0.25 | delay | 25.88 | 0.95 | 1500.00 ps, 0.500 fF, fall |
-| sky130_fd_sc_hd__lpflow_isobufsrc_4 | lpflow_isobufsrc/SLEEP/pn1.54/far/inv1.00/w0.25 | slew | 6.16 | 0.43 | 38.09 ps, 2.703 fF, fall |
-| sky130_fd_sc_hd__lpflow_isobufsrc_4 | lpflow_isobufsrc/SLEEP/pn1.54/far/inv1.00/w0.51 | delay | 65.65 | 2.40 | 1500.00 ps, 0.500 fF, fall |
-| sky130_fd_sc_hd__lpflow_isobufsrc_4 | lpflow_isobufsrc/SLEEP/pn1.54/far/inv1.00/w0.51 | slew | 9.51 | 0.67 | 38.09 ps, 2.703 fF, fall |
-| sky130_fd_sc_hd__lpflow_isobufsrc_4 | lpflow_isobufsrc/SLEEP/pn1.54/near/inv1.54/w0.25 | delay | 236.88 | 8.66 | 1500.00 ps, 0.500 fF, fall |
-| sky130_fd_sc_hd__lpflow_isobufsrc_4 | lpflow_isobufsrc/SLEEP/pn1.54/near/inv1.54/w0.25 | slew | 16.76 | 3.35 | 1500.00 ps, 0.500 fF, fall |
-| sky130_fd_sc_hd__lpflow_isobufsrc_8 | lpflow_isobufsrc/A/pn1.54/near/inv1.00/w0.25 | delay | 20.52 | 4.10 | 38.09 ps, 3.127 fF, rise |
-| sky130_fd_sc_hd__lpflow_isobufsrc_8 | lpflow_isobufsrc/A/pn1.54/near/inv1.00/w0.25 | slew | 12.11 | 2.42 | 1075.37 ps, 0.500 fF, rise |
-| sky130_fd_sc_hd__lpflow_isobufsrc_8 | lpflow_isobufsrc/A/pn1.54/near/inv1.00/w0.51 | delay | 51.76 | 10.35 | 1500.00 ps, 0.500 fF, rise |
-| sky130_fd_sc_hd__lpflow_isobufsrc_8 | lpflow_isobufsrc/A/pn1.54/near/inv1.00/w0.51 | slew | 9.44 | 1.82 | 1075.37 ps, 0.500 fF, fall |
-| sky130_fd_sc_hd__lpflow_isobufsrc_8 | lpflow_isobufsrc/A/pn1.54/near/inv1.54/w0.25 | delay | 14.18 | 2.84 | 38.09 ps, 3.127 fF, rise |
-| sky130_fd_sc_hd__lpflow_isobufsrc_8 | lpflow_isobufsrc/A/pn1.54/near/inv1.54/w0.25 | slew | 14.69 | 2.94 | 1075.37 ps, 0.500 fF, rise |
-| sky130_fd_sc_hd__lpflow_isobufsrc_8 | lpflow_isobufsrc/SLEEP/pn1.54/far/inv1.00/w0.25 | delay | 37.85 | 7.57 | 38.09 ps, 3.127 fF, rise |
-| sky130_fd_sc_hd__lpflow_isobufsrc_8 | lpflow_isobufsrc/SLEEP/pn1.54/far/inv1.00/w0.25 | slew | 22.49 | 4.50 | 1500.00 ps, 0.500 fF, fall |
-| sky130_fd_sc_hd__lpflow_isobufsrc_8 | lpflow_isobufsrc/SLEEP/pn1.54/far/inv1.00/w0.51 | delay | 35.38 | 7.08 | 38.09 ps, 3.127 fF, rise |
-| sky130_fd_sc_hd__lpflow_isobufsrc_8 | lpflow_isobufsrc/SLEEP/pn1.54/far/inv1.00/w0.51 | slew | 22.73 | 4.55 | 1500.00 ps, 0.500 fF, fall |
-| sky130_fd_sc_hd__lpflow_isobufsrc_8 | lpflow_isobufsrc/SLEEP/pn1.54/far/inv1.54/w0.25 | delay | 38.69 | 7.74 | 38.09 ps, 3.127 fF, rise |
-| sky130_fd_sc_hd__lpflow_isobufsrc_8 | lpflow_isobufsrc/SLEEP/pn1.54/far/inv1.54/w0.25 | slew | 22.07 | 4.41 | 1500.00 ps, 0.500 fF, fall |
+| lpflow_clkinvkapwr/A/pn3.57/single | family reference sweep | - | 56 | 0.81 | sky130_fd_sc_hd__lpflow_clkinvkapwr_16 delay fall, 650.74 ps, 0.500 fF |
+| lpflow_clkinvkapwr/A/pn4.00/single | column on the family's curves | 0.46 | 14 | 0.51 | sky130_fd_sc_hd__lpflow_clkinvkapwr_1 delay fall, 1075.37 ps, 0.500 fF |
+| lpflow_isobufsrc/A/pn1.54/far/inv1.54/w0.25 | family reference sweep | - | 28 | 0.35 | sky130_fd_sc_hd__lpflow_isobufsrc_16 delay fall, 122.47 ps, 16.982 fF |
+| lpflow_isobufsrc/A/pn1.54/near/inv1.00/w0.25 | own sweep | 0.90 | 14 | 0.27 | sky130_fd_sc_hd__lpflow_isobufsrc_2 slew fall, 650.74 ps, 0.500 fF |
+| lpflow_isobufsrc/A/pn1.54/near/inv1.00/w0.51 | own sweep | 1.53 | 14 | 0.32 | sky130_fd_sc_hd__lpflow_isobufsrc_1 slew rise, 1075.37 ps, 0.500 fF |
+| lpflow_isobufsrc/A/pn1.54/near/inv1.54/w0.25 | family reference sweep | - | 14 | 0.51 | sky130_fd_sc_hd__lpflow_isobufsrc_4 delay fall, 38.09 ps, 2.703 fF |
+| lpflow_isobufsrc/SLEEP/pn1.54/far/inv1.00/w0.25 | column on the family's curves | 0.35 | 14 | 0.38 | sky130_fd_sc_hd__lpflow_isobufsrc_2 slew fall, 1075.37 ps, 99.244 fF |
+| lpflow_isobufsrc/SLEEP/pn1.54/far/inv1.00/w0.51 | own sweep | 0.61 | 14 | 0.26 | sky130_fd_sc_hd__lpflow_isobufsrc_1 slew rise, 1075.37 ps, 58.801 fF |
+| lpflow_isobufsrc/SLEEP/pn1.54/far/inv1.54/w0.25 | family reference sweep | - | 14 | 0.38 | sky130_fd_sc_hd__lpflow_isobufsrc_4 slew rise, 1075.37 ps, 172.301 fF |
+| lpflow_isobufsrc/SLEEP/pn1.54/near/inv1.54/w0.25 | family reference sweep | - | 30 | 1.63 | sky130_fd_sc_hd__lpflow_isobufsrc_16 slew rise, 87.80 ps, 1.060 fF |
 
 ## Timed paths
 
-From `bin/ostic paths` at commit 50c5ab7. Yosys maps tests/cases/iso_boundary.v onto the library, OpenSTA times it with the lumped wires of our SPEF and reads its own SDF back, and ngspice plays each path back on the cells' transistor netlists with the same wires, loads and input ramp. The error is the STA path delay against ngspice, and the bound is 10.0%. The cells of the mapped design are sky130_fd_sc_hd__lpflow_clkinvkapwr_1, sky130_fd_sc_hd__lpflow_clkinvkapwr_16, sky130_fd_sc_hd__lpflow_clkinvkapwr_2, sky130_fd_sc_hd__lpflow_clkinvkapwr_4, sky130_fd_sc_hd__lpflow_clkinvkapwr_8, sky130_fd_sc_hd__lpflow_isobufsrc_1.
+From `bin/ostic paths` at commit 5016e67. Yosys maps tests/cases/iso_boundary.v onto the library, OpenSTA times it with the lumped wires of our SPEF and reads its own SDF back, and ngspice plays each path back on the cells' transistor netlists with the same wires, loads and input ramp. The error is the STA path delay against ngspice, and the bound is 10.0%. The cells of the mapped design are sky130_fd_sc_hd__lpflow_clkinvkapwr_1, sky130_fd_sc_hd__lpflow_clkinvkapwr_16, sky130_fd_sc_hd__lpflow_clkinvkapwr_2, sky130_fd_sc_hd__lpflow_clkinvkapwr_4, sky130_fd_sc_hd__lpflow_clkinvkapwr_8, sky130_fd_sc_hd__lpflow_isobufsrc_1.
 
 | start | end | stages | STA (ps) | ngspice (ps) | error % |
 |---|---|---|---|---|---|
-| clk rise | clk_iso rise | 5 | 424.57 | 424.68 | -0.03 |
-| clk fall | clk_iso fall | 5 | 346.71 | 348.23 | -0.44 |
-| data_in[0] rise | active rise | 5 | 572.96 | 554.70 | +3.29 |
-| data_in[0] fall | active fall | 5 | 604.22 | 604.26 | -0.01 |
-| data_in[1] rise | active rise | 4 | 463.64 | 458.17 | +1.20 |
-| data_in[1] fall | active fall | 4 | 485.39 | 487.24 | -0.38 |
-| data_in[2] rise | active rise | 7 | 811.22 | 772.48 | +5.01 |
-| data_in[2] fall | active fall | 7 | 766.45 | 764.18 | +0.30 |
-| data_in[3] rise | active rise | 6 | 682.27 | 651.22 | +4.77 |
-| data_in[3] fall | active fall | 6 | 723.04 | 721.28 | +0.24 |
-| data_in[4] rise | active rise | 7 | 668.16 | 655.51 | +1.93 |
-| data_in[4] fall | active fall | 7 | 722.27 | 725.32 | -0.42 |
-| data_in[5] rise | active rise | 6 | 539.21 | 534.25 | +0.93 |
-| data_in[5] fall | active fall | 6 | 678.86 | 682.41 | -0.52 |
-| data_in[6] rise | active rise | 8 | 650.05 | 635.10 | +2.35 |
-| data_in[6] fall | active fall | 8 | 796.94 | 803.52 | -0.82 |
-| data_in[7] rise | active rise | 7 | 525.89 | 518.32 | +1.46 |
-| data_in[7] fall | active fall | 7 | 753.37 | 760.28 | -0.91 |
-| sleep rise | active fall | 8 | 720.18 | 727.35 | -0.98 |
-| sleep fall | active rise | 7 | 809.74 | 771.41 | +4.97 |
+| clk rise | clk_iso rise | 5 | 423.87 | 424.68 | -0.19 |
+| clk fall | clk_iso fall | 5 | 343.69 | 348.23 | -1.30 |
+| data_in[0] rise | active rise | 5 | 570.88 | 554.70 | +2.92 |
+| data_in[0] fall | active fall | 5 | 598.60 | 604.26 | -0.94 |
+| data_in[1] rise | active rise | 4 | 462.32 | 458.17 | +0.91 |
+| data_in[1] fall | active fall | 4 | 480.12 | 487.24 | -1.46 |
+| data_in[2] rise | active rise | 7 | 805.63 | 772.48 | +4.29 |
+| data_in[2] fall | active fall | 7 | 760.52 | 764.18 | -0.48 |
+| data_in[3] rise | active rise | 6 | 679.45 | 651.22 | +4.33 |
+| data_in[3] fall | active fall | 6 | 717.07 | 721.28 | -0.58 |
+| data_in[4] rise | active rise | 7 | 664.19 | 655.51 | +1.32 |
+| data_in[4] fall | active fall | 7 | 716.22 | 725.32 | -1.25 |
+| data_in[5] rise | active rise | 6 | 538.00 | 534.25 | +0.70 |
+| data_in[5] fall | active fall | 6 | 672.77 | 682.41 | -1.41 |
+| data_in[6] rise | active rise | 8 | 646.79 | 635.10 | +1.84 |
+| data_in[6] fall | active fall | 8 | 790.39 | 803.52 | -1.63 |
+| data_in[7] rise | active rise | 7 | 525.50 | 518.32 | +1.39 |
+| data_in[7] fall | active fall | 7 | 746.96 | 760.28 | -1.75 |
+| sleep rise | active fall | 8 | 717.58 | 727.35 | -1.34 |
+| sleep fall | active rise | 7 | 804.91 | 771.41 | +4.34 |
 
 ## Runs
 
-Model calibration, baseline and validation runs are counted apart, and no validation point is one that model calibration used. 60 of the CI validation points are also baseline points. The baseline is not scored on them, and their ngspice runs are the baseline's, taken from the cache. A full table is two edges over every point of the arc's kit grid (98 runs per arc on a 7 x 7 grid), and the ratio is model calibration runs over the full-table runs of the cell's arcs. The slow-range sweep of each configuration is run on its reference cell alone, so a cell that shares another's curves has few calibration runs of its own. The written grid is the kit's, grown until the lookup is within 1% or 0.4 ps of the model.
+Model calibration, baseline and validation runs are counted apart, and no validation point is one that model calibration used. The linear baseline keeps its own points and is counted apart from model calibration, which does not need it. 60 of the CI validation points are also baseline points. The baseline is not scored on them, and their ngspice runs are the baseline's, taken from the cache.
+Model calibration is split by stage: the fast-ramp runs of every arc, the family sweep on the largest drive of its reference configuration, the column and screening points of every other configuration, and the sweeps of configurations that missed their screening. Screening runs count as calibration, because they decide which curves a configuration gets. Every stage but the fast ramp runs on one cell and is counted there, so most drives show their fast-ramp runs alone.
+A direct table is two edges over every point of the arc's kit grid (98 runs per arc on a 7 x 7 grid), and the ratio is model calibration runs over the direct-table runs of the same arcs. The written grid is the kit's, grown until the lookup is within 1% or 0.4 ps of the model.
 
-| cell | model calibration | baseline | validation (CI) | validation (release) | full table | calibration / full table | written grid |
-|---|---|---|---|---|---|---|---|
-| sky130_fd_sc_hd__lpflow_clkinvkapwr_1 | 74 | 10 | 14 | 338 | 98 | 0.755 | A-Y 23 x 18 |
-| sky130_fd_sc_hd__lpflow_clkinvkapwr_2 | 4 | 10 | 14 | 338 | 98 | 0.041 | A-Y 23 x 18 |
-| sky130_fd_sc_hd__lpflow_clkinvkapwr_4 | 4 | 10 | 14 | 338 | 98 | 0.041 | A-Y 26 x 19 |
-| sky130_fd_sc_hd__lpflow_clkinvkapwr_8 | 4 | 10 | 14 | 338 | 98 | 0.041 | A-Y 32 x 20 |
-| sky130_fd_sc_hd__lpflow_clkinvkapwr_16 | 74 | 10 | 14 | 338 | 98 | 0.755 | A-Y 34 x 20 |
-| sky130_fd_sc_hd__lpflow_isobufsrc_1 | 148 | 20 | 28 | 676 | 196 | 0.755 | SLEEP-X 26 x 15, A-X 13 x 7 |
-| sky130_fd_sc_hd__lpflow_isobufsrc_2 | 148 | 20 | 31 | 679 | 196 | 0.755 | left out (SLEEP-X 23 x 16, A-X 12 x 7) |
-| sky130_fd_sc_hd__lpflow_isobufsrc_4 | 148 | 20 | 30 | 678 | 196 | 0.755 | left out (SLEEP-X 21 x 16, A-X 12 x 9) |
-| sky130_fd_sc_hd__lpflow_isobufsrc_8 | 8 | 20 | 32 | 680 | 196 | 0.041 | left out (SLEEP-X 30 x 20, A-X 12 x 8) |
-| sky130_fd_sc_hd__lpflow_isobufsrc_16 | 148 | 20 | 32 | 680 | 196 | 0.755 | left out (SLEEP-X 26 x 18, A-X 11 x 9) |
-| all 10 cells | 760 | 150 | 223 | 5083 | 1470 | 0.517 |  |
+| cell | fast-ramp | sweep | column | screening | own sweep | model calibration | baseline | validation (CI) | validation (release) | direct tables | calibration / direct | written grid |
+|---|---|---|---|---|---|---|---|---|---|---|---|---|
+| sky130_fd_sc_hd__lpflow_clkinvkapwr_1 | 4 | 0 | 8 | 10 | 0 | 22 | 10 | 14 | 328 | 98 | 0.224 | A-Y 24 x 18 |
+| sky130_fd_sc_hd__lpflow_clkinvkapwr_2 | 4 | 0 | 0 | 0 | 0 | 4 | 10 | 14 | 338 | 98 | 0.041 | A-Y 23 x 18 |
+| sky130_fd_sc_hd__lpflow_clkinvkapwr_4 | 4 | 0 | 0 | 0 | 0 | 4 | 10 | 14 | 338 | 98 | 0.041 | A-Y 26 x 19 |
+| sky130_fd_sc_hd__lpflow_clkinvkapwr_8 | 4 | 0 | 0 | 0 | 0 | 4 | 10 | 14 | 338 | 98 | 0.041 | A-Y 34 x 20 |
+| sky130_fd_sc_hd__lpflow_clkinvkapwr_16 | 4 | 32 | 0 | 0 | 0 | 36 | 10 | 14 | 338 | 98 | 0.367 | A-Y 32 x 20 |
+| sky130_fd_sc_hd__lpflow_isobufsrc_1 | 14 | 0 | 20 | 20 | 100 | 154 | 20 | 28 | 656 | 196 | 0.786 | SLEEP-X 26 x 15, A-X 17 x 7 |
+| sky130_fd_sc_hd__lpflow_isobufsrc_2 | 14 | 0 | 20 | 20 | 50 | 104 | 20 | 28 | 656 | 196 | 0.531 | SLEEP-X 22 x 16, A-X 22 x 9 |
+| sky130_fd_sc_hd__lpflow_isobufsrc_4 | 14 | 100 | 0 | 0 | 0 | 114 | 20 | 28 | 676 | 196 | 0.582 | SLEEP-X 21 x 16, A-X 20 x 10 |
+| sky130_fd_sc_hd__lpflow_isobufsrc_8 | 14 | 0 | 0 | 0 | 0 | 14 | 20 | 29 | 677 | 196 | 0.071 | left out (SLEEP-X 30 x 20, A-X 21 x 9) |
+| sky130_fd_sc_hd__lpflow_isobufsrc_16 | 14 | 120 | 0 | 0 | 0 | 134 | 20 | 29 | 677 | 196 | 0.684 | left out (SLEEP-X 26 x 18, A-X 13 x 10) |
+
+The same counts per cell family. The target is at most a third of the direct runs per family, model calibration alone. lpflow_clkinvkapwr meets it, with 70 calibration runs against 490 direct ones (0.143). lpflow_isobufsrc misses it, with 520 calibration runs against 980 direct ones (0.531).
+
+| family | fast-ramp | sweep | column | screening | own sweep | model calibration | baseline | validation (CI) | validation (release) | direct tables | calibration / direct | target |
+|---|---|---|---|---|---|---|---|---|---|---|---|---|
+| lpflow_clkinvkapwr | 20 | 32 | 8 | 10 | 0 | 70 | 50 | 70 | 1680 | 490 | 0.143 | met |
+| lpflow_isobufsrc | 70 | 220 | 40 | 40 | 150 | 520 | 100 | 142 | 3342 | 980 | 0.531 | missed |
+| all 2 families | 90 | 252 | 48 | 50 | 150 | 590 | 150 | 212 | 5022 | 1470 | 0.401 | - |
 
 ## Calibrated figures
 
-tOUTFast = S (CL + Cpar) per output edge, k is the P/N width ratio of the output stage's input pair, and capacitance is charge over swing for a rising and a falling input. tST and R = k S_rise / S_fall are those of the reference inverters; DW is a gate stage's fast slope over that of an inverter with the same input pair. The line of a two-stage arc (isobufsrc A-X) is measured through its first stage, so its Cpar is an apparent one, the intercept of that line over its slope, and not the output node's capacitance.
+tOUTFast = S (CL + Cpar) per output edge for a single-stage arc. k is the P/N width ratio of the output stage's input pair, and capacitance is charge over swing for a rising and a falling input. tST and R = k S_rise / S_fall are those of the reference inverters, and DW is a gate stage's fast slope over that of an inverter with the same input pair.
+A two-stage arc (isobufsrc A-X) has tOUTFast = L (1 + (B / L)^(2 n))^(1/2) with L = S (CL + Cpar), the line of its output stage, which the edge of the inner net stretches at small loads. Its S and Cpar are the slope and intercept of that line. A straight line has no B or n.
 
-| cell | arc | k | S fall (ps/fF) | Cpar fall (fF) | S rise (ps/fF) | Cpar rise (fF) | C rise (fF) | C fall (fF) | tST (ps) | R | DW fall | DW rise |
-|---|---|---|---|---|---|---|---|---|---|---|---|---|
-| sky130_fd_sc_hd__lpflow_clkinvkapwr_1 | A-Y | 4.000 | 6.766 | 0.620 | 6.212 | 0.713 | 2.454 | 2.457 | 3.322 | 3.673 | - | - |
-| sky130_fd_sc_hd__lpflow_clkinvkapwr_2 | A-Y | 3.571 | 3.383 | 1.151 | 3.496 | 1.295 | 4.491 | 4.498 | 3.326 | 3.691 | - | - |
-| sky130_fd_sc_hd__lpflow_clkinvkapwr_4 | A-Y | 3.571 | 1.691 | 2.304 | 1.748 | 2.590 | 9.001 | 8.966 | 3.324 | 3.691 | - | - |
-| sky130_fd_sc_hd__lpflow_clkinvkapwr_8 | A-Y | 3.571 | 0.8457 | 4.612 | 0.8739 | 5.180 | 18.005 | 17.930 | 3.324 | 3.691 | - | - |
-| sky130_fd_sc_hd__lpflow_clkinvkapwr_16 | A-Y | 3.571 | 0.4228 | 9.228 | 0.437 | 10.359 | 36.011 | 35.860 | 3.324 | 3.691 | - | - |
-| sky130_fd_sc_hd__lpflow_isobufsrc_1 | SLEEP-X | 1.538 | 4.22 | 1.762 | 20.78 | 1.080 | 2.032 | 2.042 | - | - | 1.019 | 2.093 |
-| sky130_fd_sc_hd__lpflow_isobufsrc_1 | A-X | 1.538 | 4.145 | 3.199 | 20.78 | 1.075 | 1.095 | 1.094 | - | - | - | - |
-| sky130_fd_sc_hd__lpflow_isobufsrc_2 | SLEEP-X | 1.538 | 2.111 | 3.429 | 10.39 | 2.190 | 4.060 | 4.079 | - | - | 1.018 | 2.092 |
-| sky130_fd_sc_hd__lpflow_isobufsrc_2 | A-X | 1.538 | 2.039 | 10.614 | 10.39 | 2.219 | 1.096 | 1.093 | - | - | - | - |
-| sky130_fd_sc_hd__lpflow_isobufsrc_4 | SLEEP-X | 1.538 | 1.056 | 6.724 | 5.198 | 4.415 | 8.097 | 8.145 | - | - | 1.017 | 2.088 |
-| sky130_fd_sc_hd__lpflow_isobufsrc_4 | A-X | 1.538 | 1.02 | 18.310 | 5.196 | 4.561 | 2.059 | 2.055 | - | - | - | - |
-| sky130_fd_sc_hd__lpflow_isobufsrc_8 | SLEEP-X | 1.538 | 0.5282 | 6.386 | 2.598 | 8.472 | 16.420 | 16.451 | - | - | 1.029 | 2.112 |
-| sky130_fd_sc_hd__lpflow_isobufsrc_8 | A-X | 1.538 | 0.5142 | 36.283 | 2.593 | 9.373 | 4.119 | 4.110 | - | - | - | - |
-| sky130_fd_sc_hd__lpflow_isobufsrc_16 | SLEEP-X | 1.538 | 0.2641 | 12.765 | 1.3 | 16.909 | 32.836 | 32.900 | - | - | 1.029 | 2.113 |
-| sky130_fd_sc_hd__lpflow_isobufsrc_16 | A-X | 1.538 | 0.2566 | 72.328 | 1.296 | 18.776 | 8.238 | 8.220 | - | - | - | - |
+| cell | arc | k | S fall (ps/fF) | Cpar fall (fF) | B fall (ps) | n fall | S rise (ps/fF) | Cpar rise (fF) | B rise (ps) | n rise | C rise (fF) | C fall (fF) | tST (ps) | R | DW fall | DW rise |
+|---|---|---|---|---|---|---|---|---|---|---|---|---|---|---|---|---|
+| sky130_fd_sc_hd__lpflow_clkinvkapwr_1 | A-Y | 4.000 | 6.766 | 0.620 | - | - | 6.212 | 0.713 | - | - | 2.454 | 2.457 | 3.322 | 3.673 | - | - |
+| sky130_fd_sc_hd__lpflow_clkinvkapwr_2 | A-Y | 3.571 | 3.383 | 1.151 | - | - | 3.496 | 1.295 | - | - | 4.491 | 4.498 | 3.326 | 3.691 | - | - |
+| sky130_fd_sc_hd__lpflow_clkinvkapwr_4 | A-Y | 3.571 | 1.691 | 2.304 | - | - | 1.748 | 2.590 | - | - | 9.001 | 8.966 | 3.324 | 3.691 | - | - |
+| sky130_fd_sc_hd__lpflow_clkinvkapwr_8 | A-Y | 3.571 | 0.8457 | 4.612 | - | - | 0.8739 | 5.180 | - | - | 18.005 | 17.930 | 3.324 | 3.691 | - | - |
+| sky130_fd_sc_hd__lpflow_clkinvkapwr_16 | A-Y | 3.571 | 0.4228 | 9.228 | - | - | 0.437 | 10.359 | - | - | 36.011 | 35.860 | 3.324 | 3.691 | - | - |
+| sky130_fd_sc_hd__lpflow_isobufsrc_1 | SLEEP-X | 1.538 | 4.22 | 1.762 | - | - | 20.78 | 1.080 | - | - | 2.032 | 2.042 | - | - | 1.019 | 2.093 |
+| sky130_fd_sc_hd__lpflow_isobufsrc_1 | A-X | 1.538 | 4.194 | 0.725 | 24.19 | 0.667 | 20.76 | 0.784 | 13.21 | 0.484 | 1.095 | 1.094 | - | - | - | - |
+| sky130_fd_sc_hd__lpflow_isobufsrc_2 | SLEEP-X | 1.538 | 2.111 | 3.429 | - | - | 10.39 | 2.190 | - | - | 4.060 | 4.079 | - | - | 1.018 | 2.092 |
+| sky130_fd_sc_hd__lpflow_isobufsrc_2 | A-X | 1.538 | 2.085 | 1.773 | 44.8 | 0.686 | 10.34 | 2.149 | 0.06461 | 0.228 | 1.096 | 1.093 | - | - | - | - |
+| sky130_fd_sc_hd__lpflow_isobufsrc_4 | SLEEP-X | 1.538 | 1.056 | 6.724 | - | - | 5.198 | 4.415 | - | - | 8.097 | 8.145 | - | - | 1.017 | 2.088 |
+| sky130_fd_sc_hd__lpflow_isobufsrc_4 | A-X | 1.538 | 1.047 | 3.240 | 36.64 | 0.701 | 5.191 | 4.530 | 0.0005548 | 0.200 | 2.059 | 2.055 | - | - | - | - |
+| sky130_fd_sc_hd__lpflow_isobufsrc_8 | SLEEP-X | 1.538 | 0.5282 | 6.386 | - | - | 2.598 | 8.472 | - | - | 16.420 | 16.451 | - | - | 1.029 | 2.112 |
+| sky130_fd_sc_hd__lpflow_isobufsrc_8 | A-X | 1.538 | 0.5223 | 6.984 | 40.89 | 0.662 | 2.598 | 8.400 | 8.345 | 0.731 | 4.119 | 4.110 | - | - | - | - |
+| sky130_fd_sc_hd__lpflow_isobufsrc_16 | SLEEP-X | 1.538 | 0.2641 | 12.765 | - | - | 1.3 | 16.909 | - | - | 32.836 | 32.900 | - | - | 1.029 | 2.113 |
+| sky130_fd_sc_hd__lpflow_isobufsrc_16 | A-X | 1.538 | 0.2579 | 15.327 | 41.86 | 0.643 | 1.299 | 17.148 | 7.778 | 0.775 | 8.238 | 8.220 | - | - | - | - |
 
-CM = rho1 Cpar / (2 rho0) is the coupling capacitance that the published delay form would need for our rho1. A two-stage configuration has none, because its Cpar is apparent.
+CM = rho1 Cpar / (2 rho0) is the coupling capacitance that the published delay form would need for our rho1. It is given for single-stage configurations with curves of their own. A two-stage configuration has none, because the intercept of its output stage's line holds no coupling term that we can read. A configuration on its family's curves keeps the reference's n0, n1, rho0 and rho1, so it has no CM of its own, and its fit worst is over its column points.
 
-| configuration | reference | edge | n0 | n1 | rho0 | CM (fF) | slew fit worst % | delay fit worst % |
-|---|---|---|---|---|---|---|---|---|
-| lpflow_clkinvkapwr/A/pn3.57/single | sky130_fd_sc_hd__lpflow_clkinvkapwr_16 | fall | 0.589 | 0.132 | 0.763 | 9.955 | 2.21 | 2.17 |
-| lpflow_clkinvkapwr/A/pn3.57/single | sky130_fd_sc_hd__lpflow_clkinvkapwr_16 | rise | 0.615 | 0.064 | 0.704 | 7.282 | 1.96 | 1.59 |
-| lpflow_clkinvkapwr/A/pn4.00/single | sky130_fd_sc_hd__lpflow_clkinvkapwr_1 | fall | 0.577 | 0.146 | 0.763 | 0.717 | 1.49 | 1.79 |
-| lpflow_clkinvkapwr/A/pn4.00/single | sky130_fd_sc_hd__lpflow_clkinvkapwr_1 | rise | 0.613 | 0.063 | 0.703 | 0.509 | 1.11 | 1.26 |
-| lpflow_isobufsrc/A/pn1.54/far/inv1.54/w0.25 | sky130_fd_sc_hd__lpflow_isobufsrc_16 | fall | 3.120 | -1.167 | 0.773 | - | 8.42 | 3.08 |
-| lpflow_isobufsrc/A/pn1.54/far/inv1.54/w0.25 | sky130_fd_sc_hd__lpflow_isobufsrc_16 | rise | 0.600 | -0.092 | 0.733 | - | 1.22 | 1.44 |
-| lpflow_isobufsrc/A/pn1.54/near/inv1.00/w0.25 | sky130_fd_sc_hd__lpflow_isobufsrc_2 | fall | 0.683 | -0.086 | 0.769 | - | 5.57 | 2.33 |
-| lpflow_isobufsrc/A/pn1.54/near/inv1.00/w0.25 | sky130_fd_sc_hd__lpflow_isobufsrc_2 | rise | 0.432 | -0.003 | 0.731 | - | 1.04 | 1.29 |
-| lpflow_isobufsrc/A/pn1.54/near/inv1.00/w0.51 | sky130_fd_sc_hd__lpflow_isobufsrc_1 | fall | 0.506 | -0.029 | 0.766 | - | 4.16 | 2.72 |
-| lpflow_isobufsrc/A/pn1.54/near/inv1.00/w0.51 | sky130_fd_sc_hd__lpflow_isobufsrc_1 | rise | 0.310 | 0.164 | 0.731 | - | 0.73 | 1.06 |
-| lpflow_isobufsrc/A/pn1.54/near/inv1.54/w0.25 | sky130_fd_sc_hd__lpflow_isobufsrc_4 | fall | 0.666 | -0.100 | 0.767 | - | 5.50 | 2.52 |
-| lpflow_isobufsrc/A/pn1.54/near/inv1.54/w0.25 | sky130_fd_sc_hd__lpflow_isobufsrc_4 | rise | 0.425 | -0.003 | 0.732 | - | 1.35 | 1.58 |
-| lpflow_isobufsrc/SLEEP/pn1.54/far/inv1.00/w0.25 | sky130_fd_sc_hd__lpflow_isobufsrc_2 | fall | 0.602 | 0.045 | 0.764 | 1.653 | 1.83 | 0.57 |
-| lpflow_isobufsrc/SLEEP/pn1.54/far/inv1.00/w0.25 | sky130_fd_sc_hd__lpflow_isobufsrc_2 | rise | 0.580 | 0.115 | 0.732 | 1.665 | 2.49 | 0.95 |
-| lpflow_isobufsrc/SLEEP/pn1.54/far/inv1.00/w0.51 | sky130_fd_sc_hd__lpflow_isobufsrc_1 | fall | 0.601 | 0.059 | 0.764 | 0.836 | 1.89 | 0.66 |
-| lpflow_isobufsrc/SLEEP/pn1.54/far/inv1.00/w0.51 | sky130_fd_sc_hd__lpflow_isobufsrc_1 | rise | 0.563 | 0.123 | 0.732 | 0.783 | 1.96 | 1.05 |
-| lpflow_isobufsrc/SLEEP/pn1.54/far/inv1.54/w0.25 | sky130_fd_sc_hd__lpflow_isobufsrc_4 | fall | 0.604 | 0.039 | 0.765 | 3.285 | 1.81 | 0.69 |
-| lpflow_isobufsrc/SLEEP/pn1.54/far/inv1.54/w0.25 | sky130_fd_sc_hd__lpflow_isobufsrc_4 | rise | 0.587 | 0.114 | 0.732 | 3.421 | 2.91 | 1.01 |
-| lpflow_isobufsrc/SLEEP/pn1.54/near/inv1.54/w0.25 | sky130_fd_sc_hd__lpflow_isobufsrc_16 | fall | 0.624 | 0.125 | 0.763 | 10.937 | 2.89 | 1.34 |
-| lpflow_isobufsrc/SLEEP/pn1.54/near/inv1.54/w0.25 | sky130_fd_sc_hd__lpflow_isobufsrc_16 | rise | 0.519 | 0.010 | 0.735 | 4.313 | 2.54 | 2.37 |
+| configuration | reference | curves | edge | n0 | n1 | rho0 | CM (fF) | slew fit worst % | delay fit worst % |
+|---|---|---|---|---|---|---|---|---|---|
+| lpflow_clkinvkapwr/A/pn3.57/single | sky130_fd_sc_hd__lpflow_clkinvkapwr_16 | family reference sweep | fall | 0.591 | 0.137 | 0.762 | 10.666 | 1.80 | 1.35 |
+| lpflow_clkinvkapwr/A/pn3.57/single | sky130_fd_sc_hd__lpflow_clkinvkapwr_16 | family reference sweep | rise | 0.616 | 0.072 | 0.704 | 7.534 | 1.23 | 1.38 |
+| lpflow_clkinvkapwr/A/pn4.00/single | sky130_fd_sc_hd__lpflow_clkinvkapwr_1 | column on the family's curves | fall | 0.591 | 0.137 | 0.762 | - | 1.70 | 0.93 |
+| lpflow_clkinvkapwr/A/pn4.00/single | sky130_fd_sc_hd__lpflow_clkinvkapwr_1 | column on the family's curves | rise | 0.616 | 0.072 | 0.704 | - | 1.29 | 1.09 |
+| lpflow_isobufsrc/A/pn1.54/far/inv1.54/w0.25 | sky130_fd_sc_hd__lpflow_isobufsrc_16 | family reference sweep | fall | 0.516 | 0.017 | 0.809 | - | 1.22 | 1.80 |
+| lpflow_isobufsrc/A/pn1.54/far/inv1.54/w0.25 | sky130_fd_sc_hd__lpflow_isobufsrc_16 | family reference sweep | rise | 0.508 | -0.021 | 0.731 | - | 1.25 | 0.30 |
+| lpflow_isobufsrc/A/pn1.54/near/inv1.00/w0.25 | sky130_fd_sc_hd__lpflow_isobufsrc_2 | own sweep | fall | 0.514 | 0.058 | 0.801 | - | 0.94 | 2.02 |
+| lpflow_isobufsrc/A/pn1.54/near/inv1.00/w0.25 | sky130_fd_sc_hd__lpflow_isobufsrc_2 | own sweep | rise | 0.521 | -0.105 | 0.732 | - | 0.76 | 0.48 |
+| lpflow_isobufsrc/A/pn1.54/near/inv1.00/w0.51 | sky130_fd_sc_hd__lpflow_isobufsrc_1 | own sweep | fall | 0.539 | -0.049 | 0.777 | - | 3.37 | 1.62 |
+| lpflow_isobufsrc/A/pn1.54/near/inv1.00/w0.51 | sky130_fd_sc_hd__lpflow_isobufsrc_1 | own sweep | rise | 0.641 | -0.181 | 0.732 | - | 0.26 | 0.62 |
+| lpflow_isobufsrc/A/pn1.54/near/inv1.54/w0.25 | sky130_fd_sc_hd__lpflow_isobufsrc_4 | family reference sweep | fall | 0.517 | 0.040 | 0.786 | - | 1.99 | 1.64 |
+| lpflow_isobufsrc/A/pn1.54/near/inv1.54/w0.25 | sky130_fd_sc_hd__lpflow_isobufsrc_4 | family reference sweep | rise | 0.372 | 0.038 | 0.731 | - | 0.80 | 0.51 |
+| lpflow_isobufsrc/SLEEP/pn1.54/far/inv1.00/w0.25 | sky130_fd_sc_hd__lpflow_isobufsrc_2 | column on the family's curves | fall | 0.605 | 0.038 | 0.765 | - | 1.54 | 0.55 |
+| lpflow_isobufsrc/SLEEP/pn1.54/far/inv1.00/w0.25 | sky130_fd_sc_hd__lpflow_isobufsrc_2 | column on the family's curves | rise | 0.599 | 0.099 | 0.731 | - | 1.88 | 1.59 |
+| lpflow_isobufsrc/SLEEP/pn1.54/far/inv1.00/w0.51 | sky130_fd_sc_hd__lpflow_isobufsrc_1 | own sweep | fall | 0.603 | 0.056 | 0.764 | 0.826 | 1.59 | 0.53 |
+| lpflow_isobufsrc/SLEEP/pn1.54/far/inv1.00/w0.51 | sky130_fd_sc_hd__lpflow_isobufsrc_1 | own sweep | rise | 0.571 | 0.113 | 0.731 | 0.785 | 1.79 | 1.01 |
+| lpflow_isobufsrc/SLEEP/pn1.54/far/inv1.54/w0.25 | sky130_fd_sc_hd__lpflow_isobufsrc_4 | family reference sweep | fall | 0.605 | 0.038 | 0.765 | 3.295 | 1.60 | 0.76 |
+| lpflow_isobufsrc/SLEEP/pn1.54/far/inv1.54/w0.25 | sky130_fd_sc_hd__lpflow_isobufsrc_4 | family reference sweep | rise | 0.599 | 0.099 | 0.731 | 3.441 | 2.42 | 1.13 |
+| lpflow_isobufsrc/SLEEP/pn1.54/near/inv1.54/w0.25 | sky130_fd_sc_hd__lpflow_isobufsrc_16 | family reference sweep | fall | 0.624 | 0.125 | 0.763 | 10.937 | 2.89 | 1.34 |
+| lpflow_isobufsrc/SLEEP/pn1.54/near/inv1.54/w0.25 | sky130_fd_sc_hd__lpflow_isobufsrc_16 | family reference sweep | rise | 0.519 | 0.010 | 0.735 | 4.313 | 2.54 | 2.37 |
 
-The median error against the kit's own tables is 11.6% (plain netlists), from `signoff run signoff/ostic.toml` on this library.
+The median error against the kit's own tables is 10.7% (plain netlists), from `signoff run signoff/ostic.toml` on this library.

@@ -3,7 +3,7 @@
 CORNER ?= tt_025C_1v80
 OSTIC := bin/ostic
 
-.PHONY: lib validate validate-all paths report unit signoff test bench study clean
+.PHONY: lib validate validate-all paths report unit signoff test bench study sensitivity clean
 
 lib:
 	$(OSTIC) lib -corner $(CORNER)
@@ -37,6 +37,10 @@ bench:
 # calibration designs scored against the last validate and validate-all runs; not part of test
 study:
 	$(OSTIC) study -corner $(CORNER)
+
+# steps 6 and 7 on the reference inverter over a grid of supply and temperature; not part of test
+sensitivity:
+	$(OSTIC) sensitivity -corner $(CORNER)
 
 clean:
 	rm -rf build

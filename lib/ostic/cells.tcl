@@ -206,6 +206,36 @@ proc ostic::cells::supply_level {level vdd} {
     }
 }
 
+# Families whose inverters give tST and R
+proc ostic::cells::reference_family {} {
+    variable families
+    set found {}
+    dict for {family entry} $families {
+        if {[dict exists $entry reference] && [dict get $entry reference]} {
+            lappend found $family
+        }
+    }
+    if {![llength $found]} {
+        error "the cell table has no reference family"
+    }
+    return $found
+}
+
+proc ostic::cells::drives {family} {
+    variable families
+    if {![dict exists $families $family]} {
+        error "no family $family in the cell table"
+    }
+    return [dict get $families $family drives]
+}
+
+proc ostic::cells::full_name {kit family drive} {
+    if {$drive ni [drives $family]} {
+        error "$family has no drive $drive in the cell table"
+    }
+    return [dict get [ostic::kit::describe $kit] prefix]${family}_$drive
+}
+
 # The cells that a job covers by default
 proc ostic::cells::default_cells {kit} {
     variable families

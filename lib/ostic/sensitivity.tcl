@@ -1,0 +1,201 @@
+# Steps 6 and 7: tST and R of the reference inverter over supply and temperature
+
+namespace eval ostic::sensitivity {
+    # Calibration grid: every prediction corner lies inside it, and the nominal point, where
+    # the full sweep runs, is on it.
+    variable supplies {1.60 1.80 1.95}
+    variable temperatures {-40 25 125}
+
+    # the specification's corners, which the grid must predict
+    variable predicted {tt_100C_1v80 tt_085C_1v62 tt_000C_1v71}
+}
+
+# Corner name in the kit's form: tt_n40C_1v60 for -40 C and 1.60 V, tt_025C_1v80 for 25 C
+proc ostic::sensitivity::corner_name {process vdd temp} {
+    set degrees [expr {round($temp)}]
+    if {abs($temp - $degrees) > 1e-9} {
+        error "temperature $temp C is not a whole degree"
+    }
+    set millivolts [expr {round($vdd * 1000.0)}]
+    if {$millivolts % 10 != 0 || abs($vdd * 1000.0 - $millivolts) > 1e-6} {
+        error "supply $vdd V is not a whole hundredth of a volt"
+    }
+    if {$degrees < -99 || $degrees > 999} {
+        error "temperature $temp C has no name in the kit's form"
+    }
+    # if, not expr: expr would read 025 back as an octal number
+    if {$degrees < 0} {
+        set degrees_text [format n%02d [expr {-$degrees}]]
+    } else {
+        set degrees_text [format %03d $degrees]
+    }
+    return [format "%s_%sC_%dv%02d" $process $degrees_text [expr {$millivolts / 1000}] [expr {($millivolts % 1000) / 10}]]
+}
+
+# tST, R and the fast slopes of inverters at one corner, from their own fast-ramp runs, as
+# cell -> figures
+proc ostic::sensitivity::measure {context cells} {
+    set points [ostic::calibrate::fast_points $context $cells]
+    set results [ostic::calibrate::simulate $context $points "fast-ramp runs at [dict get $context corner name]"]
+    set lines [ostic::calibrate::lines $context $cells $points $results]
+    set capacitance [ostic::calibrate::capacitances $context $points $results]
+    set measured [dict create]
+    foreach cell $cells {
+        dict set measured $cell [inverter $context $cell $lines $capacitance]
+    }
+    return $measured
+}
+
+proc ostic::sensitivity::inverter {context cell lines capacitance} {
+    set entry [ostic::run::cell $context $cell]
+    if {[llength [dict get $entry arcs]] != 1 || [dict get [lindex [dict get $entry arcs] 0] stages] != 1} {
+        error "$cell is not an inverter, so it gives no tST and R"
+    }
+    set arc [lindex [dict get $entry arcs] 0]
+    set pins [ostic::calibrate::pins $arc]
+    set k [ostic::cells::pn_ratio [dict get $entry netlist] [dict get $arc input]]
+    set input [expr {([dict get $capacitance $cell [dict get $arc from] rise] + [dict get $capacitance $cell [dict get $arc from] fall]) / 2.0}]
+    set fall [dict get $lines $cell arcs $pins lines fall slope]
+    set rise [dict get $lines $cell arcs $pins lines rise slope]
+    return [dict create tST [ostic::calibrate::process_time $fall $input $k] R [ostic::calibrate::current_ratio $rise $fall $k] \
+        S_fall $fall S_rise $rise Cin $input k $k]
+}
+
+# A device's time constant over supply and temperature, with T in kelvin:
+#   t(V, T) = K V (T / T0)^XT / (V - VT(T))^alpha,   VT(T) = VT0 - d (T - T0)
+# XT is the mobility exponent and d the threshold drift per kelvin (steps 6 and 7). The
+# parameters are {ln K, VT0 in V, alpha, XT, d in mV/K}, all of order 1 for the fit.
+proc ostic::sensitivity::time_form {parameters vdd temp} {
+    lassign $parameters log_scale threshold alpha exponent millivolts
+    set scale [expr {exp($log_scale)}]
+    set drift [expr {$millivolts * 1e-3}]
+    set kelvin [expr {$temp + 273.15}]
+    set overdrive [expr {$vdd - ($threshold - $drift * ($kelvin - 298.15))}]
+    if {$overdrive <= 0} {
+        error "no overdrive at $vdd V and $temp C with VT0 $threshold V and d $drift V/K"
+    }
+    return [expr {$scale * $vdd * ($kelvin / 298.15) ** $exponent / $overdrive ** $alpha}]
+}
+
+proc ostic::sensitivity::time_residuals {samples theta} {
+    set residuals {}
+    foreach sample $samples {
+        lassign $sample vdd temp value
+        lappend residuals [expr {log([time_form $theta $vdd $temp]) - log($value)}]
+    }
+    return $residuals
+}
+
+# Fit of the time form to {vdd temp value} samples, on the log error
+proc ostic::sensitivity::fit_time {samples} {
+    if {[llength $samples] < 6} {
+        error "the time form has five parameters and needs at least six points, not [llength $samples]"
+    }
+    # start: VT0 0.45 V, alpha 1.3, XT 1.5, d 1 mV/K, K from the first point
+    lassign [lindex $samples 0] vdd temp value
+    set start [list 0.0 0.45 1.3 1.5 1.0]
+    lset start 0 [expr {log($value / [time_form $start $vdd $temp])}]
+    lassign [ostic::numeric::levenberg [list ostic::sensitivity::time_residuals $samples] $start 400] theta
+    return $theta
+}
+
+# Steps 6 and 7 on the reference cell: its fast slopes, tST and R at every grid point, the time
+# form fitted to the N device's slope S_fall, to the P device's S_rise and to tST, and each
+# point's error in percent. R follows as k S_rise / S_fall. At the predicted corners, which no
+# fit has seen, the reference cell is measured against the forms, and each other cell's fast
+# slopes against its nominal slopes scaled by the fitted S_fall and S_rise.
+proc ostic::sensitivity::run {kit process cell others nominal} {
+    variable supplies
+    variable temperatures
+    variable predicted
+    set points {}
+    foreach vdd $supplies {
+        foreach temp $temperatures {
+            set name [corner_name $process $vdd $temp]
+            set measured [dict get [measure [ostic::kit::context $kit $name] [list $cell]] $cell]
+            lappend points [dict merge [dict create corner $name vdd $vdd temp $temp] $measured]
+        }
+    }
+    set forms [dict create]
+    foreach figure {S_fall S_rise tST} {
+        dict set forms $figure [fit_time [lmap point $points {
+            list [dict get $point vdd] [dict get $point temp] [dict get $point $figure]
+        }]]
+    }
+    set rows [lmap point $points {compare $point $forms}]
+
+    # unseen corners
+    set base_context [ostic::kit::context $kit $nominal]
+    set base [measure $base_context $others]
+    set base_vdd [dict get $base_context corner vdd]
+    set base_temp [dict get $base_context corner temp]
+    set unseen {}
+    set lines {}
+    foreach name $predicted {
+        set context [ostic::kit::context $kit $name]
+        set vdd [dict get $context corner vdd]
+        set temp [dict get $context corner temp]
+        set measured [measure $context [concat [list $cell] $others]]
+        lappend unseen [compare [dict merge [dict create corner $name vdd $vdd temp $temp] [dict get $measured $cell]] $forms]
+        foreach other $others {
+            set line [dict create corner $name cell $other]
+            foreach figure {S_fall S_rise} {
+                set form [dict get $forms $figure]
+                set scale [expr {[time_form $form $vdd $temp] / [time_form $form $base_vdd $base_temp]}]
+                dict set line $figure [expr {100.0 * ([dict get $base $other $figure] * $scale / [dict get $measured $other $figure] - 1.0)}]
+            }
+            lappend lines $line
+        }
+    }
+    return [dict create cell $cell forms $forms points $rows unseen $unseen lines $lines nominal $nominal]
+}
+
+# One point's measured figures beside the fitted forms, with errors in percent
+proc ostic::sensitivity::compare {point forms} {
+    dict with point {}
+    foreach figure {S_fall S_rise tST} {
+        dict set point fitted_$figure [time_form [dict get $forms $figure] $vdd $temp]
+        dict set point error_$figure [expr {100.0 * ([dict get $point fitted_$figure] / [dict get $point $figure] - 1.0)}]
+    }
+    dict set point fitted_R [expr {$k * [dict get $point fitted_S_rise] / [dict get $point fitted_S_fall]}]
+    dict set point error_R [expr {100.0 * ([dict get $point fitted_R] / $R - 1.0)}]
+    return $point
+}
+
+proc ostic::sensitivity::point_rows {points} {
+    set rows {}
+    foreach point $points {
+        dict with point {}
+        lappend rows [list $corner [format %.2f $vdd] [format %.0f $temp] \
+            [format %.4f [expr {$S_fall * 1e-3}]] [format %+.2f $error_S_fall] \
+            [format %.4f [expr {$S_rise * 1e-3}]] [format %+.2f $error_S_rise] \
+            [format %.4f [expr {$tST * 1e12}]] [format %+.2f $error_tST] [format %.4f $R] [format %+.2f $error_R] \
+            [format %.4f [expr {$Cin * 1e15}]]]
+    }
+    return $rows
+}
+
+proc ostic::sensitivity::markdown {result command commit} {
+    set header {corner V "T (C)" "S fall (ps/fF)" "error %" "S rise (ps/fF)" "error %" "tST (ps)" "error %" R "error %" "Cin (fF)"}
+    set lines [list "# Supply and temperature sensitivity of the reference inverter" ""]
+    lappend lines "Written by `$command` at commit $commit. [dict get $result cell] runs its four fast-ramp points at each of the nine calibration points, which give its fast slopes S, its input capacitance Cin, tST = S_fall Cin / (1 + k) and R = k S_rise / S_fall (doc/method.rst, steps 6 and 7). S_fall, S_rise and tST are each fitted by t(V, T) = K V (T / T0)^XT / (V - VT0 + d (T - T0))^alpha, with T in kelvin and T0 = 298.15 K, on the log error over all nine points, and R is taken as k times the ratio of the fitted slopes. The error is the fitted figure against the measured one."
+    lappend lines "" "## Calibration points" ""
+    lappend lines [ostic::report::markdown_table $header [point_rows [dict get $result points]]]
+    set parameter_rows {}
+    foreach figure {S_fall S_rise tST} label {"S fall (N device)" "S rise (P device)" tST} {
+        lassign [dict get $result forms $figure] log_scale threshold alpha exponent millivolts
+        lappend parameter_rows [list $label [format %.4f $threshold] [format %.3f $alpha] [format %.3f $exponent] \
+            [format %.3f $millivolts]]
+    }
+    lappend lines "" "The fitted parameters. VT0 and alpha trade off against each other over this range, so they are a fit and not the devices' own threshold and exponent."
+    lappend lines "" [ostic::report::markdown_table {figure "VT0 (V)" alpha XT "d (mV/K)"} $parameter_rows]
+    lappend lines "" "## Predicted corners" ""
+    lappend lines "The specification's corners are not calibration points. At each, the reference cell's own figures are measured against the fitted forms."
+    lappend lines "" [ostic::report::markdown_table $header [point_rows [dict get $result unseen]]]
+    lappend lines "" "Each other cell's fast slopes at the corner, predicted from its own slopes at [dict get $result nominal] scaled by the fitted S_fall and S_rise, against its own fast-ramp runs at the corner."
+    set rows [lmap line [dict get $result lines] {
+        list [dict get $line corner] [dict get $line cell] [format %+.2f [dict get $line S_fall]] [format %+.2f [dict get $line S_rise]]
+    }]
+    lappend lines "" [ostic::report::markdown_table {corner cell "S fall error %" "S rise error %"} $rows]
+    return [join $lines \n]\n
+}

@@ -39,7 +39,9 @@ error, and today none does.
 each from a cold cache of its own, and writes reports/CORNER.bench.md. `make study` calibrates
 with sweeps of 3 to 5 load levels and 4 to 7 input slews, with and without sharing between
 configurations, scores each design against the last validate and validate-all runs, and writes
-reports/CORNER.study.md with a plot. `CORNER=...` selects
+reports/CORNER.study.md with a plot. `make sensitivity` runs the reference inverter on a grid of
+three supplies and three temperatures, fits its fast slopes over supply and temperature (steps 6
+and 7), and writes reports/tt.sensitivity.md. `CORNER=...` selects
 another corner for every target, and `OSTIC_WORKERS=N` sets the number of parallel ngspice
 processes (the core count by default).
 
@@ -66,7 +68,7 @@ and their versions, and runs `make test`. It fails with a message when a tool is
 
 | path | contents |
 |---|---|
-| bin/ostic | command line: `calibrate`, `lib`, `validate`, `paths`, `report`, `bench`, `study` |
+| bin/ostic | command line: `calibrate`, `lib`, `validate`, `paths`, `report`, `bench`, `study`, `sensitivity` |
 | lib/ostic/ | the Tcl package, one file per stage |
 | decks/ | SPICE deck templates |
 | synth/ | the Yosys mapping script and its cell map |
@@ -86,6 +88,7 @@ Release 1 is built at tt_025C_1v80: calibration steps 1 to 5, tables, Liberty an
 clkinvkapwr and isobufsrc, the linear baseline beside the model, the inverted-sense fault, the
 mapped design with its timed paths, SPEF and SDF, error histograms, run counts and the benchmark.
 doc/results.rst gives the release 1 figures with the runs that made them. Of isobufsrc, drives 8
-and 16 miss on the rising slew of their SLEEP arc and are left out whole. The supply and temperature
-sensitivities (steps 6 and 7), the other cells, the fall-slew fault and release 3 are not built
-yet, and each has its row in signoff/pending.
+and 16 miss on the rising slew of their SLEEP arc and are left out whole. Of release 2, the fast
+slopes of the reference inverter are fitted over supply and temperature (steps 6 and 7). The
+drift of the normalised curves, and so the libraries at other corners, the other cells, the
+fall-slew fault and release 3 are not built yet, and each has its row in signoff/pending.

@@ -89,6 +89,35 @@ stage of isobufsrc, driven from SLEEP, DW comes out near 1.0 for the falling edg
 and near 2.1 for the rising edge (two P devices in series), in the report. The model itself uses
 each arc's measured line, so DW is a figure of the method and a check on it.
 
+Steps 6 and 7: supply and temperature
+-------------------------------------
+
+With the alpha-power law, the saturation current of a device of width W is
+``W B (V - VT)^alpha``, where B follows the mobility, ``B ~ T^(-XT)`` with T in kelvin, and the
+threshold drifts as ``VT(T) = VT0 - d (T - T0)``. A fast edge moves a charge proportional to
+V through that current, so each fast slope of a cell goes as::
+
+    S(V, T) = K V (T / T0)^XT / (V - VT0 + d (T - T0))^alpha
+
+with K, VT0, alpha, XT and d of the device that switches: the N device for S_fall, the P device
+for S_rise. tST = S_fall Cin / (1 + k) takes the same form, with Cin's own small drift folded
+into the fit, and R = k S_rise / S_fall follows from the two slopes. XT and d are the
+excerpt's mobility exponent and threshold drift (step 7), and the supply form is step 6.
+
+We measure the reference inverter (clkinvkapwr_1) on a grid of three supplies (1.60, 1.80 and
+1.95 V) and three temperatures (-40, 25 and 125 C), four fast-ramp runs at each of the nine
+points, and fit each of S_fall, S_rise and tST on the log error over all nine. The grid holds
+the nominal corner, where the full sweep runs, and every corner of the specification lies
+inside it. Over this range VT0 and alpha trade off against each other, so the fitted values
+are a fit and not the devices' own threshold and exponent, but the form holds each point to
+about 1%. The same fits predict the reference inverter at the specification's corners, which
+are not grid points, and the fast slopes of every other clkinvkapwr drive there, from that
+drive's nominal slopes scaled by the fitted S_fall and S_rise (reports/tt.sensitivity.md).
+The slopes scale with S and not with tST, because Cin also drifts (by 4% from 25 to 100 C).
+
+What moves with V and T beyond the lines, the normalised curves, is not built yet, and so no
+library is written at another corner.
+
 Step 4: the normalised curves
 -----------------------------
 
@@ -266,7 +295,8 @@ What the excerpt left to us
   stages, with the internal slew measured at the internal net and fed to the output stage's
   curve, missed by up to 2.5 times the bound (reports/tt_025C_1v80.chain.md), because the first
   stage's waveform depends on the output load through the NOR2 input's Miller capacitance.
-- Steps 6 and 7 are not built yet (supply and temperature).
+- Steps 6 and 7 as forms of the fast slopes, fitted on a 3 x 3 grid of supply and temperature.
+  The drift of the normalised curves over supply and temperature is not built yet.
 
 Tables
 ------
@@ -282,7 +312,7 @@ report gives the grown grid of every cell.
 Known misses
 ------------
 
-The release run (``make validate-all`` at 5016e67) finds every written cell within the bound at
+The release run (``make validate-all`` at 4822646) finds every written cell within the bound at
 all its grid points and interval midpoints, and isobufsrc_8 and _16 outside it on the SLEEP to
 X rising slew only, at 5 of their 339 points each, by up to 1.63 times the bound. Those two
 cells are left out of the library whole and stand in signoff/pending with the worst point of
@@ -299,7 +329,7 @@ seven slews for this reason (reports/tt_025C_1v80.study.md).
 The surrogate's savings depend on how much the configurations of a family share. clkinvkapwr
 costs 70 model-calibration runs against 490 for direct tables, and isobufsrc 520 against 980,
 because its four families have few configurations each and three configurations miss their
-screening (runs section of reports/tt_025C_1v80.md, from ``bin/ostic lib`` at 5016e67).
+screening (runs section of reports/tt_025C_1v80.md, from ``bin/ostic lib`` at 4822646).
 isobufsrc does not meet a third of the direct tables.
 
 Cells not built yet

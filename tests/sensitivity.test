@@ -78,4 +78,48 @@ test sensitivity-10 "the reference family, its drives and full names; a drive no
         [catch {ostic::cells::full_name sky130hd lpflow_clkinvkapwr 3} message] $message
 } -result {lpflow_clkinvkapwr {1 2 4 8 16} sky130_fd_sc_hd__lpflow_clkinvkapwr_16 1 {lpflow_clkinvkapwr has no drive 3 in the cell table}}
 
+test sensitivity-11 "drift rows by hand" -body {
+    set rows [list [dict create corner tt_n40C_1v60 runs 32 \
+        slew {worst 3.449 at {rise 1.5e-9 5e-16}} delay {worst 25.2 at {fall 6.5074e-10 3.4286e-14}}]]
+    ostic::sensitivity::drift_rows $rows
+} -result {{tt_n40C_1v60 32 3.45 {rise, 1500.0 ps, 0.500 fF} 25.20 {fall, 650.7 ps, 34.286 fF}}}
+
+test sensitivity-12 "drift at the nominal point alone against the same runs taken apart, with curves of F = 1 and G = 0.5" -setup {
+    set saved [list $ostic::sensitivity::supplies $ostic::sensitivity::temperatures]
+    set ostic::sensitivity::supplies {1.80}
+    set ostic::sensitivity::temperatures {25}
+} -body {
+    set context [ostic::kit::context sky130hd tt_025C_1v80]
+    set cell sky130_fd_sc_hd__lpflow_clkinvkapwr_16
+    set limits {arc_error_pct 5 arc_error_ps 2}
+    set curves [dict create stages 1 slew {-30.0 0.0 0.5 0.0 0.0} delay {0.5 0 0 0 0 0 0 0}]
+    set parameters [dict create configurations [dict create k [dict create edges [dict create fall $curves rise $curves]]] \
+        cells [dict create $cell [dict create arcs [dict create {A Y} [dict create configuration k lines {}]]]]]
+    set row [lindex [ostic::sensitivity::drift sky130hd tt $cell $parameters $limits] 0]
+
+    # the same 28 points and the fast lines, taken apart: slew = tOUTFast and delay = tOUTFast / 2
+    set fast [ostic::calibrate::fast_points $context [list $cell]]
+    set lines [ostic::calibrate::lines $context [list $cell] $fast [ostic::run::points $context $fast]]
+    set grid [ostic::calibrate::grid $context $cell A]
+    set loads [dict get $grid loads]
+    set worst [dict create slew 0.0 delay 0.0]
+    foreach edge {fall rise} {
+        set line [dict get $lines $cell arcs {A Y} lines $edge]
+        foreach load [list [lindex $loads 0] [lindex $loads 3]] {
+            foreach tin [ostic::calibrate::geometric 10e-12 1.5e-9 7] {
+                set result [lindex [ostic::run::points $context [list [dict create cell $cell from A to Y edge $edge tin $tin load $load]]] 0]
+                set tout [ostic::model::fast $line $load]
+                foreach figure {slew delay} model [list $tout [expr {$tout / 2.0}]] {
+                    dict set worst $figure [expr {max([dict get $worst $figure], [ostic::validate::bound_ratio $model [dict get $result $figure] $limits])}]
+                }
+            }
+        }
+    }
+    list [dict get $row corner] [dict get $row runs] \
+        [close_to [dict get $row slew worst] [dict get $worst slew] 1e-9] [close_to [dict get $row delay worst] [dict get $worst delay] 1e-9] \
+        [expr {[dict get $row delay worst] > 1.0}]
+} -cleanup {
+    lassign $saved ostic::sensitivity::supplies ostic::sensitivity::temperatures
+} -result {tt_025C_1v80 32 1 1 1}
+
 cleanupTests

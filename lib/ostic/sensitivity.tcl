@@ -162,6 +162,65 @@ proc ostic::sensitivity::compare {point forms} {
     return $point
 }
 
+# How far the nominal normalised curves drift: at every grid point, one cell's own fast lines
+# with the nominal model's curves, against runs at seven slews into the grid's smallest and
+# middle load. Gives per point the worst error over the bound of slew and of delay.
+proc ostic::sensitivity::drift {kit process cell parameters limits} {
+    variable supplies
+    variable temperatures
+    set rows {}
+    foreach vdd $supplies {
+        foreach temp $temperatures {
+            set name [corner_name $process $vdd $temp]
+            set context [ostic::kit::context $kit $name]
+            set fast [ostic::calibrate::fast_points $context [list $cell]]
+            set arc [lindex [dict get [ostic::run::cell $context $cell] arcs] 0]
+            set grid [ostic::calibrate::grid $context $cell [dict get $arc from]]
+            set loads [dict get $grid loads]
+            set column {}
+            foreach edge {fall rise} {
+                foreach load [list [lindex $loads 0] [lindex $loads [expr {[llength $loads] / 2}]]] {
+                    foreach tin [ostic::calibrate::geometric [lindex [dict get $grid slews] 0] [lindex [dict get $grid slews] end] 7] {
+                        lappend column [ostic::calibrate::point $cell $arc $edge $tin $load]
+                    }
+                }
+            }
+            set results [ostic::calibrate::simulate $context [concat $fast $column] "drift runs at $name"]
+            set lines [ostic::calibrate::lines $context [list $cell] $fast [lrange $results 0 [llength $fast]-1]]
+            set pins [ostic::calibrate::pins $arc]
+            set model $parameters
+            dict set model cells $cell arcs $pins lines [dict get $lines $cell arcs $pins lines]
+            set row [dict create corner $name vdd $vdd temp $temp runs [expr {[llength $fast] + [llength $column]}]]
+            foreach figure {slew delay} {
+                dict set row $figure [dict create worst 0.0 at {}]
+            }
+            foreach point $column result [lrange $results [llength $fast] end] {
+                set predicted [ostic::model::predict $model $cell {*}$pins [dict get $point edge] [dict get $point tin] [dict get $point load]]
+                foreach figure {slew delay} {
+                    set ratio [ostic::validate::bound_ratio [dict get $predicted $figure] [dict get $result $figure] $limits]
+                    if {$ratio > [dict get $row $figure worst]} {
+                        dict set row $figure [dict create worst $ratio at [list [dict get $point edge] [dict get $point tin] [dict get $point load]]]
+                    }
+                }
+            }
+            lappend rows $row
+        }
+    }
+    return $rows
+}
+
+proc ostic::sensitivity::drift_rows {rows} {
+    lmap row $rows {
+        set cells [list [dict get $row corner] [dict get $row runs]]
+        foreach figure {slew delay} {
+            lassign [dict get $row $figure at] edge tin load
+            lappend cells [format %.2f [dict get $row $figure worst]] \
+                [format "%s, %.1f ps, %.3f fF" $edge [expr {$tin * 1e12}] [expr {$load * 1e15}]]
+        }
+        set cells
+    }
+}
+
 proc ostic::sensitivity::point_rows {points} {
     set rows {}
     foreach point $points {
@@ -197,5 +256,10 @@ proc ostic::sensitivity::markdown {result command commit} {
         list [dict get $line corner] [dict get $line cell] [format %+.2f [dict get $line S_fall]] [format %+.2f [dict get $line S_rise]]
     }]
     lappend lines "" [ostic::report::markdown_table {corner cell "S fall error %" "S rise error %"} $rows]
+    if {[dict exists $result drift]} {
+        lappend lines "" "## Drift of the normalised curves" ""
+        lappend lines "[dict get $result drift_cell] at every grid point, with its own fast lines there and the curves of the nominal model (`bin/ostic lib` at [dict get $result model_commit]), against runs at seven slews over the grid's range into its smallest and its middle load. A ratio is the worst error over the bound (5% or 2 ps), so the nominal row shows the model's own error and every other row how far the curves drift."
+        lappend lines "" [ostic::report::markdown_table {corner runs "slew worst ratio" at "delay worst ratio" at} [drift_rows [dict get $result drift]]]
+    }
     return [join $lines \n]\n
 }

@@ -115,8 +115,11 @@ are not grid points, and the fast slopes of every other clkinvkapwr drive there,
 drive's nominal slopes scaled by the fitted S_fall and S_rise (reports/tt.sensitivity.md).
 The slopes scale with S and not with tST, because Cin also drifts (by 4% from 25 to 100 C).
 
-What moves with V and T beyond the lines, the normalised curves, is not built yet, and so no
-library is written at another corner.
+The normalised curves do move with V and T. With its own fast lines at each grid point and
+the nominal curves, clkinvkapwr_16 misses runs at seven slews into its smallest and middle
+loads by up to 3.45 times the bound in slew and 55 times in delay, at the slowest inputs into
+the smallest load (reports/tt.sensitivity.md, drift section). Terms of the curves in V and T
+are not built yet, and so no library is written at another corner.
 
 Step 4: the normalised curves
 -----------------------------
@@ -312,7 +315,7 @@ report gives the grown grid of every cell.
 Known misses
 ------------
 
-The release run (``make validate-all`` at 4822646) finds every written cell within the bound at
+The release run (``make validate-all`` at 4e4c730) finds every written cell within the bound at
 all its grid points and interval midpoints, and isobufsrc_8 and _16 outside it on the SLEEP to
 X rising slew only, at 5 of their 339 points each, by up to 1.63 times the bound. Those two
 cells are left out of the library whole and stand in signoff/pending with the worst point of
@@ -329,7 +332,7 @@ seven slews for this reason (reports/tt_025C_1v80.study.md).
 The surrogate's savings depend on how much the configurations of a family share. clkinvkapwr
 costs 70 model-calibration runs against 490 for direct tables, and isobufsrc 520 against 980,
 because its four families have few configurations each and three configurations miss their
-screening (runs section of reports/tt_025C_1v80.md, from ``bin/ostic lib`` at 4822646).
+screening (runs section of reports/tt_025C_1v80.md, from ``bin/ostic lib`` at 4e4c730).
 isobufsrc does not meet a third of the direct tables.
 
 Cells not built yet

@@ -1,6 +1,6 @@
 # Supply and temperature sensitivity of the reference inverter
 
-Written by `bin/ostic sensitivity -corner tt_025C_1v80` at commit 4822646. sky130_fd_sc_hd__lpflow_clkinvkapwr_1 runs its four fast-ramp points at each of the nine calibration points, which give its fast slopes S, its input capacitance Cin, tST = S_fall Cin / (1 + k) and R = k S_rise / S_fall (doc/method.rst, steps 6 and 7). S_fall, S_rise and tST are each fitted by t(V, T) = K V (T / T0)^XT / (V - VT0 + d (T - T0))^alpha, with T in kelvin and T0 = 298.15 K, on the log error over all nine points, and R is taken as k times the ratio of the fitted slopes. The error is the fitted figure against the measured one.
+Written by `bin/ostic sensitivity -corner tt_025C_1v80` at commit 4e4c730. sky130_fd_sc_hd__lpflow_clkinvkapwr_1 runs its four fast-ramp points at each of the nine calibration points, which give its fast slopes S, its input capacitance Cin, tST = S_fall Cin / (1 + k) and R = k S_rise / S_fall (doc/method.rst, steps 6 and 7). S_fall, S_rise and tST are each fitted by t(V, T) = K V (T / T0)^XT / (V - VT0 + d (T - T0))^alpha, with T in kelvin and T0 = 298.15 K, on the log error over all nine points, and R is taken as k times the ratio of the fitted slopes. The error is the fitted figure against the measured one.
 
 ## Calibration points
 
@@ -50,3 +50,19 @@ Each other cell's fast slopes at the corner, predicted from its own slopes at tt
 | tt_000C_1v71 | sky130_fd_sc_hd__lpflow_clkinvkapwr_4 | -0.31 | -0.71 |
 | tt_000C_1v71 | sky130_fd_sc_hd__lpflow_clkinvkapwr_8 | -0.31 | -0.71 |
 | tt_000C_1v71 | sky130_fd_sc_hd__lpflow_clkinvkapwr_16 | -0.31 | -0.71 |
+
+## Drift of the normalised curves
+
+sky130_fd_sc_hd__lpflow_clkinvkapwr_16 at every grid point, with its own fast lines there and the curves of the nominal model (`bin/ostic lib` at 4e4c730), against runs at seven slews over the grid's range into its smallest and its middle load. A ratio is the worst error over the bound (5% or 2 ps), so the nominal row shows the model's own error and every other row how far the curves drift.
+
+| corner | runs | slew worst ratio | at | delay worst ratio | at |
+|---|---|---|---|---|---|
+| tt_n40C_1v60 | 32 | 3.45 | rise, 1500.0 ps, 0.500 fF | 25.22 | fall, 1500.0 ps, 0.500 fF |
+| tt_025C_1v60 | 32 | 3.12 | rise, 1500.0 ps, 0.500 fF | 27.70 | fall, 1500.0 ps, 0.500 fF |
+| tt_125C_1v60 | 32 | 1.82 | rise, 122.5 ps, 32.799 fF | 34.03 | rise, 1500.0 ps, 0.500 fF |
+| tt_n40C_1v80 | 32 | 1.51 | rise, 282.3 ps, 34.286 fF | 7.82 | rise, 1500.0 ps, 0.500 fF |
+| tt_025C_1v80 | 32 | 0.59 | fall, 650.7 ps, 0.500 fF | 0.81 | fall, 650.7 ps, 0.500 fF |
+| tt_125C_1v80 | 32 | 1.85 | fall, 1500.0 ps, 0.500 fF | 47.89 | rise, 1500.0 ps, 0.500 fF |
+| tt_n40C_1v95 | 32 | 1.70 | rise, 650.7 ps, 0.500 fF | 18.22 | fall, 1500.0 ps, 34.286 fF |
+| tt_025C_1v95 | 32 | 1.79 | rise, 650.7 ps, 0.500 fF | 14.75 | fall, 1500.0 ps, 34.286 fF |
+| tt_125C_1v95 | 32 | 3.34 | fall, 1500.0 ps, 0.500 fF | 55.45 | rise, 1500.0 ps, 0.500 fF |

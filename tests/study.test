@@ -46,8 +46,8 @@ test study-3 "a void record fails the study" -body {
 } -returnCodes error -match glob -result {record * is void, so the study cannot score it}
 
 test study-4 "direct runs: two edges over the kit grid of every arc" -body {
-    list [ostic::study::direct_runs $context sky130_fd_sc_hd__lpflow_clkinvkapwr_1] \
-        [ostic::study::direct_runs $context sky130_fd_sc_hd__lpflow_isobufsrc_1]
+    list [ostic::bench::direct_runs $context sky130_fd_sc_hd__lpflow_clkinvkapwr_1] \
+        [ostic::bench::direct_runs $context sky130_fd_sc_hd__lpflow_isobufsrc_1]
 } -result {98 196}
 
 test study-5 "the chosen designs of a cell family, its own design first" -body {

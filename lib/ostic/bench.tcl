@@ -23,6 +23,11 @@ proc ostic::bench::direct_points {context cells} {
     return $points
 }
 
+# Runs of the direct tables of one cell
+proc ostic::bench::direct_runs {context cell} {
+    return [llength [direct_points $context [list $cell]]]
+}
+
 # Runs per cell of the direct tables; a void point fails them all, with its deck named
 proc ostic::bench::direct {context cells} {
     set points [direct_points $context $cells]

@@ -65,12 +65,9 @@ proc ostic::model::first_stage_ratio {curves fast} {
 }
 
 # Delay and slew of one arc and output edge, in seconds
-proc ostic::model::predict {parameters cell from to edge tin load {configuration {}}} {
+proc ostic::model::predict {parameters cell from to edge tin load} {
     set arc [dict get $parameters cells $cell arcs "$from $to"]
-    if {$configuration eq ""} {
-        set configuration [dict get $arc configuration]
-    }
-    set curves [dict get $parameters configurations $configuration edges $edge]
+    set curves [dict get $parameters configurations [dict get $arc configuration] edges $edge]
     lassign [coordinates [dict get $arc lines $edge] $tin $load] x c fast
     set ratio [first_stage_ratio $curves $fast]
     set shape [slew_curve [dict get $curves slew] $x $c]

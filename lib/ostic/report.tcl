@@ -428,10 +428,7 @@ proc ostic::report::run_counts {context cells parameters runs} {
         }
         set calibration [dict get $parameters runs $cell]
         set split [split_stages [dict get $parameters run_stages $cell] $calibration "calibration runs of $cell"]
-        set direct 0
-        foreach size [kit_grids $context $cell] {
-            incr direct [expr {2 * [lindex $size 0] * [lindex $size 1]}]
-        }
+        set direct [ostic::bench::direct_runs $context $cell]
         set row [list $cell {*}$split $calibration [dict get $parameters baseline_runs $cell]]
         foreach records $runs {
             set count 0

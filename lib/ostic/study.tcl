@@ -69,16 +69,6 @@ proc ostic::study::score {model records limits} {
     return $scores
 }
 
-# Runs of direct 7 x 7 tables: two edges over every point of each arc's kit grid
-proc ostic::study::direct_runs {context cell} {
-    set runs 0
-    foreach arc [dict get [ostic::run::cell $context $cell] arcs] {
-        set grid [ostic::calibrate::grid $context $cell [dict get $arc from]]
-        incr runs [expr {2 * [llength [dict get $grid slews]] * [llength [dict get $grid loads]]}]
-    }
-    return $runs
-}
-
 # The designs that calibration uses for one cell family, as "5 x 5, SLEEP/near 5 x 7"
 proc ostic::study::chosen_text {family designs} {
     set parts {}
@@ -122,7 +112,7 @@ proc ostic::study::run {context cells ci_records release_records limits} {
             }
             dict with families $family {
                 incr runs [dict get $model runs $cell]
-                incr direct [direct_runs $context $cell]
+                incr direct [ostic::bench::direct_runs $context $cell]
                 incr members
                 set ci_worst [expr {max($ci_worst, [dict get $ci $cell worst])}]
                 if {[dict get $ci $cell worst] <= 1.0} {

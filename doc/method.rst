@@ -315,7 +315,7 @@ report gives the grown grid of every cell.
 Known misses
 ------------
 
-The release run (``make validate-all`` at 4e4c730) finds every written cell within the bound at
+The release run (``make validate-all`` at 61ff1cc) finds every written cell within the bound at
 all its grid points and interval midpoints, and isobufsrc_8 and _16 outside it on the SLEEP to
 X rising slew only, at 5 of their 339 points each, by up to 1.63 times the bound. Those two
 cells are left out of the library whole and stand in signoff/pending with the worst point of
@@ -332,7 +332,7 @@ seven slews for this reason (reports/tt_025C_1v80.study.md).
 The surrogate's savings depend on how much the configurations of a family share. clkinvkapwr
 costs 70 model-calibration runs against 490 for direct tables, and isobufsrc 520 against 980,
 because its four families have few configurations each and three configurations miss their
-screening (runs section of reports/tt_025C_1v80.md, from ``bin/ostic lib`` at 4e4c730).
+screening (runs section of reports/tt_025C_1v80.md, from ``bin/ostic lib`` at 61ff1cc).
 isobufsrc does not meet a third of the direct tables.
 
 Cells not built yet

@@ -2,12 +2,12 @@ Results of release 1
 ====================
 
 Release 1 writes NLDM Liberty for lpflow_clkinvkapwr and lpflow_isobufsrc, drives 1 to 16, at
-tt_025C_1v80. Every figure on this page comes from runs at commit 4e4c730, except where another
+tt_025C_1v80. Every figure on this page comes from runs at commit 61ff1cc, except where another
 commit is named, made in this order:
 ``make lib``, ``bin/ostic validate``, ``bin/ostic validate -all``, ``bin/ostic paths``,
 ``signoff run signoff/ostic.toml``, ``bin/ostic report``, ``make bench``, ``make study`` and
 ``make sensitivity``, on a
-machine with 8 cores (the bench on 6 of them). reports/tt_025C_1v80.md, reports/tt_025C_1v80.bench.md and
+machine with 8 cores. reports/tt_025C_1v80.md, reports/tt_025C_1v80.bench.md and
 reports/tt_025C_1v80.study.md hold the full tables of those runs, and this page gives the
 figures that a user of the library needs first.
 
@@ -106,11 +106,11 @@ sample worst of 1.68 for isobufsrc, against 1.63 in its chosen row. Sweeps of 3 
 sample, and sweeps of 4 slews cannot fit a two-stage arc's column (isobufsrc worst 333 and 354
 times the bound at 4 x 4 and 5 x 4).
 
-In wall time the calibration takes 0.812 of the direct tables (171.0 s against 210.6 s with 6
-workers on 6 of the 8 cores, while CI ran on the other two, from ``make bench``), because it
-runs in three stages of small decks, each of which pays the model load of ngspice. Earlier
-bench runs of the same calibration on 8 workers, at bd2ee32 (in five stages), 4c1efcd, 5016e67
-and 4822646, gave 1.002, 0.938, 0.799 and 0.785. Wall times vary with the machine's load and are a score, not a
+In wall time the calibration takes 0.774 of the direct tables (150.7 s against 194.7 s on 8
+workers, from ``make bench``), because it runs in three stages of small decks, each of which
+pays the model load of ngspice. Earlier bench runs of the same calibration, at bd2ee32 (in five
+stages), 4c1efcd, 5016e67 and 4822646 on 8 workers and at 4e4c730 on 6, gave 1.002, 0.938,
+0.799, 0.785 and 0.812. Wall times vary with the machine's load and are a score, not a
 gate.
 
 Timed paths
@@ -134,13 +134,13 @@ that slower slew. The stage figures that show this were taken at 50c5ab7, on the
 commit: 55.7 ps from the SLEEP arc against 26.2 ps from the A arc, and the next stage 109.3 ps
 in the table where ngspice plays it back in 96.6 ps. They come from OpenSTA's ``report_dcalc``
 on the design and SPEF of the ``bin/ostic paths`` run at 50c5ab7 and two direct arc runs at the
-same commit, and were not taken again at 4e4c730.
+same commit, and were not taken again at 61ff1cc.
 
 Supply and temperature
 ----------------------
 
 Of release 2, steps 6 and 7 run on the reference inverter, clkinvkapwr_1, from ``make
-sensitivity`` at 4e4c730 (reports/tt.sensitivity.md). Its fast slopes and tST, measured on a
+sensitivity`` at 61ff1cc (reports/tt.sensitivity.md). Its fast slopes and tST, measured on a
 grid of 1.60, 1.80 and 1.95 V and -40, 25 and 125 C (36 runs), follow the alpha-power form to
 1.06% or better at every grid point. At the specification's three corners, which are not grid
 points, the form predicts its slopes, tST and R within 0.61%, and the slopes of clkinvkapwr

@@ -3,7 +3,10 @@
 CORNER ?= tt_025C_1v80
 OSTIC := bin/ostic
 
-.PHONY: lib validate validate-all paths report unit signoff test bench study sensitivity clean
+# corners predicted from the nominal model and the grid calibration, each with its own library
+PREDICTED := tt_100C_1v80 tt_085C_1v62 tt_000C_1v71
+
+.PHONY: lib validate validate-all paths report unit signoff test bench study sensitivity corners corners-report clean
 
 lib:
 	$(OSTIC) lib -corner $(CORNER)
@@ -25,10 +28,20 @@ report:
 unit:
 	tclsh tests/all.tcl
 
-signoff: lib
+# the predicted corners' libraries, each validated on its own fixed sample
+corners: lib
+	for corner in $(PREDICTED); do \
+		$(OSTIC) lib -corner $$corner && $(OSTIC) validate -corner $$corner || exit 1; \
+	done
+
+signoff: lib corners
 	signoff run signoff/ostic.toml
 
-test: unit validate paths signoff
+test: unit validate paths corners signoff
+
+# the predicted corners against their fixed samples, with k-factors and the baseline
+corners-report:
+	$(OSTIC) corners
 
 # calibration against direct full tables, both from cold caches of their own; not part of test
 bench:

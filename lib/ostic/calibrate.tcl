@@ -430,21 +430,25 @@ proc ostic::calibrate::column_residuals {samples theta terms shifts} {
     return [slew_residuals $samples [shift $theta $terms $shifts]]
 }
 
-proc ostic::calibrate::fit_column {curves samples {first_time {}}} {
+proc ostic::calibrate::fit_column {curves samples {first_time {}} {terms {}}} {
     variable column_slew_terms
     variable column_delay_terms
     variable column_two_stage_terms
+    if {$terms eq ""} {
+        set terms [dict create slew $column_slew_terms delay $column_delay_terms two_stage $column_two_stage_terms]
+    }
+    set slew_terms [dict get $terms slew]
     set stages [dict get $curves stages]
-    set delay_terms $column_delay_terms
+    set delay_terms [dict get $terms delay]
     if {$stages == 2} {
-        set delay_terms $column_two_stage_terms
+        set delay_terms [dict get $terms two_stage]
         dict set curves first_stage_time $first_time
     }
 
     set slew_samples [slew_samples $samples]
     lassign [ostic::numeric::levenberg [list ostic::calibrate::column_residuals $slew_samples \
-        [dict get $curves slew] $column_slew_terms] [lmap term $column_slew_terms {expr 0.0}]] slew_shifts
-    set theta [shift [dict get $curves slew] $column_slew_terms $slew_shifts]
+        [dict get $curves slew] $slew_terms] [lmap term $slew_terms {expr 0.0}]] slew_shifts
+    set theta [shift [dict get $curves slew] $slew_terms $slew_shifts]
 
     set delay_shifts [ostic::numeric::lstsq {*}[delay_system $curves $theta $samples $delay_terms [dict get $curves delay]]]
     set coefficients [shift [dict get $curves delay] $delay_terms $delay_shifts]
@@ -453,7 +457,7 @@ proc ostic::calibrate::fit_column {curves samples {first_time {}}} {
     dict unset curves coupling
     return [dict merge [fitted $curves $theta $coefficients $samples] [dict create \
         shifts [dict create slew $slew_shifts delay $delay_shifts] \
-        shifted [dict create slew $column_slew_terms delay $delay_terms]]]
+        shifted [dict create slew $slew_terms delay $delay_terms]]]
 }
 
 # Configurations: arcs grouped by the key of their output stage, the largest drive as reference

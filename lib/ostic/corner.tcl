@@ -1,0 +1,680 @@
+# Predicted corners: the nominal model carried to another supply and temperature
+
+namespace eval ostic::corner {
+    # the calibration point where the full sweep runs
+    variable nominal tt_025C_1v80
+
+    # Terms of the nominal curves that a corner's columns shift: the slew curve's level a0, its
+    # load term a1 and its slow-range exponent n0, and of the delay the large-load ratio rho0
+    # with the switching-voltage terms and their load terms. A two-stage arc shifts rho0, its
+    # input ramp share beta and its first stage's h1 and h2. Shifting the slew curve's exponent
+    # p as well bends some tables past what refinement can follow (tt_085C_1v62).
+    variable slew_terms {0 1 2}
+    variable delay_terms {0 4 5 6 7}
+    variable two_stage_terms {0 3 8 9}
+
+    # A corner's columns run at least five slews over the sweep's range (more where the family's
+    # design has more) at 0.8 of these grid loads of the configuration's largest drive, so no
+    # column point lies on the fixed sample. A single column at the smallest load leaves the
+    # middle loads to the nominal curves, which then miss by up to twice the bound, and without
+    # the last load the smaller drives miss at their largest loads.
+    variable column_loads {0 2 4 6}
+    variable column_slews 5
+}
+
+# A configuration's columns at a corner: the sweep's slews at each column load of its largest drive
+proc ostic::corner::column_points {context family_cells members} {
+    variable column_loads
+    variable column_slews
+    set reference [dict get $members reference]
+    set cell [ostic::run::cell $context $reference]
+    set arc [ostic::deck::arc $cell {*}[dict get $members pins]]
+    set loads [dict get [ostic::calibrate::grid $context $reference [dict get $arc from]] loads]
+    set count [expr {max($column_slews, [lindex [ostic::calibrate::design $context $reference [dict get $members pins]] 1])}]
+    set slews [ostic::calibrate::sweep_inputs $context $family_cells [dict get $arc from] $count]
+    set points {}
+    foreach edge {fall rise} {
+        foreach index $column_loads {
+            set load [expr {0.8 * [lindex $loads $index]}]
+            foreach tin $slews {
+                lappend points [ostic::calibrate::point $reference $arc $edge $tin $load]
+            }
+        }
+    }
+    return $points
+}
+
+# Quadratic ratio form over the grid: value / nominal = 1 + a dV + b dT + c dV^2 + e dT^2 + f dV dT,
+# with dV in volts and dT in units of 100 K from the nominal point
+proc ostic::corner::ratio_basis {vdd temp base_vdd base_temp} {
+    set volts [expr {$vdd - $base_vdd}]
+    set degrees [expr {($temp - $base_temp) / 100.0}]
+    return [list $volts $degrees [expr {$volts * $volts}] [expr {$degrees * $degrees}] [expr {$volts * $degrees}]]
+}
+
+proc ostic::corner::ratio {coefficients vdd temp base_vdd base_temp} {
+    return [expr {1.0 + [ostic::numeric::dot $coefficients [ratio_basis $vdd $temp $base_vdd $base_temp]]}]
+}
+
+# samples: {vdd temp value}, one of them at the nominal point
+proc ostic::corner::fit_ratio {samples base_vdd base_temp} {
+    set base {}
+    foreach sample $samples {
+        lassign $sample vdd temp value
+        if {abs($vdd - $base_vdd) < 1e-9 && abs($temp - $base_temp) < 1e-9} {
+            set base $value
+        }
+    }
+    if {$base eq ""} {
+        error "the ratio form needs a sample at the nominal point"
+    }
+    if {[llength $samples] < 6} {
+        error "the ratio form has five coefficients and needs at least six points, not [llength $samples]"
+    }
+    set rows {}
+    set values {}
+    foreach sample $samples {
+        lassign $sample vdd temp value
+        lappend rows [ratio_basis $vdd $temp $base_vdd $base_temp]
+        lappend values [expr {$value / $base - 1.0}]
+    }
+    return [ostic::numeric::lstsq $rows $values]
+}
+
+# Liberty's k-factors: value = nominal (1 + k_volt dV) (1 + k_temp dT), fitted on the log error
+# of runs at the grid points against the same runs at the nominal point, as
+# {vdd temp nominal value}
+proc ostic::corner::scale {factors vdd temp base_vdd base_temp} {
+    lassign $factors volt temperature
+    return [expr {(1.0 + $volt * ($vdd - $base_vdd)) * (1.0 + $temperature * ($temp - $base_temp))}]
+}
+
+proc ostic::corner::scale_residuals {samples base_vdd base_temp theta} {
+    set residuals {}
+    foreach sample $samples {
+        lassign $sample vdd temp base value
+        set scaled [expr {[scale $theta $vdd $temp $base_vdd $base_temp] * $base}]
+        if {$scaled <= 0} {
+            lappend residuals 1e3
+        } else {
+            lappend residuals [expr {log($scaled) - log($value)}]
+        }
+    }
+    return $residuals
+}
+
+proc ostic::corner::fit_scale {samples base_vdd base_temp} {
+    if {[llength $samples] < 3} {
+        error "k-factors need at least three runs, not [llength $samples]"
+    }
+    foreach sample $samples {
+        lassign $sample vdd temp base value
+        if {$base <= 0 || $value <= 0} {
+            error "k-factors need positive figures, not $base and $value"
+        }
+    }
+    lassign [ostic::numeric::levenberg [list ostic::corner::scale_residuals $samples $base_vdd $base_temp] {0.0 0.0} 200] theta
+    return $theta
+}
+
+# The family of curves and configuration that a reference family's sweep runs on
+proc ostic::corner::reference_members {kit} {
+    set family [lindex [ostic::cells::reference_family] 0]
+    set drives [ostic::cells::drives $family]
+    set cells [lmap drive $drives {ostic::cells::full_name $kit $family $drive}]
+    return [dict create inverter [lindex $cells 0] largest [lindex $cells end] cells $cells]
+}
+
+# Grid calibration: at every grid point, the reference inverter's fast ramps, and the family's
+# largest drive's column of slow inputs at its smallest load. Gives the fitted forms of steps 6
+# and 7, the ratio forms of Cpar and Cin, and the k-factors.
+proc ostic::corner::calibration {kit process} {
+    variable nominal
+    set members [reference_members $kit]
+    set inverter [dict get $members inverter]
+    set largest [dict get $members largest]
+    set base_context [ostic::kit::context $kit $nominal]
+    set base_vdd [dict get $base_context corner vdd]
+    set base_temp [dict get $base_context corner temp]
+
+    set points {}
+    foreach vdd $ostic::sensitivity::supplies {
+        foreach temp $ostic::sensitivity::temperatures {
+            set name [ostic::sensitivity::corner_name $process $vdd $temp]
+            set context [ostic::kit::context $kit $name]
+            set arc [lindex [dict get [ostic::run::cell $context $largest] arcs] 0]
+            set pins [ostic::calibrate::pins $arc]
+            set fast [ostic::calibrate::fast_points $context [list $inverter]]
+            set column [ostic::calibrate::column_points $context [dict get $members cells] \
+                [dict create reference $largest pins $pins]]
+            set results [ostic::calibrate::simulate $context [concat $fast $column] "grid calibration at $name"]
+            set fast_results [lrange $results 0 [llength $fast]-1]
+            set lines [ostic::calibrate::lines $context [list $inverter] $fast $fast_results]
+            set capacitance [ostic::calibrate::capacitances $context $fast $fast_results]
+            set measured [ostic::sensitivity::inverter $context $inverter $lines $capacitance]
+            foreach edge {fall rise} {
+                dict set measured Cpar_$edge [dict get $lines $inverter arcs $pins lines $edge parasitic]
+            }
+            set nominal_point [expr {$name eq $nominal}]
+            lappend points [dict merge [dict create corner $name vdd $vdd temp $temp nominal $nominal_point \
+                column $column \
+                column_results [lrange $results [llength $fast] end] fast $fast fast_results $fast_results \
+                runs [expr {$nominal_point ? [llength $column] : [llength $results]}]] $measured]
+        }
+    }
+    if {![llength [lsearch -all -exact [lmap point $points {dict get $point nominal}] 1]]} {
+        error "the nominal point $nominal is not on the calibration grid"
+    }
+
+    # steps 6 and 7, and the ratio forms
+    set forms [dict create]
+    foreach figure {S_fall S_rise tST} {
+        dict set forms $figure [ostic::sensitivity::fit_time [lmap point $points {
+            list [dict get $point vdd] [dict get $point temp] [dict get $point $figure]
+        }]]
+    }
+    set ratios [dict create]
+    foreach figure {Cpar_fall Cpar_rise Cin} {
+        dict set ratios $figure [fit_ratio [lmap point $points {
+            list [dict get $point vdd] [dict get $point temp] [dict get $point $figure]
+        }] $base_vdd $base_temp]
+    }
+
+    # k-factors, per Liberty table, on every run whose figure is at least the fits' floor at both
+    # points. A user derives them from table points of that size, and slow-input delays near
+    # zero would give ratios of any size and sign.
+    set base [lindex $points [lsearch -exact [lmap point $points {dict get $point nominal}] 1]]
+    set base_results [concat [dict get $base fast_results] [dict get $base column_results]]
+    set kfactors [dict create]
+    foreach edge {fall rise} {
+        foreach figure {delay slew} table [list cell_$edge ${edge}_transition] {
+            set samples {}
+            foreach point $points {
+                foreach run [concat [dict get $point fast] [dict get $point column]] \
+                        result [concat [dict get $point fast_results] [dict get $point column_results]] \
+                        reference $base_results {
+                    if {[dict get $run edge] ne $edge || [dict get $reference $figure] < $ostic::calibrate::floor
+                            || [dict get $result $figure] < $ostic::calibrate::floor} continue
+                    lappend samples [list [dict get $point vdd] [dict get $point temp] \
+                        [dict get $reference $figure] [dict get $result $figure]]
+                }
+            }
+            dict set kfactors $table [fit_scale $samples $base_vdd $base_temp]
+        }
+    }
+
+    set runs [dict create]
+    foreach point $points {
+        foreach run [concat [dict get $point fast] [dict get $point column]] {
+            if {[dict get $point nominal] && $run in [dict get $point fast]} continue
+            dict incr runs [dict get $run cell]
+        }
+    }
+    set base_figures [dict create]
+    foreach figure {S_fall S_rise tST} {
+        dict set base_figures $figure [dict get $base $figure]
+    }
+    return [dict create kit $kit process $process nominal $nominal base_vdd $base_vdd base_temp $base_temp base_figures $base_figures \
+        inverter $inverter largest $largest forms $forms ratios $ratios kfactors $kfactors points $points runs $runs]
+}
+
+# Ratio of a form at a corner to the figure measured at the nominal point. The form's own
+# residual there (+0.65% on S_fall) would otherwise carry into every corner.
+proc ostic::corner::form_ratio {calibration figure vdd temp} {
+    return [expr {[ostic::sensitivity::time_form [dict get $calibration forms $figure] $vdd $temp] /
+        [dict get $calibration base_figures $figure]}]
+}
+
+proc ostic::corner::parameter_ratio {calibration figure vdd temp} {
+    return [ratio [dict get $calibration ratios $figure] $vdd $temp [dict get $calibration base_vdd] [dict get $calibration base_temp]]
+}
+
+# A cell's nominal fast lines carried to the corner: each edge's slope by its device's fitted
+# slope, Cpar by the reference inverter's ratio form, and a two-stage arc's floor, which the
+# inner node's edge sets, by the slope of the other edge
+proc ostic::corner::lines {calibration lines vdd temp} {
+    set scaled [dict create]
+    dict for {edge line} $lines {
+        set slope [form_ratio $calibration S_$edge $vdd $temp]
+        dict set line slope [expr {[dict get $line slope] * $slope}]
+        dict set line parasitic [expr {[dict get $line parasitic] * [parameter_ratio $calibration Cpar_$edge $vdd $temp]}]
+        if {[dict exists $line floor]} {
+            set inner [dict get {fall rise rise fall} $edge]
+            dict set line floor [expr {[dict get $line floor] * [form_ratio $calibration S_$inner $vdd $temp]}]
+        }
+        dict set scaled $edge $line
+    }
+    return $scaled
+}
+
+# The cell figures of the nominal model at the corner
+proc ostic::corner::cells {calibration nominal_cells vdd temp} {
+    set capacitance [parameter_ratio $calibration Cin $vdd $temp]
+    dict map {name entry} $nominal_cells {
+        dict for {pins arc} [dict get $entry arcs] {
+            dict set entry arcs $pins lines [lines $calibration [dict get $arc lines] $vdd $temp]
+        }
+        dict for {pin edges} [dict get $entry capacitance] {
+            dict for {edge value} $edges {
+                dict set entry capacitance $pin $edge [expr {$value * $capacitance}]
+            }
+        }
+        foreach figure {tST R} {
+            dict unset entry $figure
+        }
+        set entry
+    }
+}
+
+# The linear baseline of the nominal point, scaled by the k-factors
+proc ostic::corner::baseline {calibration baseline vdd temp} {
+    dict map {name arcs} $baseline {
+        dict map {pins edges} $arcs {
+            dict map {edge figures} $edges {
+                dict map {figure coefficients} $figures {
+                    set factor [scale [dict get $calibration kfactors [expr {$figure eq "delay" ? "cell_$edge" : "${edge}_transition"}]] \
+                        $vdd $temp [dict get $calibration base_vdd] [dict get $calibration base_temp]]
+                    lmap coefficient $coefficients {expr {$coefficient * $factor}}
+                }
+            }
+        }
+    }
+}
+
+
+proc ostic::corner::reference_family {members} {
+    return [expr {[lindex [split [dict get $members family] /] 0] in [ostic::cells::reference_family]}]
+}
+
+# A drive's lines at the corner from its configuration's largest drive, measured there. A
+# single-stage line is a slope and a Cpar, and each goes with the ratio of the measured figure
+# to the carried one. A two-stage line's Cpar and exponent trade off in its fit and set the
+# first stage's time, so it keeps its carried Cpar and exponent, and its slope and floor go
+# with two factors fitted to the measured tOUTFast at the largest drive's fast-ramp loads.
+proc ostic::corner::follow {reference measured lines loads} {
+    set factors [dict create]
+    dict for {edge line} $reference {
+        if {[dict exists $line floor]} {
+            set targets [lmap load $loads {list $load [ostic::model::fast [dict get $measured $edge] $load]}]
+            lassign [ostic::numeric::levenberg [list ostic::corner::factor_residuals $line $targets] {0.0 0.0} 200] theta
+            dict set factors $edge [lmap value $theta {expr {exp($value)}}]
+        }
+    }
+    dict map {edge line} $lines {
+        if {[dict exists $line floor]} {
+            lassign [dict get $factors $edge] slope floor
+            dict set line slope [expr {[dict get $line slope] * $slope}]
+            dict set line floor [expr {[dict get $line floor] * $floor}]
+        } else {
+            foreach figure {slope parasitic} {
+                dict set line $figure [expr {[dict get $line $figure] * [dict get $measured $edge $figure] / [dict get $reference $edge $figure]}]
+            }
+        }
+        set line
+    }
+}
+
+proc ostic::corner::factor_residuals {line targets theta} {
+    lassign $theta slope floor
+    dict set line slope [expr {[dict get $line slope] * exp($slope)}]
+    dict set line floor [expr {[dict get $line floor] * exp($floor)}]
+    lmap target $targets {
+        lassign $target load value
+        expr {log([ostic::model::fast $line $load]) - log($value)}
+    }
+}
+
+# A corner must lie strictly inside the calibration grid in supply and in temperature
+proc ostic::corner::inside {vdd temp} {
+    foreach {values value what} [list $ostic::sensitivity::supplies $vdd "supply $vdd V" \
+            $ostic::sensitivity::temperatures $temp "temperature $temp C"] {
+        set low [tcl::mathfunc::min {*}$values]
+        set high [tcl::mathfunc::max {*}$values]
+        if {![string is double -strict $value] || $value <= $low || $value >= $high} {
+            error "$what is not strictly inside the calibration grid ($low to $high)"
+        }
+    }
+}
+
+# The model at a corner: the nominal model's lines carried by the fitted forms, and every
+# configuration's curves shifted on a column of its own reference cell run at the corner
+proc ostic::corner::model {context nominal_model calibration} {
+    variable slew_terms
+    variable delay_terms
+    variable two_stage_terms
+    if {[dict get $context corner process] ne [dict get $nominal_model corner process]} {
+        error "[dict get $context corner name] is not of the nominal model's process [dict get $nominal_model corner process]"
+    }
+    set vdd [dict get $context corner vdd]
+    set temp [dict get $context corner temp]
+    inside $vdd $temp
+    set cells [cells $calibration [dict get $nominal_model cells] $vdd $temp]
+    set terms [dict create slew $slew_terms delay $delay_terms two_stage $two_stage_terms]
+    set configurations [dict get $nominal_model configurations]
+    set families [dict get $nominal_model families]
+
+    # Outside the reference family, each configuration's largest drive runs its fast ramps at the
+    # corner, and the configuration's other drives follow through its lines, because a gate's DW
+    # moves with supply and temperature (isobufsrc's lines carried by the inverter's forms miss
+    # by up to 11% at tt_100C_1v80).
+    set measured_cells {}
+    dict for {configuration members} $configurations {
+        if {![reference_family $members]} {
+            lappend measured_cells [dict get $members reference]
+        }
+    }
+    set measured_cells [lsort -unique $measured_cells]
+    set fast_points [ostic::calibrate::fast_points $context $measured_cells]
+
+    set column_points {}
+    dict for {configuration members} $configurations {
+        lappend column_points {*}[column_points $context \
+            [ostic::calibrate::family_cells [dict get $families [dict get $members family]] $configurations] $members]
+    }
+    set results [ostic::calibrate::simulate $context [concat $fast_points $column_points] \
+        "fast ramps and columns at [dict get $context corner name]"]
+    set column_results [lrange $results [llength $fast_points] end]
+    set measured [ostic::calibrate::lines $context $measured_cells $fast_points [lrange $results 0 [llength $fast_points]-1]]
+    dict for {configuration members} $configurations {
+        if {[reference_family $members]} continue
+        set reference [dict get $members reference]
+        set pins [dict get $members pins]
+        set arc [ostic::deck::arc [ostic::run::cell $context $reference] {*}$pins]
+        set loads [ostic::calibrate::fast_loads [dict get [ostic::calibrate::grid $context $reference [dict get $arc from]] loads] \
+            [dict get $arc stages]]
+        set carried [dict get $cells $reference arcs $pins lines]
+        foreach cell [dict get $members cells] {
+            dict set cells $cell arcs $pins lines [follow $carried [dict get $measured $reference arcs $pins lines] \
+                [dict get $cells $cell arcs $pins lines] $loads]
+        }
+    }
+    set samples [ostic::calibrate::samples $cells $column_points $column_results]
+    dict for {configuration members} $configurations {
+        set reference [dict get $members reference]
+        set pins [dict get $members pins]
+        foreach edge {fall rise} {
+            set key [join [list $reference {*}$pins $edge] |]
+            dict set configurations $configuration edges $edge [ostic::calibrate::fit_column \
+                [dict get $configurations $configuration edges $edge] [dict get $samples $key] \
+                [ostic::calibrate::first_time $cells $reference $pins $edge] $terms]
+        }
+        dict set configurations $configuration nominal_source [dict get $members source]
+        dict set configurations $configuration source corner
+        dict unset configurations $configuration screen
+    }
+
+    set runs [ostic::calibrate::run_counts [concat $fast_points $column_points]]
+    set stages [dict create]
+    foreach stage {fast column} points [list $fast_points $column_points] {
+        dict for {name count} [ostic::calibrate::run_counts $points] {
+            dict set stages $name $stage $count
+        }
+    }
+    return [dict create \
+        corner [dict get $context corner] \
+        nominal [dict get $nominal_model corner name] \
+        cells $cells \
+        configurations $configurations \
+        families $families \
+        runs $runs \
+        run_stages $stages \
+        points [concat $fast_points $column_points] \
+        baseline [baseline $calibration [dict get $nominal_model baseline] $vdd $temp] \
+        baseline_points {} \
+        kfactors [dict get $calibration kfactors]]
+}
+
+# The grid-only alternative, which runs nothing at the corner: the shifts of the reference
+# configuration are fitted at every grid point on its grid column, with its lines carried by
+# the forms, and each shift is a quadratic in V and T that is zero at the nominal point. The
+# column has one load, so it shifts the terms of a shared configuration at the nominal point.
+proc ostic::corner::grid_shifts {calibration nominal_model} {
+    set largest [dict get $calibration largest]
+    set pins [lindex [dict keys [dict get $nominal_model cells $largest arcs]] 0]
+    set configuration [dict get $nominal_model cells $largest arcs $pins configuration]
+    set lines [dict get $nominal_model cells $largest arcs $pins lines]
+    set rows {}
+    set values [dict create]
+    foreach point [dict get $calibration points] {
+        set vdd [dict get $point vdd]
+        set temp [dict get $point temp]
+        set cells [dict create $largest [dict create arcs [dict create $pins [dict create lines [lines $calibration $lines $vdd $temp]]]]]
+        set samples [ostic::calibrate::samples $cells [dict get $point column] [dict get $point column_results]]
+        lappend rows [ratio_basis $vdd $temp [dict get $calibration base_vdd] [dict get $calibration base_temp]]
+        foreach edge {fall rise} {
+            set fitted [ostic::calibrate::fit_column [dict get $nominal_model configurations $configuration edges $edge] \
+                [dict get $samples [join [list $largest {*}$pins $edge] |]]]
+            foreach figure {slew delay} {
+                dict lappend values $edge,$figure [dict get $fitted shifts $figure]
+            }
+            set shifted [dict get $fitted shifted]
+        }
+    }
+    set forms [dict create]
+    foreach edge {fall rise} {
+        foreach figure {slew delay} {
+            set columns [dict get $values $edge,$figure]
+            set coefficients {}
+            for {set term 0} {$term < [llength [lindex $columns 0]]} {incr term} {
+                lappend coefficients [ostic::numeric::lstsq $rows [lmap column $columns {lindex $column $term}]]
+            }
+            dict set forms $edge $figure [dict create terms [dict get $shifted $figure] coefficients $coefficients]
+        }
+    }
+    return [dict create configuration $configuration family [dict get $nominal_model configurations $configuration family] forms $forms]
+}
+
+# The nominal model at a corner with the grid-only shifts on every configuration of the
+# reference family; other families are not in it
+proc ostic::corner::grid_model {calibration nominal_model shifts vdd temp} {
+    set configurations [dict create]
+    dict for {configuration members} [dict get $nominal_model configurations] {
+        if {[dict get $members family] ne [dict get $shifts family]} continue
+        foreach edge {fall rise} {
+            set curves [dict get $members edges $edge]
+            foreach figure {slew delay} {
+                set form [dict get $shifts forms $edge $figure]
+                set basis [ratio_basis $vdd $temp [dict get $calibration base_vdd] [dict get $calibration base_temp]]
+                set values [shift [dict get $curves $figure] [dict get $form terms] \
+                    [lmap coefficients [dict get $form coefficients] {ostic::numeric::dot $coefficients $basis}]]
+                dict set curves $figure $values
+            }
+            dict set members edges $edge $curves
+        }
+        dict set configurations $configuration $members
+    }
+    return [dict create cells [cells $calibration [dict get $nominal_model cells] $vdd $temp] configurations $configurations]
+}
+
+proc ostic::corner::shift {values terms shifts} {
+    return [ostic::calibrate::shift $values $terms $shifts]
+}
+
+# Worst error over the bound per cell of the reference family at a corner's sample: the model
+# with the corner's columns, and the grid-only alternative
+proc ostic::corner::alternative_rows {records grid_model limits} {
+    set worst [dict create]
+    foreach record $records {
+        if {[dict exists $record void]} {
+            error "a void point has no error to compare"
+        }
+        set cell [dict get $record cell]
+        if {![dict exists $grid_model cells $cell]
+                || ![dict exists $grid_model configurations [dict get $grid_model cells $cell arcs "[dict get $record from] [dict get $record to]" configuration]]} continue
+        set predicted [ostic::model::predict $grid_model $cell [dict get $record from] [dict get $record to] \
+            [dict get $record edge] [dict get $record tin] [dict get $record load]]
+        if {![dict exists $worst $cell]} {
+            dict set worst $cell {0.0 0.0}
+        }
+        lassign [dict get $worst $cell] columns grid
+        foreach figure {delay slew} {
+            set columns [expr {max($columns, [dict get $record $figure model_ratio])}]
+            set grid [expr {max($grid, [ostic::validate::bound_ratio [dict get $predicted $figure] [dict get $record $figure ngspice] $limits])}]
+        }
+        dict set worst $cell [list $columns $grid]
+    }
+    set rows {}
+    dict for {cell pair} $worst {
+        lappend rows [list $cell {*}[lmap value $pair {format %.2f $value}]]
+    }
+    return $rows
+}
+
+# Report
+
+# Liberty's k-factor scaling of the nominal tables, scored like the written tables: the
+# nominal table looked up at the point and scaled by its table's factors
+proc ostic::corner::kfactor_value {nominal_tables kfactors record figure vdd temp base_vdd base_temp} {
+    set table [dict get $nominal_tables [dict get $record cell] "[dict get $record from] [dict get $record to]"]
+    set in_edge [ostic::deck::input_edge [dict get $record sense] [dict get $record edge]]
+    set edge [ostic::deck::input_edge [dict get $table sense] $in_edge]
+    set name [expr {$figure eq "delay" ? "cell_$edge" : "${edge}_transition"}]
+    set lookup [ostic::table::lookup [dict get $table index_1] [dict get $table index_2] [dict get $table $name] \
+        [dict get $record tin] [dict get $record load]]
+    return [expr {$lookup * [scale [dict get $kfactors $name] $vdd $temp $base_vdd $base_temp]}]
+}
+
+# Per arc class of a corner's sample: points, and the median error in percent and worst share
+# of the bound of the written tables, the k-factor tables and the scaled baseline
+proc ostic::corner::class_rows {records nominal_tables kfactors corner calibration limits} {
+    set vdd [dict get $corner vdd]
+    set temp [dict get $corner temp]
+    set base_vdd [dict get $calibration base_vdd]
+    set base_temp [dict get $calibration base_temp]
+    foreach record $records {
+        if {[dict exists $record void]} {
+            error "a void point in the sample of [dict get $corner name] has no error to report"
+        }
+        foreach figure {delay slew} {
+            set class "[ostic::report::family [dict get $record cell]] [dict get $record from]-[dict get $record to] $figure [dict get $record edge]"
+            set entry [dict get $record $figure]
+            set reference [dict get $entry ngspice]
+            set scaled [kfactor_value $nominal_tables $kfactors $record $figure $vdd $temp $base_vdd $base_temp]
+            foreach predictor {table kfactor baseline} value [list [dict get $entry table] $scaled [dict get $entry baseline]] {
+                lappend pct($class,$predictor) [expr {100.0 * abs($value - $reference) / abs($reference)}]
+                lappend ratio($class,$predictor) [ostic::validate::bound_ratio $value $reference $limits]
+            }
+            lappend classes $class
+        }
+    }
+    set rows {}
+    foreach class [lsort -unique $classes] {
+        set row [list $class [llength $pct($class,table)]]
+        foreach predictor {table kfactor baseline} {
+            lappend row [format %.2f [ostic::validate::median $pct($class,$predictor)]] \
+                [format %.2f [tcl::mathfunc::max {*}$ratio($class,$predictor)]]
+        }
+        lappend rows $row
+    }
+    return $rows
+}
+
+# Runs per cell over the nine calibration points: the nominal calibration, the grid's runs and
+# every predicted corner's columns, against direct tables at each of the nine points
+proc ostic::corner::run_rows {context cells nominal_model calibration corner_models} {
+    set points [expr {[llength $ostic::sensitivity::supplies] * [llength $ostic::sensitivity::temperatures]}]
+    set rows {}
+    foreach cell $cells {
+        if {![dict exists $nominal_model runs $cell]} {
+            error "the nominal model has no run count of $cell"
+        }
+        set row [list $cell [dict get $nominal_model runs $cell]]
+        set total [dict get $nominal_model runs $cell]
+        set grid [expr {[dict exists $calibration runs $cell] ? [dict get $calibration runs $cell] : 0}]
+        lappend row $grid
+        incr total $grid
+        foreach model $corner_models {
+            set count [expr {[dict exists $model runs $cell] ? [dict get $model runs $cell] : 0}]
+            lappend row $count
+            incr total $count
+        }
+        set direct [expr {$points * [ostic::bench::direct_runs $context $cell]}]
+        lappend rows [list {*}$row $total $direct [ostic::report::run_ratio $total $direct]]
+    }
+    return $rows
+}
+
+# Run rows summed per cell family: over the nine points against a tenth of the direct runs there,
+# and one predicted corner's own runs (the first) against direct tables at that corner
+proc ostic::corner::family_rows {run_rows} {
+    set points [expr {[llength $ostic::sensitivity::supplies] * [llength $ostic::sensitivity::temperatures]}]
+    set totals [dict create]
+    foreach row $run_rows {
+        set family [ostic::report::family [lindex $row 0]]
+        if {![dict exists $totals $family]} {
+            dict set totals $family {0 0 0}
+        }
+        lassign [dict get $totals $family] total direct corner
+        dict set totals $family [list [expr {$total + [lindex $row end-2]}] [expr {$direct + [lindex $row end-1]}] \
+            [expr {$corner + [lindex $row 3]}]]
+    }
+    set rows {}
+    dict for {family figures} $totals {
+        lassign $figures total direct corner
+        set one [expr {$direct / $points}]
+        lappend rows [list $family $total $direct [ostic::report::run_ratio $total $direct] \
+            [expr {10 * $total <= $direct ? "yes" : "no"}] $corner $one [ostic::report::run_ratio $corner $one]]
+    }
+    return $rows
+}
+
+# corners: name -> dict of model, validate (the run's saved result) and left (cells left out)
+proc ostic::corner::markdown {calibration nominal_model corners run_rows limits nominal_tables command commit} {
+    set lines [list "# Predicted corners" ""]
+    lappend lines "Written by `$command` at commit $commit from the last `bin/ostic lib` and `bin/ostic validate` run of each corner. Every corner's library comes from the model of [dict get $calibration nominal] (`bin/ostic lib` at [dict get $nominal_model commit]). In the reference family each cell's fast lines are carried to the corner by the forms fitted on the calibration grid. Outside it they follow fast ramps of each configuration's largest drive run at the corner. Every configuration's curves are shifted to fit columns of its largest drive run at the corner (doc/method.rst, predicted corners). The fixed unseen sample of the corner is then run, and a cell with an arc that misses it is left out."
+    lappend lines "" "## Calibration grid" ""
+    lappend lines "[dict get $calibration inverter] at the nine points of the grid, against the forms of steps 6 and 7 fitted over all of them, from its runs in `bin/ostic lib` ([dict get $calibration commit]). R is k S_rise / S_fall of the fitted slopes."
+    set points [lmap point [dict get $calibration points] {ostic::sensitivity::compare $point [dict get $calibration forms]}]
+    lappend lines "" [ostic::report::markdown_table {corner V "T (C)" "S fall (ps/fF)" "error %" "S rise (ps/fF)" "error %" "tST (ps)" "error %" R "error %" "Cin (fF)"} \
+        [ostic::sensitivity::point_rows $points]]
+    set parameter_rows {}
+    foreach figure {S_fall S_rise tST} label {"S fall (N device)" "S rise (P device)" tST} {
+        lassign [dict get $calibration forms $figure] log_scale threshold alpha exponent millivolts
+        lappend parameter_rows [list $label [format %.4f $threshold] [format %.3f $alpha] [format %.3f $exponent] [format %.3f $millivolts]]
+    }
+    lappend lines "" [ostic::report::markdown_table {figure "VT0 (V)" alpha XT "d (mV/K)"} $parameter_rows]
+    set factor_rows {}
+    dict for {table factors} [dict get $calibration kfactors] {
+        lassign $factors volt temperature
+        lappend factor_rows [list $table [format %+.4f $volt] [format %+.6f $temperature]]
+    }
+    lappend lines "" "Liberty k-factors fitted on the same runs, every run at a grid point against the same run at the nominal point, as a user would scale the nominal library: value = nominal (1 + k_volt dV) (1 + k_temp dT)."
+    lappend lines "" [ostic::report::markdown_table {table "k_volt (1/V)" "k_temp (1/K)"} $factor_rows]
+
+    dict for {name corner} $corners {
+        set model [dict get $corner model]
+        set result [dict get $corner validate]
+        lappend lines "" "## $name" ""
+        set written {}
+        set left {}
+        foreach cell [lsort -unique [lmap record [dict get $result records] {dict get $record cell}]] {
+            if {[dict exists [dict get $corner left] $cell]} {
+                lappend left $cell
+            } else {
+                lappend written $cell
+            }
+        }
+        lappend lines "Validated by `bin/ostic validate -corner $name` at [dict get $result commit] over [dict get $result points] unseen points, on the library's tables for written cells and on the tables that would have been written for the others. [llength $written] cells are written and [llength $left] left out."
+        if {[llength $left]} {
+            lappend lines ""
+            foreach cell $left {
+                foreach line [dict get $corner left $cell] {
+                    lappend lines "- $cell $line"
+                }
+            }
+        }
+        lappend lines "" "The reference family with its curves shifted by the columns run at the corner, and with the grid-only shifts, which need no run at the corner: the worst error of each model over the bound at the same points."
+        lappend lines "" [ostic::report::markdown_table {cell "columns at the corner" "grid only"} [dict get $corner alternative]]
+        lappend lines "" "Errors per arc class: the written tables (model), the nominal library scaled by the k-factors, and the linear baseline of the nominal point scaled by the same factors. A ratio is the worst error over the bound."
+        lappend lines "" [ostic::report::markdown_table {"arc class" points "model median %" "model worst" "k-factor median %" "k-factor worst" "baseline median %" "baseline worst"} \
+            [class_rows [dict get $result records] $nominal_tables [dict get $calibration kfactors] [dict get $model corner] $calibration $limits]]
+    }
+
+    lappend lines "" "## Runs" ""
+    lappend lines "Runs per cell over the nine calibration points: the nominal calibration, the grid's own runs (the nominal point's fast ramps are the nominal calibration's), and the fast ramps and columns of each predicted corner. Direct tables would take 98 runs per single-input arc at each of the nine points."
+    set header [list cell nominal grid {*}[dict keys $corners] total direct ratio]
+    lappend lines "" [ostic::report::markdown_table $header $run_rows]
+    lappend lines "" "Per family, over the nine points against a tenth of the direct runs there, and the runs that one more predicted corner costs against direct tables at that corner:"
+    lappend lines "" [ostic::report::markdown_table {family total direct ratio "within a tenth" "runs per corner" "direct per corner" ratio} [family_rows $run_rows]]
+    return [join $lines \n]\n
+}

@@ -1,0 +1,178 @@
+# Predicted corners: ratio forms, k-factors, lines carried to a corner, the grid range and the report's sums
+source [file join [file dirname [info script]] common.tcl]
+
+# A planted quadratic ratio form on the nine grid points, and one point that no fit saw
+set planted {0.12 0.05 -0.03 0.02 -0.04}
+set ratio_samples {}
+foreach vdd {1.60 1.80 1.95} {
+    foreach temp {-40 25 125} {
+        lappend ratio_samples [list $vdd $temp [expr {2.5e-15 * [ostic::corner::ratio $planted $vdd $temp 1.80 25]}]]
+    }
+}
+
+test corner-1 "the ratio form by hand at one point" -body {
+    # dV = -0.2 V, dT = 0.75 (75 K in units of 100 K):
+    # 1 + 0.12 (-0.2) + 0.05 (0.75) - 0.03 (0.04) + 0.02 (0.5625) - 0.04 (-0.15) = 1.02955
+    format %.5f [ostic::corner::ratio $planted 1.60 100 1.80 25]
+} -result 1.02955
+
+test corner-2 "the ratio fit gives back a planted form between the grid points" -body {
+    set fitted [ostic::corner::fit_ratio $ratio_samples 1.80 25]
+    expr {abs([ostic::corner::ratio $fitted 1.71 85 1.80 25] / [ostic::corner::ratio $planted 1.71 85 1.80 25] - 1.0) < 1e-9}
+} -result 1
+
+test corner-3 "the ratio fit needs the nominal point and six points" -body {
+    set away [lmap sample $ratio_samples {if {[lrange $sample 0 1] eq {1.80 25}} continue; set sample}]
+    list [catch {ostic::corner::fit_ratio $away 1.80 25} first] $first \
+        [catch {ostic::corner::fit_ratio [lrange $ratio_samples 2 6] 1.80 25} second] $second \
+        [llength [ostic::corner::fit_ratio [lrange $ratio_samples 1 6] 1.80 25]]
+} -result {1 {the ratio form needs a sample at the nominal point} 1 {the ratio form has five coefficients and needs at least six points, not 5} 5}
+
+test corner-4 "k-factor scaling by hand, and the fit gives back planted factors" -body {
+    # (1 + 0.1 x 0.2) (1 + 0.001 x 50) = 1.02 x 1.05 = 1.071
+    set hand [format %.4f [ostic::corner::scale {0.1 0.001} 2.0 75 1.8 25]]
+    set samples {}
+    foreach vdd {1.60 1.80 1.95} {
+        foreach temp {-40 25 125} {
+            foreach base {3e-11 2e-10} {
+                lappend samples [list $vdd $temp $base [expr {$base * [ostic::corner::scale {-0.8 0.002} $vdd $temp 1.8 25]}]]
+            }
+        }
+    }
+    list $hand {*}[lmap value [ostic::corner::fit_scale $samples 1.8 25] {format %.4f $value}]
+} -result {1.0710 -0.8000 0.0020}
+
+test corner-5 "k-factors need three runs and positive figures" -body {
+    list [catch {ostic::corner::fit_scale {{1.6 25 1e-11 1.1e-11} {1.8 25 1e-11 1e-11}} 1.8 25} first] $first \
+        [catch {ostic::corner::fit_scale {{1.6 25 1e-11 1.1e-11} {1.8 25 1e-11 1e-11} {1.95 25 1e-11 -2e-12}} 1.8 25} second] $second
+} -result {1 {k-factors need at least three runs, not 2} 1 {k-factors need positive figures, not 1e-11 and -2e-12}}
+
+# Forms whose ratio to the nominal point is known: t = K V / (V - 0.8) with no temperature term
+set calibration [dict create base_vdd 1.8 base_temp 25 base_figures {S_fall 1.8 S_rise 3.0 tST 1.6363636} \
+    forms [dict create \
+        S_fall [list 0.0 0.8 1.0 0.0 0.0] \
+        S_rise [list [expr {log(2.0)}] 0.6 1.0 0.0 0.0] \
+        tST [list 0.0 0.7 1.0 0.0 0.0]] \
+    ratios [dict create Cpar_fall {0.0 0.0 0.0 0.0 0.0} Cpar_rise {0.5 0.0 0.0 0.0 0.0} Cin {0.0 0.1 0.0 0.0 0.0}] \
+    kfactors {}]
+
+test corner-6 "lines carried to a corner by hand, with the floor by the other edge's slope" -body {
+    # at 1.6 V: S_fall ratio = (1.6 / 0.8) / (1.8 / 1.0) = 1.111111,
+    # S_rise ratio = (1.6 / 1.0) / (1.8 / 1.2) = 1.066667, Cpar_rise ratio = 1 + 0.5 (-0.2) = 0.9
+    set lines [dict create \
+        fall [dict create slope 1000.0 parasitic 2e-15 floor 1e-11 exponent 0.5] \
+        rise [dict create slope 2000.0 parasitic 3e-15 floor 2e-11 exponent 0.5]]
+    set scaled [ostic::corner::lines $calibration $lines 1.6 25]
+    list [format %.3f [dict get $scaled fall slope]] [format %.4g [dict get $scaled fall parasitic]] \
+        [format %.5g [dict get $scaled fall floor]] [format %.3f [dict get $scaled rise slope]] \
+        [format %.4g [dict get $scaled rise parasitic]] [format %.5g [dict get $scaled rise floor]] \
+        [dict get $scaled fall exponent]
+} -result {1111.111 2e-15 1.0667e-11 2133.333 2.7e-15 2.2222e-11 0.5}
+
+test corner-19 "a slope ratio is taken against the figure measured at the nominal point" -body {
+    # S_fall form at 1.6 V is 1.6 / 0.8 = 2.0; measured 2.0 at the nominal point gives 1.0,
+    # where the form's own nominal value (1.8) would give 1.111
+    set measured_base [dict merge $calibration [dict create base_figures {S_fall 2.0 S_rise 3.0 tST 1.6363636}]]
+    format %.4f [ostic::corner::form_ratio $measured_base S_fall 1.6 25]
+} -result 1.0000
+
+test corner-7 "input capacitance carried by its ratio form, and tST and R dropped" -body {
+    set nominal [dict create cell_1 [dict create tST 3e-12 R 3.6 drive 1 \
+        capacitance [dict create A [dict create rise 2e-15 fall 2.2e-15]] \
+        arcs [dict create {A Y} [dict create lines [dict create fall [dict create slope 1.0 parasitic 1e-15] \
+            rise [dict create slope 1.0 parasitic 1e-15]]]]]]
+    # Cin ratio at 125 C: 1 + 0.1 x 1.0 = 1.1
+    set cells [ostic::corner::cells $calibration $nominal 1.8 125]
+    list [format %.3g [dict get $cells cell_1 capacitance A rise]] [format %.3g [dict get $cells cell_1 capacitance A fall]] \
+        [dict exists $cells cell_1 tST] [dict exists $cells cell_1 R] [dict get $cells cell_1 drive]
+} -result {2.2e-15 2.42e-15 0 0 1}
+
+test corner-8 "a corner must lie strictly inside the grid, just past each end fails" -body {
+    set results {}
+    foreach {vdd temp} {1.61 124 1.94 -39 1.60 25 1.95 25 1.80 -40 1.80 125 1.80 nokit} {
+        lappend results [catch {ostic::corner::inside $vdd $temp}]
+    }
+    set results
+} -result {0 0 1 1 1 1 1}
+
+test corner-9 "k-factor tables are looked up by the written sense and scaled" -body {
+    # a negative-unate arc driven at a falling input: the output rises, so cell_rise is read
+    set tables [dict create cell_1 [dict create {A Y} [dict create sense negative_unate \
+        index_1 {1e-11 1e-10} index_2 {1e-15 1e-14} \
+        cell_rise {{1e-11 2e-11} {3e-11 5e-11}} cell_fall {{9e-11 9e-11} {9e-11 9e-11}} \
+        rise_transition {{1e-11 1e-11} {1e-11 1e-11}} fall_transition {{1e-11 1e-11} {1e-11 1e-11}}]]]
+    set kfactors [dict create cell_rise {0.0 0.001} cell_fall {0.0 0.0} rise_transition {0.0 0.0} fall_transition {0.0 0.0}]
+    set record [dict create cell cell_1 from A to Y sense negative_unate edge rise tin 5.5e-11 load 5.5e-15]
+    # bilinear middle of cell_rise: (1 + 2 + 3 + 5) / 4 = 2.75e-11, times 1 + 0.001 x 75 = 1.075
+    format %.5g [ostic::corner::kfactor_value $tables $kfactors $record delay 1.8 100 1.8 25]
+} -result 2.9563e-11
+
+test corner-10 "the report fails on a void sample point" -body {
+    ostic::corner::class_rows [list [dict create cell x from A to Y edge rise void "no crossing"]] {} {} \
+        [dict create name tt_100C_1v80 vdd 1.8 temp 100] [dict create base_vdd 1.8 base_temp 25] {}
+} -returnCodes error -result {a void point in the sample of tt_100C_1v80 has no error to report}
+
+test corner-11 "runs over the nine points by hand, against nine direct tables" -body {
+    set context [ostic::kit::context sky130hd tt_025C_1v80]
+    set cell sky130_fd_sc_hd__lpflow_clkinvkapwr_1
+    set rows [ostic::corner::run_rows $context [list $cell] [dict create runs [dict create $cell 22]] \
+        [dict create runs [dict create $cell 32]] [list [dict create runs [dict create $cell 24]] [dict create runs {}]]]
+    # 22 + 32 + 24 + 0 = 78 against 9 x 98 = 882
+    lindex $rows 0
+} -result {sky130_fd_sc_hd__lpflow_clkinvkapwr_1 22 32 24 0 78 882 0.088}
+
+test corner-12 "runs of a cell that the nominal model lacks fail" -body {
+    ostic::corner::run_rows [ostic::kit::context sky130hd tt_025C_1v80] {sky130_fd_sc_hd__lpflow_clkinvkapwr_1} \
+        [dict create runs {}] [dict create runs {}] {}
+} -returnCodes error -result {the nominal model has no run count of sky130_fd_sc_hd__lpflow_clkinvkapwr_1}
+
+test corner-13 "family sums of the run rows by hand, a tenth just met and just missed" -body {
+    # rows: cell nominal grid corner1 corner2 corner3 total direct ratio
+    ostic::corner::family_rows {
+        {sky130_fd_sc_hd__lpflow_clkinvkapwr_1 20 10 10 5 5 50 441 0.113}
+        {sky130_fd_sc_hd__lpflow_clkinvkapwr_2 30 0 8 0 0 38 441 0.086}
+        {sky130_fd_sc_hd__lpflow_isobufsrc_1 50 0 13 13 13 89 882 0.101}
+    }
+} -result {{lpflow_clkinvkapwr 88 882 0.100 yes 18 98 0.184} {lpflow_isobufsrc 89 882 0.101 no 13 98 0.133}}
+
+test corner-14 "a deck at a predicted corner carries its own supply and temperature" -body {
+    set context [ostic::kit::context sky130hd tt_085C_1v62]
+    set cell [ostic::run::cell $context sky130_fd_sc_hd__lpflow_clkinvkapwr_1]
+    set arc [lindex [dict get $cell arcs] 0]
+    set text [ostic::deck::text $context $cell [list [ostic::calibrate::point sky130_fd_sc_hd__lpflow_clkinvkapwr_1 $arc rise 1e-10 1e-15]]]
+    list [regexp -line {^\.temp 85$} $text] [regexp -line {^vkapwr KAPWR 0 1\.62$} $text] \
+        [expr {[ostic::deck::key $context $cell [ostic::calibrate::point sky130_fd_sc_hd__lpflow_clkinvkapwr_1 $arc rise 1e-10 1e-15]] ne
+            [ostic::deck::key [ostic::kit::context sky130hd tt_100C_1v80] $cell [ostic::calibrate::point sky130_fd_sc_hd__lpflow_clkinvkapwr_1 $arc rise 1e-10 1e-15]]}]
+} -result {1 1 1}
+
+test corner-15 "a single-stage drive follows its configuration's measured line by hand" -body {
+    set reference [dict create fall [dict create slope 1000.0 parasitic 2e-15] rise [dict create slope 2000.0 parasitic 3e-15]]
+    set measured [dict create fall [dict create slope 1100.0 parasitic 2.2e-15] rise [dict create slope 1800.0 parasitic 3.3e-15]]
+    set lines [dict create fall [dict create slope 500.0 parasitic 1e-15] rise [dict create slope 900.0 parasitic 1.5e-15]]
+    set followed [ostic::corner::follow $reference $measured $lines {}]
+    list [format %.1f [dict get $followed fall slope]] [format %.3g [dict get $followed fall parasitic]] \
+        [format %.1f [dict get $followed rise slope]] [format %.3g [dict get $followed rise parasitic]]
+} -result {550.0 1.1e-15 810.0 1.65e-15}
+
+test corner-16 "a two-stage drive takes slope and floor factors and keeps its Cpar and exponent" -body {
+    set line [dict create slope 1000.0 parasitic 2e-15 floor 3e-11 exponent 0.6]
+    set measured_line [dict merge $line [dict create slope 1100.0 floor 2.7e-11]]
+    set reference [dict create fall $line rise $line]
+    set measured [dict create fall $measured_line rise $line]
+    set own [dict create slope 400.0 parasitic 1e-15 floor 2e-11 exponent 0.5]
+    set followed [ostic::corner::follow $reference $measured [dict create fall $own rise $own] {5e-16 8e-15 3e-14 1.3e-13 5e-13}]
+    list [format %.2f [dict get $followed fall slope]] [format %.4g [dict get $followed fall floor]] \
+        [dict get $followed fall parasitic] [dict get $followed fall exponent] \
+        [format %.2f [dict get $followed rise slope]] [format %.4g [dict get $followed rise floor]]
+} -result {440.00 1.8e-11 1e-15 0.5 400.00 2e-11}
+
+test corner-17 "a measured line without the edge fails" -body {
+    set line [dict create slope 1000.0 parasitic 2e-15]
+    ostic::corner::follow [dict create fall $line rise $line] [dict create fall $line] [dict create fall $line rise $line] {}
+} -returnCodes error -match glob -result {*rise*}
+
+test corner-18 "a corner of another process is not predicted from the nominal model" -body {
+    ostic::corner::model [ostic::kit::context sky130hd ss_100C_1v60] [dict create corner [dict create name tt_025C_1v80 process tt]] {}
+} -returnCodes error -result {ss_100C_1v60 is not of the nominal model's process tt}
+
+cleanupTests

@@ -9,8 +9,10 @@ cases through it with one ngspice run of its own (R-1 to R-3). A review of relea
 that used the library as a new user would added RV-1 to RV-15. The change to one sweep per
 family of curves, with columns, screening and a curved tOUTFast for two-stage arcs, went
 through one more independent reading that had only the statement of work and the new method,
-and ran nothing (MR-1 to MR-12). Its cases were then worked with our own runs. Each row
-gives the failing case,
+and ran nothing (MR-1 to MR-12). Its cases were then worked with our own runs. The predicted
+corners (supply and temperature, steps 6 and 7) went through one more independent reading that
+had only the statement of work and the method's sections on them, and worked its cases with
+ngspice runs of its own (PC-1 to PC-9). Each row gives the failing case,
 its severity, the fix or the reason for none, and what covers it. A row whose part is not built
 yet names the release that builds it and its row in signoff/pending.
 
@@ -368,3 +370,75 @@ yet names the release that builds it and its row in signoff/pending.
        measurement fault. A slew exponent that depends on c was tried and made it worse. The
        two cells stay out, listed with their points.
      - test validate-14; signoff/pending rows of isobufsrc_8 and _16
+   * - PC-1
+     - Three temperatures are too few to fit the curves' drift. clkinvkapwr_4, falling output,
+       1.5 ns into 0.5 fF at 1.80 V: a quadratic in T through -40, 25 and 125 C misses 0, 85 and
+       100 C by 1.32, 2.15 and 1.77 times the bound. A fourth temperature (75 C) and a cubic hold
+       them within 0.39.
+     - high
+     - No grid point is added. Every predicted corner runs its own columns, and fast ramps
+       outside the reference family, counted against it, and the grid-only shifts are reported
+       beside them. A fourth temperature would serve that clkinvkapwr point, but predicting the
+       other configurations from the grid alone would need their columns at every grid point,
+       at more runs than three corners of columns. The unmet part stands as
+       spec:method:corner_without_runs.
+     - reports/tt.corners.md, grid-only columns; signoff/pending
+   * - PC-2
+     - At tt_100C_1v80 the method's "within 1.09" was a miss: clkinvkapwr_4 rising slew at
+       122.5 ps into 18.7 fF, 53.08 ps against 50.20 ps in the model.
+     - high
+     - The corner's columns went to four loads and five slews with rho0 shifted, and every
+       corner now has a release run over all grid points and midpoints, whose misses are left
+       out and listed. clkinvkapwr_8 and _16 still miss at tt_100C_1v80 and are left out there.
+     - ``bin/ostic validate -all -corner NAME``; signoff/pending
+   * - PC-3
+     - The smallest column (0.4 fF) and the sample's 0.5 fF points of the reference drive are
+       the same point in effect: on clkinvkapwr_16 at 100 C they differ by 0.04 to 0.19 of the
+       bound, so three of its seven sample points per arc test little there.
+     - medium
+     - None. The smaller drives sit at other c and test the columns fairly (0.1 fF moves
+       clkinvkapwr_1 by 1.5 times the bound), and the release run covers every grid point. No
+       distance in (x, c) between sample and calibration points is checked, as in MR-2.
+     - MR-2; the corners' release runs
+   * - PC-4
+     - The budget compared runs over the nine grid points with direct tables there, none of
+       which is a written corner. Per corner the cost is a larger share of a direct table.
+     - medium
+     - The corners report gives both: the runs over the nine points against direct tables
+       there, and one more corner's own runs against a direct table at that corner.
+     - test corner-13; reports/tt.corners.md, Runs
+   * - PC-5
+     - The k-factor fit was set by slow-input delays near zero. clkinvkapwr_1, rising output,
+       1.075 ns into 116.8 fF: 1019.8 ps at 25 C and 926.9 ps at 100 C, while the fitted
+       cell_rise factor gave 603 ps.
+     - medium
+     - k-factors are fitted on the log error of runs whose figure is at least 40 ps at both
+       points, as a user would take them from table points of that size. The surrogate still
+       runs at the corner and the k-factors do not, which the report says.
+     - tests corner-4 and corner-5; reports/tt.corners.md
+   * - PC-6
+     - XT and d are not separately determined on three temperatures (their correlation in
+       the fits is about 0.98), so they are not the excerpt's mobility exponent and threshold
+       drift.
+     - medium
+     - The method calls them fit coefficients, as it does VT0 and alpha.
+     - doc/method.rst, steps 6 and 7
+   * - PC-7
+     - The form's residual at the nominal point (+0.65% on S_fall) carried into every corner,
+       because slopes were scaled by the form's ratio to its own nominal value.
+     - low
+     - Slopes are scaled by the form at the corner over the slope measured at the nominal
+       point.
+     - test corner-19
+   * - PC-8
+     - The run counts could not be derived from the method.
+     - low
+     - The method gives the breakdown per grid point and per corner.
+     - doc/method.rst, Predicted corners
+   * - PC-9
+     - The specification names clkinvkapwr drives 1 to 8, and the direct-table figures count
+       drive 16 too.
+     - low
+     - None. The kit ships drive 16 and the library writes it, so the run figures count all
+       five drives.
+     - reports/tt.corners.md, Runs

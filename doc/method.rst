@@ -101,7 +101,7 @@ V through that current, so each fast slope of a cell goes as::
 
 with K, VT0, alpha, XT and d of the device that switches: the N device for S_fall, the P device
 for S_rise. tST = S_fall Cin / (1 + k) takes the same form, with Cin's own small drift folded
-into the fit, and R = k S_rise / S_fall follows from the two slopes. XT and d are the
+into the fit, and R = k S_rise / S_fall follows from the two slopes. XT and d stand for the
 excerpt's mobility exponent and threshold drift (step 7), and the supply form is step 6.
 
 We measure the reference inverter (clkinvkapwr_1) on a grid of three supplies (1.60, 1.80 and
@@ -114,12 +114,79 @@ about 1%. The same fits predict the reference inverter at the specification's co
 are not grid points, and the fast slopes of every other clkinvkapwr drive there, from that
 drive's nominal slopes scaled by the fitted S_fall and S_rise (reports/tt.sensitivity.md).
 The slopes scale with S and not with tST, because Cin also drifts (by 4% from 25 to 100 C).
+With three temperatures XT and d are not determined apart from each other, so they too are
+fit coefficients rather than the devices' mobility exponent and threshold drift.
 
 The normalised curves do move with V and T. With its own fast lines at each grid point and
 the nominal curves, clkinvkapwr_16 misses runs at seven slews into its smallest and middle
 loads by up to 3.45 times the bound in slew and 55 times in delay, at the slowest inputs into
-the smallest load (reports/tt.sensitivity.md, drift section). Terms of the curves in V and T
-are not built yet, and so no library is written at another corner.
+the smallest load (reports/tt.sensitivity.md, drift section). The next section carries the
+curves to a corner.
+
+Predicted corners
+-----------------
+
+``bin/ostic lib -corner NAME`` writes a library at any tt corner strictly inside the grid from
+the nominal model. At the nine grid points the reference inverter runs its four fast ramps and
+clkinvkapwr_16 a column of the sweep's four slews at its smallest load, both edges, 104 runs in
+all beyond the nominal calibration. Three things move with the corner:
+
+- **Fast lines.** In the reference family each cell's slope goes with the fitted slope form of
+  its output edge, the N device's S_fall for a falling output and the P device's S_rise for a
+  rising one, taken against the slope measured at the nominal point, so that the form's own
+  residual there (+0.65% on S_fall) does not carry into every corner. Cpar of each edge and
+  Cin go with quadratic ratio forms in V and T fitted on the reference inverter over the nine
+  points, because Cpar of the rising edge moves by -8% to +13% over the grid. A gate's DW
+  moves with V and T as well, and isobufsrc's lines carried by the inverter's forms miss its
+  fast ramps at tt_100C_1v80 by up to 11%. So outside the reference family, the largest drive
+  of every configuration runs its fast ramps at the corner, and the configuration's other
+  drives follow it. A single-stage line takes the measured ratios of slope and Cpar. A
+  two-stage line keeps its carried Cpar and exponent, which trade off in its fit and set the
+  first stage's time, and its slope and floor take two factors fitted to the measured tOUTFast.
+- **Curves.** Every configuration's nominal curves are shifted to fit columns of its own largest
+  drive run at the corner: five slews over the sweep's range (seven for SLEEP/near) at 0.8 of
+  its first, third, fifth and last grid loads, both edges. The slew curve shifts a0, a1 and n0,
+  and the delay rho0 with its switching-voltage terms and their load terms (gamma, kappa0,
+  kappa1, mu). A two-stage arc shifts rho0, beta, h1 and h2.
+- **The linear baseline** is the nominal one scaled by the k-factors below.
+
+A corner then costs 80 runs for clkinvkapwr (two configurations, 20 column points per edge)
+and 392 for isobufsrc (eight configurations, 56 fast-ramp runs on four cells). Over the nine
+grid points, with the nominal calibration, the grid and three corners, that is 414 of 4410
+direct runs for clkinvkapwr (0.094) and 1696 of 8820 for isobufsrc (0.192). Against a direct
+table at the corner itself, one more corner costs 0.163 of it for clkinvkapwr and 0.400 for
+isobufsrc (reports/tt.corners.md). isobufsrc does not meet a tenth of the direct runs.
+
+The shifts need runs at the corner because the curves' drift is not smooth enough in
+temperature to be fitted over three temperatures. The slow-input delay follows the switching
+voltage, and Vm/V turns sharply near 25 C (clkinvkapwr_4, rising input of 1.5 ns into 0.5 fF:
+-25.4, -18.7, 15.7, 26.0 and 44.2 ps at -40, 25, 85, 100 and 125 C). Each shift fitted at the
+nine grid points on the grid's column and taken as a quadratic in V and T misses clkinvkapwr
+by up to 3.86 times the bound at tt_100C_1v80 and 3.64 at tt_000C_1v71, and holds it within
+0.86 at tt_085C_1v62 (reports/tt.corners.md, grid-only columns). A single column at the
+smallest load is not enough either. It fixes the shifts where the load is small, and the
+curves then miss at middle loads by up to twice the bound.
+
+The fixed sample of 14 points per arc and edge proved too thin at a predicted corner. With
+columns at three loads, all three corners passed their samples, while the release set over
+every grid point and interval midpoint found up to 24 misses per clkinvkapwr cell at
+tt_100C_1v80, and signoff found misses at bends between grid points. So the columns were
+chosen on the release set, and each corner has a release run of its own
+(``bin/ostic validate -all -corner NAME``). A cell with an arc that misses it is listed in
+signoff/pending with its worst point, which then joins the corner's fixed sample, so that
+``bin/ostic lib`` leaves it out.
+
+Liberty's own answer is k-factors, which scale the nominal library by
+``(1 + k_volt dV) (1 + k_temp dT)`` per table. We fit them on the log error of every grid run
+whose figure is at least 40 ps at both points against the same run at the nominal point, as a
+user would take them from table points of that size. Their slews miss by up to 4.2 times
+the bound and their delays by up to 40 times, because a slow-input delay is set by
+the switching voltage and a single factor cannot follow its change of sign. They need no run
+at the corner, where the model needs its columns.
+
+Every deck holds one corner: its supply sources and ``.temp`` are written from the corner, and
+the cache key includes them (test corner-14). No deck spans corners with ``alter``, so no test
+compares such a deck with a single-corner one.
 
 Step 4: the normalised curves
 -----------------------------
@@ -298,8 +365,8 @@ What the excerpt left to us
   stages, with the internal slew measured at the internal net and fed to the output stage's
   curve, missed by up to 2.5 times the bound (reports/tt_025C_1v80.chain.md), because the first
   stage's waveform depends on the output load through the NOR2 input's Miller capacitance.
-- Steps 6 and 7 as forms of the fast slopes, fitted on a 3 x 3 grid of supply and temperature.
-  The drift of the normalised curves over supply and temperature is not built yet.
+- Steps 6 and 7 as forms of the fast slopes, fitted on a 3 x 3 grid of supply and temperature,
+  with ratio forms for Cpar and Cin, and the curves' drift measured by columns at each corner.
 
 Tables
 ------
@@ -315,7 +382,7 @@ report gives the grown grid of every cell.
 Known misses
 ------------
 
-The release run (``make validate-all`` at 61ff1cc) finds every written cell within the bound at
+The release run (``make validate-all`` at 0d48183) finds every written cell within the bound at
 all its grid points and interval midpoints, and isobufsrc_8 and _16 outside it on the SLEEP to
 X rising slew only, at 5 of their 339 points each, by up to 1.63 times the bound. Those two
 cells are left out of the library whole and stand in signoff/pending with the worst point of
@@ -332,8 +399,15 @@ seven slews for this reason (reports/tt_025C_1v80.study.md).
 The surrogate's savings depend on how much the configurations of a family share. clkinvkapwr
 costs 70 model-calibration runs against 490 for direct tables, and isobufsrc 520 against 980,
 because its four families have few configurations each and three configurations miss their
-screening (runs section of reports/tt_025C_1v80.md, from ``bin/ostic lib`` at 61ff1cc).
+screening (runs section of reports/tt_025C_1v80.md, from ``bin/ostic lib`` at 0d48183).
 isobufsrc does not meet a third of the direct tables.
+
+At the predicted corners the release runs (``bin/ostic validate -all -corner NAME`` at 0d48183)
+find clkinvkapwr_8 and _16 outside the bound at tt_100C_1v80, by 1.01 and 1.05, on the rising
+slew of slow inputs into the smallest load, where the shifted curves miss their own column by
+about 5%. isobufsrc misses at every corner, mostly on the A-X falling delay of fast inputs (up
+to 1.25) and on the SLEEP-X rising slew of drives 8 and 16 near its bend (up to 2.25). Those
+cells are left out at those corners and listed in signoff/pending.
 
 Cells not built yet
 -------------------

@@ -2,12 +2,14 @@ Results of release 1
 ====================
 
 Release 1 writes NLDM Liberty for lpflow_clkinvkapwr and lpflow_isobufsrc, drives 1 to 16, at
-tt_025C_1v80. Every figure on this page comes from runs at commit 61ff1cc, except where another
+tt_025C_1v80, and release 2a the predicted corners tt_100C_1v80, tt_085C_1v62 and
+tt_000C_1v71. Every figure on this page comes from runs at commit 0d48183, except where another
 commit is named, made in this order:
-``make lib``, ``bin/ostic validate``, ``bin/ostic validate -all``, ``bin/ostic paths``,
-``signoff run signoff/ostic.toml``, ``bin/ostic report``, ``make bench``, ``make study`` and
-``make sensitivity``, on a
-machine with 8 cores. reports/tt_025C_1v80.md, reports/tt_025C_1v80.bench.md and
+``make lib``, ``bin/ostic validate``, ``bin/ostic validate -all``, ``bin/ostic paths``, then at
+each predicted corner ``bin/ostic lib``, ``bin/ostic validate`` and ``bin/ostic validate -all``,
+then ``signoff run signoff/ostic.toml``, ``bin/ostic report``, ``bin/ostic corners``,
+``bin/ostic sensitivity``, ``bin/ostic study`` and ``bin/ostic bench``, on a machine with 8
+cores. reports/tt_025C_1v80.md, reports/tt_025C_1v80.bench.md and
 reports/tt_025C_1v80.study.md hold the full tables of those runs, and this page gives the
 figures that a user of the library needs first.
 
@@ -106,11 +108,11 @@ sample worst of 1.68 for isobufsrc, against 1.63 in its chosen row. Sweeps of 3 
 sample, and sweeps of 4 slews cannot fit a two-stage arc's column (isobufsrc worst 333 and 354
 times the bound at 4 x 4 and 5 x 4).
 
-In wall time the calibration takes 0.774 of the direct tables (150.7 s against 194.7 s on 8
-workers, from ``make bench``), because it runs in three stages of small decks, each of which
+In wall time the calibration takes 0.788 of the direct tables (139.2 s against 176.6 s on 8
+workers, from ``bin/ostic bench``), because it runs in three stages of small decks, each of which
 pays the model load of ngspice. Earlier bench runs of the same calibration, at bd2ee32 (in five
-stages), 4c1efcd, 5016e67 and 4822646 on 8 workers and at 4e4c730 on 6, gave 1.002, 0.938,
-0.799, 0.785 and 0.812. Wall times vary with the machine's load and are a score, not a
+stages), 4c1efcd, 5016e67, 4822646 and 61ff1cc on 8 workers and at 4e4c730 on 6, gave 1.002,
+0.938, 0.799, 0.785, 0.774 and 0.812. Wall times vary with the machine's load and are a score, not a
 gate.
 
 Timed paths
@@ -134,27 +136,62 @@ that slower slew. The stage figures that show this were taken at 50c5ab7, on the
 commit: 55.7 ps from the SLEEP arc against 26.2 ps from the A arc, and the next stage 109.3 ps
 in the table where ngspice plays it back in 96.6 ps. They come from OpenSTA's ``report_dcalc``
 on the design and SPEF of the ``bin/ostic paths`` run at 50c5ab7 and two direct arc runs at the
-same commit, and were not taken again at 61ff1cc.
+same commit, and were not taken again at 0d48183.
 
-Supply and temperature
-----------------------
+Predicted corners
+-----------------
 
-Of release 2, steps 6 and 7 run on the reference inverter, clkinvkapwr_1, from ``make
-sensitivity`` at 61ff1cc (reports/tt.sensitivity.md). Its fast slopes and tST, measured on a
-grid of 1.60, 1.80 and 1.95 V and -40, 25 and 125 C (36 runs), follow the alpha-power form to
-1.06% or better at every grid point. At the specification's three corners, which are not grid
-points, the form predicts its slopes, tST and R within 0.61%, and the slopes of clkinvkapwr
-2 to 16, scaled from their nominal lines, within 0.71%. The normalised curves are another
-matter: with each grid point's own lines, the nominal curves miss clkinvkapwr_16 by up to 3.45
-times the bound in slew and 55 times in delay at slow inputs into small loads (288 runs). Their
-terms in supply and temperature are not built, so no library is written at another corner
-yet.
+Steps 6 and 7 run on the reference inverter, clkinvkapwr_1, on a grid of 1.60, 1.80 and 1.95 V
+and -40, 25 and 125 C. Its fast slopes and tST follow the alpha-power form to 1.06% or better at
+every grid point, and at the specification's three corners, which are not grid points, within
+0.61% (reports/tt.sensitivity.md). The libraries of those corners come from the nominal model
+with the columns and fast ramps that each corner runs (doc/method.rst, Predicted corners), and
+each corner's release run over every grid point and interval midpoint decides which cells are
+written. reports/tt.corners.md holds the full tables.
+
+.. list-table::
+   :header-rows: 1
+
+   * - corner
+     - written cells
+     - fixed sample: points, worst written
+     - release run: points, worst written
+   * - tt_100C_1v80
+     - clkinvkapwr 1, 2 and 4
+     - 219, 0.96
+     - 5079, 0.97
+   * - tt_085C_1v62
+     - clkinvkapwr 1 to 16, isobufsrc_1
+     - 216, 0.69
+     - 5076, 0.86
+   * - tt_000C_1v71
+     - all but isobufsrc_4
+     - 211, 0.59
+     - 5071, 0.99
+
+The left-out cells and their worst points are in signoff/pending. At tt_100C_1v80 clkinvkapwr_8
+and _16 miss by 1.01 and 1.05 on the rising slew of slow inputs into the smallest load. Most
+isobufsrc misses are on the A-X falling delay of fast inputs (up to 1.25), and on the SLEEP-X
+rising slew of drives 8 and 16 near its bend (up to 2.25). signoff's arcs check passes at all
+four corners, and its reference check finds a median error of 9.2% against the kit's own
+tables at tt_100C_1v80, the only predicted corner that the kit ships.
+
+Liberty k-factors fitted on the same grid runs, applied to the nominal library, miss the
+delays at the three corners by up to 40 times the bound and the slews by up to 4.2 times. The
+linear baseline of the nominal point, scaled by the same factors, misses by up to 39 times.
+
+The corners cost runs of their own: 80 for clkinvkapwr and 392 for isobufsrc at each. Over the
+nine grid points, counting the nominal calibration, the grid and three corners, clkinvkapwr
+takes 414 runs against 4410 for direct tables (0.094, within a tenth) and isobufsrc 1696
+against 8820 (0.192). Fitted over the grid alone, without runs at the corner, the curves' drift
+misses clkinvkapwr by up to 3.86 times the bound at tt_100C_1v80 and 3.64 at tt_000C_1v71,
+and holds it within 0.86 at tt_085C_1v62.
 
 What was not run
 ----------------
 
-- No library at another corner: the drift of the normalised curves over supply and temperature
-  is not built, so none is written for tt_100C_1v80, tt_085C_1v62 or tt_000C_1v71.
+- The timed paths, the study and the benchmark at the predicted corners. They run at
+  tt_025C_1v80 only.
 - The benchmark, the study and the release run on two cores, the size of a CI machine.
 - OpenSTA path-based analysis, which would time each path at its own slews. The 20 paths carry
   the graph-based pessimism described above.

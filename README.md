@@ -15,7 +15,7 @@ command `signoff` judges the libraries.
 
 ```
 make lib     # calibrate and write build/lib/tt_025C_1v80/ostic__tt_025C_1v80.lib
-make test    # unit tests, unseen-point validation, timed paths and signoff run
+make test    # unit tests, unseen-point validation, timed paths, the predicted corners and signoff run
 ```
 
 `make lib` covers lpflow_clkinvkapwr and lpflow_isobufsrc, drives 1, 2, 4, 8 and 16, at
@@ -41,12 +41,21 @@ with sweeps of 3 to 5 load levels and 4 to 7 input slews, with and without shari
 configurations, scores each design against the last validate and validate-all runs, and writes
 reports/CORNER.study.md with a plot. `make sensitivity` runs the reference inverter on a grid of
 three supplies and three temperatures, fits its fast slopes over supply and temperature (steps 6
-and 7), and writes reports/tt.sensitivity.md. `CORNER=...` selects
-another corner for every target, and `OSTIC_WORKERS=N` sets the number of parallel ngspice
+and 7), and writes reports/tt.sensitivity.md.
+
+`make corners` writes and validates the libraries of the predicted corners tt_100C_1v80,
+tt_085C_1v62 and tt_000C_1v71. `bin/ostic lib -corner NAME` does so for any tt corner strictly
+inside the calibration grid (1.60 to 1.95 V, -40 to 125 C). It needs the nominal model of
+tt_025C_1v80, runs the grid calibration (cached after the first corner), and at the corner
+itself runs only a few columns and fast ramps per configuration and the corner's fixed unseen
+sample (doc/method.rst, Predicted corners). `make corners-report` writes
+reports/tt.corners.md, with the grid fits, each corner's errors per arc class beside Liberty
+k-factors and the linear baseline, and the runs per cell over the nine grid points.
+`CORNER=...` selects another corner for every target, and `OSTIC_WORKERS=N` sets the number of parallel ngspice
 processes (the core count by default).
 
 Only a last line of `SIGNOFF PASS` from `signoff run signoff/ostic.toml` is signed off. Today
-the run ends in `SIGNOFF OPEN`, because the release 2 corners have no library yet. Every open
+the run ends in `SIGNOFF OPEN`, because some cells are left out at some corners. Every open
 item stands in signoff/pending with its reason, and CI prints that list.
 
 ## Tools
@@ -88,7 +97,8 @@ Release 1 is built at tt_025C_1v80: calibration steps 1 to 5, tables, Liberty an
 clkinvkapwr and isobufsrc, the linear baseline beside the model, the inverted-sense fault, the
 mapped design with its timed paths, SPEF and SDF, error histograms, run counts and the benchmark.
 doc/results.rst gives the release 1 figures with the runs that made them. Of isobufsrc, drives 8
-and 16 miss on the rising slew of their SLEEP arc and are left out whole. Of release 2, the fast
-slopes of the reference inverter are fitted over supply and temperature (steps 6 and 7). The
-drift of the normalised curves, and so the libraries at other corners, the other cells, the
-fall-slew fault and release 3 are not built yet, and each has its row in signoff/pending.
+and 16 miss on the rising slew of their SLEEP arc and are left out whole. Of release 2, steps 6 and
+7, the three predicted corners with their libraries, the Liberty k-factor comparison and the
+fall-slew fault are built. Each corner runs columns and fast ramps of its own rather than none,
+and cells that miss a corner's sample are left out there. The other cells and release 3 are not
+built yet. Each of these has its row in signoff/pending.

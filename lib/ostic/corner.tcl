@@ -117,7 +117,7 @@ proc ostic::corner::fit_scale {samples base_vdd base_temp} {
     return $theta
 }
 
-# The family of curves and configuration that a reference family's sweep runs on
+# The reference family's drives: the smallest is the reference inverter, the largest holds the sweep
 proc ostic::corner::reference_members {kit} {
     set family [lindex [ostic::cells::reference_family] 0]
     set drives [ostic::cells::drives $family]
@@ -157,9 +157,8 @@ proc ostic::corner::calibration {kit process} {
             }
             set nominal_point [expr {$name eq $nominal}]
             lappend points [dict merge [dict create corner $name vdd $vdd temp $temp nominal $nominal_point \
-                column $column \
-                column_results [lrange $results [llength $fast] end] fast $fast fast_results $fast_results \
-                runs [expr {$nominal_point ? [llength $column] : [llength $results]}]] $measured]
+                column $column column_results [lrange $results [llength $fast] end] \
+                fast $fast fast_results $fast_results] $measured]
         }
     }
     if {![llength [lsearch -all -exact [lmap point $points {dict get $point nominal}] 1]]} {
@@ -281,7 +280,7 @@ proc ostic::corner::baseline {calibration baseline vdd temp} {
     }
 }
 
-
+# Whether a configuration belongs to the reference family
 proc ostic::corner::reference_family {members} {
     return [expr {[lindex [split [dict get $members family] /] 0] in [ostic::cells::reference_family]}]
 }
@@ -475,7 +474,7 @@ proc ostic::corner::grid_model {calibration nominal_model shifts vdd temp} {
             foreach figure {slew delay} {
                 set form [dict get $shifts forms $edge $figure]
                 set basis [ratio_basis $vdd $temp [dict get $calibration base_vdd] [dict get $calibration base_temp]]
-                set values [shift [dict get $curves $figure] [dict get $form terms] \
+                set values [ostic::calibrate::shift [dict get $curves $figure] [dict get $form terms] \
                     [lmap coefficients [dict get $form coefficients] {ostic::numeric::dot $coefficients $basis}]]
                 dict set curves $figure $values
             }
@@ -484,10 +483,6 @@ proc ostic::corner::grid_model {calibration nominal_model shifts vdd temp} {
         dict set configurations $configuration $members
     }
     return [dict create cells [cells $calibration [dict get $nominal_model cells] $vdd $temp] configurations $configurations]
-}
-
-proc ostic::corner::shift {values terms shifts} {
-    return [ostic::calibrate::shift $values $terms $shifts]
 }
 
 # Worst error over the bound per cell of the reference family at a corner's sample: the model

@@ -137,8 +137,8 @@ all beyond the nominal calibration. Three things move with the corner:
   residual there (+0.65% on S_fall) does not carry into every corner. Cpar of each edge and
   Cin go with quadratic ratio forms in V and T fitted on the reference inverter over the nine
   points, because Cpar of the rising edge moves by -8% to +13% over the grid. A gate's DW
-  moves with V and T as well, and isobufsrc's lines carried by the inverter's forms miss its
-  fast ramps at tt_100C_1v80 by up to 11%. So outside the reference family, the largest drive
+  moves with V and T as well, and in a trial run during the design isobufsrc's lines carried
+  by the inverter's forms missed its fast ramps at tt_100C_1v80 by up to 11%. So outside the reference family, the largest drive
   of every configuration runs its fast ramps at the corner, and the configuration's other
   drives follow it. A single-stage line takes the measured ratios of slope and Cpar. A
   two-stage line keeps its carried Cpar and exponent, which trade off in its fit and set the
@@ -164,17 +164,18 @@ voltage, and Vm/V turns sharply near 25 C (clkinvkapwr_4, rising input of 1.5 ns
 nine grid points on the grid's column and taken as a quadratic in V and T misses clkinvkapwr
 by up to 3.86 times the bound at tt_100C_1v80 and 3.64 at tt_000C_1v71, and holds it within
 0.86 at tt_085C_1v62 (reports/tt.corners.md, grid-only columns). A single column at the
-smallest load is not enough either. It fixes the shifts where the load is small, and the
-curves then miss at middle loads by up to twice the bound.
+smallest load is not enough either. It fixes the shifts where the load is small, and in trial
+runs the curves then missed at middle loads by up to about twice the bound.
 
-The fixed sample of 14 points per arc and edge proved too thin at a predicted corner. With
-columns at three loads, all three corners passed their samples, while the release set over
-every grid point and interval midpoint found up to 24 misses per clkinvkapwr cell at
-tt_100C_1v80, and signoff found misses at bends between grid points. So the columns were
-chosen on the release set, and each corner has a release run of its own
-(``bin/ostic validate -all -corner NAME``). A cell with an arc that misses it is listed in
-signoff/pending with its worst point, which then joins the corner's fixed sample, so that
-``bin/ostic lib`` leaves it out.
+The fixed sample of 14 points per arc and edge proved too thin at a predicted corner. In
+trial runs with columns at three loads, all three corners passed their samples, while the
+release set over every grid point and interval midpoint found up to 24 misses per clkinvkapwr
+cell at tt_100C_1v80, and signoff found misses at bends between grid points. So the columns
+were chosen on the release set, and each corner has a release run of its own
+(``bin/ostic validate -all -corner NAME``). The trial runs used scripts that are not kept, so
+their figures cannot be made again from the project. A cell with an arc that misses the
+release run is listed in signoff/pending with its worst point, which then joins the corner's
+fixed sample, so that ``bin/ostic lib`` leaves it out.
 
 Liberty's own answer is k-factors, which scale the nominal library by
 ``(1 + k_volt dV) (1 + k_temp dT)`` per table. We fit them on the log error of every grid run

@@ -290,17 +290,23 @@ proc ostic::calibrate::sweep {reference pins cells context cell_parameters} {
     return $points
 }
 
-# A configuration's own column: the sweep's slews at the smallest-load level of its largest drive
-proc ostic::calibrate::column_points {context family_cells members} {
+# A configuration's own column: the sweep's slews at the smallest-load level of its largest drive,
+# 0.8 of its smallest grid load. A predicted corner runs such columns at more grid loads (given
+# by index) and with at least a given count of slews.
+proc ostic::calibrate::column_points {context family_cells members {indices {0}} {least 0}} {
     set reference [dict get $members reference]
     set cell [ostic::run::cell $context $reference]
     set arc [ostic::deck::arc $cell {*}[dict get $members pins]]
-    set load [expr {0.8 * [lindex [dict get [grid $context $reference [dict get $arc from]] loads] 0]}]
+    set loads [dict get [grid $context $reference [dict get $arc from]] loads]
+    set count [expr {max($least, [lindex [design $context $reference [dict get $members pins]] 1])}]
+    set slews [sweep_inputs $context $family_cells [dict get $arc from] $count]
     set points {}
     foreach edge {fall rise} {
-        foreach tin [sweep_inputs $context $family_cells [dict get $arc from] \
-                [lindex [design $context $reference [dict get $members pins]] 1]] {
-            lappend points [point $reference $arc $edge $tin $load]
+        foreach index $indices {
+            set load [expr {0.8 * [lindex $loads $index]}]
+            foreach tin $slews {
+                lappend points [point $reference $arc $edge $tin $load]
+            }
         }
     }
     return $points

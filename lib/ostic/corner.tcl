@@ -22,28 +22,6 @@ namespace eval ostic::corner {
     variable column_slews 5
 }
 
-# A configuration's columns at a corner: the sweep's slews at each column load of its largest drive
-proc ostic::corner::column_points {context family_cells members} {
-    variable column_loads
-    variable column_slews
-    set reference [dict get $members reference]
-    set cell [ostic::run::cell $context $reference]
-    set arc [ostic::deck::arc $cell {*}[dict get $members pins]]
-    set loads [dict get [ostic::calibrate::grid $context $reference [dict get $arc from]] loads]
-    set count [expr {max($column_slews, [lindex [ostic::calibrate::design $context $reference [dict get $members pins]] 1])}]
-    set slews [ostic::calibrate::sweep_inputs $context $family_cells [dict get $arc from] $count]
-    set points {}
-    foreach edge {fall rise} {
-        foreach index $column_loads {
-            set load [expr {0.8 * [lindex $loads $index]}]
-            foreach tin $slews {
-                lappend points [ostic::calibrate::point $reference $arc $edge $tin $load]
-            }
-        }
-    }
-    return $points
-}
-
 # Quadratic ratio form over the grid: value / nominal = 1 + a dV + b dT + c dV^2 + e dT^2 + f dV dT,
 # with dV in volts and dT in units of 100 K from the nominal point
 proc ostic::corner::ratio_basis {vdd temp base_vdd base_temp} {
@@ -341,6 +319,8 @@ proc ostic::corner::model {context nominal_model calibration} {
     variable slew_terms
     variable delay_terms
     variable two_stage_terms
+    variable column_loads
+    variable column_slews
     if {[dict get $context corner process] ne [dict get $nominal_model corner process]} {
         error "[dict get $context corner name] is not of the nominal model's process [dict get $nominal_model corner process]"
     }
@@ -367,8 +347,9 @@ proc ostic::corner::model {context nominal_model calibration} {
 
     set column_points {}
     dict for {configuration members} $configurations {
-        lappend column_points {*}[column_points $context \
-            [ostic::calibrate::family_cells [dict get $families [dict get $members family]] $configurations] $members]
+        lappend column_points {*}[ostic::calibrate::column_points $context \
+            [ostic::calibrate::family_cells [dict get $families [dict get $members family]] $configurations] $members \
+            $column_loads $column_slews]
     }
     set results [ostic::calibrate::simulate $context [concat $fast_points $column_points] \
         "fast ramps and columns at [dict get $context corner name]"]

@@ -99,36 +99,21 @@ proc ostic::sensitivity::fit_time {samples} {
     return $theta
 }
 
-# Steps 6 and 7 on the reference cell: its fast slopes, tST and R at every grid point, the time
-# form fitted to the N device's slope S_fall, to the P device's S_rise and to tST, and each
-# point's error in percent. R follows as k S_rise / S_fall. At the predicted corners, which no
-# fit has seen, the reference cell is measured against the forms, and each other cell's fast
-# slopes against its nominal slopes scaled by the fitted S_fall and S_rise.
-proc ostic::sensitivity::run {kit process cell others nominal} {
-    variable supplies
-    variable temperatures
+# Steps 6 and 7 on the reference cell, from the grid calibration (ostic::corner::calibration):
+# its fast slopes, tST and R at every grid point against the forms fitted to S_fall, S_rise and
+# tST, and each point's error in percent. R follows as k S_rise / S_fall. At the predicted
+# corners, which no fit has seen, the reference cell is measured against the forms, and each
+# other cell's fast slopes against its nominal slopes scaled as a predicted corner scales them.
+proc ostic::sensitivity::run {kit calibration others nominal} {
     variable predicted
-    set points {}
-    foreach vdd $supplies {
-        foreach temp $temperatures {
-            set name [corner_name $process $vdd $temp]
-            set measured [dict get [measure [ostic::kit::context $kit $name] [list $cell]] $cell]
-            lappend points [dict merge [dict create corner $name vdd $vdd temp $temp] $measured]
-        }
-    }
-    set forms [dict create]
-    foreach figure {S_fall S_rise tST} {
-        dict set forms $figure [fit_time [lmap point $points {
-            list [dict get $point vdd] [dict get $point temp] [dict get $point $figure]
-        }]]
-    }
+    set cell [dict get $calibration inverter]
+    set points [dict get $calibration points]
+    set forms [dict get $calibration forms]
     set rows [lmap point $points {compare $point $forms}]
 
     # unseen corners
     set base_context [ostic::kit::context $kit $nominal]
     set base [measure $base_context $others]
-    set base_vdd [dict get $base_context corner vdd]
-    set base_temp [dict get $base_context corner temp]
     set unseen {}
     set lines {}
     foreach name $predicted {
@@ -140,8 +125,7 @@ proc ostic::sensitivity::run {kit process cell others nominal} {
         foreach other $others {
             set line [dict create corner $name cell $other]
             foreach figure {S_fall S_rise} {
-                set form [dict get $forms $figure]
-                set scale [expr {[time_form $form $vdd $temp] / [time_form $form $base_vdd $base_temp]}]
+                set scale [ostic::corner::form_ratio $calibration $figure $vdd $temp]
                 dict set line $figure [expr {100.0 * ([dict get $base $other $figure] * $scale / [dict get $measured $other $figure] - 1.0)}]
             }
             lappend lines $line
@@ -251,7 +235,7 @@ proc ostic::sensitivity::markdown {result command commit} {
     lappend lines "" "## Predicted corners" ""
     lappend lines "The specification's corners are not calibration points. At each, the reference cell's own figures are measured against the fitted forms."
     lappend lines "" [ostic::report::markdown_table $header [point_rows [dict get $result unseen]]]
-    lappend lines "" "Each other cell's fast slopes at the corner, predicted from its own slopes at [dict get $result nominal] scaled by the fitted S_fall and S_rise, against its own fast-ramp runs at the corner."
+    lappend lines "" "Each other cell's fast slopes at the corner, predicted from its own slopes at [dict get $result nominal] times the fitted S_fall and S_rise at the corner over the reference cell's slopes measured at [dict get $result nominal], against its own fast-ramp runs at the corner."
     set rows [lmap line [dict get $result lines] {
         list [dict get $line corner] [dict get $line cell] [format %+.2f [dict get $line S_fall]] [format %+.2f [dict get $line S_rise]]
     }]

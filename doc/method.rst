@@ -112,7 +112,8 @@ inside it. Over this range VT0 and alpha trade off against each other, so the fi
 are a fit and not the devices' own threshold and exponent, but the form holds each point to
 about 1%. The same fits predict the reference inverter at the specification's corners, which
 are not grid points, and the fast slopes of every other clkinvkapwr drive there, from that
-drive's nominal slopes scaled by the fitted S_fall and S_rise (reports/tt.sensitivity.md).
+drive's nominal slopes scaled by the fitted S_fall and S_rise at the corner over the
+reference inverter's slopes measured at the nominal point (reports/tt.sensitivity.md).
 The slopes scale with S and not with tST, because Cin also drifts (by 4% from 25 to 100 C).
 With three temperatures XT and d are not determined apart from each other, so they too are
 fit coefficients rather than the devices' mobility exponent and threshold drift.
@@ -383,7 +384,7 @@ report gives the grown grid of every cell.
 Known misses
 ------------
 
-The release run (``make validate-all`` at 0d48183) finds every written cell within the bound at
+The release run (``make validate-all`` at a54e109) finds every written cell within the bound at
 all its grid points and interval midpoints, and isobufsrc_8 and _16 outside it on the SLEEP to
 X rising slew only, at 5 of their 339 points each, by up to 1.63 times the bound. Those two
 cells are left out of the library whole and stand in signoff/pending with the worst point of
@@ -400,10 +401,10 @@ seven slews for this reason (reports/tt_025C_1v80.study.md).
 The surrogate's savings depend on how much the configurations of a family share. clkinvkapwr
 costs 70 model-calibration runs against 490 for direct tables, and isobufsrc 520 against 980,
 because its four families have few configurations each and three configurations miss their
-screening (runs section of reports/tt_025C_1v80.md, from ``bin/ostic lib`` at 0d48183).
+screening (runs section of reports/tt_025C_1v80.md, from ``bin/ostic lib`` at a54e109).
 isobufsrc does not meet a third of the direct tables.
 
-At the predicted corners the release runs (``bin/ostic validate -all -corner NAME`` at 0d48183)
+At the predicted corners the release runs (``bin/ostic validate -all -corner NAME`` at a54e109)
 find clkinvkapwr_8 and _16 outside the bound at tt_100C_1v80, by 1.01 and 1.05, on the rising
 slew of slow inputs into the smallest load, where the shifted curves miss their own column by
 about 5%. isobufsrc misses at every corner, mostly on the A-X falling delay of fast inputs (up

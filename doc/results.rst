@@ -3,7 +3,7 @@ Results of release 1
 
 Release 1 writes NLDM Liberty for lpflow_clkinvkapwr and lpflow_isobufsrc, drives 1 to 16, at
 tt_025C_1v80, and release 2a the predicted corners tt_100C_1v80, tt_085C_1v62 and
-tt_000C_1v71. Every figure on this page comes from runs at commit 0d48183, except where another
+tt_000C_1v71. Every figure on this page comes from runs at commit a54e109, except where another
 commit is named, made in this order:
 ``make lib``, ``bin/ostic validate``, ``bin/ostic validate -all``, ``bin/ostic paths``, then at
 each predicted corner ``bin/ostic lib``, ``bin/ostic validate`` and ``bin/ostic validate -all``,
@@ -108,11 +108,11 @@ sample worst of 1.68 for isobufsrc, against 1.63 in its chosen row. Sweeps of 3 
 sample, and sweeps of 4 slews cannot fit a two-stage arc's column (isobufsrc worst 333 and 354
 times the bound at 4 x 4 and 5 x 4).
 
-In wall time the calibration takes 0.788 of the direct tables (139.2 s against 176.6 s on 8
+In wall time the calibration takes 0.964 of the direct tables (157.6 s against 163.5 s on 8
 workers, from ``bin/ostic bench``), because it runs in three stages of small decks, each of which
 pays the model load of ngspice. Earlier bench runs of the same calibration, at bd2ee32 (in five
-stages), 4c1efcd, 5016e67, 4822646 and 61ff1cc on 8 workers and at 4e4c730 on 6, gave 1.002,
-0.938, 0.799, 0.785, 0.774 and 0.812. Wall times vary with the machine's load and are a score, not a
+stages), 4c1efcd, 5016e67, 4822646, 61ff1cc and 0d48183 on 8 workers and at 4e4c730 on 6, gave
+1.002, 0.938, 0.799, 0.785, 0.774, 0.788 and 0.812. Wall times vary with the machine's load and are a score, not a
 gate.
 
 Timed paths
@@ -136,7 +136,7 @@ that slower slew. The stage figures that show this were taken at 50c5ab7, on the
 commit: 55.7 ps from the SLEEP arc against 26.2 ps from the A arc, and the next stage 109.3 ps
 in the table where ngspice plays it back in 96.6 ps. They come from OpenSTA's ``report_dcalc``
 on the design and SPEF of the ``bin/ostic paths`` run at 50c5ab7 and two direct arc runs at the
-same commit, and were not taken again at 0d48183.
+same commit, and were not taken again at a54e109.
 
 Predicted corners
 -----------------

@@ -1,10 +1,10 @@
 # Predicted corners
 
-Written by `bin/ostic corners` at commit 0d48183 from the last `bin/ostic lib` and `bin/ostic validate` run of each corner. Every corner's library comes from the model of tt_025C_1v80 (`bin/ostic lib` at 0d48183). In the reference family each cell's fast lines are carried to the corner by the forms fitted on the calibration grid. Outside it they follow fast ramps of each configuration's largest drive run at the corner. Every configuration's curves are shifted to fit columns of its largest drive run at the corner (doc/method.rst, predicted corners). The fixed unseen sample of the corner is then run, and a cell with an arc that misses it is left out.
+Written by `bin/ostic corners` at commit a54e109 from the last `bin/ostic lib` and `bin/ostic validate` run of each corner. Every corner's library comes from the model of tt_025C_1v80 (`bin/ostic lib` at a54e109). In the reference family each cell's fast lines are carried to the corner by the forms fitted on the calibration grid. Outside it they follow fast ramps of each configuration's largest drive run at the corner. Every configuration's curves are shifted to fit columns of its largest drive run at the corner (doc/method.rst, predicted corners). The fixed unseen sample of the corner is then run, and a cell with an arc that misses it is left out.
 
 ## Calibration grid
 
-sky130_fd_sc_hd__lpflow_clkinvkapwr_1 at the nine points of the grid, against the forms of steps 6 and 7 fitted over all of them, from its runs in `bin/ostic lib` (0d48183). R is k S_rise / S_fall of the fitted slopes.
+sky130_fd_sc_hd__lpflow_clkinvkapwr_1 at the nine points of the grid, against the forms of steps 6 and 7 fitted over all of them, from its runs in `bin/ostic lib` (a54e109). R is k S_rise / S_fall of the fitted slopes.
 
 | corner | V | T (C) | S fall (ps/fF) | error % | S rise (ps/fF) | error % | tST (ps) | error % | R | error % | Cin (fF) |
 |---|---|---|---|---|---|---|---|---|---|---|---|
@@ -35,7 +35,7 @@ Liberty k-factors fitted on the same runs, every run at a grid point against the
 
 ## tt_100C_1v80
 
-Validated by `bin/ostic validate -corner tt_100C_1v80` at 0d48183 over 219 unseen points, on the library's tables for written cells and on the tables that would have been written for the others. 3 cells are written and 7 left out.
+Validated by `bin/ostic validate -corner tt_100C_1v80` at a54e109 over 219 unseen points, on the library's tables for written cells and on the tables that would have been written for the others. 3 cells are written and 7 left out.
 
 - sky130_fd_sc_hd__lpflow_clkinvkapwr_16 A-Y misses at 2 of 15 measured points: [A-Y rise at 1500 ps, 0.5 fF] rise slew 110.51 ps in the table against 116.63 ps, 1.05 of the bound
 - sky130_fd_sc_hd__lpflow_clkinvkapwr_8 A-Y misses at 2 of 15 measured points: [A-Y rise at 466.527 ps, 0.5 fF] rise slew 51.55 ps in the table against 49.08 ps, 1.01 of the bound
@@ -76,7 +76,7 @@ Errors per arc class: the written tables (model), the nominal library scaled by 
 
 ## tt_085C_1v62
 
-Validated by `bin/ostic validate -corner tt_085C_1v62` at 0d48183 over 216 unseen points, on the library's tables for written cells and on the tables that would have been written for the others. 6 cells are written and 4 left out.
+Validated by `bin/ostic validate -corner tt_085C_1v62` at a54e109 over 216 unseen points, on the library's tables for written cells and on the tables that would have been written for the others. 6 cells are written and 4 left out.
 
 - sky130_fd_sc_hd__lpflow_isobufsrc_16 SLEEP-X misses at 1 of 15 measured points: [SLEEP-X rise at 122.474 ps, 5.30423 fF] rise slew 46.56 ps in the table against 49.37 ps, 1.14 of the bound
 - sky130_fd_sc_hd__lpflow_isobufsrc_16 A-X misses at 1 of 15 measured points: [A-X fall at 23.0506 ps, 56.2696 fF] fall delay 160.91 ps in the table against 152.90 ps, 1.05 of the bound
@@ -114,7 +114,7 @@ Errors per arc class: the written tables (model), the nominal library scaled by 
 
 ## tt_000C_1v71
 
-Validated by `bin/ostic validate -corner tt_000C_1v71` at 0d48183 over 211 unseen points, on the library's tables for written cells and on the tables that would have been written for the others. 9 cells are written and 1 left out.
+Validated by `bin/ostic validate -corner tt_000C_1v71` at a54e109 over 211 unseen points, on the library's tables for written cells and on the tables that would have been written for the others. 9 cells are written and 1 left out.
 
 - sky130_fd_sc_hd__lpflow_isobufsrc_4 A-X misses at 1 of 15 measured points: [A-X fall at 16.5253 ps, 21.5791 fF] fall delay 154.38 ps in the table against 146.76 ps, 1.04 of the bound
 

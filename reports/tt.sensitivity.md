@@ -1,6 +1,6 @@
 # Supply and temperature sensitivity of the reference inverter
 
-Written by `bin/ostic sensitivity -corner tt_025C_1v80` at commit 0d48183. sky130_fd_sc_hd__lpflow_clkinvkapwr_1 runs its four fast-ramp points at each of the nine calibration points, which give its fast slopes S, its input capacitance Cin, tST = S_fall Cin / (1 + k) and R = k S_rise / S_fall (doc/method.rst, steps 6 and 7). S_fall, S_rise and tST are each fitted by t(V, T) = K V (T / T0)^XT / (V - VT0 + d (T - T0))^alpha, with T in kelvin and T0 = 298.15 K, on the log error over all nine points, and R is taken as k times the ratio of the fitted slopes. The error is the fitted figure against the measured one.
+Written by `bin/ostic sensitivity -corner tt_025C_1v80` at commit a54e109. sky130_fd_sc_hd__lpflow_clkinvkapwr_1 runs its four fast-ramp points at each of the nine calibration points, which give its fast slopes S, its input capacitance Cin, tST = S_fall Cin / (1 + k) and R = k S_rise / S_fall (doc/method.rst, steps 6 and 7). S_fall, S_rise and tST are each fitted by t(V, T) = K V (T / T0)^XT / (V - VT0 + d (T - T0))^alpha, with T in kelvin and T0 = 298.15 K, on the log error over all nine points, and R is taken as k times the ratio of the fitted slopes. The error is the fitted figure against the measured one.
 
 ## Calibration points
 
@@ -34,26 +34,26 @@ The specification's corners are not calibration points. At each, the reference c
 | tt_085C_1v62 | 1.62 | 85 | 8.3096 | +0.43 | 6.9595 | +0.45 | 4.1172 | +0.52 | 3.3501 | +0.02 | 2.4774 |
 | tt_000C_1v71 | 1.71 | 0 | 6.9270 | +0.34 | 7.0359 | +0.22 | 3.3060 | +0.61 | 4.0629 | -0.12 | 2.3863 |
 
-Each other cell's fast slopes at the corner, predicted from its own slopes at tt_025C_1v80 scaled by the fitted S_fall and S_rise, against its own fast-ramp runs at the corner.
+Each other cell's fast slopes at the corner, predicted from its own slopes at tt_025C_1v80 times the fitted S_fall and S_rise at the corner over the reference cell's slopes measured at tt_025C_1v80, against its own fast-ramp runs at the corner.
 
 | corner | cell | S fall error % | S rise error % |
 |---|---|---|---|
-| tt_100C_1v80 | sky130_fd_sc_hd__lpflow_clkinvkapwr_2 | -0.68 | -0.02 |
-| tt_100C_1v80 | sky130_fd_sc_hd__lpflow_clkinvkapwr_4 | -0.68 | -0.03 |
-| tt_100C_1v80 | sky130_fd_sc_hd__lpflow_clkinvkapwr_8 | -0.68 | -0.02 |
-| tt_100C_1v80 | sky130_fd_sc_hd__lpflow_clkinvkapwr_16 | -0.68 | -0.03 |
-| tt_085C_1v62 | sky130_fd_sc_hd__lpflow_clkinvkapwr_2 | -0.22 | +0.13 |
-| tt_085C_1v62 | sky130_fd_sc_hd__lpflow_clkinvkapwr_4 | -0.22 | +0.13 |
-| tt_085C_1v62 | sky130_fd_sc_hd__lpflow_clkinvkapwr_8 | -0.23 | +0.13 |
-| tt_085C_1v62 | sky130_fd_sc_hd__lpflow_clkinvkapwr_16 | -0.23 | +0.13 |
-| tt_000C_1v71 | sky130_fd_sc_hd__lpflow_clkinvkapwr_2 | -0.31 | -0.71 |
-| tt_000C_1v71 | sky130_fd_sc_hd__lpflow_clkinvkapwr_4 | -0.31 | -0.71 |
-| tt_000C_1v71 | sky130_fd_sc_hd__lpflow_clkinvkapwr_8 | -0.31 | -0.71 |
-| tt_000C_1v71 | sky130_fd_sc_hd__lpflow_clkinvkapwr_16 | -0.31 | -0.71 |
+| tt_100C_1v80 | sky130_fd_sc_hd__lpflow_clkinvkapwr_2 | -0.03 | +0.61 |
+| tt_100C_1v80 | sky130_fd_sc_hd__lpflow_clkinvkapwr_4 | -0.03 | +0.60 |
+| tt_100C_1v80 | sky130_fd_sc_hd__lpflow_clkinvkapwr_8 | -0.03 | +0.61 |
+| tt_100C_1v80 | sky130_fd_sc_hd__lpflow_clkinvkapwr_16 | -0.04 | +0.60 |
+| tt_085C_1v62 | sky130_fd_sc_hd__lpflow_clkinvkapwr_2 | +0.43 | +0.76 |
+| tt_085C_1v62 | sky130_fd_sc_hd__lpflow_clkinvkapwr_4 | +0.43 | +0.75 |
+| tt_085C_1v62 | sky130_fd_sc_hd__lpflow_clkinvkapwr_8 | +0.42 | +0.76 |
+| tt_085C_1v62 | sky130_fd_sc_hd__lpflow_clkinvkapwr_16 | +0.42 | +0.76 |
+| tt_000C_1v71 | sky130_fd_sc_hd__lpflow_clkinvkapwr_2 | +0.34 | -0.08 |
+| tt_000C_1v71 | sky130_fd_sc_hd__lpflow_clkinvkapwr_4 | +0.34 | -0.08 |
+| tt_000C_1v71 | sky130_fd_sc_hd__lpflow_clkinvkapwr_8 | +0.34 | -0.08 |
+| tt_000C_1v71 | sky130_fd_sc_hd__lpflow_clkinvkapwr_16 | +0.34 | -0.08 |
 
 ## Drift of the normalised curves
 
-sky130_fd_sc_hd__lpflow_clkinvkapwr_16 at every grid point, with its own fast lines there and the curves of the nominal model (`bin/ostic lib` at 0d48183), against runs at seven slews over the grid's range into its smallest and its middle load. A ratio is the worst error over the bound (5% or 2 ps), so the nominal row shows the model's own error and every other row how far the curves drift.
+sky130_fd_sc_hd__lpflow_clkinvkapwr_16 at every grid point, with its own fast lines there and the curves of the nominal model (`bin/ostic lib` at a54e109), against runs at seven slews over the grid's range into its smallest and its middle load. A ratio is the worst error over the bound (5% or 2 ps), so the nominal row shows the model's own error and every other row how far the curves drift.
 
 | corner | runs | slew worst ratio | at | delay worst ratio | at |
 |---|---|---|---|---|---|

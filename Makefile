@@ -3,10 +3,11 @@
 CORNER ?= tt_025C_1v80
 OSTIC := bin/ostic
 
-# corners predicted from the nominal model and the grid calibration, each with its own library
-PREDICTED := tt_100C_1v80 tt_085C_1v62 tt_000C_1v71
+# A corner inside the grid that the specification does not name, so that it has no release run
+# and no pending rows; its sample holds the known-miss regions of every corner alone.
+OTHER_CORNER := tt_050C_1v70
 
-.PHONY: lib validate validate-all paths report unit signoff test bench study sensitivity corners corners-report clean
+.PHONY: lib validate validate-all paths report unit signoff test bench study sensitivity corners other-corner corners-report clean
 
 lib:
 	$(OSTIC) lib -corner $(CORNER)
@@ -28,16 +29,21 @@ report:
 unit:
 	tclsh tests/all.tcl
 
-# the predicted corners' libraries, each validated on its own fixed sample
+# the predicted corners of signoff/ostic.limits.toml, each validated on its own fixed sample
 corners: lib
-	for corner in $(PREDICTED); do \
+	corners=$$($(OSTIC) predicted) || exit 1; \
+	for corner in $$corners; do \
 		$(OSTIC) lib -corner $$corner && $(OSTIC) validate -corner $$corner || exit 1; \
 	done
+
+other-corner: corners
+	$(OSTIC) lib -corner $(OTHER_CORNER)
+	$(OSTIC) validate -corner $(OTHER_CORNER)
 
 signoff: lib corners
 	signoff run signoff/ostic.toml
 
-test: unit validate paths corners signoff
+test: unit validate paths corners other-corner signoff
 
 # the predicted corners against their fixed samples, with k-factors and the baseline
 corners-report:

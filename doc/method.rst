@@ -27,7 +27,8 @@ The bound on every written figure is the specification's: 5% or 2 ps, whichever 
 taken from the locked limits file. A ratio to the bound of 1 is the limit. The model's own
 error, the bilinear lookup between written points (held within 1% or 0.4 ps of the model) and,
 for a two-stage arc, the fit of its tOUTFast curve (1%) all add up inside it, and only their
-sum is checked, at unseen points. The fits minimise a weighted sum of squares, while the gate
+sum is checked, against direct runs at points that are not calibration points of the arc
+(Validation points below). The fits minimise a weighted sum of squares, while the gate
 is a worst case, so a fit's own worst point is reported beside it.
 
 Step 1 to 3: the tOUTFast line
@@ -138,12 +139,12 @@ all beyond the nominal calibration. Three things move with the corner:
   residual there (+0.65% on S_fall) does not carry into every corner. Cpar of each edge and
   Cin go with quadratic ratio forms in V and T fitted on the reference inverter over the nine
   points, because Cpar of the rising edge moves by -8% to +13% over the grid. A gate's DW
-  moves with V and T as well, and in a trial run during the design isobufsrc's lines carried
-  by the inverter's forms missed its fast ramps at tt_100C_1v80 by up to 11%. So outside the reference family, the largest drive
-  of every configuration runs its fast ramps at the corner, and the configuration's other
-  drives follow it. A single-stage line takes the measured ratios of slope and Cpar. A
-  two-stage line keeps its carried Cpar and exponent, which trade off in its fit and set the
-  first stage's time, and its slope and floor take two factors fitted to the measured tOUTFast.
+  moves with V and T as well, so the inverter's forms do not carry a gate's lines. Outside the
+  reference family the largest drive of every configuration therefore runs its fast ramps at
+  the corner, and the configuration's other drives follow it. A single-stage line takes the
+  measured ratios of slope and Cpar. A two-stage line keeps its carried Cpar and exponent,
+  which trade off in its fit and set the first stage's time, and its slope and floor take two
+  factors fitted to the measured tOUTFast.
 - **Curves.** Every configuration's nominal curves are shifted to fit columns of its own largest
   drive run at the corner: five slews over the sweep's range (seven for SLEEP/near) at 0.8 of
   its first, third, fifth and last grid loads, both edges. The slew curve shifts a0, a1 and n0,
@@ -165,18 +166,18 @@ voltage, and Vm/V turns sharply near 25 C (clkinvkapwr_4, rising input of 1.5 ns
 nine grid points on the grid's column and taken as a quadratic in V and T misses clkinvkapwr
 by up to 3.86 times the bound at tt_100C_1v80 and 3.64 at tt_000C_1v71, and holds it within
 0.86 at tt_085C_1v62 (reports/tt.corners.md, grid-only columns). A single column at the
-smallest load is not enough either. It fixes the shifts where the load is small, and in trial
-runs the curves then missed at middle loads by up to about twice the bound.
+smallest load is not enough either. It fixes the shifts where the load is small and leaves the
+middle loads to the nominal curves, so the columns run at four loads.
 
-The fixed sample of 14 points per arc and edge proved too thin at a predicted corner. In
-trial runs with columns at three loads, all three corners passed their samples, while the
-release set over every grid point and interval midpoint found up to 24 misses per clkinvkapwr
-cell at tt_100C_1v80, and signoff found misses at bends between grid points. So the columns
-were chosen on the release set, and each corner has a release run of its own
-(``bin/ostic validate -all -corner NAME``). The trial runs used scripts that are not kept, so
-their figures cannot be made again from the project. A cell with an arc that misses the
-release run is listed in signoff/pending with its worst point, which then joins the corner's
-fixed sample, so that ``bin/ostic lib`` leaves it out.
+The fixed sample is too thin to choose a corner's columns on. It holds seven points per arc
+and edge, and a corner can pass it while the curves miss at bends between grid points. So the
+column loads, the column slews and the shifted terms were chosen on the release sets of the
+three predicted corners, and each corner has a release run of its own over every grid point
+and interval midpoint (``bin/ostic validate -all -corner NAME``). A cell with an arc that misses
+the release run is listed in signoff/pending with its worst point, which then joins the
+corner's fixed sample, so that ``bin/ostic lib`` leaves it out. The trial runs that led to
+fast ramps at the corner, to columns at four loads and to the release sets used scripts that
+are not kept, so their figures are not given.
 
 Liberty's own answer is k-factors, which scale the nominal library by
 ``(1 + k_volt dV) (1 + k_temp dT)`` per table. We fit them on the log error of every grid run
@@ -323,7 +324,7 @@ screening below looks for that.
 A shared configuration is then screened at ten points of its largest drive, five per edge:
 the slowest input between the two smallest loads and into the second largest load, a slow
 input at the smallest load, a fast input at a middle load and a cell centre. None of them is a
-point of the fixed unseen sample, which only checks the result. When the model misses a
+point of the fixed sample. When the model misses a
 screening point or a point of its own column by more than 0.8 of the bound, the
 configuration gets a full sweep of its own and its own curves. The screening runs count as
 calibration, because they pick the design. The validator fails when a point of the fixed
@@ -350,7 +351,7 @@ per arc, edge and figure on five points of its own: the four corners of the arc'
 its middle grid point, ten runs per arc, counted apart in the report. Calibration points alone
 cannot fix it, because they lie on two lines (a fast ramp over load, a slew sweep at one load)
 on which ``tIN CL`` is a combination of the other terms, and the solver fails there (test
-calibrate-10). The baseline is scored on the same unseen points as the model, less its own five.
+calibrate-10). The baseline is scored on the same validation points as the model, less its own five.
 
 What the excerpt left to us
 ---------------------------
@@ -380,6 +381,45 @@ grid points adds its own error to the model's, we add interval midpoints until t
 within 1% or 0.4 ps, whichever is larger, of the model at every interval midpoint in both axes
 and at every cell centre. The model is continuous, so added points cost no simulation. The
 report gives the grown grid of every cell.
+
+Validation points
+-----------------
+
+A written table is scored by its lookup, as STA does it, against direct ngspice runs at two
+sets of points. The fixed sample (``bin/ostic validate``, the list that CI runs) holds seven
+points per arc and edge, 14 per arc over both edges:
+
+- the midpoint of the last slew interval at the smallest load and at the midpoint of the last
+  load interval,
+- the smallest slew at the midpoint of the last load interval,
+- the middle point of the kit grid,
+- the centre of the second interval in both axes,
+- the two slowest slews at the smallest load, where the delay turns over.
+
+The points named in the corner's rows of signoff/pending join it. The release set
+(``bin/ostic validate -all``) holds every kit grid point and every interval midpoint in both
+axes. Neither set holds a calibration point of its arc (Step 4, calibration plan). Both are
+still selection sets, because design choices were scored on them, as they were on the
+screening points:
+
+.. list-table::
+   :header-rows: 1
+
+   * - design choice
+     - scored on
+   * - sweep levels and slews of each family
+     - the study (``bin/ostic study``), on the fixed sample and the release points at
+       tt_025C_1v80
+   * - shared curves or curves of its own, per configuration
+     - the screening points, which count as calibration
+   * - corner column loads, column slews and shifted terms
+     - the release sets of tt_100C_1v80, tt_085C_1v62 and tt_000C_1v71
+   * - the cells written at a corner
+     - the fixed sample of the corner with the points of its pending rows, which the
+       release runs found
+
+Only a proof set, fixed before any tuning and scored for no design choice, can be called unseen
+by the design. We have no proof set yet, and no figure in these documents is from one.
 
 Known misses
 ------------
@@ -418,7 +458,8 @@ These rules hold for the parts of the specification that later releases build.
 
 - **lsbuf_lh_isowell_tap_1.** Every corner names a low supply (LOWLVPWR) below VPWR. Both
   supplies are carried through the deck, the model, the cache key and the Liberty
-  voltage_map, the cell is calibrated over both, and it is validated at an unseen supply pair.
+  voltage_map, the cell is calibrated over both, and it is validated at a supply pair that
+  its calibration does not run.
   A run with LOWLVPWR equal to VPWR does not count as level shifting.
 - **inputisolatch_1.** The decks write the stored state before the measured edge (open
   SLEEP_B with D at the opposite value, close it, set D, raise SLEEP_B), and a point is void

@@ -17,7 +17,7 @@ The library
 -----------
 
 The library holds eight cells: clkinvkapwr 1, 2, 4, 8 and 16 and isobufsrc 1, 2 and 4, each
-with all its arcs. ``bin/ostic lib`` runs the fixed unseen sample of the corner and leaves out
+with all its arcs. ``bin/ostic lib`` runs the fixed sample of the corner and leaves out
 every cell with an arc that misses there, so isobufsrc 8 and 16 are left out whole. Their
 errors are in build/lib/tt_025C_1v80/ostic__tt_025C_1v80.left_out after a run and in
 signoff/pending.
@@ -26,7 +26,10 @@ Accuracy against direct ngspice runs
 ------------------------------------
 
 The error of a written table is its lookup, as STA does it, against a direct ngspice run at a
-point that calibration did not use, over the bound of 5% or 2 ps, whichever is larger.
+point that is not a calibration point of its arc, over the bound of 5% or 2 ps, whichever is
+larger. The sweep sizes and the cells that are written were also chosen on the fixed sample
+and the release points below, so these are a selection set (doc/method.rst, Validation
+points). No figure on this page is from a proof set, because none has been run yet.
 
 .. list-table::
    :header-rows: 1
@@ -145,9 +148,9 @@ Steps 6 and 7 run on the reference inverter, clkinvkapwr_1, on a grid of 1.60, 1
 and -40, 25 and 125 C. Its fast slopes and tST follow the alpha-power form to 1.06% or better at
 every grid point, and at the specification's three corners, which are not grid points, within
 0.61% (reports/tt.sensitivity.md). The libraries of those corners come from the nominal model
-with the columns and fast ramps that each corner runs (doc/method.rst, Predicted corners), and
-each corner's release run over every grid point and interval midpoint decides which cells are
-written. reports/tt.corners.md holds the full tables.
+with the columns and fast ramps that each corner runs (doc/method.rst, Predicted corners). The
+columns were chosen on each corner's release run over every grid point and interval midpoint,
+and that run also decides which cells are written. reports/tt.corners.md holds the full tables.
 
 .. list-table::
    :header-rows: 1

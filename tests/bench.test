@@ -43,7 +43,7 @@ test bench-2 "direct plan of isobufsrc_1: two arcs, 2 x 2 x 7 x 7 = 196 points o
 
 test bench-3 "direct plan of the default cells: 5 x 98 + 5 x 196 = 1470 points" -body {
     set points [ostic::bench::direct_points $context [ostic::cells::default_cells sky130hd]]
-    set per_cell [ostic::calibrate::run_counts $points]
+    set per_cell [ostic::calibrate::run_counts $context $points]
     list [llength $points] [llength [lsort -unique $points]] \
         [dict get $per_cell sky130_fd_sc_hd__lpflow_clkinvkapwr_16] [dict get $per_cell sky130_fd_sc_hd__lpflow_isobufsrc_16]
 } -result {1470 1470 98 196}

@@ -38,8 +38,8 @@ test calibrate-1 "run count of a plan by hand: 4 fast runs per single-stage arc 
     # clkinvkapwr: drive 1 (k = 4.0) and drives 2 and 4 are two configurations of one family, swept
     # once on drive 4, so 4 + 4 x 4 x 2 = 36 runs there. isobufsrc_8 is the only member of its two
     # families: 10 + 4 fast runs, 5 x 5 x 2 = 50 on A (far) and 5 x 7 x 2 = 70 on SLEEP (near), 134.
-    list [ostic::calibrate::run_counts [concat $fast $sweep]] \
-        [ostic::calibrate::run_counts [ostic::calibrate::baseline_points $context $cells]]
+    list [ostic::calibrate::run_counts $context [concat $fast $sweep]] \
+        [ostic::calibrate::run_counts $context [ostic::calibrate::baseline_points $context $cells]]
 } -cleanup {
     restore_design $saved
 } -result {{sky130_fd_sc_hd__lpflow_clkinvkapwr_1 4 sky130_fd_sc_hd__lpflow_clkinvkapwr_2 4 sky130_fd_sc_hd__lpflow_clkinvkapwr_4 36 sky130_fd_sc_hd__lpflow_isobufsrc_8 134} {sky130_fd_sc_hd__lpflow_clkinvkapwr_1 10 sky130_fd_sc_hd__lpflow_clkinvkapwr_2 10 sky130_fd_sc_hd__lpflow_clkinvkapwr_4 10 sky130_fd_sc_hd__lpflow_isobufsrc_8 20}}
@@ -361,7 +361,7 @@ test calibrate-16 "a configuration's column: its family's sweep slews at 0.8 tim
     restore_design $saved
 } -result {8 sky130_fd_sc_hd__lpflow_clkinvkapwr_1 4e-16 {1e-11 5.313e-11 2.823e-10 1.5e-09} 1}
 
-test calibrate-17 "screening points by hand, none of them on the fixed unseen list" -body {
+test calibrate-17 "screening points by hand, none of them on the fixed sample" -body {
     # clkinvkapwr_1: 1.5 ns at (0.5 + 1.347) / 2 fF and at 71.02 fF, (282.3 + 650.7) / 2 ps at
     # 0.5 fF, and 23.05 ps and (53.13 + 122.5) / 2 ps at (3.630 + 9.781) / 2 fF
     set cells [ostic::cells::default_cells sky130hd]
@@ -381,7 +381,7 @@ test calibrate-17 "screening points by hand, none of them on the fixed unseen li
     set listed [dict create cell $cell from A to Y edge fall tin [expr {(0.650743e-9 + 1.5e-9) / 2}] load 0.5e-15]
     list $pairs [llength $screen] [llength [ostic::validate::plan $context $cells $screen 0]] \
         [catch {ostic::validate::plan $context $cells [concat $screen [list $listed]] 0} message] \
-        [string match "listed unseen point * 5e-16 of $cell fall was used by calibration" $message]
+        [string match "sample point * 5e-16 of $cell fall was used by calibration" $message]
 } -result {{{1.5e-09 9.236e-16} {1.5e-09 7.102e-14} {4.665e-10 5e-16} {2.305e-11 6.706e-15} {8.78e-11 6.706e-15}} 100 210 1 1}
 
 test calibrate-18 "screening takes each configuration's worst error over the bound, with the points in either order" -body {
@@ -500,6 +500,7 @@ test calibrate-21 "a shared configuration gets its own sweep when its screening 
 
 test calibrate-21b "in a calibration, a column whose larger figure is 0.79 of the bound is kept, one at 0.81 gets its own sweep" -body {
     # Scaling both bounds of the limits by one factor scales every screening figure by its inverse.
+    # The own sweep's smallest level is the column (8 runs), so it adds 32 - 8 = 24 runs.
     set limits [ostic::validate::limits [file join $project_home signoff ostic.limits.toml]]
     set screen [dict get [ostic::calibrate::model $context $pair $limits] configurations lpflow_clkinvkapwr/A/pn4.00/single screen]
     set larger [expr {max([dict get $screen worst], [dict get $screen column])}]
@@ -513,6 +514,6 @@ test calibrate-21b "in a calibration, a column whose larger figure is 0.79 of th
             [dict exists $column edges fall shifts] [dict get $model run_stages sky130_fd_sc_hd__lpflow_clkinvkapwr_1]
     }
     set outcomes
-} -result {0.790 column 1 {fast 4 column 8 screen 10} 0.810 own 0 {fast 4 column 8 screen 10 own 32}}
+} -result {0.790 column 1 {fast 4 column 8 screen 10} 0.810 own 0 {fast 4 column 8 screen 10 own 24}}
 
 cleanupTests

@@ -112,19 +112,24 @@ test corner-10 "the report fails on a void sample point" -body {
         [dict create name tt_100C_1v80 vdd 1.8 temp 100] [dict create base_vdd 1.8 base_temp 25] {}
 } -returnCodes error -result {a void point in the sample of tt_100C_1v80 has no error to report}
 
-test corner-11 "runs over the nine points by hand, against nine direct tables" -body {
+test corner-11 "runs over the nine points by hand, each deck key once, against nine direct tables" -body {
     set context [ostic::kit::context sky130hd tt_025C_1v80]
     set cell sky130_fd_sc_hd__lpflow_clkinvkapwr_1
-    set rows [ostic::corner::run_rows $context [list $cell] [dict create runs [dict create $cell 22]] \
-        [dict create runs [dict create $cell 32]] [list [dict create runs [dict create $cell 24]] [dict create runs {}]]]
-    # 22 + 32 + 24 + 0 = 78 against 9 x 98 = 882
+    # the grid repeats two nominal keys (n1, n2) and the second corner one of the first's (c1)
+    set rows [ostic::corner::run_rows $context [list $cell] [dict create run_keys [dict create $cell {n1 n2 n3}]] \
+        [dict create run_keys [dict create $cell {n1 n2 g1 g2}]] \
+        [list [dict create run_keys [dict create $cell {c1 c2}] corner {name a}] [dict create run_keys [dict create $cell {c1}] corner {name b}]]]
+    # 3 + 2 + 2 + 0 = 7 against 9 x 98 = 882
     lindex $rows 0
-} -result {sky130_fd_sc_hd__lpflow_clkinvkapwr_1 22 32 24 0 78 882 0.088}
+} -result {sky130_fd_sc_hd__lpflow_clkinvkapwr_1 3 2 2 0 7 882 0.008}
 
-test corner-12 "runs of a cell that the nominal model lacks fail" -body {
-    ostic::corner::run_rows [ostic::kit::context sky130hd tt_025C_1v80] {sky130_fd_sc_hd__lpflow_clkinvkapwr_1} \
-        [dict create runs {}] [dict create runs {}] {}
-} -returnCodes error -result {the nominal model has no run count of sky130_fd_sc_hd__lpflow_clkinvkapwr_1}
+test corner-12 "runs of a cell that the nominal model lacks fail, and so does a model without its keys" -body {
+    set context [ostic::kit::context sky130hd tt_025C_1v80]
+    list [catch {ostic::corner::run_rows $context {sky130_fd_sc_hd__lpflow_clkinvkapwr_1} \
+            [dict create run_keys {}] [dict create run_keys {}] {}} first] $first \
+        [catch {ostic::corner::run_rows $context {sky130_fd_sc_hd__lpflow_clkinvkapwr_1} \
+            [dict create runs {}] [dict create run_keys {}] {}} second] $second
+} -result {1 {the nominal model has no runs of sky130_fd_sc_hd__lpflow_clkinvkapwr_1} 1 {the nominal model has no run_keys, so its runs cannot be counted (make it again with this code)}}
 
 test corner-13 "family sums of the run rows by hand, a tenth just met and just missed" -body {
     # rows: cell nominal grid corner1 corner2 corner3 total direct ratio
@@ -173,6 +178,97 @@ test corner-17 "a measured line without the edge fails" -body {
 
 test corner-18 "a corner of another process is not predicted from the nominal model" -body {
     ostic::corner::model [ostic::kit::context sky130hd ss_100C_1v60] [dict create corner [dict create name tt_025C_1v80 process tt]] {}
-} -returnCodes error -result {ss_100C_1v60 is not of the nominal model's process tt}
+} -returnCodes error -result {ss_100C_1v60 is not of the nominal model's process tt, and only tt corners are predicted}
+
+# Grid points for the k-factor pairs: the nominal point and three others, one of which takes
+# another index grid, so its largest fast-ramp load (169.4 fF) has no nominal partner
+proc grid_point {vdd temp nominal scale loads} {
+    set fast {}
+    set fast_results {}
+    foreach load $loads {
+        lappend fast [dict create cell inv from A to Y edge fall tin 1e-12 load $load]
+        lappend fast_results [dict create delay [expr {$scale * 5e-13 * $load / 1e-15}] slew [expr {$scale * 1e-12 * $load / 1e-15}]]
+    }
+    set column [list [dict create cell big from A to Y edge fall tin 1.5e-9 load 4e-16]]
+    set column_results [list [dict create delay [expr {$scale * 3e-11}] slew [expr {$scale * 2e-10}]]]
+    return [dict create vdd $vdd temp $temp nominal $nominal fast $fast fast_results $fast_results \
+        column $column column_results $column_results]
+}
+
+test corner-20 "k-factor pairs are runs of equal slew and load; an unpaired load is left out" -body {
+    set points [list [grid_point 1.8 25 1 1.0 {5e-16 1.914e-13}] [grid_point 1.6 25 0 1.2 {5e-16 1.914e-13}] \
+        [grid_point 1.8 125 0 1.5 {5e-16 1.694e-13}] [grid_point 1.95 -40 0 0.8 {5e-16 1.914e-13}]]
+    # fall slews of at least 40 ps: 191.4 ps (1.914e-13) and the 200 ps column at each point;
+    # at 125 C the 169.4 fF run has no partner, so only its column pairs
+    set samples [ostic::corner::kfactor_samples $points fall slew 1.8 25 fall_transition]
+    lmap sample $samples {lassign $sample vdd temp base value; format "%s %s %.4g" $vdd $temp [expr {$value / $base}]}
+} -result {{1.6 25 1.2} {1.6 25 1.2} {1.8 125 1.5} {1.95 -40 0.8} {1.95 -40 0.8}}
+
+test corner-21 "k-factors fail with too few pairs, or with none off the nominal temperature" -body {
+    set points [list [grid_point 1.8 25 1 1.0 {5e-16 1.914e-13}] [grid_point 1.6 25 0 1.2 {5e-16 1.914e-13}] \
+        [grid_point 1.8 125 0 1.5 {5e-16 1.694e-13}]]
+    # the delay column (30 ps) is below the 40 ps floor: 1.6 V gives one pair at 95.7 ps, 125 C none
+    list [catch {ostic::corner::kfactor_samples $points fall delay 1.8 25 cell_fall} first] $first \
+        [catch {ostic::corner::kfactor_samples [lrange $points 0 1] fall slew 1.8 25 fall_transition} second] $second \
+        [catch {ostic::corner::kfactor_samples [lrange $points 1 end] fall slew 1.8 25 fall_transition} third] $third
+} -result {1 {k-factors of cell_fall have 1 pairs of equal slew and load, 1 off the nominal supply and 0 off the nominal temperature; they need 3 and one of each} 1 {k-factors of fall_transition have 2 pairs of equal slew and load, 2 off the nominal supply and 0 off the nominal temperature; they need 3 and one of each} 1 {k-factors of fall_transition need the nominal point's runs}}
+
+test corner-22 "the specification's corners come from the limits file, and signoff's configuration names the same" -body {
+    set limits [file join $project_home signoff ostic.limits.toml]
+    set configuration [file join $project_home signoff ostic.toml]
+    # each configured corner reads the library that bin/ostic lib writes for it
+    set libraries {}
+    foreach {-> name path} [regexp -all -inline {\[\[corner\]\]\s*name\s*=\s*"([^"]+)"\s*lib\s*=\s*\["([^"]+)"\]} \
+            [ostic::read_file $configuration "signoff configuration"]] {
+        lappend libraries [expr {$path eq "build/lib/$name/*.lib"}]
+    }
+    list [ostic::corner::specified $limits] [ostic::corner::predicted $limits] \
+        [expr {[ostic::corner::specified $configuration] eq [ostic::corner::specified $limits]}] $libraries
+} -result {{tt_025C_1v80 tt_100C_1v80 tt_085C_1v62 tt_000C_1v71} {tt_100C_1v80 tt_085C_1v62 tt_000C_1v71} 1 {1 1 1 1}}
+
+test corner-23 "a limits file whose first corner is not the nominal point, a nameless corner, or a twice-named one fails" -body {
+    set results {}
+    foreach text [list \
+            "\[limits\]\narc_error_pct = 5\n\[\[corner\]\]\nname = \"tt_100C_1v80\"\n" \
+            "\[\[corner\]\]\nname = \"tt_025C_1v80\"\n\[\[corner\]\]\nvdd = 1.8\n" \
+            "\[\[corner\]\]\nname = \"tt_025C_1v80\"\n\[\[corner\]\]\nname = \"tt_025C_1v80\"\n"] {
+        set path [file join [temporaryDirectory] corner-23.toml]
+        ostic::write_file $path $text
+        lappend results [catch {ostic::corner::specified $path} message] [string map [list $path FILE] $message]
+    }
+    set results
+} -result {1 {FILE: the first corner is 'tt_100C_1v80', not the nominal point tt_025C_1v80} 1 {FILE: a [[corner]] without its name} 1 {FILE: a corner is named twice in tt_025C_1v80, tt_025C_1v80}}
+
+test corner-24 "another process or a corner off the grid is refused before the grid calibration runs" -body {
+    set nominal_path [file join [temporaryDirectory] corner-24.model]
+    set grid_path [file join [temporaryDirectory] corner-24.grid]
+    file delete $grid_path
+    ostic::write_file $nominal_path "corner {name tt_025C_1v80 process tt vdd 1.8 temp 25} cells {} commit 0000000\n"
+    set counted [dict get [ostic::run::counters] simulated]
+    list [catch {ostic::corner::predict [ostic::kit::context sky130hd ss_100C_1v60] {} 0000000 $nominal_path $grid_path} first] $first \
+        [catch {ostic::corner::predict [ostic::kit::context sky130hd tt_025C_1v98] {} 0000000 $nominal_path $grid_path} second] $second \
+        [file exists $grid_path] [expr {[dict get [ostic::run::counters] simulated] - $counted}]
+} -result {1 {ss_100C_1v60 is not of the nominal model's process tt, and only tt corners are predicted} 1 {supply 1.98 V is not strictly inside the calibration grid (1.60 to 1.95)} 0 0}
+
+test corner-25 "provenance: a corner model of another nominal model, or a run of another model, fails" -body {
+    set model [dict create commit c2 nominal_commit c1 nominal_digest N1]
+    set run [dict create commit c3 model_commit c2 model_digest M1]
+    set other [dict create commit c3 model_commit c0 model_digest M0]
+    list [catch {ostic::corner::provenance tt_100C_1v80 $model M1 N1 [list "bin/ostic validate" $run]}] \
+        [catch {ostic::corner::provenance tt_100C_1v80 $model M1 N2 [list "bin/ostic validate" $run]} first] $first \
+        [catch {ostic::corner::provenance tt_100C_1v80 $model M1 N1 [list "bin/ostic validate" $run "bin/ostic validate -all" $other]} second] $second \
+        [catch {ostic::corner::provenance tt_025C_1v80 [dict create commit c2] M1 N9 [list "bin/ostic validate" $run]}] \
+        [catch {ostic::corner::provenance tt_100C_1v80 [dict create commit c2] M1 N1 {}} third] $third
+} -result {0 1 {the model of tt_100C_1v80 was predicted from a nominal model of commit c1 that is no longer there; run bin/ostic lib -corner tt_100C_1v80 again} 1 {the bin/ostic validate -all run of tt_100C_1v80 at c3 used a model of commit c0, not the model of tt_100C_1v80 there now (commit c2)} 0 1 {the model of tt_100C_1v80 does not name the nominal model it was predicted from}}
+
+test corner-26 "runs at a corner by purpose, each key once in the first column, per family and in all" -body {
+    set cells {sky130_fd_sc_hd__lpflow_clkinvkapwr_1 sky130_fd_sc_hd__lpflow_clkinvkapwr_2 sky130_fd_sc_hd__lpflow_isobufsrc_1}
+    set calibration [dict create sky130_fd_sc_hd__lpflow_clkinvkapwr_1 {a b} sky130_fd_sc_hd__lpflow_isobufsrc_1 {i j k}]
+    set sample [dict create sky130_fd_sc_hd__lpflow_clkinvkapwr_1 {b c} sky130_fd_sc_hd__lpflow_clkinvkapwr_2 {d} sky130_fd_sc_hd__lpflow_isobufsrc_1 {l}]
+    set release [dict create sky130_fd_sc_hd__lpflow_clkinvkapwr_1 {c e f} sky130_fd_sc_hd__lpflow_isobufsrc_1 {i l m n}]
+    set direct [dict create sky130_fd_sc_hd__lpflow_clkinvkapwr_1 98 sky130_fd_sc_hd__lpflow_clkinvkapwr_2 98 sky130_fd_sc_hd__lpflow_isobufsrc_1 196]
+    # clkinvkapwr: 2 + (c, d) 2 + (e, f) 2 = 6 of 196; isobufsrc: 3 + 1 + (m, n) 2 = 6 of 196
+    ostic::corner::cost_rows tt_100C_1v80 $cells [list $calibration $sample $release] $direct
+} -result {{tt_100C_1v80 lpflow_clkinvkapwr 2 2 2 6 196 0.031} {tt_100C_1v80 lpflow_isobufsrc 3 1 2 6 196 0.031} {tt_100C_1v80 {all cells} 5 3 4 12 392 0.031}}
 
 cleanupTests

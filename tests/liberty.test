@@ -1,7 +1,7 @@
 # Liberty writer and reader
 source [file join [file dirname [info script]] common.tcl]
 
-proc small_library {corner path} {
+proc small_library {corner path {remark {}}} {
     set context [ostic::kit::context sky130hd $corner]
     set cell [ostic::cells::cell sky130hd sky130_fd_sc_hd__lpflow_clkinvkapwr_1]
     set parameters [dict create cells [dict create [dict get $cell name] \
@@ -10,7 +10,7 @@ proc small_library {corner path} {
     set table [dict create index_1 {1e-11 1.5e-9} index_2 {5e-16 1e-13} tables \
         [dict create cell_rise $rows rise_transition [lreverse $rows] cell_fall {{1e-11 1e-11} {1e-11 9e-11}} fall_transition $rows]]
     set tables [dict create [dict get $cell name] [dict create {A Y} $table]]
-    ostic::liberty::write $context [list $cell] $parameters $tables $path
+    ostic::liberty::write $context [list $cell] $parameters $tables $path $remark
 }
 
 test liberty-1 "every voltage_map entry is the corner's supply, at a corner the kit does not ship" -body {
@@ -46,6 +46,8 @@ test liberty-3 "pin capacitances in the kit's unit" -body {
     list $both $rise $fall
 } -result {0.0025 0.0024 0.0026}
 
+# The file ends on a whole line inside the cell_fall table, so that library, cell, pin, timing
+# and the table itself are open.
 test liberty-4 "a cut-short file fails to read" -body {
     set path [file join [temporaryDirectory] liberty-4.lib]
     small_library tt_025C_1v80 $path
@@ -53,10 +55,10 @@ test liberty-4 "a cut-short file fails to read" -body {
     set text [read $channel]
     close $channel
     set channel [open $path w]
-    puts -nonewline $channel [string range $text 0 [expr {[string first "cell_fall" $text] + 60}]]
+    puts -nonewline $channel [string range $text 0 [string first \n $text [string first "cell_fall" $text]]]
     close $channel
     ostic::liberty::read_tables $path
-} -returnCodes error -match glob -result {*}
+} -returnCodes error -result {liberty-4.lib: 5 groups are not closed}
 
 test liberty-5 "a garbled value fails to read" -body {
     set path [file join [temporaryDirectory] liberty-5.lib]
@@ -133,5 +135,12 @@ test liberty-8 "isolation attributes and senses of isobufsrc" -body {
         [dict get $tables sky130_fd_sc_hd__lpflow_isobufsrc_1 {A X} sense] \
         [dict get $tables sky130_fd_sc_hd__lpflow_isobufsrc_1 {SLEEP X} sense]
 } -result {1 1 1 1 positive_unate negative_unate}
+
+test liberty-12 "a remark goes into the header comment, and the file still reads" -body {
+    set path [file join [temporaryDirectory] liberty-12.lib]
+    small_library tt_050C_1v70 $path "No release run is made at tt_050C_1v70."
+    set lines [split [ostic::read_file $path library] \n]
+    list [lindex $lines 1] [dict size [ostic::liberty::read_tables $path]]
+} -result {{/* No release run is made at tt_050C_1v70. */} 1}
 
 cleanupTests

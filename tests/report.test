@@ -78,9 +78,45 @@ test report-13 "runs per cell by stage and the ratio of calibration to the direc
     set parameters [dict create runs [dict create $cell 128] run_stages [dict create $cell {fast 14 column 28 screen 16 own 70}] \
         baseline_runs [dict create $cell 20]]
     set ci [list [record $cell rise 100 100 100 100] [record $cell fall 100 100 100 100] [record $inverter rise 100 100 100 100]]
-    set release [lrepeat 5 [record $cell rise 100 100 100 100]]
+    set release [lmap load {1e-15 2e-15 3e-15 4e-15 5e-15} {dict replace [record $cell rise 100 100 100 100] load $load}]
     ostic::report::run_counts $context [list $cell] $parameters [list $ci $release]
 } -result {{sky130_fd_sc_hd__lpflow_isobufsrc_1 14 0 28 16 70 128 20 2 5 196 0.653}}
+
+# A model of one cell for the validation counts, with its 128 calibration runs
+proc counted_model {cell} {
+    return [dict create runs [dict create $cell 128] run_stages [dict create $cell {fast 14 column 28 screen 16 own 70}] \
+        baseline_runs [dict create $cell 20]]
+}
+
+test report-13i "a repeated validation point is counted once, and two distinct points twice" -body {
+    # the pending point repeats the sample point, so the CI run holds one point; the release
+    # run holds the same point at two loads
+    set cell sky130_fd_sc_hd__lpflow_isobufsrc_1
+    set point [record $cell rise 100 100 100 100]
+    set ci [list $point [dict replace $point delay [dict get [record $cell rise 100 102 100 100] delay]]]
+    set release [list $point [dict replace $point load 2e-15]]
+    lrange [lindex [ostic::report::run_counts [ostic::kit::context sky130hd tt_025C_1v80] [list $cell] [counted_model $cell] [list $ci $release]] 0] 8 9
+} -result {1 2}
+
+test report-13j "points within 6 significant digits are one point, and just past them two" -body {
+    set cell sky130_fd_sc_hd__lpflow_isobufsrc_1
+    set point [record $cell rise 100 100 100 100]
+    set counts {}
+    foreach tin {1.0000049e-10 1.0000051e-10} {
+        foreach records [list [list $point [dict replace $point tin $tin]] [list [dict replace $point tin $tin] $point]] {
+            lappend counts [lindex [ostic::report::run_counts [ostic::kit::context sky130hd tt_025C_1v80] [list $cell] [counted_model $cell] [list $records]] 0 8]
+        }
+    }
+    set counts
+} -result {1 1 2 2}
+
+test report-13k "a validation record without its load, or with a garbled tIN, fails the run counts" -body {
+    set cell sky130_fd_sc_hd__lpflow_isobufsrc_1
+    set context [ostic::kit::context sky130hd tt_025C_1v80]
+    set missing [catch {ostic::report::run_counts $context [list $cell] [counted_model $cell] [list [list [dict remove [record $cell rise 100 100 100 100] load]]]} message]
+    set garbled [catch {ostic::report::run_counts $context [list $cell] [counted_model $cell] [list [list [dict replace [record $cell rise 100 100 100 100] tin 1e-10x]]]}]
+    list $missing $message $garbled
+} -result {1 {validation record sky130_fd_sc_hd__lpflow_isobufsrc_1 A X rise has no load} 1}
 
 test report-13a "a model without run_stages fails the run counts" -body {
     set cell sky130_fd_sc_hd__lpflow_isobufsrc_1
@@ -379,30 +415,30 @@ test report-36 "a column without its shifts is named" -body {
 # bound and 1 of 40 ps 0.50 at the fall, 4 of 100 ps 0.80 at the rise
 set column_fall [scored [record sky130_fd_sc_hd__lpflow_isobufsrc_2 fall 100 101 40 41]]
 set column_rise [scored [record sky130_fd_sc_hd__lpflow_isobufsrc_2 rise 100 104 40 40]]
-set unseen_expected {{lpflow_isobufsrc/A/pn1.54/near/inv1.00/w0.51 {own sweep} 5.36 0 - {no measured point}} {lpflow_isobufsrc/A/pn1.54/near/inv1.00/w0.25 {column on the family's curves} 0.61 2 0.80 {sky130_fd_sc_hd__lpflow_isobufsrc_2 delay rise, 100.00 ps, 1.000 fF}} {lpflow_isobufsrc/A/pn1.54/near/inv1.54/w0.25 {family reference sweep} - 1 0.50 {sky130_fd_sc_hd__lpflow_isobufsrc_4 slew fall, 100.00 ps, 1.000 fF}}}
+set sample_expected {{lpflow_isobufsrc/A/pn1.54/near/inv1.00/w0.51 {own sweep} 5.36 0 - {no measured point}} {lpflow_isobufsrc/A/pn1.54/near/inv1.00/w0.25 {column on the family's curves} 0.61 2 0.80 {sky130_fd_sc_hd__lpflow_isobufsrc_2 delay rise, 100.00 ps, 1.000 fF}} {lpflow_isobufsrc/A/pn1.54/near/inv1.54/w0.25 {family reference sweep} - 1 0.50 {sky130_fd_sc_hd__lpflow_isobufsrc_4 slew fall, 100.00 ps, 1.000 fF}}}
 
-test report-37 "worst unseen point per configuration beside its screening worst, records in one order" -body {
-    ostic::report::unseen_rows [list $column_fall $column_rise [scored [record sky130_fd_sc_hd__lpflow_isobufsrc_4 fall 100 101 40 41]]] [hand_model]
-} -result $unseen_expected
+test report-37 "worst point of the fixed sample per configuration beside its screening worst, records in one order" -body {
+    ostic::report::sample_rows [list $column_fall $column_rise [scored [record sky130_fd_sc_hd__lpflow_isobufsrc_4 fall 100 101 40 41]]] [hand_model]
+} -result $sample_expected
 
-test report-38 "worst unseen point per configuration, records in the other order" -body {
-    ostic::report::unseen_rows [list [scored [record sky130_fd_sc_hd__lpflow_isobufsrc_4 fall 100 101 40 41]] $column_rise $column_fall] [hand_model]
-} -result $unseen_expected
+test report-38 "worst point of the fixed sample per configuration, records in the other order" -body {
+    ostic::report::sample_rows [list [scored [record sky130_fd_sc_hd__lpflow_isobufsrc_4 fall 100 101 40 41]] $column_rise $column_fall] [hand_model]
+} -result $sample_expected
 
-test report-39 "an unseen record of an arc that the model does not hold fails" -body {
-    ostic::report::unseen_rows [list [scored [record $inverter fall 100 101 40 41]]] [hand_model]
+test report-39 "a record of the fixed sample of an arc that the model does not hold fails" -body {
+    ostic::report::sample_rows [list [scored [record $inverter fall 100 101 40 41]]] [hand_model]
 } -returnCodes error -result {validation record sky130_fd_sc_hd__lpflow_clkinvkapwr_1 A Y fall at 100.00 ps, 1.000 fF is of an arc that the model does not hold}
 
-test report-40 "an unseen record without its model ratio fails" -body {
+test report-40 "a record of the fixed sample without its model ratio fails" -body {
     set record $column_rise
     dict unset record delay model_ratio
-    ostic::report::unseen_rows [list $record] [hand_model]
+    ostic::report::sample_rows [list $record] [hand_model]
 } -returnCodes error -result {validation record sky130_fd_sc_hd__lpflow_isobufsrc_2 A X rise at 100.00 ps, 1.000 fF has no delay model_ratio}
 
-test report-40a "an unseen record with a garbled model ratio fails" -body {
+test report-40a "a record of the fixed sample with a garbled model ratio fails" -body {
     set record $column_rise
     dict set record slew model_ratio 0.5x
-    ostic::report::unseen_rows [list $record] [hand_model]
+    ostic::report::sample_rows [list $record] [hand_model]
 } -returnCodes error -result {validation record sky130_fd_sc_hd__lpflow_isobufsrc_2 A X rise at 100.00 ps, 1.000 fF has a slew model_ratio '0.5x' that is not a number}
 
 test report-41 "calibrated figures: B and n of a curved line, dashes for a straight one" -body {

@@ -109,4 +109,20 @@ test run-9 "the key covers every model file that the section reads, and the whol
         [string match "ngspice-45 : *|*" [ostic::deck::simulator_version]]
 } -result {1 1 0 1 1}
 
+test run-10 "runs are distinct deck keys: a point shared by two stages counts once, in the first" -body {
+    set name sky130_fd_sc_hd__lpflow_clkinvkapwr_2
+    set arc [lindex [dict get [ostic::run::cell $context $name] arcs] 0]
+    set shared [ostic::calibrate::point $name $arc rise 1e-10 1e-15]
+    set fast [list $shared [ostic::calibrate::point $name $arc fall 1e-10 1e-15]]
+    # the same point again, with its load written another way, and one point of its own
+    set column [list [ostic::calibrate::point $name $arc rise 1e-10 1.0e-15] [ostic::calibrate::point $name $arc rise 2e-10 1e-15]]
+    list [ostic::calibrate::run_counts $context [concat $fast $column]] \
+        [ostic::calibrate::stage_counts $context [dict create fast $fast column $column]] \
+        [ostic::calibrate::stage_counts $context [dict create column $column fast $fast]]
+} -result {{sky130_fd_sc_hd__lpflow_clkinvkapwr_2 3} {sky130_fd_sc_hd__lpflow_clkinvkapwr_2 {fast 2 column 1}} {sky130_fd_sc_hd__lpflow_clkinvkapwr_2 {column 2 fast 1}}}
+
+test run-11 "tally: each set counts the keys that no earlier set holds" -body {
+    ostic::run::tally {{a {k1 k2} b {k3}} {a {k2 k4} c {k1}} {a {k4}}}
+} -result {{a 2 b 1} {a 1 c 0} {a 0}}
+
 cleanupTests

@@ -115,7 +115,7 @@ test validate-13 "a listed point that calibration used is an error" -body {
     lassign [lindex [ostic::validate::listed_points $grid] 6] tin load
     set used [list [dict create cell $cell from A to Y edge rise tin $tin load $load]]
     ostic::validate::plan $context [list $cell] $used 0
-} -returnCodes error -match glob -result {listed unseen point * was used by calibration}
+} -returnCodes error -match glob -result {sample point * was used by calibration}
 
 # The listed misses of isobufsrc_8 and _16 sit on a bend, not on a faulty measure: the rising
 # slew of SLEEP-X at 0.5 fF grows 2.5 ps from 70 to 80 ps inputs and 0.9 ps from 100 to 110 ps
@@ -133,5 +133,44 @@ test validate-14 "isobufsrc_16 SLEEP-X rising slew at 0.5 fF bends between 80 an
     set delay_above [expr {[dict get $fourth delay] - [dict get $third delay]}]
     list [expr {$slew_below > 2.0 * $slew_above}] [expr {$delay_below < 1.5 * $delay_above}]
 } -result {1 1}
+
+# One negative-unate arc with tables whose corners all differ, and the least model that
+# compare can run
+set compare_table [dict create sense negative_unate index_1 {1e-11 1e-10} index_2 {1e-15 1.1e-14} \
+    cell_rise {{40e-12 60e-12} {80e-12 120e-12}} rise_transition {{10e-12 30e-12} {20e-12 50e-12}} \
+    cell_fall {{30e-12 50e-12} {70e-12 90e-12}} fall_transition {{14e-12 18e-12} {34e-12 46e-12}}]
+set compare_parameters [dict create baseline_points {} \
+    cells {c {arcs {{A Y} {sense negative_unate configuration k lines {rise {slope 1000.0 parasitic 1e-15}}}}}} \
+    configurations {k {edges {rise {stages 1 slew {0.0 0.0 0.0 0.0 0.0} delay {0.5 0 0 0 0 0 0 0}}}}} \
+    baseline {c {{A Y} {rise {delay {0 0 0 1e-11} slew {0 0 0 2e-11}}}}}]
+
+# A rising output with a 46 ps input and a 3.5 fF load, against ngspice's 70 ps delay and 21 ps slew
+proc compared {written_sense} {
+    set table [dict replace $::compare_table sense $written_sense]
+    set point [dict create cell c from A to Y edge rise tin 46e-12 load 3.5e-15]
+    lindex [ostic::validate::compare $::compare_parameters [dict create c [dict create {A Y} $table]] \
+        [list $point] {{delay 70e-12 slew 21e-12}} $::limits] 0
+}
+
+test validate-15 "the table is read by its written sense, between grid points in both axes" -body {
+    # u = (46 - 10) / 90 = 0.4 and v = (3.5 - 1) / 10 = 0.25, so the weights are 0.45, 0.15, 0.3, 0.1:
+    # cell_rise 18 + 9 + 24 + 12 = 63 ps, rise_transition 4.5 + 4.5 + 6 + 5 = 20 ps,
+    # cell_fall 13.5 + 7.5 + 21 + 9 = 51 ps, fall_transition 6.3 + 2.7 + 10.2 + 4.6 = 23.8 ps.
+    # Written positive-unate, the falling input that ngspice drove gives a falling output.
+    lmap sense {negative_unate positive_unate} {
+        set record [compared $sense]
+        list [format %.4g [dict get $record delay table]] [format %.4g [dict get $record slew table]]
+    }
+} -result {{6.3e-11 2e-11} {5.1e-11 2.38e-11}}
+
+test validate-16 "a table value's share of the bound, above 40 ps by 5% and below by 2 ps" -body {
+    # The delay of 63 ps against 70 ps is 7 / 3.5 = 2.00 of the bound. The slew of 20 ps against
+    # 21 ps, where 5% is only 1.05 ps, is 1 / 2 = 0.50. Written positive-unate, the delay is
+    # 19 / 3.5 = 5.43 and the slew 2.8 / 2 = 1.40.
+    lmap sense {negative_unate positive_unate} {
+        set record [compared $sense]
+        list [format %.2f [dict get $record delay table_ratio]] [format %.2f [dict get $record slew table_ratio]]
+    }
+} -result {{2.00 0.50} {5.43 1.40}}
 
 cleanupTests

@@ -33,7 +33,7 @@ proc ostic::bench::direct {context cells} {
     set points [direct_points $context $cells]
     set results [ostic::run::points $context $points]
     ostic::calibrate::check $points $results "direct characterisation"
-    return [ostic::calibrate::run_counts $points]
+    return [ostic::calibrate::run_counts $context $points]
 }
 
 # A run count or a wall time: a plain decimal number, not negative and finite

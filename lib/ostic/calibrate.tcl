@@ -314,7 +314,7 @@ proc ostic::calibrate::column_points {context family_cells members {indices {0}}
 
 # Screening points of a shared configuration, on its largest drive: the slowest input between
 # the two smallest loads and into the second largest load, a slow input at the smallest load,
-# a fast input and a middle one at middle loads. None is a point of the fixed unseen list.
+# a fast input and a middle one at middle loads. None is a point of the fixed sample.
 proc ostic::calibrate::screen_points {context members} {
     set reference [dict get $members reference]
     set cell [ostic::run::cell $context $reference]
@@ -585,11 +585,23 @@ proc ostic::calibrate::fit_baseline {samples} {
     return [dict create delay [ostic::numeric::lstsq $rows $delays] slew [ostic::numeric::lstsq $rows $slews]]
 }
 
-# Runs per cell of a calibration plan
-proc ostic::calibrate::run_counts {points} {
+# Runs per cell of a calibration plan, one per distinct deck key
+proc ostic::calibrate::run_counts {context points} {
+    return [dict map {name keys} [ostic::run::cell_keys $context $points] {llength $keys}]
+}
+
+# Runs per cell split by stage (stage -> points, in order); a point that two stages share
+# counts in the first
+proc ostic::calibrate::stage_counts {context stages} {
+    set names [dict keys $stages]
+    set tallies [ostic::run::tally [lmap stage $names {ostic::run::cell_keys $context [dict get $stages $stage]}]]
     set counts [dict create]
-    foreach point $points {
-        dict incr counts [dict get $point cell]
+    foreach stage $names tally $tallies {
+        dict for {name count} $tally {
+            if {$count} {
+                dict set counts $name $stage $count
+            }
+        }
     }
     return $counts
 }
@@ -741,12 +753,8 @@ proc ostic::calibrate::model {context cells {limits {}}} {
     }
 
     set stages [dict create fast $fast_points sweep $sweep_points column $column_points screen $screen_points own $own_points]
-    set runs [dict create]
-    dict for {stage points} $stages {
-        dict for {name count} [run_counts $points] {
-            dict set runs $name $stage $count
-        }
-    }
+    set runs [stage_counts $context $stages]
+    set points [concat {*}[dict values $stages]]
     return [dict create \
         corner [dict get $context corner] \
         cells $cell_parameters \
@@ -754,7 +762,8 @@ proc ostic::calibrate::model {context cells {limits {}}} {
         families $families \
         runs [dict map {name counts} $runs {tcl::mathop::+ {*}[dict values $counts]}] \
         run_stages $runs \
-        points [concat {*}[dict values $stages]]]
+        run_keys [ostic::run::cell_keys $context $points] \
+        points $points]
 }
 
 # Sweep or column samples in the normalised coordinates, keyed by cell|from|to|edge
@@ -838,5 +847,6 @@ proc ostic::calibrate::baseline {context cells} {
         dict set baseline $name "$from $to" $edge [fit_baseline $baseline_samples($key)]
     }
 
-    return [dict create baseline $baseline baseline_runs [run_counts $baseline_points] baseline_points $baseline_points]
+    return [dict create baseline $baseline baseline_runs [run_counts $context $baseline_points] baseline_points $baseline_points \
+        baseline_keys [ostic::run::cell_keys $context $baseline_points]]
 }

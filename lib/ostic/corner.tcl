@@ -7,19 +7,52 @@ namespace eval ostic::corner {
     # Terms of the nominal curves that a corner's columns shift: the slew curve's level a0, its
     # load term a1 and its slow-range exponent n0, and of the delay the large-load ratio rho0
     # with the switching-voltage terms and their load terms. A two-stage arc shifts rho0, its
-    # input ramp share beta and its first stage's h1 and h2. Shifting the slew curve's exponent
-    # p as well bends some tables past what refinement can follow (tt_085C_1v62).
+    # input ramp share beta and its first stage's h1 and h2. The slew curve's exponent p stays,
+    # because shifting it too can bend a table past what refinement follows.
     variable slew_terms {0 1 2}
     variable delay_terms {0 4 5 6 7}
     variable two_stage_terms {0 3 8 9}
 
     # A corner's columns run at least five slews over the sweep's range (more where the family's
     # design has more) at 0.8 of these grid loads of the configuration's largest drive, so no
-    # column point lies on the fixed sample. A single column at the smallest load leaves the
-    # middle loads to the nominal curves, which then miss by up to twice the bound, and without
-    # the last load the smaller drives miss at their largest loads.
+    # column point lies on the fixed sample. A column at the smallest load alone leaves the
+    # middle loads to the nominal curves, and without the last load the smaller drives are left
+    # to them at their largest loads.
     variable column_loads {0 2 4 6}
     variable column_slews 5
+
+    # least pairs of equal slew and load behind one table's k-factors
+    variable kfactor_pairs 3
+}
+
+# The specification's corners, in the order of the locked limits file. The first is the
+# nominal point, where the full sweep runs, and the others are predicted.
+proc ostic::corner::specified {limits_file} {
+    variable nominal
+    set names {}
+    set text [ostic::read_file $limits_file "the limits file"]
+    set tables [regexp -all -inline -indices -line {^\s*\[.*$} $text]
+    foreach table $tables next [concat [lrange $tables 1 end] [list [list [string length $text] 0]]] {
+        set heading [string trim [string range $text {*}$table]]
+        if {$heading ne {[[corner]]}} continue
+        set body [string range $text [lindex $table 1]+1 [lindex $next 0]-1]
+        if {![regexp -line {^\s*name\s*=\s*"([^"]+)"\s*$} $body -> name]} {
+            error "$limits_file: a \[\[corner\]\] without its name"
+        }
+        ostic::kit::corner_from_name $name
+        lappend names $name
+    }
+    if {[lindex $names 0] ne $nominal} {
+        error "$limits_file: the first corner is '[lindex $names 0]', not the nominal point $nominal"
+    }
+    if {[llength [lsort -unique $names]] != [llength $names]} {
+        error "$limits_file: a corner is named twice in [join $names {, }]"
+    }
+    return $names
+}
+
+proc ostic::corner::predicted {limits_file} {
+    return [lrange [specified $limits_file] 1 end]
 }
 
 # Quadratic ratio form over the grid: value / nominal = 1 + a dV + b dT + c dV^2 + e dT^2 + f dV dT,
@@ -116,6 +149,7 @@ proc ostic::corner::calibration {kit process} {
     set base_temp [dict get $base_context corner temp]
 
     set points {}
+    set keys {}
     foreach vdd $ostic::sensitivity::supplies {
         foreach temp $ostic::sensitivity::temperatures {
             set name [ostic::sensitivity::corner_name $process $vdd $temp]
@@ -134,6 +168,7 @@ proc ostic::corner::calibration {kit process} {
                 dict set measured Cpar_$edge [dict get $lines $inverter arcs $pins lines $edge parasitic]
             }
             set nominal_point [expr {$name eq $nominal}]
+            lappend keys [ostic::run::cell_keys $context [concat $fast $column]]
             lappend points [dict merge [dict create corner $name vdd $vdd temp $temp nominal $nominal_point \
                 column $column column_results [lrange $results [llength $fast] end] \
                 fast $fast fast_results $fast_results] $measured]
@@ -157,42 +192,73 @@ proc ostic::corner::calibration {kit process} {
         }] $base_vdd $base_temp]
     }
 
-    # k-factors, per Liberty table, on every run whose figure is at least the fits' floor at both
-    # points. A user derives them from table points of that size, and slow-input delays near
-    # zero would give ratios of any size and sign.
-    set base [lindex $points [lsearch -exact [lmap point $points {dict get $point nominal}] 1]]
-    set base_results [concat [dict get $base fast_results] [dict get $base column_results]]
+    # k-factors, per Liberty table
     set kfactors [dict create]
     foreach edge {fall rise} {
         foreach figure {delay slew} table [list cell_$edge ${edge}_transition] {
-            set samples {}
-            foreach point $points {
-                foreach run [concat [dict get $point fast] [dict get $point column]] \
-                        result [concat [dict get $point fast_results] [dict get $point column_results]] \
-                        reference $base_results {
-                    if {[dict get $run edge] ne $edge || [dict get $reference $figure] < $ostic::calibrate::floor
-                            || [dict get $result $figure] < $ostic::calibrate::floor} continue
-                    lappend samples [list [dict get $point vdd] [dict get $point temp] \
-                        [dict get $reference $figure] [dict get $result $figure]]
-                }
-            }
-            dict set kfactors $table [fit_scale $samples $base_vdd $base_temp]
+            dict set kfactors $table [fit_scale [kfactor_samples $points $edge $figure $base_vdd $base_temp $table] \
+                $base_vdd $base_temp]
         }
     }
 
-    set runs [dict create]
-    foreach point $points {
-        foreach run [concat [dict get $point fast] [dict get $point column]] {
-            if {[dict get $point nominal] && $run in [dict get $point fast]} continue
-            dict incr runs [dict get $run cell]
+    set run_keys [dict create]
+    foreach set $keys {
+        dict for {name list} $set {
+            dict lappend run_keys $name {*}$list
         }
     }
+    set base [lindex $points [lsearch -exact [lmap point $points {dict get $point nominal}] 1]]
     set base_figures [dict create]
     foreach figure {S_fall S_rise tST} {
         dict set base_figures $figure [dict get $base $figure]
     }
     return [dict create kit $kit process $process nominal $nominal base_vdd $base_vdd base_temp $base_temp base_figures $base_figures \
-        inverter $inverter largest $largest forms $forms ratios $ratios kfactors $kfactors points $points runs $runs]
+        inverter $inverter largest $largest forms $forms ratios $ratios kfactors $kfactors points $points run_keys $run_keys]
+}
+
+# Pairs behind one table's k-factors, as {vdd temp nominal value}: each grid run against the
+# nominal point's run of the same cell, pins, edge, slew and load, because Liberty scales a
+# table point at equal slew and load. A run with no such partner (the 125 C points take the
+# index grid of tt_100C_1v80, so their largest loads differ) is left out. Only figures of at
+# least the fits' floor at both points count, as a user would take them from table points of
+# that size; slow-input delays near zero would give ratios of any size and sign.
+proc ostic::corner::kfactor_samples {points edge figure base_vdd base_temp table} {
+    variable kfactor_pairs
+    set base [lsearch -inline -index 1 -exact [lmap point $points {list $point [dict get $point nominal]}] 1]
+    if {$base eq ""} {
+        error "k-factors of $table need the nominal point's runs"
+    }
+    set base [lindex $base 0]
+    set reference [dict create]
+    foreach run [concat [dict get $base fast] [dict get $base column]] \
+            result [concat [dict get $base fast_results] [dict get $base column_results]] {
+        dict set reference [ostic::validate::point_key $run] $result
+    }
+    set samples {}
+    set supplies 0
+    set temperatures 0
+    foreach point $points {
+        if {[dict get $point nominal]} continue
+        foreach run [concat [dict get $point fast] [dict get $point column]] \
+                result [concat [dict get $point fast_results] [dict get $point column_results]] {
+            set key [ostic::validate::point_key $run]
+            if {[dict get $run edge] ne $edge || ![dict exists $reference $key]} continue
+            set nominal_value [dict get $reference $key $figure]
+            set value [dict get $result $figure]
+            if {$nominal_value < $ostic::calibrate::floor || $value < $ostic::calibrate::floor} continue
+            lappend samples [list [dict get $point vdd] [dict get $point temp] $nominal_value $value]
+            if {abs([dict get $point vdd] - $base_vdd) > 1e-9} {
+                incr supplies
+            }
+            if {abs([dict get $point temp] - $base_temp) > 1e-9} {
+                incr temperatures
+            }
+        }
+    }
+    if {[llength $samples] < $kfactor_pairs || !$supplies || !$temperatures} {
+        error "k-factors of $table have [llength $samples] pairs of equal slew and load, $supplies off the nominal supply and $temperatures off the nominal temperature; they need $kfactor_pairs and one of each"
+    }
+    return $samples
 }
 
 # Ratio of a form at a corner to the figure measured at the nominal point. The form's own
@@ -313,6 +379,37 @@ proc ostic::corner::inside {vdd temp} {
     }
 }
 
+# A corner that the nominal model can be carried to: the same process, strictly inside the grid
+proc ostic::corner::admit {context nominal_model} {
+    set corner [dict get $context corner]
+    set process [dict get $nominal_model corner process]
+    if {[dict get $corner process] ne $process} {
+        error "[dict get $corner name] is not of the nominal model's process $process, and only $process corners are predicted"
+    }
+    inside [dict get $corner vdd] [dict get $corner temp]
+}
+
+# A corner's model from the nominal model and the grid calibration, which is run (or read from
+# the cache) and saved at grid_path. Nothing runs before the corner is admitted.
+proc ostic::corner::predict {context cells commit nominal_path grid_path} {
+    variable nominal
+    set nominal_model [ostic::read_file $nominal_path "calibrated model of $nominal (run bin/ostic lib at $nominal first):"]
+    set nominal_digest [ostic::file_digest $nominal_path]
+    admit $context $nominal_model
+    foreach name $cells {
+        if {![dict exists $nominal_model cells $name]} {
+            error "$name is not in the model of $nominal"
+        }
+    }
+    set calibration [calibration [dict get $context kit] [dict get $context corner process]]
+    ostic::write_file $grid_path [dict merge $calibration [dict create commit $commit]]\n
+    set parameters [model $context $nominal_model $calibration]
+    dict set parameters commit $commit
+    dict set parameters nominal_commit [dict get $nominal_model commit]
+    dict set parameters nominal_digest $nominal_digest
+    return $parameters
+}
+
 # The model at a corner: the nominal model's lines carried by the fitted forms, and every
 # configuration's curves shifted on a column of its own reference cell run at the corner
 proc ostic::corner::model {context nominal_model calibration} {
@@ -321,12 +418,9 @@ proc ostic::corner::model {context nominal_model calibration} {
     variable two_stage_terms
     variable column_loads
     variable column_slews
-    if {[dict get $context corner process] ne [dict get $nominal_model corner process]} {
-        error "[dict get $context corner name] is not of the nominal model's process [dict get $nominal_model corner process]"
-    }
+    admit $context $nominal_model
     set vdd [dict get $context corner vdd]
     set temp [dict get $context corner temp]
-    inside $vdd $temp
     set cells [cells $calibration [dict get $nominal_model cells] $vdd $temp]
     set terms [dict create slew $slew_terms delay $delay_terms two_stage $two_stage_terms]
     set configurations [dict get $nominal_model configurations]
@@ -334,8 +428,7 @@ proc ostic::corner::model {context nominal_model calibration} {
 
     # Outside the reference family, each configuration's largest drive runs its fast ramps at the
     # corner, and the configuration's other drives follow through its lines, because a gate's DW
-    # moves with supply and temperature (isobufsrc's lines carried by the inverter's forms miss
-    # by up to 11% at tt_100C_1v80).
+    # moves with supply and temperature and the inverter's forms do not carry it.
     set measured_cells {}
     dict for {configuration members} $configurations {
         if {![reference_family $members]} {
@@ -383,13 +476,8 @@ proc ostic::corner::model {context nominal_model calibration} {
         dict unset configurations $configuration screen
     }
 
-    set runs [ostic::calibrate::run_counts [concat $fast_points $column_points]]
-    set stages [dict create]
-    foreach stage {fast column} points [list $fast_points $column_points] {
-        dict for {name count} [ostic::calibrate::run_counts $points] {
-            dict set stages $name $stage $count
-        }
-    }
+    set stages [ostic::calibrate::stage_counts $context [dict create fast $fast_points column $column_points]]
+    set runs [dict map {name counts} $stages {tcl::mathop::+ {*}[dict values $counts]}]
     return [dict create \
         corner [dict get $context corner] \
         nominal [dict get $nominal_model corner name] \
@@ -398,6 +486,7 @@ proc ostic::corner::model {context nominal_model calibration} {
         families $families \
         runs $runs \
         run_stages $stages \
+        run_keys [ostic::run::cell_keys $context [concat $fast_points $column_points]] \
         points [concat $fast_points $column_points] \
         baseline [baseline $calibration [dict get $nominal_model baseline] $vdd $temp] \
         baseline_points {} \
@@ -545,32 +634,42 @@ proc ostic::corner::class_rows {records nominal_tables kfactors corner calibrati
     return $rows
 }
 
-# Runs per cell over the nine calibration points: the nominal calibration, the grid's runs and
-# every predicted corner's columns, against direct tables at each of the nine points
+# Deck keys per cell that a dict holds under name, which every model, grid calibration and
+# validation run saves
+proc ostic::corner::keys_of {entry name what} {
+    if {![dict exists $entry $name]} {
+        error "$what has no $name, so its runs cannot be counted (make it again with this code)"
+    }
+    return [dict get $entry $name]
+}
+
+# Runs per cell over the grid points: the nominal calibration, the grid's runs that the nominal
+# calibration has not made, and every predicted corner's own calibration, each run counted once
+# by its deck key, against direct tables at each grid point
 proc ostic::corner::run_rows {context cells nominal_model calibration corner_models} {
     set points [expr {[llength $ostic::sensitivity::supplies] * [llength $ostic::sensitivity::temperatures]}]
+    set sets [list [keys_of $nominal_model run_keys "the nominal model"] [keys_of $calibration run_keys "the grid calibration"]]
+    foreach model $corner_models {
+        lappend sets [keys_of $model run_keys "the model of [dict get $model corner name]"]
+    }
+    set tallies [ostic::run::tally $sets]
     set rows {}
     foreach cell $cells {
-        if {![dict exists $nominal_model runs $cell]} {
-            error "the nominal model has no run count of $cell"
+        if {![dict exists [lindex $sets 0] $cell]} {
+            error "the nominal model has no runs of $cell"
         }
-        set row [list $cell [dict get $nominal_model runs $cell]]
-        set total [dict get $nominal_model runs $cell]
-        set grid [expr {[dict exists $calibration runs $cell] ? [dict get $calibration runs $cell] : 0}]
-        lappend row $grid
-        incr total $grid
-        foreach model $corner_models {
-            set count [expr {[dict exists $model runs $cell] ? [dict get $model runs $cell] : 0}]
-            lappend row $count
-            incr total $count
+        set row [list $cell]
+        foreach tally $tallies {
+            lappend row [expr {[dict exists $tally $cell] ? [dict get $tally $cell] : 0}]
         }
+        set total [tcl::mathop::+ {*}[lrange $row 1 end]]
         set direct [expr {$points * [ostic::bench::direct_runs $context $cell]}]
         lappend rows [list {*}$row $total $direct [ostic::report::run_ratio $total $direct]]
     }
     return $rows
 }
 
-# Run rows summed per cell family: over the nine points against a tenth of the direct runs there,
+# Run rows summed per cell family: over the grid points against a tenth of the direct runs there,
 # and one predicted corner's own runs (the first) against direct tables at that corner
 proc ostic::corner::family_rows {run_rows} {
     set points [expr {[llength $ostic::sensitivity::supplies] * [llength $ostic::sensitivity::temperatures]}]
@@ -594,10 +693,59 @@ proc ostic::corner::family_rows {run_rows} {
     return $rows
 }
 
+# Every run made at one corner, per cell family, by purpose: the corner's calibration, its fixed
+# sample and its release run, each counted once by deck key in that order, against direct tables
+# at the corner. sets: calibration, sample and release keys (cell -> keys); direct: cell -> runs
+proc ostic::corner::cost_rows {corner cells sets direct} {
+    set tallies [ostic::run::tally $sets]
+    set sums [dict create]
+    foreach cell $cells {
+        set family [ostic::report::family $cell]
+        set counts [lmap tally $tallies {expr {[dict exists $tally $cell] ? [dict get $tally $cell] : 0}}]
+        lappend counts [tcl::mathop::+ {*}$counts] [dict get $direct $cell]
+        if {[dict exists $sums $family]} {
+            dict set sums $family [lmap sum [dict get $sums $family] count $counts {expr {$sum + $count}}]
+        } else {
+            dict set sums $family $counts
+        }
+    }
+    set rows {}
+    set all {}
+    foreach family [lsort [dict keys $sums]] {
+        set counts [dict get $sums $family]
+        lappend rows [list $corner $family {*}$counts [ostic::report::run_ratio [lindex $counts end-1] [lindex $counts end]]]
+        set all [expr {[llength $all] ? [lmap sum $all count $counts {expr {$sum + $count}}] : $counts}]
+    }
+    lappend rows [list $corner "all cells" {*}$all [ostic::report::run_ratio [lindex $all end-1] [lindex $all end]]]
+    return $rows
+}
+
+# A corner's files must come from one another: a predicted corner's model from the nominal model
+# that is there now (by its digest), and each validation run from the corner's model there now
+proc ostic::corner::provenance {name model model_digest nominal_digest runs} {
+    variable nominal
+    if {$name ne $nominal} {
+        if {![dict exists $model nominal_digest]} {
+            error "the model of $name does not name the nominal model it was predicted from"
+        }
+        if {[dict get $model nominal_digest] ne $nominal_digest} {
+            error "the model of $name was predicted from a nominal model of commit [dict get $model nominal_commit] that is no longer there; run bin/ostic lib -corner $name again"
+        }
+    }
+    foreach {label result} $runs {
+        if {![dict exists $result model_digest]} {
+            error "the $label run of $name does not name the model it used"
+        }
+        if {[dict get $result model_digest] ne $model_digest} {
+            error "the $label run of $name at [dict get $result commit] used a model of commit [dict get $result model_commit], not the model of $name there now (commit [dict get $model commit])"
+        }
+    }
+}
+
 # corners: name -> dict of model, validate (the run's saved result) and left (cells left out)
-proc ostic::corner::markdown {calibration nominal_model corners run_rows limits nominal_tables command commit} {
+proc ostic::corner::markdown {calibration nominal_model corners run_rows cost_rows limits nominal_tables command commit} {
     set lines [list "# Predicted corners" ""]
-    lappend lines "Written by `$command` at commit $commit from the last `bin/ostic lib` and `bin/ostic validate` run of each corner. Every corner's library comes from the model of [dict get $calibration nominal] (`bin/ostic lib` at [dict get $nominal_model commit]). In the reference family each cell's fast lines are carried to the corner by the forms fitted on the calibration grid. Outside it they follow fast ramps of each configuration's largest drive run at the corner. Every configuration's curves are shifted to fit columns of its largest drive run at the corner (doc/method.rst, predicted corners). The fixed unseen sample of the corner is then run, and a cell with an arc that misses it is left out."
+    lappend lines "Written by `$command` at commit $commit from the last `bin/ostic lib`, `bin/ostic validate` and `bin/ostic validate -all` run of each corner. Every predicted corner's model names the nominal model it was carried from, and that is the model of [dict get $calibration nominal] there now (`bin/ostic lib` at [dict get $nominal_model commit]). Every validation run names the model it scored, and that is the corner's model there now. In the reference family each cell's fast lines are carried to the corner by the forms fitted on the calibration grid. Outside it they follow fast ramps of each configuration's largest drive run at the corner. Every configuration's curves are shifted to fit columns of its largest drive run at the corner (doc/method.rst, predicted corners). The corner's fixed sample is then run, with the known-miss regions of every corner's pending rows, and a cell with an arc that misses it is left out."
     lappend lines "" "## Calibration grid" ""
     lappend lines "[dict get $calibration inverter] at the nine points of the grid, against the forms of steps 6 and 7 fitted over all of them, from its runs in `bin/ostic lib` ([dict get $calibration commit]). R is k S_rise / S_fall of the fitted slopes."
     set points [lmap point [dict get $calibration points] {ostic::sensitivity::compare $point [dict get $calibration forms]}]
@@ -614,7 +762,7 @@ proc ostic::corner::markdown {calibration nominal_model corners run_rows limits 
         lassign $factors volt temperature
         lappend factor_rows [list $table [format %+.4f $volt] [format %+.6f $temperature]]
     }
-    lappend lines "" "Liberty k-factors fitted on the same runs, every run at a grid point against the same run at the nominal point, as a user would scale the nominal library: value = nominal (1 + k_volt dV) (1 + k_temp dT)."
+    lappend lines "" "Liberty k-factors fitted on the same runs, as a user would scale the nominal library: value = nominal (1 + k_volt dV) (1 + k_temp dT). Each run at a grid point is paired with the nominal point's run of the same cell, pins, edge, slew and load, and a run without such a partner is left out (the 125 C points take the index grid of tt_100C_1v80, so their largest fast-ramp loads have none)."
     lappend lines "" [ostic::report::markdown_table {table "k_volt (1/V)" "k_temp (1/K)"} $factor_rows]
 
     dict for {name corner} $corners {
@@ -630,7 +778,7 @@ proc ostic::corner::markdown {calibration nominal_model corners run_rows limits 
                 lappend written $cell
             }
         }
-        lappend lines "Validated by `bin/ostic validate -corner $name` at [dict get $result commit] over [dict get $result points] unseen points, on the library's tables for written cells and on the tables that would have been written for the others. [llength $written] cells are written and [llength $left] left out."
+        lappend lines "Validated by `bin/ostic validate -corner $name` at [dict get $result commit] over the [dict get $result points] points of its fixed sample, on the library's tables for written cells and on the tables that would have been written for the others. [llength $written] cells are written and [llength $left] left out. The sample is a selection set: the corners' column loads and slews were chosen on the release runs, whose misses join every sample."
         if {[llength $left]} {
             lappend lines ""
             foreach cell $left {
@@ -646,8 +794,12 @@ proc ostic::corner::markdown {calibration nominal_model corners run_rows limits 
             [class_rows [dict get $result records] $nominal_tables [dict get $calibration kfactors] [dict get $model corner] $calibration $limits]]
     }
 
-    lappend lines "" "## Runs" ""
-    lappend lines "Runs per cell over the nine calibration points: the nominal calibration, the grid's own runs (the nominal point's fast ramps are the nominal calibration's), and the fast ramps and columns of each predicted corner. Direct tables would take 98 runs per single-input arc at each of the nine points."
+    lappend lines "" "## Runs at each corner" ""
+    lappend lines "Every run made at each corner of the specification, by purpose, against direct 7 x 7 tables of the same arcs at that corner. A run is one deck key, counted once, in the first column that holds it. Calibration is the nominal sweep with its baseline at [dict get $calibration nominal], and the fast ramps and columns at a predicted corner. The fixed sample is `bin/ostic validate`, and the release run `bin/ostic validate -all`, each less what an earlier column ran. All three decided the library: calibration made the model, `bin/ostic lib` leaves out every cell that misses the fixed sample, and the misses of the release run are the pending rows whose points join every corner's sample. The grid calibration is shared by every corner and counted under Runs over the grid below."
+    lappend lines "" [ostic::report::markdown_table {corner family calibration "fixed sample" "release run" total direct ratio} $cost_rows]
+
+    lappend lines "" "## Runs over the grid" ""
+    lappend lines "Runs per cell over the nine calibration points: the nominal calibration, the grid's runs that the nominal calibration has not made, and the fast ramps and columns of each predicted corner, each run counted once by its deck key. Direct tables would take 98 runs per single-input arc at each of the nine points."
     set header [list cell nominal grid {*}[dict keys $corners] total direct ratio]
     lappend lines "" [ostic::report::markdown_table $header $run_rows]
     lappend lines "" "Per family, over the nine points against a tenth of the direct runs there, and the runs that one more predicted corner costs against direct tables at that corner:"

@@ -179,7 +179,7 @@ proc ostic::liberty::cell_lines {context cell parameters tables templates} {
 
 # Writes the cells whose every arc passes the sample, and beside the library the left-out
 # cells with their missed arcs, one line each. Returns the left-out cells.
-proc ostic::liberty::write_passing {context cells parameters tables sample path left_path origin} {
+proc ostic::liberty::write_passing {context cells parameters tables sample path left_path origin {remark {}}} {
     set left [ostic::validate::left_out [dict get $sample verdicts] [dict get $sample records]]
     set written {}
     foreach name $cells {
@@ -190,7 +190,7 @@ proc ostic::liberty::write_passing {context cells parameters tables sample path 
     if {![llength $written]} {
         error "every cell misses at [dict get $context corner name], so no library is written"
     }
-    write $context $written $parameters $tables $path
+    write $context $written $parameters $tables $path $remark
     set lines [list "# Cells left out of [file tail $path], from $origin"]
     dict for {name arcs} $left {
         foreach arc $arcs {
@@ -226,7 +226,7 @@ proc ostic::liberty::read_left_out {path} {
 
 # Writes one library of the given cells at the context's corner.
 # tables: cell -> "FROM TO" -> {index_1 index_2 tables {cell_rise rows ...}}
-proc ostic::liberty::write {context cells parameters tables path} {
+proc ostic::liberty::write {context cells parameters tables path {remark {}}} {
     set header [dict get $context header]
     set corner [dict get $context corner]
     set supplies [dict create]
@@ -247,6 +247,9 @@ proc ostic::liberty::write {context cells parameters tables path} {
 
     set name "ostic_[dict get [ostic::kit::describe [dict get $context kit]] library]__[dict get $corner name]"
     set lines [list "/* Written by bin/ostic lib from our own ngspice runs through the calibrated model; do not edit. */"]
+    if {$remark ne ""} {
+        lappend lines "/* $remark */"
+    }
     lappend lines {*}[header $context $name $supplies]
     dict for {key template} $templates {
         lassign $key index1 index2

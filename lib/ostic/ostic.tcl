@@ -29,6 +29,17 @@ proc ostic::write_file {path text} {
     file rename -force $temporary $path
 }
 
+# SHA-256 of a file's bytes, through coreutils because Tcl's own sha256 takes seconds on a model
+proc ostic::file_digest {path} {
+    if {![file readable $path]} {
+        error "cannot read $path to take its digest"
+    }
+    if {[catch {exec sha256sum -b $path} output] || ![regexp {^([0-9a-f]{64}) } $output -> digest]} {
+        error "sha256sum gave no digest of $path: $output"
+    }
+    return $digest
+}
+
 # Rows of the pending list as {key reason}; comments and blank lines are skipped. A row is
 # signoff's (ostic:CHECK...) or our own (spec:...), and every row gives its reason. A row of
 # signoff's liberty check leaves out a corner or a cell at a corner, and nothing else.

@@ -411,8 +411,17 @@ proc ostic::report::run_ratio {calibration direct} {
     return [format %.3f [expr {double($calibration) / $direct}]]
 }
 
+# A record's point, as validation keys it. A missing field fails with the record named.
+proc ostic::report::record_key {record} {
+    foreach name {cell from to edge tin load} {
+        field $record $name
+    }
+    return [ostic::validate::point_key $record]
+}
+
 # Runs per cell: calibration by stage and in total, baseline, each validation run, and the
-# direct tables of its arcs, two edges over each arc's kit grid
+# direct tables of its arcs, two edges over each arc's kit grid. A validation run counts each
+# point once, because a pending point can repeat one of the fixed sample.
 proc ostic::report::run_counts {context cells parameters runs} {
     foreach name {runs run_stages baseline_runs} {
         if {![dict exists $parameters $name]} {
@@ -431,13 +440,13 @@ proc ostic::report::run_counts {context cells parameters runs} {
         set direct [ostic::bench::direct_runs $context $cell]
         set row [list $cell {*}$split $calibration [dict get $parameters baseline_runs $cell]]
         foreach records $runs {
-            set count 0
+            set points [dict create]
             foreach record $records {
                 if {[field $record cell] eq $cell} {
-                    incr count
+                    dict set points [record_key $record] 1
                 }
             }
-            lappend row $count
+            lappend row [dict size $points]
         }
         lappend rows [list {*}$row $direct [run_ratio $calibration $direct]]
     }
@@ -655,9 +664,9 @@ proc ostic::report::shared_rows {parameters} {
     return $rows
 }
 
-# Worst model-alone error over the bound per configuration at the CI unseen points, beside its
+# Worst model-alone error over the bound per configuration at the fixed sample, beside its
 # screening worst. Ties keep the first record.
-proc ostic::report::unseen_rows {records parameters} {
+proc ostic::report::sample_rows {records parameters} {
     variable sources
     require $parameters "the model" configurations cells
     foreach record $records {
@@ -741,73 +750,46 @@ proc ostic::report::figure_rows {parameters} {
     return $rows
 }
 
-proc ostic::report::write {context cells paths home} {
-    variable predictors
-    variable stage_header
-    variable sources
-    set corner [dict get $context corner name]
-    set parameters [load [dict get $paths model]]
-    set tables [load [dict get $paths tables]]
-    set validation [load [dict get $paths validate]]
+# The title, the runs behind every figure and the design choices scored on the validation points
+proc ostic::report::opening_section {corner commit validation library written left} {
+    set lines [list "# OSTIC results at $corner" ""]
+    lappend lines "Written by `bin/ostic report -corner $corner`. Every figure below comes from these runs: calibration and tables by `bin/ostic lib` at commit $commit, and the fixed sample by `bin/ostic validate` at commit [dict get $validation commit]."
+    if {[llength $left]} {
+        lappend lines "The library [file tail $library] holds [counted [llength $written] cell]. The [counted [llength $left] cell] that `bin/ostic lib` left out of it are kept apart in every table below, after those of the library, and are listed with their errors under Left-out cells."
+    } else {
+        lappend lines "The library [file tail $library] holds [counted [llength $written] cell], and `bin/ostic lib` left no cell out of it."
+    }
+    lappend lines "" "The fixed sample holds the points that `bin/ostic validate` runs, and the release set holds those of `bin/ostic validate -all`. Neither holds a calibration point of its arc, but design choices were scored on both, so both are selection sets. The study chose the sweep sizes on the fixed sample and the release points. The screening points chose which configurations get sweeps of their own. The corners' column loads and slews were chosen on the corners' release runs. The fixed sample and the pending rows from release runs decide which cells are written. A proof set fixed before tuning does not exist yet."
+    return $lines
+}
+
+# Class tables and arc verdicts of the CI run
+proc ostic::report::sample_section {validation written left} {
     set records [dict get $validation records]
-    set all_path [dict get $paths validate_all]
-    set all {}
-    if {[file readable $all_path]} {
-        set all [load $all_path]
-    }
-    set commit [dict get $parameters commit]
-    set release [expr {[dict exists $all commit] && [dict get $all commit] eq $commit}]
+    set parts [by_library $records $written $left]
+    lassign [class_tables $records $written $left] library_lines left_lines
+    set lines [list "## Errors at the fixed sample" ""]
+    lappend lines "The written table's lookup and the model alone, against direct ngspice runs on the cells of the library at the points of the fixed sample ([point_count [dict get $parts written]]). A ratio is the error over its bound (5% or 2 ps, whichever is larger), so 1.00 is the limit."
+    lappend lines "The linear baseline is scored on the same points less the five it was fitted to."
+    lappend lines "" {*}$library_lines
+    lappend lines "" [markdown_table {cell arc points "worst ratio" verdict} [verdict_rows [dict get $validation verdicts] $written]]
+    lappend lines "" {*}$left_lines
+    return $lines
+}
 
-    # cells in the library and cells left out of it
-    set library [dict get $paths lib]
-    set written [ostic::liberty::cell_names $library]
-    set left_path [dict get $paths left_out]
-    set left_file [ostic::liberty::read_left_out $left_path]
-    if {[dict get $left_file library] ne [file tail $library]} {
-        error "[file tail $left_path] lists the cells left out of [dict get $left_file library], not of [file tail $library]"
-    }
-    set left [dict keys [dict get $left_file cells]]
-    set origin [dict get $left_file origin]
-    set ci [by_library $records $written $left]
+proc ostic::report::grid_section {all commit written left} {
+    return [list "## Errors over every grid point and interval midpoint" "" {*}[full_grid $all $commit $written $left]]
+}
 
-    # runs per cell and per family
-    apart $parameters $records "the CI validation run"
-    set runs [list $records]
-    set count_header [list {*}$stage_header "model calibration" baseline "validation (CI)"]
-    if {$release} {
-        apart $parameters [dict get $all records] "the release validation run"
-        lappend runs [dict get $all records]
-        lappend count_header "validation (release)"
-    }
-    lappend count_header "direct tables" "calibration / direct"
-    set cell_counts [run_counts $context $cells $parameters $runs]
-    set run_rows {}
-    foreach row $cell_counts {
-        set cell [lindex $row 0]
-        set sizes {}
-        dict for {pins table} [dict get $tables $cell] {
-            lappend sizes "[join $pins -] [llength [dict get $table index_1]] x [llength [dict get $table index_2]]"
-        }
-        set grid [join $sizes {, }]
-        if {$cell in $left} {
-            set grid "left out ($grid)"
-        }
-        lappend run_rows [list {*}$row $grid]
-    }
-    set family_rows [family_runs $cell_counts]
-    set grids [lsort -unique [concat {*}[lmap cell $cells {kit_grids $context $cell}]]]
-    set full_text [join [lmap size $grids {
-        lassign $size slews loads
-        format "%d runs per arc on a %d x %d grid" [expr {2 * $slews * $loads}] $slews $loads
-    }] {, }]
-    set shared 0
-    foreach record $records {
-        if {![dict exists $record void] && [field $record baseline_fit]} {
-            incr shared
-        }
-    }
+# File name of a predictor's histogram plot, in build/report and in reports/
+proc ostic::report::plot_name {corner predictor} {
+    return $corner.histogram.$predictor
+}
 
-    # error histograms, from the release run when it is of this library's commit
+# Error histograms of the library's cells, from the release run when it is of this library's
+# commit and from the CI run otherwise. Each plot is left in build/report.
+proc ostic::report::histogram_section {corner validation all commit release written left} {
+    variable predictors
     if {$release} {
         set source $all
         set source_command "bin/ostic validate -all"
@@ -849,49 +831,46 @@ proc ostic::report::write {context cells paths home} {
         error "the run of `$source_command` has no measured point of a cell in the library"
     }
     set histograms [dict create]
-    set plots [dict create]
     dict for {predictor description} $predictors {
         set histogram [histogram $source_records $predictor $limits]
         dict set histograms $predictor $histogram
         set title "bin/ostic report -corner $corner: [string tolower $description] against ngspice, library cells only\\n(predicted - ngspice) / bound, from $source_command at commit [dict get $source commit]"
-        dict set plots $predictor [plot [file join $::ostic::build report] $corner.histogram.$predictor $title $histogram]
+        plot [file join $::ostic::build report] [plot_name $corner $predictor] $title $histogram
     }
 
-    # shared curves, and the configurations that sharing failed at screening
-    set shared_rows [shared_rows $parameters]
-    set own_rows {}
-    foreach row $shared_rows {
-        if {[lindex $row 4] eq [dict get $sources own]} {
-            lappend own_rows [list [lindex $row 0] [lindex $row 2] [lindex $row 5] [lindex $row 6] [lindex $row 7]]
-        }
+    set lines [list "## Error histograms" ""]
+    lappend lines "From `$source_command` at commit [dict get $source commit], $measured points of the cells in the library[expr {[llength $source_records] > $measured ? " less [expr {[llength $source_records] - $measured}] void ones" : ""}], each with a delay and a slew. The baseline is scored on $baseline_points of them, the points it was not fitted to.$source_reason"
+    if {[llength $left]} {
+        lappend lines "The histograms hold the cells of the library only. The [point_count $source_left] of the [counted [llength [cells_of $source_left]] "left-out cell"] in this run are not counted, and their classes are given in the tables above."
     }
-    set unseen_rows [unseen_rows $records $parameters]
+    lappend lines "The error is taken over the bound that validation gates, (predicted - ngspice) / max([dict get $limits arc_error_pct]% of |ngspice|, [dict get $limits arc_error_ps] ps), so a point within -1 to 1 passes. A positive error is a late or slow prediction. Each column is headed by the lower edge of its bin, which holds its lower edge but not its upper one."
+    dict for {predictor description} $predictors {
+        lappend lines "" "### $description" ""
+        lappend lines "!\[$description\]([plot_name $corner $predictor].png)" ""
+        lappend lines [markdown_table [list "arc class" points {*}[bin_labels]] [histogram_rows [dict get $histograms $predictor]]]
+    }
+    return $lines
+}
 
-    # calibrated figures
-    set cell_rows [figure_rows $parameters]
-    set curve_rows {}
-    dict for {configuration entry} [dict get $parameters configurations] {
-        dict for {edge curves} [dict get $entry edges] {
-            lassign [dict get $curves slew] a0 a1 n0 n1 q
-            lassign [dict get $curves delay] rho0
-            lappend curve_rows [list $configuration [dict get $entry reference] [dict get $sources [dict get $entry source]] $edge \
-                [format %.3f $n0] [format %.3f $n1] [format %.3f $rho0] \
-                [optional $curves coupling %.3f 1e15] \
-                [format %.2f [expr {100 * [dict get $curves fit_slew]}]] \
-                [format %.2f [expr {100 * [dict get $curves fit_delay]}]]]
-        }
+# Missed arcs of the left-out cells from the lib run, then every arc's worst ratio in the
+# validation runs
+proc ostic::report::left_section {left_file left_path validation all release written} {
+    set left [dict keys [dict get $left_file cells]]
+    set lines [list "## Left-out cells" ""]
+    if {![llength $left]} {
+        lappend lines "[file tail $left_path], which [dict get $left_file origin] wrote beside the library, lists no cell."
+        return $lines
     }
 
-    set verdicts [dict get $validation verdicts]
-    set verdict_rows [verdict_rows $verdicts $written]
-
-    # left-out cells: the lib run's own lines, then every arc's worst ratio in the validation runs
     set missed_rows {}
     dict for {cell arcs} [dict get $left_file cells] {
         foreach arc $arcs {
             lappend missed_rows [list $cell [string map {| \\|} $arc]]
         }
     }
+
+    # verdicts of the CI run, with the release run's beside them when it is of this commit
+    set verdicts [dict get $validation verdicts]
     set left_header {cell arc "CI points" "CI worst ratio" "CI verdict"}
     if {$release} {
         if {![dict exists $all verdicts]} {
@@ -911,52 +890,35 @@ proc ostic::report::write {context cells paths home} {
         }
         lappend left_rows $row
     }
+    set ci_left [dict get [by_library [dict get $validation records] $written $left] left]
     foreach cell $left {
-        if {$cell ni [cells_of [dict get $ci left]]} {
+        if {$cell ni [cells_of $ci_left]} {
             lappend left_rows [list $cell - 0 - "not in the run" {*}[expr {$release ? {- -} : {}}]]
         }
     }
 
-    set lines {}
-    lappend lines "# OSTIC results at $corner" ""
-    lappend lines "Written by `bin/ostic report -corner $corner`. Every figure below comes from these runs: calibration and tables by `bin/ostic lib` at commit $commit, and the unseen points by `bin/ostic validate` at commit [dict get $validation commit]."
-    if {[llength $left]} {
-        lappend lines "The library [file tail $library] holds [counted [llength $written] cell]. The [counted [llength $left] cell] that `bin/ostic lib` left out of it are kept apart in every table below, after those of the library, and are listed with their errors under Left-out cells."
-    } else {
-        lappend lines "The library [file tail $library] holds [counted [llength $written] cell], and `bin/ostic lib` left no cell out of it."
+    lappend lines "`bin/ostic lib` leaves out whole every cell with an arc that misses at the fixed sample of the corner, because STA would find no path through the pin of a missing arc and say nothing. The missed arcs below are read from [file tail $left_path], which [dict get $left_file origin] wrote beside the library. Each gives the count of points past the bound and the worst point."
+    lappend lines "" [markdown_table {cell "missed arc"} $missed_rows]
+    lappend lines "" "Every arc of the left-out cells, with its worst error over the bound in the CI run (`bin/ostic validate` at commit [dict get $validation commit])[expr {$release ? " and in the release run" : ""}]. The tables scored are those that would have been written."
+    lappend lines "" [markdown_table $left_header $left_rows]
+    return $lines
+}
+
+# Shared curves, the configurations that sharing failed at screening, and each configuration's
+# worst at the fixed sample
+proc ostic::report::shared_section {parameters validation} {
+    variable sources
+    set shared_rows [shared_rows $parameters]
+    set own_rows {}
+    foreach row $shared_rows {
+        if {[lindex $row 4] eq [dict get $sources own]} {
+            lappend own_rows [list [lindex $row 0] [lindex $row 2] [lindex $row 5] [lindex $row 6] [lindex $row 7]]
+        }
     }
-    lassign [class_tables $records $written $left] library_lines left_lines
-    lappend lines "" "## Errors at the listed unseen points" ""
-    lappend lines "The written table's lookup and the model alone, against direct ngspice runs on the cells of the library at points that calibration did not use ([point_count [dict get $ci written]]). A ratio is the error over its bound (5% or 2 ps, whichever is larger), so 1.00 is the limit."
-    lappend lines "The linear baseline is scored on the same points less the five it was fitted to."
-    lappend lines "" {*}$library_lines
-    lappend lines "" [markdown_table {cell arc points "worst ratio" verdict} $verdict_rows]
-    lappend lines "" {*}$left_lines
-    lappend lines "" "## Errors over every grid point and interval midpoint" ""
-    lappend lines {*}[full_grid $all $commit $written $left]
-    lappend lines "" "## Error histograms" ""
-    lappend lines "From `$source_command` at commit [dict get $source commit], $measured points of the cells in the library[expr {[llength $source_records] > $measured ? " less [expr {[llength $source_records] - $measured}] void ones" : ""}], each with a delay and a slew. The baseline is scored on $baseline_points of them, the points it was not fitted to.$source_reason"
-    if {[llength $left]} {
-        lappend lines "The histograms hold the cells of the library only. The [point_count $source_left] of the [counted [llength [cells_of $source_left]] "left-out cell"] in this run are not counted, and their classes are given in the tables above."
-    }
-    lappend lines "The error is taken over the bound that validation gates, (predicted - ngspice) / max([dict get $limits arc_error_pct]% of |ngspice|, [dict get $limits arc_error_ps] ps), so a point within -1 to 1 passes. A positive error is a late or slow prediction. Each column is headed by the lower edge of its bin, which holds its lower edge but not its upper one."
-    dict for {predictor description} $predictors {
-        set png $corner.histogram.$predictor.png
-        lappend lines "" "### $description" ""
-        lappend lines "!\[$description\]($png)" ""
-        lappend lines [markdown_table [list "arc class" points {*}[bin_labels]] [histogram_rows [dict get $histograms $predictor]]]
-    }
-    lappend lines "" "## Left-out cells" ""
-    if {[llength $left]} {
-        lappend lines "`bin/ostic lib` leaves out whole every cell with an arc that misses at the listed unseen points of the corner, because STA would find no path through the pin of a missing arc and say nothing. The missed arcs below are read from [file tail $left_path], which $origin wrote beside the library. Each gives the count of points past the bound and the worst point."
-        lappend lines "" [markdown_table {cell "missed arc"} $missed_rows]
-        lappend lines "" "Every arc of the left-out cells, with its worst error over the bound in the CI run (`bin/ostic validate` at commit [dict get $validation commit])[expr {$release ? " and in the release run" : ""}]. The tables scored are those that would have been written."
-        lappend lines "" [markdown_table $left_header $left_rows]
-    } else {
-        lappend lines "[file tail $left_path], which $origin wrote beside the library, lists no cell."
-    }
-    lappend lines "" "## Shared curves" ""
-    lappend lines "A family of curves is one cell family's arcs from one input pin with the switching device at one place in the stack. Its reference configuration, the one holding the family's largest drive, is swept in full. Every other configuration gets a short column at the smallest load on its largest drive, and its curves are the reference's with a few terms shifted to fit that column. It is then screened on its largest drive at points kept apart from the fixed unseen sample, and if its worst error there or on its own column is above [set ostic::calibrate::screen_limit] of the bound, it gets a sweep and curves of its own."
+    set sample_rows [sample_rows [dict get $validation records] $parameters]
+
+    set lines [list "## Shared curves" ""]
+    lappend lines "A family of curves is one cell family's arcs from one input pin with the switching device at one place in the stack. Its reference configuration, the one holding the family's largest drive, is swept in full. Every other configuration gets a short column at the smallest load on its largest drive, and its curves are the reference's with a few terms shifted to fit that column. It is then screened on its largest drive at points kept apart from the fixed sample, and if its worst error there or on its own column is above [set ostic::calibrate::screen_limit] of the bound, it gets a sweep and curves of its own."
     lappend lines "The shifts are in the coefficients of the forms in doc/method.rst: a0 of the slew curve, gamma and kappa0 of the delay, and for a two-stage arc beta and h1 to h3 in place of gamma and kappa0. The screening worst is the larger of the delay and slew errors over the bound, at the point given."
     lappend lines "" [markdown_table {configuration family "family reference" drives curves "screening worst ratio" "screening worst at" "column fit worst ratio" "fall shifts" "rise shifts"} $shared_rows]
     if {[llength $own_rows]} {
@@ -965,18 +927,81 @@ proc ostic::report::write {context cells paths home} {
     } else {
         lappend lines "" "Every shared configuration passed its screening on the family's curves, so none has a sweep of its own."
     }
-    lappend lines "" "The model alone at the listed unseen points of `bin/ostic validate` at commit [dict get $validation commit], per configuration, with the cells in the library and those left out alike. For a configuration on its family's curves, the fixed sample's worst stands beside its screening worst."
-    lappend lines "" [markdown_table {configuration curves "screening worst ratio" "CI points" "CI worst ratio" "CI worst at"} $unseen_rows]
-    lappend lines "" "## Timed paths" ""
-    lappend lines {*}[timed_paths [dict get $paths timed_result] [dict get $parameters commit]]
-    lappend lines "" "## Runs" ""
+    lappend lines "" "The model alone at the fixed sample of `bin/ostic validate` at commit [dict get $validation commit], per configuration, with the cells in the library and those left out alike. For a configuration on its family's curves, the fixed sample's worst stands beside its screening worst."
+    lappend lines "" [markdown_table {configuration curves "screening worst ratio" "CI points" "CI worst ratio" "CI worst at"} $sample_rows]
+    return $lines
+}
+
+proc ostic::report::timed_section {paths commit} {
+    return [list "## Timed paths" "" {*}[timed_paths [dict get $paths timed_result] $commit]]
+}
+
+# Runs per cell and per family against the direct tables
+proc ostic::report::run_section {context cells parameters tables validation all release left} {
+    variable stage_header
+    set records [dict get $validation records]
+    set runs [list $records]
+    set count_header [list {*}$stage_header "model calibration" baseline "validation (CI)"]
+    if {$release} {
+        lappend runs [dict get $all records]
+        lappend count_header "validation (release)"
+    }
+    lappend count_header "direct tables" "calibration / direct"
+    set cell_counts [run_counts $context $cells $parameters $runs]
+    set run_rows {}
+    foreach row $cell_counts {
+        set cell [lindex $row 0]
+        set sizes {}
+        dict for {pins table} [dict get $tables $cell] {
+            lappend sizes "[join $pins -] [llength [dict get $table index_1]] x [llength [dict get $table index_2]]"
+        }
+        set grid [join $sizes {, }]
+        if {$cell in $left} {
+            set grid "left out ($grid)"
+        }
+        lappend run_rows [list {*}$row $grid]
+    }
+    set family_rows [family_runs $cell_counts]
+    set grids [lsort -unique [concat {*}[lmap cell $cells {kit_grids $context $cell}]]]
+    set full_text [join [lmap size $grids {
+        lassign $size slews loads
+        format "%d runs per arc on a %d x %d grid" [expr {2 * $slews * $loads}] $slews $loads
+    }] {, }]
+    set shared 0
+    foreach record $records {
+        if {![dict exists $record void] && [field $record baseline_fit]} {
+            incr shared
+        }
+    }
+
+    set lines [list "## Runs" ""]
     lappend lines "Model calibration, baseline and validation runs are counted apart, and no validation point is one that model calibration used. The linear baseline keeps its own points and is counted apart from model calibration, which does not need it.[expr {$shared ? " $shared of the CI validation points are also baseline points. The baseline is not scored on them, and their ngspice runs are the baseline's, taken from the cache." : ""}]"
     lappend lines "Model calibration is split by stage: the fast-ramp runs of every arc, the family sweep on the largest drive of its reference configuration, the column and screening points of every other configuration, and the sweeps of configurations that missed their screening. Screening runs count as calibration, because they decide which curves a configuration gets. Every stage but the fast ramp runs on one cell and is counted there, so most drives show their fast-ramp runs alone."
     lappend lines "A direct table is two edges over every point of the arc's kit grid ($full_text), and the ratio is model calibration runs over the direct-table runs of the same arcs. The written grid is the kit's, grown until the lookup is within 1% or 0.4 ps of the model."
     lappend lines "" [markdown_table [list cell {*}$count_header "written grid"] $run_rows]
     lappend lines "" "The same counts per cell family. The target is at most a third of the direct runs per family, model calibration alone. [target_text $family_rows]"
     lappend lines "" [markdown_table [list family {*}$count_header target] $family_rows]
-    lappend lines "" "## Calibrated figures" ""
+    return $lines
+}
+
+# Calibrated figures of every arc and configuration, and the kit median from signoff
+proc ostic::report::figure_section {parameters corner home library} {
+    variable sources
+    set cell_rows [figure_rows $parameters]
+    set curve_rows {}
+    dict for {configuration entry} [dict get $parameters configurations] {
+        dict for {edge curves} [dict get $entry edges] {
+            lassign [dict get $curves slew] a0 a1 n0 n1 q
+            lassign [dict get $curves delay] rho0
+            lappend curve_rows [list $configuration [dict get $entry reference] [dict get $sources [dict get $entry source]] $edge \
+                [format %.3f $n0] [format %.3f $n1] [format %.3f $rho0] \
+                [optional $curves coupling %.3f 1e15] \
+                [format %.2f [expr {100 * [dict get $curves fit_slew]}]] \
+                [format %.2f [expr {100 * [dict get $curves fit_delay]}]]]
+        }
+    }
+
+    set lines [list "## Calibrated figures" ""]
     lappend lines "tOUTFast = S (CL + Cpar) per output edge for a single-stage arc. k is the P/N width ratio of the output stage's input pair, and capacitance is charge over swing for a rising and a falling input. tST and R = k S_rise / S_fall are those of the reference inverters, and DW is a gate stage's fast slope over that of an inverter with the same input pair."
     lappend lines "A two-stage arc (isobufsrc A-X) has tOUTFast = L (1 + (B / L)^(2 n))^(1/2) with L = S (CL + Cpar), the line of its output stage, which the edge of the inner net stretches at small loads. Its S and Cpar are the slope and intercept of that line. A straight line has no B or n."
     lappend lines "" [markdown_table {cell arc k "S fall (ps/fF)" "Cpar fall (fF)" "B fall (ps)" "n fall" "S rise (ps/fF)" "Cpar rise (fF)" "B rise (ps)" "n rise" "C rise (fF)" "C fall (fF)" "tST (ps)" R "DW fall" "DW rise"} $cell_rows]
@@ -985,17 +1010,63 @@ proc ostic::report::write {context cells paths home} {
 
     # the kit median is given only from a signoff run on this very library
     set signoff_report [file join $home build signoff ostic report.json]
-    if {[file readable $signoff_report] && [file mtime $signoff_report] >= [file mtime [dict get $paths lib]]
+    if {[file readable $signoff_report] && [file mtime $signoff_report] >= [file mtime $library]
             && [regexp "\"kit_median_error_${corner}_plain_pct\": (\[0-9.eE+-\]+)" [load $signoff_report] -> median]} {
         lappend lines "" "The median error against the kit's own tables is [format %.1f $median]% (plain netlists), from `signoff run signoff/ostic.toml` on this library."
     } else {
         lappend lines "" "No `signoff run` on this library was found, so the kit median is not given."
     }
+    return $lines
+}
+
+proc ostic::report::write {context cells paths home} {
+    variable predictors
+    set corner [dict get $context corner name]
+    set parameters [load [dict get $paths model]]
+    set tables [load [dict get $paths tables]]
+    set validation [load [dict get $paths validate]]
+    set all_path [dict get $paths validate_all]
+    set all {}
+    if {[file readable $all_path]} {
+        set all [load $all_path]
+    }
+    set commit [dict get $parameters commit]
+    set release [expr {[dict exists $all commit] && [dict get $all commit] eq $commit}]
+
+    # cells in the library and cells left out of it
+    set library [dict get $paths lib]
+    set written [ostic::liberty::cell_names $library]
+    set left_path [dict get $paths left_out]
+    set left_file [ostic::liberty::read_left_out $left_path]
+    if {[dict get $left_file library] ne [file tail $library]} {
+        error "[file tail $left_path] lists the cells left out of [dict get $left_file library], not of [file tail $library]"
+    }
+    set left [dict keys [dict get $left_file cells]]
+
+    # no validation point may be a calibration point
+    apart $parameters [dict get $validation records] "the CI validation run"
+    if {$release} {
+        apart $parameters [dict get $all records] "the release validation run"
+    }
+
+    set lines [opening_section $corner $commit $validation $library $written $left]
+    foreach section [list \
+            [sample_section $validation $written $left] \
+            [grid_section $all $commit $written $left] \
+            [histogram_section $corner $validation $all $commit $release $written $left] \
+            [left_section $left_file $left_path $validation $all $release $written] \
+            [shared_section $parameters $validation] \
+            [timed_section $paths $commit] \
+            [run_section $context $cells $parameters $tables $validation $all $release $left] \
+            [figure_section $parameters $corner $home $library]] {
+        lappend lines "" {*}$section
+    }
 
     set path [file join $home reports $corner.md]
     file mkdir [file dirname $path]
-    dict for {predictor png} $plots {
-        file copy -force $png [file join [file dirname $path] [file tail $png]]
+    foreach predictor [dict keys $predictors] {
+        set png [plot_name $corner $predictor].png
+        file copy -force [file join $::ostic::build report $png] [file join [file dirname $path] $png]
     }
     ostic::write_file $path [join $lines \n]\n
     return $path

@@ -4,6 +4,7 @@ namespace eval ostic::run {
     variable cells [dict create]
     variable state
     variable counters [dict create simulated 0 cached 0 void 0]
+    variable keys [dict create]
 }
 
 proc ostic::run::workers {} {
@@ -31,6 +32,48 @@ proc ostic::run::cell {context name} {
         dict set cells $kit $name [ostic::cells::cell $kit $name]
     }
     return [dict get $cells $kit $name]
+}
+
+# Deck key of one point, kept for the life of the process, because run counts ask for the
+# keys of points that have already run
+proc ostic::run::key {context point} {
+    variable keys
+    set name [list [dict get $context kit] [dict get $context corner name] \
+        {*}[lmap field {cell from to edge tin load} {dict get $point $field}]]
+    if {![dict exists $keys $name]} {
+        dict set keys $name [ostic::deck::key $context [cell $context [dict get $point cell]] $point]
+    }
+    return [dict get $keys $name]
+}
+
+# Deck keys per cell of points of one corner, each key once
+proc ostic::run::cell_keys {context points} {
+    set found [dict create]
+    foreach point $points {
+        dict set found [dict get $point cell] [key $context $point] 1
+    }
+    return [dict map {name keys} $found {dict keys $keys}]
+}
+
+# Runs per cell: distinct deck keys over several key sets (cell -> keys), so a point that two
+# stages or two runs share counts once. Each set counts only the keys that no earlier set holds.
+proc ostic::run::tally {sets} {
+    set seen [dict create]
+    set tallies {}
+    foreach set $sets {
+        set counts [dict create]
+        dict for {name keys} $set {
+            dict set counts $name 0
+            foreach key $keys {
+                if {![dict exists $seen $key]} {
+                    dict set seen $key 1
+                    dict incr counts $name
+                }
+            }
+        }
+        lappend tallies $counts
+    }
+    return $tallies
 }
 
 # Cache entries
@@ -212,8 +255,7 @@ proc ostic::run::points {context points} {
     set misses {}
     set known [dict create]
     foreach point $points {
-        set cell [cell $context [dict get $point cell]]
-        set key [ostic::deck::key $context $cell $point]
+        set key [key $context $point]
         lappend keys $key
         if {[dict exists $known $key]} continue
         # Figures are derived on every reading, so that a change in measure.tcl is never

@@ -5,9 +5,6 @@ namespace eval ostic::sensitivity {
     # the full sweep runs, is on it.
     variable supplies {1.60 1.80 1.95}
     variable temperatures {-40 25 125}
-
-    # the specification's corners, which the grid must predict
-    variable predicted {tt_100C_1v80 tt_085C_1v62 tt_000C_1v71}
 }
 
 # Corner name in the kit's form: tt_n40C_1v60 for -40 C and 1.60 V, tt_025C_1v80 for 25 C
@@ -104,8 +101,7 @@ proc ostic::sensitivity::fit_time {samples} {
 # tST, and each point's error in percent. R follows as k S_rise / S_fall. At the predicted
 # corners, which no fit has seen, the reference cell is measured against the forms, and each
 # other cell's fast slopes against its nominal slopes scaled as a predicted corner scales them.
-proc ostic::sensitivity::run {kit calibration others nominal} {
-    variable predicted
+proc ostic::sensitivity::run {kit calibration others nominal predicted} {
     set cell [dict get $calibration inverter]
     set points [dict get $calibration points]
     set forms [dict get $calibration forms]

@@ -1,4 +1,4 @@
-# Sweep study: worst unseen-point error of the model against the number of calibration runs
+# Sweep study: worst error of the model at the fixed sample and release points against the number of calibration runs
 
 namespace eval ostic::study {
     # levels x slews of the family sweep, each shared by columns and screened, two designs
@@ -108,7 +108,7 @@ proc ostic::study::run {context cells ci_records release_records limits} {
                 dict set families $family [dict create runs 0 direct 0 members 0 passing 0 worst 0.0 misses 0 ci_worst 0.0]
             }
             if {![dict exists $ci $cell] || ![dict exists $release $cell]} {
-                error "design $levels x $slews $sharing: no unseen point of $cell to score"
+                error "design $levels x $slews $sharing: no sample or release point of $cell to score"
             }
             dict with families $family {
                 incr runs [dict get $model runs $cell]

@@ -1,4 +1,4 @@
-# Validation: written tables and the model against direct ngspice runs at points calibration never used
+# Validation: written tables and the model against direct ngspice runs off the calibration points
 
 namespace eval ostic::validate {
     variable figures {delay slew}
@@ -33,8 +33,8 @@ proc ostic::validate::middle {index i} {
     return [expr {([lindex $index $i] + [lindex $index [expr {$i + 1}]]) / 2.0}]
 }
 
-# The fixed unseen list: per arc and edge, the last intervals' midpoints, an inner grid
-# point, a cell centre, and the slow-input, smallest-load points where the delay turns over.
+# The fixed sample: per arc and edge, the last intervals' midpoints, an inner grid point, a
+# cell centre, and the slow-input, smallest-load points where the delay turns over
 proc ostic::validate::listed_points {grid} {
     set slews [dict get $grid slews]
     set loads [dict get $grid loads]
@@ -52,13 +52,16 @@ proc ostic::validate::listed_points {grid} {
         [list [lindex $slews end] [lindex $loads 0]]]
 }
 
+# Grid values with every interval midpoint, as release runs take them
+proc ostic::validate::lattice {values} {
+    return [lsort -real [concat $values [ostic::table::midpoints $values]]]
+}
+
 # Every grid point and every interval midpoint, for release runs
 proc ostic::validate::all_points {grid} {
     set points {}
-    set slews [dict get $grid slews]
-    set loads [dict get $grid loads]
-    set all_slews [lsort -real [concat $slews [ostic::table::midpoints $slews]]]
-    set all_loads [lsort -real [concat $loads [ostic::table::midpoints $loads]]]
+    set all_slews [lattice [dict get $grid slews]]
+    set all_loads [lattice [dict get $grid loads]]
     foreach tin $all_slews {
         foreach load $all_loads {
             lappend points [list $tin $load]
@@ -97,6 +100,54 @@ proc ostic::validate::pending_points {pending_file corner} {
     return $points
 }
 
+# The nearest values below and above a value in a sorted list, where there are any. A value
+# within 1e-5 of a listed one is that one, because brackets keep six significant digits.
+proc ostic::validate::neighbours {value values} {
+    set below {}
+    set above {}
+    foreach candidate $values {
+        if {$candidate < $value * (1 - 1e-5)} {
+            set below [list $candidate]
+        } elseif {$candidate > $value * (1 + 1e-5)} {
+            set above [list $candidate]
+            break
+        }
+    }
+    return [concat $below $above]
+}
+
+# Known-miss regions: every bracket of every corner's pending rows, for the given cells, with
+# the points halfway in slew to its neighbours in this corner's release lattice, at the
+# bracket's load. They join the sample of every corner, so that a corner with no release run of
+# its own still meets the points where the model is weakest. The misses found so far lie along
+# bends in slew (the SLEEP-X rising slew near 90 ps), where the release lattice is coarsest.
+proc ostic::validate::known_points {pending_file context cells} {
+    set corners {}
+    foreach row [ostic::pending_rows $pending_file] {
+        if {[regexp {^[^:]+:liberty:[^/]+/([^/]+)/present$} [lindex $row 0] -> corner]} {
+            lappend corners $corner
+        }
+    }
+    set points {}
+    foreach corner [lsort -unique $corners] {
+        foreach point [pending_points $pending_file $corner] {
+            set cell [dict get $point cell]
+            if {$cell ni $cells} continue
+            set tin [dict get $point tin]
+            set slews [lattice [dict get [ostic::calibrate::grid $context $cell [dict get $point from]] slews]]
+            set region [list $tin]
+            foreach neighbour [neighbours $tin $slews] {
+                lappend region [expr {($tin + $neighbour) / 2.0}]
+            }
+            foreach value $region {
+                lappend points [dict create cell $cell from [dict get $point from] to [dict get $point to] \
+                    edge [dict get $point edge] tin $value load [dict get $point load]]
+            }
+        }
+    }
+    return $points
+}
+
 # Each pending point holds its recorded ratio: it fails when it grows past it or goes void.
 # The record has two decimals, so it stands for anything below its next half hundredth.
 proc ostic::validate::listed_figures {records points} {
@@ -123,13 +174,14 @@ proc ostic::validate::listed_figures {records points} {
     return $failures
 }
 
-# Points of every arc and edge of the cells, with the pending rows' points. A point that
-# calibration used is an error, since the list is fixed.
+# Points of every arc and edge of the cells, with the pending rows' points and the known-miss
+# regions, each point once. A point that calibration used is an error, since the list is fixed.
 proc ostic::validate::plan {context cells calibration_points all {extra {}}} {
     set used [dict create]
     foreach point $calibration_points {
         dict set used [point_key $point] 1
     }
+    set planned [dict create]
     set points {}
     foreach name $cells {
         set cell [ostic::run::cell $context $name]
@@ -142,19 +194,22 @@ proc ostic::validate::plan {context cells calibration_points all {extra {}}} {
                     set point [ostic::calibrate::point $name $arc $edge $tin $load]
                     if {[dict exists $used [point_key $point]]} {
                         if {$all} continue
-                        error "listed unseen point $pair of $name $edge was used by calibration"
+                        error "sample point $pair of $name $edge was used by calibration"
                     }
+                    dict set planned [point_key $point] 1
                     lappend points $point
                 }
             }
         }
     }
     foreach point $extra {
-        if {[dict get $point cell] ni $cells} continue
-        if {[dict exists $used [point_key $point]]} {
-            error "pending point [point_key $point] was used by calibration"
+        set key [point_key $point]
+        if {[dict get $point cell] ni $cells || [dict exists $planned $key]} continue
+        if {[dict exists $used $key]} {
+            error "pending point $key was used by calibration"
         }
-        lappend points $point
+        dict set planned $key 1
+        lappend points [dict filter $point key cell from to edge tin load]
     }
     return $points
 }
@@ -275,7 +330,8 @@ proc ostic::validate::verdicts {records expected} {
 # The fixed sample of a corner, with the pending rows' points, against the given tables
 proc ostic::validate::sample {context cells parameters tables pending_file limits all} {
     set corner [dict get $context corner name]
-    set points [plan $context $cells [dict get $parameters points] $all [pending_points $pending_file $corner]]
+    set points [plan $context $cells [dict get $parameters points] $all \
+        [concat [pending_points $pending_file $corner] [known_points $pending_file $context $cells]]]
     set results [ostic::run::points $context $points]
     set records [compare $parameters $tables $points $results $limits]
     set expected [dict create]
@@ -285,9 +341,9 @@ proc ostic::validate::sample {context cells parameters tables pending_file limit
     return [dict create points $points records $records verdicts [verdicts $records $expected]]
 }
 
-# Cells with an arc that misses, each with a line per missed arc: the count of points past the
-# bound and the worst point, in the bracket form of the pending rows
-proc ostic::validate::left_out {verdicts records} {
+# Missed arcs per cell: the count of points past the bound, the points measured, the worst
+# point in the bracket form of the pending rows, and the verdict's other reasons
+proc ostic::validate::misses {verdicts records} {
     set cells [dict create]
     dict for {unit verdict} $verdicts {
         if {[dict get $verdict passes]} continue
@@ -301,24 +357,57 @@ proc ostic::validate::left_out {verdicts records} {
                 incr past
             }
         }
-        set line "$from-$to misses at $past of [dict get $verdict measured] measured points"
+        set bracket ""
         set delay [worst $own delay table_ratio]
         set slew [worst $own slew table_ratio]
         if {$delay ne "" && $slew ne ""} {
             set figure [expr {[dict get $delay delay table_ratio] >= [dict get $slew slew table_ratio] ? "delay" : "slew"}]
             set record [expr {$figure eq "delay" ? $delay : $slew}]
             set entry [dict get $record $figure]
-            append line [format ": \[%s-%s %s at %.6g ps, %.6g fF\] %s %s %.2f ps in the table against %.2f ps, %.2f of the bound" \
+            set bracket [format "\[%s-%s %s at %.6g ps, %.6g fF\] %s %s %.2f ps in the table against %.2f ps, %.2f of the bound" \
                 $from $to [dict get $record edge] [expr {[dict get $record tin] * 1e12}] [expr {[dict get $record load] * 1e15}] \
                 [dict get $record edge] $figure [expr {[dict get $entry table] * 1e12}] [expr {[dict get $entry ngspice] * 1e12}] \
                 [dict get $entry table_ratio]]
         }
-        foreach reason [dict get $verdict reasons] {
-            append line "; $reason"
-        }
-        dict lappend cells $cell $line
+        dict lappend cells $cell [dict create arc $from-$to past $past measured [dict get $verdict measured] \
+            bracket $bracket reasons [dict get $verdict reasons]]
     }
     return $cells
+}
+
+# Cells with an arc that misses, each with a line per missed arc, as the left-out file has them
+proc ostic::validate::left_out {verdicts records} {
+    dict map {cell arcs} [misses $verdicts $records] {
+        lmap miss $arcs {
+            set line "[dict get $miss arc] misses at [dict get $miss past] of [dict get $miss measured] measured points"
+            if {[dict get $miss bracket] ne ""} {
+                append line ": [dict get $miss bracket]"
+            }
+            foreach reason [dict get $miss reasons] {
+                append line "; $reason"
+            }
+            set line
+        }
+    }
+}
+
+# Rows of signoff/pending for the cells that miss in a release run, each naming that run
+proc ostic::validate::pending_lines {corner verdicts records run} {
+    set lines {}
+    dict for {cell arcs} [misses $verdicts $records] {
+        set parts [lmap miss $arcs {
+            set part "[dict get $miss arc] at [dict get $miss past] of [dict get $miss measured] points"
+            if {[dict get $miss bracket] ne ""} {
+                append part ", worst [dict get $miss bracket]"
+            }
+            foreach reason [dict get $miss reasons] {
+                append part ", $reason"
+            }
+            set part
+        }]
+        lappend lines "ostic:liberty:$cell/$corner/present    misses in $run: [join $parts {; }]"
+    }
+    return $lines
 }
 
 # CI gate on cells: every arc of a written cell passes, and the cells that the library run left

@@ -8,18 +8,21 @@ Electronics Design, chapter 6, section 6.4. doc/method.rst gives the forms we fi
 derivation.
 
 Every number in a written library comes from our own ngspice runs through the model. Direct
-ngspice runs at points that calibration never used score the written tables, and the sign-off
-command `signoff` judges the libraries.
+ngspice runs at points that are not calibration points of their arcs score the written tables,
+and the sign-off command `signoff` judges the libraries. The sweep sizes, the corner columns
+and the cells that are written were also chosen on those points, so they are a selection set
+and not a proof of the model (doc/method.rst, Validation points). No proof set has been run
+yet.
 
 ## Use
 
 ```
 make lib     # calibrate and write build/lib/tt_025C_1v80/ostic__tt_025C_1v80.lib
-make test    # unit tests, unseen-point validation, timed paths, the predicted corners and signoff run
+make test    # unit tests, validation against direct runs, timed paths, the predicted corners and signoff run
 ```
 
 `make lib` covers lpflow_clkinvkapwr and lpflow_isobufsrc, drives 1, 2, 4, 8 and 16, at
-tt_025C_1v80 by default. It runs the fixed unseen sample of the corner it writes, and a cell with
+tt_025C_1v80 by default. It runs the fixed sample of the corner it writes, and a cell with
 any arc that misses there is left out whole, because STA would find no path through the pin of a
 missing arc and say nothing. The left-out cells and their errors are written beside the library
 (ostic__CORNER.left_out) and printed. `bin/ostic validate` fails unless signoff/pending lists
@@ -43,14 +46,31 @@ reports/CORNER.study.md with a plot. `make sensitivity` runs the reference inver
 three supplies and three temperatures, fits its fast slopes over supply and temperature (steps 6
 and 7), and writes reports/tt.sensitivity.md.
 
-`make corners` writes and validates the libraries of the predicted corners tt_100C_1v80,
-tt_085C_1v62 and tt_000C_1v71. `bin/ostic lib -corner NAME` does so for any tt corner strictly
-inside the calibration grid (1.60 to 1.95 V, -40 to 125 C). It needs the nominal model of
-tt_025C_1v80, runs the grid calibration (cached after the first corner), and at the corner
-itself runs only a few columns and fast ramps per configuration and the corner's fixed unseen
-sample (doc/method.rst, Predicted corners). `make corners-report` writes
-reports/tt.corners.md, with the grid fits, each corner's errors per arc class beside Liberty
-k-factors and the linear baseline, and the runs per cell over the nine grid points.
+`make corners` writes and validates the libraries of the predicted corners, which it takes from
+signoff/ostic.limits.toml (`bin/ostic predicted` lists them: tt_100C_1v80, tt_085C_1v62 and
+tt_000C_1v71). `bin/ostic lib -corner NAME` does so for any tt corner strictly inside the
+calibration grid (1.60 to 1.95 V, -40 to 125 C), and refuses any other process or a corner
+outside the grid before it runs anything. It needs the nominal model of tt_025C_1v80, runs the
+grid calibration (cached after the first corner), and at the corner itself runs only a few
+columns and fast ramps per configuration and the corner's fixed sample (doc/method.rst,
+Predicted corners).
+
+Every corner's fixed sample holds the known-miss regions of every corner's pending rows, so a
+corner that the specification does not name, which has no release run and no pending rows of its
+own, still meets the points where the model is weakest. Such a library says in its header
+comment and in the `lib:` output that no release run was made at its corner. `make
+other-corner` writes and validates one such corner (tt_050C_1v70), and `make test` runs it.
+`bin/ostic validate -all -corner NAME` is the release run of a corner. It writes
+build/validate/NAME.pending, the signoff/pending row of every cell that misses, each naming the
+command and commit of that run, and those rows are copied into signoff/pending as they are.
+
+`make corners-report` writes reports/tt.corners.md, with the grid fits, each corner's errors
+per arc class beside Liberty k-factors and the linear baseline, every run made at each corner
+of the specification by purpose against direct tables there, and the runs per cell over the
+nine grid points. It needs the release run of every corner, and fails unless each predicted
+corner's model was carried from the nominal model that is there now and each validation run
+scored the corner's model that is there now. Every run count counts distinct deck keys, so a
+point that two stages share is one run.
 `CORNER=...` selects another corner for every target, and `OSTIC_WORKERS=N` sets the number of parallel ngspice
 processes (the core count by default).
 
@@ -77,7 +97,7 @@ and their versions, and runs `make test`. It fails with a message when a tool is
 
 | path | contents |
 |---|---|
-| bin/ostic | command line: `calibrate`, `lib`, `validate`, `paths`, `report`, `bench`, `study`, `sensitivity` |
+| bin/ostic | command line: `calibrate`, `lib`, `validate`, `paths`, `report`, `corners`, `predicted`, `bench`, `study`, `sensitivity` |
 | lib/ostic/ | the Tcl package, one file per stage |
 | decks/ | SPICE deck templates |
 | synth/ | the Yosys mapping script and its cell map |

@@ -12,7 +12,9 @@ through one more independent reading that had only the statement of work and the
 and ran nothing (MR-1 to MR-12). Its cases were then worked with our own runs. The predicted
 corners (supply and temperature, steps 6 and 7) went through one more independent reading that
 had only the statement of work and the method's sections on them, and worked its cases with
-ngspice runs of its own (PC-1 to PC-9). Each row gives the failing case,
+ngspice runs of its own (PC-1 to PC-9). A review of release 2a that ran the flow as a new user
+would added RV-16 to RV-26, and DR-17 of the architecture's third review round stands with them.
+Each row gives the failing case,
 its severity, the fix or the reason for none, and what covers it. A row whose part is not built
 yet names the release that builds it and its row in signoff/pending.
 
@@ -442,3 +444,107 @@ yet names the release that builds it and its row in signoff/pending.
      - None. The kit ships drive 16 and the library writes it, so the run figures count all
        five drives.
      - reports/tt.corners.md, Runs
+   * - RV-16
+     - The k-factor fit paired every grid run with the nominal run at the same list position.
+       A 125 C grid point takes the index grid of tt_100C_1v80, so on clkinvkapwr_1 a fall run
+       at 169.4 fF was paired with the nominal run at 191.4 fF, and the load change entered the
+       fit as temperature drift.
+     - medium-high
+     - Each grid run is paired with the nominal run of the same cell, pins, edge, slew and load,
+       and a run without a partner is left out. A table needs three pairs, one off the nominal
+       supply and one off the nominal temperature, or the fit fails. cell_rise went from
+       -1.236 /V and -0.00475 /K to -1.574 /V and -0.00704 /K (reports/tt.corners.md at
+       a54e109 and b9f0d4b).
+     - tests corner-20 and corner-21; ``bin/ostic corners``
+   * - RV-17
+     - Runs were counted per point and stage, so a point that two stages share counted twice:
+       the nominal point's grid column on clkinvkapwr_16 is the first level of the nominal
+       sweep, and an own sweep's first level is the configuration's column.
+     - medium
+     - Every count is of distinct deck keys, and a key that two stages share counts in the
+       first. Over the grid, clkinvkapwr went from 414 to 406 runs and isobufsrc from 1696 to
+       1666, and isobufsrc's nominal calibration from 520 to 490 (runs at b9f0d4b). The fixed
+       sample is seven points per arc and edge in the method, as in the code.
+     - tests run-10, run-11, calibrate-21b, corner-11 and report-13i
+   * - RV-18
+     - The corners report counted a corner's fast ramps and columns, while at the
+       specification's corners a release run of about 5,070 points decides which cells are
+       written.
+     - medium
+     - The report gives every run made at each corner of the specification by purpose
+       (calibration, fixed sample, release run), each deck key once, against direct tables
+       there, and says that all three decided the library. A corner costs about 3.8 times its
+       direct tables, most of it in the release run (runs at b9f0d4b).
+     - test corner-26; reports/tt.corners.md, Runs at each corner
+   * - RV-19
+     - 14 of the 16 corner rows of signoff/pending said "of 338" where the release run they cite
+       measured 339 points per arc, so the counts came from an earlier run.
+     - medium
+     - ``bin/ostic validate -all`` writes build/validate/CORNER.pending, the row of every cell
+       that misses, with each arc's count of distinct points, its worst point and the command
+       and commit of the run. signoff/pending holds those rows as they are written.
+     - tests pending-1 to pending-3; signoff/pending
+   * - RV-20
+     - ``bin/ostic corners`` said that every corner's library came from the nominal model at
+       the current commit, and read neither the nominal model that each corner model names nor
+       the model that each validation run scored.
+     - medium
+     - A corner model keeps the digest of the nominal model it was carried from, and every
+       validation run the digest of the model it scored. The report fails unless both are the
+       files there now.
+     - test corner-25; ``bin/ostic corners``
+   * - RV-21
+     - At a tt corner inside the grid that the specification does not name,
+       ``bin/ostic lib`` wrote isobufsrc_8 and _16, which miss at every corner with a release
+       run, because that corner's sample held none of the listed brackets.
+     - high
+     - Every corner's sample holds every corner's pending brackets, each with the slews halfway
+       to its neighbours in the release lattice. At tt_085C_1v62 this found isobufsrc_8's
+       SLEEP-X rising slew at 96.5 ps and 0.5 fF at 1.32 of the bound, where the release
+       lattice had found 1.04, and at tt_050C_1v70, with no release run, ``bin/ostic lib``
+       left out isobufsrc_8 and _16 at 1.42 and 1.45 (runs at b9f0d4b). A library at a corner
+       with no release run says so. ``make other-corner`` writes tt_050C_1v70 in CI.
+     - tests pending-4 to pending-7 and liberty-12; ``make other-corner``
+   * - DR-17
+     - A corner that a user asks for is written with arcs that miss (the architecture's third
+       review round).
+     - high
+     - As RV-21.
+     - as RV-21
+   * - RV-22
+     - ``bin/ostic lib -corner ss_100C_1v60`` started a grid calibration at ss and carried the
+       tt model there.
+     - medium
+     - The corner is admitted (same process as the nominal model, strictly inside the grid)
+       before anything runs.
+     - tests corner-18 and corner-24
+   * - RV-23
+     - liberty-4 matched any error, and validate::compare, corner::alternative_rows,
+       corner::class_rows and corner::grid_shifts with grid_model had no direct tests.
+     - medium
+     - liberty-4 matches the reader's own message. The lookup by written sense, the ratio to
+       the bound, the worst picks in both orders and a planted grid shift have tests of their
+       own.
+     - tests liberty-4, validate-15, validate-16 and scores-1 to scores-5
+   * - RV-24
+     - README, method, results and reports called the fixed sample and the release points
+       unseen, although the study, the corner columns and the written cells were chosen on them.
+     - medium
+     - They are called a selection set, and the method says which choice was scored on which
+       set. No proof set has been run yet.
+     - doc/method.rst, Validation points; reports/tt_025C_1v80.md
+   * - RV-25
+     - The method and corner.tcl gave figures of trial runs whose scripts are gone (11% on
+       isobufsrc's lines, about twice the bound, up to 24 misses).
+     - low
+     - The figures are dropped and the reasons kept.
+     - doc/method.rst, Predicted corners
+   * - RV-26
+     - The predicted corners were listed in the Makefile, in ``ostic::sensitivity::predicted``
+       and in signoff/ostic.toml, the prediction step sat in bin/ostic, and
+       ``ostic::report::write`` was about 200 lines.
+     - low
+     - The corners are read from the locked limits file (``bin/ostic predicted``), and a test
+       holds signoff/ostic.toml to them. ``ostic::corner::predict`` holds the prediction step,
+       and the report has one builder per section.
+     - test corner-22 and corner-23; report-1 to report-42

@@ -129,9 +129,12 @@ Predicted corners
 -----------------
 
 ``bin/ostic lib -corner NAME`` writes a library at any tt corner strictly inside the grid from
-the nominal model. At the nine grid points the reference inverter runs its four fast ramps and
-clkinvkapwr_16 a column of the sweep's four slews at its smallest load, both edges, 104 runs in
-all beyond the nominal calibration. Three things move with the corner:
+the nominal model, and refuses another process or a corner outside the grid before it runs
+anything. The specification's corners are read from the locked limits file, whose first corner
+is the nominal point. At the nine grid points the reference inverter runs its four fast ramps
+and clkinvkapwr_16 a column of the sweep's four slews at its smallest load, both edges. At the
+nominal point these are runs of the nominal calibration, so the grid adds 96 runs. Three things
+move with the corner:
 
 - **Fast lines.** In the reference family each cell's slope goes with the fitted slope form of
   its output edge, the N device's S_fall for a falling output and the P device's S_rise for a
@@ -152,12 +155,17 @@ all beyond the nominal calibration. Three things move with the corner:
   kappa1, mu). A two-stage arc shifts rho0, beta, h1 and h2.
 - **The linear baseline** is the nominal one scaled by the k-factors below.
 
-A corner then costs 80 runs for clkinvkapwr (two configurations, 20 column points per edge)
-and 392 for isobufsrc (eight configurations, 56 fast-ramp runs on four cells). Over the nine
-grid points, with the nominal calibration, the grid and three corners, that is 414 of 4410
-direct runs for clkinvkapwr (0.094) and 1696 of 8820 for isobufsrc (0.192). Against a direct
-table at the corner itself, one more corner costs 0.163 of it for clkinvkapwr and 0.400 for
-isobufsrc (reports/tt.corners.md). isobufsrc does not meet a tenth of the direct runs.
+A corner's calibration then costs 80 runs for clkinvkapwr (two configurations, 20 column points
+per edge) and 392 for isobufsrc (eight configurations, 56 fast-ramp runs on four cells). Over
+the nine grid points, with the nominal calibration, the grid and three corners, that is 406 of
+4410 direct runs for clkinvkapwr (0.092) and 1666 of 8820 for isobufsrc (0.189), and against a
+direct table at the corner itself one more corner's calibration costs 0.163 of it for
+clkinvkapwr and 0.400 for isobufsrc. isobufsrc does not meet a tenth of the direct runs. Every
+run is counted once by its deck key, so a point that two stages or two runs share is one run.
+The calibration is not all that a corner of the specification costs. Its fixed sample and its
+release run decide which cells are written too, and with them a corner takes about 3.8 times
+its direct tables, most of it in the release run (reports/tt.corners.md, Runs at each corner,
+from the runs at b9f0d4b).
 
 The shifts need runs at the corner because the curves' drift is not smooth enough in
 temperature to be fitted over three temperatures. The slow-input delay follows the switching
@@ -173,17 +181,31 @@ The fixed sample is too thin to choose a corner's columns on. It holds seven poi
 and edge, and a corner can pass it while the curves miss at bends between grid points. So the
 column loads, the column slews and the shifted terms were chosen on the release sets of the
 three predicted corners, and each corner has a release run of its own over every grid point
-and interval midpoint (``bin/ostic validate -all -corner NAME``). A cell with an arc that misses
-the release run is listed in signoff/pending with its worst point, which then joins the
-corner's fixed sample, so that ``bin/ostic lib`` leaves it out. The trial runs that led to
+and interval midpoint (``bin/ostic validate -all -corner NAME``). The release run writes the signoff/pending row of
+every cell with an arc that misses, with the arc's count of missed points, its worst point and
+the run's command and commit, and the rows are copied into signoff/pending as written.
+
+The worst point of every row, at every corner, joins the fixed sample of every corner, with the
+slews halfway to its neighbours in the release lattice at the same load (the known-miss
+region). The misses found so far lie along bends in slew, where the release lattice is
+coarsest, so the halfway points are where a bend between lattice points shows. A corner that
+the specification does not name has no release run and no rows of its own, and its sample
+still meets every known miss, so ``bin/ostic lib`` leaves such a cell out there while it
+misses, and says in the library's header that no release run was made. At tt_050C_1v70 that
+left out isobufsrc_8 and _16 at 96.5 ps into their smallest loads (1.42 and 1.45 of the bound,
+at b9f0d4b). The release runs hold the regions too, so a row's worst point can move into a
+region and the next run's region moves with it. The trial runs that led to
 fast ramps at the corner, to columns at four loads and to the release sets used scripts that
 are not kept, so their figures are not given.
 
 Liberty's own answer is k-factors, which scale the nominal library by
 ``(1 + k_volt dV) (1 + k_temp dT)`` per table. We fit them on the log error of every grid run
-whose figure is at least 40 ps at both points against the same run at the nominal point, as a
-user would take them from table points of that size. Their slews miss by up to 4.2 times
-the bound and their delays by up to 40 times, because a slow-input delay is set by
+against the nominal run of the same cell, pins, edge, slew and load, as Liberty scales a table
+point, where both figures are at least 40 ps, as a user would take them from table points of
+that size. A run with no such partner is left out: the 125 C points take the index grid of
+tt_100C_1v80, so their largest fast-ramp loads differ from the nominal ones. A table needs three
+pairs, one off the nominal supply and one off the nominal temperature. Their slews miss by up
+to 3.5 times the bound and their delays by up to 42 times, because a slow-input delay is set by
 the switching voltage and a single factor cannot follow its change of sign. They need no run
 at the corner, where the model needs its columns.
 
@@ -424,15 +446,15 @@ by the design. We have no proof set yet, and no figure in these documents is fro
 Known misses
 ------------
 
-The release run (``make validate-all`` at a54e109) finds every written cell within the bound at
-all its grid points and interval midpoints, and isobufsrc_8 and _16 outside it on the SLEEP to
-X rising slew only, at 5 of their 339 points each, by up to 1.63 times the bound. Those two
-cells are left out of the library whole and stand in signoff/pending with the worst point of
-their region of misses and its ratio to the bound. Every run measures those points again and
-fails when one grows past its record or goes void. Because CI sees only those points, a row is
-removed only after a release run finds no miss in the cell.
+The release run (``make validate-all`` at b9f0d4b) finds every written cell within the bound at
+all its grid points, interval midpoints and known-miss regions, and isobufsrc_8 and _16 outside
+it on the SLEEP to X rising slew only, at 9 and 8 of their 346 points, by up to 1.63 times the
+bound. Those two cells are left out of the library whole and stand in signoff/pending with the
+worst point of their region of misses and its ratio to the bound. Every run measures those
+points again and fails when one grows past its record or goes void. Because CI sees only those
+points, a row is removed only after a release run finds no miss in the cell.
 
-All ten misses lie at 87.8 and 122.5 ps inputs into the smallest loads. There the rising slew
+All 17 misses lie at inputs of 87.8 to 122.5 ps into the smallest loads. There the rising slew
 bends sharply near 90 ps: at 0.5 fF on drive 16 it grows by 2.5 ps from a 70 to an 80 ps input
 and by 0.9 ps from 100 to 110 ps (test validate-14). Neither a smooth model nor linear
 interpolation between the kit's grid points follows the bend. SLEEP/near keeps a sweep of

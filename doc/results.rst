@@ -3,15 +3,15 @@ Results of release 1
 
 Release 1 writes NLDM Liberty for lpflow_clkinvkapwr and lpflow_isobufsrc, drives 1 to 16, at
 tt_025C_1v80, and release 2a the predicted corners tt_100C_1v80, tt_085C_1v62 and
-tt_000C_1v71. Every figure on this page comes from runs at commit a54e109, except where another
+tt_000C_1v71. Every figure on this page comes from runs at commit b9f0d4b, except where another
 commit is named, made in this order:
-``make lib``, ``bin/ostic validate``, ``bin/ostic validate -all``, ``bin/ostic paths``, then at
+``make lib``, ``bin/ostic validate``, ``bin/ostic validate -all``, ``make paths``, then at
 each predicted corner ``bin/ostic lib``, ``bin/ostic validate`` and ``bin/ostic validate -all``,
-then ``signoff run signoff/ostic.toml``, ``bin/ostic report``, ``bin/ostic corners``,
-``bin/ostic sensitivity``, ``bin/ostic study`` and ``bin/ostic bench``, on a machine with 8
-cores. reports/tt_025C_1v80.md, reports/tt_025C_1v80.bench.md and
-reports/tt_025C_1v80.study.md hold the full tables of those runs, and this page gives the
-figures that a user of the library needs first.
+then ``make other-corner``, ``signoff run signoff/ostic.toml``, ``bin/ostic report`` and
+``bin/ostic corners``, on a machine with 8 cores. reports/tt_025C_1v80.md and
+reports/tt.corners.md hold the full tables of those runs. The sensitivity, study and bench
+reports are of a54e109 and were not made again, and their figures below say so. This page gives
+the figures that a user of the library needs first.
 
 The library
 -----------
@@ -39,18 +39,21 @@ points). No figure on this page is from a proof set, because none has been run y
      - written arcs
      - worst written arc (ratio to the bound)
    * - ``bin/ostic validate`` (the fixed list that CI runs)
-     - 212
+     - 254
      - all pass
-     - clkinvkapwr_16 A-Y, 0.81
+     - isobufsrc_1 A-X, 0.90
    * - ``bin/ostic validate -all`` (every kit grid point and interval midpoint)
-     - 5022
+     - 5059
      - all within the bound (not a gate)
-     - isobufsrc A-X fall slew, 0.92
+     - isobufsrc_1 A-X fall slew, 0.92
 
 Over the release run the median table error of the eight written cells is 0.06 to 0.89% by arc
 class, and their worst point is 0.92 of the bound. The only misses, in the two left-out cells,
-are the SLEEP-X rising slews of isobufsrc 8 and 16 at 87.8 and 122.5 ps inputs into the
-smallest loads, 5 of 339 points each and up to 1.63 times the bound. The slew bends sharply
+are the SLEEP-X rising slews of isobufsrc 8 and 16 at inputs of 87.8 to 122.5 ps into the
+smallest loads, 9 and 8 of 346 points and up to 1.63 times the bound. Seven of the 17 missed
+points come from the brackets of other corners and their known-miss regions (87.8 ps into
+1.55 and 3.47 fF, and 92.1, 96.5 and 105.1 ps), up to 1.41 times the bound, and the release
+lattice alone does not hold them. The slew bends sharply
 there, and neither our model nor bilinear lookup between the kit's grid points follows the bend
 (doc/method.rst, Known misses). The error histograms per arc class of the written cells, for
 the written table, the model alone and the linear baseline, are in reports/tt_025C_1v80.md and
@@ -93,14 +96,16 @@ the SLEEP arc of isobufsrc_1 (its column at 0.85).
      - 70
      - 220
      - 80
-     - 150
-     - 520
+     - 120
+     - 490
      - 980
-     - 0.531
+     - 0.500
 
 clkinvkapwr meets the target of a third of its direct tables, and isobufsrc does not. Its five
 drives fall into four families of curves, and three of its five shared configurations miss
-their screening. The linear baseline keeps its own 150 runs, counted apart.
+their screening. The linear baseline keeps its own 150 runs, counted apart. Every count is of
+distinct deck keys: an own sweep's first level is the configuration's column, so isobufsrc's
+own sweeps add 120 runs and not the 150 that were counted before b9f0d4b.
 
 The sweep sizes come from the study in reports/tt_025C_1v80.study.md, which calibrates with 3
 to 5 load levels and 4 to 7 slews and scores the model alone at the fixed sample and the release
@@ -111,8 +116,8 @@ sample worst of 1.68 for isobufsrc, against 1.63 in its chosen row. Sweeps of 3 
 sample, and sweeps of 4 slews cannot fit a two-stage arc's column (isobufsrc worst 333 and 354
 times the bound at 4 x 4 and 5 x 4).
 
-In wall time the calibration takes 0.964 of the direct tables (157.6 s against 163.5 s on 8
-workers, from ``bin/ostic bench``), because it runs in three stages of small decks, each of which
+In wall time the calibration took 0.964 of the direct tables at a54e109 (157.6 s against 163.5 s
+on 8 workers, from ``bin/ostic bench``, not run again at b9f0d4b), because it runs in three stages of small decks, each of which
 pays the model load of ngspice. Earlier bench runs of the same calibration, at bd2ee32 (in five
 stages), 4c1efcd, 5016e67, 4822646, 61ff1cc and 0d48183 on 8 workers and at 4e4c730 on 6, gave
 1.002, 0.938, 0.799, 0.785, 0.774, 0.788 and 0.812. Wall times vary with the machine's load and are a score, not a
@@ -139,7 +144,8 @@ that slower slew. The stage figures that show this were taken at 50c5ab7, on the
 commit: 55.7 ps from the SLEEP arc against 26.2 ps from the A arc, and the next stage 109.3 ps
 in the table where ngspice plays it back in 96.6 ps. They come from OpenSTA's ``report_dcalc``
 on the design and SPEF of the ``bin/ostic paths`` run at 50c5ab7 and two direct arc runs at the
-same commit, and were not taken again at a54e109.
+same commit, and were not taken again at a54e109 or b9f0d4b. The 20 paths at b9f0d4b give the
+same figures as at a54e109.
 
 Predicted corners
 -----------------
@@ -147,10 +153,11 @@ Predicted corners
 Steps 6 and 7 run on the reference inverter, clkinvkapwr_1, on a grid of 1.60, 1.80 and 1.95 V
 and -40, 25 and 125 C. Its fast slopes and tST follow the alpha-power form to 1.06% or better at
 every grid point, and at the specification's three corners, which are not grid points, within
-0.61% (reports/tt.sensitivity.md). The libraries of those corners come from the nominal model
-with the columns and fast ramps that each corner runs (doc/method.rst, Predicted corners). The
-columns were chosen on each corner's release run over every grid point and interval midpoint,
-and that run also decides which cells are written. reports/tt.corners.md holds the full tables.
+0.61% (reports/tt.sensitivity.md, at a54e109). The libraries of those corners come from the
+nominal model with the columns and fast ramps that each corner runs (doc/method.rst, Predicted
+corners). The columns were chosen on each corner's release run over every grid point and
+interval midpoint, and that run also decides which cells are written. reports/tt.corners.md
+holds the full tables.
 
 .. list-table::
    :header-rows: 1
@@ -161,32 +168,48 @@ and that run also decides which cells are written. reports/tt.corners.md holds t
      - release run: points, worst written
    * - tt_100C_1v80
      - clkinvkapwr 1, 2 and 4
-     - 219, 0.96
-     - 5079, 0.97
+     - 254, 0.96
+     - 5105, 0.97
    * - tt_085C_1v62
      - clkinvkapwr 1 to 16, isobufsrc_1
-     - 216, 0.69
-     - 5076, 0.86
+     - 254, 0.76
+     - 5105, 0.86
    * - tt_000C_1v71
      - all but isobufsrc_4
-     - 211, 0.59
-     - 5071, 0.99
+     - 254, 0.99
+     - 5109, 0.99
+   * - tt_050C_1v70 (no release run)
+     - all but isobufsrc 2, 8 and 16
+     - 254, 0.99
+     - not run
 
-The left-out cells and their worst points are in signoff/pending. At tt_100C_1v80 clkinvkapwr_8
-and _16 miss by 1.01 and 1.05 on the rising slew of slow inputs into the smallest load. Most
-isobufsrc misses are on the A-X falling delay of fast inputs (up to 1.25), and on the SLEEP-X
-rising slew of drives 8 and 16 near its bend (up to 2.25). signoff's arcs check passes at all
-four corners, and its reference check finds a median error of 9.2% against the kit's own
-tables at tt_100C_1v80, the only predicted corner that the kit ships.
+The left-out cells and their worst points are in signoff/pending, each row naming the release
+run at b9f0d4b that wrote it. At tt_100C_1v80 clkinvkapwr_8 and _16 miss by 1.10 and 1.05 on
+the rising slew of slow inputs into the smallest load. Most isobufsrc misses are on the A-X
+falling delay of fast inputs (up to 1.25), and on the SLEEP-X rising slew of drives 8 and 16
+near its bend (up to 2.25). Every corner's sample and release run now hold the known-miss
+regions of every corner's brackets. At tt_085C_1v62 they found isobufsrc_8's SLEEP-X rising
+slew at 96.5 ps and 0.5 fF at 1.32 of the bound, where the release lattice alone had found 1.04
+at a54e109, and clkinvkapwr_8 at tt_100C_1v80 at 374.4 ps (1.10, against 1.01). At
+tt_050C_1v70, which has no release run, ``bin/ostic lib`` left out isobufsrc_8 and _16 on those
+regions (1.42 and 1.45 at 96.5 ps) and isobufsrc_2 on its A-X falling delay at 19.8 ps (1.00).
+signoff's arcs check passes at all four corners of the specification, and its reference check
+finds a median error of 9.2% against the kit's own tables at tt_100C_1v80, the only predicted
+corner that the kit ships.
 
-Liberty k-factors fitted on the same grid runs, applied to the nominal library, miss the
-delays at the three corners by up to 40 times the bound and the slews by up to 4.2 times. The
-linear baseline of the nominal point, scaled by the same factors, misses by up to 39 times.
+Liberty k-factors fitted on the same grid runs, each run paired with the nominal run of equal
+slew and load, applied to the nominal library, miss the delays at the three corners by up to
+42 times the bound and the slews by up to 3.5 times. The linear baseline of the nominal point,
+scaled by the same factors, misses by up to 41 times.
 
-The corners cost runs of their own: 80 for clkinvkapwr and 392 for isobufsrc at each. Over the
+Every run made at a corner of the specification, counted once by its deck key, is about 3.8
+times a direct 7 x 7 table of the ten cells there (5578 to 5621 runs against 1470), and the
+release run is most of it (4717 to 4857). The calibration alone is 472 runs at a predicted
+corner (80 for clkinvkapwr, 392 for isobufsrc) and 710 at tt_025C_1v80 with the baseline. All
+three kinds of run decided the library (reports/tt.corners.md, Runs at each corner). Over the
 nine grid points, counting the nominal calibration, the grid and three corners, clkinvkapwr
-takes 414 runs against 4410 for direct tables (0.094, within a tenth) and isobufsrc 1696
-against 8820 (0.192). Fitted over the grid alone, without runs at the corner, the curves' drift
+takes 406 runs against 4410 for direct tables (0.092, within a tenth) and isobufsrc 1666
+against 8820 (0.189). Fitted over the grid alone, without runs at the corner, the curves' drift
 misses clkinvkapwr by up to 3.86 times the bound at tt_100C_1v80 and 3.64 at tt_000C_1v71,
 and holds it within 0.86 at tt_085C_1v62.
 
@@ -195,6 +218,9 @@ What was not run
 
 - The timed paths, the study and the benchmark at the predicted corners. They run at
   tt_025C_1v80 only.
+- The sensitivity, study and bench reports at b9f0d4b. Their run counts were made before runs
+  were counted by deck key.
+- A release run at tt_050C_1v70, which stands for a corner that a user asks for.
 - The benchmark, the study and the release run on two cores, the size of a CI machine.
 - OpenSTA path-based analysis, which would time each path at its own slews. The 20 paths carry
   the graph-based pessimism described above.

@@ -698,17 +698,10 @@ proc ostic::corner::family_rows {run_rows} {
 # at the corner. sets: calibration, sample and release keys (cell -> keys); direct: cell -> runs
 proc ostic::corner::cost_rows {corner cells sets direct} {
     set tallies [ostic::run::tally $sets]
-    set sums [dict create]
-    foreach cell $cells {
-        set family [ostic::report::family $cell]
+    set sums [ostic::report::family_sums [lmap cell $cells {
         set counts [lmap tally $tallies {expr {[dict exists $tally $cell] ? [dict get $tally $cell] : 0}}]
-        lappend counts [tcl::mathop::+ {*}$counts] [dict get $direct $cell]
-        if {[dict exists $sums $family]} {
-            dict set sums $family [lmap sum [dict get $sums $family] count $counts {expr {$sum + $count}}]
-        } else {
-            dict set sums $family $counts
-        }
-    }
+        list $cell {*}$counts [tcl::mathop::+ {*}$counts] [dict get $direct $cell]
+    }]]
     set rows {}
     set all {}
     foreach family [lsort [dict keys $sums]] {

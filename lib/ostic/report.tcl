@@ -453,6 +453,21 @@ proc ostic::report::run_counts {context cells parameters runs} {
     return $rows
 }
 
+# Counts summed per cell family: rows are {cell count ...}, the result family -> sums
+proc ostic::report::family_sums {rows} {
+    set sums [dict create]
+    foreach row $rows {
+        set family [family [lindex $row 0]]
+        set counts [lrange $row 1 end]
+        if {[dict exists $sums $family]} {
+            dict set sums $family [lmap total [dict get $sums $family] count $counts {expr {$total + $count}}]
+        } else {
+            dict set sums $family $counts
+        }
+    }
+    return $sums
+}
+
 # The calibration target of a family: at most a third of the direct runs
 proc ostic::report::meets_target {calibration direct} {
     return [expr {3 * $calibration <= $direct}]
@@ -463,16 +478,7 @@ proc ostic::report::meets_target {calibration direct} {
 proc ostic::report::family_runs {rows} {
     variable stages
     set calibration_index [llength $stages]
-    set sums [dict create]
-    foreach row $rows {
-        set family [family [lindex $row 0]]
-        set counts [lrange $row 1 end-1]
-        if {[dict exists $sums $family]} {
-            dict set sums $family [lmap total [dict get $sums $family] count $counts {expr {$total + $count}}]
-        } else {
-            dict set sums $family $counts
-        }
-    }
+    set sums [family_sums [lmap row $rows {list [lindex $row 0] {*}[lrange $row 1 end-1]}]]
     set family_rows {}
     set totals {}
     foreach family [lsort [dict keys $sums]] {

@@ -25,8 +25,8 @@ make test    # unit tests, validation against direct runs, timed paths, the pred
 tt_025C_1v80 by default. It runs the fixed sample of the corner it writes, and a cell with
 any arc that misses there is left out whole, because STA would find no path through the pin of a
 missing arc and say nothing. The left-out cells and their errors are written beside the library
-(ostic__CORNER.left_out) and printed. `bin/ostic validate` fails unless signoff/pending lists
-exactly those cells, each with its measured error.
+(ostic__CORNER.left_out) and printed. At a corner of the specification `bin/ostic validate`
+fails unless signoff/pending lists exactly those cells, each with its measured error.
 `make paths` maps a small isolation boundary (tests/cases/iso_boundary.v) onto the library with
 Yosys, reading the written library alone. ABC cannot map onto a library of two cell classes (an
 inverter and an AND-NOT), so synth/map.ys maps the logic to Yosys's NOT and ANDNOT gates
@@ -120,5 +120,6 @@ doc/results.rst gives the release 1 figures with the runs that made them. Of iso
 and 16 miss on the rising slew of their SLEEP arc and are left out whole. Of release 2, steps 6 and
 7, the three predicted corners with their libraries, the Liberty k-factor comparison and the
 fall-slew fault are built. Each corner runs columns and fast ramps of its own rather than none,
-and cells that miss a corner's sample are left out there. The other cells and release 3 are not
+and cells that miss a corner's sample, which holds the known misses of every corner, are left
+out there. The other cells and release 3 are not
 built yet. Each of these has its row in signoff/pending.

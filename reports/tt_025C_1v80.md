@@ -1,22 +1,24 @@
 # OSTIC results at tt_025C_1v80
 
-Written by `bin/ostic report -corner tt_025C_1v80`. Every figure below comes from these runs: calibration and tables by `bin/ostic lib` at commit a54e109, and the unseen points by `bin/ostic validate` at commit a54e109.
+Written by `bin/ostic report -corner tt_025C_1v80`. Every figure below comes from these runs: calibration and tables by `bin/ostic lib` at commit b9f0d4b, and the fixed sample by `bin/ostic validate` at commit b9f0d4b.
 The library ostic__tt_025C_1v80.lib holds 8 cells. The 2 cells that `bin/ostic lib` left out of it are kept apart in every table below, after those of the library, and are listed with their errors under Left-out cells.
 
-## Errors at the listed unseen points
+The fixed sample holds the points that `bin/ostic validate` runs, and the release set holds those of `bin/ostic validate -all`. Neither holds a calibration point of its arc, but design choices were scored on both, so both are selection sets. The study chose the sweep sizes on the fixed sample and the release points. The screening points chose which configurations get sweeps of their own. The corners' column loads and slews were chosen on the corners' release runs. The fixed sample and the pending rows from release runs decide which cells are written. A proof set fixed before tuning does not exist yet.
 
-The written table's lookup and the model alone, against direct ngspice runs on the cells of the library at points that calibration did not use (154 points). A ratio is the error over its bound (5% or 2 ps, whichever is larger), so 1.00 is the limit.
+## Errors at the fixed sample
+
+The written table's lookup and the model alone, against direct ngspice runs on the cells of the library at the points of the fixed sample (175 points). A ratio is the error over its bound (5% or 2 ps, whichever is larger), so 1.00 is the limit.
 The linear baseline is scored on the same points less the five it was fitted to.
 
 | arc class | points | model median % | model worst ratio | table median % | table worst ratio | baseline points | baseline median % | baseline worst ratio |
 |---|---|---|---|---|---|---|---|---|
 | lpflow_clkinvkapwr A-Y delay fall | 35 | 1.97 | 0.81 | 1.97 | 0.81 | 25 | 29.64 | 5.93 |
-| lpflow_clkinvkapwr A-Y delay rise | 35 | 0.35 | 0.39 | 0.35 | 0.39 | 25 | 8.67 | 4.49 |
+| lpflow_clkinvkapwr A-Y delay rise | 39 | 0.47 | 0.39 | 0.47 | 0.39 | 29 | 8.67 | 4.49 |
 | lpflow_clkinvkapwr A-Y slew fall | 35 | 0.91 | 0.59 | 0.91 | 0.59 | 25 | 3.78 | 3.61 |
-| lpflow_clkinvkapwr A-Y slew rise | 35 | 0.97 | 0.54 | 0.97 | 0.54 | 25 | 4.86 | 3.97 |
-| lpflow_isobufsrc A-X delay fall | 21 | 0.71 | 0.51 | 0.69 | 0.37 | 15 | 6.76 | 2.82 |
+| lpflow_clkinvkapwr A-Y slew rise | 39 | 1.02 | 0.54 | 1.02 | 0.54 | 29 | 5.04 | 4.09 |
+| lpflow_isobufsrc A-X delay fall | 38 | 0.78 | 0.83 | 0.77 | 0.81 | 32 | 6.71 | 3.78 |
 | lpflow_isobufsrc A-X delay rise | 21 | 0.13 | 0.18 | 0.13 | 0.10 | 15 | 6.38 | 5.64 |
-| lpflow_isobufsrc A-X slew fall | 21 | 0.30 | 0.27 | 0.32 | 0.27 | 15 | 2.15 | 1.30 |
+| lpflow_isobufsrc A-X slew fall | 38 | 0.57 | 0.90 | 0.52 | 0.90 | 32 | 2.63 | 2.35 |
 | lpflow_isobufsrc A-X slew rise | 21 | 0.08 | 0.32 | 0.08 | 0.32 | 15 | 0.58 | 0.65 |
 | lpflow_isobufsrc SLEEP-X delay fall | 21 | 0.23 | 0.15 | 0.23 | 0.15 | 15 | 22.71 | 11.59 |
 | lpflow_isobufsrc SLEEP-X delay rise | 21 | 0.33 | 0.28 | 0.33 | 0.28 | 15 | 5.70 | 2.73 |
@@ -28,64 +30,64 @@ The linear baseline is scored on the same points less the five it was fitted to.
 | sky130_fd_sc_hd__lpflow_clkinvkapwr_1 | A-Y | 14 | 0.51 | passes |
 | sky130_fd_sc_hd__lpflow_clkinvkapwr_2 | A-Y | 14 | 0.78 | passes |
 | sky130_fd_sc_hd__lpflow_clkinvkapwr_4 | A-Y | 14 | 0.68 | passes |
-| sky130_fd_sc_hd__lpflow_clkinvkapwr_8 | A-Y | 14 | 0.76 | passes |
-| sky130_fd_sc_hd__lpflow_clkinvkapwr_16 | A-Y | 14 | 0.81 | passes |
+| sky130_fd_sc_hd__lpflow_clkinvkapwr_8 | A-Y | 17 | 0.76 | passes |
+| sky130_fd_sc_hd__lpflow_clkinvkapwr_16 | A-Y | 15 | 0.81 | passes |
 | sky130_fd_sc_hd__lpflow_isobufsrc_1 | SLEEP-X | 14 | 0.26 | passes |
-| sky130_fd_sc_hd__lpflow_isobufsrc_1 | A-X | 14 | 0.32 | passes |
+| sky130_fd_sc_hd__lpflow_isobufsrc_1 | A-X | 17 | 0.90 | passes |
 | sky130_fd_sc_hd__lpflow_isobufsrc_2 | SLEEP-X | 14 | 0.38 | passes |
-| sky130_fd_sc_hd__lpflow_isobufsrc_2 | A-X | 14 | 0.27 | passes |
+| sky130_fd_sc_hd__lpflow_isobufsrc_2 | A-X | 20 | 0.82 | passes |
 | sky130_fd_sc_hd__lpflow_isobufsrc_4 | SLEEP-X | 14 | 0.38 | passes |
-| sky130_fd_sc_hd__lpflow_isobufsrc_4 | A-X | 14 | 0.37 | passes |
+| sky130_fd_sc_hd__lpflow_isobufsrc_4 | A-X | 22 | 0.76 | passes |
 
-The cells left out of the library (2 cells, 58 points of this run) are scored on the tables that would have been written for them.
+The cells left out of the library (2 cells, 79 points of this run) are scored on the tables that would have been written for them.
 
 | arc class | points | model median % | model worst ratio | table median % | table worst ratio | baseline points | baseline median % | baseline worst ratio |
 |---|---|---|---|---|---|---|---|---|
-| lpflow_isobufsrc A-X delay fall | 14 | 0.32 | 0.35 | 0.36 | 0.35 | 10 | 6.93 | 2.73 |
+| lpflow_isobufsrc A-X delay fall | 20 | 0.68 | 0.93 | 0.68 | 0.89 | 16 | 3.07 | 2.73 |
 | lpflow_isobufsrc A-X delay rise | 14 | 0.06 | 0.07 | 0.05 | 0.07 | 10 | 7.36 | 4.61 |
-| lpflow_isobufsrc A-X slew fall | 14 | 0.55 | 0.25 | 0.55 | 0.25 | 10 | 0.49 | 0.38 |
+| lpflow_isobufsrc A-X slew fall | 20 | 0.46 | 0.25 | 0.47 | 0.25 | 16 | 1.34 | 1.58 |
 | lpflow_isobufsrc A-X slew rise | 14 | 0.08 | 0.14 | 0.09 | 0.14 | 10 | 0.88 | 0.29 |
 | lpflow_isobufsrc SLEEP-X delay fall | 14 | 0.34 | 0.25 | 0.41 | 0.25 | 10 | 25.51 | 6.94 |
-| lpflow_isobufsrc SLEEP-X delay rise | 16 | 0.70 | 0.63 | 0.70 | 0.63 | 12 | 7.72 | 3.47 |
+| lpflow_isobufsrc SLEEP-X delay rise | 31 | 0.29 | 0.63 | 0.29 | 0.63 | 27 | 7.74 | 3.47 |
 | lpflow_isobufsrc SLEEP-X slew fall | 14 | 0.63 | 0.25 | 0.63 | 0.25 | 10 | 10.25 | 2.53 |
-| lpflow_isobufsrc SLEEP-X slew rise | 16 | 2.27 | 1.63 | 2.27 | 1.63 | 12 | 6.68 | 2.94 |
+| lpflow_isobufsrc SLEEP-X slew rise | 31 | 3.39 | 1.63 | 3.41 | 1.63 | 27 | 10.12 | 2.94 |
 
 ## Errors over every grid point and interval midpoint
 
-From `bin/ostic validate -all` at commit a54e109 (5022 points, calibration points excluded). This release run is not part of CI.
+From `bin/ostic validate -all` at commit b9f0d4b (5059 points, calibration points excluded). This release run is not part of CI.
 
 | arc class | points | model median % | model worst ratio | table median % | table worst ratio | baseline points | baseline median % | baseline worst ratio |
 |---|---|---|---|---|---|---|---|---|
 | lpflow_clkinvkapwr A-Y delay fall | 840 | 0.62 | 0.89 | 0.61 | 0.90 | 815 | 28.02 | 25.14 |
-| lpflow_clkinvkapwr A-Y delay rise | 840 | 0.27 | 0.39 | 0.27 | 0.39 | 815 | 17.95 | 10.06 |
+| lpflow_clkinvkapwr A-Y delay rise | 844 | 0.27 | 0.39 | 0.27 | 0.39 | 819 | 17.51 | 10.06 |
 | lpflow_clkinvkapwr A-Y slew fall | 840 | 0.45 | 0.59 | 0.47 | 0.59 | 815 | 10.63 | 8.74 |
-| lpflow_clkinvkapwr A-Y slew rise | 840 | 0.29 | 0.54 | 0.30 | 0.54 | 815 | 9.45 | 8.26 |
-| lpflow_isobufsrc A-X delay fall | 497 | 0.89 | 0.83 | 0.89 | 0.81 | 482 | 7.41 | 4.04 |
+| lpflow_clkinvkapwr A-Y slew rise | 844 | 0.29 | 0.54 | 0.30 | 0.54 | 819 | 9.46 | 8.26 |
+| lpflow_isobufsrc A-X delay fall | 511 | 0.89 | 0.83 | 0.89 | 0.81 | 496 | 7.41 | 4.04 |
 | lpflow_isobufsrc A-X delay rise | 497 | 0.20 | 0.25 | 0.19 | 0.24 | 482 | 7.41 | 5.66 |
-| lpflow_isobufsrc A-X slew fall | 497 | 0.48 | 0.92 | 0.49 | 0.92 | 482 | 2.66 | 2.39 |
+| lpflow_isobufsrc A-X slew fall | 511 | 0.48 | 0.92 | 0.49 | 0.92 | 496 | 2.72 | 2.39 |
 | lpflow_isobufsrc A-X slew rise | 497 | 0.07 | 0.70 | 0.06 | 0.70 | 482 | 0.78 | 2.28 |
 | lpflow_isobufsrc SLEEP-X delay fall | 497 | 0.22 | 0.33 | 0.21 | 0.33 | 482 | 33.52 | 14.87 |
 | lpflow_isobufsrc SLEEP-X delay rise | 497 | 0.27 | 0.35 | 0.27 | 0.35 | 482 | 8.27 | 5.48 |
 | lpflow_isobufsrc SLEEP-X slew fall | 497 | 0.73 | 0.52 | 0.73 | 0.52 | 482 | 14.87 | 6.58 |
 | lpflow_isobufsrc SLEEP-X slew rise | 497 | 0.53 | 0.49 | 0.53 | 0.49 | 482 | 2.67 | 2.75 |
 
-The cells left out of the library (2 cells, 1354 points of this run) are scored on the tables that would have been written for them.
+The cells left out of the library (2 cells, 1373 points of this run) are scored on the tables that would have been written for them.
 
 | arc class | points | model median % | model worst ratio | table median % | table worst ratio | baseline points | baseline median % | baseline worst ratio |
 |---|---|---|---|---|---|---|---|---|
-| lpflow_isobufsrc A-X delay fall | 338 | 0.85 | 0.92 | 0.82 | 0.92 | 328 | 6.94 | 3.60 |
+| lpflow_isobufsrc A-X delay fall | 344 | 0.89 | 0.93 | 0.82 | 0.92 | 334 | 6.60 | 3.60 |
 | lpflow_isobufsrc A-X delay rise | 338 | 0.20 | 0.23 | 0.20 | 0.23 | 328 | 9.29 | 5.02 |
-| lpflow_isobufsrc A-X slew fall | 338 | 0.41 | 0.70 | 0.44 | 0.70 | 328 | 3.37 | 3.48 |
+| lpflow_isobufsrc A-X slew fall | 344 | 0.41 | 0.70 | 0.44 | 0.70 | 334 | 3.44 | 3.48 |
 | lpflow_isobufsrc A-X slew rise | 338 | 0.08 | 0.41 | 0.10 | 0.40 | 328 | 1.44 | 1.92 |
 | lpflow_isobufsrc SLEEP-X delay fall | 338 | 0.36 | 0.26 | 0.34 | 0.26 | 328 | 40.12 | 32.10 |
-| lpflow_isobufsrc SLEEP-X delay rise | 340 | 0.48 | 0.66 | 0.48 | 0.66 | 330 | 12.25 | 6.87 |
+| lpflow_isobufsrc SLEEP-X delay rise | 353 | 0.46 | 0.66 | 0.46 | 0.66 | 343 | 11.52 | 6.87 |
 | lpflow_isobufsrc SLEEP-X slew fall | 338 | 0.97 | 0.71 | 0.99 | 0.71 | 328 | 16.11 | 6.62 |
-| lpflow_isobufsrc SLEEP-X slew rise | 340 | 0.62 | 1.63 | 0.62 | 1.63 | 330 | 5.91 | 5.90 |
+| lpflow_isobufsrc SLEEP-X slew rise | 353 | 0.63 | 1.63 | 0.63 | 1.63 | 343 | 6.08 | 5.90 |
 
 ## Error histograms
 
-From `bin/ostic validate -all` at commit a54e109, 3668 points of the cells in the library, each with a delay and a slew. The baseline is scored on 3558 of them, the points it was not fitted to.
-The histograms hold the cells of the library only. The 1354 points of the 2 left-out cells in this run are not counted, and their classes are given in the tables above.
+From `bin/ostic validate -all` at commit b9f0d4b, 3686 points of the cells in the library, each with a delay and a slew. The baseline is scored on 3576 of them, the points it was not fitted to.
+The histograms hold the cells of the library only. The 1373 points of the 2 left-out cells in this run are not counted, and their classes are given in the tables above.
 The error is taken over the bound that validation gates, (predicted - ngspice) / max(5% of |ngspice|, 2 ps), so a point within -1 to 1 passes. A positive error is a late or slow prediction. Each column is headed by the lower edge of its bin, which holds its lower edge but not its upper one.
 
 ### Written table's lookup
@@ -95,12 +97,12 @@ The error is taken over the bound that validation gates, (predicted - ngspice) /
 | arc class | points | < -2 | -2 | -1.75 | -1.5 | -1.25 | -1 | -0.75 | -0.5 | -0.25 | 0 | 0.25 | 0.5 | 0.75 | 1 | 1.25 | 1.5 | 1.75 | >= 2 |
 |---|---|---|---|---|---|---|---|---|---|---|---|---|---|---|---|---|---|---|---|
 | lpflow_clkinvkapwr A-Y delay fall | 840 | 0 | 0 | 0 | 0 | 0 | 9 | 13 | 43 | 332 | 316 | 108 | 16 | 3 | 0 | 0 | 0 | 0 | 0 |
-| lpflow_clkinvkapwr A-Y delay rise | 840 | 0 | 0 | 0 | 0 | 0 | 0 | 0 | 20 | 418 | 388 | 14 | 0 | 0 | 0 | 0 | 0 | 0 | 0 |
+| lpflow_clkinvkapwr A-Y delay rise | 844 | 0 | 0 | 0 | 0 | 0 | 0 | 0 | 20 | 418 | 391 | 15 | 0 | 0 | 0 | 0 | 0 | 0 | 0 |
 | lpflow_clkinvkapwr A-Y slew fall | 840 | 0 | 0 | 0 | 0 | 0 | 0 | 0 | 115 | 236 | 467 | 20 | 2 | 0 | 0 | 0 | 0 | 0 | 0 |
-| lpflow_clkinvkapwr A-Y slew rise | 840 | 0 | 0 | 0 | 0 | 0 | 0 | 0 | 51 | 508 | 257 | 23 | 1 | 0 | 0 | 0 | 0 | 0 | 0 |
-| lpflow_isobufsrc A-X delay fall | 497 | 0 | 0 | 0 | 0 | 0 | 2 | 21 | 73 | 163 | 163 | 58 | 14 | 3 | 0 | 0 | 0 | 0 | 0 |
+| lpflow_clkinvkapwr A-Y slew rise | 844 | 0 | 0 | 0 | 0 | 0 | 0 | 0 | 51 | 508 | 259 | 25 | 1 | 0 | 0 | 0 | 0 | 0 | 0 |
+| lpflow_isobufsrc A-X delay fall | 511 | 0 | 0 | 0 | 0 | 0 | 2 | 21 | 73 | 166 | 164 | 62 | 17 | 6 | 0 | 0 | 0 | 0 | 0 |
 | lpflow_isobufsrc A-X delay rise | 497 | 0 | 0 | 0 | 0 | 0 | 0 | 0 | 0 | 258 | 239 | 0 | 0 | 0 | 0 | 0 | 0 | 0 | 0 |
-| lpflow_isobufsrc A-X slew fall | 497 | 0 | 0 | 0 | 0 | 0 | 6 | 12 | 37 | 181 | 209 | 29 | 16 | 7 | 0 | 0 | 0 | 0 | 0 |
+| lpflow_isobufsrc A-X slew fall | 511 | 0 | 0 | 0 | 0 | 0 | 9 | 12 | 37 | 187 | 211 | 31 | 16 | 8 | 0 | 0 | 0 | 0 | 0 |
 | lpflow_isobufsrc A-X slew rise | 497 | 0 | 0 | 0 | 0 | 0 | 0 | 6 | 27 | 246 | 214 | 4 | 0 | 0 | 0 | 0 | 0 | 0 | 0 |
 | lpflow_isobufsrc SLEEP-X delay fall | 497 | 0 | 0 | 0 | 0 | 0 | 0 | 0 | 5 | 240 | 250 | 2 | 0 | 0 | 0 | 0 | 0 | 0 | 0 |
 | lpflow_isobufsrc SLEEP-X delay rise | 497 | 0 | 0 | 0 | 0 | 0 | 0 | 0 | 0 | 201 | 274 | 22 | 0 | 0 | 0 | 0 | 0 | 0 | 0 |
@@ -114,12 +116,12 @@ The error is taken over the bound that validation gates, (predicted - ngspice) /
 | arc class | points | < -2 | -2 | -1.75 | -1.5 | -1.25 | -1 | -0.75 | -0.5 | -0.25 | 0 | 0.25 | 0.5 | 0.75 | 1 | 1.25 | 1.5 | 1.75 | >= 2 |
 |---|---|---|---|---|---|---|---|---|---|---|---|---|---|---|---|---|---|---|---|
 | lpflow_clkinvkapwr A-Y delay fall | 840 | 0 | 0 | 0 | 0 | 0 | 9 | 13 | 43 | 329 | 313 | 113 | 17 | 3 | 0 | 0 | 0 | 0 | 0 |
-| lpflow_clkinvkapwr A-Y delay rise | 840 | 0 | 0 | 0 | 0 | 0 | 0 | 0 | 20 | 411 | 395 | 14 | 0 | 0 | 0 | 0 | 0 | 0 | 0 |
+| lpflow_clkinvkapwr A-Y delay rise | 844 | 0 | 0 | 0 | 0 | 0 | 0 | 0 | 20 | 411 | 398 | 15 | 0 | 0 | 0 | 0 | 0 | 0 | 0 |
 | lpflow_clkinvkapwr A-Y slew fall | 840 | 0 | 0 | 0 | 0 | 0 | 0 | 0 | 115 | 243 | 460 | 20 | 2 | 0 | 0 | 0 | 0 | 0 | 0 |
-| lpflow_clkinvkapwr A-Y slew rise | 840 | 0 | 0 | 0 | 0 | 0 | 0 | 0 | 51 | 516 | 249 | 23 | 1 | 0 | 0 | 0 | 0 | 0 | 0 |
-| lpflow_isobufsrc A-X delay fall | 497 | 0 | 0 | 0 | 0 | 0 | 3 | 23 | 65 | 170 | 155 | 61 | 17 | 3 | 0 | 0 | 0 | 0 | 0 |
+| lpflow_clkinvkapwr A-Y slew rise | 844 | 0 | 0 | 0 | 0 | 0 | 0 | 0 | 51 | 516 | 251 | 25 | 1 | 0 | 0 | 0 | 0 | 0 | 0 |
+| lpflow_isobufsrc A-X delay fall | 511 | 0 | 0 | 0 | 0 | 0 | 3 | 23 | 65 | 173 | 156 | 65 | 20 | 6 | 0 | 0 | 0 | 0 | 0 |
 | lpflow_isobufsrc A-X delay rise | 497 | 0 | 0 | 0 | 0 | 0 | 0 | 0 | 0 | 236 | 261 | 0 | 0 | 0 | 0 | 0 | 0 | 0 | 0 |
-| lpflow_isobufsrc A-X slew fall | 497 | 0 | 0 | 0 | 0 | 0 | 6 | 13 | 35 | 174 | 217 | 29 | 16 | 7 | 0 | 0 | 0 | 0 | 0 |
+| lpflow_isobufsrc A-X slew fall | 511 | 0 | 0 | 0 | 0 | 0 | 9 | 13 | 35 | 180 | 219 | 31 | 16 | 8 | 0 | 0 | 0 | 0 | 0 |
 | lpflow_isobufsrc A-X slew rise | 497 | 0 | 0 | 0 | 0 | 0 | 0 | 8 | 31 | 237 | 219 | 2 | 0 | 0 | 0 | 0 | 0 | 0 | 0 |
 | lpflow_isobufsrc SLEEP-X delay fall | 497 | 0 | 0 | 0 | 0 | 0 | 0 | 0 | 5 | 233 | 257 | 2 | 0 | 0 | 0 | 0 | 0 | 0 | 0 |
 | lpflow_isobufsrc SLEEP-X delay rise | 497 | 0 | 0 | 0 | 0 | 0 | 0 | 0 | 0 | 201 | 273 | 23 | 0 | 0 | 0 | 0 | 0 | 0 | 0 |
@@ -133,12 +135,12 @@ The error is taken over the bound that validation gates, (predicted - ngspice) /
 | arc class | points | < -2 | -2 | -1.75 | -1.5 | -1.25 | -1 | -0.75 | -0.5 | -0.25 | 0 | 0.25 | 0.5 | 0.75 | 1 | 1.25 | 1.5 | 1.75 | >= 2 |
 |---|---|---|---|---|---|---|---|---|---|---|---|---|---|---|---|---|---|---|---|
 | lpflow_clkinvkapwr A-Y delay fall | 815 | 373 | 10 | 6 | 10 | 8 | 12 | 10 | 14 | 16 | 95 | 10 | 16 | 16 | 10 | 12 | 5 | 7 | 185 |
-| lpflow_clkinvkapwr A-Y delay rise | 815 | 341 | 17 | 17 | 10 | 13 | 13 | 15 | 13 | 15 | 93 | 14 | 16 | 13 | 19 | 5 | 11 | 6 | 184 |
+| lpflow_clkinvkapwr A-Y delay rise | 819 | 341 | 19 | 18 | 10 | 13 | 13 | 15 | 14 | 15 | 93 | 14 | 16 | 13 | 19 | 5 | 11 | 6 | 184 |
 | lpflow_clkinvkapwr A-Y slew fall | 815 | 279 | 13 | 7 | 8 | 15 | 14 | 14 | 16 | 27 | 126 | 63 | 48 | 43 | 26 | 13 | 19 | 19 | 65 |
-| lpflow_clkinvkapwr A-Y slew rise | 815 | 288 | 8 | 12 | 11 | 12 | 17 | 11 | 20 | 32 | 140 | 74 | 35 | 35 | 31 | 21 | 9 | 11 | 48 |
-| lpflow_isobufsrc A-X delay fall | 482 | 159 | 19 | 18 | 38 | 29 | 32 | 22 | 35 | 23 | 24 | 8 | 8 | 7 | 10 | 7 | 10 | 8 | 25 |
+| lpflow_clkinvkapwr A-Y slew rise | 819 | 291 | 8 | 12 | 11 | 12 | 17 | 11 | 21 | 32 | 140 | 74 | 35 | 35 | 31 | 21 | 9 | 11 | 48 |
+| lpflow_isobufsrc A-X delay fall | 496 | 162 | 21 | 18 | 39 | 29 | 33 | 24 | 38 | 23 | 24 | 8 | 8 | 7 | 10 | 7 | 10 | 8 | 27 |
 | lpflow_isobufsrc A-X delay rise | 482 | 154 | 10 | 19 | 18 | 19 | 24 | 28 | 32 | 42 | 29 | 16 | 12 | 7 | 7 | 8 | 6 | 6 | 45 |
-| lpflow_isobufsrc A-X slew fall | 482 | 11 | 7 | 10 | 9 | 18 | 25 | 41 | 46 | 43 | 101 | 72 | 37 | 34 | 13 | 5 | 4 | 4 | 2 |
+| lpflow_isobufsrc A-X slew fall | 496 | 11 | 7 | 11 | 11 | 20 | 28 | 41 | 46 | 44 | 104 | 72 | 37 | 34 | 13 | 5 | 5 | 4 | 3 |
 | lpflow_isobufsrc A-X slew rise | 482 | 0 | 0 | 0 | 0 | 0 | 0 | 1 | 28 | 180 | 124 | 54 | 32 | 17 | 18 | 11 | 6 | 6 | 5 |
 | lpflow_isobufsrc SLEEP-X delay fall | 482 | 258 | 5 | 6 | 4 | 11 | 6 | 8 | 10 | 14 | 10 | 11 | 7 | 2 | 7 | 5 | 8 | 5 | 105 |
 | lpflow_isobufsrc SLEEP-X delay rise | 482 | 179 | 5 | 7 | 23 | 13 | 14 | 12 | 13 | 62 | 41 | 20 | 15 | 8 | 5 | 7 | 6 | 9 | 43 |
@@ -147,25 +149,25 @@ The error is taken over the bound that validation gates, (predicted - ngspice) /
 
 ## Left-out cells
 
-`bin/ostic lib` leaves out whole every cell with an arc that misses at the listed unseen points of the corner, because STA would find no path through the pin of a missing arc and say nothing. The missed arcs below are read from ostic__tt_025C_1v80.left_out, which bin/ostic lib at commit a54e109 wrote beside the library. Each gives the count of points past the bound and the worst point.
+`bin/ostic lib` leaves out whole every cell with an arc that misses at the fixed sample of the corner, because STA would find no path through the pin of a missing arc and say nothing. The missed arcs below are read from ostic__tt_025C_1v80.left_out, which bin/ostic lib at commit b9f0d4b wrote beside the library. Each gives the count of points past the bound and the worst point.
 
 | cell | missed arc |
 |---|---|
-| sky130_fd_sc_hd__lpflow_isobufsrc_8 | SLEEP-X misses at 1 of 15 measured points: [SLEEP-X rise at 87.8034 ps, 0.5 fF] rise slew 30.72 ps in the table against 33.96 ps, 1.62 of the bound |
-| sky130_fd_sc_hd__lpflow_isobufsrc_16 | SLEEP-X misses at 1 of 15 measured points: [SLEEP-X rise at 87.8034 ps, 1.05962 fF] rise slew 30.77 ps in the table against 34.04 ps, 1.63 of the bound |
+| sky130_fd_sc_hd__lpflow_isobufsrc_8 | SLEEP-X misses at 5 of 23 measured points: [SLEEP-X rise at 87.8034 ps, 0.5 fF] rise slew 30.72 ps in the table against 33.96 ps, 1.62 of the bound |
+| sky130_fd_sc_hd__lpflow_isobufsrc_16 | SLEEP-X misses at 4 of 22 measured points: [SLEEP-X rise at 87.8034 ps, 1.05962 fF] rise slew 30.77 ps in the table against 34.04 ps, 1.63 of the bound |
 
-Every arc of the left-out cells, with its worst error over the bound in the CI run (`bin/ostic validate` at commit a54e109) and in the release run. The tables scored are those that would have been written.
+Every arc of the left-out cells, with its worst error over the bound in the CI run (`bin/ostic validate` at commit b9f0d4b) and in the release run. The tables scored are those that would have been written.
 
 | cell | arc | CI points | CI worst ratio | CI verdict | release points | release worst ratio |
 |---|---|---|---|---|---|---|
-| sky130_fd_sc_hd__lpflow_isobufsrc_8 | SLEEP-X | 15 | 1.62 | misses | 339 | 1.62 |
-| sky130_fd_sc_hd__lpflow_isobufsrc_8 | A-X | 14 | 0.22 | passes | 338 | 0.92 |
-| sky130_fd_sc_hd__lpflow_isobufsrc_16 | SLEEP-X | 15 | 1.63 | misses | 339 | 1.63 |
-| sky130_fd_sc_hd__lpflow_isobufsrc_16 | A-X | 14 | 0.35 | passes | 338 | 0.72 |
+| sky130_fd_sc_hd__lpflow_isobufsrc_8 | SLEEP-X | 23 | 1.62 | misses | 346 | 1.62 |
+| sky130_fd_sc_hd__lpflow_isobufsrc_8 | A-X | 17 | 0.89 | passes | 341 | 0.92 |
+| sky130_fd_sc_hd__lpflow_isobufsrc_16 | SLEEP-X | 22 | 1.63 | misses | 345 | 1.63 |
+| sky130_fd_sc_hd__lpflow_isobufsrc_16 | A-X | 17 | 0.69 | passes | 341 | 0.72 |
 
 ## Shared curves
 
-A family of curves is one cell family's arcs from one input pin with the switching device at one place in the stack. Its reference configuration, the one holding the family's largest drive, is swept in full. Every other configuration gets a short column at the smallest load on its largest drive, and its curves are the reference's with a few terms shifted to fit that column. It is then screened on its largest drive at points kept apart from the fixed unseen sample, and if its worst error there or on its own column is above 0.8 of the bound, it gets a sweep and curves of its own.
+A family of curves is one cell family's arcs from one input pin with the switching device at one place in the stack. Its reference configuration, the one holding the family's largest drive, is swept in full. Every other configuration gets a short column at the smallest load on its largest drive, and its curves are the reference's with a few terms shifted to fit that column. It is then screened on its largest drive at points kept apart from the fixed sample, and if its worst error there or on its own column is above 0.8 of the bound, it gets a sweep and curves of its own.
 The shifts are in the coefficients of the forms in doc/method.rst: a0 of the slew curve, gamma and kappa0 of the delay, and for a two-stage arc beta and h1 to h3 in place of gamma and kappa0. The screening worst is the larger of the delay and slew errors over the bound, at the point given.
 
 | configuration | family | family reference | drives | curves | screening worst ratio | screening worst at | column fit worst ratio | fall shifts | rise shifts |
@@ -189,24 +191,24 @@ These configurations missed their screening or their own column on the family's 
 | lpflow_isobufsrc/A/pn1.54/near/inv1.00/w0.25 | lpflow_isobufsrc/A/pn1.54/near/inv1.54/w0.25 | 0.90 | delay fall, 23.05 ps, 5.872 fF, of 10 points | 0.29 |
 | lpflow_isobufsrc/SLEEP/pn1.54/far/inv1.00/w0.51 | lpflow_isobufsrc/SLEEP/pn1.54/far/inv1.54/w0.25 | 0.61 | slew fall, 1500.00 ps, 0.835 fF, of 10 points | 0.85 |
 
-The model alone at the listed unseen points of `bin/ostic validate` at commit a54e109, per configuration, with the cells in the library and those left out alike. For a configuration on its family's curves, the fixed sample's worst stands beside its screening worst.
+The model alone at the fixed sample of `bin/ostic validate` at commit b9f0d4b, per configuration, with the cells in the library and those left out alike. For a configuration on its family's curves, the fixed sample's worst stands beside its screening worst.
 
 | configuration | curves | screening worst ratio | CI points | CI worst ratio | CI worst at |
 |---|---|---|---|---|---|
-| lpflow_clkinvkapwr/A/pn3.57/single | family reference sweep | - | 56 | 0.81 | sky130_fd_sc_hd__lpflow_clkinvkapwr_16 delay fall, 650.74 ps, 0.500 fF |
+| lpflow_clkinvkapwr/A/pn3.57/single | family reference sweep | - | 60 | 0.81 | sky130_fd_sc_hd__lpflow_clkinvkapwr_16 delay fall, 650.74 ps, 0.500 fF |
 | lpflow_clkinvkapwr/A/pn4.00/single | column on the family's curves | 0.46 | 14 | 0.51 | sky130_fd_sc_hd__lpflow_clkinvkapwr_1 delay fall, 1075.37 ps, 0.500 fF |
-| lpflow_isobufsrc/A/pn1.54/far/inv1.54/w0.25 | family reference sweep | - | 28 | 0.35 | sky130_fd_sc_hd__lpflow_isobufsrc_16 delay fall, 122.47 ps, 16.982 fF |
-| lpflow_isobufsrc/A/pn1.54/near/inv1.00/w0.25 | own sweep | 0.90 | 14 | 0.27 | sky130_fd_sc_hd__lpflow_isobufsrc_2 slew fall, 650.74 ps, 0.500 fF |
-| lpflow_isobufsrc/A/pn1.54/near/inv1.00/w0.51 | own sweep | 1.53 | 14 | 0.32 | sky130_fd_sc_hd__lpflow_isobufsrc_1 slew rise, 1075.37 ps, 0.500 fF |
-| lpflow_isobufsrc/A/pn1.54/near/inv1.54/w0.25 | family reference sweep | - | 14 | 0.51 | sky130_fd_sc_hd__lpflow_isobufsrc_4 delay fall, 38.09 ps, 2.703 fF |
+| lpflow_isobufsrc/A/pn1.54/far/inv1.54/w0.25 | family reference sweep | - | 34 | 0.93 | sky130_fd_sc_hd__lpflow_isobufsrc_8 delay fall, 19.79 ps, 30.509 fF |
+| lpflow_isobufsrc/A/pn1.54/near/inv1.00/w0.25 | own sweep | 0.90 | 20 | 0.83 | sky130_fd_sc_hd__lpflow_isobufsrc_2 delay fall, 19.79 ps, 8.665 fF |
+| lpflow_isobufsrc/A/pn1.54/near/inv1.00/w0.51 | own sweep | 1.53 | 17 | 0.90 | sky130_fd_sc_hd__lpflow_isobufsrc_1 slew fall, 604.69 ps, 2.781 fF |
+| lpflow_isobufsrc/A/pn1.54/near/inv1.54/w0.25 | family reference sweep | - | 22 | 0.76 | sky130_fd_sc_hd__lpflow_isobufsrc_4 delay fall, 16.53 ps, 21.579 fF |
 | lpflow_isobufsrc/SLEEP/pn1.54/far/inv1.00/w0.25 | column on the family's curves | 0.35 | 14 | 0.38 | sky130_fd_sc_hd__lpflow_isobufsrc_2 slew fall, 1075.37 ps, 99.244 fF |
 | lpflow_isobufsrc/SLEEP/pn1.54/far/inv1.00/w0.51 | own sweep | 0.61 | 14 | 0.26 | sky130_fd_sc_hd__lpflow_isobufsrc_1 slew rise, 1075.37 ps, 58.801 fF |
 | lpflow_isobufsrc/SLEEP/pn1.54/far/inv1.54/w0.25 | family reference sweep | - | 14 | 0.38 | sky130_fd_sc_hd__lpflow_isobufsrc_4 slew rise, 1075.37 ps, 172.301 fF |
-| lpflow_isobufsrc/SLEEP/pn1.54/near/inv1.54/w0.25 | family reference sweep | - | 30 | 1.63 | sky130_fd_sc_hd__lpflow_isobufsrc_16 slew rise, 87.80 ps, 1.060 fF |
+| lpflow_isobufsrc/SLEEP/pn1.54/near/inv1.54/w0.25 | family reference sweep | - | 45 | 1.63 | sky130_fd_sc_hd__lpflow_isobufsrc_16 slew rise, 87.80 ps, 1.060 fF |
 
 ## Timed paths
 
-From `bin/ostic paths` at commit a54e109. Yosys maps tests/cases/iso_boundary.v onto the library, OpenSTA times it with the lumped wires of our SPEF and reads its own SDF back, and ngspice plays each path back on the cells' transistor netlists with the same wires, loads and input ramp. The error is the STA path delay against ngspice, and the bound is 10.0%. The cells of the mapped design are sky130_fd_sc_hd__lpflow_clkinvkapwr_1, sky130_fd_sc_hd__lpflow_clkinvkapwr_16, sky130_fd_sc_hd__lpflow_clkinvkapwr_2, sky130_fd_sc_hd__lpflow_clkinvkapwr_4, sky130_fd_sc_hd__lpflow_clkinvkapwr_8, sky130_fd_sc_hd__lpflow_isobufsrc_1.
+From `bin/ostic paths` at commit b9f0d4b. Yosys maps tests/cases/iso_boundary.v onto the library, OpenSTA times it with the lumped wires of our SPEF and reads its own SDF back, and ngspice plays each path back on the cells' transistor netlists with the same wires, loads and input ramp. The error is the STA path delay against ngspice, and the bound is 10.0%. The cells of the mapped design are sky130_fd_sc_hd__lpflow_clkinvkapwr_1, sky130_fd_sc_hd__lpflow_clkinvkapwr_16, sky130_fd_sc_hd__lpflow_clkinvkapwr_2, sky130_fd_sc_hd__lpflow_clkinvkapwr_4, sky130_fd_sc_hd__lpflow_clkinvkapwr_8, sky130_fd_sc_hd__lpflow_isobufsrc_1.
 
 | start | end | stages | STA (ps) | ngspice (ps) | error % |
 |---|---|---|---|---|---|
@@ -242,21 +244,21 @@ A direct table is two edges over every point of the arc's kit grid (98 runs per 
 | sky130_fd_sc_hd__lpflow_clkinvkapwr_1 | 4 | 0 | 8 | 10 | 0 | 22 | 10 | 14 | 328 | 98 | 0.224 | A-Y 24 x 18 |
 | sky130_fd_sc_hd__lpflow_clkinvkapwr_2 | 4 | 0 | 0 | 0 | 0 | 4 | 10 | 14 | 338 | 98 | 0.041 | A-Y 23 x 18 |
 | sky130_fd_sc_hd__lpflow_clkinvkapwr_4 | 4 | 0 | 0 | 0 | 0 | 4 | 10 | 14 | 338 | 98 | 0.041 | A-Y 26 x 19 |
-| sky130_fd_sc_hd__lpflow_clkinvkapwr_8 | 4 | 0 | 0 | 0 | 0 | 4 | 10 | 14 | 338 | 98 | 0.041 | A-Y 34 x 20 |
-| sky130_fd_sc_hd__lpflow_clkinvkapwr_16 | 4 | 32 | 0 | 0 | 0 | 36 | 10 | 14 | 338 | 98 | 0.367 | A-Y 32 x 20 |
-| sky130_fd_sc_hd__lpflow_isobufsrc_1 | 14 | 0 | 20 | 20 | 100 | 154 | 20 | 28 | 656 | 196 | 0.786 | SLEEP-X 26 x 15, A-X 17 x 7 |
-| sky130_fd_sc_hd__lpflow_isobufsrc_2 | 14 | 0 | 20 | 20 | 50 | 104 | 20 | 28 | 656 | 196 | 0.531 | SLEEP-X 22 x 16, A-X 22 x 9 |
-| sky130_fd_sc_hd__lpflow_isobufsrc_4 | 14 | 100 | 0 | 0 | 0 | 114 | 20 | 28 | 676 | 196 | 0.582 | SLEEP-X 21 x 16, A-X 20 x 10 |
-| sky130_fd_sc_hd__lpflow_isobufsrc_8 | 14 | 0 | 0 | 0 | 0 | 14 | 20 | 29 | 677 | 196 | 0.071 | left out (SLEEP-X 30 x 20, A-X 21 x 9) |
-| sky130_fd_sc_hd__lpflow_isobufsrc_16 | 14 | 120 | 0 | 0 | 0 | 134 | 20 | 29 | 677 | 196 | 0.684 | left out (SLEEP-X 26 x 18, A-X 13 x 10) |
+| sky130_fd_sc_hd__lpflow_clkinvkapwr_8 | 4 | 0 | 0 | 0 | 0 | 4 | 10 | 17 | 341 | 98 | 0.041 | A-Y 34 x 20 |
+| sky130_fd_sc_hd__lpflow_clkinvkapwr_16 | 4 | 32 | 0 | 0 | 0 | 36 | 10 | 15 | 339 | 98 | 0.367 | A-Y 32 x 20 |
+| sky130_fd_sc_hd__lpflow_isobufsrc_1 | 14 | 0 | 20 | 20 | 80 | 134 | 20 | 31 | 659 | 196 | 0.684 | SLEEP-X 26 x 15, A-X 17 x 7 |
+| sky130_fd_sc_hd__lpflow_isobufsrc_2 | 14 | 0 | 20 | 20 | 40 | 94 | 20 | 34 | 661 | 196 | 0.480 | SLEEP-X 22 x 16, A-X 22 x 9 |
+| sky130_fd_sc_hd__lpflow_isobufsrc_4 | 14 | 100 | 0 | 0 | 0 | 114 | 20 | 36 | 682 | 196 | 0.582 | SLEEP-X 21 x 16, A-X 20 x 10 |
+| sky130_fd_sc_hd__lpflow_isobufsrc_8 | 14 | 0 | 0 | 0 | 0 | 14 | 20 | 40 | 687 | 196 | 0.071 | left out (SLEEP-X 30 x 20, A-X 21 x 9) |
+| sky130_fd_sc_hd__lpflow_isobufsrc_16 | 14 | 120 | 0 | 0 | 0 | 134 | 20 | 39 | 686 | 196 | 0.684 | left out (SLEEP-X 26 x 18, A-X 13 x 10) |
 
-The same counts per cell family. The target is at most a third of the direct runs per family, model calibration alone. lpflow_clkinvkapwr meets it, with 70 calibration runs against 490 direct ones (0.143). lpflow_isobufsrc misses it, with 520 calibration runs against 980 direct ones (0.531).
+The same counts per cell family. The target is at most a third of the direct runs per family, model calibration alone. lpflow_clkinvkapwr meets it, with 70 calibration runs against 490 direct ones (0.143). lpflow_isobufsrc misses it, with 490 calibration runs against 980 direct ones (0.500).
 
 | family | fast-ramp | sweep | column | screening | own sweep | model calibration | baseline | validation (CI) | validation (release) | direct tables | calibration / direct | target |
 |---|---|---|---|---|---|---|---|---|---|---|---|---|
-| lpflow_clkinvkapwr | 20 | 32 | 8 | 10 | 0 | 70 | 50 | 70 | 1680 | 490 | 0.143 | met |
-| lpflow_isobufsrc | 70 | 220 | 40 | 40 | 150 | 520 | 100 | 142 | 3342 | 980 | 0.531 | missed |
-| all 2 families | 90 | 252 | 48 | 50 | 150 | 590 | 150 | 212 | 5022 | 1470 | 0.401 | - |
+| lpflow_clkinvkapwr | 20 | 32 | 8 | 10 | 0 | 70 | 50 | 74 | 1684 | 490 | 0.143 | met |
+| lpflow_isobufsrc | 70 | 220 | 40 | 40 | 120 | 490 | 100 | 180 | 3375 | 980 | 0.500 | missed |
+| all 2 families | 90 | 252 | 48 | 50 | 120 | 560 | 150 | 254 | 5059 | 1470 | 0.381 | - |
 
 ## Calibrated figures
 

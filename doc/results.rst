@@ -3,15 +3,16 @@ Results of release 1
 
 Release 1 writes NLDM Liberty for lpflow_clkinvkapwr and lpflow_isobufsrc, drives 1 to 16, at
 tt_025C_1v80, and release 2a the predicted corners tt_100C_1v80, tt_085C_1v62 and
-tt_000C_1v71. Every figure on this page comes from runs at commit b9f0d4b, except where another
+tt_000C_1v71. Every figure on this page comes from runs at commit 920f1c5, except where another
 commit is named, made in this order:
-``make lib``, ``bin/ostic validate``, ``bin/ostic validate -all``, ``make paths``, then at
+``make lib validate``, ``bin/ostic validate -all``, ``make paths``, then at
 each predicted corner ``bin/ostic lib``, ``bin/ostic validate`` and ``bin/ostic validate -all``,
 then ``make other-corner``, ``signoff run signoff/ostic.toml``, ``bin/ostic report`` and
 ``bin/ostic corners``, on a machine with 8 cores. reports/tt_025C_1v80.md and
-reports/tt.corners.md hold the full tables of those runs. The sensitivity, study and bench
-reports are of a54e109 and were not made again, and their figures below say so. This page gives
-the figures that a user of the library needs first.
+reports/tt.corners.md hold the full tables of those runs, and ``bin/ostic sensitivity``,
+``bin/ostic bench`` and ``bin/ostic study`` made reports/tt.sensitivity.md and the bench and
+study reports at the same commit afterwards. This page gives the figures that a user of the
+library needs first.
 
 The library
 -----------
@@ -105,7 +106,7 @@ clkinvkapwr meets the target of a third of its direct tables, and isobufsrc does
 drives fall into four families of curves, and three of its five shared configurations miss
 their screening. The linear baseline keeps its own 150 runs, counted apart. Every count is of
 distinct deck keys: an own sweep's first level is the configuration's column, so isobufsrc's
-own sweeps add 120 runs and not the 150 that were counted before b9f0d4b.
+own sweeps add 120 runs and not the 150 that were counted before 49bed35.
 
 The sweep sizes come from the study in reports/tt_025C_1v80.study.md, which calibrates with 3
 to 5 load levels and 4 to 7 slews and scores the model alone at the fixed sample and the release
@@ -116,12 +117,15 @@ sample worst of 1.68 for isobufsrc, against 1.63 in its chosen row. Sweeps of 3 
 sample, and sweeps of 4 slews cannot fit a two-stage arc's column (isobufsrc worst 333 and 354
 times the bound at 4 x 4 and 5 x 4).
 
-In wall time the calibration took 0.964 of the direct tables at a54e109 (157.6 s against 163.5 s
-on 8 workers, from ``bin/ostic bench``, not run again at b9f0d4b), because it runs in three stages of small decks, each of which
-pays the model load of ngspice. Earlier bench runs of the same calibration, at bd2ee32 (in five
-stages), 4c1efcd, 5016e67, 4822646, 61ff1cc and 0d48183 on 8 workers and at 4e4c730 on 6, gave
-1.002, 0.938, 0.799, 0.785, 0.774, 0.788 and 0.812. Wall times vary with the machine's load and are a score, not a
-gate.
+In wall time the calibration took 0.738 of the direct tables (70.2 s against 95.2 s on 6
+workers, from ``bin/ostic bench`` at 920f1c5, while CI ran on the other two cores of the
+machine), because it runs in three stages of small decks, each of which pays the model load of
+ngspice. Earlier bench runs of the same calibration, at bd2ee32 (in five stages), 4c1efcd,
+5016e67, 4822646, 61ff1cc, 0d48183 and a54e109 on 8 workers and at 4e4c730 on 6, gave 1.002,
+0.938, 0.799, 0.785, 0.774, 0.788, 0.964 and 0.812. Wall times vary with the machine's load and
+are a score, not a gate. The bench counts 560 model calibration runs against 1470 (0.381),
+where a54e109 counted 590, because an own sweep's first level is now counted once with the
+column it repeats.
 
 Timed paths
 -----------
@@ -144,7 +148,7 @@ that slower slew. The stage figures that show this were taken at 50c5ab7, on the
 commit: 55.7 ps from the SLEEP arc against 26.2 ps from the A arc, and the next stage 109.3 ps
 in the table where ngspice plays it back in 96.6 ps. They come from OpenSTA's ``report_dcalc``
 on the design and SPEF of the ``bin/ostic paths`` run at 50c5ab7 and two direct arc runs at the
-same commit, and were not taken again at a54e109 or b9f0d4b. The 20 paths at b9f0d4b give the
+same commit, and were not taken again at a54e109 or 920f1c5. The 20 paths at 920f1c5 give the
 same figures as at a54e109.
 
 Predicted corners
@@ -153,7 +157,7 @@ Predicted corners
 Steps 6 and 7 run on the reference inverter, clkinvkapwr_1, on a grid of 1.60, 1.80 and 1.95 V
 and -40, 25 and 125 C. Its fast slopes and tST follow the alpha-power form to 1.06% or better at
 every grid point, and at the specification's three corners, which are not grid points, within
-0.61% (reports/tt.sensitivity.md, at a54e109). The libraries of those corners come from the
+0.61% (reports/tt.sensitivity.md). The libraries of those corners come from the
 nominal model with the columns and fast ramps that each corner runs (doc/method.rst, Predicted
 corners). The columns were chosen on each corner's release run over every grid point and
 interval midpoint, and that run also decides which cells are written. reports/tt.corners.md
@@ -184,7 +188,7 @@ holds the full tables.
      - not run
 
 The left-out cells and their worst points are in signoff/pending, each row naming the release
-run at b9f0d4b that wrote it. At tt_100C_1v80 clkinvkapwr_8 and _16 miss by 1.10 and 1.05 on
+run at 920f1c5 that wrote it. At tt_100C_1v80 clkinvkapwr_8 and _16 miss by 1.10 and 1.05 on
 the rising slew of slow inputs into the smallest load. Most isobufsrc misses are on the A-X
 falling delay of fast inputs (up to 1.25), and on the SLEEP-X rising slew of drives 8 and 16
 near its bend (up to 2.25). Every corner's sample and release run now hold the known-miss
@@ -218,8 +222,6 @@ What was not run
 
 - The timed paths, the study and the benchmark at the predicted corners. They run at
   tt_025C_1v80 only.
-- The sensitivity, study and bench reports at b9f0d4b. Their run counts were made before runs
-  were counted by deck key.
 - A release run at tt_050C_1v70, which stands for a corner that a user asks for.
 - The benchmark, the study and the release run on two cores, the size of a CI machine.
 - OpenSTA path-based analysis, which would time each path at its own slews. The 20 paths carry

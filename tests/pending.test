@@ -20,7 +20,7 @@ set records [list \
 test pending-1 "a release run's row: misses past the bound of the points measured, the worst as its bracket" -body {
     set verdicts [ostic::validate::verdicts $records [dict create [list $cell SLEEP X] 4]]
     ostic::validate::pending_lines tt_050C_1v70 $verdicts $records "bin/ostic validate -all -corner tt_050C_1v70 at 0000000"
-} -result {{ostic:liberty:sky130_fd_sc_hd__lpflow_isobufsrc_8/tt_050C_1v70/present    misses in bin/ostic validate -all -corner tt_050C_1v70 at 0000000: SLEEP-X at 2 of 4 points, worst [SLEEP-X rise at 87.8034 ps, 0.5 fF] rise slew 33.24 ps in the table against 30.00 ps, 1.62 of the bound}}
+} -result {{ostic:liberty:sky130_fd_sc_hd__lpflow_isobufsrc_8/tt_050C_1v70/present    misses in bin/ostic validate -all -corner tt_050C_1v70 at 0000000: SLEEP-X misses at 2 of 4 measured points: [SLEEP-X rise at 87.8034 ps, 0.5 fF] rise slew 33.24 ps in the table against 30.00 ps, 1.62 of the bound}}
 
 test pending-2 "the row reads back as a pending bracket with its recorded ratio, in both orders of the records" -body {
     set results {}

@@ -341,9 +341,9 @@ proc ostic::validate::sample {context cells parameters tables pending_file limit
     return [dict create points $points records $records verdicts [verdicts $records $expected]]
 }
 
-# Missed arcs per cell: the count of points past the bound, the points measured, the worst
-# point in the bracket form of the pending rows, and the verdict's other reasons
-proc ostic::validate::misses {verdicts records} {
+# Cells with an arc that misses, each with a line per missed arc: the count of points past the
+# bound and the worst point, in the bracket form of the pending rows
+proc ostic::validate::left_out {verdicts records} {
     set cells [dict create]
     dict for {unit verdict} $verdicts {
         if {[dict get $verdict passes]} continue
@@ -357,57 +357,32 @@ proc ostic::validate::misses {verdicts records} {
                 incr past
             }
         }
-        set bracket ""
+        set line "$from-$to misses at $past of [dict get $verdict measured] measured points"
         set delay [worst $own delay table_ratio]
         set slew [worst $own slew table_ratio]
         if {$delay ne "" && $slew ne ""} {
             set figure [expr {[dict get $delay delay table_ratio] >= [dict get $slew slew table_ratio] ? "delay" : "slew"}]
             set record [expr {$figure eq "delay" ? $delay : $slew}]
             set entry [dict get $record $figure]
-            set bracket [format "\[%s-%s %s at %.6g ps, %.6g fF\] %s %s %.2f ps in the table against %.2f ps, %.2f of the bound" \
+            append line [format ": \[%s-%s %s at %.6g ps, %.6g fF\] %s %s %.2f ps in the table against %.2f ps, %.2f of the bound" \
                 $from $to [dict get $record edge] [expr {[dict get $record tin] * 1e12}] [expr {[dict get $record load] * 1e15}] \
                 [dict get $record edge] $figure [expr {[dict get $entry table] * 1e12}] [expr {[dict get $entry ngspice] * 1e12}] \
                 [dict get $entry table_ratio]]
         }
-        dict lappend cells $cell [dict create arc $from-$to past $past measured [dict get $verdict measured] \
-            bracket $bracket reasons [dict get $verdict reasons]]
+        foreach reason [dict get $verdict reasons] {
+            append line "; $reason"
+        }
+        dict lappend cells $cell $line
     }
     return $cells
 }
 
-# Cells with an arc that misses, each with a line per missed arc, as the left-out file has them
-proc ostic::validate::left_out {verdicts records} {
-    dict map {cell arcs} [misses $verdicts $records] {
-        lmap miss $arcs {
-            set line "[dict get $miss arc] misses at [dict get $miss past] of [dict get $miss measured] measured points"
-            if {[dict get $miss bracket] ne ""} {
-                append line ": [dict get $miss bracket]"
-            }
-            foreach reason [dict get $miss reasons] {
-                append line "; $reason"
-            }
-            set line
-        }
-    }
-}
-
-# Rows of signoff/pending for the cells that miss in a release run, each naming that run
+# Rows of signoff/pending for the cells that miss in a release run: each names that run and
+# holds the cell's lines of the left-out file
 proc ostic::validate::pending_lines {corner verdicts records run} {
-    set lines {}
-    dict for {cell arcs} [misses $verdicts $records] {
-        set parts [lmap miss $arcs {
-            set part "[dict get $miss arc] at [dict get $miss past] of [dict get $miss measured] points"
-            if {[dict get $miss bracket] ne ""} {
-                append part ", worst [dict get $miss bracket]"
-            }
-            foreach reason [dict get $miss reasons] {
-                append part ", $reason"
-            }
-            set part
-        }]
-        lappend lines "ostic:liberty:$cell/$corner/present    misses in $run: [join $parts {; }]"
+    lmap {cell lines} [left_out $verdicts $records] {
+        format "ostic:liberty:%s/%s/present    misses in %s: %s" $cell $corner $run [join $lines {; }]
     }
-    return $lines
 }
 
 # CI gate on cells: every arc of a written cell passes, and the cells that the library run left

@@ -454,7 +454,7 @@ yet names the release that builds it and its row in signoff/pending.
        and a run without a partner is left out. A table needs three pairs, one off the nominal
        supply and one off the nominal temperature, or the fit fails. cell_rise went from
        -1.236 /V and -0.00475 /K to -1.574 /V and -0.00704 /K (reports/tt.corners.md at
-       a54e109 and 920f1c5).
+       a54e109 and caaebf4).
      - tests corner-20 and corner-21; ``bin/ostic corners``
    * - RV-17
      - Runs were counted per point and stage, so a point that two stages share counted twice:
@@ -463,7 +463,7 @@ yet names the release that builds it and its row in signoff/pending.
      - medium
      - Every count is of distinct deck keys, and a key that two stages share counts in the
        first. Over the grid, clkinvkapwr went from 414 to 406 runs and isobufsrc from 1696 to
-       1666, and isobufsrc's nominal calibration from 520 to 490 (runs at 920f1c5). The fixed
+       1666, and isobufsrc's nominal calibration from 520 to 490 (runs at caaebf4). The fixed
        sample is seven points per arc and edge in the method, as in the code.
      - tests run-10, run-11, calibrate-21b, corner-11 and report-13i
    * - RV-18
@@ -474,7 +474,7 @@ yet names the release that builds it and its row in signoff/pending.
      - The report gives every run made at each corner of the specification by purpose
        (calibration, fixed sample, release run), each deck key once, against direct tables
        there, and says that all three decided the library. A corner costs about 3.8 times its
-       direct tables, most of it in the release run (runs at 920f1c5).
+       direct tables, most of it in the release run (runs at caaebf4).
      - test corner-26; reports/tt.corners.md, Runs at each corner
    * - RV-19
      - 14 of the 16 corner rows of signoff/pending said "of 338" where the release run they cite
@@ -502,7 +502,7 @@ yet names the release that builds it and its row in signoff/pending.
        to its neighbours in the release lattice. At tt_085C_1v62 this found isobufsrc_8's
        SLEEP-X rising slew at 96.5 ps and 0.5 fF at 1.32 of the bound, where the release
        lattice had found 1.04, and at tt_050C_1v70, with no release run, ``bin/ostic lib``
-       left out isobufsrc_8 and _16 at 1.42 and 1.45 (runs at 920f1c5). A library at a corner
+       left out isobufsrc_8 and _16 at 1.42 and 1.45 (runs at caaebf4). A library at a corner
        with no release run says so. ``make other-corner`` writes tt_050C_1v70 in CI.
      - tests pending-4 to pending-7 and liberty-12; ``make other-corner``
    * - DR-17

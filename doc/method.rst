@@ -165,7 +165,7 @@ run is counted once by its deck key, so a point that two stages or two runs shar
 The calibration is not all that a corner of the specification costs. Its fixed sample and its
 release run decide which cells are written too, and with them a corner takes about 3.8 times
 its direct tables, most of it in the release run (reports/tt.corners.md, Runs at each corner,
-from the runs at 920f1c5).
+from the runs at caaebf4).
 
 The shifts need runs at the corner because the curves' drift is not smooth enough in
 temperature to be fitted over three temperatures. The slow-input delay follows the switching
@@ -193,7 +193,7 @@ the specification does not name has no release run and no rows of its own, and i
 still meets every known miss, so ``bin/ostic lib`` leaves such a cell out there while it
 misses, and says in the library's header that no release run was made. At tt_050C_1v70 that
 left out isobufsrc_8 and _16 at 96.5 ps into their smallest loads (1.42 and 1.45 of the bound,
-at 920f1c5). The release runs hold the regions too, so a row's worst point can move into a
+at caaebf4). The release runs hold the regions too, so a row's worst point can move into a
 region and the next run's region moves with it. The trial runs that led to
 fast ramps at the corner, to columns at four loads and to the release sets used scripts that
 are not kept, so their figures are not given.
@@ -446,9 +446,9 @@ by the design. We have no proof set yet, and no figure in these documents is fro
 Known misses
 ------------
 
-The release run (``make validate-all`` at 920f1c5) finds every written cell within the bound at
+The release run (``make validate-all`` at caaebf4) finds every written cell within the bound at
 all its grid points, interval midpoints and known-miss regions, and isobufsrc_8 and _16 outside
-it on the SLEEP to X rising slew only, at 9 and 8 of their 346 points, by up to 1.63 times the
+it on the SLEEP to X rising slew only, at 9 of 346 and 8 of 345 points, by up to 1.63 times the
 bound. Those two cells are left out of the library whole and stand in signoff/pending with the
 worst point of their region of misses and its ratio to the bound. Every run measures those
 points again and fails when one grows past its record or goes void. Because CI sees only those

@@ -3,7 +3,7 @@ Results of release 1
 
 Release 1 writes NLDM Liberty for lpflow_clkinvkapwr and lpflow_isobufsrc, drives 1 to 16, at
 tt_025C_1v80, and release 2a the predicted corners tt_100C_1v80, tt_085C_1v62 and
-tt_000C_1v71. Every figure on this page comes from runs at commit 920f1c5, except where another
+tt_000C_1v71. Every figure on this page comes from runs at commit caaebf4, except where another
 commit is named, made in this order:
 ``make lib validate``, ``bin/ostic validate -all``, ``make paths``, then at
 each predicted corner ``bin/ostic lib``, ``bin/ostic validate`` and ``bin/ostic validate -all``,
@@ -51,7 +51,7 @@ points). No figure on this page is from a proof set, because none has been run y
 Over the release run the median table error of the eight written cells is 0.06 to 0.89% by arc
 class, and their worst point is 0.92 of the bound. The only misses, in the two left-out cells,
 are the SLEEP-X rising slews of isobufsrc 8 and 16 at inputs of 87.8 to 122.5 ps into the
-smallest loads, 9 and 8 of 346 points and up to 1.63 times the bound. Seven of the 17 missed
+smallest loads, 9 of 346 and 8 of 345 points and up to 1.63 times the bound. Seven of the 17 missed
 points come from the brackets of other corners and their known-miss regions (87.8 ps into
 1.55 and 3.47 fF, and 92.1, 96.5 and 105.1 ps), up to 1.41 times the bound, and the release
 lattice alone does not hold them. The slew bends sharply
@@ -117,12 +117,11 @@ sample worst of 1.68 for isobufsrc, against 1.63 in its chosen row. Sweeps of 3 
 sample, and sweeps of 4 slews cannot fit a two-stage arc's column (isobufsrc worst 333 and 354
 times the bound at 4 x 4 and 5 x 4).
 
-In wall time the calibration took 0.738 of the direct tables (70.2 s against 95.2 s on 6
-workers, from ``bin/ostic bench`` at 920f1c5, while CI ran on the other two cores of the
-machine), because it runs in three stages of small decks, each of which pays the model load of
+In wall time the calibration took 0.711 of the direct tables (60.7 s against 85.4 s on 7
+workers, from ``bin/ostic bench`` at caaebf4), because it runs in three stages of small decks, each of which pays the model load of
 ngspice. Earlier bench runs of the same calibration, at bd2ee32 (in five stages), 4c1efcd,
 5016e67, 4822646, 61ff1cc, 0d48183 and a54e109 on 8 workers and at 4e4c730 on 6, gave 1.002,
-0.938, 0.799, 0.785, 0.774, 0.788, 0.964 and 0.812. Wall times vary with the machine's load and
+0.938, 0.799, 0.785, 0.774, 0.788, 0.964 and 0.812, and 0.738 at 920f1c5 on 6. Wall times vary with the machine's load and
 are a score, not a gate. The bench counts 560 model calibration runs against 1470 (0.381),
 where a54e109 counted 590, because an own sweep's first level is now counted once with the
 column it repeats.
@@ -148,7 +147,7 @@ that slower slew. The stage figures that show this were taken at 50c5ab7, on the
 commit: 55.7 ps from the SLEEP arc against 26.2 ps from the A arc, and the next stage 109.3 ps
 in the table where ngspice plays it back in 96.6 ps. They come from OpenSTA's ``report_dcalc``
 on the design and SPEF of the ``bin/ostic paths`` run at 50c5ab7 and two direct arc runs at the
-same commit, and were not taken again at a54e109 or 920f1c5. The 20 paths at 920f1c5 give the
+same commit, and were not taken again at a54e109 or caaebf4. The 20 paths at caaebf4 give the
 same figures as at a54e109.
 
 Predicted corners
@@ -188,7 +187,7 @@ holds the full tables.
      - not run
 
 The left-out cells and their worst points are in signoff/pending, each row naming the release
-run at 920f1c5 that wrote it. At tt_100C_1v80 clkinvkapwr_8 and _16 miss by 1.10 and 1.05 on
+run at caaebf4 that wrote it. At tt_100C_1v80 clkinvkapwr_8 and _16 miss by 1.10 and 1.05 on
 the rising slew of slow inputs into the smallest load. Most isobufsrc misses are on the A-X
 falling delay of fast inputs (up to 1.25), and on the SLEEP-X rising slew of drives 8 and 16
 near its bend (up to 2.25). Every corner's sample and release run now hold the known-miss

@@ -1,10 +1,10 @@
 # Predicted corners
 
-Written by `bin/ostic corners` at commit 920f1c5 from the last `bin/ostic lib`, `bin/ostic validate` and `bin/ostic validate -all` run of each corner. Every predicted corner's model names the nominal model it was carried from, and that is the model of tt_025C_1v80 there now (`bin/ostic lib` at 920f1c5). Every validation run names the model it scored, and that is the corner's model there now. In the reference family each cell's fast lines are carried to the corner by the forms fitted on the calibration grid. Outside it they follow fast ramps of each configuration's largest drive run at the corner. Every configuration's curves are shifted to fit columns of its largest drive run at the corner (doc/method.rst, predicted corners). The corner's fixed sample is then run, with the known-miss regions of every corner's pending rows, and a cell with an arc that misses it is left out.
+Written by `bin/ostic corners` at commit caaebf4 from the last `bin/ostic lib`, `bin/ostic validate` and `bin/ostic validate -all` run of each corner. Every predicted corner's model names the nominal model it was carried from, and that is the model of tt_025C_1v80 there now (`bin/ostic lib` at caaebf4). Every validation run names the model it scored, and that is the corner's model there now. In the reference family each cell's fast lines are carried to the corner by the forms fitted on the calibration grid. Outside it they follow fast ramps of each configuration's largest drive run at the corner. Every configuration's curves are shifted to fit columns of its largest drive run at the corner (doc/method.rst, predicted corners). The corner's fixed sample is then run, with the known-miss regions of every corner's pending rows, and a cell with an arc that misses it is left out.
 
 ## Calibration grid
 
-sky130_fd_sc_hd__lpflow_clkinvkapwr_1 at the nine points of the grid, against the forms of steps 6 and 7 fitted over all of them, from its runs in `bin/ostic lib` (920f1c5). R is k S_rise / S_fall of the fitted slopes.
+sky130_fd_sc_hd__lpflow_clkinvkapwr_1 at the nine points of the grid, against the forms of steps 6 and 7 fitted over all of them, from its runs in `bin/ostic lib` (caaebf4). R is k S_rise / S_fall of the fitted slopes.
 
 | corner | V | T (C) | S fall (ps/fF) | error % | S rise (ps/fF) | error % | tST (ps) | error % | R | error % | Cin (fF) |
 |---|---|---|---|---|---|---|---|---|---|---|---|
@@ -35,7 +35,7 @@ Liberty k-factors fitted on the same runs, as a user would scale the nominal lib
 
 ## tt_100C_1v80
 
-Validated by `bin/ostic validate -corner tt_100C_1v80` at 920f1c5 over the 254 points of its fixed sample, on the library's tables for written cells and on the tables that would have been written for the others. 3 cells are written and 7 left out. The sample is a selection set: the corners' column loads and slews were chosen on the release runs, whose misses join every sample.
+Validated by `bin/ostic validate -corner tt_100C_1v80` at caaebf4 over the 254 points of its fixed sample, on the library's tables for written cells and on the tables that would have been written for the others. 3 cells are written and 7 left out. The sample is a selection set: the corners' column loads and slews were chosen on the release runs, whose misses join every sample.
 
 - sky130_fd_sc_hd__lpflow_clkinvkapwr_16 A-Y misses at 1 of 15 measured points: [A-Y rise at 1500 ps, 0.5 fF] rise slew 110.51 ps in the table against 116.63 ps, 1.05 of the bound
 - sky130_fd_sc_hd__lpflow_clkinvkapwr_8 A-Y misses at 4 of 17 measured points: [A-Y rise at 374.419 ps, 0.5 fF] rise slew 44.56 ps in the table against 42.24 ps, 1.10 of the bound
@@ -76,7 +76,7 @@ Errors per arc class: the written tables (model), the nominal library scaled by 
 
 ## tt_085C_1v62
 
-Validated by `bin/ostic validate -corner tt_085C_1v62` at 920f1c5 over the 254 points of its fixed sample, on the library's tables for written cells and on the tables that would have been written for the others. 6 cells are written and 4 left out. The sample is a selection set: the corners' column loads and slews were chosen on the release runs, whose misses join every sample.
+Validated by `bin/ostic validate -corner tt_085C_1v62` at caaebf4 over the 254 points of its fixed sample, on the library's tables for written cells and on the tables that would have been written for the others. 6 cells are written and 4 left out. The sample is a selection set: the corners' column loads and slews were chosen on the release runs, whose misses join every sample.
 
 - sky130_fd_sc_hd__lpflow_isobufsrc_16 SLEEP-X misses at 3 of 22 measured points: [SLEEP-X rise at 105.139 ps, 1.05962 fF] rise slew 38.01 ps in the table against 40.69 ps, 1.32 of the bound
 - sky130_fd_sc_hd__lpflow_isobufsrc_16 A-X misses at 1 of 17 measured points: [A-X fall at 23.0506 ps, 56.2696 fF] fall delay 160.91 ps in the table against 152.90 ps, 1.05 of the bound
@@ -114,7 +114,7 @@ Errors per arc class: the written tables (model), the nominal library scaled by 
 
 ## tt_000C_1v71
 
-Validated by `bin/ostic validate -corner tt_000C_1v71` at 920f1c5 over the 254 points of its fixed sample, on the library's tables for written cells and on the tables that would have been written for the others. 9 cells are written and 1 left out. The sample is a selection set: the corners' column loads and slews were chosen on the release runs, whose misses join every sample.
+Validated by `bin/ostic validate -corner tt_000C_1v71` at caaebf4 over the 254 points of its fixed sample, on the library's tables for written cells and on the tables that would have been written for the others. 9 cells are written and 1 left out. The sample is a selection set: the corners' column loads and slews were chosen on the release runs, whose misses join every sample.
 
 - sky130_fd_sc_hd__lpflow_isobufsrc_4 A-X misses at 2 of 22 measured points: [A-X fall at 16.5253 ps, 21.5791 fF] fall delay 154.38 ps in the table against 146.76 ps, 1.04 of the bound
 

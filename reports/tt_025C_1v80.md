@@ -1,6 +1,6 @@
 # OSTIC results at tt_025C_1v80
 
-Written by `bin/ostic report -corner tt_025C_1v80`. Every figure below comes from these runs: calibration and tables by `bin/ostic lib` at commit 920f1c5, and the fixed sample by `bin/ostic validate` at commit 920f1c5.
+Written by `bin/ostic report -corner tt_025C_1v80`. Every figure below comes from these runs: calibration and tables by `bin/ostic lib` at commit caaebf4, and the fixed sample by `bin/ostic validate` at commit caaebf4.
 The library ostic__tt_025C_1v80.lib holds 8 cells. The 2 cells that `bin/ostic lib` left out of it are kept apart in every table below, after those of the library, and are listed with their errors under Left-out cells.
 
 The fixed sample holds the points that `bin/ostic validate` runs, and the release set holds those of `bin/ostic validate -all`. Neither holds a calibration point of its arc, but design choices were scored on both, so both are selection sets. The study chose the sweep sizes on the fixed sample and the release points. The screening points chose which configurations get sweeps of their own. The corners' column loads and slews were chosen on the corners' release runs. The fixed sample and the pending rows from release runs decide which cells are written. A proof set fixed before tuning does not exist yet.
@@ -54,7 +54,7 @@ The cells left out of the library (2 cells, 79 points of this run) are scored on
 
 ## Errors over every grid point and interval midpoint
 
-From `bin/ostic validate -all` at commit 920f1c5 (5059 points, calibration points excluded). This release run is not part of CI.
+From `bin/ostic validate -all` at commit caaebf4 (5059 points, calibration points excluded). This release run is not part of CI.
 
 | arc class | points | model median % | model worst ratio | table median % | table worst ratio | baseline points | baseline median % | baseline worst ratio |
 |---|---|---|---|---|---|---|---|---|
@@ -86,7 +86,7 @@ The cells left out of the library (2 cells, 1373 points of this run) are scored 
 
 ## Error histograms
 
-From `bin/ostic validate -all` at commit 920f1c5, 3686 points of the cells in the library, each with a delay and a slew. The baseline is scored on 3576 of them, the points it was not fitted to.
+From `bin/ostic validate -all` at commit caaebf4, 3686 points of the cells in the library, each with a delay and a slew. The baseline is scored on 3576 of them, the points it was not fitted to.
 The histograms hold the cells of the library only. The 1373 points of the 2 left-out cells in this run are not counted, and their classes are given in the tables above.
 The error is taken over the bound that validation gates, (predicted - ngspice) / max(5% of |ngspice|, 2 ps), so a point within -1 to 1 passes. A positive error is a late or slow prediction. Each column is headed by the lower edge of its bin, which holds its lower edge but not its upper one.
 
@@ -149,14 +149,14 @@ The error is taken over the bound that validation gates, (predicted - ngspice) /
 
 ## Left-out cells
 
-`bin/ostic lib` leaves out whole every cell with an arc that misses at the fixed sample of the corner, because STA would find no path through the pin of a missing arc and say nothing. The missed arcs below are read from ostic__tt_025C_1v80.left_out, which bin/ostic lib at commit 920f1c5 wrote beside the library. Each gives the count of points past the bound and the worst point.
+`bin/ostic lib` leaves out whole every cell with an arc that misses at the fixed sample of the corner, because STA would find no path through the pin of a missing arc and say nothing. The missed arcs below are read from ostic__tt_025C_1v80.left_out, which bin/ostic lib at commit caaebf4 wrote beside the library. Each gives the count of points past the bound and the worst point.
 
 | cell | missed arc |
 |---|---|
 | sky130_fd_sc_hd__lpflow_isobufsrc_8 | SLEEP-X misses at 5 of 23 measured points: [SLEEP-X rise at 87.8034 ps, 0.5 fF] rise slew 30.72 ps in the table against 33.96 ps, 1.62 of the bound |
 | sky130_fd_sc_hd__lpflow_isobufsrc_16 | SLEEP-X misses at 4 of 22 measured points: [SLEEP-X rise at 87.8034 ps, 1.05962 fF] rise slew 30.77 ps in the table against 34.04 ps, 1.63 of the bound |
 
-Every arc of the left-out cells, with its worst error over the bound in the CI run (`bin/ostic validate` at commit 920f1c5) and in the release run. The tables scored are those that would have been written.
+Every arc of the left-out cells, with its worst error over the bound in the CI run (`bin/ostic validate` at commit caaebf4) and in the release run. The tables scored are those that would have been written.
 
 | cell | arc | CI points | CI worst ratio | CI verdict | release points | release worst ratio |
 |---|---|---|---|---|---|---|
@@ -191,7 +191,7 @@ These configurations missed their screening or their own column on the family's 
 | lpflow_isobufsrc/A/pn1.54/near/inv1.00/w0.25 | lpflow_isobufsrc/A/pn1.54/near/inv1.54/w0.25 | 0.90 | delay fall, 23.05 ps, 5.872 fF, of 10 points | 0.29 |
 | lpflow_isobufsrc/SLEEP/pn1.54/far/inv1.00/w0.51 | lpflow_isobufsrc/SLEEP/pn1.54/far/inv1.54/w0.25 | 0.61 | slew fall, 1500.00 ps, 0.835 fF, of 10 points | 0.85 |
 
-The model alone at the fixed sample of `bin/ostic validate` at commit 920f1c5, per configuration, with the cells in the library and those left out alike. For a configuration on its family's curves, the fixed sample's worst stands beside its screening worst.
+The model alone at the fixed sample of `bin/ostic validate` at commit caaebf4, per configuration, with the cells in the library and those left out alike. For a configuration on its family's curves, the fixed sample's worst stands beside its screening worst.
 
 | configuration | curves | screening worst ratio | CI points | CI worst ratio | CI worst at |
 |---|---|---|---|---|---|
@@ -208,7 +208,7 @@ The model alone at the fixed sample of `bin/ostic validate` at commit 920f1c5, p
 
 ## Timed paths
 
-From `bin/ostic paths` at commit 920f1c5. Yosys maps tests/cases/iso_boundary.v onto the library, OpenSTA times it with the lumped wires of our SPEF and reads its own SDF back, and ngspice plays each path back on the cells' transistor netlists with the same wires, loads and input ramp. The error is the STA path delay against ngspice, and the bound is 10.0%. The cells of the mapped design are sky130_fd_sc_hd__lpflow_clkinvkapwr_1, sky130_fd_sc_hd__lpflow_clkinvkapwr_16, sky130_fd_sc_hd__lpflow_clkinvkapwr_2, sky130_fd_sc_hd__lpflow_clkinvkapwr_4, sky130_fd_sc_hd__lpflow_clkinvkapwr_8, sky130_fd_sc_hd__lpflow_isobufsrc_1.
+From `bin/ostic paths` at commit caaebf4. Yosys maps tests/cases/iso_boundary.v onto the library, OpenSTA times it with the lumped wires of our SPEF and reads its own SDF back, and ngspice plays each path back on the cells' transistor netlists with the same wires, loads and input ramp. The error is the STA path delay against ngspice, and the bound is 10.0%. The cells of the mapped design are sky130_fd_sc_hd__lpflow_clkinvkapwr_1, sky130_fd_sc_hd__lpflow_clkinvkapwr_16, sky130_fd_sc_hd__lpflow_clkinvkapwr_2, sky130_fd_sc_hd__lpflow_clkinvkapwr_4, sky130_fd_sc_hd__lpflow_clkinvkapwr_8, sky130_fd_sc_hd__lpflow_isobufsrc_1.
 
 | start | end | stages | STA (ps) | ngspice (ps) | error % |
 |---|---|---|---|---|---|

@@ -441,7 +441,13 @@ screening points:
        release runs found
 
 Only a proof set, fixed before any tuning and scored for no design choice, can be called unseen
-by the design. We have no proof set yet, and no figure in these documents is from one.
+by the design. Ours (``bin/ostic validate -proof``) holds, per arc and edge, the slews at one
+third and two thirds of every slew interval of the kit grid, at the smallest, middle and largest
+grid loads: 36 points per arc and edge on a 7 x 7 grid, none of them a point of the fixed sample
+or the release set. It was fixed in the commit that added it, before the changes to the
+isobufsrc forms, and no choice reads it. A cell with a proof point past the bound is left out
+like any other, and its row names the proof run. Figures from it are given in the results with
+the run that made them.
 
 Known misses
 ------------

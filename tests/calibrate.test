@@ -379,8 +379,8 @@ test calibrate-17 "screening points by hand, none of them on the fixed sample" -
     # the plan fails when a listed point is among the calibration points, here the last slew
     # interval's midpoint at the smallest load
     set listed [dict create cell $cell from A to Y edge fall tin [expr {(0.650743e-9 + 1.5e-9) / 2}] load 0.5e-15]
-    list $pairs [llength $screen] [llength [ostic::validate::plan $context $cells $screen 0]] \
-        [catch {ostic::validate::plan $context $cells [concat $screen [list $listed]] 0} message] \
+    list $pairs [llength $screen] [llength [ostic::validate::plan $context $cells $screen sample]] \
+        [catch {ostic::validate::plan $context $cells [concat $screen [list $listed]] sample} message] \
         [string match "sample point * 5e-16 of $cell fall was used by calibration" $message]
 } -result {{{1.5e-09 9.236e-16} {1.5e-09 7.102e-14} {4.665e-10 5e-16} {2.305e-11 6.706e-15} {8.78e-11 6.706e-15}} 100 210 1 1}
 

@@ -60,7 +60,7 @@ test pending-5 "a corner outside the specification holds every pending point of 
     set context [ostic::kit::context sky130hd tt_050C_1v70]
     set cells [ostic::cells::default_cells sky130hd]
     set planned [dict create]
-    foreach point [ostic::validate::plan $context $cells {} 0 [ostic::validate::known_points $pending $context $cells]] {
+    foreach point [ostic::validate::plan $context $cells {} sample [ostic::validate::known_points $pending $context $cells]] {
         dict set planned [ostic::validate::point_key $point] 1
     }
     set missing {}
@@ -83,9 +83,9 @@ test pending-6 "a pending point that repeats a sample point is planned once" -bo
     lassign [lindex [ostic::validate::listed_points $grid] 0] tin load
     set repeat [dict create cell $name from A to Y edge rise tin $tin load $load figure slew recorded 1.5]
     set other [dict create cell $name from A to Y edge rise tin 1e-10 load $load figure slew recorded 1.5]
-    set plain [llength [ostic::validate::plan $context [list $name] {} 0]]
-    list [expr {[llength [ostic::validate::plan $context [list $name] {} 0 [list $repeat $repeat]]] - $plain}] \
-        [expr {[llength [ostic::validate::plan $context [list $name] {} 0 [list $repeat $other]]] - $plain}]
+    set plain [llength [ostic::validate::plan $context [list $name] {} sample]]
+    list [expr {[llength [ostic::validate::plan $context [list $name] {} sample [list $repeat $repeat]]] - $plain}] \
+        [expr {[llength [ostic::validate::plan $context [list $name] {} sample [list $repeat $other]]] - $plain}]
 } -result {0 1}
 
 test pending-7 "neighbours: a value within 1e-5 of a listed one is that one, and just past it is not" -body {

@@ -108,13 +108,44 @@ test validate-12 "the listed points hold the last intervals' midpoints and the t
     ostic::validate::listed_points $grid
 } -result {{6.0 30.0} {6.0 10.0} {1.0 30.0} {4.0 20.0} {3.0 30.0} {4.0 10.0} {8.0 10.0}}
 
+test validate-12b "the proof set holds one third and two thirds of every slew interval at the outer and middle loads" -body {
+    set grid {slews {3.0 6.0 12.0} loads {10.0 20.0 40.0 80.0 160.0}}
+    ostic::validate::proof_points $grid
+} -result {{4.0 10.0} {4.0 40.0} {4.0 160.0} {5.0 10.0} {5.0 40.0} {5.0 160.0} {8.0 10.0} {8.0 40.0} {8.0 160.0} {10.0 10.0} {10.0 40.0} {10.0 160.0}}
+
+test validate-12c "the proof set has 36 points per arc and edge on a 7 x 7 grid, none of the sample's or release run's" -body {
+    set context [ostic::kit::context sky130hd tt_025C_1v80]
+    set cell sky130_fd_sc_hd__lpflow_isobufsrc_16
+    set grid [ostic::calibrate::grid $context $cell SLEEP]
+    set proof [ostic::validate::proof_points $grid]
+    set other [concat [ostic::validate::listed_points $grid] [ostic::validate::all_points $grid]]
+    set shared 0
+    foreach pair $proof {
+        foreach point $other {
+            if {abs([lindex $pair 0] / [lindex $point 0] - 1) < 1e-6 && abs([lindex $pair 1] / [lindex $point 1] - 1) < 1e-6} {
+                incr shared
+            }
+        }
+    }
+    list [llength $proof] $shared [llength [ostic::validate::plan $context [list $cell] {} proof]]
+} -result {36 0 144}
+
+test validate-12d "a proof point that calibration used is an error, and an unknown set fails" -body {
+    set context [ostic::kit::context sky130hd tt_025C_1v80]
+    set cell sky130_fd_sc_hd__lpflow_clkinvkapwr_1
+    lassign [lindex [ostic::validate::proof_points [ostic::calibrate::grid $context $cell]] 5] tin load
+    set used [list [dict create cell $cell from A to Y edge fall tin $tin load $load]]
+    list [catch {ostic::validate::plan $context [list $cell] $used proof} message] [string match {proof point * was used by calibration} $message] \
+        [catch {ostic::validate::plan $context [list $cell] {} every} message] $message
+} -result {1 1 1 {no point set named every}}
+
 test validate-13 "a listed point that calibration used is an error" -body {
     set context [ostic::kit::context sky130hd tt_025C_1v80]
     set cell sky130_fd_sc_hd__lpflow_clkinvkapwr_1
     set grid [ostic::calibrate::grid $context $cell]
     lassign [lindex [ostic::validate::listed_points $grid] 6] tin load
     set used [list [dict create cell $cell from A to Y edge rise tin $tin load $load]]
-    ostic::validate::plan $context [list $cell] $used 0
+    ostic::validate::plan $context [list $cell] $used sample
 } -returnCodes error -match glob -result {sample point * was used by calibration}
 
 # The listed misses of isobufsrc_8 and _16 sit on a bend, not on a faulty measure: the rising

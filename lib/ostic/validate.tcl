@@ -57,6 +57,23 @@ proc ostic::validate::lattice {values} {
     return [lsort -real [concat $values [ostic::table::midpoints $values]]]
 }
 
+# The proof set: per arc and edge, the slews at one third and two thirds of every slew interval
+# at the smallest, middle and largest grid loads. It is scored for no design choice.
+proc ostic::validate::proof_points {grid} {
+    set slews [dict get $grid slews]
+    set loads [dict get $grid loads]
+    set points {}
+    foreach low [lrange $slews 0 end-1] high [lrange $slews 1 end] {
+        foreach share {1 2} {
+            set tin [expr {$low + $share * ($high - $low) / 3.0}]
+            foreach load [list [lindex $loads 0] [lindex $loads [expr {[llength $loads] / 2}]] [lindex $loads end]] {
+                lappend points [list $tin $load]
+            }
+        }
+    }
+    return $points
+}
+
 # Every grid point and every interval midpoint, for release runs
 proc ostic::validate::all_points {grid} {
     set points {}
@@ -174,9 +191,12 @@ proc ostic::validate::listed_figures {records points} {
     return $failures
 }
 
-# Points of every arc and edge of the cells, with the pending rows' points and the known-miss
-# regions, each point once. A point that calibration used is an error, since the list is fixed.
-proc ostic::validate::plan {context cells calibration_points all {extra {}}} {
+# Points of one set (sample, release or proof) on every arc and edge of the cells, with the
+# pending rows' points and the known-miss regions, each point once. A point of the sample or
+# the proof set that calibration used is an error, since those sets are fixed; the release run
+# skips it.
+proc ostic::validate::plan {context cells calibration_points set {extra {}}} {
+    set all [expr {$set eq "release"}]
     set used [dict create]
     foreach point $calibration_points {
         dict set used [point_key $point] 1
@@ -187,14 +207,19 @@ proc ostic::validate::plan {context cells calibration_points all {extra {}}} {
         set cell [ostic::run::cell $context $name]
         foreach arc [dict get $cell arcs] {
             set grid [ostic::calibrate::grid $context $name [dict get $arc from]]
-            set pairs [expr {$all ? [all_points $grid] : [listed_points $grid]}]
+            switch -- $set {
+                sample { set pairs [listed_points $grid] }
+                release { set pairs [all_points $grid] }
+                proof { set pairs [proof_points $grid] }
+                default { error "no point set named $set" }
+            }
             foreach edge {rise fall} {
                 foreach pair $pairs {
                     lassign $pair tin load
                     set point [ostic::calibrate::point $name $arc $edge $tin $load]
                     if {[dict exists $used [point_key $point]]} {
                         if {$all} continue
-                        error "sample point $pair of $name $edge was used by calibration"
+                        error "$set point $pair of $name $edge was used by calibration"
                     }
                     dict set planned [point_key $point] 1
                     lappend points $point
@@ -327,11 +352,15 @@ proc ostic::validate::verdicts {records expected} {
     return $verdicts
 }
 
-# The fixed sample of a corner, with the pending rows' points, against the given tables
-proc ostic::validate::sample {context cells parameters tables pending_file limits all} {
+# One point set of a corner against the given tables. The sample and the release run take the
+# pending rows' points and the known-miss regions too; the proof set is scored alone.
+proc ostic::validate::sample {context cells parameters tables pending_file limits set} {
     set corner [dict get $context corner name]
-    set points [plan $context $cells [dict get $parameters points] $all \
-        [concat [pending_points $pending_file $corner] [known_points $pending_file $context $cells]]]
+    set extra {}
+    if {$set ne "proof"} {
+        set extra [concat [pending_points $pending_file $corner] [known_points $pending_file $context $cells]]
+    }
+    set points [plan $context $cells [dict get $parameters points] $set $extra]
     set results [ostic::run::points $context $points]
     set records [compare $parameters $tables $points $results $limits]
     set expected [dict create]

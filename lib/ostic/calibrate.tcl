@@ -7,10 +7,20 @@ namespace eval ostic::calibrate {
     # family, from the sweep study (reports/tt_025C_1v80.study.md). Anything not listed takes
     # levels x sweep_slews. SLEEP/near keeps 7 slews, because its rising slew at the smallest
     # loads turns sharply near 90 ps, and with 5 slews its listed misses grow.
-    variable designs {lpflow_clkinvkapwr {4 4} lpflow_isobufsrc {5 5} lpflow_isobufsrc/SLEEP/near {5 7}}
+    variable designs {lpflow_clkinvkapwr {4 4} lpflow_isobufsrc {5 5} lpflow_isobufsrc/SLEEP/near {5 7} lpflow_isobufsrc/A/far {5 7} lpflow_isobufsrc/A/near {5 7}}
     variable levels 5
     variable sweep_slews 5
     variable start_slew {-0.356675 0.0 0.55 0.0 1.386294}
+    # b0, b1 and ln w of the bend of a single-stage slew
+    variable start_bend {0.05 0.0 -0.693147}
+    # Ladder of scales on S Cpar from which a two-stage arc's first stage time is taken
+    variable first_scales {0.25 0.354 0.5 0.707 1.0 1.414 2.0 2.828 4.0 5.657 8.0}
+    # Family edges whose slew bends where the input ramp ends inside the output's slew window,
+    # and where about the break points their bend runs go, as shares of the way from the lower
+    # break xa to the upper one xb, then as multiples of xb
+    variable bend_edges {lpflow_isobufsrc/SLEEP/near rise}
+    variable bend_shares {0.5}
+    variable bend_multiples {0.9 1.0 1.15 1.4}
 
     # Fast-ramp loads of a two-stage arc, whose line is curved in CL, and how close its fitted
     # curve must come to each of them
@@ -339,13 +349,15 @@ proc ostic::calibrate::screen_points {context members} {
 
 # Fits of the normalised curves
 
-# Normalised slews with their weights, as {x c shape weight}
-proc ostic::calibrate::slew_samples {samples} {
+# Normalised slews with their weights, as {x c shape weight ratio}: ratio is t1 / tOUTFast of a
+# two-stage arc whose first stage time t1 is given, and empty for a single stage
+proc ostic::calibrate::slew_samples {samples {time {}}} {
     variable floor
     set slew_samples {}
     foreach sample $samples {
         dict with sample {}
-        lappend slew_samples [list $x $c [expr {$slew / $fast}] [expr {min(1.0, $slew / $floor)}]]
+        lappend slew_samples [list $x $c [expr {$slew / $fast}] [expr {min(1.0, $slew / $floor)}] \
+            [expr {$time eq "" ? "" : $time / $fast}]]
     }
     return $slew_samples
 }
@@ -353,28 +365,107 @@ proc ostic::calibrate::slew_samples {samples} {
 proc ostic::calibrate::slew_residuals {samples theta} {
     set residuals {}
     foreach sample $samples {
-        lassign $sample x c shape weight
-        set model [ostic::model::slew_curve $theta $x $c]
+        lassign $sample x c shape weight ratio
+        set model [ostic::model::slew_curve $theta $x $c $ratio]
         lappend residuals [expr {$weight * (log($model) - log($shape))}]
     }
     return $residuals
 }
 
+# Slew residuals of the smooth curve with its bend, theta then b0, b1 and ln w, at break points
+# held from the last pass
+proc ostic::calibrate::bend_residuals {samples breaks parameters} {
+    set theta [lrange $parameters 0 end-3]
+    lassign [lrange $parameters end-2 end] b0 b1 log_width
+    set width [expr {exp($log_width)}]
+    set residuals {}
+    foreach sample $samples {
+        lassign $sample x c shape weight
+        set model [expr {[ostic::model::slew_curve $theta $x $c]
+            + ($b0 + $b1 * $c) * [ostic::model::bend_unit $x {*}[dict get $breaks $c] $width]}]
+        if {$model <= 0} {
+            error "slew curve not positive"
+        }
+        lappend residuals [expr {$weight * (log($model) - log($shape))}]
+    }
+    return $residuals
+}
+
+# Break points of the bend at each load level (value of c) of the samples
+proc ostic::calibrate::sample_breaks {curves samples} {
+    set breaks [dict create]
+    foreach sample $samples {
+        set c [lindex $sample 1]
+        if {![dict exists $breaks $c]} {
+            dict set breaks $c [ostic::model::breaks $curves $c]
+        }
+    }
+    return $breaks
+}
+
 # samples: dicts of x, c, fast, slew and delay. A two-stage arc's curves carry the time of
-# its first stage, t1.
-proc ostic::calibrate::fit_curves {samples {stages 1} {first_time {}}} {
+# its first stage, t1. A single-stage arc's slew gets its bend when setup gives ramp, the
+# rail-to-rail time of an input of unit slew, and late, the measured share of the output's
+# slew time after its delay threshold near the upper break.
+proc ostic::calibrate::fit_curves {samples {stages 1} {first_time {}} {setup {}}} {
     variable start_slew
+    variable start_bend
+    variable first_scales
     set curves [dict create stages $stages]
     if {$stages == 2} {
         dict set curves first_stage_time $first_time
     }
 
-    # normalised slew, on log error
-    set slew_samples [slew_samples $samples]
-    lassign [ostic::numeric::levenberg [list ostic::calibrate::slew_residuals $slew_samples] $start_slew] theta
+    # normalised slew, on log error; a two-stage arc's theta has the inner net's exponent m too
+    set slew_samples [slew_samples $samples [expr {$stages == 2 ? $first_time : ""}]]
+    set start [expr {$stages == 2 ? [concat $start_slew 1.0] : $start_slew}]
+    lassign [ostic::numeric::levenberg [list ostic::calibrate::slew_residuals $slew_samples] $start] theta
 
-    # normalised delay, linear in its coefficients once F is known
-    set coefficients [ostic::numeric::lstsq {*}[delay_system $curves $theta $samples]]
+    # normalised delay, linear in its coefficients once F is known. A two-stage arc's first
+    # stage time is S Cpar of the reference drive times a scale, taken from a fixed ladder by
+    # least weighted residual.
+    if {$stages == 2} {
+        set best {}
+        foreach scale $first_scales {
+            dict set curves first_stage_time [expr {$scale * $first_time}]
+            dict set curves first_stage_scale $scale
+            dict set curves first_stage_scale $scale
+            set system [delay_system $curves $theta $samples]
+            if {[catch {ostic::numeric::lstsq {*}$system} trial]} continue
+            set cost [residual_cost $system $trial]
+            if {$best eq "" || $cost < [lindex $best 0]} {
+                set best [list $cost $scale $trial]
+            }
+        }
+        if {$best eq ""} {
+            error "no first stage scale gives a solvable delay fit"
+        }
+        lassign $best -> scale coefficients
+        dict set curves first_stage_scale $scale
+        dict set curves first_stage_time [expr {$scale * $first_time}]
+    } else {
+        set coefficients [ostic::numeric::lstsq {*}[delay_system $curves $theta $samples]]
+    }
+
+    # bend, with its break points from the last pass's curves
+    if {$stages == 1 && [dict size $setup]} {
+        set ramp [dict get $setup ramp]
+        set late [dict get $setup late]
+        set parameters [concat $theta $start_bend]
+        set bend [list 0.0 0.0 1.0 $ramp $late]
+        for {set pass 0} {$pass < 3} {incr pass} {
+            set breaks [sample_breaks [dict merge $curves [dict create slew $theta delay $coefficients \
+                bend $bend]] $slew_samples]
+            lassign [ostic::numeric::levenberg [list ostic::calibrate::bend_residuals $slew_samples $breaks] \
+                $parameters] parameters
+            set theta [lrange $parameters 0 end-3]
+            lassign [lrange $parameters end-2 end] b0 b1 log_width
+            set bend [list $b0 $b1 [expr {exp($log_width)}] $ramp $late]
+            dict set curves bend $bend
+            dict set curves delay $coefficients
+            set coefficients [ostic::numeric::lstsq {*}[delay_system $curves $theta $samples]]
+        }
+    }
 
     return [fitted $curves $theta $coefficients $samples]
 }
@@ -390,7 +481,7 @@ proc ostic::calibrate::delay_system {curves theta samples {terms {}} {base {}}} 
     foreach sample $samples {
         dict with sample {}
         set r [ostic::model::first_stage_ratio $curves $fast]
-        set shape [ostic::model::slew_curve $theta $x $c]
+        set shape [ostic::model::slew_curve $theta $x $c [ostic::model::slew_ratio $curves $fast]]
         set basis [ostic::model::delay_basis $x $c $shape $stages $r]
         set value [expr {$delay / $fast}]
         if {[llength $terms]} {
@@ -404,18 +495,44 @@ proc ostic::calibrate::delay_system {curves theta samples {terms {}} {base {}}} 
     return [list $rows $values $weights]
 }
 
+# Weighted sum of squares of a least-squares system at a solution
+proc ostic::calibrate::residual_cost {system solution} {
+    lassign $system rows values weights
+    set cost 0.0
+    foreach row $rows value $values weight $weights {
+        set cost [expr {$cost + ($weight * ([ostic::numeric::dot $row $solution] - $value)) ** 2}]
+    }
+    return $cost
+}
+
+# Break points of curves with a bend at each c of dict samples, from the delay coefficients
+# that the curves hold; none for curves without a bend or without delay coefficients yet
+proc ostic::calibrate::curve_breaks {curves samples} {
+    set breaks [dict create]
+    foreach sample $samples {
+        set c [dict get $sample c]
+        if {[dict exists $breaks $c]} continue
+        dict set breaks $c [expr {[dict exists $curves bend] && [dict exists $curves delay]
+            ? [ostic::model::breaks $curves $c] : {}}]
+    }
+    return $breaks
+}
+
 # The fitted curves with their worst error on the calibration points themselves
 proc ostic::calibrate::fitted {curves theta coefficients samples} {
     variable floor
     set stages [dict get $curves stages]
     set worst_slew 0.0
     set worst_delay 0.0
+    set final [dict merge $curves [dict create slew $theta delay $coefficients]]
+    set breaks [curve_breaks $final $samples]
     foreach sample $samples {
         dict with sample {}
         set r [ostic::model::first_stage_ratio $curves $fast]
-        set shape [ostic::model::slew_curve $theta $x $c]
-        set model_slew [expr {$fast * $shape}]
-        set model_delay [expr {$fast * [ostic::model::delay_curve $coefficients $x $c $shape $stages $r]}]
+        set slew_ratio [ostic::model::slew_ratio $curves $fast]
+        set model_slew [expr {$fast * [ostic::model::shape $final $x $c [dict get $breaks $c] $slew_ratio]}]
+        set model_delay [expr {$fast * [ostic::model::delay_curve $coefficients $x $c \
+            [ostic::model::slew_curve $theta $x $c $slew_ratio] $stages $r]}]
         set worst_slew [expr {max($worst_slew, abs($model_slew - $slew) / max($slew, $floor))}]
         set worst_delay [expr {max($worst_delay, abs($model_delay - $delay) / max(abs($delay), $floor))}]
     }
@@ -432,8 +549,23 @@ proc ostic::calibrate::shift {values terms shifts} {
     return $values
 }
 
-proc ostic::calibrate::column_residuals {samples theta terms shifts} {
-    return [slew_residuals $samples [shift $theta $terms $shifts]]
+proc ostic::calibrate::column_residuals {samples curves terms shifts} {
+    set theta [shift [dict get $curves slew] $terms $shifts]
+    if {![dict exists $curves bend]} {
+        return [slew_residuals $samples $theta]
+    }
+    set bent [dict merge $curves [dict create slew $theta]]
+    set breaks [sample_breaks $bent $samples]
+    set residuals {}
+    foreach sample $samples {
+        lassign $sample x c shape weight ratio
+        set model [ostic::model::shape $bent $x $c [dict get $breaks $c] $ratio]
+        if {$model <= 0} {
+            error "slew curve not positive"
+        }
+        lappend residuals [expr {$weight * (log($model) - log($shape))}]
+    }
+    return $residuals
 }
 
 proc ostic::calibrate::fit_column {curves samples {first_time {}} {terms {}}} {
@@ -448,12 +580,13 @@ proc ostic::calibrate::fit_column {curves samples {first_time {}} {terms {}}} {
     set delay_terms [dict get $terms delay]
     if {$stages == 2} {
         set delay_terms [dict get $terms two_stage]
-        dict set curves first_stage_time $first_time
+        set scale [expr {[dict exists $curves first_stage_scale] ? [dict get $curves first_stage_scale] : 1.0}]
+        dict set curves first_stage_time [expr {$scale * $first_time}]
     }
 
-    set slew_samples [slew_samples $samples]
+    set slew_samples [slew_samples $samples [expr {$stages == 2 ? $first_time : ""}]]
     lassign [ostic::numeric::levenberg [list ostic::calibrate::column_residuals $slew_samples \
-        [dict get $curves slew] $slew_terms] [lmap term $slew_terms {expr 0.0}]] slew_shifts
+        $curves $slew_terms] [lmap term $slew_terms {expr 0.0}]] slew_shifts
     set theta [shift [dict get $curves slew] $slew_terms $slew_shifts]
 
     set delay_shifts [ostic::numeric::lstsq {*}[delay_system $curves $theta $samples $delay_terms [dict get $curves delay]]]
@@ -716,6 +849,45 @@ proc ostic::calibrate::model {context cells {limits {}}} {
             [dict get $configurations $configuration] $samples $context]
         dict set configurations $configuration source reference
     }
+
+    # bend: runs about the break points that the first fit gives, at the sweep's loads, then the
+    # reference fitted again with its bend and the late share measured on the runs about its
+    # upper break
+    set bend_points {}
+    set bend_sets {}
+    dict for {family entry} $families {
+        set configuration [dict get $entry reference]
+        set members [dict get $configurations $configuration]
+        set reference [dict get $members reference]
+        set pins [dict get $members pins]
+        foreach edge [bend_edges $family] {
+            set setup [dict create ramp [unit_ramp $context $reference $pins $edge] late {0.5 0.0}]
+            set placed [bend_points $context $cell_parameters $members $edge \
+                [dict get $configurations $configuration edges $edge] \
+                [point_loads $sweep_points $reference $pins $edge] $setup \
+                [lindex [sweep_inputs $context [family_cells $entry $configurations] [lindex $pins 0] 2] end]]
+            lappend bend_sets [list $configuration $edge $setup [dict get $placed window] [dict get $placed upper]]
+            lappend bend_points {*}[dict get $placed window] {*}[dict get $placed upper]
+        }
+    }
+    set bend_results [simulate $context $bend_points "bend calibration"]
+    set bent [dict create]
+    set offset 0
+    foreach set $bend_sets {
+        lassign $set configuration edge setup window upper
+        set count [expr {[llength $window] + [llength $upper]}]
+        set bend_run [lrange $bend_results $offset [expr {$offset + $count - 1}]]
+        incr offset $count
+        set samples [merge_samples $samples [samples $cell_parameters [concat $window $upper] $bend_run]]
+        set upper_samples [samples $cell_parameters $upper [lrange $bend_run [llength $window] end]]
+        dict set bent $configuration $edge [dict merge $setup \
+            [dict create late [measured_late [concat {*}[dict values $upper_samples]]]]]
+    }
+    dict for {configuration edges} $bent {
+        dict set configurations $configuration edges [own_curves $cell_parameters \
+            [dict get $configurations $configuration] $samples $context $edges]
+    }
+
     set samples [samples $cell_parameters $column_points $column_results]
     foreach configuration $shared {
         set members [dict get $configurations $configuration]
@@ -752,7 +924,8 @@ proc ostic::calibrate::model {context cells {limits {}}} {
         }
     }
 
-    set stages [dict create fast $fast_points sweep $sweep_points column $column_points screen $screen_points own $own_points]
+    set stages [dict create fast $fast_points sweep $sweep_points bend $bend_points column $column_points \
+        screen $screen_points own $own_points]
     set runs [stage_counts $context $stages]
     set points [concat {*}[dict values $stages]]
     return [dict create \
@@ -766,15 +939,96 @@ proc ostic::calibrate::model {context cells {limits {}}} {
         points $points]
 }
 
+proc ostic::calibrate::merge_samples {samples more} {
+    dict for {key list} $more {
+        dict lappend samples $key {*}$list
+    }
+    return $samples
+}
+
 # Sweep or column samples in the normalised coordinates, keyed by cell|from|to|edge
 proc ostic::calibrate::samples {cell_parameters points results} {
     set samples [dict create]
     foreach point $points result $results {
         set arc [dict get $cell_parameters [dict get $point cell] arcs "[dict get $point from] [dict get $point to]"]
         lassign [ostic::model::coordinates [dict get $arc lines [dict get $point edge]] [dict get $point tin] [dict get $point load]] x c fast
-        dict lappend samples [key $point] [dict create x $x c $c fast $fast slew [dict get $result slew] delay [dict get $result delay]]
+        dict lappend samples [key $point] [dict create x $x c $c fast $fast slew [dict get $result slew] delay [dict get $result delay] \
+            late [dict get $result late]]
     }
     return $samples
+}
+
+# Output edges of a family that take a bend
+proc ostic::calibrate::bend_edges {family} {
+    variable bend_edges
+    return [expr {[dict exists $bend_edges $family] ? [dict get $bend_edges $family] : {}}]
+}
+
+# Runs about the break points of a reference edge's curves, at each of the given loads, with
+# the break points taken at the given late share: window points between the breaks and upper
+# points about the upper break. Runs past the family's slowest input are left out, because the
+# bend of the large loads lies beyond the tables.
+proc ostic::calibrate::bend_points {context cell_parameters members edge curves loads setup longest} {
+    variable bend_shares
+    variable bend_multiples
+    set reference [dict get $members reference]
+    set pins [dict get $members pins]
+    set arc [ostic::deck::arc [ostic::run::cell $context $reference] {*}$pins]
+    set line [dict get $cell_parameters $reference arcs $pins lines $edge]
+    set bent $curves
+    if {![dict exists $curves bend]} {
+        dict set bent bend [list 0.0 0.0 1.0 [dict get $setup ramp] [dict get $setup late]]
+    }
+    set points [dict create window {} upper {}]
+    foreach load [lsort -real -unique $loads] {
+        lassign [ostic::model::coordinates $line 0.0 $load] -> c fast
+        lassign [ostic::model::breaks $bent $c] lower upper
+        if {$upper == Inf} {
+            error "$reference [join $pins -] $edge: the input ramp never ends inside the output's slew window at [format %.4g $load] F"
+        }
+        foreach place {window upper} values [list \
+                [lmap share $bend_shares {expr {$lower + $share * ($upper - $lower)}}] \
+                [lmap multiple $bend_multiples {expr {$multiple * $upper}}]] {
+            foreach x $values {
+                if {$x * $fast <= $longest} {
+                    dict lappend points $place [point $reference $arc $edge [expr {$x * $fast}] $load]
+                }
+            }
+        }
+    }
+    return $points
+}
+
+# Loads of the points of one cell, arc and edge
+proc ostic::calibrate::point_loads {points cell pins edge} {
+    set loads {}
+    foreach point $points {
+        if {[dict get $point cell] eq $cell && [dict get $point edge] eq $edge
+                && "[dict get $point from] [dict get $point to]" eq $pins} {
+            lappend loads [dict get $point load]
+        }
+    }
+    return [lsort -real -unique $loads]
+}
+
+# The late share of a bend, measured as a line in c over the bend runs about the upper break
+proc ostic::calibrate::measured_late {samples} {
+    set rows {}
+    set values {}
+    foreach sample $samples {
+        lappend rows [list 1.0 [dict get $sample c]]
+        lappend values [dict get $sample late]
+    }
+    if {[llength $rows] < 3} {
+        error "[llength $rows] bend runs about the upper break, too few to measure the late share on"
+    }
+    return [ostic::numeric::lstsq $rows $values]
+}
+
+# The rail-to-rail time of an input of unit slew for one output edge of an arc
+proc ostic::calibrate::unit_ramp {context cell pins edge} {
+    set arc [ostic::deck::arc [ostic::run::cell $context $cell] {*}$pins]
+    return [ostic::deck::ramp [dict get $context header] 1.0 [ostic::deck::input_edge [dict get $arc sense] $edge]]
 }
 
 # The first stage's time of a configuration: S Cpar of its reference cell's line
@@ -783,15 +1037,17 @@ proc ostic::calibrate::first_time {cell_parameters reference pins edge} {
     return [expr {[dict get $line slope] * [dict get $line parasitic]}]
 }
 
-# Curves of a configuration from a sweep of its own reference cell
-proc ostic::calibrate::own_curves {cell_parameters members samples context} {
+# Curves of a configuration from a sweep of its own reference cell, with a bend on the edges
+# that bent names, each with its setup (ramp and late share)
+proc ostic::calibrate::own_curves {cell_parameters members samples context {bent {}}} {
     set reference [dict get $members reference]
     set pins [dict get $members pins]
     set stages [dict get [ostic::deck::arc [ostic::run::cell $context $reference] {*}$pins] stages]
     set edges [dict create]
     foreach edge {fall rise} {
+        set setup [expr {[dict exists $bent $edge] ? [dict get $bent $edge] : {}}]
         set curves [fit_curves [dict get $samples [join [list $reference {*}$pins $edge] |]] $stages \
-            [first_time $cell_parameters $reference $pins $edge]]
+            [first_time $cell_parameters $reference $pins $edge] $setup]
         # The intercept of a two-stage arc's curve is not its output node alone, so no CM follows from it.
         if {$stages == 1} {
             lassign [dict get $curves delay] rho0 rho1

@@ -7,8 +7,10 @@ namespace eval ostic::corner {
     # Terms of the nominal curves that a corner's columns shift: the slew curve's level a0, its
     # load term a1 and its slow-range exponent n0, and of the delay the large-load ratio rho0
     # with the switching-voltage terms and their load terms. A two-stage arc shifts rho0, its
-    # input ramp share beta and its first stage's h1 and h2. The slew curve's exponent p stays,
-    # because shifting it too can bend a table past what refinement follows.
+    # input ramp share beta and its first stage's h1 and h2, and of the slew also the inner
+    # net's exponent m (term 5). The slew curve's join p stays, because shifting it on a column
+    # can bend a table past what refinement follows, except on an edge with a bend, whose bend
+    # runs hold the join in place (term 4).
     variable slew_terms {0 1 2}
     variable delay_terms {0 4 5 6 7}
     variable two_stage_terms {0 3 8 9}
@@ -444,9 +446,29 @@ proc ostic::corner::model {context nominal_model calibration} {
             [ostic::calibrate::family_cells [dict get $families [dict get $members family]] $configurations] $members \
             $column_loads $column_slews]
     }
-    set results [ostic::calibrate::simulate $context [concat $fast_points $column_points] \
-        "fast ramps and columns at [dict get $context corner name]"]
-    set column_results [lrange $results [llength $fast_points] end]
+    # bend runs about the break points of the nominal curves, placed on the carried lines
+    set bend_sets {}
+    set bend_points {}
+    dict for {configuration members} $configurations {
+        set reference [dict get $members reference]
+        set pins [dict get $members pins]
+        foreach edge {fall rise} {
+            set curves [dict get $configurations $configuration edges $edge]
+            if {![dict exists $curves bend]} continue
+            set setup [dict create ramp [lindex [dict get $curves bend] 3] late [lindex [dict get $curves bend] 4]]
+            set loads [ostic::calibrate::point_loads $column_points $reference $pins $edge]
+            set longest [lindex [ostic::calibrate::sweep_inputs $context [ostic::calibrate::family_cells \
+                [dict get $families [dict get $members family]] $configurations] [lindex $pins 0] 2] end]
+            set placed [ostic::calibrate::bend_points $context $cells $members $edge $curves $loads $setup $longest]
+            lappend bend_sets [list $configuration $edge [dict get $placed window] [dict get $placed upper]]
+            lappend bend_points {*}[dict get $placed window] {*}[dict get $placed upper]
+        }
+    }
+
+    set results [ostic::calibrate::simulate $context [concat $fast_points $column_points $bend_points] \
+        "fast ramps, columns and bend runs at [dict get $context corner name]"]
+    set column_results [lrange $results [llength $fast_points] [expr {[llength $fast_points] + [llength $column_points] - 1}]]
+    set bend_results [lrange $results [expr {[llength $fast_points] + [llength $column_points]}] end]
     set measured [ostic::calibrate::lines $context $measured_cells $fast_points [lrange $results 0 [llength $fast_points]-1]]
     dict for {configuration members} $configurations {
         if {[reference_family $members]} continue
@@ -462,21 +484,41 @@ proc ostic::corner::model {context nominal_model calibration} {
         }
     }
     set samples [ostic::calibrate::samples $cells $column_points $column_results]
+    set offset 0
+    foreach set $bend_sets {
+        lassign $set configuration edge window upper
+        set count [expr {[llength $window] + [llength $upper]}]
+        set bend_run [lrange $bend_results $offset [expr {$offset + $count - 1}]]
+        incr offset $count
+        set samples [ostic::calibrate::merge_samples $samples \
+            [ostic::calibrate::samples $cells [concat $window $upper] $bend_run]]
+        set upper_samples [ostic::calibrate::samples $cells $upper [lrange $bend_run [llength $window] end]]
+        set bend [dict get $configurations $configuration edges $edge bend]
+        lset bend 4 [ostic::calibrate::measured_late [concat {*}[dict values $upper_samples]]]
+        dict set configurations $configuration edges $edge bend $bend
+    }
     dict for {configuration members} $configurations {
         set reference [dict get $members reference]
         set pins [dict get $members pins]
         foreach edge {fall rise} {
             set key [join [list $reference {*}$pins $edge] |]
+            set edge_terms $terms
+            if {[dict exists $configurations $configuration edges $edge bend]} {
+                dict lappend edge_terms slew 4
+            }
+            if {[dict get $configurations $configuration edges $edge stages] == 2} {
+                dict lappend edge_terms slew 5
+            }
             dict set configurations $configuration edges $edge [ostic::calibrate::fit_column \
                 [dict get $configurations $configuration edges $edge] [dict get $samples $key] \
-                [ostic::calibrate::first_time $cells $reference $pins $edge] $terms]
+                [ostic::calibrate::first_time $cells $reference $pins $edge] $edge_terms]
         }
         dict set configurations $configuration nominal_source [dict get $members source]
         dict set configurations $configuration source corner
         dict unset configurations $configuration screen
     }
 
-    set stages [ostic::calibrate::stage_counts $context [dict create fast $fast_points column $column_points]]
+    set stages [ostic::calibrate::stage_counts $context [dict create fast $fast_points column $column_points bend $bend_points]]
     set runs [dict map {name counts} $stages {tcl::mathop::+ {*}[dict values $counts]}]
     return [dict create \
         corner [dict get $context corner] \
@@ -486,8 +528,8 @@ proc ostic::corner::model {context nominal_model calibration} {
         families $families \
         runs $runs \
         run_stages $stages \
-        run_keys [ostic::run::cell_keys $context [concat $fast_points $column_points]] \
-        points [concat $fast_points $column_points] \
+        run_keys [ostic::run::cell_keys $context [concat $fast_points $column_points $bend_points]] \
+        points [concat $fast_points $column_points $bend_points] \
         baseline [baseline $calibration [dict get $nominal_model baseline] $vdd $temp] \
         baseline_points {} \
         kfactors [dict get $calibration kfactors]]

@@ -42,8 +42,9 @@ proc ostic::measure::parse {output count} {
     return $results
 }
 
-# Delay at the thresholds, slew between the slew thresholds divided by the derate,
-# and input capacitance as charge over swing.
+# Delay at the thresholds, slew between the slew thresholds divided by the derate, the share
+# of the slew time that lies after the output's delay threshold (late), and input capacitance
+# as charge over swing.
 proc ostic::measure::figures {raw edge derate swing} {
     if {[dict exists $raw void]} {
         return $raw
@@ -62,5 +63,6 @@ proc ostic::measure::figures {raw edge derate swing} {
     return [dict create \
         delay [expr {[dict get $raw tout] - [dict get $raw tin]}] \
         slew [expr {($second - $first) / $derate}] \
+        late [expr {($second - [dict get $raw tout]) / ($second - $first)}] \
         capacitance [expr {abs([dict get $raw charge]) / $swing}]]
 }

@@ -21,12 +21,94 @@ proc ostic::model::coordinates {line tin load} {
     return [list [expr {$tin / $fast}] [expr {$parasitic / ($parasitic + $load)}] $fast]
 }
 
-# F(x, c) = (1 + (A x^n)^p)^(1/p), A = exp(a0 + a1 c), n = n0 + n1 c, p = exp(q)
-proc ostic::model::slew_curve {theta x c} {
-    lassign $theta a0 a1 n0 n1 q
+# F(x, c) = (1 + (A x^n)^p)^(1/p), A = exp(a0 + a1 c), n = n0 + n1 c, p = exp(q). A two-stage
+# arc's output stage follows the inner net, whose slow-input slew goes as t1^(1 - m) tIN^m
+# whatever the output load, so its theta has a sixth term m and x^n becomes
+# (r^(1 - m) x^m)^n with r = t1 / tOUTFast.
+proc ostic::model::slew_curve {theta x c {ratio {}}} {
+    lassign $theta a0 a1 n0 n1 q m
     set p [expr {exp($q)}]
-    set slow [expr {exp($a0 + $a1 * $c) * $x ** ($n0 + $n1 * $c)}]
+    set drive $x
+    if {$m ne ""} {
+        if {$ratio eq ""} {
+            error "the slew of a two-stage arc needs its first stage's time"
+        }
+        set drive [expr {$ratio ** (1.0 - $m) * $x ** $m}]
+    }
+    set slow [expr {exp($a0 + $a1 * $c) * $drive ** ($n0 + $n1 * $c)}]
     return [expr {(1.0 + $slow ** $p) ** (1.0 / $p)}]
+}
+
+# Where the input ramp ends as the output passes one of its slew thresholds: the root in x of
+# x ramp / 2 = G + share F, with ramp the rail-to-rail time of an input of unit slew and share
+# the part of the slew time after the delay threshold (late for the upper threshold, late - 1
+# for the lower). At the lower break the bend is 0 and at the upper one it is b, so F there is
+# the smooth curve plus lift. 0 when the ramp ends after that crossing at every x of the range,
+# and Inf when it never does.
+proc ostic::model::ramp_crossing {curves c share lift} {
+    set theta [dict get $curves slew]
+    set coefficients [dict get $curves delay]
+    set ramp [lindex [dict get $curves bend] 3]
+    set lower [expr {log(1e-3)}]
+    set upper [expr {log(1e3)}]
+    set values {}
+    foreach u [list $lower $upper] {
+        lappend values [crossing_gap $theta $coefficients $ramp $c $share $lift [expr {exp($u)}]]
+    }
+    if {[lindex $values 0] >= 0} {
+        return 0.0
+    }
+    if {[lindex $values 1] <= 0} {
+        return Inf
+    }
+    for {set step 0} {$step < 50} {incr step} {
+        set u [expr {($lower + $upper) / 2.0}]
+        if {[crossing_gap $theta $coefficients $ramp $c $share $lift [expr {exp($u)}]] < 0} {
+            set lower $u
+        } else {
+            set upper $u
+        }
+    }
+    return [expr {exp(($lower + $upper) / 2.0)}]
+}
+
+proc ostic::model::crossing_gap {theta coefficients ramp c share lift x} {
+    set smooth [slew_curve $theta $x $c]
+    return [expr {$x * $ramp / 2.0 - [delay_curve $coefficients $x $c $smooth] - $share * ($smooth + $lift)}]
+}
+
+# The bend of a single-stage slew: (b0 + b1 c) times a trapezoid that rises linearly in x from
+# the ramp's end at the output's lower threshold (xa) to its end at the upper threshold (xb)
+# and falls back to 0 over a width w in ln x above xb.
+proc ostic::model::bend_unit {x lower upper width} {
+    if {$x <= $lower || $upper == Inf} {
+        return 0.0
+    }
+    set rise [expr {$x >= $upper ? 1.0 : ($x - $lower) / ($upper - $lower)}]
+    set fall [expr {$x <= $upper ? 1.0 : max(0.0, 1.0 - log($x / $upper) / $width)}]
+    return [expr {$rise * $fall}]
+}
+
+# Break points of the bend at c. The late share is a line in c, {l0 l1}.
+proc ostic::model::breaks {curves c} {
+    lassign [dict get $curves bend] b0 b1 width ramp late
+    set share [expr {[lindex $late 0] + [lindex $late 1] * $c}]
+    return [list [ramp_crossing $curves $c [expr {$share - 1.0}] 0.0] \
+        [ramp_crossing $curves $c $share [expr {$b0 + $b1 * $c}]]]
+}
+
+# F of a configuration: the smooth curve, with the bend where the curves have one. ratio is
+# r of a two-stage arc's slew.
+proc ostic::model::shape {curves x c {breaks {}} {ratio {}}} {
+    set smooth [slew_curve [dict get $curves slew] $x $c $ratio]
+    if {![dict exists $curves bend]} {
+        return $smooth
+    }
+    lassign [dict get $curves bend] b0 b1 width
+    if {$breaks eq ""} {
+        set breaks [breaks $curves $c]
+    }
+    return [expr {$smooth + ($b0 + $b1 * $c) * [bend_unit $x {*}$breaks $width]}]
 }
 
 # G(x, c) = rho0 + rho1 c + rho2 c^2 + beta x - gamma x (1 - 1/F) + (kappa0 + kappa1 c)(F - 1) + mu c x
@@ -64,16 +146,27 @@ proc ostic::model::first_stage_ratio {curves fast} {
     return [expr {[dict get $curves first_stage_time] / $fast}]
 }
 
+# r of a two-stage arc's slew: S Cpar of the reference drive over tOUTFast, without the scale
+# that the delay's first stage time takes; empty for a single stage
+proc ostic::model::slew_ratio {curves fast} {
+    set ratio [first_stage_ratio $curves $fast]
+    if {$ratio ne "" && [dict exists $curves first_stage_scale]} {
+        set ratio [expr {$ratio / [dict get $curves first_stage_scale]}]
+    }
+    return $ratio
+}
+
 # Delay and slew of one arc and output edge, in seconds
 proc ostic::model::predict {parameters cell from to edge tin load} {
     set arc [dict get $parameters cells $cell arcs "$from $to"]
     set curves [dict get $parameters configurations [dict get $arc configuration] edges $edge]
     lassign [coordinates [dict get $arc lines $edge] $tin $load] x c fast
     set ratio [first_stage_ratio $curves $fast]
-    set shape [slew_curve [dict get $curves slew] $x $c]
+    set slew_ratio [slew_ratio $curves $fast]
+    set smooth [slew_curve [dict get $curves slew] $x $c $slew_ratio]
     return [dict create \
-        slew [expr {$fast * $shape}] \
-        delay [expr {$fast * [delay_curve [dict get $curves delay] $x $c $shape [dict get $curves stages] $ratio]}]]
+        slew [expr {$fast * [shape $curves $x $c {} $slew_ratio]}] \
+        delay [expr {$fast * [delay_curve [dict get $curves delay] $x $c $smooth [dict get $curves stages] $ratio]}]]
 }
 
 # The linear baseline of one arc and edge

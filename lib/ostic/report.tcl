@@ -9,8 +9,8 @@ namespace eval ostic::report {
     variable class_header {"arc class" points "model median %" "model worst ratio" "table median %" "table worst ratio" "baseline points" "baseline median %" "baseline worst ratio"}
 
     # calibration stages as the model counts them, and their column headings
-    variable stages {fast sweep column screen own}
-    variable stage_header {fast-ramp sweep column screening "own sweep"}
+    variable stages {fast sweep bend column screen own}
+    variable stage_header {fast-ramp sweep bend column screening "own sweep"}
 
     # where a configuration's curves come from
     variable sources {reference "family reference sweep" column "column on the family's curves" own "own sweep"}

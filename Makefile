@@ -7,7 +7,7 @@ OSTIC := bin/ostic
 # and no pending rows; its sample holds the known-miss regions of every corner alone.
 OTHER_CORNER := tt_050C_1v70
 
-.PHONY: lib validate validate-all paths report unit signoff test bench study sensitivity corners other-corner corners-report clean
+.PHONY: lib validate validate-all proof paths report unit signoff test bench study bend sensitivity corners other-corner corners-report clean
 
 lib:
 	$(OSTIC) lib -corner $(CORNER)
@@ -18,6 +18,10 @@ validate: lib
 # release run over every grid point and interval midpoint; not part of CI
 validate-all: lib
 	$(OSTIC) validate -all -corner $(CORNER)
+
+# the proof set, scored for no design choice; not part of CI
+proof: lib
+	$(OSTIC) validate -proof -corner $(CORNER)
 
 # the design of tests/cases mapped, timed in OpenSTA and played back in ngspice
 paths: lib
@@ -56,6 +60,10 @@ bench:
 # calibration designs scored against the last validate and validate-all runs; not part of test
 study:
 	$(OSTIC) study -corner $(CORNER)
+
+# where the SLEEP to X rising slew of isobufsrc bends, against the input ramp's end; not part of test
+bend:
+	$(OSTIC) bend -corner $(CORNER)
 
 # steps 6 and 7 on the reference inverter over a grid of supply and temperature; not part of test
 sensitivity:

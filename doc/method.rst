@@ -149,10 +149,18 @@ move with the corner:
   which trade off in its fit and set the first stage's time, and its slope and floor take two
   factors fitted to the measured tOUTFast.
 - **Curves.** Every configuration's nominal curves are shifted to fit columns of its own largest
-  drive run at the corner: five slews over the sweep's range (seven for SLEEP/near) at 0.8 of
-  its first, third, fifth and last grid loads, both edges. The slew curve shifts a0, a1 and n0,
-  and the delay rho0 with its switching-voltage terms and their load terms (gamma, kappa0,
-  kappa1, mu). A two-stage arc shifts rho0, beta, h1 and h2.
+  drive run at the corner: five slews over the sweep's range (seven for SLEEP/near and the A
+  families) at 0.8 of its first, third, fifth and last grid loads, both edges. The slew curve
+  shifts a0, a1 and n0, and the delay rho0 with its switching-voltage terms and their load
+  terms (gamma, kappa0, kappa1, mu). A two-stage arc shifts rho0, beta, h1 and h2, and the
+  inner net's exponent m of its slew. An edge with a bend runs bend runs at the corner too,
+  placed by the nominal curves on the corner's lines at the column loads, and its late share l
+  is measured again on them, because the rising edge's tail grows with temperature and l moves
+  the upper break (at 100 C the break moved from x = 3.74 to 3.35 on isobufsrc_16 at 0.5 fF,
+  reports/tt_100C_1v80.bend.md). The column then fits the bend runs with its own points and
+  also shifts the slew's join p, which the bend runs hold in place. With a0, a1 and n0 alone
+  the column bent the smooth curve to meet the bend runs and the slowest inputs missed by up to
+  1.3 of the bound (release run at tt_100C_1v80).
 - **The linear baseline** is the nominal one scaled by the k-factors below.
 
 A corner's calibration then costs 80 runs for clkinvkapwr (two configurations, 20 column points
@@ -248,6 +256,50 @@ The c terms carry the small-load behaviour. When CL is small against Cpar, the i
 coupling inside the cell holds the output back while the input moves, and the exponent rises
 by n1 (0.06 to 0.15 in the report).
 
+**The bend of the SLEEP to X rising slew.** On isobufsrc_8 and _16 the rising slew of SLEEP
+to X stays near tOUTFast for fast inputs, climbs steeply over a range of slews and then, at a
+sharp corner, goes on at about a third of that slope. On drive 16 at 0.5 fF it grows by 1.6 ps
+from an 80 to an 88 ps input and by 0.6 ps from 88 to 97 ps. A fine sweep of every drive at two
+loads (``bin/ostic bend``, reports/tt_025C_1v80.bend.md and reports/tt_100C_1v80.bend.md) puts
+the corner where the input ramp ends as the output passes its upper slew threshold, within a few
+ps at every drive, load and both corners. The climb starts where the ramp ends as the output
+passes its lower threshold. The reason is the drive. While the input still moves, the output
+is pulled by a device whose gate drive grows with time. Once the ramp has ended the drive is
+constant, and the rest of the edge runs at the speed the output had then. So a ramp that ends
+inside the output's slew window stretches the upper part of the edge by less than a ramp that
+runs on past it, and the two cases meet at a corner.
+
+Both break points follow from quantities that the model already has. The ramp ends
+``x d / (2 w)`` tOUTFast after the input's midpoint (d the slew derate and w the span of the
+slew thresholds, so ``x / 1.2`` in the kit). The output passes its upper threshold ``G + l F``
+after the same midpoint, with l the share of the slew time that lies after the output's delay
+threshold, and its lower threshold at ``G - (1 - l) F``. So the breaks xa and xb are the roots of::
+
+    x d / (2 w) = G(x, c) - (1 - l) F(x, c)          (xa, lower threshold)
+    x d / (2 w) = G(x, c) + l F(x, c)                (xb, upper threshold)
+
+solved by bisection in ln x. l is not 1/2, as a straight edge would give, because the rising
+edge has a long tail. It is about 0.56 near the corner at 25 C and 0.59 at 100 C, and it falls
+with the load, so it is measured: each run returns it with its delay and slew, and l is a line
+in c fitted through the runs about the upper break. We add to the smooth slew a trapezoid in x
+that is 0 below xa, rises linearly to ``b = b0 + b1 c`` at xb and falls back to 0 over a width
+w in ln x above it::
+
+    F = Fs(x, c) + b T(x; xa, xb, w)
+
+The breaks are taken with the smooth slew Fs plus b at xb, since T is 1 there, and the delay
+curve G takes Fs alone, so that the delay does not inherit the slew's corner. b0, b1 and w are
+fitted with the smooth terms on the log error. On isobufsrc_16 at 0.5 fF the computed xb is 3.65
+against 3.74 measured (reports/tt_025C_1v80.bend.md).
+
+Only the edges that bend take the term, the rising output of the SLEEP/near family today. The
+falling output of SLEEP and the far configurations show the same two breaks, but the change of
+slope there is small enough that the smooth curve holds them within 0.4 of the bound. The
+sweep of a bending edge is followed by bend runs placed with the first, smooth fit: at every
+load level one run midway between xa and xb and four at 0.9, 1, 1.15 and 1.4 times xb, less
+any run past the family's slowest input, since the bend of the largest loads lies beyond the
+tables. The reference is then fitted again with the bend. The bend runs count as calibration.
+
 **Delay.** In the fast range the delay is a fixed share of tOUTFast plus a share of the input
 ramp, the time the input takes to reach the threshold of the device that switches. In the slow
 range the output switches near the moment the input crosses the inverter's switching voltage
@@ -273,9 +325,29 @@ tOUTFast that is ``r h(u)`` with ``r = t1 / tOUTFast`` and ``u = x / r``, and::
     h(u) = h1 u / (1 + u) + h2 ln(1 + u) + h3 ((1 + u)^0.6 - 1)
 
 The last term is the first stage's lag behind a slow input, which grows as
-``tIN^(alpha/(1+alpha))``, the same law as the slew above with alpha near 1.5. We take t1 as
-S Cpar of the configuration's largest drive. It is a fixed time of the configuration, because
-S falls and Cpar grows with the drive. CM is not derived for two-stage arcs, because their
+``tIN^(alpha/(1+alpha))``, the same law as the slew above with alpha near 1.5. t1 is a fixed
+time of the configuration, S Cpar of its largest drive times a scale, because S falls and Cpar
+grows with the drive. S Cpar is the output stage's own time, and the first stage's knee lies
+elsewhere. With the scale at 1, h bent between the sweep's 10 and 35 ps inputs, where the
+delay of isobufsrc_8 A to X fall is straight in tIN (101.2, 103.6, 106.0 and 111.8 ps at 10,
+16.5, 23 and 38 ps inputs into 0.5 fF in the release run at tt_100C_1v80), and the model ran
+up to 1.25 of the bound high at 23 ps into middle loads at the predicted corners (release runs
+at caaebf4). So the scale is taken from a fixed ladder of powers of the square root of 2 from
+1/4 to 8, as the one whose least-squares fit of G leaves the least weighted residual. The
+report gives the scale of every configuration and edge.
+
+The output stage of a two-stage arc is driven by the inner net, not by the input. The inner
+net's slew at a slow input goes as ``t1^(1 - m) tIN^m`` whatever the output load, so in units of
+tOUTFast the output stage sees ``r^(1 - m) x^m``, and the slew curve of a two-stage arc takes
+that in place of x::
+
+    F(x, c) = (1 + (A (r^(1 - m) x^m)^n)^p)^(1/p)      r = t1 / tOUTFast
+
+with t1 here S Cpar without the delay's scale (a constant factor goes into A). At m = 1 it is
+the single-stage form, whose slew grew too fast at slow inputs into middle loads: isobufsrc_1
+A to X fall missed by 1.26 of the bound at 559 ps and 2.8 fF in the release run at
+tt_100C_1v80 at caaebf4, and isobufsrc_4 by 1.06 at 1.5 ns and 94 fF. The report gives m of
+every configuration and edge. CM is not derived for two-stage arcs, because their
 delay at large loads also holds the first stage's share. The first stage's part is not quite
 a function of tIN alone, because the inner net also sees the output through the NOR2 input's
 Miller capacitance. What is left of that goes to the output-stage terms.
@@ -333,7 +405,12 @@ sweep tIN at load levels spread geometrically in c, from just above the family's
 (0.8 times the smallest grid load of the reference) to just below its smallest (1.25 times the
 largest grid load, mapped to the reference by c), and at slews spread geometrically over the
 family's slew range. The outer levels lie just off the grid, so no calibration point is a grid
-point. Levels and slews are set by the sweep study (reports/tt_025C_1v80.study.md).
+point. Levels and slews are set by the sweep study (reports/tt_025C_1v80.study.md), except
+that the two A families take seven slews instead of five. Seven put a run at 23 ps, inside the
+range where the first stage's term had bent, and with five the shared A configurations of
+drives 2 and 4 missed their rising delay at 1.08 ns into 0.5 fF by 1.12 and 1.15 of the bound
+once the first stage's scale was fitted (fixed sample at tt_025C_1v80). This was chosen on the
+fixed sample and the release points.
 
 Every other configuration of the family gets a column of its own on its largest drive: the
 sweep's slews at 0.8 times that cell's smallest grid load, for both edges. Its curves are the
@@ -355,7 +432,8 @@ midpoints, so they are also in the release run's set, which then skips them as c
 points.
 
 **Fits.** F is fitted by Levenberg-Marquardt on the log of the normalised slew, with each point
-weighted by ``min(1, slew / 40 ps)``, because below 40 ps the 2 ps absolute bound governs.
+weighted by ``min(1, slew / 40 ps)``, because below 40 ps the 2 ps absolute bound governs. A
+bend is fitted in three passes, each holding the break points of the last one.
 G is linear in its eight coefficients (eleven for a two-stage arc) once F is known, and is
 fitted by least squares with each point weighted by ``tOUTFast / max(|delay|, 40 ps)``. A
 column fits its shifts the same way, the slew shift on the log error and the delay shifts by

@@ -25,6 +25,14 @@ test measure-3 "the derate divides the threshold time" -body {
         [format %.4g [dict get $figures capacitance]]
 } -result {1e-10 5e-11 2.5e-15}
 
+test measure-3b "the late share: the part of the slew time after the delay threshold, for either edge" -body {
+    # rise: (190 - 140) / (190 - 130) ps; fall, thresholds crossed the other way round:
+    # (190 - 170) / (190 - 130) ps. Taken from the first crossing, the shares would swap.
+    set rise [ostic::measure::figures [dict create tin 1e-10 tout 1.4e-10 tlow 1.3e-10 thigh 1.9e-10 charge 0] rise 1.0 1.8]
+    set fall [ostic::measure::figures [dict create tin 1e-10 tout 1.7e-10 tlow 1.9e-10 thigh 1.3e-10 charge 0] fall 1.0 1.8]
+    list [format %.4f [dict get $rise late]] [format %.4f [dict get $fall late]]
+} -result {0.8333 0.3333}
+
 test measure-4 "crossings out of order for the edge void the point" -body {
     set raw [dict create tin 1e-10 tout 1.5e-10 tlow 1.9e-10 thigh 1.3e-10 charge 0]
     dict get [ostic::measure::figures $raw rise 1.0 1.8] void

@@ -211,4 +211,122 @@ test model-14b "a column without samples, with fewer samples than shifts, or wit
         [catch {ostic::calibrate::fit_column $reference [list [dict remove $sample delay] $sample $sample]}]
 } -result {1 1 1}
 
+# Curves whose smooth slew is 1 over the range (a0 = -50) and whose delay is a constant g, so
+# that the break points come out by hand: x ramp / 2 = g + share (1 + lift).
+proc flat_curves {g {bend {}}} {
+    set curves [dict create stages 1 slew {-50.0 0.0 0.5 0.0 0.0} delay [list $g 0 0 0 0 0 0 0]]
+    if {[llength $bend]} {
+        dict set curves bend $bend
+    }
+    return $curves
+}
+
+test model-15 "the bend's trapezoid: 0 below xa, linear to 1 at xb, back to 0 over w in ln x" -body {
+    set w 0.5
+    lmap x [list 0.5 1.0 2.0 3.0 [expr {3.0 * exp(0.25)}] [expr {3.0 * exp(0.5)}] 30.0] {
+        format %.4f [ostic::model::bend_unit $x 1.0 3.0 $w]
+    }
+} -result {0.0000 0.0000 0.5000 1.0000 0.5000 0.0000 0.0000}
+
+test model-15b "the bend is 0 where the ramp never ends inside the window" -body {
+    list [ostic::model::bend_unit 2.0 1.0 Inf 0.5] [ostic::model::bend_unit 2.0 0.0 4.0 0.5]
+} -result {0.0 0.5}
+
+test model-16 "break points by hand: the ramp ends at the output's lower and upper thresholds" -body {
+    # ramp 5/3 (the kit's 0.6 span), g = 0.5, late 0.6, b = 0.2 + 0.1 c at c = 0.5: lift 0.25.
+    # xb = 2 (0.5 + 0.6 x 1.25) x 0.6 = 1.5, xa = 2 (0.5 - 0.4) x 0.6 = 0.12.
+    set curves [flat_curves 0.5 [list 0.2 0.1 0.5 [expr {5.0 / 3.0}] {0.6 0.0}]]
+    lmap value [ostic::model::breaks $curves 0.5] {format %.6f $value}
+} -result {0.120000 1.500000}
+
+test model-16b "a ramp that ends after the lower crossing at every x gives 0, one that never reaches the upper one Inf" -body {
+    # g = 0.3 puts the lower crossing before the input's midpoint. A delay that grows by 2 per
+    # unit of x outruns the half ramp of 5/6 per unit.
+    set early [flat_curves 0.3 [list 0.2 0.0 0.5 [expr {5.0 / 3.0}] {0.6 0.0}]]
+    set late [flat_curves 0.5 [list 0.2 0.0 0.5 [expr {5.0 / 3.0}] {0.6 0.0}]]
+    dict set late delay {0.5 0 0 2.0 0 0 0 0}
+    list [lindex [ostic::model::breaks $early 0.5] 0] [lindex [ostic::model::breaks $late 0.5] 1]
+} -result {0.0 Inf}
+
+test model-17 "the slew with its bend at the break points, midway up and halfway down" -body {
+    # breaks 0.12 and 1.5 (model-16), lift 0.25, w = 0.5
+    set curves [flat_curves 0.5 [list 0.2 0.1 0.5 [expr {5.0 / 3.0}] {0.6 0.0}]]
+    lmap x [list 0.12 0.81 1.5 [expr {1.5 * exp(0.25)}] 10.0] {format %.4f [ostic::model::shape $curves $x 0.5]}
+} -result {1.0000 1.1250 1.2500 1.1250 1.0000}
+
+test model-17b "a bend's delay takes the smooth slew, and its slew the bend" -body {
+    # kappa0 = 1 makes G = 0.5 + (F - 1): with F = 1.25 at xb the delay would be 0.75 tOUTFast.
+    set curves [flat_curves 0.5 [list 0.2 0.1 0.5 [expr {5.0 / 3.0}] {0.6 0.0}]]
+    dict set curves delay {0.5 0 0 0 0 1.0 0 0}
+    set parameters [dict create cells {a {arcs {{A Y} {configuration k lines {rise {slope 1000.0 parasitic 10e-15}}}}}} \
+        configurations [dict create k [dict create edges [dict create rise $curves]]]]
+    # tOUTFast = 20 ps at 10 fF and c = 0.5
+    set x [lindex [ostic::model::breaks $curves 0.5] 1]
+    set result [ostic::model::predict $parameters a A Y rise [expr {$x * 20e-12}] 10e-15]
+    list [format %.4g [dict get $result slew]] [format %.4g [dict get $result delay]]
+} -result {2.5e-11 1e-11}
+
+test model-18 "a two-stage slew follows the inner net: (r^(1 - m) x^m)^n, and the single-stage form at m = 1" -body {
+    # A = 0.5, n = 1, p = 1, m = 0.5, r = 0.25, x = 4: the drive is 0.5 x 2 = 1, so F = 1 + 0.5.
+    # At m = 1 the drive is x: F = 1 + 0.5 x 4 = 3, as without m.
+    set theta [list [expr {log(0.5)}] 0.0 1.0 0.0 0.0]
+    list [format %.4f [ostic::model::slew_curve [concat $theta 0.5] 4.0 0.3 0.25]] \
+        [format %.4f [ostic::model::slew_curve [concat $theta 1.0] 4.0 0.3 0.25]] \
+        [format %.4f [ostic::model::slew_curve $theta 4.0 0.3]] \
+        [catch {ostic::model::slew_curve [concat $theta 0.5] 4.0 0.3} message] $message
+} -result {1.5000 3.0000 3.0000 1 {the slew of a two-stage arc needs its first stage's time}}
+
+test model-18b "the slew's r takes t1 without the delay's scale" -body {
+    # first stage time 20 ps at scale 2 is 10 ps of S Cpar: r = 10 / 50
+    list [format %.4g [ostic::model::slew_ratio {stages 2 first_stage_time 20e-12 first_stage_scale 2.0} 50e-12]] \
+        [format %.4g [ostic::model::slew_ratio {stages 2 first_stage_time 20e-12} 50e-12]] \
+        [ostic::model::slew_ratio {stages 1} 50e-12]
+} -result {0.2 0.4 {}}
+
+test model-19 "fit_curves picks the first stage scale of least residual from the ladder, below and above 1" -body {
+    set line {slope 250.0 parasitic 15e-15 floor 40e-12 exponent 0.65}
+    set first 3.75e-12
+    set theta {-0.35 -0.7 0.58 0.14 1.8}
+    set coefficients {0.77 1.8 -0.7 0.37 -0.46 0.86 0.2 -0.01 0.9 0.4 0.3}
+    set picked {}
+    foreach scale {0.5 2.0} {
+        set samples {}
+        foreach load {0.4e-15 3e-15 20e-15 150e-15 700e-15} {
+            foreach tin [ostic::calibrate::geometric 10e-12 1.5e-9 7] {
+                lassign [ostic::model::coordinates $line $tin $load] x c fast
+                set shape [ostic::model::slew_curve $theta $x $c]
+                set delay [ostic::model::delay_curve $coefficients $x $c $shape 2 [expr {$scale * $first / $fast}]]
+                lappend samples [dict create x $x c $c fast $fast slew [expr {$fast * $shape}] delay [expr {$fast * $delay}]]
+            }
+        }
+        set curves [ostic::calibrate::fit_curves $samples 2 $first]
+        lappend picked [dict get $curves first_stage_scale] [format %.4g [dict get $curves first_stage_time]] \
+            [expr {[dict get $curves fit_delay] < 1e-4}]
+    }
+    set picked
+} -result {0.5 1.875e-12 1 2.0 7.5e-12 1}
+
+test model-20 "fit_curves recovers a bend from samples made with it" -body {
+    set theta {-0.4 -0.7 0.62 0.12 1.6}
+    set coefficients {0.77 1.8 -0.7 0.37 -0.46 0.86 0.2 -0.01}
+    set ramp [expr {5.0 / 3.0}]
+    set curves [dict create stages 1 slew $theta delay $coefficients bend [list 0.0 0.18 0.7 $ramp {0.45 0.1}]]
+    set samples {}
+    foreach c {0.95 0.6 0.3 0.1 0.03} {
+        set breaks [ostic::model::breaks $curves $c]
+        set xs [list 0.05 0.5 3.0 20.0 150.0 [lindex $breaks 1] [expr {1.3 * [lindex $breaks 1]}] \
+            [expr {([lindex $breaks 0] + [lindex $breaks 1]) / 2.0}] [expr {0.8 * [lindex $breaks 1]}]]
+        foreach x $xs {
+            set fast 50e-12
+            set smooth [ostic::model::slew_curve $theta $x $c]
+            lappend samples [dict create x $x c $c fast $fast slew [expr {$fast * [ostic::model::shape $curves $x $c]}] \
+                delay [expr {$fast * [ostic::model::delay_curve $coefficients $x $c $smooth]}]]
+        }
+    }
+    set fitted [ostic::calibrate::fit_curves $samples 1 {} [dict create ramp $ramp late {0.45 0.1}]]
+    lassign [dict get $fitted bend] b0 b1 width
+    list [expr {abs($b0) < 0.01}] [expr {abs($b1 - 0.18) < 0.01}] [expr {abs($width - 0.7) < 0.05}] \
+        [expr {[dict get $fitted fit_slew] < 0.005}] [expr {[dict get $fitted fit_delay] < 1e-4}]
+} -result {1 1 1 1 1}
+
 cleanupTests

@@ -80,7 +80,7 @@ test report-13 "runs per cell by stage and the ratio of calibration to the direc
     set ci [list [record $cell rise 100 100 100 100] [record $cell fall 100 100 100 100] [record $inverter rise 100 100 100 100]]
     set release [lmap load {1e-15 2e-15 3e-15 4e-15 5e-15} {dict replace [record $cell rise 100 100 100 100] load $load}]
     ostic::report::run_counts $context [list $cell] $parameters [list $ci $release]
-} -result {{sky130_fd_sc_hd__lpflow_isobufsrc_1 14 0 28 16 70 128 20 2 5 196 0.653}}
+} -result {{sky130_fd_sc_hd__lpflow_isobufsrc_1 14 0 0 28 16 70 128 20 2 5 196 0.653}}
 
 # A model of one cell for the validation counts, with its 128 calibration runs
 proc counted_model {cell} {
@@ -95,7 +95,7 @@ test report-13i "a repeated validation point is counted once, and two distinct p
     set point [record $cell rise 100 100 100 100]
     set ci [list $point [dict replace $point delay [dict get [record $cell rise 100 102 100 100] delay]]]
     set release [list $point [dict replace $point load 2e-15]]
-    lrange [lindex [ostic::report::run_counts [ostic::kit::context sky130hd tt_025C_1v80] [list $cell] [counted_model $cell] [list $ci $release]] 0] 8 9
+    lrange [lindex [ostic::report::run_counts [ostic::kit::context sky130hd tt_025C_1v80] [list $cell] [counted_model $cell] [list $ci $release]] 0] 9 10
 } -result {1 2}
 
 test report-13j "points within 6 significant digits are one point, and just past them two" -body {
@@ -104,7 +104,7 @@ test report-13j "points within 6 significant digits are one point, and just past
     set counts {}
     foreach tin {1.0000049e-10 1.0000051e-10} {
         foreach records [list [list $point [dict replace $point tin $tin]] [list [dict replace $point tin $tin] $point]] {
-            lappend counts [lindex [ostic::report::run_counts [ostic::kit::context sky130hd tt_025C_1v80] [list $cell] [counted_model $cell] [list $records]] 0 8]
+            lappend counts [lindex [ostic::report::run_counts [ostic::kit::context sky130hd tt_025C_1v80] [list $cell] [counted_model $cell] [list $records]] 0 9]
         }
     }
     set counts
@@ -137,32 +137,32 @@ test report-13c "stages that do not add up to the total, or are garbled, fail" -
         lappend failures [catch {ostic::report::split_stages $stages $total "calibration runs of a"}]
     }
     list $failures [ostic::report::split_stages {own 70 fast 14} 84 "calibration runs of a"]
-} -result {{1 1 1 1 1 1 1 1} {14 0 0 0 70}}
+} -result {{1 1 1 1 1 1 1 1} {14 0 0 0 0 70}}
 
 test report-13d "a sum that misses the total names both" -body {
     ostic::report::split_stages {fast 4 sweep 70} 26 "calibration runs of sky130_fd_sc_hd__lpflow_clkinvkapwr_1"
 } -returnCodes error -result {calibration runs of sky130_fd_sc_hd__lpflow_clkinvkapwr_1: the stages add up to 74 runs, not to the total of 26}
 
-# Rows of run_counts in the form of a tt_025C_1v80 model with sweeps of 5 x 7: stages,
-# calibration, baseline, CI validation, direct tables, ratio
+# Rows of run_counts in the form of a tt_025C_1v80 model with sweeps of 5 x 7 and 25 bend runs:
+# stages, calibration, baseline, CI validation, direct tables, ratio
 set count_rows {
-    {sky130_fd_sc_hd__lpflow_isobufsrc_4 14 140 0 0 0 154 20 30 196 0.786}
-    {sky130_fd_sc_hd__lpflow_clkinvkapwr_1 4 0 14 8 0 26 10 14 98 0.265}
-    {sky130_fd_sc_hd__lpflow_clkinvkapwr_2 4 0 0 0 0 4 10 14 98 0.041}
-    {sky130_fd_sc_hd__lpflow_isobufsrc_1 14 0 28 16 70 128 20 28 196 0.653}
-    {sky130_fd_sc_hd__lpflow_clkinvkapwr_4 4 0 0 0 0 4 10 14 98 0.041}
-    {sky130_fd_sc_hd__lpflow_clkinvkapwr_8 4 0 0 0 0 4 10 14 98 0.041}
-    {sky130_fd_sc_hd__lpflow_clkinvkapwr_16 4 70 0 0 0 74 10 14 98 0.755}
+    {sky130_fd_sc_hd__lpflow_isobufsrc_4 14 140 25 0 0 0 179 20 30 196 0.913}
+    {sky130_fd_sc_hd__lpflow_clkinvkapwr_1 4 0 0 14 8 0 26 10 14 98 0.265}
+    {sky130_fd_sc_hd__lpflow_clkinvkapwr_2 4 0 0 0 0 0 4 10 14 98 0.041}
+    {sky130_fd_sc_hd__lpflow_isobufsrc_1 14 0 0 28 16 70 128 20 28 196 0.653}
+    {sky130_fd_sc_hd__lpflow_clkinvkapwr_4 4 0 0 0 0 0 4 10 14 98 0.041}
+    {sky130_fd_sc_hd__lpflow_clkinvkapwr_8 4 0 0 0 0 0 4 10 14 98 0.041}
+    {sky130_fd_sc_hd__lpflow_clkinvkapwr_16 4 70 0 0 0 0 74 10 14 98 0.755}
 }
 
 test report-13e "family sums by hand, the families apart in the input, and a total row" -body {
     # clkinvkapwr: fast 5 x 4 = 20, sweep 70, column 14, screening 8, calibration 26 + 3 x 4 + 74 = 112,
     # baseline 50, CI 70, direct 5 x 98 = 490, 112 / 490 = 0.229, and 3 x 112 = 336 <= 490
-    # isobufsrc: fast 28, sweep 140, column 28, screening 16, own 70, calibration 282, baseline 40, CI 58,
-    # direct 392, 282 / 392 = 0.719, and 3 x 282 = 846 > 392
-    # all: 394 of 882 = 0.447
+    # isobufsrc: fast 28, sweep 140, bend 25, column 28, screening 16, own 70, calibration 307,
+    # baseline 40, CI 58, direct 392, 307 / 392 = 0.783, and 3 x 307 = 921 > 392
+    # all: 419 of 882 = 0.475
     ostic::report::family_runs $count_rows
-} -result {{lpflow_clkinvkapwr 20 70 14 8 0 112 50 70 490 0.229 met} {lpflow_isobufsrc 28 140 28 16 70 282 40 58 392 0.719 missed} {{all 2 families} 48 210 42 24 70 394 90 128 882 0.447 -}}
+} -result {{lpflow_clkinvkapwr 20 70 0 14 8 0 112 50 70 490 0.229 met} {lpflow_isobufsrc 28 140 25 28 16 70 307 40 58 392 0.783 missed} {{all 2 families} 48 210 25 42 24 70 419 90 128 882 0.475 -}}
 
 test report-13f "the target at exactly a third of the direct runs and one run past it" -body {
     list [ostic::report::meets_target 33 99] [ostic::report::meets_target 34 99] \
@@ -171,7 +171,7 @@ test report-13f "the target at exactly a third of the direct runs and one run pa
 
 test report-13g "each family's verdict on the target in words" -body {
     ostic::report::target_text [ostic::report::family_runs $count_rows]
-} -result {lpflow_clkinvkapwr meets it, with 112 calibration runs against 490 direct ones (0.229). lpflow_isobufsrc misses it, with 282 calibration runs against 392 direct ones (0.719).}
+} -result {lpflow_clkinvkapwr meets it, with 112 calibration runs against 490 direct ones (0.229). lpflow_isobufsrc misses it, with 307 calibration runs against 392 direct ones (0.783).}
 
 test report-13h "no ratio over zero direct runs" -body {
     ostic::report::family_runs {{sky130_fd_sc_hd__lpflow_clkinvkapwr_1 4 0 0 0 0 4 10 14 0 -}}

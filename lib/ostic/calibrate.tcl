@@ -952,8 +952,11 @@ proc ostic::calibrate::samples {cell_parameters points results} {
     foreach point $points result $results {
         set arc [dict get $cell_parameters [dict get $point cell] arcs "[dict get $point from] [dict get $point to]"]
         lassign [ostic::model::coordinates [dict get $arc lines [dict get $point edge]] [dict get $point tin] [dict get $point load]] x c fast
-        dict lappend samples [key $point] [dict create x $x c $c fast $fast slew [dict get $result slew] delay [dict get $result delay] \
-            late [dict get $result late]]
+        set sample [dict create x $x c $c fast $fast slew [dict get $result slew] delay [dict get $result delay]]
+        if {[dict exists $result late]} {
+            dict set sample late [dict get $result late]
+        }
+        dict lappend samples [key $point] $sample
     }
     return $samples
 }

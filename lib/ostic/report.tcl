@@ -16,7 +16,7 @@ namespace eval ostic::report {
     variable sources {reference "family reference sweep" column "column on the family's curves" own "own sweep"}
 
     # coefficient names of the slew and delay curves, by index
-    variable slew_terms {a0 a1 n0 n1 q}
+    variable slew_terms {a0 a1 n0 n1 q m}
     variable delay_terms {rho0 rho1 rho2 beta gamma kappa0 kappa1 mu h1 h2 h3}
 }
 
@@ -997,10 +997,16 @@ proc ostic::report::figure_section {parameters corner home library} {
     set curve_rows {}
     dict for {configuration entry} [dict get $parameters configurations] {
         dict for {edge curves} [dict get $entry edges] {
-            lassign [dict get $curves slew] a0 a1 n0 n1 q
+            lassign [dict get $curves slew] a0 a1 n0 n1 q m
             lassign [dict get $curves delay] rho0
+            set bend -
+            if {[dict exists $curves bend]} {
+                lassign [dict get $curves bend] b0 b1 width ramp late
+                set bend [format "%.3f + %.3f c, w %.2f, l %.3f + %.3f c" $b0 $b1 $width {*}$late]
+            }
             lappend curve_rows [list $configuration [dict get $entry reference] [dict get $sources [dict get $entry source]] $edge \
-                [format %.3f $n0] [format %.3f $n1] [format %.3f $rho0] \
+                [format %.3f $n0] [format %.3f $n1] [expr {$m eq "" ? "-" : [format %.3f $m]}] [format %.3f $rho0] \
+                [optional $curves first_stage_scale %.3f] $bend \
                 [optional $curves coupling %.3f 1e15] \
                 [format %.2f [expr {100 * [dict get $curves fit_slew]}]] \
                 [format %.2f [expr {100 * [dict get $curves fit_delay]}]]]
@@ -1012,7 +1018,8 @@ proc ostic::report::figure_section {parameters corner home library} {
     lappend lines "A two-stage arc (isobufsrc A-X) has tOUTFast = L (1 + (B / L)^(2 n))^(1/2) with L = S (CL + Cpar), the line of its output stage, which the edge of the inner net stretches at small loads. Its S and Cpar are the slope and intercept of that line. A straight line has no B or n."
     lappend lines "" [markdown_table {cell arc k "S fall (ps/fF)" "Cpar fall (fF)" "B fall (ps)" "n fall" "S rise (ps/fF)" "Cpar rise (fF)" "B rise (ps)" "n rise" "C rise (fF)" "C fall (fF)" "tST (ps)" R "DW fall" "DW rise"} $cell_rows]
     lappend lines "" "CM = rho1 Cpar / (2 rho0) is the coupling capacitance that the published delay form would need for our rho1. It is given for single-stage configurations with curves of their own. A two-stage configuration has none, because the intercept of its output stage's line holds no coupling term that we can read. A configuration on its family's curves keeps the reference's n0, n1, rho0 and rho1, so it has no CM of its own, and its fit worst is over its column points."
-    lappend lines "" [markdown_table {configuration reference curves edge n0 n1 rho0 "CM (fF)" "slew fit worst %" "delay fit worst %"} $curve_rows]
+    lappend lines "" "A two-stage arc's slew has the inner net's exponent m, and its first stage time is S Cpar of the reference drive times the scale given. A bending edge has the bend b = b0 + b1 c over the width w in ln x, with its breaks taken at the late share l (doc/method.rst, step 4)."
+    lappend lines "" [markdown_table {configuration reference curves edge n0 n1 m rho0 "t1 scale" bend "CM (fF)" "slew fit worst %" "delay fit worst %"} $curve_rows]
 
     # the kit median is given only from a signoff run on this very library
     set signoff_report [file join $home build signoff ostic report.json]

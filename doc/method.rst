@@ -258,8 +258,9 @@ by n1 (0.06 to 0.15 in the report).
 
 **The bend of the SLEEP to X rising slew.** On isobufsrc_8 and _16 the rising slew of SLEEP
 to X stays near tOUTFast for fast inputs, climbs steeply over a range of slews and then, at a
-sharp corner, goes on at about a third of that slope. On drive 16 at 0.5 fF it grows by 1.6 ps
-from an 80 to an 88 ps input and by 0.6 ps from 88 to 97 ps. A fine sweep of every drive at two
+sharp corner, goes on at a smaller slope, about a third of it at the smallest load and about
+0.6 of it at middle loads. On drive 16 at 0.5 fF it grows by 1.6 ps from an 80 to an 88 ps
+input and by 0.6 ps from 88 to 97 ps. A fine sweep of every drive at two
 loads (``bin/ostic bend``, reports/tt_025C_1v80.bend.md and reports/tt_100C_1v80.bend.md) puts
 the corner where the input ramp ends as the output passes its upper slew threshold, within a few
 ps at every drive, load and both corners. The climb starts where the ramp ends as the output
@@ -281,7 +282,9 @@ threshold, and its lower threshold at ``G - (1 - l) F``. So the breaks xa and xb
 solved by bisection in ln x. l is not 1/2, as a straight edge would give, because the rising
 edge has a long tail. It is about 0.56 near the corner at 25 C and 0.59 at 100 C, and it falls
 with the load, so it is measured: each run returns it with its delay and slew, and l is a line
-in c fitted through the runs about the upper break. We add to the smooth slew a trapezoid in x
+in c fitted through the runs about the upper break. At the lower break the edge is still the
+step's, whose share is larger (about 0.66 at 0.5 fF), so xa takes the line in c through the
+two fast-ramp runs of the edge instead. We add to the smooth slew a trapezoid in x
 that is 0 below xa, rises linearly to ``b = b0 + b1 c`` at xb and falls back to 0 over a width
 w in ln x above it::
 
@@ -337,14 +340,16 @@ at caaebf4). So the scale is taken from a fixed ladder of powers of the square r
 report gives the scale of every configuration and edge.
 
 The output stage of a two-stage arc is driven by the inner net, not by the input. The inner
-net's slew at a slow input goes as ``t1^(1 - m) tIN^m`` whatever the output load, so in units of
-tOUTFast the output stage sees ``r^(1 - m) x^m``, and the slew curve of a two-stage arc takes
-that in place of x::
+net's slew at a slow input goes as ``t1^(1 - m) tIN^m``, set mostly by the input and not by the
+output load, so in units of tOUTFast the output stage sees ``r^(1 - m) x^m``, and the slew curve
+of a two-stage arc takes that in place of x::
 
     F(x, c) = (1 + (A (r^(1 - m) x^m)^n)^p)^(1/p)      r = t1 / tOUTFast
 
-with t1 here S Cpar without the delay's scale (a constant factor goes into A). At m = 1 it is
-the single-stage form, whose slew grew too fast at slow inputs into middle loads: isobufsrc_1
+with t1 here S Cpar without the delay's scale (a constant factor goes into A). The output load
+does reach the inner net through the NOR2 input's Miller capacitance and lowers its slew by 12
+to 19% from the smallest to the largest load (design review, RV-27), and that part is left to
+the load terms a1 and n1. At m = 1 it is the single-stage form, whose slew grew too fast at slow inputs into middle loads: isobufsrc_1
 A to X fall missed by 1.26 of the bound at 559 ps and 2.8 fF in the release run at
 tt_100C_1v80 at caaebf4, and isobufsrc_4 by 1.06 at 1.5 ns and 94 fF. The report gives m of
 every configuration and edge. CM is not derived for two-stage arcs, because their

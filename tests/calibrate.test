@@ -518,12 +518,14 @@ test calibrate-21b "in a calibration, a column whose larger figure is 0.79 of th
     set outcomes
 } -result {0.790 column 1 {fast 4 column 8 screen 10} 0.810 own 0 {fast 4 column 8 screen 10 own 24}}
 
-test calibrate-30 "the late share is a line in c through the runs about the upper break" -body {
+test calibrate-30 "the late share is a line in c through the runs about a break, and too few runs fail" -body {
     # 0.5, 0.54 and 0.58 at c = 0.2, 0.6 and 1.0 lie on 0.48 + 0.1 c; two runs are too few
     set samples [lmap pair {{0.2 0.5} {0.6 0.54} {1.0 0.58}} {dict create c [lindex $pair 0] late [lindex $pair 1]}]
     list [lmap value [ostic::calibrate::measured_late $samples] {format %.4f $value}] \
-        [catch {ostic::calibrate::measured_late [lrange $samples 0 1]} message] $message
-} -result {{0.4800 0.1000} 1 {2 bend runs about the upper break, too few to measure the late share on}}
+        [catch {ostic::calibrate::measured_late [lrange $samples 0 1]} message] $message \
+        [lmap value [ostic::calibrate::measured_late [lrange $samples 1 2] 2 "fast-ramp runs"] {format %.4f $value}] \
+        [catch {ostic::calibrate::measured_late [lrange $samples 0 0] 2 "fast-ramp runs"} message] $message
+} -result {{0.4800 0.1000} 1 {2 bend runs about the upper break, too few to measure the late share on} {0.4800 0.1000} 1 {1 fast-ramp runs, too few to measure the late share on}}
 
 test calibrate-31 "bend runs sit about the break points, and a run just past the slowest input is left out" -body {
     # A flat slew and a constant delay g = 0.5 (ramp 5/3, late 0.6): xa = 0.12 and xb = 1.32 at
@@ -534,7 +536,7 @@ test calibrate-31 "bend runs sit about the break points, and a run just past the
     set members [dict create reference $cell pins {SLEEP X}]
     set lines [dict create $cell [dict create arcs [dict create {SLEEP X} [dict create lines [dict create rise {slope 2000.0 parasitic 10e-15}]]]]]
     set curves [dict create stages 1 slew {-50.0 0.0 0.5 0.0 0.0} delay {0.5 0 0 0 0 0 0 0}]
-    set setup [dict create ramp [expr {5.0 / 3.0}] late {0.6 0.0}]
+    set setup [dict create ramp [expr {5.0 / 3.0}] late {0.6 0.0} early {0.6 0.0}]
     set outcomes {}
     foreach longest {73.9e-12 73.93e-12} {
         set placed [ostic::calibrate::bend_points $context $lines $members rise $curves {10e-15} $setup $longest]

@@ -233,30 +233,31 @@ test model-15b "the bend is 0 where the ramp never ends inside the window" -body
 } -result {0.0 0.5}
 
 test model-16 "break points by hand: the ramp ends at the output's lower and upper thresholds" -body {
-    # ramp 5/3 (the kit's 0.6 span), g = 0.5, late 0.6, b = 0.2 + 0.1 c at c = 0.5: lift 0.25.
-    # xb = 2 (0.5 + 0.6 x 1.25) x 0.6 = 1.5, xa = 2 (0.5 - 0.4) x 0.6 = 0.12.
-    set curves [flat_curves 0.5 [list 0.2 0.1 0.5 [expr {5.0 / 3.0}] {0.6 0.0}]]
+    # ramp 5/3 (the kit's 0.6 span), g = 0.5, late 0.6 at the upper break and 0.7 at the lower,
+    # b = 0.2 + 0.1 c at c = 0.5: lift 0.25. xb = 2 (0.5 + 0.6 x 1.25) x 0.6 = 1.5,
+    # xa = 2 (0.5 - 0.3) x 0.6 = 0.24. With the upper share at both, xa would be 0.12.
+    set curves [flat_curves 0.5 [list 0.2 0.1 0.5 [expr {5.0 / 3.0}] {0.6 0.0} {0.7 0.0}]]
     lmap value [ostic::model::breaks $curves 0.5] {format %.6f $value}
-} -result {0.120000 1.500000}
+} -result {0.240000 1.500000}
 
 test model-16b "a ramp that ends after the lower crossing at every x gives 0, one that never reaches the upper one Inf" -body {
     # g = 0.3 puts the lower crossing before the input's midpoint. A delay that grows by 2 per
     # unit of x outruns the half ramp of 5/6 per unit.
-    set early [flat_curves 0.3 [list 0.2 0.0 0.5 [expr {5.0 / 3.0}] {0.6 0.0}]]
-    set late [flat_curves 0.5 [list 0.2 0.0 0.5 [expr {5.0 / 3.0}] {0.6 0.0}]]
+    set early [flat_curves 0.3 [list 0.2 0.0 0.5 [expr {5.0 / 3.0}] {0.6 0.0} {0.6 0.0}]]
+    set late [flat_curves 0.5 [list 0.2 0.0 0.5 [expr {5.0 / 3.0}] {0.6 0.0} {0.6 0.0}]]
     dict set late delay {0.5 0 0 2.0 0 0 0 0}
     list [lindex [ostic::model::breaks $early 0.5] 0] [lindex [ostic::model::breaks $late 0.5] 1]
 } -result {0.0 Inf}
 
 test model-17 "the slew with its bend at the break points, midway up and halfway down" -body {
-    # breaks 0.12 and 1.5 (model-16), lift 0.25, w = 0.5
-    set curves [flat_curves 0.5 [list 0.2 0.1 0.5 [expr {5.0 / 3.0}] {0.6 0.0}]]
-    lmap x [list 0.12 0.81 1.5 [expr {1.5 * exp(0.25)}] 10.0] {format %.4f [ostic::model::shape $curves $x 0.5]}
+    # breaks 0.24 and 1.5 (model-16), lift 0.25, w = 0.5
+    set curves [flat_curves 0.5 [list 0.2 0.1 0.5 [expr {5.0 / 3.0}] {0.6 0.0} {0.7 0.0}]]
+    lmap x [list 0.24 0.87 1.5 [expr {1.5 * exp(0.25)}] 10.0] {format %.4f [ostic::model::shape $curves $x 0.5]}
 } -result {1.0000 1.1250 1.2500 1.1250 1.0000}
 
 test model-17b "a bend's delay takes the smooth slew, and its slew the bend" -body {
     # kappa0 = 1 makes G = 0.5 + (F - 1): with F = 1.25 at xb the delay would be 0.75 tOUTFast.
-    set curves [flat_curves 0.5 [list 0.2 0.1 0.5 [expr {5.0 / 3.0}] {0.6 0.0}]]
+    set curves [flat_curves 0.5 [list 0.2 0.1 0.5 [expr {5.0 / 3.0}] {0.6 0.0} {0.7 0.0}]]
     dict set curves delay {0.5 0 0 0 0 1.0 0 0}
     set parameters [dict create cells {a {arcs {{A Y} {configuration k lines {rise {slope 1000.0 parasitic 10e-15}}}}}} \
         configurations [dict create k [dict create edges [dict create rise $curves]]]]
@@ -310,7 +311,7 @@ test model-20 "fit_curves recovers a bend from samples made with it" -body {
     set theta {-0.4 -0.7 0.62 0.12 1.6}
     set coefficients {0.77 1.8 -0.7 0.37 -0.46 0.86 0.2 -0.01}
     set ramp [expr {5.0 / 3.0}]
-    set curves [dict create stages 1 slew $theta delay $coefficients bend [list 0.0 0.18 0.7 $ramp {0.45 0.1}]]
+    set curves [dict create stages 1 slew $theta delay $coefficients bend [list 0.0 0.18 0.7 $ramp {0.45 0.1} {0.6 0.05}]]
     set samples {}
     foreach c {0.95 0.6 0.3 0.1 0.03} {
         set breaks [ostic::model::breaks $curves $c]
@@ -323,7 +324,7 @@ test model-20 "fit_curves recovers a bend from samples made with it" -body {
                 delay [expr {$fast * [ostic::model::delay_curve $coefficients $x $c $smooth]}]]
         }
     }
-    set fitted [ostic::calibrate::fit_curves $samples 1 {} [dict create ramp $ramp late {0.45 0.1}]]
+    set fitted [ostic::calibrate::fit_curves $samples 1 {} [dict create ramp $ramp late {0.45 0.1} early {0.6 0.05}]]
     lassign [dict get $fitted bend] b0 b1 width
     list [expr {abs($b0) < 0.01}] [expr {abs($b1 - 0.18) < 0.01}] [expr {abs($width - 0.7) < 0.05}] \
         [expr {[dict get $fitted fit_slew] < 0.005}] [expr {[dict get $fitted fit_delay] < 1e-4}]

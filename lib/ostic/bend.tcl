@@ -110,11 +110,18 @@ proc ostic::bend::markdown {rows corner commit model_commit} {
     set table {}
     foreach row $rows {
         dict with row {}
-        set end [expr {$ramp_end eq "" ? "none" : [format %.1f [expr {$ramp_end * 1e12}]]}]
-        set end_x [expr {$ramp_end eq "" ? "-" : [format %.2f [expr {$ramp_end / $fast}]]}]
+        set end none
+        set end_x -
+        if {$ramp_end ne ""} {
+            set end [format %.1f [expr {$ramp_end * 1e12}]]
+            set end_x [format %.2f [expr {$ramp_end / $fast}]]
+        }
+        set model_x -
+        if {$upper ne ""} {
+            set model_x [format %.2f $upper]
+        }
         lappend table [list $drive [format %.3g [expr {$load * 1e15}]] [format %.3f $c] [format %.2f [expr {$fast * 1e12}]] \
-            [format %.1f [expr {$bend * 1e12}]] [format %.2f [expr {$bend / $fast}]] $end $end_x \
-            [expr {$upper eq "" ? "-" : [format %.2f $upper]}]]
+            [format %.1f [expr {$bend * 1e12}]] [format %.2f [expr {$bend / $fast}]] $end $end_x $model_x]
     }
     set lines [list "# SLEEP to X rising slew bend at $corner" ""]
     lappend lines "Written by `bin/ostic bend -corner $corner` at commit $commit, from its own ngspice runs: isobufsrc drives 1 to 16, SLEEP to X with a rising output, at the smallest and third grid loads, over $count input slews from [format %g [expr {$low * 1e12}]] to [format %g [expr {$high * 1e12}]] ps spaced evenly in ln tIN. The bend is the slew at which the slope of the output slew in ln tIN drops most between neighbouring intervals. The ramp's end is the input slew at which the input ramp, rail to rail, ends as the output passes its upper slew threshold, interpolated between runs. x is either over tOUTFast at that load. The model's xb is the upper break of the bend in the model of commit $model_commit, where the curves of that configuration have one. These runs scored the bend's form, so they are a selection set."

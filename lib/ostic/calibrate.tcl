@@ -405,8 +405,8 @@ proc ostic::calibrate::sample_breaks {curves samples} {
 
 # samples: dicts of x, c, fast, slew and delay. A two-stage arc's curves carry the time of
 # its first stage, t1. A single-stage arc's slew gets its bend when setup gives ramp, the
-# rail-to-rail time of an input of unit slew, and late, the measured share of the output's
-# slew time after its delay threshold near the upper break.
+# rail-to-rail time of an input of unit slew, and the measured shares of the output's slew time
+# after its delay threshold, late near the upper break and early near the lower one.
 proc ostic::calibrate::fit_curves {samples {stages 1} {first_time {}} {setup {}}} {
     variable start_slew
     variable start_bend
@@ -431,14 +431,17 @@ proc ostic::calibrate::fit_curves {samples {stages 1} {first_time {}} {setup {}}
             dict set curves first_stage_scale $scale
             dict set curves first_stage_scale $scale
             set system [delay_system $curves $theta $samples]
-            if {[catch {ostic::numeric::lstsq {*}$system} trial]} continue
+            if {[catch {ostic::numeric::lstsq {*}$system} trial]} {
+                set reason $trial
+                continue
+            }
             set cost [residual_cost $system $trial]
             if {$best eq "" || $cost < [lindex $best 0]} {
                 set best [list $cost $scale $trial]
             }
         }
         if {$best eq ""} {
-            error "no first stage scale gives a solvable delay fit"
+            error "$reason, at every first stage scale"
         }
         lassign $best -> scale coefficients
         dict set curves first_stage_scale $scale
@@ -451,8 +454,9 @@ proc ostic::calibrate::fit_curves {samples {stages 1} {first_time {}} {setup {}}
     if {$stages == 1 && [dict size $setup]} {
         set ramp [dict get $setup ramp]
         set late [dict get $setup late]
+        set early [dict get $setup early]
         set parameters [concat $theta $start_bend]
-        set bend [list 0.0 0.0 1.0 $ramp $late]
+        set bend [list 0.0 0.0 1.0 $ramp $late $early]
         for {set pass 0} {$pass < 3} {incr pass} {
             set breaks [sample_breaks [dict merge $curves [dict create slew $theta delay $coefficients \
                 bend $bend]] $slew_samples]
@@ -460,7 +464,7 @@ proc ostic::calibrate::fit_curves {samples {stages 1} {first_time {}} {setup {}}
                 $parameters] parameters
             set theta [lrange $parameters 0 end-3]
             lassign [lrange $parameters end-2 end] b0 b1 log_width
-            set bend [list $b0 $b1 [expr {exp($log_width)}] $ramp $late]
+            set bend [list $b0 $b1 [expr {exp($log_width)}] $ramp $late $early]
             dict set curves bend $bend
             dict set curves delay $coefficients
             set coefficients [ostic::numeric::lstsq {*}[delay_system $curves $theta $samples]]
@@ -852,7 +856,9 @@ proc ostic::calibrate::model {context cells {limits {}}} {
 
     # bend: runs about the break points that the first fit gives, at the sweep's loads, then the
     # reference fitted again with its bend and the late share measured on the runs about its
-    # upper break
+    # upper break. The lower break takes the late share of the fast-ramp runs, because the edge
+    # is still the step's there.
+    set fast_samples [samples $cell_parameters $fast_points $fast_results]
     set bend_points {}
     set bend_sets {}
     dict for {family entry} $families {
@@ -861,7 +867,8 @@ proc ostic::calibrate::model {context cells {limits {}}} {
         set reference [dict get $members reference]
         set pins [dict get $members pins]
         foreach edge [bend_edges $family] {
-            set setup [dict create ramp [unit_ramp $context $reference $pins $edge] late {0.5 0.0}]
+            set setup [dict create ramp [unit_ramp $context $reference $pins $edge] late {0.5 0.0} \
+                early [measured_late [dict get $fast_samples [join [list $reference {*}$pins $edge] |]] 2 "fast-ramp runs"]]
             set placed [bend_points $context $cell_parameters $members $edge \
                 [dict get $configurations $configuration edges $edge] \
                 [point_loads $sweep_points $reference $pins $edge] $setup \
@@ -980,7 +987,7 @@ proc ostic::calibrate::bend_points {context cell_parameters members edge curves 
     set line [dict get $cell_parameters $reference arcs $pins lines $edge]
     set bent $curves
     if {![dict exists $curves bend]} {
-        dict set bent bend [list 0.0 0.0 1.0 [dict get $setup ramp] [dict get $setup late]]
+        dict set bent bend [list 0.0 0.0 1.0 [dict get $setup ramp] [dict get $setup late] [dict get $setup early]]
     }
     set points [dict create window {} upper {}]
     foreach load [lsort -real -unique $loads] {
@@ -1014,16 +1021,16 @@ proc ostic::calibrate::point_loads {points cell pins edge} {
     return [lsort -real -unique $loads]
 }
 
-# The late share of a bend, measured as a line in c over the bend runs about the upper break
-proc ostic::calibrate::measured_late {samples} {
+# The late share of a bend, measured as a line in c over runs about one of its breaks
+proc ostic::calibrate::measured_late {samples {least 3} {what "bend runs about the upper break"}} {
     set rows {}
     set values {}
     foreach sample $samples {
         lappend rows [list 1.0 [dict get $sample c]]
         lappend values [dict get $sample late]
     }
-    if {[llength $rows] < 3} {
-        error "[llength $rows] bend runs about the upper break, too few to measure the late share on"
+    if {[llength $rows] < $least} {
+        error "[llength $rows] $what, too few to measure the late share on"
     }
     return [ostic::numeric::lstsq $rows $values]
 }

@@ -455,7 +455,8 @@ proc ostic::corner::model {context nominal_model calibration} {
         foreach edge {fall rise} {
             set curves [dict get $configurations $configuration edges $edge]
             if {![dict exists $curves bend]} continue
-            set setup [dict create ramp [lindex [dict get $curves bend] 3] late [lindex [dict get $curves bend] 4]]
+            set setup [dict create ramp [lindex [dict get $curves bend] 3] late [lindex [dict get $curves bend] 4] \
+                early [lindex [dict get $curves bend] 5]]
             set loads [ostic::calibrate::point_loads $column_points $reference $pins $edge]
             set longest [lindex [ostic::calibrate::sweep_inputs $context [ostic::calibrate::family_cells \
                 [dict get $families [dict get $members family]] $configurations] [lindex $pins 0] 2] end]
@@ -484,6 +485,7 @@ proc ostic::corner::model {context nominal_model calibration} {
         }
     }
     set samples [ostic::calibrate::samples $cells $column_points $column_results]
+    set fast_samples [ostic::calibrate::samples $cells $fast_points [lrange $results 0 [llength $fast_points]-1]]
     set offset 0
     foreach set $bend_sets {
         lassign $set configuration edge window upper
@@ -495,6 +497,9 @@ proc ostic::corner::model {context nominal_model calibration} {
         set upper_samples [ostic::calibrate::samples $cells $upper [lrange $bend_run [llength $window] end]]
         set bend [dict get $configurations $configuration edges $edge bend]
         lset bend 4 [ostic::calibrate::measured_late [concat {*}[dict values $upper_samples]]]
+        set reference [dict get $configurations $configuration reference]
+        lset bend 5 [ostic::calibrate::measured_late [dict get $fast_samples \
+            [join [list $reference {*}[dict get $configurations $configuration pins] $edge] |]] 2 "fast-ramp runs"]
         dict set configurations $configuration edges $edge bend $bend
     }
     dict for {configuration members} $configurations {

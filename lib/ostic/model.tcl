@@ -89,12 +89,14 @@ proc ostic::model::bend_unit {x lower upper width} {
     return [expr {$rise * $fall}]
 }
 
-# Break points of the bend at c. The late share is a line in c, {l0 l1}.
+# Break points of the bend at c. The late shares are lines in c, {l0 l1}: late at the upper
+# break and early, that of the fast edge, at the lower one.
 proc ostic::model::breaks {curves c} {
-    lassign [dict get $curves bend] b0 b1 width ramp late
-    set share [expr {[lindex $late 0] + [lindex $late 1] * $c}]
-    return [list [ramp_crossing $curves $c [expr {$share - 1.0}] 0.0] \
-        [ramp_crossing $curves $c $share [expr {$b0 + $b1 * $c}]]]
+    lassign [dict get $curves bend] b0 b1 width ramp late early
+    set upper_share [expr {[lindex $late 0] + [lindex $late 1] * $c}]
+    set lower_share [expr {[lindex $early 0] + [lindex $early 1] * $c}]
+    return [list [ramp_crossing $curves $c [expr {$lower_share - 1.0}] 0.0] \
+        [ramp_crossing $curves $c $upper_share [expr {$b0 + $b1 * $c}]]]
 }
 
 # F of a configuration: the smooth curve, with the bend where the curves have one. ratio is

@@ -999,13 +999,17 @@ proc ostic::report::figure_section {parameters corner home library} {
         dict for {edge curves} [dict get $entry edges] {
             lassign [dict get $curves slew] a0 a1 n0 n1 q m
             lassign [dict get $curves delay] rho0
+            set inner -
+            if {$m ne ""} {
+                set inner [format %.3f $m]
+            }
             set bend -
             if {[dict exists $curves bend]} {
                 lassign [dict get $curves bend] b0 b1 width ramp late
                 set bend [format "%.3f + %.3f c, w %.2f, l %.3f + %.3f c" $b0 $b1 $width {*}$late]
             }
             lappend curve_rows [list $configuration [dict get $entry reference] [dict get $sources [dict get $entry source]] $edge \
-                [format %.3f $n0] [format %.3f $n1] [expr {$m eq "" ? "-" : [format %.3f $m]}] [format %.3f $rho0] \
+                [format %.3f $n0] [format %.3f $n1] $inner [format %.3f $rho0] \
                 [optional $curves first_stage_scale %.3f] $bend \
                 [optional $curves coupling %.3f 1e15] \
                 [format %.2f [expr {100 * [dict get $curves fit_slew]}]] \

@@ -11,8 +11,8 @@ Every number in a written library comes from our own ngspice runs through the mo
 ngspice runs at points that are not calibration points of their arcs score the written tables,
 and the sign-off command `signoff` judges the libraries. The sweep sizes, the corner columns
 and the cells that are written were also chosen on those points, so they are a selection set
-and not a proof of the model (doc/method.rst, Validation points). No proof set has been run
-yet.
+and not a proof of the model. A proof set, fixed before the forms of release 2 were changed and
+scored for no design choice, is run apart (`make proof`, doc/method.rst, Validation points).
 
 ## Use
 
@@ -37,6 +37,8 @@ netlists. It also asks OpenSTA for a path through every input of every written c
 agree with ngspice within 10%. Paths that miss would stand in sta/listed_misses with their
 error, and today none does.
 `make validate-all` is the release run over every kit grid point and interval midpoint, and
+`make proof` runs the proof set (one third and two thirds of every slew interval at the outer
+and middle loads). Both write rows for signoff/pending like the release run below.
 `make report` writes reports/CORNER.md, with error histograms and run counts, from the last runs.
 `make bench` runs the calibration and a direct full-table characterisation of the same cells,
 each from a cold cache of its own, and writes reports/CORNER.bench.md. `make study` calibrates
@@ -44,7 +46,9 @@ with sweeps of 3 to 5 load levels and 4 to 7 input slews, with and without shari
 configurations, scores each design against the last validate and validate-all runs, and writes
 reports/CORNER.study.md with a plot. `make sensitivity` runs the reference inverter on a grid of
 three supplies and three temperatures, fits its fast slopes over supply and temperature (steps 6
-and 7), and writes reports/tt.sensitivity.md.
+and 7), and writes reports/tt.sensitivity.md. `make bend` sweeps the SLEEP to X rising slew of
+every isobufsrc drive finely at two loads and writes reports/CORNER.bend.md, with where the slew
+bends against where the input ramp ends at the output's upper threshold.
 
 `make corners` writes and validates the libraries of the predicted corners, which it takes from
 signoff/ostic.limits.toml (`bin/ostic predicted` lists them: tt_100C_1v80, tt_085C_1v62 and
@@ -97,7 +101,7 @@ and their versions, and runs `make test`. It fails with a message when a tool is
 
 | path | contents |
 |---|---|
-| bin/ostic | command line: `calibrate`, `lib`, `validate`, `paths`, `report`, `corners`, `predicted`, `bench`, `study`, `sensitivity` |
+| bin/ostic | command line: `calibrate`, `lib`, `validate` (`-all`, `-proof`), `paths`, `report`, `corners`, `predicted`, `bench`, `study`, `bend`, `sensitivity` |
 | lib/ostic/ | the Tcl package, one file per stage |
 | decks/ | SPICE deck templates |
 | synth/ | the Yosys mapping script and its cell map |
@@ -116,10 +120,10 @@ misses the cache and an added point costs one run.
 Release 1 is built at tt_025C_1v80: calibration steps 1 to 5, tables, Liberty and validation for
 clkinvkapwr and isobufsrc, the linear baseline beside the model, the inverted-sense fault, the
 mapped design with its timed paths, SPEF and SDF, error histograms, run counts and the benchmark.
-doc/results.rst gives the release 1 figures with the runs that made them. Of isobufsrc, drives 8
-and 16 miss on the rising slew of their SLEEP arc and are left out whole. Of release 2, steps 6 and
-7, the three predicted corners with their libraries, the Liberty k-factor comparison and the
-fall-slew fault are built. Each corner runs columns and fast ramps of its own rather than none,
-and cells that miss a corner's sample, which holds the known misses of every corner, are left
-out there. The other cells and release 3 are not
-built yet. Each of these has its row in signoff/pending.
+doc/results.rst gives the figures with the runs that made them. Every isobufsrc drive is written
+at tt_025C_1v80 and at the three predicted corners. Of release 2, steps 6 and 7, the three
+predicted corners with their libraries, the Liberty k-factor comparison and the fall-slew fault
+are built. Each corner runs columns and fast ramps of its own rather than none, and cells that
+miss a corner's sample, which holds the known misses of every corner, are left out there:
+clkinvkapwr_8 and _16 at tt_100C_1v80. The other cells and release 3 are not built yet. Each of
+these has its row in signoff/pending.

@@ -266,9 +266,10 @@ test corner-26 "runs at a corner by purpose, each key once in the first column, 
     set calibration [dict create sky130_fd_sc_hd__lpflow_clkinvkapwr_1 {a b} sky130_fd_sc_hd__lpflow_isobufsrc_1 {i j k}]
     set sample [dict create sky130_fd_sc_hd__lpflow_clkinvkapwr_1 {b c} sky130_fd_sc_hd__lpflow_clkinvkapwr_2 {d} sky130_fd_sc_hd__lpflow_isobufsrc_1 {l}]
     set release [dict create sky130_fd_sc_hd__lpflow_clkinvkapwr_1 {c e f} sky130_fd_sc_hd__lpflow_isobufsrc_1 {i l m n}]
+    set proof [dict create sky130_fd_sc_hd__lpflow_clkinvkapwr_2 {d g} sky130_fd_sc_hd__lpflow_isobufsrc_1 {o p q}]
     set direct [dict create sky130_fd_sc_hd__lpflow_clkinvkapwr_1 98 sky130_fd_sc_hd__lpflow_clkinvkapwr_2 98 sky130_fd_sc_hd__lpflow_isobufsrc_1 196]
-    # clkinvkapwr: 2 + (c, d) 2 + (e, f) 2 = 6 of 196; isobufsrc: 3 + 1 + (m, n) 2 = 6 of 196
-    ostic::corner::cost_rows tt_100C_1v80 $cells [list $calibration $sample $release] $direct
-} -result {{tt_100C_1v80 lpflow_clkinvkapwr 2 2 2 6 196 0.031} {tt_100C_1v80 lpflow_isobufsrc 3 1 2 6 196 0.031} {tt_100C_1v80 {all cells} 5 3 4 12 392 0.031}}
+    # clkinvkapwr: 2 + (c, d) 2 + (e, f) 2 + (g) 1 = 7 of 196; isobufsrc: 3 + 1 + (m, n) 2 + 3 = 9 of 196
+    ostic::corner::cost_rows tt_100C_1v80 $cells [list $calibration $sample $release $proof] $direct
+} -result {{tt_100C_1v80 lpflow_clkinvkapwr 2 2 2 1 7 196 0.036} {tt_100C_1v80 lpflow_isobufsrc 3 1 2 3 9 196 0.046} {tt_100C_1v80 {all cells} 5 3 4 4 16 392 0.041}}
 
 cleanupTests

@@ -741,8 +741,8 @@ proc ostic::corner::family_rows {run_rows} {
 }
 
 # Every run made at one corner, per cell family, by purpose: the corner's calibration, its fixed
-# sample and its release run, each counted once by deck key in that order, against direct tables
-# at the corner. sets: calibration, sample and release keys (cell -> keys); direct: cell -> runs
+# sample, its release run and its proof run, each counted once by deck key in that order, against
+# direct tables at the corner. sets: keys of each purpose (cell -> keys); direct: cell -> runs
 proc ostic::corner::cost_rows {corner cells sets direct} {
     set tallies [ostic::run::tally $sets]
     set sums [ostic::report::family_sums [lmap cell $cells {
@@ -785,7 +785,7 @@ proc ostic::corner::provenance {name model model_digest nominal_digest runs} {
 # corners: name -> dict of model, validate (the run's saved result) and left (cells left out)
 proc ostic::corner::markdown {calibration nominal_model corners run_rows cost_rows limits nominal_tables command commit} {
     set lines [list "# Predicted corners" ""]
-    lappend lines "Written by `$command` at commit $commit from the last `bin/ostic lib`, `bin/ostic validate` and `bin/ostic validate -all` run of each corner. Every predicted corner's model names the nominal model it was carried from, and that is the model of [dict get $calibration nominal] there now (`bin/ostic lib` at [dict get $nominal_model commit]). Every validation run names the model it scored, and that is the corner's model there now. In the reference family each cell's fast lines are carried to the corner by the forms fitted on the calibration grid. Outside it they follow fast ramps of each configuration's largest drive run at the corner. Every configuration's curves are shifted to fit columns of its largest drive run at the corner (doc/method.rst, predicted corners). The corner's fixed sample is then run, with the known-miss regions of every corner's pending rows, and a cell with an arc that misses it is left out."
+    lappend lines "Written by `$command` at commit $commit from the last `bin/ostic lib`, `bin/ostic validate`, `bin/ostic validate -all` and `bin/ostic validate -proof` run of each corner. Every predicted corner's model names the nominal model it was carried from, and that is the model of [dict get $calibration nominal] there now (`bin/ostic lib` at [dict get $nominal_model commit]). Every validation run names the model it scored, and that is the corner's model there now. In the reference family each cell's fast lines are carried to the corner by the forms fitted on the calibration grid. Outside it they follow fast ramps of each configuration's largest drive run at the corner. Every configuration's curves are shifted to fit columns of its largest drive run at the corner (doc/method.rst, predicted corners). The corner's fixed sample is then run, with the known-miss regions of every corner's pending rows, and a cell with an arc that misses it is left out."
     lappend lines "" "## Calibration grid" ""
     lappend lines "[dict get $calibration inverter] at the nine points of the grid, against the forms of steps 6 and 7 fitted over all of them, from its runs in `bin/ostic lib` ([dict get $calibration commit]). R is k S_rise / S_fall of the fitted slopes."
     set points [lmap point [dict get $calibration points] {ostic::sensitivity::compare $point [dict get $calibration forms]}]
@@ -835,8 +835,8 @@ proc ostic::corner::markdown {calibration nominal_model corners run_rows cost_ro
     }
 
     lappend lines "" "## Runs at each corner" ""
-    lappend lines "Every run made at each corner of the specification, by purpose, against direct 7 x 7 tables of the same arcs at that corner. A run is one deck key, counted once, in the first column that holds it. Calibration is the nominal sweep with its baseline at [dict get $calibration nominal], and the fast ramps and columns at a predicted corner. The fixed sample is `bin/ostic validate`, and the release run `bin/ostic validate -all`, each less what an earlier column ran. All three decided the library: calibration made the model, `bin/ostic lib` leaves out every cell that misses the fixed sample, and the misses of the release run are the pending rows whose points join every corner's sample. The grid calibration is shared by every corner and counted under Runs over the grid below."
-    lappend lines "" [ostic::report::markdown_table {corner family calibration "fixed sample" "release run" total direct ratio} $cost_rows]
+    lappend lines "Every run made at each corner of the specification, by purpose, against direct 7 x 7 tables of the same arcs at that corner. A run is one deck key, counted once, in the first column that holds it. Calibration is the nominal sweep with its baseline at [dict get $calibration nominal], and the fast ramps and columns at a predicted corner. The fixed sample is `bin/ostic validate`, the release run `bin/ostic validate -all` and the proof run `bin/ostic validate -proof`, each less what an earlier column ran. All four decided the library: calibration made the model, `bin/ostic lib` leaves out every cell that misses the fixed sample, and the misses of the release and proof runs are the pending rows whose points join every corner's sample. The grid calibration is shared by every corner and counted under Runs over the grid below."
+    lappend lines "" [ostic::report::markdown_table {corner family calibration "fixed sample" "release run" "proof run" total direct ratio} $cost_rows]
 
     lappend lines "" "## Runs over the grid" ""
     lappend lines "Runs per cell over the nine calibration points: the nominal calibration, the grid's runs that the nominal calibration has not made, and the fast ramps and columns of each predicted corner, each run counted once by its deck key. Direct tables would take 98 runs per single-input arc at each of the nine points."

@@ -391,14 +391,12 @@ proc ostic::calibrate::bend_residuals {samples breaks parameters} {
     return $residuals
 }
 
-# Break points of the bend at each load level (value of c) of the samples
-proc ostic::calibrate::sample_breaks {curves samples} {
+# Break points of the bend at each load level, as c -> {xa xb}; empty for curves without a bend
+proc ostic::calibrate::level_breaks {curves levels} {
     set breaks [dict create]
-    foreach sample $samples {
-        set c [lindex $sample 1]
-        if {![dict exists $breaks $c]} {
-            dict set breaks $c [ostic::model::breaks $curves $c]
-        }
+    foreach c $levels {
+        if {[dict exists $breaks $c]} continue
+        dict set breaks $c [expr {[dict exists $curves bend] ? [ostic::model::breaks $curves $c] : {}}]
     }
     return $breaks
 }
@@ -429,7 +427,6 @@ proc ostic::calibrate::fit_curves {samples {stages 1} {first_time {}} {setup {}}
         foreach scale $first_scales {
             dict set curves first_stage_time [expr {$scale * $first_time}]
             dict set curves first_stage_scale $scale
-            dict set curves first_stage_scale $scale
             set system [delay_system $curves $theta $samples]
             if {[catch {ostic::numeric::lstsq {*}$system} trial]} {
                 set reason $trial
@@ -458,8 +455,8 @@ proc ostic::calibrate::fit_curves {samples {stages 1} {first_time {}} {setup {}}
         set parameters [concat $theta $start_bend]
         set bend [list 0.0 0.0 1.0 $ramp $late $early]
         for {set pass 0} {$pass < 3} {incr pass} {
-            set breaks [sample_breaks [dict merge $curves [dict create slew $theta delay $coefficients \
-                bend $bend]] $slew_samples]
+            set breaks [level_breaks [dict merge $curves [dict create slew $theta delay $coefficients \
+                bend $bend]] [lmap sample $slew_samples {lindex $sample 1}]]
             lassign [ostic::numeric::levenberg [list ostic::calibrate::bend_residuals $slew_samples $breaks] \
                 $parameters] parameters
             set theta [lrange $parameters 0 end-3]
@@ -509,19 +506,6 @@ proc ostic::calibrate::residual_cost {system solution} {
     return $cost
 }
 
-# Break points of curves with a bend at each c of dict samples, from the delay coefficients
-# that the curves hold; none for curves without a bend or without delay coefficients yet
-proc ostic::calibrate::curve_breaks {curves samples} {
-    set breaks [dict create]
-    foreach sample $samples {
-        set c [dict get $sample c]
-        if {[dict exists $breaks $c]} continue
-        dict set breaks $c [expr {[dict exists $curves bend] && [dict exists $curves delay]
-            ? [ostic::model::breaks $curves $c] : {}}]
-    }
-    return $breaks
-}
-
 # The fitted curves with their worst error on the calibration points themselves
 proc ostic::calibrate::fitted {curves theta coefficients samples} {
     variable floor
@@ -529,7 +513,7 @@ proc ostic::calibrate::fitted {curves theta coefficients samples} {
     set worst_slew 0.0
     set worst_delay 0.0
     set final [dict merge $curves [dict create slew $theta delay $coefficients]]
-    set breaks [curve_breaks $final $samples]
+    set breaks [level_breaks $final [lmap sample $samples {dict get $sample c}]]
     foreach sample $samples {
         dict with sample {}
         set r [ostic::model::first_stage_ratio $curves $fast]
@@ -559,7 +543,7 @@ proc ostic::calibrate::column_residuals {samples curves terms shifts} {
         return [slew_residuals $samples $theta]
     }
     set bent [dict merge $curves [dict create slew $theta]]
-    set breaks [sample_breaks $bent $samples]
+    set breaks [level_breaks $bent [lmap sample $samples {lindex $sample 1}]]
     set residuals {}
     foreach sample $samples {
         lassign $sample x c shape weight ratio

@@ -1,10 +1,10 @@
 # Predicted corners
 
-Written by `bin/ostic corners` at commit caaebf4 from the last `bin/ostic lib`, `bin/ostic validate` and `bin/ostic validate -all` run of each corner. Every predicted corner's model names the nominal model it was carried from, and that is the model of tt_025C_1v80 there now (`bin/ostic lib` at caaebf4). Every validation run names the model it scored, and that is the corner's model there now. In the reference family each cell's fast lines are carried to the corner by the forms fitted on the calibration grid. Outside it they follow fast ramps of each configuration's largest drive run at the corner. Every configuration's curves are shifted to fit columns of its largest drive run at the corner (doc/method.rst, predicted corners). The corner's fixed sample is then run, with the known-miss regions of every corner's pending rows, and a cell with an arc that misses it is left out.
+Written by `bin/ostic corners` at commit efdf559 from the last `bin/ostic lib`, `bin/ostic validate`, `bin/ostic validate -all` and `bin/ostic validate -proof` run of each corner. Every predicted corner's model names the nominal model it was carried from, and that is the model of tt_025C_1v80 there now (`bin/ostic lib` at efdf559). Every validation run names the model it scored, and that is the corner's model there now. In the reference family each cell's fast lines are carried to the corner by the forms fitted on the calibration grid. Outside it they follow fast ramps of each configuration's largest drive run at the corner. Every configuration's curves are shifted to fit columns of its largest drive run at the corner (doc/method.rst, predicted corners). The corner's fixed sample is then run, with the known-miss regions of every corner's pending rows, and a cell with an arc that misses it is left out.
 
 ## Calibration grid
 
-sky130_fd_sc_hd__lpflow_clkinvkapwr_1 at the nine points of the grid, against the forms of steps 6 and 7 fitted over all of them, from its runs in `bin/ostic lib` (caaebf4). R is k S_rise / S_fall of the fitted slopes.
+sky130_fd_sc_hd__lpflow_clkinvkapwr_1 at the nine points of the grid, against the forms of steps 6 and 7 fitted over all of them, from its runs in `bin/ostic lib` (efdf559). R is k S_rise / S_fall of the fitted slopes.
 
 | corner | V | T (C) | S fall (ps/fF) | error % | S rise (ps/fF) | error % | tST (ps) | error % | R | error % | Cin (fF) |
 |---|---|---|---|---|---|---|---|---|---|---|---|
@@ -35,17 +35,10 @@ Liberty k-factors fitted on the same runs, as a user would scale the nominal lib
 
 ## tt_100C_1v80
 
-Validated by `bin/ostic validate -corner tt_100C_1v80` at caaebf4 over the 254 points of its fixed sample, on the library's tables for written cells and on the tables that would have been written for the others. 3 cells are written and 7 left out. The sample is a selection set: the corners' column loads and slews were chosen on the release runs, whose misses join every sample.
+Validated by `bin/ostic validate -corner tt_100C_1v80` at efdf559 over the 218 points of its fixed sample, on the library's tables for written cells and on the tables that would have been written for the others. 8 cells are written and 2 left out. The sample is a selection set: the corners' column loads and slews were chosen on the release runs, whose misses join every sample.
 
-- sky130_fd_sc_hd__lpflow_clkinvkapwr_16 A-Y misses at 1 of 15 measured points: [A-Y rise at 1500 ps, 0.5 fF] rise slew 110.51 ps in the table against 116.63 ps, 1.05 of the bound
-- sky130_fd_sc_hd__lpflow_clkinvkapwr_8 A-Y misses at 4 of 17 measured points: [A-Y rise at 374.419 ps, 0.5 fF] rise slew 44.56 ps in the table against 42.24 ps, 1.10 of the bound
-- sky130_fd_sc_hd__lpflow_isobufsrc_1 A-X misses at 3 of 17 measured points: [A-X fall at 558.635 ps, 2.7814 fF] fall slew 37.91 ps in the table against 40.46 ps, 1.26 of the bound
-- sky130_fd_sc_hd__lpflow_isobufsrc_16 SLEEP-X misses at 8 of 22 measured points: [SLEEP-X rise at 87.8034 ps, 3.46638 fF] rise slew 34.31 ps in the table against 38.80 ps, 2.25 of the bound
-- sky130_fd_sc_hd__lpflow_isobufsrc_16 A-X misses at 2 of 17 measured points: [A-X fall at 23.0506 ps, 56.2696 fF] fall delay 135.13 ps in the table against 128.53 ps, 1.03 of the bound
-- sky130_fd_sc_hd__lpflow_isobufsrc_2 A-X misses at 1 of 20 measured points: [A-X fall at 202.392 ps, 0.5 fF] fall slew 25.31 ps in the table against 23.13 ps, 1.09 of the bound
-- sky130_fd_sc_hd__lpflow_isobufsrc_4 A-X misses at 2 of 22 measured points: [A-X fall at 1500 ps, 94.375 fF] fall slew 160.44 ps in the table against 152.40 ps, 1.06 of the bound
-- sky130_fd_sc_hd__lpflow_isobufsrc_8 SLEEP-X misses at 8 of 23 measured points: [SLEEP-X rise at 87.8034 ps, 1.54963 fF] rise slew 33.95 ps in the table against 38.26 ps, 2.15 of the bound
-- sky130_fd_sc_hd__lpflow_isobufsrc_8 A-X misses at 3 of 17 measured points: [A-X fall at 23.0506 ps, 30.5088 fF] fall delay 138.21 ps in the table against 130.09 ps, 1.25 of the bound
+- sky130_fd_sc_hd__lpflow_clkinvkapwr_16 A-Y misses at 5 of 18 measured points: [A-Y rise at 343.716 ps, 0.5 fF] rise slew 41.42 ps in the table against 39.18 ps, 1.12 of the bound
+- sky130_fd_sc_hd__lpflow_clkinvkapwr_8 A-Y misses at 5 of 18 measured points: [A-Y rise at 343.716 ps, 0.5 fF] rise slew 42.08 ps in the table against 39.88 ps, 1.10 of the bound
 
 The reference family with its curves shifted by the columns run at the corner, and with the grid-only shifts, which need no run at the corner: the worst error of each model over the bound at the same points.
 
@@ -54,36 +47,29 @@ The reference family with its curves shifted by the columns run at the corner, a
 | sky130_fd_sc_hd__lpflow_clkinvkapwr_1 | 0.92 | 3.86 |
 | sky130_fd_sc_hd__lpflow_clkinvkapwr_2 | 0.91 | 3.44 |
 | sky130_fd_sc_hd__lpflow_clkinvkapwr_4 | 0.96 | 2.89 |
-| sky130_fd_sc_hd__lpflow_clkinvkapwr_8 | 1.10 | 2.53 |
-| sky130_fd_sc_hd__lpflow_clkinvkapwr_16 | 1.05 | 2.32 |
+| sky130_fd_sc_hd__lpflow_clkinvkapwr_8 | 1.11 | 2.53 |
+| sky130_fd_sc_hd__lpflow_clkinvkapwr_16 | 1.12 | 2.32 |
 
 Errors per arc class: the written tables (model), the nominal library scaled by the k-factors, and the linear baseline of the nominal point scaled by the same factors. A ratio is the worst error over the bound.
 
 | arc class | points | model median % | model worst | k-factor median % | k-factor worst | baseline median % | baseline worst |
 |---|---|---|---|---|---|---|---|
 | lpflow_clkinvkapwr A-Y delay fall | 35 | 0.84 | 0.69 | 7.07 | 24.20 | 42.66 | 23.42 |
-| lpflow_clkinvkapwr A-Y delay rise | 39 | 0.84 | 0.63 | 42.81 | 9.73 | 28.75 | 11.90 |
+| lpflow_clkinvkapwr A-Y delay rise | 43 | 0.72 | 0.63 | 22.69 | 9.73 | 29.35 | 11.90 |
 | lpflow_clkinvkapwr A-Y slew fall | 35 | 2.42 | 0.96 | 3.20 | 1.41 | 3.95 | 2.94 |
-| lpflow_clkinvkapwr A-Y slew rise | 39 | 2.81 | 1.10 | 2.81 | 1.53 | 6.02 | 3.97 |
-| lpflow_isobufsrc A-X delay fall | 58 | 1.52 | 1.25 | 15.36 | 6.79 | 9.73 | 6.93 |
-| lpflow_isobufsrc A-X delay rise | 35 | 0.46 | 0.41 | 50.32 | 10.64 | 51.10 | 12.64 |
-| lpflow_isobufsrc A-X slew fall | 58 | 1.21 | 1.26 | 4.19 | 2.31 | 4.98 | 2.82 |
-| lpflow_isobufsrc A-X slew rise | 35 | 0.33 | 0.45 | 5.91 | 3.50 | 5.94 | 3.54 |
-| lpflow_isobufsrc SLEEP-X delay fall | 35 | 0.89 | 0.38 | 5.77 | 6.67 | 29.67 | 12.13 |
-| lpflow_isobufsrc SLEEP-X delay rise | 52 | 0.69 | 0.69 | 44.99 | 9.87 | 47.56 | 11.03 |
+| lpflow_clkinvkapwr A-Y slew rise | 43 | 3.12 | 1.12 | 2.25 | 1.53 | 6.47 | 3.97 |
+| lpflow_isobufsrc A-X delay fall | 35 | 0.72 | 0.46 | 19.93 | 6.82 | 10.72 | 6.93 |
+| lpflow_isobufsrc A-X delay rise | 35 | 0.47 | 0.43 | 50.36 | 10.65 | 51.10 | 12.64 |
+| lpflow_isobufsrc A-X slew fall | 35 | 0.62 | 0.37 | 4.39 | 2.36 | 4.12 | 2.21 |
+| lpflow_isobufsrc A-X slew rise | 35 | 0.41 | 0.31 | 5.96 | 3.50 | 5.94 | 3.54 |
+| lpflow_isobufsrc SLEEP-X delay fall | 35 | 0.98 | 0.38 | 5.77 | 6.67 | 29.67 | 12.13 |
+| lpflow_isobufsrc SLEEP-X delay rise | 35 | 1.30 | 0.66 | 46.37 | 9.87 | 46.25 | 11.03 |
 | lpflow_isobufsrc SLEEP-X slew fall | 35 | 1.39 | 0.52 | 3.81 | 1.13 | 8.99 | 3.54 |
-| lpflow_isobufsrc SLEEP-X slew rise | 52 | 2.06 | 2.25 | 6.05 | 2.94 | 7.94 | 3.66 |
+| lpflow_isobufsrc SLEEP-X slew rise | 35 | 0.73 | 0.84 | 4.79 | 1.76 | 5.90 | 3.29 |
 
 ## tt_085C_1v62
 
-Validated by `bin/ostic validate -corner tt_085C_1v62` at caaebf4 over the 254 points of its fixed sample, on the library's tables for written cells and on the tables that would have been written for the others. 6 cells are written and 4 left out. The sample is a selection set: the corners' column loads and slews were chosen on the release runs, whose misses join every sample.
-
-- sky130_fd_sc_hd__lpflow_isobufsrc_16 SLEEP-X misses at 3 of 22 measured points: [SLEEP-X rise at 105.139 ps, 1.05962 fF] rise slew 38.01 ps in the table against 40.69 ps, 1.32 of the bound
-- sky130_fd_sc_hd__lpflow_isobufsrc_16 A-X misses at 1 of 17 measured points: [A-X fall at 23.0506 ps, 56.2696 fF] fall delay 160.91 ps in the table against 152.90 ps, 1.05 of the bound
-- sky130_fd_sc_hd__lpflow_isobufsrc_2 A-X misses at 2 of 20 measured points: [A-X fall at 23.0506 ps, 8.66477 fF] fall delay 185.05 ps in the table against 175.10 ps, 1.14 of the bound
-- sky130_fd_sc_hd__lpflow_isobufsrc_4 A-X misses at 3 of 22 measured points: [A-X fall at 23.0506 ps, 0.5 fF] fall delay 122.05 ps in the table against 115.47 ps, 1.14 of the bound
-- sky130_fd_sc_hd__lpflow_isobufsrc_8 SLEEP-X misses at 5 of 23 measured points: [SLEEP-X rise at 96.4712 ps, 0.5 fF] rise slew 36.48 ps in the table against 39.12 ps, 1.32 of the bound
-- sky130_fd_sc_hd__lpflow_isobufsrc_8 A-X misses at 3 of 17 measured points: [A-X fall at 23.0506 ps, 30.5088 fF] fall delay 164.27 ps in the table against 154.64 ps, 1.25 of the bound
+Validated by `bin/ostic validate -corner tt_085C_1v62` at efdf559 over the 218 points of its fixed sample, on the library's tables for written cells and on the tables that would have been written for the others. 10 cells are written and 0 left out. The sample is a selection set: the corners' column loads and slews were chosen on the release runs, whose misses join every sample.
 
 The reference family with its curves shifted by the columns run at the corner, and with the grid-only shifts, which need no run at the corner: the worst error of each model over the bound at the same points.
 
@@ -100,23 +86,21 @@ Errors per arc class: the written tables (model), the nominal library scaled by 
 | arc class | points | model median % | model worst | k-factor median % | k-factor worst | baseline median % | baseline worst |
 |---|---|---|---|---|---|---|---|
 | lpflow_clkinvkapwr A-Y delay fall | 35 | 1.39 | 0.69 | 4.54 | 34.42 | 37.57 | 33.61 |
-| lpflow_clkinvkapwr A-Y delay rise | 39 | 0.63 | 0.56 | 29.09 | 6.64 | 22.79 | 9.67 |
+| lpflow_clkinvkapwr A-Y delay rise | 43 | 0.79 | 0.56 | 19.73 | 6.64 | 25.68 | 9.67 |
 | lpflow_clkinvkapwr A-Y slew fall | 35 | 0.50 | 0.51 | 4.77 | 1.62 | 4.89 | 2.79 |
-| lpflow_clkinvkapwr A-Y slew rise | 39 | 0.74 | 0.43 | 2.00 | 0.81 | 3.67 | 4.05 |
-| lpflow_isobufsrc A-X delay fall | 58 | 0.92 | 1.25 | 6.91 | 3.04 | 2.93 | 3.38 |
-| lpflow_isobufsrc A-X delay rise | 35 | 0.23 | 0.15 | 37.89 | 11.56 | 43.78 | 12.22 |
-| lpflow_isobufsrc A-X slew fall | 58 | 0.81 | 0.76 | 3.71 | 1.64 | 6.04 | 2.71 |
-| lpflow_isobufsrc A-X slew rise | 35 | 0.14 | 0.24 | 1.76 | 0.86 | 1.29 | 1.13 |
+| lpflow_clkinvkapwr A-Y slew rise | 43 | 0.74 | 0.43 | 1.97 | 0.81 | 4.23 | 4.10 |
+| lpflow_isobufsrc A-X delay fall | 35 | 0.44 | 0.33 | 9.56 | 3.07 | 4.35 | 3.16 |
+| lpflow_isobufsrc A-X delay rise | 35 | 0.26 | 0.27 | 37.93 | 11.57 | 43.78 | 12.22 |
+| lpflow_isobufsrc A-X slew fall | 35 | 0.44 | 0.32 | 3.82 | 1.74 | 4.13 | 1.60 |
+| lpflow_isobufsrc A-X slew rise | 35 | 0.10 | 0.14 | 1.74 | 0.85 | 1.29 | 1.13 |
 | lpflow_isobufsrc SLEEP-X delay fall | 35 | 0.57 | 0.55 | 6.04 | 42.43 | 35.81 | 41.48 |
-| lpflow_isobufsrc SLEEP-X delay rise | 52 | 0.56 | 0.59 | 30.18 | 6.99 | 34.44 | 8.37 |
+| lpflow_isobufsrc SLEEP-X delay rise | 35 | 0.37 | 0.51 | 30.16 | 6.99 | 34.35 | 8.37 |
 | lpflow_isobufsrc SLEEP-X slew fall | 35 | 0.85 | 0.30 | 3.99 | 1.67 | 6.62 | 2.52 |
-| lpflow_isobufsrc SLEEP-X slew rise | 52 | 1.13 | 1.32 | 1.74 | 1.46 | 4.82 | 3.26 |
+| lpflow_isobufsrc SLEEP-X slew rise | 35 | 0.39 | 0.53 | 1.17 | 0.66 | 1.78 | 2.87 |
 
 ## tt_000C_1v71
 
-Validated by `bin/ostic validate -corner tt_000C_1v71` at caaebf4 over the 254 points of its fixed sample, on the library's tables for written cells and on the tables that would have been written for the others. 9 cells are written and 1 left out. The sample is a selection set: the corners' column loads and slews were chosen on the release runs, whose misses join every sample.
-
-- sky130_fd_sc_hd__lpflow_isobufsrc_4 A-X misses at 2 of 22 measured points: [A-X fall at 16.5253 ps, 21.5791 fF] fall delay 154.38 ps in the table against 146.76 ps, 1.04 of the bound
+Validated by `bin/ostic validate -corner tt_000C_1v71` at efdf559 over the 218 points of its fixed sample, on the library's tables for written cells and on the tables that would have been written for the others. 10 cells are written and 0 left out. The sample is a selection set: the corners' column loads and slews were chosen on the release runs, whose misses join every sample.
 
 The reference family with its curves shifted by the columns run at the corner, and with the grid-only shifts, which need no run at the corner: the worst error of each model over the bound at the same points.
 
@@ -133,36 +117,36 @@ Errors per arc class: the written tables (model), the nominal library scaled by 
 | arc class | points | model median % | model worst | k-factor median % | k-factor worst | baseline median % | baseline worst |
 |---|---|---|---|---|---|---|---|
 | lpflow_clkinvkapwr A-Y delay fall | 35 | 1.50 | 0.48 | 3.04 | 13.35 | 34.11 | 14.25 |
-| lpflow_clkinvkapwr A-Y delay rise | 39 | 1.44 | 0.59 | 15.13 | 4.48 | 11.61 | 9.86 |
+| lpflow_clkinvkapwr A-Y delay rise | 43 | 1.20 | 0.59 | 7.09 | 4.48 | 13.10 | 9.86 |
 | lpflow_clkinvkapwr A-Y slew fall | 35 | 0.54 | 0.49 | 2.84 | 1.73 | 6.56 | 4.44 |
-| lpflow_clkinvkapwr A-Y slew rise | 39 | 0.38 | 0.31 | 4.15 | 1.47 | 5.63 | 4.42 |
-| lpflow_isobufsrc A-X delay fall | 58 | 0.76 | 1.04 | 7.41 | 3.18 | 13.22 | 5.37 |
-| lpflow_isobufsrc A-X delay rise | 35 | 0.32 | 0.24 | 12.62 | 4.68 | 13.14 | 6.47 |
-| lpflow_isobufsrc A-X slew fall | 58 | 1.03 | 0.52 | 1.50 | 1.52 | 4.92 | 2.02 |
-| lpflow_isobufsrc A-X slew rise | 35 | 0.23 | 0.26 | 6.55 | 3.23 | 5.82 | 3.20 |
+| lpflow_clkinvkapwr A-Y slew rise | 43 | 0.34 | 0.31 | 3.66 | 1.47 | 7.27 | 4.42 |
+| lpflow_isobufsrc A-X delay fall | 35 | 0.30 | 0.48 | 9.70 | 3.16 | 14.93 | 4.84 |
+| lpflow_isobufsrc A-X delay rise | 35 | 0.45 | 0.40 | 12.51 | 4.66 | 13.14 | 6.47 |
+| lpflow_isobufsrc A-X slew fall | 35 | 0.34 | 0.34 | 1.19 | 1.65 | 1.89 | 1.64 |
+| lpflow_isobufsrc A-X slew rise | 35 | 0.19 | 0.16 | 6.59 | 3.23 | 5.82 | 3.20 |
 | lpflow_isobufsrc SLEEP-X delay fall | 35 | 0.95 | 0.39 | 9.55 | 22.10 | 38.02 | 21.40 |
-| lpflow_isobufsrc SLEEP-X delay rise | 52 | 0.40 | 0.57 | 14.95 | 4.24 | 7.84 | 7.58 |
+| lpflow_isobufsrc SLEEP-X delay rise | 35 | 0.97 | 0.63 | 14.87 | 4.10 | 8.01 | 7.58 |
 | lpflow_isobufsrc SLEEP-X slew fall | 35 | 1.05 | 0.44 | 3.21 | 1.16 | 7.06 | 2.82 |
-| lpflow_isobufsrc SLEEP-X slew rise | 52 | 0.90 | 0.95 | 4.15 | 3.43 | 6.50 | 3.87 |
+| lpflow_isobufsrc SLEEP-X slew rise | 35 | 0.75 | 0.60 | 6.60 | 3.43 | 6.74 | 3.87 |
 
 ## Runs at each corner
 
-Every run made at each corner of the specification, by purpose, against direct 7 x 7 tables of the same arcs at that corner. A run is one deck key, counted once, in the first column that holds it. Calibration is the nominal sweep with its baseline at tt_025C_1v80, and the fast ramps and columns at a predicted corner. The fixed sample is `bin/ostic validate`, and the release run `bin/ostic validate -all`, each less what an earlier column ran. All three decided the library: calibration made the model, `bin/ostic lib` leaves out every cell that misses the fixed sample, and the misses of the release run are the pending rows whose points join every corner's sample. The grid calibration is shared by every corner and counted under Runs over the grid below.
+Every run made at each corner of the specification, by purpose, against direct 7 x 7 tables of the same arcs at that corner. A run is one deck key, counted once, in the first column that holds it. Calibration is the nominal sweep with its baseline at tt_025C_1v80, and the fast ramps and columns at a predicted corner. The fixed sample is `bin/ostic validate`, the release run `bin/ostic validate -all` and the proof run `bin/ostic validate -proof`, each less what an earlier column ran. All four decided the library: calibration made the model, `bin/ostic lib` leaves out every cell that misses the fixed sample, and the misses of the release and proof runs are the pending rows whose points join every corner's sample. The grid calibration is shared by every corner and counted under Runs over the grid below.
 
-| corner | family | calibration | fixed sample | release run | total | direct | ratio |
-|---|---|---|---|---|---|---|---|
-| tt_025C_1v80 | lpflow_clkinvkapwr | 120 | 54 | 1580 | 1754 | 490 | 3.580 |
-| tt_025C_1v80 | lpflow_isobufsrc | 590 | 140 | 3137 | 3867 | 980 | 3.946 |
-| tt_025C_1v80 | all cells | 710 | 194 | 4717 | 5621 | 1470 | 3.824 |
-| tt_100C_1v80 | lpflow_clkinvkapwr | 80 | 74 | 1620 | 1774 | 490 | 3.620 |
-| tt_100C_1v80 | lpflow_isobufsrc | 392 | 180 | 3232 | 3804 | 980 | 3.882 |
-| tt_100C_1v80 | all cells | 472 | 254 | 4852 | 5578 | 1470 | 3.795 |
-| tt_085C_1v62 | lpflow_clkinvkapwr | 80 | 74 | 1620 | 1774 | 490 | 3.620 |
-| tt_085C_1v62 | lpflow_isobufsrc | 392 | 180 | 3232 | 3804 | 980 | 3.882 |
-| tt_085C_1v62 | all cells | 472 | 254 | 4852 | 5578 | 1470 | 3.795 |
-| tt_000C_1v71 | lpflow_clkinvkapwr | 80 | 74 | 1620 | 1774 | 490 | 3.620 |
-| tt_000C_1v71 | lpflow_isobufsrc | 392 | 180 | 3237 | 3809 | 980 | 3.887 |
-| tt_000C_1v71 | all cells | 472 | 254 | 4857 | 5583 | 1470 | 3.798 |
+| corner | family | calibration | fixed sample | release run | proof run | total | direct | ratio |
+|---|---|---|---|---|---|---|---|---|
+| tt_025C_1v80 | lpflow_clkinvkapwr | 120 | 58 | 1580 | 358 | 2116 | 490 | 4.318 |
+| tt_025C_1v80 | lpflow_isobufsrc | 631 | 100 | 3140 | 720 | 4591 | 980 | 4.685 |
+| tt_025C_1v80 | all cells | 751 | 158 | 4720 | 1078 | 6707 | 1470 | 4.563 |
+| tt_100C_1v80 | lpflow_clkinvkapwr | 80 | 78 | 1620 | 358 | 2136 | 490 | 4.359 |
+| tt_100C_1v80 | lpflow_isobufsrc | 472 | 140 | 3240 | 720 | 4572 | 980 | 4.665 |
+| tt_100C_1v80 | all cells | 552 | 218 | 4860 | 1078 | 6708 | 1470 | 4.563 |
+| tt_085C_1v62 | lpflow_clkinvkapwr | 80 | 78 | 1620 | 358 | 2136 | 490 | 4.359 |
+| tt_085C_1v62 | lpflow_isobufsrc | 472 | 140 | 3240 | 720 | 4572 | 980 | 4.665 |
+| tt_085C_1v62 | all cells | 552 | 218 | 4860 | 1078 | 6708 | 1470 | 4.563 |
+| tt_000C_1v71 | lpflow_clkinvkapwr | 80 | 78 | 1620 | 358 | 2136 | 490 | 4.359 |
+| tt_000C_1v71 | lpflow_isobufsrc | 472 | 140 | 3240 | 720 | 4572 | 980 | 4.665 |
+| tt_000C_1v71 | all cells | 552 | 218 | 4860 | 1078 | 6708 | 1470 | 4.563 |
 
 ## Runs over the grid
 
@@ -175,15 +159,15 @@ Runs per cell over the nine calibration points: the nominal calibration, the gri
 | sky130_fd_sc_hd__lpflow_clkinvkapwr_4 | 4 | 0 | 0 | 0 | 0 | 4 | 882 | 0.005 |
 | sky130_fd_sc_hd__lpflow_clkinvkapwr_8 | 4 | 0 | 0 | 0 | 0 | 4 | 882 | 0.005 |
 | sky130_fd_sc_hd__lpflow_clkinvkapwr_16 | 36 | 64 | 40 | 40 | 40 | 220 | 882 | 0.249 |
-| sky130_fd_sc_hd__lpflow_isobufsrc_1 | 134 | 0 | 94 | 94 | 94 | 416 | 1764 | 0.236 |
-| sky130_fd_sc_hd__lpflow_isobufsrc_2 | 94 | 0 | 94 | 94 | 94 | 376 | 1764 | 0.213 |
-| sky130_fd_sc_hd__lpflow_isobufsrc_4 | 114 | 0 | 94 | 94 | 94 | 396 | 1764 | 0.224 |
+| sky130_fd_sc_hd__lpflow_isobufsrc_1 | 154 | 0 | 110 | 110 | 110 | 484 | 1764 | 0.274 |
+| sky130_fd_sc_hd__lpflow_isobufsrc_2 | 58 | 0 | 110 | 110 | 110 | 388 | 1764 | 0.220 |
+| sky130_fd_sc_hd__lpflow_isobufsrc_4 | 134 | 0 | 110 | 110 | 110 | 464 | 1764 | 0.263 |
 | sky130_fd_sc_hd__lpflow_isobufsrc_8 | 14 | 0 | 0 | 0 | 0 | 14 | 1764 | 0.008 |
-| sky130_fd_sc_hd__lpflow_isobufsrc_16 | 134 | 0 | 110 | 110 | 110 | 464 | 1764 | 0.263 |
+| sky130_fd_sc_hd__lpflow_isobufsrc_16 | 171 | 0 | 142 | 142 | 142 | 597 | 1764 | 0.338 |
 
 Per family, over the nine points against a tenth of the direct runs there, and the runs that one more predicted corner costs against direct tables at that corner:
 
 | family | total | direct | ratio | within a tenth | runs per corner | direct per corner | ratio |
 |---|---|---|---|---|---|---|---|
 | lpflow_clkinvkapwr | 406 | 4410 | 0.092 | yes | 80 | 490 | 0.163 |
-| lpflow_isobufsrc | 1666 | 8820 | 0.189 | no | 392 | 980 | 0.400 |
+| lpflow_isobufsrc | 1947 | 8820 | 0.221 | no | 472 | 980 | 0.482 |

@@ -1,6 +1,6 @@
 # OSTIC results at tt_025C_1v80
 
-Written by `bin/ostic report -corner tt_025C_1v80`. Every figure below comes from these runs: calibration and tables by `bin/ostic lib` at commit 7b74b8b, and the fixed sample by `bin/ostic validate` at commit 7b74b8b.
+Written by `bin/ostic report -corner tt_025C_1v80`. Every figure below comes from these runs: calibration and tables by `bin/ostic lib` at commit efdf559, and the fixed sample by `bin/ostic validate` at commit efdf559.
 The library ostic__tt_025C_1v80.lib holds 10 cells, and `bin/ostic lib` left no cell out of it.
 
 The fixed sample holds the points that `bin/ostic validate` runs, and the release set holds those of `bin/ostic validate -all`. Neither holds a calibration point of its arc, but design choices were scored on both, so both are selection sets. The study chose the sweep sizes on the fixed sample and the release points. The screening points chose which configurations get sweeps of their own. The corners' column loads and slews were chosen on the corners' release runs. The fixed sample and the pending rows from release runs decide which cells are written. A proof set fixed before tuning does not exist yet.
@@ -20,10 +20,10 @@ The linear baseline is scored on the same points less the five it was fitted to.
 | lpflow_isobufsrc A-X delay rise | 35 | 0.14 | 0.42 | 0.14 | 0.42 | 25 | 7.19 | 5.64 |
 | lpflow_isobufsrc A-X slew fall | 35 | 0.52 | 0.36 | 0.44 | 0.36 | 25 | 1.09 | 1.30 |
 | lpflow_isobufsrc A-X slew rise | 35 | 0.16 | 0.14 | 0.17 | 0.14 | 25 | 0.61 | 0.65 |
-| lpflow_isobufsrc SLEEP-X delay fall | 35 | 0.28 | 0.25 | 0.31 | 0.25 | 25 | 23.31 | 11.59 |
-| lpflow_isobufsrc SLEEP-X delay rise | 35 | 0.34 | 0.53 | 0.34 | 0.53 | 25 | 5.73 | 3.47 |
+| lpflow_isobufsrc SLEEP-X delay fall | 35 | 0.28 | 0.25 | 0.28 | 0.25 | 25 | 23.31 | 11.59 |
+| lpflow_isobufsrc SLEEP-X delay rise | 35 | 0.34 | 0.51 | 0.34 | 0.51 | 25 | 5.73 | 3.47 |
 | lpflow_isobufsrc SLEEP-X slew fall | 35 | 0.74 | 0.38 | 0.74 | 0.38 | 25 | 9.40 | 2.98 |
-| lpflow_isobufsrc SLEEP-X slew rise | 35 | 0.66 | 0.58 | 0.66 | 0.59 | 25 | 3.67 | 2.94 |
+| lpflow_isobufsrc SLEEP-X slew rise | 35 | 0.66 | 0.38 | 0.66 | 0.38 | 25 | 3.67 | 2.94 |
 
 | cell | arc | points | worst ratio | verdict |
 |---|---|---|---|---|
@@ -38,17 +38,16 @@ The linear baseline is scored on the same points less the five it was fitted to.
 | sky130_fd_sc_hd__lpflow_isobufsrc_2 | A-X | 14 | 0.42 | passes |
 | sky130_fd_sc_hd__lpflow_isobufsrc_4 | SLEEP-X | 14 | 0.38 | passes |
 | sky130_fd_sc_hd__lpflow_isobufsrc_4 | A-X | 14 | 0.63 | passes |
-| sky130_fd_sc_hd__lpflow_isobufsrc_8 | SLEEP-X | 14 | 0.54 | passes |
+| sky130_fd_sc_hd__lpflow_isobufsrc_8 | SLEEP-X | 14 | 0.51 | passes |
 | sky130_fd_sc_hd__lpflow_isobufsrc_8 | A-X | 14 | 0.28 | passes |
-| sky130_fd_sc_hd__lpflow_isobufsrc_16 | SLEEP-X | 14 | 0.59 | passes |
+| sky130_fd_sc_hd__lpflow_isobufsrc_16 | SLEEP-X | 14 | 0.38 | passes |
 | sky130_fd_sc_hd__lpflow_isobufsrc_16 | A-X | 14 | 0.27 | passes |
 
 No cell is left out of the library.
 
 ## Errors over every grid point and interval midpoint
 
-From `bin/ostic validate -all` at commit 3ad2d1e (5028 points, calibration points excluded). This release run is not part of CI.
-Note that this release run is of commit 3ad2d1e, while the library was written at commit 7b74b8b, so its figures are those of the model and tables of 3ad2d1e. Its cells are split into written and left-out ones by the library of 7b74b8b.
+From `bin/ostic validate -all` at commit efdf559 (5028 points, calibration points excluded). This release run is not part of CI.
 
 | arc class | points | model median % | model worst ratio | table median % | table worst ratio | baseline points | baseline median % | baseline worst ratio |
 |---|---|---|---|---|---|---|---|---|
@@ -61,15 +60,15 @@ Note that this release run is of commit 3ad2d1e, while the library was written a
 | lpflow_isobufsrc A-X slew fall | 835 | 0.34 | 0.71 | 0.39 | 0.71 | 810 | 2.94 | 3.48 |
 | lpflow_isobufsrc A-X slew rise | 835 | 0.07 | 0.43 | 0.07 | 0.45 | 810 | 0.98 | 2.28 |
 | lpflow_isobufsrc SLEEP-X delay fall | 835 | 0.27 | 0.33 | 0.26 | 0.33 | 810 | 35.99 | 32.10 |
-| lpflow_isobufsrc SLEEP-X delay rise | 835 | 0.34 | 0.58 | 0.34 | 0.58 | 810 | 10.10 | 6.87 |
+| lpflow_isobufsrc SLEEP-X delay rise | 835 | 0.34 | 0.57 | 0.34 | 0.57 | 810 | 10.10 | 6.87 |
 | lpflow_isobufsrc SLEEP-X slew fall | 835 | 0.80 | 0.71 | 0.80 | 0.71 | 810 | 15.46 | 6.62 |
-| lpflow_isobufsrc SLEEP-X slew rise | 835 | 0.47 | 0.64 | 0.47 | 0.64 | 810 | 3.59 | 5.90 |
+| lpflow_isobufsrc SLEEP-X slew rise | 835 | 0.47 | 0.49 | 0.47 | 0.49 | 810 | 3.59 | 5.90 |
 
 No cell is left out of the library.
 
 ## Error histograms
 
-From `bin/ostic validate` at commit 7b74b8b, 218 points of the cells in the library, each with a delay and a slew. The baseline is scored on 158 of them, the points it was not fitted to. The release run is of commit 3ad2d1e, not of this library's 7b74b8b, so the histograms are of the listed points of the CI run.
+From `bin/ostic validate -all` at commit efdf559, 5028 points of the cells in the library, each with a delay and a slew. The baseline is scored on 4878 of them, the points it was not fitted to.
 The error is taken over the bound that validation gates, (predicted - ngspice) / max(5% of |ngspice|, 2 ps), so a point within -1 to 1 passes. A positive error is a late or slow prediction. Each column is headed by the lower edge of its bin, which holds its lower edge but not its upper one.
 
 ### Written table's lookup
@@ -78,18 +77,18 @@ The error is taken over the bound that validation gates, (predicted - ngspice) /
 
 | arc class | points | < -2 | -2 | -1.75 | -1.5 | -1.25 | -1 | -0.75 | -0.5 | -0.25 | 0 | 0.25 | 0.5 | 0.75 | 1 | 1.25 | 1.5 | 1.75 | >= 2 |
 |---|---|---|---|---|---|---|---|---|---|---|---|---|---|---|---|---|---|---|---|
-| lpflow_clkinvkapwr A-Y delay fall | 35 | 0 | 0 | 0 | 0 | 0 | 1 | 1 | 0 | 9 | 10 | 7 | 4 | 3 | 0 | 0 | 0 | 0 | 0 |
-| lpflow_clkinvkapwr A-Y delay rise | 43 | 0 | 0 | 0 | 0 | 0 | 0 | 0 | 0 | 10 | 25 | 8 | 0 | 0 | 0 | 0 | 0 | 0 | 0 |
-| lpflow_clkinvkapwr A-Y slew fall | 35 | 0 | 0 | 0 | 0 | 0 | 0 | 0 | 5 | 14 | 11 | 4 | 1 | 0 | 0 | 0 | 0 | 0 | 0 |
-| lpflow_clkinvkapwr A-Y slew rise | 43 | 0 | 0 | 0 | 0 | 0 | 0 | 0 | 3 | 20 | 5 | 14 | 1 | 0 | 0 | 0 | 0 | 0 | 0 |
-| lpflow_isobufsrc A-X delay fall | 35 | 0 | 0 | 0 | 0 | 0 | 0 | 1 | 3 | 16 | 14 | 1 | 0 | 0 | 0 | 0 | 0 | 0 | 0 |
-| lpflow_isobufsrc A-X delay rise | 35 | 0 | 0 | 0 | 0 | 0 | 0 | 0 | 1 | 20 | 14 | 0 | 0 | 0 | 0 | 0 | 0 | 0 | 0 |
-| lpflow_isobufsrc A-X slew fall | 35 | 0 | 0 | 0 | 0 | 0 | 0 | 0 | 3 | 16 | 16 | 0 | 0 | 0 | 0 | 0 | 0 | 0 | 0 |
-| lpflow_isobufsrc A-X slew rise | 35 | 0 | 0 | 0 | 0 | 0 | 0 | 0 | 0 | 13 | 22 | 0 | 0 | 0 | 0 | 0 | 0 | 0 | 0 |
-| lpflow_isobufsrc SLEEP-X delay fall | 35 | 0 | 0 | 0 | 0 | 0 | 0 | 0 | 0 | 11 | 24 | 0 | 0 | 0 | 0 | 0 | 0 | 0 | 0 |
-| lpflow_isobufsrc SLEEP-X delay rise | 35 | 0 | 0 | 0 | 0 | 0 | 0 | 0 | 0 | 12 | 20 | 2 | 1 | 0 | 0 | 0 | 0 | 0 | 0 |
-| lpflow_isobufsrc SLEEP-X slew fall | 35 | 0 | 0 | 0 | 0 | 0 | 0 | 0 | 3 | 19 | 12 | 1 | 0 | 0 | 0 | 0 | 0 | 0 | 0 |
-| lpflow_isobufsrc SLEEP-X slew rise | 35 | 0 | 0 | 0 | 0 | 0 | 0 | 0 | 0 | 18 | 11 | 4 | 2 | 0 | 0 | 0 | 0 | 0 | 0 |
+| lpflow_clkinvkapwr A-Y delay fall | 840 | 0 | 0 | 0 | 0 | 0 | 9 | 13 | 43 | 332 | 316 | 108 | 16 | 3 | 0 | 0 | 0 | 0 | 0 |
+| lpflow_clkinvkapwr A-Y delay rise | 848 | 0 | 0 | 0 | 0 | 0 | 0 | 0 | 20 | 418 | 392 | 18 | 0 | 0 | 0 | 0 | 0 | 0 | 0 |
+| lpflow_clkinvkapwr A-Y slew fall | 840 | 0 | 0 | 0 | 0 | 0 | 0 | 0 | 115 | 236 | 467 | 20 | 2 | 0 | 0 | 0 | 0 | 0 | 0 |
+| lpflow_clkinvkapwr A-Y slew rise | 848 | 0 | 0 | 0 | 0 | 0 | 0 | 0 | 51 | 508 | 259 | 29 | 1 | 0 | 0 | 0 | 0 | 0 | 0 |
+| lpflow_isobufsrc A-X delay fall | 835 | 0 | 0 | 0 | 0 | 0 | 0 | 17 | 79 | 415 | 279 | 41 | 4 | 0 | 0 | 0 | 0 | 0 | 0 |
+| lpflow_isobufsrc A-X delay rise | 835 | 0 | 0 | 0 | 0 | 0 | 0 | 0 | 10 | 512 | 294 | 14 | 5 | 0 | 0 | 0 | 0 | 0 | 0 |
+| lpflow_isobufsrc A-X slew fall | 835 | 0 | 0 | 0 | 0 | 0 | 0 | 3 | 34 | 381 | 352 | 58 | 7 | 0 | 0 | 0 | 0 | 0 | 0 |
+| lpflow_isobufsrc A-X slew rise | 835 | 0 | 0 | 0 | 0 | 0 | 0 | 0 | 8 | 341 | 485 | 1 | 0 | 0 | 0 | 0 | 0 | 0 | 0 |
+| lpflow_isobufsrc SLEEP-X delay fall | 835 | 0 | 0 | 0 | 0 | 0 | 0 | 0 | 6 | 418 | 406 | 5 | 0 | 0 | 0 | 0 | 0 | 0 | 0 |
+| lpflow_isobufsrc SLEEP-X delay rise | 835 | 0 | 0 | 0 | 0 | 0 | 0 | 0 | 19 | 306 | 446 | 57 | 7 | 0 | 0 | 0 | 0 | 0 | 0 |
+| lpflow_isobufsrc SLEEP-X slew fall | 835 | 0 | 0 | 0 | 0 | 0 | 0 | 8 | 93 | 294 | 400 | 40 | 0 | 0 | 0 | 0 | 0 | 0 | 0 |
+| lpflow_isobufsrc SLEEP-X slew rise | 835 | 0 | 0 | 0 | 0 | 0 | 0 | 0 | 28 | 433 | 295 | 79 | 0 | 0 | 0 | 0 | 0 | 0 | 0 |
 
 ### Model alone
 
@@ -97,18 +96,18 @@ The error is taken over the bound that validation gates, (predicted - ngspice) /
 
 | arc class | points | < -2 | -2 | -1.75 | -1.5 | -1.25 | -1 | -0.75 | -0.5 | -0.25 | 0 | 0.25 | 0.5 | 0.75 | 1 | 1.25 | 1.5 | 1.75 | >= 2 |
 |---|---|---|---|---|---|---|---|---|---|---|---|---|---|---|---|---|---|---|---|
-| lpflow_clkinvkapwr A-Y delay fall | 35 | 0 | 0 | 0 | 0 | 0 | 1 | 1 | 0 | 9 | 10 | 7 | 4 | 3 | 0 | 0 | 0 | 0 | 0 |
-| lpflow_clkinvkapwr A-Y delay rise | 43 | 0 | 0 | 0 | 0 | 0 | 0 | 0 | 0 | 10 | 25 | 8 | 0 | 0 | 0 | 0 | 0 | 0 | 0 |
-| lpflow_clkinvkapwr A-Y slew fall | 35 | 0 | 0 | 0 | 0 | 0 | 0 | 0 | 5 | 14 | 11 | 4 | 1 | 0 | 0 | 0 | 0 | 0 | 0 |
-| lpflow_clkinvkapwr A-Y slew rise | 43 | 0 | 0 | 0 | 0 | 0 | 0 | 0 | 3 | 20 | 5 | 14 | 1 | 0 | 0 | 0 | 0 | 0 | 0 |
-| lpflow_isobufsrc A-X delay fall | 35 | 0 | 0 | 0 | 0 | 0 | 1 | 0 | 3 | 16 | 14 | 1 | 0 | 0 | 0 | 0 | 0 | 0 | 0 |
-| lpflow_isobufsrc A-X delay rise | 35 | 0 | 0 | 0 | 0 | 0 | 0 | 0 | 1 | 20 | 14 | 0 | 0 | 0 | 0 | 0 | 0 | 0 | 0 |
-| lpflow_isobufsrc A-X slew fall | 35 | 0 | 0 | 0 | 0 | 0 | 0 | 0 | 3 | 13 | 19 | 0 | 0 | 0 | 0 | 0 | 0 | 0 | 0 |
-| lpflow_isobufsrc A-X slew rise | 35 | 0 | 0 | 0 | 0 | 0 | 0 | 0 | 0 | 12 | 23 | 0 | 0 | 0 | 0 | 0 | 0 | 0 | 0 |
-| lpflow_isobufsrc SLEEP-X delay fall | 35 | 0 | 0 | 0 | 0 | 0 | 0 | 0 | 0 | 11 | 24 | 0 | 0 | 0 | 0 | 0 | 0 | 0 | 0 |
-| lpflow_isobufsrc SLEEP-X delay rise | 35 | 0 | 0 | 0 | 0 | 0 | 0 | 0 | 0 | 12 | 20 | 2 | 1 | 0 | 0 | 0 | 0 | 0 | 0 |
-| lpflow_isobufsrc SLEEP-X slew fall | 35 | 0 | 0 | 0 | 0 | 0 | 0 | 0 | 3 | 19 | 12 | 1 | 0 | 0 | 0 | 0 | 0 | 0 | 0 |
-| lpflow_isobufsrc SLEEP-X slew rise | 35 | 0 | 0 | 0 | 0 | 0 | 0 | 0 | 0 | 18 | 11 | 4 | 2 | 0 | 0 | 0 | 0 | 0 | 0 |
+| lpflow_clkinvkapwr A-Y delay fall | 840 | 0 | 0 | 0 | 0 | 0 | 9 | 13 | 43 | 329 | 313 | 113 | 17 | 3 | 0 | 0 | 0 | 0 | 0 |
+| lpflow_clkinvkapwr A-Y delay rise | 848 | 0 | 0 | 0 | 0 | 0 | 0 | 0 | 20 | 411 | 399 | 18 | 0 | 0 | 0 | 0 | 0 | 0 | 0 |
+| lpflow_clkinvkapwr A-Y slew fall | 840 | 0 | 0 | 0 | 0 | 0 | 0 | 0 | 115 | 243 | 460 | 20 | 2 | 0 | 0 | 0 | 0 | 0 | 0 |
+| lpflow_clkinvkapwr A-Y slew rise | 848 | 0 | 0 | 0 | 0 | 0 | 0 | 0 | 51 | 516 | 251 | 29 | 1 | 0 | 0 | 0 | 0 | 0 | 0 |
+| lpflow_isobufsrc A-X delay fall | 835 | 0 | 0 | 0 | 0 | 0 | 3 | 19 | 78 | 398 | 294 | 39 | 4 | 0 | 0 | 0 | 0 | 0 | 0 |
+| lpflow_isobufsrc A-X delay rise | 835 | 0 | 0 | 0 | 0 | 0 | 0 | 0 | 12 | 480 | 322 | 16 | 5 | 0 | 0 | 0 | 0 | 0 | 0 |
+| lpflow_isobufsrc A-X slew fall | 835 | 0 | 0 | 0 | 0 | 0 | 0 | 3 | 34 | 324 | 406 | 59 | 9 | 0 | 0 | 0 | 0 | 0 | 0 |
+| lpflow_isobufsrc A-X slew rise | 835 | 0 | 0 | 0 | 0 | 0 | 0 | 0 | 7 | 343 | 482 | 3 | 0 | 0 | 0 | 0 | 0 | 0 | 0 |
+| lpflow_isobufsrc SLEEP-X delay fall | 835 | 0 | 0 | 0 | 0 | 0 | 0 | 0 | 6 | 411 | 413 | 5 | 0 | 0 | 0 | 0 | 0 | 0 | 0 |
+| lpflow_isobufsrc SLEEP-X delay rise | 835 | 0 | 0 | 0 | 0 | 0 | 0 | 0 | 19 | 306 | 445 | 58 | 7 | 0 | 0 | 0 | 0 | 0 | 0 |
+| lpflow_isobufsrc SLEEP-X slew fall | 835 | 0 | 0 | 0 | 0 | 0 | 0 | 8 | 93 | 301 | 397 | 36 | 0 | 0 | 0 | 0 | 0 | 0 | 0 |
+| lpflow_isobufsrc SLEEP-X slew rise | 835 | 0 | 0 | 0 | 0 | 0 | 0 | 0 | 28 | 434 | 293 | 80 | 0 | 0 | 0 | 0 | 0 | 0 | 0 |
 
 ### Linear baseline
 
@@ -116,22 +115,22 @@ The error is taken over the bound that validation gates, (predicted - ngspice) /
 
 | arc class | points | < -2 | -2 | -1.75 | -1.5 | -1.25 | -1 | -0.75 | -0.5 | -0.25 | 0 | 0.25 | 0.5 | 0.75 | 1 | 1.25 | 1.5 | 1.75 | >= 2 |
 |---|---|---|---|---|---|---|---|---|---|---|---|---|---|---|---|---|---|---|---|
-| lpflow_clkinvkapwr A-Y delay fall | 25 | 15 | 0 | 0 | 0 | 0 | 0 | 0 | 0 | 0 | 5 | 0 | 0 | 0 | 0 | 0 | 0 | 0 | 5 |
-| lpflow_clkinvkapwr A-Y delay rise | 33 | 10 | 3 | 5 | 0 | 1 | 1 | 3 | 0 | 0 | 5 | 0 | 0 | 0 | 0 | 0 | 0 | 0 | 5 |
-| lpflow_clkinvkapwr A-Y slew fall | 25 | 3 | 1 | 2 | 0 | 1 | 2 | 1 | 1 | 1 | 8 | 1 | 1 | 0 | 1 | 1 | 1 | 0 | 0 |
-| lpflow_clkinvkapwr A-Y slew rise | 33 | 13 | 0 | 2 | 1 | 1 | 1 | 0 | 0 | 3 | 5 | 5 | 1 | 1 | 0 | 0 | 0 | 0 | 0 |
-| lpflow_isobufsrc A-X delay fall | 25 | 5 | 0 | 3 | 7 | 0 | 0 | 0 | 4 | 0 | 1 | 0 | 0 | 3 | 2 | 0 | 0 | 0 | 0 |
-| lpflow_isobufsrc A-X delay rise | 25 | 10 | 0 | 0 | 0 | 1 | 2 | 2 | 0 | 0 | 5 | 0 | 1 | 0 | 0 | 3 | 1 | 0 | 0 |
-| lpflow_isobufsrc A-X slew fall | 25 | 0 | 0 | 0 | 1 | 1 | 0 | 0 | 6 | 6 | 7 | 4 | 0 | 0 | 0 | 0 | 0 | 0 | 0 |
-| lpflow_isobufsrc A-X slew rise | 25 | 0 | 0 | 0 | 0 | 0 | 0 | 1 | 2 | 10 | 9 | 2 | 1 | 0 | 0 | 0 | 0 | 0 | 0 |
-| lpflow_isobufsrc SLEEP-X delay fall | 25 | 15 | 0 | 0 | 0 | 0 | 0 | 0 | 0 | 0 | 0 | 0 | 3 | 2 | 0 | 0 | 0 | 1 | 4 |
-| lpflow_isobufsrc SLEEP-X delay rise | 25 | 6 | 1 | 0 | 1 | 3 | 4 | 0 | 0 | 0 | 5 | 0 | 0 | 0 | 1 | 1 | 1 | 0 | 2 |
-| lpflow_isobufsrc SLEEP-X slew fall | 25 | 7 | 1 | 1 | 3 | 1 | 2 | 0 | 0 | 0 | 4 | 1 | 0 | 1 | 1 | 3 | 0 | 0 | 0 |
-| lpflow_isobufsrc SLEEP-X slew rise | 25 | 2 | 0 | 3 | 1 | 4 | 0 | 3 | 0 | 5 | 2 | 3 | 0 | 0 | 1 | 0 | 0 | 1 | 0 |
+| lpflow_clkinvkapwr A-Y delay fall | 815 | 373 | 10 | 6 | 10 | 8 | 12 | 10 | 14 | 16 | 95 | 10 | 16 | 16 | 10 | 12 | 5 | 7 | 185 |
+| lpflow_clkinvkapwr A-Y delay rise | 823 | 345 | 19 | 19 | 10 | 13 | 13 | 15 | 13 | 15 | 93 | 14 | 16 | 13 | 19 | 5 | 11 | 6 | 184 |
+| lpflow_clkinvkapwr A-Y slew fall | 815 | 279 | 13 | 7 | 8 | 15 | 14 | 14 | 16 | 27 | 126 | 63 | 48 | 43 | 26 | 13 | 19 | 19 | 65 |
+| lpflow_clkinvkapwr A-Y slew rise | 823 | 296 | 8 | 12 | 11 | 12 | 17 | 11 | 20 | 32 | 140 | 74 | 35 | 35 | 31 | 21 | 9 | 11 | 48 |
+| lpflow_isobufsrc A-X delay fall | 810 | 261 | 34 | 29 | 53 | 46 | 51 | 46 | 60 | 46 | 36 | 14 | 18 | 18 | 20 | 15 | 23 | 14 | 26 |
+| lpflow_isobufsrc A-X delay rise | 810 | 276 | 17 | 23 | 34 | 36 | 38 | 37 | 43 | 66 | 44 | 26 | 24 | 15 | 10 | 13 | 16 | 11 | 81 |
+| lpflow_isobufsrc A-X slew fall | 810 | 34 | 11 | 17 | 28 | 37 | 45 | 70 | 67 | 89 | 163 | 107 | 51 | 43 | 20 | 13 | 9 | 4 | 2 |
+| lpflow_isobufsrc A-X slew rise | 810 | 0 | 0 | 0 | 0 | 0 | 0 | 2 | 61 | 222 | 248 | 111 | 58 | 34 | 33 | 16 | 11 | 9 | 5 |
+| lpflow_isobufsrc SLEEP-X delay fall | 810 | 446 | 6 | 12 | 9 | 15 | 12 | 15 | 17 | 21 | 13 | 14 | 12 | 4 | 14 | 6 | 9 | 11 | 174 |
+| lpflow_isobufsrc SLEEP-X delay rise | 810 | 309 | 12 | 15 | 29 | 26 | 21 | 17 | 18 | 73 | 79 | 30 | 21 | 14 | 11 | 14 | 9 | 13 | 99 |
+| lpflow_isobufsrc SLEEP-X slew fall | 810 | 301 | 14 | 9 | 14 | 19 | 15 | 10 | 9 | 7 | 23 | 34 | 35 | 28 | 34 | 33 | 34 | 38 | 153 |
+| lpflow_isobufsrc SLEEP-X slew rise | 810 | 132 | 23 | 43 | 26 | 34 | 32 | 28 | 46 | 112 | 125 | 62 | 46 | 50 | 32 | 10 | 4 | 5 | 0 |
 
 ## Left-out cells
 
-ostic__tt_025C_1v80.left_out, which bin/ostic lib at commit 7b74b8b wrote beside the library, lists no cell.
+ostic__tt_025C_1v80.left_out, which bin/ostic lib at commit efdf559 wrote beside the library, lists no cell.
 
 ## Shared curves
 
@@ -158,7 +157,7 @@ These configurations missed their screening or their own column on the family's 
 | lpflow_isobufsrc/A/pn1.54/near/inv1.00/w0.51 | lpflow_isobufsrc/A/pn1.54/near/inv1.54/w0.25 | 1.37 | delay rise, 23.05 ps, 4.580 fF, of 10 points | 1.54 |
 | lpflow_isobufsrc/SLEEP/pn1.54/far/inv1.00/w0.51 | lpflow_isobufsrc/SLEEP/pn1.54/far/inv1.54/w0.25 | 0.61 | slew fall, 1500.00 ps, 0.835 fF, of 10 points | 0.85 |
 
-The model alone at the fixed sample of `bin/ostic validate` at commit 7b74b8b, per configuration, with the cells in the library and those left out alike. For a configuration on its family's curves, the fixed sample's worst stands beside its screening worst.
+The model alone at the fixed sample of `bin/ostic validate` at commit efdf559, per configuration, with the cells in the library and those left out alike. For a configuration on its family's curves, the fixed sample's worst stands beside its screening worst.
 
 | configuration | curves | screening worst ratio | CI points | CI worst ratio | CI worst at |
 |---|---|---|---|---|---|
@@ -171,11 +170,11 @@ The model alone at the fixed sample of `bin/ostic validate` at commit 7b74b8b, p
 | lpflow_isobufsrc/SLEEP/pn1.54/far/inv1.00/w0.25 | column on the family's curves | 0.35 | 14 | 0.38 | sky130_fd_sc_hd__lpflow_isobufsrc_2 slew fall, 1075.37 ps, 99.244 fF |
 | lpflow_isobufsrc/SLEEP/pn1.54/far/inv1.00/w0.51 | own sweep | 0.61 | 14 | 0.26 | sky130_fd_sc_hd__lpflow_isobufsrc_1 slew rise, 1075.37 ps, 58.801 fF |
 | lpflow_isobufsrc/SLEEP/pn1.54/far/inv1.54/w0.25 | family reference sweep | - | 14 | 0.38 | sky130_fd_sc_hd__lpflow_isobufsrc_4 slew rise, 1075.37 ps, 172.301 fF |
-| lpflow_isobufsrc/SLEEP/pn1.54/near/inv1.54/w0.25 | family reference sweep | - | 28 | 0.58 | sky130_fd_sc_hd__lpflow_isobufsrc_16 slew rise, 38.09 ps, 3.432 fF |
+| lpflow_isobufsrc/SLEEP/pn1.54/near/inv1.54/w0.25 | family reference sweep | - | 28 | 0.51 | sky130_fd_sc_hd__lpflow_isobufsrc_8 delay rise, 38.09 ps, 3.127 fF |
 
 ## Timed paths
 
-From `bin/ostic paths` at commit 7b74b8b. Yosys maps tests/cases/iso_boundary.v onto the library, OpenSTA times it with the lumped wires of our SPEF and reads its own SDF back, and ngspice plays each path back on the cells' transistor netlists with the same wires, loads and input ramp. The error is the STA path delay against ngspice, and the bound is 10.0%. The cells of the mapped design are sky130_fd_sc_hd__lpflow_clkinvkapwr_1, sky130_fd_sc_hd__lpflow_clkinvkapwr_16, sky130_fd_sc_hd__lpflow_clkinvkapwr_2, sky130_fd_sc_hd__lpflow_clkinvkapwr_4, sky130_fd_sc_hd__lpflow_clkinvkapwr_8, sky130_fd_sc_hd__lpflow_isobufsrc_1.
+From `bin/ostic paths` at commit efdf559. Yosys maps tests/cases/iso_boundary.v onto the library, OpenSTA times it with the lumped wires of our SPEF and reads its own SDF back, and ngspice plays each path back on the cells' transistor netlists with the same wires, loads and input ramp. The error is the STA path delay against ngspice, and the bound is 10.0%. The cells of the mapped design are sky130_fd_sc_hd__lpflow_clkinvkapwr_1, sky130_fd_sc_hd__lpflow_clkinvkapwr_16, sky130_fd_sc_hd__lpflow_clkinvkapwr_2, sky130_fd_sc_hd__lpflow_clkinvkapwr_4, sky130_fd_sc_hd__lpflow_clkinvkapwr_8, sky130_fd_sc_hd__lpflow_isobufsrc_1.
 
 | start | end | stages | STA (ps) | ngspice (ps) | error % |
 |---|---|---|---|---|---|
@@ -206,26 +205,26 @@ Model calibration, baseline and validation runs are counted apart, and no valida
 Model calibration is split by stage: the fast-ramp runs of every arc, the family sweep on the largest drive of its reference configuration, the column and screening points of every other configuration, and the sweeps of configurations that missed their screening. Screening runs count as calibration, because they decide which curves a configuration gets. Every stage but the fast ramp runs on one cell and is counted there, so most drives show their fast-ramp runs alone.
 A direct table is two edges over every point of the arc's kit grid (98 runs per arc on a 7 x 7 grid), and the ratio is model calibration runs over the direct-table runs of the same arcs. The written grid is the kit's, grown until the lookup is within 1% or 0.4 ps of the model.
 
-| cell | fast-ramp | sweep | bend | column | screening | own sweep | model calibration | baseline | validation (CI) | direct tables | calibration / direct | written grid |
-|---|---|---|---|---|---|---|---|---|---|---|---|---|
-| sky130_fd_sc_hd__lpflow_clkinvkapwr_1 | 4 | 0 | 0 | 8 | 10 | 0 | 22 | 10 | 14 | 98 | 0.224 | A-Y 24 x 18 |
-| sky130_fd_sc_hd__lpflow_clkinvkapwr_2 | 4 | 0 | 0 | 0 | 0 | 0 | 4 | 10 | 14 | 98 | 0.041 | A-Y 23 x 18 |
-| sky130_fd_sc_hd__lpflow_clkinvkapwr_4 | 4 | 0 | 0 | 0 | 0 | 0 | 4 | 10 | 14 | 98 | 0.041 | A-Y 26 x 19 |
-| sky130_fd_sc_hd__lpflow_clkinvkapwr_8 | 4 | 0 | 0 | 0 | 0 | 0 | 4 | 10 | 18 | 98 | 0.041 | A-Y 34 x 20 |
-| sky130_fd_sc_hd__lpflow_clkinvkapwr_16 | 4 | 32 | 0 | 0 | 0 | 0 | 36 | 10 | 18 | 98 | 0.367 | A-Y 32 x 20 |
-| sky130_fd_sc_hd__lpflow_isobufsrc_1 | 14 | 0 | 0 | 24 | 20 | 96 | 154 | 20 | 28 | 196 | 0.786 | SLEEP-X 26 x 15, A-X 14 x 8 |
-| sky130_fd_sc_hd__lpflow_isobufsrc_2 | 14 | 0 | 0 | 24 | 20 | 0 | 58 | 20 | 28 | 196 | 0.296 | SLEEP-X 22 x 16, A-X 13 x 11 |
-| sky130_fd_sc_hd__lpflow_isobufsrc_4 | 14 | 120 | 0 | 0 | 0 | 0 | 134 | 20 | 28 | 196 | 0.684 | SLEEP-X 21 x 16, A-X 18 x 10 |
-| sky130_fd_sc_hd__lpflow_isobufsrc_8 | 14 | 0 | 0 | 0 | 0 | 0 | 14 | 20 | 28 | 196 | 0.071 | SLEEP-X 26 x 20, A-X 19 x 10 |
-| sky130_fd_sc_hd__lpflow_isobufsrc_16 | 14 | 140 | 17 | 0 | 0 | 0 | 171 | 20 | 28 | 196 | 0.872 | SLEEP-X 28 x 18, A-X 12 x 10 |
+| cell | fast-ramp | sweep | bend | column | screening | own sweep | model calibration | baseline | validation (CI) | validation (release) | direct tables | calibration / direct | written grid |
+|---|---|---|---|---|---|---|---|---|---|---|---|---|---|
+| sky130_fd_sc_hd__lpflow_clkinvkapwr_1 | 4 | 0 | 0 | 8 | 10 | 0 | 22 | 10 | 14 | 328 | 98 | 0.224 | A-Y 24 x 18 |
+| sky130_fd_sc_hd__lpflow_clkinvkapwr_2 | 4 | 0 | 0 | 0 | 0 | 0 | 4 | 10 | 14 | 338 | 98 | 0.041 | A-Y 23 x 18 |
+| sky130_fd_sc_hd__lpflow_clkinvkapwr_4 | 4 | 0 | 0 | 0 | 0 | 0 | 4 | 10 | 14 | 338 | 98 | 0.041 | A-Y 26 x 19 |
+| sky130_fd_sc_hd__lpflow_clkinvkapwr_8 | 4 | 0 | 0 | 0 | 0 | 0 | 4 | 10 | 18 | 342 | 98 | 0.041 | A-Y 34 x 20 |
+| sky130_fd_sc_hd__lpflow_clkinvkapwr_16 | 4 | 32 | 0 | 0 | 0 | 0 | 36 | 10 | 18 | 342 | 98 | 0.367 | A-Y 32 x 20 |
+| sky130_fd_sc_hd__lpflow_isobufsrc_1 | 14 | 0 | 0 | 24 | 20 | 96 | 154 | 20 | 28 | 656 | 196 | 0.786 | SLEEP-X 26 x 15, A-X 14 x 8 |
+| sky130_fd_sc_hd__lpflow_isobufsrc_2 | 14 | 0 | 0 | 24 | 20 | 0 | 58 | 20 | 28 | 656 | 196 | 0.296 | SLEEP-X 22 x 16, A-X 13 x 11 |
+| sky130_fd_sc_hd__lpflow_isobufsrc_4 | 14 | 120 | 0 | 0 | 0 | 0 | 134 | 20 | 28 | 676 | 196 | 0.684 | SLEEP-X 21 x 16, A-X 18 x 10 |
+| sky130_fd_sc_hd__lpflow_isobufsrc_8 | 14 | 0 | 0 | 0 | 0 | 0 | 14 | 20 | 28 | 676 | 196 | 0.071 | SLEEP-X 27 x 20, A-X 19 x 10 |
+| sky130_fd_sc_hd__lpflow_isobufsrc_16 | 14 | 140 | 17 | 0 | 0 | 0 | 171 | 20 | 28 | 676 | 196 | 0.872 | SLEEP-X 28 x 19, A-X 12 x 10 |
 
 The same counts per cell family. The target is at most a third of the direct runs per family, model calibration alone. lpflow_clkinvkapwr meets it, with 70 calibration runs against 490 direct ones (0.143). lpflow_isobufsrc misses it, with 531 calibration runs against 980 direct ones (0.542).
 
-| family | fast-ramp | sweep | bend | column | screening | own sweep | model calibration | baseline | validation (CI) | direct tables | calibration / direct | target |
-|---|---|---|---|---|---|---|---|---|---|---|---|---|
-| lpflow_clkinvkapwr | 20 | 32 | 0 | 8 | 10 | 0 | 70 | 50 | 78 | 490 | 0.143 | met |
-| lpflow_isobufsrc | 70 | 260 | 17 | 48 | 40 | 96 | 531 | 100 | 140 | 980 | 0.542 | missed |
-| all 2 families | 90 | 292 | 17 | 56 | 50 | 96 | 601 | 150 | 218 | 1470 | 0.409 | - |
+| family | fast-ramp | sweep | bend | column | screening | own sweep | model calibration | baseline | validation (CI) | validation (release) | direct tables | calibration / direct | target |
+|---|---|---|---|---|---|---|---|---|---|---|---|---|---|
+| lpflow_clkinvkapwr | 20 | 32 | 0 | 8 | 10 | 0 | 70 | 50 | 78 | 1688 | 490 | 0.143 | met |
+| lpflow_isobufsrc | 70 | 260 | 17 | 48 | 40 | 96 | 531 | 100 | 140 | 3340 | 980 | 0.542 | missed |
+| all 2 families | 90 | 292 | 17 | 56 | 50 | 96 | 601 | 150 | 218 | 5028 | 1470 | 0.409 | - |
 
 ## Calibrated figures
 
@@ -260,7 +259,7 @@ A two-stage arc's slew has the inner net's exponent m, and its first stage time 
 | lpflow_clkinvkapwr/A/pn3.57/single | sky130_fd_sc_hd__lpflow_clkinvkapwr_16 | family reference sweep | rise | 0.616 | 0.072 | - | 0.704 | - | - | 7.534 | 1.23 | 1.38 |
 | lpflow_clkinvkapwr/A/pn4.00/single | sky130_fd_sc_hd__lpflow_clkinvkapwr_1 | column on the family's curves | fall | 0.591 | 0.137 | - | 0.762 | - | - | - | 1.70 | 0.93 |
 | lpflow_clkinvkapwr/A/pn4.00/single | sky130_fd_sc_hd__lpflow_clkinvkapwr_1 | column on the family's curves | rise | 0.616 | 0.072 | - | 0.704 | - | - | - | 1.29 | 1.09 |
-| lpflow_isobufsrc/A/pn1.54/far/inv1.54/w0.25 | sky130_fd_sc_hd__lpflow_isobufsrc_16 | family reference sweep | fall | 0.459 | 0.090 | 0.94 | 0.803 | 0.354 | - | - | 2.31 | 1.00 |
+| lpflow_isobufsrc/A/pn1.54/far/inv1.54/w0.25 | sky130_fd_sc_hd__lpflow_isobufsrc_16 | family reference sweep | fall | 0.459 | 0.090 | 0.940 | 0.803 | 0.354 | - | - | 2.31 | 1.00 |
 | lpflow_isobufsrc/A/pn1.54/far/inv1.54/w0.25 | sky130_fd_sc_hd__lpflow_isobufsrc_16 | family reference sweep | rise | 0.715 | 0.192 | 0.559 | 0.731 | 2.000 | - | - | 0.49 | 0.43 |
 | lpflow_isobufsrc/A/pn1.54/near/inv1.00/w0.25 | sky130_fd_sc_hd__lpflow_isobufsrc_2 | column on the family's curves | fall | 0.474 | 0.139 | 0.911 | 0.784 | 0.500 | - | - | 1.66 | 0.90 |
 | lpflow_isobufsrc/A/pn1.54/near/inv1.00/w0.25 | sky130_fd_sc_hd__lpflow_isobufsrc_2 | column on the family's curves | rise | 0.550 | 0.141 | 0.615 | 0.731 | 2.000 | - | - | 0.37 | 3.42 |
@@ -275,6 +274,6 @@ A two-stage arc's slew has the inner net's exponent m, and its first stage time 
 | lpflow_isobufsrc/SLEEP/pn1.54/far/inv1.54/w0.25 | sky130_fd_sc_hd__lpflow_isobufsrc_4 | family reference sweep | fall | 0.605 | 0.038 | - | 0.765 | - | - | 3.295 | 1.60 | 0.76 |
 | lpflow_isobufsrc/SLEEP/pn1.54/far/inv1.54/w0.25 | sky130_fd_sc_hd__lpflow_isobufsrc_4 | family reference sweep | rise | 0.599 | 0.099 | - | 0.731 | - | - | 3.441 | 2.42 | 1.13 |
 | lpflow_isobufsrc/SLEEP/pn1.54/near/inv1.54/w0.25 | sky130_fd_sc_hd__lpflow_isobufsrc_16 | family reference sweep | fall | 0.624 | 0.125 | - | 0.763 | - | - | 10.937 | 2.89 | 1.34 |
-| lpflow_isobufsrc/SLEEP/pn1.54/near/inv1.54/w0.25 | sky130_fd_sc_hd__lpflow_isobufsrc_16 | family reference sweep | rise | 0.523 | 0.046 | - | 0.735 | - | 0.003 + 0.221 c, w 1.52, l 0.450 + 0.105 c | 4.299 | 2.21 | 2.49 |
+| lpflow_isobufsrc/SLEEP/pn1.54/near/inv1.54/w0.25 | sky130_fd_sc_hd__lpflow_isobufsrc_16 | family reference sweep | rise | 0.525 | 0.050 | - | 0.735 | - | 0.002 + 0.241 c, w 1.66, l 0.450 + 0.105 c | 4.337 | 1.65 | 2.45 |
 
-The median error against the kit's own tables is 13.0% (plain netlists), from `signoff run signoff/ostic.toml` on this library.
+The median error against the kit's own tables is 13.1% (plain netlists), from `signoff run signoff/ostic.toml` on this library.

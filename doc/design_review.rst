@@ -14,6 +14,15 @@ corners (supply and temperature, steps 6 and 7) went through one more independen
 had only the statement of work and the method's sections on them, and worked its cases with
 ngspice runs of its own (PC-1 to PC-9). A review of release 2a that ran the flow as a new user
 would added RV-16 to RV-26, and DR-17 of the architecture's third review round stands with them.
+The forms of release 2 for isobufsrc (the bend of the SLEEP-X rising slew, the inner net's slew
+of a two-stage arc and the first stage's scale) went through one more independent reading that
+had only the statement of work and the changed sections of the method, and worked its cases
+with 13 ngspice runs of its own on the kit's netlists (RV-27 to RV-29). It found the bend at the
+ramp's end at 25 C, 100 C and 1.62 V and 85 C within 1 ps of where the measured G, F and l put
+it, the falling SLEEP-X edge and the far configurations within 0.4 of the bound under a smooth
+curve, and the A-X delay straight in tIN from 10 to 38 ps. It noted a smaller slope drop of the
+delay itself where the ramp ends at the output's midpoint (0.445 to 0.36 ps/ps at 49 ps on
+isobufsrc_16 at 0.5 fF), and did not show it breaking the bound.
 Each row gives the failing case,
 its severity, the fix or the reason for none, and what covers it. A row whose part is not built
 yet names the release that builds it and its row in signoff/pending.
@@ -548,3 +557,28 @@ yet names the release that builds it and its row in signoff/pending.
        holds signoff/ostic.toml to them. ``ostic::corner::predict`` holds the prediction step,
        and the report has one builder per section.
      - test corner-22 and corner-23; report-1 to report-42
+   * - RV-27
+     - The method said that the inner net's slew of a two-stage arc does not depend on the output
+       load. Measured on the inner net of isobufsrc_1 and _16 (A-X fall, tt_025C_1v80), it falls
+       by 12 to 19% from the smallest to the largest load (273.5 to 235.6 ps at a 1.5 ns input on
+       drive 1), through the NOR2 input's Miller capacitance.
+     - medium
+     - The method says how large the load's part is and that the slew's load terms a1 and n1 take
+       it up. The form keeps the inner net's drive in tIN alone, and the release and proof runs
+       find every A-X arc within the bound at the four corners.
+     - test model-18; ``bin/ostic validate -all`` and ``-proof`` at efdf559
+   * - RV-28
+     - The lower break xa took the late share l of the upper one. Near xa the share is 0.66 and
+       at xb 0.57 (isobufsrc_16, SLEEP-X rise, 0.5 fF, tt_025C_1v80), so the trapezoid started
+       about 20% early in x, in a flat stretch of the slew. At 100 C l at the corner is 0.60.
+     - low
+     - xa takes the late share of the edge's two fast-ramp runs, a line in c, measured again at
+       each corner.
+     - tests model-16, model-17 and calibrate-30
+   * - RV-29
+     - The method said that past the corner the slew goes on at about a third of its slope. That
+       holds at 0.5 fF. At 17 fF on isobufsrc_16 (25 C) and 4.7 fF on isobufsrc_8 (0 C, 1.71 V)
+       the slope falls to about 0.6 of its value.
+     - low
+     - Reworded. The bend's amplitude b = b0 + b1 c carries the load.
+     - doc/method.rst, step 4

@@ -155,25 +155,26 @@ move with the corner:
   terms (gamma, kappa0, kappa1, mu). A two-stage arc shifts rho0, beta, h1 and h2, and the
   inner net's exponent m of its slew. An edge with a bend runs bend runs at the corner too,
   placed by the nominal curves on the corner's lines at the column loads, and its late share l
-  is measured again on them, because the rising edge's tail grows with temperature and l moves
-  the upper break (at 100 C the break moved from x = 3.74 to 3.35 on isobufsrc_16 at 0.5 fF,
-  reports/tt_100C_1v80.bend.md). The column then fits the bend runs with its own points and
-  also shifts the slew's join p, which the bend runs hold in place. With a0, a1 and n0 alone
-  the column bent the smooth curve to meet the bend runs and the slowest inputs missed by up to
-  1.3 of the bound (release run at tt_100C_1v80).
+  is measured again on them, as is the fast edge's share, because the rising edge's tail grows
+  with temperature and l moves the upper break (at tt_100C_1v80 the ramp's end meets the upper
+  threshold at x = 3.32 on isobufsrc_16 at 0.5 fF, against 3.74 at tt_025C_1v80,
+  reports/CORNER.bend.md). The column then fits the bend runs with its own points and also
+  shifts the slew's join p, which the bend runs hold in place. With a0, a1 and n0 alone the
+  column bent the smooth curve to meet the bend runs and the slowest inputs into the smallest
+  load missed, in trial runs whose code is not kept.
 - **The linear baseline** is the nominal one scaled by the k-factors below.
 
 A corner's calibration then costs 80 runs for clkinvkapwr (two configurations, 20 column points
-per edge) and 392 for isobufsrc (eight configurations, 56 fast-ramp runs on four cells). Over
-the nine grid points, with the nominal calibration, the grid and three corners, that is 406 of
-4410 direct runs for clkinvkapwr (0.092) and 1666 of 8820 for isobufsrc (0.189), and against a
-direct table at the corner itself one more corner's calibration costs 0.163 of it for
-clkinvkapwr and 0.400 for isobufsrc. isobufsrc does not meet a tenth of the direct runs. Every
+per edge) and 472 for isobufsrc (eight configurations, 56 fast-ramp runs on four cells, 16 bend
+runs). Over the nine grid points, with the nominal calibration, the grid and three corners, that
+is 406 of 4410 direct runs for clkinvkapwr (0.092) and 1947 of 8820 for isobufsrc (0.221), and
+against a direct table at the corner itself one more corner's calibration costs 0.163 of it for
+clkinvkapwr and 0.482 for isobufsrc. isobufsrc does not meet a tenth of the direct runs. Every
 run is counted once by its deck key, so a point that two stages or two runs share is one run.
-The calibration is not all that a corner of the specification costs. Its fixed sample and its
-release run decide which cells are written too, and with them a corner takes about 3.8 times
-its direct tables, most of it in the release run (reports/tt.corners.md, Runs at each corner,
-from the runs at caaebf4).
+The calibration is not all that a corner of the specification costs. Its fixed sample, its
+release run and its proof run decide which cells are written too, and with them a corner takes
+about 4.6 times its direct tables, most of it in the release run (reports/tt.corners.md, Runs at
+each corner, from the runs at efdf559).
 
 The shifts need runs at the corner because the curves' drift is not smooth enough in
 temperature to be fitted over three temperatures. The slow-input delay follows the switching
@@ -201,7 +202,8 @@ the specification does not name has no release run and no rows of its own, and i
 still meets every known miss, so ``bin/ostic lib`` leaves such a cell out there while it
 misses, and says in the library's header that no release run was made. At tt_050C_1v70 that
 left out isobufsrc_8 and _16 at 96.5 ps into their smallest loads (1.42 and 1.45 of the bound,
-at caaebf4). The release runs hold the regions too, so a row's worst point can move into a
+at caaebf4), and with the bend they are written there (at efdf559). The release runs hold the
+regions too, so a row's worst point can move into a
 region and the next run's region moves with it. The trial runs that led to
 fast ramps at the corner, to columns at four loads and to the release sets used scripts that
 are not kept, so their figures are not given.
@@ -259,11 +261,13 @@ by n1 (0.06 to 0.15 in the report).
 **The bend of the SLEEP to X rising slew.** On isobufsrc_8 and _16 the rising slew of SLEEP
 to X stays near tOUTFast for fast inputs, climbs steeply over a range of slews and then, at a
 sharp corner, goes on at a smaller slope, about a third of it at the smallest load and about
-0.6 of it at middle loads. On drive 16 at 0.5 fF it grows by 1.6 ps from an 80 to an 88 ps
-input and by 0.6 ps from 88 to 97 ps. A fine sweep of every drive at two
-loads (``bin/ostic bend``, reports/tt_025C_1v80.bend.md and reports/tt_100C_1v80.bend.md) puts
-the corner where the input ramp ends as the output passes its upper slew threshold, within a few
-ps at every drive, load and both corners. The climb starts where the ramp ends as the output
+0.6 of it at middle loads (design review, RV-29). On drive 16 at 0.5 fF it grows by 2.5 ps from
+a 70 to an 80 ps input and by 0.9 ps from 100 to 110 ps (test validate-14). A fine sweep of
+every drive at two loads (``bin/ostic bend``, reports/tt_025C_1v80.bend.md and
+reports/tt_100C_1v80.bend.md) puts the corner where the input ramp ends as the output passes
+its upper slew threshold, within one step of the sweep (at most 7.2 ps) on drives 1 to 16 at
+both corners, except drive 2 at its third load at 25 C, where the slope hardly drops and the
+sweep's steepest drop lies elsewhere. The climb starts where the ramp ends as the output
 passes its lower threshold. The reason is the drive. While the input still moves, the output
 is pulled by a device whose gate drive grows with time. Once the ramp has ended the drive is
 constant, and the rest of the edge runs at the speed the output had then. So a ramp that ends
@@ -280,11 +284,12 @@ threshold, and its lower threshold at ``G - (1 - l) F``. So the breaks xa and xb
     x d / (2 w) = G(x, c) + l F(x, c)                (xb, upper threshold)
 
 solved by bisection in ln x. l is not 1/2, as a straight edge would give, because the rising
-edge has a long tail. It is about 0.56 near the corner at 25 C and 0.59 at 100 C, and it falls
-with the load, so it is measured: each run returns it with its delay and slew, and l is a line
-in c fitted through the runs about the upper break. At the lower break the edge is still the
-step's, whose share is larger (about 0.66 at 0.5 fF), so xa takes the line in c through the
-two fast-ramp runs of the edge instead. We add to the smooth slew a trapezoid in x
+edge has a long tail. It is 0.45 + 0.105 c at tt_025C_1v80 (0.55 at the smallest load,
+reports/tt_025C_1v80.md), it falls with the load and it grows with temperature, so it is
+measured: each run returns it with its delay and slew, and l is a line in c fitted through the
+runs about the upper break. At the lower break the edge is still the step's, whose share is
+larger (0.66 against 0.57 at 0.5 fF, design review, RV-28), so xa takes the line in c through
+the two fast-ramp runs of the edge instead. We add to the smooth slew a trapezoid in x
 that is 0 below xa, rises linearly to ``b = b0 + b1 c`` at xb and falls back to 0 over a width
 w in ln x above it::
 
@@ -292,12 +297,14 @@ w in ln x above it::
 
 The breaks are taken with the smooth slew Fs plus b at xb, since T is 1 there, and the delay
 curve G takes Fs alone, so that the delay does not inherit the slew's corner. b0, b1 and w are
-fitted with the smooth terms on the log error. On isobufsrc_16 at 0.5 fF the computed xb is 3.65
-against 3.74 measured (reports/tt_025C_1v80.bend.md).
+fitted with the smooth terms on the log error. On isobufsrc_16 at 0.5 fF the computed xb is 3.73
+against 3.74 where the ramp's end meets the upper threshold in the runs, and 3.19 against 3.32
+at tt_100C_1v80 (reports/tt_025C_1v80.bend.md and reports/tt_100C_1v80.bend.md).
 
 Only the edges that bend take the term, the rising output of the SLEEP/near family today. The
 falling output of SLEEP and the far configurations show the same two breaks, but the change of
-slope there is small enough that the smooth curve holds them within 0.4 of the bound. The
+slope there is small enough that a smooth curve holds them within 0.4 of the bound (design
+review, the reading of release 2's forms). The
 sweep of a bending edge is followed by bend runs placed with the first, smooth fit: at every
 load level one run midway between xa and xb and four at 0.9, 1, 1.15 and 1.4 times xb, less
 any run past the family's slowest input, since the bend of the largest loads lies beyond the
@@ -412,10 +419,10 @@ largest grid load, mapped to the reference by c), and at slews spread geometrica
 family's slew range. The outer levels lie just off the grid, so no calibration point is a grid
 point. Levels and slews are set by the sweep study (reports/tt_025C_1v80.study.md), except
 that the two A families take seven slews instead of five. Seven put a run at 23 ps, inside the
-range where the first stage's term had bent, and with five the shared A configurations of
-drives 2 and 4 missed their rising delay at 1.08 ns into 0.5 fF by 1.12 and 1.15 of the bound
-once the first stage's scale was fitted (fixed sample at tt_025C_1v80). This was chosen on the
-fixed sample and the release points.
+range where the first stage's term had bent. With five in every family the study's 5 x 5 design
+passes three of the five isobufsrc cells on the fixed sample (worst 1.16 of the bound), and
+with seven in the A families and SLEEP/near all five (reports/tt_025C_1v80.study.md). This was
+chosen on the fixed sample and the release points.
 
 Every other configuration of the family gets a column of its own on its largest drive: the
 sweep's slews at 0.8 times that cell's smallest grid load, for both edges. Its curves are the
@@ -517,11 +524,17 @@ screening points:
        tt_025C_1v80
    * - shared curves or curves of its own, per configuration
      - the screening points, which count as calibration
-   * - corner column loads, column slews and shifted terms
+   * - corner column loads, column slews and shifted terms, with the corner shifts of p on a
+       bending edge and of m on a two-stage arc
      - the release sets of tt_100C_1v80, tt_085C_1v62 and tt_000C_1v71
+   * - the bend's form, its break points and its runs
+     - the fine sweeps of ``bin/ostic bend`` at tt_025C_1v80 and tt_100C_1v80, and the release
+       sets of the four corners
+   * - the first stage scale ladder, seven slews for the A families and the inner net's m
+     - the fixed sample and the release sets of the four corners
    * - the cells written at a corner
      - the fixed sample of the corner with the points of its pending rows, which the
-       release runs found
+       release and proof runs found
 
 Only a proof set, fixed before any tuning and scored for no design choice, can be called unseen
 by the design. Ours (``bin/ostic validate -proof``) holds, per arc and edge, the slews at one
@@ -535,32 +548,26 @@ the run that made them.
 Known misses
 ------------
 
-The release run (``make validate-all`` at caaebf4) finds every written cell within the bound at
-all its grid points, interval midpoints and known-miss regions, and isobufsrc_8 and _16 outside
-it on the SLEEP to X rising slew only, at 9 of 346 and 8 of 345 points, by up to 1.63 times the
-bound. Those two cells are left out of the library whole and stand in signoff/pending with the
-worst point of their region of misses and its ratio to the bound. Every run measures those
-points again and fails when one grows past its record or goes void. Because CI sees only those
-points, a row is removed only after a release run finds no miss in the cell.
+The release runs and the proof runs at efdf559 find every cell within the bound at the four
+corners of the specification, except clkinvkapwr_8 and _16 at tt_100C_1v80. There the shifted
+curves miss the rising slew of slow inputs into the smallest load, by up to 1.12 of the bound at
+343.7 ps in the release run and 1.10 at 405.1 ps in the proof run. Those two cells are left out
+of that library whole and stand in signoff/pending with those points and ratios. Every run
+measures the points again and fails when one grows past its record or goes void. Because CI
+sees only those points, a row is removed only after a release run and a proof run find no miss
+in the cell.
 
-All 17 misses lie at inputs of 87.8 to 122.5 ps into the smallest loads. There the rising slew
-bends sharply near 90 ps: at 0.5 fF on drive 16 it grows by 2.5 ps from a 70 to an 80 ps input
-and by 0.9 ps from 100 to 110 ps (test validate-14). Neither a smooth model nor linear
-interpolation between the kit's grid points follows the bend. SLEEP/near keeps a sweep of
-seven slews for this reason (reports/tt_025C_1v80.study.md).
+Two points are written with almost no margin at tt_100C_1v80: isobufsrc_8's SLEEP-X rising
+delay at 38 ps into 9.8 fF (0.99 of the bound in the release run), where the delay form runs
+high at fast inputs into middle loads at every corner, and clkinvkapwr_4's rising slew at
+405.1 ps into 0.5 fF (0.995 in the proof run), the miss of drives 8 and 16 at a smaller size.
 
 The surrogate's savings depend on how much the configurations of a family share. clkinvkapwr
-costs 70 model-calibration runs against 490 for direct tables, and isobufsrc 520 against 980,
-because its four families have few configurations each and three configurations miss their
-screening (runs section of reports/tt_025C_1v80.md, from ``bin/ostic lib`` at a54e109).
-isobufsrc does not meet a third of the direct tables.
-
-At the predicted corners the release runs (``bin/ostic validate -all -corner NAME`` at a54e109)
-find clkinvkapwr_8 and _16 outside the bound at tt_100C_1v80, by 1.01 and 1.05, on the rising
-slew of slow inputs into the smallest load, where the shifted curves miss their own column by
-about 5%. isobufsrc misses at every corner, mostly on the A-X falling delay of fast inputs (up
-to 1.25) and on the SLEEP-X rising slew of drives 8 and 16 near its bend (up to 2.25). Those
-cells are left out at those corners and listed in signoff/pending.
+costs 70 model-calibration runs against 490 for direct tables, and isobufsrc 531 against 980,
+because its four families have few configurations each, two configurations miss their
+screening, and the SLEEP/near bend and the A families' seven slews cost 57 more runs (runs
+section of reports/tt_025C_1v80.md, from ``bin/ostic lib`` at efdf559). isobufsrc does not
+meet a third of the direct tables.
 
 Cells not built yet
 -------------------

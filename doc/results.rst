@@ -1,36 +1,35 @@
-Results of release 1
-====================
+Results of release 1 and 2a
+===========================
 
 Release 1 writes NLDM Liberty for lpflow_clkinvkapwr and lpflow_isobufsrc, drives 1 to 16, at
 tt_025C_1v80, and release 2a the predicted corners tt_100C_1v80, tt_085C_1v62 and
-tt_000C_1v71. Every figure on this page comes from runs at commit caaebf4, except where another
-commit is named, made in this order:
-``make lib validate``, ``bin/ostic validate -all``, ``make paths``, then at
-each predicted corner ``bin/ostic lib``, ``bin/ostic validate`` and ``bin/ostic validate -all``,
-then ``make other-corner``, ``signoff run signoff/ostic.toml``, ``bin/ostic report`` and
-``bin/ostic corners``, on a machine with 8 cores. reports/tt_025C_1v80.md and
-reports/tt.corners.md hold the full tables of those runs, and ``bin/ostic sensitivity``,
-``bin/ostic bench`` and ``bin/ostic study`` made reports/tt.sensitivity.md and the bench and
-study reports at the same commit afterwards. This page gives the figures that a user of the
-library needs first.
+tt_000C_1v71. Every figure on this page comes from runs at commit efdf559, except where another
+commit is named, made in this order: at each corner of the specification ``bin/ostic lib``,
+``bin/ostic validate``, ``bin/ostic validate -all`` and ``bin/ostic validate -proof``, then
+``make paths``, ``make other-corner``, ``signoff run signoff/ostic.toml``, ``bin/ostic report``,
+``bin/ostic corners``, ``bin/ostic bend`` at tt_025C_1v80 and tt_100C_1v80, ``bin/ostic study``,
+``bin/ostic sensitivity`` and ``bin/ostic bench``, on a machine with 8 cores, 6 of them given to
+the runs. reports/tt_025C_1v80.md and reports/tt.corners.md hold the full tables of those runs.
+This page gives the figures that a user of the library needs first.
 
 The library
 -----------
 
-The library holds eight cells: clkinvkapwr 1, 2, 4, 8 and 16 and isobufsrc 1, 2 and 4, each
-with all its arcs. ``bin/ostic lib`` runs the fixed sample of the corner and leaves out
-every cell with an arc that misses there, so isobufsrc 8 and 16 are left out whole. Their
-errors are in build/lib/tt_025C_1v80/ostic__tt_025C_1v80.left_out after a run and in
-signoff/pending.
+The library holds all ten cells: clkinvkapwr 1, 2, 4, 8 and 16 and isobufsrc 1, 2, 4, 8 and 16,
+each with all its arcs. ``bin/ostic lib`` runs the fixed sample of the corner and leaves out
+every cell with an arc that misses there, and at tt_025C_1v80 it left out none. Until commit
+8c10539 isobufsrc 8 and 16 were left out on the SLEEP-X rising slew near its bend (1.63 of the
+bound at caaebf4). The bend now has a form of its own (doc/method.rst, step 4).
 
 Accuracy against direct ngspice runs
 ------------------------------------
 
 The error of a written table is its lookup, as STA does it, against a direct ngspice run at a
 point that is not a calibration point of its arc, over the bound of 5% or 2 ps, whichever is
-larger. The sweep sizes and the cells that are written were also chosen on the fixed sample
-and the release points below, so these are a selection set (doc/method.rst, Validation
-points). No figure on this page is from a proof set, because none has been run yet.
+larger. The fixed sample and the release points are a selection set, because the sweep sizes,
+the forms of release 2 and the cells that are written were chosen on them. The proof set was
+fixed at 8c10539, before the forms changed, and no choice read it (doc/method.rst, Validation
+points).
 
 .. list-table::
    :header-rows: 1
@@ -40,29 +39,140 @@ points). No figure on this page is from a proof set, because none has been run y
      - written arcs
      - worst written arc (ratio to the bound)
    * - ``bin/ostic validate`` (the fixed list that CI runs)
-     - 254
+     - 218
      - all pass
-     - isobufsrc_1 A-X, 0.90
+     - clkinvkapwr_16 A-Y fall delay, 0.81
    * - ``bin/ostic validate -all`` (every kit grid point and interval midpoint)
-     - 5059
+     - 5028
      - all within the bound (not a gate)
-     - isobufsrc_1 A-X fall slew, 0.92
+     - clkinvkapwr_4 A-Y fall delay, 0.90
+   * - ``bin/ostic validate -proof`` (one third and two thirds of every slew interval at the
+       smallest, middle and largest loads)
+     - 1080
+     - all within the bound (not a gate)
+     - clkinvkapwr_16 A-Y fall delay, 0.88
 
-Over the release run the median table error of the eight written cells is 0.06 to 0.89% by arc
-class, and their worst point is 0.92 of the bound. The only misses, in the two left-out cells,
-are the SLEEP-X rising slews of isobufsrc 8 and 16 at inputs of 87.8 to 122.5 ps into the
-smallest loads, 9 of 346 and 8 of 345 points and up to 1.63 times the bound. Seven of the 17 missed
-points come from the brackets of other corners and their known-miss regions (87.8 ps into
-1.55 and 3.47 fF, and 92.1, 96.5 and 105.1 ps), up to 1.41 times the bound, and the release
-lattice alone does not hold them. The slew bends sharply
-there, and neither our model nor bilinear lookup between the kit's grid points follows the bend
-(doc/method.rst, Known misses). The error histograms per arc class of the written cells, for
-the written table, the model alone and the linear baseline, are in reports/tt_025C_1v80.md and
-its three PNG plots. Over the written cells the linear baseline's median error is 0.8 to 34% by
-class.
+Over the release run the median table error is 0.27 to 0.40% per arc (both figures and edges)
+and 0.06 to 0.9% by arc class, and the worst point of isobufsrc is 0.75 of the bound, on A-X.
+SLEEP-X of isobufsrc 8 and 16 is within 0.71 of the bound, where it was 1.63 at caaebf4. The
+error histograms per arc class of the written cells, for the written table, the model alone and
+the linear baseline, are in reports/tt_025C_1v80.md and its three PNG plots. Over the release
+run the linear baseline's median error is 0.98 to 36% by class.
 
-Against the kit's own tables the median error of delays and slews of the eight written cells is
-10.7%, from signoff's reference check, within the 25% bound for plain netlists.
+Against the kit's own tables the median error of delays and slews of the ten written cells is
+13.1%, from signoff's reference check, within the 25% bound for plain netlists. It was 10.7% on
+the eight cells written at caaebf4.
+
+The proof set
+-------------
+
+The proof set holds 36 points per arc and edge on each corner's 7 x 7 grid, 1080 points at each
+of the four corners of the specification. Every point is a direct ngspice run scored like the
+release run. The table gives the median table error and the worst ratio to the bound per arc,
+over both figures and edges, beside the release run of the same corner. A worst that belongs to
+a cell left out of the library is given in parentheses.
+
+.. list-table::
+   :header-rows: 1
+
+   * - corner
+     - arc
+     - proof median %
+     - proof worst
+     - release median %
+     - release worst
+   * - tt_025C_1v80
+     - clkinvkapwr A-Y
+     - 0.38
+     - 0.88
+     - 0.39
+     - 0.90
+   * - tt_025C_1v80
+     - isobufsrc SLEEP-X
+     - 0.39
+     - 0.61
+     - 0.40
+     - 0.71
+   * - tt_025C_1v80
+     - isobufsrc A-X
+     - 0.22
+     - 0.62
+     - 0.27
+     - 0.75
+   * - tt_100C_1v80
+     - clkinvkapwr A-Y
+     - 0.88
+     - 1.00 (1.10)
+     - 0.95
+     - 0.97 (1.12)
+   * - tt_100C_1v80
+     - isobufsrc SLEEP-X
+     - 0.83
+     - 0.99
+     - 0.88
+     - 0.99
+   * - tt_100C_1v80
+     - isobufsrc A-X
+     - 0.50
+     - 0.73
+     - 0.52
+     - 0.91
+   * - tt_085C_1v62
+     - clkinvkapwr A-Y
+     - 0.74
+     - 0.71
+     - 0.70
+     - 0.69
+   * - tt_085C_1v62
+     - isobufsrc SLEEP-X
+     - 0.54
+     - 0.67
+     - 0.54
+     - 0.61
+   * - tt_085C_1v62
+     - isobufsrc A-X
+     - 0.32
+     - 0.65
+     - 0.33
+     - 0.84
+   * - tt_000C_1v71
+     - clkinvkapwr A-Y
+     - 0.81
+     - 0.55
+     - 0.80
+     - 0.82
+   * - tt_000C_1v71
+     - isobufsrc SLEEP-X
+     - 0.85
+     - 0.88
+     - 0.79
+     - 0.84
+   * - tt_000C_1v71
+     - isobufsrc A-X
+     - 0.42
+     - 0.67
+     - 0.38
+     - 0.83
+
+The proof set finds every isobufsrc drive within the bound at all four corners. It finds
+clkinvkapwr_8 and _16 outside it at tt_100C_1v80, by 1.05 and 1.10 on the rising slew of a
+405 ps input into 0.5 fF, the cells and the kind of miss that the release run found there, so
+they stay left out. clkinvkapwr_4 comes within 0.995 of the bound at the same point, and
+isobufsrc_8's SLEEP-X rising delay within 0.99 at 38 ps into 9.8 fF in the release run. Both
+are written, with no margin to speak of. The proof run's misses are rows of signoff/pending
+like the release run's.
+
+Which set chose what:
+
+- The fine bend sweeps of ``bin/ostic bend`` (a selection set) chose the bend's form, its
+  break points and where its runs go.
+- The fixed sample and the release points at tt_025C_1v80 chose seven slews for the A
+  families and the first stage scale ladder, and those of all four corners chose the two-stage
+  slew's m and the corner shifts of p and m.
+- The proof set chose nothing. A first proof run was made at 399b327 (with edits to tests and
+  documents not yet committed), and found clkinvkapwr_8 and _16 at tt_100C_1v80 and nothing
+  else. The review's fix of the lower break (RV-28) came after it and was not scored on it.
+  The figures above are from the proof run of the final design at efdf559.
 
 Calibration runs
 ----------------
@@ -70,9 +180,8 @@ Calibration runs
 Each family of curves is swept once, on the largest drive of its reference configuration.
 Every other configuration gets a short column of its own and ten screening points, and a
 sweep of its own only when those miss by more than 0.8 of the bound (doc/method.rst). Screening
-kept clkinvkapwr_1 and the SLEEP arc of isobufsrc_2 on their family's curves, and gave sweeps of
-their own to the A arcs of isobufsrc 1 and 2 (screening at 1.53 and 0.90 of the bound) and to
-the SLEEP arc of isobufsrc_1 (its column at 0.85).
+kept clkinvkapwr_1 and the SLEEP arcs of isobufsrc_2 on their family's curves, and gave sweeps
+of their own to the A arc of isobufsrc_1 and to the SLEEP arc of isobufsrc_1.
 
 .. list-table::
    :header-rows: 1
@@ -80,51 +189,57 @@ the SLEEP arc of isobufsrc_1 (its column at 0.85).
    * - family
      - fast-ramp
      - sweeps
+     - bend
      - columns and screening
      - own sweeps
      - model calibration
      - direct 7 x 7 tables
      - ratio
+     - at caaebf4
    * - clkinvkapwr
      - 20
      - 32
+     - 0
      - 18
      - 0
      - 70
      - 490
      - 0.143
+     - 70, 0.143
    * - isobufsrc
      - 70
-     - 220
-     - 80
-     - 120
-     - 490
+     - 260
+     - 17
+     - 88
+     - 96
+     - 531
      - 980
-     - 0.500
+     - 0.542
+     - 490, 0.500
 
-clkinvkapwr meets the target of a third of its direct tables, and isobufsrc does not. Its five
-drives fall into four families of curves, and three of its five shared configurations miss
-their screening. The linear baseline keeps its own 150 runs, counted apart. Every count is of
-distinct deck keys: an own sweep's first level is the configuration's column, so isobufsrc's
-own sweeps add 120 runs and not the 150 that were counted before 49bed35.
+Per isobufsrc cell (model calibration against the cell's own direct tables of 196 runs):
+isobufsrc_1 154 (0.786), _2 58 (0.296), _4 134 (0.684), _8 14 (0.071) and _16 171 (0.872),
+where caaebf4 counted 134, 94, 114, 14 and 134. The two A families' sweeps grew from five slews
+to seven (+40 runs), the SLEEP/near sweep gained 17 bend runs, the own sweep of isobufsrc_1's A
+arc and the columns grew with the slews (+16 and +8), and the A arc of isobufsrc_2 no longer
+misses its screening, so its own sweep of 40 runs is gone. clkinvkapwr meets the target
+of a third of its direct tables, and isobufsrc does not (0.542 against 0.333). The linear
+baseline keeps its own 150 runs, counted apart.
 
 The sweep sizes come from the study in reports/tt_025C_1v80.study.md, which calibrates with 3
 to 5 load levels and 4 to 7 slews and scores the model alone at the fixed sample and the release
 points. The smallest sweep that held the bound on both was 4 x 4 for clkinvkapwr (70 runs,
-release worst 0.89 of the bound) and 5 x 5 for isobufsrc. The isobufsrc family SLEEP/near keeps
-7 slews, because with 5 the listed misses of drives 8 and 16 grow: the study's 5 x 5 row has a
-sample worst of 1.68 for isobufsrc, against 1.63 in its chosen row. Sweeps of 3 levels miss the
-sample, and sweeps of 4 slews cannot fit a two-stage arc's column (isobufsrc worst 333 and 354
-times the bound at 4 x 4 and 5 x 4).
+release worst 0.89 of the bound). For isobufsrc the study's 5 x 5 design passes only 3 of its 5
+cells on the sample (worst 1.16), and 5 x 7 in every family passes all five (575 runs, release
+worst 0.82). The chosen design, 5 x 5 with seven slews for SLEEP/near and both A families,
+passes all five with 531 runs. Sweeps of 3 levels miss the sample, and sweeps of 4 slews cannot
+fit a two-stage arc (isobufsrc worst 1803 and 11019 times the bound at 4 x 4 and 5 x 4).
 
-In wall time the calibration took 0.711 of the direct tables (60.7 s against 85.4 s on 7
-workers, from ``bin/ostic bench`` at caaebf4), because it runs in three stages of small decks, each of which pays the model load of
-ngspice. Earlier bench runs of the same calibration, at bd2ee32 (in five stages), 4c1efcd,
-5016e67, 4822646, 61ff1cc, 0d48183 and a54e109 on 8 workers and at 4e4c730 on 6, gave 1.002,
-0.938, 0.799, 0.785, 0.774, 0.788, 0.964 and 0.812, and 0.738 at 920f1c5 on 6. Wall times vary with the machine's load and
-are a score, not a gate. The bench counts 560 model calibration runs against 1470 (0.381),
-where a54e109 counted 590, because an own sweep's first level is now counted once with the
-column it repeats.
+In wall time the model calibration took 0.934 of the direct tables and the calibration with its
+baseline 1.163 (97.5 s and 121.3 s against 104.4 s on 6 workers, from ``bin/ostic bench`` at
+efdf559). Its stages run one after another in small decks, each paying the model load of
+ngspice, and the bend runs are one more stage. Wall times vary with the machine's load and are
+a score, not a gate. At caaebf4 the calibration with its baseline took 0.711 on 7 workers.
 
 Timed paths
 -----------
@@ -138,8 +253,8 @@ arrivals with SDF read back equal those without it to 1 fs a stage. The worst pa
 input at each edge (20 paths, 4 to 8 cells deep) is played back in ngspice on the cells'
 transistor netlists with the same wires, loads and input ramp.
 
-Every path agrees with ngspice within 10%. The largest errors are +4.34% (``sleep`` fall to
-``active``, 804.9 ps in STA against 771.4 ps), +4.33% (``data_in[3]`` rise) and +4.29%
+Every path agrees with ngspice within 10%. The largest errors are +4.49% (``sleep`` fall to
+``active``, 806.0 ps in STA against 771.4 ps), +4.43% (``data_in[3]`` rise) and +4.43%
 (``data_in[2]`` rise). They come from STA pessimism rather than table error. OpenSTA carries at
 each pin the worst slew of all arcs into it, so an isobufsrc output in the OR chain takes the
 slow slew of its SLEEP arc while its own A arc is much faster, and the next stage is timed at
@@ -147,8 +262,8 @@ that slower slew. The stage figures that show this were taken at 50c5ab7, on the
 commit: 55.7 ps from the SLEEP arc against 26.2 ps from the A arc, and the next stage 109.3 ps
 in the table where ngspice plays it back in 96.6 ps. They come from OpenSTA's ``report_dcalc``
 on the design and SPEF of the ``bin/ostic paths`` run at 50c5ab7 and two direct arc runs at the
-same commit, and were not taken again at a54e109 or caaebf4. The 20 paths at caaebf4 give the
-same figures as at a54e109.
+same commit, and were not taken again since. The errors of the 20 paths at efdf559 differ from
+those at caaebf4 by at most 0.52 percentage points (``clk`` fall, -0.78% against -1.30%).
 
 Predicted corners
 -----------------
@@ -169,60 +284,71 @@ holds the full tables.
      - written cells
      - fixed sample: points, worst written
      - release run: points, worst written
+     - proof run: points, worst written
    * - tt_100C_1v80
-     - clkinvkapwr 1, 2 and 4
-     - 254, 0.96
-     - 5105, 0.97
+     - all but clkinvkapwr 8 and 16
+     - 218, 0.96
+     - 5078, 0.99
+     - 1080, 1.00
    * - tt_085C_1v62
-     - clkinvkapwr 1 to 16, isobufsrc_1
-     - 254, 0.76
-     - 5105, 0.86
+     - all ten
+     - 218, 0.69
+     - 5078, 0.84
+     - 1080, 0.71
    * - tt_000C_1v71
-     - all but isobufsrc_4
-     - 254, 0.99
-     - 5109, 0.99
-   * - tt_050C_1v70 (no release run)
-     - all but isobufsrc 2, 8 and 16
-     - 254, 0.99
+     - all ten
+     - 218, 0.63
+     - 5078, 0.84
+     - 1080, 0.88
+   * - tt_050C_1v70 (no release or proof run)
+     - all ten
+     - 218, 0.70
+     - not run
      - not run
 
-The left-out cells and their worst points are in signoff/pending, each row naming the release
-run at caaebf4 that wrote it. At tt_100C_1v80 clkinvkapwr_8 and _16 miss by 1.10 and 1.05 on
-the rising slew of slow inputs into the smallest load. Most isobufsrc misses are on the A-X
-falling delay of fast inputs (up to 1.25), and on the SLEEP-X rising slew of drives 8 and 16
-near its bend (up to 2.25). Every corner's sample and release run now hold the known-miss
-regions of every corner's brackets. At tt_085C_1v62 they found isobufsrc_8's SLEEP-X rising
-slew at 96.5 ps and 0.5 fF at 1.32 of the bound, where the release lattice alone had found 1.04
-at a54e109, and clkinvkapwr_8 at tt_100C_1v80 at 374.4 ps (1.10, against 1.01). At
-tt_050C_1v70, which has no release run, ``bin/ostic lib`` left out isobufsrc_8 and _16 on those
-regions (1.42 and 1.45 at 96.5 ps) and isobufsrc_2 on its A-X falling delay at 19.8 ps (1.00).
-signoff's arcs check passes at all four corners of the specification, and its reference check
-finds a median error of 9.2% against the kit's own tables at tt_100C_1v80, the only predicted
-corner that the kit ships.
+Every isobufsrc drive is written at every corner. At caaebf4 tt_100C_1v80 held clkinvkapwr 1,
+2 and 4 only, tt_085C_1v62 left out four isobufsrc drives and tt_000C_1v71 one, on the A-X
+falling delay of fast inputs (up to 1.25 of the bound), the SLEEP-X rising slew of drives 8 and
+16 near its bend (up to 2.25) and the A-X falling slew of slow inputs (up to 1.26). The first
+stage's scale, the bend and the inner net's slew removed those misses (doc/method.rst, step 4,
+and Predicted corners). The cells that still miss are clkinvkapwr_8 and _16 at tt_100C_1v80, on
+the rising slew of slow inputs into the smallest load, 1.10 and 1.12 of the bound at 343.7 ps
+and 0.5 fF in the release run and 1.05 and 1.10 at 405.1 ps in the proof run. They stand in
+signoff/pending with those figures. The closest written points are isobufsrc_8's SLEEP-X rising
+delay at 38 ps into 9.8 fF (0.99, release run) and clkinvkapwr_4's rising slew at 405.1 ps into
+0.5 fF (1.00 rounded, 0.995, proof run), both at tt_100C_1v80. signoff's arcs check passes at
+all four corners of the specification, and its reference check finds a median error of 12.5%
+against the kit's own tables at tt_100C_1v80, the only predicted corner that the kit ships
+(9.2% at caaebf4 over three cells).
 
 Liberty k-factors fitted on the same grid runs, each run paired with the nominal run of equal
 slew and load, applied to the nominal library, miss the delays at the three corners by up to
 42 times the bound and the slews by up to 3.5 times. The linear baseline of the nominal point,
 scaled by the same factors, misses by up to 41 times.
 
-Every run made at a corner of the specification, counted once by its deck key, is about 3.8
-times a direct 7 x 7 table of the ten cells there (5578 to 5621 runs against 1470), and the
-release run is most of it (4717 to 4857). The calibration alone is 472 runs at a predicted
-corner (80 for clkinvkapwr, 392 for isobufsrc) and 710 at tt_025C_1v80 with the baseline. All
-three kinds of run decided the library (reports/tt.corners.md, Runs at each corner). Over the
-nine grid points, counting the nominal calibration, the grid and three corners, clkinvkapwr
-takes 406 runs against 4410 for direct tables (0.092, within a tenth) and isobufsrc 1666
-against 8820 (0.189). Fitted over the grid alone, without runs at the corner, the curves' drift
-misses clkinvkapwr by up to 3.86 times the bound at tt_100C_1v80 and 3.64 at tt_000C_1v71,
-and holds it within 0.86 at tt_085C_1v62.
+Every run made at a corner of the specification, counted once by its deck key, is about 4.6
+times a direct 7 x 7 table of the ten cells there (6707 or 6708 runs against 1470), and the
+release run is most of it (4720 to 4860), with the proof run 1078 (reports/tt.corners.md, Runs
+at each corner). All four kinds of run decided the library. The calibration alone is 552 runs at
+a predicted corner (80 for clkinvkapwr and 472 for isobufsrc, where caaebf4 ran 392) and 751 at
+tt_025C_1v80 with the baseline. isobufsrc's corner runs grew by 64 column runs, because the A
+families' columns take seven slews, and by 16 bend runs. One more predicted corner costs 0.163
+of its direct tables for clkinvkapwr and 0.482 for isobufsrc (0.400 at caaebf4). Over the nine
+grid points, counting the nominal calibration, the grid and three corners, clkinvkapwr takes 406
+runs against 4410 for direct tables (0.092, within a tenth) and isobufsrc 1947 against 8820
+(0.221, against 0.189 at caaebf4). Fitted over the grid alone, without runs at the corner, the
+curves' drift misses clkinvkapwr by up to 3.86 times the bound at tt_100C_1v80 and 3.64 at
+tt_000C_1v71, and holds it within 0.86 at tt_085C_1v62.
 
 What was not run
 ----------------
 
 - The timed paths, the study and the benchmark at the predicted corners. They run at
   tt_025C_1v80 only.
-- A release run at tt_050C_1v70, which stands for a corner that a user asks for.
-- The benchmark, the study and the release run on two cores, the size of a CI machine.
+- A release run and a proof run at tt_050C_1v70, which stands for a corner that a user asks
+  for.
+- The benchmark, the study, the release runs and the proof runs on two cores, the size of a CI
+  machine.
 - OpenSTA path-based analysis, which would time each path at its own slews. The 20 paths carry
   the graph-based pessimism described above.
 - Paths through cells of other drives than those the design maps to. ``bin/ostic paths`` asks

@@ -148,9 +148,9 @@ test validate-13 "a listed point that calibration used is an error" -body {
     ostic::validate::plan $context [list $cell] $used sample
 } -returnCodes error -match glob -result {sample point * was used by calibration}
 
-# The listed misses of isobufsrc_8 and _16 sit on a bend, not on a faulty measure: the rising
-# slew of SLEEP-X at 0.5 fF grows 2.5 ps from 70 to 80 ps inputs and 0.9 ps from 100 to 110 ps
-# on drive 16, and the delay grows about evenly (3.3 and 2.7 ps).
+# The SLEEP-X rising slew of isobufsrc_8 and _16 bends, which a measure fault would not do: at
+# 0.5 fF on drive 16 it grows 2.5 ps from 70 to 80 ps inputs and 0.9 ps from 100 to 110 ps, and
+# the delay grows about evenly (3.3 and 2.7 ps).
 test validate-14 "isobufsrc_16 SLEEP-X rising slew at 0.5 fF bends between 80 and 100 ps inputs, its delay does not" -body {
     set context [ostic::kit::context sky130hd tt_025C_1v80]
     set cell sky130_fd_sc_hd__lpflow_isobufsrc_16

@@ -5,8 +5,8 @@ namespace eval ostic::calibrate {
     variable floor 40e-12
     # Sweep design as load levels and input slews per edge, by family of curves or by cell
     # family, from the sweep study (reports/tt_025C_1v80.study.md). Anything not listed takes
-    # levels x sweep_slews. SLEEP/near keeps 7 slews, because its rising slew at the smallest
-    # loads turns sharply near 90 ps, and with 5 slews its listed misses grow.
+    # levels x sweep_slews. SLEEP/near keeps 7 slews for the bend of its rising slew, and the A
+    # families take 7 so that a run falls inside the first stage's knee (23 ps).
     variable designs {lpflow_clkinvkapwr {4 4} lpflow_isobufsrc {5 5} lpflow_isobufsrc/SLEEP/near {5 7} lpflow_isobufsrc/A/far {5 7} lpflow_isobufsrc/A/near {5 7}}
     variable levels 5
     variable sweep_slews 5

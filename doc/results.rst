@@ -237,9 +237,10 @@ fit a two-stage arc (isobufsrc worst 1803 and 11019 times the bound at 4 x 4 and
 
 In wall time the model calibration took 0.831 of the direct tables and the calibration with its
 baseline 1.066 (81.2 s and 104.2 s against 97.8 s on 6 workers, from ``bin/ostic bench`` at
-27a5681). The same bench at efdf559, with the same code but for comments, gave 0.934 and 1.163. Its stages run one after another in small decks, each paying the model load of
-ngspice, and the bend runs are one more stage. Wall times vary with the machine's load and are
-a score, not a gate. At caaebf4 the calibration with its baseline took 0.711 on 7 workers.
+27a5681). The same bench at efdf559, with the same code but for comments, gave 0.934 and 1.163.
+Its stages run one after another in small decks, each paying the model load of ngspice, and the
+bend runs are one more stage. Wall times vary with the machine's load and are a score, not a
+gate. At caaebf4 the calibration with its baseline took 0.711 on 7 workers.
 
 Timed paths
 -----------

@@ -527,22 +527,26 @@ test calibrate-30 "the late share is a line in c through the runs about a break,
         [catch {ostic::calibrate::measured_late [lrange $samples 0 0] 2 "fast-ramp runs"} message] $message
 } -result {{0.4800 0.1000} 1 {2 bend runs about the upper break, too few to measure the late share on} {0.4800 0.1000} 1 {1 fast-ramp runs, too few to measure the late share on}}
 
-test calibrate-31 "bend runs sit about the break points, and a run just past the slowest input is left out" -body {
+test calibrate-31 "bend runs sit about the break points, and a run just past the family's slowest input is left out" -body {
     # A flat slew and a constant delay g = 0.5 (ramp 5/3, late 0.6): xa = 0.12 and xb = 1.32 at
     # any c. On 2 ps/fF with Cpar 10 fF, 10 fF gives tOUTFast = 40 ps: the window run at
-    # 0.72 x 40 ps, the upper runs at 0.9, 1 , 1.15 and 1.4 times 52.8 ps, the last 73.92 ps.
+    # 0.72 x 40 ps and the upper runs at 0.9, 1, 1.15 and 1.4 times 52.8 ps. The slowest input
+    # of isobufsrc 8 and 16 is 1.5 ns, which 1.4 xb reaches at a tOUTFast of 811.7 ps, so at
+    # 395.8 fF (tOUTFast 811.6 ps: 584.4, 964.2, 1071.3, 1232.0 and 1499.8 ps) the last run stays
+    # and at 395.9 fF (1500.3 ps) it is left out.
     set context [ostic::kit::context sky130hd tt_025C_1v80]
     set cell sky130_fd_sc_hd__lpflow_isobufsrc_16
+    set family [list sky130_fd_sc_hd__lpflow_isobufsrc_8 $cell]
     set members [dict create reference $cell pins {SLEEP X}]
     set lines [dict create $cell [dict create arcs [dict create {SLEEP X} [dict create lines [dict create rise {slope 2000.0 parasitic 10e-15}]]]]]
     set curves [dict create stages 1 slew {-50.0 0.0 0.5 0.0 0.0} delay {0.5 0 0 0 0 0 0 0}]
     set setup [dict create ramp [expr {5.0 / 3.0}] late {0.6 0.0} early {0.6 0.0}]
     set outcomes {}
-    foreach longest {73.9e-12 73.93e-12} {
-        set placed [ostic::calibrate::bend_points $context $lines $members rise $curves {10e-15} $setup $longest]
-        lappend outcomes [lmap point [concat [dict get $placed window] [dict get $placed upper]] {format %.4g [expr {[dict get $point tin] * 1e12}]}]
+    foreach load {10e-15 395.8e-15 395.9e-15} {
+        set placed [ostic::calibrate::bend_points $context $lines $members $family rise $curves [list $load] $setup]
+        lappend outcomes [lmap point [concat [dict get $placed window] [dict get $placed upper]] {format %.5g [expr {[dict get $point tin] * 1e12}]}]
     }
     set outcomes
-} -result {{28.8 47.52 52.8 60.72} {28.8 47.52 52.8 60.72 73.92}}
+} -result {{28.8 47.52 52.8 60.72 73.92} {584.35 964.18 1071.3 1232 1499.8} {584.5 964.42 1071.6 1232.3}}
 
 cleanupTests

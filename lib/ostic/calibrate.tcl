@@ -845,6 +845,7 @@ proc ostic::calibrate::model {context cells {limits {}}} {
     set fast_samples [samples $cell_parameters $fast_points $fast_results]
     set bend_points {}
     set bend_sets {}
+    set bent [dict create]
     dict for {family entry} $families {
         set configuration [dict get $entry reference]
         set members [dict get $configurations $configuration]
@@ -853,26 +854,19 @@ proc ostic::calibrate::model {context cells {limits {}}} {
         foreach edge [bend_edges $family] {
             set setup [dict create ramp [unit_ramp $context $reference $pins $edge] late {0.5 0.0} \
                 early [measured_late [dict get $fast_samples [join [list $reference {*}$pins $edge] |]] 2 "fast-ramp runs"]]
-            set placed [bend_points $context $cell_parameters $members $edge \
-                [dict get $configurations $configuration edges $edge] \
-                [point_loads $sweep_points $reference $pins $edge] $setup \
-                [lindex [sweep_inputs $context [family_cells $entry $configurations] [lindex $pins 0] 2] end]]
-            lappend bend_sets [list $configuration $edge $setup [dict get $placed window] [dict get $placed upper]]
+            set placed [bend_points $context $cell_parameters $members [family_cells $entry $configurations] $edge \
+                [dict get $configurations $configuration edges $edge] [point_loads $sweep_points $reference $pins $edge] $setup]
+            dict set bent $configuration $edge $setup
+            lappend bend_sets [list $configuration $edge [dict get $placed window] [dict get $placed upper]]
             lappend bend_points {*}[dict get $placed window] {*}[dict get $placed upper]
         }
     }
-    set bend_results [simulate $context $bend_points "bend calibration"]
-    set bent [dict create]
-    set offset 0
-    foreach set $bend_sets {
-        lassign $set configuration edge setup window upper
-        set count [expr {[llength $window] + [llength $upper]}]
-        set bend_run [lrange $bend_results $offset [expr {$offset + $count - 1}]]
-        incr offset $count
-        set samples [merge_samples $samples [samples $cell_parameters [concat $window $upper] $bend_run]]
-        set upper_samples [samples $cell_parameters $upper [lrange $bend_run [llength $window] end]]
-        dict set bent $configuration $edge [dict merge $setup \
-            [dict create late [measured_late [concat {*}[dict values $upper_samples]]]]]
+    lassign [bend_samples $cell_parameters $bend_sets [simulate $context $bend_points "bend calibration"]] more lates
+    set samples [merge_samples $samples $more]
+    dict for {configuration edges} $lates {
+        dict for {edge late} $edges {
+            dict set bent $configuration $edge late $late
+        }
     }
     dict for {configuration edges} $bent {
         dict set configurations $configuration edges [own_curves $cell_parameters \
@@ -960,13 +954,14 @@ proc ostic::calibrate::bend_edges {family} {
 
 # Runs about the break points of a reference edge's curves, at each of the given loads, with
 # the break points taken at the given late share: window points between the breaks and upper
-# points about the upper break. Runs past the family's slowest input are left out, because the
-# bend of the large loads lies beyond the tables.
-proc ostic::calibrate::bend_points {context cell_parameters members edge curves loads setup longest} {
+# points about the upper break. Runs past the slowest input of the family's cells are left out,
+# because the bend of the large loads lies beyond the tables.
+proc ostic::calibrate::bend_points {context cell_parameters members family_cells edge curves loads setup} {
     variable bend_shares
     variable bend_multiples
     set reference [dict get $members reference]
     set pins [dict get $members pins]
+    set longest [lindex [sweep_inputs $context $family_cells [lindex $pins 0] 2] end]
     set arc [ostic::deck::arc [ostic::run::cell $context $reference] {*}$pins]
     set line [dict get $cell_parameters $reference arcs $pins lines $edge]
     set bent $curves
@@ -1003,6 +998,25 @@ proc ostic::calibrate::point_loads {points cell pins edge} {
         }
     }
     return [lsort -real -unique $loads]
+}
+
+# Samples of bend runs, and the late share measured on the upper runs of each set, from the
+# results of all sets in the order they ran. sets: {configuration edge window upper} each.
+# Returns {samples lates}, lates as configuration -> edge -> {l0 l1}.
+proc ostic::calibrate::bend_samples {cell_parameters sets results} {
+    set samples [dict create]
+    set lates [dict create]
+    set offset 0
+    foreach set $sets {
+        lassign $set configuration edge window upper
+        set count [expr {[llength $window] + [llength $upper]}]
+        set run [lrange $results $offset [expr {$offset + $count - 1}]]
+        incr offset $count
+        set samples [merge_samples $samples [samples $cell_parameters [concat $window $upper] $run]]
+        set upper_samples [samples $cell_parameters $upper [lrange $run [llength $window] end]]
+        dict set lates $configuration $edge [measured_late [concat {*}[dict values $upper_samples]]]
+    }
+    return [list $samples $lates]
 }
 
 # The late share of a bend, measured as a line in c over runs about one of its breaks

@@ -457,10 +457,9 @@ proc ostic::corner::model {context nominal_model calibration} {
             if {![dict exists $curves bend]} continue
             set setup [dict create ramp [lindex [dict get $curves bend] 3] late [lindex [dict get $curves bend] 4] \
                 early [lindex [dict get $curves bend] 5]]
-            set loads [ostic::calibrate::point_loads $column_points $reference $pins $edge]
-            set longest [lindex [ostic::calibrate::sweep_inputs $context [ostic::calibrate::family_cells \
-                [dict get $families [dict get $members family]] $configurations] [lindex $pins 0] 2] end]
-            set placed [ostic::calibrate::bend_points $context $cells $members $edge $curves $loads $setup $longest]
+            set placed [ostic::calibrate::bend_points $context $cells $members \
+                [ostic::calibrate::family_cells [dict get $families [dict get $members family]] $configurations] $edge \
+                $curves [ostic::calibrate::point_loads $column_points $reference $pins $edge] $setup]
             lappend bend_sets [list $configuration $edge [dict get $placed window] [dict get $placed upper]]
             lappend bend_points {*}[dict get $placed window] {*}[dict get $placed upper]
         }
@@ -468,9 +467,10 @@ proc ostic::corner::model {context nominal_model calibration} {
 
     set results [ostic::calibrate::simulate $context [concat $fast_points $column_points $bend_points] \
         "fast ramps, columns and bend runs at [dict get $context corner name]"]
+    set fast_results [lrange $results 0 [llength $fast_points]-1]
     set column_results [lrange $results [llength $fast_points] [expr {[llength $fast_points] + [llength $column_points] - 1}]]
     set bend_results [lrange $results [expr {[llength $fast_points] + [llength $column_points]}] end]
-    set measured [ostic::calibrate::lines $context $measured_cells $fast_points [lrange $results 0 [llength $fast_points]-1]]
+    set measured [ostic::calibrate::lines $context $measured_cells $fast_points $fast_results]
     dict for {configuration members} $configurations {
         if {[reference_family $members]} continue
         set reference [dict get $members reference]
@@ -485,22 +485,17 @@ proc ostic::corner::model {context nominal_model calibration} {
         }
     }
     set samples [ostic::calibrate::samples $cells $column_points $column_results]
-    set fast_samples [ostic::calibrate::samples $cells $fast_points [lrange $results 0 [llength $fast_points]-1]]
-    set offset 0
-    foreach set $bend_sets {
-        lassign $set configuration edge window upper
-        set count [expr {[llength $window] + [llength $upper]}]
-        set bend_run [lrange $bend_results $offset [expr {$offset + $count - 1}]]
-        incr offset $count
-        set samples [ostic::calibrate::merge_samples $samples \
-            [ostic::calibrate::samples $cells [concat $window $upper] $bend_run]]
-        set upper_samples [ostic::calibrate::samples $cells $upper [lrange $bend_run [llength $window] end]]
-        set bend [dict get $configurations $configuration edges $edge bend]
-        lset bend 4 [ostic::calibrate::measured_late [concat {*}[dict values $upper_samples]]]
-        set reference [dict get $configurations $configuration reference]
-        lset bend 5 [ostic::calibrate::measured_late [dict get $fast_samples \
-            [join [list $reference {*}[dict get $configurations $configuration pins] $edge] |]] 2 "fast-ramp runs"]
-        dict set configurations $configuration edges $edge bend $bend
+    set fast_samples [ostic::calibrate::samples $cells $fast_points $fast_results]
+    lassign [ostic::calibrate::bend_samples $cells $bend_sets $bend_results] more lates
+    set samples [ostic::calibrate::merge_samples $samples $more]
+    dict for {configuration edges} $lates {
+        set key [join [list [dict get $configurations $configuration reference] {*}[dict get $configurations $configuration pins]] |]
+        dict for {edge late} $edges {
+            set bend [dict get $configurations $configuration edges $edge bend]
+            lset bend 4 $late
+            lset bend 5 [ostic::calibrate::measured_late [dict get $fast_samples $key|$edge] 2 "fast-ramp runs"]
+            dict set configurations $configuration edges $edge bend $bend
+        }
     }
     dict for {configuration members} $configurations {
         set reference [dict get $members reference]

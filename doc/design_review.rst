@@ -566,7 +566,7 @@ yet names the release that builds it and its row in signoff/pending.
      - The method says how large the load's part is and that the slew's load terms a1 and n1 take
        it up. The form keeps the inner net's drive in tIN alone, and the release and proof runs
        find every A-X arc within the bound at the four corners.
-     - test model-18; ``bin/ostic validate -all`` and ``-proof`` at 27a5681
+     - test model-18; ``bin/ostic validate -all`` and ``-proof`` at e27f486
    * - RV-28
      - The lower break xa took the late share l of the upper one. Near xa the share is 0.66 and
        at xb 0.57 (isobufsrc_16, SLEEP-X rise, 0.5 fF, tt_025C_1v80), so the trapezoid started

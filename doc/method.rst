@@ -174,7 +174,7 @@ run is counted once by its deck key, so a point that two stages or two runs shar
 The calibration is not all that a corner of the specification costs. Its fixed sample, its
 release run and its proof run decide which cells are written too, and with them a corner takes
 about 4.6 times its direct tables, most of it in the release run (reports/tt.corners.md, Runs at
-each corner, from the runs at 27a5681).
+each corner, from the runs at e27f486).
 
 The shifts need runs at the corner because the curves' drift is not smooth enough in
 temperature to be fitted over three temperatures. The slow-input delay follows the switching
@@ -202,7 +202,7 @@ the specification does not name has no release run and no rows of its own, and i
 still meets every known miss, so ``bin/ostic lib`` leaves such a cell out there while it
 misses, and says in the library's header that no release run was made. At tt_050C_1v70 that
 left out isobufsrc_8 and _16 at 96.5 ps into their smallest loads (1.42 and 1.45 of the bound,
-at caaebf4), and with the bend they are written there (at 27a5681). The release runs hold the
+at caaebf4), and with the bend they are written there (at e27f486). The release runs hold the
 regions too, so a row's worst point can move into a
 region and the next run's region moves with it. The trial runs that led to
 fast ramps at the corner, to columns at four loads and to the release sets used scripts that
@@ -548,7 +548,7 @@ the run that made them.
 Known misses
 ------------
 
-The release runs and the proof runs at 27a5681 find every cell within the bound at the four
+The release runs and the proof runs at e27f486 find every cell within the bound at the four
 corners of the specification, except clkinvkapwr_8 and _16 at tt_100C_1v80. There the shifted
 curves miss the rising slew of slow inputs into the smallest load, by up to 1.12 of the bound at
 343.7 ps in the release run and 1.10 at 405.1 ps in the proof run. Those two cells are left out
@@ -566,7 +566,7 @@ The surrogate's savings depend on how much the configurations of a family share.
 costs 70 model-calibration runs against 490 for direct tables, and isobufsrc 531 against 980,
 because its four families have few configurations each, two configurations miss their
 screening, and the SLEEP/near bend and the A families' seven slews cost 57 more runs (runs
-section of reports/tt_025C_1v80.md, from ``bin/ostic lib`` at 27a5681). isobufsrc does not
+section of reports/tt_025C_1v80.md, from ``bin/ostic lib`` at e27f486). isobufsrc does not
 meet a third of the direct tables.
 
 Cells not built yet

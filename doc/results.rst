@@ -3,7 +3,7 @@ Results of release 1 and 2a
 
 Release 1 writes NLDM Liberty for lpflow_clkinvkapwr and lpflow_isobufsrc, drives 1 to 16, at
 tt_025C_1v80, and release 2a the predicted corners tt_100C_1v80, tt_085C_1v62 and
-tt_000C_1v71. Every figure on this page comes from runs at commit 27a5681, except where another
+tt_000C_1v71. Every figure on this page comes from runs at commit e27f486, except where another
 commit is named, made in this order: at each corner of the specification ``bin/ostic lib``,
 ``bin/ostic validate``, ``bin/ostic validate -all`` and ``bin/ostic validate -proof``, then
 ``make paths``, ``make other-corner``, ``signoff run signoff/ostic.toml``, ``bin/ostic report``,
@@ -172,7 +172,7 @@ Which set chose what:
 - The proof set chose nothing. A first proof run was made at 399b327 (with edits to tests and
   documents not yet committed), and found clkinvkapwr_8 and _16 at tt_100C_1v80 and nothing
   else. The review's fix of the lower break (RV-28) came after it and was not scored on it.
-  The figures above are from the proof run of the final design at 27a5681.
+  The figures above are from the proof run of the final design at e27f486.
 
 Calibration runs
 ----------------
@@ -235,12 +235,13 @@ worst 0.82). The chosen design, 5 x 5 with seven slews for SLEEP/near and both A
 passes all five with 531 runs. Sweeps of 3 levels miss the sample, and sweeps of 4 slews cannot
 fit a two-stage arc (isobufsrc worst 1803 and 11019 times the bound at 4 x 4 and 5 x 4).
 
-In wall time the model calibration took 0.831 of the direct tables and the calibration with its
-baseline 1.066 (81.2 s and 104.2 s against 97.8 s on 6 workers, from ``bin/ostic bench`` at
-27a5681). The same bench at efdf559, with the same code but for comments, gave 0.934 and 1.163.
-Its stages run one after another in small decks, each paying the model load of ngspice, and the
-bend runs are one more stage. Wall times vary with the machine's load and are a score, not a
-gate. At caaebf4 the calibration with its baseline took 0.711 on 7 workers.
+In wall time the model calibration took 0.789 of the direct tables and the calibration with its
+baseline 1.021 (73.8 s and 95.5 s against 93.5 s on 6 workers, from ``bin/ostic bench`` at
+e27f486). Bench runs at efdf559 and 27a5681, of the same model, gave 1.163 and 1.066 for the
+calibration with its baseline. Its stages run one after another in small decks, each paying the
+model load of ngspice, and the bend runs are one more stage. Wall times vary with the machine's
+load and are a score, not a gate. At caaebf4 the calibration with its baseline took 0.711 on 7
+workers.
 
 Timed paths
 -----------
@@ -263,7 +264,7 @@ that slower slew. The stage figures that show this were taken at 50c5ab7, on the
 commit: 55.7 ps from the SLEEP arc against 26.2 ps from the A arc, and the next stage 109.3 ps
 in the table where ngspice plays it back in 96.6 ps. They come from OpenSTA's ``report_dcalc``
 on the design and SPEF of the ``bin/ostic paths`` run at 50c5ab7 and two direct arc runs at the
-same commit, and were not taken again since. The errors of the 20 paths at 27a5681 differ from
+same commit, and were not taken again since. The errors of the 20 paths at e27f486 differ from
 those at caaebf4 by at most 0.52 percentage points (``clk`` fall, -0.78% against -1.30%).
 
 Predicted corners

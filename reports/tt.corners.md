@@ -1,10 +1,10 @@
 # Predicted corners
 
-Written by `bin/ostic corners` at commit 27a5681 from the last `bin/ostic lib`, `bin/ostic validate`, `bin/ostic validate -all` and `bin/ostic validate -proof` run of each corner. Every predicted corner's model names the nominal model it was carried from, and that is the model of tt_025C_1v80 there now (`bin/ostic lib` at 27a5681). Every validation run names the model it scored, and that is the corner's model there now. In the reference family each cell's fast lines are carried to the corner by the forms fitted on the calibration grid. Outside it they follow fast ramps of each configuration's largest drive run at the corner. Every configuration's curves are shifted to fit columns of its largest drive run at the corner (doc/method.rst, predicted corners). The corner's fixed sample is then run, with the known-miss regions of every corner's pending rows, and a cell with an arc that misses it is left out.
+Written by `bin/ostic corners` at commit e27f486 from the last `bin/ostic lib`, `bin/ostic validate`, `bin/ostic validate -all` and `bin/ostic validate -proof` run of each corner. Every predicted corner's model names the nominal model it was carried from, and that is the model of tt_025C_1v80 there now (`bin/ostic lib` at e27f486). Every validation run names the model it scored, and that is the corner's model there now. In the reference family each cell's fast lines are carried to the corner by the forms fitted on the calibration grid. Outside it they follow fast ramps of each configuration's largest drive run at the corner. Every configuration's curves are shifted to fit columns of its largest drive run at the corner (doc/method.rst, predicted corners). The corner's fixed sample is then run, with the known-miss regions of every corner's pending rows, and a cell with an arc that misses it is left out.
 
 ## Calibration grid
 
-sky130_fd_sc_hd__lpflow_clkinvkapwr_1 at the nine points of the grid, against the forms of steps 6 and 7 fitted over all of them, from its runs in `bin/ostic lib` (27a5681). R is k S_rise / S_fall of the fitted slopes.
+sky130_fd_sc_hd__lpflow_clkinvkapwr_1 at the nine points of the grid, against the forms of steps 6 and 7 fitted over all of them, from its runs in `bin/ostic lib` (e27f486). R is k S_rise / S_fall of the fitted slopes.
 
 | corner | V | T (C) | S fall (ps/fF) | error % | S rise (ps/fF) | error % | tST (ps) | error % | R | error % | Cin (fF) |
 |---|---|---|---|---|---|---|---|---|---|---|---|
@@ -35,7 +35,7 @@ Liberty k-factors fitted on the same runs, as a user would scale the nominal lib
 
 ## tt_100C_1v80
 
-Validated by `bin/ostic validate -corner tt_100C_1v80` at 27a5681 over the 218 points of its fixed sample, on the library's tables for written cells and on the tables that would have been written for the others. 8 cells are written and 2 left out. The sample is a selection set: the corners' column loads and slews were chosen on the release runs, whose misses join every sample.
+Validated by `bin/ostic validate -corner tt_100C_1v80` at e27f486 over the 218 points of its fixed sample, on the library's tables for written cells and on the tables that would have been written for the others. 8 cells are written and 2 left out. The sample is a selection set: the corners' column loads and slews were chosen on the release runs, whose misses join every sample.
 
 - sky130_fd_sc_hd__lpflow_clkinvkapwr_16 A-Y misses at 5 of 18 measured points: [A-Y rise at 343.716 ps, 0.5 fF] rise slew 41.42 ps in the table against 39.18 ps, 1.12 of the bound
 - sky130_fd_sc_hd__lpflow_clkinvkapwr_8 A-Y misses at 5 of 18 measured points: [A-Y rise at 343.716 ps, 0.5 fF] rise slew 42.08 ps in the table against 39.88 ps, 1.10 of the bound
@@ -69,7 +69,7 @@ Errors per arc class: the written tables (model), the nominal library scaled by 
 
 ## tt_085C_1v62
 
-Validated by `bin/ostic validate -corner tt_085C_1v62` at 27a5681 over the 218 points of its fixed sample, on the library's tables for written cells and on the tables that would have been written for the others. 10 cells are written and 0 left out. The sample is a selection set: the corners' column loads and slews were chosen on the release runs, whose misses join every sample.
+Validated by `bin/ostic validate -corner tt_085C_1v62` at e27f486 over the 218 points of its fixed sample, on the library's tables for written cells and on the tables that would have been written for the others. 10 cells are written and 0 left out. The sample is a selection set: the corners' column loads and slews were chosen on the release runs, whose misses join every sample.
 
 The reference family with its curves shifted by the columns run at the corner, and with the grid-only shifts, which need no run at the corner: the worst error of each model over the bound at the same points.
 
@@ -100,7 +100,7 @@ Errors per arc class: the written tables (model), the nominal library scaled by 
 
 ## tt_000C_1v71
 
-Validated by `bin/ostic validate -corner tt_000C_1v71` at 27a5681 over the 218 points of its fixed sample, on the library's tables for written cells and on the tables that would have been written for the others. 10 cells are written and 0 left out. The sample is a selection set: the corners' column loads and slews were chosen on the release runs, whose misses join every sample.
+Validated by `bin/ostic validate -corner tt_000C_1v71` at e27f486 over the 218 points of its fixed sample, on the library's tables for written cells and on the tables that would have been written for the others. 10 cells are written and 0 left out. The sample is a selection set: the corners' column loads and slews were chosen on the release runs, whose misses join every sample.
 
 The reference family with its curves shifted by the columns run at the corner, and with the grid-only shifts, which need no run at the corner: the worst error of each model over the bound at the same points.
 

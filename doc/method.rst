@@ -545,6 +545,18 @@ isobufsrc forms, and no choice reads it. A cell with a proof point past the boun
 like any other, and its row names the proof run. Figures from it are given in the results with
 the run that made them.
 
+Proof corners
+~~~~~~~~~~~~~
+
+Four tt corners prove the corners carried from the calibration grid: tt_025C_1v68,
+tt_n25C_1v90, tt_040C_1v64 and tt_115C_1v76 (``ostic::corner::proof``). They were fixed in the
+commit that named them, before any choice of the grid's supplies, temperatures, columns or
+interpolation was made. Each lies inside 1.60 to 1.95 V and -40 to 125 C, at a supply that is
+none of the grid's (1.60, 1.70, 1.80 and 1.95 V), so none is a grid point, and none is a corner
+of the specification. tt_025C_1v68 is the droop near room temperature where three supplies
+fail (design review, DR-18). No design choice is scored on them; the proof run at these corners
+is the next release's.
+
 Known misses
 ------------
 

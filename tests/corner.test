@@ -272,4 +272,20 @@ test corner-26 "runs at a corner by purpose, each key once in the first column, 
     ostic::corner::cost_rows tt_100C_1v80 $cells [list $calibration $sample $release $proof] $direct
 } -result {{tt_100C_1v80 lpflow_clkinvkapwr 2 2 2 1 7 196 0.036} {tt_100C_1v80 lpflow_isobufsrc 3 1 2 3 9 196 0.046} {tt_100C_1v80 {all cells} 5 3 4 4 16 392 0.041}}
 
+test corner-27 "the proof corners hold their rules on the grid; one past each rule fails" -body {
+    set supplies {1.60 1.70 1.80 1.95}
+    set temperatures {-40 25 75 125}
+    set specified {tt_025C_1v80 tt_100C_1v80 tt_085C_1v62 tt_000C_1v71}
+    set results [list [ostic::corner::check_proof $ostic::corner::proof $ostic::sensitivity::supplies $ostic::sensitivity::temperatures \
+        [ostic::corner::specified [file join $ostic::home signoff ostic.limits.toml]]]]
+    foreach names {
+        {tt_025C_1v68 tt_100C_1v80} {tt_025C_1v68 tt_025C_1v96} {tt_025C_1v68 tt_125C_1v90} {tt_025C_1v68 tt_n40C_1v90}
+        {tt_025C_1v68 tt_050C_1v70} {tt_025C_1v65 tt_050C_1v66} {tt_025C_1v71} {tt_026C_1v68} {tt_025C_1v6}
+    } {
+        catch {ostic::corner::check_proof $names $supplies $temperatures $specified} message
+        lappend results $message
+    }
+    list {*}$results [ostic::corner::check_proof {tt_025C_1v66} $supplies $temperatures $specified]
+} -result {{tt_025C_1v68 tt_n25C_1v90 tt_040C_1v64 tt_115C_1v76} {proof corner tt_100C_1v80 is a corner of the specification} {proof corner tt_025C_1v96: supply 1.96 V is not strictly inside the grid} {proof corner tt_125C_1v90: temperature 125.0 C is not strictly inside the grid} {proof corner tt_n40C_1v90: temperature -40.0 C is not strictly inside the grid} {proof corner tt_050C_1v70 is at the grid supply 1.70 V} {no proof corner lies at 25 C from 1.66 to 1.70 V} {no proof corner lies at 25 C from 1.66 to 1.70 V} {no proof corner lies at 25 C from 1.66 to 1.70 V} {corner name tt_025C_1v6 is not in the kit's form, such as tt_025C_1v80, tt_100C_1v80 or ss_n40C_1v44} tt_025C_1v66}
+
 cleanupTests

@@ -4,6 +4,10 @@ namespace eval ostic::corner {
     # the calibration point where the full sweep runs
     variable nominal tt_025C_1v80
 
+    # proof corners, fixed before any choice of the grid calibration: inside the grid, at no grid
+    # supply, none of them a corner of the specification, one at 25 C between 1.66 and 1.70 V
+    variable proof {tt_025C_1v68 tt_n25C_1v90 tt_040C_1v64 tt_115C_1v76}
+
     # Terms of the nominal curves that a corner's columns shift: the slew curve's level a0, its
     # load term a1 and its slow-range exponent n0, and of the delay the large-load ratio rho0
     # with the switching-voltage terms and their load terms. A two-stage arc shifts rho0, its
@@ -367,6 +371,37 @@ proc ostic::corner::factor_residuals {line targets theta} {
         lassign $target load value
         expr {log([ostic::model::fast $line $load]) - log($value)}
     }
+}
+
+# The proof corners against the grid and the specification's corners: each strictly inside the
+# grid, at no grid supply, none of the specification's, and one at 25 C from 1.66 to 1.70 V
+proc ostic::corner::check_proof {names supplies temperatures specified} {
+    set droop 0
+    foreach name $names {
+        set corner [ostic::kit::corner_from_name $name]
+        set vdd [dict get $corner vdd]
+        set temp [dict get $corner temp]
+        if {$name in $specified} {
+            error "proof corner $name is a corner of the specification"
+        }
+        foreach {values value what} [list $supplies $vdd "supply $vdd V" $temperatures $temp "temperature $temp C"] {
+            if {$value <= [tcl::mathfunc::min {*}$values] || $value >= [tcl::mathfunc::max {*}$values]} {
+                error "proof corner $name: $what is not strictly inside the grid"
+            }
+        }
+        foreach supply $supplies {
+            if {abs($supply - $vdd) < 1e-9} {
+                error "proof corner $name is at the grid supply $supply V"
+            }
+        }
+        if {abs($temp - 25.0) < 1e-9 && $vdd >= 1.66 - 1e-9 && $vdd <= 1.70 + 1e-9} {
+            set droop 1
+        }
+    }
+    if {!$droop} {
+        error "no proof corner lies at 25 C from 1.66 to 1.70 V"
+    }
+    return $names
 }
 
 # A corner must lie strictly inside the calibration grid in supply and in temperature

@@ -100,6 +100,47 @@ test run-8 "an entry holds the raw measures, and figures are derived from them o
         [format %.6f [expr {[dict get $doubled slew] / [dict get $before slew]}]]
 } -result {{key tin tout tlow thigh charge digest end {}} 0 2.000000}
 
+test run-12 "a deck that spans corners by alter and option temp gives each point what a fresh deck at its own corner gives" -body {
+    set hot [ostic::kit::context sky130hd tt_085C_1v62]
+    set gate [dict create cell sky130_fd_sc_hd__lpflow_isobufsrc_1 from A to X edge rise tin 80e-12 load 3e-15]
+    set items [list [list $context $gate] [list $hot $gate] [list $hot [inverter_point fall 200e-12 5e-15]] \
+        [list $context [inverter_point fall 200e-12 5e-15]]]
+    set folder [file join [tcltest::temporaryDirectory] span]
+    file mkdir $folder
+    set decks [list [ostic::deck::span [lrange $items 0 1]] [ostic::deck::span [lrange $items 2 3]]]
+    foreach item $items {
+        lassign $item corner point
+        lappend decks [ostic::deck::text $corner [ostic::run::cell $corner [dict get $point cell]] [list $point]]
+    }
+    set raws {}
+    foreach deck $decks count {2 2 1 1 1 1} {
+        ostic::write_file [file join $folder deck.sp] $deck
+        set output [exec ngspice -b [file join $folder deck.sp] 2>@1]
+        lappend raws {*}[dict values [ostic::measure::parse $output $count]]
+    }
+    lassign $raws a b c d e f g h
+    # the spanned decks switch supplies, the side input and temperature both ways
+    list [expr {$a eq $e}] [expr {$b eq $f}] [expr {$c eq $g}] [expr {$d eq $h}] [expr {$a ne $b}] [expr {$c ne $d}] \
+        [regexp -all {alter vside} [lindex $decks 0]] [regexp -all {option temp=85} [lindex $decks 0]] [regexp -all {option temp=25} [lindex $decks 1]]
+} -result {1 1 1 1 1 1 1 1 1}
+
+test run-13 "misses of one section, cell and arc share a deck whatever their corner; another section or arc does not" -body {
+    set hot [ostic::kit::context sky130hd tt_085C_1v62]
+    set slow [ostic::kit::context sky130hd ss_100C_1v60]
+    set misses {}
+    foreach corner [list $context $hot $slow $context] point [list [lindex $first 0] [lindex $first 2] [lindex $first 0] \
+            [dict create cell sky130_fd_sc_hd__lpflow_isobufsrc_1 from A to X edge rise tin 80e-12 load 3e-15]] {
+        lappend misses [dict create key k[llength $misses] point $point context $corner]
+    }
+    lsort [lmap batch [ostic::run::batches $misses 1] {lmap miss $batch {dict get $miss key}}]
+} -result {{k0 k1} k2 k3}
+
+test run-14 "a spanned deck of two model sections fails" -body {
+    set slow [ostic::kit::context sky130hd ss_100C_1v60]
+    catch {ostic::deck::span [list [list $context [lindex $first 0]] [list $slow [lindex $first 0]]]} message
+    set message
+} -result {a deck spans one model section, not tt and ss}
+
 test run-9 "the key covers every model file that the section reads, and the whole simulator version" -body {
     set models [dict get $context models]
     set files [ostic::deck::model_files $models tt]

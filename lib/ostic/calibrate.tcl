@@ -733,6 +733,15 @@ proc ostic::calibrate::simulate {context points what} {
     return $results
 }
 
+# Points at several corners, as {context point} items, with the stage's time on stderr
+proc ostic::calibrate::simulate_spread {items what} {
+    set start [clock milliseconds]
+    set results [ostic::run::spread $items]
+    check [lmap item $items {lindex $item 1}] $results $what
+    puts stderr [format "stage: %s, %d points, %.1f s" $what [llength $items] [expr {([clock milliseconds] - $start) / 1000.0}]]
+    return $results
+}
+
 proc ostic::calibrate::run {context cells} {
     return [dict merge [model $context $cells] [baseline $context $cells]]
 }

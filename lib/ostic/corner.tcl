@@ -19,14 +19,6 @@ namespace eval ostic::corner {
     variable delay_terms {0 4 5 6 7}
     variable two_stage_terms {0 3 8 9}
 
-    # A corner's columns run at least five slews over the sweep's range (more where the family's
-    # design has more) at 0.8 of these grid loads of the configuration's largest drive, so no
-    # column point lies on the fixed sample. A column at the smallest load alone leaves the
-    # middle loads to the nominal curves, and without the last load the smaller drives are left
-    # to them at their largest loads.
-    variable column_loads {0 2 4 6}
-    variable column_slews 5
-
     # least pairs of equal slew and load behind one table's k-factors
     variable kfactor_pairs 3
 }
@@ -142,10 +134,11 @@ proc ostic::corner::reference_members {kit} {
     return [dict create inverter [lindex $cells 0] largest [lindex $cells end] cells $cells]
 }
 
-# Grid calibration: at every grid point, the reference inverter's fast ramps, and the family's
-# largest drive's column of slow inputs at its smallest load. Gives the fitted forms of steps 6
-# and 7, the ratio forms of Cpar and Cin, and the k-factors.
-proc ostic::corner::calibration {kit process} {
+# Grid calibration: at every grid point, the fast ramps of the reference inverter and of every
+# configuration's largest drive, then each configuration's columns at the grid's fixed
+# normalised slews (ostic::grid). Gives the fitted forms of steps 6 and 7, the ratio forms of
+# Cpar and Cin, the k-factors, and the grid that a corner's columns are interpolated from.
+proc ostic::corner::calibration {kit process nominal_model} {
     variable nominal
     set members [reference_members $kit]
     set inverter [dict get $members inverter]
@@ -153,36 +146,40 @@ proc ostic::corner::calibration {kit process} {
     set base_context [ostic::kit::context $kit $nominal]
     set base_vdd [dict get $base_context corner vdd]
     set base_temp [dict get $base_context corner temp]
+    set plan [ostic::grid::plan $base_context $nominal_model]
+    set grid [ostic::grid::run $kit $process $nominal $plan $inverter $ostic::sensitivity::supplies $ostic::sensitivity::temperatures]
+    set fast [dict get $grid fast]
+    set pins [ostic::calibrate::pins [lindex [dict get [ostic::run::cell $base_context $inverter] arcs] 0]]
 
     set points {}
     set keys {}
-    foreach vdd $ostic::sensitivity::supplies {
-        foreach temp $ostic::sensitivity::temperatures {
-            set name [ostic::sensitivity::corner_name $process $vdd $temp]
-            set context [ostic::kit::context $kit $name]
-            set arc [lindex [dict get [ostic::run::cell $context $largest] arcs] 0]
-            set pins [ostic::calibrate::pins $arc]
-            set fast [ostic::calibrate::fast_points $context [list $inverter]]
-            set column [ostic::calibrate::column_points $context [dict get $members cells] \
-                [dict create reference $largest pins $pins]]
-            set results [ostic::calibrate::simulate $context [concat $fast $column] "grid calibration at $name"]
-            set fast_results [lrange $results 0 [llength $fast]-1]
-            set lines [ostic::calibrate::lines $context [list $inverter] $fast $fast_results]
-            set capacitance [ostic::calibrate::capacitances $context $fast $fast_results]
-            set measured [ostic::sensitivity::inverter $context $inverter $lines $capacitance]
-            foreach edge {fall rise} {
-                dict set measured Cpar_$edge [dict get $lines $inverter arcs $pins lines $edge parasitic]
-            }
-            set nominal_point [expr {$name eq $nominal}]
-            lappend keys [ostic::run::cell_keys $context [concat $fast $column]]
-            lappend points [dict merge [dict create corner $name vdd $vdd temp $temp nominal $nominal_point \
-                column $column column_results [lrange $results [llength $fast] end] \
-                fast $fast fast_results $fast_results] $measured]
+    set stored {}
+    foreach point [dict get $grid points] {
+        set context [dict get $point context]
+        set name [dict get $point corner]
+        set lines [dict get $point lines]
+        set capacitance [ostic::calibrate::capacitances $base_context $fast [dict get $point fast_results]]
+        set measured [ostic::sensitivity::inverter $base_context $inverter $lines $capacitance]
+        foreach edge {fall rise} {
+            dict set measured Cpar_$edge [dict get $lines $inverter arcs $pins lines $edge parasitic]
         }
+        set column_points {}
+        dict for {configuration edges} [dict get $point columns] {
+            dict for {edge placed} $edges {
+                foreach entry $placed {
+                    lassign $entry - - load tin
+                    set reference [dict get $plan $configuration]
+                    lappend column_points [dict create cell [dict get $reference reference] from [lindex [dict get $reference pins] 0] \
+                        to [lindex [dict get $reference pins] 1] edge $edge tin $tin load $load]
+                }
+            }
+        }
+        lappend keys [ostic::run::cell_keys $context [concat $fast $column_points]]
+        lappend points [dict merge [dict create corner $name vdd [dict get $point vdd] temp [dict get $point temp] \
+            nominal [expr {$name eq $nominal}] column {} column_results {} fast $fast fast_results [dict get $point fast_results]] $measured]
+        lappend stored [dict remove $point context]
     }
-    if {![llength [lsearch -all -exact [lmap point $points {dict get $point nominal}] 1]]} {
-        error "the nominal point $nominal is not on the calibration grid"
-    }
+    dict set grid points $stored
 
     # steps 6 and 7, and the ratio forms
     set forms [dict create]
@@ -219,7 +216,8 @@ proc ostic::corner::calibration {kit process} {
         dict set base_figures $figure [dict get $base $figure]
     }
     return [dict create kit $kit process $process nominal $nominal base_vdd $base_vdd base_temp $base_temp base_figures $base_figures \
-        inverter $inverter largest $largest forms $forms ratios $ratios kfactors $kfactors points $points run_keys $run_keys]
+        inverter $inverter largest $largest forms $forms ratios $ratios kfactors $kfactors points $points run_keys $run_keys \
+        grid $grid form $ostic::grid::form]
 }
 
 # Pairs behind one table's k-factors, as {vdd temp nominal value}: each grid run against the
@@ -438,7 +436,7 @@ proc ostic::corner::predict {context cells commit nominal_path grid_path} {
             error "$name is not in the model of $nominal"
         }
     }
-    set calibration [calibration [dict get $context kit] [dict get $context corner process]]
+    set calibration [calibration [dict get $context kit] [dict get $context corner process] $nominal_model]
     ostic::write_file $grid_path [dict merge $calibration [dict create commit $commit]]\n
     set parameters [model $context $nominal_model $calibration]
     dict set parameters commit $commit
@@ -447,14 +445,12 @@ proc ostic::corner::predict {context cells commit nominal_path grid_path} {
     return $parameters
 }
 
-# The model at a corner: the nominal model's lines carried by the fitted forms, and every
-# configuration's curves shifted on a column of its own reference cell run at the corner
+# The model at a corner, with no run there: the nominal model's lines carried by the fitted
+# forms, and every configuration's curves shifted on its columns interpolated from the grid
 proc ostic::corner::model {context nominal_model calibration} {
     variable slew_terms
     variable delay_terms
     variable two_stage_terms
-    variable column_loads
-    variable column_slews
     admit $context $nominal_model
     set vdd [dict get $context corner vdd]
     set temp [dict get $context corner temp]
@@ -462,10 +458,13 @@ proc ostic::corner::model {context nominal_model calibration} {
     set terms [dict create slew $slew_terms delay $delay_terms two_stage $two_stage_terms]
     set configurations [dict get $nominal_model configurations]
     set families [dict get $nominal_model families]
+    set carried [ostic::grid::interpolate [dict get $calibration grid] $vdd $temp [dict get $calibration form]]
+    set base_context [ostic::kit::context [dict get $calibration kit] [dict get $calibration nominal]]
 
-    # Outside the reference family, each configuration's largest drive runs its fast ramps at the
-    # corner, and the configuration's other drives follow through its lines, because a gate's DW
-    # moves with supply and temperature and the inverter's forms do not carry it.
+    # Outside the reference family, each configuration's largest drive takes the fast ramps
+    # interpolated from the grid, and the configuration's other drives follow through its
+    # lines, because a gate's DW moves with supply and temperature and the inverter's forms do
+    # not carry it.
     set measured_cells {}
     dict for {configuration members} $configurations {
         if {![reference_family $members]} {
@@ -473,50 +472,40 @@ proc ostic::corner::model {context nominal_model calibration} {
         }
     }
     set measured_cells [lsort -unique $measured_cells]
-    set fast_points [ostic::calibrate::fast_points $context $measured_cells]
-
-    set column_points {}
-    dict for {configuration members} $configurations {
-        lappend column_points {*}[ostic::calibrate::column_points $context \
-            [ostic::calibrate::family_cells [dict get $families [dict get $members family]] $configurations] $members \
-            $column_loads $column_slews]
-    }
-    # bend runs about the break points of the nominal curves, placed on the carried lines
-    set bend_sets {}
-    set bend_points {}
-    dict for {configuration members} $configurations {
-        set reference [dict get $members reference]
-        set pins [dict get $members pins]
-        foreach edge {fall rise} {
-            set curves [dict get $configurations $configuration edges $edge]
-            if {![dict exists $curves bend]} continue
-            set setup [dict create ramp [lindex [dict get $curves bend] 3] late [lindex [dict get $curves bend] 4] \
-                early [lindex [dict get $curves bend] 5]]
-            set placed [ostic::calibrate::bend_points $context $cells $members \
-                [ostic::calibrate::family_cells [dict get $families [dict get $members family]] $configurations] $edge \
-                $curves [ostic::calibrate::point_loads $column_points $reference $pins $edge] $setup]
-            lappend bend_sets [list $configuration $edge [dict get $placed window] [dict get $placed upper]]
-            lappend bend_points {*}[dict get $placed window] {*}[dict get $placed upper]
-        }
-    }
-
-    set results [ostic::calibrate::simulate $context [concat $fast_points $column_points $bend_points] \
-        "fast ramps, columns and bend runs at [dict get $context corner name]"]
-    set fast_results [lrange $results 0 [llength $fast_points]-1]
-    set column_results [lrange $results [llength $fast_points] [expr {[llength $fast_points] + [llength $column_points] - 1}]]
-    set bend_results [lrange $results [expr {[llength $fast_points] + [llength $column_points]}] end]
-    set measured [ostic::calibrate::lines $context $measured_cells $fast_points $fast_results]
+    set fast_points [dict get $carried fast]
+    set fast_results [dict get $carried fast_results]
+    set measured [ostic::calibrate::lines $base_context $measured_cells $fast_points $fast_results]
     dict for {configuration members} $configurations {
         if {[reference_family $members]} continue
         set reference [dict get $members reference]
         set pins [dict get $members pins]
-        set arc [ostic::deck::arc [ostic::run::cell $context $reference] {*}$pins]
-        set loads [ostic::calibrate::fast_loads [dict get [ostic::calibrate::grid $context $reference [dict get $arc from]] loads] \
+        set arc [ostic::deck::arc [ostic::run::cell $base_context $reference] {*}$pins]
+        set loads [ostic::calibrate::fast_loads [dict get [ostic::calibrate::grid $base_context $reference [dict get $arc from]] loads] \
             [dict get $arc stages]]
-        set carried [dict get $cells $reference arcs $pins lines]
+        set lines [dict get $cells $reference arcs $pins lines]
         foreach cell [dict get $members cells] {
-            dict set cells $cell arcs $pins lines [follow $carried [dict get $measured $reference arcs $pins lines] \
+            dict set cells $cell arcs $pins lines [follow $lines [dict get $measured $reference arcs $pins lines] \
                 [dict get $cells $cell arcs $pins lines] $loads]
+        }
+    }
+
+    # interpolated columns and bend runs, in the coordinates of the corner's lines
+    set column_points {}
+    set column_results {}
+    set bend_sets {}
+    set bend_results {}
+    dict for {configuration edges} [dict get $carried columns] {
+        dict for {edge kinds} $edges {
+            foreach pair [expr {[dict exists $kinds column] ? [dict get $kinds column] : {}}] {
+                lappend column_points [lindex $pair 0]
+                lappend column_results [lindex $pair 1]
+            }
+            if {[dict exists $kinds upper]} {
+                set window [expr {[dict exists $kinds window] ? [dict get $kinds window] : {}}]
+                set upper [dict get $kinds upper]
+                lappend bend_sets [list $configuration $edge [lmap pair $window {lindex $pair 0}] [lmap pair $upper {lindex $pair 0}]]
+                lappend bend_results {*}[lmap pair [concat $window $upper] {lindex $pair 1}]
+            }
         }
     }
     set samples [ostic::calibrate::samples $cells $column_points $column_results]
@@ -553,113 +542,19 @@ proc ostic::corner::model {context nominal_model calibration} {
         dict unset configurations $configuration screen
     }
 
-    set stages [ostic::calibrate::stage_counts $context [dict create fast $fast_points column $column_points bend $bend_points]]
-    set runs [dict map {name counts} $stages {tcl::mathop::+ {*}[dict values $counts]}]
     return [dict create \
         corner [dict get $context corner] \
         nominal [dict get $nominal_model corner name] \
         cells $cells \
         configurations $configurations \
         families $families \
-        runs $runs \
-        run_stages $stages \
-        run_keys [ostic::run::cell_keys $context [concat $fast_points $column_points $bend_points]] \
-        points [concat $fast_points $column_points $bend_points] \
+        runs {} \
+        run_stages {} \
+        run_keys {} \
+        points {} \
         baseline [baseline $calibration [dict get $nominal_model baseline] $vdd $temp] \
         baseline_points {} \
         kfactors [dict get $calibration kfactors]]
-}
-
-# The grid-only alternative, which runs nothing at the corner: the shifts of the reference
-# configuration are fitted at every grid point on its grid column, with its lines carried by
-# the forms, and each shift is a quadratic in V and T that is zero at the nominal point. The
-# column has one load, so it shifts the terms of a shared configuration at the nominal point.
-proc ostic::corner::grid_shifts {calibration nominal_model} {
-    set largest [dict get $calibration largest]
-    set pins [lindex [dict keys [dict get $nominal_model cells $largest arcs]] 0]
-    set configuration [dict get $nominal_model cells $largest arcs $pins configuration]
-    set lines [dict get $nominal_model cells $largest arcs $pins lines]
-    set rows {}
-    set values [dict create]
-    foreach point [dict get $calibration points] {
-        set vdd [dict get $point vdd]
-        set temp [dict get $point temp]
-        set cells [dict create $largest [dict create arcs [dict create $pins [dict create lines [lines $calibration $lines $vdd $temp]]]]]
-        set samples [ostic::calibrate::samples $cells [dict get $point column] [dict get $point column_results]]
-        lappend rows [ratio_basis $vdd $temp [dict get $calibration base_vdd] [dict get $calibration base_temp]]
-        foreach edge {fall rise} {
-            set fitted [ostic::calibrate::fit_column [dict get $nominal_model configurations $configuration edges $edge] \
-                [dict get $samples [join [list $largest {*}$pins $edge] |]]]
-            foreach figure {slew delay} {
-                dict lappend values $edge,$figure [dict get $fitted shifts $figure]
-            }
-            set shifted [dict get $fitted shifted]
-        }
-    }
-    set forms [dict create]
-    foreach edge {fall rise} {
-        foreach figure {slew delay} {
-            set columns [dict get $values $edge,$figure]
-            set coefficients {}
-            for {set term 0} {$term < [llength [lindex $columns 0]]} {incr term} {
-                lappend coefficients [ostic::numeric::lstsq $rows [lmap column $columns {lindex $column $term}]]
-            }
-            dict set forms $edge $figure [dict create terms [dict get $shifted $figure] coefficients $coefficients]
-        }
-    }
-    return [dict create configuration $configuration family [dict get $nominal_model configurations $configuration family] forms $forms]
-}
-
-# The nominal model at a corner with the grid-only shifts on every configuration of the
-# reference family; other families are not in it
-proc ostic::corner::grid_model {calibration nominal_model shifts vdd temp} {
-    set configurations [dict create]
-    dict for {configuration members} [dict get $nominal_model configurations] {
-        if {[dict get $members family] ne [dict get $shifts family]} continue
-        foreach edge {fall rise} {
-            set curves [dict get $members edges $edge]
-            foreach figure {slew delay} {
-                set form [dict get $shifts forms $edge $figure]
-                set basis [ratio_basis $vdd $temp [dict get $calibration base_vdd] [dict get $calibration base_temp]]
-                set values [ostic::calibrate::shift [dict get $curves $figure] [dict get $form terms] \
-                    [lmap coefficients [dict get $form coefficients] {ostic::numeric::dot $coefficients $basis}]]
-                dict set curves $figure $values
-            }
-            dict set members edges $edge $curves
-        }
-        dict set configurations $configuration $members
-    }
-    return [dict create cells [cells $calibration [dict get $nominal_model cells] $vdd $temp] configurations $configurations]
-}
-
-# Worst error over the bound per cell of the reference family at a corner's sample: the model
-# with the corner's columns, and the grid-only alternative
-proc ostic::corner::alternative_rows {records grid_model limits} {
-    set worst [dict create]
-    foreach record $records {
-        if {[dict exists $record void]} {
-            error "a void point has no error to compare"
-        }
-        set cell [dict get $record cell]
-        if {![dict exists $grid_model cells $cell]
-                || ![dict exists $grid_model configurations [dict get $grid_model cells $cell arcs "[dict get $record from] [dict get $record to]" configuration]]} continue
-        set predicted [ostic::model::predict $grid_model $cell [dict get $record from] [dict get $record to] \
-            [dict get $record edge] [dict get $record tin] [dict get $record load]]
-        if {![dict exists $worst $cell]} {
-            dict set worst $cell {0.0 0.0}
-        }
-        lassign [dict get $worst $cell] columns grid
-        foreach figure {delay slew} {
-            set columns [expr {max($columns, [dict get $record $figure model_ratio])}]
-            set grid [expr {max($grid, [ostic::validate::bound_ratio [dict get $predicted $figure] [dict get $record $figure ngspice] $limits])}]
-        }
-        dict set worst $cell [list $columns $grid]
-    }
-    set rows {}
-    dict for {cell pair} $worst {
-        lappend rows [list $cell {*}[lmap value $pair {format %.2f $value}]]
-    }
-    return $rows
 }
 
 # Report
@@ -857,8 +752,6 @@ proc ostic::corner::markdown {calibration nominal_model corners run_rows cost_ro
                 }
             }
         }
-        lappend lines "" "The reference family with its curves shifted by the columns run at the corner, and with the grid-only shifts, which need no run at the corner: the worst error of each model over the bound at the same points."
-        lappend lines "" [ostic::report::markdown_table {cell "columns at the corner" "grid only"} [dict get $corner alternative]]
         lappend lines "" "Errors per arc class: the written tables (model), the nominal library scaled by the k-factors, and the linear baseline of the nominal point scaled by the same factors. A ratio is the worst error over the bound."
         lappend lines "" [ostic::report::markdown_table {"arc class" points "model median %" "model worst" "k-factor median %" "k-factor worst" "baseline median %" "baseline worst"} \
             [class_rows [dict get $result records] $nominal_tables [dict get $calibration kfactors] [dict get $model corner] $calibration $limits]]

@@ -227,7 +227,17 @@ proc ostic::deck::point_block {context cell point index} {
 # Whole decks
 
 proc ostic::deck::text {context cell points {for_key 0}} {
-    set first [lindex $points 0]
+    set blocks {}
+    set index 0
+    foreach point $points {
+        lappend blocks [point_block $context $cell $point $index]
+        incr index
+    }
+    return [frame $context $cell [lindex $points 0] [join $blocks \n] $for_key]
+}
+
+# The deck around its point blocks, at the first point's corner, arc and edge
+proc ostic::deck::frame {context cell first blocks {for_key 0}} {
     set values [header $context $cell [dict get $first from] [dict get $first to] [dict get $first edge]]
     set netlist [netlist_file $cell]
     set models [dict get $context models]
@@ -238,14 +248,46 @@ proc ostic::deck::text {context cell points {for_key 0}} {
         dict set values MODELS $models
         dict set values NETLIST [dict get $netlist path]
     }
+    dict set values POINTS $blocks
+    return [fill [template arc.sp.tpl] $values]
+}
+
+# A deck whose points lie at several corners of one model section: the header is the first
+# point's corner, and before a point at another corner than the one before it, alter sets every
+# supply and held side input and option sets the temperature. items: {context point} each.
+proc ostic::deck::span {items} {
+    lassign [lindex $items 0] context first
+    set cell [ostic::run::cell $context [dict get $first cell]]
     set blocks {}
     set index 0
-    foreach point $points {
+    set corner [dict get $context corner name]
+    foreach item $items {
+        lassign $item context point
+        if {[dict get $context corner process] ne [dict get [lindex $items 0 0] corner process]} {
+            error "a deck spans one model section, not [dict get [lindex $items 0 0] corner process] and [dict get $context corner process]"
+        }
+        if {[dict get $context corner name] ne $corner} {
+            lappend blocks [corner_block $context $cell [dict get $point from] [dict get $point to]]
+            set corner [dict get $context corner name]
+        }
         lappend blocks [point_block $context $cell $point $index]
         incr index
     }
-    dict set values POINTS [join $blocks \n]
-    return [fill [template arc.sp.tpl] $values]
+    return [frame [lindex $items 0 0] $cell $first [join $blocks \n]]
+}
+
+# Supplies, held side inputs and temperature of one corner, set inside a running deck
+proc ostic::deck::corner_block {context cell from to} {
+    set vdd [dict get $context corner vdd]
+    set lines [list "* corner [dict get $context corner name]"]
+    dict for {pin group} [dict get $cell pg] {
+        lappend lines "alter v[string tolower $pin] dc = [format_number [ostic::cells::supply_level [dict get $group level] $vdd]]"
+    }
+    dict for {pin level} [dict get [arc $cell $from $to] side] {
+        lappend lines "alter vside[string tolower $pin] dc = [format_number [ostic::cells::supply_level $level $vdd]]"
+    }
+    lappend lines "option temp=[format_number [dict get $context corner temp]]"
+    return [join $lines \n]
 }
 
 proc ostic::deck::key {context cell point} {

@@ -59,7 +59,7 @@ proc ostic::pending_rows {path} {
     return $rows
 }
 
-foreach stage {numeric kit cells deck measure run model calibrate table liberty validate paths report bench study bend sensitivity corner} {
+foreach stage {numeric kit cells deck measure run model calibrate table liberty validate paths report bench study bend sensitivity grid corner} {
     source [file join [file dirname [info script]] $stage.tcl]
 }
 

@@ -5,6 +5,8 @@ namespace eval ostic::run {
     variable state
     variable counters [dict create simulated 0 cached 0 void 0]
     variable keys [dict create]
+    # most points in one deck
+    variable deck_points 240
 }
 
 proc ostic::run::workers {} {
@@ -130,15 +132,19 @@ proc ostic::run::figures {context point raw} {
 
 # Batching of the misses
 
+# Misses of one model section, cell and arc share a deck whatever their corner, in decks of
+# at most deck_points points, so that one model load serves a stage at every grid point
 proc ostic::run::batches {misses count} {
+    variable deck_points
     set groups [dict create]
     foreach miss $misses {
         set point [dict get $miss point]
-        set group [list [dict get $point cell] [dict get $point from] [dict get $point to]]
+        set group [list [dict get $miss context kit] [dict get $miss context corner process] \
+            [dict get $point cell] [dict get $point from] [dict get $point to]]
         dict lappend groups $group $miss
     }
     set total [llength $misses]
-    set size [expr {max(4, min(60, int(ceil(double($total) / $count))))}]
+    set size [expr {max(4, min($deck_points, int(ceil(double($total) / $count))))}]
     set batches {}
     dict for {group members} $groups {
         set pieces [expr {int(ceil(double([llength $members]) / $size))}]
@@ -213,7 +219,7 @@ proc ostic::run::collect {worker} {
 }
 
 # Results of one batch of points: cached when measured, kept with their deck when void
-proc ostic::run::finish {context batches index deck output failed message} {
+proc ostic::run::finish {batches index deck output failed message} {
     variable state
     variable counters
     set batch [lindex $batches $index]
@@ -222,7 +228,7 @@ proc ostic::run::finish {context batches index deck output failed message} {
     set position 0
     foreach miss $batch {
         set raw [dict get $results $position]
-        set figures [figures $context [dict get $miss point] $raw]
+        set figures [figures [dict get $miss context] [dict get $miss point] $raw]
         if {[dict exists $figures void]} {
             incr voids
             set kept [file join $::ostic::build void [dict get $miss key].sp]
@@ -247,14 +253,20 @@ proc ostic::run::finish {context batches index deck output failed message} {
 }
 
 # Results for a list of points, in their order: {delay slew capacitance} or {void reason deck}
-
 proc ostic::run::points {context points} {
+    return [spread [lmap point $points {list $context $point}]]
+}
+
+# Results for points at several corners, items as {context point}, in their order. Each point
+# keeps the cache key of its own single-corner deck.
+proc ostic::run::spread {items} {
     variable state
     variable counters
     set keys {}
     set misses {}
     set known [dict create]
-    foreach point $points {
+    foreach item $items {
+        lassign $item context point
         set key [key $context $point]
         lappend keys $key
         if {[dict exists $known $key]} continue
@@ -269,7 +281,7 @@ proc ostic::run::points {context points} {
             dict incr counters cached
         } else {
             dict set known $key {}
-            lappend misses [dict create key $key point $point]
+            lappend misses [dict create key $key point $point context $context]
         }
     }
 
@@ -280,10 +292,9 @@ proc ostic::run::points {context points} {
         puts stderr "run: [llength $misses] points to simulate in [llength $batches] decks on $count workers"
         set texts {}
         foreach batch $batches {
-            set cell [cell $context [dict get [lindex $batch 0] point cell]]
-            lappend texts [ostic::deck::text $context $cell [lmap miss $batch {dict get $miss point}]]
+            lappend texts [ostic::deck::span [lmap miss $batch {list [dict get $miss context] [dict get $miss point]}]]
         }
-        decks $texts [list ostic::run::finish $context $batches]
+        decks $texts [list ostic::run::finish $batches]
         dict for {key result} [dict get $state results] {
             dict set known $key $result
         }

@@ -7,13 +7,13 @@ OSTIC := bin/ostic
 # and no pending rows; its sample holds the known-miss regions of every corner alone.
 OTHER_CORNER := tt_050C_1v70
 
-.PHONY: lib validate validate-all proof paths report unit signoff test bench study bend sensitivity corners other-corner corners-report clean
+.PHONY: validate-only paths-only corners-only other-corner-only signoff-only lib validate validate-all proof paths report unit signoff test bench study bend sensitivity corners other-corner corners-report clean
 
 lib:
 	$(OSTIC) lib -corner $(CORNER)
 
 validate: lib
-	$(OSTIC) validate -corner $(CORNER)
+	@$(MAKE) --no-print-directory validate-only
 
 # release run over every grid point and interval midpoint; not part of CI
 validate-all: lib
@@ -25,7 +25,7 @@ proof: lib
 
 # the design of tests/cases mapped, timed in OpenSTA and played back in ngspice
 paths: lib
-	$(OSTIC) paths -corner $(CORNER)
+	@$(MAKE) --no-print-directory paths-only
 
 report:
 	$(OSTIC) report -corner $(CORNER)
@@ -35,19 +35,46 @@ unit:
 
 # the predicted corners of signoff/ostic.limits.toml, each validated on its own fixed sample
 corners: lib
+	@$(MAKE) --no-print-directory corners-only
+
+other-corner: corners
+	@$(MAKE) --no-print-directory other-corner-only
+
+signoff: lib corners
+	@$(MAKE) --no-print-directory signoff-only
+
+# each stage of make test with its wall time, for CI's log
+stage = @start=$$(date +%s); $(MAKE) --no-print-directory $(1) || exit 1; \
+	echo "make test: stage $(1) took $$(( $$(date +%s) - start )) s"
+
+test:
+	$(call stage,unit)
+	$(call stage,lib)
+	$(call stage,validate-only)
+	$(call stage,paths-only)
+	$(call stage,corners-only)
+	$(call stage,other-corner-only)
+	$(call stage,signoff-only)
+
+# the stages of make test without their prerequisites, which make test has run before each
+validate-only:
+	$(OSTIC) validate -corner $(CORNER)
+
+paths-only:
+	$(OSTIC) paths -corner $(CORNER)
+
+corners-only:
 	corners=$$($(OSTIC) predicted) || exit 1; \
 	for corner in $$corners; do \
 		$(OSTIC) lib -corner $$corner && $(OSTIC) validate -corner $$corner || exit 1; \
 	done
 
-other-corner: corners
+other-corner-only:
 	$(OSTIC) lib -corner $(OTHER_CORNER)
 	$(OSTIC) validate -corner $(OTHER_CORNER)
 
-signoff: lib corners
+signoff-only:
 	signoff run signoff/ostic.toml
-
-test: unit validate paths corners other-corner signoff
 
 # the predicted corners against their fixed samples, with k-factors and the baseline
 corners-report:

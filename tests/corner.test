@@ -150,31 +150,44 @@ test corner-14 "a deck at a predicted corner carries its own supply and temperat
             [ostic::deck::key [ostic::kit::context sky130hd tt_100C_1v80] $cell [ostic::calibrate::point sky130_fd_sc_hd__lpflow_clkinvkapwr_1 $arc rise 1e-10 1e-15]]}]
 } -result {1 1 1}
 
-test corner-15 "a single-stage drive follows its configuration's measured line by hand" -body {
-    set reference [dict create fall [dict create slope 1000.0 parasitic 2e-15] rise [dict create slope 2000.0 parasitic 3e-15]]
-    set measured [dict create fall [dict create slope 1100.0 parasitic 2.2e-15] rise [dict create slope 1800.0 parasitic 3.3e-15]]
-    set lines [dict create fall [dict create slope 500.0 parasitic 1e-15] rise [dict create slope 900.0 parasitic 1.5e-15]]
-    set followed [ostic::corner::follow $reference $measured $lines {}]
+# tOUTFast pairs of a line at a few loads, as follow takes them
+proc pairs {line loads} {
+    lmap load $loads {list $load [ostic::model::fast $line $load]}
+}
+
+test corner-15 "a single-stage drive takes the ratio of the corner's line to the nominal one on its nominal line, by hand" -body {
+    set loads {1e-15 5e-15 9e-15 2e-14}
+    set carried [dict create fall [dict create slope 9999.0 parasitic 9e-15] rise [dict create slope 9999.0 parasitic 9e-15]]
+    set targets [dict create fall [pairs {slope 1100.0 parasitic 2.2e-15} $loads] rise [pairs {slope 1800.0 parasitic 3.3e-15} $loads]]
+    set base [dict create fall [pairs {slope 1000.0 parasitic 2e-15} $loads] rise [pairs {slope 2000.0 parasitic 3e-15} $loads]]
+    set nominal [dict create fall [dict create slope 500.0 parasitic 1e-15] rise [dict create slope 900.0 parasitic 1.5e-15]]
+    set followed [ostic::corner::follow $carried $targets $carried $carried $base $nominal]
     list [format %.1f [dict get $followed fall slope]] [format %.3g [dict get $followed fall parasitic]] \
         [format %.1f [dict get $followed rise slope]] [format %.3g [dict get $followed rise parasitic]]
 } -result {550.0 1.1e-15 810.0 1.65e-15}
 
-test corner-16 "a two-stage drive takes slope and floor factors and keeps its Cpar and exponent" -body {
+test corner-16 "a two-stage drive takes slope and floor factors over the nominal point's, and keeps its Cpar and exponent" -body {
+    set loads {5e-16 8e-15 3e-14 1.3e-13 5e-13}
     set line [dict create slope 1000.0 parasitic 2e-15 floor 3e-11 exponent 0.6]
-    set measured_line [dict merge $line [dict create slope 1100.0 floor 2.7e-11]]
-    set reference [dict create fall $line rise $line]
-    set measured [dict create fall $measured_line rise $line]
+    set carried [dict create fall $line rise $line]
+    # fall: 1.1 and 0.9 at the corner, 1 at the nominal point; rise: 1 at the corner over
+    # 1.25 and 1 at the nominal point, so 0.8 and 1
+    set targets [dict create fall [pairs [dict merge $line {slope 1100.0 floor 2.7e-11}] $loads] rise [pairs $line $loads]]
+    set base [dict create fall [pairs $line $loads] rise [pairs [dict merge $line {slope 1250.0}] $loads]]
     set own [dict create slope 400.0 parasitic 1e-15 floor 2e-11 exponent 0.5]
-    set followed [ostic::corner::follow $reference $measured [dict create fall $own rise $own] {5e-16 8e-15 3e-14 1.3e-13 5e-13}]
+    set followed [ostic::corner::follow $carried $targets [dict create fall $own rise $own] $carried $base [dict create fall $own rise $own]]
     list [format %.2f [dict get $followed fall slope]] [format %.4g [dict get $followed fall floor]] \
         [dict get $followed fall parasitic] [dict get $followed fall exponent] \
         [format %.2f [dict get $followed rise slope]] [format %.4g [dict get $followed rise floor]]
-} -result {440.00 1.8e-11 1e-15 0.5 400.00 2e-11}
+} -result {440.00 1.8e-11 1e-15 0.5 320.00 2e-11}
 
-test corner-17 "a measured line without the edge fails" -body {
+test corner-17 "pairs without an edge, or of one load, fail" -body {
     set line [dict create slope 1000.0 parasitic 2e-15]
-    ostic::corner::follow [dict create fall $line rise $line] [dict create fall $line] [dict create fall $line rise $line] {}
-} -returnCodes error -match glob -result {*rise*}
+    set lines [dict create fall $line rise $line]
+    set two [dict create fall [pairs $line {1e-15 2e-15}] rise [pairs $line {1e-15 2e-15}]]
+    list [catch {ostic::corner::follow $lines [dict create fall [pairs $line {1e-15 2e-15}]] $lines $lines $two $lines} first] $first \
+        [catch {ostic::corner::follow $lines [dict create fall [pairs $line {1e-15}] rise [pairs $line {1e-15 2e-15}]] $lines $lines $two $lines} second] $second
+} -result {1 {no tOUTFast pairs of the rise edge to follow} 1 {no tOUTFast pairs of the fall edge to follow}}
 
 test corner-18 "a corner of another process is not predicted from the nominal model" -body {
     ostic::corner::model [ostic::kit::context sky130hd ss_100C_1v60] [dict create corner [dict create name tt_025C_1v80 process tt]] {}

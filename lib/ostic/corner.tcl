@@ -333,29 +333,42 @@ proc ostic::corner::reference_family {members} {
     return [expr {[lindex [split [dict get $members family] /] 0] in [ostic::cells::reference_family]}]
 }
 
-# A drive's lines at the corner from its configuration's largest drive, measured there. A
-# single-stage line is a slope and a Cpar, and each goes with the ratio of the measured figure
-# to the carried one. A two-stage line's Cpar and exponent trade off in its fit and set the
-# first stage's time, so it keeps its carried Cpar and exponent, and its slope and floor go
-# with two factors fitted to the measured tOUTFast at the largest drive's fast-ramp loads.
-proc ostic::corner::follow {reference measured lines loads} {
+# A drive's lines at the corner from tOUTFast of its configuration's largest drive, as
+# edge -> {load tOUTFast} pairs at the columns' loads, at the corner (targets) and at the
+# nominal point (base_targets). A single-stage line is a slope and a Cpar: each pair set gives
+# the largest drive's line by least squares, and the drive's nominal line takes the ratio of
+# the corner's to the nominal one's. A two-stage line's Cpar and exponent trade off in its fit
+# and set the first stage's time, so it keeps its carried Cpar and exponent, and its slope and
+# floor take two factors fitted to the pairs at the corner on the carried line, over those
+# fitted at the nominal point on the nominal line.
+proc ostic::corner::follow {carried targets lines nominal base_targets nominal_lines} {
     set factors [dict create]
-    dict for {edge line} $reference {
+    dict for {edge line} $carried {
+        foreach set [list $targets $base_targets] {
+            if {![dict exists $set $edge] || [llength [dict get $set $edge]] < 2} {
+                error "no tOUTFast pairs of the $edge edge to follow"
+            }
+        }
         if {[dict exists $line floor]} {
-            set targets [lmap load $loads {list $load [ostic::model::fast [dict get $measured $edge] $load]}]
-            lassign [ostic::numeric::levenberg [list ostic::corner::factor_residuals $line $targets] {0.0 0.0} 200] theta
-            dict set factors $edge [lmap value $theta {expr {exp($value)}}]
+            lassign [ostic::numeric::levenberg [list ostic::corner::factor_residuals $line [dict get $targets $edge]] {0.0 0.0} 200] theta
+            lassign [ostic::numeric::levenberg [list ostic::corner::factor_residuals [dict get $nominal $edge] [dict get $base_targets $edge]] {0.0 0.0} 200] base
+            dict set factors $edge [lmap value $theta zero $base {expr {exp($value - $zero)}}]
+        } else {
+            set measured [ostic::grid::line [dict get $targets $edge]]
+            set reference [ostic::grid::line [dict get $base_targets $edge]]
+            dict set factors $edge [list [expr {[dict get $measured slope] / [dict get $reference slope]}] \
+                [expr {[dict get $measured parasitic] / [dict get $reference parasitic]}]]
         }
     }
     dict map {edge line} $lines {
+        lassign [dict get $factors $edge] first second
         if {[dict exists $line floor]} {
-            lassign [dict get $factors $edge] slope floor
-            dict set line slope [expr {[dict get $line slope] * $slope}]
-            dict set line floor [expr {[dict get $line floor] * $floor}]
+            dict set line slope [expr {[dict get $line slope] * $first}]
+            dict set line floor [expr {[dict get $line floor] * $second}]
         } else {
-            foreach figure {slope parasitic} {
-                dict set line $figure [expr {[dict get $line $figure] * [dict get $measured $edge $figure] / [dict get $reference $edge $figure]}]
-            }
+            set line [dict get $nominal_lines $edge]
+            dict set line slope [expr {[dict get $line slope] * $first}]
+            dict set line parasitic [expr {[dict get $line parasitic] * $second}]
         }
         set line
     }
@@ -461,31 +474,24 @@ proc ostic::corner::model {context nominal_model calibration} {
     set carried [ostic::grid::interpolate [dict get $calibration grid] $vdd $temp [dict get $calibration form]]
     set base_context [ostic::kit::context [dict get $calibration kit] [dict get $calibration nominal]]
 
-    # Outside the reference family, each configuration's largest drive takes the fast ramps
-    # interpolated from the grid, and the configuration's other drives follow through its
-    # lines, because a gate's DW moves with supply and temperature and the inverter's forms do
-    # not carry it.
-    set measured_cells {}
-    dict for {configuration members} $configurations {
-        if {![reference_family $members]} {
-            lappend measured_cells [dict get $members reference]
-        }
-    }
-    set measured_cells [lsort -unique $measured_cells]
+    # Outside the reference family, each configuration's drives follow tOUTFast of its largest
+    # drive interpolated from the grid, because a gate's DW moves with supply and temperature
+    # and the inverter's forms do not carry it.
     set fast_points [dict get $carried fast]
     set fast_results [dict get $carried fast_results]
-    set measured [ostic::calibrate::lines $base_context $measured_cells $fast_points $fast_results]
+    set base [ostic::grid::nominal_point [dict get $calibration grid] [dict get $calibration nominal]]
+    set nominal_cells [dict get $nominal_model cells]
     dict for {configuration members} $configurations {
         if {[reference_family $members]} continue
         set reference [dict get $members reference]
         set pins [dict get $members pins]
-        set arc [ostic::deck::arc [ostic::run::cell $base_context $reference] {*}$pins]
-        set loads [ostic::calibrate::fast_loads [dict get [ostic::calibrate::grid $base_context $reference [dict get $arc from]] loads] \
-            [dict get $arc stages]]
+        set entry [dict get $calibration grid plan $configuration]
+        set targets [ostic::grid::targets $entry $fast_points $fast_results]
+        set base_targets [ostic::grid::targets $entry [dict get $calibration grid fast] [dict get $base fast_results]]
         set lines [dict get $cells $reference arcs $pins lines]
         foreach cell [dict get $members cells] {
-            dict set cells $cell arcs $pins lines [follow $lines [dict get $measured $reference arcs $pins lines] \
-                [dict get $cells $cell arcs $pins lines] $loads]
+            dict set cells $cell arcs $pins lines [follow $lines $targets [dict get $cells $cell arcs $pins lines] \
+                [dict get $nominal_cells $reference arcs $pins lines] $base_targets [dict get $nominal_cells $cell arcs $pins lines]]
         }
     }
 

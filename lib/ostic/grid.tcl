@@ -44,21 +44,85 @@ proc ostic::grid::plan {context nominal_model} {
             }
             dict set edges $edge $entries
         }
-        dict set plan $configuration [dict create reference $reference pins $pins edges $edges]
+        set arc [ostic::deck::arc [ostic::run::cell $context $reference] {*}$pins]
+        set fast [expr {[lindex [dict get [ostic::calibrate::grid $context $reference [dict get $arc from]] slews] 0] / 10.0}]
+        set loads [ostic::calibrate::point_loads $columns $reference $pins fall]
+        set tof {}
+        foreach edge {fall rise} {
+            foreach load $loads {
+                lappend tof [ostic::calibrate::point $reference $arc $edge $fast $load]
+            }
+        }
+        dict set plan $configuration [dict create reference $reference pins $pins edges $edges tof $tof]
     }
     return $plan
 }
 
-# Cells whose fast ramps every grid point runs: the reference inverter and each configuration's
-# largest drive
-proc ostic::grid::fast_cells {inverter plan} {
-    return [lsort -unique [concat [list $inverter] [lmap {configuration entry} $plan {dict get $entry reference}]]]
+# The fast ramps of every grid point: the reference inverter's own (steps 6 and 7), and every
+# configuration's tOUTFast runs, a fast ramp at each of its column loads, each point once
+proc ostic::grid::fast_points {context inverter plan} {
+    set points [ostic::calibrate::fast_points $context [list $inverter]]
+    set seen [dict create]
+    foreach point $points {
+        dict set seen [ostic::validate::point_key $point] 1
+    }
+    dict for {configuration entry} $plan {
+        foreach point [dict get $entry tof] {
+            if {[dict exists $seen [ostic::validate::point_key $point]]} continue
+            dict set seen [ostic::validate::point_key $point] 1
+            lappend points $point
+        }
+    }
+    return $points
+}
+
+# tOUTFast of a configuration's reference at one edge and load, from a grid point's fast runs
+proc ostic::grid::tof {fast results reference pins edge load} {
+    foreach point $fast result $results {
+        if {[dict get $point cell] eq $reference && "[dict get $point from] [dict get $point to]" eq $pins
+                && [dict get $point edge] eq $edge && abs([dict get $point load] - $load) <= 1e-6 * $load} {
+            return [dict get $result slew]
+        }
+    }
+    error "no tOUTFast run of $reference $pins $edge at $load F"
+}
+
+# A configuration's tOUTFast pairs from fast runs, as edge -> {load tOUTFast}
+proc ostic::grid::targets {entry fast results} {
+    set targets [dict create fall {} rise {}]
+    foreach point [dict get $entry tof] {
+        dict lappend targets [dict get $point edge] [list [dict get $point load] \
+            [tof $fast $results [dict get $entry reference] [dict get $entry pins] [dict get $point edge] [dict get $point load]]]
+    }
+    return $targets
+}
+
+# The grid point at the nominal corner
+proc ostic::grid::nominal_point {grid nominal} {
+    foreach point [dict get $grid points] {
+        if {[dict get $point corner] eq $nominal} {
+            return $point
+        }
+    }
+    error "the grid has no point at the nominal corner $nominal"
+}
+
+# The tOUTFast line S (CL + Cpar) through {load tOUTFast} pairs, by least squares
+proc ostic::grid::line {pairs} {
+    if {[llength $pairs] < 2} {
+        error "a tOUTFast line needs two or more loads, not [llength $pairs]"
+    }
+    lassign [ostic::numeric::lstsq [lmap pair $pairs {list [lindex $pair 0] 1.0}] [lmap pair $pairs {lindex $pair 1}]] slope intercept
+    if {$slope <= 0 || $intercept <= 0} {
+        error "tOUTFast line with slope $slope and intercept $intercept s through [llength $pairs] loads"
+    }
+    return [dict create slope $slope parasitic [expr {$intercept / $slope}]]
 }
 
 # Runs the grid: the fast ramps at every grid point in one pass, then every grid point's
-# columns at x times its own tOUTFast in a second. Points of one stage share decks across grid
+# columns at x times its own tOUTFast (its run at that load) in a second. Points of one stage share decks across grid
 # points (one model load per cell, arc and deck). Returns per grid point
-# {corner vdd temp context fast_results lines columns}, columns as configuration -> edge ->
+# {corner vdd temp context fast_results lines columns}, lines of the inverter alone, columns as configuration -> edge ->
 # {kind x load tin tof result} entries, and the fast points, which are the same at every point.
 proc ostic::grid::run {kit process nominal plan inverter supplies temperatures} {
     set pairs {}
@@ -76,8 +140,7 @@ proc ostic::grid::run {kit process nominal plan inverter supplies temperatures} 
 # The grid's runs at the corners of pairs {vdd temp}, which need not be grid points
 proc ostic::grid::run_points {kit process nominal plan inverter pairs} {
     set base [ostic::kit::context $kit $nominal]
-    set cells [fast_cells $inverter $plan]
-    set fast [ostic::calibrate::fast_points $base $cells]
+    set fast [fast_points $base $inverter $plan]
     set corners {}
     foreach pair $pairs {
         lassign $pair vdd temp
@@ -99,7 +162,7 @@ proc ostic::grid::run_points {kit process nominal plan inverter pairs} {
         set fast_results [lrange $results $offset [expr {$offset + [llength $fast] - 1}]]
         incr offset [llength $fast]
         dict set corner fast_results $fast_results
-        dict set corner lines [ostic::calibrate::lines $base $cells $fast $fast_results]
+        dict set corner lines [ostic::calibrate::lines $base [list $inverter] $fast $fast_results]
         lappend points $corner
     }
 
@@ -117,7 +180,7 @@ proc ostic::grid::run_points {kit process nominal plan inverter pairs} {
                 set placed {}
                 foreach column $entries {
                     lassign $column kind x load
-                    set tof [ostic::model::fast [dict get $corner lines $reference arcs $pins lines $edge] $load]
+                    set tof [tof $fast [dict get $corner fast_results] $reference $pins $edge $load]
                     set point [ostic::calibrate::point $reference $arc $edge [expr {$x * $tof}] $load]
                     lappend items [list [dict get $corner context] $point]
                     lappend placed [list $kind $x $load [dict get $point tin] $tof]

@@ -144,7 +144,8 @@ proc ostic::run::batches {misses count} {
         dict lappend groups $group $miss
     }
     set total [llength $misses]
-    set size [expr {max(4, min($deck_points, int(ceil(double($total) / $count))))}]
+    # about three decks per worker, so that the last decks to finish leave few workers idle
+    set size [expr {max(4, min($deck_points, int(ceil(double($total) / (3 * $count)))))}]
     set batches {}
     dict for {group members} $groups {
         set pieces [expr {int(ceil(double([llength $members]) / $size))}]

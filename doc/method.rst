@@ -128,71 +128,84 @@ curves to a corner.
 Predicted corners
 -----------------
 
-``bin/ostic lib -corner NAME`` writes a library at any tt corner strictly inside the grid from
-the nominal model, and refuses another process or a corner outside the grid before it runs
-anything. The specification's corners are read from the locked limits file, whose first corner
-is the nominal point. At the nine grid points the reference inverter runs its four fast ramps
-and clkinvkapwr_16 a column of the sweep's four slews at its smallest load, both edges. At the
-nominal point these are runs of the nominal calibration, so the grid adds 96 runs. Three things
-move with the corner:
+``bin/ostic lib -corner NAME`` writes a library at any tt corner strictly inside the
+calibration grid from the nominal model, and runs nothing at that corner but its fixed sample.
+It refuses another process or a corner outside the grid before it runs anything. The
+specification's corners are read from the locked limits file, whose first corner is the
+nominal point.
+
+**Calibration grid.** The grid is every pair of the supplies 1.60, 1.70, 1.80 and 1.95 V and
+the temperatures @@TEMPS@@ C, @@POINTS@@ points with the nominal point among them. The
+specification names three supplies and three temperatures; we calibrate on more, for the
+measured reasons below, and still predict its corners between grid points. At every grid point,
+with the slews and loads of the nominal point's index grid:
+
+- the reference inverter runs its four fast ramps (steps 6 and 7);
+- every configuration's largest drive runs a fast ramp (a tenth of the kit's smallest slew) at
+  each of its column loads, 0.8 of its first, third, fifth and last grid loads, both edges:
+  its tOUTFast at that load and grid point;
+- then its columns. A nominal column slew s_i (five over the sweep's range, seven for SLEEP/near
+  and the A families) at load L_j is x_ij = s_i / tOUTFast(L_j) at the nominal point, and every
+  grid point runs it at x_ij times its own tOUTFast(L_j), so that every grid point holds the same
+  normalised slews (design review, DR-21). An edge with a bend adds its bend runs, placed about
+  the nominal curves' breaks and run at the same x at every grid point.
+
+That is 576 runs per grid point: 80 tOUTFast runs, 496 column and bend runs (20 column points
+per edge for a configuration of five slews, 28 for seven, 16 bend runs) and the inverter's four
+fast ramps, which are also tOUTFast runs of clkinvkapwr_1.
+
+**Carrying the grid to a corner.** Every fast run's delay, slew and late share, and every column
+entry's tOUTFast, G = delay/tOUTFast, F = slew/tOUTFast and late share, are interpolated over
+the grid point by point at fixed x and load, with weights that are products of Lagrange
+polynomials in V (the cubic through the four supplies) and in T (@@TFORM@@). A column entry
+then stands at the corner as a run would, at tIN = x tOUTFast, with delay G tOUTFast and slew
+F tOUTFast, all with the interpolated tOUTFast of its load, so a two-stage arc's tOUTFast is
+interpolated per load and not through its line. The corner's model is then fitted as it was
+to columns run at the corner:
 
 - **Fast lines.** In the reference family each cell's slope goes with the fitted slope form of
   its output edge, the N device's S_fall for a falling output and the P device's S_rise for a
   rising one, taken against the slope measured at the nominal point, so that the form's own
-  residual there (+0.65% on S_fall) does not carry into every corner. Cpar of each edge and
-  Cin go with quadratic ratio forms in V and T fitted on the reference inverter over the nine
-  points, because Cpar of the rising edge moves by -8% to +13% over the grid. A gate's DW
-  moves with V and T as well, so the inverter's forms do not carry a gate's lines. Outside the
-  reference family the largest drive of every configuration therefore runs its fast ramps at
-  the corner, and the configuration's other drives follow it. A single-stage line takes the
-  measured ratios of slope and Cpar. A two-stage line keeps its carried Cpar and exponent,
-  which trade off in its fit and set the first stage's time, and its slope and floor take two
-  factors fitted to the measured tOUTFast.
-- **Curves.** Every configuration's nominal curves are shifted to fit columns of its own largest
-  drive run at the corner: five slews over the sweep's range (seven for SLEEP/near and the A
-  families) at 0.8 of its first, third, fifth and last grid loads, both edges. The slew curve
-  shifts a0, a1 and n0, and the delay rho0 with its switching-voltage terms and their load
-  terms (gamma, kappa0, kappa1, mu). A two-stage arc shifts rho0, beta, h1 and h2, and the
-  inner net's exponent m of its slew. An edge with a bend runs bend runs at the corner too,
-  placed by the nominal curves on the corner's lines at the column loads, and its late share l
-  is measured again on them, as is the fast edge's share, because the rising edge's tail grows
-  with temperature and l moves the upper break (at tt_100C_1v80 the ramp's end meets the upper
-  threshold at x = 3.32 on isobufsrc_16 at 0.5 fF, against 3.74 at tt_025C_1v80,
-  reports/CORNER.bend.md). The column then fits the bend runs with its own points and also
-  shifts the slew's join p, which the bend runs hold in place. With a0, a1 and n0 alone the
-  column bent the smooth curve to meet the bend runs and the slowest inputs into the smallest
-  load missed, in trial runs whose code is not kept.
+  residual there does not carry into every corner. Cpar of each edge and Cin go with quadratic
+  ratio forms in V and T fitted on the reference inverter over the grid, because Cpar of the
+  rising edge moves by -8% to +13% over it. A gate's DW moves with V and T as well, so outside
+  the reference family each configuration's drives follow its largest drive's interpolated
+  tOUTFast at the column loads. A single-stage drive's nominal slope and Cpar take the ratios of
+  the least-squares line through those points at the corner to the line through them at the
+  nominal point. A two-stage line keeps its carried Cpar and exponent, which trade off in its
+  fit and set the first stage's time, and its slope and floor take two factors fitted to the
+  corner's points, over the two fitted the same way at the nominal point.
+- **Curves.** Every configuration's nominal curves are shifted to fit its interpolated columns.
+  The slew curve shifts a0, a1 and n0, and the delay rho0 with its switching-voltage terms and
+  their load terms (gamma, kappa0, kappa1, mu). A two-stage arc shifts rho0, beta, h1 and h2,
+  and the inner net's exponent m of its slew. An edge with a bend takes its interpolated bend
+  runs with its columns, shifts the slew's join p as well, and measures its late share l on
+  the upper bend runs and the fast edge's share on its tOUTFast runs, because the rising
+  edge's tail grows with temperature and l moves the upper break (at tt_100C_1v80 the ramp's
+  end meets the upper threshold at x = 3.32 on isobufsrc_16 at 0.5 fF, against 3.74 at
+  tt_025C_1v80, reports/CORNER.bend.md).
 - **The linear baseline** is the nominal one scaled by the k-factors below.
 
-A corner's calibration then costs 80 runs for clkinvkapwr (two configurations, 20 column points
-per edge) and 472 for isobufsrc (eight configurations, 56 fast-ramp runs on four cells, 16 bend
-runs). Over the nine grid points, with the nominal calibration, the grid and three corners, that
-is 406 of 4410 direct runs for clkinvkapwr (0.092) and 1947 of 8820 for isobufsrc (0.221), and
-against a direct table at the corner itself one more corner's calibration costs 0.163 of it for
-clkinvkapwr and 0.482 for isobufsrc. isobufsrc does not meet a tenth of the direct runs. Every
-run is counted once by its deck key, so a point that two stages or two runs share is one run.
-The calibration is not all that a corner of the specification costs. Its fixed sample, its
-release run and its proof run decide which cells are written too, and with them a corner takes
-about 4.6 times its direct tables, most of it in the release run (reports/tt.corners.md, Runs at
-each corner, from the runs at e27f486).
+@@WHY@@
 
-The shifts need runs at the corner because the curves' drift is not smooth enough in
-temperature to be fitted over three temperatures. The slow-input delay follows the switching
-voltage, and Vm/V turns sharply near 25 C (clkinvkapwr_4, rising input of 1.5 ns into 0.5 fF:
--25.4, -18.7, 15.7, 26.0 and 44.2 ps at -40, 25, 85, 100 and 125 C). Each shift fitted at the
-nine grid points on the grid's column and taken as a quadratic in V and T misses clkinvkapwr
-by up to 3.86 times the bound at tt_100C_1v80 and 3.64 at tt_000C_1v71, and holds it within
-0.86 at tt_085C_1v62 (reports/tt.corners.md, grid-only columns). A single column at the
-smallest load is not enough either. It fixes the shifts where the load is small and leaves the
-middle loads to the nominal curves, so the columns run at four loads.
+**One deck per stage.** The grid runs in two stages, the fast runs of every grid point and then
+the columns of every grid point. The points of a stage that miss the cache are batched by
+cell and arc across grid points, about three decks per worker and at most 240 points each,
+one model load per deck. Before a point at another corner than the one before it, the deck
+sets every supply source and held side input with ``alter`` and the temperature with
+``option temp``. Test run-12 runs such decks, from 25 C and 1.80 V to 85 C and 1.62 V on
+isobufsrc_1's A-X arc (with its held SLEEP input) and back on clkinvkapwr_2, and each point
+gives to the printed digit what a fresh deck at its own corner gives. A point's cache key is
+still its own single-corner deck, so a spanned run and a single run find each other's results.
+CI's log gives each stage's time (``stage:`` lines of the grid, ``make test: stage`` lines).
 
-The fixed sample is too thin to choose a corner's columns on. It holds seven points per arc
-and edge, and a corner can pass it while the curves miss at bends between grid points. So the
-column loads, the column slews and the shifted terms were chosen on the release sets of the
-three predicted corners, and each corner has a release run of its own over every grid point
-and interval midpoint (``bin/ostic validate -all -corner NAME``). The release run writes the signoff/pending row of
-every cell with an arc that misses, with the arc's count of missed points, its worst point and
-the run's command and commit, and the rows are copied into signoff/pending as written.
+The fixed sample is too thin to choose a corner's design on. It holds seven points per arc and
+edge, and a corner can pass it while the curves miss at bends between grid points. The
+specification's corners therefore each have a release run over every grid point and interval
+midpoint (``bin/ostic validate -all -corner NAME``). The release run writes the
+signoff/pending row of every cell with an arc that misses, with the arc's count of missed
+points, its worst point and the run's command and commit, and the rows are copied into
+signoff/pending as written.
 
 The worst point of every row, at every corner, joins the fixed sample of every corner, with the
 slews halfway to its neighbours in the release lattice at the same load (the known-miss
@@ -200,28 +213,18 @@ region). The misses found so far lie along bends in slew, where the release latt
 coarsest, so the halfway points are where a bend between lattice points shows. A corner that
 the specification does not name has no release run and no rows of its own, and its sample
 still meets every known miss, so ``bin/ostic lib`` leaves such a cell out there while it
-misses, and says in the library's header that no release run was made. At tt_050C_1v70 that
-left out isobufsrc_8 and _16 at 96.5 ps into their smallest loads (1.42 and 1.45 of the bound,
-at caaebf4), and with the bend they are written there (at e27f486). The release runs hold the
-regions too, so a row's worst point can move into a
-region and the next run's region moves with it. The trial runs that led to
-fast ramps at the corner, to columns at four loads and to the release sets used scripts that
-are not kept, so their figures are not given.
+misses, and says in the library's header that no release run was made. The release runs hold
+the regions too, so a row's worst point can move into a region and the next run's region moves
+with it.
 
 Liberty's own answer is k-factors, which scale the nominal library by
-``(1 + k_volt dV) (1 + k_temp dT)`` per table. We fit them on the log error of every grid run
-against the nominal run of the same cell, pins, edge, slew and load, as Liberty scales a table
-point, where both figures are at least 40 ps, as a user would take them from table points of
-that size. A run with no such partner is left out: the 125 C points take the index grid of
-tt_100C_1v80, so their largest fast-ramp loads differ from the nominal ones. A table needs three
-pairs, one off the nominal supply and one off the nominal temperature. Their slews miss by up
-to 3.5 times the bound and their delays by up to 42 times, because a slow-input delay is set by
-the switching voltage and a single factor cannot follow its change of sign. They need no run
-at the corner, where the model needs its columns.
-
-Every deck holds one corner: its supply sources and ``.temp`` are written from the corner, and
-the cache key includes them (test corner-14). No deck spans corners with ``alter``, so no test
-compares such a deck with a single-corner one.
+``(1 + k_volt dV) (1 + k_temp dT)`` per table. We fit them on the log error of the grid's fast
+runs against the nominal point's run of the same cell, pins, edge, slew and load, as Liberty
+scales a table point, where both figures are at least 40 ps, as a user would take them from
+table points of that size. The grid's columns are not at equal slew (DR-21), so they do not
+enter. A table needs three pairs, one off the nominal supply and one off the nominal
+temperature, and the fit fails with fewer. The k-factors' errors per arc class stand beside
+the model's in reports/tt.corners.md.
 
 Step 4: the normalised curves
 -----------------------------

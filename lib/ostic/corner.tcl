@@ -158,7 +158,8 @@ proc ostic::corner::calibration {kit process nominal_model} {
         set context [dict get $point context]
         set name [dict get $point corner]
         set lines [dict get $point lines]
-        set capacitance [ostic::calibrate::capacitances $base_context $fast [dict get $point fast_results]]
+        set own [llength [ostic::calibrate::fast_points $base_context [list $inverter]]]
+        set capacitance [ostic::calibrate::capacitances $base_context [lrange $fast 0 $own-1] [lrange [dict get $point fast_results] 0 $own-1]]
         set measured [ostic::sensitivity::inverter $base_context $inverter $lines $capacitance]
         foreach edge {fall rise} {
             dict set measured Cpar_$edge [dict get $lines $inverter arcs $pins lines $edge parasitic]
@@ -222,8 +223,8 @@ proc ostic::corner::calibration {kit process nominal_model} {
 
 # Pairs behind one table's k-factors, as {vdd temp nominal value}: each grid run against the
 # nominal point's run of the same cell, pins, edge, slew and load, because Liberty scales a
-# table point at equal slew and load. A run with no such partner (the 125 C points take the
-# index grid of tt_100C_1v80, so their largest loads differ) is left out. Only figures of at
+# table point at equal slew and load. The grid's fast runs take the nominal point's index grid
+# at every grid point, so each has its partner; a run with none is left out. Only figures of at
 # least the fits' floor at both points count, as a user would take them from table points of
 # that size; slow-input delays near zero would give ratios of any size and sign.
 proc ostic::corner::kfactor_samples {points edge figure base_vdd base_temp table} {
@@ -716,9 +717,9 @@ proc ostic::corner::provenance {name model model_digest nominal_digest runs} {
 # corners: name -> dict of model, validate (the run's saved result) and left (cells left out)
 proc ostic::corner::markdown {calibration nominal_model corners run_rows cost_rows limits nominal_tables command commit} {
     set lines [list "# Predicted corners" ""]
-    lappend lines "Written by `$command` at commit $commit from the last `bin/ostic lib`, `bin/ostic validate`, `bin/ostic validate -all` and `bin/ostic validate -proof` run of each corner. Every predicted corner's model names the nominal model it was carried from, and that is the model of [dict get $calibration nominal] there now (`bin/ostic lib` at [dict get $nominal_model commit]). Every validation run names the model it scored, and that is the corner's model there now. In the reference family each cell's fast lines are carried to the corner by the forms fitted on the calibration grid. Outside it they follow fast ramps of each configuration's largest drive run at the corner. Every configuration's curves are shifted to fit columns of its largest drive run at the corner (doc/method.rst, predicted corners). The corner's fixed sample is then run, with the known-miss regions of every corner's pending rows, and a cell with an arc that misses it is left out."
+    lappend lines "Written by `$command` at commit $commit from the last `bin/ostic lib`, `bin/ostic validate`, `bin/ostic validate -all` and `bin/ostic validate -proof` run of each corner. Every predicted corner's model names the nominal model it was carried from, and that is the model of [dict get $calibration nominal] there now (`bin/ostic lib` at [dict get $nominal_model commit]). Every validation run names the model it scored, and that is the corner's model there now. Nothing is run at a predicted corner but its fixed sample. In the reference family each cell's fast lines are carried to the corner by the forms fitted on the calibration grid. Outside it they follow tOUTFast of each configuration's largest drive interpolated from the grid. Every configuration's curves are shifted to fit its columns interpolated from the grid at fixed normalised slew and load (doc/method.rst, predicted corners). The corner's fixed sample is then run, with the known-miss regions of every corner's pending rows, and a cell with an arc that misses it is left out."
     lappend lines "" "## Calibration grid" ""
-    lappend lines "[dict get $calibration inverter] at the nine points of the grid, against the forms of steps 6 and 7 fitted over all of them, from its runs in `bin/ostic lib` ([dict get $calibration commit]). R is k S_rise / S_fall of the fitted slopes."
+    lappend lines "[dict get $calibration inverter] at the [llength [dict get $calibration points]] points of the grid, against the forms of steps 6 and 7 fitted over all of them, from its runs in `bin/ostic lib` ([dict get $calibration commit]). R is k S_rise / S_fall of the fitted slopes."
     set points [lmap point [dict get $calibration points] {ostic::sensitivity::compare $point [dict get $calibration forms]}]
     lappend lines "" [ostic::report::markdown_table {corner V "T (C)" "S fall (ps/fF)" "error %" "S rise (ps/fF)" "error %" "tST (ps)" "error %" R "error %" "Cin (fF)"} \
         [ostic::sensitivity::point_rows $points]]
@@ -733,7 +734,7 @@ proc ostic::corner::markdown {calibration nominal_model corners run_rows cost_ro
         lassign $factors volt temperature
         lappend factor_rows [list $table [format %+.4f $volt] [format %+.6f $temperature]]
     }
-    lappend lines "" "Liberty k-factors fitted on the same runs, as a user would scale the nominal library: value = nominal (1 + k_volt dV) (1 + k_temp dT). Each run at a grid point is paired with the nominal point's run of the same cell, pins, edge, slew and load, and a run without such a partner is left out (the 125 C points take the index grid of tt_100C_1v80, so their largest fast-ramp loads have none)."
+    lappend lines "" "Liberty k-factors fitted on the same runs, as a user would scale the nominal library: value = nominal (1 + k_volt dV) (1 + k_temp dT). Each run at a grid point is paired with the nominal point's run of the same cell, pins, edge, slew and load, and these are the grid's fast runs, which take the nominal point's slews and loads at every grid point."
     lappend lines "" [ostic::report::markdown_table {table "k_volt (1/V)" "k_temp (1/K)"} $factor_rows]
 
     dict for {name corner} $corners {
@@ -764,14 +765,14 @@ proc ostic::corner::markdown {calibration nominal_model corners run_rows cost_ro
     }
 
     lappend lines "" "## Runs at each corner" ""
-    lappend lines "Every run made at each corner of the specification, by purpose, against direct 7 x 7 tables of the same arcs at that corner. A run is one deck key, counted once, in the first column that holds it. Calibration is the nominal sweep with its baseline at [dict get $calibration nominal], and the fast ramps and columns at a predicted corner. The fixed sample is `bin/ostic validate`, the release run `bin/ostic validate -all` and the proof run `bin/ostic validate -proof`, each less what an earlier column ran. All four decided the library: calibration made the model, `bin/ostic lib` leaves out every cell that misses the fixed sample, and the misses of the release and proof runs are the pending rows whose points join every corner's sample. The grid calibration is shared by every corner and counted under Runs over the grid below."
+    lappend lines "Every run made at each corner of the specification, by purpose, against direct 7 x 7 tables of the same arcs at that corner. A run is one deck key, counted once, in the first column that holds it. Calibration is the nominal sweep with its baseline at [dict get $calibration nominal], and nothing at a predicted corner. The fixed sample is `bin/ostic validate`, the release run `bin/ostic validate -all` and the proof run `bin/ostic validate -proof`, each less what an earlier column ran. All four decided the library: calibration made the model, `bin/ostic lib` leaves out every cell that misses the fixed sample, and the misses of the release and proof runs are the pending rows whose points join every corner's sample. The grid calibration is shared by every corner and counted under Runs over the grid below."
     lappend lines "" [ostic::report::markdown_table {corner family calibration "fixed sample" "release run" "proof run" total direct ratio} $cost_rows]
 
     lappend lines "" "## Runs over the grid" ""
-    lappend lines "Runs per cell over the nine calibration points: the nominal calibration, the grid's runs that the nominal calibration has not made, and the fast ramps and columns of each predicted corner, each run counted once by its deck key. Direct tables would take 98 runs per single-input arc at each of the nine points."
+    lappend lines "Runs per cell over the [llength [dict get $calibration points]] calibration points: the nominal calibration, the grid's runs that the nominal calibration has not made, and each predicted corner's own calibration runs (none), each run counted once by its deck key. Direct tables would take 98 runs per single-input arc at each of the [llength [dict get $calibration points]] points."
     set header [list cell nominal grid {*}[dict keys $corners] total direct ratio]
     lappend lines "" [ostic::report::markdown_table $header $run_rows]
-    lappend lines "" "Per family, over the nine points against a tenth of the direct runs there, and the runs that one more predicted corner costs against direct tables at that corner:"
+    lappend lines "" "Per family, over the [llength [dict get $calibration points]] points against a tenth of the direct runs there, and the calibration runs that one more predicted corner costs against direct tables at that corner:"
     lappend lines "" [ostic::report::markdown_table {family total direct ratio "within a tenth" "runs per corner" "direct per corner" ratio} [family_rows $run_rows]]
     return [join $lines \n]\n
 }

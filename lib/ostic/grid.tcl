@@ -58,8 +58,8 @@ proc ostic::grid::plan {context nominal_model} {
     return $plan
 }
 
-# The fast ramps of every grid point: the reference inverter's own (steps 6 and 7), and every
-# configuration's tOUTFast runs, a fast ramp at each of its column loads, each point once
+# The fast ramps of every grid point: the reference inverter's own first (steps 6 and 7), then
+# every configuration's tOUTFast runs, a fast ramp at each of its column loads, each point once
 proc ostic::grid::fast_points {context inverter plan} {
     set points [ostic::calibrate::fast_points $context [list $inverter]]
     set seen [dict create]
@@ -162,7 +162,8 @@ proc ostic::grid::run_points {kit process nominal plan inverter pairs} {
         set fast_results [lrange $results $offset [expr {$offset + [llength $fast] - 1}]]
         incr offset [llength $fast]
         dict set corner fast_results $fast_results
-        dict set corner lines [ostic::calibrate::lines $base [list $inverter] $fast $fast_results]
+        set count [llength [ostic::calibrate::fast_points $base [list $inverter]]]
+        dict set corner lines [ostic::calibrate::lines $base [list $inverter] [lrange $fast 0 $count-1] [lrange $fast_results 0 $count-1]]
         lappend points $corner
     }
 

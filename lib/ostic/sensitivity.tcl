@@ -107,17 +107,17 @@ proc ostic::sensitivity::run {kit calibration others nominal predicted} {
     set forms [dict get $calibration forms]
     set rows [lmap point $points {compare $point $forms}]
 
-    # unseen corners
+    # the predicted corners, none of them a grid point
     set base_context [ostic::kit::context $kit $nominal]
     set base [measure $base_context $others]
-    set unseen {}
+    set predicted_rows {}
     set lines {}
     foreach name $predicted {
         set context [ostic::kit::context $kit $name]
         set vdd [dict get $context corner vdd]
         set temp [dict get $context corner temp]
         set measured [measure $context [concat [list $cell] $others]]
-        lappend unseen [compare [dict merge [dict create corner $name vdd $vdd temp $temp] [dict get $measured $cell]] $forms]
+        lappend predicted_rows [compare [dict merge [dict create corner $name vdd $vdd temp $temp] [dict get $measured $cell]] $forms]
         foreach other $others {
             set line [dict create corner $name cell $other]
             foreach figure {S_fall S_rise} {
@@ -127,7 +127,7 @@ proc ostic::sensitivity::run {kit calibration others nominal predicted} {
             lappend lines $line
         }
     }
-    return [dict create cell $cell forms $forms points $rows unseen $unseen lines $lines nominal $nominal]
+    return [dict create cell $cell forms $forms points $rows predicted $predicted_rows lines $lines nominal $nominal]
 }
 
 # One point's measured figures beside the fitted forms, with errors in percent
@@ -217,7 +217,7 @@ proc ostic::sensitivity::point_rows {points} {
 proc ostic::sensitivity::markdown {result command commit} {
     set header {corner V "T (C)" "S fall (ps/fF)" "error %" "S rise (ps/fF)" "error %" "tST (ps)" "error %" R "error %" "Cin (fF)"}
     set lines [list "# Supply and temperature sensitivity of the reference inverter" ""]
-    lappend lines "Written by `$command` at commit $commit. [dict get $result cell] runs its four fast-ramp points at each of the nine calibration points, which give its fast slopes S, its input capacitance Cin, tST = S_fall Cin / (1 + k) and R = k S_rise / S_fall (doc/method.rst, steps 6 and 7). S_fall, S_rise and tST are each fitted by t(V, T) = K V (T / T0)^XT / (V - VT0 + d (T - T0))^alpha, with T in kelvin and T0 = 298.15 K, on the log error over all nine points, and R is taken as k times the ratio of the fitted slopes. The error is the fitted figure against the measured one."
+    lappend lines "Written by `$command` at commit $commit. [dict get $result cell] runs its four fast-ramp points at each of the [llength [dict get $result points]] calibration points, which give its fast slopes S, its input capacitance Cin, tST = S_fall Cin / (1 + k) and R = k S_rise / S_fall (doc/method.rst, steps 6 and 7). S_fall, S_rise and tST are each fitted by t(V, T) = K V (T / T0)^XT / (V - VT0 + d (T - T0))^alpha, with T in kelvin and T0 = 298.15 K, on the log error over all of them, and R is taken as k times the ratio of the fitted slopes. The error is the fitted figure against the measured one."
     lappend lines "" "## Calibration points" ""
     lappend lines [ostic::report::markdown_table $header [point_rows [dict get $result points]]]
     set parameter_rows {}
@@ -230,7 +230,7 @@ proc ostic::sensitivity::markdown {result command commit} {
     lappend lines "" [ostic::report::markdown_table {figure "VT0 (V)" alpha XT "d (mV/K)"} $parameter_rows]
     lappend lines "" "## Predicted corners" ""
     lappend lines "The specification's corners are not calibration points. At each, the reference cell's own figures are measured against the fitted forms."
-    lappend lines "" [ostic::report::markdown_table $header [point_rows [dict get $result unseen]]]
+    lappend lines "" [ostic::report::markdown_table $header [point_rows [dict get $result predicted]]]
     lappend lines "" "Each other cell's fast slopes at the corner, predicted from its own slopes at [dict get $result nominal] times the fitted S_fall and S_rise at the corner over the reference cell's slopes measured at [dict get $result nominal], against its own fast-ramp runs at the corner."
     set rows [lmap line [dict get $result lines] {
         list [dict get $line corner] [dict get $line cell] [format %+.2f [dict get $line S_fall]] [format %+.2f [dict get $line S_rise]]

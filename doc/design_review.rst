@@ -85,9 +85,12 @@ yet names the release that builds it and its row in signoff/pending.
    * - DR-8
      - One model load per corner dominates CI time.
      - medium
-     - Not built yet: decks that span corners come with the supply and temperature steps
-       (release 2). Today one deck holds many points of one arc.
-     - signoff/pending ``spec:method:steps6_7_supply_temperature``
+     - The points of a stage that miss the cache share decks across the corners of one model
+       section, batched by cell and arc, up to 240 points each; before a point at another
+       corner the deck sets the supplies and held side inputs with ``alter`` and the temperature
+       with ``option temp``. Each point keeps its single-corner cache key.
+     - tests run-12 (a spanned deck gives each point what a fresh deck at its own corner
+       gives, both ways), run-13 and run-14
    * - DR-9
      - Setup and hold searches had no budget.
      - medium
@@ -582,3 +585,35 @@ yet names the release that builds it and its row in signoff/pending.
      - low
      - Reworded. The bend's amplitude b = b0 + b1 c carries the load.
      - doc/method.rst, step 4
+   * - DR-18
+     - Three supplies cannot carry the slow-input delay near 1.66 to 1.70 V (the architecture's
+       third review round).
+     - high
+     - The grid has a fourth supply at 1.70 V and a cubic in V. The grid study scores designs
+       with three and four supplies at test corners that include tt_025C_1v66 and tt_025C_1v74
+       (@@DR18@@). A proof corner sits at tt_025C_1v68; the droop sweep from 1.62 to 1.78 V is
+       the next release's.
+     - reports/tt.grid.md (``bin/ostic study -grid`` at @@COMMIT@@); test corner-27
+   * - DR-19
+     - The 1/100 sweep target fails by the plan's own counts.
+     - medium
+     - A corner's own calibration runs are none: it runs its fixed sample and nothing else.
+       The grid's runs per cell stand in reports/tt.corners.md. @@DR19@@ The sweep's cost
+       against direct tables over 272 corners is the next release's.
+     - reports/tt.corners.md (Runs over the grid)
+   * - DR-20
+     - CI runs past 60 minutes with a grid of every configuration, and a sampled grid breaks
+       the pending check.
+     - high
+     - One deck per model section, cell and arc holds a stage of every grid point (DR-8).
+       @@DR20@@
+     - CI's ``make test: stage`` and ``stage:`` lines; closing note of the run
+   * - DR-21
+     - Columns at fixed slew cannot be interpolated at fixed x.
+     - high
+     - Each grid column slew is x times that grid point's own tOUTFast at that load, from a
+       fast run at that load, so every grid point holds the same x. The corner interpolates G,
+       F, tOUTFast and the late share at fixed x and load. k-factors pair the grid's fast runs,
+       which are at equal slew and load at every grid point, and fail with fewer than three
+       pairs.
+     - tests grid-1 to grid-5, corner-4 and corner-5

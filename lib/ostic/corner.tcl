@@ -528,9 +528,14 @@ proc ostic::corner::model {context nominal_model calibration} {
             dict set configurations $configuration edges $edge bend $bend
         }
     }
+    set shared {}
     dict for {configuration members} $configurations {
         set reference [dict get $members reference]
         set pins [dict get $members pins]
+        if {[ostic::grid::shares $families $configuration $members]} {
+            lappend shared $configuration
+            continue
+        }
         foreach edge {fall rise} {
             set key [join [list $reference {*}$pins $edge] |]
             set edge_terms $terms
@@ -546,6 +551,32 @@ proc ostic::corner::model {context nominal_model calibration} {
         }
         dict set configurations $configuration nominal_source [dict get $members source]
         dict set configurations $configuration source corner
+        dict unset configurations $configuration screen
+    }
+
+    # a shared configuration takes its family reference's shifts on its own nominal curves
+    foreach configuration $shared {
+        set members [dict get $configurations $configuration]
+        set source [dict get $configurations [dict get $families [dict get $members family] reference] edges]
+        foreach edge {fall rise} {
+            set curves [dict get $members edges $edge]
+            set fitted [dict get $source $edge]
+            foreach figure {slew delay} {
+                dict set curves $figure [ostic::calibrate::shift [dict get $curves $figure] \
+                    [dict get $fitted shifted $figure] [dict get $fitted shifts $figure]]
+            }
+            if {[dict get $curves stages] == 2} {
+                set scale [expr {[dict exists $curves first_stage_scale] ? [dict get $curves first_stage_scale] : 1.0}]
+                dict set curves first_stage_time [expr {$scale * [ostic::calibrate::first_time $cells \
+                    [dict get $members reference] [dict get $members pins] $edge]}]
+            }
+            dict unset curves coupling
+            dict set curves shifts [dict get $fitted shifts]
+            dict set curves shifted [dict get $fitted shifted]
+            dict set configurations $configuration edges $edge $curves
+        }
+        dict set configurations $configuration nominal_source [dict get $members source]
+        dict set configurations $configuration source shared
         dict unset configurations $configuration screen
     }
 

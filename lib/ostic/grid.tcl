@@ -5,6 +5,18 @@ namespace eval ostic::grid {
     # these grid loads of the configuration's largest drive, both edges.
     variable column_loads {0 2 4 6}
     variable column_slews 5
+    # interpolation orders in V and T, {} for the polynomial through every node
+    variable form {{} {}}
+    # Families whose other configurations take the corner shifts of the family's reference
+    # configuration, so that the grid runs no columns of theirs
+    variable shared_families {}
+}
+
+# Whether a configuration takes its family reference's corner shifts and has no grid columns
+proc ostic::grid::shares {families configuration members} {
+    variable shared_families
+    set family [dict get $members family]
+    return [expr {$family in $shared_families && [dict get $families $family reference] ne $configuration}]
 }
 
 # The grid's columns in normalised slew: for every configuration and output edge, entries
@@ -25,6 +37,10 @@ proc ostic::grid::plan {context nominal_model} {
         set columns [ostic::calibrate::column_points $context $family_cells $members $column_loads $column_slews]
         set edges [dict create]
         foreach edge {fall rise} {
+            if {[shares $families $configuration $members]} {
+                dict set edges $edge {}
+                continue
+            }
             set line [dict get $cells $reference arcs $pins lines $edge]
             set entries {}
             foreach point $columns {

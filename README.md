@@ -44,8 +44,11 @@ and middle loads). Both write rows for signoff/pending like the release run belo
 each from a cold cache of its own, and writes reports/CORNER.bench.md. `make study` calibrates
 with sweeps of 3 to 5 load levels and 4 to 7 input slews, with and without sharing between
 configurations, scores each design against the last validate and validate-all runs, and writes
-reports/CORNER.study.md with a plot. `make sensitivity` runs the reference inverter on a grid of
-three supplies and three temperatures, fits its fast slopes over supply and temperature (steps 6
+reports/CORNER.study.md with a plot. `bin/ostic study -grid` runs a superset calibration grid
+and test corners and writes reports/tt.grid.md, which compares grid designs (supplies,
+temperatures and interpolation forms) with the runs and errors of each. `make sensitivity`
+runs the reference inverter on the calibration grid, fits its fast slopes over supply and
+temperature (steps 6
 and 7), and writes reports/tt.sensitivity.md. `make bend` sweeps the SLEEP to X rising slew of
 every isobufsrc drive finely at two loads and writes reports/CORNER.bend.md, with where the slew
 bends against where the input ramp ends at the output's upper threshold.
@@ -55,9 +58,12 @@ signoff/ostic.limits.toml (`bin/ostic predicted` lists them: tt_100C_1v80, tt_08
 tt_000C_1v71). `bin/ostic lib -corner NAME` does so for any tt corner strictly inside the
 calibration grid (1.60 to 1.95 V, -40 to 125 C), and refuses any other process or a corner
 outside the grid before it runs anything. It needs the nominal model of tt_025C_1v80, runs the
-grid calibration (cached after the first corner), and at the corner itself runs only a few
-columns and fast ramps per configuration and the corner's fixed sample (doc/method.rst,
-Predicted corners).
+grid calibration (cached after the first corner: fast ramps and columns of every configuration
+at each grid point), and at the corner itself runs nothing but the corner's fixed sample. The
+corner's curves are fitted to the grid's columns interpolated to the corner (doc/method.rst,
+Predicted corners). The grid runs in two stages, each batched across grid points into decks
+that change supply and temperature with `alter` and `option temp`, and `make test` prints the
+time of each of its stages and of each grid stage.
 
 Every corner's fixed sample holds the known-miss regions of every corner's pending rows, so a
 corner that the specification does not name, which has no release run and no pending rows of its
@@ -101,7 +107,7 @@ and their versions, and runs `make test`. It fails with a message when a tool is
 
 | path | contents |
 |---|---|
-| bin/ostic | command line: `calibrate`, `lib`, `validate` (`-all`, `-proof`), `paths`, `report`, `corners`, `predicted`, `bench`, `study`, `bend`, `sensitivity` |
+| bin/ostic | command line: `calibrate`, `lib`, `validate` (`-all`, `-proof`), `paths`, `report`, `corners`, `predicted`, `bench`, `study` (`-grid`), `bend`, `sensitivity` |
 | lib/ostic/ | the Tcl package, one file per stage |
 | decks/ | SPICE deck templates |
 | synth/ | the Yosys mapping script and its cell map |

@@ -105,19 +105,18 @@ for S_rise. tST = S_fall Cin / (1 + k) takes the same form, with Cin's own small
 into the fit, and R = k S_rise / S_fall follows from the two slopes. XT and d stand for the
 excerpt's mobility exponent and threshold drift (step 7), and the supply form is step 6.
 
-We measure the reference inverter (clkinvkapwr_1) on a grid of three supplies (1.60, 1.80 and
-1.95 V) and three temperatures (-40, 25 and 125 C), four fast-ramp runs at each of the nine
-points, and fit each of S_fall, S_rise and tST on the log error over all nine. The grid holds
-the nominal corner, where the full sweep runs, and every corner of the specification lies
-inside it. Over this range VT0 and alpha trade off against each other, so the fitted values
+We measure the reference inverter (clkinvkapwr_1) on the calibration grid of the next section
+(four supplies and four temperatures), four fast-ramp runs at each of its 16 points, and fit
+each of S_fall, S_rise and tST on the log error over all of them. The grid holds the nominal
+corner, where the full sweep runs, and every corner of the specification lies inside it. Over this range VT0 and alpha trade off against each other, so the fitted values
 are a fit and not the devices' own threshold and exponent, but the form holds each point to
 about 1%. The same fits predict the reference inverter at the specification's corners, which
 are not grid points, and the fast slopes of every other clkinvkapwr drive there, from that
 drive's nominal slopes scaled by the fitted S_fall and S_rise at the corner over the
 reference inverter's slopes measured at the nominal point (reports/tt.sensitivity.md).
 The slopes scale with S and not with tST, because Cin also drifts (by 4% from 25 to 100 C).
-With three temperatures XT and d are not determined apart from each other, so they too are
-fit coefficients rather than the devices' mobility exponent and threshold drift.
+XT and d trade off as well, so they too are fit coefficients rather than the devices' mobility
+exponent and threshold drift.
 
 The normalised curves do move with V and T. With its own fast lines at each grid point and
 the nominal curves, clkinvkapwr_16 misses runs at seven slews into its smallest and middle
@@ -135,7 +134,7 @@ specification's corners are read from the locked limits file, whose first corner
 nominal point.
 
 **Calibration grid.** The grid is every pair of the supplies 1.60, 1.70, 1.80 and 1.95 V and
-the temperatures @@TEMPS@@ C, @@POINTS@@ points with the nominal point among them. The
+the temperatures -40, 25, 75 and 125 C, 16 points with the nominal point among them. The
 specification names three supplies and three temperatures; we calibrate on more, for the
 measured reasons below, and still predict its corners between grid points. At every grid point,
 with the slews and loads of the nominal point's index grid:
@@ -150,14 +149,14 @@ with the slews and loads of the nominal point's index grid:
   normalised slews (design review, DR-21). An edge with a bend adds its bend runs, placed about
   the nominal curves' breaks and run at the same x at every grid point.
 
-That is 576 runs per grid point: 80 tOUTFast runs, 496 column and bend runs (20 column points
-per edge for a configuration of five slews, 28 for seven, 16 bend runs) and the inverter's four
-fast ramps, which are also tOUTFast runs of clkinvkapwr_1.
+That is 580 runs per grid point: the inverter's four fast ramps, 80 tOUTFast runs (eight for
+each of the ten configurations) and 496 column and bend runs (20 column points per edge for a
+configuration of five slews, 28 for seven, and 16 bend runs).
 
 **Carrying the grid to a corner.** Every fast run's delay, slew and late share, and every column
 entry's tOUTFast, G = delay/tOUTFast, F = slew/tOUTFast and late share, are interpolated over
 the grid point by point at fixed x and load, with weights that are products of Lagrange
-polynomials in V (the cubic through the four supplies) and in T (@@TFORM@@). A column entry
+polynomials in V and in T, each the cubic through the grid's four nodes. A column entry
 then stands at the corner as a run would, at tIN = x tOUTFast, with delay G tOUTFast and slew
 F tOUTFast, all with the interpolated tOUTFast of its load, so a two-stage arc's tOUTFast is
 interpolated per load and not through its line. The corner's model is then fitted as it was
@@ -186,7 +185,68 @@ to columns run at the corner:
   tt_025C_1v80, reports/CORNER.bend.md).
 - **The linear baseline** is the nominal one scaled by the k-factors below.
 
-@@WHY@@
+**Why four supplies and four temperatures.** The grid study (``bin/ostic study -grid``,
+reports/tt.grid.md, at 63c5e02) ran a superset grid of the four supplies and -40, -5, 25, 60,
+75 and 125 C, and the same runs at nine test corners: the three predicted corners,
+tt_050C_1v70, two droop corners at 25 C (1.66 and 1.74 V) and three more (tt_n20C_1v65,
+tt_110C_1v90, tt_010C_1v85). Each design interpolates the test corners' fast runs and columns
+from its subset of the superset, and each figure (G and F times the test corner's own
+tOUTFast) is scored against the run as its error over the bound:
+
+.. list-table::
+   :header-rows: 1
+
+   * - supplies (V)
+     - temperatures (C)
+     - grid points
+     - worst, clkinvkapwr
+     - worst, isobufsrc
+   * - 1.60, 1.80, 1.95
+     - -40, 25, 125
+     - 9
+     - 3.47
+     - 2.89
+   * - 1.60, 1.70, 1.80, 1.95
+     - -40, 25, 125
+     - 12
+     - 3.97
+     - 3.22
+   * - 1.60, 1.80, 1.95
+     - -40, 25, 75, 125
+     - 12
+     - 0.90
+     - 0.78
+   * - 1.60, 1.70, 1.80, 1.95
+     - -40, 25, 75, 125
+     - 16
+     - 0.66
+     - 0.39
+   * - 1.60, 1.70, 1.80, 1.95
+     - -40, 25, 60, 125
+     - 16
+     - 0.68
+     - 0.37
+   * - 1.60, 1.70, 1.80, 1.95
+     - -40, -5, 25, 125
+     - 16
+     - 1.69
+     - 0.94
+   * - 1.60, 1.70, 1.80, 1.95
+     - -40, -5, 25, 75, 125 (quartic)
+     - 20
+     - 0.28
+     - 0.19
+
+Every worst point is a slow input into the smallest load, where the delay is within tens of
+picoseconds of zero and the 2 ps floor is the bound. Three temperatures cannot follow the
+slow-input delay in T: with -40, 25 and 125 C, clkinvkapwr_16's falling delay at 1861 ps into
+0.40 fF at tt_085C_1v62 is 30.1 ps against 37.0 ps by ngspice (3.47 of the bound), and a
+fourth supply does not help it. A fourth temperature does, and where it sits matters: at -5 C
+it leaves the hot side to a long interval (1.69). With three supplies and four temperatures
+the droop corner tt_025C_1v66 is the worst (7.07 against 5.26 ps, 0.90), as the architecture's
+third review round found (DR-18), and the fourth supply at 1.70 V brings it inside. We took
+-40, 25, 75 and 125 C with the four supplies, the smallest design within 0.7 of the bound at
+every test figure. Five temperatures hold 0.28 at 25% more runs.
 
 **One deck per stage.** The grid runs in two stages, the fast runs of every grid point and then
 the columns of every grid point. The points of a stage that miss the cache are batched by

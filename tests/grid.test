@@ -103,4 +103,43 @@ test grid-5 "design score: the worst of unequal misses in both orders, and a cou
     }
 } -result {0.520 0.520 1 8 2.000 1 1}
 
+test grid-6 "a shared configuration takes its family reference's shifts on its own curves, and its own first stage time" -body {
+    set fitted [dict create shifts {slew {0.1 -0.2} delay {0.5}} shifted {slew {0 2} delay {4}}]
+    set single [dict create stages 1 slew {1.0 2.0 3.0} delay {0 0 0 0 1.0} coupling 3.0]
+    set two [dict create stages 2 slew {1.0 2.0 3.0} delay {0 0 0 0 1.0} first_stage_scale 2.0]
+    set one [ostic::corner::share $single $fitted 7e-12]
+    set other [ostic::corner::share $two $fitted 7e-12]
+    list [dict get $one slew] [dict get $one delay] [dict exists $one coupling] [dict exists $one first_stage_time] \
+        [dict get $other first_stage_time] [dict get $other shifts slew]
+} -result {{1.1 2.0 2.8} {0 0 0 0 1.5} 0 0 1.4e-11 {0.1 -0.2}}
+
+test grid-7 "sharing rows: families of more than one configuration share, the worst and the misses per family in both orders" -setup {
+    set saved [list [info body ostic::corner::model] [info body ostic::study::score] $ostic::grid::shared_families]
+    proc ostic::corner::model {context nominal_model calibration} {
+        return [dict create shared $ostic::grid::shared_families]
+    }
+    # the shared design misses more on the first cell of each family
+    proc ostic::study::score {model records limits} {
+        set scores [dict create]
+        foreach {cell worst misses} $records {
+            if {[llength [dict get $model shared]]} {
+                set worst [expr {$worst + 0.5}]
+                incr misses
+            }
+            dict set scores $cell [dict create worst $worst misses $misses]
+        }
+        return $scores
+    }
+} -body {
+    set nominal [dict create families {lpflow_clkinvkapwr/A/single {configurations {a b}} lpflow_isobufsrc/A/far {configurations {c}}}]
+    set records {sky130_fd_sc_hd__lpflow_clkinvkapwr_1 0.9 0 sky130_fd_sc_hd__lpflow_clkinvkapwr_2 0.4 2 sky130_fd_sc_hd__lpflow_isobufsrc_1 0.3 0}
+    set reversed {sky130_fd_sc_hd__lpflow_isobufsrc_1 0.3 0 sky130_fd_sc_hd__lpflow_clkinvkapwr_2 0.4 2 sky130_fd_sc_hd__lpflow_clkinvkapwr_1 0.9 0}
+    list [ostic::grid::sharing_rows {} $nominal [list [list tt_100C_1v80 {} $records] [list tt_085C_1v62 {} $reversed]] {}] \
+        $ostic::grid::shared_families
+} -cleanup {
+    proc ostic::corner::model {context nominal_model calibration} [lindex $saved 0]
+    proc ostic::study::score {model records limits} [lindex $saved 1]
+    set ostic::grid::shared_families [lindex $saved 2]
+} -result {{lpflow_clkinvkapwr/A/single {{tt_100C_1v80 {own columns} 0.90 2 0.30 0} {tt_100C_1v80 {shared in each family} 1.40 4 0.80 1} {tt_085C_1v62 {own columns} 0.90 2 0.30 0} {tt_085C_1v62 {shared in each family} 1.40 4 0.80 1}}} {}}
+
 cleanupTests

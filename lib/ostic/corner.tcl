@@ -559,21 +559,8 @@ proc ostic::corner::model {context nominal_model calibration} {
         set members [dict get $configurations $configuration]
         set source [dict get $configurations [dict get $families [dict get $members family] reference] edges]
         foreach edge {fall rise} {
-            set curves [dict get $members edges $edge]
-            set fitted [dict get $source $edge]
-            foreach figure {slew delay} {
-                dict set curves $figure [ostic::calibrate::shift [dict get $curves $figure] \
-                    [dict get $fitted shifted $figure] [dict get $fitted shifts $figure]]
-            }
-            if {[dict get $curves stages] == 2} {
-                set scale [expr {[dict exists $curves first_stage_scale] ? [dict get $curves first_stage_scale] : 1.0}]
-                dict set curves first_stage_time [expr {$scale * [ostic::calibrate::first_time $cells \
-                    [dict get $members reference] [dict get $members pins] $edge]}]
-            }
-            dict unset curves coupling
-            dict set curves shifts [dict get $fitted shifts]
-            dict set curves shifted [dict get $fitted shifted]
-            dict set configurations $configuration edges $edge $curves
+            dict set configurations $configuration edges $edge [share [dict get $members edges $edge] [dict get $source $edge] \
+                [ostic::calibrate::first_time $cells [dict get $members reference] [dict get $members pins] $edge]]
         }
         dict set configurations $configuration nominal_source [dict get $members source]
         dict set configurations $configuration source shared
@@ -593,6 +580,23 @@ proc ostic::corner::model {context nominal_model calibration} {
         baseline [baseline $calibration [dict get $nominal_model baseline] $vdd $temp] \
         baseline_points {} \
         kfactors [dict get $calibration kfactors]]
+}
+
+# A configuration's nominal curves with the shifts that its family reference's curves took at
+# the corner, and a two-stage arc's first stage time from its own reference's line
+proc ostic::corner::share {curves fitted first_time} {
+    foreach figure {slew delay} {
+        dict set curves $figure [ostic::calibrate::shift [dict get $curves $figure] \
+            [dict get $fitted shifted $figure] [dict get $fitted shifts $figure]]
+    }
+    if {[dict get $curves stages] == 2} {
+        set scale [expr {[dict exists $curves first_stage_scale] ? [dict get $curves first_stage_scale] : 1.0}]
+        dict set curves first_stage_time [expr {$scale * $first_time}]
+    }
+    dict unset curves coupling
+    dict set curves shifts [dict get $fitted shifts]
+    dict set curves shifted [dict get $fitted shifted]
+    return $curves
 }
 
 # Report

@@ -498,6 +498,11 @@ proc ostic::grid::study_markdown {study command commit model_commit} {
             "[dict get $score over] of [dict get $score figures]" [format %.2f [dict get $score tof]]]
     }
     lappend lines "" [ostic::report::markdown_table {design "supplies (V)" "temperatures (C)" "grid points" "grid runs" "worst, clkinvkapwr" "worst, isobufsrc" "figures over 0.5" "worst tOUTFast error %"} $table]
+    if {[dict exists $study sharing]} {
+        lassign [dict get $study sharing] families rows release
+        lappend lines "" "## Column sharing" "" "Each predicted corner's model from the grid calibration of `bin/ostic lib` ([dict get $study grid_commit]), with every configuration fitted to its own interpolated columns, and with the other configurations of [join $families {, }] taking the shifts of their family's reference configuration, so that the grid would run no columns of theirs. Both are scored on the corner's last release run ([join $release {, }]), by the model and not the written tables, as the worst error over the bound and the count of points past it."
+        lappend lines "" [ostic::report::markdown_table {corner design "worst, clkinvkapwr" "misses, clkinvkapwr" "worst, isobufsrc" "misses, isobufsrc"} $rows]
+    }
     lappend lines "" "Worst point of each design and family:" ""
     foreach row [dict get $study rows] {
         lassign $row name - - - - - score
@@ -506,4 +511,41 @@ proc ostic::grid::study_markdown {study command commit model_commit} {
         }
     }
     return [join $lines \n]\n
+}
+
+# Column sharing: each predicted corner's model with every configuration on its own grid
+# columns, and with the other configurations of each shared family on their family
+# reference's shifts, scored on the corner's release run as the worst model error over the
+# bound and the count of points past it, per cell family. corners: {name context records} each.
+proc ostic::grid::sharing_rows {calibration nominal_model corners limits} {
+    variable shared_families
+    set shared [dict keys [dict filter [dict get $nominal_model families] script {family entry} {
+        expr {[llength [dict get $entry configurations]] > 1}
+    }]]
+    set saved $shared_families
+    set rows {}
+    try {
+        foreach corner $corners {
+            lassign $corner name context records
+            foreach design [list {} $shared] label {"own columns" "shared in each family"} {
+                set shared_families $design
+                set model [ostic::corner::model $context $nominal_model $calibration]
+                set families [dict create]
+                dict for {cell score} [ostic::study::score $model $records $limits] {
+                    set family [ostic::report::family $cell]
+                    lassign [expr {[dict exists $families $family] ? [dict get $families $family] : {0.0 0}}] worst misses
+                    dict set families $family [list [expr {max($worst, [dict get $score worst])}] [expr {$misses + [dict get $score misses]}]]
+                }
+                set row [list $name $label]
+                foreach family [lsort [dict keys $families]] {
+                    lassign [dict get $families $family] worst misses
+                    lappend row [format %.2f $worst] $misses
+                }
+                lappend rows $row
+            }
+        }
+    } finally {
+        set shared_families $saved
+    }
+    return [list $shared $rows]
 }

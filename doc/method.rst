@@ -186,7 +186,7 @@ to columns run at the corner:
 - **The linear baseline** is the nominal one scaled by the k-factors below.
 
 **Why four supplies and four temperatures.** The grid study (``bin/ostic study -grid``,
-reports/tt.grid.md, at 63c5e02) ran a superset grid of the four supplies and -40, -5, 25, 60,
+reports/tt.grid.md, at @@GRIDCOMMIT@@) ran a superset grid of the four supplies and -40, -5, 25, 60,
 75 and 125 C, and the same runs at nine test corners: the three predicted corners,
 tt_050C_1v70, two droop corners at 25 C (1.66 and 1.74 V) and three more (tt_n20C_1v65,
 tt_110C_1v90, tt_010C_1v85). Each design interpolates the test corners' fast runs and columns
@@ -247,6 +247,12 @@ the droop corner tt_025C_1v66 is the worst (7.07 against 5.26 ps, 0.90), as the 
 third review round found (DR-18), and the fourth supply at 1.70 V brings it inside. We took
 -40, 25, 75 and 125 C with the four supplies, the smallest design within 0.7 of the bound at
 every test figure. Five temperatures hold 0.28 at 25% more runs.
+
+Every configuration runs its own columns on the grid. With the other configurations of each
+family on their family reference's shifts, the grid would run 192 fewer columns per point, but
+the same study's second part finds isobufsrc_1 5.73 times the bound off at tt_100C_1v80, and
+isobufsrc past the bound at all three predicted corners (65, 10 and 27 release points), against
+1.02, 0.94 and 0.84 on columns of their own.
 
 **One deck per stage.** The grid runs in two stages, the fast runs of every grid point and then
 the columns of every grid point. The points of a stage that miss the cache are batched by
@@ -589,7 +595,12 @@ screening points:
      - the screening points, which count as calibration
    * - corner column loads, column slews and shifted terms, with the corner shifts of p on a
        bending edge and of m on a two-stage arc
-     - the release sets of tt_100C_1v80, tt_085C_1v62 and tt_000C_1v71
+     - the release sets of tt_100C_1v80, tt_085C_1v62 and tt_000C_1v71, when the columns ran at
+       each corner (release 2a)
+   * - the grid's supplies and temperatures and the interpolation's form
+     - the runs at the grid study's nine test corners (``bin/ostic study -grid``)
+   * - each configuration on its own grid columns, rather than its family reference's shifts
+     - the release sets of tt_100C_1v80, tt_085C_1v62 and tt_000C_1v71, scored by the model
    * - the bend's form, its break points and its runs
      - the fine sweeps of ``bin/ostic bend`` at tt_025C_1v80 and tt_100C_1v80, and the release
        sets of the four corners

@@ -112,7 +112,13 @@ test corner-10 "the report fails on a void sample point" -body {
         [dict create name tt_100C_1v80 vdd 1.8 temp 100] [dict create base_vdd 1.8 base_temp 25] {}
 } -returnCodes error -result {a void point in the sample of tt_100C_1v80 has no error to report}
 
-test corner-11 "runs over the nine points by hand, each deck key once, against nine direct tables" -body {
+test corner-11 "runs over a grid of nine points by hand, each deck key once, against nine direct tables" -setup {
+    set saved [list $ostic::sensitivity::supplies $ostic::sensitivity::temperatures]
+    set ostic::sensitivity::supplies {1.60 1.80 1.95}
+    set ostic::sensitivity::temperatures {-40 25 125}
+} -cleanup {
+    lassign $saved ostic::sensitivity::supplies ostic::sensitivity::temperatures
+} -body {
     set context [ostic::kit::context sky130hd tt_025C_1v80]
     set cell sky130_fd_sc_hd__lpflow_clkinvkapwr_1
     # the grid repeats two nominal keys (n1, n2) and the second corner one of the first's (c1)
@@ -131,7 +137,13 @@ test corner-12 "runs of a cell that the nominal model lacks fail, and so does a 
             [dict create runs {}] [dict create run_keys {}] {}} second] $second
 } -result {1 {the nominal model has no runs of sky130_fd_sc_hd__lpflow_clkinvkapwr_1} 1 {the nominal model has no run_keys, so its runs cannot be counted (make it again with this code)}}
 
-test corner-13 "family sums of the run rows by hand, a tenth just met and just missed" -body {
+test corner-13 "family sums of the run rows over a grid of nine points by hand, a tenth just met and just missed" -setup {
+    set saved [list $ostic::sensitivity::supplies $ostic::sensitivity::temperatures]
+    set ostic::sensitivity::supplies {1.60 1.80 1.95}
+    set ostic::sensitivity::temperatures {-40 25 125}
+} -cleanup {
+    lassign $saved ostic::sensitivity::supplies ostic::sensitivity::temperatures
+} -body {
     # rows: cell nominal grid corner1 corner2 corner3 total direct ratio
     ostic::corner::family_rows {
         {sky130_fd_sc_hd__lpflow_clkinvkapwr_1 20 10 10 5 5 50 441 0.113}

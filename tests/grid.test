@@ -142,4 +142,12 @@ test grid-7 "sharing rows: families of more than one configuration share, the wo
     set ostic::grid::shared_families [lindex $saved 2]
 } -result {{lpflow_clkinvkapwr/A/single {{tt_100C_1v80 {own columns} 0.90 2 0.30 0} {tt_100C_1v80 {shared in each family} 1.40 4 0.80 1} {tt_085C_1v62 {own columns} 0.90 2 0.30 0} {tt_085C_1v62 {shared in each family} 1.40 4 0.80 1}}} {}}
 
+test grid-8 "tOUTFast line by least squares by hand; one load, or a falling line, fails" -body {
+    # 10, 21 and 29 ps at 1, 2 and 3 fF: slope 19 / 2 = 9.5 ps/fF, intercept 20 - 2 x 9.5 = 1 ps, Cpar 0.105 fF
+    set line [ostic::grid::line {{1e-15 10e-12} {2e-15 21e-12} {3e-15 29e-12}}]
+    list [format %.4g [dict get $line slope]] [format %.4g [dict get $line parasitic]] \
+        [catch {ostic::grid::line {{1e-15 10e-12}}} first] $first \
+        [catch {ostic::grid::line {{1e-15 10e-12} {2e-15 9e-12}}} second] [string match "tOUTFast line with slope -*" $second]
+} -result {9500 1.053e-16 1 {a tOUTFast line needs two or more loads, not 1} 1 1}
+
 cleanupTests

@@ -356,7 +356,8 @@ namespace eval ostic::grid {
     # them, a selection set apart from the proof corners
     variable study_supplies {1.60 1.70 1.80 1.95}
     variable study_temperatures {-40 -5 25 60 75 125}
-    variable study_tests {tt_100C_1v80 tt_085C_1v62 tt_000C_1v71 tt_050C_1v70 tt_025C_1v66 tt_025C_1v74 tt_n20C_1v65 tt_110C_1v90 tt_010C_1v85}
+    variable study_tests {tt_100C_1v80 tt_085C_1v62 tt_000C_1v71 tt_050C_1v70 tt_025C_1v66 tt_025C_1v74 tt_n20C_1v65 tt_110C_1v90 tt_010C_1v85
+        tt_n10C_1v62 tt_n20C_1v63}
     # name, supplies, temperatures and interpolation form {supply order, temperature order}
     variable study_designs {
         {"3 x 3, the specification's count" {1.60 1.80 1.95} {-40 25 125} {{} {}}}

@@ -103,26 +103,30 @@ test run-8 "an entry holds the raw measures, and figures are derived from them o
 test run-12 "a deck that spans corners by alter and option temp gives each point what a fresh deck at its own corner gives" -body {
     set hot [ostic::kit::context sky130hd tt_085C_1v62]
     set gate [dict create cell sky130_fd_sc_hd__lpflow_isobufsrc_1 from A to X edge rise tin 80e-12 load 3e-15]
+    # SLEEP to X holds A at the supply, so its side source moves with the corner
+    set sleep [dict create cell sky130_fd_sc_hd__lpflow_isobufsrc_1 from SLEEP to X edge fall tin 80e-12 load 3e-15]
     set items [list [list $context $gate] [list $hot $gate] [list $hot [inverter_point fall 200e-12 5e-15]] \
-        [list $context [inverter_point fall 200e-12 5e-15]]]
+        [list $context [inverter_point fall 200e-12 5e-15]] [list $context $sleep] [list $hot $sleep]]
     set folder [file join [tcltest::temporaryDirectory] span]
     file mkdir $folder
-    set decks [list [ostic::deck::span [lrange $items 0 1]] [ostic::deck::span [lrange $items 2 3]]]
+    set decks [list [ostic::deck::span [lrange $items 0 1]] [ostic::deck::span [lrange $items 2 3]] [ostic::deck::span [lrange $items 4 5]]]
     foreach item $items {
         lassign $item corner point
         lappend decks [ostic::deck::text $corner [ostic::run::cell $corner [dict get $point cell]] [list $point]]
     }
     set raws {}
-    foreach deck $decks count {2 2 1 1 1 1} {
+    foreach deck $decks count {2 2 2 1 1 1 1 1 1} {
         ostic::write_file [file join $folder deck.sp] $deck
         set output [exec ngspice -b [file join $folder deck.sp] 2>@1]
         lappend raws {*}[dict values [ostic::measure::parse $output $count]]
     }
-    lassign $raws a b c d e f g h
-    # the spanned decks switch supplies, the side input and temperature both ways
-    list [expr {$a eq $e}] [expr {$b eq $f}] [expr {$c eq $g}] [expr {$d eq $h}] [expr {$a ne $b}] [expr {$c ne $d}] \
-        [regexp -all {alter vside} [lindex $decks 0]] [regexp -all {option temp=85} [lindex $decks 0]] [regexp -all {option temp=25} [lindex $decks 1]]
-} -result {1 1 1 1 1 1 1 1 1}
+    lassign $raws a b c d e f g h i j k l
+    # the spanned decks switch supplies, the side inputs and temperature both ways
+    list [expr {$a eq $g}] [expr {$b eq $h}] [expr {$c eq $i}] [expr {$d eq $j}] [expr {$e eq $k}] [expr {$f eq $l}] \
+        [expr {$a ne $b}] [expr {$c ne $d}] [expr {$e ne $f}] \
+        [regexp -all {alter vside} [lindex $decks 0]] [regexp -all {option temp=85} [lindex $decks 0]] [regexp -all {option temp=25} [lindex $decks 1]] \
+        [regexp -all {alter vsidea dc = 1.62} [lindex $decks 2]]
+} -result {1 1 1 1 1 1 1 1 1 1 1 1 1}
 
 test run-13 "misses of one section, cell and arc share a deck whatever their corner; another section or arc does not" -body {
     set hot [ostic::kit::context sky130hd tt_085C_1v62]

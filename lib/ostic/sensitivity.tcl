@@ -4,7 +4,7 @@ namespace eval ostic::sensitivity {
     # Calibration grid, from the grid study (reports/tt.grid.md): every prediction corner lies
     # inside it, and the nominal point, where the full sweep runs, is on it.
     variable supplies {1.60 1.70 1.80 1.95}
-    variable temperatures {-40 25 75 125}
+    variable temperatures {-40 -5 25 75 125}
 }
 
 # Corner name in the kit's form: tt_n40C_1v60 for -40 C and 1.60 V, tt_025C_1v80 for 25 C

@@ -9,14 +9,14 @@ namespace eval ostic::corner {
     variable proof {tt_025C_1v68 tt_n25C_1v90 tt_040C_1v64 tt_115C_1v76}
 
     # Terms of the nominal curves that a corner's columns shift: the slew curve's level a0, its
-    # load term a1 and its slow-range exponent n0, and of the delay the large-load ratio rho0
-    # with the switching-voltage terms and their load terms. A two-stage arc shifts rho0, its
-    # input ramp share beta and its first stage's h1 and h2, and of the slew also the inner
-    # net's exponent m (term 5). The slew curve's join p stays, because shifting it on a column
-    # can bend a table past what refinement follows, except on an edge with a bend, whose bend
-    # runs hold the join in place (term 4).
-    variable slew_terms {0 1 2}
-    variable delay_terms {0 4 5 6 7}
+    # load term a1 and its slow-range exponent n0 with its load term n1, and of the delay the
+    # large-load ratio rho0 and its load term rho1 with the switching-voltage terms and their
+    # load terms. A two-stage arc shifts rho0, its input ramp share beta and its first stage's
+    # h1 and h2, and of the slew also the inner net's exponent m (term 5). The slew curve's join
+    # p stays, because shifting it on a column can bend a table past what refinement follows,
+    # except on an edge with a bend, whose bend runs hold the join in place (term 4).
+    variable slew_terms {0 1 2 3}
+    variable delay_terms {0 1 4 5 6 7}
     variable two_stage_terms {0 3 8 9}
 
     # least pairs of equal slew and load behind one table's k-factors
@@ -473,7 +473,6 @@ proc ostic::corner::model {context nominal_model calibration} {
     set configurations [dict get $nominal_model configurations]
     set families [dict get $nominal_model families]
     set carried [ostic::grid::interpolate [dict get $calibration grid] $vdd $temp [dict get $calibration form]]
-    set base_context [ostic::kit::context [dict get $calibration kit] [dict get $calibration nominal]]
 
     # Outside the reference family, each configuration's drives follow tOUTFast of its largest
     # drive interpolated from the grid, because a gate's DW moves with supply and temperature

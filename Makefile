@@ -7,7 +7,7 @@ OSTIC := bin/ostic
 # and no pending rows; its sample holds the known-miss regions of every corner alone.
 OTHER_CORNER := tt_050C_1v70
 
-.PHONY: validate-only paths-only corners-only other-corner-only signoff-only lib validate validate-all proof paths report unit signoff test bench study bend sensitivity corners other-corner corners-report clean
+.PHONY: validate-only paths-only corners-only other-corner-only signoff-only lib validate validate-all proof paths report unit signoff test bench study grid-study bend sensitivity corners other-corner corners-report clean
 
 lib:
 	$(OSTIC) lib -corner $(CORNER)
@@ -87,6 +87,11 @@ bench:
 # calibration designs scored against the last validate and validate-all runs; not part of test
 study:
 	$(OSTIC) study -corner $(CORNER)
+
+# calibration grid designs against test corners, and column sharing on the predicted corners'
+# release runs; not part of test
+grid-study:
+	$(OSTIC) study -grid
 
 # where the SLEEP to X rising slew of isobufsrc bends, against the input ramp's end; not part of test
 bend:

@@ -44,7 +44,7 @@ and middle loads). Both write rows for signoff/pending like the release run belo
 each from a cold cache of its own, and writes reports/CORNER.bench.md. `make study` calibrates
 with sweeps of 3 to 5 load levels and 4 to 7 input slews, with and without sharing between
 configurations, scores each design against the last validate and validate-all runs, and writes
-reports/CORNER.study.md with a plot. `bin/ostic study -grid` runs a superset calibration grid
+reports/CORNER.study.md with a plot. `make grid-study` (`bin/ostic study -grid`) runs a superset calibration grid
 and test corners and writes reports/tt.grid.md, which compares grid designs (supplies,
 temperatures and interpolation forms) with the runs and errors of each. `make sensitivity`
 runs the reference inverter on the calibration grid, fits its fast slopes over supply and
@@ -77,7 +77,7 @@ command and commit of that run, and those rows are copied into signoff/pending a
 `make corners-report` writes reports/tt.corners.md, with the grid fits, each corner's errors
 per arc class beside Liberty k-factors and the linear baseline, every run made at each corner
 of the specification by purpose against direct tables there, and the runs per cell over the
-nine grid points. It needs the release run of every corner, and fails unless each predicted
+grid points. It needs the release run of every corner, and fails unless each predicted
 corner's model was carried from the nominal model that is there now and each validation run
 scored the corner's model that is there now. Every run count counts distinct deck keys, so a
 point that two stages share is one run.
@@ -126,10 +126,10 @@ misses the cache and an added point costs one run.
 Release 1 is built at tt_025C_1v80: calibration steps 1 to 5, tables, Liberty and validation for
 clkinvkapwr and isobufsrc, the linear baseline beside the model, the inverted-sense fault, the
 mapped design with its timed paths, SPEF and SDF, error histograms, run counts and the benchmark.
-doc/results.rst gives the figures with the runs that made them. Every isobufsrc drive is written
-at tt_025C_1v80 and at the three predicted corners. Of release 2, steps 6 and 7, the three
-predicted corners with their libraries, the Liberty k-factor comparison and the fall-slew fault
-are built. Each corner runs columns and fast ramps of its own rather than none, and cells that
-miss a corner's sample, which holds the known misses of every corner, are left out there:
-clkinvkapwr_8 and _16 at tt_100C_1v80. The other cells and release 3 are not built yet. Each of
+doc/results.rst gives the figures with the runs that made them. Of release 2, steps 6 and 7,
+the calibration grid (four supplies and five temperatures) from which every predicted corner is
+carried with no run at the corner but its fixed sample, the three predicted corners with their
+libraries, the Liberty k-factor comparison and the fall-slew fault are built. Cells that miss a
+corner's sample, which holds the known misses of every corner, are left out there and stand in
+signoff/pending with their figures. The other cells and release 3 are not built yet. Each of
 these has its row in signoff/pending.

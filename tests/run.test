@@ -145,6 +145,21 @@ test run-14 "a spanned deck of two model sections fails" -body {
     set message
 } -result {a deck spans one model section, not tt and ss}
 
+test run-15 "deck sizes: a small stage one deck per worker, a large one about three per worker, at most 240 points" -body {
+    # 12 on 6: 4 at least, so 3 decks; 100 on 6: 17 each, one per worker; 601 on 6: a third per
+    # worker is 34, raised to 40, so 16 decks of 38; 2000 on 2: 334 capped at 240, so 9 of 223
+    set sizes {}
+    foreach {total count} {12 6 100 6 601 6 2000 2 9920 2} {
+        set misses {}
+        for {set i 0} {$i < $total} {incr i} {
+            lappend misses [dict create key k$i point [lindex $first 0] context $context]
+        }
+        set batches [ostic::run::batches $misses $count]
+        lappend sizes [llength $batches] [tcl::mathfunc::max {*}[lmap batch $batches {llength $batch}]]
+    }
+    set sizes
+} -result {3 4 6 17 16 38 9 223 42 237}
+
 test run-9 "the key covers every model file that the section reads, and the whole simulator version" -body {
     set models [dict get $context models]
     set files [ostic::deck::model_files $models tt]

@@ -5,8 +5,9 @@ namespace eval ostic::run {
     variable state
     variable counters [dict create simulated 0 cached 0 void 0]
     variable keys [dict create]
-    # most points in one deck
+    # most points in one deck, and least in one of several decks per worker
     variable deck_points 240
+    variable deck_least 40
 }
 
 proc ostic::run::workers {} {
@@ -136,6 +137,7 @@ proc ostic::run::figures {context point raw} {
 # at most deck_points points, so that one model load serves a stage at every grid point
 proc ostic::run::batches {misses count} {
     variable deck_points
+    variable deck_least
     set groups [dict create]
     foreach miss $misses {
         set point [dict get $miss point]
@@ -144,8 +146,11 @@ proc ostic::run::batches {misses count} {
         dict lappend groups $group $miss
     }
     set total [llength $misses]
-    # about three decks per worker, so that the last decks to finish leave few workers idle
-    set size [expr {max(4, min($deck_points, int(ceil(double($total) / (3 * $count)))))}]
+    # one deck per worker for a small stage; a large one about three per worker, so that the
+    # last decks to finish leave few workers idle, but none under deck_least points
+    set even [expr {int(ceil(double($total) / $count))}]
+    set third [expr {int(ceil(double($total) / (3 * $count)))}]
+    set size [expr {max(4, min($deck_points, $even, max($deck_least, $third)))}]
     set batches {}
     dict for {group members} $groups {
         set pieces [expr {int(ceil(double([llength $members]) / $size))}]

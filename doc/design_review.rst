@@ -23,6 +23,7 @@ it, the falling SLEEP-X edge and the far configurations within 0.4 of the bound 
 curve, and the A-X delay straight in tIN from 10 to 38 ps. It noted a smaller slope drop of the
 delay itself where the ramp ends at the output's midpoint (0.445 to 0.36 ps/ps at 49 ps on
 isobufsrc_16 at 0.5 fF), and did not show it breaking the bound.
+The corners carried from the calibration grid (DR-18 to DR-21 of the architecture's third review round, with their fixes) went through one more independent reading that had only the statement of work and the changed sections of the method, and worked its cases with about 290 transient analyses of its own on the kit's netlists, none at a proof corner (RV-30 to RV-33). It reproduced the grid study's figures at the corners it shared with it, found the spanned decks equal to fresh ones to the printed digit from -40 C at 1.95 V to 125 C at 1.60 V and back, and the interpolated tOUTFast within 0.16% at the corners it ran.
 Each row gives the failing case,
 its severity, the fix or the reason for none, and what covers it. A row whose part is not built
 yet names the release that builds it and its row in signoff/pending.
@@ -590,23 +591,30 @@ yet names the release that builds it and its row in signoff/pending.
        third review round).
      - high
      - The grid has a fourth supply at 1.70 V and a cubic in V. The grid study scores designs
-       with three and four supplies at test corners that include tt_025C_1v66 and tt_025C_1v74
-       (@@DR18@@). A proof corner sits at tt_025C_1v68; the droop sweep from 1.62 to 1.78 V is
+       with three and four supplies at test corners that include tt_025C_1v66 and tt_025C_1v74.
+       Three supplies with four temperatures miss most at tt_025C_1v66 (0.90 of the bound),
+       and the chosen grid of four supplies and five temperatures holds every test figure
+       within 0.28. A proof corner sits at tt_025C_1v68; the droop sweep from 1.62 to 1.78 V is
        the next release's.
-     - reports/tt.grid.md (``bin/ostic study -grid`` at @@COMMIT@@); test corner-27
+     - reports/tt.grid.md (``bin/ostic study -grid`` at e815081); test corner-27
    * - DR-19
      - The 1/100 sweep target fails by the plan's own counts.
      - medium
      - A corner's own calibration runs are none: it runs its fixed sample and nothing else.
-       The grid's runs per cell stand in reports/tt.corners.md. @@DR19@@ The sweep's cost
+       The grid costs 11,600 runs (580 per point), against 29,400 for direct tables at its
+       20 points, and its runs per cell stand in reports/tt.corners.md. The sweep's cost
        against direct tables over 272 corners is the next release's.
      - reports/tt.corners.md (Runs over the grid)
    * - DR-20
      - CI runs past 60 minutes with a grid of every configuration, and a sampled grid breaks
        the pending check.
      - high
-     - One deck per model section, cell and arc holds a stage of every grid point (DR-8).
-       @@DR20@@
+     - A stage's points at every grid point share decks, batched by cell and arc, up to 240
+       points and one model load each (DR-8). Every configuration is gridded, and CI builds every cell: ``.ci/run`` on a clean clone
+       at a69d7da, on two cores with an empty HOME and a cold cache, took 2571 s (unit tests
+       203 s, the nominal library 273 s, paths 14 s, the predicted corners 1863 s with the
+       grid's fast runs 335 s and columns 1246 s, the other corner 108 s, signoff 108 s), so no
+       sample of cells stands in for the release.
      - CI's ``make test: stage`` and ``stage:`` lines; closing note of the run
    * - DR-21
      - Columns at fixed slew cannot be interpolated at fixed x.
@@ -617,3 +625,39 @@ yet names the release that builds it and its row in signoff/pending.
        which are at equal slew and load at every grid point, and fail with fewer than three
        pairs.
      - tests grid-1 to grid-5, corner-4 and corner-5
+   * - RV-30
+     - The 16-point grid (-40, 25, 75 and 125 C) held the grid study's nine test corners within
+       0.66, but cold droop lies in its longest interval: clkinvkapwr_16's falling delay at
+       x = 368.7 into 0.4 fF is 36.81 ps interpolated against 38.63 ps by ngspice at
+       tt_n10C_1v62 (0.91 of the bound), and 0.87 to 0.90 at tt_n10C_1v61, tt_n15C_1v61 and
+       tt_n20C_1v63 (the reader's runs).
+     - medium
+     - tt_n10C_1v62 and tt_n20C_1v63 joined the grid study's test corners, where the study
+       gives the 16-point grid 0.90, and the grid takes a fifth temperature at -5 C (0.28 at
+       every test figure). The reader's runs gave the 20-point grid 0.16 at tt_n10C_1v62 and at
+       most 0.43 over its 26 corners off the grid.
+     - reports/tt.grid.md (``bin/ostic study -grid`` at e815081)
+   * - RV-31
+     - The fourth supply moved the worst point rather than removing it: on the reader's 26
+       corners the 12-point grid of three supplies is worst at tt_025C_1v66 (0.90) and the
+       16-point grid at tt_n10C_1v62 (0.91), so the claim held only on the nine test corners.
+     - medium
+     - As RV-30. The method gives the worst over the eleven test corners and names the review's
+       corners.
+     - as RV-30
+   * - RV-32
+     - Test run-12 held SLEEP at 0 V, so no held-high side input was altered. With A's source
+       left at 1.80 V in a deck moved to 1.60 V and 125 C, isobufsrc_1's SLEEP-X delays were
+       41.61 and 92.87 ps against 41.59 and 93.07 ps in a fresh deck.
+     - low
+     - run-12 runs isobufsrc_1's SLEEP-X arc with A held at the supply across the corner change
+       and checks that the deck alters A's source.
+     - test run-12
+   * - RV-33
+     - The grid costs 580 runs per point before any corner is predicted, and the method gave
+       no count against direct tables, nor the departure from the specification's three
+       supplies and three temperatures as such.
+     - low
+     - The method states the departure with its measured reasons, and the grid's cost against
+       direct tables at its points; reports/tt.corners.md gives the runs per cell.
+     - doc/method.rst, Predicted corners

@@ -106,7 +106,7 @@ into the fit, and R = k S_rise / S_fall follows from the two slopes. XT and d st
 excerpt's mobility exponent and threshold drift (step 7), and the supply form is step 6.
 
 We measure the reference inverter (clkinvkapwr_1) on the calibration grid of the next section
-(four supplies and four temperatures), four fast-ramp runs at each of its 16 points, and fit
+(four supplies and five temperatures), four fast-ramp runs at each of its 20 points, and fit
 each of S_fall, S_rise and tST on the log error over all of them. The grid holds the nominal
 corner, where the full sweep runs, and every corner of the specification lies inside it. Over this range VT0 and alpha trade off against each other, so the fitted values
 are a fit and not the devices' own threshold and exponent, but the form holds each point to
@@ -120,8 +120,8 @@ exponent and threshold drift.
 
 The normalised curves do move with V and T. With its own fast lines at each grid point and
 the nominal curves, clkinvkapwr_16 misses runs at seven slews into its smallest and middle
-loads by up to 3.45 times the bound in slew and 55 times in delay, at the slowest inputs into
-the smallest load (reports/tt.sensitivity.md, drift section). The next section carries the
+loads by up to 3.92 times the bound in slew and 55 times in delay, at the slowest inputs into
+the smallest load (reports/tt.sensitivity.md, drift section, at e815081). The next section carries the
 curves to a corner.
 
 Predicted corners
@@ -134,7 +134,7 @@ specification's corners are read from the locked limits file, whose first corner
 nominal point.
 
 **Calibration grid.** The grid is every pair of the supplies 1.60, 1.70, 1.80 and 1.95 V and
-the temperatures -40, 25, 75 and 125 C, 16 points with the nominal point among them. The
+the temperatures -40, -5, 25, 75 and 125 C, 20 points with the nominal point among them. The
 specification names three supplies and three temperatures; we calibrate on more, for the
 measured reasons below, and still predict its corners between grid points. At every grid point,
 with the slews and loads of the nominal point's index grid:
@@ -156,7 +156,8 @@ configuration of five slews, 28 for seven, and 16 bend runs).
 **Carrying the grid to a corner.** Every fast run's delay, slew and late share, and every column
 entry's tOUTFast, G = delay/tOUTFast, F = slew/tOUTFast and late share, are interpolated over
 the grid point by point at fixed x and load, with weights that are products of Lagrange
-polynomials in V and in T, each the cubic through the grid's four nodes. A column entry
+polynomials through every node, the cubic through the four supplies and the quartic through
+the five temperatures. A column entry
 then stands at the corner as a run would, at tIN = x tOUTFast, with delay G tOUTFast and slew
 F tOUTFast, all with the interpolated tOUTFast of its load, so a two-stage arc's tOUTFast is
 interpolated per load and not through its line. The corner's model is then fitted as it was
@@ -175,8 +176,8 @@ to columns run at the corner:
   fit and set the first stage's time, and its slope and floor take two factors fitted to the
   corner's points, over the two fitted the same way at the nominal point.
 - **Curves.** Every configuration's nominal curves are shifted to fit its interpolated columns.
-  The slew curve shifts a0, a1 and n0, and the delay rho0 with its switching-voltage terms and
-  their load terms (gamma, kappa0, kappa1, mu). A two-stage arc shifts rho0, beta, h1 and h2,
+  The slew curve shifts a0, a1, n0 and n1, and the delay rho0 and rho1 with its
+  switching-voltage terms and their load terms (gamma, kappa0, kappa1, mu). A two-stage arc shifts rho0, beta, h1 and h2,
   and the inner net's exponent m of its slew. An edge with a bend takes its interpolated bend
   runs with its columns, shifts the slew's join p as well, and measures its late share l on
   the upper bend runs and the fast edge's share on its tOUTFast runs, because the rising
@@ -185,13 +186,15 @@ to columns run at the corner:
   tt_025C_1v80, reports/CORNER.bend.md).
 - **The linear baseline** is the nominal one scaled by the k-factors below.
 
-**Why four supplies and four temperatures.** The grid study (``bin/ostic study -grid``,
-reports/tt.grid.md, at @@GRIDCOMMIT@@) ran a superset grid of the four supplies and -40, -5, 25, 60,
-75 and 125 C, and the same runs at nine test corners: the three predicted corners,
-tt_050C_1v70, two droop corners at 25 C (1.66 and 1.74 V) and three more (tt_n20C_1v65,
-tt_110C_1v90, tt_010C_1v85). Each design interpolates the test corners' fast runs and columns
-from its subset of the superset, and each figure (G and F times the test corner's own
-tOUTFast) is scored against the run as its error over the bound:
+**Why four supplies and five temperatures.** The grid study (``bin/ostic study -grid``,
+reports/tt.grid.md, at e815081) ran a superset grid of the four supplies and -40, -5,
+25, 60, 75 and 125 C, and the same runs at eleven test corners: the three predicted corners,
+tt_050C_1v70, two droop corners at 25 C (1.66 and 1.74 V), three more (tt_n20C_1v65,
+tt_110C_1v90, tt_010C_1v85) and two cold droop corners (tt_n10C_1v62 and tt_n20C_1v63), which
+joined after the independent review found the 16-point grid's worst there (RV-30). Each design
+interpolates the test corners' fast runs and columns from its subset of the superset, and each
+figure (G and F times the test corner's own tOUTFast) is scored against the run as its error
+over the bound:
 
 .. list-table::
    :header-rows: 1
@@ -219,40 +222,46 @@ tOUTFast) is scored against the run as its error over the bound:
    * - 1.60, 1.70, 1.80, 1.95
      - -40, 25, 75, 125
      - 16
-     - 0.66
-     - 0.39
+     - 0.90
+     - 0.53
    * - 1.60, 1.70, 1.80, 1.95
      - -40, 25, 60, 125
      - 16
-     - 0.68
-     - 0.37
+     - 0.87
+     - 0.51
    * - 1.60, 1.70, 1.80, 1.95
      - -40, -5, 25, 125
      - 16
      - 1.69
      - 0.94
    * - 1.60, 1.70, 1.80, 1.95
-     - -40, -5, 25, 75, 125 (quartic)
+     - -40, -5, 25, 75, 125
      - 20
      - 0.28
-     - 0.19
+     - 0.20
 
 Every worst point is a slow input into the smallest load, where the delay is within tens of
 picoseconds of zero and the 2 ps floor is the bound. Three temperatures cannot follow the
 slow-input delay in T: with -40, 25 and 125 C, clkinvkapwr_16's falling delay at 1861 ps into
 0.40 fF at tt_085C_1v62 is 30.1 ps against 37.0 ps by ngspice (3.47 of the bound), and a
-fourth supply does not help it. A fourth temperature does, and where it sits matters: at -5 C
-it leaves the hot side to a long interval (1.69). With three supplies and four temperatures
-the droop corner tt_025C_1v66 is the worst (7.07 against 5.26 ps, 0.90), as the architecture's
-third review round found (DR-18), and the fourth supply at 1.70 V brings it inside. We took
--40, 25, 75 and 125 C with the four supplies, the smallest design within 0.7 of the bound at
-every test figure. Five temperatures hold 0.28 at 25% more runs.
+fourth supply does not help it. With three supplies and four temperatures the droop corner
+tt_025C_1v66 misses most (7.07 against 5.26 ps, 0.90), as the architecture's third review
+round found (DR-18), and the fourth supply at 1.70 V brings it inside. Four temperatures leave
+the 65 K interval from -40 to 25 C to one cubic, and at tt_n10C_1v62 the same edge at 1634 ps is
+36.8 ps against 38.6 ps (0.90). A fifth temperature at -5 C holds every test figure within 0.28
+of the bound for 25% more runs than four, so the grid takes it. Placed alone, -5 C instead of
+75 C leaves the hot side to one interval (1.69).
 
 Every configuration runs its own columns on the grid. With the other configurations of each
 family on their family reference's shifts, the grid would run 192 fewer columns per point, but
-the same study's second part finds isobufsrc_1 5.73 times the bound off at tt_100C_1v80, and
-isobufsrc past the bound at all three predicted corners (65, 10 and 27 release points), against
-1.02, 0.94 and 0.84 on columns of their own.
+the same study's second part, on the predicted corners' release runs, finds isobufsrc 5.14
+times the bound off at tt_100C_1v80 and past it at all three corners (64, 9 and 31 release
+points), against 0.86, 0.94 and 0.82 on columns of their own, and clkinvkapwr 2.01 off at
+tt_000C_1v71, against 0.74.
+
+The grid costs 11,600 runs, 580 per point, paid once for every corner that is ever predicted.
+Direct tables of the ten cells at its 20 points would take 29,400 runs (1470 per point), and at
+the one corner that a user asks for, 1470. reports/tt.corners.md gives the runs per cell.
 
 **One deck per stage.** The grid runs in two stages, the fast runs of every grid point and then
 the columns of every grid point. The points of a stage that miss the cache are batched by
@@ -598,9 +607,14 @@ screening points:
      - the release sets of tt_100C_1v80, tt_085C_1v62 and tt_000C_1v71, when the columns ran at
        each corner (release 2a)
    * - the grid's supplies and temperatures and the interpolation's form
-     - the runs at the grid study's nine test corners (``bin/ostic study -grid``)
+     - the runs at the grid study's eleven test corners (``bin/ostic study -grid``)
    * - each configuration on its own grid columns, rather than its family reference's shifts
      - the release sets of tt_100C_1v80, tt_085C_1v62 and tt_000C_1v71, scored by the model
+   * - the slew's n1 and the delay's rho1 among the corner shifts, with the grid
+     - the release sets of the same three corners, scored by the model in trial runs whose
+       script is not kept. The first trial printed those corners' proof runs too, so for this
+       choice the proof set at the specification's corners is not unseen; the proof corners
+       are
    * - the bend's form, its break points and its runs
      - the fine sweeps of ``bin/ostic bend`` at tt_025C_1v80 and tt_100C_1v80, and the release
        sets of the four corners
@@ -634,19 +648,20 @@ is the next release's.
 Known misses
 ------------
 
-The release runs and the proof runs at e27f486 find every cell within the bound at the four
-corners of the specification, except clkinvkapwr_8 and _16 at tt_100C_1v80. There the shifted
-curves miss the rising slew of slow inputs into the smallest load, by up to 1.12 of the bound at
-343.7 ps in the release run and 1.10 at 405.1 ps in the proof run. Those two cells are left out
-of that library whole and stand in signoff/pending with those points and ratios. Every run
-measures the points again and fails when one grows past its record or goes void. Because CI
-sees only those points, a row is removed only after a release run and a proof run find no miss
-in the cell.
+The release runs and the proof runs at e815081 find every cell within the bound at the four
+corners of the specification, except clkinvkapwr_8 and _16 at tt_100C_1v80 and clkinvkapwr_16
+at tt_085C_1v62. At tt_100C_1v80 the shifted curves miss the rising slew of slow inputs into
+the smallest load, by up to 1.04 (clkinvkapwr_8, 374.4 ps) and 1.12 (clkinvkapwr_16, 405.1 ps)
+of the bound in the release run and 1.03 and 1.12 at 405.1 ps in the proof run. At
+tt_085C_1v62 clkinvkapwr_16's falling delay of a 1217 ps input into 0.5 fF is 48.00 ps in the
+table against 45.70 ps (1.01). Those cells are left out of those libraries whole and stand in
+signoff/pending with those points and ratios. Every run measures the points again and fails
+when one grows past its record or goes void. Because CI sees only those points, a row is
+removed only after a release run and a proof run find no miss in the cell.
 
-Two points are written with almost no margin at tt_100C_1v80: isobufsrc_8's SLEEP-X rising
-delay at 38 ps into 9.8 fF (0.99 of the bound in the release run), where the delay form runs
-high at fast inputs into middle loads at every corner, and clkinvkapwr_4's rising slew at
-405.1 ps into 0.5 fF (0.995 in the proof run), the miss of drives 8 and 16 at a smaller size.
+The closest written points are clkinvkapwr_4's rising slew at 466.5 ps into 0.5 fF at
+tt_100C_1v80 (0.92 of the bound in the release run), the miss of drives 8 and 16 at a smaller
+size, and isobufsrc_2's A-X falling delay of a 10 ps input into 1.3 fF at tt_085C_1v62 (0.94).
 
 The surrogate's savings depend on how much the configurations of a family share. clkinvkapwr
 costs 70 model-calibration runs against 490 for direct tables, and isobufsrc 531 against 980,

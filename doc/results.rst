@@ -1,15 +1,16 @@
-Results of release 1 and 2a
-===========================
+Results of release 1 and 2
+==========================
 
 Release 1 writes NLDM Liberty for lpflow_clkinvkapwr and lpflow_isobufsrc, drives 1 to 16, at
-tt_025C_1v80, and release 2a the predicted corners tt_100C_1v80, tt_085C_1v62 and
-tt_000C_1v71. Every figure on this page comes from runs at commit e27f486, except where another
-commit is named, made in this order: at each corner of the specification ``bin/ostic lib``,
-``bin/ostic validate``, ``bin/ostic validate -all`` and ``bin/ostic validate -proof``, then
-``make paths``, ``make other-corner``, ``signoff run signoff/ostic.toml``, ``bin/ostic report``,
-``bin/ostic corners``, ``bin/ostic bend`` at tt_025C_1v80 and tt_100C_1v80, ``bin/ostic study``,
-``bin/ostic sensitivity`` and ``bin/ostic bench``, on a machine with 8 cores, 6 of them given to
-the runs. reports/tt_025C_1v80.md and reports/tt.corners.md hold the full tables of those runs.
+tt_025C_1v80, and release 2 the predicted corners tt_100C_1v80, tt_085C_1v62 and
+tt_000C_1v71, carried from the calibration grid. Every figure on this page comes from runs at
+commit e815081, except where another commit is named, made in this order: at each corner of
+the specification ``bin/ostic lib``, ``bin/ostic validate -all``, ``bin/ostic validate -proof``
+and ``bin/ostic validate``, then ``bin/ostic paths``, ``bin/ostic lib`` and ``validate`` at
+tt_050C_1v70, ``signoff run signoff/ostic.toml``, ``bin/ostic report``, ``bin/ostic corners``,
+``bin/ostic study -grid``, ``bin/ostic bend`` at tt_025C_1v80 and tt_100C_1v80,
+``bin/ostic study`` and ``bin/ostic sensitivity``, on a machine with 8 cores, 4 of them given
+to the runs, and ``bin/ostic bench`` with 6. reports/tt_025C_1v80.md and reports/tt.corners.md hold the full tables of those runs.
 This page gives the figures that a user of the library needs first.
 
 The library
@@ -39,11 +40,11 @@ points).
      - written arcs
      - worst written arc (ratio to the bound)
    * - ``bin/ostic validate`` (the fixed list that CI runs)
-     - 218
+     - 222
      - all pass
      - clkinvkapwr_16 A-Y fall delay, 0.81
    * - ``bin/ostic validate -all`` (every kit grid point and interval midpoint)
-     - 5028
+     - 5031
      - all within the bound (not a gate)
      - clkinvkapwr_4 A-Y fall delay, 0.90
    * - ``bin/ostic validate -proof`` (one third and two thirds of every slew interval at the
@@ -53,7 +54,7 @@ points).
      - clkinvkapwr_16 A-Y fall delay, 0.88
 
 Over the release run the median table error is 0.27 to 0.40% per arc (both figures and edges)
-and 0.06 to 0.9% by arc class, and the worst point of isobufsrc is 0.75 of the bound, on A-X.
+and 0.07 to 0.80% by arc class, and the worst point of isobufsrc is 0.75 of the bound, on A-X.
 SLEEP-X of isobufsrc 8 and 16 is within 0.71 of the bound, where it was 1.63 at caaebf4. The
 error histograms per arc class of the written cells, for the written table, the model alone and
 the linear baseline, are in reports/tt_025C_1v80.md and its three PNG plots. Over the release
@@ -101,66 +102,65 @@ a cell left out of the library is given in parentheses.
      - 0.75
    * - tt_100C_1v80
      - clkinvkapwr A-Y
-     - 0.88
-     - 1.00 (1.10)
-     - 0.95
-     - 0.97 (1.12)
+     - 0.81
+     - 0.90 (1.12)
+     - 0.79
+     - 0.92 (1.12)
    * - tt_100C_1v80
      - isobufsrc SLEEP-X
-     - 0.83
-     - 0.99
+     - 0.80
      - 0.88
-     - 0.99
+     - 0.82
+     - 0.86
    * - tt_100C_1v80
      - isobufsrc A-X
-     - 0.50
-     - 0.73
-     - 0.52
-     - 0.91
+     - 0.55
+     - 0.71
+     - 0.53
+     - 0.75
    * - tt_085C_1v62
      - clkinvkapwr A-Y
-     - 0.74
-     - 0.71
-     - 0.70
-     - 0.69
+     - 0.57
+     - 0.89 (1.01)
+     - 0.53
+     - 0.90 (1.01)
    * - tt_085C_1v62
      - isobufsrc SLEEP-X
+     - 0.60
+     - 0.80
      - 0.54
-     - 0.67
-     - 0.54
-     - 0.61
+     - 0.77
    * - tt_085C_1v62
      - isobufsrc A-X
-     - 0.32
-     - 0.65
      - 0.33
-     - 0.84
+     - 0.58
+     - 0.35
+     - 0.94
    * - tt_000C_1v71
      - clkinvkapwr A-Y
-     - 0.81
-     - 0.55
-     - 0.80
+     - 0.69
+     - 0.60
+     - 0.71
+     - 0.74
+   * - tt_000C_1v71
+     - isobufsrc SLEEP-X
+     - 0.76
+     - 0.88
+     - 0.76
      - 0.82
    * - tt_000C_1v71
-     - isobufsrc SLEEP-X
-     - 0.85
-     - 0.88
-     - 0.79
-     - 0.84
-   * - tt_000C_1v71
      - isobufsrc A-X
-     - 0.42
-     - 0.67
-     - 0.38
-     - 0.83
+     - 0.43
+     - 0.66
+     - 0.39
+     - 0.81
 
 The proof set finds every isobufsrc drive within the bound at all four corners. It finds
-clkinvkapwr_8 and _16 outside it at tt_100C_1v80, by 1.05 and 1.10 on the rising slew of a
-405 ps input into 0.5 fF, the cells and the kind of miss that the release run found there, so
-they stay left out. clkinvkapwr_4 comes within 0.995 of the bound at the same point, and
-isobufsrc_8's SLEEP-X rising delay within 0.99 at 38 ps into 9.8 fF in the release run. Both
-are written, with no margin to speak of. The proof run's misses are rows of signoff/pending
-like the release run's.
+clkinvkapwr_8 and _16 outside it at tt_100C_1v80, by 1.03 and 1.12 on the rising slew of a
+405 ps input into 0.5 fF, and clkinvkapwr_16 at tt_085C_1v62, by 1.01 on the falling delay of a
+1217 ps input into 0.5 fF, the cells and the kinds of miss that the release runs found there,
+so they stay left out. The proof run's misses are rows of signoff/pending like the release
+run's.
 
 Which set chose what:
 
@@ -169,10 +169,14 @@ Which set chose what:
 - The fixed sample and the release points at tt_025C_1v80 chose seven slews for the A
   families and the first stage scale ladder, and those of all four corners chose the two-stage
   slew's m and the corner shifts of p and m.
-- The proof set chose nothing. A first proof run was made at 399b327 (with edits to tests and
-  documents not yet committed), and found clkinvkapwr_8 and _16 at tt_100C_1v80 and nothing
-  else. The review's fix of the lower break (RV-28) came after it and was not scored on it.
-  The figures above are from the proof run of the final design at e27f486.
+- The grid study's test corners chose the calibration grid, and the predicted corners'
+  release sets chose columns of each configuration's own and the corner shifts of n1 and rho1.
+  The trial runs behind the last choice also printed the predicted corners' proof runs, so at
+  the specification's corners the proof set is not unseen by that choice. The proof corners
+  of doc/method.rst are, and the next release runs them.
+- The proof set chose nothing else. A first proof run was made at 399b327 (with edits to tests
+  and documents not yet committed), and found clkinvkapwr_8 and _16 at tt_100C_1v80 and nothing
+  else. The figures above are from the proof runs at e815081.
 
 Calibration runs
 ----------------
@@ -235,13 +239,14 @@ worst 0.82). The chosen design, 5 x 5 with seven slews for SLEEP/near and both A
 passes all five with 531 runs. Sweeps of 3 levels miss the sample, and sweeps of 4 slews cannot
 fit a two-stage arc (isobufsrc worst 1803 and 11019 times the bound at 4 x 4 and 5 x 4).
 
-In wall time the model calibration took 0.789 of the direct tables and the calibration with its
-baseline 1.021 (73.8 s and 95.5 s against 93.5 s on 6 workers, from ``bin/ostic bench`` at
-e27f486). Bench runs at efdf559 and 27a5681, of the same model, gave 1.163 and 1.066 for the
-calibration with its baseline. Its stages run one after another in small decks, each paying the
-model load of ngspice, and the bend runs are one more stage. Wall times vary with the machine's
-load and are a score, not a gate. At caaebf4 the calibration with its baseline took 0.711 on 7
-workers.
+In wall time the model calibration took 0.792 of the direct tables and the calibration with its
+baseline 1.021 (62.5 s and 80.5 s against 78.9 s on 6 workers, from ``bin/ostic bench`` at
+e815081). At a69d7da, with every stage split into about three decks per worker, the same bench
+gave 0.927 and 1.222, because the nominal calibration's small stages paid a model load per
+handful of points; a small stage now runs one deck per worker. The stages run one after another
+in small decks, each paying the model load of ngspice. Wall times vary with the machine's load
+and are a score, not a gate. At e27f486 the calibration with its baseline took 1.021, and at
+caaebf4 0.711 on 7 workers.
 
 Timed paths
 -----------
@@ -270,13 +275,12 @@ those at caaebf4 by at most 0.52 percentage points (``clk`` fall, -0.78% against
 Predicted corners
 -----------------
 
-Steps 6 and 7 run on the reference inverter, clkinvkapwr_1, on a grid of 1.60, 1.80 and 1.95 V
-and -40, 25 and 125 C. Its fast slopes and tST follow the alpha-power form to 1.06% or better at
-every grid point, and at the specification's three corners, which are not grid points, within
-0.61% (reports/tt.sensitivity.md). The libraries of those corners come from the
-nominal model with the columns and fast ramps that each corner runs (doc/method.rst, Predicted
-corners). The columns were chosen on each corner's release run over every grid point and
-interval midpoint, and that run also decides which cells are written. reports/tt.corners.md
+The predicted corners are carried from the calibration grid alone: 1.60, 1.70, 1.80 and
+1.95 V and -40, -5, 25, 75 and 125 C, chosen by the grid study (reports/tt.grid.md). At a
+predicted corner ``bin/ostic lib`` runs nothing but the corner's fixed sample. Steps 6 and 7
+run on the reference inverter, clkinvkapwr_1, at the 20 grid points, where its fast slopes and
+tST follow the alpha-power form to 1.32% or better, and at the specification's three
+predicted corners within 0.42% (reports/tt.sensitivity.md). reports/tt.corners.md
 holds the full tables.
 
 .. list-table::
@@ -289,58 +293,49 @@ holds the full tables.
      - proof run: points, worst written
    * - tt_100C_1v80
      - all but clkinvkapwr 8 and 16
-     - 218, 0.96
-     - 5078, 0.99
-     - 1080, 1.00
+     - 222, 0.79
+     - 5081, 0.92
+     - 1080, 0.90
    * - tt_085C_1v62
-     - all ten
-     - 218, 0.69
-     - 5078, 0.84
-     - 1080, 0.71
+     - all but clkinvkapwr 16
+     - 222, 0.90
+     - 5081, 0.94
+     - 1080, 0.89
    * - tt_000C_1v71
      - all ten
-     - 218, 0.63
-     - 5078, 0.84
+     - 222, 0.72
+     - 5081, 0.82
      - 1080, 0.88
    * - tt_050C_1v70 (no release or proof run)
      - all ten
-     - 218, 0.70
+     - 222, 0.77
      - not run
      - not run
 
-Every isobufsrc drive is written at every corner. At caaebf4 tt_100C_1v80 held clkinvkapwr 1,
-2 and 4 only, tt_085C_1v62 left out four isobufsrc drives and tt_000C_1v71 one, on the A-X
-falling delay of fast inputs (up to 1.25 of the bound), the SLEEP-X rising slew of drives 8 and
-16 near its bend (up to 2.25) and the A-X falling slew of slow inputs (up to 1.26). The first
-stage's scale, the bend and the inner net's slew removed those misses (doc/method.rst, step 4,
-and Predicted corners). The cells that still miss are clkinvkapwr_8 and _16 at tt_100C_1v80, on
-the rising slew of slow inputs into the smallest load, 1.10 and 1.12 of the bound at 343.7 ps
-and 0.5 fF in the release run and 1.05 and 1.10 at 405.1 ps in the proof run. They stand in
-signoff/pending with those figures. The closest written points are isobufsrc_8's SLEEP-X rising
-delay at 38 ps into 9.8 fF (0.99, release run) and clkinvkapwr_4's rising slew at 405.1 ps into
-0.5 fF (1.00 rounded, 0.995, proof run), both at tt_100C_1v80. signoff's arcs check passes at
-all four corners of the specification, and its reference check finds a median error of 12.5%
-against the kit's own tables at tt_100C_1v80, the only predicted corner that the kit ships
-(9.2% at caaebf4 over three cells).
+Every isobufsrc drive is written at every corner. The cells that miss are clkinvkapwr_8 and _16
+at tt_100C_1v80, on the rising slew of slow inputs into the smallest load (1.04 of the bound at
+374.4 ps and 1.12 at 405.1 ps in the release run, 1.03 and 1.12 at 405.1 ps in the proof run),
+and clkinvkapwr_16 at tt_085C_1v62, on the falling delay of a 1217 ps input into 0.5 fF (1.01
+in both runs). They stand in signoff/pending with those figures. With columns run at each
+corner (release 2a, e27f486), tt_100C_1v80 left out the same two cells and tt_085C_1v62 none.
+signoff's arcs check passes at all four corners of the specification, and its reference check
+finds a median error of 12.3% against the kit's own tables at tt_100C_1v80, the only predicted
+corner that the kit ships (12.5% at e27f486).
 
-Liberty k-factors fitted on the same grid runs, each run paired with the nominal run of equal
-slew and load, applied to the nominal library, miss the delays at the three corners by up to
-42 times the bound and the slews by up to 3.5 times. The linear baseline of the nominal point,
+Liberty k-factors fitted on the grid's fast runs, each paired with the nominal run of equal
+slew and load, applied to the nominal library, miss the delays at the three corners by up to 42
+times the bound and the slews by up to 4.5 times. The linear baseline of the nominal point,
 scaled by the same factors, misses by up to 41 times.
 
-Every run made at a corner of the specification, counted once by its deck key, is about 4.6
-times a direct 7 x 7 table of the ten cells there (6707 or 6708 runs against 1470), and the
-release run is most of it (4720 to 4860), with the proof run 1078 (reports/tt.corners.md, Runs
-at each corner). All four kinds of run decided the library. The calibration alone is 552 runs at
-a predicted corner (80 for clkinvkapwr and 472 for isobufsrc, where caaebf4 ran 392) and 751 at
-tt_025C_1v80 with the baseline. isobufsrc's corner runs grew by 64 column runs, because the A
-families' columns take seven slews, and by 16 bend runs. One more predicted corner costs 0.163
-of its direct tables for clkinvkapwr and 0.482 for isobufsrc (0.400 at caaebf4). Over the nine
-grid points, counting the nominal calibration, the grid and three corners, clkinvkapwr takes 406
-runs against 4410 for direct tables (0.092, within a tenth) and isobufsrc 1947 against 8820
-(0.221, against 0.189 at caaebf4). Fitted over the grid alone, without runs at the corner, the
-curves' drift misses clkinvkapwr by up to 3.86 times the bound at tt_100C_1v80 and 3.64 at
-tt_000C_1v71, and holds it within 0.86 at tt_085C_1v62.
+A predicted corner's own calibration is now no run at all, where release 2a ran 552 (80 for
+clkinvkapwr and 472 for isobufsrc). Its fixed sample is 222 runs, 82 for clkinvkapwr and 140
+for isobufsrc, 0.167 and 0.143 of the corner's direct tables. At the specification's corners
+the release and proof runs still decide which cells are written, and with them a corner takes
+about 4.2 times its direct tables (6159 runs against 1470, reports/tt.corners.md, Runs at each
+corner). The grid is the fixed cost: over its 20 points, with the nominal calibration,
+clkinvkapwr takes 2066 runs against 9800 for direct tables there (0.211) and isobufsrc 10130
+against 19600 (0.517), because every configuration runs its own columns at every point. Its
+cost against a sweep of many corners is the next release's.
 
 What was not run
 ----------------
@@ -348,7 +343,7 @@ What was not run
 - The timed paths, the study and the benchmark at the predicted corners. They run at
   tt_025C_1v80 only.
 - A release run and a proof run at tt_050C_1v70, which stands for a corner that a user asks
-  for.
+  for, and any run at the four proof corners, which the next release makes.
 - The benchmark, the study, the release runs and the proof runs on two cores, the size of a CI
   machine.
 - OpenSTA path-based analysis, which would time each path at its own slews. The 20 paths carry

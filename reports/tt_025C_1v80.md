@@ -1,21 +1,21 @@
 # OSTIC results at tt_025C_1v80
 
-Written by `bin/ostic report -corner tt_025C_1v80`. Every figure below comes from these runs: calibration and tables by `bin/ostic lib` at commit e27f486, and the fixed sample by `bin/ostic validate` at commit e27f486.
+Written by `bin/ostic report -corner tt_025C_1v80`. Every figure below comes from these runs: calibration and tables by `bin/ostic lib` at commit e815081, and the fixed sample by `bin/ostic validate` at commit e815081.
 The library ostic__tt_025C_1v80.lib holds 10 cells, and `bin/ostic lib` left no cell out of it.
 
 The fixed sample holds the points that `bin/ostic validate` runs, and the release set holds those of `bin/ostic validate -all`. Neither holds a calibration point of its arc, but design choices were scored on both, so both are selection sets. The study chose the sweep sizes on the fixed sample and the release points. The screening points chose which configurations get sweeps of their own. The corners' column loads and slews were chosen on the corners' release runs. The fixed sample and the pending rows from release runs decide which cells are written. A proof set fixed before tuning does not exist yet.
 
 ## Errors at the fixed sample
 
-The written table's lookup and the model alone, against direct ngspice runs on the cells of the library at the points of the fixed sample (218 points). A ratio is the error over its bound (5% or 2 ps, whichever is larger), so 1.00 is the limit.
+The written table's lookup and the model alone, against direct ngspice runs on the cells of the library at the points of the fixed sample (222 points). A ratio is the error over its bound (5% or 2 ps, whichever is larger), so 1.00 is the limit.
 The linear baseline is scored on the same points less the five it was fitted to.
 
 | arc class | points | model median % | model worst ratio | table median % | table worst ratio | baseline points | baseline median % | baseline worst ratio |
 |---|---|---|---|---|---|---|---|---|
-| lpflow_clkinvkapwr A-Y delay fall | 35 | 1.97 | 0.81 | 1.97 | 0.81 | 25 | 29.64 | 5.93 |
-| lpflow_clkinvkapwr A-Y delay rise | 43 | 0.51 | 0.39 | 0.51 | 0.39 | 33 | 9.08 | 4.49 |
-| lpflow_clkinvkapwr A-Y slew fall | 35 | 0.91 | 0.59 | 0.91 | 0.59 | 25 | 3.78 | 3.61 |
-| lpflow_clkinvkapwr A-Y slew rise | 43 | 1.13 | 0.54 | 1.13 | 0.54 | 33 | 7.56 | 4.06 |
+| lpflow_clkinvkapwr A-Y delay fall | 38 | 2.23 | 0.81 | 2.23 | 0.81 | 28 | 28.71 | 5.93 |
+| lpflow_clkinvkapwr A-Y delay rise | 44 | 0.61 | 0.39 | 0.61 | 0.39 | 34 | 9.02 | 4.49 |
+| lpflow_clkinvkapwr A-Y slew fall | 38 | 0.91 | 0.59 | 0.91 | 0.59 | 28 | 3.01 | 3.61 |
+| lpflow_clkinvkapwr A-Y slew rise | 44 | 1.24 | 0.54 | 1.22 | 0.54 | 34 | 7.99 | 4.06 |
 | lpflow_isobufsrc A-X delay fall | 35 | 0.24 | 0.77 | 0.24 | 0.63 | 25 | 6.85 | 2.82 |
 | lpflow_isobufsrc A-X delay rise | 35 | 0.14 | 0.42 | 0.14 | 0.42 | 25 | 7.19 | 5.64 |
 | lpflow_isobufsrc A-X slew fall | 35 | 0.52 | 0.36 | 0.44 | 0.36 | 25 | 1.09 | 1.30 |
@@ -30,8 +30,8 @@ The linear baseline is scored on the same points less the five it was fitted to.
 | sky130_fd_sc_hd__lpflow_clkinvkapwr_1 | A-Y | 14 | 0.51 | passes |
 | sky130_fd_sc_hd__lpflow_clkinvkapwr_2 | A-Y | 14 | 0.78 | passes |
 | sky130_fd_sc_hd__lpflow_clkinvkapwr_4 | A-Y | 14 | 0.68 | passes |
-| sky130_fd_sc_hd__lpflow_clkinvkapwr_8 | A-Y | 18 | 0.76 | passes |
-| sky130_fd_sc_hd__lpflow_clkinvkapwr_16 | A-Y | 18 | 0.81 | passes |
+| sky130_fd_sc_hd__lpflow_clkinvkapwr_8 | A-Y | 20 | 0.76 | passes |
+| sky130_fd_sc_hd__lpflow_clkinvkapwr_16 | A-Y | 20 | 0.81 | passes |
 | sky130_fd_sc_hd__lpflow_isobufsrc_1 | SLEEP-X | 14 | 0.26 | passes |
 | sky130_fd_sc_hd__lpflow_isobufsrc_1 | A-X | 14 | 0.24 | passes |
 | sky130_fd_sc_hd__lpflow_isobufsrc_2 | SLEEP-X | 14 | 0.38 | passes |
@@ -47,13 +47,13 @@ No cell is left out of the library.
 
 ## Errors over every grid point and interval midpoint
 
-From `bin/ostic validate -all` at commit e27f486 (5028 points, calibration points excluded). This release run is not part of CI.
+From `bin/ostic validate -all` at commit e815081 (5031 points, calibration points excluded). This release run is not part of CI.
 
 | arc class | points | model median % | model worst ratio | table median % | table worst ratio | baseline points | baseline median % | baseline worst ratio |
 |---|---|---|---|---|---|---|---|---|
-| lpflow_clkinvkapwr A-Y delay fall | 840 | 0.62 | 0.89 | 0.61 | 0.90 | 815 | 28.02 | 25.14 |
+| lpflow_clkinvkapwr A-Y delay fall | 843 | 0.63 | 0.89 | 0.62 | 0.90 | 818 | 27.90 | 25.14 |
 | lpflow_clkinvkapwr A-Y delay rise | 848 | 0.28 | 0.39 | 0.28 | 0.39 | 823 | 17.29 | 10.06 |
-| lpflow_clkinvkapwr A-Y slew fall | 840 | 0.45 | 0.59 | 0.47 | 0.59 | 815 | 10.63 | 8.74 |
+| lpflow_clkinvkapwr A-Y slew fall | 843 | 0.45 | 0.59 | 0.47 | 0.59 | 818 | 10.59 | 8.74 |
 | lpflow_clkinvkapwr A-Y slew rise | 848 | 0.29 | 0.54 | 0.31 | 0.54 | 823 | 9.68 | 8.26 |
 | lpflow_isobufsrc A-X delay fall | 835 | 0.49 | 0.82 | 0.48 | 0.75 | 810 | 7.18 | 4.04 |
 | lpflow_isobufsrc A-X delay rise | 835 | 0.25 | 0.71 | 0.26 | 0.70 | 810 | 8.02 | 5.66 |
@@ -68,7 +68,7 @@ No cell is left out of the library.
 
 ## Error histograms
 
-From `bin/ostic validate -all` at commit e27f486, 5028 points of the cells in the library, each with a delay and a slew. The baseline is scored on 4878 of them, the points it was not fitted to.
+From `bin/ostic validate -all` at commit e815081, 5031 points of the cells in the library, each with a delay and a slew. The baseline is scored on 4881 of them, the points it was not fitted to.
 The error is taken over the bound that validation gates, (predicted - ngspice) / max(5% of |ngspice|, 2 ps), so a point within -1 to 1 passes. A positive error is a late or slow prediction. Each column is headed by the lower edge of its bin, which holds its lower edge but not its upper one.
 
 ### Written table's lookup
@@ -77,10 +77,10 @@ The error is taken over the bound that validation gates, (predicted - ngspice) /
 
 | arc class | points | < -2 | -2 | -1.75 | -1.5 | -1.25 | -1 | -0.75 | -0.5 | -0.25 | 0 | 0.25 | 0.5 | 0.75 | 1 | 1.25 | 1.5 | 1.75 | >= 2 |
 |---|---|---|---|---|---|---|---|---|---|---|---|---|---|---|---|---|---|---|---|
-| lpflow_clkinvkapwr A-Y delay fall | 840 | 0 | 0 | 0 | 0 | 0 | 9 | 13 | 43 | 332 | 316 | 108 | 16 | 3 | 0 | 0 | 0 | 0 | 0 |
-| lpflow_clkinvkapwr A-Y delay rise | 848 | 0 | 0 | 0 | 0 | 0 | 0 | 0 | 20 | 418 | 392 | 18 | 0 | 0 | 0 | 0 | 0 | 0 | 0 |
-| lpflow_clkinvkapwr A-Y slew fall | 840 | 0 | 0 | 0 | 0 | 0 | 0 | 0 | 115 | 236 | 467 | 20 | 2 | 0 | 0 | 0 | 0 | 0 | 0 |
-| lpflow_clkinvkapwr A-Y slew rise | 848 | 0 | 0 | 0 | 0 | 0 | 0 | 0 | 51 | 508 | 259 | 29 | 1 | 0 | 0 | 0 | 0 | 0 | 0 |
+| lpflow_clkinvkapwr A-Y delay fall | 843 | 0 | 0 | 0 | 0 | 0 | 9 | 13 | 43 | 332 | 316 | 109 | 18 | 3 | 0 | 0 | 0 | 0 | 0 |
+| lpflow_clkinvkapwr A-Y delay rise | 848 | 0 | 0 | 0 | 0 | 0 | 0 | 0 | 20 | 418 | 391 | 19 | 0 | 0 | 0 | 0 | 0 | 0 | 0 |
+| lpflow_clkinvkapwr A-Y slew fall | 843 | 0 | 0 | 0 | 0 | 0 | 0 | 0 | 115 | 236 | 470 | 20 | 2 | 0 | 0 | 0 | 0 | 0 | 0 |
+| lpflow_clkinvkapwr A-Y slew rise | 848 | 0 | 0 | 0 | 0 | 0 | 0 | 0 | 51 | 508 | 257 | 31 | 1 | 0 | 0 | 0 | 0 | 0 | 0 |
 | lpflow_isobufsrc A-X delay fall | 835 | 0 | 0 | 0 | 0 | 0 | 0 | 17 | 79 | 415 | 279 | 41 | 4 | 0 | 0 | 0 | 0 | 0 | 0 |
 | lpflow_isobufsrc A-X delay rise | 835 | 0 | 0 | 0 | 0 | 0 | 0 | 0 | 10 | 512 | 294 | 14 | 5 | 0 | 0 | 0 | 0 | 0 | 0 |
 | lpflow_isobufsrc A-X slew fall | 835 | 0 | 0 | 0 | 0 | 0 | 0 | 3 | 34 | 381 | 352 | 58 | 7 | 0 | 0 | 0 | 0 | 0 | 0 |
@@ -96,10 +96,10 @@ The error is taken over the bound that validation gates, (predicted - ngspice) /
 
 | arc class | points | < -2 | -2 | -1.75 | -1.5 | -1.25 | -1 | -0.75 | -0.5 | -0.25 | 0 | 0.25 | 0.5 | 0.75 | 1 | 1.25 | 1.5 | 1.75 | >= 2 |
 |---|---|---|---|---|---|---|---|---|---|---|---|---|---|---|---|---|---|---|---|
-| lpflow_clkinvkapwr A-Y delay fall | 840 | 0 | 0 | 0 | 0 | 0 | 9 | 13 | 43 | 329 | 313 | 113 | 17 | 3 | 0 | 0 | 0 | 0 | 0 |
-| lpflow_clkinvkapwr A-Y delay rise | 848 | 0 | 0 | 0 | 0 | 0 | 0 | 0 | 20 | 411 | 399 | 18 | 0 | 0 | 0 | 0 | 0 | 0 | 0 |
-| lpflow_clkinvkapwr A-Y slew fall | 840 | 0 | 0 | 0 | 0 | 0 | 0 | 0 | 115 | 243 | 460 | 20 | 2 | 0 | 0 | 0 | 0 | 0 | 0 |
-| lpflow_clkinvkapwr A-Y slew rise | 848 | 0 | 0 | 0 | 0 | 0 | 0 | 0 | 51 | 516 | 251 | 29 | 1 | 0 | 0 | 0 | 0 | 0 | 0 |
+| lpflow_clkinvkapwr A-Y delay fall | 843 | 0 | 0 | 0 | 0 | 0 | 9 | 13 | 43 | 329 | 313 | 114 | 19 | 3 | 0 | 0 | 0 | 0 | 0 |
+| lpflow_clkinvkapwr A-Y delay rise | 848 | 0 | 0 | 0 | 0 | 0 | 0 | 0 | 20 | 411 | 398 | 19 | 0 | 0 | 0 | 0 | 0 | 0 | 0 |
+| lpflow_clkinvkapwr A-Y slew fall | 843 | 0 | 0 | 0 | 0 | 0 | 0 | 0 | 115 | 243 | 462 | 21 | 2 | 0 | 0 | 0 | 0 | 0 | 0 |
+| lpflow_clkinvkapwr A-Y slew rise | 848 | 0 | 0 | 0 | 0 | 0 | 0 | 0 | 51 | 516 | 249 | 31 | 1 | 0 | 0 | 0 | 0 | 0 | 0 |
 | lpflow_isobufsrc A-X delay fall | 835 | 0 | 0 | 0 | 0 | 0 | 3 | 19 | 78 | 398 | 294 | 39 | 4 | 0 | 0 | 0 | 0 | 0 | 0 |
 | lpflow_isobufsrc A-X delay rise | 835 | 0 | 0 | 0 | 0 | 0 | 0 | 0 | 12 | 480 | 322 | 16 | 5 | 0 | 0 | 0 | 0 | 0 | 0 |
 | lpflow_isobufsrc A-X slew fall | 835 | 0 | 0 | 0 | 0 | 0 | 0 | 3 | 34 | 324 | 406 | 59 | 9 | 0 | 0 | 0 | 0 | 0 | 0 |
@@ -115,9 +115,9 @@ The error is taken over the bound that validation gates, (predicted - ngspice) /
 
 | arc class | points | < -2 | -2 | -1.75 | -1.5 | -1.25 | -1 | -0.75 | -0.5 | -0.25 | 0 | 0.25 | 0.5 | 0.75 | 1 | 1.25 | 1.5 | 1.75 | >= 2 |
 |---|---|---|---|---|---|---|---|---|---|---|---|---|---|---|---|---|---|---|---|
-| lpflow_clkinvkapwr A-Y delay fall | 815 | 373 | 10 | 6 | 10 | 8 | 12 | 10 | 14 | 16 | 95 | 10 | 16 | 16 | 10 | 12 | 5 | 7 | 185 |
-| lpflow_clkinvkapwr A-Y delay rise | 823 | 345 | 19 | 19 | 10 | 13 | 13 | 15 | 13 | 15 | 93 | 14 | 16 | 13 | 19 | 5 | 11 | 6 | 184 |
-| lpflow_clkinvkapwr A-Y slew fall | 815 | 279 | 13 | 7 | 8 | 15 | 14 | 14 | 16 | 27 | 126 | 63 | 48 | 43 | 26 | 13 | 19 | 19 | 65 |
+| lpflow_clkinvkapwr A-Y delay fall | 818 | 374 | 10 | 7 | 10 | 8 | 12 | 10 | 15 | 16 | 95 | 10 | 16 | 16 | 10 | 12 | 5 | 7 | 185 |
+| lpflow_clkinvkapwr A-Y delay rise | 823 | 344 | 20 | 19 | 10 | 13 | 13 | 15 | 13 | 15 | 93 | 14 | 16 | 13 | 19 | 5 | 11 | 6 | 184 |
+| lpflow_clkinvkapwr A-Y slew fall | 818 | 279 | 13 | 7 | 8 | 15 | 14 | 15 | 17 | 28 | 126 | 63 | 48 | 43 | 26 | 13 | 19 | 19 | 65 |
 | lpflow_clkinvkapwr A-Y slew rise | 823 | 296 | 8 | 12 | 11 | 12 | 17 | 11 | 20 | 32 | 140 | 74 | 35 | 35 | 31 | 21 | 9 | 11 | 48 |
 | lpflow_isobufsrc A-X delay fall | 810 | 261 | 34 | 29 | 53 | 46 | 51 | 46 | 60 | 46 | 36 | 14 | 18 | 18 | 20 | 15 | 23 | 14 | 26 |
 | lpflow_isobufsrc A-X delay rise | 810 | 276 | 17 | 23 | 34 | 36 | 38 | 37 | 43 | 66 | 44 | 26 | 24 | 15 | 10 | 13 | 16 | 11 | 81 |
@@ -130,7 +130,7 @@ The error is taken over the bound that validation gates, (predicted - ngspice) /
 
 ## Left-out cells
 
-ostic__tt_025C_1v80.left_out, which bin/ostic lib at commit e27f486 wrote beside the library, lists no cell.
+ostic__tt_025C_1v80.left_out, which bin/ostic lib at commit e815081 wrote beside the library, lists no cell.
 
 ## Shared curves
 
@@ -157,11 +157,11 @@ These configurations missed their screening or their own column on the family's 
 | lpflow_isobufsrc/A/pn1.54/near/inv1.00/w0.51 | lpflow_isobufsrc/A/pn1.54/near/inv1.54/w0.25 | 1.37 | delay rise, 23.05 ps, 4.580 fF, of 10 points | 1.54 |
 | lpflow_isobufsrc/SLEEP/pn1.54/far/inv1.00/w0.51 | lpflow_isobufsrc/SLEEP/pn1.54/far/inv1.54/w0.25 | 0.61 | slew fall, 1500.00 ps, 0.835 fF, of 10 points | 0.85 |
 
-The model alone at the fixed sample of `bin/ostic validate` at commit e27f486, per configuration, with the cells in the library and those left out alike. For a configuration on its family's curves, the fixed sample's worst stands beside its screening worst.
+The model alone at the fixed sample of `bin/ostic validate` at commit e815081, per configuration, with the cells in the library and those left out alike. For a configuration on its family's curves, the fixed sample's worst stands beside its screening worst.
 
 | configuration | curves | screening worst ratio | CI points | CI worst ratio | CI worst at |
 |---|---|---|---|---|---|
-| lpflow_clkinvkapwr/A/pn3.57/single | family reference sweep | - | 64 | 0.81 | sky130_fd_sc_hd__lpflow_clkinvkapwr_16 delay fall, 650.74 ps, 0.500 fF |
+| lpflow_clkinvkapwr/A/pn3.57/single | family reference sweep | - | 68 | 0.81 | sky130_fd_sc_hd__lpflow_clkinvkapwr_16 delay fall, 650.74 ps, 0.500 fF |
 | lpflow_clkinvkapwr/A/pn4.00/single | column on the family's curves | 0.46 | 14 | 0.51 | sky130_fd_sc_hd__lpflow_clkinvkapwr_1 delay fall, 1075.37 ps, 0.500 fF |
 | lpflow_isobufsrc/A/pn1.54/far/inv1.54/w0.25 | family reference sweep | - | 28 | 0.39 | sky130_fd_sc_hd__lpflow_isobufsrc_8 delay fall, 38.09 ps, 3.127 fF |
 | lpflow_isobufsrc/A/pn1.54/near/inv1.00/w0.25 | column on the family's curves | 0.42 | 14 | 0.42 | sky130_fd_sc_hd__lpflow_isobufsrc_2 delay rise, 1075.37 ps, 0.500 fF |
@@ -174,7 +174,7 @@ The model alone at the fixed sample of `bin/ostic validate` at commit e27f486, p
 
 ## Timed paths
 
-From `bin/ostic paths` at commit e27f486. Yosys maps tests/cases/iso_boundary.v onto the library, OpenSTA times it with the lumped wires of our SPEF and reads its own SDF back, and ngspice plays each path back on the cells' transistor netlists with the same wires, loads and input ramp. The error is the STA path delay against ngspice, and the bound is 10.0%. The cells of the mapped design are sky130_fd_sc_hd__lpflow_clkinvkapwr_1, sky130_fd_sc_hd__lpflow_clkinvkapwr_16, sky130_fd_sc_hd__lpflow_clkinvkapwr_2, sky130_fd_sc_hd__lpflow_clkinvkapwr_4, sky130_fd_sc_hd__lpflow_clkinvkapwr_8, sky130_fd_sc_hd__lpflow_isobufsrc_1.
+From `bin/ostic paths` at commit e815081. Yosys maps tests/cases/iso_boundary.v onto the library, OpenSTA times it with the lumped wires of our SPEF and reads its own SDF back, and ngspice plays each path back on the cells' transistor netlists with the same wires, loads and input ramp. The error is the STA path delay against ngspice, and the bound is 10.0%. The cells of the mapped design are sky130_fd_sc_hd__lpflow_clkinvkapwr_1, sky130_fd_sc_hd__lpflow_clkinvkapwr_16, sky130_fd_sc_hd__lpflow_clkinvkapwr_2, sky130_fd_sc_hd__lpflow_clkinvkapwr_4, sky130_fd_sc_hd__lpflow_clkinvkapwr_8, sky130_fd_sc_hd__lpflow_isobufsrc_1.
 
 | start | end | stages | STA (ps) | ngspice (ps) | error % |
 |---|---|---|---|---|---|
@@ -210,8 +210,8 @@ A direct table is two edges over every point of the arc's kit grid (98 runs per 
 | sky130_fd_sc_hd__lpflow_clkinvkapwr_1 | 4 | 0 | 0 | 8 | 10 | 0 | 22 | 10 | 14 | 328 | 98 | 0.224 | A-Y 24 x 18 |
 | sky130_fd_sc_hd__lpflow_clkinvkapwr_2 | 4 | 0 | 0 | 0 | 0 | 0 | 4 | 10 | 14 | 338 | 98 | 0.041 | A-Y 23 x 18 |
 | sky130_fd_sc_hd__lpflow_clkinvkapwr_4 | 4 | 0 | 0 | 0 | 0 | 0 | 4 | 10 | 14 | 338 | 98 | 0.041 | A-Y 26 x 19 |
-| sky130_fd_sc_hd__lpflow_clkinvkapwr_8 | 4 | 0 | 0 | 0 | 0 | 0 | 4 | 10 | 18 | 342 | 98 | 0.041 | A-Y 34 x 20 |
-| sky130_fd_sc_hd__lpflow_clkinvkapwr_16 | 4 | 32 | 0 | 0 | 0 | 0 | 36 | 10 | 18 | 342 | 98 | 0.367 | A-Y 32 x 20 |
+| sky130_fd_sc_hd__lpflow_clkinvkapwr_8 | 4 | 0 | 0 | 0 | 0 | 0 | 4 | 10 | 20 | 343 | 98 | 0.041 | A-Y 34 x 20 |
+| sky130_fd_sc_hd__lpflow_clkinvkapwr_16 | 4 | 32 | 0 | 0 | 0 | 0 | 36 | 10 | 20 | 344 | 98 | 0.367 | A-Y 32 x 20 |
 | sky130_fd_sc_hd__lpflow_isobufsrc_1 | 14 | 0 | 0 | 24 | 20 | 96 | 154 | 20 | 28 | 656 | 196 | 0.786 | SLEEP-X 26 x 15, A-X 14 x 8 |
 | sky130_fd_sc_hd__lpflow_isobufsrc_2 | 14 | 0 | 0 | 24 | 20 | 0 | 58 | 20 | 28 | 656 | 196 | 0.296 | SLEEP-X 22 x 16, A-X 13 x 11 |
 | sky130_fd_sc_hd__lpflow_isobufsrc_4 | 14 | 120 | 0 | 0 | 0 | 0 | 134 | 20 | 28 | 676 | 196 | 0.684 | SLEEP-X 21 x 16, A-X 18 x 10 |
@@ -222,9 +222,9 @@ The same counts per cell family. The target is at most a third of the direct run
 
 | family | fast-ramp | sweep | bend | column | screening | own sweep | model calibration | baseline | validation (CI) | validation (release) | direct tables | calibration / direct | target |
 |---|---|---|---|---|---|---|---|---|---|---|---|---|---|
-| lpflow_clkinvkapwr | 20 | 32 | 0 | 8 | 10 | 0 | 70 | 50 | 78 | 1688 | 490 | 0.143 | met |
+| lpflow_clkinvkapwr | 20 | 32 | 0 | 8 | 10 | 0 | 70 | 50 | 82 | 1691 | 490 | 0.143 | met |
 | lpflow_isobufsrc | 70 | 260 | 17 | 48 | 40 | 96 | 531 | 100 | 140 | 3340 | 980 | 0.542 | missed |
-| all 2 families | 90 | 292 | 17 | 56 | 50 | 96 | 601 | 150 | 218 | 5028 | 1470 | 0.409 | - |
+| all 2 families | 90 | 292 | 17 | 56 | 50 | 96 | 601 | 150 | 222 | 5031 | 1470 | 0.409 | - |
 
 ## Calibrated figures
 

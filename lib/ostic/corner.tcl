@@ -142,7 +142,6 @@ proc ostic::corner::calibration {kit process nominal_model} {
     variable nominal
     set members [reference_members $kit]
     set inverter [dict get $members inverter]
-    set largest [dict get $members largest]
     set base_context [ostic::kit::context $kit $nominal]
     set base_vdd [dict get $base_context corner vdd]
     set base_temp [dict get $base_context corner temp]
@@ -158,24 +157,11 @@ proc ostic::corner::calibration {kit process nominal_model} {
         set context [dict get $point context]
         set name [dict get $point corner]
         set lines [dict get $point lines]
-        set own [llength [ostic::calibrate::fast_points $base_context [list $inverter]]]
-        set capacitance [ostic::calibrate::capacitances $base_context [lrange $fast 0 $own-1] [lrange [dict get $point fast_results] 0 $own-1]]
-        set measured [ostic::sensitivity::inverter $base_context $inverter $lines $capacitance]
+        set measured [ostic::sensitivity::inverter $base_context $inverter $lines [dict get $point capacitance]]
         foreach edge {fall rise} {
             dict set measured Cpar_$edge [dict get $lines $inverter arcs $pins lines $edge parasitic]
         }
-        set column_points {}
-        dict for {configuration edges} [dict get $point columns] {
-            dict for {edge placed} $edges {
-                foreach entry $placed {
-                    lassign $entry - - load tin
-                    set reference [dict get $plan $configuration]
-                    lappend column_points [dict create cell [dict get $reference reference] from [lindex [dict get $reference pins] 0] \
-                        to [lindex [dict get $reference pins] 1] edge $edge tin $tin load $load]
-                }
-            }
-        }
-        lappend keys [ostic::run::cell_keys $context [concat $fast $column_points]]
+        lappend keys [ostic::run::cell_keys $context [concat $fast [ostic::grid::column_points $plan $point]]]
         lappend points [dict merge [dict create corner $name vdd [dict get $point vdd] temp [dict get $point temp] \
             nominal [expr {$name eq $nominal}] column {} column_results {} fast $fast fast_results [dict get $point fast_results]] $measured]
         lappend stored [dict remove $point context]
@@ -217,7 +203,7 @@ proc ostic::corner::calibration {kit process nominal_model} {
         dict set base_figures $figure [dict get $base $figure]
     }
     return [dict create kit $kit process $process nominal $nominal base_vdd $base_vdd base_temp $base_temp base_figures $base_figures \
-        inverter $inverter largest $largest forms $forms ratios $ratios kfactors $kfactors points $points run_keys $run_keys \
+        inverter $inverter forms $forms ratios $ratios kfactors $kfactors points $points run_keys $run_keys \
         grid $grid form $ostic::grid::form]
 }
 

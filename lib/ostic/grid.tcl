@@ -138,7 +138,8 @@ proc ostic::grid::line {pairs} {
 # Runs the grid: the fast ramps at every grid point in one pass, then every grid point's
 # columns at x times its own tOUTFast (its run at that load) in a second. Points of one stage share decks across grid
 # points (one model load per cell, arc and deck). Returns per grid point
-# {corner vdd temp context fast_results lines columns}, lines of the inverter alone, columns as configuration -> edge ->
+# {corner vdd temp context fast_results lines capacitance columns}, lines and input
+# capacitance of the inverter alone, columns as configuration -> edge ->
 # {kind x load tin tof result} entries, and the fast points, which are the same at every point.
 proc ostic::grid::run {kit process nominal plan inverter supplies temperatures} {
     set pairs {}
@@ -172,14 +173,16 @@ proc ostic::grid::run_points {kit process nominal plan inverter pairs} {
         }
     }
     set results [ostic::calibrate::simulate_spread $items "fast ramps of the grid"]
+    set own [lrange $fast 0 [llength [ostic::calibrate::fast_points $base [list $inverter]]]-1]
     set points {}
     set offset 0
     foreach corner $corners {
         set fast_results [lrange $results $offset [expr {$offset + [llength $fast] - 1}]]
         incr offset [llength $fast]
+        set own_results [lrange $fast_results 0 [llength $own]-1]
         dict set corner fast_results $fast_results
-        set count [llength [ostic::calibrate::fast_points $base [list $inverter]]]
-        dict set corner lines [ostic::calibrate::lines $base [list $inverter] [lrange $fast 0 $count-1] [lrange $fast_results 0 $count-1]]
+        dict set corner lines [ostic::calibrate::lines $base [list $inverter] $own $own_results]
+        dict set corner capacitance [ostic::calibrate::capacitances $base $own $own_results]
         lappend points $corner
     }
 

@@ -596,7 +596,7 @@ yet names the release that builds it and its row in signoff/pending.
        and the chosen grid of four supplies and five temperatures holds every test figure
        within 0.28. A proof corner sits at tt_025C_1v68; the droop sweep from 1.62 to 1.78 V is
        the next release's.
-     - reports/tt.grid.md (``bin/ostic study -grid`` at e815081); test corner-27
+     - reports/tt.grid.md (``bin/ostic study -grid`` at cebfed7); test corner-27
    * - DR-19
      - The 1/100 sweep target fails by the plan's own counts.
      - medium
@@ -636,7 +636,7 @@ yet names the release that builds it and its row in signoff/pending.
        gives the 16-point grid 0.90, and the grid takes a fifth temperature at -5 C (0.28 at
        every test figure). The reader's runs gave the 20-point grid 0.16 at tt_n10C_1v62 and at
        most 0.43 over its 26 corners off the grid.
-     - reports/tt.grid.md (``bin/ostic study -grid`` at e815081)
+     - reports/tt.grid.md (``bin/ostic study -grid`` at cebfed7)
    * - RV-31
      - The fourth supply moved the worst point rather than removing it: on the reader's 26
        corners the 12-point grid of three supplies is worst at tt_025C_1v66 (0.90) and the

@@ -121,7 +121,7 @@ exponent and threshold drift.
 The normalised curves do move with V and T. With its own fast lines at each grid point and
 the nominal curves, clkinvkapwr_16 misses runs at seven slews into its smallest and middle
 loads by up to 3.92 times the bound in slew and 55 times in delay, at the slowest inputs into
-the smallest load (reports/tt.sensitivity.md, drift section, at e815081). The next section carries the
+the smallest load (reports/tt.sensitivity.md, drift section, at cebfed7). The next section carries the
 curves to a corner.
 
 Predicted corners
@@ -187,7 +187,7 @@ to columns run at the corner:
 - **The linear baseline** is the nominal one scaled by the k-factors below.
 
 **Why four supplies and five temperatures.** The grid study (``bin/ostic study -grid``,
-reports/tt.grid.md, at e815081) ran a superset grid of the four supplies and -40, -5,
+reports/tt.grid.md, at cebfed7) ran a superset grid of the four supplies and -40, -5,
 25, 60, 75 and 125 C, and the same runs at eleven test corners: the three predicted corners,
 tt_050C_1v70, two droop corners at 25 C (1.66 and 1.74 V), three more (tt_n20C_1v65,
 tt_110C_1v90, tt_010C_1v85) and two cold droop corners (tt_n10C_1v62 and tt_n20C_1v63), which
@@ -648,7 +648,7 @@ is the next release's.
 Known misses
 ------------
 
-The release runs and the proof runs at e815081 find every cell within the bound at the four
+The release runs and the proof runs at cebfed7 find every cell within the bound at the four
 corners of the specification, except clkinvkapwr_8 and _16 at tt_100C_1v80 and clkinvkapwr_16
 at tt_085C_1v62. At tt_100C_1v80 the shifted curves miss the rising slew of slow inputs into
 the smallest load, by up to 1.04 (clkinvkapwr_8, 374.4 ps) and 1.12 (clkinvkapwr_16, 405.1 ps)

@@ -4,7 +4,7 @@ Results of release 1 and 2
 Release 1 writes NLDM Liberty for lpflow_clkinvkapwr and lpflow_isobufsrc, drives 1 to 16, at
 tt_025C_1v80, and release 2 the predicted corners tt_100C_1v80, tt_085C_1v62 and
 tt_000C_1v71, carried from the calibration grid. Every figure on this page comes from runs at
-commit e815081, except where another commit is named, made in this order: at each corner of
+commit cebfed7, except where another commit is named, made in this order: at each corner of
 the specification ``bin/ostic lib``, ``bin/ostic validate -all``, ``bin/ostic validate -proof``
 and ``bin/ostic validate``, then ``bin/ostic paths``, ``bin/ostic lib`` and ``validate`` at
 tt_050C_1v70, ``signoff run signoff/ostic.toml``, ``bin/ostic report``, ``bin/ostic corners``,
@@ -176,7 +176,7 @@ Which set chose what:
   of doc/method.rst are, and the next release runs them.
 - The proof set chose nothing else. A first proof run was made at 399b327 (with edits to tests
   and documents not yet committed), and found clkinvkapwr_8 and _16 at tt_100C_1v80 and nothing
-  else. The figures above are from the proof runs at e815081.
+  else. The figures above are from the proof runs at cebfed7.
 
 Calibration runs
 ----------------
@@ -239,14 +239,14 @@ worst 0.82). The chosen design, 5 x 5 with seven slews for SLEEP/near and both A
 passes all five with 531 runs. Sweeps of 3 levels miss the sample, and sweeps of 4 slews cannot
 fit a two-stage arc (isobufsrc worst 1803 and 11019 times the bound at 4 x 4 and 5 x 4).
 
-In wall time the model calibration took 0.792 of the direct tables and the calibration with its
-baseline 1.021 (62.5 s and 80.5 s against 78.9 s on 6 workers, from ``bin/ostic bench`` at
-e815081). At a69d7da, with every stage split into about three decks per worker, the same bench
-gave 0.927 and 1.222, because the nominal calibration's small stages paid a model load per
-handful of points; a small stage now runs one deck per worker. The stages run one after another
-in small decks, each paying the model load of ngspice. Wall times vary with the machine's load
-and are a score, not a gate. At e27f486 the calibration with its baseline took 1.021, and at
-caaebf4 0.711 on 7 workers.
+In wall time the model calibration took 0.937 of the direct tables and the calibration with its
+baseline 1.214 (86.9 s and 112.6 s against 92.7 s on 6 workers, from ``bin/ostic bench`` at
+cebfed7). The same calibration code gave 0.792 and 1.021 at e815081 and 0.927 and 1.222 at
+a69d7da, where its small stages ran about three decks per worker instead of one; with the
+spread between e815081 and cebfed7, whose calibration is the same, the deck sizes' effect is
+not shown by these runs. The stages run one after another in small decks, each paying the model
+load of ngspice. Wall times vary with the machine's load and are a score, not a gate. At
+e27f486 the calibration with its baseline took 1.021, and at caaebf4 0.711 on 7 workers.
 
 Timed paths
 -----------

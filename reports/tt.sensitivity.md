@@ -1,6 +1,6 @@
 # Supply and temperature sensitivity of the reference inverter
 
-Written by `bin/ostic sensitivity -corner tt_025C_1v80` at commit e815081. sky130_fd_sc_hd__lpflow_clkinvkapwr_1 runs its four fast-ramp points at each of the 20 calibration points, which give its fast slopes S, its input capacitance Cin, tST = S_fall Cin / (1 + k) and R = k S_rise / S_fall (doc/method.rst, steps 6 and 7). S_fall, S_rise and tST are each fitted by t(V, T) = K V (T / T0)^XT / (V - VT0 + d (T - T0))^alpha, with T in kelvin and T0 = 298.15 K, on the log error over all of them, and R is taken as k times the ratio of the fitted slopes. The error is the fitted figure against the measured one.
+Written by `bin/ostic sensitivity -corner tt_025C_1v80` at commit cebfed7. sky130_fd_sc_hd__lpflow_clkinvkapwr_1 runs its four fast-ramp points at each of the 20 calibration points, which give its fast slopes S, its input capacitance Cin, tST = S_fall Cin / (1 + k) and R = k S_rise / S_fall (doc/method.rst, steps 6 and 7). S_fall, S_rise and tST are each fitted by t(V, T) = K V (T / T0)^XT / (V - VT0 + d (T - T0))^alpha, with T in kelvin and T0 = 298.15 K, on the log error over all of them, and R is taken as k times the ratio of the fitted slopes. The error is the fitted figure against the measured one.
 
 ## Calibration points
 
@@ -64,7 +64,7 @@ Each other cell's fast slopes at the corner, predicted from its own slopes at tt
 
 ## Drift of the normalised curves
 
-sky130_fd_sc_hd__lpflow_clkinvkapwr_16 at every grid point, with its own fast lines there and the curves of the nominal model (`bin/ostic lib` at e815081), against runs at seven slews over the grid's range into its smallest and its middle load. A ratio is the worst error over the bound (5% or 2 ps), so the nominal row shows the model's own error and every other row how far the curves drift.
+sky130_fd_sc_hd__lpflow_clkinvkapwr_16 at every grid point, with its own fast lines there and the curves of the nominal model (`bin/ostic lib` at cebfed7), against runs at seven slews over the grid's range into its smallest and its middle load. A ratio is the worst error over the bound (5% or 2 ps), so the nominal row shows the model's own error and every other row how far the curves drift.
 
 | corner | runs | slew worst ratio | at | delay worst ratio | at |
 |---|---|---|---|---|---|

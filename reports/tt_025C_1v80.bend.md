@@ -1,6 +1,6 @@
 # SLEEP to X rising slew bend at tt_025C_1v80
 
-Written by `bin/ostic bend -corner tt_025C_1v80` at commit e815081, from its own ngspice runs: isobufsrc drives 1 to 16, SLEEP to X with a rising output, at the smallest and third grid loads, over 40 input slews from 10 to 400 ps spaced evenly in ln tIN. The bend is the slew at which the slope of the output slew in ln tIN drops most between neighbouring intervals. The ramp's end is the input slew at which the input ramp, rail to rail, ends as the output passes its upper slew threshold, interpolated between runs. x is either over tOUTFast at that load. The model's xb is the upper break of the bend in the model of commit e815081, where the curves of that configuration have one. These runs scored the bend's form, so they are a selection set.
+Written by `bin/ostic bend -corner tt_025C_1v80` at commit cebfed7, from its own ngspice runs: isobufsrc drives 1 to 16, SLEEP to X with a rising output, at the smallest and third grid loads, over 40 input slews from 10 to 400 ps spaced evenly in ln tIN. The bend is the slew at which the slope of the output slew in ln tIN drops most between neighbouring intervals. The ramp's end is the input slew at which the input ramp, rail to rail, ends as the output passes its upper slew threshold, interpolated between runs. x is either over tOUTFast at that load. The model's xb is the upper break of the bend in the model of commit cebfed7, where the curves of that configuration have one. These runs scored the bend's form, so they are a selection set.
 
 | drive | load (fF) | c | tOUTFast (ps) | bend (ps) | bend x | ramp's end (ps) | ramp's end x | model xb |
 |---|---|---|---|---|---|---|---|---|

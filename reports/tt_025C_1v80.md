@@ -1,6 +1,6 @@
 # OSTIC results at tt_025C_1v80
 
-Written by `bin/ostic report -corner tt_025C_1v80`. Every figure below comes from these runs: calibration and tables by `bin/ostic lib` at commit e815081, and the fixed sample by `bin/ostic validate` at commit e815081.
+Written by `bin/ostic report -corner tt_025C_1v80`. Every figure below comes from these runs: calibration and tables by `bin/ostic lib` at commit cebfed7, and the fixed sample by `bin/ostic validate` at commit cebfed7.
 The library ostic__tt_025C_1v80.lib holds 10 cells, and `bin/ostic lib` left no cell out of it.
 
 The fixed sample holds the points that `bin/ostic validate` runs, and the release set holds those of `bin/ostic validate -all`. Neither holds a calibration point of its arc, but design choices were scored on both, so both are selection sets. The study chose the sweep sizes on the fixed sample and the release points. The screening points chose which configurations get sweeps of their own. The corners' column loads and slews were chosen on the corners' release runs. The fixed sample and the pending rows from release runs decide which cells are written. A proof set fixed before tuning does not exist yet.
@@ -47,7 +47,7 @@ No cell is left out of the library.
 
 ## Errors over every grid point and interval midpoint
 
-From `bin/ostic validate -all` at commit e815081 (5031 points, calibration points excluded). This release run is not part of CI.
+From `bin/ostic validate -all` at commit cebfed7 (5031 points, calibration points excluded). This release run is not part of CI.
 
 | arc class | points | model median % | model worst ratio | table median % | table worst ratio | baseline points | baseline median % | baseline worst ratio |
 |---|---|---|---|---|---|---|---|---|
@@ -68,7 +68,7 @@ No cell is left out of the library.
 
 ## Error histograms
 
-From `bin/ostic validate -all` at commit e815081, 5031 points of the cells in the library, each with a delay and a slew. The baseline is scored on 4881 of them, the points it was not fitted to.
+From `bin/ostic validate -all` at commit cebfed7, 5031 points of the cells in the library, each with a delay and a slew. The baseline is scored on 4881 of them, the points it was not fitted to.
 The error is taken over the bound that validation gates, (predicted - ngspice) / max(5% of |ngspice|, 2 ps), so a point within -1 to 1 passes. A positive error is a late or slow prediction. Each column is headed by the lower edge of its bin, which holds its lower edge but not its upper one.
 
 ### Written table's lookup
@@ -130,7 +130,7 @@ The error is taken over the bound that validation gates, (predicted - ngspice) /
 
 ## Left-out cells
 
-ostic__tt_025C_1v80.left_out, which bin/ostic lib at commit e815081 wrote beside the library, lists no cell.
+ostic__tt_025C_1v80.left_out, which bin/ostic lib at commit cebfed7 wrote beside the library, lists no cell.
 
 ## Shared curves
 
@@ -157,7 +157,7 @@ These configurations missed their screening or their own column on the family's 
 | lpflow_isobufsrc/A/pn1.54/near/inv1.00/w0.51 | lpflow_isobufsrc/A/pn1.54/near/inv1.54/w0.25 | 1.37 | delay rise, 23.05 ps, 4.580 fF, of 10 points | 1.54 |
 | lpflow_isobufsrc/SLEEP/pn1.54/far/inv1.00/w0.51 | lpflow_isobufsrc/SLEEP/pn1.54/far/inv1.54/w0.25 | 0.61 | slew fall, 1500.00 ps, 0.835 fF, of 10 points | 0.85 |
 
-The model alone at the fixed sample of `bin/ostic validate` at commit e815081, per configuration, with the cells in the library and those left out alike. For a configuration on its family's curves, the fixed sample's worst stands beside its screening worst.
+The model alone at the fixed sample of `bin/ostic validate` at commit cebfed7, per configuration, with the cells in the library and those left out alike. For a configuration on its family's curves, the fixed sample's worst stands beside its screening worst.
 
 | configuration | curves | screening worst ratio | CI points | CI worst ratio | CI worst at |
 |---|---|---|---|---|---|
@@ -174,7 +174,7 @@ The model alone at the fixed sample of `bin/ostic validate` at commit e815081, p
 
 ## Timed paths
 
-From `bin/ostic paths` at commit e815081. Yosys maps tests/cases/iso_boundary.v onto the library, OpenSTA times it with the lumped wires of our SPEF and reads its own SDF back, and ngspice plays each path back on the cells' transistor netlists with the same wires, loads and input ramp. The error is the STA path delay against ngspice, and the bound is 10.0%. The cells of the mapped design are sky130_fd_sc_hd__lpflow_clkinvkapwr_1, sky130_fd_sc_hd__lpflow_clkinvkapwr_16, sky130_fd_sc_hd__lpflow_clkinvkapwr_2, sky130_fd_sc_hd__lpflow_clkinvkapwr_4, sky130_fd_sc_hd__lpflow_clkinvkapwr_8, sky130_fd_sc_hd__lpflow_isobufsrc_1.
+From `bin/ostic paths` at commit cebfed7. Yosys maps tests/cases/iso_boundary.v onto the library, OpenSTA times it with the lumped wires of our SPEF and reads its own SDF back, and ngspice plays each path back on the cells' transistor netlists with the same wires, loads and input ramp. The error is the STA path delay against ngspice, and the bound is 10.0%. The cells of the mapped design are sky130_fd_sc_hd__lpflow_clkinvkapwr_1, sky130_fd_sc_hd__lpflow_clkinvkapwr_16, sky130_fd_sc_hd__lpflow_clkinvkapwr_2, sky130_fd_sc_hd__lpflow_clkinvkapwr_4, sky130_fd_sc_hd__lpflow_clkinvkapwr_8, sky130_fd_sc_hd__lpflow_isobufsrc_1.
 
 | start | end | stages | STA (ps) | ngspice (ps) | error % |
 |---|---|---|---|---|---|

@@ -1,6 +1,6 @@
 # Sweep study at tt_025C_1v80
 
-Written by `bin/ostic study -corner tt_025C_1v80` at commit e815081. Each design is a model calibration with its own family sweeps of levels x slews per edge, the columns and screening of the shared configurations, and own sweeps where screening asks for them (shared), or an own sweep for every configuration (own). The chosen rows are the designs that calibration uses, per cell family and family of curves. The model alone is scored against the ngspice runs of `bin/ostic validate` at commit e815081 (the fixed sample) and `bin/ostic validate -all` at commit e815081 (every grid point and interval midpoint), less the points that a design calibrates on. A cell passes the fixed sample when its worst ratio there is at most 1. The release columns cover the cells that pass, and the plot leaves out designs with none. A design whose sweep has too few points for the curves' terms is given with the solver's reason.
+Written by `bin/ostic study -corner tt_025C_1v80` at commit cebfed7. Each design is a model calibration with its own family sweeps of levels x slews per edge, the columns and screening of the shared configurations, and own sweeps where screening asks for them (shared), or an own sweep for every configuration (own). The chosen rows are the designs that calibration uses, per cell family and family of curves. The model alone is scored against the ngspice runs of `bin/ostic validate` at commit cebfed7 (the fixed sample) and `bin/ostic validate -all` at commit cebfed7 (every grid point and interval midpoint), less the points that a design calibrates on. A cell passes the fixed sample when its worst ratio there is at most 1. The release columns cover the cells that pass, and the plot leaves out designs with none. A design whose sweep has too few points for the curves' terms is given with the solver's reason.
 
 | family | design | sharing | calibration runs | direct runs | runs over direct | cells passing the sample | sample worst ratio | release worst ratio | release misses |
 |---|---|---|---|---|---|---|---|---|---|

@@ -3,10 +3,6 @@
 CORNER ?= tt_025C_1v80
 OSTIC := bin/ostic
 
-# A corner inside the grid that the specification does not name, so that it has no release run
-# and no pending rows; its sample holds the known-miss regions of every corner alone.
-OTHER_CORNER := tt_050C_1v70
-
 .PHONY: validate-only paths-only corners-only other-corner-only signoff-only lib validate validate-all proof paths report unit signoff test bench study grid-study bend sensitivity corners other-corner corners-report clean
 
 lib:
@@ -69,9 +65,10 @@ corners-only:
 		$(OSTIC) lib -corner $$corner && $(OSTIC) validate -corner $$corner || exit 1; \
 	done
 
+# a corner outside the specification, with no pending rows of its own (bin/ostic other)
 other-corner-only:
-	$(OSTIC) lib -corner $(OTHER_CORNER)
-	$(OSTIC) validate -corner $(OTHER_CORNER)
+	corner=$$($(OSTIC) other) || exit 1; \
+	$(OSTIC) lib -corner $$corner && $(OSTIC) validate -corner $$corner
 
 signoff-only:
 	signoff run signoff/ostic.toml

@@ -276,14 +276,14 @@ test corner-24 "another process or a corner off the grid is refused before the g
 } -result {1 {ss_100C_1v60 is not of the nominal model's process tt, and only tt corners are predicted} 1 {supply 1.98 V is not strictly inside the calibration grid (1.60 to 1.95)} 0 0}
 
 test corner-25 "provenance: a corner model of another nominal model, or a run of another model, fails" -body {
-    set model [dict create commit c2 nominal_commit c1 nominal_digest N1]
+    set model [dict create commit c2 nominal_commit c1 nominal_digest N1 grid_digest G1]
     set run [dict create commit c3 model_commit c2 model_digest M1]
     set other [dict create commit c3 model_commit c0 model_digest M0]
-    list [catch {ostic::corner::provenance tt_100C_1v80 $model M1 N1 [list "bin/ostic validate" $run]}] \
-        [catch {ostic::corner::provenance tt_100C_1v80 $model M1 N2 [list "bin/ostic validate" $run]} first] $first \
-        [catch {ostic::corner::provenance tt_100C_1v80 $model M1 N1 [list "bin/ostic validate" $run "bin/ostic validate -all" $other]} second] $second \
-        [catch {ostic::corner::provenance tt_025C_1v80 [dict create commit c2] M1 N9 [list "bin/ostic validate" $run]}] \
-        [catch {ostic::corner::provenance tt_100C_1v80 [dict create commit c2] M1 N1 {}} third] $third
+    list [catch {ostic::corner::provenance tt_100C_1v80 $model M1 N1 G1 [list "bin/ostic validate" $run]}] \
+        [catch {ostic::corner::provenance tt_100C_1v80 $model M1 N2 G1 [list "bin/ostic validate" $run]} first] $first \
+        [catch {ostic::corner::provenance tt_100C_1v80 $model M1 N1 G1 [list "bin/ostic validate" $run "bin/ostic validate -all" $other]} second] $second \
+        [catch {ostic::corner::provenance tt_025C_1v80 [dict create commit c2] M1 N9 G9 [list "bin/ostic validate" $run]}] \
+        [catch {ostic::corner::provenance tt_100C_1v80 [dict create commit c2] M1 N1 G1 {}} third] $third
 } -result {0 1 {the model of tt_100C_1v80 was predicted from a nominal model of commit c1 that is no longer there; run bin/ostic lib -corner tt_100C_1v80 again} 1 {the bin/ostic validate -all run of tt_100C_1v80 at c3 used a model of commit c0, not the model of tt_100C_1v80 there now (commit c2)} 0 1 {the model of tt_100C_1v80 does not name the nominal model it was predicted from}}
 
 test corner-26 "runs at a corner by purpose, each key once in the first column, per family and in all" -body {
@@ -312,5 +312,42 @@ test corner-27 "the proof corners hold their rules on the grid; one past each ru
     }
     list {*}$results [ostic::corner::check_proof {tt_025C_1v66} $supplies $temperatures $specified]
 } -result {{tt_025C_1v68 tt_n25C_1v90 tt_040C_1v64 tt_115C_1v76} {proof corner tt_100C_1v80 is a corner of the specification} {proof corner tt_025C_1v96: supply 1.96 V is not strictly inside the grid} {proof corner tt_125C_1v90: temperature 125.0 C is not strictly inside the grid} {proof corner tt_n40C_1v90: temperature -40.0 C is not strictly inside the grid} {proof corner tt_050C_1v70 is at the grid supply 1.70 V} {no proof corner lies at 25 C from 1.66 to 1.70 V} {no proof corner lies at 25 C from 1.66 to 1.70 V} {no proof corner lies at 25 C from 1.66 to 1.70 V} {corner name tt_025C_1v6 is not in the kit's form, such as tt_025C_1v80, tt_100C_1v80 or ss_n40C_1v44} tt_025C_1v66}
+
+test corner-28 "grid provenance: a changed grid file fails each corner model, and a grid of another nominal model fails" -body {
+    set nominal_path [file join [temporaryDirectory] corner-28.model]
+    set grid_path [file join [temporaryDirectory] corner-28.grid]
+    ostic::write_file $nominal_path "corner {name tt_025C_1v80 process tt vdd 1.8 temp 25} cells {} commit c1\n"
+    set nominal_digest [ostic::file_digest $nominal_path]
+    ostic::write_file $grid_path "nominal_digest $nominal_digest commit c2 points {}\n"
+    set grid_digest [ostic::file_digest $grid_path]
+    set model [dict create commit c3 nominal_commit c1 nominal_digest $nominal_digest grid_digest $grid_digest]
+    set run [dict create commit c3 model_commit c3 model_digest M3]
+    set before [list [catch {ostic::corner::grid_provenance [ostic::read_file $grid_path grid] $nominal_digest}] \
+        [catch {ostic::corner::provenance tt_100C_1v80 $model M3 $nominal_digest $grid_digest [list "bin/ostic validate" $run]}]]
+
+    # the grid run again: one figure changed
+    ostic::write_file $grid_path "nominal_digest $nominal_digest commit c2 points {{S_fall 1.0}}\n"
+    set changed [ostic::file_digest $grid_path]
+    lappend before [catch {ostic::corner::provenance tt_100C_1v80 $model M3 $nominal_digest $changed [list "bin/ostic validate" $run]} first] $first
+
+    # the nominal model run again under the grid
+    ostic::write_file $nominal_path "corner {name tt_025C_1v80 process tt vdd 1.8 temp 25} cells {} commit c4\n"
+    lappend before [catch {ostic::corner::grid_provenance [ostic::read_file $grid_path grid] [ostic::file_digest $nominal_path]} second] $second \
+        [catch {ostic::corner::grid_provenance {commit c2} $nominal_digest} third] $third \
+        [catch {ostic::corner::provenance tt_100C_1v80 [dict remove $model grid_digest] M3 $nominal_digest $grid_digest {}} fourth] $fourth
+} -result {0 0 1 {the model of tt_100C_1v80 (commit c3) was predicted from a grid calibration that is no longer there; run bin/ostic lib -corner tt_100C_1v80 again} 1 {the grid calibration of commit c2 was run with a nominal model that is no longer there; run bin/ostic lib -corner of a predicted corner again} 1 {the grid calibration does not name the nominal model it was run with} 1 {the model of tt_100C_1v80 does not name the grid calibration it was predicted from}}
+
+test corner-29 "CI's other corner is off the grid in both axes, and neither a proof corner nor the specification's; one past each rule fails" -body {
+    set supplies {1.60 1.70 1.80 1.95}
+    set temperatures {-40 -5 25 75 125}
+    set specified [ostic::corner::specified [file join $ostic::home signoff ostic.limits.toml]]
+    set results [list [ostic::corner::check_other $ostic::corner::other $ostic::sensitivity::supplies \
+        $ostic::sensitivity::temperatures $specified $ostic::corner::proof]]
+    foreach name {tt_100C_1v80 tt_025C_1v68 tt_050C_1v70 tt_025C_1v75 tt_050C_1v60 tt_050C_1v96 tt_n40C_1v75 tt_126C_1v75 tt_050C_1v7} {
+        catch {ostic::corner::check_other $name $supplies $temperatures $specified $ostic::corner::proof} message
+        lappend results $message
+    }
+    list {*}$results [ostic::corner::check_other tt_n39C_1v61 $supplies $temperatures $specified $ostic::corner::proof]
+} -result {tt_050C_1v75 {the other corner tt_100C_1v80 is a corner of the specification} {the other corner tt_025C_1v68 is a proof corner} {the other corner tt_050C_1v70 is at the grid supply 1.70} {the other corner tt_025C_1v75 is at the grid temperature 25} {the other corner tt_050C_1v60: its supply 1.6 is not strictly inside the grid} {the other corner tt_050C_1v96: its supply 1.96 is not strictly inside the grid} {the other corner tt_n40C_1v75: its temperature -40.0 is not strictly inside the grid} {the other corner tt_126C_1v75: its temperature 126.0 is not strictly inside the grid} {corner name tt_050C_1v7 is not in the kit's form, such as tt_025C_1v80, tt_100C_1v80 or ss_n40C_1v44} tt_n39C_1v61}
 
 cleanupTests

@@ -109,8 +109,9 @@ test liberty-7b "a corner whose sample misses on one arc of a cell writes the li
     set parameters [dict create cells [dict create $inverter [dict create capacitance {A {rise 2.4e-15 fall 2.6e-15}}] \
         $isolation [dict create capacitance {A {rise 1.4e-15 fall 1.5e-15} SLEEP {rise 2.4e-15 fall 2.5e-15}}]]]
     set path [file join [temporaryDirectory] liberty-7b.lib]
-    set left [ostic::liberty::write_passing $context [list $inverter $isolation] $parameters $tables $sample \
-        $path [file rootname $path].left_out "test liberty-7b"]
+    set left [ostic::validate::left_out [dict get $sample verdicts] [dict get $sample records]]
+    ostic::liberty::write_passing $context [list $inverter $isolation] $parameters $tables $left \
+        $path [file rootname $path].left_out "test liberty-7b"
     list [ostic::liberty::cell_names $path] [dict keys $left] \
         [lindex [split [ostic::read_file [file rootname $path].left_out "left-out list"] \n] 1]
 } -result {sky130_fd_sc_hd__lpflow_clkinvkapwr_1 sky130_fd_sc_hd__lpflow_isobufsrc_1 {sky130_fd_sc_hd__lpflow_isobufsrc_1 A-X misses at 1 of 1 measured points: [A-X fall at 10 ps, 0.5 fF] fall slew 21.20 ps in the table against 20.00 ps, 1.20 of the bound}}
@@ -142,5 +143,15 @@ test liberty-12 "a remark goes into the header comment, and the file still reads
     set lines [split [ostic::read_file $path library] \n]
     list [lindex $lines 1] [dict size [ostic::liberty::read_tables $path]]
 } -result {{/* No release run is made at tt_050C_1v70. */} 1}
+
+test liberty-13 "a corner outside the specification says how many cells its sample left out, none included" -body {
+    list [ostic::liberty::unlisted_remark tt_050C_1v75 10 0] [ostic::liberty::unlisted_remark tt_050C_1v75 10 2]
+} -result {{No release run is made at tt_050C_1v75, which is not a corner of the specification. Every one of the 10 cells passed its fixed sample, which holds every corner's known-miss regions.} {No release run is made at tt_050C_1v75, which is not a corner of the specification. 2 of 10 cells were left out on its fixed sample, which holds every corner's known-miss regions.}}
+
+test liberty-14 "cells pending at any corner of the specification, each once" -body {
+    list [ostic::liberty::listed_anywhere [case pending_rows] {tt_025C_1v80 tt_100C_1v80}] \
+        [ostic::liberty::listed_anywhere [case pending_rows] {tt_100C_1v80 tt_025C_1v80}] \
+        [ostic::liberty::listed_anywhere [case pending_rows] {}]
+} -result {{sky130_fd_sc_hd__lpflow_clkinvkapwr_1 sky130_fd_sc_hd__lpflow_clkinvkapwr_2} {sky130_fd_sc_hd__lpflow_clkinvkapwr_1 sky130_fd_sc_hd__lpflow_clkinvkapwr_2} {}}
 
 cleanupTests

@@ -57,7 +57,7 @@ test pending-4 "a bracket's region: its slew and the slews halfway to its neighb
 
 test pending-5 "a corner outside the specification holds every pending point of its cells, from every corner" -body {
     set pending [file join $project_home signoff pending]
-    set context [ostic::kit::context sky130hd tt_050C_1v70]
+    set context [ostic::kit::context sky130hd $ostic::corner::other]
     set cells [ostic::cells::default_cells sky130hd]
     set planned [dict create]
     foreach point [ostic::validate::plan $context $cells {} sample [ostic::validate::known_points $pending $context $cells]] {

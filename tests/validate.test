@@ -64,6 +64,21 @@ test validate-9 "gate on cells: a written miss, an unlisted leave-out, a listed 
     ostic::validate::gate $verdicts $cells {good written_miss listed_written} {listed_written listed listed_kept} {unlisted listed}
 } -result {{written_miss A Y is written but misses: worst 1.20 of the bound } {unlisted is neither written nor on signoff/pending} {unlisted was left out of the library but is not on signoff/pending} {listed_written is on signoff/pending but was written, because it passes; remove its row} {listed_kept is on signoff/pending but the library run did not leave it out}}
 
+test validate-9e "gate at a corner outside the specification: a left-out cell must be pending at one of its corners" -body {
+    set verdicts [dict create {good A Y} {passes 1 worst 0.5 reasons {}} {known A Y} {passes 0 worst 1.2 reasons {}} \
+        {unknown A Y} {passes 0 worst 1.01 reasons {}} {written_miss A Y} {passes 0 worst 1.3 reasons {}}]
+    set cells {good known unknown written_miss unlisted_gap}
+    # known is pending at some corner of the specification, unknown at none; good is pending
+    # somewhere but written here, which is no failure outside the specification
+    list [ostic::validate::gate $verdicts $cells {good written_miss} {good known} {known unknown unlisted_gap} specification] \
+        [ostic::validate::gate $verdicts {good known} {good} {good known} {known} specification] \
+        [catch {ostic::validate::gate $verdicts $cells {} {} {} corners} message] $message
+} -result {{{written_miss A Y is written but misses: worst 1.30 of the bound } {unknown was left out of the library, and no corner of the specification lists it on signoff/pending} {unlisted_gap was left out of the library, and no corner of the specification lists it on signoff/pending}} {} 1 {no gate scope named corners}}
+
+test validate-9f "gate outside the specification: a cell neither written nor in the left-out list fails" -body {
+    ostic::validate::gate {} {a b} {a} {b} {} specification
+} -result {{b is neither written nor in the left-out list beside the library}}
+
 test validate-9b "a cell with one missed arc is left out with that arc, in both orders of its arcs" -body {
     proc miss {cell from ratio} {
         return [dict create cell $cell from $from to X edge rise tin 2e-11 load 1e-15 \

@@ -8,6 +8,10 @@ namespace eval ostic::corner {
     # supply, none of them a corner of the specification, one at 25 C between 1.66 and 1.70 V
     variable proof {tt_025C_1v68 tt_n25C_1v90 tt_040C_1v64 tt_115C_1v76}
 
+    # CI's corner outside the specification, at the middle of a grid cell in both axes, so that
+    # it interpolates in supply and in temperature
+    variable other tt_050C_1v75
+
     # Terms of the nominal curves that a corner's columns shift: the slew curve's level a0, its
     # load term a1 and its slow-range exponent n0 with its load term n1, and of the delay the
     # large-load ratio rho0 and its load term rho1 with the switching-voltage terms and their
@@ -402,6 +406,28 @@ proc ostic::corner::check_proof {names supplies temperatures specified} {
     return $names
 }
 
+# other corner rules
+proc ostic::corner::check_other {name supplies temperatures specified proof} {
+    set corner [ostic::kit::corner_from_name $name]
+    if {$name in $specified} {
+        error "the other corner $name is a corner of the specification"
+    }
+    if {$name in $proof} {
+        error "the other corner $name is a proof corner"
+    }
+    foreach {values value what} [list $supplies [dict get $corner vdd] supply $temperatures [dict get $corner temp] temperature] {
+        if {$value <= [tcl::mathfunc::min {*}$values] || $value >= [tcl::mathfunc::max {*}$values]} {
+            error "the other corner $name: its $what $value is not strictly inside the grid"
+        }
+        foreach grid $values {
+            if {abs($grid - $value) < 1e-9} {
+                error "the other corner $name is at the grid $what $grid"
+            }
+        }
+    }
+    return $name
+}
+
 # A corner must lie strictly inside the calibration grid in supply and in temperature
 proc ostic::corner::inside {vdd temp} {
     foreach {values value what} [list $ostic::sensitivity::supplies $vdd "supply $vdd V" \
@@ -437,11 +463,13 @@ proc ostic::corner::predict {context cells commit nominal_path grid_path} {
         }
     }
     set calibration [calibration [dict get $context kit] [dict get $context corner process] $nominal_model]
+    dict set calibration nominal_digest $nominal_digest
     ostic::write_file $grid_path [dict merge $calibration [dict create commit $commit]]\n
     set parameters [model $context $nominal_model $calibration]
     dict set parameters commit $commit
     dict set parameters nominal_commit [dict get $nominal_model commit]
     dict set parameters nominal_digest $nominal_digest
+    dict set parameters grid_digest [ostic::file_digest $grid_path]
     return $parameters
 }
 
@@ -712,9 +740,8 @@ proc ostic::corner::cost_rows {corner cells sets direct} {
     return $rows
 }
 
-# A corner's files must come from one another: a predicted corner's model from the nominal model
-# that is there now (by its digest), and each validation run from the corner's model there now
-proc ostic::corner::provenance {name model model_digest nominal_digest runs} {
+# corner provenance, by digest
+proc ostic::corner::provenance {name model model_digest nominal_digest grid_digest runs} {
     variable nominal
     if {$name ne $nominal} {
         if {![dict exists $model nominal_digest]} {
@@ -722,6 +749,12 @@ proc ostic::corner::provenance {name model model_digest nominal_digest runs} {
         }
         if {[dict get $model nominal_digest] ne $nominal_digest} {
             error "the model of $name was predicted from a nominal model of commit [dict get $model nominal_commit] that is no longer there; run bin/ostic lib -corner $name again"
+        }
+        if {![dict exists $model grid_digest]} {
+            error "the model of $name does not name the grid calibration it was predicted from"
+        }
+        if {[dict get $model grid_digest] ne $grid_digest} {
+            error "the model of $name (commit [dict get $model commit]) was predicted from a grid calibration that is no longer there; run bin/ostic lib -corner $name again"
         }
     }
     foreach {label result} $runs {
@@ -731,6 +764,17 @@ proc ostic::corner::provenance {name model model_digest nominal_digest runs} {
         if {[dict get $result model_digest] ne $model_digest} {
             error "the $label run of $name at [dict get $result commit] used a model of commit [dict get $result model_commit], not the model of $name there now (commit [dict get $model commit])"
         }
+    }
+}
+
+# The grid calibration is rewritten by every bin/ostic lib -corner, so it must name the nominal
+# model that is there now.
+proc ostic::corner::grid_provenance {calibration nominal_digest} {
+    if {![dict exists $calibration nominal_digest]} {
+        error "the grid calibration does not name the nominal model it was run with"
+    }
+    if {[dict get $calibration nominal_digest] ne $nominal_digest} {
+        error "the grid calibration of commit [dict get $calibration commit] was run with a nominal model that is no longer there; run bin/ostic lib -corner of a predicted corner again"
     }
 }
 

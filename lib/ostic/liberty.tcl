@@ -16,9 +16,7 @@ proc ostic::liberty::quoted_list {values scale} {
     return "\"[join $items {, }]\""
 }
 
-# Cells that the pending rows list as left out at a corner, by signoff's own key
-# NAME:liberty:CELL/CORNER/present. Arcs are never left out alone, because STA would find no
-# path through the pin of a missing arc and say nothing, so the reader fails on such a row.
+# cells pending at a corner
 proc ostic::liberty::left_out {pending_file corner} {
     set cells {}
     foreach row [ostic::pending_rows $pending_file] {
@@ -27,6 +25,26 @@ proc ostic::liberty::left_out {pending_file corner} {
         }
     }
     return $cells
+}
+
+# cells pending at any of the corners
+proc ostic::liberty::listed_anywhere {pending_file corners} {
+    set cells {}
+    foreach corner $corners {
+        lappend cells {*}[left_out $pending_file $corner]
+    }
+    return [lsort -unique $cells]
+}
+
+# header remark of a corner outside the specification
+proc ostic::liberty::unlisted_remark {corner count left} {
+    set remark "No release run is made at $corner, which is not a corner of the specification."
+    if {$left} {
+        append remark " $left of $count cells were left out on its fixed sample, which holds every corner's known-miss regions."
+    } else {
+        append remark " Every one of the $count cells passed its fixed sample, which holds every corner's known-miss regions."
+    }
+    return $remark
 }
 
 # The names of the cells in a written library
@@ -177,10 +195,8 @@ proc ostic::liberty::cell_lines {context cell parameters tables templates} {
     return $lines
 }
 
-# Writes the cells whose every arc passes the sample, and beside the library the left-out
-# cells with their missed arcs, one line each. Returns the left-out cells.
-proc ostic::liberty::write_passing {context cells parameters tables sample path left_path origin {remark {}}} {
-    set left [ostic::validate::left_out [dict get $sample verdicts] [dict get $sample records]]
+# library of the passing cells
+proc ostic::liberty::write_passing {context cells parameters tables left path left_path origin {remark {}}} {
     set written {}
     foreach name $cells {
         if {![dict exists $left $name]} {
@@ -198,7 +214,6 @@ proc ostic::liberty::write_passing {context cells parameters tables sample path 
         }
     }
     ostic::write_file $left_path [join $lines \n]\n
-    return $left
 }
 
 # The file that bin/ostic lib writes beside the library: a comment naming the library and the

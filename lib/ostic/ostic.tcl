@@ -59,6 +59,47 @@ proc ostic::pending_rows {path} {
     return $rows
 }
 
+# files of one corner under a build root
+proc ostic::corner_files {root corner} {
+    return [dict create \
+        model [file join $root model $corner.tcl] \
+        tables [file join $root tables $corner.tcl] \
+        lib [file join $root lib $corner ostic__$corner.lib] \
+        left_out [file join $root lib $corner ostic__$corner.left_out] \
+        failed [file join $root lib $corner ostic__$corner.failed] \
+        validate [file join $root validate $corner.tcl] \
+        validate_all [file join $root validate $corner.all.tcl] \
+        validate_proof [file join $root validate $corner.proof.tcl] \
+        pending_rows [file join $root validate $corner.pending] \
+        proof_rows [file join $root validate $corner.proof.pending] \
+        timed [file join $root paths $corner] \
+        timed_result [file join $root paths $corner.tcl]]
+}
+
+# A subset of the cells keeps its files apart, so that it never replaces the nominal model that
+# the corners are carried from.
+proc ostic::cells_root {kit cells} {
+    variable build
+    set all [lsort -unique [ostic::cells::default_cells $kit]]
+    set chosen [lsort -unique $cells]
+    if {![llength $chosen] || $chosen eq $all} {
+        return $build
+    }
+    return [file join $build subsets cells-[string range [sha2::sha256 -hex [join $chosen " "]] 0 7]]
+}
+
+# A library run that fails leaves a note beside its library, so that later stages name the
+# failure rather than a missing file.
+proc ostic::lib_failed {files corner} {
+    set note [dict get $files failed]
+    if {![file exists $note]} return
+    set failure [read_file $note "note of the failed library run"]
+    if {[catch {dict get $failure message} message] || [catch {dict get $failure commit} commit]} {
+        error "bin/ostic lib failed at $corner, and its note [file tail $note] does not read"
+    }
+    error "bin/ostic lib failed at $corner at commit $commit, so there is no library of that run: $message"
+}
+
 foreach stage {numeric kit cells deck measure run model calibrate table liberty validate paths report bench study bend sensitivity grid corner} {
     source [file join [file dirname [info script]] $stage.tcl]
 }

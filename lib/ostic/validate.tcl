@@ -414,14 +414,29 @@ proc ostic::validate::pending_lines {corner verdicts records run} {
     }
 }
 
-# CI gate on cells: every arc of a written cell passes, and the cells that the library run left
-# out are exactly those that signoff/pending lists at the corner.
-proc ostic::validate::gate {verdicts cells written listed left} {
+# CI gate on cells. At a corner of the specification (scope corner) the left-out cells are exactly
+# those that signoff/pending lists there. At any other corner (scope specification) listed holds
+# the cells pending at any corner of the specification, and each left-out cell must be one.
+proc ostic::validate::gate {verdicts cells written listed left {scope corner}} {
+    if {$scope ni {corner specification}} {
+        error "no gate scope named $scope"
+    }
     set failures {}
     dict for {unit verdict} $verdicts {
         if {[lindex $unit 0] in $written && ![dict get $verdict passes]} {
             lappend failures "$unit is written but misses: [format {worst %.2f of the bound} [dict get $verdict worst]] [join [dict get $verdict reasons] {; }]"
         }
+    }
+    if {$scope eq "specification"} {
+        foreach cell $cells {
+            if {$cell ni $written && $cell ni $left} {
+                lappend failures "$cell is neither written nor in the left-out list beside the library"
+            }
+            if {$cell in $left && $cell ni $listed} {
+                lappend failures "$cell was left out of the library, and no corner of the specification lists it on signoff/pending"
+            }
+        }
+        return $failures
     }
     foreach cell $cells {
         if {$cell ni $written && $cell ni $listed} {

@@ -1,10 +1,10 @@
-# Bench: our calibration against a direct full-table characterisation of the same cells
+# bench against direct tables
 
 namespace eval ostic::bench {
     variable parts {model baseline direct}
 }
 
-# Every point of the kit's index grid of every arc, at both output edges
+# direct table points
 proc ostic::bench::direct_points {context cells} {
     set points {}
     foreach name $cells {
@@ -23,12 +23,11 @@ proc ostic::bench::direct_points {context cells} {
     return $points
 }
 
-# Runs of the direct tables of one cell
 proc ostic::bench::direct_runs {context cell} {
     return [llength [direct_points $context [list $cell]]]
 }
 
-# Runs per cell of the direct tables; a void point fails them all, with its deck named
+# direct characterisation
 proc ostic::bench::direct {context cells} {
     set points [direct_points $context $cells]
     set results [ostic::run::points $context $points]
@@ -36,7 +35,7 @@ proc ostic::bench::direct {context cells} {
     return [ostic::calibrate::run_counts $context $points]
 }
 
-# A run count or a wall time: a plain decimal number, not negative and finite
+# count and time checks
 proc ostic::bench::amount {what value} {
     if {![regexp {^(0|[1-9][0-9]*)(\.[0-9]+)?([eE][-+]?[0-9]+)?$} $value] || !(double($value) < Inf)} {
         error "$what '$value' is not a count or a time"
@@ -53,7 +52,7 @@ proc ostic::bench::ratio {flow direct} {
     return [expr {double($flow) / $direct}]
 }
 
-# One side in this process: runs per cell and wall time in milliseconds of each part
+# one bench side
 proc ostic::bench::side {kit corner cells side} {
     set context [ostic::kit::context $kit $corner]
     set parts [dict create]
@@ -79,8 +78,8 @@ proc ostic::bench::side {kit corner cells side} {
     return [dict create side $side workers [ostic::run::workers] parts $parts counters [ostic::run::counters]]
 }
 
-# Both sides from cold caches, each in a fresh tclsh whose OSTIC_BUILD names an empty folder
-# of its own, because a side in our process would find the other's netlists and digests made.
+# Each side runs in a fresh tclsh with an empty OSTIC_BUILD of its own, because in our
+# process it would find the other side's netlists and digests already made.
 proc ostic::bench::measure {kit corner cells} {
     set folder [file join $::ostic::build bench $corner]
     file delete -force $folder
@@ -107,7 +106,7 @@ ostic::write_file $result [ostic::bench::side $kit $corner $cells $side]\n
     return $measured
 }
 
-# A side's result as its child wrote it; a missing or garbled figure fails
+# reading a side's result
 proc ostic::bench::read_side {text side} {
     variable parts
     if {[catch {dict size $text}] || ![dict exists $text side] || [dict get $text side] ne $side} {
@@ -136,7 +135,7 @@ proc ostic::bench::read_side {text side} {
     return $text
 }
 
-# The model's runs of every cell split by calibration stage, adding up to its runs
+# model runs by stage
 proc ostic::bench::read_stages {figures side} {
     if {![dict exists $figures stages]} {
         error "$side side: the model part has no run stages"
@@ -158,7 +157,7 @@ proc ostic::bench::read_stages {figures side} {
     }
 }
 
-# Report
+# bench report
 
 proc ostic::bench::sum {values} {
     return [tcl::mathop::+ 0 {*}$values]
@@ -176,7 +175,7 @@ proc ostic::bench::seconds {milliseconds} {
     return [format %.1f [expr {$milliseconds / 1000.0}]]
 }
 
-# Run and wall-time totals of each part, and flow over direct
+# totals and ratios
 proc ostic::bench::totals {measured} {
     foreach name {model baseline direct} {
         set runs($name) [sum [dict values [dict get [part $measured $name] runs]]]

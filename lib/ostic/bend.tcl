@@ -1,16 +1,15 @@
-# Bend study: where the SLEEP to X rising slew of isobufsrc bends, against where the input ramp ends
+# SLEEP to X bend study
 
 namespace eval ostic::bend {
     variable drives {1 2 4 8 16}
-    # grid load indices and the input slews of the sweep
+    # sweep loads and slews
     variable load_indices {0 2}
     variable low 10e-12
     variable high 400e-12
     variable count 40
 }
 
-# Points of the study: every drive's SLEEP to X rising output at two grid loads, over a fine
-# geometric sweep of input slews
+# study points
 proc ostic::bend::points {context} {
     variable drives
     variable load_indices
@@ -31,10 +30,7 @@ proc ostic::bend::points {context} {
     return $points
 }
 
-# Per curve (one drive and load, slews rising): the slew at which the slope of the slew in
-# ln tIN drops most between neighbouring intervals, and the slew at which the input ramp ends
-# as the output passes its upper slew threshold, interpolated. The ramp ends ramp / 2 after the
-# input's midpoint and the output passes the threshold delay + late slew derate after it.
+# bend of one curve
 proc ostic::bend::curve {tins results ramp derate} {
     if {[llength $tins] < 4 || [llength $tins] != [llength $results]} {
         error "a bend curve needs at least four points with a result each"
@@ -65,8 +61,7 @@ proc ostic::bend::curve {tins results ramp derate} {
     return [dict create bend $bend drop $drop ramp_end $ends]
 }
 
-# Rows of the study: drive, load, c, the bend and the ramp's end in ps and in x, and the
-# model's upper break where its curves have a bend
+# study rows
 proc ostic::bend::run {context model} {
     variable drives
     variable load_indices

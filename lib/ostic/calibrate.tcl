@@ -1,44 +1,33 @@
-# Calibration: steps 1 to 5 of the continuous representation and the linear baseline, on our own ngspice runs
+# model and baseline calibration
 
 namespace eval ostic::calibrate {
-    # Below 40 ps the 2 ps absolute bound governs, so fits weigh such points less.
+    # fit weight floor
     variable floor 40e-12
-    # Sweep design as load levels and input slews per edge, by family of curves or by cell
-    # family, from the sweep study (reports/tt_025C_1v80.study.md). Anything not listed takes
-    # levels x sweep_slews. SLEEP/near keeps 7 slews for the bend of its rising slew, and the A
-    # families take 7 so that a run falls inside the first stage's knee (23 ps).
+    # SLEEP/near takes 7 slews for the bend of its rising slew, and the A families take 7 so
+    # that a run falls inside the first stage's knee (23 ps).
     variable designs {lpflow_clkinvkapwr {4 4} lpflow_isobufsrc {5 5} lpflow_isobufsrc/SLEEP/near {5 7} lpflow_isobufsrc/A/far {5 7} lpflow_isobufsrc/A/near {5 7}}
     variable levels 5
     variable sweep_slews 5
     variable start_slew {-0.356675 0.0 0.55 0.0 1.386294}
-    # b0, b1 and ln w of the bend of a single-stage slew
+    # bend start values
     variable start_bend {0.05 0.0 -0.693147}
-    # Ladder of scales on S Cpar from which a two-stage arc's first stage time is taken
+    # first stage scale ladder
     variable first_scales {0.25 0.354 0.5 0.707 1.0 1.414 2.0 2.828 4.0 5.657 8.0}
-    # Family edges whose slew bends where the input ramp ends inside the output's slew window,
-    # and where about the break points their bend runs go, as shares of the way from the lower
-    # break xa to the upper one xb, then as multiples of xb
+    # bending edges and bend runs
     variable bend_edges {lpflow_isobufsrc/SLEEP/near rise}
     variable bend_shares {0.5}
     variable bend_multiples {0.9 1.0 1.15 1.4}
 
-    # Fast-ramp loads of a two-stage arc, whose line is curved in CL, and how close its fitted
-    # curve must come to each of them
+    # two-stage tOUTFast curve
     variable curve_loads 5
     variable curve_fit 0.01
 
-    # Terms that a configuration's own column shifts on its family's reference curves: the
-    # slew level a0, and the delay's slow-range term (the switching voltage) and its share of
-    # the stretched output edge
+    # column shift terms, by index
     variable column_slew_terms {0}
     variable column_delay_terms {4 5}
-    # A two-stage arc's slow-range slope is set by its first stage's switching voltage, at
-    # every load, so its column shifts the input ramp share beta and the first stage's terms
-    # instead.
     variable column_two_stage_terms {3 8 9 10}
 
-    # A configuration whose screening points or own column miss by more than this share of the
-    # bound gets a sweep of its own. The screening set is small, so it keeps a margin.
+    # The screening limit is kept below 1 as a margin, because the screening set is small.
     variable screen_limit 0.8
 }
 
@@ -73,7 +62,7 @@ proc ostic::calibrate::check {points results what} {
     }
 }
 
-# Grid of one arc in SI units, from the kit file that the corner names
+# arc grid in SI units
 proc ostic::calibrate::grid {context cell {from {}}} {
     set header [dict get $context header]
     set grid [ostic::kit::grid [dict get $context grid_file] $cell $from]
@@ -92,8 +81,7 @@ proc ostic::calibrate::key {point} {
     return [join [list [dict get $point cell] [dict get $point from] [dict get $point to] [dict get $point edge]] |]
 }
 
-# Loads of the fast-ramp runs: the smallest and largest of the grid, and for a two-stage arc
-# three more grid loads spread evenly in index between them
+# fast-ramp loads
 proc ostic::calibrate::fast_loads {loads stages} {
     variable curve_loads
     if {$stages == 1} {
@@ -109,7 +97,7 @@ proc ostic::calibrate::fast_loads {loads stages} {
     return [lmap index [lsort -unique -integer $indices] {lindex $loads $index}]
 }
 
-# Steps 1 to 3: a fast ramp at the loads above, on each arc and edge
+# fast-ramp plan
 proc ostic::calibrate::fast_points {context cells} {
     set points {}
     foreach name $cells {
@@ -167,10 +155,7 @@ proc ostic::calibrate::lines {context cells points results} {
     return $parameters
 }
 
-# A two-stage arc's tOUTFast is its output stage's line L = S (CL + Cpar), stretched at small
-# loads where the inner net's own edge limits the output: tOUTFast = L (1 + (B / L)^(2 n))^(1/2),
-# the power mean of the line and the output stage's slow-input response B^n L^(1 - n).
-# n is held between 0.2 and 1, so that a straight line is fitted by a small B and not by n near 0.
+# tOUTFast curve from theta
 proc ostic::calibrate::fast_curve {theta} {
     lassign $theta log_slope log_parasitic log_floor shape
     return [dict create slope [expr {exp($log_slope)}] parasitic [expr {exp($log_parasitic)}] \
@@ -196,7 +181,7 @@ proc ostic::calibrate::fit_fast_curve {measured what} {
         error "$what: tOUTFast falls with load at the largest loads"
     }
     set parasitic [expr {max($slew2 / $slope - $load2, 0.1 * [lindex $measured 0 0])}]
-    # n = 0.6 at the start
+    # start at n = 0.6
     set start [list [expr {log($slope)}] [expr {log($parasitic)}] [expr {log([lindex $measured 0 1])}] -0.405465]
     lassign [ostic::numeric::levenberg [list ostic::calibrate::fast_curve_residuals $measured] $start 400] theta
     set line [fast_curve $theta]
@@ -210,8 +195,8 @@ proc ostic::calibrate::fit_fast_curve {measured what} {
     return $line
 }
 
-# Input capacitance as charge over swing, from the first run of each pin and input edge.
-# The charge between two settled states does not depend on slew or load.
+# Cin comes from the first run of each pin and input edge, because the charge between two
+# settled states does not depend on slew or load.
 proc ostic::calibrate::capacitances {context points results} {
     set capacitance [dict create]
     foreach point $points result $results {
@@ -225,7 +210,7 @@ proc ostic::calibrate::capacitances {context points results} {
     return $capacitance
 }
 
-# Levels and slews of the sweeps and columns of an arc's family of curves, or of its cell family
+# sweep design lookup
 proc ostic::calibrate::design {context cell pins} {
     variable designs
     variable levels
@@ -250,8 +235,7 @@ proc ostic::calibrate::sweep_inputs {context cells from count} {
     return [geometric $low $high $count]
 }
 
-# Step 4 plan: per family and edge, sweeps of tIN on the reference configuration's largest drive,
-# at loads spread in c over the whole family's range
+# step 4 sweep plan
 proc ostic::calibrate::sweep_points {context families configurations cell_parameters} {
     set points {}
     dict for {family entry} $families {
@@ -270,10 +254,7 @@ proc ostic::calibrate::family_cells {entry configurations} {
     return $cells
 }
 
-# One sweep on a reference cell: levels of c from just above the largest c of the cells
-# (0.8 times the reference's smallest grid load) to just below their smallest (1.25 times the
-# largest grid load, mapped to the reference by c). The outer levels sit just beyond the grid,
-# so no sweep point lands on a grid load.
+# one reference sweep
 proc ostic::calibrate::sweep {reference pins cells context cell_parameters} {
     lassign [design $context $reference $pins] levels slews
     set cell [ostic::run::cell $context $reference]
@@ -300,9 +281,7 @@ proc ostic::calibrate::sweep {reference pins cells context cell_parameters} {
     return $points
 }
 
-# A configuration's own column: the sweep's slews at the smallest-load level of its largest drive,
-# 0.8 of its smallest grid load. A predicted corner runs such columns at more grid loads (given
-# by index) and with at least a given count of slews.
+# configuration column points
 proc ostic::calibrate::column_points {context family_cells members {indices {0}} {least 0}} {
     set reference [dict get $members reference]
     set cell [ostic::run::cell $context $reference]
@@ -322,9 +301,6 @@ proc ostic::calibrate::column_points {context family_cells members {indices {0}}
     return $points
 }
 
-# Screening points of a shared configuration, on its largest drive: the slowest input between
-# the two smallest loads and into the second largest load, a slow input at the smallest load,
-# a fast input and a middle one at middle loads. None is a point of the fixed sample.
 proc ostic::calibrate::screen_points {context members} {
     set reference [dict get $members reference]
     set cell [ostic::run::cell $context $reference]
@@ -347,10 +323,9 @@ proc ostic::calibrate::screen_points {context members} {
     return $points
 }
 
-# Fits of the normalised curves
+# normalised curve fits
 
-# Normalised slews with their weights, as {x c shape weight ratio}: ratio is t1 / tOUTFast of a
-# two-stage arc whose first stage time t1 is given, and empty for a single stage
+# weighted slew samples
 proc ostic::calibrate::slew_samples {samples {time {}}} {
     variable floor
     set slew_samples {}
@@ -372,8 +347,7 @@ proc ostic::calibrate::slew_residuals {samples theta} {
     return $residuals
 }
 
-# Slew residuals of the smooth curve with its bend, theta then b0, b1 and ln w, at break points
-# held from the last pass
+# bend residuals, breaks held
 proc ostic::calibrate::bend_residuals {samples breaks parameters} {
     set theta [lrange $parameters 0 end-3]
     lassign [lrange $parameters end-2 end] b0 b1 log_width
@@ -391,7 +365,7 @@ proc ostic::calibrate::bend_residuals {samples breaks parameters} {
     return $residuals
 }
 
-# Break points of the bend at each load level, as c -> {xa xb}; empty for curves without a bend
+# break points per level
 proc ostic::calibrate::level_breaks {curves levels} {
     set breaks [dict create]
     foreach c $levels {
@@ -401,10 +375,7 @@ proc ostic::calibrate::level_breaks {curves levels} {
     return $breaks
 }
 
-# samples: dicts of x, c, fast, slew and delay. A two-stage arc's curves carry the time of
-# its first stage, t1. A single-stage arc's slew gets its bend when setup gives ramp, the
-# rail-to-rail time of an input of unit slew, and the measured shares of the output's slew time
-# after its delay threshold, late near the upper break and early near the lower one.
+# curves of one edge
 proc ostic::calibrate::fit_curves {samples {stages 1} {first_time {}} {setup {}}} {
     variable start_slew
     variable start_bend
@@ -414,14 +385,12 @@ proc ostic::calibrate::fit_curves {samples {stages 1} {first_time {}} {setup {}}
         dict set curves first_stage_time $first_time
     }
 
-    # normalised slew, on log error; a two-stage arc's theta has the inner net's exponent m too
+    # normalised slew, log error
     set slew_samples [slew_samples $samples [expr {$stages == 2 ? $first_time : ""}]]
     set start [expr {$stages == 2 ? [concat $start_slew 1.0] : $start_slew}]
     lassign [ostic::numeric::levenberg [list ostic::calibrate::slew_residuals $slew_samples] $start] theta
 
-    # normalised delay, linear in its coefficients once F is known. A two-stage arc's first
-    # stage time is S Cpar of the reference drive times a scale, taken from a fixed ladder by
-    # least weighted residual.
+    # normalised delay, least squares
     if {$stages == 2} {
         set best {}
         foreach scale $first_scales {
@@ -447,7 +416,7 @@ proc ostic::calibrate::fit_curves {samples {stages 1} {first_time {}} {setup {}}
         set coefficients [ostic::numeric::lstsq {*}[delay_system $curves $theta $samples]]
     }
 
-    # bend, with its break points from the last pass's curves
+    # bend in three passes
     if {$stages == 1 && [dict size $setup]} {
         set ramp [dict get $setup ramp]
         set late [dict get $setup late]
@@ -471,8 +440,7 @@ proc ostic::calibrate::fit_curves {samples {stages 1} {first_time {}} {setup {}}
     return [fitted $curves $theta $coefficients $samples]
 }
 
-# Weighted least-squares rows of G for a slew curve theta: every term, or only the terms given
-# with what the coefficients given leave of G
+# weighted rows of G
 proc ostic::calibrate::delay_system {curves theta samples {terms {}} {base {}}} {
     variable floor
     set stages [dict get $curves stages]
@@ -496,7 +464,6 @@ proc ostic::calibrate::delay_system {curves theta samples {terms {}} {base {}}} 
     return [list $rows $values $weights]
 }
 
-# Weighted sum of squares of a least-squares system at a solution
 proc ostic::calibrate::residual_cost {system solution} {
     lassign $system rows values weights
     set cost 0.0
@@ -506,7 +473,7 @@ proc ostic::calibrate::residual_cost {system solution} {
     return $cost
 }
 
-# The fitted curves with their worst error on the calibration points themselves
+# worst fit error
 proc ostic::calibrate::fitted {curves theta coefficients samples} {
     variable floor
     set stages [dict get $curves stages]
@@ -527,9 +494,7 @@ proc ostic::calibrate::fitted {curves theta coefficients samples} {
     return [dict merge $curves [dict create slew $theta delay $coefficients fit_slew $worst_slew fit_delay $worst_delay]]
 }
 
-# A shared configuration: its family's reference curves with a few terms shifted to fit its
-# own column. The slew shifts are fitted on the log error, the delay shifts by least squares on
-# what the reference's delay curve leaves, with the weights of fit_curves.
+# column fits of shared configurations
 proc ostic::calibrate::shift {values terms shifts} {
     foreach term $terms value $shifts {
         lset values $term [expr {[lindex $values $term] + $value}]
@@ -572,22 +537,24 @@ proc ostic::calibrate::fit_column {curves samples {first_time {}} {terms {}}} {
         dict set curves first_stage_time [expr {$scale * $first_time}]
     }
 
+    # slew shifts
     set slew_samples [slew_samples $samples [expr {$stages == 2 ? $first_time : ""}]]
     lassign [ostic::numeric::levenberg [list ostic::calibrate::column_residuals $slew_samples \
         $curves $slew_terms] [lmap term $slew_terms {expr 0.0}]] slew_shifts
     set theta [shift [dict get $curves slew] $slew_terms $slew_shifts]
 
+    # delay shifts
     set delay_shifts [ostic::numeric::lstsq {*}[delay_system $curves $theta $samples $delay_terms [dict get $curves delay]]]
     set coefficients [shift [dict get $curves delay] $delay_terms $delay_shifts]
 
-    # CM was worked out on the reference cell's Cpar, so it is not this configuration's
+    # CM is dropped, because it was worked out on the reference cell's Cpar.
     dict unset curves coupling
     return [dict merge [fitted $curves $theta $coefficients $samples] [dict create \
         shifts [dict create slew $slew_shifts delay $delay_shifts] \
         shifted [dict create slew $slew_terms delay $delay_terms]]]
 }
 
-# Configurations: arcs grouped by the key of their output stage, the largest drive as reference
+# configurations by output stage
 proc ostic::calibrate::configurations {context cells} {
     set configurations [dict create]
     foreach name $cells {
@@ -610,8 +577,7 @@ proc ostic::calibrate::configurations {context cells} {
     return $configurations
 }
 
-# A family of curves is one cell family's arcs from one input with the switching device at one
-# place in the stack: family/pin/position of the configuration key family/pin/pnK/position/...
+# family key from configuration
 proc ostic::calibrate::family_key {configuration} {
     set parts [split $configuration /]
     if {[llength $parts] < 4} {
@@ -621,7 +587,7 @@ proc ostic::calibrate::family_key {configuration} {
     return $family/$pin/$position
 }
 
-# Families of curves, each with the configuration of its largest drive as reference
+# families of curves
 proc ostic::calibrate::families {configurations} {
     set families [dict create]
     dict for {configuration members} $configurations {
@@ -633,7 +599,7 @@ proc ostic::calibrate::families {configurations} {
     }
 }
 
-# Step 1: tOUT_HL = tST (1 + k) (CL + Cpar) / Cin, so tST = S_fall Cin / (1 + k)
+# tOUT_HL = tST (1 + k) (CL + Cpar) / Cin
 proc ostic::calibrate::process_time {fall_slope input_capacitance ratio} {
     if {$fall_slope <= 0 || $input_capacitance <= 0 || $ratio <= 0} {
         error "tST needs a positive slope, input capacitance and P/N ratio"
@@ -641,7 +607,7 @@ proc ostic::calibrate::process_time {fall_slope input_capacitance ratio} {
     return [expr {$fall_slope * $input_capacitance / (1.0 + $ratio)}]
 }
 
-# Step 2: tOUT_LH = R tST (1 + k) (CL + Cpar) / (k Cin), so R = k S_rise / S_fall
+# tOUT_LH = R tST (1 + k) (CL + Cpar) / (k Cin)
 proc ostic::calibrate::current_ratio {rise_slope fall_slope k} {
     if {$rise_slope <= 0 || $fall_slope <= 0 || $k <= 0} {
         error "R needs positive slopes and k"
@@ -649,8 +615,7 @@ proc ostic::calibrate::current_ratio {rise_slope fall_slope k} {
     return [expr {$k * $rise_slope / $fall_slope}]
 }
 
-# Step 5: DW is a gate's fast slope over that of an inverter with the same input pair,
-# tST (1 + k) / Cin for a falling output and R tST (1 + k) / (k Cin) for a rising one.
+# step 5 gate factor DW
 proc ostic::calibrate::gate_factor {slope edge tst ratio input_capacitance k} {
     if {$tst <= 0 || $ratio <= 0 || $input_capacitance <= 0 || $k <= 0} {
         error "DW needs a positive tST, R, input capacitance and k"
@@ -662,8 +627,7 @@ proc ostic::calibrate::gate_factor {slope edge tst ratio input_capacitance k} {
     return [expr {$slope / $inverter}]
 }
 
-# Equivalent coupling capacitance of the published delay form: rho1 c = 2 rho0 CM / (CL + Cpar),
-# with c = Cpar / (Cpar + CL), so CM = rho1 Cpar / (2 rho0)
+# CM from rho1 c = 2 rho0 CM / (CL + Cpar)
 proc ostic::calibrate::coupling {rho0 rho1 parasitic} {
     if {$rho0 <= 0 || $parasitic <= 0} {
         error "CM needs a positive large-load ratio and Cpar"
@@ -671,8 +635,7 @@ proc ostic::calibrate::coupling {rho0 rho1 parasitic} {
     return [expr {$rho1 * $parasitic / (2.0 * $rho0)}]
 }
 
-# Linear baseline f(tIN, CL) = A tIN + B CL + C tIN CL + D, on its own points: the four
-# corners of the arc's grid and its middle grid point.
+# baseline points
 proc ostic::calibrate::baseline_points {context cells} {
     set points {}
     foreach name $cells {
@@ -706,13 +669,11 @@ proc ostic::calibrate::fit_baseline {samples} {
     return [dict create delay [ostic::numeric::lstsq $rows $delays] slew [ostic::numeric::lstsq $rows $slews]]
 }
 
-# Runs per cell of a calibration plan, one per distinct deck key
 proc ostic::calibrate::run_counts {context points} {
     return [dict map {name keys} [ostic::run::cell_keys $context $points] {llength $keys}]
 }
 
-# Runs per cell split by stage (stage -> points, in order); a point that two stages share
-# counts in the first
+# A point that two stages share is counted in the first only.
 proc ostic::calibrate::stage_counts {context stages} {
     set names [dict keys $stages]
     set tallies [ostic::run::tally [lmap stage $names {ostic::run::cell_keys $context [dict get $stages $stage]}]]
@@ -733,7 +694,7 @@ proc ostic::calibrate::simulate {context points what} {
     return $results
 }
 
-# Points at several corners, as {context point} items, with the stage's time on stderr
+# runs across corners
 proc ostic::calibrate::simulate_spread {items what} {
     set start [clock milliseconds]
     set results [ostic::run::spread $items]
@@ -746,14 +707,14 @@ proc ostic::calibrate::run {context cells} {
     return [dict merge [model $context $cells] [baseline $context $cells]]
 }
 
-# Steps 1 to 5 and the normalised curves
+# steps 1 to 5
 proc ostic::calibrate::model {context cells {limits {}}} {
     if {$limits eq ""} {
         set limits [ostic::validate::limits [file join $::ostic::home signoff ostic.limits.toml]]
     }
 
-    # Configurations and screening points need only the cells and their grids, so the screening
-    # runs go with the fast ramps, and the sweeps with the columns, to keep the stages few.
+    # Screening runs go with the fast ramps and the sweeps with the columns, to keep the
+    # stages few. The screening points need only the cells and their grids.
     set configurations [configurations $context $cells]
     set families [families $configurations]
     set shared {}
@@ -779,7 +740,7 @@ proc ostic::calibrate::model {context cells {limits {}}} {
         dict set cell_parameters $name capacitance $pins
     }
 
-    # per cell figures: tST and R of the reference inverters, k of every arc's output stage
+    # tST, R and k
     foreach name $cells {
         set cell [ostic::run::cell $context $name]
         dict set cell_parameters $name drive [dict get $cell drive]
@@ -800,7 +761,7 @@ proc ostic::calibrate::model {context cells {limits {}}} {
         }
     }
 
-    # step 5: DW of each single-stage gate, against the reference inverters
+    # step 5 gate factors
     set references {}
     dict for {name entry} $cell_parameters {
         if {[dict exists $entry tST]} {
@@ -826,8 +787,7 @@ proc ostic::calibrate::model {context cells {limits {}}} {
         }
     }
 
-    # step 4: one sweep per family on its reference configuration, and a column of its own for
-    # every other configuration
+    # step 4 sweeps and columns
     set sweep_points [sweep_points $context $families $configurations $cell_parameters]
     set column_points {}
     foreach configuration $shared {
@@ -847,10 +807,7 @@ proc ostic::calibrate::model {context cells {limits {}}} {
         dict set configurations $configuration source reference
     }
 
-    # bend: runs about the break points that the first fit gives, at the sweep's loads, then the
-    # reference fitted again with its bend and the late share measured on the runs about its
-    # upper break. The lower break takes the late share of the fast-ramp runs, because the edge
-    # is still the step's there.
+    # bend runs and refit
     set fast_samples [samples $cell_parameters $fast_points $fast_results]
     set bend_points {}
     set bend_sets {}
@@ -882,6 +839,7 @@ proc ostic::calibrate::model {context cells {limits {}}} {
             [dict get $configurations $configuration] $samples $context $edges]
     }
 
+    # column fits
     set samples [samples $cell_parameters $column_points $column_results]
     foreach configuration $shared {
         set members [dict get $configurations $configuration]
@@ -894,8 +852,7 @@ proc ostic::calibrate::model {context cells {limits {}}} {
         dict set configurations $configuration source column
     }
 
-    # screening: a shared configuration that misses its screening points or its own column gets
-    # a sweep of its own
+    # screening and own sweeps
     set model [dict create cells $cell_parameters configurations $configurations]
     set screens [screen $model $screen_points $screen_results $limits]
     set columns [screen $model $column_points $column_results $limits]
@@ -918,6 +875,7 @@ proc ostic::calibrate::model {context cells {limits {}}} {
         }
     }
 
+    # run counts per stage
     set stages [dict create fast $fast_points sweep $sweep_points bend $bend_points column $column_points \
         screen $screen_points own $own_points]
     set runs [stage_counts $context $stages]
@@ -940,7 +898,7 @@ proc ostic::calibrate::merge_samples {samples more} {
     return $samples
 }
 
-# Sweep or column samples in the normalised coordinates, keyed by cell|from|to|edge
+# normalised samples by key
 proc ostic::calibrate::samples {cell_parameters points results} {
     set samples [dict create]
     foreach point $points result $results {
@@ -955,16 +913,12 @@ proc ostic::calibrate::samples {cell_parameters points results} {
     return $samples
 }
 
-# Output edges of a family that take a bend
 proc ostic::calibrate::bend_edges {family} {
     variable bend_edges
     return [expr {[dict exists $bend_edges $family] ? [dict get $bend_edges $family] : {}}]
 }
 
-# Runs about the break points of a reference edge's curves, at each of the given loads, with
-# the break points taken at the given late share: window points between the breaks and upper
-# points about the upper break. Runs past the slowest input of the family's cells are left out,
-# because the bend of the large loads lies beyond the tables.
+# bend run placement
 proc ostic::calibrate::bend_points {context cell_parameters members family_cells edge curves loads setup} {
     variable bend_shares
     variable bend_multiples
@@ -997,7 +951,7 @@ proc ostic::calibrate::bend_points {context cell_parameters members family_cells
     return $points
 }
 
-# Loads of the points of one cell, arc and edge
+# loads of an arc edge
 proc ostic::calibrate::point_loads {points cell pins edge} {
     set loads {}
     foreach point $points {
@@ -1009,9 +963,7 @@ proc ostic::calibrate::point_loads {points cell pins edge} {
     return [lsort -real -unique $loads]
 }
 
-# Samples of bend runs, and the late share measured on the upper runs of each set, from the
-# results of all sets in the order they ran. sets: {configuration edge window upper} each.
-# Returns {samples lates}, lates as configuration -> edge -> {l0 l1}.
+# bend samples and late shares
 proc ostic::calibrate::bend_samples {cell_parameters sets results} {
     set samples [dict create]
     set lates [dict create]
@@ -1028,7 +980,7 @@ proc ostic::calibrate::bend_samples {cell_parameters sets results} {
     return [list $samples $lates]
 }
 
-# The late share of a bend, measured as a line in c over runs about one of its breaks
+# late share line in c
 proc ostic::calibrate::measured_late {samples {least 3} {what "bend runs about the upper break"}} {
     set rows {}
     set values {}
@@ -1042,20 +994,19 @@ proc ostic::calibrate::measured_late {samples {least 3} {what "bend runs about t
     return [ostic::numeric::lstsq $rows $values]
 }
 
-# The rail-to-rail time of an input of unit slew for one output edge of an arc
+# unit-slew input ramp
 proc ostic::calibrate::unit_ramp {context cell pins edge} {
     set arc [ostic::deck::arc [ostic::run::cell $context $cell] {*}$pins]
     return [ostic::deck::ramp [dict get $context header] 1.0 [ostic::deck::input_edge [dict get $arc sense] $edge]]
 }
 
-# The first stage's time of a configuration: S Cpar of its reference cell's line
+# first stage time, S Cpar
 proc ostic::calibrate::first_time {cell_parameters reference pins edge} {
     set line [dict get $cell_parameters $reference arcs $pins lines $edge]
     return [expr {[dict get $line slope] * [dict get $line parasitic]}]
 }
 
-# Curves of a configuration from a sweep of its own reference cell, with a bend on the edges
-# that bent names, each with its setup (ramp and late share)
+# curves from own sweep
 proc ostic::calibrate::own_curves {cell_parameters members samples context {bent {}}} {
     set reference [dict get $members reference]
     set pins [dict get $members pins]
@@ -1065,7 +1016,7 @@ proc ostic::calibrate::own_curves {cell_parameters members samples context {bent
         set setup [expr {[dict exists $bent $edge] ? [dict get $bent $edge] : {}}]
         set curves [fit_curves [dict get $samples [join [list $reference {*}$pins $edge] |]] $stages \
             [first_time $cell_parameters $reference $pins $edge] $setup]
-        # The intercept of a two-stage arc's curve is not its output node alone, so no CM follows from it.
+        # CM, single stage only
         if {$stages == 1} {
             lassign [dict get $curves delay] rho0 rho1
             dict set curves coupling [coupling $rho0 $rho1 [dict get $cell_parameters $reference arcs $pins lines $edge parasitic]]
@@ -1075,14 +1026,12 @@ proc ostic::calibrate::own_curves {cell_parameters members samples context {bent
     return $edges
 }
 
-# A shared configuration gets a sweep of its own when its screening points or its own column
-# miss by more than the screening limit
 proc ostic::calibrate::own_sweep {screen} {
     variable screen_limit
     return [expr {max([dict get $screen worst], [dict get $screen column]) > $screen_limit}]
 }
 
-# Worst error over the bound of each shared configuration at its screening points
+# worst screening error
 proc ostic::calibrate::screen {model points results limits} {
     set screens [dict create]
     foreach point $points result $results {
@@ -1105,7 +1054,6 @@ proc ostic::calibrate::screen {model points results limits} {
     return $screens
 }
 
-# The linear baseline on its own points
 proc ostic::calibrate::baseline {context cells} {
     set baseline_points [baseline_points $context $cells]
     set baseline_results [simulate $context $baseline_points "baseline"]

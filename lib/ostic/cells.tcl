@@ -1,9 +1,7 @@
-# Cell table: pins, functions, arcs, side inputs and supplies of the cells we model
+# cell table
 
 namespace eval ostic::cells {
-    # Supplies give each pg pin its level: vdd (the corner's supply) or 0.
-    # KAPWR powers clkinvkapwr; VPWR is only a port of it. A reference family's
-    # inverters give tST and R for the gate factors of the others.
+    # KAPWR powers clkinvkapwr, and VPWR is only a port of it.
     variable families {
         lpflow_clkinvkapwr {
             drives {1 2 4 8 16}
@@ -79,10 +77,8 @@ proc ostic::cells::cell {kit cell} {
     dict set entry family $family
     dict set entry drive $drive
     dict set entry netlist $netlist
-    # The first stage of a two-stage arc drives a net inside the cell. Its sizing against
-    # the output stage changes every arc of the cell (it also holds that net for the
-    # other arcs), so it is part of every arc's configuration key.
-    # Every arc gets its stage count and the net that gates its output stage.
+    # The first stage's sizing goes into the configuration key of every arc of the cell,
+    # because that stage also holds its net while the other arcs switch.
     set output [lindex $ports end]
     set inner ""
     set arcs {}
@@ -110,7 +106,7 @@ proc ostic::cells::cell {kit cell} {
     return $entry
 }
 
-# Devices of a netlist with their terminals and widths
+# netlist devices
 
 proc ostic::cells::devices {netlist} {
     set devices {}
@@ -127,7 +123,6 @@ proc ostic::cells::devices {netlist} {
     return $devices
 }
 
-# The net that an input's devices drive, other than the ports
 proc ostic::cells::driven_node {netlist input ports} {
     set nodes {}
     foreach device [devices $netlist] {
@@ -144,7 +139,6 @@ proc ostic::cells::driven_node {netlist input ports} {
     return [lindex $nodes 0]
 }
 
-# Total width of the devices that a net gates
 proc ostic::cells::gate_width {netlist gate} {
     set width 0.0
     foreach device [devices $netlist] {
@@ -155,7 +149,6 @@ proc ostic::cells::gate_width {netlist gate} {
     return $width
 }
 
-# P/N width ratio of the devices that a net gates on the output's path
 proc ostic::cells::pn_ratio {netlist gate} {
     set width [dict create p 0.0 n 0.0]
     foreach device [devices $netlist] {
@@ -169,8 +162,7 @@ proc ostic::cells::pn_ratio {netlist gate} {
     return [expr {[dict get $width p] / [dict get $width n]}]
 }
 
-# Where the P devices that a net gates sit in the pull-up: alone between rail and output,
-# next to the output, or next to the rail
+# P device stack position
 proc ostic::cells::stack_position {netlist gate output ports} {
     set positions {}
     foreach device [devices $netlist] {
@@ -192,7 +184,7 @@ proc ostic::cells::stack_position {netlist gate output ports} {
     return [lindex $positions 0]
 }
 
-# Configuration key of an arc's output stage: family, input, P/N ratio and stack position
+# configuration key
 proc ostic::cells::stage_key {family from netlist input output ports} {
     return [format "%s/%s/pn%.2f/%s" $family $from [pn_ratio $netlist $input] \
         [stack_position $netlist $input $output $ports]]
@@ -206,7 +198,7 @@ proc ostic::cells::supply_level {level vdd} {
     }
 }
 
-# Families whose inverters give tST and R
+# reference families
 proc ostic::cells::reference_family {} {
     variable families
     set found {}
@@ -236,7 +228,7 @@ proc ostic::cells::full_name {kit family drive} {
     return [dict get [ostic::kit::describe $kit] prefix]${family}_$drive
 }
 
-# The cells that a job covers by default
+# default cells
 proc ostic::cells::default_cells {kit} {
     variable families
     set prefix [dict get [ostic::kit::describe $kit] prefix]

@@ -1,4 +1,4 @@
-# Deck writer: fills decks/*.sp.tpl for one arc and edge and many points
+# deck writer
 
 package require sha256
 
@@ -30,9 +30,8 @@ proc ostic::deck::format_number {value} {
     return [format %.6g $value]
 }
 
-# Digests for cache keys
+# cache key digests
 
-# Every file that a model section reads, followed through each .include and .lib
 proc ostic::deck::model_files {path section} {
     set path [file normalize $path]
     set files [list $path]
@@ -66,7 +65,6 @@ proc ostic::deck::model_files {path section} {
     return $files
 }
 
-# Digest of every model file that a deck of the corner's section reads
 proc ostic::deck::models_digest {path section} {
     variable digests
     if {![dict exists $digests $path $section]} {
@@ -82,12 +80,12 @@ proc ostic::deck::models_digest {path section} {
     return [dict get $digests $path $section]
 }
 
-# The whole version text of ngspice, so that any rebuild of it misses the cache
+# The whole version text goes into the key, so that any rebuild of ngspice misses the cache.
 proc ostic::deck::simulator_version {} {
     variable digests
     if {![dict exists $digests ngspice]} {
         if {[catch {exec ngspice -v} output]} {
-            # ngspice -v exits non-zero on some builds; its text is still the answer
+            # Some ngspice builds exit non-zero on -v, and the text is still good.
         }
         if {![regexp {ngspice-\d+} $output]} {
             error "cannot read the ngspice version from: $output"
@@ -118,7 +116,7 @@ proc ostic::deck::netlist_file {cell} {
     return [dict get $netlists $name]
 }
 
-# Edges and levels
+# edges and levels
 
 proc ostic::deck::input_edge {sense edge} {
     switch -- $sense {
@@ -147,7 +145,7 @@ proc ostic::deck::arc {cell from to} {
     error "[dict get $cell name]: no arc $from to $to"
 }
 
-# Header of a deck for one cell, arc, output edge and corner
+# deck header
 
 proc ostic::deck::header {context cell from to edge} {
     set corner [dict get $context corner]
@@ -172,13 +170,13 @@ proc ostic::deck::header {context cell from to edge} {
         V0 [format_number $v0] V1 [format_number $v1]]
 }
 
-# Index slew is the threshold-to-threshold time over the derate; the ramp runs rail to rail.
+# rail-to-rail input ramp
 proc ostic::deck::ramp {header slew in_edge} {
     set span [expr {([dict get $header slew_upper_threshold_pct_$in_edge] - [dict get $header slew_lower_threshold_pct_$in_edge]) / 100.0}]
     return [expr {$slew * [dict get $header slew_derate_from_library] / $span}]
 }
 
-# One point's block
+# point block
 
 proc ostic::deck::point_values {context cell point index} {
     set header [dict get $context header]
@@ -198,8 +196,8 @@ proc ostic::deck::point_values {context cell point index} {
     }
     set ramp [ramp $header $tin $in_edge]
 
-    # Stop after a count of guessed output time constants. The step follows the guessed
-    # output edge, which a slow ramp stretches; the ramp's corners are breakpoints anyway.
+    # Stop after a count of guessed output time constants, and step with the guessed output
+    # edge, which a slow ramp stretches. The ramp's own corners are breakpoints anyway.
     set guess [expr {10e3 * ($load + 2e-15 * [dict get $cell drive]) / [dict get $cell drive]}]
     set edge_time [expr {max($guess, sqrt($ramp * $guess))}]
     set start 20e-12
@@ -224,7 +222,7 @@ proc ostic::deck::point_block {context cell point index} {
     return [fill [template point.sp.tpl] [point_values $context $cell $point $index]]
 }
 
-# Whole decks
+# whole decks
 
 proc ostic::deck::text {context cell points {for_key 0}} {
     set blocks {}
@@ -236,7 +234,7 @@ proc ostic::deck::text {context cell points {for_key 0}} {
     return [frame $context $cell [lindex $points 0] [join $blocks \n] $for_key]
 }
 
-# The deck around its point blocks, at the first point's corner, arc and edge
+# deck frame
 proc ostic::deck::frame {context cell first blocks {for_key 0}} {
     set values [header $context $cell [dict get $first from] [dict get $first to] [dict get $first edge]]
     set netlist [netlist_file $cell]
@@ -252,9 +250,7 @@ proc ostic::deck::frame {context cell first blocks {for_key 0}} {
     return [fill [template arc.sp.tpl] $values]
 }
 
-# A deck whose points lie at several corners of one model section: the header is the first
-# point's corner, and before a point at another corner than the one before it, alter sets every
-# supply and held side input and option sets the temperature. items: {context point} each.
+# decks across corners
 proc ostic::deck::span {items} {
     lassign [lindex $items 0] context first
     set cell [ostic::run::cell $context [dict get $first cell]]
@@ -276,7 +272,7 @@ proc ostic::deck::span {items} {
     return [frame [lindex $items 0 0] $cell $first [join $blocks \n]]
 }
 
-# Supplies, held side inputs and temperature of one corner, set inside a running deck
+# corner change inside a deck
 proc ostic::deck::corner_block {context cell from to} {
     set vdd [dict get $context corner vdd]
     set lines [list "* corner [dict get $context corner name]"]

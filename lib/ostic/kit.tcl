@@ -1,7 +1,7 @@
-# Kit reader: corners, header units and thresholds, index grids, netlists and cell sizes
+# kit reader
 
 namespace eval ostic::kit {
-    # Kits by signoff's name. Paths are below $PDK_ROOT.
+    # kits by signoff name
     variable kits {
         sky130hd {
             pdk sky130A
@@ -70,7 +70,7 @@ proc ostic::kit::number {value what} {
 }
 
 proc ostic::kit::unit_scale {text base what} {
-    # "1ns", "1V", "1mA" -> multiplier to SI
+    # multiplier to SI
     set prefixes {f 1e-15 p 1e-12 n 1e-9 u 1e-6 m 1e-3 k 1e3 {} 1.0}
     set base [string tolower $base]
     set text [string tolower $text]
@@ -172,7 +172,7 @@ proc ostic::kit::header {path} {
     return [parse_header [header_text $path] [file tail $path]]
 }
 
-# Corners, from each file's operating_conditions
+# corners from operating_conditions
 
 proc ostic::kit::corners {kit} {
     set description [describe $kit]
@@ -183,7 +183,7 @@ proc ostic::kit::corners {kit} {
         if {![regexp {^([a-z]+)_} $name -> process]} {
             error "[file tail $path]: cannot read a process from corner name $name"
         }
-        # Variants such as _ccsnoise repeat a corner; the plain file is kept.
+        # Variants such as _ccsnoise repeat a corner, and the plain file is kept.
         set plain [string equal [file rootname [file tail $path]] [dict get $description prefix]$name]
         if {[dict exists $corners $name] && !$plain} continue
         dict set corners $name [dict create name $name process $process \
@@ -214,7 +214,7 @@ proc ostic::kit::nearest_corner {corners process voltage temperature} {
     return $best
 }
 
-# Index grid of a cell's delay tables
+# delay table index grid
 
 proc ostic::kit::cell_text {path cell} {
     set text [read_text $path]
@@ -229,7 +229,6 @@ proc ostic::kit::cell_text {path cell} {
     return [string range $text $start $next]
 }
 
-# The delay tables of the timing group of one related pin, or of the first group
 proc ostic::kit::grid {path cell {related {}}} {
     set text [cell_text $path $cell]
     set found 0
@@ -262,7 +261,7 @@ proc ostic::kit::grid {path cell {related {}}} {
     return $grid
 }
 
-# Netlist and size
+# netlist and size
 
 proc ostic::kit::subckt {kit cell} {
     set text [read_text [dict get [describe $kit] spice]]
@@ -290,8 +289,7 @@ proc ostic::kit::size {kit cell} {
     return [list [number $width "$cell width"] [number $height "$cell height"]]
 }
 
-# Corner by name, in the kit's own naming: three digits of temperature, or n and two digits
-# below zero, and the supply in volts with two decimals (tt_085C_1v62, ss_n40C_1v44)
+# corner from its name
 proc ostic::kit::corner_from_name {name} {
     if {![regexp {^(tt|ss|ff|sf|fs)_(?:(n)(\d{2})|(\d{3}))C_(\d)v(\d{2})$} $name -> process negative below above volts fraction]} {
         error "corner name $name is not in the kit's form, such as tt_025C_1v80, tt_100C_1v80 or ss_n40C_1v44"
@@ -305,8 +303,7 @@ proc ostic::kit::corner_from_name {name} {
     return [dict create name $name process $process vdd [expr {double("$volts.$fraction")}] temp [expr {double($temperature)}]]
 }
 
-# What a job needs of the kit at one corner; a corner the kit does not ship takes
-# the index grid of the nearest shipped corner of its process.
+# kit context of a corner
 proc ostic::kit::context {kit name} {
     set corner [corner_from_name $name]
     set corners [corners $kit]

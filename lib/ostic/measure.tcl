@@ -1,11 +1,11 @@
-# Measurement: reads the echo lines of a deck and turns crossings into delay, slew and charge
+# deck measurements
 
 namespace eval ostic::measure {
-    # the raw measures of a point, in the order of its echo line
+    # echo line order
     variable raw_names {tin tout tlow thigh charge}
 }
 
-# Results by point index; a point without a whole, numeric line is void with its reason.
+# results by point index
 proc ostic::measure::parse {output count} {
     set results [dict create]
     foreach line [split $output \n] {
@@ -42,9 +42,7 @@ proc ostic::measure::parse {output count} {
     return $results
 }
 
-# Delay at the thresholds, slew between the slew thresholds divided by the derate, the share
-# of the slew time that lies after the output's delay threshold (late), and input capacitance
-# as charge over swing.
+# delay, slew, late share, Cin
 proc ostic::measure::figures {raw edge derate swing} {
     if {[dict exists $raw void]} {
         return $raw

@@ -1,8 +1,8 @@
-# Model: normalised slew and delay curves per configuration and edge, scaled by each cell's tOUTFast
+# normalised curve model
 
 namespace eval ostic::model {}
 
-# tOUTFast = S (CL + Cpar), or for a two-stage arc L (1 + (B / L)^(2 n))^(1/2) with L = S (CL + Cpar)
+# tOUTFast, line or two-stage curve
 proc ostic::model::fast {line load} {
     set stage [expr {[dict get $line slope] * ($load + [dict get $line parasitic])}]
     if {$stage <= 0} {
@@ -14,17 +14,14 @@ proc ostic::model::fast {line load} {
     return [expr {$stage * sqrt(1.0 + ([dict get $line floor] / $stage) ** (2.0 * [dict get $line exponent]))}]
 }
 
-# x = tIN / tOUTFast; c = Cpar / (Cpar + CL)
+# normalised coordinates x and c
 proc ostic::model::coordinates {line tin load} {
     set parasitic [dict get $line parasitic]
     set fast [fast $line $load]
     return [list [expr {$tin / $fast}] [expr {$parasitic / ($parasitic + $load)}] $fast]
 }
 
-# F(x, c) = (1 + (A x^n)^p)^(1/p), A = exp(a0 + a1 c), n = n0 + n1 c, p = exp(q). A two-stage
-# arc's output stage follows the inner net, whose slow-input slew goes as t1^(1 - m) tIN^m
-# whatever the output load, so its theta has a sixth term m and x^n becomes
-# (r^(1 - m) x^m)^n with r = t1 / tOUTFast.
+# normalised slew F(x, c)
 proc ostic::model::slew_curve {theta x c {ratio {}}} {
     lassign $theta a0 a1 n0 n1 q m
     set p [expr {exp($q)}]
@@ -39,12 +36,7 @@ proc ostic::model::slew_curve {theta x c {ratio {}}} {
     return [expr {(1.0 + $slow ** $p) ** (1.0 / $p)}]
 }
 
-# Where the input ramp ends as the output passes one of its slew thresholds: the root in x of
-# x ramp / 2 = G + share F, with ramp the rail-to-rail time of an input of unit slew and share
-# the part of the slew time after the delay threshold (late for the upper threshold, late - 1
-# for the lower). At the lower break the bend is 0 and at the upper one it is b, so F there is
-# the smooth curve plus lift. 0 when the ramp ends after that crossing at every x of the range,
-# and Inf when it never does.
+# bend break by bisection
 proc ostic::model::ramp_crossing {curves c share lift} {
     set theta [dict get $curves slew]
     set coefficients [dict get $curves delay]
@@ -77,9 +69,7 @@ proc ostic::model::crossing_gap {theta coefficients ramp c share lift x} {
     return [expr {$x * $ramp / 2.0 - [delay_curve $coefficients $x $c $smooth] - $share * ($smooth + $lift)}]
 }
 
-# The bend of a single-stage slew: (b0 + b1 c) times a trapezoid that rises linearly in x from
-# the ramp's end at the output's lower threshold (xa) to its end at the upper threshold (xb)
-# and falls back to 0 over a width w in ln x above xb.
+# unit bend trapezoid
 proc ostic::model::bend_unit {x lower upper width} {
     if {$x <= $lower || $upper == Inf} {
         return 0.0
@@ -89,8 +79,7 @@ proc ostic::model::bend_unit {x lower upper width} {
     return [expr {$rise * $fall}]
 }
 
-# Break points of the bend at c. The late shares are lines in c, {l0 l1}: late at the upper
-# break and early, that of the fast edge, at the lower one.
+# bend break points at c
 proc ostic::model::breaks {curves c} {
     lassign [dict get $curves bend] b0 b1 width ramp late early
     set upper_share [expr {[lindex $late 0] + [lindex $late 1] * $c}]
@@ -99,8 +88,7 @@ proc ostic::model::breaks {curves c} {
         [ramp_crossing $curves $c $upper_share [expr {$b0 + $b1 * $c}]]]
 }
 
-# F of a configuration: the smooth curve, with the bend where the curves have one. ratio is
-# r of a two-stage arc's slew.
+# slew shape with bend
 proc ostic::model::shape {curves x c {breaks {}} {ratio {}}} {
     set smooth [slew_curve [dict get $curves slew] $x $c $ratio]
     if {![dict exists $curves bend]} {
@@ -113,12 +101,7 @@ proc ostic::model::shape {curves x c {breaks {}} {ratio {}}} {
     return [expr {$smooth + ($b0 + $b1 * $c) * [bend_unit $x {*}$breaks $width]}]
 }
 
-# G(x, c) = rho0 + rho1 c + rho2 c^2 + beta x - gamma x (1 - 1/F) + (kappa0 + kappa1 c)(F - 1) + mu c x
-# A two-stage arc adds its first stage's delay, a function of tIN alone. With a time t1 of the
-# configuration, that is t1 h(tIN / t1), which in units of tOUTFast is r h(u) with
-# r = t1 / tOUTFast and u = x / r. h is taken as
-# h1 u / (1 + u) + h2 ln(1 + u) + h3 ((1 + u)^0.6 - 1). The last is the first stage's lag
-# behind a slow input, which grows as tIN^(alpha / (1 + alpha)) with alpha near 1.5.
+# delay basis, G and h(u)
 proc ostic::model::delay_basis {x c shape {stages 1} {ratio {}}} {
     set basis [list 1.0 $c [expr {$c * $c}] $x [expr {$x * (1.0 - 1.0 / $shape)}] [expr {$shape - 1.0}] \
         [expr {$c * ($shape - 1.0)}] [expr {$c * $x}]]
@@ -148,8 +131,7 @@ proc ostic::model::first_stage_ratio {curves fast} {
     return [expr {[dict get $curves first_stage_time] / $fast}]
 }
 
-# r of a two-stage arc's slew: S Cpar of the reference drive over tOUTFast, without the scale
-# that the delay's first stage time takes; empty for a single stage
+# slew ratio r, unscaled
 proc ostic::model::slew_ratio {curves fast} {
     set ratio [first_stage_ratio $curves $fast]
     if {$ratio ne "" && [dict exists $curves first_stage_scale]} {
@@ -158,7 +140,7 @@ proc ostic::model::slew_ratio {curves fast} {
     return $ratio
 }
 
-# Delay and slew of one arc and output edge, in seconds
+# arc delay and slew
 proc ostic::model::predict {parameters cell from to edge tin load} {
     set arc [dict get $parameters cells $cell arcs "$from $to"]
     set curves [dict get $parameters configurations [dict get $arc configuration] edges $edge]
@@ -171,7 +153,7 @@ proc ostic::model::predict {parameters cell from to edge tin load} {
         delay [expr {$fast * [delay_curve [dict get $curves delay] $x $c $smooth [dict get $curves stages] $ratio]}]]
 }
 
-# The linear baseline of one arc and edge
+# linear baseline
 proc ostic::model::baseline {parameters cell from to edge tin load} {
     set result [dict create]
     foreach figure {delay slew} {

@@ -1,4 +1,4 @@
-# Least squares: linear by SVD with a condition limit, and Levenberg-Marquardt
+# least-squares solvers
 
 package require math::linearalgebra
 
@@ -7,7 +7,7 @@ namespace eval ostic::numeric {
     variable condition_limit 1e8
 }
 
-# Weighted linear least squares. Fails on a rank-deficient or badly conditioned system.
+# weighted linear least squares
 proc ostic::numeric::lstsq {rows values {weights {}}} {
     variable condition_limit
     set count [llength $rows]
@@ -62,7 +62,7 @@ proc ostic::numeric::lstsq {rows values {weights {}}} {
     }
 
     if {$width == 1} {
-        # determineSVD cannot take one column; its scaled column is already the answer
+        # Solved directly, because determineSVD cannot take a single column.
         set sum 0.0
         foreach row $normalised entry $vector {
             set sum [expr {$sum + [lindex $row 0] * $entry}]
@@ -77,7 +77,7 @@ proc ostic::numeric::lstsq {rows values {weights {}}} {
             [expr {$smallest <= 0 ? "infinite" : [format %.3g [expr {$largest / $smallest}]]}] $condition_limit]
     }
 
-    # x = V diag(1/s) U' y, then undo the column scaling
+    # solve, then undo scaling
     set projected {}
     for {set column 0} {$column < $width} {incr column} {
         set sum 0.0
@@ -105,8 +105,7 @@ proc ostic::numeric::dot {a b} {
     return $sum
 }
 
-# Levenberg-Marquardt on residuals(theta), a command prefix returning a list.
-# A fixed count of iterations; fails when no residual is finite at the start.
+# Levenberg-Marquardt fit
 proc ostic::numeric::levenberg {residuals theta {iterations 200}} {
     set current [{*}$residuals $theta]
     set cost [dot $current $current]
@@ -140,6 +139,7 @@ proc ostic::numeric::levenberg {residuals theta {iterations 200}} {
             lappend gradient [expr {-[dot [lindex $columns $i] $current]}]
         }
 
+        # damped step search
         set improved 0
         while {$lambda < 1e12} {
             set damped $normal

@@ -1,4 +1,4 @@
-# OSTIC package: loads every stage in data-flow order
+# OSTIC package
 package require Tcl 8.6
 
 namespace eval ostic {
@@ -6,7 +6,7 @@ namespace eval ostic {
     variable build [expr {[info exists ::env(OSTIC_BUILD)] ? [file normalize $::env(OSTIC_BUILD)] : [file join $home build]}]
 }
 
-# Whole text of a file that a stage needs; a missing one fails with what it was for.
+# file helpers
 proc ostic::read_file {path what} {
     if {![file readable $path]} {
         error "cannot read $what $path"
@@ -19,7 +19,6 @@ proc ostic::read_file {path what} {
     }
 }
 
-# Writes a file under a temporary name and renames it, so a stopped run leaves no half file.
 proc ostic::write_file {path text} {
     file mkdir [file dirname $path]
     set temporary $path.[pid].tmp
@@ -29,7 +28,7 @@ proc ostic::write_file {path text} {
     file rename -force $temporary $path
 }
 
-# SHA-256 of a file's bytes, through coreutils because Tcl's own sha256 takes seconds on a model
+# Digests go through coreutils sha256sum, because Tcl's own sha256 takes seconds on a model file.
 proc ostic::file_digest {path} {
     if {![file readable $path]} {
         error "cannot read $path to take its digest"
@@ -40,9 +39,8 @@ proc ostic::file_digest {path} {
     return $digest
 }
 
-# Rows of the pending list as {key reason}; comments and blank lines are skipped. A row is
-# signoff's (ostic:CHECK...) or our own (spec:...), and every row gives its reason. A row of
-# signoff's liberty check leaves out a corner or a cell at a corner, and nothing else.
+# A row is signoff's (ostic:CHECK...) or our own (spec:...). A row of signoff's liberty check
+# may only leave out a corner or a cell at a corner.
 proc ostic::pending_rows {path} {
     set rows {}
     set number 0

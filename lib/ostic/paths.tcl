@@ -1,9 +1,9 @@
-# Timed paths: a design mapped by Yosys, timed by OpenSTA on the written library, and played back in ngspice
+# Timed paths, STA against ngspice
 
 namespace eval ostic::paths {
     # whole-path bound of the specification
     variable error_pct 10.0
-    # Lumped wire of a net: a fixed part and a part per sink pin, for short local routes.
+    # lumped wire of short routes
     variable wire_base 1.0e-15
     variable wire_per_sink 1.0e-15
     variable design iso_boundary
@@ -12,8 +12,7 @@ namespace eval ostic::paths {
 
 # Mapped netlist
 
-# Ports, instances and nets of a flat netlist as Yosys writes it (write_verilog -noattr -noexpr).
-# Nets joined by an assign are one net, named after a port where there is one.
+# flat Yosys netlist, -noattr -noexpr
 proc ostic::paths::read_netlist {path} {
     set text [ostic::read_file $path "mapped netlist"]
     set top ""
@@ -71,7 +70,7 @@ proc ostic::paths::read_netlist {path} {
         error "[file tail $path]: no cell instances"
     }
 
-    # one name per joined net, a port's where there is one
+    # merge assigned nets onto ports
     foreach pair $aliases {
         lassign $pair left right
         set keep [expr {[dict exists $ports $right] && ![dict exists $ports $left] ? $right : $left}]
@@ -97,7 +96,7 @@ proc ostic::paths::net_name {text path} {
     return $text
 }
 
-# Sink pins of every net, as {instance pin} or {port}
+# sink pins per net
 proc ostic::paths::sinks {netlist context} {
     set sinks [dict create]
     dict for {name instance} [dict get $netlist instances] {
@@ -116,7 +115,7 @@ proc ostic::paths::sinks {netlist context} {
     return $sinks
 }
 
-# Driver of every net: an input port or an instance's output pin
+# driver per net
 proc ostic::paths::drivers {netlist context} {
     set drivers [dict create]
     dict for {port direction} [dict get $netlist ports] {
@@ -138,7 +137,7 @@ proc ostic::paths::drivers {netlist context} {
     return $drivers
 }
 
-# Lumped wire capacitance of every net, in farads
+# wire capacitance per net
 proc ostic::paths::wires {netlist context} {
     variable wire_base
     variable wire_per_sink
@@ -159,7 +158,7 @@ proc ostic::paths::wires {netlist context} {
     return $wires
 }
 
-# SPEF of the lumped wires, one capacitance per net at its driver
+# SPEF of the lumped wires
 proc ostic::paths::spef {netlist context wires} {
     set drivers [drivers $netlist $context]
     set sinks [sinks $netlist $context]
@@ -182,8 +181,8 @@ proc ostic::paths::spef {netlist context wires} {
                 lappend lines "*I $owner:$name [expr {$pin eq [dict get $drivers $net] ? "O" : "I"}]"
             }
         }
-        # STA counts a load only where a resistor reaches it, so each sink hangs off the driver
-        # by a 1 ohm resistor, a few femtoseconds at these loads.
+        # Each sink hangs off the driver by a 1 ohm resistor, because STA counts a load only where
+        # a resistor reaches it. The resistor adds a few femtoseconds at these loads.
         set driver [join [dict get $drivers $net] :]
         lappend lines *CAP "1 $driver $femto" *RES
         set count 1
@@ -196,10 +195,9 @@ proc ostic::paths::spef {netlist context wires} {
     return [join $lines \n]\n
 }
 
-# Constraints
+# SDC constraints
 
-# The SDC subset that the design's constraints use, read in a safe interpreter so that any
-# other command fails. Returns input slews and output loads in SI units.
+# SDC subset, other commands fail
 proc ostic::paths::read_sdc {path netlist header} {
     set text [ostic::read_file $path "design constraints"]
     set ports [dict get $netlist ports]
@@ -262,7 +260,7 @@ proc ostic::paths::sdc_get_ports {ports patterns} {
     set names {}
     foreach pattern $patterns {
         set found 0
-        # brackets are bus bits, as STA reads them, not a character class
+        # brackets match bus bits literally
         set glob [string map {[ \\[ ] \\]} $pattern]
         foreach port [dict keys $ports] {
             if {[string match $glob $port]} {
@@ -302,7 +300,7 @@ proc ostic::paths::sdc_record {command args} {
 
 # OpenSTA's path list
 
-# path INDEX from PORT EDGE to PORT EDGE arrival SECONDS, then point PIN EDGE SECONDS lines, then end
+# path list of sta/paths.tcl
 proc ostic::paths::read_paths {path} {
     set text [ostic::read_file $path "OpenSTA path list"]
     set paths {}
@@ -348,7 +346,7 @@ proc ostic::paths::number {value what} {
     return [expr {double($value)}]
 }
 
-# The nets that a path's edges travel, from its start port through every cell output
+# nets along a path
 proc ostic::paths::path_nets {path netlist} {
     set nets {}
     foreach point [dict get $path points] {
@@ -371,9 +369,9 @@ proc ostic::paths::path_nets {path netlist} {
     return $nets
 }
 
-# Logic
+# Netlist logic
 
-# A Liberty function of the cell table as a Tcl expression over the array named by values
+# Liberty function over array values
 proc ostic::paths::expression {function} {
     if {[regexp {\w\s+\w} $function]} {
         error "function '$function': AND by juxtaposition is not read"
@@ -385,7 +383,7 @@ proc ostic::paths::expression {function} {
     return [string map {& && | || + || * &&} $body]
 }
 
-# Net values of the netlist for values of its inputs
+# logic values of every net
 proc ostic::paths::evaluate {netlist context inputs} {
     array set values {}
     set known [dict create]
@@ -421,8 +419,8 @@ proc ostic::paths::evaluate {netlist context inputs} {
     return $known
 }
 
-# Values of the other inputs that make every net of the path switch as STA says: the first
-# assignment in counting order, so the choice is fixed.
+# We take the first side inputs in counting order that make every net of the path switch as
+# STA says, so that the choice is fixed.
 proc ostic::paths::side_inputs {path netlist context} {
     set start [dict get $path from]
     set others {}
@@ -472,7 +470,7 @@ proc ostic::paths::deck {context netlist wires conditions paths sides} {
     set corner [dict get $context corner]
     set vdd [dict get $corner vdd]
 
-    # net nodes, each name used once
+    # one node per net
     set nodes [dict create]
     set used [dict create]
     foreach net [dict keys $wires] {
@@ -545,8 +543,7 @@ proc ostic::paths::deck {context netlist wires conditions paths sides} {
         INPUTS [join $inputs \n] RUNS [join $runs \n]]]
 }
 
-# One transient: the path's input ramps, the others hold, and every net of the path is timed
-# where it crosses its threshold with the edge that STA gives it.
+# one transient per path
 proc ostic::paths::run_block {context path side sources nodes conditions netlist} {
     set header [dict get $context header]
     set vdd [dict get $context corner vdd]
@@ -556,10 +553,10 @@ proc ostic::paths::run_block {context path side sources nodes conditions netlist
     set slew [dict get $conditions slews $start]
     set ramp [ostic::deck::ramp $header $slew $in_edge]
     set begin 50e-12
-    # The window follows STA's arrival but stops at 3 ns, twice the longest window of the
-    # design, so that a library gone wrong fails the path instead of stalling the run.
+    # The window is capped at 3 ns, twice the longest window of the design, so that a library
+    # gone wrong fails the path instead of stalling the run.
     set stop [expr {$begin + $ramp + min(1.5 * [dict get $path arrival] + 300e-12, 3e-9)}]
-    # The step bounds ngspice's largest time step; 2 ps moves a crossing by under 0.1 ps here.
+    # The step caps ngspice's time step at 2 ps, which moves a crossing by under 0.1 ps here.
     set step [expr {min(2e-12, $ramp / 50.0)}]
     set fmt ostic::deck::format_number
 
@@ -591,7 +588,7 @@ proc ostic::paths::run_block {context path side sources nodes conditions netlist
         MEASURES [join $measures \n] VALUES [join $values]]]
 }
 
-# Crossing times of each run's nets from the echo lines; a run without them is void.
+# crossing times per run
 proc ostic::paths::read_playback {output paths netlist} {
     set found [dict create]
     foreach line [split $output \n] {
@@ -629,9 +626,9 @@ proc ostic::paths::read_playback {output paths netlist} {
     return $results
 }
 
-# Comparison
+# STA against ngspice
 
-# Path delay of STA against ngspice, as a signed percentage of the ngspice delay
+# signed error in percent
 proc ostic::paths::error_pct {sta spice} {
     if {$spice <= 0} {
         error "ngspice path delay [format %.4g $spice] s is not positive"
@@ -639,13 +636,13 @@ proc ostic::paths::error_pct {sta spice} {
     return [expr {100.0 * ($sta - $spice) / $spice}]
 }
 
-# An error at the bound passes; the margin only absorbs rounding in the percentage.
+# The 1e-9 margin only absorbs rounding, so an error at the bound passes.
 proc ostic::paths::passes {error} {
     variable error_pct
     return [expr {abs($error) <= $error_pct + 1e-9}]
 }
 
-# One record per path: STA and ngspice delays, the error and the stage arrivals of both
+# one record per path
 proc ostic::paths::compare {paths playback netlist} {
     set records {}
     foreach path $paths {
@@ -676,7 +673,7 @@ proc ostic::paths::compare {paths playback netlist} {
     return $records
 }
 
-# Arrivals of the SDF read-back run against the first run, path by path
+# SDF read-back against first run
 proc ostic::paths::compare_sdf {paths again} {
     set failures {}
     if {[llength $paths] != [llength $again]} {
@@ -699,7 +696,7 @@ proc ostic::paths::compare_sdf {paths again} {
     return $failures
 }
 
-# Lines of a tool's log that are warnings or errors
+# warning and error lines
 proc ostic::paths::complaints {log} {
     set lines {}
     foreach line [split $log \n] {
@@ -753,7 +750,7 @@ proc ostic::paths::time_paths {folder files mode} {
     if {[llength $complaints]} {
         error "OpenSTA warns ($mode SDF):\n[join $complaints \n]"
     }
-    # every driver's net must carry its SPEF wire
+    # SPEF annotation of every driver
     if {![regexp {Found (\d+) unannotated drivers} $output -> bare] || ![regexp {Found (\d+) partially unannotated drivers} $output -> partial]} {
         error "OpenSTA printed no parasitic annotation counts ($mode SDF)"
     }
@@ -763,8 +760,7 @@ proc ostic::paths::time_paths {folder files mode} {
     return [read_paths [dict get $environment OSTIC_PATHS]]
 }
 
-# Runs the paths' transients spread over the workers, one deck and one model load each.
-# Returns every deck's output, joined.
+# paths spread over worker decks
 proc ostic::paths::simulate {folder context netlist wires conditions paths sides} {
     set groups [expr {min([ostic::run::workers], [llength $paths])}]
     set texts {}
@@ -786,7 +782,7 @@ proc ostic::paths::simulate {folder context netlist wires conditions paths sides
     return [join [dict values $::ostic::paths::outputs] \n]
 }
 
-# The whole check at one corner: map, then time and play back
+# map, time and play back
 proc ostic::paths::run {context library folder} {
     variable design
     file delete -force $folder
@@ -796,7 +792,7 @@ proc ostic::paths::run {context library folder} {
     return [time_and_play $context $library $folder $mapped [file join $::ostic::home tests cases $design.sdc]]
 }
 
-# The design must exercise every family that it is meant to
+# every family in the design
 proc ostic::paths::check_families {netlist} {
     variable families
     set used [lsort -unique [lmap instance [dict values [dict get $netlist instances]] {
@@ -808,7 +804,7 @@ proc ostic::paths::check_families {netlist} {
     }
 }
 
-# SPEF, STA with SDF written and read back, playback in ngspice and the comparison
+# SPEF, STA, SDF and playback
 proc ostic::paths::time_and_play {context library folder mapped sdc} {
     set netlist [read_netlist $mapped]
     set top [dict get $netlist top]
@@ -830,8 +826,7 @@ proc ostic::paths::time_and_play {context library folder mapped sdc} {
         records $records sides $sides sdf_failures $sdf_failures]
 }
 
-# Failures of a path run: void or missed paths that are not listed, and listed misses that
-# grew, went void or now pass
+# failures against the listed misses
 proc ostic::paths::gate {result listed} {
     set failures [dict get $result sdf_failures]
     set seen {}
@@ -863,8 +858,7 @@ proc ostic::paths::gate {result listed} {
     return $failures
 }
 
-# Paths that miss today, one a line: FROM EDGE TO EDGE ERROR_PCT and the reason. Each holds
-# its recorded error until it passes.
+# path misses of sta/listed_misses
 proc ostic::paths::listed_misses {path} {
     set listed [dict create]
     set number 0
@@ -881,9 +875,9 @@ proc ostic::paths::listed_misses {path} {
     return $listed
 }
 
-# Coverage: STA must find a path through every input of every written cell
+# Input pin coverage
 
-# One instance of each cell, every input from a port of its own and the output to a port
+# one instance per cell
 proc ostic::paths::coverage_netlist {context names} {
     set ports {}
     set lines {}
@@ -907,7 +901,7 @@ proc ostic::paths::coverage_netlist {context names} {
     return $text
 }
 
-# Input pins of the library's cells through which STA finds no path
+# input pins without a path
 proc ostic::paths::coverage {context library folder} {
     file mkdir $folder
     set netlist [file join $folder coverage.v]

@@ -1,21 +1,21 @@
-# Report: errors per arc class, calibrated figures and run counts of one corner
+# Markdown report of one corner
 
 namespace eval ostic::report {
     variable predictors {table "Written table's lookup" model "Model alone" baseline "Linear baseline"}
-    # histogram bins of the signed error over its bound, with one more bin at each end
+    # histogram bins, error over bound
     variable bin_low -2.0
     variable bin_width 0.25
     variable bin_count 16
     variable class_header {"arc class" points "model median %" "model worst ratio" "table median %" "table worst ratio" "baseline points" "baseline median %" "baseline worst ratio"}
 
-    # calibration stages as the model counts them, and their column headings
+    # calibration stages and headings
     variable stages {fast sweep bend column screen own}
     variable stage_header {fast-ramp sweep bend column screening "own sweep"}
 
-    # where a configuration's curves come from
+    # sources of a configuration's curves
     variable sources {reference "family reference sweep" column "column on the family's curves" own "own sweep"}
 
-    # coefficient names of the slew and delay curves, by index
+    # curve coefficient names by index
     variable slew_terms {a0 a1 n0 n1 q m}
     variable delay_terms {rho0 rho1 rho2 beta gamma kappa0 kappa1 mu h1 h2 h3}
 }
@@ -24,8 +24,8 @@ proc ostic::report::load {path} {
     return [ostic::read_file $path "the output of an earlier stage,"]
 }
 
-# The commit that a run's figures come from. Changes in reports/ and doc/ are outputs of runs
-# and move no figure, so they do not mark the tree as changed.
+# Changes in reports/ and doc/ are outputs of runs and move no figure, so they do not mark
+# the tree as changed.
 proc ostic::report::commit {home} {
     if {[catch {exec git -C $home rev-parse --short HEAD} hash]} {
         return "no commit"
@@ -44,8 +44,7 @@ proc ostic::report::family {cell} {
     return [lindex [ostic::cells::family_of $cell] 0]
 }
 
-# Worst and median of |error| as a percentage and as a share of the bound, per class.
-# The baseline is scored only on points it was not fitted to.
+# error figures per arc class
 proc ostic::report::classes {records} {
     set rows {}
     foreach record $records {
@@ -81,8 +80,7 @@ proc ostic::report::classes {records} {
     return $rows
 }
 
-# Validation records of the cells in the library and of the cells left out of it. A record of a
-# cell in neither list, or a cell in both, fails rather than landing in the wrong table.
+# written and left-out records
 proc ostic::report::by_library {records written left} {
     foreach cell $left {
         if {$cell in $written} {
@@ -125,8 +123,7 @@ proc ostic::report::point_count {records} {
     return $text
 }
 
-# Class tables of one run: the library's cells first, then the left-out cells in a table of
-# their own, so that no row of the first mixes in a cell that is not written.
+# class tables of one run
 proc ostic::report::class_tables {records written left} {
     variable class_header
     set parts [by_library $records $written $left]
@@ -148,7 +145,7 @@ proc ostic::report::class_tables {records written left} {
 }
 
 
-# Verdicts of a run's arcs as table rows, for the given cells only
+# arc verdict rows
 proc ostic::report::verdict_rows {verdicts cells} {
     set rows {}
     dict for {unit verdict} $verdicts {
@@ -159,8 +156,8 @@ proc ostic::report::verdict_rows {verdicts cells} {
     return $rows
 }
 
-# The full-grid section from the last release run. A run of another commit is still given,
-# with both commits named, because the release run is not repeated for every library.
+# A release run of another commit is still given, with both commits named, because the
+# release run is not repeated for every library.
 proc ostic::report::full_grid {all commit written left} {
     if {![dict size $all]} {
         return [list "No release run (`bin/ostic validate -all`) has been made in this build folder, so no full-grid errors are given."]
@@ -188,7 +185,7 @@ proc ostic::report::markdown_table {header rows} {
     return [join $lines \n]
 }
 
-# A validation record for messages, from whichever of its fields it has
+# record name for messages
 proc ostic::report::label {record} {
     set words {}
     foreach name {cell from to edge} {
@@ -211,7 +208,7 @@ proc ostic::report::field {record args} {
     return [dict get $record {*}$args]
 }
 
-# Error over the bound that the gate uses, signed: positive is a late or slow prediction
+# signed error over the bound
 proc ostic::report::signed_ratio {value reference limits} {
     set ratio [ostic::validate::bound_ratio $value $reference $limits]
     return [expr {$value < $reference ? -$ratio : $ratio}]
@@ -229,9 +226,7 @@ proc ostic::report::bin_labels {} {
     return $labels
 }
 
-# Counts per arc class and bin of one predictor's signed error over its bound: the bin below
-# the range, the bins [low, high) in order and the bin at or above the range. Void points have
-# no figures and are left out; the baseline is scored only on points it was not fitted to.
+# bin counts per arc class
 proc ostic::report::histogram {records predictor limits} {
     variable predictors
     variable bin_low
@@ -281,8 +276,7 @@ proc ostic::report::histogram_rows {histogram} {
     return $rows
 }
 
-# One PNG of a predictor's histograms, a panel per arc class. The data file and script stay
-# in build/report; gnuplot writes the PNG there too, and the caller moves it.
+# histogram PNG in build/report
 proc ostic::report::plot {folder name title histogram} {
     variable bin_low
     variable bin_width
@@ -297,7 +291,7 @@ proc ostic::report::plot {folder name title histogram} {
     file mkdir $folder
     file delete $png
 
-    # data: one block per class of bin centre, count and overflow flag
+    # data blocks per class
     set blocks {}
     dict for {class counts} $histogram {
         set lines [list "# $class"]
@@ -317,7 +311,7 @@ proc ostic::report::plot {folder name title histogram} {
     }
     ostic::write_file $data [join $blocks \n\n\n]\n
 
-    # The overflow bins stand one bin width apart from the range, in red.
+    # script, overflow bins in red
     set columns 4
     set rows [expr {([dict size $histogram] + $columns - 1) / $columns}]
     set below [expr {$bin_low - 2 * $bin_width}]
@@ -338,7 +332,7 @@ proc ostic::report::plot {folder name title histogram} {
     set index 0
     dict for {class counts} $histogram {
         set most [tcl::mathfunc::max 1 {*}$counts]
-        # the family's lpflow_ prefix is dropped to fit the panel
+        # short titles without lpflow_
         lappend lines "set title '[regsub {^lpflow_} $class {}], [tcl::mathop::+ {*}$counts] points' offset 0,-0.6" \
             "set yrange \[0:[expr {$most * 1.15}]\]" \
             "plot '$data' index $index using 1:2:([expr {0.9 * $bin_width}]):(\$3 > 0 ? 0xc0392b : 0x2e6da4) with boxes linecolor rgb variable"
@@ -356,7 +350,7 @@ proc ostic::report::plot {folder name title histogram} {
     return $png
 }
 
-# Every validation record must be a point that model calibration did not use.
+# validation apart from calibration
 proc ostic::report::apart {parameters records run} {
     set used [dict create]
     foreach point [dict get $parameters points] {
@@ -369,7 +363,7 @@ proc ostic::report::apart {parameters records run} {
     }
 }
 
-# Kit grid size of each arc of a cell, as {slews loads}
+# kit grid sizes per arc
 proc ostic::report::kit_grids {context cell} {
     set sizes {}
     foreach arc [dict get [ostic::run::cell $context $cell] arcs] {
@@ -379,8 +373,7 @@ proc ostic::report::kit_grids {context cell} {
     return $sizes
 }
 
-# Calibration runs of one cell split by stage, in the order of the stages variable. The split
-# must add up to the cell's total, or the model file is not one that calibration wrote.
+# calibration runs by stage
 proc ostic::report::split_stages {counts total what} {
     variable stages
     if {![regexp {^(0|[1-9][0-9]*)$} $total]} {
@@ -411,7 +404,7 @@ proc ostic::report::run_ratio {calibration direct} {
     return [format %.3f [expr {double($calibration) / $direct}]]
 }
 
-# A record's point, as validation keys it. A missing field fails with the record named.
+# validation key of a record
 proc ostic::report::record_key {record} {
     foreach name {cell from to edge tin load} {
         field $record $name
@@ -419,9 +412,8 @@ proc ostic::report::record_key {record} {
     return [ostic::validate::point_key $record]
 }
 
-# Runs per cell: calibration by stage and in total, baseline, each validation run, and the
-# direct tables of its arcs, two edges over each arc's kit grid. A validation run counts each
-# point once, because a pending point can repeat one of the fixed sample.
+# A validation run counts each point once, because a pending point can repeat one of the
+# fixed sample.
 proc ostic::report::run_counts {context cells parameters runs} {
     foreach name {runs run_stages baseline_runs} {
         if {![dict exists $parameters $name]} {
@@ -453,7 +445,7 @@ proc ostic::report::run_counts {context cells parameters runs} {
     return $rows
 }
 
-# Counts summed per cell family: rows are {cell count ...}, the result family -> sums
+# counts summed per family
 proc ostic::report::family_sums {rows} {
     set sums [dict create]
     foreach row $rows {
@@ -468,13 +460,12 @@ proc ostic::report::family_sums {rows} {
     return $sums
 }
 
-# The calibration target of a family: at most a third of the direct runs
+# calibration target per family
 proc ostic::report::meets_target {calibration direct} {
     return [expr {3 * $calibration <= $direct}]
 }
 
-# Rows of run_counts summed per cell family, with the ratio and the target, and a total row.
-# Model calibration is the count after the stages, and the direct runs are the last.
+# run counts per family
 proc ostic::report::family_runs {rows} {
     variable stages
     set calibration_index [llength $stages]
@@ -500,7 +491,7 @@ proc ostic::report::family_runs {rows} {
     return $family_rows
 }
 
-# One plain sentence per family on the target
+# target sentence per family
 proc ostic::report::target_text {family_rows} {
     variable stages
     set calibration_index [expr {[llength $stages] + 1}]
@@ -519,7 +510,7 @@ proc ostic::report::target_text {family_rows} {
     return [join $sentences " "]
 }
 
-# The path run of this library, as report lines
+# timed path lines
 proc ostic::report::timed_paths {path commit} {
     if {![file readable $path]} {
         return [list "`bin/ostic paths` was not run on this library, so no timed path is given."]
@@ -552,9 +543,8 @@ proc ostic::report::require {dictionary what args} {
     }
 }
 
-# Column shifts of one edge's curves, named by the terms of the forms in doc/method.rst. The
-# delay basis holds x (1 - 1/F) with the coefficient -gamma, so a shift of that coefficient is
-# shown negated, as a shift of gamma.
+# We show a gamma shift negated, because the delay basis holds x (1 - 1/F) with the
+# coefficient -gamma.
 proc ostic::report::shift_text {curves what} {
     variable slew_terms
     variable delay_terms
@@ -583,7 +573,7 @@ proc ostic::report::shift_text {curves what} {
     return [join $words {, }]
 }
 
-# Screening worst over the bound of a shared configuration and where it was, as report cells
+# screening worst and its point
 proc ostic::report::screen_cells {members what} {
     require $members $what screen
     set screen [dict get $members screen]
@@ -602,9 +592,7 @@ proc ostic::report::screen_cells {members what} {
         [format %.2f [dict get $screen column]]]
 }
 
-# One row per configuration, family by family with the family's reference first: its family,
-# the family reference, its drives, where its curves came from, its screening worst and the
-# column shifts of each edge
+# one row per configuration
 proc ostic::report::shared_rows {parameters} {
     variable sources
     set limit $ostic::calibrate::screen_limit
@@ -670,8 +658,7 @@ proc ostic::report::shared_rows {parameters} {
     return $rows
 }
 
-# Worst model-alone error over the bound per configuration at the fixed sample, beside its
-# screening worst. Ties keep the first record.
+# sample worst per configuration
 proc ostic::report::sample_rows {records parameters} {
     variable sources
     require $parameters "the model" configurations cells
@@ -716,8 +703,8 @@ proc ostic::report::sample_rows {records parameters} {
     return $rows
 }
 
-# A figure of a dict in the given format, or "-" where the dict has none. An expr ternary
-# would turn the formatted string back into a number and drop its trailing zeros.
+# No expr ternary here, because it would turn the formatted string back into a number and
+# drop its trailing zeros.
 proc ostic::report::optional {dictionary path pattern {scale 1.0}} {
     if {![dict exists $dictionary {*}$path]} {
         return -
@@ -725,7 +712,7 @@ proc ostic::report::optional {dictionary path pattern {scale 1.0}} {
     return [format $pattern [expr {[dict get $dictionary {*}$path] * $scale}]]
 }
 
-# Calibrated figures of every arc. B and n belong to a two-stage arc's curved tOUTFast.
+# calibrated figures per arc
 proc ostic::report::figure_rows {parameters} {
     set rows {}
     dict for {cell entry} [dict get $parameters cells] {
@@ -756,7 +743,7 @@ proc ostic::report::figure_rows {parameters} {
     return $rows
 }
 
-# The title, the runs behind every figure and the design choices scored on the validation points
+# title and source runs
 proc ostic::report::opening_section {corner commit validation library written left} {
     set lines [list "# OSTIC results at $corner" ""]
     lappend lines "Written by `bin/ostic report -corner $corner`. Every figure below comes from these runs: calibration and tables by `bin/ostic lib` at commit $commit, and the fixed sample by `bin/ostic validate` at commit [dict get $validation commit]."
@@ -769,7 +756,7 @@ proc ostic::report::opening_section {corner commit validation library written le
     return $lines
 }
 
-# Class tables and arc verdicts of the CI run
+# fixed sample section
 proc ostic::report::sample_section {validation written left} {
     set records [dict get $validation records]
     set parts [by_library $records $written $left]
@@ -787,13 +774,12 @@ proc ostic::report::grid_section {all commit written left} {
     return [list "## Errors over every grid point and interval midpoint" "" {*}[full_grid $all $commit $written $left]]
 }
 
-# File name of a predictor's histogram plot, in build/report and in reports/
+# histogram plot name
 proc ostic::report::plot_name {corner predictor} {
     return $corner.histogram.$predictor
 }
 
-# Error histograms of the library's cells, from the release run when it is of this library's
-# commit and from the CI run otherwise. Each plot is left in build/report.
+# error histograms section
 proc ostic::report::histogram_section {corner validation all commit release written left} {
     variable predictors
     if {$release} {
@@ -858,8 +844,7 @@ proc ostic::report::histogram_section {corner validation all commit release writ
     return $lines
 }
 
-# Missed arcs of the left-out cells from the lib run, then every arc's worst ratio in the
-# validation runs
+# left-out cells section
 proc ostic::report::left_section {left_file left_path validation all release written} {
     set left [dict keys [dict get $left_file cells]]
     set lines [list "## Left-out cells" ""]
@@ -875,7 +860,7 @@ proc ostic::report::left_section {left_file left_path validation all release wri
         }
     }
 
-    # verdicts of the CI run, with the release run's beside them when it is of this commit
+    # CI and release verdicts
     set verdicts [dict get $validation verdicts]
     set left_header {cell arc "CI points" "CI worst ratio" "CI verdict"}
     if {$release} {
@@ -910,8 +895,7 @@ proc ostic::report::left_section {left_file left_path validation all release wri
     return $lines
 }
 
-# Shared curves, the configurations that sharing failed at screening, and each configuration's
-# worst at the fixed sample
+# shared curves section
 proc ostic::report::shared_section {parameters validation} {
     variable sources
     set shared_rows [shared_rows $parameters]
@@ -942,7 +926,7 @@ proc ostic::report::timed_section {paths commit} {
     return [list "## Timed paths" "" {*}[timed_paths [dict get $paths timed_result] $commit]]
 }
 
-# Runs per cell and per family against the direct tables
+# run counts section
 proc ostic::report::run_section {context cells parameters tables validation all release left} {
     variable stage_header
     set records [dict get $validation records]
@@ -990,7 +974,7 @@ proc ostic::report::run_section {context cells parameters tables validation all 
     return $lines
 }
 
-# Calibrated figures of every arc and configuration, and the kit median from signoff
+# calibrated figures section
 proc ostic::report::figure_section {parameters corner home library} {
     variable sources
     set cell_rows [figure_rows $parameters]
@@ -1025,7 +1009,7 @@ proc ostic::report::figure_section {parameters corner home library} {
     lappend lines "" "A two-stage arc's slew has the inner net's exponent m, and its first stage time is S Cpar of the reference drive times the scale given. A bending edge has the bend b = b0 + b1 c over the width w in ln x, with its breaks taken at the late share l (doc/method.rst, step 4)."
     lappend lines "" [markdown_table {configuration reference curves edge n0 n1 m rho0 "t1 scale" bend "CM (fF)" "slew fit worst %" "delay fit worst %"} $curve_rows]
 
-    # the kit median is given only from a signoff run on this very library
+    # kit median, this library only
     set signoff_report [file join $home build signoff ostic report.json]
     if {[file readable $signoff_report] && [file mtime $signoff_report] >= [file mtime $library]
             && [regexp "\"kit_median_error_${corner}_plain_pct\": (\[0-9.eE+-\]+)" [load $signoff_report] -> median]} {
@@ -1050,7 +1034,7 @@ proc ostic::report::write {context cells paths home} {
     set commit [dict get $parameters commit]
     set release [expr {[dict exists $all commit] && [dict get $all commit] eq $commit}]
 
-    # cells in the library and cells left out of it
+    # written and left-out cells
     set library [dict get $paths lib]
     set written [ostic::liberty::cell_names $library]
     set left_path [dict get $paths left_out]
@@ -1060,7 +1044,7 @@ proc ostic::report::write {context cells paths home} {
     }
     set left [dict keys [dict get $left_file cells]]
 
-    # no validation point may be a calibration point
+    # validation points apart
     apart $parameters [dict get $validation records] "the CI validation run"
     if {$release} {
         apart $parameters [dict get $all records] "the release validation run"

@@ -1,11 +1,11 @@
-# Runner: cache lookup by single-point deck, multi-point decks for the misses, one ngspice per worker
+# ngspice runner
 
 namespace eval ostic::run {
     variable cells [dict create]
     variable state
     variable counters [dict create simulated 0 cached 0 void 0]
     variable keys [dict create]
-    # most points in one deck, and least in one of several decks per worker
+    # deck size limits
     variable deck_points 240
     variable deck_least 40
 }
@@ -37,8 +37,8 @@ proc ostic::run::cell {context name} {
     return [dict get $cells $kit $name]
 }
 
-# Deck key of one point, kept for the life of the process, because run counts ask for the
-# keys of points that have already run
+# Keys are kept for the life of the process, because run counts ask again for points that
+# have already run.
 proc ostic::run::key {context point} {
     variable keys
     set name [list [dict get $context kit] [dict get $context corner name] \
@@ -49,7 +49,7 @@ proc ostic::run::key {context point} {
     return [dict get $keys $name]
 }
 
-# Deck keys per cell of points of one corner, each key once
+# run counts
 proc ostic::run::cell_keys {context points} {
     set found [dict create]
     foreach point $points {
@@ -58,8 +58,6 @@ proc ostic::run::cell_keys {context points} {
     return [dict map {name keys} $found {dict keys $keys}]
 }
 
-# Runs per cell: distinct deck keys over several key sets (cell -> keys), so a point that two
-# stages or two runs share counts once. Each set counts only the keys that no earlier set holds.
 proc ostic::run::tally {sets} {
     set seen [dict create]
     set tallies {}
@@ -79,14 +77,14 @@ proc ostic::run::tally {sets} {
     return $tallies
 }
 
-# Cache entries
+# cache entries
 
 proc ostic::run::cache_path {key} {
     return [file join $::ostic::build cache [string range $key 0 1] $key]
 }
 
-# An entry holds a point's raw measures (crossing times and input charge), a digest of them and
-# an end marker. An entry cut short, edited or of another form is dropped and simulated again.
+# Entries carry a digest and an end marker, and one that is cut short, edited or of another
+# form is deleted and simulated again.
 proc ostic::run::cache_read {key} {
     set path [cache_path $key]
     if {![file exists $path]} {
@@ -123,7 +121,7 @@ proc ostic::run::cache_write {key raw} {
     ostic::write_file [cache_path $key] [join $lines \n]\n
 }
 
-# Delay, slew and capacitance of one point from its raw measures, or its void reason
+# figures from raw measures
 proc ostic::run::figures {context point raw} {
     set cell [cell $context [dict get $point cell]]
     set swing [ostic::deck::pin_supply $cell [dict get $point from] [dict get $context corner vdd]]
@@ -131,10 +129,8 @@ proc ostic::run::figures {context point raw} {
         [dict get $context header slew_derate_from_library] $swing]
 }
 
-# Batching of the misses
+# batching the misses
 
-# Misses of one model section, cell and arc share a deck whatever their corner, in decks of
-# at most deck_points points, so that one model load serves a stage at every grid point
 proc ostic::run::batches {misses count} {
     variable deck_points
     variable deck_least
@@ -146,8 +142,8 @@ proc ostic::run::batches {misses count} {
         dict lappend groups $group $miss
     }
     set total [llength $misses]
-    # one deck per worker for a small stage; a large one about three per worker, so that the
-    # last decks to finish leave few workers idle, but none under deck_least points
+    # A small stage gets one deck per worker and a large one about three, so that the last
+    # decks to finish leave few workers idle.
     set even [expr {int(ceil(double($total) / $count))}]
     set third [expr {int(ceil(double($total) / (3 * $count)))}]
     set size [expr {max(4, min($deck_points, $even, max($deck_least, $third)))}]
@@ -162,8 +158,7 @@ proc ostic::run::batches {misses count} {
     return [lsort -command {apply {{a b} {expr {[llength $b] - [llength $a]}}}} $batches]
 }
 
-# Worker pool: every deck text runs in ngspice in a worker's own folder, as many at once as
-# there are workers. on_done is called with the job's index, deck path, output and failure.
+# worker pool
 
 proc ostic::run::decks {texts on_done} {
     variable pool
@@ -224,7 +219,7 @@ proc ostic::run::collect {worker} {
     }
 }
 
-# Results of one batch of points: cached when measured, kept with their deck when void
+# batch results
 proc ostic::run::finish {batches index deck output failed message} {
     variable state
     variable counters
@@ -258,13 +253,11 @@ proc ostic::run::finish {batches index deck output failed message} {
         [expr {$failed ? " (ngspice: [lindex [split $message \n] 0])" : ""}]]
 }
 
-# Results for a list of points, in their order: {delay slew capacitance} or {void reason deck}
+# running points
 proc ostic::run::points {context points} {
     return [spread [lmap point $points {list $context $point}]]
 }
 
-# Results for points at several corners, items as {context point}, in their order. Each point
-# keeps the cache key of its own single-corner deck.
 proc ostic::run::spread {items} {
     variable state
     variable counters
@@ -276,8 +269,8 @@ proc ostic::run::spread {items} {
         set key [key $context $point]
         lappend keys $key
         if {[dict exists $known $key]} continue
-        # Figures are derived on every reading, so that a change in measure.tcl is never
-        # masked. An entry whose figures are void is run again, to keep its deck.
+        # Figures are derived again on every read, so that a change in measure.tcl is never
+        # masked. A void entry is run again to keep its deck.
         set cached [cache_read $key]
         if {[dict size $cached]} {
             set cached [figures $context $point $cached]

@@ -1,13 +1,12 @@
-# Steps 6 and 7: tST and R of the reference inverter over supply and temperature
+# steps 6 and 7
 
 namespace eval ostic::sensitivity {
-    # Calibration grid, from the grid study (reports/tt.grid.md): every prediction corner lies
-    # inside it, and the nominal point, where the full sweep runs, is on it.
+    # calibration grid
     variable supplies {1.60 1.70 1.80 1.95}
     variable temperatures {-40 -5 25 75 125}
 }
 
-# Corner name in the kit's form: tt_n40C_1v60 for -40 C and 1.60 V, tt_025C_1v80 for 25 C
+# corner name in kit form
 proc ostic::sensitivity::corner_name {process vdd temp} {
     set degrees [expr {round($temp)}]
     if {abs($temp - $degrees) > 1e-9} {
@@ -20,7 +19,7 @@ proc ostic::sensitivity::corner_name {process vdd temp} {
     if {$degrees < -99 || $degrees > 999} {
         error "temperature $temp C has no name in the kit's form"
     }
-    # if, not expr: expr would read 025 back as an octal number
+    # An if rather than expr, because expr would read 025 back as an octal number.
     if {$degrees < 0} {
         set degrees_text [format n%02d [expr {-$degrees}]]
     } else {
@@ -29,8 +28,7 @@ proc ostic::sensitivity::corner_name {process vdd temp} {
     return [format "%s_%sC_%dv%02d" $process $degrees_text [expr {$millivolts / 1000}] [expr {($millivolts % 1000) / 10}]]
 }
 
-# tST, R and the fast slopes of inverters at one corner, from their own fast-ramp runs, as
-# cell -> figures
+# inverter figures at a corner
 proc ostic::sensitivity::measure {context cells} {
     set points [ostic::calibrate::fast_points $context $cells]
     set results [ostic::calibrate::simulate $context $points "fast-ramp runs at [dict get $context corner name]"]
@@ -58,10 +56,8 @@ proc ostic::sensitivity::inverter {context cell lines capacitance} {
         S_fall $fall S_rise $rise Cin $input k $k]
 }
 
-# A device's time constant over supply and temperature, with T in kelvin:
-#   t(V, T) = K V (T / T0)^XT / (V - VT(T))^alpha,   VT(T) = VT0 - d (T - T0)
-# XT is the mobility exponent and d the threshold drift per kelvin (steps 6 and 7). The
-# parameters are {ln K, VT0 in V, alpha, XT, d in mV/K}, all of order 1 for the fit.
+# The parameters are ln K, VT0 in V, alpha, XT and d in mV/K, so that all are of order 1
+# for the fit.
 proc ostic::sensitivity::time_form {parameters vdd temp} {
     lassign $parameters log_scale threshold alpha exponent millivolts
     set scale [expr {exp($log_scale)}]
@@ -83,12 +79,12 @@ proc ostic::sensitivity::time_residuals {samples theta} {
     return $residuals
 }
 
-# Fit of the time form to {vdd temp value} samples, on the log error
+# time form fit
 proc ostic::sensitivity::fit_time {samples} {
     if {[llength $samples] < 6} {
         error "the time form has five parameters and needs at least six points, not [llength $samples]"
     }
-    # start: VT0 0.45 V, alpha 1.3, XT 1.5, d 1 mV/K, K from the first point
+    # starting parameters
     lassign [lindex $samples 0] vdd temp value
     set start [list 0.0 0.45 1.3 1.5 1.0]
     lset start 0 [expr {log($value / [time_form $start $vdd $temp])}]
@@ -96,18 +92,14 @@ proc ostic::sensitivity::fit_time {samples} {
     return $theta
 }
 
-# Steps 6 and 7 on the reference cell, from the grid calibration (ostic::corner::calibration):
-# its fast slopes, tST and R at every grid point against the forms fitted to S_fall, S_rise and
-# tST, and each point's error in percent. R follows as k S_rise / S_fall. At the predicted
-# corners, which no fit has seen, the reference cell is measured against the forms, and each
-# other cell's fast slopes against its nominal slopes scaled as a predicted corner scales them.
+# grid fits and predicted corners
 proc ostic::sensitivity::run {kit calibration others nominal predicted} {
     set cell [dict get $calibration inverter]
     set points [dict get $calibration points]
     set forms [dict get $calibration forms]
     set rows [lmap point $points {compare $point $forms}]
 
-    # the predicted corners, none of them a grid point
+    # predicted corners
     set base_context [ostic::kit::context $kit $nominal]
     set base [measure $base_context $others]
     set predicted_rows {}
@@ -130,7 +122,7 @@ proc ostic::sensitivity::run {kit calibration others nominal predicted} {
     return [dict create cell $cell forms $forms points $rows predicted $predicted_rows lines $lines nominal $nominal]
 }
 
-# One point's measured figures beside the fitted forms, with errors in percent
+# measured against fitted
 proc ostic::sensitivity::compare {point forms} {
     dict with point {}
     foreach figure {S_fall S_rise tST} {
@@ -142,9 +134,7 @@ proc ostic::sensitivity::compare {point forms} {
     return $point
 }
 
-# How far the nominal normalised curves drift: at every grid point, one cell's own fast lines
-# with the nominal model's curves, against runs at seven slews into the grid's smallest and
-# middle load. Gives per point the worst error over the bound of slew and of delay.
+# drift of the nominal curves
 proc ostic::sensitivity::drift {kit process cell parameters limits} {
     variable supplies
     variable temperatures

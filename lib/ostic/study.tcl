@@ -1,9 +1,7 @@
-# Sweep study: worst error of the model at the fixed sample and release points against the number of calibration runs
+# sweep study
 
 namespace eval ostic::study {
-    # levels x slews of the family sweep, each shared by columns and screened, two designs
-    # again with every configuration on a sweep of its own, and the designs per family that
-    # calibration uses (chosen)
+    # levels, slews and sharing
     variable designs {
         {3 4 shared} {3 5 shared} {3 7 shared}
         {4 4 shared} {4 5 shared} {4 7 shared}
@@ -12,7 +10,7 @@ namespace eval ostic::study {
     }
 }
 
-# Model calibration of one design; the calibration settings are put back afterwards
+# one design's calibration
 proc ostic::study::calibrate {context cells levels slews sharing} {
     if {$sharing eq "chosen"} {
         return [ostic::calibrate::model $context $cells]
@@ -36,8 +34,7 @@ proc ostic::study::calibrate {context cells levels slews sharing} {
     }
 }
 
-# Worst ratio of the model alone per cell over the records that the design did not calibrate on,
-# as cell -> {points N worst R misses M}
+# scoring a design
 proc ostic::study::score {model records limits} {
     set used [dict create]
     foreach point [dict get $model points] {
@@ -69,7 +66,7 @@ proc ostic::study::score {model records limits} {
     return $scores
 }
 
-# The designs that calibration uses for one cell family, as "5 x 5, SLEEP/near 5 x 7"
+# chosen designs as text
 proc ostic::study::chosen_text {family designs} {
     set parts {}
     dict for {key design} $designs {
@@ -82,8 +79,7 @@ proc ostic::study::chosen_text {family designs} {
     return [join $parts {, }]
 }
 
-# One row per design and cell family: runs, direct runs, cells that pass the fixed sample,
-# and the worst release ratio and miss count over those cells
+# study rows
 proc ostic::study::run {context cells ci_records release_records limits} {
     variable designs
     set rows {}

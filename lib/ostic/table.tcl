@@ -1,13 +1,13 @@
-# Tables: bilinear lookup as STA does it, and index refinement against the model
+# table lookup and refinement
 
 namespace eval ostic::table {
+    # refinement tolerance and axis limit
     variable tolerance_pct 1.0
     variable tolerance_abs 0.4e-12
-    # most points on one axis before refinement gives up
     variable limit 48
 }
 
-# Segment of an index for a value; the end segments extend beyond the grid.
+# index segment, ends extrapolate
 proc ostic::table::segment {index value} {
     set count [llength $index]
     if {$count < 2} {
@@ -21,7 +21,7 @@ proc ostic::table::segment {index value} {
     return [expr {$count - 2}]
 }
 
-# values is a list of rows, one per index_1 entry
+# bilinear lookup, rows by index_1
 proc ostic::table::lookup {index1 index2 values x y} {
     if {[llength $values] != [llength $index1]} {
         error "table has [llength $values] rows for [llength $index1] index_1 points"
@@ -72,7 +72,7 @@ proc ostic::table::insert {index marks} {
     return $result
 }
 
-# Tables of every figure that evaluate returns, as a dict of figure -> rows
+# tables per figure
 proc ostic::table::tabulate {evaluate index1 index2} {
     set tables [dict create]
     foreach x $index1 {
@@ -89,8 +89,7 @@ proc ostic::table::tabulate {evaluate index1 index2} {
     return $tables
 }
 
-# Adds midpoints until every interval midpoint in both axes and every cell centre
-# is within tolerance of the model. Returns index_1, index_2 and the tables.
+# midpoint refinement
 proc ostic::table::refine {evaluate index1 index2} {
     variable limit
     while 1 {
@@ -100,8 +99,8 @@ proc ostic::table::refine {evaluate index1 index2} {
         set middle1 [midpoints $index1]
         set middle2 [midpoints $index2]
 
-        # Along index_1, at each index_2 point and midpoint. A centre miss splits index_1
-        # only; a miss that comes from index_2 shows along index_2 as well.
+        # Cell centres are checked along index_1 only, since a miss that comes from index_2
+        # also shows along index_2.
         foreach x $middle1 {
             set i [lsearch -exact $middle1 $x]
             foreach y [concat $index2 $middle2] {
@@ -113,7 +112,7 @@ proc ostic::table::refine {evaluate index1 index2} {
                 }
             }
         }
-        # along index_2, at each index_1 point
+        # along index_2
         foreach y $middle2 {
             set j [lsearch -exact $middle2 $y]
             foreach x $index1 {
@@ -137,7 +136,7 @@ proc ostic::table::refine {evaluate index1 index2} {
     }
 }
 
-# Tables of every arc of the given cells, from the model on the kit grid plus refinement
+# tables of every arc
 proc ostic::table::build {context parameters cells} {
     set tables [dict create]
     foreach name $cells {
@@ -153,7 +152,7 @@ proc ostic::table::build {context parameters cells} {
     return $tables
 }
 
-# A built table in the form that the Liberty reader gives: figures beside the indices
+# Liberty reader form
 proc ostic::table::flat {table} {
     return [dict merge [dict get $table tables] [dict remove $table tables]]
 }

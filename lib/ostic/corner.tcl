@@ -1,34 +1,27 @@
-# Predicted corners: the nominal model carried to another supply and temperature
+# predicted corners
 
 namespace eval ostic::corner {
-    # the calibration point where the full sweep runs
+    # nominal point
     variable nominal tt_025C_1v80
 
-    # proof corners, fixed before any choice of the grid calibration: inside the grid, at no grid
-    # supply, none of them a corner of the specification, one at 25 C between 1.66 and 1.70 V
+    # proof corners
     variable proof {tt_025C_1v68 tt_n25C_1v90 tt_040C_1v64 tt_115C_1v76}
 
-    # CI's corner outside the specification, at the middle of a grid cell in both axes, so that
-    # it interpolates in supply and in temperature
+    # CI's corner outside the specification lies midway between grid nodes in supply and in
+    # temperature, so that it interpolates in both.
     variable other tt_050C_1v75
 
-    # Terms of the nominal curves that a corner's columns shift: the slew curve's level a0, its
-    # load term a1 and its slow-range exponent n0 with its load term n1, and of the delay the
-    # large-load ratio rho0 and its load term rho1 with the switching-voltage terms and their
-    # load terms. A two-stage arc shifts rho0, its input ramp share beta and its first stage's
-    # h1 and h2, and of the slew also the inner net's exponent m (term 5). The slew curve's join
-    # p stays, because shifting it on a column can bend a table past what refinement follows,
-    # except on an edge with a bend, whose bend runs hold the join in place (term 4).
+    # The slew's join p is not shifted, because on a column it can bend a table past what
+    # refinement follows. An edge with a bend does shift it (term 4), since its bend runs hold it.
     variable slew_terms {0 1 2 3}
     variable delay_terms {0 1 4 5 6 7}
     variable two_stage_terms {0 3 8 9}
 
-    # least pairs of equal slew and load behind one table's k-factors
+    # least k-factor pairs
     variable kfactor_pairs 3
 }
 
-# The specification's corners, in the order of the locked limits file. The first is the
-# nominal point, where the full sweep runs, and the others are predicted.
+# specification corners
 proc ostic::corner::specified {limits_file} {
     variable nominal
     set names {}
@@ -57,8 +50,7 @@ proc ostic::corner::predicted {limits_file} {
     return [lrange [specified $limits_file] 1 end]
 }
 
-# Quadratic ratio form over the grid: value / nominal = 1 + a dV + b dT + c dV^2 + e dT^2 + f dV dT,
-# with dV in volts and dT in units of 100 K from the nominal point
+# quadratic ratio form
 proc ostic::corner::ratio_basis {vdd temp base_vdd base_temp} {
     set volts [expr {$vdd - $base_vdd}]
     set degrees [expr {($temp - $base_temp) / 100.0}]
@@ -69,7 +61,7 @@ proc ostic::corner::ratio {coefficients vdd temp base_vdd base_temp} {
     return [expr {1.0 + [ostic::numeric::dot $coefficients [ratio_basis $vdd $temp $base_vdd $base_temp]]}]
 }
 
-# samples: {vdd temp value}, one of them at the nominal point
+# ratio form fit
 proc ostic::corner::fit_ratio {samples base_vdd base_temp} {
     set base {}
     foreach sample $samples {
@@ -94,9 +86,7 @@ proc ostic::corner::fit_ratio {samples base_vdd base_temp} {
     return [ostic::numeric::lstsq $rows $values]
 }
 
-# Liberty's k-factors: value = nominal (1 + k_volt dV) (1 + k_temp dT), fitted on the log error
-# of runs at the grid points against the same runs at the nominal point, as
-# {vdd temp nominal value}
+# Liberty k-factors
 proc ostic::corner::scale {factors vdd temp base_vdd base_temp} {
     lassign $factors volt temperature
     return [expr {(1.0 + $volt * ($vdd - $base_vdd)) * (1.0 + $temperature * ($temp - $base_temp))}]
@@ -130,7 +120,7 @@ proc ostic::corner::fit_scale {samples base_vdd base_temp} {
     return $theta
 }
 
-# The reference family's drives: the smallest is the reference inverter, the largest holds the sweep
+# reference family drives
 proc ostic::corner::reference_members {kit} {
     set family [lindex [ostic::cells::reference_family] 0]
     set drives [ostic::cells::drives $family]
@@ -138,10 +128,7 @@ proc ostic::corner::reference_members {kit} {
     return [dict create inverter [lindex $cells 0] largest [lindex $cells end] cells $cells]
 }
 
-# Grid calibration: at every grid point, the fast ramps of the reference inverter and of every
-# configuration's largest drive, then each configuration's columns at the grid's fixed
-# normalised slews (ostic::grid). Gives the fitted forms of steps 6 and 7, the ratio forms of
-# Cpar and Cin, the k-factors, and the grid that a corner's columns are interpolated from.
+# grid calibration
 proc ostic::corner::calibration {kit process nominal_model} {
     variable nominal
     set members [reference_members $kit]
@@ -172,7 +159,7 @@ proc ostic::corner::calibration {kit process nominal_model} {
     }
     dict set grid points $stored
 
-    # steps 6 and 7, and the ratio forms
+    # slope and ratio forms
     set forms [dict create]
     foreach figure {S_fall S_rise tST} {
         dict set forms $figure [ostic::sensitivity::fit_time [lmap point $points {
@@ -211,12 +198,8 @@ proc ostic::corner::calibration {kit process nominal_model} {
         grid $grid form $ostic::grid::form]
 }
 
-# Pairs behind one table's k-factors, as {vdd temp nominal value}: each grid run against the
-# nominal point's run of the same cell, pins, edge, slew and load, because Liberty scales a
-# table point at equal slew and load. The grid's fast runs take the nominal point's index grid
-# at every grid point, so each has its partner; a run with none is left out. Only figures of at
-# least the fits' floor at both points count, as a user would take them from table points of
-# that size; slow-input delays near zero would give ratios of any size and sign.
+# Figures below the fit floor at either point are skipped, because slow-input delays near
+# zero would give ratios of any size and sign.
 proc ostic::corner::kfactor_samples {points edge figure base_vdd base_temp table} {
     variable kfactor_pairs
     set base [lsearch -inline -index 1 -exact [lmap point $points {list $point [dict get $point nominal]}] 1]
@@ -256,8 +239,7 @@ proc ostic::corner::kfactor_samples {points edge figure base_vdd base_temp table
     return $samples
 }
 
-# Ratio of a form at a corner to the figure measured at the nominal point. The form's own
-# residual there (+0.65% on S_fall) would otherwise carry into every corner.
+# form ratio to nominal
 proc ostic::corner::form_ratio {calibration figure vdd temp} {
     return [expr {[ostic::sensitivity::time_form [dict get $calibration forms $figure] $vdd $temp] /
         [dict get $calibration base_figures $figure]}]
@@ -267,9 +249,8 @@ proc ostic::corner::parameter_ratio {calibration figure vdd temp} {
     return [ratio [dict get $calibration ratios $figure] $vdd $temp [dict get $calibration base_vdd] [dict get $calibration base_temp]]
 }
 
-# A cell's nominal fast lines carried to the corner: each edge's slope by its device's fitted
-# slope, Cpar by the reference inverter's ratio form, and a two-stage arc's floor, which the
-# inner node's edge sets, by the slope of the other edge
+# A two-stage arc's floor is set by the inner node's edge, so it takes the slope of the
+# other edge.
 proc ostic::corner::lines {calibration lines vdd temp} {
     set scaled [dict create]
     dict for {edge line} $lines {
@@ -285,7 +266,7 @@ proc ostic::corner::lines {calibration lines vdd temp} {
     return $scaled
 }
 
-# The cell figures of the nominal model at the corner
+# cell figures at the corner
 proc ostic::corner::cells {calibration nominal_cells vdd temp} {
     set capacitance [parameter_ratio $calibration Cin $vdd $temp]
     dict map {name entry} $nominal_cells {
@@ -304,7 +285,7 @@ proc ostic::corner::cells {calibration nominal_cells vdd temp} {
     }
 }
 
-# The linear baseline of the nominal point, scaled by the k-factors
+# baseline by k-factors
 proc ostic::corner::baseline {calibration baseline vdd temp} {
     dict map {name arcs} $baseline {
         dict map {pins edges} $arcs {
@@ -319,19 +300,11 @@ proc ostic::corner::baseline {calibration baseline vdd temp} {
     }
 }
 
-# Whether a configuration belongs to the reference family
 proc ostic::corner::reference_family {members} {
     return [expr {[lindex [split [dict get $members family] /] 0] in [ostic::cells::reference_family]}]
 }
 
-# A drive's lines at the corner from tOUTFast of its configuration's largest drive, as
-# edge -> {load tOUTFast} pairs at the columns' loads, at the corner (targets) and at the
-# nominal point (base_targets). A single-stage line is a slope and a Cpar: each pair set gives
-# the largest drive's line by least squares, and the drive's nominal line takes the ratio of
-# the corner's to the nominal one's. A two-stage line's Cpar and exponent trade off in its fit
-# and set the first stage's time, so it keeps its carried Cpar and exponent, and its slope and
-# floor take two factors fitted to the pairs at the corner on the carried line, over those
-# fitted at the nominal point on the nominal line.
+# follow the largest drive
 proc ostic::corner::follow {carried targets lines nominal base_targets nominal_lines} {
     set factors [dict create]
     dict for {edge line} $carried {
@@ -375,8 +348,7 @@ proc ostic::corner::factor_residuals {line targets theta} {
     }
 }
 
-# The proof corners against the grid and the specification's corners: each strictly inside the
-# grid, at no grid supply, none of the specification's, and one at 25 C from 1.66 to 1.70 V
+# proof corner rules
 proc ostic::corner::check_proof {names supplies temperatures specified} {
     set droop 0
     foreach name $names {
@@ -428,7 +400,7 @@ proc ostic::corner::check_other {name supplies temperatures specified proof} {
     return $name
 }
 
-# A corner must lie strictly inside the calibration grid in supply and in temperature
+# inside the grid
 proc ostic::corner::inside {vdd temp} {
     foreach {values value what} [list $ostic::sensitivity::supplies $vdd "supply $vdd V" \
             $ostic::sensitivity::temperatures $temp "temperature $temp C"] {
@@ -440,7 +412,7 @@ proc ostic::corner::inside {vdd temp} {
     }
 }
 
-# A corner that the nominal model can be carried to: the same process, strictly inside the grid
+# corner admission
 proc ostic::corner::admit {context nominal_model} {
     set corner [dict get $context corner]
     set process [dict get $nominal_model corner process]
@@ -450,8 +422,7 @@ proc ostic::corner::admit {context nominal_model} {
     inside [dict get $corner vdd] [dict get $corner temp]
 }
 
-# A corner's model from the nominal model and the grid calibration, which is run (or read from
-# the cache) and saved at grid_path. Nothing runs before the corner is admitted.
+# corner prediction
 proc ostic::corner::predict {context cells commit nominal_path grid_path} {
     variable nominal
     set nominal_model [ostic::read_file $nominal_path "calibrated model of $nominal (run bin/ostic lib at $nominal first):"]
@@ -473,8 +444,7 @@ proc ostic::corner::predict {context cells commit nominal_path grid_path} {
     return $parameters
 }
 
-# The model at a corner, with no run there: the nominal model's lines carried by the fitted
-# forms, and every configuration's curves shifted on its columns interpolated from the grid
+# corner model from the grid
 proc ostic::corner::model {context nominal_model calibration} {
     variable slew_terms
     variable delay_terms
@@ -488,9 +458,7 @@ proc ostic::corner::model {context nominal_model calibration} {
     set families [dict get $nominal_model families]
     set carried [ostic::grid::interpolate [dict get $calibration grid] $vdd $temp [dict get $calibration form]]
 
-    # Outside the reference family, each configuration's drives follow tOUTFast of its largest
-    # drive interpolated from the grid, because a gate's DW moves with supply and temperature
-    # and the inverter's forms do not carry it.
+    # lines outside the reference family
     set fast_points [dict get $carried fast]
     set fast_results [dict get $carried fast_results]
     set base [ostic::grid::nominal_point [dict get $calibration grid] [dict get $calibration nominal]]
@@ -509,7 +477,7 @@ proc ostic::corner::model {context nominal_model calibration} {
         }
     }
 
-    # interpolated columns and bend runs, in the coordinates of the corner's lines
+    # interpolated columns and bend runs
     set column_points {}
     set column_results {}
     set bend_sets {}
@@ -567,7 +535,7 @@ proc ostic::corner::model {context nominal_model calibration} {
         dict unset configurations $configuration screen
     }
 
-    # a shared configuration takes its family reference's shifts on its own nominal curves
+    # shared configurations
     foreach configuration $shared {
         set members [dict get $configurations $configuration]
         set source [dict get $configurations [dict get $families [dict get $members family] reference] edges]
@@ -595,8 +563,7 @@ proc ostic::corner::model {context nominal_model calibration} {
         kfactors [dict get $calibration kfactors]]
 }
 
-# A configuration's nominal curves with the shifts that its family reference's curves took at
-# the corner, and a two-stage arc's first stage time from its own reference's line
+# shared curves
 proc ostic::corner::share {curves fitted first_time} {
     foreach figure {slew delay} {
         dict set curves $figure [ostic::calibrate::shift [dict get $curves $figure] \
@@ -612,10 +579,9 @@ proc ostic::corner::share {curves fitted first_time} {
     return $curves
 }
 
-# Report
+# corner report
 
-# Liberty's k-factor scaling of the nominal tables, scored like the written tables: the
-# nominal table looked up at the point and scaled by its table's factors
+# k-factor lookup
 proc ostic::corner::kfactor_value {nominal_tables kfactors record figure vdd temp base_vdd base_temp} {
     set table [dict get $nominal_tables [dict get $record cell] "[dict get $record from] [dict get $record to]"]
     set in_edge [ostic::deck::input_edge [dict get $record sense] [dict get $record edge]]
@@ -626,8 +592,7 @@ proc ostic::corner::kfactor_value {nominal_tables kfactors record figure vdd tem
     return [expr {$lookup * [scale [dict get $kfactors $name] $vdd $temp $base_vdd $base_temp]}]
 }
 
-# Per arc class of a corner's sample: points, and the median error in percent and worst share
-# of the bound of the written tables, the k-factor tables and the scaled baseline
+# errors per arc class
 proc ostic::corner::class_rows {records nominal_tables kfactors corner calibration limits} {
     set vdd [dict get $corner vdd]
     set temp [dict get $corner temp]
@@ -661,8 +626,7 @@ proc ostic::corner::class_rows {records nominal_tables kfactors corner calibrati
     return $rows
 }
 
-# Deck keys per cell that a dict holds under name, which every model, grid calibration and
-# validation run saves
+# saved deck keys
 proc ostic::corner::keys_of {entry name what} {
     if {![dict exists $entry $name]} {
         error "$what has no $name, so its runs cannot be counted (make it again with this code)"
@@ -670,9 +634,7 @@ proc ostic::corner::keys_of {entry name what} {
     return [dict get $entry $name]
 }
 
-# Runs per cell over the grid points: the nominal calibration, the grid's runs that the nominal
-# calibration has not made, and every predicted corner's own calibration, each run counted once
-# by its deck key, against direct tables at each grid point
+# grid runs per cell
 proc ostic::corner::run_rows {context cells nominal_model calibration corner_models} {
     set points [expr {[llength $ostic::sensitivity::supplies] * [llength $ostic::sensitivity::temperatures]}]
     set sets [list [keys_of $nominal_model run_keys "the nominal model"] [keys_of $calibration run_keys "the grid calibration"]]
@@ -696,8 +658,7 @@ proc ostic::corner::run_rows {context cells nominal_model calibration corner_mod
     return $rows
 }
 
-# Run rows summed per cell family: over the grid points against a tenth of the direct runs there,
-# and one predicted corner's own runs (the first) against direct tables at that corner
+# runs per cell family
 proc ostic::corner::family_rows {run_rows} {
     set points [expr {[llength $ostic::sensitivity::supplies] * [llength $ostic::sensitivity::temperatures]}]
     set totals [dict create]
@@ -720,9 +681,7 @@ proc ostic::corner::family_rows {run_rows} {
     return $rows
 }
 
-# Every run made at one corner, per cell family, by purpose: the corner's calibration, its fixed
-# sample, its release run and its proof run, each counted once by deck key in that order, against
-# direct tables at the corner. sets: keys of each purpose (cell -> keys); direct: cell -> runs
+# runs at one corner
 proc ostic::corner::cost_rows {corner cells sets direct} {
     set tallies [ostic::run::tally $sets]
     set sums [ostic::report::family_sums [lmap cell $cells {
@@ -778,7 +737,7 @@ proc ostic::corner::grid_provenance {calibration nominal_digest} {
     }
 }
 
-# corners: name -> dict of model, validate (the run's saved result) and left (cells left out)
+# corners report
 proc ostic::corner::markdown {calibration nominal_model corners run_rows cost_rows limits nominal_tables command commit} {
     set lines [list "# Predicted corners" ""]
     lappend lines "Written by `$command` at commit $commit from the last `bin/ostic lib`, `bin/ostic validate`, `bin/ostic validate -all` and `bin/ostic validate -proof` run of each corner. Every predicted corner's model names the nominal model it was carried from, and that is the model of [dict get $calibration nominal] there now (`bin/ostic lib` at [dict get $nominal_model commit]). Every validation run names the model it scored, and that is the corner's model there now. Nothing is run at a predicted corner but its fixed sample. In the reference family each cell's fast lines are carried to the corner by the forms fitted on the calibration grid. Outside it they follow tOUTFast of each configuration's largest drive interpolated from the grid. Every configuration's curves are shifted to fit its columns interpolated from the grid at fixed normalised slew and load (doc/method.rst, predicted corners). The corner's fixed sample is then run, with the known-miss regions of every corner's pending rows, and a cell with an arc that misses it is left out."

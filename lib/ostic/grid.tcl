@@ -1,28 +1,22 @@
-# Calibration grid: columns at fixed normalised slews on every grid point, interpolated to a corner
+# calibration grid
 
 namespace eval ostic::grid {
-    # A column runs at least five slews (more where the family's design has more) at 0.8 of
-    # these grid loads of the configuration's largest drive, both edges.
+    # column loads and slews
     variable column_loads {0 2 4 6}
     variable column_slews 5
-    # interpolation orders in V and T, {} for the polynomial through every node
+    # An empty interpolation order in V or T takes the polynomial through every node.
     variable form {{} {}}
-    # Families whose other configurations take the corner shifts of the family's reference
-    # configuration, so that the grid runs no columns of theirs
+    # families on reference shifts
     variable shared_families {}
 }
 
-# Whether a configuration takes its family reference's corner shifts and has no grid columns
 proc ostic::grid::shares {families configuration members} {
     variable shared_families
     set family [dict get $members family]
     return [expr {$family in $shared_families && [dict get $families $family reference] ne $configuration}]
 }
 
-# The grid's columns in normalised slew: for every configuration and output edge, entries
-# {kind x load}, kind column, window or upper, where x is the nominal column slew (or bend run)
-# over the nominal tOUTFast of the configuration's largest drive at that load. A grid point
-# runs each entry at x times its own tOUTFast there, so that every grid point holds the same x.
+# plan in normalised slew
 proc ostic::grid::plan {context nominal_model} {
     variable column_loads
     variable column_slews
@@ -74,8 +68,7 @@ proc ostic::grid::plan {context nominal_model} {
     return $plan
 }
 
-# The fast ramps of every grid point: the reference inverter's own first (steps 6 and 7), then
-# every configuration's tOUTFast runs, a fast ramp at each of its column loads, each point once
+# grid fast ramps
 proc ostic::grid::fast_points {context inverter plan} {
     set points [ostic::calibrate::fast_points $context [list $inverter]]
     set seen [dict create]
@@ -92,7 +85,7 @@ proc ostic::grid::fast_points {context inverter plan} {
     return $points
 }
 
-# tOUTFast of a configuration's reference at one edge and load, from a grid point's fast runs
+# tOUTFast from fast runs
 proc ostic::grid::tof {fast results reference pins edge load} {
     foreach point $fast result $results {
         if {[dict get $point cell] eq $reference && "[dict get $point from] [dict get $point to]" eq $pins
@@ -103,7 +96,7 @@ proc ostic::grid::tof {fast results reference pins edge load} {
     error "no tOUTFast run of $reference $pins $edge at $load F"
 }
 
-# A configuration's tOUTFast pairs from fast runs, as edge -> {load tOUTFast}
+# tOUTFast pairs
 proc ostic::grid::targets {entry fast results} {
     set targets [dict create fall {} rise {}]
     foreach point [dict get $entry tof] {
@@ -113,7 +106,7 @@ proc ostic::grid::targets {entry fast results} {
     return $targets
 }
 
-# The grid point at the nominal corner
+# nominal grid point
 proc ostic::grid::nominal_point {grid nominal} {
     foreach point [dict get $grid points] {
         if {[dict get $point corner] eq $nominal} {
@@ -123,7 +116,7 @@ proc ostic::grid::nominal_point {grid nominal} {
     error "the grid has no point at the nominal corner $nominal"
 }
 
-# The tOUTFast line S (CL + Cpar) through {load tOUTFast} pairs, by least squares
+# tOUTFast line fit
 proc ostic::grid::line {pairs} {
     if {[llength $pairs] < 2} {
         error "a tOUTFast line needs two or more loads, not [llength $pairs]"
@@ -135,12 +128,7 @@ proc ostic::grid::line {pairs} {
     return [dict create slope $slope parasitic [expr {$intercept / $slope}]]
 }
 
-# Runs the grid: the fast ramps at every grid point in one pass, then every grid point's
-# columns at x times its own tOUTFast (its run at that load) in a second. Points of one stage share decks across grid
-# points (one model load per cell, arc and deck). Returns per grid point
-# {corner vdd temp context fast_results lines capacitance columns}, lines and input
-# capacitance of the inverter alone, columns as configuration -> edge ->
-# {kind x load tin tof result} entries, and the fast points, which are the same at every point.
+# grid run in two stages
 proc ostic::grid::run {kit process nominal plan inverter supplies temperatures} {
     set pairs {}
     foreach vdd $supplies {
@@ -154,7 +142,7 @@ proc ostic::grid::run {kit process nominal plan inverter supplies temperatures} 
     return [run_points $kit $process $nominal $plan $inverter $pairs]
 }
 
-# The grid's runs at the corners of pairs {vdd temp}, which need not be grid points
+# runs at given corners
 proc ostic::grid::run_points {kit process nominal plan inverter pairs} {
     set base [ostic::kit::context $kit $nominal]
     set fast [fast_points $base $inverter $plan]
@@ -186,7 +174,7 @@ proc ostic::grid::run_points {kit process nominal plan inverter pairs} {
         lappend points $corner
     }
 
-    # columns
+    # column runs
     set items {}
     set corners $points
     set points {}
@@ -231,9 +219,7 @@ proc ostic::grid::run_points {kit process nominal plan inverter pairs} {
     return [dict create plan $plan fast $fast points $points]
 }
 
-# Interpolation weights of nodes at x: Lagrange's polynomial through every node, or, with
-# order, through the order + 1 nodes about x (the window of that size whose middle lies
-# nearest x). Nodes must be distinct and x inside them.
+# Lagrange weights
 proc ostic::grid::weights {nodes x {order {}}} {
     set count [llength $nodes]
     if {$count < 2 || [llength [lsort -real -unique $nodes]] != $count} {
@@ -273,8 +259,7 @@ proc ostic::grid::weights {nodes x {order {}}} {
     return $weights
 }
 
-# Weight of every grid point at a corner, in the grid's order, as the product of the supply's
-# and the temperature's weights. form: {supply_order temperature_order}, {} for all nodes.
+# grid point weights
 proc ostic::grid::point_weights {points vdd temp form} {
     lassign $form supply_order temperature_order
     set supplies [lsort -real -unique [lmap point $points {dict get $point vdd}]]
@@ -303,11 +288,7 @@ proc ostic::grid::sum {weights values} {
     return $total
 }
 
-# The grid's runs carried to a corner, as if run there: each fast ramp's delay, slew and late
-# share interpolated point by point, and each column entry's tOUTFast, delay and slew over
-# tOUTFast (G and F) and late share interpolated at its fixed x and load, then put back at x
-# times the interpolated tOUTFast. Returns fast and column points with their results, the
-# columns as configuration -> edge -> kind -> {points results}.
+# grid carried to a corner
 proc ostic::grid::interpolate {grid vdd temp form} {
     set points [dict get $grid points]
     set weights [point_weights $points $vdd $temp $form]
@@ -355,13 +336,12 @@ proc ostic::grid::interpolate {grid vdd temp form} {
 # Grid study
 
 namespace eval ostic::grid {
-    # The superset grid whose subsets are the designs compared, and the test corners that score
-    # them, a selection set apart from the proof corners
+    # superset grid and test corners
     variable study_supplies {1.60 1.70 1.80 1.95}
     variable study_temperatures {-40 -5 25 60 75 125}
     variable study_tests {tt_100C_1v80 tt_085C_1v62 tt_000C_1v71 tt_050C_1v70 tt_025C_1v66 tt_025C_1v74 tt_n20C_1v65 tt_110C_1v90 tt_010C_1v85
         tt_n10C_1v62 tt_n20C_1v63}
-    # name, supplies, temperatures and interpolation form {supply order, temperature order}
+    # study designs
     variable study_designs {
         {"3 x 3, the specification's count" {1.60 1.80 1.95} {-40 25 125} {{} {}}}
         {"4 supplies, 3 temperatures" {1.60 1.70 1.80 1.95} {-40 25 125} {{} {}}}
@@ -375,7 +355,7 @@ namespace eval ostic::grid {
     }
 }
 
-# The grid points of a design among a superset grid's points
+# design subset
 proc ostic::grid::subset {grid supplies temperatures} {
     set points {}
     foreach point [dict get $grid points] {
@@ -391,10 +371,7 @@ proc ostic::grid::subset {grid supplies temperatures} {
     return [dict replace $grid points $points]
 }
 
-# One design's interpolation against the runs at test corners: each fast ramp's delay and slew,
-# and each column entry's delay and slew as the interpolated G and F times the test corner's own
-# tOUTFast, as the error over the bound. Returns family -> {worst where}, the count of figures
-# over half the bound, and the worst error of the interpolated tOUTFast in percent.
+# design score at test corners
 proc ostic::grid::score {grid tests form limits} {
     set worst [dict create]
     set over 0
@@ -440,7 +417,7 @@ proc ostic::grid::score {grid tests form limits} {
     return [dict create worst $worst over $over figures $figures tof $tof_worst]
 }
 
-# Every design of the study over the superset grid, with the grid runs of each
+# every design over the superset
 proc ostic::grid::study {kit process nominal plan inverter limits} {
     variable study_supplies
     variable study_temperatures
@@ -474,7 +451,7 @@ proc ostic::grid::study {kit process nominal plan inverter limits} {
         superset_runs [tcl::mathop::+ {*}[dict values $per_point]] test_runs $test_runs]
 }
 
-# The column points that a grid point ran, from its placed entries
+# placed column points
 proc ostic::grid::column_points {plan point} {
     set points {}
     dict for {configuration edges} [dict get $point columns] {
@@ -517,10 +494,7 @@ proc ostic::grid::study_markdown {study command commit model_commit} {
     return [join $lines \n]\n
 }
 
-# Column sharing: each predicted corner's model with every configuration on its own grid
-# columns, and with the other configurations of each shared family on their family
-# reference's shifts, scored on the corner's release run as the worst model error over the
-# bound and the count of points past it, per cell family. corners: {name context records} each.
+# column sharing rows
 proc ostic::grid::sharing_rows {calibration nominal_model corners limits} {
     variable shared_families
     set shared [dict keys [dict filter [dict get $nominal_model families] script {family entry} {

@@ -1,4 +1,4 @@
-# Liberty writer, and a reader of the tables that it writes
+# Liberty writer and reader
 
 namespace eval ostic::liberty {
     variable figures {cell_rise rise rise_transition rise cell_fall fall fall_transition fall}
@@ -27,7 +27,7 @@ proc ostic::liberty::left_out {pending_file corner} {
     return $cells
 }
 
-# cells pending at any of the corners
+# cells pending anywhere
 proc ostic::liberty::listed_anywhere {pending_file corners} {
     set cells {}
     foreach corner $corners {
@@ -36,7 +36,7 @@ proc ostic::liberty::listed_anywhere {pending_file corners} {
     return [lsort -unique $cells]
 }
 
-# header remark of a corner outside the specification
+# unlisted corner remark
 proc ostic::liberty::unlisted_remark {corner count left} {
     set remark "No release run is made at $corner, which is not a corner of the specification."
     if {$left} {
@@ -47,7 +47,7 @@ proc ostic::liberty::unlisted_remark {corner count left} {
     return $remark
 }
 
-# The names of the cells in a written library
+# written cell names
 proc ostic::liberty::cell_names {path} {
     set names {}
     foreach {-> name} [regexp -all -inline -line {^\s*cell\s*\(\s*"([^"]+)"\s*\)\s*\{} [ostic::read_file $path "Liberty file"]] {
@@ -56,7 +56,7 @@ proc ostic::liberty::cell_names {path} {
     return $names
 }
 
-# Header: units, thresholds and derate from the kit; conditions and voltages from the corner
+# library header
 proc ostic::liberty::header {context name supplies} {
     set header [dict get $context header]
     set corner [dict get $context corner]
@@ -216,8 +216,7 @@ proc ostic::liberty::write_passing {context cells parameters tables left path le
     ostic::write_file $left_path [join $lines \n]\n
 }
 
-# The file that bin/ostic lib writes beside the library: a comment naming the library and the
-# run, then a line per missed arc, the cell name followed by the arc's text
+# left-out file reader
 proc ostic::liberty::read_left_out {path} {
     set name [file tail $path]
     set lines [split [ostic::read_file $path "list of left-out cells"] \n]
@@ -239,8 +238,7 @@ proc ostic::liberty::read_left_out {path} {
     return [dict create library $library origin $origin cells $cells]
 }
 
-# Writes one library of the given cells at the context's corner.
-# tables: cell -> "FROM TO" -> {index_1 index_2 tables {cell_rise rows ...}}
+# library writer
 proc ostic::liberty::write {context cells parameters tables path {remark {}}} {
     set header [dict get $context header]
     set corner [dict get $context corner]
@@ -284,8 +282,7 @@ proc ostic::liberty::write {context cells parameters tables path {remark {}}} {
     return $path
 }
 
-# Reader of the tables that write produced, in SI units:
-# cell -> "FROM TO" -> {sense S index_1 L index_2 L cell_rise rows ...}
+# table reader, SI units
 proc ostic::liberty::read_tables {path} {
     variable figures
     set text [ostic::read_file $path "Liberty file"]
@@ -297,7 +294,7 @@ proc ostic::liberty::read_tables {path} {
     set time [dict get $header time_scale]
     set farad [dict get $header capacitance_scale]
 
-    # Groups are tracked on a stack of {kind name}; attributes land in the innermost.
+    # groups on a stack
     set result [dict create]
     set stack {}
     set statement ""
@@ -333,7 +330,7 @@ proc ostic::liberty::read_tables {path} {
                             error "[file tail $path]: $cell $kind table has no $key"
                         }
                     }
-                    # lookup checks the row and column counts
+                    # row and column count check
                     ostic::table::lookup [dict get $table index_1] [dict get $table index_2] \
                         [dict get $table values] [lindex [dict get $table index_1] 0] [lindex [dict get $table index_2] 0]
                     dict set group $kind [dict get $table values]

@@ -1,10 +1,10 @@
-# Validation: written tables and the model against direct ngspice runs off the calibration points
+# validation against ngspice
 
 namespace eval ostic::validate {
     variable figures {delay slew}
 }
 
-# Limits of the specification, from the locked limits file
+# specification limits
 proc ostic::validate::limits {path} {
     set text [ostic::read_file $path "the limits file"]
     if {![regexp {\[limits\]([^\[]*)} $text -> section]} {
@@ -20,7 +20,7 @@ proc ostic::validate::limits {path} {
     return $limits
 }
 
-# Error of a value against ngspice as a share of its bound: at most 1 passes
+# error over the bound
 proc ostic::validate::bound_ratio {value reference limits} {
     set bound [expr {max([dict get $limits arc_error_pct] / 100.0 * abs($reference), [dict get $limits arc_error_ps] * 1e-12)}]
     return [expr {abs($value - $reference) / $bound}]
@@ -33,8 +33,7 @@ proc ostic::validate::middle {index i} {
     return [expr {([lindex $index $i] + [lindex $index [expr {$i + 1}]]) / 2.0}]
 }
 
-# The fixed sample: per arc and edge, the last intervals' midpoints, an inner grid point, a
-# cell centre, and the slow-input, smallest-load points where the delay turns over
+# fixed sample points
 proc ostic::validate::listed_points {grid} {
     set slews [dict get $grid slews]
     set loads [dict get $grid loads]
@@ -52,13 +51,12 @@ proc ostic::validate::listed_points {grid} {
         [list [lindex $slews end] [lindex $loads 0]]]
 }
 
-# Grid values with every interval midpoint, as release runs take them
+# release lattice
 proc ostic::validate::lattice {values} {
     return [lsort -real [concat $values [ostic::table::midpoints $values]]]
 }
 
-# The proof set: per arc and edge, the slews at one third and two thirds of every slew interval
-# at the smallest, middle and largest grid loads. It is scored for no design choice.
+# proof points
 proc ostic::validate::proof_points {grid} {
     set slews [dict get $grid slews]
     set loads [dict get $grid loads]
@@ -74,7 +72,7 @@ proc ostic::validate::proof_points {grid} {
     return $points
 }
 
-# Every grid point and every interval midpoint, for release runs
+# release points
 proc ostic::validate::all_points {grid} {
     set points {}
     set all_slews [lattice [dict get $grid slews]]
@@ -92,10 +90,8 @@ proc ostic::validate::point_key {point} {
         [format %.6g [dict get $point tin]] [format %.6g [dict get $point load]]]
 }
 
-# Points where a pending row says a cell misses, each written in its reason as
-# [FROM-TO EDGE at TIN ps, LOAD fF] EDGE FIGURE T ps in the table against N ps, R of the bound.
-# They join the fixed list, so that CI measures each again and holds it to its recorded ratio R.
-# A bracket that does not read in full fails with its line.
+# pending row points, each bracket read as
+# [FROM-TO EDGE at TIN ps, LOAD fF] EDGE FIGURE T ps in the table against N ps, R of the bound
 proc ostic::validate::pending_points {pending_file corner} {
     set pattern [string map [list NUMBER {[0-9.eE+-]+}] {\[([^-\s\]]+)-(\S+) (rise|fall) at (NUMBER) ps, (NUMBER) fF\] (rise|fall) (delay|slew) (NUMBER) ps in the table against (NUMBER) ps, ([0-9.]+) of the bound}]
     set points {}
@@ -117,8 +113,7 @@ proc ostic::validate::pending_points {pending_file corner} {
     return $points
 }
 
-# The nearest values below and above a value in a sorted list, where there are any. A value
-# within 1e-5 of a listed one is that one, because brackets keep six significant digits.
+# A value within 1e-5 of a listed one is that one, because brackets keep six significant digits.
 proc ostic::validate::neighbours {value values} {
     set below {}
     set above {}
@@ -133,11 +128,7 @@ proc ostic::validate::neighbours {value values} {
     return [concat $below $above]
 }
 
-# Known-miss regions: every bracket of every corner's pending rows, for the given cells, with
-# the points halfway in slew to its neighbours in this corner's release lattice, at the
-# bracket's load. They join the sample of every corner, so that a corner with no release run of
-# its own still meets the points where the model is weakest. The misses found so far lie along
-# bends in slew (the SLEEP-X rising slew near 90 ps), where the release lattice is coarsest.
+# known-miss regions
 proc ostic::validate::known_points {pending_file context cells} {
     set corners {}
     foreach row [ostic::pending_rows $pending_file] {
@@ -165,8 +156,7 @@ proc ostic::validate::known_points {pending_file context cells} {
     return $points
 }
 
-# Each pending point holds its recorded ratio: it fails when it grows past it or goes void.
-# The record has two decimals, so it stands for anything below its next half hundredth.
+# A recorded ratio has two decimals, so it stands for anything below its next half hundredth.
 proc ostic::validate::listed_figures {records points} {
     set found [dict create]
     foreach record $records {
@@ -191,10 +181,7 @@ proc ostic::validate::listed_figures {records points} {
     return $failures
 }
 
-# Points of one set (sample, release or proof) on every arc and edge of the cells, with the
-# pending rows' points and the known-miss regions, each point once. A point of the sample or
-# the proof set that calibration used is an error, since those sets are fixed; the release run
-# skips it.
+# validation point plan
 proc ostic::validate::plan {context cells calibration_points set {extra {}}} {
     set all [expr {$set eq "release"}]
     set used [dict create]
@@ -239,14 +226,12 @@ proc ostic::validate::plan {context cells calibration_points set {extra {}}} {
     return $points
 }
 
-# The unit that validation passes or fails, and that the writer leaves out: one arc of a cell
+# validation unit
 proc ostic::validate::unit {record} {
     return [list [dict get $record cell] [dict get $record from] [dict get $record to]]
 }
 
-# Compares each point's table lookup, model value and baseline with ngspice.
-# tables: cell -> "FROM TO" -> {sense index_1 index_2 cell_rise rows ...}
-
+# table, model and baseline errors
 proc ostic::validate::compare {parameters tables points results limits} {
     set own [dict create]
     foreach point [dict get $parameters baseline_points] {
@@ -264,10 +249,10 @@ proc ostic::validate::compare {parameters tables points results limits} {
         }
         set model [ostic::model::predict $parameters $cell $from $to $edge $tin $load]
         set baseline [ostic::model::baseline $parameters $cell $from $to $edge $tin $load]
-        # the baseline is not scored on the points it was fitted to
+        # baseline fit points
         dict set record baseline_fit [dict exists $own [point_key $point]]
-        # The table is looked up as STA reads it: the written sense maps the input edge
-        # that ngspice drove to the output edge whose tables are used.
+        # The written sense maps the input edge that ngspice drove to the output edge whose tables
+        # are used, as STA reads the table.
         set table [dict get $tables $cell "$from $to"]
         set in_edge [ostic::deck::input_edge [dict get $record sense] $edge]
         set written_edge [ostic::deck::input_edge [dict get $table sense] $in_edge]
@@ -299,7 +284,7 @@ proc ostic::validate::median {values} {
     return [expr {([lindex $sorted [expr {$count / 2 - 1}]] + [lindex $sorted [expr {$count / 2}]]) / 2.0}]
 }
 
-# Worst record by a figure's ratio; ties keep the first
+# worst record
 proc ostic::validate::worst {records figure key} {
     set best ""
     foreach record $records {
@@ -312,8 +297,7 @@ proc ostic::validate::worst {records figure key} {
     return $best
 }
 
-# Verdict per arc of a cell: passes when no point is void, every listed point was measured
-# and every written table value is within its bound.
+# verdict per arc
 proc ostic::validate::verdicts {records expected} {
     set verdicts [dict create]
     foreach record $records {
@@ -352,8 +336,7 @@ proc ostic::validate::verdicts {records expected} {
     return $verdicts
 }
 
-# One point set of a corner against the given tables. The sample and the release run take the
-# pending rows' points and the known-miss regions too; the proof set is scored alone.
+# one point set
 proc ostic::validate::sample {context cells parameters tables pending_file limits set} {
     set corner [dict get $context corner name]
     set extra {}
@@ -370,8 +353,7 @@ proc ostic::validate::sample {context cells parameters tables pending_file limit
     return [dict create points $points records $records verdicts [verdicts $records $expected]]
 }
 
-# Cells with an arc that misses, each with a line per missed arc: the count of points past the
-# bound and the worst point, in the bracket form of the pending rows
+# left-out cells
 proc ostic::validate::left_out {verdicts records} {
     set cells [dict create]
     dict for {unit verdict} $verdicts {
@@ -406,17 +388,15 @@ proc ostic::validate::left_out {verdicts records} {
     return $cells
 }
 
-# Rows of signoff/pending for the cells that miss in a release run: each names that run and
-# holds the cell's lines of the left-out file
+# release pending rows
 proc ostic::validate::pending_lines {corner verdicts records run} {
     lmap {cell lines} [left_out $verdicts $records] {
         format "ostic:liberty:%s/%s/present    misses in %s: %s" $cell $corner $run [join $lines {; }]
     }
 }
 
-# CI gate on cells. At a corner of the specification (scope corner) the left-out cells are exactly
-# those that signoff/pending lists there. At any other corner (scope specification) listed holds
-# the cells pending at any corner of the specification, and each left-out cell must be one.
+# At a corner outside the specification a left-out cell must be pending at one of the
+# specification's corners, because such a corner has no rows of its own.
 proc ostic::validate::gate {verdicts cells written listed left {scope corner}} {
     if {$scope ni {corner specification}} {
         error "no gate scope named $scope"
@@ -457,7 +437,7 @@ proc ostic::validate::gate {verdicts cells written listed left {scope corner}} {
     return $failures
 }
 
-# Rows of the pending list that stand for an accuracy check, which may never be pending
+# accuracy rows
 proc ostic::validate::accuracy_rows {pending_file} {
     set rows {}
     foreach row [ostic::pending_rows $pending_file] {

@@ -24,6 +24,8 @@ curve, and the A-X delay straight in tIN from 10 to 38 ps. It noted a smaller sl
 delay itself where the ramp ends at the output's midpoint (0.445 to 0.36 ps/ps at 49 ps on
 isobufsrc_16 at 0.5 fF), and did not show it breaking the bound.
 The corners carried from the calibration grid (DR-18 to DR-21 of the architecture's third review round, with their fixes) went through one more independent reading that had only the statement of work and the changed sections of the method, and worked its cases with about 290 transient analyses of its own on the kit's netlists, none at a proof corner (RV-30 to RV-33). It reproduced the grid study's figures at the corners it shared with it, found the spanned decks equal to fresh ones to the printed digit from -40 C at 1.95 V to 125 C at 1.60 V and back, and the interpolated tOUTFast within 0.16% at the corners it ran.
+A review of the grid and corner code at b7a20c7 that used the flow as a new user would added
+RV-34 to RV-42.
 Each row gives the failing case,
 its severity, the fix or the reason for none, and what covers it. A row whose part is not built
 yet names the release that builds it and its row in signoff/pending.
@@ -661,3 +663,70 @@ yet names the release that builds it and its row in signoff/pending.
      - The method states the departure with its measured reasons, and the grid's cost against
        direct tables at its points; reports/tt.corners.md gives the runs per cell.
      - doc/method.rst, Predicted corners
+   * - RV-34
+     - At a corner outside the specification, ``bin/ostic validate`` took the cells that
+       ``bin/ostic lib`` had left out as the cells allowed to be left out, so ``make
+       other-corner`` passed however many cells the library lost.
+     - high
+     - There the gate takes every cell that signoff/pending lists at any corner of the
+       specification, and fails on any other left-out cell and on a cell that is neither written
+       nor in the left-out list (``ostic::validate::gate`` with scope specification).
+     - tests validate-9e, validate-9f and liberty-14; ``make other-corner``
+   * - RV-35
+     - CI's other corner, tt_050C_1v70, sits on the grid supply 1.70 V, so no corner that CI
+       writes outside the specification is interpolated in supply.
+     - medium
+     - The other corner is tt_050C_1v75 (``bin/ostic other``), the middle of a grid cell in both
+       axes, and ``ostic::corner::check_other`` refuses one on a grid supply or temperature, on
+       or past the grid's edge, a proof corner or a corner of the specification.
+     - test corner-29; ``make other-corner``
+   * - RV-36
+     - ``bin/ostic corners`` checked the corner models and the validation runs, but not the grid
+       calibration, which every ``bin/ostic lib -corner`` writes again. A grid run with another
+       nominal model, or a corner model made before the grid changed, went into the report.
+     - medium
+     - The grid calibration keeps the digest of the nominal model that it was run with, each
+       corner model the digest of the grid file, and the report fails when either differs from
+       the file there now.
+     - test corner-28
+   * - RV-37
+     - ``bin/ostic lib -cells sky130_fd_sc_hd__lpflow_isobufsrc_1`` at the nominal corner
+       replaced the ten-cell nominal model and library with a one-cell one, after which every
+       corner failed with "sky130_fd_sc_hd__lpflow_clkinvkapwr_1 is not in the model of
+       tt_025C_1v80".
+     - medium
+     - A subset's files go to build/subsets/cells-DIGEST, and a subset at another corner is
+       carried from the full nominal model.
+     - test command-5
+   * - RV-38
+     - ``bin/ostic validate -corner tt_110C_1v62`` after a failed ``bin/ostic lib`` there said
+       "run the earlier stage first".
+     - low
+     - A failed library run leaves a note with its commit and message beside the library, and
+       ``validate`` and ``paths`` report that lib failed at that corner. A garbled note fails.
+     - tests command-3 and command-4
+   * - RV-39
+     - OSTIC_WORKERS of 0, abc, -2, 1.5 or empty was accepted when every point was cached.
+     - low
+     - Every command checks it before anything else and exits with the usage.
+     - test command-2
+   * - RV-40
+     - Every library at a corner outside the specification said that cells were left out on its
+       fixed sample, also when none was.
+     - low
+     - The remark gives the count of cells left out, or says that every cell passed.
+     - test liberty-13
+   * - RV-41
+     - An unknown option (``lib -corners``), an option without its value or an unknown command
+       printed the usage alone.
+     - low
+     - Each is named in a line before the usage.
+     - test command-1
+   * - RV-42
+     - 25 of the 400 comment blocks in lib/ostic and bin/ostic were bare labels, against about
+       three in four that the team writes.
+     - low
+     - A step has a label of two to five words, a comment that restated its proc is gone, and a
+       reason stays as one or two sentences or stands in doc/method.rst. At ceae232, 332 of 393
+       blocks are one-line labels of two to five words without a period.
+     - not checked in CI, because style is not

@@ -645,6 +645,18 @@ of the specification. tt_025C_1v68 is the droop near room temperature where thre
 fail (design review, DR-18). No design choice is scored on them; the proof run at these corners
 is the next release's.
 
+Corners outside the specification
+~~~~~~~~~~~~~~~~~~~~~~~~~~~~~~~~~
+
+A corner that a user asks for has no release run and no pending rows of its own, so its fixed
+sample holds every corner's known-miss regions, and ``bin/ostic validate`` there takes every
+cell that signoff/pending lists at any corner of the specification as the cells that may be
+left out. Any other left-out cell fails, because nothing would then record its error. CI writes
+and validates tt_050C_1v75 (``ostic::corner::other``), the middle of a grid cell in both axes
+(1.70 to 1.80 V, 25 to 75 C), so that its columns are interpolated in supply and in temperature
+at once. It is none of the proof corners, the specification's corners or the grid study's test
+corners, and no design choice was scored on it.
+
 Known misses
 ------------
 

@@ -68,8 +68,12 @@ time of each of its stages and of each grid stage.
 Every corner's fixed sample holds the known-miss regions of every corner's pending rows, so a
 corner that the specification does not name, which has no release run and no pending rows of its
 own, still meets the points where the model is weakest. Such a library says in its header
-comment and in the `lib:` output that no release run was made at its corner. `make
-other-corner` writes and validates one such corner (tt_050C_1v70), and `make test` runs it.
+comment and in the `lib:` output that no release run was made at its corner, and how many cells
+its sample left out. `make other-corner` writes and validates one such corner, tt_050C_1v75
+(`bin/ostic other`), which lies between grid points in supply and in temperature, and `make
+test` runs it. A corner outside the specification has no pending rows of its own, so there
+`bin/ostic validate` fails on a left-out cell unless signoff/pending lists that cell at one of
+the specification's corners.
 `bin/ostic validate -all -corner NAME` is the release run of a corner. It writes
 build/validate/NAME.pending, the signoff/pending row of every cell that misses, each naming the
 command and commit of that run, and those rows are copied into signoff/pending as they are.
@@ -78,11 +82,24 @@ command and commit of that run, and those rows are copied into signoff/pending a
 per arc class beside Liberty k-factors and the linear baseline, every run made at each corner
 of the specification by purpose against direct tables there, and the runs per cell over the
 grid points. It needs the release run of every corner, and fails unless each predicted
-corner's model was carried from the nominal model that is there now and each validation run
-scored the corner's model that is there now. Every run count counts distinct deck keys, so a
+corner's model was carried from the nominal model and the grid calibration that are there now,
+the grid calibration was run with that nominal model, and each validation run scored the
+corner's model that is there now. Each file is named by its SHA-256, because every `bin/ostic
+lib -corner` writes the grid calibration again. Every run count counts distinct deck keys, so a
 point that two stages share is one run.
-`CORNER=...` selects another corner for every target, and `OSTIC_WORKERS=N` sets the number of parallel ngspice
-processes (the core count by default).
+`CORNER=...` selects another corner for every target, and `OSTIC_WORKERS=N` sets the number of
+parallel ngspice processes (the core count by default). It must be a whole number of at least 1,
+and every command checks it before it does anything else.
+
+`bin/ostic lib -cells {CELL ...}` writes a library of those cells alone. Its model, tables,
+library and runs go to build/subsets/cells-DIGEST (the first eight hex digits of the SHA-256 of
+the sorted names), so a subset never replaces the nominal model of every cell that the corners
+are carried from. At the nominal corner the subset is calibrated on its own, and at any other
+corner it is carried from that full nominal model. `validate` and `paths` take the same
+`-cells` to find it. A `bin/ostic lib` that fails leaves ostic__CORNER.failed beside the
+library, with its commit and message, and `validate` and `paths` at that corner then report that
+the library run failed there rather than a missing file. The earlier library, if any, stays as
+it was.
 
 Only a last line of `SIGNOFF PASS` from `signoff run signoff/ostic.toml` is signed off. Today
 the run ends in `SIGNOFF OPEN`, because some cells are left out at some corners. Every open
@@ -107,7 +124,7 @@ and their versions, and runs `make test`. It fails with a message when a tool is
 
 | path | contents |
 |---|---|
-| bin/ostic | command line: `calibrate`, `lib`, `validate` (`-all`, `-proof`), `paths`, `report`, `corners`, `predicted`, `bench`, `study` (`-grid`), `bend`, `sensitivity` |
+| bin/ostic | command line: `calibrate`, `lib`, `validate` (`-all`, `-proof`), `paths`, `report`, `corners`, `predicted`, `other`, `bench`, `study` (`-grid`), `bend`, `sensitivity` |
 | lib/ostic/ | the Tcl package, one file per stage |
 | decks/ | SPICE deck templates |
 | synth/ | the Yosys mapping script and its cell map |

@@ -311,6 +311,16 @@ holds the full tables.
      - 222, 0.77
      - not run
      - not run
+   * - tt_050C_1v75 (no release or proof run; ``make other-corner`` at 245d70a)
+     - all ten
+     - 222, 0.69
+     - not run
+     - not run
+
+tt_050C_1v75 replaced tt_050C_1v70 as CI's corner outside the specification, because it lies
+between grid points in supply as well as temperature. At 245d70a, whose model code is that of
+cebfed7, ``bin/ostic corners`` and the release and proof runs at the specification's corners
+gave every figure of reports/tt.corners.md again unchanged.
 
 Every isobufsrc drive is written at every corner. The cells that miss are clkinvkapwr_8 and _16
 at tt_100C_1v80, on the rising slew of slow inputs into the smallest load (1.04 of the bound at
@@ -342,8 +352,8 @@ What was not run
 
 - The timed paths, the study and the benchmark at the predicted corners. They run at
   tt_025C_1v80 only.
-- A release run and a proof run at tt_050C_1v70, which stands for a corner that a user asks
-  for, and any run at the four proof corners, which the next release makes.
+- A release run and a proof run at tt_050C_1v70 or tt_050C_1v75, which stand for a corner that
+  a user asks for, and any run at the four proof corners, which the next release makes.
 - The benchmark, the study, the release runs and the proof runs on two cores, the size of a CI
   machine.
 - OpenSTA path-based analysis, which would time each path at its own slews. The 20 paths carry

@@ -1,10 +1,10 @@
 # Predicted corners
 
-Written by `bin/ostic corners` at commit cebfed7 from the last `bin/ostic lib`, `bin/ostic validate`, `bin/ostic validate -all` and `bin/ostic validate -proof` run of each corner. Every predicted corner's model names the nominal model it was carried from, and that is the model of tt_025C_1v80 there now (`bin/ostic lib` at cebfed7). Every validation run names the model it scored, and that is the corner's model there now. Nothing is run at a predicted corner but its fixed sample. In the reference family each cell's fast lines are carried to the corner by the forms fitted on the calibration grid. Outside it they follow tOUTFast of each configuration's largest drive interpolated from the grid. Every configuration's curves are shifted to fit its columns interpolated from the grid at fixed normalised slew and load (doc/method.rst, predicted corners). The corner's fixed sample is then run, with the known-miss regions of every corner's pending rows, and a cell with an arc that misses it is left out.
+Written by `bin/ostic corners` at commit 245d70a from the last `bin/ostic lib`, `bin/ostic validate`, `bin/ostic validate -all` and `bin/ostic validate -proof` run of each corner. Every predicted corner's model names the nominal model and the grid calibration it was carried from, by digest, and those are the model of tt_025C_1v80 there now (`bin/ostic lib` at ffaf988) and the grid calibration there now (`bin/ostic lib -corner` at 245d70a), which names the same nominal model. Every validation run names the model it scored, and that is the corner's model there now. Nothing is run at a predicted corner but its fixed sample. In the reference family each cell's fast lines are carried to the corner by the forms fitted on the calibration grid. Outside it they follow tOUTFast of each configuration's largest drive interpolated from the grid. Every configuration's curves are shifted to fit its columns interpolated from the grid at fixed normalised slew and load (doc/method.rst, predicted corners). The corner's fixed sample is then run, with the known-miss regions of every corner's pending rows, and a cell with an arc that misses it is left out.
 
 ## Calibration grid
 
-sky130_fd_sc_hd__lpflow_clkinvkapwr_1 at the 20 points of the grid, against the forms of steps 6 and 7 fitted over all of them, from its runs in `bin/ostic lib` (cebfed7). R is k S_rise / S_fall of the fitted slopes.
+sky130_fd_sc_hd__lpflow_clkinvkapwr_1 at the 20 points of the grid, against the forms of steps 6 and 7 fitted over all of them, from its runs in `bin/ostic lib` (245d70a). R is k S_rise / S_fall of the fitted slopes.
 
 | corner | V | T (C) | S fall (ps/fF) | error % | S rise (ps/fF) | error % | tST (ps) | error % | R | error % | Cin (fF) |
 |---|---|---|---|---|---|---|---|---|---|---|---|
@@ -46,7 +46,7 @@ Liberty k-factors fitted on the same runs, as a user would scale the nominal lib
 
 ## tt_100C_1v80
 
-Validated by `bin/ostic validate -corner tt_100C_1v80` at cebfed7 over the 222 points of its fixed sample, on the library's tables for written cells and on the tables that would have been written for the others. 8 cells are written and 2 left out. The sample is a selection set: the corners' column loads and slews were chosen on the release runs, whose misses join every sample.
+Validated by `bin/ostic validate -corner tt_100C_1v80` at 245d70a over the 222 points of its fixed sample, on the library's tables for written cells and on the tables that would have been written for the others. 8 cells are written and 2 left out. The sample is a selection set: the corners' column loads and slews were chosen on the release runs, whose misses join every sample.
 
 - sky130_fd_sc_hd__lpflow_clkinvkapwr_16 A-Y misses at 4 of 20 measured points: [A-Y rise at 405.122 ps, 0.5 fF] rise slew 46.26 ps in the table against 43.80 ps, 1.12 of the bound
 - sky130_fd_sc_hd__lpflow_clkinvkapwr_8 A-Y misses at 5 of 20 measured points: [A-Y rise at 374.419 ps, 0.5 fF] rise slew 44.44 ps in the table against 42.24 ps, 1.04 of the bound
@@ -70,7 +70,7 @@ Errors per arc class: the written tables (model), the nominal library scaled by 
 
 ## tt_085C_1v62
 
-Validated by `bin/ostic validate -corner tt_085C_1v62` at cebfed7 over the 222 points of its fixed sample, on the library's tables for written cells and on the tables that would have been written for the others. 9 cells are written and 1 left out. The sample is a selection set: the corners' column loads and slews were chosen on the release runs, whose misses join every sample.
+Validated by `bin/ostic validate -corner tt_085C_1v62` at 245d70a over the 222 points of its fixed sample, on the library's tables for written cells and on the tables that would have been written for the others. 9 cells are written and 1 left out. The sample is a selection set: the corners' column loads and slews were chosen on the release runs, whose misses join every sample.
 
 - sky130_fd_sc_hd__lpflow_clkinvkapwr_16 A-Y misses at 2 of 20 measured points: [A-Y fall at 1216.91 ps, 0.5 fF] fall delay 48.00 ps in the table against 45.70 ps, 1.01 of the bound
 
@@ -93,7 +93,7 @@ Errors per arc class: the written tables (model), the nominal library scaled by 
 
 ## tt_000C_1v71
 
-Validated by `bin/ostic validate -corner tt_000C_1v71` at cebfed7 over the 222 points of its fixed sample, on the library's tables for written cells and on the tables that would have been written for the others. 10 cells are written and 0 left out. The sample is a selection set: the corners' column loads and slews were chosen on the release runs, whose misses join every sample.
+Validated by `bin/ostic validate -corner tt_000C_1v71` at 245d70a over the 222 points of its fixed sample, on the library's tables for written cells and on the tables that would have been written for the others. 10 cells are written and 0 left out. The sample is a selection set: the corners' column loads and slews were chosen on the release runs, whose misses join every sample.
 
 Errors per arc class: the written tables (model), the nominal library scaled by the k-factors, and the linear baseline of the nominal point scaled by the same factors. A ratio is the worst error over the bound.
 

@@ -26,6 +26,11 @@ proc ostic::deck::fill {text values} {
     return $filled
 }
 
+# step rule, as it enters the cache key
+proc ostic::deck::step_setting {} {
+    return "step: a hundredth of the guessed output edge"
+}
+
 proc ostic::deck::format_number {value} {
     return [format %.6g $value]
 }

@@ -3,7 +3,7 @@
 CORNER ?= tt_025C_1v80
 OSTIC := bin/ostic
 
-.PHONY: validate-only paths-only corners-only other-corner-only signoff-only lib validate validate-all proof paths report unit signoff test bench study grid-study bend sensitivity corners other-corner corners-report clean
+.PHONY: validate-only paths-only corners-only other-corner-only signoff-only lib validate validate-all proof paths report unit signoff test release bench study grid-study bend sensitivity corners other-corner corners-report step-study clean
 
 lib:
 	$(OSTIC) lib -corner $(CORNER)
@@ -36,14 +36,11 @@ corners: lib
 other-corner: corners
 	@$(MAKE) --no-print-directory other-corner-only
 
-signoff: lib corners
+signoff: lib corners other-corner
 	@$(MAKE) --no-print-directory signoff-only
 
-# each stage of make test with its wall time, for CI's log
-stage = @start=$$(date +%s); $(MAKE) --no-print-directory $(1) || exit 1; \
-	echo "make test: stage $(1) took $$(( $$(date +%s) - start )) s"
-
-test:
+# every cell at every corner, judged by signoff/ostic.toml; not part of test
+release:
 	$(call stage,unit)
 	$(call stage,lib)
 	$(call stage,validate-only)
@@ -52,7 +49,26 @@ test:
 	$(call stage,other-corner-only)
 	$(call stage,signoff-only)
 
-# the stages of make test without their prerequisites, which make test has run before each
+# each stage with its wall time, for CI's log
+stage = @start=$$(date +%s); $(MAKE) --no-print-directory $(1) || exit 1; \
+	echo "make: stage $(1) took $$(( $$(date +%s) - start )) s"
+
+# CI's sample: every cell at the nominal corner, and the families of bin/ostic sample at the
+# other corners, judged by signoff/ci.toml
+test:
+	@$(OSTIC) sample >/dev/null
+	$(call stage,unit)
+	$(call stage,lib)
+	$(call stage,validate-only)
+	$(call stage,paths-only)
+	$(call stage,corners-only SAMPLE=1)
+	$(call stage,other-corner-only SAMPLE=1)
+	$(call stage,signoff-only SIGNOFF=signoff/ci.toml)
+
+# the stages without their prerequisites, which make test and make release run before each
+SAMPLE ?=
+SIGNOFF ?= signoff/ostic.toml
+
 validate-only:
 	$(OSTIC) validate -corner $(CORNER)
 
@@ -61,17 +77,27 @@ paths-only:
 
 corners-only:
 	corners=$$($(OSTIC) predicted) || exit 1; \
+	sample=$$($(OSTIC) sample) || exit 1; \
 	for corner in $$corners; do \
-		$(OSTIC) lib -corner $$corner && $(OSTIC) validate -corner $$corner || exit 1; \
+		if [ -n "$(SAMPLE)" ]; then \
+			$(OSTIC) lib -corner $$corner -cells "$$sample" && $(OSTIC) validate -corner $$corner -cells "$$sample" || exit 1; \
+		else \
+			$(OSTIC) lib -corner $$corner && $(OSTIC) validate -corner $$corner || exit 1; \
+		fi; \
 	done
 
 # a corner outside the specification, with no pending rows of its own (bin/ostic other)
 other-corner-only:
 	corner=$$($(OSTIC) other) || exit 1; \
-	$(OSTIC) lib -corner $$corner && $(OSTIC) validate -corner $$corner
+	sample=$$($(OSTIC) sample) || exit 1; \
+	if [ -n "$(SAMPLE)" ]; then \
+		$(OSTIC) lib -corner $$corner -cells "$$sample" && $(OSTIC) validate -corner $$corner -cells "$$sample"; \
+	else \
+		$(OSTIC) lib -corner $$corner && $(OSTIC) validate -corner $$corner; \
+	fi
 
 signoff-only:
-	signoff run signoff/ostic.toml
+	signoff run $(SIGNOFF)
 
 # the predicted corners against their fixed samples, with k-factors and the baseline
 corners-report:
@@ -97,6 +123,10 @@ bend:
 # steps 6 and 7 on the reference inverter over a grid of supply and temperature; not part of test
 sensitivity:
 	$(OSTIC) sensitivity -corner $(CORNER)
+
+# the time step study (reports/tt.step.md); not part of test
+step-study:
+	$(OSTIC) study -step
 
 clean:
 	rm -rf build

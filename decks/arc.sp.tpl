@@ -1,7 +1,8 @@
 * OSTIC arc {{CELL}} {{FROM}} to {{TO}}, corner {{CORNER}}
+* {{STEP_RULE}}
 .lib "{{MODELS}}" {{SECTION}}
 .include "{{NETLIST}}"
-.option scale=1e-6
+.option scale=1e-6 trtol={{TRTOL}}
 .temp {{TEMP}}
 
 * supplies and held side inputs

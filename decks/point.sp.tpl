@@ -1,7 +1,7 @@
 * point {{N}}: input {{TIN}} s, load {{LOAD}} F
 alter cload {{LOAD}}
 alter @vin[pulse] = [ {{V0}} {{V1}} {{START}} {{RAMP}} {{RAMP}} {{WIDTH}} {{PERIOD}} ]
-tran {{STEP}} {{STOP}}
+tran {{STEP}} {{STOP}} 0 {{STEP}}
 meas tran tin{{N}} when v({{FROM}})={{VIN}} {{IN_EDGE}}=1
 meas tran tout{{N}} when v({{TO}})={{VOUT}} {{OUT_EDGE}}=1
 meas tran tlow{{N}} when v({{TO}})={{VLOW}} {{OUT_EDGE}}=1

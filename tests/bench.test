@@ -41,12 +41,12 @@ test bench-2 "direct plan of isobufsrc_1: two arcs, 2 x 2 x 7 x 7 = 196 points o
     plan_summary [ostic::bench::direct_points $context sky130_fd_sc_hd__lpflow_isobufsrc_1] $kit_loads(isobufsrc)
 } -result {196 {{A-X fall} 49 {A-X rise} 49 {SLEEP-X fall} 49 {SLEEP-X rise} 49} 0 0}
 
-test bench-3 "direct plan of the default cells: 5 x 98 + 5 x 196 = 1470 points" -body {
+test bench-3 "direct plan of the default cells: 5 x 98 + 5 x 196 = 1470 points, each cell's runs with the fast ramps that set their step" -body {
     set points [ostic::bench::direct_points $context [ostic::cells::default_cells sky130hd]]
     set per_cell [ostic::calibrate::run_counts $context $points]
     list [llength $points] [llength [lsort -unique $points]] \
         [dict get $per_cell sky130_fd_sc_hd__lpflow_clkinvkapwr_16] [dict get $per_cell sky130_fd_sc_hd__lpflow_isobufsrc_16]
-} -result {1470 1470 98 196}
+} -result {1470 1470 102 210}
 
 test bench-4 "ratio by hand, unequal figures in both orders" -body {
     # 760 / 1470 = 0.517007 and 1470 / 760 = 1.934211; 312.5 s / 625 s = 0.5

@@ -18,7 +18,7 @@ proc restore_design {saved} {
     lassign $saved ::ostic::calibrate::designs ::ostic::calibrate::levels ::ostic::calibrate::sweep_slews
 }
 
-test calibrate-1 "run count of a plan by hand: 4 fast runs per single-stage arc and 10 per two-stage arc, levels x slews x 2 edges per family, 10 baseline runs per arc" -setup {
+test calibrate-1 "run count of a plan by hand: 4 fast runs per single-stage arc and 10 per two-stage arc, levels x slews x 2 edges per family, 10 baseline runs per arc and its fast ramps" -setup {
     # clkinvkapwr is not listed and takes 4 x 4. isobufsrc A takes its cell family's 5 x 5, and
     # SLEEP/near its own 5 x 7 ahead of the cell family's.
     set saved [pin_design {lpflow_isobufsrc {5 5} lpflow_isobufsrc/SLEEP/near {5 7}} 4 4]
@@ -38,11 +38,12 @@ test calibrate-1 "run count of a plan by hand: 4 fast runs per single-stage arc 
     # clkinvkapwr: drive 1 (k = 4.0) and drives 2 and 4 are two configurations of one family, swept
     # once on drive 4, so 4 + 4 x 4 x 2 = 36 runs there. isobufsrc_8 is the only member of its two
     # families: 10 + 4 fast runs, 5 x 5 x 2 = 50 on A (far) and 5 x 7 x 2 = 70 on SLEEP (near), 134.
+    # The baseline's runs take in the fast ramps that set their step, 4 and 14.
     list [ostic::calibrate::run_counts $context [concat $fast $sweep]] \
         [ostic::calibrate::run_counts $context [ostic::calibrate::baseline_points $context $cells]]
 } -cleanup {
     restore_design $saved
-} -result {{sky130_fd_sc_hd__lpflow_clkinvkapwr_1 4 sky130_fd_sc_hd__lpflow_clkinvkapwr_2 4 sky130_fd_sc_hd__lpflow_clkinvkapwr_4 36 sky130_fd_sc_hd__lpflow_isobufsrc_8 134} {sky130_fd_sc_hd__lpflow_clkinvkapwr_1 10 sky130_fd_sc_hd__lpflow_clkinvkapwr_2 10 sky130_fd_sc_hd__lpflow_clkinvkapwr_4 10 sky130_fd_sc_hd__lpflow_isobufsrc_8 20}}
+} -result {{sky130_fd_sc_hd__lpflow_clkinvkapwr_1 4 sky130_fd_sc_hd__lpflow_clkinvkapwr_2 4 sky130_fd_sc_hd__lpflow_clkinvkapwr_4 36 sky130_fd_sc_hd__lpflow_isobufsrc_8 134} {sky130_fd_sc_hd__lpflow_clkinvkapwr_1 14 sky130_fd_sc_hd__lpflow_clkinvkapwr_2 14 sky130_fd_sc_hd__lpflow_clkinvkapwr_4 14 sky130_fd_sc_hd__lpflow_isobufsrc_8 34}}
 
 test calibrate-1b "the largest drive is a configuration's reference, with the cells in either order" -body {
     # 16 is neither first nor last, and it sorts below 2 and 4 as a string

@@ -156,10 +156,10 @@ test corner-14 "a deck at a predicted corner carries its own supply and temperat
     set context [ostic::kit::context sky130hd tt_085C_1v62]
     set cell [ostic::run::cell $context sky130_fd_sc_hd__lpflow_clkinvkapwr_1]
     set arc [lindex [dict get $cell arcs] 0]
-    set text [ostic::deck::text $context $cell [list [ostic::calibrate::point sky130_fd_sc_hd__lpflow_clkinvkapwr_1 $arc rise 1e-10 1e-15]]]
+    set point [dict merge [ostic::calibrate::point sky130_fd_sc_hd__lpflow_clkinvkapwr_1 $arc rise 1e-10 1e-15] {tof 20e-12}]
+    set text [ostic::deck::text $context $cell [list $point]]
     list [regexp -line {^\.temp 85$} $text] [regexp -line {^vkapwr KAPWR 0 1\.62$} $text] \
-        [expr {[ostic::deck::key $context $cell [ostic::calibrate::point sky130_fd_sc_hd__lpflow_clkinvkapwr_1 $arc rise 1e-10 1e-15]] ne
-            [ostic::deck::key [ostic::kit::context sky130hd tt_100C_1v80] $cell [ostic::calibrate::point sky130_fd_sc_hd__lpflow_clkinvkapwr_1 $arc rise 1e-10 1e-15]]}]
+        [expr {[ostic::deck::key $context $cell $point] ne [ostic::deck::key [ostic::kit::context sky130hd tt_100C_1v80] $cell $point]}]
 } -result {1 1 1}
 
 # tOUTFast pairs of a line at a few loads, as follow takes them

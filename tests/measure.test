@@ -47,7 +47,7 @@ test measure-6 "the deck's ramp runs rail to rail for the index slew, through th
     set context [dict create kit sky130hd corner {name tt_025C_1v80 process tt vdd 1.8 temp 25.0} \
         header [ostic::kit::header [case header_derate.lib]]]
     set cell [ostic::cells::cell sky130hd sky130_fd_sc_hd__lpflow_clkinvkapwr_1]
-    set point [dict create cell [dict get $cell name] from A to Y edge fall tin 100e-12 load 1e-15]
+    set point [dict create cell [dict get $cell name] from A to Y edge fall tin 100e-12 load 1e-15 tof 20e-12]
     set values [ostic::deck::point_values $context $cell $point 0]
     # 30 to 70% over 0.4 of the swing: 100 ps x 0.6 / 0.4 = 150 ps
     list [dict get $values RAMP] [dict get $values VLOW] [dict get $values VHIGH] [dict get $values IN_EDGE]

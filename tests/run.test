@@ -7,10 +7,17 @@ proc inverter_point {edge tin load} {
 }
 set first [list [inverter_point fall 31e-12 1.11e-15] [inverter_point rise 31e-12 1.11e-15] [inverter_point fall 310e-12 11.1e-15]]
 
-test run-1 "a cold run simulates each point once, duplicates included" -body {
+test run-1 "a cold run simulates each point once, duplicates included, after the four fast ramps of its cell" -body {
+    # the fast ramps may be cached by an earlier test file
+    set fresh 0
+    foreach point [ostic::calibrate::fast_points $context sky130_fd_sc_hd__lpflow_clkinvkapwr_2] {
+        if {![dict size [ostic::run::cache_read [ostic::run::key $context $point]]]} {
+            incr fresh
+        }
+    }
     set before [dict get [ostic::run::counters] simulated]
     set results [ostic::run::points $context [concat $first [lrange $first 0 0]]]
-    list [expr {[dict get [ostic::run::counters] simulated] - $before}] [llength $results] \
+    list [expr {[dict get [ostic::run::counters] simulated] - $before - $fresh}] [llength $results] \
         [expr {[lindex $results 0] eq [lindex $results 3]}] [dict exists [lindex $results 1] delay]
 } -result {3 4 1 1}
 
@@ -24,7 +31,7 @@ test run-2 "one added point reruns one point only" -body {
 
 test run-3 "an entry without its end marker is run again" -body {
     set cell [ostic::run::cell $context sky130_fd_sc_hd__lpflow_clkinvkapwr_2]
-    set key [ostic::deck::key $context $cell [lindex $first 2]]
+    set key [ostic::run::key $context [lindex $first 2]]
     set path [ostic::run::cache_path $key]
     set channel [open $path r]
     set text [read $channel]
@@ -40,9 +47,9 @@ test run-3 "an entry without its end marker is run again" -body {
 
 test run-4 "the key follows the point, not the checkout" -body {
     set cell [ostic::run::cell $context sky130_fd_sc_hd__lpflow_clkinvkapwr_2]
-    set a [ostic::deck::key $context $cell [lindex $first 0]]
-    set b [ostic::deck::key $context $cell [lindex $first 1]]
-    set text [ostic::deck::text $context $cell [lrange $first 0 0] 1]
+    set a [ostic::run::key $context [lindex $first 0]]
+    set b [ostic::run::key $context [lindex $first 1]]
+    set text [ostic::deck::text $context $cell [list [dict merge [lindex $first 0] {tof 20e-12}]] 1]
     list [expr {$a ne $b}] [string match "*$::project_home*" $text] [regexp {set num_threads=1} $text]
 } -result {1 0 1}
 
@@ -50,8 +57,8 @@ test run-5 "a simulator that stops half-way voids the rest, each with its deck k
     set path $::env(PATH)
     set ::env(PATH) [case crashing]:$path
     try {
-        set results [ostic::run::points $context [list [inverter_point fall 47e-12 2.2e-15] \
-            [inverter_point fall 47e-12 3.3e-15] [inverter_point fall 47e-12 4.4e-15]]]
+        set results [ostic::run::points $context [lmap load {2.2e-15 3.3e-15 4.4e-15} {
+            dict merge [inverter_point fall 47e-12 $load] {tof 20e-12}}]]
     } finally {
         set ::env(PATH) $path
     }
@@ -67,7 +74,7 @@ test run-7 "an entry edited to a plausible wrong value is run again, and the res
     set cell [ostic::run::cell $context sky130_fd_sc_hd__lpflow_clkinvkapwr_2]
     set point [lindex $first 0]
     set before [lindex [ostic::run::points $context [list $point]] 0]
-    set path [ostic::run::cache_path [ostic::deck::key $context $cell $point]]
+    set path [ostic::run::cache_path [ostic::run::key $context $point]]
     set text [ostic::read_file $path "cache entry"]
     regexp -line {^thigh (\S+)$} $text -> thigh
     ostic::write_file $path [regsub -line {^thigh \S+$} $text "thigh [expr {$thigh * 1.05}]"]
@@ -80,7 +87,7 @@ test run-8 "an entry holds the raw measures, and figures are derived from them o
     set cell [ostic::run::cell $context sky130_fd_sc_hd__lpflow_clkinvkapwr_2]
     set point [lindex $first 1]
     set before [lindex [ostic::run::points $context [list $point]] 0]
-    set names [lmap line [split [ostic::read_file [ostic::run::cache_path [ostic::deck::key $context $cell $point]] "entry"] \n] {
+    set names [lmap line [split [ostic::read_file [ostic::run::cache_path [ostic::run::key $context $point]] "entry"] \n] {
         lindex $line 0}]
     # a slew doubled in measurement shows at once on a warm cache
     rename ostic::measure::figures real_figures
@@ -102,11 +109,12 @@ test run-8 "an entry holds the raw measures, and figures are derived from them o
 
 test run-12 "a deck that spans corners by alter and option temp gives each point what a fresh deck at its own corner gives" -body {
     set hot [ostic::kit::context sky130hd tt_085C_1v62]
-    set gate [dict create cell sky130_fd_sc_hd__lpflow_isobufsrc_1 from A to X edge rise tin 80e-12 load 3e-15]
+    set gate [dict create cell sky130_fd_sc_hd__lpflow_isobufsrc_1 from A to X edge rise tin 80e-12 load 3e-15 tof 30e-12]
     # SLEEP to X holds A at the supply, so its side source moves with the corner
-    set sleep [dict create cell sky130_fd_sc_hd__lpflow_isobufsrc_1 from SLEEP to X edge fall tin 80e-12 load 3e-15]
-    set items [list [list $context $gate] [list $hot $gate] [list $hot [inverter_point fall 200e-12 5e-15]] \
-        [list $context [inverter_point fall 200e-12 5e-15]] [list $context $sleep] [list $hot $sleep]]
+    set sleep [dict create cell sky130_fd_sc_hd__lpflow_isobufsrc_1 from SLEEP to X edge fall tin 80e-12 load 3e-15 tof 30e-12]
+    set inverter [dict merge [inverter_point fall 200e-12 5e-15] {tof 30e-12}]
+    set items [list [list $context $gate] [list $hot $gate] [list $hot $inverter] \
+        [list $context $inverter] [list $context $sleep] [list $hot $sleep]]
     set folder [file join [tcltest::temporaryDirectory] span]
     file mkdir $folder
     set decks [list [ostic::deck::span [lrange $items 0 1]] [ostic::deck::span [lrange $items 2 3]] [ostic::deck::span [lrange $items 4 5]]]
@@ -141,7 +149,8 @@ test run-13 "misses of one section, cell and arc share a deck whatever their cor
 
 test run-14 "a spanned deck of two model sections fails" -body {
     set slow [ostic::kit::context sky130hd ss_100C_1v60]
-    catch {ostic::deck::span [list [list $context [lindex $first 0]] [list $slow [lindex $first 0]]]} message
+    set point [dict merge [lindex $first 0] {tof 20e-12}]
+    catch {ostic::deck::span [list [list $context $point] [list $slow $point]]} message
     set message
 } -result {a deck spans one model section, not tt and ss}
 
@@ -174,12 +183,13 @@ test run-10 "runs are distinct deck keys: a point shared by two stages counts on
     set arc [lindex [dict get [ostic::run::cell $context $name] arcs] 0]
     set shared [ostic::calibrate::point $name $arc rise 1e-10 1e-15]
     set fast [list $shared [ostic::calibrate::point $name $arc fall 1e-10 1e-15]]
-    # the same point again, with its load written another way, and one point of its own
+    # the same point again, with its load written another way, and one point of its own; the
+    # cell's four fast ramps, which set the step of every point here, count with the first stage
     set column [list [ostic::calibrate::point $name $arc rise 1e-10 1.0e-15] [ostic::calibrate::point $name $arc rise 2e-10 1e-15]]
     list [ostic::calibrate::run_counts $context [concat $fast $column]] \
         [ostic::calibrate::stage_counts $context [dict create fast $fast column $column]] \
         [ostic::calibrate::stage_counts $context [dict create column $column fast $fast]]
-} -result {{sky130_fd_sc_hd__lpflow_clkinvkapwr_2 3} {sky130_fd_sc_hd__lpflow_clkinvkapwr_2 {fast 2 column 1}} {sky130_fd_sc_hd__lpflow_clkinvkapwr_2 {column 2 fast 1}}}
+} -result {{sky130_fd_sc_hd__lpflow_clkinvkapwr_2 7} {sky130_fd_sc_hd__lpflow_clkinvkapwr_2 {fast 6 column 1}} {sky130_fd_sc_hd__lpflow_clkinvkapwr_2 {column 6 fast 1}}}
 
 test run-11 "tally: each set counts the keys that no earlier set holds" -body {
     ostic::run::tally {{a {k1 k2} b {k3}} {a {k2 k4} c {k1}} {a {k4}}}

@@ -59,11 +59,11 @@ test sensitivity-7 "errors of a point against the forms by hand, R from the fitt
 } -result {20.00 8.00 -10.00 50.00}
 
 test sensitivity-8 "the reference inverter's tST and R at tt_025C_1v80 match the calibrated figures" -body {
-    # reports/tt_025C_1v80.md gives tST 3.322 ps and R 3.673 for clkinvkapwr_1
+    # reports/tt_025C_1v80.md gives tST 3.318 ps and R 3.674 for clkinvkapwr_1
     set context [ostic::kit::context sky130hd tt_025C_1v80]
     set cell sky130_fd_sc_hd__lpflow_clkinvkapwr_1
     set figures [dict get [ostic::sensitivity::measure $context [list $cell]] $cell]
-    list [close_to [dict get $figures tST] 3.322e-12 0.001] [close_to [dict get $figures R] 3.673 0.001] \
+    list [close_to [dict get $figures tST] 3.318e-12 0.001] [close_to [dict get $figures R] 3.674 0.001] \
         [format %.3f [dict get $figures k]]
 } -result {1 1 4.000}
 

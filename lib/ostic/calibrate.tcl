@@ -107,7 +107,7 @@ proc ostic::calibrate::fast_points {context cells} {
             set fast [expr {[lindex [dict get $grid slews] 0] / 10.0}]
             foreach edge {fall rise} {
                 foreach load [fast_loads [dict get $grid loads] [dict get $arc stages]] {
-                    lappend points [point $name $arc $edge $fast $load]
+                    lappend points [dict merge [point $name $arc $edge $fast $load] {fast 1}]
                 }
             }
         }

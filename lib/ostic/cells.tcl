@@ -194,7 +194,13 @@ proc ostic::cells::supply_level {level vdd} {
     switch -- $level {
         vdd { return $vdd }
         0 { return 0.0 }
-        default { error "unknown supply level $level" }
+        default {
+            # a fixed level in volts, for a second supply such as LOWLVPWR
+            if {[regexp {^volts ([0-9.]+)$} $level -> volts] && [string is double -strict $volts] && $volts > 0} {
+                return [expr {double($volts)}]
+            }
+            error "unknown supply level $level"
+        }
     }
 }
 

@@ -11,6 +11,9 @@ namespace eval ostic::corner {
     # temperature, so that it interpolates in both.
     variable other tt_050C_1v75
 
+    # families that CI carries to the corners other than the nominal one
+    variable sample_families {lpflow_clkinvkapwr}
+
     # The slew's join p is not shifted, because on a column it can bend a table past what
     # refinement follows. An edge with a bend does shift it (term 4), since its bend runs hold it.
     variable slew_terms {0 1 2 3}
@@ -129,14 +132,16 @@ proc ostic::corner::reference_members {kit} {
 }
 
 # grid calibration
-proc ostic::corner::calibration {kit process nominal_model} {
+proc ostic::corner::calibration {kit process nominal_model {plan {}}} {
     variable nominal
     set members [reference_members $kit]
     set inverter [dict get $members inverter]
     set base_context [ostic::kit::context $kit $nominal]
     set base_vdd [dict get $base_context corner vdd]
     set base_temp [dict get $base_context corner temp]
-    set plan [ostic::grid::plan $base_context $nominal_model]
+    if {$plan eq ""} {
+        set plan [ostic::grid::plan $base_context $nominal_model]
+    }
     set grid [ostic::grid::run $kit $process $nominal $plan $inverter $ostic::sensitivity::supplies $ostic::sensitivity::temperatures]
     set fast [dict get $grid fast]
     set pins [ostic::calibrate::pins [lindex [dict get [ostic::run::cell $base_context $inverter] arcs] 0]]
@@ -422,6 +427,180 @@ proc ostic::corner::admit {context nominal_model} {
     inside [dict get $corner vdd] [dict get $corner temp]
 }
 
+# cells the grid runs
+proc ostic::corner::grid_netlists {kit nominal_model} {
+    set names [list [dict get [reference_members $kit] inverter]]
+    dict for {configuration members} [dict get $nominal_model configurations] {
+        lappend names [dict get $members reference]
+    }
+    set netlists [dict create]
+    foreach name [lsort -unique $names] {
+        dict set netlists $name [ostic::kit::subckt $kit $name]
+    }
+    return $netlists
+}
+
+# code and deck templates
+proc ostic::corner::code_files {} {
+    set files {}
+    set folders [list [file join $ostic::home lib ostic] [file join $ostic::home decks]]
+    while {[llength $folders]} {
+        set folders [lassign $folders folder]
+        lappend files {*}[glob -nocomplain -type f -directory $folder *]
+        lappend folders {*}[glob -nocomplain -type d -directory $folder *]
+    }
+    return [lsort $files]
+}
+
+# named grid inputs
+proc ostic::corner::grid_inputs {context nominal_path netlists} {
+    set process [dict get $context corner process]
+    set inputs [dict create \
+        "nominal model" [ostic::file_digest $nominal_path] \
+        "model files" [ostic::deck::models_digest [dict get $context models] $process] \
+        simulator [sha2::sha256 -hex -- [ostic::deck::simulator_version]] \
+        "step rule" [sha2::sha256 -hex -- [ostic::deck::step_setting]] \
+        supplies [sha2::sha256 -hex -- $ostic::sensitivity::supplies] \
+        temperatures [sha2::sha256 -hex -- $ostic::sensitivity::temperatures]]
+    dict for {cell text} $netlists {
+        dict set inputs "netlist $cell" [sha2::sha256 -hex -- $text]
+    }
+
+    # The kit's Liberty files give the plan its index grids and every deck its thresholds.
+    set libraries {}
+    foreach vdd $ostic::sensitivity::supplies {
+        foreach temp $ostic::sensitivity::temperatures {
+            set name [ostic::sensitivity::corner_name $process $vdd $temp]
+            lappend libraries [dict get [ostic::kit::context [dict get $context kit] $name] grid_file]
+        }
+    }
+    foreach path [lsort -unique $libraries] {
+        dict set inputs "liberty [file tail $path]" [ostic::file_digest $path]
+    }
+
+    set depth [llength [file split $ostic::home]]
+    foreach path [code_files] {
+        dict set inputs "file [file join {*}[lrange [file split $path] $depth end]]" [ostic::file_digest $path]
+    }
+    return [lsort -stride 2 -index 0 $inputs]
+}
+
+proc ostic::corner::inputs_digest {inputs} {
+    set lines {}
+    foreach name [lsort [dict keys $inputs]] {
+        lappend lines "$name [dict get $inputs $name]"
+    }
+    return [sha2::sha256 -hex -- [join $lines \n]]
+}
+
+# saved grid or the reason to run
+proc ostic::corner::saved_grid {path digest inputs} {
+    if {![file exists $path]} {
+        return [dict create reason "no saved grid"]
+    }
+    set saved [ostic::read_file $path "saved grid calibration"]
+    if {[catch {dict size $saved}]} {
+        return [dict create reason "the saved grid does not read as a dict"]
+    }
+    if {![dict exists $saved inputs_digest]} {
+        return [dict create reason "the saved grid has no inputs digest"]
+    }
+    if {[dict get $saved inputs_digest] ne $digest} {
+        set stored [expr {[dict exists $saved inputs] ? [dict get $saved inputs] : {}}]
+        if {[catch {dict size $stored}]} {
+            set stored {}
+        }
+        set changed {}
+        foreach name [lsort -unique [concat [dict keys $stored] [dict keys $inputs]]] {
+            if {![dict exists $stored $name] || ![dict exists $inputs $name]
+                    || [dict get $stored $name] ne [dict get $inputs $name]} {
+                lappend changed $name
+            }
+        }
+        if {![llength $changed]} {
+            return [dict create reason "the saved grid's inputs digest differs, though none of its named inputs does"]
+        }
+        return [dict create reason "the saved grid's inputs differ: [join $changed {, }]"]
+    }
+    set missing {}
+    foreach key {kit process nominal base_vdd base_temp base_figures inverter forms ratios kfactors points run_keys grid form
+            nominal_digest commit} {
+        if {![dict exists $saved $key]} {
+            lappend missing $key
+        }
+    }
+    if {[llength $missing]} {
+        return [dict create reason "the saved grid lacks [join $missing {, }]"]
+    }
+    return [dict create calibration $saved]
+}
+
+# grid runs from the plan
+proc ostic::corner::grid_count {context inverter plan supplies temperatures} {
+    set corners [expr {[llength $supplies] * [llength $temperatures]}]
+    set columns 0
+    dict for {configuration entry} $plan {
+        dict for {edge entries} [dict get $entry edges] {
+            incr columns [llength $entries]
+        }
+    }
+    set fast [expr {$corners * [llength [ostic::grid::fast_points $context $inverter $plan]]}]
+    set columns [expr {$corners * $columns}]
+    return [dict create corners $corners fast $fast columns $columns total [expr {$fast + $columns}]]
+}
+
+proc ostic::corner::running_note {count reason} {
+    set text [dict map {name value} $count {regsub -all {\d(?=(?:\d{3})+$)} $value {&,}}]
+    return "grid: running [dict get $text total] points at [dict get $text corners] corners ([dict get $text fast] fast ramps,\
+        [dict get $text columns] column points), because $reason"
+}
+
+# CI's sample: the cells of these families, carried to every corner other than the nominal one
+proc ostic::corner::sample {kit listed} {
+    variable sample_families
+    set sampled {}
+    foreach family $sample_families {
+        foreach drive [ostic::cells::drives $family] {
+            lappend sampled [ostic::cells::full_name $kit $family $drive]
+        }
+    }
+    foreach cell $listed {
+        if {$cell ni $sampled} {
+            error "$cell has a row in signoff/pending but is not in CI's sample ([join $sample_families {, }])"
+        }
+    }
+    set rest {}
+    foreach cell [ostic::cells::default_cells $kit] {
+        if {$cell ni $sampled} {
+            lappend rest $cell
+        }
+    }
+    return [list $sampled $rest]
+}
+
+# A subset of the cells takes the grid of its own families alone.
+proc ostic::corner::restrict {nominal_model cells} {
+    set wanted {}
+    dict for {configuration members} [dict get $nominal_model configurations] {
+        foreach cell [dict get $members cells] {
+            if {$cell in $cells && [dict get $members family] ni $wanted} {
+                lappend wanted [dict get $members family]
+            }
+        }
+    }
+    set configurations [dict filter [dict get $nominal_model configurations] script {configuration members} {
+        expr {[dict get $members family] in $wanted}
+    }]
+    set kept {}
+    dict for {configuration members} $configurations {
+        lappend kept {*}[dict get $members cells]
+    }
+    dict set nominal_model configurations $configurations
+    dict set nominal_model families [dict filter [dict get $nominal_model families] key {*}$wanted]
+    dict set nominal_model cells [dict filter [dict get $nominal_model cells] script {name value} {expr {$name in $kept}}]
+    return $nominal_model
+}
+
 # corner prediction
 proc ostic::corner::predict {context cells commit nominal_path grid_path} {
     variable nominal
@@ -433,9 +612,30 @@ proc ostic::corner::predict {context cells commit nominal_path grid_path} {
             error "$name is not in the model of $nominal"
         }
     }
-    set calibration [calibration [dict get $context kit] [dict get $context corner process] $nominal_model]
-    dict set calibration nominal_digest $nominal_digest
-    ostic::write_file $grid_path [dict merge $calibration [dict create commit $commit]]\n
+    set nominal_model [restrict $nominal_model $cells]
+
+    # The saved grid is taken whole while its inputs are unchanged, since keying every one of
+    # its points again would cost more than a minute.
+    set kit [dict get $context kit]
+    set base_context [ostic::kit::context $kit $nominal]
+    set inputs [grid_inputs $base_context $nominal_path [grid_netlists $kit $nominal_model]]
+    set digest [inputs_digest $inputs]
+    set saved [saved_grid $grid_path $digest $inputs]
+    if {[dict exists $saved calibration]} {
+        set calibration [dict get $saved calibration]
+        puts stderr "grid: reusing $grid_path, inputs unchanged (digest [string range $digest 0 11])"
+    } else {
+        set plan [ostic::grid::plan $base_context $nominal_model]
+        set inverter [dict get [reference_members $kit] inverter]
+        puts stderr [running_note [grid_count $base_context $inverter $plan $ostic::sensitivity::supplies \
+            $ostic::sensitivity::temperatures] [dict get $saved reason]]
+        set calibration [calibration $kit [dict get $context corner process] $nominal_model $plan]
+        dict set calibration nominal_digest $nominal_digest
+        dict set calibration inputs_digest $digest
+        dict set calibration inputs $inputs
+        ostic::write_file $grid_path [dict merge $calibration [dict create commit $commit]]\n
+    }
+
     set parameters [model $context $nominal_model $calibration]
     dict set parameters commit $commit
     dict set parameters nominal_commit [dict get $nominal_model commit]
@@ -726,8 +926,8 @@ proc ostic::corner::provenance {name model model_digest nominal_digest grid_dige
     }
 }
 
-# The grid calibration is rewritten by every bin/ostic lib -corner, so it must name the nominal
-# model that is there now.
+# The grid calibration is rewritten by a bin/ostic lib -corner whose inputs differ from the saved
+# ones, so it must name the nominal model that is there now.
 proc ostic::corner::grid_provenance {calibration nominal_digest} {
     if {![dict exists $calibration nominal_digest]} {
         error "the grid calibration does not name the nominal model it was run with"

@@ -5,6 +5,8 @@ package require sha256
 namespace eval ostic::deck {
     variable digests [dict create]
     variable netlists [dict create]
+    # maximum step, a share of the expected output slew on a ladder of quarter octaves
+    variable step_rule {kind slew share 0.02 ladder 4 fast 400 trtol 7}
 }
 
 proc ostic::deck::template {name} {
@@ -28,7 +30,75 @@ proc ostic::deck::fill {text values} {
 
 # step rule, as it enters the cache key
 proc ostic::deck::step_setting {} {
-    return "step: a hundredth of the guessed output edge"
+    variable step_rule
+    switch -- [dict get $step_rule kind] {
+        slew {
+            return [format "step: %g of tOUTFast at the load, rounded down to 1 ps times a power of 2^(1/%d); fast ramps 1/%g of the guessed output edge%s" \
+                [dict get $step_rule share] [dict get $step_rule ladder] [dict get $step_rule fast] [trtol_text]]
+        }
+        edge {
+            return [format "step: 1/%g of the guessed output edge%s" [dict get $step_rule divisor] [trtol_text]]
+        }
+        default { error "unknown step rule [dict get $step_rule kind]" }
+    }
+}
+
+proc ostic::deck::trtol_text {} {
+    variable step_rule
+    return [expr {[dict exists $step_rule trtol] ? "; trtol [dict get $step_rule trtol]" : ""}]
+}
+
+# ngspice's own default is 7
+proc ostic::deck::trtol {} {
+    variable step_rule
+    return [expr {[dict exists $step_rule trtol] ? [dict get $step_rule trtol] : 7}]
+}
+
+# RC guess of the output edge
+proc ostic::deck::guess {cell load} {
+    return [expr {10e3 * ($load + 2e-15 * [dict get $cell drive]) / [dict get $cell drive]}]
+}
+
+proc ostic::deck::fast_ramp {point} {
+    return [expr {[dict exists $point fast] && [dict get $point fast]}]
+}
+
+# expected output slew
+proc ostic::deck::expected {cell point} {
+    if {![dict exists $point tof]} {
+        error "point of [dict get $cell name] [dict get $point from]->[dict get $point to] [dict get $point edge] has no expected output slew (tof) and is not a fast ramp"
+    }
+    set expected [dict get $point tof]
+    if {![string is double -strict $expected] || $expected <= 0} {
+        error "point of [dict get $cell name] has an expected output slew '$expected', not a positive time"
+    }
+    return $expected
+}
+
+proc ostic::deck::edge_step {cell point ramp divisor} {
+    set guess [guess $cell [dict get $point load]]
+    set edge_time [expr {max($guess, sqrt($ramp * $guess))}]
+    return [expr {max(0.05e-12, $edge_time / $divisor)}]
+}
+
+# A fast ramp has no tOUTFast to follow yet, so it keeps a share of the guessed edge.
+proc ostic::deck::maximum_step {cell point ramp} {
+    variable step_rule
+    switch -- [dict get $step_rule kind] {
+        slew {
+            if {[fast_ramp $point]} {
+                return [edge_step $cell $point $ramp [dict get $step_rule fast]]
+            }
+            set raw [expr {[dict get $step_rule share] * [expected $cell $point]}]
+            set ladder [dict get $step_rule ladder]
+            set rung [expr {floor($ladder * log($raw / 1e-12) / log(2.0) + 1e-9)}]
+            return [expr {1e-12 * 2.0 ** ($rung / $ladder)}]
+        }
+        edge {
+            return [edge_step $cell $point $ramp [dict get $step_rule divisor]]
+        }
+        default { error "unknown step rule [dict get $step_rule kind]" }
+    }
 }
 
 proc ostic::deck::format_number {value} {
@@ -181,6 +251,14 @@ proc ostic::deck::ramp {header slew in_edge} {
     return [expr {$slew * [dict get $header slew_derate_from_library] / $span}]
 }
 
+proc ostic::deck::check_point {point} {
+    set tin [dict get $point tin]
+    set load [dict get $point load]
+    if {![string is double -strict $tin] || ![string is double -strict $load] || $tin < 0 || $load < 0} {
+        error "point of [dict get $point cell] has a negative or unreadable input slew '$tin' or load '$load'"
+    }
+}
+
 # point block
 
 proc ostic::deck::point_values {context cell point index} {
@@ -194,20 +272,16 @@ proc ostic::deck::point_values {context cell point index} {
     set vin [pin_supply $cell $from $vdd]
     set vout [pin_supply $cell $to $vdd]
 
+    check_point $point
     set tin [dict get $point tin]
     set load [dict get $point load]
-    if {![string is double -strict $tin] || ![string is double -strict $load] || $tin < 0 || $load < 0} {
-        error "point of [dict get $cell name] has a negative or unreadable input slew '$tin' or load '$load'"
-    }
     set ramp [ramp $header $tin $in_edge]
 
-    # Stop after a count of guessed output time constants, and step with the guessed output
-    # edge, which a slow ramp stretches. The ramp's own corners are breakpoints anyway.
-    set guess [expr {10e3 * ($load + 2e-15 * [dict get $cell drive]) / [dict get $cell drive]}]
-    set edge_time [expr {max($guess, sqrt($ramp * $guess))}]
+    # stop after a count of guessed output time constants
+    set guess [guess $cell $load]
     set start 20e-12
     set stop [expr {$start + $ramp + 20.0 * $guess + 200e-12}]
-    set step [expr {max(0.05e-12, $edge_time / 100.0)}]
+    set step [maximum_step $cell $point $ramp]
 
     lassign [expr {$in_edge eq "rise" ? [list 0 $vin] : [list $vin 0]}] v0 v1
     set low [expr {$vout * [dict get $header slew_lower_threshold_pct_$edge] / 100.0}]
@@ -252,6 +326,8 @@ proc ostic::deck::frame {context cell first blocks {for_key 0}} {
         dict set values NETLIST [dict get $netlist path]
     }
     dict set values POINTS $blocks
+    dict set values STEP_RULE [step_setting]
+    dict set values TRTOL [format_number [trtol]]
     return [fill [template arc.sp.tpl] $values]
 }
 

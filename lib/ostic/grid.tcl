@@ -60,7 +60,7 @@ proc ostic::grid::plan {context nominal_model} {
         set tof {}
         foreach edge {fall rise} {
             foreach load $loads {
-                lappend tof [ostic::calibrate::point $reference $arc $edge $fast $load]
+                lappend tof [dict merge [ostic::calibrate::point $reference $arc $edge $fast $load] {fast 1}]
             }
         }
         dict set plan $configuration [dict create reference $reference pins $pins edges $edges tof $tof]
@@ -189,7 +189,7 @@ proc ostic::grid::run_points {kit process nominal plan inverter pairs} {
                 foreach column $entries {
                     lassign $column kind x load
                     set tof [tof $fast [dict get $corner fast_results] $reference $pins $edge $load]
-                    set point [ostic::calibrate::point $reference $arc $edge [expr {$x * $tof}] $load]
+                    set point [dict merge [ostic::calibrate::point $reference $arc $edge [expr {$x * $tof}] $load] [list tof $tof]]
                     lappend items [list [dict get $corner context] $point]
                     lappend placed [list $kind $x $load [dict get $point tin] $tof]
                 }
@@ -458,9 +458,9 @@ proc ostic::grid::column_points {plan point} {
         set entry [dict get $plan $configuration]
         dict for {edge placed} $edges {
             foreach column $placed {
-                lassign $column - - load tin
+                lassign $column - - load tin tof
                 lappend points [dict create cell [dict get $entry reference] from [lindex [dict get $entry pins] 0] \
-                    to [lindex [dict get $entry pins] 1] edge $edge tin $tin load $load]
+                    to [lindex [dict get $entry pins] 1] edge $edge tin $tin load $load tof $tof]
             }
         }
     }

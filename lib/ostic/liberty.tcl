@@ -20,7 +20,7 @@ proc ostic::liberty::quoted_list {values scale} {
 proc ostic::liberty::left_out {pending_file corner} {
     set cells {}
     foreach row [ostic::pending_rows $pending_file] {
-        if {[regexp {^[^:]+:liberty:([^/]+)/([^/]+)/present$} [lindex $row 0] -> cell row_corner] && $row_corner eq $corner} {
+        if {[regexp {^ostic:liberty:([^/]+)/([^/]+)/present$} [lindex $row 0] -> cell row_corner] && $row_corner eq $corner} {
             lappend cells $cell
         }
     }

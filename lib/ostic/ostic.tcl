@@ -39,8 +39,9 @@ proc ostic::file_digest {path} {
     return $digest
 }
 
-# A row is signoff's (ostic:CHECK...) or our own (spec:...). A row of signoff's liberty check
-# may only leave out a corner or a cell at a corner.
+# A row is signoff's, of the release configuration (ostic:CHECK...) or CI's (ci:CHECK...), or
+# our own (spec:...). A row of signoff's liberty check may only leave out a corner or a cell at
+# a corner, and only CI's rows may name cells by a pattern.
 proc ostic::pending_rows {path} {
     set rows {}
     set number 0
@@ -48,8 +49,9 @@ proc ostic::pending_rows {path} {
         incr number
         set line [string trim $line]
         if {$line eq "" || [string index $line 0] eq "#"} continue
-        if {![regexp {^((?:ostic|spec):\S+)\s+(\S.*)$} $line -> key reason]
-                || ([string match ostic:liberty:* $key] && ![regexp {^ostic:liberty:(?:[^/]+/)?[a-z]{2}_n?\d+C_\dv\d+/present$} $key])} {
+        if {![regexp {^((?:ostic|ci|spec):\S+)\s+(\S.*)$} $line -> key reason]
+                || ([string match ostic:liberty:* $key] && ![regexp {^ostic:liberty:(?:[^/*]+/)?[a-z]{2}_n?\d+C_\dv\d+/present$} $key])
+                || ([string match ci:liberty:* $key] && ![regexp {^ci:liberty:(?:[^/]+/)?[a-z]{2}_n?\d+C_\dv\d+/present$} $key])} {
             error "[file tail $path]: unreadable row at line $number: $line"
         }
         lappend rows [list $key $reason $number]
@@ -98,7 +100,7 @@ proc ostic::lib_failed {files corner} {
     error "bin/ostic lib failed at $corner at commit $commit, so there is no library of that run: $message"
 }
 
-foreach stage {numeric kit cells deck measure run model calibrate table liberty validate paths report bench study bend sensitivity grid corner} {
+foreach stage {numeric kit cells deck measure run model calibrate table liberty validate paths report bench study bend sensitivity grid corner step} {
     source [file join [file dirname [info script]] $stage.tcl]
 }
 

@@ -4,7 +4,12 @@ namespace eval ostic::run {
     variable cells [dict create]
     variable state
     variable counters [dict create simulated 0 cached 0 void 0]
+    # deck seconds and points per cell and arc
+    variable costs [dict create]
     variable keys [dict create]
+    # tOUTFast of each cell's arcs at each corner, and the fast-ramp keys behind a point's step
+    variable expected [dict create]
+    variable basis [dict create]
     # deck size limits
     variable deck_points 240
     variable deck_least 40
@@ -37,23 +42,105 @@ proc ostic::run::cell {context name} {
     return [dict get $cells $kit $name]
 }
 
+# expected output slews
+
+proc ostic::run::pending_slew {point} {
+    return [expr {![dict exists $point tof] && !([dict exists $point fast] && [dict get $point fast])}]
+}
+
+# A point without its expected output slew takes the tOUTFast of its arc at its load, from
+# the fast ramps of its cell at its corner, which run first.
+proc ostic::run::resolve {items} {
+    variable expected
+    variable basis
+    set wanted [dict create]
+    foreach item $items {
+        lassign $item context point
+        ostic::deck::check_point $point
+        if {![pending_slew $point]} continue
+        set group [list [dict get $context kit] [dict get $context corner name] [dict get $point cell]]
+        if {![dict exists $expected {*}$group] && ![dict exists $wanted $group]} {
+            dict set wanted $group $context
+        }
+    }
+    if {[dict size $wanted]} {
+        set fast_items {}
+        dict for {group context} $wanted {
+            foreach point [ostic::calibrate::fast_points $context [list [lindex $group 2]]] {
+                lappend fast_items [list $context $point]
+            }
+        }
+        set results [spread $fast_items]
+        dict for {group context} $wanted {
+            set name [lindex $group 2]
+            set points {}
+            set found {}
+            set keys {}
+            foreach item $fast_items result $results {
+                lassign $item fast_context point
+                if {$fast_context ne $context || [dict get $point cell] ne $name} continue
+                lappend points $point
+                lappend found $result
+                lappend keys [key $context $point]
+            }
+            ostic::calibrate::check $points $found "fast ramps for the step of $name at [lindex $group 1]"
+            set lines [ostic::calibrate::lines $context [list $name] $points $found]
+            dict set expected {*}$group [dict create lines [dict get $lines $name arcs] keys $keys]
+        }
+    }
+    set resolved {}
+    foreach item $items {
+        lassign $item context point
+        if {[pending_slew $point]} {
+            set group [list [dict get $context kit] [dict get $context corner name] [dict get $point cell]]
+            set entry [dict get $expected {*}$group]
+            set line [dict get $entry lines "[dict get $point from] [dict get $point to]" lines [dict get $point edge]]
+            dict set point tof [ostic::model::fast $line [dict get $point load]]
+            dict set basis [step_name $context $point] [dict get $entry keys]
+        }
+        lappend resolved [list $context $point]
+    }
+    return $resolved
+}
+
+proc ostic::run::step_name {context point} {
+    return [list [dict get $context kit] [dict get $context corner name] \
+        {*}[lmap field {cell from to edge tin load} {dict get $point $field}]]
+}
+
+# a cell entry that the cell table does not hold, under a name of its own
+proc ostic::run::add_cell {kit name entry} {
+    variable cells
+    dict set cells $kit $name $entry
+}
+
 # Keys are kept for the life of the process, because run counts ask again for points that
 # have already run.
 proc ostic::run::key {context point} {
     variable keys
-    set name [list [dict get $context kit] [dict get $context corner name] \
-        {*}[lmap field {cell from to edge tin load} {dict get $point $field}]]
+    if {[pending_slew $point]} {
+        lassign [lindex [resolve [list [list $context $point]]] 0] - point
+    }
+    set name [step_name $context $point]
+    lappend name [expr {[dict exists $point tof] ? [dict get $point tof] : "fast"}]
     if {![dict exists $keys $name]} {
         dict set keys $name [ostic::deck::key $context [cell $context [dict get $point cell]] $point]
     }
     return [dict get $keys $name]
 }
 
-# run counts
+# Run counts take in the fast ramps that set a point's step.
 proc ostic::run::cell_keys {context points} {
+    variable basis
     set found [dict create]
     foreach point $points {
-        dict set found [dict get $point cell] [key $context $point] 1
+        set name [dict get $point cell]
+        dict set found $name [key $context $point] 1
+        if {[pending_slew $point] && [dict exists $basis [step_name $context $point]]} {
+            foreach fast_key [dict get $basis [step_name $context $point]] {
+                dict set found $name $fast_key 1
+            }
+        }
     }
     return [dict map {name keys} $found {dict keys $keys}]
 }
@@ -196,7 +283,7 @@ proc ostic::run::launch {worker} {
         cd $here
     }
     fconfigure $pipe -blocking 0
-    dict set pool running $worker [dict create pipe $pipe index $index deck $deck output ""]
+    dict set pool running $worker [dict create pipe $pipe index $index deck $deck output "" start [clock milliseconds]]
     fileevent $pipe readable [list ostic::run::collect $worker]
 }
 
@@ -211,6 +298,7 @@ proc ostic::run::collect {worker} {
     set failed [catch {close $pipe} message]
     set job [dict get $pool running $worker]
     dict unset pool running $worker
+    set ::ostic::run::seconds [expr {([clock milliseconds] - [dict get $job start]) / 1000.0}]
     {*}[dict get $pool on_done] [dict get $job index] [dict get $job deck] [dict get $job output] $failed $message
     if {[llength [dict get $pool queue]]} {
         launch $worker
@@ -245,6 +333,15 @@ proc ostic::run::finish {batches index deck output failed message} {
     }
     dict incr counters simulated [llength $batch]
     dict incr counters void $voids
+    set first [dict get [lindex $batch 0] point]
+    set arc [list [dict get $first cell] [dict get $first from] [dict get $first to]]
+    variable costs
+    variable seconds
+    if {![dict exists $costs $arc]} {
+        dict set costs $arc {0.0 0 0}
+    }
+    lassign [dict get $costs $arc] total points decks
+    dict set costs $arc [list [expr {$total + $seconds}] [expr {$points + [llength $batch]}] [incr decks]]
     dict incr state finished
     dict incr state points [llength $batch]
     puts stderr [format "run: deck %d/%d done, %d/%d points, %d void%s" \
@@ -261,6 +358,7 @@ proc ostic::run::points {context points} {
 proc ostic::run::spread {items} {
     variable state
     variable counters
+    set items [resolve $items]
     set keys {}
     set misses {}
     set known [dict create]
@@ -304,6 +402,19 @@ proc ostic::run::spread {items} {
         lappend results [dict get $known $key]
     }
     return $results
+}
+
+# Deck wall time per point, model load included, per cell and arc: one process per core
+# makes it the CPU time of the process.
+proc ostic::run::cost_lines {} {
+    variable costs
+    set lines {}
+    foreach arc [lsort [dict keys $costs]] {
+        lassign [dict get $costs $arc] total points decks
+        lappend lines [format "cost: %-42s %-9s %6d points in %4d decks, %8.1f s, %.3f s a point" \
+            [lindex $arc 0] "[lindex $arc 1]-[lindex $arc 2]" $points $decks $total [expr {$total / $points}]]
+    }
+    return $lines
 }
 
 proc ostic::run::counters {} {

@@ -97,7 +97,7 @@ proc ostic::validate::pending_points {pending_file corner} {
     set points {}
     foreach row [ostic::pending_rows $pending_file] {
         lassign $row key reason line
-        if {![regexp {^[^:]+:liberty:([^/]+)/([^/]+)/present$} $key -> cell row_corner] || $row_corner ne $corner} continue
+        if {![regexp {^ostic:liberty:([^/]+)/([^/]+)/present$} $key -> cell row_corner] || $row_corner ne $corner} continue
         set found [regexp -all -inline $pattern $reason]
         if {[llength $found] / 11 != [regexp -all {\[} $reason]} {
             error "[file tail $pending_file]: line $line has a bracket that does not read: $reason"
@@ -132,7 +132,7 @@ proc ostic::validate::neighbours {value values} {
 proc ostic::validate::known_points {pending_file context cells} {
     set corners {}
     foreach row [ostic::pending_rows $pending_file] {
-        if {[regexp {^[^:]+:liberty:[^/]+/([^/]+)/present$} [lindex $row 0] -> corner]} {
+        if {[regexp {^ostic:liberty:[^/]+/([^/]+)/present$} [lindex $row 0] -> corner]} {
             lappend corners $corner
         }
     }

@@ -373,7 +373,7 @@ proc ostic::step::worst_of {worst} {
 
 proc ostic::step::markdown {study command commit} {
     set lines [list "# Time step study" "" \
-        "Made by `$command` at commit $commit over [dict get $study points] points: the reference drive of every configuration and the level shifter, both edges, the fast ramp and the kit's fastest and slowest slews, the smallest and largest loads, at the corners of each row below. Each rule is scored against the reference, a step of a thousandth of the guessed output edge (ten times finer than the rule of release 2a), as the worst error over the bound of delay, slew and input charge. The reference is scored against its own halving. CPU is ngspice's analysis time per point on one thread, without the model load." ""]
+        "Made by `$command` at commit $commit over [dict get $study points] points: the reference drive of every configuration and the level shifter, both edges, the fast ramp and the kit's fastest and slowest slews, the smallest and largest loads, at the corners of each row below. Each rule is scored against the reference, a step of a thousandth of the guessed output edge (ten times finer than the rule of release 2a), as the worst error over the bound of delay, slew and input charge. The reference is scored against its own halving. CPU is ngspice's analysis time per point on one thread, without the model load. Results are kept in build/study/step-runs.tcl by rule and point, and a run that is kept there is not made again." ""]
     lappend lines "| rule | worst delay | worst slew | worst charge | CPU per point (ms) | timepoints per point |" "|---|---|---|---|---|---|"
     foreach row [dict get $study rows] {
         set measures [dict create delay 0.0 slew 0.0 capacitance 0.0]

@@ -25,7 +25,8 @@ delay itself where the ramp ends at the output's midpoint (0.445 to 0.36 ps/ps a
 isobufsrc_16 at 0.5 fF), and did not show it breaking the bound.
 The corners carried from the calibration grid (DR-18 to DR-21 of the architecture's third review round, with their fixes) went through one more independent reading that had only the statement of work and the changed sections of the method, and worked its cases with about 290 transient analyses of its own on the kit's netlists, none at a proof corner (RV-30 to RV-33). It reproduced the grid study's figures at the corners it shared with it, found the spanned decks equal to fresh ones to the printed digit from -40 C at 1.95 V to 125 C at 1.60 V and back, and the interpolated tOUTFast within 0.16% at the corners it ran.
 A review of the grid and corner code at b7a20c7 that used the flow as a new user would added
-RV-34 to RV-42.
+RV-34 to RV-42. The architecture's fourth review round (DR-22 to DR-25) found the time step,
+CI's hour and its signoff configuration wanting; DR-22 to DR-24 stand below with their fixes.
 Each row gives the failing case,
 its severity, the fix or the reason for none, and what covers it. A row whose part is not built
 yet names the release that builds it and its row in signoff/pending.
@@ -617,7 +618,7 @@ yet names the release that builds it and its row in signoff/pending.
        203 s, the nominal library 273 s, paths 14 s, the predicted corners 1863 s with the
        grid's fast runs 335 s and columns 1246 s, the other corner 108 s, signoff 108 s), so no
        sample of cells stands in for the release.
-     - CI's ``make test: stage`` and ``stage:`` lines; closing note of the run
+     - CI's ``make: stage`` and ``stage:`` lines; closing note of the run
    * - DR-21
      - Columns at fixed slew cannot be interpolated at fixed x.
      - high
@@ -627,6 +628,37 @@ yet names the release that builds it and its row in signoff/pending.
        which are at equal slew and load at every grid point, and fail with fewer than three
        pairs.
      - tests grid-1 to grid-5, corner-4 and corner-5
+   * - DR-22
+     - The step of release 2a, a hundredth of a guessed output edge that a slow ramp stretches,
+       misses the level shifter: falling at 1.5 ns into 0.5 fF it steps 2.5 ps against a
+       9.3 ps output slew, 0.13 of the bound off a run ten times finer.
+     - high
+     - The maximum internal step is 0.02 of the tOUTFast of the run's arc at its load, from the
+       cell's fast ramps at that corner, which run first; fast ramps step at 1/400 of the
+       guessed edge. ``bin/ostic study -step`` chose it over 396 points, the level shifter at
+       LOWLVPWR 1.62 V and 1.2 V among them, as the cheapest rule within 0.1 of the bound on
+       every measure of a reference converged to 0.007. It costs about four times the old rule
+       per point there. The latch is not in the study, because its decks do not exist yet.
+     - reports/tt.step.md; tests step-1 to step-12 (step-7 against a deck written by hand)
+   * - DR-23
+     - A sample of configurations does not bring CI under the hour, because each family's
+       reference configuration holds most of its cost.
+     - high
+     - CI's sample names families and corners: every cell at tt_025C_1v80, and the
+       clkinvkapwr family alone carried to the predicted corners and the other corner, so the
+       grid in CI runs 2,000 of its 11,600 points. doc/method.rst (CI and its sample) keeps the
+       time table per release from measured point costs. ``make release`` builds every cell at
+       every corner.
+     - ``make: stage`` lines of CI; test sample-3 and sample-4
+   * - DR-24
+     - A CI signoff configuration named as a variant of ostic fails on the release row of a
+       cell that it did not build, and one named apart never measures a release row again.
+     - high
+     - signoff/ci.toml is named ``ci``, reads the sample's libraries and holds its own
+       ``ci:`` rows. ``bin/ostic sample``, which ``make test`` runs first, fails when a cell
+       with a row of the release configuration is not in the sample, so every listed cell is
+       measured in CI, and it prints the cells that CI does not build, as the README does.
+     - tests sample-1, sample-2, sample-5 and sample-6
    * - RV-30
      - The 16-point grid (-40, 25, 75 and 125 C) held the grid study's nine test corners within
        0.66, but cold droop lies in its longest interval: clkinvkapwr_16's falling delay at

@@ -31,6 +31,71 @@ sum is checked, against direct runs at points that are not calibration points of
 (Validation points below). The fits minimise a weighted sum of squares, while the gate
 is a worst case, so a fit's own worst point is reported beside it.
 
+Time step
+---------
+
+The time step sets most of what a run costs, and a step too coarse for the output edge moves
+its slew. Each run caps ngspice's internal step (``tran`` TMAX) at 0.02 of the tOUTFast of its
+arc and output edge at its load, rounded down to a ladder of 1 ps times powers of 2^(1/4) so
+that a small change in a fitted line seldom changes a deck. tOUTFast comes from the fast ramps
+of the cell at that corner, which run first (the grid's columns take the tOUTFast of their own
+grid point at their load). A fast ramp has no tOUTFast yet, so its step is 1/400 of the RC
+guess of its output edge, 10 kOhm over the drive into the load plus 2 fF per drive. The rule
+is written into every deck's second line, so it is part of every cache key, and trtol stays at
+ngspice's 7. The playback of a timed path, a transient of several cells held to 10% of the
+path's delay, keeps its own step of at most 2 ps and a fiftieth of its input ramp.
+
+The share was chosen by ``bin/ostic study -step`` (reports/tt.step.md). It runs 396 points:
+the reference drive of every configuration on both edges, at the fast ramp and the kit's fastest
+and slowest slews, into the smallest and largest loads, at the nominal point and at the grid's
+hot low-supply (tt_125C_1v60) and cold high-supply (tt_n40C_1v95) corners. The level shifter
+lsbuf_lh_isowell_tap_1 joins them from a hand-written cell entry, with LOWLVPWR at 1.62 V and at
+1.2 V at 25 C and at 1.2 V at -40 C, because its output snaps behind its cross-coupled pair
+while its input ramps slowly (DR-22). The reference is a step of a thousandth of the guessed
+output edge, ten times finer than the rule of release 2a, and halving it moves no measure by
+more than 0.007 of the bound. Each rule is scored on delay and slew at every point and on the
+input charge at the fast ramps into the smallest load, the only runs that the flow reads Cin
+from. The criterion is 0.1 of the bound on every measure.
+
+.. list-table:: Step rules against the reference (reports/tt.step.md, the run at the commit it names)
+   :header-rows: 1
+
+   * - rule
+     - worst delay
+     - worst slew
+     - worst charge
+     - CPU per point
+   * - 1/100 of the guessed edge (release 2a)
+     - 0.059
+     - 0.135
+     - 0.150
+     - 0.53 s
+   * - 0.05 of tOUTFast, fast ramps 1/100
+     - 0.557
+     - 0.020
+     - 0.150
+     - 0.83 s
+   * - 0.02 of tOUTFast, fast ramps 1/100
+     - 0.045
+     - 0.009
+     - 0.150
+     - 1.34 s
+   * - 0.02 of tOUTFast, fast ramps 1/400 (chosen)
+     - 0.045
+     - 0.009
+     - 0.002
+     - 2.08 s
+
+The rule of release 2a misses on the level shifter's slew (2.5 ps steps against a 9.7 ps edge)
+and on Cin at the fast ramps, as DR-22 found. Larger shares of tOUTFast miss on the level
+shifter's delay from a slow input into the largest load, where the cross-coupled pair switches
+much faster than the output, and a tighter trtol (1 and 0.5) with shares of 0.1 to 0.5 missed
+as well. The chosen rule therefore costs about four times the old one per point on the study's
+points, which lean on slow inputs into small loads, where 0.02 of a 5 ps tOUTFast is a 0.1 ps
+step over a 2.5 ns ramp. The points, rules and shares were scored on these 396 points alone, so
+they are a selection set. The isolation latch is not in the study, because its decks do not
+exist yet.
+
 Step 1 to 3: the tOUTFast line
 ------------------------------
 
@@ -263,6 +328,23 @@ The grid costs 11,600 runs, 580 per point, paid once for every corner that is ev
 Direct tables of the ten cells at its 20 points would take 29,400 runs (1470 per point), and at
 the one corner that a user asks for, 1470. reports/tt.corners.md gives the runs per cell.
 
+**The saved grid.** Every point of the grid is a cache hit after the first corner, but keying
+its 11,600 points again takes 70 to 90 s, so later corners take the saved grid calibration
+(build/model/tt.grid.tcl) whole while its inputs are unchanged. We keep a SHA-256 digest of
+those inputs in the file, with the digest of each input by name. The inputs are the nominal
+model, the SPICE model files of the process section, the ngspice version text, the kit netlist
+of every cell that the grid runs, the step rule, the grid's supplies and temperatures, the
+kit's Liberty files of the grid points and every file under lib/ostic and decks, so any change
+to the code or the deck templates runs the grid again. When the digest differs, or the file is
+missing, does not read or has no digest, the grid runs again and says why on stderr before it
+starts, naming the inputs that changed::
+
+    grid: running 11,600 points at 20 corners (1,680 fast ramps, 9,920 column points), because the saved grid's inputs differ: nominal model
+
+A reused grid gives the line ``grid: reusing FILE, inputs unchanged (digest HEX)``, with the
+first 12 hex digits of the digest. It is not written again, so it keeps its commit, and the
+corner models already carried from it keep their grid provenance.
+
 **One deck per stage.** The grid runs in two stages, the fast runs of every grid point and then
 the columns of every grid point. The points of a stage that miss the cache are batched by
 cell and arc across grid points, about three decks per worker and at most 240 points each,
@@ -272,7 +354,7 @@ sets every supply source and held side input with ``alter`` and the temperature 
 isobufsrc_1's A-X arc (with its held SLEEP input) and back on clkinvkapwr_2, and each point
 gives to the printed digit what a fresh deck at its own corner gives. A point's cache key is
 still its own single-corner deck, so a spanned run and a single run find each other's results.
-CI's log gives each stage's time (``stage:`` lines of the grid, ``make test: stage`` lines).
+CI's log gives each stage's time (``stage:`` lines of the grid, ``make: stage`` lines).
 
 The fixed sample is too thin to choose a corner's design on. It holds seven points per arc and
 edge, and a corner can pass it while the curves miss at bends between grid points. The
@@ -656,6 +738,77 @@ and validates tt_050C_1v75 (``ostic::corner::other``), the middle of a grid cell
 (1.70 to 1.80 V, 25 to 75 C), so that its columns are interpolated in supply and in temperature
 at once. It is none of the proof corners, the specification's corners or the grid study's test
 corners, and no design choice was scored on it.
+
+CI and its sample
+-----------------
+
+CI runs ``make test``, which must end within an hour on two cores with a cold cache. The step
+of DR-22 costs about four times the old one per point, and the grid of every configuration
+would then take most of a day of one core, so CI builds a fixed sample (DR-23). Every cell is
+built and validated at tt_025C_1v80, where the faults and the timed paths run. At the three
+predicted corners and at tt_050C_1v75 CI carries the lpflow_clkinvkapwr family alone
+(``bin/ostic sample``). That family is the reference of steps 6 and 7, and it holds every cell
+with a row in signoff/pending, so every listed miss is measured again on every CI run, and
+``bin/ostic sample`` fails when a listed cell falls outside the sample. Its grid is 2,000 of the
+11,600 points (400 fast ramps and 1,600 column points over the 20 grid points). ``make
+release`` runs the same stages with every cell and signoff/ostic.toml, and its release and
+proof runs are the ones that signoff/pending and the results cite. CI's libraries are judged by
+signoff/ci.toml, named ``ci`` so that no release row can cover a cell that CI did not build, with
+rows of its own for the isobufsrc drives at the three corners (DR-24).
+
+The table gives ngspice's time per stage, the sum of deck wall times with one process per core
+and the model load included, from the dev runs of the chosen step (``bin/ostic lib`` at
+tt_025C_1v80 and ``bin/ostic lib -corner tt_100C_1v80`` with the sample, the ``cost:`` lines
+on stderr), halved for two cores. Later releases are projected from the same point costs: a
+family that no pending row names stays at the nominal corner in CI.
+
+.. list-table:: CI time on two cores, in minutes (projected from the measured point costs)
+   :header-rows: 1
+
+   * - stage
+     - 2a (today)
+     - 2b
+     - 2c
+     - 2d
+   * - unit tests
+     - 8
+     - 8
+     - 9
+     - 9
+   * - nominal calibration and sample (913 runs, 2,001 s of ngspice)
+     - 17
+     - 26
+     - 27
+     - 37
+   * - grid of the sample (2,000 runs, 3,290 s with the first corner's sample)
+     - 27
+     - 27
+     - 27
+     - 27
+   * - later corners and the other corner (their samples)
+     - 6
+     - 6
+     - 6
+     - 6
+   * - validate, paths and signoff
+     - 5
+     - 6
+     - 6
+     - 7
+   * - total
+     - 63
+     - 73
+     - 75
+     - 86
+
+2b adds clkbufkapwr (five drives of a two-stage arc, about half of isobufsrc's 1,526 s) and
+inputiso1p_1 (two arcs, about 280 s), 2c the level shifter's nominal calibration (about 100
+runs at about 1.5 s), and 2d the latch's nominal calibration with 216 constraint runs at the
+assumed 2 s a point. On the two cores of the machine that these figures come from, no sample
+that still measures every listed miss closes within 50 minutes, because the clkinvkapwr grid
+alone takes 27. The landing runner ran the same CI at bd09d4f in 2,210 s against 5,289 s here,
+0.42 of the time, which would put release 2a at about 27 minutes there. The closing note of
+each CI run gives its measured stages.
 
 Known misses
 ------------

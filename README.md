@@ -17,9 +17,19 @@ scored for no design choice, is run apart (`make proof`, doc/method.rst, Validat
 ## Use
 
 ```
-make lib     # calibrate and write build/lib/tt_025C_1v80/ostic__tt_025C_1v80.lib
-make test    # unit tests, validation against direct runs, timed paths, the predicted corners and signoff run
+make lib      # calibrate and write build/lib/tt_025C_1v80/ostic__tt_025C_1v80.lib
+make test     # CI's sample: unit tests, validation, timed paths, clkinvkapwr at the other corners, signoff/ci.toml
+make release  # every cell at every corner, judged by signoff/ostic.toml
 ```
+
+`make test` is what CI runs, and it must end within an hour on two cores. It builds every cell
+at tt_025C_1v80, but carries only the lpflow_clkinvkapwr family to the predicted corners and to
+the other corner (`bin/ostic sample` prints the sample and, on stderr, the cells it leaves out).
+isobufsrc is built at those corners by `make release` alone, which runs the same stages with every
+cell and ends with `signoff run signoff/ostic.toml`. CI's signoff configuration,
+signoff/ci.toml (name `ci`), reads the sample's libraries and holds its own rows in
+signoff/pending, and every cell with a row of the release configuration must be in the sample,
+or `bin/ostic sample` fails. doc/method.rst (CI and its sample) gives the time of each stage.
 
 `make lib` covers lpflow_clkinvkapwr and lpflow_isobufsrc, drives 1, 2, 4, 8 and 16, at
 tt_025C_1v80 by default. It runs the fixed sample of the corner it writes, and a cell with
@@ -58,8 +68,9 @@ signoff/ostic.limits.toml (`bin/ostic predicted` lists them: tt_100C_1v80, tt_08
 tt_000C_1v71). `bin/ostic lib -corner NAME` does so for any tt corner strictly inside the
 calibration grid (1.60 to 1.95 V, -40 to 125 C), and refuses any other process or a corner
 outside the grid before it runs anything. It needs the nominal model of tt_025C_1v80, runs the
-grid calibration (cached after the first corner: fast ramps and columns of every configuration
-at each grid point), and at the corner itself runs nothing but the corner's fixed sample. The
+grid calibration (fast ramps and columns of every configuration at each grid point, saved after
+the first corner and taken whole by later corners while its inputs are unchanged), and at the
+corner itself runs nothing but the corner's fixed sample and the fast ramps that set its step. The
 corner's curves are fitted to the grid's columns interpolated to the corner (doc/method.rst,
 Predicted corners). The grid runs in two stages, each batched across grid points into decks
 that change supply and temperature with `alter` and `option temp`, and `make test` prints the
@@ -84,8 +95,8 @@ of the specification by purpose against direct tables there, and the runs per ce
 grid points. It needs the release run of every corner, and fails unless each predicted
 corner's model was carried from the nominal model and the grid calibration that are there now,
 the grid calibration was run with that nominal model, and each validation run scored the
-corner's model that is there now. Each file is named by its SHA-256, because every `bin/ostic
-lib -corner` writes the grid calibration again. Every run count counts distinct deck keys, so a
+corner's model that is there now. Each file is named by its SHA-256, because a `bin/ostic lib
+-corner` that finds the grid's inputs changed writes the grid calibration again. Every run count counts distinct deck keys, so a
 point that two stages share is one run.
 `CORNER=...` selects another corner for every target, and `OSTIC_WORKERS=N` sets the number of
 parallel ngspice processes (the core count by default). It must be a whole number of at least 1,
@@ -124,19 +135,23 @@ and their versions, and runs `make test`. It fails with a message when a tool is
 
 | path | contents |
 |---|---|
-| bin/ostic | command line: `calibrate`, `lib`, `validate` (`-all`, `-proof`), `paths`, `report`, `corners`, `predicted`, `other`, `bench`, `study` (`-grid`), `bend`, `sensitivity` |
+| bin/ostic | command line: `calibrate`, `lib`, `validate` (`-all`, `-proof`), `paths`, `report`, `corners`, `predicted`, `other`, `sample`, `bench`, `study` (`-grid`, `-step`), `bend`, `sensitivity` |
 | lib/ostic/ | the Tcl package, one file per stage |
 | decks/ | SPICE deck templates |
 | synth/ | the Yosys mapping script and its cell map |
 | sta/ | the OpenSTA path script and the list of path misses |
-| signoff/ | ostic.toml, the locked ostic.limits.toml, pending |
+| signoff/ | ostic.toml (the release), ci.toml (CI's sample), the locked ostic.limits.toml, pending |
 | doc/ | method.rst, design_review.rst, results.rst |
 | tests/ | tcltest files, cases/ for inputs we write, faults/ for deliberate-bug patches |
 | reports/ | short reports of runs, each naming the command and commit that made it |
 
 Everything generated goes to build/, which is not committed. Results are cached in build/cache
-under the SHA-256 of each point's own single-point deck, so a changed kit, netlist or simulator
-misses the cache and an added point costs one run.
+under the SHA-256 of each point's own single-point deck, so a changed kit, netlist, simulator or
+time step misses the cache and an added point costs one run. The time step of every run follows
+the tOUTFast of its arc at its load (doc/method.rst, Time step), so a cell's fast ramps at a
+corner run before any other point of that cell there. `make step-study` (`bin/ostic study
+-step`) scores step rules against runs ten times finer than the rule of release 2a and writes
+reports/tt.step.md.
 
 ## State
 

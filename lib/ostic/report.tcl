@@ -752,7 +752,7 @@ proc ostic::report::opening_section {corner commit validation library written le
     } else {
         lappend lines "The library [file tail $library] holds [counted [llength $written] cell], and `bin/ostic lib` left no cell out of it."
     }
-    lappend lines "" "The fixed sample holds the points that `bin/ostic validate` runs, and the release set holds those of `bin/ostic validate -all`. Neither holds a calibration point of its arc, but design choices were scored on both, so both are selection sets. The study chose the sweep sizes on the fixed sample and the release points. The screening points chose which configurations get sweeps of their own. The corners' column loads and slews were chosen on the corners' release runs. The fixed sample and the pending rows from release runs decide which cells are written. A proof set fixed before tuning does not exist yet."
+    lappend lines "" "The fixed sample holds the points that `bin/ostic validate` runs, and the release set holds those of `bin/ostic validate -all`. Neither holds a calibration point of its arc, but design choices were scored on both, so both are selection sets. The study chose the sweep sizes on the fixed sample and the release points. The screening points chose which configurations get sweeps of their own. The corners' column loads and slews were chosen on the corners' release runs. The fixed sample and the pending rows from release and proof runs decide which cells are written. The proof set (`bin/ostic validate -proof`) was fixed before the forms of release 2 changed, and no choice reads it, but a proof point that misses joins every fixed sample through its pending row."
     return $lines
 }
 

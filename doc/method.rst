@@ -138,8 +138,8 @@ fall slope is ``S_fall = tST (1 + k) / Cin``, so::
 Cin is the input charge over swing from the same runs, for a rising and a falling input. The
 rising edge goes through the P device, k times wider, so ``S_rise = R tST (1 + k) / (k Cin)``
 and R is the N device's current over the P device's at equal width. For clkinvkapwr_1
-(k = 4.0, S_rise = 6.212 ps/fF, S_fall = 6.766 ps/fF in reports/tt_025C_1v80.md) that is
-R = 4.0 x 6.212 / 6.766 = 3.673. In reports/tt_025C_1v80.md tST and R come
+(k = 4.0, S_rise = 6.213 ps/fF, S_fall = 6.765 ps/fF in reports/tt_025C_1v80.md) that is
+R = 4.0 x 6.213 / 6.765 = 3.674. In reports/tt_025C_1v80.md tST and R come
 out the same for all five clkinvkapwr drives to 0.2% and 0.6%. Drives 2 to 16 are scaled
 copies, so this is one independent comparison, drive 1 at k = 4.0 against the others at 3.57,
 and it agrees with the excerpt's claim that both are constants of the process.
@@ -713,7 +713,11 @@ grid loads: 36 points per arc and edge on a 7 x 7 grid, none of them a point of 
 or the release set. It was fixed in the commit that added it, before the changes to the
 isobufsrc forms, and no choice reads it. A cell with a proof point past the bound is left out
 like any other, and its row names the proof run. Figures from it are given in the results with
-the run that made them.
+the run that made them. A pending row's points join the fixed sample of every corner, so a proof
+point that has missed is read by every later library run and is no longer unseen. The proof set
+is then the 36 points per arc and edge less those named in signoff/pending, which today are
+clkinvkapwr_8's and clkinvkapwr_16's rising slew at 405.1 ps into 0.5 fF at tt_100C_1v80 and
+clkinvkapwr_16's falling delay at 1216.9 ps into 0.5 fF at tt_085C_1v62.
 
 Proof corners
 ~~~~~~~~~~~~~
@@ -813,20 +817,23 @@ each CI run gives its measured stages.
 Known misses
 ------------
 
-The release runs and the proof runs at cebfed7 find every cell within the bound at the four
-corners of the specification, except clkinvkapwr_8 and _16 at tt_100C_1v80 and clkinvkapwr_16
-at tt_085C_1v62. At tt_100C_1v80 the shifted curves miss the rising slew of slow inputs into
-the smallest load, by up to 1.04 (clkinvkapwr_8, 374.4 ps) and 1.12 (clkinvkapwr_16, 405.1 ps)
-of the bound in the release run and 1.03 and 1.12 at 405.1 ps in the proof run. At
-tt_085C_1v62 clkinvkapwr_16's falling delay of a 1217 ps input into 0.5 fF is 48.00 ps in the
-table against 45.70 ps (1.01). Those cells are left out of those libraries whole and stand in
-signoff/pending with those points and ratios. Every run measures the points again and fails
+With the step of DR-22, the release runs and the proof runs at b55e8d3 find every cell within
+the bound at tt_025C_1v80 and every clkinvkapwr drive within it at tt_000C_1v71, and miss
+clkinvkapwr_8 and _16 at tt_100C_1v80 and clkinvkapwr_16 at tt_085C_1v62, as the runs at
+cebfed7 with the old step did. At tt_100C_1v80 the shifted curves miss the rising slew of slow
+inputs into the smallest load, by up to 1.04 (clkinvkapwr_8, 374.4 ps) and 1.12
+(clkinvkapwr_16, 405.1 ps) of the bound in the release run and 1.03 and 1.12 at 405.1 ps in
+the proof run. At tt_085C_1v62 clkinvkapwr_16's falling delay of a 1217 ps input into 0.5 fF is
+48.01 ps in the table against 45.71 ps (1.01) in both runs. Those cells are left out of those
+libraries whole and stand in signoff/pending with those points and ratios. isobufsrc at the
+predicted corners has not been run with the new step (its release runs at cebfed7 found no
+miss), because its grid of 9,600 more points did not fit in the time of this change. Every run measures the points again and fails
 when one grows past its record or goes void. Because CI sees only those points, a row is
 removed only after a release run and a proof run find no miss in the cell.
 
-The closest written points are clkinvkapwr_4's rising slew at 466.5 ps into 0.5 fF at
-tt_100C_1v80 (0.92 of the bound in the release run), the miss of drives 8 and 16 at a smaller
-size, and isobufsrc_2's A-X falling delay of a 10 ps input into 1.3 fF at tt_085C_1v62 (0.94).
+The closest written points are clkinvkapwr_4's at tt_100C_1v80 (0.92 of the bound in the
+release run at b55e8d3), the miss of drives 8 and 16 at a smaller size, and, at cebfed7,
+isobufsrc_2's A-X falling delay of a 10 ps input into 1.3 fF at tt_085C_1v62 (0.94).
 
 The surrogate's savings depend on how much the configurations of a family share. clkinvkapwr
 costs 70 model-calibration runs against 490 for direct tables, and isobufsrc 531 against 980,

@@ -3,8 +3,11 @@ Results of release 1 and 2
 
 Release 1 writes NLDM Liberty for lpflow_clkinvkapwr and lpflow_isobufsrc, drives 1 to 16, at
 tt_025C_1v80, and release 2 the predicted corners tt_100C_1v80, tt_085C_1v62 and
-tt_000C_1v71, carried from the calibration grid. Every figure on this page comes from runs at
-commit cebfed7, except where another commit is named, made in this order: at each corner of
+tt_000C_1v71, carried from the calibration grid. The time step of DR-22 (doc/method.rst, Time
+step) changed every run at 938ba3d. The runs made again with it are given in the next section,
+at commit b55e8d3. Every other figure on this page comes from runs at commit cebfed7 with the
+step of release 2a, except where another commit is named, and has not been made again with the
+new step. Those runs were made in this order: at each corner of
 the specification ``bin/ostic lib``, ``bin/ostic validate -all``, ``bin/ostic validate -proof``
 and ``bin/ostic validate``, then ``bin/ostic paths``, ``bin/ostic lib`` and ``validate`` at
 tt_050C_1v70, ``signoff run signoff/ostic.toml``, ``bin/ostic report``, ``bin/ostic corners``,
@@ -12,6 +15,58 @@ tt_050C_1v70, ``signoff run signoff/ostic.toml``, ``bin/ostic report``, ``bin/os
 ``bin/ostic study`` and ``bin/ostic sensitivity``, on a machine with 8 cores, 4 of them given
 to the runs, and ``bin/ostic bench`` with 6. reports/tt_025C_1v80.md and reports/tt.corners.md hold the full tables of those runs.
 This page gives the figures that a user of the library needs first.
+
+Runs with the step of DR-22
+---------------------------
+
+At commit b55e8d3, on a machine with 8 cores and 7 workers: ``bin/ostic lib``,
+``validate``, ``validate -proof``, ``validate -all``, ``paths`` and ``report`` at tt_025C_1v80
+with every cell, then ``lib``, ``validate``, ``validate -all`` and ``validate -proof`` with
+CI's sample (``-cells`` of the clkinvkapwr drives) at each predicted corner, and ``lib`` and
+``validate`` of the sample at tt_050C_1v75. isobufsrc was not carried to the predicted corners
+with the new step, and ``bin/ostic corners``, ``bench``, ``study``, ``study -grid``, ``bend`` and
+``sensitivity`` were not run again, so their reports still give the runs at cebfed7.
+
+.. list-table:: Worst ratio to the bound of a written arc, and the cells left out
+   :header-rows: 1
+
+   * - corner and cells
+     - fixed sample
+     - release run
+     - proof run
+     - left out (worst)
+   * - tt_025C_1v80, every cell
+     - 0.81 (222 points)
+     - 0.90 (5031)
+     - 0.88 (1080)
+     - none
+   * - tt_100C_1v80, clkinvkapwr
+     - 0.76 (82)
+     - 0.92 (1701)
+     - 0.90 (360)
+     - drives 8 (1.04) and 16 (1.12)
+   * - tt_085C_1v62, clkinvkapwr
+     - 0.90 (82)
+     - 0.90 (1701)
+     - 0.89 (360)
+     - drive 16 (1.01)
+   * - tt_000C_1v71, clkinvkapwr
+     - 0.64 (82)
+     - 0.74 (1701)
+     - 0.59 (360)
+     - none
+   * - tt_050C_1v75, clkinvkapwr
+     - 0.69 (82)
+     - no release run
+     - no proof run
+     - none
+
+The worst written arcs are clkinvkapwr_16 A-Y at tt_025C_1v80 in the sample and the proof run,
+clkinvkapwr_2 in its release run, clkinvkapwr_4 at tt_100C_1v80 and clkinvkapwr_8 at
+tt_085C_1v62. The left-out cells and their points are those of the old step, with figures
+within 0.02 ps of theirs, and signoff/pending now names these runs. The timed paths at
+tt_025C_1v80 agree with ngspice within 10% on all 20 paths, and reports/tt_025C_1v80.md is
+the report of these runs.
 
 The library
 -----------

@@ -1,9 +1,9 @@
 # OSTIC results at tt_025C_1v80
 
-Written by `bin/ostic report -corner tt_025C_1v80`. Every figure below comes from these runs: calibration and tables by `bin/ostic lib` at commit cebfed7, and the fixed sample by `bin/ostic validate` at commit cebfed7.
+Written by `bin/ostic report -corner tt_025C_1v80`. Every figure below comes from these runs: calibration and tables by `bin/ostic lib` at commit b55e8d3, and the fixed sample by `bin/ostic validate` at commit b55e8d3.
 The library ostic__tt_025C_1v80.lib holds 10 cells, and `bin/ostic lib` left no cell out of it.
 
-The fixed sample holds the points that `bin/ostic validate` runs, and the release set holds those of `bin/ostic validate -all`. Neither holds a calibration point of its arc, but design choices were scored on both, so both are selection sets. The study chose the sweep sizes on the fixed sample and the release points. The screening points chose which configurations get sweeps of their own. The corners' column loads and slews were chosen on the corners' release runs. The fixed sample and the pending rows from release runs decide which cells are written. A proof set fixed before tuning does not exist yet.
+The fixed sample holds the points that `bin/ostic validate` runs, and the release set holds those of `bin/ostic validate -all`. Neither holds a calibration point of its arc, but design choices were scored on both, so both are selection sets. The study chose the sweep sizes on the fixed sample and the release points. The screening points chose which configurations get sweeps of their own. The corners' column loads and slews were chosen on the corners' release runs. The fixed sample and the pending rows from release and proof runs decide which cells are written. The proof set (`bin/ostic validate -proof`) was fixed before the forms of release 2 changed, and no choice reads it, but a proof point that misses joins every fixed sample through its pending row.
 
 ## Errors at the fixed sample
 
@@ -12,24 +12,24 @@ The linear baseline is scored on the same points less the five it was fitted to.
 
 | arc class | points | model median % | model worst ratio | table median % | table worst ratio | baseline points | baseline median % | baseline worst ratio |
 |---|---|---|---|---|---|---|---|---|
-| lpflow_clkinvkapwr A-Y delay fall | 38 | 2.23 | 0.81 | 2.23 | 0.81 | 28 | 28.71 | 5.93 |
+| lpflow_clkinvkapwr A-Y delay fall | 38 | 2.24 | 0.81 | 2.24 | 0.81 | 28 | 28.73 | 5.93 |
 | lpflow_clkinvkapwr A-Y delay rise | 44 | 0.61 | 0.39 | 0.61 | 0.39 | 34 | 9.02 | 4.49 |
-| lpflow_clkinvkapwr A-Y slew fall | 38 | 0.91 | 0.59 | 0.91 | 0.59 | 28 | 3.01 | 3.61 |
+| lpflow_clkinvkapwr A-Y slew fall | 38 | 0.91 | 0.59 | 0.90 | 0.59 | 28 | 3.01 | 3.61 |
 | lpflow_clkinvkapwr A-Y slew rise | 44 | 1.24 | 0.54 | 1.22 | 0.54 | 34 | 7.99 | 4.06 |
 | lpflow_isobufsrc A-X delay fall | 35 | 0.24 | 0.77 | 0.24 | 0.63 | 25 | 6.85 | 2.82 |
-| lpflow_isobufsrc A-X delay rise | 35 | 0.14 | 0.42 | 0.14 | 0.42 | 25 | 7.19 | 5.64 |
-| lpflow_isobufsrc A-X slew fall | 35 | 0.52 | 0.36 | 0.44 | 0.36 | 25 | 1.09 | 1.30 |
-| lpflow_isobufsrc A-X slew rise | 35 | 0.16 | 0.14 | 0.17 | 0.14 | 25 | 0.61 | 0.65 |
-| lpflow_isobufsrc SLEEP-X delay fall | 35 | 0.28 | 0.25 | 0.28 | 0.25 | 25 | 23.31 | 11.59 |
-| lpflow_isobufsrc SLEEP-X delay rise | 35 | 0.34 | 0.51 | 0.34 | 0.51 | 25 | 5.73 | 3.47 |
+| lpflow_isobufsrc A-X delay rise | 35 | 0.13 | 0.42 | 0.13 | 0.42 | 25 | 7.18 | 5.64 |
+| lpflow_isobufsrc A-X slew fall | 35 | 0.49 | 0.36 | 0.43 | 0.36 | 25 | 1.07 | 1.31 |
+| lpflow_isobufsrc A-X slew rise | 35 | 0.11 | 0.15 | 0.16 | 0.15 | 25 | 0.60 | 0.65 |
+| lpflow_isobufsrc SLEEP-X delay fall | 35 | 0.30 | 0.25 | 0.30 | 0.25 | 25 | 23.30 | 11.59 |
+| lpflow_isobufsrc SLEEP-X delay rise | 35 | 0.35 | 0.51 | 0.35 | 0.51 | 25 | 5.73 | 3.47 |
 | lpflow_isobufsrc SLEEP-X slew fall | 35 | 0.74 | 0.38 | 0.74 | 0.38 | 25 | 9.40 | 2.98 |
-| lpflow_isobufsrc SLEEP-X slew rise | 35 | 0.66 | 0.38 | 0.66 | 0.38 | 25 | 3.67 | 2.94 |
+| lpflow_isobufsrc SLEEP-X slew rise | 35 | 0.65 | 0.38 | 0.65 | 0.38 | 25 | 3.67 | 2.94 |
 
 | cell | arc | points | worst ratio | verdict |
 |---|---|---|---|---|
-| sky130_fd_sc_hd__lpflow_clkinvkapwr_1 | A-Y | 14 | 0.51 | passes |
-| sky130_fd_sc_hd__lpflow_clkinvkapwr_2 | A-Y | 14 | 0.78 | passes |
-| sky130_fd_sc_hd__lpflow_clkinvkapwr_4 | A-Y | 14 | 0.68 | passes |
+| sky130_fd_sc_hd__lpflow_clkinvkapwr_1 | A-Y | 14 | 0.50 | passes |
+| sky130_fd_sc_hd__lpflow_clkinvkapwr_2 | A-Y | 14 | 0.79 | passes |
+| sky130_fd_sc_hd__lpflow_clkinvkapwr_4 | A-Y | 14 | 0.69 | passes |
 | sky130_fd_sc_hd__lpflow_clkinvkapwr_8 | A-Y | 20 | 0.76 | passes |
 | sky130_fd_sc_hd__lpflow_clkinvkapwr_16 | A-Y | 20 | 0.81 | passes |
 | sky130_fd_sc_hd__lpflow_isobufsrc_1 | SLEEP-X | 14 | 0.26 | passes |
@@ -40,27 +40,27 @@ The linear baseline is scored on the same points less the five it was fitted to.
 | sky130_fd_sc_hd__lpflow_isobufsrc_4 | A-X | 14 | 0.63 | passes |
 | sky130_fd_sc_hd__lpflow_isobufsrc_8 | SLEEP-X | 14 | 0.51 | passes |
 | sky130_fd_sc_hd__lpflow_isobufsrc_8 | A-X | 14 | 0.28 | passes |
-| sky130_fd_sc_hd__lpflow_isobufsrc_16 | SLEEP-X | 14 | 0.38 | passes |
+| sky130_fd_sc_hd__lpflow_isobufsrc_16 | SLEEP-X | 14 | 0.37 | passes |
 | sky130_fd_sc_hd__lpflow_isobufsrc_16 | A-X | 14 | 0.27 | passes |
 
 No cell is left out of the library.
 
 ## Errors over every grid point and interval midpoint
 
-From `bin/ostic validate -all` at commit cebfed7 (5031 points, calibration points excluded). This release run is not part of CI.
+From `bin/ostic validate -all` at commit b55e8d3 (5031 points, calibration points excluded). This release run is not part of CI.
 
 | arc class | points | model median % | model worst ratio | table median % | table worst ratio | baseline points | baseline median % | baseline worst ratio |
 |---|---|---|---|---|---|---|---|---|
-| lpflow_clkinvkapwr A-Y delay fall | 843 | 0.63 | 0.89 | 0.62 | 0.90 | 818 | 27.90 | 25.14 |
-| lpflow_clkinvkapwr A-Y delay rise | 848 | 0.28 | 0.39 | 0.28 | 0.39 | 823 | 17.29 | 10.06 |
-| lpflow_clkinvkapwr A-Y slew fall | 843 | 0.45 | 0.59 | 0.47 | 0.59 | 818 | 10.59 | 8.74 |
-| lpflow_clkinvkapwr A-Y slew rise | 848 | 0.29 | 0.54 | 0.31 | 0.54 | 823 | 9.68 | 8.26 |
+| lpflow_clkinvkapwr A-Y delay fall | 843 | 0.63 | 0.90 | 0.62 | 0.90 | 818 | 27.92 | 25.13 |
+| lpflow_clkinvkapwr A-Y delay rise | 848 | 0.28 | 0.39 | 0.28 | 0.39 | 823 | 17.30 | 10.06 |
+| lpflow_clkinvkapwr A-Y slew fall | 843 | 0.46 | 0.59 | 0.46 | 0.59 | 818 | 10.59 | 8.74 |
+| lpflow_clkinvkapwr A-Y slew rise | 848 | 0.30 | 0.54 | 0.31 | 0.54 | 823 | 9.68 | 8.26 |
 | lpflow_isobufsrc A-X delay fall | 835 | 0.49 | 0.82 | 0.48 | 0.75 | 810 | 7.18 | 4.04 |
-| lpflow_isobufsrc A-X delay rise | 835 | 0.25 | 0.71 | 0.26 | 0.70 | 810 | 8.02 | 5.66 |
-| lpflow_isobufsrc A-X slew fall | 835 | 0.34 | 0.71 | 0.39 | 0.71 | 810 | 2.94 | 3.48 |
-| lpflow_isobufsrc A-X slew rise | 835 | 0.07 | 0.43 | 0.07 | 0.45 | 810 | 0.98 | 2.28 |
-| lpflow_isobufsrc SLEEP-X delay fall | 835 | 0.27 | 0.33 | 0.26 | 0.33 | 810 | 35.99 | 32.10 |
-| lpflow_isobufsrc SLEEP-X delay rise | 835 | 0.34 | 0.57 | 0.34 | 0.57 | 810 | 10.10 | 6.87 |
+| lpflow_isobufsrc A-X delay rise | 835 | 0.23 | 0.71 | 0.24 | 0.70 | 810 | 8.04 | 5.66 |
+| lpflow_isobufsrc A-X slew fall | 835 | 0.35 | 0.71 | 0.39 | 0.71 | 810 | 2.95 | 3.49 |
+| lpflow_isobufsrc A-X slew rise | 835 | 0.07 | 0.43 | 0.06 | 0.44 | 810 | 0.98 | 2.28 |
+| lpflow_isobufsrc SLEEP-X delay fall | 835 | 0.27 | 0.33 | 0.26 | 0.33 | 810 | 35.98 | 32.09 |
+| lpflow_isobufsrc SLEEP-X delay rise | 835 | 0.34 | 0.57 | 0.33 | 0.57 | 810 | 10.10 | 6.87 |
 | lpflow_isobufsrc SLEEP-X slew fall | 835 | 0.80 | 0.71 | 0.80 | 0.71 | 810 | 15.46 | 6.62 |
 | lpflow_isobufsrc SLEEP-X slew rise | 835 | 0.47 | 0.49 | 0.47 | 0.49 | 810 | 3.59 | 5.90 |
 
@@ -68,7 +68,7 @@ No cell is left out of the library.
 
 ## Error histograms
 
-From `bin/ostic validate -all` at commit cebfed7, 5031 points of the cells in the library, each with a delay and a slew. The baseline is scored on 4881 of them, the points it was not fitted to.
+From `bin/ostic validate -all` at commit b55e8d3, 5031 points of the cells in the library, each with a delay and a slew. The baseline is scored on 4881 of them, the points it was not fitted to.
 The error is taken over the bound that validation gates, (predicted - ngspice) / max(5% of |ngspice|, 2 ps), so a point within -1 to 1 passes. A positive error is a late or slow prediction. Each column is headed by the lower edge of its bin, which holds its lower edge but not its upper one.
 
 ### Written table's lookup
@@ -77,18 +77,18 @@ The error is taken over the bound that validation gates, (predicted - ngspice) /
 
 | arc class | points | < -2 | -2 | -1.75 | -1.5 | -1.25 | -1 | -0.75 | -0.5 | -0.25 | 0 | 0.25 | 0.5 | 0.75 | 1 | 1.25 | 1.5 | 1.75 | >= 2 |
 |---|---|---|---|---|---|---|---|---|---|---|---|---|---|---|---|---|---|---|---|
-| lpflow_clkinvkapwr A-Y delay fall | 843 | 0 | 0 | 0 | 0 | 0 | 9 | 13 | 43 | 332 | 316 | 109 | 18 | 3 | 0 | 0 | 0 | 0 | 0 |
-| lpflow_clkinvkapwr A-Y delay rise | 848 | 0 | 0 | 0 | 0 | 0 | 0 | 0 | 20 | 418 | 391 | 19 | 0 | 0 | 0 | 0 | 0 | 0 | 0 |
-| lpflow_clkinvkapwr A-Y slew fall | 843 | 0 | 0 | 0 | 0 | 0 | 0 | 0 | 115 | 236 | 470 | 20 | 2 | 0 | 0 | 0 | 0 | 0 | 0 |
-| lpflow_clkinvkapwr A-Y slew rise | 848 | 0 | 0 | 0 | 0 | 0 | 0 | 0 | 51 | 508 | 257 | 31 | 1 | 0 | 0 | 0 | 0 | 0 | 0 |
-| lpflow_isobufsrc A-X delay fall | 835 | 0 | 0 | 0 | 0 | 0 | 0 | 17 | 79 | 415 | 279 | 41 | 4 | 0 | 0 | 0 | 0 | 0 | 0 |
-| lpflow_isobufsrc A-X delay rise | 835 | 0 | 0 | 0 | 0 | 0 | 0 | 0 | 10 | 512 | 294 | 14 | 5 | 0 | 0 | 0 | 0 | 0 | 0 |
-| lpflow_isobufsrc A-X slew fall | 835 | 0 | 0 | 0 | 0 | 0 | 0 | 3 | 34 | 381 | 352 | 58 | 7 | 0 | 0 | 0 | 0 | 0 | 0 |
-| lpflow_isobufsrc A-X slew rise | 835 | 0 | 0 | 0 | 0 | 0 | 0 | 0 | 8 | 341 | 485 | 1 | 0 | 0 | 0 | 0 | 0 | 0 | 0 |
-| lpflow_isobufsrc SLEEP-X delay fall | 835 | 0 | 0 | 0 | 0 | 0 | 0 | 0 | 6 | 418 | 406 | 5 | 0 | 0 | 0 | 0 | 0 | 0 | 0 |
-| lpflow_isobufsrc SLEEP-X delay rise | 835 | 0 | 0 | 0 | 0 | 0 | 0 | 0 | 19 | 306 | 446 | 57 | 7 | 0 | 0 | 0 | 0 | 0 | 0 |
-| lpflow_isobufsrc SLEEP-X slew fall | 835 | 0 | 0 | 0 | 0 | 0 | 0 | 8 | 93 | 294 | 400 | 40 | 0 | 0 | 0 | 0 | 0 | 0 | 0 |
-| lpflow_isobufsrc SLEEP-X slew rise | 835 | 0 | 0 | 0 | 0 | 0 | 0 | 0 | 28 | 433 | 295 | 79 | 0 | 0 | 0 | 0 | 0 | 0 | 0 |
+| lpflow_clkinvkapwr A-Y delay fall | 843 | 0 | 0 | 0 | 0 | 0 | 9 | 14 | 42 | 331 | 317 | 109 | 18 | 3 | 0 | 0 | 0 | 0 | 0 |
+| lpflow_clkinvkapwr A-Y delay rise | 848 | 0 | 0 | 0 | 0 | 0 | 0 | 0 | 21 | 419 | 389 | 19 | 0 | 0 | 0 | 0 | 0 | 0 | 0 |
+| lpflow_clkinvkapwr A-Y slew fall | 843 | 0 | 0 | 0 | 0 | 0 | 0 | 0 | 115 | 345 | 361 | 20 | 2 | 0 | 0 | 0 | 0 | 0 | 0 |
+| lpflow_clkinvkapwr A-Y slew rise | 848 | 0 | 0 | 0 | 0 | 0 | 0 | 0 | 52 | 493 | 271 | 31 | 1 | 0 | 0 | 0 | 0 | 0 | 0 |
+| lpflow_isobufsrc A-X delay fall | 835 | 0 | 0 | 0 | 0 | 0 | 0 | 18 | 78 | 415 | 279 | 41 | 4 | 0 | 0 | 0 | 0 | 0 | 0 |
+| lpflow_isobufsrc A-X delay rise | 835 | 0 | 0 | 0 | 0 | 0 | 0 | 0 | 10 | 520 | 286 | 14 | 5 | 0 | 0 | 0 | 0 | 0 | 0 |
+| lpflow_isobufsrc A-X slew fall | 835 | 0 | 0 | 0 | 0 | 0 | 0 | 3 | 35 | 380 | 349 | 60 | 8 | 0 | 0 | 0 | 0 | 0 | 0 |
+| lpflow_isobufsrc A-X slew rise | 835 | 0 | 0 | 0 | 0 | 0 | 0 | 0 | 6 | 381 | 447 | 1 | 0 | 0 | 0 | 0 | 0 | 0 | 0 |
+| lpflow_isobufsrc SLEEP-X delay fall | 835 | 0 | 0 | 0 | 0 | 0 | 0 | 0 | 7 | 421 | 401 | 6 | 0 | 0 | 0 | 0 | 0 | 0 | 0 |
+| lpflow_isobufsrc SLEEP-X delay rise | 835 | 0 | 0 | 0 | 0 | 0 | 0 | 0 | 19 | 301 | 450 | 58 | 7 | 0 | 0 | 0 | 0 | 0 | 0 |
+| lpflow_isobufsrc SLEEP-X slew fall | 835 | 0 | 0 | 0 | 0 | 0 | 0 | 8 | 93 | 305 | 389 | 40 | 0 | 0 | 0 | 0 | 0 | 0 | 0 |
+| lpflow_isobufsrc SLEEP-X slew rise | 835 | 0 | 0 | 0 | 0 | 0 | 0 | 0 | 27 | 445 | 284 | 79 | 0 | 0 | 0 | 0 | 0 | 0 | 0 |
 
 ### Model alone
 
@@ -96,18 +96,18 @@ The error is taken over the bound that validation gates, (predicted - ngspice) /
 
 | arc class | points | < -2 | -2 | -1.75 | -1.5 | -1.25 | -1 | -0.75 | -0.5 | -0.25 | 0 | 0.25 | 0.5 | 0.75 | 1 | 1.25 | 1.5 | 1.75 | >= 2 |
 |---|---|---|---|---|---|---|---|---|---|---|---|---|---|---|---|---|---|---|---|
-| lpflow_clkinvkapwr A-Y delay fall | 843 | 0 | 0 | 0 | 0 | 0 | 9 | 13 | 43 | 329 | 313 | 114 | 19 | 3 | 0 | 0 | 0 | 0 | 0 |
-| lpflow_clkinvkapwr A-Y delay rise | 848 | 0 | 0 | 0 | 0 | 0 | 0 | 0 | 20 | 411 | 398 | 19 | 0 | 0 | 0 | 0 | 0 | 0 | 0 |
-| lpflow_clkinvkapwr A-Y slew fall | 843 | 0 | 0 | 0 | 0 | 0 | 0 | 0 | 115 | 243 | 462 | 21 | 2 | 0 | 0 | 0 | 0 | 0 | 0 |
-| lpflow_clkinvkapwr A-Y slew rise | 848 | 0 | 0 | 0 | 0 | 0 | 0 | 0 | 51 | 516 | 249 | 31 | 1 | 0 | 0 | 0 | 0 | 0 | 0 |
-| lpflow_isobufsrc A-X delay fall | 835 | 0 | 0 | 0 | 0 | 0 | 3 | 19 | 78 | 398 | 294 | 39 | 4 | 0 | 0 | 0 | 0 | 0 | 0 |
+| lpflow_clkinvkapwr A-Y delay fall | 843 | 0 | 0 | 0 | 0 | 0 | 9 | 14 | 42 | 328 | 314 | 114 | 19 | 3 | 0 | 0 | 0 | 0 | 0 |
+| lpflow_clkinvkapwr A-Y delay rise | 848 | 0 | 0 | 0 | 0 | 0 | 0 | 0 | 21 | 412 | 396 | 19 | 0 | 0 | 0 | 0 | 0 | 0 | 0 |
+| lpflow_clkinvkapwr A-Y slew fall | 843 | 0 | 0 | 0 | 0 | 0 | 0 | 0 | 115 | 350 | 356 | 20 | 2 | 0 | 0 | 0 | 0 | 0 | 0 |
+| lpflow_clkinvkapwr A-Y slew rise | 848 | 0 | 0 | 0 | 0 | 0 | 0 | 0 | 52 | 501 | 263 | 31 | 1 | 0 | 0 | 0 | 0 | 0 | 0 |
+| lpflow_isobufsrc A-X delay fall | 835 | 0 | 0 | 0 | 0 | 0 | 3 | 20 | 77 | 396 | 296 | 39 | 4 | 0 | 0 | 0 | 0 | 0 | 0 |
 | lpflow_isobufsrc A-X delay rise | 835 | 0 | 0 | 0 | 0 | 0 | 0 | 0 | 12 | 480 | 322 | 16 | 5 | 0 | 0 | 0 | 0 | 0 | 0 |
-| lpflow_isobufsrc A-X slew fall | 835 | 0 | 0 | 0 | 0 | 0 | 0 | 3 | 34 | 324 | 406 | 59 | 9 | 0 | 0 | 0 | 0 | 0 | 0 |
-| lpflow_isobufsrc A-X slew rise | 835 | 0 | 0 | 0 | 0 | 0 | 0 | 0 | 7 | 343 | 482 | 3 | 0 | 0 | 0 | 0 | 0 | 0 | 0 |
-| lpflow_isobufsrc SLEEP-X delay fall | 835 | 0 | 0 | 0 | 0 | 0 | 0 | 0 | 6 | 411 | 413 | 5 | 0 | 0 | 0 | 0 | 0 | 0 | 0 |
-| lpflow_isobufsrc SLEEP-X delay rise | 835 | 0 | 0 | 0 | 0 | 0 | 0 | 0 | 19 | 306 | 445 | 58 | 7 | 0 | 0 | 0 | 0 | 0 | 0 |
-| lpflow_isobufsrc SLEEP-X slew fall | 835 | 0 | 0 | 0 | 0 | 0 | 0 | 8 | 93 | 301 | 397 | 36 | 0 | 0 | 0 | 0 | 0 | 0 | 0 |
-| lpflow_isobufsrc SLEEP-X slew rise | 835 | 0 | 0 | 0 | 0 | 0 | 0 | 0 | 28 | 434 | 293 | 80 | 0 | 0 | 0 | 0 | 0 | 0 | 0 |
+| lpflow_isobufsrc A-X slew fall | 835 | 0 | 0 | 0 | 0 | 0 | 0 | 3 | 34 | 326 | 402 | 60 | 10 | 0 | 0 | 0 | 0 | 0 | 0 |
+| lpflow_isobufsrc A-X slew rise | 835 | 0 | 0 | 0 | 0 | 0 | 0 | 0 | 6 | 395 | 431 | 3 | 0 | 0 | 0 | 0 | 0 | 0 | 0 |
+| lpflow_isobufsrc SLEEP-X delay fall | 835 | 0 | 0 | 0 | 0 | 0 | 0 | 0 | 7 | 415 | 407 | 6 | 0 | 0 | 0 | 0 | 0 | 0 | 0 |
+| lpflow_isobufsrc SLEEP-X delay rise | 835 | 0 | 0 | 0 | 0 | 0 | 0 | 0 | 19 | 301 | 449 | 59 | 7 | 0 | 0 | 0 | 0 | 0 | 0 |
+| lpflow_isobufsrc SLEEP-X slew fall | 835 | 0 | 0 | 0 | 0 | 0 | 0 | 8 | 93 | 309 | 389 | 36 | 0 | 0 | 0 | 0 | 0 | 0 | 0 |
+| lpflow_isobufsrc SLEEP-X slew rise | 835 | 0 | 0 | 0 | 0 | 0 | 0 | 0 | 27 | 446 | 282 | 80 | 0 | 0 | 0 | 0 | 0 | 0 | 0 |
 
 ### Linear baseline
 
@@ -115,22 +115,22 @@ The error is taken over the bound that validation gates, (predicted - ngspice) /
 
 | arc class | points | < -2 | -2 | -1.75 | -1.5 | -1.25 | -1 | -0.75 | -0.5 | -0.25 | 0 | 0.25 | 0.5 | 0.75 | 1 | 1.25 | 1.5 | 1.75 | >= 2 |
 |---|---|---|---|---|---|---|---|---|---|---|---|---|---|---|---|---|---|---|---|
-| lpflow_clkinvkapwr A-Y delay fall | 818 | 374 | 10 | 7 | 10 | 8 | 12 | 10 | 15 | 16 | 95 | 10 | 16 | 16 | 10 | 12 | 5 | 7 | 185 |
-| lpflow_clkinvkapwr A-Y delay rise | 823 | 344 | 20 | 19 | 10 | 13 | 13 | 15 | 13 | 15 | 93 | 14 | 16 | 13 | 19 | 5 | 11 | 6 | 184 |
-| lpflow_clkinvkapwr A-Y slew fall | 818 | 279 | 13 | 7 | 8 | 15 | 14 | 15 | 17 | 28 | 126 | 63 | 48 | 43 | 26 | 13 | 19 | 19 | 65 |
-| lpflow_clkinvkapwr A-Y slew rise | 823 | 296 | 8 | 12 | 11 | 12 | 17 | 11 | 20 | 32 | 140 | 74 | 35 | 35 | 31 | 21 | 9 | 11 | 48 |
-| lpflow_isobufsrc A-X delay fall | 810 | 261 | 34 | 29 | 53 | 46 | 51 | 46 | 60 | 46 | 36 | 14 | 18 | 18 | 20 | 15 | 23 | 14 | 26 |
-| lpflow_isobufsrc A-X delay rise | 810 | 276 | 17 | 23 | 34 | 36 | 38 | 37 | 43 | 66 | 44 | 26 | 24 | 15 | 10 | 13 | 16 | 11 | 81 |
-| lpflow_isobufsrc A-X slew fall | 810 | 34 | 11 | 17 | 28 | 37 | 45 | 70 | 67 | 89 | 163 | 107 | 51 | 43 | 20 | 13 | 9 | 4 | 2 |
-| lpflow_isobufsrc A-X slew rise | 810 | 0 | 0 | 0 | 0 | 0 | 0 | 2 | 61 | 222 | 248 | 111 | 58 | 34 | 33 | 16 | 11 | 9 | 5 |
-| lpflow_isobufsrc SLEEP-X delay fall | 810 | 446 | 6 | 12 | 9 | 15 | 12 | 15 | 17 | 21 | 13 | 14 | 12 | 4 | 14 | 6 | 9 | 11 | 174 |
-| lpflow_isobufsrc SLEEP-X delay rise | 810 | 309 | 12 | 15 | 29 | 26 | 21 | 17 | 18 | 73 | 79 | 30 | 21 | 14 | 11 | 14 | 9 | 13 | 99 |
-| lpflow_isobufsrc SLEEP-X slew fall | 810 | 301 | 14 | 9 | 14 | 19 | 15 | 10 | 9 | 7 | 23 | 34 | 35 | 28 | 34 | 33 | 34 | 38 | 153 |
-| lpflow_isobufsrc SLEEP-X slew rise | 810 | 132 | 23 | 43 | 26 | 34 | 32 | 28 | 46 | 112 | 125 | 62 | 46 | 50 | 32 | 10 | 4 | 5 | 0 |
+| lpflow_clkinvkapwr A-Y delay fall | 818 | 374 | 10 | 7 | 10 | 8 | 12 | 10 | 15 | 15 | 96 | 10 | 16 | 15 | 11 | 12 | 5 | 7 | 185 |
+| lpflow_clkinvkapwr A-Y delay rise | 823 | 344 | 20 | 19 | 10 | 13 | 13 | 15 | 12 | 16 | 93 | 14 | 16 | 13 | 19 | 5 | 11 | 6 | 184 |
+| lpflow_clkinvkapwr A-Y slew fall | 818 | 279 | 13 | 7 | 8 | 15 | 14 | 15 | 17 | 28 | 127 | 62 | 48 | 43 | 26 | 13 | 19 | 19 | 65 |
+| lpflow_clkinvkapwr A-Y slew rise | 823 | 296 | 8 | 12 | 11 | 12 | 17 | 11 | 20 | 34 | 138 | 73 | 36 | 35 | 31 | 21 | 9 | 11 | 48 |
+| lpflow_isobufsrc A-X delay fall | 810 | 261 | 34 | 29 | 53 | 46 | 50 | 48 | 59 | 47 | 35 | 14 | 18 | 18 | 20 | 15 | 23 | 14 | 26 |
+| lpflow_isobufsrc A-X delay rise | 810 | 276 | 17 | 23 | 34 | 36 | 37 | 39 | 42 | 64 | 43 | 28 | 25 | 15 | 10 | 13 | 16 | 11 | 81 |
+| lpflow_isobufsrc A-X slew fall | 810 | 32 | 13 | 17 | 28 | 37 | 45 | 70 | 67 | 88 | 164 | 107 | 49 | 44 | 21 | 13 | 9 | 4 | 2 |
+| lpflow_isobufsrc A-X slew rise | 810 | 0 | 0 | 0 | 0 | 0 | 0 | 2 | 61 | 225 | 245 | 109 | 60 | 34 | 33 | 16 | 11 | 10 | 4 |
+| lpflow_isobufsrc SLEEP-X delay fall | 810 | 446 | 5 | 13 | 9 | 15 | 12 | 15 | 16 | 22 | 13 | 14 | 12 | 4 | 14 | 6 | 9 | 11 | 174 |
+| lpflow_isobufsrc SLEEP-X delay rise | 810 | 309 | 12 | 15 | 29 | 26 | 21 | 18 | 17 | 68 | 82 | 32 | 21 | 14 | 11 | 14 | 9 | 13 | 99 |
+| lpflow_isobufsrc SLEEP-X slew fall | 810 | 300 | 15 | 9 | 14 | 19 | 15 | 10 | 9 | 7 | 23 | 33 | 36 | 28 | 33 | 35 | 33 | 38 | 153 |
+| lpflow_isobufsrc SLEEP-X slew rise | 810 | 132 | 23 | 43 | 26 | 34 | 32 | 28 | 46 | 112 | 125 | 62 | 47 | 49 | 32 | 10 | 4 | 5 | 0 |
 
 ## Left-out cells
 
-ostic__tt_025C_1v80.left_out, which bin/ostic lib at commit cebfed7 wrote beside the library, lists no cell.
+ostic__tt_025C_1v80.left_out, which bin/ostic lib at commit b55e8d3 wrote beside the library, lists no cell.
 
 ## Shared curves
 
@@ -140,32 +140,32 @@ The shifts are in the coefficients of the forms in doc/method.rst: a0 of the sle
 | configuration | family | family reference | drives | curves | screening worst ratio | screening worst at | column fit worst ratio | fall shifts | rise shifts |
 |---|---|---|---|---|---|---|---|---|---|
 | lpflow_clkinvkapwr/A/pn3.57/single | lpflow_clkinvkapwr/A/single | lpflow_clkinvkapwr/A/pn3.57/single | 2, 4, 8, 16 | family reference sweep | - | - | - | - | - |
-| lpflow_clkinvkapwr/A/pn4.00/single | lpflow_clkinvkapwr/A/single | lpflow_clkinvkapwr/A/pn3.57/single | 1 | column on the family's curves | 0.46 | delay fall, 1500.00 ps, 71.017 fF, of 10 points | 0.34 | a0 -0.0000, gamma -0.0147, kappa0 -0.0939 | a0 +0.0030, gamma +0.0067, kappa0 -0.0010 |
+| lpflow_clkinvkapwr/A/pn4.00/single | lpflow_clkinvkapwr/A/single | lpflow_clkinvkapwr/A/pn3.57/single | 1 | column on the family's curves | 0.47 | delay fall, 1500.00 ps, 71.017 fF, of 10 points | 0.34 | a0 -0.0000, gamma -0.0147, kappa0 -0.0946 | a0 +0.0031, gamma +0.0068, kappa0 -0.0006 |
 | lpflow_isobufsrc/A/pn1.54/far/inv1.54/w0.25 | lpflow_isobufsrc/A/far | lpflow_isobufsrc/A/pn1.54/far/inv1.54/w0.25 | 8, 16 | family reference sweep | - | - | - | - | - |
 | lpflow_isobufsrc/A/pn1.54/near/inv1.54/w0.25 | lpflow_isobufsrc/A/near | lpflow_isobufsrc/A/pn1.54/near/inv1.54/w0.25 | 4 | family reference sweep | - | - | - | - | - |
-| lpflow_isobufsrc/A/pn1.54/near/inv1.00/w0.51 | lpflow_isobufsrc/A/near | lpflow_isobufsrc/A/pn1.54/near/inv1.54/w0.25 | 1 | own sweep | 1.37 | delay rise, 23.05 ps, 4.580 fF, of 10 points | 1.54 | - | - |
-| lpflow_isobufsrc/A/pn1.54/near/inv1.00/w0.25 | lpflow_isobufsrc/A/near | lpflow_isobufsrc/A/pn1.54/near/inv1.54/w0.25 | 2 | column on the family's curves | 0.42 | delay fall, 23.05 ps, 5.872 fF, of 10 points | 0.68 | a0 -0.0278, beta -0.0007, h1 +11.5900, h2 -2.4050, h3 +0.4030 | a0 -0.0234, beta +0.1840, h1 -1.6581, h2 +1.8825, h3 -1.6040 |
+| lpflow_isobufsrc/A/pn1.54/near/inv1.00/w0.51 | lpflow_isobufsrc/A/near | lpflow_isobufsrc/A/pn1.54/near/inv1.54/w0.25 | 1 | own sweep | 1.38 | delay rise, 23.05 ps, 4.580 fF, of 10 points | 1.53 | - | - |
+| lpflow_isobufsrc/A/pn1.54/near/inv1.00/w0.25 | lpflow_isobufsrc/A/near | lpflow_isobufsrc/A/pn1.54/near/inv1.54/w0.25 | 2 | column on the family's curves | 0.42 | delay fall, 23.05 ps, 5.872 fF, of 10 points | 0.68 | a0 -0.0277, beta -0.0004, h1 +11.7015, h2 -2.4055, h3 +0.3998 | a0 -0.0237, beta +0.1840, h1 -1.6587, h2 +1.8832, h3 -1.6043 |
 | lpflow_isobufsrc/SLEEP/pn1.54/far/inv1.54/w0.25 | lpflow_isobufsrc/SLEEP/far | lpflow_isobufsrc/SLEEP/pn1.54/far/inv1.54/w0.25 | 4 | family reference sweep | - | - | - | - | - |
 | lpflow_isobufsrc/SLEEP/pn1.54/far/inv1.00/w0.51 | lpflow_isobufsrc/SLEEP/far | lpflow_isobufsrc/SLEEP/pn1.54/far/inv1.54/w0.25 | 1 | own sweep | 0.61 | slew fall, 1500.00 ps, 0.835 fF, of 10 points | 0.85 | - | - |
-| lpflow_isobufsrc/SLEEP/pn1.54/far/inv1.00/w0.25 | lpflow_isobufsrc/SLEEP/far | lpflow_isobufsrc/SLEEP/pn1.54/far/inv1.54/w0.25 | 2 | column on the family's curves | 0.35 | slew fall, 1500.00 ps, 0.892 fF, of 10 points | 0.38 | a0 -0.0120, gamma -0.0004, kappa0 -0.0089 | a0 +0.0047, gamma +0.0054, kappa0 +0.0553 |
+| lpflow_isobufsrc/SLEEP/pn1.54/far/inv1.00/w0.25 | lpflow_isobufsrc/SLEEP/far | lpflow_isobufsrc/SLEEP/pn1.54/far/inv1.54/w0.25 | 2 | column on the family's curves | 0.35 | slew fall, 1500.00 ps, 0.892 fF, of 10 points | 0.38 | a0 -0.0119, gamma -0.0004, kappa0 -0.0089 | a0 +0.0048, gamma +0.0056, kappa0 +0.0567 |
 | lpflow_isobufsrc/SLEEP/pn1.54/near/inv1.54/w0.25 | lpflow_isobufsrc/SLEEP/near | lpflow_isobufsrc/SLEEP/pn1.54/near/inv1.54/w0.25 | 8, 16 | family reference sweep | - | - | - | - | - |
 
 These configurations missed their screening or their own column on the family's curves, so they got sweeps of their own. The error that sharing had is the larger of the two figures.
 
 | configuration | family reference | screening worst ratio on the family's curves | at | column fit worst ratio |
 |---|---|---|---|---|
-| lpflow_isobufsrc/A/pn1.54/near/inv1.00/w0.51 | lpflow_isobufsrc/A/pn1.54/near/inv1.54/w0.25 | 1.37 | delay rise, 23.05 ps, 4.580 fF, of 10 points | 1.54 |
+| lpflow_isobufsrc/A/pn1.54/near/inv1.00/w0.51 | lpflow_isobufsrc/A/pn1.54/near/inv1.54/w0.25 | 1.38 | delay rise, 23.05 ps, 4.580 fF, of 10 points | 1.53 |
 | lpflow_isobufsrc/SLEEP/pn1.54/far/inv1.00/w0.51 | lpflow_isobufsrc/SLEEP/pn1.54/far/inv1.54/w0.25 | 0.61 | slew fall, 1500.00 ps, 0.835 fF, of 10 points | 0.85 |
 
-The model alone at the fixed sample of `bin/ostic validate` at commit cebfed7, per configuration, with the cells in the library and those left out alike. For a configuration on its family's curves, the fixed sample's worst stands beside its screening worst.
+The model alone at the fixed sample of `bin/ostic validate` at commit b55e8d3, per configuration, with the cells in the library and those left out alike. For a configuration on its family's curves, the fixed sample's worst stands beside its screening worst.
 
 | configuration | curves | screening worst ratio | CI points | CI worst ratio | CI worst at |
 |---|---|---|---|---|---|
 | lpflow_clkinvkapwr/A/pn3.57/single | family reference sweep | - | 68 | 0.81 | sky130_fd_sc_hd__lpflow_clkinvkapwr_16 delay fall, 650.74 ps, 0.500 fF |
-| lpflow_clkinvkapwr/A/pn4.00/single | column on the family's curves | 0.46 | 14 | 0.51 | sky130_fd_sc_hd__lpflow_clkinvkapwr_1 delay fall, 1075.37 ps, 0.500 fF |
+| lpflow_clkinvkapwr/A/pn4.00/single | column on the family's curves | 0.47 | 14 | 0.50 | sky130_fd_sc_hd__lpflow_clkinvkapwr_1 delay fall, 1075.37 ps, 0.500 fF |
 | lpflow_isobufsrc/A/pn1.54/far/inv1.54/w0.25 | family reference sweep | - | 28 | 0.39 | sky130_fd_sc_hd__lpflow_isobufsrc_8 delay fall, 38.09 ps, 3.127 fF |
 | lpflow_isobufsrc/A/pn1.54/near/inv1.00/w0.25 | column on the family's curves | 0.42 | 14 | 0.42 | sky130_fd_sc_hd__lpflow_isobufsrc_2 delay rise, 1075.37 ps, 0.500 fF |
-| lpflow_isobufsrc/A/pn1.54/near/inv1.00/w0.51 | own sweep | 1.37 | 14 | 0.23 | sky130_fd_sc_hd__lpflow_isobufsrc_1 delay fall, 38.09 ps, 1.956 fF |
+| lpflow_isobufsrc/A/pn1.54/near/inv1.00/w0.51 | own sweep | 1.38 | 14 | 0.23 | sky130_fd_sc_hd__lpflow_isobufsrc_1 delay fall, 38.09 ps, 1.956 fF |
 | lpflow_isobufsrc/A/pn1.54/near/inv1.54/w0.25 | family reference sweep | - | 14 | 0.77 | sky130_fd_sc_hd__lpflow_isobufsrc_4 delay fall, 38.09 ps, 2.703 fF |
 | lpflow_isobufsrc/SLEEP/pn1.54/far/inv1.00/w0.25 | column on the family's curves | 0.35 | 14 | 0.38 | sky130_fd_sc_hd__lpflow_isobufsrc_2 slew fall, 1075.37 ps, 99.244 fF |
 | lpflow_isobufsrc/SLEEP/pn1.54/far/inv1.00/w0.51 | own sweep | 0.61 | 14 | 0.26 | sky130_fd_sc_hd__lpflow_isobufsrc_1 slew rise, 1075.37 ps, 58.801 fF |
@@ -174,30 +174,30 @@ The model alone at the fixed sample of `bin/ostic validate` at commit cebfed7, p
 
 ## Timed paths
 
-From `bin/ostic paths` at commit cebfed7. Yosys maps tests/cases/iso_boundary.v onto the library, OpenSTA times it with the lumped wires of our SPEF and reads its own SDF back, and ngspice plays each path back on the cells' transistor netlists with the same wires, loads and input ramp. The error is the STA path delay against ngspice, and the bound is 10.0%. The cells of the mapped design are sky130_fd_sc_hd__lpflow_clkinvkapwr_1, sky130_fd_sc_hd__lpflow_clkinvkapwr_16, sky130_fd_sc_hd__lpflow_clkinvkapwr_2, sky130_fd_sc_hd__lpflow_clkinvkapwr_4, sky130_fd_sc_hd__lpflow_clkinvkapwr_8, sky130_fd_sc_hd__lpflow_isobufsrc_1.
+From `bin/ostic paths` at commit b55e8d3. Yosys maps tests/cases/iso_boundary.v onto the library, OpenSTA times it with the lumped wires of our SPEF and reads its own SDF back, and ngspice plays each path back on the cells' transistor netlists with the same wires, loads and input ramp. The error is the STA path delay against ngspice, and the bound is 10.0%. The cells of the mapped design are sky130_fd_sc_hd__lpflow_clkinvkapwr_1, sky130_fd_sc_hd__lpflow_clkinvkapwr_16, sky130_fd_sc_hd__lpflow_clkinvkapwr_2, sky130_fd_sc_hd__lpflow_clkinvkapwr_4, sky130_fd_sc_hd__lpflow_clkinvkapwr_8, sky130_fd_sc_hd__lpflow_isobufsrc_1.
 
 | start | end | stages | STA (ps) | ngspice (ps) | error % |
 |---|---|---|---|---|---|
-| clk rise | clk_iso rise | 5 | 423.81 | 424.68 | -0.21 |
-| clk fall | clk_iso fall | 5 | 345.52 | 348.23 | -0.78 |
-| data_in[0] rise | active rise | 5 | 571.34 | 554.70 | +3.00 |
-| data_in[0] fall | active fall | 5 | 600.50 | 604.26 | -0.62 |
-| data_in[1] rise | active rise | 4 | 462.64 | 458.17 | +0.98 |
-| data_in[1] fall | active fall | 4 | 482.04 | 487.24 | -1.07 |
-| data_in[2] rise | active rise | 7 | 806.69 | 772.48 | +4.43 |
-| data_in[2] fall | active fall | 7 | 762.47 | 764.18 | -0.22 |
-| data_in[3] rise | active rise | 6 | 680.04 | 651.22 | +4.43 |
-| data_in[3] fall | active fall | 6 | 718.95 | 721.28 | -0.32 |
-| data_in[4] rise | active rise | 7 | 664.97 | 655.51 | +1.44 |
-| data_in[4] fall | active fall | 7 | 718.22 | 725.32 | -0.98 |
-| data_in[5] rise | active rise | 6 | 538.33 | 534.25 | +0.76 |
-| data_in[5] fall | active fall | 6 | 674.70 | 682.41 | -1.13 |
-| data_in[6] rise | active rise | 8 | 647.44 | 635.10 | +1.94 |
-| data_in[6] fall | active fall | 8 | 792.44 | 803.52 | -1.38 |
-| data_in[7] rise | active rise | 7 | 525.46 | 518.32 | +1.38 |
-| data_in[7] fall | active fall | 7 | 748.94 | 760.28 | -1.49 |
-| sleep rise | active fall | 8 | 717.65 | 727.35 | -1.33 |
-| sleep fall | active rise | 7 | 806.02 | 771.41 | +4.49 |
+| clk rise | clk_iso rise | 5 | 424.06 | 424.68 | -0.15 |
+| clk fall | clk_iso fall | 5 | 345.47 | 348.23 | -0.79 |
+| data_in[0] rise | active rise | 5 | 571.02 | 554.70 | +2.94 |
+| data_in[0] fall | active fall | 5 | 600.20 | 604.26 | -0.67 |
+| data_in[1] rise | active rise | 4 | 462.38 | 458.17 | +0.92 |
+| data_in[1] fall | active fall | 4 | 481.84 | 487.24 | -1.11 |
+| data_in[2] rise | active rise | 7 | 806.35 | 772.48 | +4.38 |
+| data_in[2] fall | active fall | 7 | 762.04 | 764.18 | -0.28 |
+| data_in[3] rise | active rise | 6 | 679.66 | 651.22 | +4.37 |
+| data_in[3] fall | active fall | 6 | 718.55 | 721.28 | -0.38 |
+| data_in[4] rise | active rise | 7 | 664.66 | 655.51 | +1.40 |
+| data_in[4] fall | active fall | 7 | 717.87 | 725.32 | -1.03 |
+| data_in[5] rise | active rise | 6 | 537.97 | 534.25 | +0.70 |
+| data_in[5] fall | active fall | 6 | 674.38 | 682.41 | -1.18 |
+| data_in[6] rise | active rise | 8 | 647.07 | 635.10 | +1.89 |
+| data_in[6] fall | active fall | 8 | 792.07 | 803.52 | -1.43 |
+| data_in[7] rise | active rise | 7 | 525.04 | 518.32 | +1.30 |
+| data_in[7] fall | active fall | 7 | 748.60 | 760.28 | -1.54 |
+| sleep rise | active fall | 8 | 717.31 | 727.35 | -1.38 |
+| sleep fall | active rise | 7 | 805.66 | 771.41 | +4.44 |
 
 ## Runs
 
@@ -207,24 +207,24 @@ A direct table is two edges over every point of the arc's kit grid (98 runs per 
 
 | cell | fast-ramp | sweep | bend | column | screening | own sweep | model calibration | baseline | validation (CI) | validation (release) | direct tables | calibration / direct | written grid |
 |---|---|---|---|---|---|---|---|---|---|---|---|---|---|
-| sky130_fd_sc_hd__lpflow_clkinvkapwr_1 | 4 | 0 | 0 | 8 | 10 | 0 | 22 | 10 | 14 | 328 | 98 | 0.224 | A-Y 24 x 18 |
-| sky130_fd_sc_hd__lpflow_clkinvkapwr_2 | 4 | 0 | 0 | 0 | 0 | 0 | 4 | 10 | 14 | 338 | 98 | 0.041 | A-Y 23 x 18 |
-| sky130_fd_sc_hd__lpflow_clkinvkapwr_4 | 4 | 0 | 0 | 0 | 0 | 0 | 4 | 10 | 14 | 338 | 98 | 0.041 | A-Y 26 x 19 |
-| sky130_fd_sc_hd__lpflow_clkinvkapwr_8 | 4 | 0 | 0 | 0 | 0 | 0 | 4 | 10 | 20 | 343 | 98 | 0.041 | A-Y 34 x 20 |
-| sky130_fd_sc_hd__lpflow_clkinvkapwr_16 | 4 | 32 | 0 | 0 | 0 | 0 | 36 | 10 | 20 | 344 | 98 | 0.367 | A-Y 32 x 20 |
-| sky130_fd_sc_hd__lpflow_isobufsrc_1 | 14 | 0 | 0 | 24 | 20 | 96 | 154 | 20 | 28 | 656 | 196 | 0.786 | SLEEP-X 26 x 15, A-X 14 x 8 |
-| sky130_fd_sc_hd__lpflow_isobufsrc_2 | 14 | 0 | 0 | 24 | 20 | 0 | 58 | 20 | 28 | 656 | 196 | 0.296 | SLEEP-X 22 x 16, A-X 13 x 11 |
-| sky130_fd_sc_hd__lpflow_isobufsrc_4 | 14 | 120 | 0 | 0 | 0 | 0 | 134 | 20 | 28 | 676 | 196 | 0.684 | SLEEP-X 21 x 16, A-X 18 x 10 |
-| sky130_fd_sc_hd__lpflow_isobufsrc_8 | 14 | 0 | 0 | 0 | 0 | 0 | 14 | 20 | 28 | 676 | 196 | 0.071 | SLEEP-X 27 x 20, A-X 19 x 10 |
-| sky130_fd_sc_hd__lpflow_isobufsrc_16 | 14 | 140 | 17 | 0 | 0 | 0 | 171 | 20 | 28 | 676 | 196 | 0.872 | SLEEP-X 28 x 19, A-X 12 x 10 |
+| sky130_fd_sc_hd__lpflow_clkinvkapwr_1 | 4 | 0 | 0 | 8 | 10 | 0 | 22 | 14 | 14 | 328 | 98 | 0.224 | A-Y 24 x 18 |
+| sky130_fd_sc_hd__lpflow_clkinvkapwr_2 | 4 | 0 | 0 | 0 | 0 | 0 | 4 | 14 | 14 | 338 | 98 | 0.041 | A-Y 23 x 18 |
+| sky130_fd_sc_hd__lpflow_clkinvkapwr_4 | 4 | 0 | 0 | 0 | 0 | 0 | 4 | 14 | 14 | 338 | 98 | 0.041 | A-Y 26 x 19 |
+| sky130_fd_sc_hd__lpflow_clkinvkapwr_8 | 4 | 0 | 0 | 0 | 0 | 0 | 4 | 14 | 20 | 343 | 98 | 0.041 | A-Y 34 x 20 |
+| sky130_fd_sc_hd__lpflow_clkinvkapwr_16 | 4 | 32 | 0 | 0 | 0 | 0 | 36 | 14 | 20 | 344 | 98 | 0.367 | A-Y 32 x 20 |
+| sky130_fd_sc_hd__lpflow_isobufsrc_1 | 14 | 0 | 0 | 24 | 20 | 96 | 154 | 34 | 28 | 656 | 196 | 0.786 | SLEEP-X 26 x 15, A-X 14 x 8 |
+| sky130_fd_sc_hd__lpflow_isobufsrc_2 | 14 | 0 | 0 | 24 | 20 | 0 | 58 | 34 | 28 | 656 | 196 | 0.296 | SLEEP-X 22 x 16, A-X 13 x 11 |
+| sky130_fd_sc_hd__lpflow_isobufsrc_4 | 14 | 120 | 0 | 0 | 0 | 0 | 134 | 34 | 28 | 676 | 196 | 0.684 | SLEEP-X 21 x 16, A-X 18 x 10 |
+| sky130_fd_sc_hd__lpflow_isobufsrc_8 | 14 | 0 | 0 | 0 | 0 | 0 | 14 | 34 | 28 | 676 | 196 | 0.071 | SLEEP-X 27 x 20, A-X 20 x 10 |
+| sky130_fd_sc_hd__lpflow_isobufsrc_16 | 14 | 140 | 17 | 0 | 0 | 0 | 171 | 34 | 28 | 676 | 196 | 0.872 | SLEEP-X 28 x 19, A-X 12 x 10 |
 
 The same counts per cell family. The target is at most a third of the direct runs per family, model calibration alone. lpflow_clkinvkapwr meets it, with 70 calibration runs against 490 direct ones (0.143). lpflow_isobufsrc misses it, with 531 calibration runs against 980 direct ones (0.542).
 
 | family | fast-ramp | sweep | bend | column | screening | own sweep | model calibration | baseline | validation (CI) | validation (release) | direct tables | calibration / direct | target |
 |---|---|---|---|---|---|---|---|---|---|---|---|---|---|
-| lpflow_clkinvkapwr | 20 | 32 | 0 | 8 | 10 | 0 | 70 | 50 | 82 | 1691 | 490 | 0.143 | met |
-| lpflow_isobufsrc | 70 | 260 | 17 | 48 | 40 | 96 | 531 | 100 | 140 | 3340 | 980 | 0.542 | missed |
-| all 2 families | 90 | 292 | 17 | 56 | 50 | 96 | 601 | 150 | 222 | 5031 | 1470 | 0.409 | - |
+| lpflow_clkinvkapwr | 20 | 32 | 0 | 8 | 10 | 0 | 70 | 70 | 82 | 1691 | 490 | 0.143 | met |
+| lpflow_isobufsrc | 70 | 260 | 17 | 48 | 40 | 96 | 531 | 170 | 140 | 3340 | 980 | 0.542 | missed |
+| all 2 families | 90 | 292 | 17 | 56 | 50 | 96 | 601 | 240 | 222 | 5031 | 1470 | 0.409 | - |
 
 ## Calibrated figures
 
@@ -233,21 +233,21 @@ A two-stage arc (isobufsrc A-X) has tOUTFast = L (1 + (B / L)^(2 n))^(1/2) with 
 
 | cell | arc | k | S fall (ps/fF) | Cpar fall (fF) | B fall (ps) | n fall | S rise (ps/fF) | Cpar rise (fF) | B rise (ps) | n rise | C rise (fF) | C fall (fF) | tST (ps) | R | DW fall | DW rise |
 |---|---|---|---|---|---|---|---|---|---|---|---|---|---|---|---|---|
-| sky130_fd_sc_hd__lpflow_clkinvkapwr_1 | A-Y | 4.000 | 6.766 | 0.620 | - | - | 6.212 | 0.713 | - | - | 2.454 | 2.457 | 3.322 | 3.673 | - | - |
-| sky130_fd_sc_hd__lpflow_clkinvkapwr_2 | A-Y | 3.571 | 3.383 | 1.151 | - | - | 3.496 | 1.295 | - | - | 4.491 | 4.498 | 3.326 | 3.691 | - | - |
-| sky130_fd_sc_hd__lpflow_clkinvkapwr_4 | A-Y | 3.571 | 1.691 | 2.304 | - | - | 1.748 | 2.590 | - | - | 9.001 | 8.966 | 3.324 | 3.691 | - | - |
-| sky130_fd_sc_hd__lpflow_clkinvkapwr_8 | A-Y | 3.571 | 0.8457 | 4.612 | - | - | 0.8739 | 5.180 | - | - | 18.005 | 17.930 | 3.324 | 3.691 | - | - |
-| sky130_fd_sc_hd__lpflow_clkinvkapwr_16 | A-Y | 3.571 | 0.4228 | 9.228 | - | - | 0.437 | 10.359 | - | - | 36.011 | 35.860 | 3.324 | 3.691 | - | - |
-| sky130_fd_sc_hd__lpflow_isobufsrc_1 | SLEEP-X | 1.538 | 4.22 | 1.762 | - | - | 20.78 | 1.080 | - | - | 2.032 | 2.042 | - | - | 1.019 | 2.093 |
-| sky130_fd_sc_hd__lpflow_isobufsrc_1 | A-X | 1.538 | 4.194 | 0.725 | 24.19 | 0.667 | 20.76 | 0.784 | 13.21 | 0.484 | 1.095 | 1.094 | - | - | - | - |
-| sky130_fd_sc_hd__lpflow_isobufsrc_2 | SLEEP-X | 1.538 | 2.111 | 3.429 | - | - | 10.39 | 2.190 | - | - | 4.060 | 4.079 | - | - | 1.018 | 2.092 |
-| sky130_fd_sc_hd__lpflow_isobufsrc_2 | A-X | 1.538 | 2.085 | 1.773 | 44.8 | 0.686 | 10.34 | 2.149 | 0.06461 | 0.228 | 1.096 | 1.093 | - | - | - | - |
-| sky130_fd_sc_hd__lpflow_isobufsrc_4 | SLEEP-X | 1.538 | 1.056 | 6.724 | - | - | 5.198 | 4.415 | - | - | 8.097 | 8.145 | - | - | 1.017 | 2.088 |
-| sky130_fd_sc_hd__lpflow_isobufsrc_4 | A-X | 1.538 | 1.047 | 3.240 | 36.64 | 0.701 | 5.191 | 4.530 | 0.0005548 | 0.200 | 2.059 | 2.055 | - | - | - | - |
-| sky130_fd_sc_hd__lpflow_isobufsrc_8 | SLEEP-X | 1.538 | 0.5282 | 6.386 | - | - | 2.598 | 8.472 | - | - | 16.420 | 16.451 | - | - | 1.029 | 2.112 |
-| sky130_fd_sc_hd__lpflow_isobufsrc_8 | A-X | 1.538 | 0.5223 | 6.984 | 40.89 | 0.662 | 2.598 | 8.400 | 8.345 | 0.731 | 4.119 | 4.110 | - | - | - | - |
-| sky130_fd_sc_hd__lpflow_isobufsrc_16 | SLEEP-X | 1.538 | 0.2641 | 12.765 | - | - | 1.3 | 16.909 | - | - | 32.836 | 32.900 | - | - | 1.029 | 2.113 |
-| sky130_fd_sc_hd__lpflow_isobufsrc_16 | A-X | 1.538 | 0.2579 | 15.327 | 41.86 | 0.643 | 1.299 | 17.148 | 7.778 | 0.775 | 8.238 | 8.220 | - | - | - | - |
+| sky130_fd_sc_hd__lpflow_clkinvkapwr_1 | A-Y | 4.000 | 6.765 | 0.620 | - | - | 6.213 | 0.713 | - | - | 2.452 | 2.452 | 3.318 | 3.674 | - | - |
+| sky130_fd_sc_hd__lpflow_clkinvkapwr_2 | A-Y | 3.571 | 3.383 | 1.151 | - | - | 3.496 | 1.295 | - | - | 4.495 | 4.494 | 3.326 | 3.691 | - | - |
+| sky130_fd_sc_hd__lpflow_clkinvkapwr_4 | A-Y | 3.571 | 1.691 | 2.303 | - | - | 1.748 | 2.589 | - | - | 8.989 | 8.989 | 3.326 | 3.691 | - | - |
+| sky130_fd_sc_hd__lpflow_clkinvkapwr_8 | A-Y | 3.571 | 0.8456 | 4.609 | - | - | 0.8741 | 5.178 | - | - | 17.978 | 17.978 | 3.326 | 3.691 | - | - |
+| sky130_fd_sc_hd__lpflow_clkinvkapwr_16 | A-Y | 3.571 | 0.4228 | 9.222 | - | - | 0.437 | 10.357 | - | - | 35.955 | 35.955 | 3.326 | 3.692 | - | - |
+| sky130_fd_sc_hd__lpflow_isobufsrc_1 | SLEEP-X | 1.538 | 4.219 | 1.762 | - | - | 20.78 | 1.079 | - | - | 2.023 | 2.037 | - | - | 1.015 | 2.085 |
+| sky130_fd_sc_hd__lpflow_isobufsrc_1 | A-X | 1.538 | 4.194 | 0.724 | 24.18 | 0.667 | 20.76 | 0.782 | 13.32 | 0.484 | 1.090 | 1.090 | - | - | - | - |
+| sky130_fd_sc_hd__lpflow_isobufsrc_2 | SLEEP-X | 1.538 | 2.111 | 3.429 | - | - | 10.39 | 2.189 | - | - | 4.046 | 4.073 | - | - | 1.016 | 2.086 |
+| sky130_fd_sc_hd__lpflow_isobufsrc_2 | A-X | 1.538 | 2.085 | 1.768 | 44.79 | 0.687 | 10.34 | 2.150 | 0.05634 | 0.223 | 1.090 | 1.090 | - | - | - | - |
+| sky130_fd_sc_hd__lpflow_isobufsrc_4 | SLEEP-X | 1.538 | 1.056 | 6.724 | - | - | 5.198 | 4.415 | - | - | 8.092 | 8.146 | - | - | 1.016 | 2.087 |
+| sky130_fd_sc_hd__lpflow_isobufsrc_4 | A-X | 1.538 | 1.047 | 3.234 | 36.64 | 0.701 | 5.191 | 4.529 | 0.0005417 | 0.200 | 2.056 | 2.056 | - | - | - | - |
+| sky130_fd_sc_hd__lpflow_isobufsrc_8 | SLEEP-X | 1.538 | 0.5282 | 6.381 | - | - | 2.598 | 8.469 | - | - | 16.450 | 16.450 | - | - | 1.030 | 2.113 |
+| sky130_fd_sc_hd__lpflow_isobufsrc_8 | A-X | 1.538 | 0.5223 | 6.974 | 40.88 | 0.662 | 2.598 | 8.515 | 8.032 | 0.766 | 4.113 | 4.112 | - | - | - | - |
+| sky130_fd_sc_hd__lpflow_isobufsrc_16 | SLEEP-X | 1.538 | 0.2641 | 12.759 | - | - | 1.3 | 16.904 | - | - | 32.898 | 32.900 | - | - | 1.030 | 2.114 |
+| sky130_fd_sc_hd__lpflow_isobufsrc_16 | A-X | 1.538 | 0.2579 | 15.312 | 41.84 | 0.643 | 1.299 | 17.289 | 7.694 | 0.811 | 8.226 | 8.225 | - | - | - | - |
 
 CM = rho1 Cpar / (2 rho0) is the coupling capacitance that the published delay form would need for our rho1. It is given for single-stage configurations with curves of their own. A two-stage configuration has none, because the intercept of its output stage's line holds no coupling term that we can read. A configuration on its family's curves keeps the reference's n0, n1, rho0 and rho1, so it has no CM of its own, and its fit worst is over its column points.
 
@@ -255,25 +255,25 @@ A two-stage arc's slew has the inner net's exponent m, and its first stage time 
 
 | configuration | reference | curves | edge | n0 | n1 | m | rho0 | t1 scale | bend | CM (fF) | slew fit worst % | delay fit worst % |
 |---|---|---|---|---|---|---|---|---|---|---|---|---|
-| lpflow_clkinvkapwr/A/pn3.57/single | sky130_fd_sc_hd__lpflow_clkinvkapwr_16 | family reference sweep | fall | 0.591 | 0.137 | - | 0.762 | - | - | 10.666 | 1.80 | 1.35 |
-| lpflow_clkinvkapwr/A/pn3.57/single | sky130_fd_sc_hd__lpflow_clkinvkapwr_16 | family reference sweep | rise | 0.616 | 0.072 | - | 0.704 | - | - | 7.534 | 1.23 | 1.38 |
+| lpflow_clkinvkapwr/A/pn3.57/single | sky130_fd_sc_hd__lpflow_clkinvkapwr_16 | family reference sweep | fall | 0.591 | 0.137 | - | 0.762 | - | - | 10.671 | 1.80 | 1.35 |
+| lpflow_clkinvkapwr/A/pn3.57/single | sky130_fd_sc_hd__lpflow_clkinvkapwr_16 | family reference sweep | rise | 0.616 | 0.072 | - | 0.703 | - | - | 7.534 | 1.22 | 1.38 |
 | lpflow_clkinvkapwr/A/pn4.00/single | sky130_fd_sc_hd__lpflow_clkinvkapwr_1 | column on the family's curves | fall | 0.591 | 0.137 | - | 0.762 | - | - | - | 1.70 | 0.93 |
-| lpflow_clkinvkapwr/A/pn4.00/single | sky130_fd_sc_hd__lpflow_clkinvkapwr_1 | column on the family's curves | rise | 0.616 | 0.072 | - | 0.704 | - | - | - | 1.29 | 1.09 |
-| lpflow_isobufsrc/A/pn1.54/far/inv1.54/w0.25 | sky130_fd_sc_hd__lpflow_isobufsrc_16 | family reference sweep | fall | 0.459 | 0.090 | 0.940 | 0.803 | 0.354 | - | - | 2.31 | 1.00 |
-| lpflow_isobufsrc/A/pn1.54/far/inv1.54/w0.25 | sky130_fd_sc_hd__lpflow_isobufsrc_16 | family reference sweep | rise | 0.715 | 0.192 | 0.559 | 0.731 | 2.000 | - | - | 0.49 | 0.43 |
-| lpflow_isobufsrc/A/pn1.54/near/inv1.00/w0.25 | sky130_fd_sc_hd__lpflow_isobufsrc_2 | column on the family's curves | fall | 0.474 | 0.139 | 0.911 | 0.784 | 0.500 | - | - | 1.66 | 0.90 |
-| lpflow_isobufsrc/A/pn1.54/near/inv1.00/w0.25 | sky130_fd_sc_hd__lpflow_isobufsrc_2 | column on the family's curves | rise | 0.550 | 0.141 | 0.615 | 0.731 | 2.000 | - | - | 0.37 | 3.42 |
-| lpflow_isobufsrc/A/pn1.54/near/inv1.00/w0.51 | sky130_fd_sc_hd__lpflow_isobufsrc_1 | own sweep | fall | 0.535 | 0.206 | 0.761 | 0.773 | 0.354 | - | - | 1.86 | 0.71 |
-| lpflow_isobufsrc/A/pn1.54/near/inv1.00/w0.51 | sky130_fd_sc_hd__lpflow_isobufsrc_1 | own sweep | rise | 0.541 | 0.014 | 0.783 | 0.733 | 0.707 | - | - | 0.26 | 0.62 |
-| lpflow_isobufsrc/A/pn1.54/near/inv1.54/w0.25 | sky130_fd_sc_hd__lpflow_isobufsrc_4 | family reference sweep | fall | 0.474 | 0.139 | 0.911 | 0.784 | 0.500 | - | - | 2.41 | 1.09 |
-| lpflow_isobufsrc/A/pn1.54/near/inv1.54/w0.25 | sky130_fd_sc_hd__lpflow_isobufsrc_4 | family reference sweep | rise | 0.550 | 0.141 | 0.615 | 0.731 | 2.000 | - | - | 0.38 | 0.59 |
-| lpflow_isobufsrc/SLEEP/pn1.54/far/inv1.00/w0.25 | sky130_fd_sc_hd__lpflow_isobufsrc_2 | column on the family's curves | fall | 0.605 | 0.038 | - | 0.765 | - | - | - | 1.54 | 0.55 |
-| lpflow_isobufsrc/SLEEP/pn1.54/far/inv1.00/w0.25 | sky130_fd_sc_hd__lpflow_isobufsrc_2 | column on the family's curves | rise | 0.599 | 0.099 | - | 0.731 | - | - | - | 1.88 | 1.59 |
-| lpflow_isobufsrc/SLEEP/pn1.54/far/inv1.00/w0.51 | sky130_fd_sc_hd__lpflow_isobufsrc_1 | own sweep | fall | 0.603 | 0.056 | - | 0.764 | - | - | 0.826 | 1.59 | 0.53 |
+| lpflow_clkinvkapwr/A/pn4.00/single | sky130_fd_sc_hd__lpflow_clkinvkapwr_1 | column on the family's curves | rise | 0.616 | 0.072 | - | 0.703 | - | - | - | 1.29 | 1.09 |
+| lpflow_isobufsrc/A/pn1.54/far/inv1.54/w0.25 | sky130_fd_sc_hd__lpflow_isobufsrc_16 | family reference sweep | fall | 0.459 | 0.090 | 0.937 | 0.803 | 0.354 | - | - | 2.30 | 1.00 |
+| lpflow_isobufsrc/A/pn1.54/far/inv1.54/w0.25 | sky130_fd_sc_hd__lpflow_isobufsrc_16 | family reference sweep | rise | 0.724 | 0.194 | 0.554 | 0.731 | 2.000 | - | - | 0.48 | 0.40 |
+| lpflow_isobufsrc/A/pn1.54/near/inv1.00/w0.25 | sky130_fd_sc_hd__lpflow_isobufsrc_2 | column on the family's curves | fall | 0.475 | 0.139 | 0.910 | 0.784 | 0.500 | - | - | 1.65 | 0.89 |
+| lpflow_isobufsrc/A/pn1.54/near/inv1.00/w0.25 | sky130_fd_sc_hd__lpflow_isobufsrc_2 | column on the family's curves | rise | 0.551 | 0.140 | 0.617 | 0.731 | 2.000 | - | - | 0.38 | 3.41 |
+| lpflow_isobufsrc/A/pn1.54/near/inv1.00/w0.51 | sky130_fd_sc_hd__lpflow_isobufsrc_1 | own sweep | fall | 0.536 | 0.205 | 0.760 | 0.774 | 0.354 | - | - | 1.86 | 0.71 |
+| lpflow_isobufsrc/A/pn1.54/near/inv1.00/w0.51 | sky130_fd_sc_hd__lpflow_isobufsrc_1 | own sweep | rise | 0.540 | 0.015 | 0.780 | 0.733 | 0.707 | - | - | 0.26 | 0.57 |
+| lpflow_isobufsrc/A/pn1.54/near/inv1.54/w0.25 | sky130_fd_sc_hd__lpflow_isobufsrc_4 | family reference sweep | fall | 0.475 | 0.139 | 0.910 | 0.784 | 0.500 | - | - | 2.39 | 1.08 |
+| lpflow_isobufsrc/A/pn1.54/near/inv1.54/w0.25 | sky130_fd_sc_hd__lpflow_isobufsrc_4 | family reference sweep | rise | 0.551 | 0.140 | 0.617 | 0.731 | 2.000 | - | - | 0.38 | 0.57 |
+| lpflow_isobufsrc/SLEEP/pn1.54/far/inv1.00/w0.25 | sky130_fd_sc_hd__lpflow_isobufsrc_2 | column on the family's curves | fall | 0.605 | 0.038 | - | 0.765 | - | - | - | 1.53 | 0.55 |
+| lpflow_isobufsrc/SLEEP/pn1.54/far/inv1.00/w0.25 | sky130_fd_sc_hd__lpflow_isobufsrc_2 | column on the family's curves | rise | 0.599 | 0.099 | - | 0.731 | - | - | - | 1.88 | 1.58 |
+| lpflow_isobufsrc/SLEEP/pn1.54/far/inv1.00/w0.51 | sky130_fd_sc_hd__lpflow_isobufsrc_1 | own sweep | fall | 0.604 | 0.056 | - | 0.764 | - | - | 0.826 | 1.58 | 0.53 |
 | lpflow_isobufsrc/SLEEP/pn1.54/far/inv1.00/w0.51 | sky130_fd_sc_hd__lpflow_isobufsrc_1 | own sweep | rise | 0.571 | 0.113 | - | 0.731 | - | - | 0.785 | 1.79 | 1.01 |
 | lpflow_isobufsrc/SLEEP/pn1.54/far/inv1.54/w0.25 | sky130_fd_sc_hd__lpflow_isobufsrc_4 | family reference sweep | fall | 0.605 | 0.038 | - | 0.765 | - | - | 3.295 | 1.60 | 0.76 |
-| lpflow_isobufsrc/SLEEP/pn1.54/far/inv1.54/w0.25 | sky130_fd_sc_hd__lpflow_isobufsrc_4 | family reference sweep | rise | 0.599 | 0.099 | - | 0.731 | - | - | 3.441 | 2.42 | 1.13 |
-| lpflow_isobufsrc/SLEEP/pn1.54/near/inv1.54/w0.25 | sky130_fd_sc_hd__lpflow_isobufsrc_16 | family reference sweep | fall | 0.624 | 0.125 | - | 0.763 | - | - | 10.937 | 2.89 | 1.34 |
-| lpflow_isobufsrc/SLEEP/pn1.54/near/inv1.54/w0.25 | sky130_fd_sc_hd__lpflow_isobufsrc_16 | family reference sweep | rise | 0.525 | 0.050 | - | 0.735 | - | 0.002 + 0.241 c, w 1.66, l 0.450 + 0.105 c | 4.337 | 1.65 | 2.45 |
+| lpflow_isobufsrc/SLEEP/pn1.54/far/inv1.54/w0.25 | sky130_fd_sc_hd__lpflow_isobufsrc_4 | family reference sweep | rise | 0.599 | 0.099 | - | 0.731 | - | - | 3.440 | 2.42 | 1.13 |
+| lpflow_isobufsrc/SLEEP/pn1.54/near/inv1.54/w0.25 | sky130_fd_sc_hd__lpflow_isobufsrc_16 | family reference sweep | fall | 0.624 | 0.125 | - | 0.763 | - | - | 10.931 | 2.89 | 1.35 |
+| lpflow_isobufsrc/SLEEP/pn1.54/near/inv1.54/w0.25 | sky130_fd_sc_hd__lpflow_isobufsrc_16 | family reference sweep | rise | 0.525 | 0.050 | - | 0.734 | - | 0.002 + 0.241 c, w 1.66, l 0.450 + 0.105 c | 4.346 | 1.63 | 2.46 |
 
-The median error against the kit's own tables is 13.1% (plain netlists), from `signoff run signoff/ostic.toml` on this library.
+No `signoff run` on this library was found, so the kit median is not given.

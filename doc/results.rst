@@ -85,7 +85,8 @@ point that is not a calibration point of its arc, over the bound of 5% or 2 ps, 
 larger. The fixed sample and the release points are a selection set, because the sweep sizes,
 the forms of release 2 and the cells that are written were chosen on them. The proof set was
 fixed at 8c10539, before the forms changed, and no choice read it (doc/method.rst, Validation
-points).
+points). The direct runs use the same plain netlists. Against the kit's layouts, extracted, the
+tables are fast and miss the bound; release 3 extracts two layouts.
 
 .. list-table::
    :header-rows: 1

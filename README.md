@@ -7,7 +7,8 @@ the model on the kit's index grid. The method is the continuous representation o
 Electronics Design, chapter 6, section 6.4. doc/method.rst gives the forms we fit and their
 derivation.
 
-Every number in a written library comes from our own ngspice runs through the model. Direct
+Every number in a written library comes from our own ngspice runs through the model. Every run
+simulates the kit's plain cell netlists, which carry no layout parasitics. Direct
 ngspice runs at points that are not calibration points of their arcs score the written tables,
 and the sign-off command `signoff` judges the libraries. The sweep sizes, the corner columns
 and the cells that are written were also chosen on those points, so they are a selection set

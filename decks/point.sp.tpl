@@ -7,5 +7,6 @@ meas tran tout{{N}} when v({{TO}})={{VOUT}} {{OUT_EDGE}}=1
 meas tran tlow{{N}} when v({{TO}})={{VLOW}} {{OUT_EDGE}}=1
 meas tran thigh{{N}} when v({{TO}})={{VHIGH}} {{OUT_EDGE}}=1
 meas tran qin{{N}} integ i(vin) from=0 to={{STOP}}
-echo "ostic point {{N}} $&tin{{N}} $&tout{{N}} $&tlow{{N}} $&thigh{{N}} $&qin{{N}}"
+meas tran qfar{{N}} integ i(vin) from=0 to={{REACH}}
+echo "ostic point {{N}} $&tin{{N}} $&tout{{N}} $&tlow{{N}} $&thigh{{N}} $&qin{{N}} $&qfar{{N}}"
 destroy all

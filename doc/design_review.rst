@@ -762,3 +762,10 @@ yet names the release that builds it and its row in signoff/pending.
        reason stays as one or two sentences or stands in doc/method.rst. At ceae232, 332 of 393
        blocks are one-line labels of two to five words without a period.
      - not checked in CI, because style is not
+   * - RV-43
+     - A stage into four receivers whose inputs fell was timed up to 19.5% slow, because the
+       written pin capacitance was the whole-swing charge.
+     - high
+     - Pin capacitance is the charge up to the far slew threshold (doc/method.rst, Pin
+       capacitance).
+     - one-stage paths of bin/ostic paths, fault pin_capacitance_whole_swing, test calibrate-43

@@ -144,6 +144,34 @@ out the same for all five clkinvkapwr drives to 0.2% and 0.6%. Drives 2 to 16 ar
 copies, so this is one independent comparison, drive 1 at k = 4.0 against the others at 3.57,
 and it agrees with the excerpt's claim that both are constants of the process.
 
+Pin capacitance
+---------------
+
+The library's ``rise_capacitance`` and ``fall_capacitance`` are not Cin. STA loads a driver with
+the sum of its receivers' pin capacitances and reads the driver's delay at its 50% crossing, so
+a receiver should count with the charge that it draws while the driver's edge is still moving.
+An inverter's input draws its gate charge first and its Miller charge as its own output swings,
+and with a falling input much of that comes after the driver has passed its delay threshold.
+The whole-swing Cin then overloads a driver whose receivers' inputs fall, and a stage that
+drives several receivers is timed slow.
+
+Each input pin and input edge gets one run on the pin's first arc, at the second slew of the
+kit's grid (23.05 ps at tt_025C_1v80) into the smallest load. The written value is the input
+charge from the start of the ramp to the moment the input crosses its far slew threshold (80%
+of the swing rising, 20% falling), over that share of the swing::
+
+    Cpin = Q(t_far) / (0.8 VDD)
+
+and ``capacitance`` is the mean of the two edges. On clkinvkapwr Cpin is about 0.80 of Cin for
+a falling input and 0.95 for a rising one (reports/tt_025C_1v80.md, calibrated figures).
+signoff holds a pin capacitance within a factor of 1.35 of the charge over swing, so the value
+must stay above 0.74 of Cin. The far threshold and the second slew were chosen on the one-stage
+paths of ``bin/ostic paths`` (Timed paths in doc/results.rst), so those paths are a selection set
+for this choice. At a predicted corner the pin runs are made at the corner itself, two per input
+pin, with the fast ramps that set their step, and they count among the corner's runs. Test
+calibrate-43 holds the flow's value of clkinvkapwr_1 to a deck written by hand within 0.2% on
+both edges.
+
 Step 5: gates
 -------------
 

@@ -28,25 +28,8 @@ foreach port [all_inputs] {
 }
 foreach port [lsort $ports] {
     foreach edge {rise fall} {
-        set ends [find_timing_paths -path_delay max -${edge}_from [get_ports $port] -group_path_count 1 -endpoint_path_count 1]
-        if {[llength $ends] != 1} {
-            puts "Error: no path from $port at $edge"
-            exit 1
-        }
-        set end [lindex $ends 0]
-        set points [get_property $end points]
-        set last [lindex $points end]
-        lappend lines [format "path %d from %s %s to %s %s arrival %.6e" $index $port $edge \
-            [get_full_name [get_property $end endpoint]] [expr {[$last edge] eq "^" ? "rise" : "fall"}] [$last arrival]]
-        foreach point $points {
-            lappend lines [format "point %s %s %.6e" [get_full_name [$point pin]] \
-                [expr {[$point edge] eq "^" ? "rise" : "fall"}] [$point arrival]]
-        }
-        lappend lines end
+        lappend lines {*}[ostic_path_lines $index $port $edge]
         incr index
     }
 }
-
-set channel [open $::env(OSTIC_PATHS) w]
-puts $channel [join $lines \n]
-close $channel
+ostic_write_lines $::env(OSTIC_PATHS) $lines

@@ -14,6 +14,17 @@ proc pin_design {designs levels slews} {
     return $saved
 }
 
+# a hand deck with the model and netlist paths filled in
+proc cell_deck {name file folder} {
+    set netlist [file join [tcltest::temporaryDirectory] $folder $name.sp]
+    ostic::write_file $netlist "* $name\n[dict get [ostic::run::cell $::context $name] netlist]\n"
+    set text [string map [list @MODELS@ [dict get $::context models] @NETLIST@ $netlist] \
+        [ostic::read_file [case $file] "hand deck"]]
+    set path [file join [tcltest::temporaryDirectory] $folder hand.sp]
+    ostic::write_file $path $text
+    return $path
+}
+
 proc restore_design {saved} {
     lassign $saved ::ostic::calibrate::designs ::ostic::calibrate::levels ::ostic::calibrate::sweep_slews
 }
@@ -453,7 +464,7 @@ proc curve_changes {edge own base slew_terms delay_terms} {
 test calibrate-20 "a calibration of two configurations of one family: its stages, runs and shared curves" -body {
     # runs by hand with the design of clkinvkapwr, 4 levels x 4 slews: 4 fast each, the sweep of
     # 4 x 4 x 2 edges = 32 on drive 2, and on drive 1 a column of 4 slews x 2 edges = 8 and
-    # 5 screening points x 2 edges = 10, so 36 and 22 runs
+    # 5 screening points x 2 edges = 10, and 2 pin capacitance runs each, so 38 and 24 runs
     set model [ostic::calibrate::model $context $pair]
     set configurations [dict get $model configurations]
     set reference [dict get $configurations lpflow_clkinvkapwr/A/pn3.57/single]
@@ -465,7 +476,7 @@ test calibrate-20 "a calibration of two configurations of one family: its stages
     list [dict get $model families] [dict get $reference source] [dict get $column source] [dict exists $reference screen] \
         [dict get $column screen points] [dict get $column cells] [dict get $model run_stages] [dict get $model runs] \
         [llength [dict get $model points]] $kept
-} -result {{lpflow_clkinvkapwr/A/single {reference lpflow_clkinvkapwr/A/pn3.57/single configurations {lpflow_clkinvkapwr/A/pn4.00/single lpflow_clkinvkapwr/A/pn3.57/single}}} reference column 0 10 sky130_fd_sc_hd__lpflow_clkinvkapwr_1 {sky130_fd_sc_hd__lpflow_clkinvkapwr_1 {fast 4 column 8 screen 10} sky130_fd_sc_hd__lpflow_clkinvkapwr_2 {fast 4 sweep 32}} {sky130_fd_sc_hd__lpflow_clkinvkapwr_1 22 sky130_fd_sc_hd__lpflow_clkinvkapwr_2 36} 58 {}}
+} -result {{lpflow_clkinvkapwr/A/single {reference lpflow_clkinvkapwr/A/pn3.57/single configurations {lpflow_clkinvkapwr/A/pn4.00/single lpflow_clkinvkapwr/A/pn3.57/single}}} reference column 0 10 sky130_fd_sc_hd__lpflow_clkinvkapwr_1 {sky130_fd_sc_hd__lpflow_clkinvkapwr_1 {fast 4 column 8 screen 10 pin 2} sky130_fd_sc_hd__lpflow_clkinvkapwr_2 {fast 4 sweep 32 pin 2}} {sky130_fd_sc_hd__lpflow_clkinvkapwr_1 24 sky130_fd_sc_hd__lpflow_clkinvkapwr_2 38} 62 {}}
 
 test calibrate-20b "a two-stage column on our runs differs from its reference's curves only in a0, beta and h1 to h3, on its own t1" -body {
     # isobufsrc_4 holds the reference of the A/near family and isobufsrc_2 a column on it. The
@@ -517,7 +528,7 @@ test calibrate-21b "in a calibration, a column whose larger figure is 0.79 of th
             [dict exists $column edges fall shifts] [dict get $model run_stages sky130_fd_sc_hd__lpflow_clkinvkapwr_1]
     }
     set outcomes
-} -result {0.790 column 1 {fast 4 column 8 screen 10} 0.810 own 0 {fast 4 column 8 screen 10 own 24}}
+} -result {0.790 column 1 {fast 4 column 8 screen 10 pin 2} 0.810 own 0 {fast 4 column 8 screen 10 own 24 pin 2}}
 
 test calibrate-30 "the late share is a line in c through the runs about a break, and too few runs fail" -body {
     # 0.5, 0.54 and 0.58 at c = 0.2, 0.6 and 1.0 lie on 0.48 + 0.1 c; two runs are too few
@@ -549,5 +560,53 @@ test calibrate-31 "bend runs sit about the break points, and a run just past the
     }
     set outcomes
 } -result {{28.8 47.52 52.8 60.72 73.92} {584.35 964.18 1071.3 1232 1499.8} {584.5 964.42 1071.6 1232.3}}
+
+test calibrate-40 "a pin run per input pin and input edge, at the kit's second slew and smallest load, and a grid too short fails" -body {
+    set iso sky130_fd_sc_hd__lpflow_isobufsrc_1
+    set points [ostic::calibrate::pin_points $context [list $iso]]
+    set saved $ostic::calibrate::pin_slew_index
+    set ostic::calibrate::pin_slew_index 7
+    try {
+        set short [list [catch {ostic::calibrate::pin_points $context [list $iso]} message] $message]
+    } finally {
+        set ostic::calibrate::pin_slew_index $saved
+    }
+    list [lmap point $points {list [dict get $point from] [dict get $point edge] [format %.4g [expr {[dict get $point tin] * 1e12}]] \
+        [format %.4g [expr {[dict get $point load] * 1e15}]]}] {*}$short
+} -result {{{SLEEP fall 23.05 0.5} {SLEEP rise 23.05 0.5} {A fall 23.05 0.5} {A rise 23.05 0.5}} 1 {sky130_fd_sc_hd__lpflow_isobufsrc_1 SLEEP: the kit's grid has 7 slews, and the pin runs take slew index 7}}
+
+test calibrate-41 "the pin capacitance of an input edge is its first run's, in either order of the runs" -body {
+    # A rises when Y falls
+    set inverter sky130_fd_sc_hd__lpflow_clkinvkapwr_1
+    set points [list [dict create cell $inverter from A to Y edge fall tin 23e-12 load 0.5e-15] \
+        [dict create cell $inverter from A to Y edge rise tin 23e-12 load 0.5e-15] \
+        [dict create cell $inverter from A to Y edge fall tin 50e-12 load 0.5e-15]]
+    set results [list {pin_capacitance 2.3e-15} {pin_capacitance 1.9e-15} {pin_capacitance 2.1e-15}]
+    set forward [ostic::calibrate::pin_capacitances $context $points $results]
+    set backward [ostic::calibrate::pin_capacitances $context [lreverse $points] [lreverse $results]]
+    list [dict get $forward $inverter A] [dict get $backward $inverter A]
+} -result {{rise 2.3e-15 fall 1.9e-15} {rise 2.1e-15 fall 1.9e-15}}
+
+test calibrate-42 "a pin with a run of one input edge only, or a run without the figure, fails" -body {
+    set inverter sky130_fd_sc_hd__lpflow_clkinvkapwr_1
+    set points [list [dict create cell $inverter from A to Y edge fall tin 23e-12 load 0.5e-15]]
+    list [catch {ostic::calibrate::pin_capacitances $context $points {{pin_capacitance 2.3e-15}}} message] $message \
+        [catch {ostic::calibrate::pin_capacitances $context $points {{capacitance 2.3e-15}}}]
+} -result {1 {sky130_fd_sc_hd__lpflow_clkinvkapwr_1 A: pin capacitance runs of the rise input edge only} 1}
+
+test calibrate-43 "the pin capacitance of each input edge agrees with a deck written by hand within 0.2%" -body {
+    set inverter sky130_fd_sc_hd__lpflow_clkinvkapwr_1
+    set deck [cell_deck $inverter pin_reference.sp pin]
+    set output [exec ngspice -b $deck 2>@1]
+    if {![regexp -line {^hand rise (\S+)} $output -> rise] || ![regexp -line {^hand fall (\S+)} $output -> fall]} {
+        error "the hand deck printed no charge: $output"
+    }
+    # charge to the 80% or 20% crossing over 0.8 x 1.8 V
+    set hand [dict create rise [expr {abs($rise) / 1.44}] fall [expr {abs($fall) / 1.44}]]
+    set points [ostic::calibrate::pin_points $context [list $inverter]]
+    set flow [dict get [ostic::calibrate::pin_capacitances $context $points [ostic::run::points $context $points]] $inverter A]
+    list [close_to [dict get $flow rise] [dict get $hand rise] 0.002] [close_to [dict get $flow fall] [dict get $hand fall] 0.002] \
+        [expr {[dict get $flow rise] > 1.1 * [dict get $flow fall]}]
+} -result {1 1 1}
 
 cleanupTests

@@ -5,7 +5,7 @@ proc small_library {corner path {remark {}}} {
     set context [ostic::kit::context sky130hd $corner]
     set cell [ostic::cells::cell sky130hd sky130_fd_sc_hd__lpflow_clkinvkapwr_1]
     set parameters [dict create cells [dict create [dict get $cell name] \
-        [dict create capacitance {A {rise 2.4e-15 fall 2.6e-15}}]]]
+        [dict create capacitance {A {rise 3.1e-15 fall 3.1e-15}} pin_capacitance {A {rise 2.4e-15 fall 2.6e-15}}]]]
     set rows {{1e-11 2e-11} {3e-11 5e-11}}
     set table [dict create index_1 {1e-11 1.5e-9} index_2 {5e-16 1e-13} tables \
         [dict create cell_rise $rows rise_transition [lreverse $rows] cell_fall {{1e-11 1e-11} {1e-11 9e-11}} fall_transition $rows]]
@@ -45,6 +45,17 @@ test liberty-3 "pin capacitances in the kit's unit" -body {
     regexp {capacitance : ([0-9.e-]+);\s*rise_capacitance : ([0-9.e-]+);\s*fall_capacitance : ([0-9.e-]+);} $text -> both rise fall
     list $both $rise $fall
 } -result {0.0025 0.0024 0.0026}
+
+test liberty-3b "a model without the pin capacitance of an input edge fails to write" -body {
+    set context [ostic::kit::context sky130hd tt_025C_1v80]
+    set cell [ostic::cells::cell sky130hd sky130_fd_sc_hd__lpflow_clkinvkapwr_1]
+    set parameters [dict create cells [dict create [dict get $cell name] \
+        [dict create capacitance {A {rise 3.1e-15 fall 3.1e-15}} pin_capacitance {A {rise 2.4e-15}}]]]
+    set table [dict create index_1 {1e-11 1.5e-9} index_2 {5e-16 1e-13} tables \
+        [dict create cell_rise {{1 2} {3 4}} rise_transition {{1 2} {3 4}} cell_fall {{1 2} {3 4}} fall_transition {{1 2} {3 4}}]]
+    ostic::liberty::write $context [list $cell] $parameters [dict create [dict get $cell name] [dict create {A Y} $table]] \
+        [file join [temporaryDirectory] liberty-3b.lib]
+} -returnCodes error -result {sky130_fd_sc_hd__lpflow_clkinvkapwr_1 A: the model has no pin capacitance of both input edges to write}
 
 # The file ends on a whole line inside the cell_fall table, so that library, cell, pin, timing
 # and the table itself are open.
@@ -106,8 +117,8 @@ test liberty-7b "a corner whose sample misses on one arc of a cell writes the li
     set table [dict create index_1 {1e-11 1.5e-9} index_2 {5e-16 1e-13} sense negative_unate tables \
         [dict create cell_rise $rows rise_transition $rows cell_fall $rows fall_transition $rows]]
     set tables [dict create $inverter [dict create {A Y} $table] $isolation [dict create {SLEEP X} $table {A X} $table]]
-    set parameters [dict create cells [dict create $inverter [dict create capacitance {A {rise 2.4e-15 fall 2.6e-15}}] \
-        $isolation [dict create capacitance {A {rise 1.4e-15 fall 1.5e-15} SLEEP {rise 2.4e-15 fall 2.5e-15}}]]]
+    set parameters [dict create cells [dict create $inverter [dict create pin_capacitance {A {rise 2.4e-15 fall 2.6e-15}}] \
+        $isolation [dict create pin_capacitance {A {rise 1.4e-15 fall 1.5e-15} SLEEP {rise 2.4e-15 fall 2.5e-15}}]]]
     set path [file join [temporaryDirectory] liberty-7b.lib]
     set left [ostic::validate::left_out [dict get $sample verdicts] [dict get $sample records]]
     ostic::liberty::write_passing $context [list $inverter $isolation] $parameters $tables $left \
@@ -121,7 +132,7 @@ test liberty-8 "isolation attributes and senses of isobufsrc" -body {
     set context [ostic::kit::context sky130hd tt_025C_1v80]
     set cell [ostic::cells::cell sky130hd sky130_fd_sc_hd__lpflow_isobufsrc_1]
     set parameters [dict create cells [dict create [dict get $cell name] \
-        [dict create capacitance {A {rise 1.4e-15 fall 1.5e-15} SLEEP {rise 2.4e-15 fall 2.5e-15}}]]]
+        [dict create pin_capacitance {A {rise 1.4e-15 fall 1.5e-15} SLEEP {rise 2.4e-15 fall 2.5e-15}}]]]
     set rows {{1e-11 2e-11} {3e-11 5e-11}}
     set table [dict create index_1 {1e-11 1.5e-9} index_2 {5e-16 1e-13} tables \
         [dict create cell_rise $rows rise_transition $rows cell_fall $rows fall_transition $rows]]

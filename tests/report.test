@@ -72,19 +72,19 @@ test report-12 "a void record is left out" -body {
 } -result {}
 
 test report-13 "runs per cell by stage and the ratio of calibration to the direct tables" -body {
-    # 14 + 28 + 16 + 70 = 128 calibration runs, 2 arcs x 2 edges x 7 x 7 = 196 direct, 128 / 196 = 0.653
+    # 14 + 28 + 16 + 70 + 4 = 132 calibration runs, 2 arcs x 2 edges x 7 x 7 = 196 direct, 132 / 196 = 0.673
     set context [ostic::kit::context sky130hd tt_025C_1v80]
     set cell sky130_fd_sc_hd__lpflow_isobufsrc_1
-    set parameters [dict create runs [dict create $cell 128] run_stages [dict create $cell {fast 14 column 28 screen 16 own 70}] \
+    set parameters [dict create runs [dict create $cell 132] run_stages [dict create $cell {fast 14 column 28 screen 16 own 70 pin 4}] \
         baseline_runs [dict create $cell 20]]
     set ci [list [record $cell rise 100 100 100 100] [record $cell fall 100 100 100 100] [record $inverter rise 100 100 100 100]]
     set release [lmap load {1e-15 2e-15 3e-15 4e-15 5e-15} {dict replace [record $cell rise 100 100 100 100] load $load}]
     ostic::report::run_counts $context [list $cell] $parameters [list $ci $release]
-} -result {{sky130_fd_sc_hd__lpflow_isobufsrc_1 14 0 0 28 16 70 128 20 2 5 196 0.653}}
+} -result {{sky130_fd_sc_hd__lpflow_isobufsrc_1 14 0 0 28 16 70 4 132 20 2 5 196 0.673}}
 
-# A model of one cell for the validation counts, with its 128 calibration runs
+# A model of one cell for the validation counts, with its 132 calibration runs
 proc counted_model {cell} {
-    return [dict create runs [dict create $cell 128] run_stages [dict create $cell {fast 14 column 28 screen 16 own 70}] \
+    return [dict create runs [dict create $cell 132] run_stages [dict create $cell {fast 14 column 28 screen 16 own 70 pin 4}] \
         baseline_runs [dict create $cell 20]]
 }
 
@@ -95,7 +95,7 @@ test report-13i "a repeated validation point is counted once, and two distinct p
     set point [record $cell rise 100 100 100 100]
     set ci [list $point [dict replace $point delay [dict get [record $cell rise 100 102 100 100] delay]]]
     set release [list $point [dict replace $point load 2e-15]]
-    lrange [lindex [ostic::report::run_counts [ostic::kit::context sky130hd tt_025C_1v80] [list $cell] [counted_model $cell] [list $ci $release]] 0] 9 10
+    lrange [lindex [ostic::report::run_counts [ostic::kit::context sky130hd tt_025C_1v80] [list $cell] [counted_model $cell] [list $ci $release]] 0] 10 11
 } -result {1 2}
 
 test report-13j "points within 6 significant digits are one point, and just past them two" -body {
@@ -104,7 +104,7 @@ test report-13j "points within 6 significant digits are one point, and just past
     set counts {}
     foreach tin {1.0000049e-10 1.0000051e-10} {
         foreach records [list [list $point [dict replace $point tin $tin]] [list [dict replace $point tin $tin] $point]] {
-            lappend counts [lindex [ostic::report::run_counts [ostic::kit::context sky130hd tt_025C_1v80] [list $cell] [counted_model $cell] [list $records]] 0 9]
+            lappend counts [lindex [ostic::report::run_counts [ostic::kit::context sky130hd tt_025C_1v80] [list $cell] [counted_model $cell] [list $records]] 0 10]
         }
     }
     set counts
@@ -137,7 +137,7 @@ test report-13c "stages that do not add up to the total, or are garbled, fail" -
         lappend failures [catch {ostic::report::split_stages $stages $total "calibration runs of a"}]
     }
     list $failures [ostic::report::split_stages {own 70 fast 14} 84 "calibration runs of a"]
-} -result {{1 1 1 1 1 1 1 1} {14 0 0 0 0 70}}
+} -result {{1 1 1 1 1 1 1 1} {14 0 0 0 0 70 0}}
 
 test report-13d "a sum that misses the total names both" -body {
     ostic::report::split_stages {fast 4 sweep 70} 26 "calibration runs of sky130_fd_sc_hd__lpflow_clkinvkapwr_1"
@@ -146,23 +146,24 @@ test report-13d "a sum that misses the total names both" -body {
 # Rows of run_counts in the form of a tt_025C_1v80 model with sweeps of 5 x 7 and 25 bend runs:
 # stages, calibration, baseline, CI validation, direct tables, ratio
 set count_rows {
-    {sky130_fd_sc_hd__lpflow_isobufsrc_4 14 140 25 0 0 0 179 20 30 196 0.913}
-    {sky130_fd_sc_hd__lpflow_clkinvkapwr_1 4 0 0 14 8 0 26 10 14 98 0.265}
-    {sky130_fd_sc_hd__lpflow_clkinvkapwr_2 4 0 0 0 0 0 4 10 14 98 0.041}
-    {sky130_fd_sc_hd__lpflow_isobufsrc_1 14 0 0 28 16 70 128 20 28 196 0.653}
-    {sky130_fd_sc_hd__lpflow_clkinvkapwr_4 4 0 0 0 0 0 4 10 14 98 0.041}
-    {sky130_fd_sc_hd__lpflow_clkinvkapwr_8 4 0 0 0 0 0 4 10 14 98 0.041}
-    {sky130_fd_sc_hd__lpflow_clkinvkapwr_16 4 70 0 0 0 0 74 10 14 98 0.755}
+    {sky130_fd_sc_hd__lpflow_isobufsrc_4 14 140 25 0 0 0 4 183 20 30 196 0.934}
+    {sky130_fd_sc_hd__lpflow_clkinvkapwr_1 4 0 0 14 8 0 2 28 10 14 98 0.286}
+    {sky130_fd_sc_hd__lpflow_clkinvkapwr_2 4 0 0 0 0 0 2 6 10 14 98 0.061}
+    {sky130_fd_sc_hd__lpflow_isobufsrc_1 14 0 0 28 16 70 4 132 20 28 196 0.673}
+    {sky130_fd_sc_hd__lpflow_clkinvkapwr_4 4 0 0 0 0 0 2 6 10 14 98 0.061}
+    {sky130_fd_sc_hd__lpflow_clkinvkapwr_8 4 0 0 0 0 0 2 6 10 14 98 0.061}
+    {sky130_fd_sc_hd__lpflow_clkinvkapwr_16 4 70 0 0 0 0 2 76 10 14 98 0.776}
 }
 
 test report-13e "family sums by hand, the families apart in the input, and a total row" -body {
-    # clkinvkapwr: fast 5 x 4 = 20, sweep 70, column 14, screening 8, calibration 26 + 3 x 4 + 74 = 112,
-    # baseline 50, CI 70, direct 5 x 98 = 490, 112 / 490 = 0.229, and 3 x 112 = 336 <= 490
-    # isobufsrc: fast 28, sweep 140, bend 25, column 28, screening 16, own 70, calibration 307,
-    # baseline 40, CI 58, direct 392, 307 / 392 = 0.783, and 3 x 307 = 921 > 392
-    # all: 419 of 882 = 0.475
+    # clkinvkapwr: fast 5 x 4 = 20, sweep 70, column 14, screening 8, pin 5 x 2 = 10,
+    # calibration 28 + 3 x 6 + 76 = 122, baseline 50, CI 70, direct 5 x 98 = 490, 122 / 490 = 0.249,
+    # and 3 x 122 = 366 <= 490
+    # isobufsrc: fast 28, sweep 140, bend 25, column 28, screening 16, own 70, pin 8, calibration 315,
+    # baseline 40, CI 58, direct 392, 315 / 392 = 0.804, and 3 x 315 = 945 > 392
+    # all: 437 of 882 = 0.495
     ostic::report::family_runs $count_rows
-} -result {{lpflow_clkinvkapwr 20 70 0 14 8 0 112 50 70 490 0.229 met} {lpflow_isobufsrc 28 140 25 28 16 70 307 40 58 392 0.783 missed} {{all 2 families} 48 210 25 42 24 70 419 90 128 882 0.475 -}}
+} -result {{lpflow_clkinvkapwr 20 70 0 14 8 0 10 122 50 70 490 0.249 met} {lpflow_isobufsrc 28 140 25 28 16 70 8 315 40 58 392 0.804 missed} {{all 2 families} 48 210 25 42 24 70 18 437 90 128 882 0.495 -}}
 
 test report-13f "the target at exactly a third of the direct runs and one run past it" -body {
     list [ostic::report::meets_target 33 99] [ostic::report::meets_target 34 99] \
@@ -171,10 +172,10 @@ test report-13f "the target at exactly a third of the direct runs and one run pa
 
 test report-13g "each family's verdict on the target in words" -body {
     ostic::report::target_text [ostic::report::family_runs $count_rows]
-} -result {lpflow_clkinvkapwr meets it, with 112 calibration runs against 490 direct ones (0.229). lpflow_isobufsrc misses it, with 307 calibration runs against 392 direct ones (0.783).}
+} -result {lpflow_clkinvkapwr meets it, with 122 calibration runs against 490 direct ones (0.249). lpflow_isobufsrc misses it, with 315 calibration runs against 392 direct ones (0.804).}
 
 test report-13h "no ratio over zero direct runs" -body {
-    ostic::report::family_runs {{sky130_fd_sc_hd__lpflow_clkinvkapwr_1 4 0 0 0 0 4 10 14 0 -}}
+    ostic::report::family_runs {{sky130_fd_sc_hd__lpflow_clkinvkapwr_1 4 0 0 0 0 0 0 4 10 14 0 -}}
 } -returnCodes error -result {no ratio over 0 direct runs}
 
 test report-14 "a validation point that calibration used is an error" -body {
@@ -445,15 +446,26 @@ test report-41 "calibrated figures: B and n of a curved line, dashes for a strai
     # S = 4000 s/F is 4 ps/fF, Cpar 15 fF, B = 24e-12 s is 24 ps; the rise line is straight at 20 ps/fF and 2 fF
     set arc [dict create k 1.5384615 configuration $near_reference \
         lines {fall {slope 4000.0 parasitic 15e-15 floor 24e-12 exponent 0.6} rise {slope 20000.0 parasitic 2e-15}}]
-    set entry [dict create arcs [dict create {A X} $arc] capacitance {A {rise 8.2e-15 fall 8.1e-15}}]
+    set entry [dict create arcs [dict create {A X} $arc] capacitance {A {rise 8.2e-15 fall 8.1e-15}} \
+        pin_capacitance {A {rise 7.8e-15 fall 6.6e-15}}]
     ostic::report::figure_rows [dict create cells [dict create sky130_fd_sc_hd__lpflow_isobufsrc_16 $entry]]
-} -result {{sky130_fd_sc_hd__lpflow_isobufsrc_16 A-X 1.538 4 15.000 24 0.600 20 2.000 - - 8.200 8.100 - - - -}}
+} -result {{sky130_fd_sc_hd__lpflow_isobufsrc_16 A-X 1.538 4 15.000 24 0.600 20 2.000 - - 8.200 8.100 7.800 6.600 - - - -}}
 
 test report-42 "calibrated figures keep their trailing zeros: tST 3.3 ps, R 3.69, DW 1.02 and 2.1" -body {
     set arc [dict create k 3.5714286 configuration lpflow_clkinvkapwr/A/pn3.57/single DW {fall 1.02 rise 2.1} \
         lines {fall {slope 1000.0 parasitic 2e-15} rise {slope 1100.0 parasitic 2.5e-15}}]
-    set entry [dict create arcs [dict create {A Y} $arc] capacitance {A {rise 9e-15 fall 9e-15}} tST 3.3e-12 R 3.69]
+    set entry [dict create arcs [dict create {A Y} $arc] capacitance {A {rise 9e-15 fall 9e-15}} \
+        pin_capacitance {A {rise 8.5e-15 fall 7.2e-15}} tST 3.3e-12 R 3.69]
     ostic::report::figure_rows [dict create cells [dict create sky130_fd_sc_hd__lpflow_clkinvkapwr_4 $entry]]
-} -result {{sky130_fd_sc_hd__lpflow_clkinvkapwr_4 A-Y 3.571 1 2.000 - - 1.1 2.500 - - 9.000 9.000 3.300 3.690 1.020 2.100}}
+} -result {{sky130_fd_sc_hd__lpflow_clkinvkapwr_4 A-Y 3.571 1 2.000 - - 1.1 2.500 - - 9.000 9.000 8.500 7.200 3.300 3.690 1.020 2.100}}
+
+test report-43 "one-stage paths: a row of figures in ps, a void row, and a left-out cell" -body {
+    set timed [dict create cell sky130_fd_sc_hd__lpflow_clkinvkapwr_1 pin A from_edge rise to Y to_edge fall driver buf \
+        slew 17.1e-12 sta 67.52e-12 spice 66.75e-12 error_pct 1.1536]
+    set void [dict create cell sky130_fd_sc_hd__lpflow_clkinvkapwr_2 pin A from_edge fall to Y to_edge rise driver inv void "no result line"]
+    set lines [ostic::report::stage_paths [dict create cases_file /x/fanout_stages records [list $timed $void] \
+        untimed {{sky130_fd_sc_hd__lpflow_clkinvkapwr_16 {A-Y misses}}}]]
+    list [lsearch -inline -glob $lines "*left out*"] [lrange [split [lindex $lines end] \n] 2 end]
+} -result {{sky130_fd_sc_hd__lpflow_clkinvkapwr_16 is left out of the library and not timed.} {{| sky130_fd_sc_hd__lpflow_clkinvkapwr_1 | A rise | Y fall | buf | 17.1 | 67.52 | 66.75 | +1.15 |} {| sky130_fd_sc_hd__lpflow_clkinvkapwr_2 | A fall | Y rise | inv | - | - | - | void |}}}
 
 cleanupTests

@@ -48,7 +48,7 @@ test sample-5 "signoff/ci.toml reads the sample's own libraries at every corner 
     list [lindex $paths 0] [lmap path [lrange $paths 1 end] {expr {[string match "build/subsets/$subset/lib/*" $path]}}] \
         [llength [regexp -all -inline {\[\[fault\]\]} $text]] \
         [expr {[llength [regexp -all -inline {\[\[fault\]\]} $text]] == [llength [regexp -all -inline {\[\[fault\]\]} [ostic::read_file [file join $project_home signoff ostic.toml] "release configuration"]]]}]
-} -result {build/lib/tt_025C_1v80/*.lib {1 1 1} 4 1}
+} -result {build/lib/tt_025C_1v80/*.lib {1 1 1} 5 1}
 
 test sample-6 "CI's rows may name cells by a pattern, and our gates read the release rows alone" -body {
     list [llength [ostic::pending_rows [case pending_rows]]] [ostic::liberty::left_out [case pending_rows] tt_100C_1v80] \

@@ -98,7 +98,7 @@ test step-7 "one point at the reference step agrees with a deck written by hand"
 } -result {1 1 1 1}
 
 test step-8 "analysis costs are running totals, taken apart per point" -body {
-    set output "ostic point 0 1 2 3 4 5\nTotal analysis time (seconds) = 0.5\nTransient timepoints = 100\nostic point 1 1 2 3 4 5\nTotal analysis time (seconds) = 1.25\nTransient timepoints = 400"
+    set output "ostic point 0 1 2 3 4 5 6\nTotal analysis time (seconds) = 0.5\nTransient timepoints = 100\nostic point 1 1 2 3 4 5 6\nTotal analysis time (seconds) = 1.25\nTransient timepoints = 400"
     ostic::step::costs $output 2
 } -result {{0.5 100} {0.75 300}}
 

@@ -29,6 +29,9 @@ namespace eval ostic::calibrate {
 
     # The screening limit is kept below 1 as a margin, because the screening set is small.
     variable screen_limit 0.8
+
+    # pin capacitance runs: index of the kit's slew, at its smallest load
+    variable pin_slew_index 1
 }
 
 proc ostic::calibrate::geometric {low high count} {
@@ -198,16 +201,57 @@ proc ostic::calibrate::fit_fast_curve {measured what} {
 # Cin comes from the first run of each pin and input edge, because the charge between two
 # settled states does not depend on slew or load.
 proc ostic::calibrate::capacitances {context points results} {
-    set capacitance [dict create]
+    return [by_input_edge $context $points $results capacitance]
+}
+
+# first run's figure of each pin and input edge
+proc ostic::calibrate::by_input_edge {context points results figure} {
+    set values [dict create]
     foreach point $points result $results {
         set cell [ostic::run::cell $context [dict get $point cell]]
         set arc [ostic::deck::arc $cell [dict get $point from] [dict get $point to]]
         set in_edge [ostic::deck::input_edge [dict get $arc sense] [dict get $point edge]]
-        if {![dict exists $capacitance [dict get $point cell] [dict get $point from] $in_edge]} {
-            dict set capacitance [dict get $point cell] [dict get $point from] $in_edge [dict get $result capacitance]
+        if {![dict exists $values [dict get $point cell] [dict get $point from] $in_edge]} {
+            dict set values [dict get $point cell] [dict get $point from] $in_edge [dict get $result $figure]
         }
     }
-    return $capacitance
+    return $values
+}
+
+# one run per input pin and input edge, on the pin's first arc
+proc ostic::calibrate::pin_points {context cells} {
+    variable pin_slew_index
+    set points {}
+    foreach name $cells {
+        set cell [ostic::run::cell $context $name]
+        set seen {}
+        foreach arc [dict get $cell arcs] {
+            set from [dict get $arc from]
+            if {$from in $seen} continue
+            lappend seen $from
+            set grid [grid $context $name $from]
+            if {[llength [dict get $grid slews]] <= $pin_slew_index} {
+                error "$name $from: the kit's grid has [llength [dict get $grid slews]] slews, and the pin runs take slew index $pin_slew_index"
+            }
+            foreach edge {fall rise} {
+                lappend points [point $name $arc $edge [lindex [dict get $grid slews] $pin_slew_index] [lindex [dict get $grid loads] 0]]
+            }
+        }
+    }
+    return $points
+}
+
+# pin capacitance of each input pin and edge, as a driver sees it up to its far slew threshold
+proc ostic::calibrate::pin_capacitances {context points results} {
+    set values [by_input_edge $context $points $results pin_capacitance]
+    dict for {name pins} $values {
+        dict for {pin edges} $pins {
+            if {[lsort [dict keys $edges]] ne {fall rise}} {
+                error "$name $pin: pin capacitance runs of the [join [dict keys $edges]] input edge only"
+            }
+        }
+    }
+    return $values
 }
 
 # sweep design lookup
@@ -730,14 +774,20 @@ proc ostic::calibrate::model {context cells {limits {}}} {
         lappend screen_points {*}[screen_points $context [dict get $configurations $configuration]]
     }
 
-    # steps 1 to 3
+    # steps 1 to 3, and the pin capacitance runs
     set fast_points [fast_points $context $cells]
-    set results [simulate $context [concat $fast_points $screen_points] "fast-ramp calibration and screening"]
+    set pin_points [pin_points $context $cells]
+    set results [simulate $context [concat $fast_points $screen_points $pin_points] "fast-ramp calibration, screening and pin capacitance"]
+    set pin_first [expr {[llength $fast_points] + [llength $screen_points]}]
     set fast_results [lrange $results 0 [llength $fast_points]-1]
-    set screen_results [lrange $results [llength $fast_points] end]
+    set screen_results [lrange $results [llength $fast_points] $pin_first-1]
+    set pin_results [lrange $results $pin_first end]
     set cell_parameters [lines $context $cells $fast_points $fast_results]
     dict for {name pins} [capacitances $context $fast_points $fast_results] {
         dict set cell_parameters $name capacitance $pins
+    }
+    dict for {name pins} [pin_capacitances $context $pin_points $pin_results] {
+        dict set cell_parameters $name pin_capacitance $pins
     }
 
     # tST, R and k
@@ -877,7 +927,7 @@ proc ostic::calibrate::model {context cells {limits {}}} {
 
     # run counts per stage
     set stages [dict create fast $fast_points sweep $sweep_points bend $bend_points column $column_points \
-        screen $screen_points own $own_points]
+        screen $screen_points own $own_points pin $pin_points]
     set runs [stage_counts $context $stages]
     set points [concat {*}[dict values $stages]]
     return [dict create \

@@ -283,7 +283,7 @@ proc ostic::corner::cells {calibration nominal_cells vdd temp} {
                 dict set entry capacitance $pin $edge [expr {$value * $capacitance}]
             }
         }
-        foreach figure {tST R} {
+        foreach figure {tST R pin_capacitance} {
             dict unset entry $figure
         }
         set entry
@@ -637,6 +637,18 @@ proc ostic::corner::predict {context cells commit nominal_path grid_path} {
     }
 
     set parameters [model $context $nominal_model $calibration]
+
+    # pin capacitance runs at the corner
+    set points [ostic::calibrate::pin_points $context $cells]
+    set results [ostic::calibrate::simulate $context $points "pin capacitance at [dict get $context corner name]"]
+    dict for {name pins} [ostic::calibrate::pin_capacitances $context $points $results] {
+        dict set parameters cells $name pin_capacitance $pins
+    }
+    set runs [ostic::calibrate::stage_counts $context [dict create pin $points]]
+    dict set parameters runs [dict map {name counts} $runs {tcl::mathop::+ {*}[dict values $counts]}]
+    dict set parameters run_stages $runs
+    dict set parameters run_keys [ostic::run::cell_keys $context $points]
+    dict set parameters points $points
     dict set parameters commit $commit
     dict set parameters nominal_commit [dict get $nominal_model commit]
     dict set parameters nominal_digest $nominal_digest

@@ -259,6 +259,19 @@ proc ostic::deck::check_point {point} {
     }
 }
 
+# share of the input swing at the slew threshold that the input edge crosses last
+proc ostic::deck::far_share {header in_edge} {
+    switch -- $in_edge {
+        rise { set share [expr {[dict get $header slew_upper_threshold_pct_rise] / 100.0}] }
+        fall { set share [expr {1.0 - [dict get $header slew_lower_threshold_pct_fall] / 100.0}] }
+        default { error "unknown input edge $in_edge" }
+    }
+    if {$share <= 0 || $share > 1} {
+        error "far slew threshold of a $in_edge input is at [format %g [expr {100.0 * $share}]]% of the swing, outside (0, 100]"
+    }
+    return $share
+}
+
 # point block
 
 proc ostic::deck::point_values {context cell point index} {
@@ -294,6 +307,7 @@ proc ostic::deck::point_values {context cell point index} {
         FROM $from TO $to IN_EDGE $in_edge OUT_EDGE $edge \
         VIN [format_number [expr {$vin * [dict get $header input_threshold_pct_$in_edge] / 100.0}]] \
         VOUT [format_number [expr {$vout * [dict get $header output_threshold_pct_$edge] / 100.0}]] \
+        REACH [format_number [expr {$start + $ramp * [far_share $header $in_edge]}]] \
         VLOW [format_number $low] VHIGH [format_number $high]]
 }
 

@@ -127,9 +127,11 @@ proc ostic::liberty::cell_lines {context cell parameters tables templates} {
     }
 
     dict for {pin group} [dict get $cell inputs] {
-        set capacitance [dict get $parameters cells $name capacitance $pin]
-        set rise [dict get $capacitance rise]
-        set fall [dict get $capacitance fall]
+        if {![dict exists $parameters cells $name pin_capacitance $pin rise] || ![dict exists $parameters cells $name pin_capacitance $pin fall]} {
+            error "$name $pin: the model has no pin capacitance of both input edges to write"
+        }
+        set rise [dict get $parameters cells $name pin_capacitance $pin rise]
+        set fall [dict get $parameters cells $name pin_capacitance $pin fall]
         set slews {}
         foreach table [dict values $tables] {
             lappend slews [lindex [dict get $table index_1] end]

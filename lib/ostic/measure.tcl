@@ -2,7 +2,7 @@
 
 namespace eval ostic::measure {
     # echo line order
-    variable raw_names {tin tout tlow thigh charge}
+    variable raw_names {tin tout tlow thigh charge reach}
 }
 
 # results by point index
@@ -16,7 +16,7 @@ proc ostic::measure::parse {output count} {
             error "unreadable result line: $line"
         }
         set values [lrange $fields 1 end]
-        if {[llength $values] != 5} {
+        if {[llength $values] != [llength $ostic::measure::raw_names]} {
             dict set results $index [dict create void "a measure failed: $line"]
             continue
         }
@@ -29,9 +29,12 @@ proc ostic::measure::parse {output count} {
             }
             lappend numbers [expr {double($value)}]
         }
-        if {[llength $numbers] == 5} {
-            lassign $numbers tin tout tlow thigh charge
-            dict set results $index [dict create tin $tin tout $tout tlow $tlow thigh $thigh charge $charge]
+        if {[llength $numbers] == [llength $values]} {
+            set raw [dict create]
+            foreach name $ostic::measure::raw_names number $numbers {
+                dict set raw $name $number
+            }
+            dict set results $index $raw
         }
     }
     for {set index 0} {$index < $count} {incr index} {
@@ -42,8 +45,8 @@ proc ostic::measure::parse {output count} {
     return $results
 }
 
-# delay, slew, late share, Cin
-proc ostic::measure::figures {raw edge derate swing} {
+# delay, slew, late share, Cin, pin capacitance
+proc ostic::measure::figures {raw edge derate swing far_share} {
     if {[dict exists $raw void]} {
         return $raw
     }
@@ -58,9 +61,13 @@ proc ostic::measure::figures {raw edge derate swing} {
     if {$swing <= 0} {
         error "input swing $swing is not positive"
     }
+    if {$far_share <= 0 || $far_share > 1} {
+        error "far slew threshold share $far_share is outside (0, 1]"
+    }
     return [dict create \
         delay [expr {[dict get $raw tout] - [dict get $raw tin]}] \
         slew [expr {($second - $first) / $derate}] \
         late [expr {($second - [dict get $raw tout]) / ($second - $first)}] \
-        capacitance [expr {abs([dict get $raw charge]) / $swing}]]
+        capacitance [expr {abs([dict get $raw charge]) / $swing}] \
+        pin_capacitance [expr {abs([dict get $raw reach]) / ($swing * $far_share)}]]
 }

@@ -100,7 +100,7 @@ proc ostic::lib_failed {files corner} {
     error "bin/ostic lib failed at $corner at commit $commit, so there is no library of that run: $message"
 }
 
-foreach stage {numeric kit cells deck measure run model calibrate table liberty validate paths report bench study bend sensitivity grid corner step} {
+foreach stage {numeric kit cells deck measure run model calibrate table liberty validate paths stages report bench study bend sensitivity grid corner step} {
     source [file join [file dirname [info script]] $stage.tcl]
 }
 

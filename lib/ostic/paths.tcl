@@ -733,23 +733,29 @@ proc ostic::paths::map {folder library design} {
     return [file join $folder mapped.v]
 }
 
-proc ostic::paths::time_paths {folder files mode} {
-    set environment [dict create OSTIC_LIBERTY [dict get $files library] OSTIC_NETLIST [dict get $files netlist] \
-        OSTIC_TOP [dict get $files top] OSTIC_SPEF [dict get $files spef] OSTIC_SDC [dict get $files sdc] \
-        OSTIC_SDF [dict get $files sdf] OSTIC_SDF_MODE $mode OSTIC_PATHS [file join $folder paths.$mode.txt]]
+# script of sta/ with its variables; an error or a warning in its log fails
+proc ostic::paths::run_sta {script environment log what} {
     set command [list env]
     dict for {name value} $environment {
         lappend command $name=$value
     }
-    set failed [catch {exec {*}$command sta -exit -no_init -no_splash [file join $::ostic::home sta paths.tcl] 2>@1} output]
-    ostic::write_file [file join $folder sta.$mode.log] $output\n
+    set failed [catch {exec {*}$command sta -exit -no_init -no_splash [file join $::ostic::home sta $script] 2>@1} output]
+    ostic::write_file $log $output\n
     if {$failed} {
-        error "OpenSTA failed ($mode SDF): [join [lrange [split $output \n] end-5 end] \n]"
+        error "OpenSTA failed $what: [join [lrange [split $output \n] end-5 end] \n]"
     }
     set complaints [complaints $output]
     if {[llength $complaints]} {
-        error "OpenSTA warns ($mode SDF):\n[join $complaints \n]"
+        error "OpenSTA warns $what:\n[join $complaints \n]"
     }
+    return $output
+}
+
+proc ostic::paths::time_paths {folder files mode} {
+    set environment [dict create OSTIC_LIBERTY [dict get $files library] OSTIC_NETLIST [dict get $files netlist] \
+        OSTIC_TOP [dict get $files top] OSTIC_SPEF [dict get $files spef] OSTIC_SDC [dict get $files sdc] \
+        OSTIC_SDF [dict get $files sdf] OSTIC_SDF_MODE $mode OSTIC_PATHS [file join $folder paths.$mode.txt]]
+    set output [run_sta paths.tcl $environment [file join $folder sta.$mode.log] "($mode SDF)"]
     # SPEF annotation of every driver
     if {![regexp {Found (\d+) unannotated drivers} $output -> bare] || ![regexp {Found (\d+) partially unannotated drivers} $output -> partial]} {
         error "OpenSTA printed no parasitic annotation counts ($mode SDF)"
@@ -826,13 +832,13 @@ proc ostic::paths::time_and_play {context library folder mapped sdc} {
         records $records sides $sides sdf_failures $sdf_failures]
 }
 
-# failures against the listed misses
-proc ostic::paths::gate {result listed} {
+# failures against the listed misses, of design paths or of one-stage cases
+proc ostic::paths::gate {result listed {kind path}} {
     set failures [dict get $result sdf_failures]
     set seen {}
     foreach record [dict get $result records] {
         set key [list [dict get $record from] [dict get $record from_edge] [dict get $record to] [dict get $record to_edge]]
-        set name "path [join $key]"
+        set name "$kind [join $key]"
         if {[dict exists $listed $key]} {
             lappend seen $key
             set recorded [dict get $listed $key]
@@ -852,7 +858,7 @@ proc ostic::paths::gate {result listed} {
     }
     dict for {key recorded} $listed {
         if {$key ni $seen} {
-            lappend failures "listed miss path [join $key] was not timed"
+            lappend failures "listed miss $kind [join $key] was not timed"
         }
     }
     return $failures
@@ -907,16 +913,8 @@ proc ostic::paths::coverage {context library folder} {
     set netlist [file join $folder coverage.v]
     ostic::write_file $netlist [coverage_netlist $context [ostic::liberty::cell_names $library]]
     set pins [file join $folder coverage.txt]
-    set failed [catch {exec env OSTIC_LIBERTY=$library OSTIC_NETLIST=$netlist OSTIC_TOP=coverage OSTIC_PINS=$pins \
-        sta -exit -no_init -no_splash [file join $::ostic::home sta coverage.tcl] 2>@1} output]
-    ostic::write_file [file join $folder coverage.log] $output\n
-    if {$failed} {
-        error "OpenSTA failed on the coverage netlist: [join [lrange [split $output \n] end-5 end] \n]"
-    }
-    set complaints [complaints $output]
-    if {[llength $complaints]} {
-        error "OpenSTA warns on the coverage netlist:\n[join $complaints \n]"
-    }
+    run_sta coverage.tcl [dict create OSTIC_LIBERTY $library OSTIC_NETLIST $netlist OSTIC_TOP coverage OSTIC_PINS $pins] \
+        [file join $folder coverage.log] "on the coverage netlist"
     set untimed {}
     set count 0
     foreach line [split [string trim [ostic::read_file $pins "coverage pin list"]] \n] {

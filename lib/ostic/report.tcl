@@ -9,8 +9,8 @@ namespace eval ostic::report {
     variable class_header {"arc class" points "model median %" "model worst ratio" "table median %" "table worst ratio" "baseline points" "baseline median %" "baseline worst ratio"}
 
     # calibration stages and headings
-    variable stages {fast sweep bend column screen own}
-    variable stage_header {fast-ramp sweep bend column screening "own sweep"}
+    variable stages {fast sweep bend column screen own pin}
+    variable stage_header {fast-ramp sweep bend column screening "own sweep" "pin capacitance"}
 
     # sources of a configuration's curves
     variable sources {reference "family reference sweep" column "column on the family's curves" own "own sweep"}
@@ -532,6 +532,32 @@ proc ostic::report::timed_paths {path commit} {
     }
     set lines [list "From `bin/ostic paths` at commit [dict get $result commit]. Yosys maps tests/cases/iso_boundary.v onto the library, OpenSTA times it with the lumped wires of our SPEF and reads its own SDF back, and ngspice plays each path back on the cells' transistor netlists with the same wires, loads and input ramp. The error is the STA path delay against ngspice, and the bound is [set ostic::paths::error_pct]%. The cells of the mapped design are [join [dict get $result cells] {, }]."]
     lappend lines "" [markdown_table {start end stages "STA (ps)" "ngspice (ps)" "error %"} $rows]
+    if {![dict exists $result stages]} {
+        error "the timed paths of commit $commit hold no one-stage paths"
+    }
+    lappend lines "" {*}[stage_paths [dict get $result stages]]
+    return $lines
+}
+
+# one-stage path lines
+proc ostic::report::stage_paths {stages} {
+    set rows {}
+    foreach record [dict get $stages records] {
+        set row [list [dict get $record cell] "[dict get $record pin] [dict get $record from_edge]" \
+            "[dict get $record to] [dict get $record to_edge]" [dict get $record driver]]
+        if {[dict exists $record void]} {
+            lappend row - - - void
+        } else {
+            lappend row [format %.1f [expr {[dict get $record slew] * 1e12}]] [format %.2f [expr {[dict get $record sta] * 1e12}]] \
+                [format %.2f [expr {[dict get $record spice] * 1e12}]] [format %+.2f [dict get $record error_pct]]
+        }
+        lappend rows $row
+    }
+    set lines [list "The one-stage paths of [file tail [dict get $stages cases_file]]: the edge of a kit cell, one of the drivers that the file names, reaches one written cell, whose output is a port and also drives the same input of four copies of that cell. OpenSTA takes the slew that ngspice shows at the cell's input, and its stage delay is held to ngspice's within the same bound."]
+    foreach entry [dict get $stages untimed] {
+        lappend lines "" "[lindex $entry 0] is left out of the library and not timed."
+    }
+    lappend lines "" [markdown_table {cell input output driver "input slew (ps)" "STA (ps)" "ngspice (ps)" "error %"} $rows]
     return $lines
 }
 
@@ -729,8 +755,10 @@ proc ostic::report::figure_rows {parameters} {
                     lappend row - -
                 }
             }
-            lappend row [format %.3f [expr {[dict get $entry capacitance $input rise] * 1e15}]] \
-                [format %.3f [expr {[dict get $entry capacitance $input fall] * 1e15}]]
+            foreach figure {capacitance pin_capacitance} {
+                lappend row [format %.3f [expr {[dict get $entry $figure $input rise] * 1e15}]] \
+                    [format %.3f [expr {[dict get $entry $figure $input fall] * 1e15}]]
+            }
             foreach name {tST R} scale {1e12 1.0} {
                 lappend row [optional $entry $name %.3f $scale]
             }
@@ -1002,9 +1030,9 @@ proc ostic::report::figure_section {parameters corner home library} {
     }
 
     set lines [list "## Calibrated figures" ""]
-    lappend lines "tOUTFast = S (CL + Cpar) per output edge for a single-stage arc. k is the P/N width ratio of the output stage's input pair, and capacitance is charge over swing for a rising and a falling input. tST and R = k S_rise / S_fall are those of the reference inverters, and DW is a gate stage's fast slope over that of an inverter with the same input pair."
+    lappend lines "tOUTFast = S (CL + Cpar) per output edge for a single-stage arc. k is the P/N width ratio of the output stage's input pair, capacitance C is charge over swing for a rising and a falling input, and the written pin capacitance Cpin is the charge up to the input's far slew threshold over that part of the swing. tST and R = k S_rise / S_fall are those of the reference inverters, and DW is a gate stage's fast slope over that of an inverter with the same input pair."
     lappend lines "A two-stage arc (isobufsrc A-X) has tOUTFast = L (1 + (B / L)^(2 n))^(1/2) with L = S (CL + Cpar), the line of its output stage, which the edge of the inner net stretches at small loads. Its S and Cpar are the slope and intercept of that line. A straight line has no B or n."
-    lappend lines "" [markdown_table {cell arc k "S fall (ps/fF)" "Cpar fall (fF)" "B fall (ps)" "n fall" "S rise (ps/fF)" "Cpar rise (fF)" "B rise (ps)" "n rise" "C rise (fF)" "C fall (fF)" "tST (ps)" R "DW fall" "DW rise"} $cell_rows]
+    lappend lines "" [markdown_table {cell arc k "S fall (ps/fF)" "Cpar fall (fF)" "B fall (ps)" "n fall" "S rise (ps/fF)" "Cpar rise (fF)" "B rise (ps)" "n rise" "C rise (fF)" "C fall (fF)" "Cpin rise (fF)" "Cpin fall (fF)" "tST (ps)" R "DW fall" "DW rise"} $cell_rows]
     lappend lines "" "CM = rho1 Cpar / (2 rho0) is the coupling capacitance that the published delay form would need for our rho1. It is given for single-stage configurations with curves of their own. A two-stage configuration has none, because the intercept of its output stage's line holds no coupling term that we can read. A configuration on its family's curves keeps the reference's n0, n1, rho0 and rho1, so it has no CM of its own, and its fit worst is over its column points."
     lappend lines "" "A two-stage arc's slew has the inner net's exponent m, and its first stage time is S Cpar of the reference drive times the scale given. A bending edge has the bend b = b0 + b1 c over the width w in ln x, with its breaks taken at the late share l (doc/method.rst, step 4)."
     lappend lines "" [markdown_table {configuration reference curves edge n0 n1 m rho0 "t1 scale" bend "CM (fF)" "slew fit worst %" "delay fit worst %"} $curve_rows]

@@ -212,8 +212,10 @@ proc ostic::run::cache_write {key raw} {
 proc ostic::run::figures {context point raw} {
     set cell [cell $context [dict get $point cell]]
     set swing [ostic::deck::pin_supply $cell [dict get $point from] [dict get $context corner vdd]]
+    set arc [ostic::deck::arc $cell [dict get $point from] [dict get $point to]]
+    set in_edge [ostic::deck::input_edge [dict get $arc sense] [dict get $point edge]]
     return [ostic::measure::figures $raw [dict get $point edge] \
-        [dict get $context header slew_derate_from_library] $swing]
+        [dict get $context header slew_derate_from_library] $swing [ostic::deck::far_share [dict get $context header] $in_edge]]
 }
 
 # batching the misses

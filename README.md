@@ -44,8 +44,11 @@ inverter and an AND-NOT), so synth/map.ys maps the logic to Yosys's NOT and ANDN
 (`abc -g ANDNOT`) and synth/cells_map.v puts clkinvkapwr_1 and isobufsrc_1 in their place. The
 run then times it in OpenSTA with lumped wires written as SPEF, writes SDF and reads it back, and
 plays the worst path from every input at each edge back in ngspice on the cells' transistor
-netlists. It also asks OpenSTA for a path through every input of every written cell. A path must
-agree with ngspice within 10%. Paths that miss would stand in sta/listed_misses with their
+netlists. It also asks OpenSTA for a path through every input of every written cell, and times
+the one-stage paths of tests/cases/fanout_stages: the edge of a kit cell (buf_4 or inv_1) drives
+one written cell, whose output is a port and also drives the same input of four copies of that
+cell, so that the written pin capacitances load the stage as in a design (sta/stages.tcl). A
+path must agree with ngspice within 10%. Paths that miss would stand in sta/listed_misses with their
 error, and today none does.
 `make validate-all` is the release run over every kit grid point and interval midpoint, and
 `make proof` runs the proof set (one third and two thirds of every slew interval at the outer
@@ -126,7 +129,7 @@ item stands in signoff/pending with its reason, and CI prints that list.
 | the sky130A PDK in `$PDK_ROOT` | models (libs.tech/combined), cell netlists, Liberty headers and grids, LEF sizes |
 | signoff | the project's sign-off (`signoff help`) |
 | Yosys | maps the test design onto each written library (synth/map.ys) |
-| OpenSTA (`sta`) | times the mapped design, reads our SPEF and its own SDF (sta/paths.tcl) |
+| OpenSTA (`sta`) | times the mapped design, reads our SPEF and its own SDF (sta/paths.tcl), and times the one-stage paths (sta/stages.tcl) |
 | gnuplot | the error histograms of the report |
 
 .ci/run installs the Debian packages it needs (tcl, tcllib, make, gnuplot-nox), checks the rest
@@ -140,7 +143,7 @@ and their versions, and runs `make test`. It fails with a message when a tool is
 | lib/ostic/ | the Tcl package, one file per stage |
 | decks/ | SPICE deck templates |
 | synth/ | the Yosys mapping script and its cell map |
-| sta/ | the OpenSTA path script and the list of path misses |
+| sta/ | the OpenSTA scripts of the design paths, the one-stage paths and the pin coverage, and the list of path misses |
 | signoff/ | ostic.toml (the release), ci.toml (CI's sample), the locked ostic.limits.toml, pending |
 | doc/ | method.rst, design_review.rst, results.rst |
 | tests/ | tcltest files, cases/ for inputs we write, faults/ for deliberate-bug patches |

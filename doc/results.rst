@@ -5,7 +5,8 @@ Release 1 writes NLDM Liberty for lpflow_clkinvkapwr and lpflow_isobufsrc, drive
 tt_025C_1v80, and release 2 the predicted corners tt_100C_1v80, tt_085C_1v62 and
 tt_000C_1v71, carried from the calibration grid. The time step of DR-22 (doc/method.rst, Time
 step) changed every run at 938ba3d. The runs made again with it are given in the next section,
-at commit b55e8d3. Every other figure on this page comes from runs at commit cebfed7 with the
+at commit b55e8d3. The pin capacitance of f8e6b5f changed what the library writes for input
+pins, and its runs are given in the section after that and under Timed paths. Every other figure on this page comes from runs at commit cebfed7 with the
 step of release 2a, except where another commit is named, and has not been made again with the
 new step. Those runs were made in this order: at each corner of
 the specification ``bin/ostic lib``, ``bin/ostic validate -all``, ``bin/ostic validate -proof``
@@ -65,8 +66,55 @@ The worst written arcs are clkinvkapwr_16 A-Y at tt_025C_1v80 in the sample and 
 clkinvkapwr_2 in its release run, clkinvkapwr_4 at tt_100C_1v80 and clkinvkapwr_8 at
 tt_085C_1v62. The left-out cells and their points are those of the old step, with figures
 within 0.02 ps of theirs, and signoff/pending now names these runs. The timed paths at
-tt_025C_1v80 agree with ngspice within 10% on all 20 paths, and reports/tt_025C_1v80.md is
-the report of these runs.
+tt_025C_1v80 agree with ngspice within 10% on all 20 paths. reports/tt_025C_1v80.md is now the
+report of the runs at f8e6b5f below.
+
+Runs with the pin capacitance
+-----------------------------
+
+At commit f8e6b5f the library writes each input pin's capacitance from the charge up to the far
+slew threshold (doc/method.rst, Pin capacitance). On a machine with 8 cores, 4 to 6 of them
+given to the runs: ``bin/ostic lib``, ``validate``, ``validate -all``, ``validate -proof``,
+``paths`` and ``report`` at tt_025C_1v80 with every cell, then ``lib``, ``validate``,
+``validate -all`` and ``validate -proof`` with CI's sample at each predicted corner, and ``lib``
+and ``validate`` of the sample at tt_050C_1v75. The tables of every arc are those of b55e8d3,
+because the model's Cin and curves did not change. At tt_025C_1v80 the fixed sample's worst
+written arc is 0.81 of the bound (222 points), the release run's 0.90 (5002 points, fewer than
+the 5031 of b55e8d3 because the pin runs are calibration points and are left out) and the proof
+run's 0.88 (1080 points). At the predicted corners the same cells are left out with the same
+points and ratios as in the table above, the written cells' worst figures are those of the table,
+and each release run holds 1692 points.
+
+Cpin over Cin, from the same runs:
+
+.. list-table::
+   :header-rows: 1
+
+   * - pin
+     - rising input
+     - falling input
+   * - clkinvkapwr A, drives 1 to 16
+     - 0.952 to 0.961
+     - 0.801 to 0.812
+   * - isobufsrc SLEEP, drives 1 to 4
+     - 0.911 to 0.917
+     - 0.819 to 0.822
+   * - isobufsrc SLEEP, drives 8 and 16
+     - 0.928 and 0.931
+     - 0.765 and 0.765
+   * - isobufsrc A, drives 1 to 16
+     - 0.861 to 0.887
+     - 0.824 to 0.835
+
+The lowest, isobufsrc 8 and 16 SLEEP falling, stands 3% above the 0.741 that signoff's check of
+pin capacitance allows (a factor of 1.35 from the charge over swing). The pin runs add two runs
+per input pin: clkinvkapwr's model calibration is 80 runs (0.163 of its direct tables) and
+isobufsrc's 551 (0.562), against 70 and 531 before.
+
+``signoff run signoff/ci.toml`` on these libraries passed arcs (243 of 243 items, among them
+the pin capacitance), the reference check and all five faults, among them
+pin_capacitance_whole_swing. It ended in SIGNOFF OPEN, with liberty open on the rows of
+signoff/pending alone.
 
 The library
 -----------
@@ -316,17 +364,54 @@ arrivals with SDF read back equal those without it to 1 fs a stage. The worst pa
 input at each edge (20 paths, 4 to 8 cells deep) is played back in ngspice on the cells'
 transistor netlists with the same wires, loads and input ramp.
 
-Every path agrees with ngspice within 10%. The largest errors are +4.49% (``sleep`` fall to
-``active``, 806.0 ps in STA against 771.4 ps), +4.43% (``data_in[3]`` rise) and +4.43%
-(``data_in[2]`` rise). They come from STA pessimism rather than table error. OpenSTA carries at
-each pin the worst slew of all arcs into it, so an isobufsrc output in the OR chain takes the
-slow slew of its SLEEP arc while its own A arc is much faster, and the next stage is timed at
-that slower slew. The stage figures that show this were taken at 50c5ab7, on the tables of that
-commit: 55.7 ps from the SLEEP arc against 26.2 ps from the A arc, and the next stage 109.3 ps
-in the table where ngspice plays it back in 96.6 ps. They come from OpenSTA's ``report_dcalc``
-on the design and SPEF of the ``bin/ostic paths`` run at 50c5ab7 and two direct arc runs at the
-same commit, and were not taken again since. The errors of the 20 paths at e27f486 differ from
-those at caaebf4 by at most 0.52 percentage points (``clk`` fall, -0.78% against -1.30%).
+At f8e6b5f every path agrees with ngspice within 10%. The largest errors are -5.22% (``clk``
+rise to ``clk_iso``, 402.5 ps in STA against 424.7 ps), -5.13% (``clk`` fall) and -3.82%
+(``sleep`` rise). With the whole-swing pin capacitance of b55e8d3 the same paths ran from
+-1.54% to +4.44%, with ``clk`` at -0.15% and -0.79%. The lower pin capacitance took 21.5 ps off
+the rising clock path, about 4 ps for each of its five stages, where each clkinvkapwr drives the
+next one's pin. No run here separates where in the stage that time goes.
+
+One-stage paths
+~~~~~~~~~~~~~~~
+
+``bin/ostic paths`` also times the 40 one-stage paths of tests/cases/fanout_stages. The edge of
+a kit cell, sky130_fd_sc_hd__buf_4 from a 30 ps ramp or sky130_fd_sc_hd__inv_1 from a 0.6 ns
+ramp into 30 fF, reaches one written cell (clkinvkapwr at A, isobufsrc at SLEEP with A held
+high). Its output is a port with 2 fF and also drives the same pin of four copies of that cell,
+each with 1 fF on its output. ngspice runs the driver, the cell and the four receivers on their
+netlists, OpenSTA takes the slew that ngspice shows at the cell's input, and the stage delay of
+STA is held to ngspice's within 10%. The table gives the range of errors per group of five or
+ten cases, from ``bin/ostic paths`` at f8e6b5f, once on the library of ebef8a6 (whole-swing pin
+capacitance) and once on that of f8e6b5f.
+
+.. list-table::
+   :header-rows: 1
+
+   * - cases
+     - library of ebef8a6
+     - library of f8e6b5f
+   * - clkinvkapwr A rising (the receivers' inputs fall), both drivers, 10
+     - +11.84 to +19.46%, all miss
+     - -0.41 to +6.27%
+   * - clkinvkapwr A falling, both drivers, 10
+     - -7.40 to +4.78%
+     - -9.46 to +3.12%
+   * - isobufsrc SLEEP rising from inv_1, 5
+     - +11.60 to +15.31%, all miss
+     - -4.73 to +4.08%
+   * - isobufsrc SLEEP rising from buf_4, 5
+     - +4.00 to +6.65%
+     - -8.06 to -4.35%
+   * - isobufsrc SLEEP falling, both drivers, 10
+     - -1.98 to +3.88%
+     - -7.02 to -0.08%
+
+The worst case on the library of ebef8a6 is clkinvkapwr_16 A rising from inv_1, 211.30 ps in
+STA against 176.88 ps. On the library of f8e6b5f every case holds, and the closest to the
+bound is clkinvkapwr_16 A falling from buf_4, 75.23 ps against 83.09 ps (-9.46%), where the rising
+input's pin capacitance, 0.96 of Cin, took 2 points off a case that was at -7.40%. These 40
+cases chose the far threshold and the second slew of the pin runs, so they are a selection
+set. reports/tt_025C_1v80.md lists every case.
 
 Predicted corners
 -----------------

@@ -1,6 +1,6 @@
 # OSTIC results at tt_025C_1v80
 
-Written by `bin/ostic report -corner tt_025C_1v80`. Every figure below comes from these runs: calibration and tables by `bin/ostic lib` at commit b55e8d3, and the fixed sample by `bin/ostic validate` at commit b55e8d3.
+Written by `bin/ostic report -corner tt_025C_1v80`. Every figure below comes from these runs: calibration and tables by `bin/ostic lib` at commit f8e6b5f, and the fixed sample by `bin/ostic validate` at commit f8e6b5f.
 The library ostic__tt_025C_1v80.lib holds 10 cells, and `bin/ostic lib` left no cell out of it.
 
 The fixed sample holds the points that `bin/ostic validate` runs, and the release set holds those of `bin/ostic validate -all`. Neither holds a calibration point of its arc, but design choices were scored on both, so both are selection sets. The study chose the sweep sizes on the fixed sample and the release points. The screening points chose which configurations get sweeps of their own. The corners' column loads and slews were chosen on the corners' release runs. The fixed sample and the pending rows from release and proof runs decide which cells are written. The proof set (`bin/ostic validate -proof`) was fixed before the forms of release 2 changed, and no choice reads it, but a proof point that misses joins every fixed sample through its pending row.
@@ -13,9 +13,9 @@ The linear baseline is scored on the same points less the five it was fitted to.
 | arc class | points | model median % | model worst ratio | table median % | table worst ratio | baseline points | baseline median % | baseline worst ratio |
 |---|---|---|---|---|---|---|---|---|
 | lpflow_clkinvkapwr A-Y delay fall | 38 | 2.24 | 0.81 | 2.24 | 0.81 | 28 | 28.73 | 5.93 |
-| lpflow_clkinvkapwr A-Y delay rise | 44 | 0.61 | 0.39 | 0.61 | 0.39 | 34 | 9.02 | 4.49 |
+| lpflow_clkinvkapwr A-Y delay rise | 44 | 0.61 | 0.39 | 0.61 | 0.39 | 34 | 9.04 | 4.49 |
 | lpflow_clkinvkapwr A-Y slew fall | 38 | 0.91 | 0.59 | 0.90 | 0.59 | 28 | 3.01 | 3.61 |
-| lpflow_clkinvkapwr A-Y slew rise | 44 | 1.24 | 0.54 | 1.22 | 0.54 | 34 | 7.99 | 4.06 |
+| lpflow_clkinvkapwr A-Y slew rise | 44 | 1.17 | 0.54 | 1.17 | 0.54 | 34 | 7.99 | 4.09 |
 | lpflow_isobufsrc A-X delay fall | 35 | 0.24 | 0.77 | 0.24 | 0.63 | 25 | 6.85 | 2.82 |
 | lpflow_isobufsrc A-X delay rise | 35 | 0.13 | 0.42 | 0.13 | 0.42 | 25 | 7.18 | 5.64 |
 | lpflow_isobufsrc A-X slew fall | 35 | 0.49 | 0.36 | 0.43 | 0.36 | 25 | 1.07 | 1.31 |
@@ -47,28 +47,28 @@ No cell is left out of the library.
 
 ## Errors over every grid point and interval midpoint
 
-From `bin/ostic validate -all` at commit b55e8d3 (5031 points, calibration points excluded). This release run is not part of CI.
+From `bin/ostic validate -all` at commit f8e6b5f (5002 points, calibration points excluded). This release run is not part of CI.
 
 | arc class | points | model median % | model worst ratio | table median % | table worst ratio | baseline points | baseline median % | baseline worst ratio |
 |---|---|---|---|---|---|---|---|---|
-| lpflow_clkinvkapwr A-Y delay fall | 843 | 0.63 | 0.90 | 0.62 | 0.90 | 818 | 27.92 | 25.13 |
-| lpflow_clkinvkapwr A-Y delay rise | 848 | 0.28 | 0.39 | 0.28 | 0.39 | 823 | 17.30 | 10.06 |
-| lpflow_clkinvkapwr A-Y slew fall | 843 | 0.46 | 0.59 | 0.46 | 0.59 | 818 | 10.59 | 8.74 |
-| lpflow_clkinvkapwr A-Y slew rise | 848 | 0.30 | 0.54 | 0.31 | 0.54 | 823 | 9.68 | 8.26 |
-| lpflow_isobufsrc A-X delay fall | 835 | 0.49 | 0.82 | 0.48 | 0.75 | 810 | 7.18 | 4.04 |
-| lpflow_isobufsrc A-X delay rise | 835 | 0.23 | 0.71 | 0.24 | 0.70 | 810 | 8.04 | 5.66 |
-| lpflow_isobufsrc A-X slew fall | 835 | 0.35 | 0.71 | 0.39 | 0.71 | 810 | 2.95 | 3.49 |
-| lpflow_isobufsrc A-X slew rise | 835 | 0.07 | 0.43 | 0.06 | 0.44 | 810 | 0.98 | 2.28 |
-| lpflow_isobufsrc SLEEP-X delay fall | 835 | 0.27 | 0.33 | 0.26 | 0.33 | 810 | 35.98 | 32.09 |
-| lpflow_isobufsrc SLEEP-X delay rise | 835 | 0.34 | 0.57 | 0.33 | 0.57 | 810 | 10.10 | 6.87 |
-| lpflow_isobufsrc SLEEP-X slew fall | 835 | 0.80 | 0.71 | 0.80 | 0.71 | 810 | 15.46 | 6.62 |
-| lpflow_isobufsrc SLEEP-X slew rise | 835 | 0.47 | 0.49 | 0.47 | 0.49 | 810 | 3.59 | 5.90 |
+| lpflow_clkinvkapwr A-Y delay fall | 838 | 0.63 | 0.90 | 0.62 | 0.90 | 813 | 27.56 | 25.13 |
+| lpflow_clkinvkapwr A-Y delay rise | 844 | 0.28 | 0.39 | 0.28 | 0.39 | 819 | 17.10 | 10.06 |
+| lpflow_clkinvkapwr A-Y slew fall | 838 | 0.45 | 0.59 | 0.46 | 0.59 | 813 | 10.52 | 8.74 |
+| lpflow_clkinvkapwr A-Y slew rise | 844 | 0.30 | 0.54 | 0.31 | 0.54 | 819 | 9.63 | 8.26 |
+| lpflow_isobufsrc A-X delay fall | 830 | 0.49 | 0.82 | 0.48 | 0.75 | 805 | 7.11 | 4.04 |
+| lpflow_isobufsrc A-X delay rise | 830 | 0.23 | 0.71 | 0.24 | 0.70 | 805 | 7.95 | 5.66 |
+| lpflow_isobufsrc A-X slew fall | 830 | 0.35 | 0.71 | 0.39 | 0.71 | 805 | 2.95 | 3.49 |
+| lpflow_isobufsrc A-X slew rise | 830 | 0.07 | 0.43 | 0.07 | 0.44 | 805 | 0.96 | 2.28 |
+| lpflow_isobufsrc SLEEP-X delay fall | 830 | 0.27 | 0.33 | 0.26 | 0.33 | 805 | 35.76 | 32.09 |
+| lpflow_isobufsrc SLEEP-X delay rise | 830 | 0.33 | 0.57 | 0.33 | 0.57 | 805 | 10.03 | 6.87 |
+| lpflow_isobufsrc SLEEP-X slew fall | 830 | 0.79 | 0.71 | 0.79 | 0.71 | 805 | 15.42 | 6.62 |
+| lpflow_isobufsrc SLEEP-X slew rise | 830 | 0.47 | 0.49 | 0.47 | 0.49 | 805 | 3.58 | 5.90 |
 
 No cell is left out of the library.
 
 ## Error histograms
 
-From `bin/ostic validate -all` at commit b55e8d3, 5031 points of the cells in the library, each with a delay and a slew. The baseline is scored on 4881 of them, the points it was not fitted to.
+From `bin/ostic validate -all` at commit f8e6b5f, 5002 points of the cells in the library, each with a delay and a slew. The baseline is scored on 4852 of them, the points it was not fitted to.
 The error is taken over the bound that validation gates, (predicted - ngspice) / max(5% of |ngspice|, 2 ps), so a point within -1 to 1 passes. A positive error is a late or slow prediction. Each column is headed by the lower edge of its bin, which holds its lower edge but not its upper one.
 
 ### Written table's lookup
@@ -77,18 +77,18 @@ The error is taken over the bound that validation gates, (predicted - ngspice) /
 
 | arc class | points | < -2 | -2 | -1.75 | -1.5 | -1.25 | -1 | -0.75 | -0.5 | -0.25 | 0 | 0.25 | 0.5 | 0.75 | 1 | 1.25 | 1.5 | 1.75 | >= 2 |
 |---|---|---|---|---|---|---|---|---|---|---|---|---|---|---|---|---|---|---|---|
-| lpflow_clkinvkapwr A-Y delay fall | 843 | 0 | 0 | 0 | 0 | 0 | 9 | 14 | 42 | 331 | 317 | 109 | 18 | 3 | 0 | 0 | 0 | 0 | 0 |
-| lpflow_clkinvkapwr A-Y delay rise | 848 | 0 | 0 | 0 | 0 | 0 | 0 | 0 | 21 | 419 | 389 | 19 | 0 | 0 | 0 | 0 | 0 | 0 | 0 |
-| lpflow_clkinvkapwr A-Y slew fall | 843 | 0 | 0 | 0 | 0 | 0 | 0 | 0 | 115 | 345 | 361 | 20 | 2 | 0 | 0 | 0 | 0 | 0 | 0 |
-| lpflow_clkinvkapwr A-Y slew rise | 848 | 0 | 0 | 0 | 0 | 0 | 0 | 0 | 52 | 493 | 271 | 31 | 1 | 0 | 0 | 0 | 0 | 0 | 0 |
-| lpflow_isobufsrc A-X delay fall | 835 | 0 | 0 | 0 | 0 | 0 | 0 | 18 | 78 | 415 | 279 | 41 | 4 | 0 | 0 | 0 | 0 | 0 | 0 |
-| lpflow_isobufsrc A-X delay rise | 835 | 0 | 0 | 0 | 0 | 0 | 0 | 0 | 10 | 520 | 286 | 14 | 5 | 0 | 0 | 0 | 0 | 0 | 0 |
-| lpflow_isobufsrc A-X slew fall | 835 | 0 | 0 | 0 | 0 | 0 | 0 | 3 | 35 | 380 | 349 | 60 | 8 | 0 | 0 | 0 | 0 | 0 | 0 |
-| lpflow_isobufsrc A-X slew rise | 835 | 0 | 0 | 0 | 0 | 0 | 0 | 0 | 6 | 381 | 447 | 1 | 0 | 0 | 0 | 0 | 0 | 0 | 0 |
-| lpflow_isobufsrc SLEEP-X delay fall | 835 | 0 | 0 | 0 | 0 | 0 | 0 | 0 | 7 | 421 | 401 | 6 | 0 | 0 | 0 | 0 | 0 | 0 | 0 |
-| lpflow_isobufsrc SLEEP-X delay rise | 835 | 0 | 0 | 0 | 0 | 0 | 0 | 0 | 19 | 301 | 450 | 58 | 7 | 0 | 0 | 0 | 0 | 0 | 0 |
-| lpflow_isobufsrc SLEEP-X slew fall | 835 | 0 | 0 | 0 | 0 | 0 | 0 | 8 | 93 | 305 | 389 | 40 | 0 | 0 | 0 | 0 | 0 | 0 | 0 |
-| lpflow_isobufsrc SLEEP-X slew rise | 835 | 0 | 0 | 0 | 0 | 0 | 0 | 0 | 27 | 445 | 284 | 79 | 0 | 0 | 0 | 0 | 0 | 0 | 0 |
+| lpflow_clkinvkapwr A-Y delay fall | 838 | 0 | 0 | 0 | 0 | 0 | 9 | 14 | 42 | 331 | 314 | 107 | 18 | 3 | 0 | 0 | 0 | 0 | 0 |
+| lpflow_clkinvkapwr A-Y delay rise | 844 | 0 | 0 | 0 | 0 | 0 | 0 | 0 | 21 | 416 | 388 | 19 | 0 | 0 | 0 | 0 | 0 | 0 | 0 |
+| lpflow_clkinvkapwr A-Y slew fall | 838 | 0 | 0 | 0 | 0 | 0 | 0 | 0 | 112 | 343 | 361 | 20 | 2 | 0 | 0 | 0 | 0 | 0 | 0 |
+| lpflow_clkinvkapwr A-Y slew rise | 844 | 0 | 0 | 0 | 0 | 0 | 0 | 0 | 49 | 491 | 272 | 31 | 1 | 0 | 0 | 0 | 0 | 0 | 0 |
+| lpflow_isobufsrc A-X delay fall | 830 | 0 | 0 | 0 | 0 | 0 | 0 | 18 | 78 | 412 | 277 | 41 | 4 | 0 | 0 | 0 | 0 | 0 | 0 |
+| lpflow_isobufsrc A-X delay rise | 830 | 0 | 0 | 0 | 0 | 0 | 0 | 0 | 10 | 516 | 285 | 14 | 5 | 0 | 0 | 0 | 0 | 0 | 0 |
+| lpflow_isobufsrc A-X slew fall | 830 | 0 | 0 | 0 | 0 | 0 | 0 | 3 | 35 | 377 | 347 | 60 | 8 | 0 | 0 | 0 | 0 | 0 | 0 |
+| lpflow_isobufsrc A-X slew rise | 830 | 0 | 0 | 0 | 0 | 0 | 0 | 0 | 6 | 381 | 442 | 1 | 0 | 0 | 0 | 0 | 0 | 0 | 0 |
+| lpflow_isobufsrc SLEEP-X delay fall | 830 | 0 | 0 | 0 | 0 | 0 | 0 | 0 | 7 | 418 | 399 | 6 | 0 | 0 | 0 | 0 | 0 | 0 | 0 |
+| lpflow_isobufsrc SLEEP-X delay rise | 830 | 0 | 0 | 0 | 0 | 0 | 0 | 0 | 19 | 301 | 445 | 58 | 7 | 0 | 0 | 0 | 0 | 0 | 0 |
+| lpflow_isobufsrc SLEEP-X slew fall | 830 | 0 | 0 | 0 | 0 | 0 | 0 | 8 | 91 | 304 | 387 | 40 | 0 | 0 | 0 | 0 | 0 | 0 | 0 |
+| lpflow_isobufsrc SLEEP-X slew rise | 830 | 0 | 0 | 0 | 0 | 0 | 0 | 0 | 27 | 444 | 282 | 77 | 0 | 0 | 0 | 0 | 0 | 0 | 0 |
 
 ### Model alone
 
@@ -96,18 +96,18 @@ The error is taken over the bound that validation gates, (predicted - ngspice) /
 
 | arc class | points | < -2 | -2 | -1.75 | -1.5 | -1.25 | -1 | -0.75 | -0.5 | -0.25 | 0 | 0.25 | 0.5 | 0.75 | 1 | 1.25 | 1.5 | 1.75 | >= 2 |
 |---|---|---|---|---|---|---|---|---|---|---|---|---|---|---|---|---|---|---|---|
-| lpflow_clkinvkapwr A-Y delay fall | 843 | 0 | 0 | 0 | 0 | 0 | 9 | 14 | 42 | 328 | 314 | 114 | 19 | 3 | 0 | 0 | 0 | 0 | 0 |
-| lpflow_clkinvkapwr A-Y delay rise | 848 | 0 | 0 | 0 | 0 | 0 | 0 | 0 | 21 | 412 | 396 | 19 | 0 | 0 | 0 | 0 | 0 | 0 | 0 |
-| lpflow_clkinvkapwr A-Y slew fall | 843 | 0 | 0 | 0 | 0 | 0 | 0 | 0 | 115 | 350 | 356 | 20 | 2 | 0 | 0 | 0 | 0 | 0 | 0 |
-| lpflow_clkinvkapwr A-Y slew rise | 848 | 0 | 0 | 0 | 0 | 0 | 0 | 0 | 52 | 501 | 263 | 31 | 1 | 0 | 0 | 0 | 0 | 0 | 0 |
-| lpflow_isobufsrc A-X delay fall | 835 | 0 | 0 | 0 | 0 | 0 | 3 | 20 | 77 | 396 | 296 | 39 | 4 | 0 | 0 | 0 | 0 | 0 | 0 |
-| lpflow_isobufsrc A-X delay rise | 835 | 0 | 0 | 0 | 0 | 0 | 0 | 0 | 12 | 480 | 322 | 16 | 5 | 0 | 0 | 0 | 0 | 0 | 0 |
-| lpflow_isobufsrc A-X slew fall | 835 | 0 | 0 | 0 | 0 | 0 | 0 | 3 | 34 | 326 | 402 | 60 | 10 | 0 | 0 | 0 | 0 | 0 | 0 |
-| lpflow_isobufsrc A-X slew rise | 835 | 0 | 0 | 0 | 0 | 0 | 0 | 0 | 6 | 395 | 431 | 3 | 0 | 0 | 0 | 0 | 0 | 0 | 0 |
-| lpflow_isobufsrc SLEEP-X delay fall | 835 | 0 | 0 | 0 | 0 | 0 | 0 | 0 | 7 | 415 | 407 | 6 | 0 | 0 | 0 | 0 | 0 | 0 | 0 |
-| lpflow_isobufsrc SLEEP-X delay rise | 835 | 0 | 0 | 0 | 0 | 0 | 0 | 0 | 19 | 301 | 449 | 59 | 7 | 0 | 0 | 0 | 0 | 0 | 0 |
-| lpflow_isobufsrc SLEEP-X slew fall | 835 | 0 | 0 | 0 | 0 | 0 | 0 | 8 | 93 | 309 | 389 | 36 | 0 | 0 | 0 | 0 | 0 | 0 | 0 |
-| lpflow_isobufsrc SLEEP-X slew rise | 835 | 0 | 0 | 0 | 0 | 0 | 0 | 0 | 27 | 446 | 282 | 80 | 0 | 0 | 0 | 0 | 0 | 0 | 0 |
+| lpflow_clkinvkapwr A-Y delay fall | 838 | 0 | 0 | 0 | 0 | 0 | 9 | 14 | 42 | 328 | 311 | 112 | 19 | 3 | 0 | 0 | 0 | 0 | 0 |
+| lpflow_clkinvkapwr A-Y delay rise | 844 | 0 | 0 | 0 | 0 | 0 | 0 | 0 | 21 | 409 | 395 | 19 | 0 | 0 | 0 | 0 | 0 | 0 | 0 |
+| lpflow_clkinvkapwr A-Y slew fall | 838 | 0 | 0 | 0 | 0 | 0 | 0 | 0 | 112 | 348 | 356 | 20 | 2 | 0 | 0 | 0 | 0 | 0 | 0 |
+| lpflow_clkinvkapwr A-Y slew rise | 844 | 0 | 0 | 0 | 0 | 0 | 0 | 0 | 49 | 499 | 264 | 31 | 1 | 0 | 0 | 0 | 0 | 0 | 0 |
+| lpflow_isobufsrc A-X delay fall | 830 | 0 | 0 | 0 | 0 | 0 | 3 | 20 | 77 | 393 | 294 | 39 | 4 | 0 | 0 | 0 | 0 | 0 | 0 |
+| lpflow_isobufsrc A-X delay rise | 830 | 0 | 0 | 0 | 0 | 0 | 0 | 0 | 12 | 476 | 321 | 16 | 5 | 0 | 0 | 0 | 0 | 0 | 0 |
+| lpflow_isobufsrc A-X slew fall | 830 | 0 | 0 | 0 | 0 | 0 | 0 | 3 | 34 | 323 | 400 | 60 | 10 | 0 | 0 | 0 | 0 | 0 | 0 |
+| lpflow_isobufsrc A-X slew rise | 830 | 0 | 0 | 0 | 0 | 0 | 0 | 0 | 6 | 395 | 426 | 3 | 0 | 0 | 0 | 0 | 0 | 0 | 0 |
+| lpflow_isobufsrc SLEEP-X delay fall | 830 | 0 | 0 | 0 | 0 | 0 | 0 | 0 | 7 | 412 | 405 | 6 | 0 | 0 | 0 | 0 | 0 | 0 | 0 |
+| lpflow_isobufsrc SLEEP-X delay rise | 830 | 0 | 0 | 0 | 0 | 0 | 0 | 0 | 19 | 301 | 444 | 59 | 7 | 0 | 0 | 0 | 0 | 0 | 0 |
+| lpflow_isobufsrc SLEEP-X slew fall | 830 | 0 | 0 | 0 | 0 | 0 | 0 | 8 | 91 | 308 | 387 | 36 | 0 | 0 | 0 | 0 | 0 | 0 | 0 |
+| lpflow_isobufsrc SLEEP-X slew rise | 830 | 0 | 0 | 0 | 0 | 0 | 0 | 0 | 27 | 445 | 280 | 78 | 0 | 0 | 0 | 0 | 0 | 0 | 0 |
 
 ### Linear baseline
 
@@ -115,22 +115,22 @@ The error is taken over the bound that validation gates, (predicted - ngspice) /
 
 | arc class | points | < -2 | -2 | -1.75 | -1.5 | -1.25 | -1 | -0.75 | -0.5 | -0.25 | 0 | 0.25 | 0.5 | 0.75 | 1 | 1.25 | 1.5 | 1.75 | >= 2 |
 |---|---|---|---|---|---|---|---|---|---|---|---|---|---|---|---|---|---|---|---|
-| lpflow_clkinvkapwr A-Y delay fall | 818 | 374 | 10 | 7 | 10 | 8 | 12 | 10 | 15 | 15 | 96 | 10 | 16 | 15 | 11 | 12 | 5 | 7 | 185 |
-| lpflow_clkinvkapwr A-Y delay rise | 823 | 344 | 20 | 19 | 10 | 13 | 13 | 15 | 12 | 16 | 93 | 14 | 16 | 13 | 19 | 5 | 11 | 6 | 184 |
-| lpflow_clkinvkapwr A-Y slew fall | 818 | 279 | 13 | 7 | 8 | 15 | 14 | 15 | 17 | 28 | 127 | 62 | 48 | 43 | 26 | 13 | 19 | 19 | 65 |
-| lpflow_clkinvkapwr A-Y slew rise | 823 | 296 | 8 | 12 | 11 | 12 | 17 | 11 | 20 | 34 | 138 | 73 | 36 | 35 | 31 | 21 | 9 | 11 | 48 |
-| lpflow_isobufsrc A-X delay fall | 810 | 261 | 34 | 29 | 53 | 46 | 50 | 48 | 59 | 47 | 35 | 14 | 18 | 18 | 20 | 15 | 23 | 14 | 26 |
-| lpflow_isobufsrc A-X delay rise | 810 | 276 | 17 | 23 | 34 | 36 | 37 | 39 | 42 | 64 | 43 | 28 | 25 | 15 | 10 | 13 | 16 | 11 | 81 |
-| lpflow_isobufsrc A-X slew fall | 810 | 32 | 13 | 17 | 28 | 37 | 45 | 70 | 67 | 88 | 164 | 107 | 49 | 44 | 21 | 13 | 9 | 4 | 2 |
-| lpflow_isobufsrc A-X slew rise | 810 | 0 | 0 | 0 | 0 | 0 | 0 | 2 | 61 | 225 | 245 | 109 | 60 | 34 | 33 | 16 | 11 | 10 | 4 |
-| lpflow_isobufsrc SLEEP-X delay fall | 810 | 446 | 5 | 13 | 9 | 15 | 12 | 15 | 16 | 22 | 13 | 14 | 12 | 4 | 14 | 6 | 9 | 11 | 174 |
-| lpflow_isobufsrc SLEEP-X delay rise | 810 | 309 | 12 | 15 | 29 | 26 | 21 | 18 | 17 | 68 | 82 | 32 | 21 | 14 | 11 | 14 | 9 | 13 | 99 |
-| lpflow_isobufsrc SLEEP-X slew fall | 810 | 300 | 15 | 9 | 14 | 19 | 15 | 10 | 9 | 7 | 23 | 33 | 36 | 28 | 33 | 35 | 33 | 38 | 153 |
-| lpflow_isobufsrc SLEEP-X slew rise | 810 | 132 | 23 | 43 | 26 | 34 | 32 | 28 | 46 | 112 | 125 | 62 | 47 | 49 | 32 | 10 | 4 | 5 | 0 |
+| lpflow_clkinvkapwr A-Y delay fall | 813 | 374 | 10 | 7 | 10 | 8 | 12 | 10 | 15 | 15 | 96 | 10 | 16 | 15 | 11 | 12 | 5 | 7 | 180 |
+| lpflow_clkinvkapwr A-Y delay rise | 819 | 344 | 21 | 19 | 10 | 13 | 13 | 15 | 12 | 16 | 93 | 14 | 16 | 13 | 19 | 5 | 11 | 6 | 179 |
+| lpflow_clkinvkapwr A-Y slew fall | 813 | 279 | 13 | 7 | 8 | 15 | 14 | 15 | 16 | 28 | 127 | 61 | 48 | 43 | 26 | 12 | 19 | 19 | 63 |
+| lpflow_clkinvkapwr A-Y slew rise | 819 | 297 | 8 | 12 | 11 | 12 | 16 | 11 | 19 | 34 | 138 | 72 | 36 | 35 | 31 | 20 | 8 | 11 | 48 |
+| lpflow_isobufsrc A-X delay fall | 805 | 261 | 34 | 29 | 53 | 46 | 50 | 48 | 59 | 47 | 35 | 14 | 18 | 18 | 20 | 15 | 21 | 14 | 23 |
+| lpflow_isobufsrc A-X delay rise | 805 | 276 | 17 | 23 | 34 | 36 | 37 | 39 | 42 | 64 | 43 | 28 | 25 | 15 | 10 | 13 | 16 | 11 | 76 |
+| lpflow_isobufsrc A-X slew fall | 805 | 32 | 13 | 17 | 28 | 37 | 45 | 70 | 66 | 88 | 161 | 106 | 49 | 44 | 21 | 13 | 9 | 4 | 2 |
+| lpflow_isobufsrc A-X slew rise | 805 | 0 | 0 | 0 | 0 | 0 | 0 | 2 | 58 | 223 | 245 | 109 | 60 | 34 | 33 | 16 | 11 | 10 | 4 |
+| lpflow_isobufsrc SLEEP-X delay fall | 805 | 446 | 5 | 13 | 9 | 15 | 12 | 15 | 16 | 22 | 13 | 14 | 12 | 4 | 14 | 6 | 9 | 11 | 169 |
+| lpflow_isobufsrc SLEEP-X delay rise | 805 | 309 | 12 | 15 | 29 | 26 | 21 | 18 | 17 | 68 | 82 | 32 | 21 | 14 | 11 | 14 | 9 | 13 | 94 |
+| lpflow_isobufsrc SLEEP-X slew fall | 805 | 300 | 15 | 9 | 14 | 19 | 15 | 10 | 9 | 7 | 23 | 33 | 36 | 28 | 33 | 35 | 31 | 37 | 151 |
+| lpflow_isobufsrc SLEEP-X slew rise | 805 | 132 | 23 | 42 | 25 | 33 | 32 | 28 | 46 | 112 | 125 | 62 | 46 | 49 | 32 | 9 | 4 | 5 | 0 |
 
 ## Left-out cells
 
-ostic__tt_025C_1v80.left_out, which bin/ostic lib at commit b55e8d3 wrote beside the library, lists no cell.
+ostic__tt_025C_1v80.left_out, which bin/ostic lib at commit f8e6b5f wrote beside the library, lists no cell.
 
 ## Shared curves
 
@@ -157,7 +157,7 @@ These configurations missed their screening or their own column on the family's 
 | lpflow_isobufsrc/A/pn1.54/near/inv1.00/w0.51 | lpflow_isobufsrc/A/pn1.54/near/inv1.54/w0.25 | 1.38 | delay rise, 23.05 ps, 4.580 fF, of 10 points | 1.53 |
 | lpflow_isobufsrc/SLEEP/pn1.54/far/inv1.00/w0.51 | lpflow_isobufsrc/SLEEP/pn1.54/far/inv1.54/w0.25 | 0.61 | slew fall, 1500.00 ps, 0.835 fF, of 10 points | 0.85 |
 
-The model alone at the fixed sample of `bin/ostic validate` at commit b55e8d3, per configuration, with the cells in the library and those left out alike. For a configuration on its family's curves, the fixed sample's worst stands beside its screening worst.
+The model alone at the fixed sample of `bin/ostic validate` at commit f8e6b5f, per configuration, with the cells in the library and those left out alike. For a configuration on its family's curves, the fixed sample's worst stands beside its screening worst.
 
 | configuration | curves | screening worst ratio | CI points | CI worst ratio | CI worst at |
 |---|---|---|---|---|---|
@@ -174,30 +174,75 @@ The model alone at the fixed sample of `bin/ostic validate` at commit b55e8d3, p
 
 ## Timed paths
 
-From `bin/ostic paths` at commit b55e8d3. Yosys maps tests/cases/iso_boundary.v onto the library, OpenSTA times it with the lumped wires of our SPEF and reads its own SDF back, and ngspice plays each path back on the cells' transistor netlists with the same wires, loads and input ramp. The error is the STA path delay against ngspice, and the bound is 10.0%. The cells of the mapped design are sky130_fd_sc_hd__lpflow_clkinvkapwr_1, sky130_fd_sc_hd__lpflow_clkinvkapwr_16, sky130_fd_sc_hd__lpflow_clkinvkapwr_2, sky130_fd_sc_hd__lpflow_clkinvkapwr_4, sky130_fd_sc_hd__lpflow_clkinvkapwr_8, sky130_fd_sc_hd__lpflow_isobufsrc_1.
+From `bin/ostic paths` at commit f8e6b5f. Yosys maps tests/cases/iso_boundary.v onto the library, OpenSTA times it with the lumped wires of our SPEF and reads its own SDF back, and ngspice plays each path back on the cells' transistor netlists with the same wires, loads and input ramp. The error is the STA path delay against ngspice, and the bound is 10.0%. The cells of the mapped design are sky130_fd_sc_hd__lpflow_clkinvkapwr_1, sky130_fd_sc_hd__lpflow_clkinvkapwr_16, sky130_fd_sc_hd__lpflow_clkinvkapwr_2, sky130_fd_sc_hd__lpflow_clkinvkapwr_4, sky130_fd_sc_hd__lpflow_clkinvkapwr_8, sky130_fd_sc_hd__lpflow_isobufsrc_1.
 
 | start | end | stages | STA (ps) | ngspice (ps) | error % |
 |---|---|---|---|---|---|
-| clk rise | clk_iso rise | 5 | 424.06 | 424.68 | -0.15 |
-| clk fall | clk_iso fall | 5 | 345.47 | 348.23 | -0.79 |
-| data_in[0] rise | active rise | 5 | 571.02 | 554.70 | +2.94 |
-| data_in[0] fall | active fall | 5 | 600.20 | 604.26 | -0.67 |
-| data_in[1] rise | active rise | 4 | 462.38 | 458.17 | +0.92 |
-| data_in[1] fall | active fall | 4 | 481.84 | 487.24 | -1.11 |
-| data_in[2] rise | active rise | 7 | 806.35 | 772.48 | +4.38 |
-| data_in[2] fall | active fall | 7 | 762.04 | 764.18 | -0.28 |
-| data_in[3] rise | active rise | 6 | 679.66 | 651.22 | +4.37 |
-| data_in[3] fall | active fall | 6 | 718.55 | 721.28 | -0.38 |
-| data_in[4] rise | active rise | 7 | 664.66 | 655.51 | +1.40 |
-| data_in[4] fall | active fall | 7 | 717.87 | 725.32 | -1.03 |
-| data_in[5] rise | active rise | 6 | 537.97 | 534.25 | +0.70 |
-| data_in[5] fall | active fall | 6 | 674.38 | 682.41 | -1.18 |
-| data_in[6] rise | active rise | 8 | 647.07 | 635.10 | +1.89 |
-| data_in[6] fall | active fall | 8 | 792.07 | 803.52 | -1.43 |
-| data_in[7] rise | active rise | 7 | 525.04 | 518.32 | +1.30 |
-| data_in[7] fall | active fall | 7 | 748.60 | 760.28 | -1.54 |
-| sleep rise | active fall | 8 | 717.31 | 727.35 | -1.38 |
-| sleep fall | active rise | 7 | 805.66 | 771.41 | +4.44 |
+| clk rise | clk_iso rise | 5 | 402.51 | 424.68 | -5.22 |
+| clk fall | clk_iso fall | 5 | 330.37 | 348.23 | -5.13 |
+| data_in[0] rise | active rise | 5 | 560.96 | 554.70 | +1.13 |
+| data_in[0] fall | active fall | 5 | 589.93 | 604.26 | -2.37 |
+| data_in[1] rise | active rise | 4 | 453.89 | 458.17 | -0.93 |
+| data_in[1] fall | active fall | 4 | 474.50 | 487.24 | -2.61 |
+| data_in[2] rise | active rise | 7 | 793.31 | 772.48 | +2.70 |
+| data_in[2] fall | active fall | 7 | 747.12 | 764.18 | -2.23 |
+| data_in[3] rise | active rise | 6 | 668.02 | 651.22 | +2.58 |
+| data_in[3] fall | active fall | 6 | 705.35 | 721.28 | -2.21 |
+| data_in[4] rise | active rise | 7 | 650.95 | 655.51 | -0.69 |
+| data_in[4] fall | active fall | 7 | 702.97 | 725.32 | -3.08 |
+| data_in[5] rise | active rise | 6 | 525.67 | 534.25 | -1.61 |
+| data_in[5] fall | active fall | 6 | 661.20 | 682.41 | -3.11 |
+| data_in[6] rise | active rise | 8 | 630.48 | 635.10 | -0.73 |
+| data_in[6] fall | active fall | 8 | 774.26 | 803.52 | -3.64 |
+| data_in[7] rise | active rise | 7 | 508.74 | 518.32 | -1.85 |
+| data_in[7] fall | active fall | 7 | 732.52 | 760.28 | -3.65 |
+| sleep rise | active fall | 8 | 699.58 | 727.35 | -3.82 |
+| sleep fall | active rise | 7 | 792.61 | 771.41 | +2.75 |
+
+The one-stage paths of fanout_stages: the edge of a kit cell, one of the drivers that the file names, reaches one written cell, whose output is a port and also drives the same input of four copies of that cell. OpenSTA takes the slew that ngspice shows at the cell's input, and its stage delay is held to ngspice's within the same bound.
+
+| cell | input | output | driver | input slew (ps) | STA (ps) | ngspice (ps) | error % |
+|---|---|---|---|---|---|---|---|
+| sky130_fd_sc_hd__lpflow_clkinvkapwr_1 | A rise | Y fall | buf | 17.1 | 67.52 | 66.75 | +1.15 |
+| sky130_fd_sc_hd__lpflow_clkinvkapwr_1 | A fall | Y rise | buf | 20.7 | 66.60 | 71.09 | -6.31 |
+| sky130_fd_sc_hd__lpflow_clkinvkapwr_1 | A fall | Y rise | inv | 239.2 | 163.63 | 158.68 | +3.12 |
+| sky130_fd_sc_hd__lpflow_clkinvkapwr_1 | A rise | Y fall | inv | 375.4 | 169.05 | 162.30 | +4.16 |
+| sky130_fd_sc_hd__lpflow_clkinvkapwr_2 | A rise | Y fall | buf | 21.6 | 60.08 | 59.47 | +1.03 |
+| sky130_fd_sc_hd__lpflow_clkinvkapwr_2 | A fall | Y rise | buf | 23.6 | 65.56 | 69.89 | -6.19 |
+| sky130_fd_sc_hd__lpflow_clkinvkapwr_2 | A fall | Y rise | inv | 245.9 | 163.37 | 158.80 | +2.88 |
+| sky130_fd_sc_hd__lpflow_clkinvkapwr_2 | A rise | Y fall | inv | 394.1 | 158.17 | 149.19 | +6.02 |
+| sky130_fd_sc_hd__lpflow_clkinvkapwr_4 | A rise | Y fall | buf | 31.5 | 61.28 | 60.95 | +0.55 |
+| sky130_fd_sc_hd__lpflow_clkinvkapwr_4 | A fall | Y rise | buf | 28.8 | 65.66 | 70.08 | -6.31 |
+| sky130_fd_sc_hd__lpflow_clkinvkapwr_4 | A fall | Y rise | inv | 260.3 | 165.49 | 161.79 | +2.28 |
+| sky130_fd_sc_hd__lpflow_clkinvkapwr_4 | A rise | Y fall | inv | 436.5 | 160.07 | 150.63 | +6.27 |
+| sky130_fd_sc_hd__lpflow_clkinvkapwr_8 | A rise | Y fall | buf | 52.2 | 67.79 | 68.06 | -0.41 |
+| sky130_fd_sc_hd__lpflow_clkinvkapwr_8 | A fall | Y rise | buf | 37.4 | 68.51 | 73.90 | -7.29 |
+| sky130_fd_sc_hd__lpflow_clkinvkapwr_8 | A fall | Y rise | inv | 287.3 | 173.02 | 171.16 | +1.09 |
+| sky130_fd_sc_hd__lpflow_clkinvkapwr_8 | A rise | Y fall | inv | 531.4 | 169.44 | 159.57 | +6.19 |
+| sky130_fd_sc_hd__lpflow_clkinvkapwr_16 | A rise | Y fall | buf | 96.7 | 83.54 | 82.83 | +0.86 |
+| sky130_fd_sc_hd__lpflow_clkinvkapwr_16 | A fall | Y rise | buf | 53.0 | 75.23 | 83.09 | -9.46 |
+| sky130_fd_sc_hd__lpflow_clkinvkapwr_16 | A fall | Y rise | inv | 340.3 | 190.05 | 189.97 | +0.04 |
+| sky130_fd_sc_hd__lpflow_clkinvkapwr_16 | A rise | Y fall | inv | 731.9 | 186.37 | 176.88 | +5.37 |
+| sky130_fd_sc_hd__lpflow_isobufsrc_1 | SLEEP rise | X fall | buf | 16.4 | 44.64 | 46.67 | -4.35 |
+| sky130_fd_sc_hd__lpflow_isobufsrc_1 | SLEEP fall | X rise | buf | 19.7 | 189.37 | 198.70 | -4.69 |
+| sky130_fd_sc_hd__lpflow_isobufsrc_1 | SLEEP fall | X rise | inv | 237.6 | 272.70 | 274.00 | -0.47 |
+| sky130_fd_sc_hd__lpflow_isobufsrc_1 | SLEEP rise | X fall | inv | 373.4 | 132.91 | 127.70 | +4.08 |
+| sky130_fd_sc_hd__lpflow_isobufsrc_2 | SLEEP rise | X fall | buf | 20.9 | 42.94 | 45.15 | -4.89 |
+| sky130_fd_sc_hd__lpflow_isobufsrc_2 | SLEEP fall | X rise | buf | 22.6 | 177.99 | 186.72 | -4.68 |
+| sky130_fd_sc_hd__lpflow_isobufsrc_2 | SLEEP fall | X rise | inv | 244.1 | 262.37 | 262.59 | -0.08 |
+| sky130_fd_sc_hd__lpflow_isobufsrc_2 | SLEEP rise | X fall | inv | 393.6 | 126.60 | 123.12 | +2.83 |
+| sky130_fd_sc_hd__lpflow_isobufsrc_4 | SLEEP rise | X fall | buf | 29.8 | 44.52 | 47.45 | -6.16 |
+| sky130_fd_sc_hd__lpflow_isobufsrc_4 | SLEEP fall | X rise | buf | 27.3 | 172.77 | 182.05 | -5.09 |
+| sky130_fd_sc_hd__lpflow_isobufsrc_4 | SLEEP fall | X rise | inv | 256.8 | 259.76 | 260.72 | -0.37 |
+| sky130_fd_sc_hd__lpflow_isobufsrc_4 | SLEEP rise | X fall | inv | 434.9 | 126.95 | 124.26 | +2.17 |
+| sky130_fd_sc_hd__lpflow_isobufsrc_8 | SLEEP rise | X fall | buf | 49.6 | 46.81 | 50.92 | -8.06 |
+| sky130_fd_sc_hd__lpflow_isobufsrc_8 | SLEEP fall | X rise | buf | 33.3 | 157.76 | 168.88 | -6.59 |
+| sky130_fd_sc_hd__lpflow_isobufsrc_8 | SLEEP fall | X rise | inv | 273.9 | 257.87 | 264.24 | -2.41 |
+| sky130_fd_sc_hd__lpflow_isobufsrc_8 | SLEEP rise | X fall | inv | 526.9 | 113.89 | 116.32 | -2.09 |
+| sky130_fd_sc_hd__lpflow_isobufsrc_16 | SLEEP rise | X fall | buf | 92.3 | 60.32 | 63.79 | -5.44 |
+| sky130_fd_sc_hd__lpflow_isobufsrc_16 | SLEEP fall | X rise | buf | 46.4 | 161.53 | 173.73 | -7.02 |
+| sky130_fd_sc_hd__lpflow_isobufsrc_16 | SLEEP fall | X rise | inv | 313.4 | 272.62 | 282.35 | -3.45 |
+| sky130_fd_sc_hd__lpflow_isobufsrc_16 | SLEEP rise | X fall | inv | 706.8 | 119.06 | 124.98 | -4.73 |
 
 ## Runs
 
@@ -205,49 +250,49 @@ Model calibration, baseline and validation runs are counted apart, and no valida
 Model calibration is split by stage: the fast-ramp runs of every arc, the family sweep on the largest drive of its reference configuration, the column and screening points of every other configuration, and the sweeps of configurations that missed their screening. Screening runs count as calibration, because they decide which curves a configuration gets. Every stage but the fast ramp runs on one cell and is counted there, so most drives show their fast-ramp runs alone.
 A direct table is two edges over every point of the arc's kit grid (98 runs per arc on a 7 x 7 grid), and the ratio is model calibration runs over the direct-table runs of the same arcs. The written grid is the kit's, grown until the lookup is within 1% or 0.4 ps of the model.
 
-| cell | fast-ramp | sweep | bend | column | screening | own sweep | model calibration | baseline | validation (CI) | validation (release) | direct tables | calibration / direct | written grid |
-|---|---|---|---|---|---|---|---|---|---|---|---|---|---|
-| sky130_fd_sc_hd__lpflow_clkinvkapwr_1 | 4 | 0 | 0 | 8 | 10 | 0 | 22 | 14 | 14 | 328 | 98 | 0.224 | A-Y 24 x 18 |
-| sky130_fd_sc_hd__lpflow_clkinvkapwr_2 | 4 | 0 | 0 | 0 | 0 | 0 | 4 | 14 | 14 | 338 | 98 | 0.041 | A-Y 23 x 18 |
-| sky130_fd_sc_hd__lpflow_clkinvkapwr_4 | 4 | 0 | 0 | 0 | 0 | 0 | 4 | 14 | 14 | 338 | 98 | 0.041 | A-Y 26 x 19 |
-| sky130_fd_sc_hd__lpflow_clkinvkapwr_8 | 4 | 0 | 0 | 0 | 0 | 0 | 4 | 14 | 20 | 343 | 98 | 0.041 | A-Y 34 x 20 |
-| sky130_fd_sc_hd__lpflow_clkinvkapwr_16 | 4 | 32 | 0 | 0 | 0 | 0 | 36 | 14 | 20 | 344 | 98 | 0.367 | A-Y 32 x 20 |
-| sky130_fd_sc_hd__lpflow_isobufsrc_1 | 14 | 0 | 0 | 24 | 20 | 96 | 154 | 34 | 28 | 656 | 196 | 0.786 | SLEEP-X 26 x 15, A-X 14 x 8 |
-| sky130_fd_sc_hd__lpflow_isobufsrc_2 | 14 | 0 | 0 | 24 | 20 | 0 | 58 | 34 | 28 | 656 | 196 | 0.296 | SLEEP-X 22 x 16, A-X 13 x 11 |
-| sky130_fd_sc_hd__lpflow_isobufsrc_4 | 14 | 120 | 0 | 0 | 0 | 0 | 134 | 34 | 28 | 676 | 196 | 0.684 | SLEEP-X 21 x 16, A-X 18 x 10 |
-| sky130_fd_sc_hd__lpflow_isobufsrc_8 | 14 | 0 | 0 | 0 | 0 | 0 | 14 | 34 | 28 | 676 | 196 | 0.071 | SLEEP-X 27 x 20, A-X 20 x 10 |
-| sky130_fd_sc_hd__lpflow_isobufsrc_16 | 14 | 140 | 17 | 0 | 0 | 0 | 171 | 34 | 28 | 676 | 196 | 0.872 | SLEEP-X 28 x 19, A-X 12 x 10 |
+| cell | fast-ramp | sweep | bend | column | screening | own sweep | pin capacitance | model calibration | baseline | validation (CI) | validation (release) | direct tables | calibration / direct | written grid |
+|---|---|---|---|---|---|---|---|---|---|---|---|---|---|---|
+| sky130_fd_sc_hd__lpflow_clkinvkapwr_1 | 4 | 0 | 0 | 8 | 10 | 0 | 2 | 24 | 14 | 14 | 326 | 98 | 0.245 | A-Y 24 x 18 |
+| sky130_fd_sc_hd__lpflow_clkinvkapwr_2 | 4 | 0 | 0 | 0 | 0 | 0 | 2 | 6 | 14 | 14 | 336 | 98 | 0.061 | A-Y 23 x 18 |
+| sky130_fd_sc_hd__lpflow_clkinvkapwr_4 | 4 | 0 | 0 | 0 | 0 | 0 | 2 | 6 | 14 | 14 | 336 | 98 | 0.061 | A-Y 26 x 19 |
+| sky130_fd_sc_hd__lpflow_clkinvkapwr_8 | 4 | 0 | 0 | 0 | 0 | 0 | 2 | 6 | 14 | 20 | 342 | 98 | 0.061 | A-Y 34 x 20 |
+| sky130_fd_sc_hd__lpflow_clkinvkapwr_16 | 4 | 32 | 0 | 0 | 0 | 0 | 2 | 38 | 14 | 20 | 342 | 98 | 0.388 | A-Y 32 x 20 |
+| sky130_fd_sc_hd__lpflow_isobufsrc_1 | 14 | 0 | 0 | 24 | 20 | 96 | 4 | 158 | 34 | 28 | 652 | 196 | 0.806 | SLEEP-X 26 x 15, A-X 14 x 8 |
+| sky130_fd_sc_hd__lpflow_isobufsrc_2 | 14 | 0 | 0 | 24 | 20 | 0 | 4 | 62 | 34 | 28 | 652 | 196 | 0.316 | SLEEP-X 22 x 16, A-X 13 x 11 |
+| sky130_fd_sc_hd__lpflow_isobufsrc_4 | 14 | 120 | 0 | 0 | 0 | 0 | 4 | 138 | 34 | 28 | 672 | 196 | 0.704 | SLEEP-X 21 x 16, A-X 18 x 10 |
+| sky130_fd_sc_hd__lpflow_isobufsrc_8 | 14 | 0 | 0 | 0 | 0 | 0 | 4 | 18 | 34 | 28 | 672 | 196 | 0.092 | SLEEP-X 27 x 20, A-X 20 x 10 |
+| sky130_fd_sc_hd__lpflow_isobufsrc_16 | 14 | 140 | 17 | 0 | 0 | 0 | 4 | 175 | 34 | 28 | 672 | 196 | 0.893 | SLEEP-X 28 x 19, A-X 12 x 10 |
 
-The same counts per cell family. The target is at most a third of the direct runs per family, model calibration alone. lpflow_clkinvkapwr meets it, with 70 calibration runs against 490 direct ones (0.143). lpflow_isobufsrc misses it, with 531 calibration runs against 980 direct ones (0.542).
+The same counts per cell family. The target is at most a third of the direct runs per family, model calibration alone. lpflow_clkinvkapwr meets it, with 80 calibration runs against 490 direct ones (0.163). lpflow_isobufsrc misses it, with 551 calibration runs against 980 direct ones (0.562).
 
-| family | fast-ramp | sweep | bend | column | screening | own sweep | model calibration | baseline | validation (CI) | validation (release) | direct tables | calibration / direct | target |
-|---|---|---|---|---|---|---|---|---|---|---|---|---|---|
-| lpflow_clkinvkapwr | 20 | 32 | 0 | 8 | 10 | 0 | 70 | 70 | 82 | 1691 | 490 | 0.143 | met |
-| lpflow_isobufsrc | 70 | 260 | 17 | 48 | 40 | 96 | 531 | 170 | 140 | 3340 | 980 | 0.542 | missed |
-| all 2 families | 90 | 292 | 17 | 56 | 50 | 96 | 601 | 240 | 222 | 5031 | 1470 | 0.409 | - |
+| family | fast-ramp | sweep | bend | column | screening | own sweep | pin capacitance | model calibration | baseline | validation (CI) | validation (release) | direct tables | calibration / direct | target |
+|---|---|---|---|---|---|---|---|---|---|---|---|---|---|---|
+| lpflow_clkinvkapwr | 20 | 32 | 0 | 8 | 10 | 0 | 10 | 80 | 70 | 82 | 1682 | 490 | 0.163 | met |
+| lpflow_isobufsrc | 70 | 260 | 17 | 48 | 40 | 96 | 20 | 551 | 170 | 140 | 3320 | 980 | 0.562 | missed |
+| all 2 families | 90 | 292 | 17 | 56 | 50 | 96 | 30 | 631 | 240 | 222 | 5002 | 1470 | 0.429 | - |
 
 ## Calibrated figures
 
-tOUTFast = S (CL + Cpar) per output edge for a single-stage arc. k is the P/N width ratio of the output stage's input pair, and capacitance is charge over swing for a rising and a falling input. tST and R = k S_rise / S_fall are those of the reference inverters, and DW is a gate stage's fast slope over that of an inverter with the same input pair.
+tOUTFast = S (CL + Cpar) per output edge for a single-stage arc. k is the P/N width ratio of the output stage's input pair, capacitance C is charge over swing for a rising and a falling input, and the written pin capacitance Cpin is the charge up to the input's far slew threshold over that part of the swing. tST and R = k S_rise / S_fall are those of the reference inverters, and DW is a gate stage's fast slope over that of an inverter with the same input pair.
 A two-stage arc (isobufsrc A-X) has tOUTFast = L (1 + (B / L)^(2 n))^(1/2) with L = S (CL + Cpar), the line of its output stage, which the edge of the inner net stretches at small loads. Its S and Cpar are the slope and intercept of that line. A straight line has no B or n.
 
-| cell | arc | k | S fall (ps/fF) | Cpar fall (fF) | B fall (ps) | n fall | S rise (ps/fF) | Cpar rise (fF) | B rise (ps) | n rise | C rise (fF) | C fall (fF) | tST (ps) | R | DW fall | DW rise |
-|---|---|---|---|---|---|---|---|---|---|---|---|---|---|---|---|---|
-| sky130_fd_sc_hd__lpflow_clkinvkapwr_1 | A-Y | 4.000 | 6.765 | 0.620 | - | - | 6.213 | 0.713 | - | - | 2.452 | 2.452 | 3.318 | 3.674 | - | - |
-| sky130_fd_sc_hd__lpflow_clkinvkapwr_2 | A-Y | 3.571 | 3.383 | 1.151 | - | - | 3.496 | 1.295 | - | - | 4.495 | 4.494 | 3.326 | 3.691 | - | - |
-| sky130_fd_sc_hd__lpflow_clkinvkapwr_4 | A-Y | 3.571 | 1.691 | 2.303 | - | - | 1.748 | 2.589 | - | - | 8.989 | 8.989 | 3.326 | 3.691 | - | - |
-| sky130_fd_sc_hd__lpflow_clkinvkapwr_8 | A-Y | 3.571 | 0.8456 | 4.609 | - | - | 0.8741 | 5.178 | - | - | 17.978 | 17.978 | 3.326 | 3.691 | - | - |
-| sky130_fd_sc_hd__lpflow_clkinvkapwr_16 | A-Y | 3.571 | 0.4228 | 9.222 | - | - | 0.437 | 10.357 | - | - | 35.955 | 35.955 | 3.326 | 3.692 | - | - |
-| sky130_fd_sc_hd__lpflow_isobufsrc_1 | SLEEP-X | 1.538 | 4.219 | 1.762 | - | - | 20.78 | 1.079 | - | - | 2.023 | 2.037 | - | - | 1.015 | 2.085 |
-| sky130_fd_sc_hd__lpflow_isobufsrc_1 | A-X | 1.538 | 4.194 | 0.724 | 24.18 | 0.667 | 20.76 | 0.782 | 13.32 | 0.484 | 1.090 | 1.090 | - | - | - | - |
-| sky130_fd_sc_hd__lpflow_isobufsrc_2 | SLEEP-X | 1.538 | 2.111 | 3.429 | - | - | 10.39 | 2.189 | - | - | 4.046 | 4.073 | - | - | 1.016 | 2.086 |
-| sky130_fd_sc_hd__lpflow_isobufsrc_2 | A-X | 1.538 | 2.085 | 1.768 | 44.79 | 0.687 | 10.34 | 2.150 | 0.05634 | 0.223 | 1.090 | 1.090 | - | - | - | - |
-| sky130_fd_sc_hd__lpflow_isobufsrc_4 | SLEEP-X | 1.538 | 1.056 | 6.724 | - | - | 5.198 | 4.415 | - | - | 8.092 | 8.146 | - | - | 1.016 | 2.087 |
-| sky130_fd_sc_hd__lpflow_isobufsrc_4 | A-X | 1.538 | 1.047 | 3.234 | 36.64 | 0.701 | 5.191 | 4.529 | 0.0005417 | 0.200 | 2.056 | 2.056 | - | - | - | - |
-| sky130_fd_sc_hd__lpflow_isobufsrc_8 | SLEEP-X | 1.538 | 0.5282 | 6.381 | - | - | 2.598 | 8.469 | - | - | 16.450 | 16.450 | - | - | 1.030 | 2.113 |
-| sky130_fd_sc_hd__lpflow_isobufsrc_8 | A-X | 1.538 | 0.5223 | 6.974 | 40.88 | 0.662 | 2.598 | 8.515 | 8.032 | 0.766 | 4.113 | 4.112 | - | - | - | - |
-| sky130_fd_sc_hd__lpflow_isobufsrc_16 | SLEEP-X | 1.538 | 0.2641 | 12.759 | - | - | 1.3 | 16.904 | - | - | 32.898 | 32.900 | - | - | 1.030 | 2.114 |
-| sky130_fd_sc_hd__lpflow_isobufsrc_16 | A-X | 1.538 | 0.2579 | 15.312 | 41.84 | 0.643 | 1.299 | 17.289 | 7.694 | 0.811 | 8.226 | 8.225 | - | - | - | - |
+| cell | arc | k | S fall (ps/fF) | Cpar fall (fF) | B fall (ps) | n fall | S rise (ps/fF) | Cpar rise (fF) | B rise (ps) | n rise | C rise (fF) | C fall (fF) | Cpin rise (fF) | Cpin fall (fF) | tST (ps) | R | DW fall | DW rise |
+|---|---|---|---|---|---|---|---|---|---|---|---|---|---|---|---|---|---|---|
+| sky130_fd_sc_hd__lpflow_clkinvkapwr_1 | A-Y | 4.000 | 6.765 | 0.620 | - | - | 6.213 | 0.713 | - | - | 2.452 | 2.452 | 2.335 | 1.965 | 3.318 | 3.674 | - | - |
+| sky130_fd_sc_hd__lpflow_clkinvkapwr_2 | A-Y | 3.571 | 3.383 | 1.151 | - | - | 3.496 | 1.295 | - | - | 4.495 | 4.494 | 4.283 | 3.626 | 3.326 | 3.691 | - | - |
+| sky130_fd_sc_hd__lpflow_clkinvkapwr_4 | A-Y | 3.571 | 1.691 | 2.303 | - | - | 1.748 | 2.589 | - | - | 8.989 | 8.989 | 8.602 | 7.277 | 3.326 | 3.691 | - | - |
+| sky130_fd_sc_hd__lpflow_clkinvkapwr_8 | A-Y | 3.571 | 0.8456 | 4.609 | - | - | 0.8741 | 5.178 | - | - | 17.978 | 17.978 | 17.252 | 14.586 | 3.326 | 3.691 | - | - |
+| sky130_fd_sc_hd__lpflow_clkinvkapwr_16 | A-Y | 3.571 | 0.4228 | 9.222 | - | - | 0.437 | 10.357 | - | - | 35.955 | 35.955 | 34.558 | 29.211 | 3.326 | 3.692 | - | - |
+| sky130_fd_sc_hd__lpflow_isobufsrc_1 | SLEEP-X | 1.538 | 4.219 | 1.762 | - | - | 20.78 | 1.079 | - | - | 2.023 | 2.037 | 1.843 | 1.674 | - | - | 1.015 | 2.085 |
+| sky130_fd_sc_hd__lpflow_isobufsrc_1 | A-X | 1.538 | 4.194 | 0.724 | 24.18 | 0.667 | 20.76 | 0.782 | 13.32 | 0.484 | 1.090 | 1.090 | 0.946 | 0.907 | - | - | - | - |
+| sky130_fd_sc_hd__lpflow_isobufsrc_2 | SLEEP-X | 1.538 | 2.111 | 3.429 | - | - | 10.39 | 2.189 | - | - | 4.046 | 4.073 | 3.703 | 3.340 | - | - | 1.016 | 2.086 |
+| sky130_fd_sc_hd__lpflow_isobufsrc_2 | A-X | 1.538 | 2.085 | 1.768 | 44.79 | 0.687 | 10.34 | 2.150 | 0.05634 | 0.223 | 1.090 | 1.090 | 0.938 | 0.910 | - | - | - | - |
+| sky130_fd_sc_hd__lpflow_isobufsrc_4 | SLEEP-X | 1.538 | 1.056 | 6.724 | - | - | 5.198 | 4.415 | - | - | 8.092 | 8.146 | 7.424 | 6.670 | - | - | 1.016 | 2.087 |
+| sky130_fd_sc_hd__lpflow_isobufsrc_4 | A-X | 1.538 | 1.047 | 3.234 | 36.64 | 0.701 | 5.191 | 4.529 | 0.0005417 | 0.200 | 2.056 | 2.056 | 1.823 | 1.695 | - | - | - | - |
+| sky130_fd_sc_hd__lpflow_isobufsrc_8 | SLEEP-X | 1.538 | 0.5282 | 6.381 | - | - | 2.598 | 8.469 | - | - | 16.450 | 16.450 | 15.267 | 12.587 | - | - | 1.030 | 2.113 |
+| sky130_fd_sc_hd__lpflow_isobufsrc_8 | A-X | 1.538 | 0.5223 | 6.974 | 40.88 | 0.662 | 2.598 | 8.515 | 8.032 | 0.766 | 4.113 | 4.112 | 3.646 | 3.390 | - | - | - | - |
+| sky130_fd_sc_hd__lpflow_isobufsrc_16 | SLEEP-X | 1.538 | 0.2641 | 12.759 | - | - | 1.3 | 16.904 | - | - | 32.898 | 32.900 | 30.612 | 25.168 | - | - | 1.030 | 2.114 |
+| sky130_fd_sc_hd__lpflow_isobufsrc_16 | A-X | 1.538 | 0.2579 | 15.312 | 41.84 | 0.643 | 1.299 | 17.289 | 7.694 | 0.811 | 8.226 | 8.225 | 7.294 | 6.779 | - | - | - | - |
 
 CM = rho1 Cpar / (2 rho0) is the coupling capacitance that the published delay form would need for our rho1. It is given for single-stage configurations with curves of their own. A two-stage configuration has none, because the intercept of its output stage's line holds no coupling term that we can read. A configuration on its family's curves keeps the reference's n0, n1, rho0 and rho1, so it has no CM of its own, and its fit worst is over its column points.
 

@@ -45,16 +45,26 @@ proc ostic::measure::parse {output count} {
     return $results
 }
 
+# first and last slew threshold crossings of an edge
+proc ostic::measure::slew_crossings {raw edge {where ""}} {
+    set first [dict get $raw [expr {$edge eq "rise" ? "tlow" : "thigh"}]]
+    set second [dict get $raw [expr {$edge eq "rise" ? "thigh" : "tlow"}]]
+    if {$second <= $first} {
+        return [dict create void "slew thresholds${where} crossed out of order for a $edge edge"]
+    }
+    return [list $first $second]
+}
+
 # delay, slew, late share, Cin, pin capacitance
 proc ostic::measure::figures {raw edge derate swing far_share} {
     if {[dict exists $raw void]} {
         return $raw
     }
-    set first [dict get $raw [expr {$edge eq "rise" ? "tlow" : "thigh"}]]
-    set second [dict get $raw [expr {$edge eq "rise" ? "thigh" : "tlow"}]]
-    if {$second <= $first} {
-        return [dict create void "slew thresholds crossed out of order for a $edge edge"]
+    set crossings [slew_crossings $raw $edge]
+    if {[dict exists $crossings void]} {
+        return $crossings
     }
+    lassign $crossings first second
     if {$derate <= 0 || $derate > 1} {
         error "slew derate $derate is outside (0, 1]"
     }

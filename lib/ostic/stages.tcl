@@ -308,11 +308,11 @@ proc ostic::stages::figures {raw header in_edge} {
     if {[dict exists $raw void]} {
         return $raw
     }
-    set first [dict get $raw [expr {$in_edge eq "rise" ? "tlow" : "thigh"}]]
-    set second [dict get $raw [expr {$in_edge eq "rise" ? "thigh" : "tlow"}]]
-    if {$second <= $first} {
-        return [dict create void "slew thresholds at the cell's input crossed out of order for a $in_edge edge"]
+    set crossings [ostic::measure::slew_crossings $raw $in_edge " at the cell's input"]
+    if {[dict exists $crossings void]} {
+        return $crossings
     }
+    lassign $crossings first second
     set delay [expr {[dict get $raw tout] - [dict get $raw tin]}]
     if {$delay <= 0} {
         return [dict create void "the output crosses [format %.2f [expr {-$delay * 1e12}]] ps before the input"]

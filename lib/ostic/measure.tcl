@@ -60,7 +60,7 @@ proc ostic::measure::figures {raw edge derate swing far_share} {
     if {[dict exists $raw void]} {
         return $raw
     }
-    set crossings [slew_crossings $raw $edge]
+    set crossings [ostic::measure::slew_crossings $raw $edge]
     if {[dict exists $crossings void]} {
         return $crossings
     }

@@ -464,7 +464,7 @@ proc curve_changes {edge own base slew_terms delay_terms} {
 test calibrate-20 "a calibration of two configurations of one family: its stages, runs and shared curves" -body {
     # runs by hand with the design of clkinvkapwr, 4 levels x 4 slews: 4 fast each, the sweep of
     # 4 x 4 x 2 edges = 32 on drive 2, and on drive 1 a column of 4 slews x 2 edges = 8 and
-    # 5 screening points x 2 edges = 10, and 2 pin capacitance runs each, so 38 and 24 runs
+    # 5 screening points x 2 edges = 10, and 4 pin capacitance runs each, so 40 and 26 runs
     set model [ostic::calibrate::model $context $pair]
     set configurations [dict get $model configurations]
     set reference [dict get $configurations lpflow_clkinvkapwr/A/pn3.57/single]
@@ -476,7 +476,7 @@ test calibrate-20 "a calibration of two configurations of one family: its stages
     list [dict get $model families] [dict get $reference source] [dict get $column source] [dict exists $reference screen] \
         [dict get $column screen points] [dict get $column cells] [dict get $model run_stages] [dict get $model runs] \
         [llength [dict get $model points]] $kept
-} -result {{lpflow_clkinvkapwr/A/single {reference lpflow_clkinvkapwr/A/pn3.57/single configurations {lpflow_clkinvkapwr/A/pn4.00/single lpflow_clkinvkapwr/A/pn3.57/single}}} reference column 0 10 sky130_fd_sc_hd__lpflow_clkinvkapwr_1 {sky130_fd_sc_hd__lpflow_clkinvkapwr_1 {fast 4 column 8 screen 10 pin 2} sky130_fd_sc_hd__lpflow_clkinvkapwr_2 {fast 4 sweep 32 pin 2}} {sky130_fd_sc_hd__lpflow_clkinvkapwr_1 24 sky130_fd_sc_hd__lpflow_clkinvkapwr_2 38} 62 {}}
+} -result {{lpflow_clkinvkapwr/A/single {reference lpflow_clkinvkapwr/A/pn3.57/single configurations {lpflow_clkinvkapwr/A/pn4.00/single lpflow_clkinvkapwr/A/pn3.57/single}}} reference column 0 10 sky130_fd_sc_hd__lpflow_clkinvkapwr_1 {sky130_fd_sc_hd__lpflow_clkinvkapwr_1 {fast 4 column 8 screen 10 pin 4} sky130_fd_sc_hd__lpflow_clkinvkapwr_2 {fast 4 sweep 32 pin 4}} {sky130_fd_sc_hd__lpflow_clkinvkapwr_1 26 sky130_fd_sc_hd__lpflow_clkinvkapwr_2 40} 66 {}}
 
 test calibrate-20b "a two-stage column on our runs differs from its reference's curves only in a0, beta and h1 to h3, on its own t1" -body {
     # isobufsrc_4 holds the reference of the A/near family and isobufsrc_2 a column on it. The
@@ -528,7 +528,7 @@ test calibrate-21b "in a calibration, a column whose larger figure is 0.79 of th
             [dict exists $column edges fall shifts] [dict get $model run_stages sky130_fd_sc_hd__lpflow_clkinvkapwr_1]
     }
     set outcomes
-} -result {0.790 column 1 {fast 4 column 8 screen 10 pin 2} 0.810 own 0 {fast 4 column 8 screen 10 own 24 pin 2}}
+} -result {0.790 column 1 {fast 4 column 8 screen 10 pin 4} 0.810 own 0 {fast 4 column 8 screen 10 own 24 pin 4}}
 
 test calibrate-30 "the late share is a line in c through the runs about a break, and too few runs fail" -body {
     # 0.5, 0.54 and 0.58 at c = 0.2, 0.6 and 1.0 lie on 0.48 + 0.1 c; two runs are too few
@@ -561,52 +561,67 @@ test calibrate-31 "bend runs sit about the break points, and a run just past the
     set outcomes
 } -result {{28.8 47.52 52.8 60.72 73.92} {584.35 964.18 1071.3 1232 1499.8} {584.5 964.42 1071.6 1232.3}}
 
-test calibrate-40 "a pin run per input pin and input edge, at the kit's second slew and smallest load, and a grid too short fails" -body {
+test calibrate-40 "two pin runs per input pin and input edge, at the kit's second and fifth slews and smallest load, and a grid too short fails" -body {
     set iso sky130_fd_sc_hd__lpflow_isobufsrc_1
     set points [ostic::calibrate::pin_points $context [list $iso]]
-    set saved $ostic::calibrate::pin_slew_index
-    set ostic::calibrate::pin_slew_index 7
+    set saved $ostic::calibrate::pin_runs
+    set ostic::calibrate::pin_runs {far 1 delay 7}
     try {
         set short [list [catch {ostic::calibrate::pin_points $context [list $iso]} message] $message]
     } finally {
-        set ostic::calibrate::pin_slew_index $saved
+        set ostic::calibrate::pin_runs $saved
     }
-    list [lmap point $points {list [dict get $point from] [dict get $point edge] [format %.4g [expr {[dict get $point tin] * 1e12}]] \
-        [format %.4g [expr {[dict get $point load] * 1e15}]]}] {*}$short
-} -result {{{SLEEP fall 23.05 0.5} {SLEEP rise 23.05 0.5} {A fall 23.05 0.5} {A rise 23.05 0.5}} 1 {sky130_fd_sc_hd__lpflow_isobufsrc_1 SLEEP: the kit's grid has 7 slews, and the pin runs take slew index 7}}
+    list [lmap point $points {list [dict get $point from] [dict get $point threshold] [dict get $point edge] \
+        [format %.4g [expr {[dict get $point tin] * 1e12}]] [format %.4g [expr {[dict get $point load] * 1e15}]]}] {*}$short
+} -result {{{SLEEP far fall 23.05 0.5} {SLEEP far rise 23.05 0.5} {SLEEP delay fall 282.3 0.5} {SLEEP delay rise 282.3 0.5} {A far fall 23.05 0.5} {A far rise 23.05 0.5} {A delay fall 282.3 0.5} {A delay rise 282.3 0.5}} 1 {sky130_fd_sc_hd__lpflow_isobufsrc_1 SLEEP: the kit's grid has 7 slews, and the pin runs take slew index 7}}
 
-test calibrate-41 "the pin capacitance of an input edge is its first run's, in either order of the runs" -body {
-    # A rises when Y falls
+test calibrate-41 "the pin capacitance of an input edge is the greater of its two runs' charges, in either order of the runs" -body {
+    # A rises when Y falls. Rising input: far 2.3 fF against delay 2.6 fF; falling input: far
+    # 1.9 fF against delay 1.7 fF. The delay run's far figure and the far run's delay figure
+    # are the larger ones and must not be taken.
     set inverter sky130_fd_sc_hd__lpflow_clkinvkapwr_1
-    set points [list [dict create cell $inverter from A to Y edge fall tin 23e-12 load 0.5e-15] \
-        [dict create cell $inverter from A to Y edge rise tin 23e-12 load 0.5e-15] \
-        [dict create cell $inverter from A to Y edge fall tin 50e-12 load 0.5e-15]]
-    set results [list {pin_capacitance 2.3e-15} {pin_capacitance 1.9e-15} {pin_capacitance 2.1e-15}]
+    set points [list [dict create cell $inverter from A to Y edge fall tin 23e-12 load 0.5e-15 threshold far] \
+        [dict create cell $inverter from A to Y edge rise tin 23e-12 load 0.5e-15 threshold far] \
+        [dict create cell $inverter from A to Y edge fall tin 282e-12 load 0.5e-15 threshold delay] \
+        [dict create cell $inverter from A to Y edge rise tin 282e-12 load 0.5e-15 threshold delay]]
+    set results [list {pin_far 2.3e-15 pin_delay 9e-15} {pin_far 1.9e-15 pin_delay 9e-15} \
+        {pin_far 9e-15 pin_delay 2.6e-15} {pin_far 9e-15 pin_delay 1.7e-15}]
     set forward [ostic::calibrate::pin_capacitances $context $points $results]
     set backward [ostic::calibrate::pin_capacitances $context [lreverse $points] [lreverse $results]]
     list [dict get $forward $inverter A] [dict get $backward $inverter A]
-} -result {{rise 2.3e-15 fall 1.9e-15} {rise 2.1e-15 fall 1.9e-15}}
+} -result {{fall 1.9e-15 rise 2.6e-15} {fall 1.9e-15 rise 2.6e-15}}
 
-test calibrate-42 "a pin with a run of one input edge only, or a run without the figure, fails" -body {
+test calibrate-42 "a pin without both runs of both input edges, a run without its figure, or a run of no threshold fails" -body {
     set inverter sky130_fd_sc_hd__lpflow_clkinvkapwr_1
-    set points [list [dict create cell $inverter from A to Y edge fall tin 23e-12 load 0.5e-15]]
-    list [catch {ostic::calibrate::pin_capacitances $context $points {{pin_capacitance 2.3e-15}}} message] $message \
-        [catch {ostic::calibrate::pin_capacitances $context $points {{capacitance 2.3e-15}}}]
-} -result {1 {sky130_fd_sc_hd__lpflow_clkinvkapwr_1 A: pin capacitance runs of the rise input edge only} 1}
+    set far [dict create cell $inverter from A to Y edge fall tin 23e-12 load 0.5e-15 threshold far]
+    set delay [dict create cell $inverter from A to Y edge fall tin 282e-12 load 0.5e-15 threshold delay]
+    list [catch {ostic::calibrate::pin_capacitances $context [list $far $delay] {{pin_far 2.3e-15} {pin_delay 2.6e-15}}} message] $message \
+        [catch {ostic::calibrate::pin_capacitances $context [list $far [dict replace $far edge rise]] {{pin_far 2.3e-15} {pin_far 1.9e-15}}} message] $message \
+        [catch {ostic::calibrate::pin_capacitances $context [list $far $delay] {{pin_far 2.3e-15} {pin_far 2.6e-15}}}] \
+        [catch {ostic::calibrate::pin_capacitances $context [list [dict remove $far threshold]] {{pin_far 2.3e-15}}} message] $message
+} -result {1 {sky130_fd_sc_hd__lpflow_clkinvkapwr_1 A: no pin capacitance run to the far threshold of the fall input edge} 1 {sky130_fd_sc_hd__lpflow_clkinvkapwr_1 A: no pin capacitance run to the delay threshold of the fall input edge} 1 1 {pin run of sky130_fd_sc_hd__lpflow_clkinvkapwr_1 A names no threshold}}
 
-test calibrate-43 "the pin capacitance of each input edge agrees with a deck written by hand within 0.2%" -body {
+test calibrate-43 "the pin capacitance of each input edge agrees with a deck written for the test within 0.2%" -body {
     set inverter sky130_fd_sc_hd__lpflow_clkinvkapwr_1
     set deck [cell_deck $inverter pin_reference.sp pin]
     set output [exec ngspice -b $deck 2>@1]
-    if {![regexp -line {^hand rise (\S+)} $output -> rise] || ![regexp -line {^hand fall (\S+)} $output -> fall]} {
-        error "the hand deck printed no charge: $output"
+    set charges [dict create]
+    foreach name {far_rise far_fall delay_rise delay_fall} {
+        if {![regexp -line "^hand $name (\\S+)" $output -> value]} {
+            error "the hand deck printed no $name charge: $output"
+        }
+        dict set charges $name [expr {abs($value)}]
     }
-    # charge to the 80% or 20% crossing over 0.8 x 1.8 V
-    set hand [dict create rise [expr {abs($rise) / 1.44}] fall [expr {abs($fall) / 1.44}]]
+    # charge to the 80% or 20% crossing over 0.8 x 1.8 V, and to the 50% crossing over 0.9 V
+    set hand [dict create]
+    foreach edge {rise fall} {
+        dict set hand $edge [expr {max([dict get $charges far_$edge] / 1.44, [dict get $charges delay_$edge] / 0.9)}]
+    }
     set points [ostic::calibrate::pin_points $context [list $inverter]]
     set flow [dict get [ostic::calibrate::pin_capacitances $context $points [ostic::run::points $context $points]] $inverter A]
     list [close_to [dict get $flow rise] [dict get $hand rise] 0.002] [close_to [dict get $flow fall] [dict get $hand fall] 0.002] \
-        [expr {[dict get $flow rise] > 1.1 * [dict get $flow fall]}]
-} -result {1 1 1}
+        [expr {[dict get $charges delay_rise] / 0.9 > [dict get $charges far_rise] / 1.44}] \
+        [expr {[dict get $charges far_fall] / 1.44 > [dict get $charges delay_fall] / 0.9}]
+} -result {1 1 1 1}
 
 cleanupTests

@@ -460,12 +460,12 @@ test report-42 "calibrated figures keep their trailing zeros: tST 3.3 ps, R 3.69
 } -result {{sky130_fd_sc_hd__lpflow_clkinvkapwr_4 A-Y 3.571 1 2.000 - - 1.1 2.500 - - 9.000 9.000 8.500 7.200 3.300 3.690 1.020 2.100}}
 
 test report-43 "one-stage paths: a row of figures in ps, a void row, and a left-out cell" -body {
-    set timed [dict create cell sky130_fd_sc_hd__lpflow_clkinvkapwr_1 pin A from_edge rise to Y to_edge fall driver buf \
+    set timed [dict create cell sky130_fd_sc_hd__lpflow_clkinvkapwr_1 pin A from_edge rise to Y to_edge fall driver buf receivers 4 \
         slew 17.1e-12 sta 67.52e-12 spice 66.75e-12 error_pct 1.1536]
-    set void [dict create cell sky130_fd_sc_hd__lpflow_clkinvkapwr_2 pin A from_edge fall to Y to_edge rise driver inv void "no result line"]
-    set lines [ostic::report::stage_paths [dict create cases_file /x/fanout_stages records [list $timed $void] \
+    set void [dict create cell sky130_fd_sc_hd__lpflow_clkinvkapwr_2 pin A from_edge fall to Y to_edge rise driver inv receivers 8 void "no result line"]
+    set lines [ostic::report::stage_paths [dict create cases_files {/x/fanout_stages /x/fanout_stages_eight} records [list $timed $void] \
         untimed {{sky130_fd_sc_hd__lpflow_clkinvkapwr_16 {A-Y misses}}}]]
     list [lsearch -inline -glob $lines "*left out*"] [lrange [split [lindex $lines end] \n] 2 end]
-} -result {{sky130_fd_sc_hd__lpflow_clkinvkapwr_16 is left out of the library and not timed.} {{| sky130_fd_sc_hd__lpflow_clkinvkapwr_1 | A rise | Y fall | buf | 17.1 | 67.52 | 66.75 | +1.15 |} {| sky130_fd_sc_hd__lpflow_clkinvkapwr_2 | A fall | Y rise | inv | - | - | - | void |}}}
+} -result {{sky130_fd_sc_hd__lpflow_clkinvkapwr_16 is left out of the library and not timed.} {{| sky130_fd_sc_hd__lpflow_clkinvkapwr_1 | A rise | Y fall | buf | 4 | 17.1 | 67.52 | 66.75 | +1.15 |} {| sky130_fd_sc_hd__lpflow_clkinvkapwr_2 | A fall | Y rise | inv | 8 | - | - | - | void |}}}
 
 cleanupTests

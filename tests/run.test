@@ -105,7 +105,7 @@ test run-8 "an entry holds the raw measures, and figures are derived from them o
     }
     list $names [expr {[dict get [ostic::run::counters] simulated] - $simulated}] \
         [format %.6f [expr {[dict get $doubled slew] / [dict get $before slew]}]]
-} -result {{key tin tout tlow thigh charge reach digest end {}} 0 2.000000}
+} -result {{key tin tout tlow thigh charge reach_far reach_delay digest end {}} 0 2.000000}
 
 test run-12 "a deck that spans corners by alter and option temp gives each point what a fresh deck at its own corner gives" -body {
     set hot [ostic::kit::context sky130hd tt_085C_1v62]

@@ -11,7 +11,7 @@ proc case_file {name text} {
 }
 
 proc stage_record {from error {void ""}} {
-    set record [dict create from $from/A/inv from_edge rise to Y to_edge fall sta 1e-10]
+    set record [dict create from $from/A/inv/4 from_edge rise to Y to_edge fall sta 1e-10]
     if {$void ne ""} {
         dict set record void $void
     } else {
@@ -85,7 +85,7 @@ test stages-6 "written cells are timed, left-out cells are listed, and any other
 # deck
 
 test stages-7 "the deck: title line, fixed step, side input held, driver load and four loaded receivers" -body {
-    set text [ostic::stages::deck $context $cases [lindex $plan 6]]
+    set text [ostic::stages::deck $context [lindex $plan 6]]
     list [string match "* OSTIC stage sky130_fd_sc_hd__lpflow_isobufsrc_1 SLEEP to X, sky130_fd_sc_hd__inv_1 input rise, *" $text] \
         [regexp -line {^\* maximum time step 5e-13 s} $text] [regexp -line {^tran 5e-13 3\.05e-09 0 5e-13$} $text] \
         [regexp -line {^vside_a side_a 0 1\.8$} $text] [regexp -line {^xcell side_a stage_in .* stage_out sky130_fd_sc_hd__lpflow_isobufsrc_1$} $text] \
@@ -98,7 +98,7 @@ test stages-7 "the deck: title line, fixed step, side input held, driver load an
 } -result {1 1 1 1 1 4 4 1 1 1 1 1}
 
 test stages-8 "the buffer's deck adds no load and ramps in 50 ps" -body {
-    set text [ostic::stages::deck $context $cases [lindex $plan 0]]
+    set text [ostic::stages::deck $context [lindex $plan 0]]
     list [regexp -line {^cdriver} $text] [regexp -line {^\* no load added to stage_in$} $text] \
         [regexp -line {^vsource driver_in 0 pulse\(0 1\.8 5e-11 5e-11 5e-11 } $text] [regexp -line {^vside} $text]
 } -result {0 1 1 0}
@@ -125,8 +125,8 @@ test stages-10 "slew and delay of a run, and thresholds crossed out of order" -b
 test stages-11 "netlist and constraints of a clkinvkapwr and an isobufsrc case" -body {
     set chosen [list [lindex $plan 3] [lindex $plan 4]]
     set slews [dict create 3 120e-12 4 18e-12]
-    list [ostic::stages::netlist $context $cases $chosen] \
-        [ostic::stages::constraints $cases $chosen $slews [dict get $context header]]
+    list [ostic::stages::netlist $context $chosen] \
+        [ostic::stages::constraints $chosen $slews [dict get $context header]]
 } -result {{module stages(c3_in, c3_out, c3_r0, c3_r1, c3_r2, c3_r3, c4_in, c4_out, c4_a, c4_r0, c4_r1, c4_r2, c4_r3);
   input c3_in;
   output c3_out;
@@ -175,30 +175,30 @@ test stages-12 "a path through the side input is not the case's path" -body {
 
 test stages-13 "gate: an unlisted miss and a void case fail, a pass passes" -body {
     gate_of [list [stage_record inv_1 9.9] [stage_record inv_2 -10.2] [stage_record inv_4 0 "no result line"]] {}
-} -result {{stage inv_2/A/inv rise Y fall misses: -10.20% against ngspice} {stage inv_4/A/inv rise Y fall is void: no result line}}
+} -result {{stage inv_2/A/inv/4 rise Y fall misses: -10.20% against ngspice} {stage inv_4/A/inv/4 rise Y fall is void: no result line}}
 
 test stages-14 "gate: a listed case holds its figure, fails when it grows, passes, goes void or is not timed" -body {
-    set listed [dict create {a/A/inv rise Y fall} 19.5 {b/A/inv rise Y fall} 19.5 {c/A/inv rise Y fall} 19.5 \
-        {d/A/inv rise Y fall} 19.5 {e/A/inv rise Y fall} 19.5]
+    set listed [dict create {a/A/inv/4 rise Y fall} 19.5 {b/A/inv/4 rise Y fall} 19.5 {c/A/inv/4 rise Y fall} 19.5 \
+        {d/A/inv/4 rise Y fall} 19.5 {e/A/inv/4 rise Y fall} 19.5]
     gate_of [list [stage_record a 19.46] [stage_record b 19.6] [stage_record c 7.0] [stage_record d 0 "no result line"]] $listed
-} -result {{stage b/A/inv rise Y fall misses by 19.60%, more than its listed 19.5%} {stage c/A/inv rise Y fall is a listed miss of 19.5% but now passes at 7.00%; remove it from the list} {stage d/A/inv rise Y fall is a listed miss of 19.5% but is void: no result line} {listed miss stage e/A/inv rise Y fall was not timed}}
+} -result {{stage b/A/inv/4 rise Y fall misses by 19.60%, more than its listed 19.5%} {stage c/A/inv/4 rise Y fall is a listed miss of 19.5% but now passes at 7.00%; remove it from the list} {stage d/A/inv/4 rise Y fall is a listed miss of 19.5% but is void: no result line} {listed miss stage e/A/inv/4 rise Y fall was not timed}}
 
 test stages-15 "the worst error is the greatest either side, in either order, void cases aside" -body {
     set records [list [stage_record a 6.5] [stage_record b -7.25] [stage_record c 0 "no result line"] [stage_record d 7.0]]
     list [dict get [ostic::stages::worst $records] from] [dict get [ostic::stages::worst [lreverse $records]] from] \
         [dict get [ostic::stages::worst [lrange $records 0 0]] from] [ostic::stages::worst [lrange $records 2 2]]
-} -result {b/A/inv b/A/inv a/A/inv {}}
+} -result {b/A/inv/4 b/A/inv/4 a/A/inv/4 {}}
 
 test stages-16 "listed misses: a stage line and a design path line read and part by kind" -body {
-    set path [makeFile "# both kinds\ndata_in\[2\] rise active rise -11.20%  grows along the chain\nsky130_fd_sc_hd__lpflow_clkinvkapwr_16/A/inv rise Y fall +19.50%  receivers' input capacitance\n" listed_both [temporaryDirectory]]
+    set path [makeFile "# both kinds\ndata_in\[2\] rise active rise -11.20%  grows along the chain\nsky130_fd_sc_hd__lpflow_clkinvkapwr_16/A/inv/8 rise Y fall +19.50%  receivers' input capacitance\n" listed_both [temporaryDirectory]]
     ostic::stages::split_listed [ostic::paths::listed_misses $path]
-} -result {{{{data_in[2]} rise active rise} -11.20} {{sky130_fd_sc_hd__lpflow_clkinvkapwr_16/A/inv rise Y fall} +19.50}}
+} -result {{{{data_in[2]} rise active rise} -11.20} {{sky130_fd_sc_hd__lpflow_clkinvkapwr_16/A/inv/8 rise Y fall} +19.50}}
 
 test stages-17 "one line per case, and a void case says why" -body {
     set record [dict create cell sky130_fd_sc_hd__lpflow_clkinvkapwr_16 pin A from_edge rise to Y to_edge fall \
-        driver inv driver_edge fall slew 700e-12 sta 210e-12 spice 175e-12 error_pct 20.0]
+        driver inv driver_edge fall receivers 8 slew 700e-12 sta 210e-12 spice 175e-12 error_pct 20.0]
     list [ostic::stages::line $record] [ostic::stages::line [dict merge $record {void {no result line}}]]
-} -result {{stage sky130_fd_sc_hd__lpflow_clkinvkapwr_16 A rise to Y fall, driver inv fall  input slew  700.0 ps  STA  210.00 ps  ngspice  175.00 ps  +20.00%} {stage sky130_fd_sc_hd__lpflow_clkinvkapwr_16 A rise to Y fall, driver inv fall  void: no result line}}
+} -result {{stage sky130_fd_sc_hd__lpflow_clkinvkapwr_16 A rise to Y fall, driver inv fall, 8 receivers  input slew  700.0 ps  STA  210.00 ps  ngspice  175.00 ps  +20.00%} {stage sky130_fd_sc_hd__lpflow_clkinvkapwr_16 A rise to Y fall, driver inv fall, 8 receivers  void: no result line}}
 
 test stages-18 "a list of the cells left out of another library fails before anything runs" -body {
     set left [makeFile "# Cells left out of ostic__tt_100C_1v80.lib, from bin/ostic lib at commit ebef8a6" other.left_out [temporaryDirectory]]
@@ -219,7 +219,7 @@ test stages-19 "OpenSTA delays against a hand calculation on hand_sum.lib" -body
     set chosen [list [lindex $plan 0] [lindex $plan 1] [lindex $plan 4] [lindex $plan 5]]
     set slews [dict create 0 50e-12 1 50e-12 4 50e-12 5 50e-12]
     set arrivals [ostic::stages::time_cases [file join [temporaryDirectory] stages_hand] $context [case hand_sum.lib] \
-        $cases $chosen $slews]
+        $chosen $slews]
     dict map {index arrival} $arrivals {format %.2f [expr {$arrival * 1e12}]}
 } -result {0 34.00 1 58.00 4 45.00 5 90.00}
 
@@ -235,9 +235,18 @@ test stages-20 "one case against a deck written by hand: clkinvkapwr_1 A rising 
     if {![regexp -line {^hand (\S+) (\S+) (\S+) (\S+)$} $output -> tin tout tlow thigh]} {
         error "the hand deck printed no result line"
     }
-    set figures [lindex [ostic::stages::simulate $folder $context $cases [lrange $plan 0 0]] 0]
+    set figures [lindex [ostic::stages::simulate $folder $context [lrange $plan 0 0]] 0]
     list [close_to [dict get $figures delay] [expr {$tout - $tin}] 0.01] [close_to [dict get $figures slew] [expr {$thigh - $tlow}] 0.01] \
         [expr {[dict get $figures delay] > 20e-12 && [dict get $figures delay] < 200e-12}]
 } -result {1 1 1}
+
+test stages-21 "a second case file's cases number on from the first and carry its own receiver count" -body {
+    set eight [ostic::stages::read_cases [case fanout_stages_eight]]
+    set more [ostic::stages::plan $context $eight {{sky130_fd_sc_hd__lpflow_clkinvkapwr_1 A}} [llength $plan]]
+    set text [ostic::stages::deck $context [lindex $more 0]]
+    list [lmap case $more {dict get $case index}] [lsort -unique [lmap case $more {dict get $case receivers}]] \
+        [regexp -all -line {^xr\d side_a stage_out|^xr\d stage_out} $text] [dict get [lindex $plan 0] receivers] \
+        [lindex [split [ostic::stages::netlist $context [lrange $more 0 0]] \n] 0]
+} -result {{8 9 10 11} 8 8 4 {module stages(c8_in, c8_out, c8_r0, c8_r1, c8_r2, c8_r3, c8_r4, c8_r5, c8_r6, c8_r7);}}
 
 cleanupTests

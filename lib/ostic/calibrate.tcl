@@ -30,8 +30,8 @@ namespace eval ostic::calibrate {
     # The screening limit is kept below 1 as a margin, because the screening set is small.
     variable screen_limit 0.8
 
-    # pin capacitance runs: index of the kit's slew, at its smallest load
-    variable pin_slew_index 1
+    # pin capacitance runs at the smallest load: the charge to each threshold at an index of the kit's slews
+    variable pin_runs {far 1 delay 4}
 }
 
 proc ostic::calibrate::geometric {low high count} {
@@ -218,9 +218,9 @@ proc ostic::calibrate::by_input_edge {context points results figure} {
     return $values
 }
 
-# one run per input pin and input edge, on the pin's first arc
+# two runs per input pin and input edge, on the pin's first arc
 proc ostic::calibrate::pin_points {context cells} {
-    variable pin_slew_index
+    variable pin_runs
     set points {}
     foreach name $cells {
         set cell [ostic::run::cell $context $name]
@@ -230,24 +230,48 @@ proc ostic::calibrate::pin_points {context cells} {
             if {$from in $seen} continue
             lappend seen $from
             set grid [grid $context $name $from]
-            if {[llength [dict get $grid slews]] <= $pin_slew_index} {
-                error "$name $from: the kit's grid has [llength [dict get $grid slews]] slews, and the pin runs take slew index $pin_slew_index"
-            }
-            foreach edge {fall rise} {
-                lappend points [point $name $arc $edge [lindex [dict get $grid slews] $pin_slew_index] [lindex [dict get $grid loads] 0]]
+            dict for {threshold index} $pin_runs {
+                if {[llength [dict get $grid slews]] <= $index} {
+                    error "$name $from: the kit's grid has [llength [dict get $grid slews]] slews, and the pin runs take slew index $index"
+                }
+                foreach edge {fall rise} {
+                    lappend points [dict merge [point $name $arc $edge [lindex [dict get $grid slews] $index] [lindex [dict get $grid loads] 0]] \
+                        [dict create threshold $threshold]]
+                }
             }
         }
     }
     return $points
 }
 
-# pin capacitance of each input pin and edge, as a driver sees it up to its far slew threshold
+# pin capacitance of each input pin and edge: the greater of its charges to the far slew
+# threshold and to the delay threshold
 proc ostic::calibrate::pin_capacitances {context points results} {
-    set values [by_input_edge $context $points $results pin_capacitance]
-    dict for {name pins} $values {
-        dict for {pin edges} $pins {
-            if {[lsort [dict keys $edges]] ne {fall rise}} {
-                error "$name $pin: pin capacitance runs of the [join [dict keys $edges]] input edge only"
+    set found [dict create]
+    foreach threshold {far delay} {
+        set chosen {}
+        set chosen_results {}
+        foreach point $points result $results {
+            if {![dict exists $point threshold]} {
+                error "pin run of [dict get $point cell] [dict get $point from] names no threshold"
+            }
+            if {[dict get $point threshold] eq $threshold} {
+                lappend chosen $point
+                lappend chosen_results $result
+            }
+        }
+        dict set found $threshold [by_input_edge $context $chosen $chosen_results pin_$threshold]
+    }
+    set values [dict create]
+    dict for {name pins} [dict merge [dict get $found far] [dict get $found delay]] {
+        dict for {pin -} $pins {
+            foreach edge {fall rise} {
+                foreach threshold {far delay} {
+                    if {![dict exists $found $threshold $name $pin $edge]} {
+                        error "$name $pin: no pin capacitance run to the $threshold threshold of the $edge input edge"
+                    }
+                }
+                dict set values $name $pin $edge [expr {max([dict get $found far $name $pin $edge], [dict get $found delay $name $pin $edge])}]
             }
         }
     }

@@ -272,6 +272,19 @@ proc ostic::deck::far_share {header in_edge} {
     return $share
 }
 
+# share of the input swing that the input edge has crossed at its delay threshold
+proc ostic::deck::delay_share {header in_edge} {
+    switch -- $in_edge {
+        rise { set share [expr {[dict get $header input_threshold_pct_rise] / 100.0}] }
+        fall { set share [expr {1.0 - [dict get $header input_threshold_pct_fall] / 100.0}] }
+        default { error "unknown input edge $in_edge" }
+    }
+    if {$share <= 0 || $share > 1} {
+        error "delay threshold of a $in_edge input is at [format %g [expr {100.0 * $share}]]% of the swing, outside (0, 100]"
+    }
+    return $share
+}
+
 # point block
 
 proc ostic::deck::point_values {context cell point index} {
@@ -307,7 +320,8 @@ proc ostic::deck::point_values {context cell point index} {
         FROM $from TO $to IN_EDGE $in_edge OUT_EDGE $edge \
         VIN [format_number [expr {$vin * [dict get $header input_threshold_pct_$in_edge] / 100.0}]] \
         VOUT [format_number [expr {$vout * [dict get $header output_threshold_pct_$edge] / 100.0}]] \
-        REACH [format_number [expr {$start + $ramp * [far_share $header $in_edge]}]] \
+        REACH_FAR [format_number [expr {$start + $ramp * [far_share $header $in_edge]}]] \
+        REACH_DELAY [format_number [expr {$start + $ramp * [delay_share $header $in_edge]}]] \
         VLOW [format_number $low] VHIGH [format_number $high]]
 }
 

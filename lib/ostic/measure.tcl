@@ -2,7 +2,7 @@
 
 namespace eval ostic::measure {
     # echo line order
-    variable raw_names {tin tout tlow thigh charge reach}
+    variable raw_names {tin tout tlow thigh charge reach_far reach_delay}
 }
 
 # results by point index
@@ -55,8 +55,8 @@ proc ostic::measure::slew_crossings {raw edge {where ""}} {
     return [list $first $second]
 }
 
-# delay, slew, late share, Cin, pin capacitance
-proc ostic::measure::figures {raw edge derate swing far_share} {
+# delay, slew, late share, Cin, pin capacitance to the far slew and the delay threshold
+proc ostic::measure::figures {raw edge derate swing far_share delay_share} {
     if {[dict exists $raw void]} {
         return $raw
     }
@@ -71,13 +71,16 @@ proc ostic::measure::figures {raw edge derate swing far_share} {
     if {$swing <= 0} {
         error "input swing $swing is not positive"
     }
-    if {$far_share <= 0 || $far_share > 1} {
-        error "far slew threshold share $far_share is outside (0, 1]"
+    foreach {name share} [list "far slew threshold" $far_share "delay threshold" $delay_share] {
+        if {$share <= 0 || $share > 1} {
+            error "$name share $share is outside (0, 1]"
+        }
     }
     return [dict create \
         delay [expr {[dict get $raw tout] - [dict get $raw tin]}] \
         slew [expr {($second - $first) / $derate}] \
         late [expr {($second - [dict get $raw tout]) / ($second - $first)}] \
         capacitance [expr {abs([dict get $raw charge]) / $swing}] \
-        pin_capacitance [expr {abs([dict get $raw reach]) / ($swing * $far_share)}]]
+        pin_far [expr {abs([dict get $raw reach_far]) / ($swing * $far_share)}] \
+        pin_delay [expr {abs([dict get $raw reach_delay]) / ($swing * $delay_share)}]]
 }

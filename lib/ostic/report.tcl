@@ -544,7 +544,7 @@ proc ostic::report::stage_paths {stages} {
     set rows {}
     foreach record [dict get $stages records] {
         set row [list [dict get $record cell] "[dict get $record pin] [dict get $record from_edge]" \
-            "[dict get $record to] [dict get $record to_edge]" [dict get $record driver]]
+            "[dict get $record to] [dict get $record to_edge]" [dict get $record driver] [dict get $record receivers]]
         if {[dict exists $record void]} {
             lappend row - - - void
         } else {
@@ -553,11 +553,12 @@ proc ostic::report::stage_paths {stages} {
         }
         lappend rows $row
     }
-    set lines [list "The one-stage paths of [file tail [dict get $stages cases_file]]: the edge of a kit cell, one of the drivers that the file names, reaches one written cell, whose output is a port and also drives the same input of four copies of that cell. OpenSTA takes the slew that ngspice shows at the cell's input, and its stage delay is held to ngspice's within the same bound."]
+    set files [lmap file [dict get $stages cases_files] {file tail $file}]
+    set lines [list "The one-stage paths of [join $files { and }]: the edge of a kit cell, one of the drivers that the file names, reaches one written cell, whose output is a port and also drives the same input of the file's count of receivers, copies of that cell. OpenSTA takes the slew that ngspice shows at the cell's input, and its stage delay is held to ngspice's within the same bound."]
     foreach entry [dict get $stages untimed] {
         lappend lines "" "[lindex $entry 0] is left out of the library and not timed."
     }
-    lappend lines "" [markdown_table {cell input output driver "input slew (ps)" "STA (ps)" "ngspice (ps)" "error %"} $rows]
+    lappend lines "" [markdown_table {cell input output driver receivers "input slew (ps)" "STA (ps)" "ngspice (ps)" "error %"} $rows]
     return $lines
 }
 
@@ -1030,7 +1031,7 @@ proc ostic::report::figure_section {parameters corner home library} {
     }
 
     set lines [list "## Calibrated figures" ""]
-    lappend lines "tOUTFast = S (CL + Cpar) per output edge for a single-stage arc. k is the P/N width ratio of the output stage's input pair, capacitance C is charge over swing for a rising and a falling input, and the written pin capacitance Cpin is the charge up to the input's far slew threshold over that part of the swing. tST and R = k S_rise / S_fall are those of the reference inverters, and DW is a gate stage's fast slope over that of an inverter with the same input pair."
+    lappend lines "tOUTFast = S (CL + Cpar) per output edge for a single-stage arc. k is the P/N width ratio of the output stage's input pair, capacitance C is charge over swing for a rising and a falling input, and the written pin capacitance Cpin is the greater of two charges, each over the part of the swing that it spans: up to the input's far slew threshold at the kit's second slew, and up to its delay threshold at the kit's fifth slew. tST and R = k S_rise / S_fall are those of the reference inverters, and DW is a gate stage's fast slope over that of an inverter with the same input pair."
     lappend lines "A two-stage arc (isobufsrc A-X) has tOUTFast = L (1 + (B / L)^(2 n))^(1/2) with L = S (CL + Cpar), the line of its output stage, which the edge of the inner net stretches at small loads. Its S and Cpar are the slope and intercept of that line. A straight line has no B or n."
     lappend lines "" [markdown_table {cell arc k "S fall (ps/fF)" "Cpar fall (fF)" "B fall (ps)" "n fall" "S rise (ps/fF)" "Cpar rise (fF)" "B rise (ps)" "n rise" "C rise (fF)" "C fall (fF)" "Cpin rise (fF)" "Cpin fall (fF)" "tST (ps)" R "DW fall" "DW rise"} $cell_rows]
     lappend lines "" "CM = rho1 Cpar / (2 rho0) is the coupling capacitance that the published delay form would need for our rho1. It is given for single-stage configurations with curves of their own. A two-stage configuration has none, because the intercept of its output stage's line holds no coupling term that we can read. A configuration on its family's curves keeps the reference's n0, n1, rho0 and rho1, so it has no CM of its own, and its fit worst is over its column points."

@@ -215,7 +215,8 @@ proc ostic::run::figures {context point raw} {
     set arc [ostic::deck::arc $cell [dict get $point from] [dict get $point to]]
     set in_edge [ostic::deck::input_edge [dict get $arc sense] [dict get $point edge]]
     return [ostic::measure::figures $raw [dict get $point edge] \
-        [dict get $context header slew_derate_from_library] $swing [ostic::deck::far_share [dict get $context header] $in_edge]]
+        [dict get $context header slew_derate_from_library] $swing [ostic::deck::far_share [dict get $context header] $in_edge] \
+        [ostic::deck::delay_share [dict get $context header] $in_edge]]
 }
 
 # batching the misses

@@ -1,7 +1,8 @@
 # One-stage timed paths into written receivers
 
 namespace eval ostic::stages {
-    variable cases_file [file join $::ostic::home tests cases fanout_stages]
+    variable cases_files [list [file join $::ostic::home tests cases fanout_stages] \
+        [file join $::ostic::home tests cases fanout_stages_eight]]
     # fixed maximum time step of every stage deck
     variable step 0.5e-12
     variable begin 50e-12
@@ -152,10 +153,10 @@ proc ostic::stages::select {kit cases cells written left} {
     return [list $timed $untimed]
 }
 
-# one case per cell, driver and edge
-proc ostic::stages::plan {context cases timed} {
+# one case per cell, driver and edge, numbered from first
+proc ostic::stages::plan {context cases timed {first 0}} {
     set plan {}
-    set index 0
+    set index $first
     foreach entry $timed {
         lassign $entry name pin
         set cell [ostic::run::cell $context $name]
@@ -174,7 +175,8 @@ proc ostic::stages::plan {context cases timed} {
                 set in_edge [ostic::deck::input_edge $sense $driver_edge]
                 set out_edge [ostic::deck::input_edge [dict get $found sense] $in_edge]
                 lappend plan [dict create index $index cell $name pin $pin out [dict get $found to] \
-                    side [dict get $found side] driver $label driver_edge $driver_edge in_edge $in_edge out_edge $out_edge]
+                    side [dict get $found side] driver $label settings $driver driver_edge $driver_edge \
+                    in_edge $in_edge out_edge $out_edge receivers [dict get $cases receivers] loads [dict get $cases loads]]
                 incr index
             }
         }
@@ -202,7 +204,7 @@ proc ostic::stages::terminals {cell pin input output sides} {
     return [join $terminals]
 }
 
-proc ostic::stages::deck {context cases case} {
+proc ostic::stages::deck {context case} {
     variable step
     variable begin
     variable window
@@ -211,7 +213,7 @@ proc ostic::stages::deck {context cases case} {
     set vdd [dict get $corner vdd]
     set fmt ostic::deck::format_number
     set cell [ostic::run::cell $context [dict get $case cell]]
-    set settings [dict get $cases drivers [dict get $case driver]]
+    set settings [dict get $case settings]
     set driver [driver_cell $context $settings]
     set pin [dict get $case pin]
     set out [dict get $case out]
@@ -249,9 +251,9 @@ proc ostic::stages::deck {context cases case} {
         ? "cdriver stage_in 0 [$fmt [dict get $settings load]]" : "* no load added to stage_in"}]
 
     set receivers {}
-    for {set count 0} {$count < [dict get $cases receivers]} {incr count} {
+    for {set count 0} {$count < [dict get $case receivers]} {incr count} {
         lappend receivers "xr$count [terminals $cell $pin stage_out r${count}_out $sides] [dict get $cell name]" \
-            "cr$count r${count}_out 0 [$fmt [dict get $cases loads receiver]]"
+            "cr$count r${count}_out 0 [$fmt [dict get $case loads receiver]]"
     }
 
     # thresholds at the cell's input and output
@@ -268,7 +270,7 @@ proc ostic::stages::deck {context cases case} {
         WIDTH [$fmt [expr {4 * $stop}]] PERIOD [$fmt [expr {10 * $stop}]] \
         DRIVER_PORTS [terminals $driver [dict get $driver input] driver_in stage_in {}] DRIVER_LOAD $driver_load \
         CELL_PORTS [terminals $cell $pin stage_in stage_out $sides] \
-        PORT_LOAD [$fmt [dict get $cases loads port]] RECEIVERS [join $receivers \n] STOP [$fmt $stop] \
+        PORT_LOAD [$fmt [dict get $case loads port]] RECEIVERS [join $receivers \n] STOP [$fmt $stop] \
         IN_EDGE $in_edge OUT_EDGE $out_edge \
         VIN [$fmt [expr {$vin * [dict get $header input_threshold_pct_$in_edge] / 100.0}]] \
         VLOW [$fmt [expr {$vin * [dict get $header slew_lower_threshold_pct_$in_edge] / 100.0}]] \
@@ -321,8 +323,8 @@ proc ostic::stages::figures {raw header in_edge} {
 }
 
 # one deck per case
-proc ostic::stages::simulate {folder context cases plan} {
-    set texts [lmap case $plan {deck $context $cases $case}]
+proc ostic::stages::simulate {folder context plan} {
+    set texts [lmap case $plan {deck $context $case}]
     set ::ostic::stages::outputs [dict create]
     ostic::run::decks $texts [list apply {{folder index deck output failed message} {
         file copy -force $deck [file join $folder stage$index.sp]
@@ -346,7 +348,7 @@ proc ostic::stages::simulate {folder context cases plan} {
 # OpenSTA
 
 # every case under its own ports
-proc ostic::stages::netlist {context cases plan} {
+proc ostic::stages::netlist {context plan} {
     set ports {}
     set instances {}
     foreach case $plan {
@@ -367,7 +369,7 @@ proc ostic::stages::netlist {context cases plan} {
         }
         set out [dict get $case out]
         lappend instances "  [dict get $cell name] ${prefix}_cell ([join [concat ".$pin\(${prefix}_in\)" $sides ".$out\(${prefix}_out\)"] {, }]);"
-        for {set count 0} {$count < [dict get $cases receivers]} {incr count} {
+        for {set count 0} {$count < [dict get $case receivers]} {incr count} {
             set name ${prefix}_r$count
             lappend ports [list output $name]
             lappend instances "  [dict get $cell name] ${prefix}_receiver$count ([join [concat ".$pin\(${prefix}_out\)" $sides ".$out\($name\)"] {, }]);"
@@ -382,7 +384,7 @@ proc ostic::stages::netlist {context cases plan} {
 }
 
 # slews in seconds by case index, scales of the library's units
-proc ostic::stages::constraints {cases plan slews scales} {
+proc ostic::stages::constraints {plan slews scales} {
     set time [dict get $scales time_scale]
     set farad [dict get $scales capacitance_scale]
     set lines {
@@ -397,12 +399,12 @@ proc ostic::stages::constraints {cases plan slews scales} {
         dict for {port level} [dict get $case side] {
             lappend lines "set_case_analysis [expr {$level eq "0" ? 0 : 1}] \[get_ports ${prefix}_[string tolower $port]\]"
         }
-        lappend lines [format "set_load %.6g \[get_ports %s_out\]" [expr {[dict get $cases loads port] / $farad}] $prefix]
+        lappend lines [format "set_load %.6g \[get_ports %s_out\]" [expr {[dict get $case loads port] / $farad}] $prefix]
         set receivers {}
-        for {set count 0} {$count < [dict get $cases receivers]} {incr count} {
+        for {set count 0} {$count < [dict get $case receivers]} {incr count} {
             lappend receivers ${prefix}_r$count
         }
-        lappend lines [format "set_load %.6g \[get_ports {%s}\]" [expr {[dict get $cases loads receiver] / $farad}] $receivers]
+        lappend lines [format "set_load %.6g \[get_ports {%s}\]" [expr {[dict get $case loads receiver] / $farad}] $receivers]
     }
     return [join $lines \n]\n
 }
@@ -425,14 +427,14 @@ proc ostic::stages::check_path {path case} {
 }
 
 # arrival in seconds by case index
-proc ostic::stages::time_cases {folder context library cases plan slews} {
+proc ostic::stages::time_cases {folder context library plan slews} {
     file mkdir $folder
     set netlist [file join $folder stages.v]
     set sdc [file join $folder stages.sdc]
     set requests [file join $folder requests.txt]
     set paths [file join $folder paths.txt]
-    ostic::write_file $netlist [netlist $context $cases $plan]
-    ostic::write_file $sdc [constraints $cases $plan $slews [ostic::kit::header $library]]
+    ostic::write_file $netlist [netlist $context $plan]
+    ostic::write_file $sdc [constraints $plan $slews [ostic::kit::header $library]]
     ostic::write_file $requests [join [lmap case $plan {
         set prefix c[dict get $case index]
         list [dict get $case index] ${prefix}_in [dict get $case in_edge] ${prefix}_out
@@ -462,7 +464,8 @@ proc ostic::stages::compare {plan measured arrivals} {
         set index [dict get $case index]
         set record [dict create index $index cell [dict get $case cell] pin [dict get $case pin] \
             driver [dict get $case driver] driver_edge [dict get $case driver_edge] \
-            from [join [list [dict get $case cell] [dict get $case pin] [dict get $case driver]] /] \
+            receivers [dict get $case receivers] \
+            from [join [list [dict get $case cell] [dict get $case pin] [dict get $case driver] [dict get $case receivers]] /] \
             from_edge [dict get $case in_edge] to [dict get $case out] to_edge [dict get $case out_edge]]
         if {[dict exists $figures void]} {
             dict set record void [dict get $figures void]
@@ -480,21 +483,31 @@ proc ostic::stages::compare {plan measured arrivals} {
     return $records
 }
 
-# case file, simulate, time and compare
-proc ostic::stages::run {context library folder cells left_out {path ""}} {
-    variable cases_file
-    set file [expr {$path eq "" ? $cases_file : $path}]
-    set cases [read_cases $file]
+# case files, simulate, time and compare
+proc ostic::stages::run {context library folder cells left_out {paths {}}} {
+    variable cases_files
+    set files [expr {[llength $paths] ? $paths : $cases_files}]
     set left [ostic::liberty::read_left_out $left_out]
     if {[dict get $left library] ne [file tail $library]} {
         error "[file tail $left_out] lists the cells left out of [dict get $left library], not of [file tail $library]"
     }
-    lassign [select [dict get $context kit] $cases $cells [ostic::liberty::cell_names $library] [dict get $left cells]] timed untimed
-    set plan [plan $context $cases $timed]
+    set written [ostic::liberty::cell_names $library]
+    set plan {}
+    set untimed {}
+    foreach file $files {
+        set cases [read_cases $file]
+        lassign [select [dict get $context kit] $cases $cells $written [dict get $left cells]] timed left_here
+        lappend plan {*}[plan $context $cases $timed [llength $plan]]
+        foreach entry $left_here {
+            if {$entry ni $untimed} {
+                lappend untimed $entry
+            }
+        }
+    }
     file delete -force $folder
     file mkdir $folder
 
-    set measured [simulate $folder $context $cases $plan]
+    set measured [simulate $folder $context $plan]
     set slews [dict create]
     set measured_plan {}
     foreach case $plan figures $measured {
@@ -505,17 +518,17 @@ proc ostic::stages::run {context library folder cells left_out {path ""}} {
     }
     set arrivals [dict create]
     if {[llength $measured_plan]} {
-        set arrivals [time_cases $folder $context $library $cases $measured_plan $slews]
+        set arrivals [time_cases $folder $context $library $measured_plan $slews]
     }
-    return [dict create cases_file $file records [compare $plan $measured $arrivals] untimed $untimed]
+    return [dict create cases_files $files records [compare $plan $measured $arrivals] untimed $untimed]
 }
 
 # Reporting and the gate
 
 proc ostic::stages::line {record} {
-    set name [format "%s %s %s to %s %s, driver %s %s" [dict get $record cell] [dict get $record pin] \
+    set name [format "%s %s %s to %s %s, driver %s %s, %d receivers" [dict get $record cell] [dict get $record pin] \
         [dict get $record from_edge] [dict get $record to] [dict get $record to_edge] \
-        [dict get $record driver] [dict get $record driver_edge]]
+        [dict get $record driver] [dict get $record driver_edge] [dict get $record receivers]]
     if {[dict exists $record void]} {
         return "stage $name  void: [dict get $record void]"
     }
@@ -536,13 +549,13 @@ proc ostic::stages::worst {records} {
     return $worst
 }
 
-# A stage case is listed under CELL/PIN/DRIVER and the edge at the cell's input, where a
-# design path starts at a port, whose name holds no slash.
+# A stage case is listed under CELL/PIN/DRIVER/RECEIVERS and the edge at the cell's input,
+# where a design path starts at a port, whose name holds no slash.
 proc ostic::stages::split_listed {listed} {
     set paths [dict create]
     set stages [dict create]
     dict for {key error} $listed {
-        if {[regexp {^[^/]+/[^/]+/[^/]+$} [lindex $key 0]]} {
+        if {[regexp {^[^/]+/[^/]+/[^/]+/[0-9]+$} [lindex $key 0]]} {
             dict set stages $key $error
         } else {
             dict set paths $key $error

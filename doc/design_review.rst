@@ -766,6 +766,13 @@ yet names the release that builds it and its row in signoff/pending.
      - A stage into four receivers whose inputs fell was timed up to 19.5% slow, because the
        written pin capacitance was the whole-swing charge.
      - high
-     - Pin capacitance is the charge up to the far slew threshold (doc/method.rst, Pin
-       capacitance).
+     - Pin capacitance is an input charge up to a threshold of the input's edge (doc/method.rst,
+       Pin capacitance).
      - one-stage paths of bin/ostic paths, fault pin_capacitance_whole_swing, test calibrate-43
+   * - RV-44
+     - Stages into eight receivers whose inputs rose were timed up to 14.4% fast: the pin
+       capacitance came from a fast ramp.
+     - high
+     - The greater of the far-threshold and delay-threshold charges (doc/method.rst, Pin
+       capacitance).
+     - tests/cases/fanout_stages_eight, tests calibrate-41 and -43

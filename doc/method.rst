@@ -150,27 +150,36 @@ Pin capacitance
 The library's ``rise_capacitance`` and ``fall_capacitance`` are not Cin. STA loads a driver with
 the sum of its receivers' pin capacitances and reads the driver's delay at its 50% crossing, so
 a receiver should count with the charge that it draws while the driver's edge is still moving.
-An inverter's input draws its gate charge first and its Miller charge as its own output swings,
-and with a falling input much of that comes after the driver has passed its delay threshold.
-The whole-swing Cin then overloads a driver whose receivers' inputs fall, and a stage that
-drives several receivers is timed slow.
+An inverter's input draws its gate charge first and its Miller charge as its own output swings.
+With a rising input the output falls while the input still rises, and the slower the input edge,
+the more of the Miller charge comes before the input's delay threshold. The receivers of a
+loaded stage see slow edges, so a value taken from a fast ramp loads their driver too little.
+With a falling input most of the Miller charge comes after the delay threshold, whatever the
+slew.
 
-Each input pin and input edge gets one run on the pin's first arc, at the second slew of the
-kit's grid (23.05 ps at tt_025C_1v80) into the smallest load. The written value is the input
-charge from the start of the ramp to the moment the input crosses its far slew threshold (80%
-of the swing rising, 20% falling), over that share of the swing::
+Each input pin and input edge gets two runs on the pin's first arc into the smallest load: one
+at the kit's second slew (23.05 ps at tt_025C_1v80), whose input charge is taken up to the
+moment the input crosses its far slew threshold (80% of the swing rising, 20% falling), and one
+at the kit's fifth slew (282.3 ps), whose charge is taken up to the input's delay threshold
+(50%). Each charge is divided by the share of the swing that it spans, and the written value is
+the greater of the two::
 
-    Cpin = Q(t_far) / (0.8 VDD)
+    Cpin = max( Q_far(2nd slew) / (0.8 VDD), Q_delay(5th slew) / (0.5 VDD) )
 
-and ``capacitance`` is the mean of the two edges. On clkinvkapwr Cpin is about 0.80 of Cin for
-a falling input and 0.95 for a rising one (reports/tt_025C_1v80.md, calibrated figures).
-signoff holds a pin capacitance within a factor of 1.35 of the charge over swing, so the value
-must stay above 0.74 of Cin. The far threshold and the second slew were chosen on the one-stage
-paths of ``bin/ostic paths`` (Timed paths in doc/results.rst), so those paths are a selection set
-for this choice. At a predicted corner the pin runs are made at the corner itself, two per input
-pin, with the fast ramps that set their step, and they count among the corner's runs. Test
-calibrate-43 holds the flow's value of clkinvkapwr_1 to a deck written by hand within 0.2% on
-both edges.
+and ``capacitance`` is the mean of the two edges. For a rising input the delay-threshold run
+gives the value, 1.09 of Cin on clkinvkapwr and 0.99 to 1.01 on isobufsrc SLEEP; for a falling
+clkinvkapwr input the far-threshold run gives it, 0.80 to 0.81 of Cin (reports/tt_025C_1v80.md,
+calibrated figures). The falling clkinvkapwr input's delay-threshold charge alone, 0.73 of Cin,
+is below the 0.741 that signoff's check of pin capacitance allows (a factor of 1.35 from the
+charge over swing), and the far-threshold charge of a fast ramp is the least that a receiver
+draws over its driver's slew window. The fifth slew, the far threshold of the second slew and
+the greater of the two were chosen on the one-stage paths of ``bin/ostic paths`` into four and
+eight receivers (Timed paths in doc/results.rst), so those paths are a selection set for this
+choice. The kit's sixth slew was not taken, because its run at the smallest load is a point of
+the fixed sample. At a predicted corner the pin runs are made at the corner itself, four per input pin,
+with the fast ramps that set their step, and they count among the corner's runs. Test
+calibrate-43 holds the flow's value of clkinvkapwr_1 to a deck written for the test within
+0.2% on both edges.
 
 Step 5: gates
 -------------

@@ -5,7 +5,7 @@ Release 1 writes NLDM Liberty for lpflow_clkinvkapwr and lpflow_isobufsrc, drive
 tt_025C_1v80, and release 2 the predicted corners tt_100C_1v80, tt_085C_1v62 and
 tt_000C_1v71, carried from the calibration grid. The time step of DR-22 (doc/method.rst, Time
 step) changed every run at 938ba3d. The runs made again with it are given in the next section,
-at commit b55e8d3. The pin capacitance of f8e6b5f changed what the library writes for input
+at commit b55e8d3. The pin capacitance of bab15ca changed what the library writes for input
 pins, and its runs are given in the section after that and under Timed paths. Every other figure on this page comes from runs at commit cebfed7 with the
 step of release 2a, except where another commit is named, and has not been made again with the
 new step. Those runs were made in this order: at each corner of
@@ -67,23 +67,24 @@ clkinvkapwr_2 in its release run, clkinvkapwr_4 at tt_100C_1v80 and clkinvkapwr_
 tt_085C_1v62. The left-out cells and their points are those of the old step, with figures
 within 0.02 ps of theirs, and signoff/pending now names these runs. The timed paths at
 tt_025C_1v80 agree with ngspice within 10% on all 20 paths. reports/tt_025C_1v80.md is now the
-report of the runs at f8e6b5f below.
+report of the runs at bab15ca below.
 
 Runs with the pin capacitance
 -----------------------------
 
-At commit f8e6b5f the library writes each input pin's capacitance from the charge up to the far
-slew threshold (doc/method.rst, Pin capacitance). On a machine with 8 cores, 4 to 6 of them
-given to the runs: ``bin/ostic lib``, ``validate``, ``validate -all``, ``validate -proof``,
-``paths`` and ``report`` at tt_025C_1v80 with every cell, then ``lib``, ``validate``,
-``validate -all`` and ``validate -proof`` with CI's sample at each predicted corner, and ``lib``
-and ``validate`` of the sample at tt_050C_1v75. The tables of every arc are those of b55e8d3,
+At commit bab15ca the library writes each input pin's capacitance as the greater of two input
+charges, up to the far slew threshold at the kit's second slew and up to the delay threshold at
+its fifth (doc/method.rst, Pin capacitance). On a machine with 8 cores, 6 of them given to the
+runs: ``bin/ostic lib``, ``validate``, ``paths``, ``validate -all``, ``validate -proof`` and
+``report`` at tt_025C_1v80 with every cell. The tables of every arc are those of b55e8d3,
 because the model's Cin and curves did not change. At tt_025C_1v80 the fixed sample's worst
-written arc is 0.81 of the bound (222 points), the release run's 0.90 (5002 points, fewer than
-the 5031 of b55e8d3 because the pin runs are calibration points and are left out) and the proof
-run's 0.88 (1080 points). At the predicted corners the same cells are left out with the same
-points and ratios as in the table above, the written cells' worst figures are those of the table,
-and each release run holds 1692 points.
+written arc is 0.81 of the bound (222 points), the release run's 0.90 (4972 points, 30 fewer
+than at f8e6b5f because the fifth-slew pin runs at the smallest load are calibration points) and
+the proof run's 0.88 (1080 points). At the predicted corners and at tt_050C_1v75 the runs are
+those of CI at bab15ca (``lib`` and ``validate`` of CI's sample on 2 cores, with no release or
+proof run): the same cells are left out with the same points and ratios as in the table above
+(1.04 and 1.12 at tt_100C_1v80, 1.01 at tt_085C_1v62), and the fixed samples' worst written arcs
+are those of the table (0.76, 0.90, 0.64 and 0.69).
 
 Cpin over Cin, from the same runs:
 
@@ -94,27 +95,32 @@ Cpin over Cin, from the same runs:
      - rising input
      - falling input
    * - clkinvkapwr A, drives 1 to 16
-     - 0.952 to 0.961
+     - 1.085 to 1.090
      - 0.801 to 0.812
    * - isobufsrc SLEEP, drives 1 to 4
-     - 0.911 to 0.917
+     - 0.986 to 0.992
      - 0.819 to 0.822
    * - isobufsrc SLEEP, drives 8 and 16
-     - 0.928 and 0.931
-     - 0.765 and 0.765
+     - 1.012 and 1.014
+     - 0.793 and 0.793
    * - isobufsrc A, drives 1 to 16
-     - 0.861 to 0.887
-     - 0.824 to 0.835
+     - 0.898 to 0.957
+     - 0.824 to 0.839
 
-The lowest, isobufsrc 8 and 16 SLEEP falling, stands 3% above the 0.741 that signoff's check of
-pin capacitance allows (a factor of 1.35 from the charge over swing). The pin runs add two runs
-per input pin: clkinvkapwr's model calibration is 80 runs (0.163 of its direct tables) and
-isobufsrc's 551 (0.562), against 70 and 531 before.
+The rising values come from the delay-threshold runs and the falling clkinvkapwr values from the
+far-threshold runs. A ``bin/ostic lib`` made before bab15ca with the delay-threshold run alone
+wrote clkinvkapwr 1 to 16 A falling at 0.73 of Cin, and ``signoff run`` of its arcs check at
+tt_025C_1v80 failed those five pins (fall_capacitance 1.78 fF against a charge over swing of
+2.449 to 2.453 fF on clkinvkapwr_1). The pin runs add four runs per input pin: clkinvkapwr's
+model calibration is 90 runs (0.184 of its direct tables) and isobufsrc's 571 (0.583), against
+80 and 551 at f8e6b5f.
 
-``signoff run signoff/ci.toml`` on these libraries passed arcs (243 of 243 items, among them
-the pin capacitance), the reference check and all five faults, among them
-pin_capacitance_whole_swing. It ended in SIGNOFF OPEN, with liberty open on the rows of
-signoff/pending alone.
+``signoff run signoff/ci.toml`` in CI at bab15ca passed arcs (243 of 243 items, among them the
+pin capacitance), the reference check and all five faults, among them
+pin_capacitance_whole_swing, which missed 32 of the 80 one-stage paths, up to +23.62%. It ended
+in SIGNOFF OPEN, with liberty open on the rows of signoff/pending alone. That CI took 64
+minutes, because the faults ran the 80 stages again; from the next commit the stage runs are
+cached.
 
 The library
 -----------
@@ -364,54 +370,83 @@ arrivals with SDF read back equal those without it to 1 fs a stage. The worst pa
 input at each edge (20 paths, 4 to 8 cells deep) is played back in ngspice on the cells'
 transistor netlists with the same wires, loads and input ramp.
 
-At f8e6b5f every path agrees with ngspice within 10%. The largest errors are -5.22% (``clk``
-rise to ``clk_iso``, 402.5 ps in STA against 424.7 ps), -5.13% (``clk`` fall) and -3.82%
-(``sleep`` rise). With the whole-swing pin capacitance of b55e8d3 the same paths ran from
--1.54% to +4.44%, with ``clk`` at -0.15% and -0.79%. The lower pin capacitance took 21.5 ps off
-the rising clock path, about 4 ps for each of its five stages, where each clkinvkapwr drives the
-next one's pin. No run here separates where in the stage that time goes.
+At bab15ca every path agrees with ngspice within 10%, from -2.60% (``clk`` fall to ``clk_iso``,
+339.2 ps in STA against 348.2 ps) to +3.70% (``sleep`` fall, 799.9 ps against 771.4 ps), with
+``clk`` rise at -1.11%. With the pin capacitance of f8e6b5f (bf1d49b) the same paths ran from
+-5.22% to +2.75%, with ``clk`` at -5.22% and -5.13%, and with the whole-swing pin capacitance of
+b55e8d3 from -1.54% to +4.44%.
 
 One-stage paths
 ~~~~~~~~~~~~~~~
 
-``bin/ostic paths`` also times the 40 one-stage paths of tests/cases/fanout_stages. The edge of
-a kit cell, sky130_fd_sc_hd__buf_4 from a 30 ps ramp or sky130_fd_sc_hd__inv_1 from a 0.6 ns
-ramp into 30 fF, reaches one written cell (clkinvkapwr at A, isobufsrc at SLEEP with A held
-high). Its output is a port with 2 fF and also drives the same pin of four copies of that cell,
-each with 1 fF on its output. ngspice runs the driver, the cell and the four receivers on their
-netlists, OpenSTA takes the slew that ngspice shows at the cell's input, and the stage delay of
-STA is held to ngspice's within 10%. The table gives the range of errors per group of five or
-ten cases, from ``bin/ostic paths`` at f8e6b5f, once on the library of ebef8a6 (whole-swing pin
-capacitance) and once on that of f8e6b5f.
+``bin/ostic paths`` also times the 80 one-stage paths of tests/cases/fanout_stages and
+fanout_stages_eight. The edge of a kit cell, sky130_fd_sc_hd__buf_4 from a 30 ps ramp or
+sky130_fd_sc_hd__inv_1 from a 0.6 ns ramp into 30 fF, reaches one written cell (clkinvkapwr at
+A, isobufsrc at SLEEP with A held high). Its output is a port with 2 fF and also drives the same
+pin of four copies of that cell (fanout_stages) or eight (fanout_stages_eight), each with 1 fF on
+its output. ngspice runs the driver, the cell and the receivers on their netlists, OpenSTA takes
+the slew that ngspice shows at the cell's input, and the stage delay of STA is held to ngspice's
+within 10%. The table gives the range of errors per group of five or ten cases, from
+``bin/ostic paths`` at bab15ca, on its own library and on that of bf1d49b (pin capacitance up to
+the far slew threshold at the kit's second slew alone, as at f8e6b5f).
 
 .. list-table::
    :header-rows: 1
 
    * - cases
-     - library of ebef8a6
-     - library of f8e6b5f
+     - receivers
+     - library of bf1d49b
+     - library of bab15ca
    * - clkinvkapwr A rising (the receivers' inputs fall), both drivers, 10
-     - +11.84 to +19.46%, all miss
+     - 4
      - -0.41 to +6.27%
-   * - clkinvkapwr A falling, both drivers, 10
-     - -7.40 to +4.78%
+     - -0.41 to +6.27%
+   * -
+     - 8
+     - -0.13 to +4.63%
+     - -0.13 to +4.63%
+   * - clkinvkapwr A falling (the receivers' inputs rise), both drivers, 10
+     - 4
      - -9.46 to +3.12%
+     - -2.64 to +8.01%
+   * -
+     - 8
+     - -11.41 to -1.34%, 1 misses
+     - -2.84 to +4.16%
    * - isobufsrc SLEEP rising from inv_1, 5
-     - +11.60 to +15.31%, all miss
+     - 4
      - -4.73 to +4.08%
+     - -2.24 to +4.08%
+   * -
+     - 8
+     - -2.76 to +3.34%
+     - -0.60 to +3.34%
    * - isobufsrc SLEEP rising from buf_4, 5
-     - +4.00 to +6.65%
+     - 4
      - -8.06 to -4.35%
+     - -6.54 to -3.88%
+   * -
+     - 8
+     - -9.35 to -2.28%
+     - -7.33 to -2.28%
    * - isobufsrc SLEEP falling, both drivers, 10
-     - -1.98 to +3.88%
+     - 4
      - -7.02 to -0.08%
+     - -0.97 to +3.42%
+   * -
+     - 8
+     - -14.37 to -4.22%, 4 miss
+     - -7.92 to +0.46%
 
-The worst case on the library of ebef8a6 is clkinvkapwr_16 A rising from inv_1, 211.30 ps in
-STA against 176.88 ps. On the library of f8e6b5f every case holds, and the closest to the
-bound is clkinvkapwr_16 A falling from buf_4, 75.23 ps against 83.09 ps (-9.46%), where the rising
-input's pin capacitance, 0.96 of Cin, took 2 points off a case that was at -7.40%. These 40
-cases chose the far threshold and the second slew of the pin runs, so they are a selection
-set. reports/tt_025C_1v80.md lists every case.
+On the library of bf1d49b five of the eight-receiver cases miss, the worst isobufsrc_16 SLEEP
+falling from buf_4, 278.57 ps in STA against 325.31 ps (-14.37%). On the library of bab15ca every
+case holds. The closest to the bound is clkinvkapwr_2 A falling from inv_1 into four receivers,
+171.51 ps against 158.80 ps (+8.01%), where the rising receivers count with their
+delay-threshold charge of a 282 ps ramp; the most negative is
+isobufsrc_16 SLEEP falling from buf_4 into eight, 299.53 ps against 325.31 ps (-7.92%). The
+clkinvkapwr cases whose receivers fall keep their figures, because its falling pin capacitance
+did not change. These 80 cases chose the thresholds, the slews and the greater of
+the two runs, so they are a selection set. reports/tt_025C_1v80.md lists every case.
 
 Predicted corners
 -----------------

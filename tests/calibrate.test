@@ -591,15 +591,19 @@ test calibrate-41 "the pin capacitance of an input edge is the greater of its tw
     list [dict get $forward $inverter A] [dict get $backward $inverter A]
 } -result {{fall 1.9e-15 rise 2.6e-15} {fall 1.9e-15 rise 2.6e-15}}
 
-test calibrate-42 "a pin without both runs of both input edges, a run without its figure, or a run of no threshold fails" -body {
+test calibrate-42 "a pin without both runs of both input edges, also beside a pin with all four, a run without its figure, or a run of no threshold fails" -body {
     set inverter sky130_fd_sc_hd__lpflow_clkinvkapwr_1
     set far [dict create cell $inverter from A to Y edge fall tin 23e-12 load 0.5e-15 threshold far]
     set delay [dict create cell $inverter from A to Y edge fall tin 282e-12 load 0.5e-15 threshold delay]
     list [catch {ostic::calibrate::pin_capacitances $context [list $far $delay] {{pin_far 2.3e-15} {pin_delay 2.6e-15}}} message] $message \
         [catch {ostic::calibrate::pin_capacitances $context [list $far [dict replace $far edge rise]] {{pin_far 2.3e-15} {pin_far 1.9e-15}}} message] $message \
         [catch {ostic::calibrate::pin_capacitances $context [list $far $delay] {{pin_far 2.3e-15} {pin_far 2.6e-15}}}] \
-        [catch {ostic::calibrate::pin_capacitances $context [list [dict remove $far threshold]] {{pin_far 2.3e-15}}} message] $message
-} -result {1 {sky130_fd_sc_hd__lpflow_clkinvkapwr_1 A: no pin capacitance run to the far threshold of the fall input edge} 1 {sky130_fd_sc_hd__lpflow_clkinvkapwr_1 A: no pin capacitance run to the delay threshold of the fall input edge} 1 1 {pin run of sky130_fd_sc_hd__lpflow_clkinvkapwr_1 A names no threshold}}
+        [catch {ostic::calibrate::pin_capacitances $context [list [dict remove $far threshold]] {{pin_far 2.3e-15}}} message] $message \
+        [catch {ostic::calibrate::pin_capacitances $context [lmap {pins threshold edge} {
+            {A X} far fall {A X} far rise {SLEEP X} far fall {SLEEP X} far rise {SLEEP X} delay fall {SLEEP X} delay rise} {
+                dict create cell sky130_fd_sc_hd__lpflow_isobufsrc_1 from [lindex $pins 0] to X edge $edge tin 23e-12 load 0.5e-15 threshold $threshold
+            }] [lrepeat 6 {pin_far 1e-15 pin_delay 1e-15}]} message] $message
+} -result {1 {sky130_fd_sc_hd__lpflow_clkinvkapwr_1 A: no pin capacitance run to the far threshold of the fall input edge} 1 {sky130_fd_sc_hd__lpflow_clkinvkapwr_1 A: no pin capacitance run to the delay threshold of the fall input edge} 1 1 {pin run of sky130_fd_sc_hd__lpflow_clkinvkapwr_1 A names no threshold} 1 {sky130_fd_sc_hd__lpflow_isobufsrc_1 A: no pin capacitance run to the delay threshold of the fall input edge}}
 
 test calibrate-43 "the pin capacitance of each input edge agrees with a deck written for the test within 0.2%" -body {
     set inverter sky130_fd_sc_hd__lpflow_clkinvkapwr_1

@@ -249,4 +249,24 @@ test stages-21 "a second case file's cases number on from the first and carry it
         [lindex [split [ostic::stages::netlist $context [lrange $more 0 0]] \n] 0]
 } -result {{8 9 10 11} 8 8 4 {module stages(c8_in, c8_out, c8_r0, c8_r1, c8_r2, c8_r3, c8_r4, c8_r5, c8_r6, c8_r7);}}
 
+test stages-22 "a stage run is read back from the cache with no ngspice run, and an edited entry is run again" -body {
+    set folder [file join [temporaryDirectory] stage_cache]
+    file mkdir $folder
+    set case [lindex $plan 0]
+    set first [lindex [ostic::stages::simulate $folder $context [list $case]] 0]
+    set path [ostic::run::cache_path [sha2::sha256 -hex [ostic::stages::deck $context $case 1]]]
+    set saved $::env(PATH)
+    set ::env(PATH) [case crashing]:$saved
+    try {
+        set again [lindex [ostic::stages::simulate $folder $context [list $case]] 0]
+        set text [ostic::read_file $path "cache entry"]
+        regexp -line {^tout (\S+)$} $text -> tout
+        ostic::write_file $path [regsub -line {^tout \S+$} $text "tout [expr {$tout * 1.05}]"]
+        set edited [lindex [ostic::stages::simulate $folder $context [list $case]] 0]
+    } finally {
+        set ::env(PATH) $saved
+    }
+    list [expr {$again eq $first}] [dict exists $edited void] [string match "*ngspice*" [dict get $edited void]]
+} -result {1 1 1}
+
 cleanupTests

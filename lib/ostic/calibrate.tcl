@@ -30,7 +30,7 @@ namespace eval ostic::calibrate {
     # The screening limit is kept below 1 as a margin, because the screening set is small.
     variable screen_limit 0.8
 
-    # pin capacitance runs at the smallest load: the charge to each threshold at an index of the kit's slews
+    # pin capacitance runs at the smallest load: threshold and index of the kit's slew
     variable pin_runs {far 1 delay 4}
 }
 
@@ -262,17 +262,26 @@ proc ostic::calibrate::pin_capacitances {context points results} {
         }
         dict set found $threshold [by_input_edge $context $chosen $chosen_results pin_$threshold]
     }
-    set values [dict create]
-    dict for {name pins} [dict merge [dict get $found far] [dict get $found delay]] {
-        dict for {pin -} $pins {
-            foreach edge {fall rise} {
-                foreach threshold {far delay} {
-                    if {![dict exists $found $threshold $name $pin $edge]} {
-                        error "$name $pin: no pin capacitance run to the $threshold threshold of the $edge input edge"
-                    }
+    set pairs {}
+    foreach threshold {far delay} {
+        dict for {name pins} [dict get $found $threshold] {
+            foreach pin [dict keys $pins] {
+                if {[list $name $pin] ni $pairs} {
+                    lappend pairs [list $name $pin]
                 }
-                dict set values $name $pin $edge [expr {max([dict get $found far $name $pin $edge], [dict get $found delay $name $pin $edge])}]
             }
+        }
+    }
+    set values [dict create]
+    foreach pair $pairs {
+        lassign $pair name pin
+        foreach edge {fall rise} {
+            foreach threshold {far delay} {
+                if {![dict exists $found $threshold $name $pin $edge]} {
+                    error "$name $pin: no pin capacitance run to the $threshold threshold of the $edge input edge"
+                }
+            }
+            dict set values $name $pin $edge [expr {max([dict get $found far $name $pin $edge], [dict get $found delay $name $pin $edge])}]
         }
     }
     return $values

@@ -261,26 +261,24 @@ proc ostic::deck::check_point {point} {
 
 # share of the input swing at the slew threshold that the input edge crosses last
 proc ostic::deck::far_share {header in_edge} {
-    switch -- $in_edge {
-        rise { set share [expr {[dict get $header slew_upper_threshold_pct_rise] / 100.0}] }
-        fall { set share [expr {1.0 - [dict get $header slew_lower_threshold_pct_fall] / 100.0}] }
-        default { error "unknown input edge $in_edge" }
-    }
-    if {$share <= 0 || $share > 1} {
-        error "far slew threshold of a $in_edge input is at [format %g [expr {100.0 * $share}]]% of the swing, outside (0, 100]"
-    }
-    return $share
+    return [crossed_share $in_edge [dict get $header slew_upper_threshold_pct_rise] \
+        [dict get $header slew_lower_threshold_pct_fall] "far slew threshold"]
 }
 
 # share of the input swing that the input edge has crossed at its delay threshold
 proc ostic::deck::delay_share {header in_edge} {
+    return [crossed_share $in_edge [dict get $header input_threshold_pct_rise] \
+        [dict get $header input_threshold_pct_fall] "delay threshold"]
+}
+
+proc ostic::deck::crossed_share {in_edge rise_pct fall_pct name} {
     switch -- $in_edge {
-        rise { set share [expr {[dict get $header input_threshold_pct_rise] / 100.0}] }
-        fall { set share [expr {1.0 - [dict get $header input_threshold_pct_fall] / 100.0}] }
+        rise { set share [expr {$rise_pct / 100.0}] }
+        fall { set share [expr {1.0 - $fall_pct / 100.0}] }
         default { error "unknown input edge $in_edge" }
     }
     if {$share <= 0 || $share > 1} {
-        error "delay threshold of a $in_edge input is at [format %g [expr {100.0 * $share}]]% of the swing, outside (0, 100]"
+        error "$name of a $in_edge input is at [format %g [expr {100.0 * $share}]]% of the swing, outside (0, 100]"
     }
     return $share
 }

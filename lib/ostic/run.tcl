@@ -172,7 +172,10 @@ proc ostic::run::cache_path {key} {
 
 # Entries carry a digest and an end marker, and one that is cut short, edited or of another
 # form is deleted and simulated again.
-proc ostic::run::cache_read {key} {
+proc ostic::run::cache_read {key {names {}}} {
+    if {![llength $names]} {
+        set names $ostic::measure::raw_names
+    }
     set path [cache_path $key]
     if {![file exists $path]} {
         return {}
@@ -186,7 +189,7 @@ proc ostic::run::cache_read {key} {
     }
     if {[lindex $lines end] ne "end" || [lindex $lines 0] ne "key $key"
             || [lindex $lines end-1] ne "digest [sha2::sha256 -hex [join $body \n]]"
-            || [lsort [dict keys $raw]] ne [lsort $ostic::measure::raw_names]} {
+            || [lsort [dict keys $raw]] ne [lsort $names]} {
         file delete $path
         return {}
     }
@@ -199,9 +202,12 @@ proc ostic::run::cache_read {key} {
     return $raw
 }
 
-proc ostic::run::cache_write {key raw} {
+proc ostic::run::cache_write {key raw {names {}}} {
+    if {![llength $names]} {
+        set names $ostic::measure::raw_names
+    }
     set lines [list "key $key"]
-    foreach name $ostic::measure::raw_names {
+    foreach name $names {
         lappend lines "$name [dict get $raw $name]"
     }
     lappend lines "digest [sha2::sha256 -hex [join $lines \n]]" end

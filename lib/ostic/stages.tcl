@@ -13,6 +13,8 @@ namespace eval ostic::stages {
     variable pg_levels {primary_power vdd backup_power vdd nwell vdd primary_ground 0 pwell 0}
     variable drivers [dict create]
     variable outputs
+    # measures of a run, as cached
+    variable raw_names {tin tlow thigh tout}
 }
 
 # Case file
@@ -204,7 +206,7 @@ proc ostic::stages::terminals {cell pin input output sides} {
     return [join $terminals]
 }
 
-proc ostic::stages::deck {context case} {
+proc ostic::stages::deck {context case {for_key 0}} {
     variable step
     variable begin
     variable window
@@ -259,12 +261,21 @@ proc ostic::stages::deck {context case} {
     # thresholds at the cell's input and output
     set vin [ostic::deck::pin_supply $cell $pin $vdd]
     set vout [ostic::deck::pin_supply $cell $out $vdd]
-    return [ostic::deck::fill [ostic::deck::template stage.sp.tpl] [dict create \
+
+    # files, or their digests in the cache key
+    set files [dict create MODELS [dict get $context models] \
+        DRIVER_NETLIST [dict get [ostic::deck::netlist_file $driver] path] \
+        CELL_NETLIST [dict get [ostic::deck::netlist_file $cell] path]]
+    if {$for_key} {
+        set files [dict create \
+            MODELS "sha256:[ostic::deck::models_digest [dict get $context models] [dict get $corner process]] [ostic::deck::simulator_version]" \
+            DRIVER_NETLIST "sha256:[dict get [ostic::deck::netlist_file $driver] digest]" \
+            CELL_NETLIST "sha256:[dict get [ostic::deck::netlist_file $cell] digest]"]
+    }
+    return [ostic::deck::fill [ostic::deck::template stage.sp.tpl] [dict merge $files [dict create \
         N [dict get $case index] CELL [dict get $cell name] PIN $pin OUT $out \
         DRIVER [dict get $driver name] DRIVER_EDGE [dict get $case driver_edge] CORNER [dict get $corner name] \
-        STEP [$fmt $step] MODELS [dict get $context models] SECTION [dict get $corner process] \
-        DRIVER_NETLIST [dict get [ostic::deck::netlist_file $driver] path] \
-        CELL_NETLIST [dict get [ostic::deck::netlist_file $cell] path] \
+        STEP [$fmt $step] SECTION [dict get $corner process] \
         TEMP [$fmt [dict get $corner temp]] SUPPLIES [join $supplies \n] \
         V0 [$fmt $v0] V1 [$fmt $v1] BEGIN [$fmt $begin] RAMP [$fmt $ramp] \
         WIDTH [$fmt [expr {4 * $stop}]] PERIOD [$fmt [expr {10 * $stop}]] \
@@ -275,7 +286,7 @@ proc ostic::stages::deck {context case} {
         VIN [$fmt [expr {$vin * [dict get $header input_threshold_pct_$in_edge] / 100.0}]] \
         VLOW [$fmt [expr {$vin * [dict get $header slew_lower_threshold_pct_$in_edge] / 100.0}]] \
         VHIGH [$fmt [expr {$vin * [dict get $header slew_upper_threshold_pct_$in_edge] / 100.0}]] \
-        VOUT [$fmt [expr {$vout * [dict get $header output_threshold_pct_$out_edge] / 100.0}]]]]
+        VOUT [$fmt [expr {$vout * [dict get $header output_threshold_pct_$out_edge] / 100.0}]]]]]
 }
 
 # crossing times of one run
@@ -291,7 +302,8 @@ proc ostic::stages::read_output {output index} {
     if {!$found} {
         return [dict create void "no result line"]
     }
-    set names {tin tlow thigh tout}
+    variable raw_names
+    set names $raw_names
     if {[llength $values] != [llength $names]} {
         return [dict create void "[llength $values] of [llength $names] measures: $values"]
     }
@@ -322,22 +334,53 @@ proc ostic::stages::figures {raw header in_edge} {
     return [dict create slew [expr {($second - $first) / [dict get $header slew_derate_from_library]}] delay $delay]
 }
 
-# one deck per case
+# one deck per case not in the cache
 proc ostic::stages::simulate {folder context plan} {
-    set texts [lmap case $plan {deck $context $case}]
-    set ::ostic::stages::outputs [dict create]
-    ostic::run::decks $texts [list apply {{folder index deck output failed message} {
-        file copy -force $deck [file join $folder stage$index.sp]
-        ostic::write_file [file join $folder stage$index.log] $output
-        dict set ::ostic::stages::outputs $index [list $output [expr {$failed ? [lindex [split $message \n] 0] : ""}]]
-    }} $folder]
-    set measured {}
+    variable raw_names
+    set keys {}
+    set texts {}
+    set missed {}
+    set cached [dict create]
     set position 0
     foreach case $plan {
-        lassign [dict get $::ostic::stages::outputs $position] output failure
-        set raw [read_output $output [dict get $case index]]
-        if {[dict exists $raw void] && $failure ne ""} {
-            dict append raw void ", ngspice: $failure"
+        set key [sha2::sha256 -hex [deck $context $case 1]]
+        lappend keys $key
+        set raw [ostic::run::cache_read $key $raw_names]
+        if {[llength $raw]} {
+            dict set cached $position $raw
+        } else {
+            lappend texts [deck $context $case]
+            lappend missed $position
+        }
+        incr position
+    }
+    set ::ostic::stages::outputs [dict create]
+    ostic::run::decks $texts [list apply {{folder positions index deck output failed message} {
+        set position [lindex $positions $index]
+        file copy -force $deck [file join $folder stage$position.sp]
+        ostic::write_file [file join $folder stage$position.log] $output
+        dict set ::ostic::stages::outputs $index [list $output [expr {$failed ? [lindex [split $message \n] 0] : ""}]]
+    }} $folder $missed]
+    set runs [dict create]
+    set index 0
+    foreach position $missed {
+        dict set runs $position [dict get $::ostic::stages::outputs $index]
+        incr index
+    }
+    set measured {}
+    set position 0
+    foreach case $plan key $keys {
+        if {[dict exists $runs $position]} {
+            lassign [dict get $runs $position] output failure
+            set raw [read_output $output [dict get $case index]]
+            if {[dict exists $raw void] && $failure ne ""} {
+                dict append raw void ", ngspice: $failure"
+            }
+            if {![dict exists $raw void]} {
+                ostic::run::cache_write $key $raw $raw_names
+            }
+        } else {
+            set raw [dict get $cached $position]
         }
         lappend measured [figures $raw [dict get $context header] [dict get $case in_edge]]
         incr position

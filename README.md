@@ -45,9 +45,10 @@ inverter and an AND-NOT), so synth/map.ys maps the logic to Yosys's NOT and ANDN
 run then times it in OpenSTA with lumped wires written as SPEF, writes SDF and reads it back, and
 plays the worst path from every input at each edge back in ngspice on the cells' transistor
 netlists. It also asks OpenSTA for a path through every input of every written cell, and times
-the one-stage paths of tests/cases/fanout_stages: the edge of a kit cell (buf_4 or inv_1) drives
-one written cell, whose output is a port and also drives the same input of four copies of that
-cell, so that the written pin capacitances load the stage as in a design (sta/stages.tcl). A
+the one-stage paths of tests/cases/fanout_stages and fanout_stages_eight: the edge of a kit cell
+(buf_4 or inv_1) drives one written cell, whose output is a port and also drives the same input
+of four or eight copies of that cell, so that the written pin capacitances load the stage as in
+a design (sta/stages.tcl). A
 path must agree with ngspice within 10%. Paths that miss would stand in sta/listed_misses with their
 error, and today none does.
 `make validate-all` is the release run over every kit grid point and interval midpoint, and
@@ -150,8 +151,9 @@ and their versions, and runs `make test`. It fails with a message when a tool is
 | reports/ | short reports of runs, each naming the command and commit that made it |
 
 Everything generated goes to build/, which is not committed. Results are cached in build/cache
-under the SHA-256 of each point's own single-point deck, so a changed kit, netlist, simulator or
-time step misses the cache and an added point costs one run. The time step of every run follows
+under the SHA-256 of each point's own single-point deck, and each one-stage path's run under that
+of its stage deck, so a changed kit, netlist, simulator or time step misses the cache and an
+added point costs one run. The time step of every run follows
 the tOUTFast of its arc at its load (doc/method.rst, Time step), so a cell's fast ramps at a
 corner run before any other point of that cell there. `make step-study` (`bin/ostic study
 -step`) scores step rules against runs ten times finer than the rule of release 2a and writes

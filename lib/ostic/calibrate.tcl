@@ -262,18 +262,8 @@ proc ostic::calibrate::pin_capacitances {context points results} {
         }
         dict set found $threshold [by_input_edge $context $chosen $chosen_results pin_$threshold]
     }
-    set pairs {}
-    foreach threshold {far delay} {
-        dict for {name pins} [dict get $found $threshold] {
-            foreach pin [dict keys $pins] {
-                if {[list $name $pin] ni $pairs} {
-                    lappend pairs [list $name $pin]
-                }
-            }
-        }
-    }
     set values [dict create]
-    foreach pair $pairs {
+    foreach pair [lsort -unique [lmap point $points {list [dict get $point cell] [dict get $point from]}]] {
         lassign $pair name pin
         foreach edge {fall rise} {
             foreach threshold {far delay} {

@@ -156,6 +156,11 @@ proc ostic::deck::models_digest {path section} {
 }
 
 # The whole version text goes into the key, so that any rebuild of ngspice misses the cache.
+# models and simulator as they enter a cache key
+proc ostic::deck::models_key {context} {
+    return "sha256:[models_digest [dict get $context models] [dict get $context corner process]] [simulator_version]"
+}
+
 proc ostic::deck::simulator_version {} {
     variable digests
     if {![dict exists $digests ngspice]} {
@@ -345,7 +350,7 @@ proc ostic::deck::frame {context cell first blocks {for_key 0}} {
     set netlist [netlist_file $cell]
     set models [dict get $context models]
     if {$for_key} {
-        dict set values MODELS "sha256:[models_digest $models [dict get $context corner process]] [simulator_version]"
+        dict set values MODELS [models_key $context]
         dict set values NETLIST "sha256:[dict get $netlist digest]"
     } else {
         dict set values MODELS $models

@@ -263,15 +263,13 @@ proc ostic::stages::deck {context case {for_key 0}} {
     set vout [ostic::deck::pin_supply $cell $out $vdd]
 
     # files, or their digests in the cache key
-    set files [dict create MODELS [dict get $context models] \
-        DRIVER_NETLIST [dict get [ostic::deck::netlist_file $driver] path] \
-        CELL_NETLIST [dict get [ostic::deck::netlist_file $cell] path]]
-    if {$for_key} {
-        set files [dict create \
-            MODELS "sha256:[ostic::deck::models_digest [dict get $context models] [dict get $corner process]] [ostic::deck::simulator_version]" \
-            DRIVER_NETLIST "sha256:[dict get [ostic::deck::netlist_file $driver] digest]" \
-            CELL_NETLIST "sha256:[dict get [ostic::deck::netlist_file $cell] digest]"]
-    }
+    set driver_file [ostic::deck::netlist_file $driver]
+    set cell_file [ostic::deck::netlist_file $cell]
+    set files [expr {$for_key
+        ? [dict create MODELS [ostic::deck::models_key $context] DRIVER_NETLIST "sha256:[dict get $driver_file digest]" \
+            CELL_NETLIST "sha256:[dict get $cell_file digest]"]
+        : [dict create MODELS [dict get $context models] DRIVER_NETLIST [dict get $driver_file path] \
+            CELL_NETLIST [dict get $cell_file path]]}]
     return [ostic::deck::fill [ostic::deck::template stage.sp.tpl] [dict merge $files [dict create \
         N [dict get $case index] CELL [dict get $cell name] PIN $pin OUT $out \
         DRIVER [dict get $driver name] DRIVER_EDGE [dict get $case driver_edge] CORNER [dict get $corner name] \
@@ -359,19 +357,13 @@ proc ostic::stages::simulate {folder context plan} {
         set position [lindex $positions $index]
         file copy -force $deck [file join $folder stage$position.sp]
         ostic::write_file [file join $folder stage$position.log] $output
-        dict set ::ostic::stages::outputs $index [list $output [expr {$failed ? [lindex [split $message \n] 0] : ""}]]
+        dict set ::ostic::stages::outputs $position [list $output [expr {$failed ? [lindex [split $message \n] 0] : ""}]]
     }} $folder $missed]
-    set runs [dict create]
-    set index 0
-    foreach position $missed {
-        dict set runs $position [dict get $::ostic::stages::outputs $index]
-        incr index
-    }
     set measured {}
     set position 0
     foreach case $plan key $keys {
-        if {[dict exists $runs $position]} {
-            lassign [dict get $runs $position] output failure
+        if {[dict exists $::ostic::stages::outputs $position]} {
+            lassign [dict get $::ostic::stages::outputs $position] output failure
             set raw [read_output $output [dict get $case index]]
             if {[dict exists $raw void] && $failure ne ""} {
                 dict append raw void ", ngspice: $failure"
